@@ -1,0 +1,63 @@
+# OVTAC — thick-oxide standard cells for SKY130.   make | make test | make cell CELL=<name>
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+LIB := ovtac_hv
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+B := build
+SHARED ?= ../shared
+CELLS := $(shell gen/cells.sh)
+GEN_SRC := tech/template.tcl gen/tile.tcl gen/cells.tcl gen/build.tcl $(wildcard leaves/*.mag)
+VIEWS := $(B)/lib/$(LIB).lef $(B)/lib/$(LIB).cdl $(B)/lib/$(LIB).v $(B)/lib/$(LIB).tlef \
+         $(B)/docs/template.md $(B)/README.md
+MAKEFLAGS += -j$(shell nproc)
+
+.PHONY: all cell test lib tools clean
+.DELETE_ON_ERROR:
+
+all: tools $(VIEWS)
+	@echo "built $(words $(CELLS)) cells and views in $(B)/ (make lib copies the committed views into lib/, docs/, README.md)"
+
+tools:
+	@for t in magic netgen klayout ngspice openroad iverilog tclsh; do \
+	  command -v $$t >/dev/null || { echo "ERROR: tool '$$t' not on PATH (install it or fix PATH)"; exit 1; }; done
+	@[ -r "$(MAGICRC)" ] || { echo "ERROR: PDK not found at $(PDK_ROOT)/$(PDK) (set PDK_ROOT)"; exit 1; }
+
+$(B)/gds/%.gds $(B)/mag/%.mag $(B)/lef/%.lef &: $(GEN_SRC)
+	@mkdir -p $(B)
+	@$(MAGIC) gen/build.tcl $* $(abspath $(B)) > $(B)/build_$*.log 2>&1 || { grep -h ERROR $(B)/build_$*.log || tail -5 $(B)/build_$*.log; exit 1; }
+	@echo "cell $*"
+
+cell:
+	@[ -n "$(CELL)" ] || { echo "ERROR: give CELL=<name>, e.g. make cell CELL=$(LIB)__inv_2"; exit 1; }
+	@mkdir -p $(B)
+	@$(MAGIC) gen/build.tcl $(CELL) $(abspath $(B)) > $(B)/build_cell.log 2>&1; rc=$$?; \
+	  if [ $$rc != 0 ] || grep -q ERROR $(B)/build_cell.log; then grep -h ERROR $(B)/build_cell.log || tail -5 $(B)/build_cell.log; exit 1; fi
+	@echo "built $(B)/mag/$(CELL).mag $(B)/gds/$(CELL).gds $(B)/lef/$(CELL).lef"
+
+$(B)/lib/$(LIB).lef: $(foreach c,$(CELLS),$(B)/lef/$(c).lef) gen/leflib.tcl
+	@mkdir -p $(@D); tclsh gen/leflib.tcl $@ $(filter %.lef,$^)
+$(B)/lib/$(LIB).cdl: gen/cdl.tcl gen/cells.tcl tech/template.tcl $(wildcard topologies/*.tcl)
+	@mkdir -p $(@D); tclsh gen/cdl.tcl $@
+$(B)/lib/$(LIB).v: gen/verilog.tcl gen/cells.tcl
+	@mkdir -p $(@D); tclsh gen/verilog.tcl $@
+$(B)/lib/$(LIB).tlef: gen/tlef.tcl tech/template.tcl tech/layers.tcl
+	@mkdir -p $(@D); tclsh gen/tlef.tcl $@
+$(B)/docs/template.md: gen/docs.tcl tech/template.tcl
+	@mkdir -p $(@D); tclsh gen/docs.tcl template $@
+$(B)/README.md: README.md gen/docs.tcl $(foreach c,$(CELLS),$(B)/lef/$(c).lef)
+	@cp README.md $@.in; tclsh gen/docs.tcl readme $@.in $(B)/lef $(SHARED)/reference/hvl_reference.csv && mv $@.in $@
+
+# copy the regenerated views over the committed ones (then review and commit)
+lib: all
+	cp $(B)/lib/$(LIB).lef $(B)/lib/$(LIB).cdl $(B)/lib/$(LIB).v $(B)/lib/$(LIB).tlef lib/
+	cp $(B)/docs/template.md docs/template.md
+	cp $(B)/README.md README.md
+
+test: all
+	@bash tests/run.sh
+
+clean:
+	rm -rf $(B)

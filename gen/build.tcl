@@ -1,0 +1,52 @@
+# magic -dnull -noconsole -rcfile <sky130A.magicrc> gen/build.tcl <cell> <outdir>
+# Builds one cell from its definition: writes mag/<cell>.mag, gds/<cell>.gds, lef/<cell>.lef
+# under <outdir> (temp name, then rename).
+set ::OV(root) [file dirname [file dirname [file normalize [info script]]]]
+source $::OV(root)/tech/template.tcl
+source $::OV(root)/gen/tile.tcl
+source $::OV(root)/gen/cells.tcl
+set args [lrange $argv [lsearch -exact $argv [info script]] end]
+set full [lindex $argv end-1]
+set ::OV(out) [file normalize [lindex $argv end]]
+set c [ov_short $full]
+if {$c eq "" || ![dict exists $::OV_CELLS $c]} {
+    set base [regsub {_[0-9]+$} $c ""]
+    set drives [lmap n [ov_cellnames] { if {[regsub {_[0-9]+$} $n ""] eq $base && $base ne ""} { regsub {^.*_} $n "" } else continue }]
+    if {[llength $drives]} {
+        ov_die "unknown drive in '$full': [tpl lib]__${base} comes in drives [join $drives {, }] (fix CELL=)"
+    }
+    ov_die "unknown cell '$full': known cells are [join [lmap n [ov_cellnames] {ov_full $n}] {, }] (fix CELL=)"
+}
+foreach d {mag gds lef} { file mkdir $::OV(out)/$d }
+set def [dict get $::OV_CELLS $c]
+# write into a private temp folder, then rename into place: no half-written views
+set tmp $::OV(out)/tmp.$full.[pid]
+file delete -force $tmp; file mkdir $tmp
+cd $tmp
+set kind [dict get $def kind]
+switch -- $kind {
+    logic { ov_cell $full [dict get $def cols] [dict get $def routes] [dict get $def pins] }
+    tap   { ov_tap $full }
+    fill  { ov_fill $full [dict get $def cols] }
+}
+property LEFsite [tpl site_name]
+property LEFsymmetry "X Y"
+switch -- $kind {
+    tap  { property LEFclass "CORE WELLTAP" }
+    fill { property LEFclass "CORE SPACER" }
+    default {
+        if {[string match tiehi* $c]} { property LEFclass "CORE TIEHIGH" } \
+        elseif {[string match tielo* $c]} { property LEFclass "CORE TIELOW" } \
+        else { property LEFclass CORE }
+    }
+}
+select top cell
+save $full
+gds write $full.gds
+lef write $full.lef
+file rename -force $tmp/$full.mag $::OV(out)/mag/$full.mag
+file rename -force $tmp/$full.gds $::OV(out)/gds/$full.gds
+file rename -force $tmp/$full.lef $::OV(out)/lef/$full.lef
+cd $::OV(out)
+file delete -force $tmp
+quit -noprompt

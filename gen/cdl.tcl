@@ -1,0 +1,35 @@
+# tclsh gen/cdl.tcl <out.cdl>  — write the library CDL from topologies/ (never from layout)
+set ::OV(root) [file dirname [file dirname [file normalize [info script]]]]
+source $::OV(root)/tech/template.tcl
+proc ov_die {msg} { puts stderr "ERROR: $msg"; exit 1 }
+source $::OV(root)/gen/cells.tcl
+foreach f [lsort [glob $::OV(root)/topologies/*.tcl]] { source $f }
+set out [lindex $argv 0]
+set model(n) sky130_fd_pr__nfet_g5v0d10v5
+set model(p) sky130_fd_pr__pfet_g5v0d10v5
+proc cell_ports {c} {
+    set def [dict get $::OV_CELLS $c]
+    set ins {}; set outs {}
+    foreach p [dict get $def pins] {
+        if {[lindex $p 1] eq "input"} { lappend ins [lindex $p 0] } else { lappend outs [lindex $p 0] }
+    }
+    if {[dict get $def kind] eq "tap"} { return {VGND VPWR} }
+    return [concat $ins VGND VNB VPB VPWR $outs]
+}
+set fh [open $out.tmp w]
+puts $fh "* [tpl lib] CDL, written by gen/cdl.tcl from topologies/ (not from layout)"
+puts $fh "* devices: X instances, W and L in um, one per finger"
+foreach c [ov_cellnames] {
+    regexp {^(.*)_(\d+)$} $c -> base drive
+    if {![dict exists $::OV_TOPO $base]} { ov_die "no topology for cell $c in topologies/" }
+    set devs [[dict get $::OV_TOPO $base] $drive]
+    puts $fh ""
+    puts $fh ".SUBCKT [ov_full $c] [join [cell_ports $c] { }]"
+    foreach d $devs {
+        lassign $d name t D G S B W L
+        puts $fh "X$name $D $G $S $B $model($t) w=[format %g $W] l=[format %g $L]"
+    }
+    puts $fh ".ENDS"
+}
+close $fh
+file rename -force $out.tmp $out

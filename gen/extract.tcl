@@ -1,0 +1,26 @@
+# magic -dnull -noconsole -rcfile <magicrc> gen/extract.tcl <magdir> <outdir> <mode> <cells...>
+#   mode lvs: <outdir>/<cell>.lvs.spice (devices only, for netgen)
+#   mode pex: <outdir>/<cell>.pex.spice (devices + parasitic C to substrate and coupling)
+set i [lsearch -exact $argv [info script]]
+lassign [lrange $argv [expr {$i+1}] [expr {$i+3}]] magdir outdir mode
+set cells [lrange $argv [expr {$i+4}] end]
+file mkdir $outdir
+foreach c $cells {
+    set tmp $outdir/tmp.$c.$mode.[pid]
+    file delete -force $tmp; file mkdir $tmp
+    cd $tmp
+    file copy -force $magdir/$c.mag $tmp/$c.mag
+    load $c
+    select top cell
+    extract no all
+    extract do local
+    if {$mode eq "pex"} { extract do capacitance; extract do coupling; extract do adjust }
+    extract all
+    ext2spice lvs
+    if {$mode eq "pex"} { ext2spice cthresh 0; ext2spice rthresh 0 }
+    ext2spice -o $tmp/$c.spice
+    file rename -force $tmp/$c.spice $outdir/$c.$mode.spice
+    cd $outdir
+    file delete -force $tmp
+}
+quit -noprompt

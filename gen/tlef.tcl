@@ -1,0 +1,43 @@
+# tclsh gen/tlef.tcl <out.tlef> — the library's tech LEF: SITE and track pitches from the template
+set ::OV(root) [file dirname [file dirname [file normalize [info script]]]]
+source $::OV(root)/tech/template.tcl
+source $::OV(root)/tech/layers.tcl
+set out [lindex $argv 0]
+set fh [open $out.tmp w]
+puts $fh "# [tpl lib] tech LEF, written by gen/tlef.tcl from tech/template.tcl and tech/layers.tcl"
+puts $fh "VERSION 5.7 ;\nBUSBITCHARS \"\[\]\" ;\nDIVIDERCHAR \"/\" ;\n"
+puts $fh "UNITS\n  DATABASE MICRONS 1000 ;\nEND UNITS\n\nMANUFACTURINGGRID 0.005 ;\n"
+puts $fh "SITE [tpl site_name]\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE [tpl site_w] BY [tpl cell_h] ;\nEND [tpl site_name]\n"
+puts $fh "LAYER nwell\n  TYPE MASTERSLICE ;\nEND nwell\n\nLAYER pwell\n  TYPE MASTERSLICE ;\nEND pwell\n"
+set layers {}
+foreach {n dir p w s rules} $::TPL_LAYERS {
+    if {![string is double $p]} { set p [tpl $p] }
+    dict set layers $n [list $dir $p $w $s]
+}
+set cuts [dict create]
+foreach {c lo hi w s eb ea} $::TPL_CUTS { dict set cuts $lo [list $c $hi $w $s $eb $ea] }
+foreach {n dir p w s rules} $::TPL_LAYERS {
+    lassign [dict get $layers $n] dir p w s
+    puts $fh "LAYER $n\n  TYPE ROUTING ;\n  DIRECTION $dir ;\n  PITCH $p ;\n  WIDTH $w ;\n  MINWIDTH $w ;\n  SPACING $s ;\nEND $n\n"
+    if {[dict exists $cuts $n]} {
+        lassign [dict get $cuts $n] c hi cw cs eb ea
+        puts $fh "LAYER $c\n  TYPE CUT ;\n  WIDTH $cw ;\n  SPACING $cs ;\nEND $c\n"
+    }
+}
+# default vias: cut centred, enclosures as the rules ask (long side along the layer direction)
+foreach {c lo hi w s eb ea} $::TPL_CUTS {
+    set h [expr {$w/2.0}]
+    set vname [string toupper "${lo}_${hi}_via"]
+    puts $fh "VIA $vname DEFAULT"
+    foreach {lay enc} [list $lo $eb $c {0 0} $hi $ea] {
+        lassign $enc a b
+        set dir [lindex [dict get $layers [expr {$lay eq $c ? $lo : $lay}]] 0]
+        if {$dir eq "HORIZONTAL"} { set ex $b; set ey $a } else { set ex $a; set ey $b }
+        if {$lay eq $c} { set ex 0; set ey 0 }
+        puts $fh "  LAYER $lay ;\n    RECT [format %.3f [expr {-$h-$ex}]] [format %.3f [expr {-$h-$ey}]] [format %.3f [expr {$h+$ex}]] [format %.3f [expr {$h+$ey}]] ;"
+    }
+    puts $fh "END $vname\n"
+}
+puts $fh "END LIBRARY"
+close $fh
+file rename -force $out.tmp $out

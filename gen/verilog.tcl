@@ -1,0 +1,45 @@
+# tclsh gen/verilog.tcl <out.v> — functional Verilog with specify blocks, from gen/cells.tcl
+set ::OV(root) [file dirname [file dirname [file normalize [info script]]]]
+source $::OV(root)/tech/template.tcl
+proc ov_die {msg} { puts stderr "ERROR: $msg"; exit 1 }
+source $::OV(root)/gen/cells.tcl
+set out [lindex $argv 0]
+set fh [open $out.tmp w]
+puts $fh "// [tpl lib] functional models, written by gen/verilog.tcl from gen/cells.tcl"
+puts $fh "// Supplies are ports under USE_POWER_PINS, as in the kit's libraries."
+puts $fh "`timescale 1ns / 1ps\n`default_nettype none"
+foreach c [ov_cellnames] {
+    set def [dict get $::OV_CELLS $c]
+    set ins {}; set outs {}
+    foreach p [dict get $def pins] {
+        if {[lindex $p 1] eq "input"} { lappend ins [lindex $p 0] } else { lappend outs [lindex $p 0] }
+    }
+    set kind [dict get $def kind]
+    set sup [expr {$kind eq "tap" ? {VPWR VGND} : {VPWR VGND VPB VNB}}]
+    set ports [concat $outs $ins]
+    puts $fh "\n`celldefine\nmodule [ov_full $c] ("
+    set plist {}
+    foreach p $ports { lappend plist "    $p" }
+    if {[llength $plist]} { puts $fh "[join $plist ,\n][expr {[llength $sup] ? "\n`ifdef USE_POWER_PINS\n    ," : ""}]" } else { puts $fh "`ifdef USE_POWER_PINS" }
+    puts $fh "    [join $sup {, }]\n`endif\n);"
+    foreach p $outs { puts $fh "    output $p;" }
+    foreach p $ins { puts $fh "    input  $p;" }
+    puts $fh "`ifdef USE_POWER_PINS\n    inout  [join $sup {, }];\n`else"
+    foreach s $sup { puts $fh "    [expr {[string match *GND $s] || $s eq "VNB" ? "supply0" : "supply1"}] $s;" }
+    puts $fh "`endif"
+    set f [dict get $def func]
+    if {$f ne ""} {
+        regexp {^(\S+)\s*=\s*(.*)$} $f -> o e
+        if {$e eq "1"} { set e "1'b1" } elseif {$e eq "0"} { set e "1'b0" }
+        puts $fh "    assign $o = $e;"
+        if {[llength $ins]} {
+            puts $fh "    specify"
+            foreach i $ins { foreach o $outs { puts $fh "        ($i => $o) = 0;" } }
+            puts $fh "    endspecify"
+        }
+    }
+    puts $fh "endmodule\n`endcelldefine"
+}
+puts $fh "\n`default_nettype wire"
+close $fh
+file rename -force $out.tmp $out

@@ -1,0 +1,10 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1765843200
+<< poly >>
+rect 0 34 100 60
+rect 0 210 100 298
+<< mvnfet >>
+rect 0 60 100 210
+<< end >>

@@ -1,0 +1,244 @@
+// ovtac_hv functional models, written by gen/verilog.tcl from gen/cells.tcl
+// Supplies are ports under USE_POWER_PINS, as in the kit's libraries.
+`timescale 1ns / 1ps
+`default_nettype none
+
+`celldefine
+module ovtac_hv__inv_1 (
+    Y,
+    A
+`ifdef USE_POWER_PINS
+    ,
+    VPWR, VGND, VPB, VNB
+`endif
+);
+    output Y;
+    input  A;
+`ifdef USE_POWER_PINS
+    inout  VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign Y = !A;
+    specify
+        (A => Y) = 0;
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module ovtac_hv__inv_2 (
+    Y,
+    A
+`ifdef USE_POWER_PINS
+    ,
+    VPWR, VGND, VPB, VNB
+`endif
+);
+    output Y;
+    input  A;
+`ifdef USE_POWER_PINS
+    inout  VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign Y = !A;
+    specify
+        (A => Y) = 0;
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module ovtac_hv__inv_4 (
+    Y,
+    A
+`ifdef USE_POWER_PINS
+    ,
+    VPWR, VGND, VPB, VNB
+`endif
+);
+    output Y;
+    input  A;
+`ifdef USE_POWER_PINS
+    inout  VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign Y = !A;
+    specify
+        (A => Y) = 0;
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module ovtac_hv__buf_2 (
+    X,
+    A
+`ifdef USE_POWER_PINS
+    ,
+    VPWR, VGND, VPB, VNB
+`endif
+);
+    output X;
+    input  A;
+`ifdef USE_POWER_PINS
+    inout  VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign X = A;
+    specify
+        (A => X) = 0;
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module ovtac_hv__buf_4 (
+    X,
+    A
+`ifdef USE_POWER_PINS
+    ,
+    VPWR, VGND, VPB, VNB
+`endif
+);
+    output X;
+    input  A;
+`ifdef USE_POWER_PINS
+    inout  VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign X = A;
+    specify
+        (A => X) = 0;
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module ovtac_hv__tiehi_1 (
+    HI
+`ifdef USE_POWER_PINS
+    ,
+    VPWR, VGND, VPB, VNB
+`endif
+);
+    output HI;
+`ifdef USE_POWER_PINS
+    inout  VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign HI = 1'b1;
+endmodule
+`endcelldefine
+
+`celldefine
+module ovtac_hv__tielo_1 (
+    LO
+`ifdef USE_POWER_PINS
+    ,
+    VPWR, VGND, VPB, VNB
+`endif
+);
+    output LO;
+`ifdef USE_POWER_PINS
+    inout  VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign LO = 1'b0;
+endmodule
+`endcelldefine
+
+`celldefine
+module ovtac_hv__tap_1 (
+`ifdef USE_POWER_PINS
+    VPWR, VGND
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout  VPWR, VGND;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module ovtac_hv__fill_1 (
+`ifdef USE_POWER_PINS
+    VPWR, VGND, VPB, VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout  VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module ovtac_hv__fill_2 (
+`ifdef USE_POWER_PINS
+    VPWR, VGND, VPB, VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout  VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module ovtac_hv__fill_4 (
+`ifdef USE_POWER_PINS
+    VPWR, VGND, VPB, VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout  VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+endmodule
+`endcelldefine
+
+`default_nettype wire

@@ -1,0 +1,51 @@
+# OVTAC template: the one table of fixed numbers (µm unless stated).
+# Every other file reads these values; docs/template.md is generated from this table.
+# Columns: key value unit meaning
+set ::TPL_TABLE {
+    lib          ovtac_hv   -   "library name; cells are <lib>__<cell>_<drive>"
+    site_name    ovtac_hv_site -  "the library's own SITE (CORE, symmetry Y)"
+    site_w       0.48   um  "site width = li1/met2 vertical track pitch"
+    cell_h       4.07   um  "cell height = 11 x met1 pitch"
+    m1_pitch     0.37   um  "met1 horizontal track pitch"
+    m1_offset    0.185  um  "first met1 track above the cell's lower edge"
+    li_pitch     0.48   um  "li1 vertical track pitch"
+    li_offset    0.24   um  "first li1 track right of the cell's left edge"
+    rail_w       0.48   um  "met1 rail width, centred on the cell's lower (VGND) and upper (VPWR) edge"
+    li_rail_w    0.22   um  "li1 rail width under the met1 rail, centred on the edge"
+    mcon_step    0.48   um  "rail mcon pitch (one mcon per site, at li1 track x)"
+    ndiff_y0     0.30   um  "mvndiff lower edge (nfet W counted from here)"
+    wn           0.75   um  "nfet finger width (X1 finger)"
+    pdiff_y1     3.23   um  "mvpdiff upper edge"
+    wp           1.50   um  "pfet finger width (X1 finger)"
+    nwell_y0     1.40   um  "n-well lower edge; n-well runs to the upper cell edge (shared with the flipped row)"
+    sdm_y        1.40   um  "NSDM (below) / PSDM (above) edge in logic cells; mask hints run to the cell edges"
+    tap_psdm_y1  1.02   um  "tap cell: PSDM upper edge (>= 0.38 below sdm_y: nsdm.1/psdm.1 across the abutment)"
+    tap_nsdm_y0  1.78   um  "tap cell: NSDM lower edge (>= 0.38 above sdm_y)"
+    hvntm_y1     1.235  um  "HVNTM mask-hint upper edge (ndiff top + 0.185)"
+    gate_l       0.50   um  "gate length (poly.13 MV minimum)"
+    col_sd       0.28   um  "source/drain column: 0.055 + 0.17 licon + 0.055"
+    margin_x     0.15   um  "diffusion keep-out from left/right cell edge (half of diff/tap.15a 0.30)"
+    brk_w        0.30   um  "diffusion break column (diff/tap.15a)"
+    pc_y0        1.27   um  "poly contact lower edge (middle channel)"
+    pad_y0       1.19   um  "li1 input pad lower edge"
+    pad_y1       1.52   um  "li1 input pad upper edge"
+    polybar_y0   1.22   um  "poly strap joining fingers of one input, lower edge"
+    polybar_y1   1.49   um  "poly strap upper edge"
+    hi_y         2.775  um  "upper met1 wiring channel centre (a met1 track)"
+    lo_y         0.555  um  "lower met1 wiring channel centre (a met1 track)"
+    pin_li_y0    0.28   um  "li1 pin shapes lie between pin_li_y0 ..."
+    pin_li_y1    3.25   um  "... and pin_li_y1"
+    tap_w        0.96   um  "tap_1 width (2 sites; 1 site fails diff/tap.15b against a neighbour)"
+    tap_max      30.0   um  "maximum tap-to-tap distance in a row: LU.2/LU.3 need every diffusion within 15 um of a tap"
+    drives       {1 2 4} -  "drive strengths built by adding fingers"
+}
+namespace eval tpl {}
+foreach {k v u d} $::TPL_TABLE { set ::tpl::$k $v }
+proc tpl {k} {
+    if {![info exists ::tpl::$k]} { error "template: no key '$k' in tech/template.tcl" }
+    return [set ::tpl::$k]
+}
+# sanity: the height really is 11 met1 pitches, sites are whole
+if {abs([tpl cell_h] - 11*[tpl m1_pitch]) > 1e-6} { error "template: cell_h is not 11 x m1_pitch (fix tech/template.tcl)" }
+if {abs([tpl ndiff_y0] + [tpl wn] + 0.34 - [tpl nwell_y0]) > 0.0101 && [tpl ndiff_y0] + [tpl wn] + 0.34 > [tpl nwell_y0]} {
+    error "template: ndiff too close to nwell (diff/tap.9 0.34)" }

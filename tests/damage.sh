@@ -1,0 +1,60 @@
+#!/bin/bash
+# tests/damage.sh <build> <testdir> <seed> "<logic cells>" — damaged copies built in <testdir>/damage
+# (never the real sources); each passes only if its check fails for the right reason.
+B=$1; T=$2; SEED=$3; LOGIC=($4)
+RANDOM=$SEED
+D=$T/damage; mkdir -p $D/mag $D/gds $D/ext
+MAGIC="magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
+pick() { local a=("$@"); echo ${a[$((RANDOM % ${#a[@]}))]}; }
+# 1. spacing cut below its rule: a met1 patch 0.07 um above the VGND rail (met1.2 asks 0.14)
+c=$(pick "${LOGIC[@]}")
+cp $B/mag/*.mag $D/mag/
+cat > $D/spacing.tcl <<TCL
+load $c
+box 0.6um 0.31um 0.74um 0.45um
+paint metal1
+save $c
+quit -noprompt
+TCL
+(cd $D/mag && $MAGIC $D/spacing.tcl > $D/spacing.log 2>&1)
+$MAGIC gen/drc.tcl $D/mag $D/drc_spacing.txt tapped $c > $D/drc_spacing.log 2>&1
+if grep -q "(met1.2)" $D/drc_spacing.txt; then
+  echo "damage_spacing|$c|PASS|caught by Magic DRC: $(grep -m1 met1.2 $D/drc_spacing.txt | tr -s ' ')"
+else echo "damage_spacing|$c|FAIL|Magic DRC did not report met1.2 on the cut copy: $(head -2 $D/drc_spacing.txt | tr '\n' ' ')"; fi
+cp $B/mag/*.mag $D/mag/
+# 2. the only contact of a node removed: the poly contact under an input pin
+INS=(); for x in "${LOGIC[@]}"; do case $x in *__tie*) ;; *) INS+=($x);; esac; done
+c=$(pick "${INS[@]}")
+cat > $D/contact.tcl <<TCL
+load $c
+# the input pin A: replace its poly contact by plain poly and li1 (same shapes, no cut)
+set fh [open $c.mag]; set txt [read \$fh]; close \$fh
+regexp -line {^[fr]label locali (-?\d+) (-?\d+) (-?\d+) (-?\d+) .* A$} \$txt -> x0 y0 x1 y1
+snap internal
+box \$x0 \$y0 \$x1 \$y1
+erase pc
+paint poly
+paint locali
+save $c
+quit -noprompt
+TCL
+(cd $D/mag && $MAGIC $D/contact.tcl > $D/contact.log 2>&1)
+$MAGIC gen/extract.tcl $D/mag $D/ext lvs $c > $D/contact_ext.log 2>&1
+msg=$(bash tests/lvs.sh $D/ext/$c.lvs.spice $B/lib/ovtac_hv.cdl $c $D/lvs_contact.txt 2>&1); rc=$?
+if [ $rc != 0 ] && grep -q "do not match\|Mismatch\|failed pin matching" $D/lvs_contact.txt; then
+  echo "damage_contact|$c|PASS|caught by LVS: ${msg:0:140}"
+else echo "damage_contact|$c|FAIL|LVS passed or failed for another reason: $msg"; fi
+cp $B/mag/*.mag $D/mag/
+# 3. a kit cell renamed into the library: the XOR finds it equal
+k=$(pick $(ls ${SHARED:-../shared}/reference/hvl/gds/*.gds))
+c=$(pick "${LOGIC[@]}")
+cat > $D/rename.py <<'PY'
+import pya
+ly = pya.Layout(); ly.read(src)
+ly.top_cell().name = name
+ly.write(out)
+PY
+klayout -b -r $D/rename.py -rd src=$k -rd name=$c -rd out=$D/gds/$c.gds > $D/rename.log 2>&1
+klayout -b -r gen/xor_check.py -rd "ours=$D/gds/$c.gds" -rd "kit=$(ls ${SHARED:-../shared}/reference/hvl/gds/*.gds | tr '\n' ' ') $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds" -rd report=$D/xor.txt > $D/xor.log 2>&1
+if grep -q "^EQUAL $c " $D/xor.txt; then echo "damage_xor|$c|PASS|caught by XOR: $(cat $D/xor.txt) ($(basename $k) renamed)"
+else echo "damage_xor|$c|FAIL|XOR did not find $(basename $k) renamed to $c: $(cat $D/xor.txt)"; fi

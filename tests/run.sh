@@ -1,0 +1,107 @@
+#!/bin/bash
+# tests/run.sh — every check of the library; last line "N passed, N failed".
+# SEED=<n> picks the damaged cells (printed); default: from the clock.
+cd "$(dirname "$0")/.."
+B=$PWD/build; T=$B/test
+SEED=${SEED:-$(date +%s)}
+RANDOM=$SEED
+NP=$(nproc)
+MAGIC="magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+T0=$(date +%s.%N)
+ST=$T0
+stage() { local now=$(date +%s.%N); printf '== stage %-28s %6.1f s\n' "$1" "$(echo "$now - $ST" | bc)"; ST=$now; }
+rec() { echo "$1|$2|$3|$4" >> $T/res/global.res; }
+
+echo "OVTAC test run, seed $SEED, $NP cores"
+rm -rf build && make -s all >/tmp/ovtac_build.$$ 2>&1 || { cat /tmp/ovtac_build.$$; echo "build failed"; echo "0 passed, 1 failed"; exit 1; }
+rm -f /tmp/ovtac_build.$$
+mkdir -p $T/res $T/log $T/drc $T/lvs $T/damage
+stage "build (all cells, views)"
+CELLS=$(gen/cells.sh)
+LOGIC=$(for c in $CELLS; do case $c in *__tap_*|*__fill_*) ;; *) echo $c;; esac; done)
+TAP=$(for c in $CELLS; do case $c in *__tap_*) echo $c;; esac; done)
+
+# ---- per-cell: Magic DRC between taps, KLayout deck, LVS
+printf '%s\n' $CELLS | xargs -P $NP -I{} bash tests/cell_checks.sh {} $B $T
+stage "per-cell DRC, KLayout, LVS"
+
+# ---- abutment array: Magic (from .mag) and KLayout (assembled from the per-cell GDS)
+$MAGIC gen/drc.tcl $B/mag $T/drc/array.magic.txt array $CELLS > $T/log/array.drc.log 2>&1 &
+klayout -b -r gen/array_gds.py -rd gdsdir=$B/gds -rd "cells=$CELLS" -rd tapmax=$(tclsh <<<'source tech/template.tcl; puts [tpl tap_max]') -rd out=$T/array.gds > $T/log/array_gds.log 2>&1 \
+  && bash tests/klayout_drc.sh $T/array.gds ovtac_array $T/drc/array.lyrdb > $T/log/array.kl.log 2>&1
+klrc=$?
+wait
+n=$(awk '$1=="array"{print $2}' $T/drc/array.magic.txt 2>/dev/null)
+[ "$n" = 0 ] && rec magic_drc_array all PASS "0 errors, 3 rows, middle flipped" || rec magic_drc_array all FAIL "${n:-no report} errors: $(sed -n 2,4p $T/drc/array.magic.txt 2>/dev/null | tr '\n' ';')"
+[ $klrc = 0 ] && rec klayout_drc_array all PASS "$(tail -1 $T/log/array.kl.log)" || rec klayout_drc_array all FAIL "$(tail -1 $T/log/array.kl.log)"
+stage "abutment array DRC"
+
+# ---- XOR against every kit cell
+KIT="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds $(ls ${SHARED:-../shared}/reference/hvl/gds/*.gds | tr '\n' ' ')"
+klayout -b -r gen/xor_check.py -rd "ours=$(for c in $CELLS; do echo -n "$B/gds/$c.gds "; done)" -rd "kit=$KIT" -rd report=$T/xor.txt > $T/log/xor.log 2>&1
+for c in $CELLS; do
+  l=$(grep " $c " $T/xor.txt; grep " $c\$" $T/xor.txt)
+  case "$l" in differs*) rec xor $c PASS "$l";; *) rec xor $c FAIL "${l:-no XOR result}";; esac
+done
+stage "XOR against kit cells"
+
+# ---- tie cells: DC and 20 fF on the extracted netlist, tt and ss
+$MAGIC gen/extract.tcl $B/mag $B/ext pex ovtac_hv__tiehi_1 ovtac_hv__tielo_1 > $T/log/pex.log 2>&1
+bash tests/tie.sh $B/ext $T/tie > $T/tie.txt 2>&1
+for c in tiehi tielo; do
+  cell=ovtac_hv__${c}_1
+  k=$([ $c = tiehi ] && echo hi || echo lo)
+  if [ "$(grep -c "^tie .* ${k}_.* ok" $T/tie.txt)" = 6 ]; then rec tie_dc $cell PASS "6/6 within 50 mV (tt, ss)"
+  else rec tie_dc $cell FAIL "$(grep -v ' ok$' $T/tie.txt | grep -m2 "$k\|did not" | tr '\n' ';')"; fi
+done
+stage "tie DC / load test"
+
+# ---- committed views equal the regenerated ones
+for f in lib/ovtac_hv.lef lib/ovtac_hv.cdl lib/ovtac_hv.v lib/ovtac_hv.tlef docs/template.md README.md; do
+  g=$B/lib/$(basename $f); [ $f = docs/template.md ] && g=$B/docs/template.md; [ $f = README.md ] && g=$B/README.md
+  if cmp -s $f $g; then rec views_equal $f PASS "equal to regenerated $g"
+  else rec views_equal $f FAIL "differs from regenerated $g: $(diff $f $g 2>&1 | head -3 | tr '\n' ' ') (run make lib)"; fi
+done
+# ---- OpenROAD reads the tech LEF and the cell LEF without error or warning
+cat > $T/read_lef.tcl <<TCL
+read_lef -tech $B/lib/ovtac_hv.tlef
+read_lef -library $B/lib/ovtac_hv.lef
+puts "MASTERS [llength [[[ord::get_db] getLibs] getMasters]]"
+exit
+TCL
+openroad -no_init -exit $T/read_lef.tcl > $T/log/read_lef.log 2>&1
+if grep -q "MASTERS $(echo $CELLS | wc -w)" $T/log/read_lef.log && ! grep -q "\[WARNING\|\[ERROR" $T/log/read_lef.log; then
+  rec openroad_lef all PASS "$(echo $CELLS | wc -w) masters, no warning"
+else rec openroad_lef all FAIL "$(grep -m3 'WARNING\|ERROR' $T/log/read_lef.log | tr '\n' ';')"; fi
+stage "views"
+
+# ---- damage: each must be caught by its check, for the right reason
+bash tests/damage.sh $B $T $SEED "$LOGIC" >> $T/res/global.res
+stage "damage cases"
+
+# ---- table and summary
+cat $T/res/*.res > $T/results.txt
+python3 - $T/results.txt <<'PY'
+import sys, collections
+rows = [l.rstrip("\n").split("|", 3) for l in open(sys.argv[1]) if l.strip()]
+checks = []; cells = []
+for ch, c, r, m in rows:
+    if ch not in checks: checks.append(ch)
+    if c not in cells: cells.append(c)
+res = {(r[0], r[1]): r[2] for r in rows}
+percell = [c for c in cells if c.startswith("ovtac_hv__")]
+pc_checks = [ch for ch in checks if any((ch, c) in res for c in percell)]
+w = max(len(c) for c in percell) if percell else 10
+print("\n%-*s %s" % (w, "cell", " ".join("%-11s" % ch[:11] for ch in pc_checks)))
+for c in percell:
+    print("%-*s %s" % (w, c, " ".join("%-11s" % res.get((ch, c), "-") for ch in pc_checks)))
+print()
+for ch, c, r, m in rows:
+    if not c.startswith("ovtac_hv__") or r != "PASS" or ch.startswith("damage"):
+        print("%-5s %-18s %-28s %s" % (r, ch, c, m[:160]))
+PY
+P=$(grep -c '|PASS|' $T/results.txt); F=$(grep -c '|FAIL|' $T/results.txt)
+printf 'total wall time %.1f s\n' "$(echo "$(date +%s.%N) - $T0" | bc)"
+echo "$P passed, $F failed"
+[ "$F" = 0 ]

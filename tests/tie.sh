@@ -1,0 +1,69 @@
+#!/bin/bash
+# tests/tie.sh <pex-dir> <outdir> : DC and load test of TIEHI/TIELO on their extracted netlists
+# (parasitic C), at tt 27 C 3.3 V and ss 125 C 3.0 V (libs.tech/combined/sky130.lib.spice).
+# Pass: output within 50 mV of its rail while sourcing 10 uA and while sinking 10 uA (DC),
+# and, driving 20 fF, within 50 mV of its rail 200 ns after the supply ramps up in 10 ns.
+ext=$1; out=$2; mkdir -p "$out"
+lib=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
+[ -r "$lib" ] || { echo "tie: model file $lib missing (set PDK_ROOT)"; exit 1; }
+fail=0
+for corner in "tt 27 3.3" "ss 125 3.0"; do
+  set -- $corner; c=$1; T=$2; V=$3
+  deck=$out/tie_$c.sp
+  cat > $deck.tmp <<SP
+* tie cells, corner $c $T C $V V
+.lib $lib $c
+.include $ext/ovtac_hv__tiehi_1.pex.spice
+.include $ext/ovtac_hv__tielo_1.pex.spice
+.temp $T
+.option noinit
+VDD vdd 0 DC $V
+* DC: 4 copies, each with its own load current
+Xh1 hi1 0 vdd 0 vdd ovtac_hv__tiehi_1
+Ih1 hi1 0 DC 10u
+Xh2 hi2 0 vdd 0 vdd ovtac_hv__tiehi_1
+Ih2 0 hi2 DC 10u
+Xl1 lo1 0 vdd 0 vdd ovtac_hv__tielo_1
+Il1 vdd lo1 DC 10u
+Xl2 lo2 0 vdd 0 vdd ovtac_hv__tielo_1
+Il2 lo2 0 DC 10u
+* transient: supply ramp, 20 fF loads
+VR vr 0 PWL(0 0 10n $V)
+Xh3 hi3 0 vr 0 vr ovtac_hv__tiehi_1
+Ch3 hi3 0 20f
+Xl3 lo3 0 vr 0 vr ovtac_hv__tielo_1
+Cl3 lo3 0 20f
+.control
+op
+echo RESULT dc_hi_source $V-v(hi1)
+print $V-v(hi1) $V-v(hi2) v(lo1) v(lo2)
+let e1 = $V - v(hi1)
+let e2 = $V - v(hi2)
+let e3 = v(lo1)
+let e4 = v(lo2)
+echo "MEAS hi_source10u \$&e1"
+echo "MEAS hi_sink10u \$&e2"
+echo "MEAS lo_sink10u \$&e3"
+echo "MEAS lo_source10u \$&e4"
+tran 0.1n 210n
+meas tran vh FIND v(hi3) AT=210n
+meas tran vl FIND v(lo3) AT=210n
+let e5 = $V - vh
+let e6 = vl
+echo "MEAS hi_20fF \$&e5"
+echo "MEAS lo_20fF \$&e6"
+quit
+.endc
+.end
+SP
+  mv $deck.tmp $deck
+  ngspice -b $deck > $out/tie_$c.log 2>&1
+  n=$(grep -c '^MEAS ' $out/tie_$c.log)
+  if [ "$n" != 6 ]; then echo "tie $c: simulation did not give 6 results (see $out/tie_$c.log)"; fail=1; continue; fi
+  while read -r _ name val; do
+    ok=$(awk -v v="$val" 'BEGIN{print (v<0.05 && v>-0.05)?1:0}')
+    printf 'tie %s %-14s %.4f V from rail %s\n' $c $name $val $([ $ok = 1 ] && echo ok || echo FAIL)
+    [ $ok = 1 ] || fail=1
+  done < <(grep '^MEAS ' $out/tie_$c.log)
+done
+exit $fail

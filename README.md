@@ -1,0 +1,115 @@
+# OVTAC — thick-oxide standard cells for SKY130 asynchronous logic
+
+`ovtac_hv` is a 3.3 V standard-cell library for sky130A built only from the kit's
+`sky130_fd_pr__nfet_g5v0d10v5` / `sky130_fd_pr__pfet_g5v0d10v5` devices (L = 0.5 µm), made for
+delay-insensitive, 4-phase return-to-zero dual-rail logic in an always-on 3.3 V domain.
+Every cell is generated: hand-drawn leaves (`leaves/*.mag`: one n/p finger pair per topology,
+source/drain columns, the rail-and-well piece and the tap body) are tiled by drive, wired and
+labelled by Tcl procedures run in `magic -dnull -noconsole` (`gen/`), which write the .mag, GDS and
+LEF. The CDL comes from separate transistor templates (`topologies/`), never from the layout.
+
+## Two commands
+
+```
+make         # build every cell and view into build/ (tools on PATH, kit under $PDK_ROOT)
+make test    # rebuild, then every check; the last line is "N passed, N failed"
+```
+
+Also: `make cell CELL=ovtac_hv__inv_2` builds one cell; `make lib` copies the regenerated views
+(`lib/ovtac_hv.lef .cdl .v .tlef`, `docs/template.md`, this README's tables) over the committed ones.
+`.ci/run` runs `make test`.
+
+## Where things are
+
+| folder | what |
+|---|---|
+| `tech/template.tcl` | the template table (below); `tech/layers.tcl` routing-layer rules for the tech LEF |
+| `leaves/` | hand-drawn leaves (`fp_np/fp_n/fp_p` finger pairs, `sdc_*`/`sd_*` source-drain columns, `rail`, `tap`) |
+| `gen/` | `cells.tcl` (one definition per cell: function, pins, columns, routes), `tile.tcl` (tiler), `build.tcl` (one cell → mag/gds/lef), view writers (`cdl.tcl`, `verilog.tcl`, `tlef.tcl`, `leflib.tcl`, `docs.tcl`), checks (`drc.tcl`, `extract.tcl`, `array_gds.py`, `xor_check.py`) |
+| `topologies/` | transistor templates that write the CDL |
+| `lib/` | committed `ovtac_hv.lef`, `.cdl`, `.v`, `.tlef` |
+| `tests/` | `run.sh` (the runner), `lvs.sh`, `tie.sh`, damage cases |
+| `build/` | everything generated (git-ignored): `build/gds/<cell>.gds`, `build/mag`, `build/lef`, reports |
+
+A cell's views from its name: `build/{mag,gds,lef}/<cell>.*`, its entry in `lib/ovtac_hv.{lef,cdl,v}`,
+its definition in `gen/cells.tcl` and its devices in `topologies/`.
+
+## Template
+
+Generated from `tech/template.tcl` (also in `docs/template.md`):
+
+<!-- template:begin -->
+| key | value | unit | meaning |
+|---|---|---|---|
+| `lib` | ovtac_hv | - | library name; cells are <lib>__<cell>_<drive> |
+| `site_name` | ovtac_hv_site | - | the library's own SITE (CORE, symmetry Y) |
+| `site_w` | 0.48 | um | site width = li1/met2 vertical track pitch |
+| `cell_h` | 4.07 | um | cell height = 11 x met1 pitch |
+| `m1_pitch` | 0.37 | um | met1 horizontal track pitch |
+| `m1_offset` | 0.185 | um | first met1 track above the cell's lower edge |
+| `li_pitch` | 0.48 | um | li1 vertical track pitch |
+| `li_offset` | 0.24 | um | first li1 track right of the cell's left edge |
+| `rail_w` | 0.48 | um | met1 rail width, centred on the cell's lower (VGND) and upper (VPWR) edge |
+| `li_rail_w` | 0.22 | um | li1 rail width under the met1 rail, centred on the edge |
+| `mcon_step` | 0.48 | um | rail mcon pitch (one mcon per site, at li1 track x) |
+| `ndiff_y0` | 0.30 | um | mvndiff lower edge (nfet W counted from here) |
+| `wn` | 0.75 | um | nfet finger width (X1 finger) |
+| `pdiff_y1` | 3.23 | um | mvpdiff upper edge |
+| `wp` | 1.50 | um | pfet finger width (X1 finger) |
+| `nwell_y0` | 1.40 | um | n-well lower edge; n-well runs to the upper cell edge (shared with the flipped row) |
+| `sdm_y` | 1.40 | um | NSDM (below) / PSDM (above) edge in logic cells; mask hints run to the cell edges |
+| `tap_psdm_y1` | 1.02 | um | tap cell: PSDM upper edge (>= 0.38 below sdm_y: nsdm.1/psdm.1 across the abutment) |
+| `tap_nsdm_y0` | 1.78 | um | tap cell: NSDM lower edge (>= 0.38 above sdm_y) |
+| `hvntm_y1` | 1.235 | um | HVNTM mask-hint upper edge (ndiff top + 0.185) |
+| `gate_l` | 0.50 | um | gate length (poly.13 MV minimum) |
+| `col_sd` | 0.28 | um | source/drain column: 0.055 + 0.17 licon + 0.055 |
+| `margin_x` | 0.15 | um | diffusion keep-out from left/right cell edge (half of diff/tap.15a 0.30) |
+| `brk_w` | 0.30 | um | diffusion break column (diff/tap.15a) |
+| `pc_y0` | 1.27 | um | poly contact lower edge (middle channel) |
+| `pad_y0` | 1.19 | um | li1 input pad lower edge |
+| `pad_y1` | 1.52 | um | li1 input pad upper edge |
+| `polybar_y0` | 1.22 | um | poly strap joining fingers of one input, lower edge |
+| `polybar_y1` | 1.49 | um | poly strap upper edge |
+| `hi_y` | 2.775 | um | upper met1 wiring channel centre (a met1 track) |
+| `lo_y` | 0.555 | um | lower met1 wiring channel centre (a met1 track) |
+| `pin_li_y0` | 0.28 | um | li1 pin shapes lie between pin_li_y0 ... |
+| `pin_li_y1` | 3.25 | um | ... and pin_li_y1 |
+| `tap_w` | 0.96 | um | tap_1 width (2 sites; 1 site fails diff/tap.15b against a neighbour) |
+| `tap_max` | 30.0 | um | maximum tap-to-tap distance in a row: LU.2/LU.3 need every diffusion within 15 um of a tap |
+| `drives` | 1 2 4 | - | drive strengths built by adding fingers |
+<!-- template:end -->
+
+Cell anatomy (bottom to top): VGND met1 rail on the lower edge; mvndiff 0.30–1.05 (nfet fingers
+W 0.75); the middle channel with poly contacts and li1 input pads at 1.19–1.52; n-well from 1.40;
+mvpdiff 1.73–3.23 (pfet fingers W 1.5); VPWR rail on the upper edge. Gates are 0.5 µm poly
+columns, source/drain columns 0.28 µm. Outputs are vertical li1 strips, inputs li1 pads; internal
+nets use li1 in the middle channel or met1 on the tracks at 0.555 and 2.775. Cells carry no taps:
+`tap_1` (2 sites) is placed at row ends and at most every 30 µm (LU.2/LU.3: 15 µm to a tap).
+HVI, HVNTM, NSDM and PSDM are written as mask hints running to the cell edges, so cells streamed
+separately and abutted by a router stay clean.
+
+## Cells
+
+Widths are measured from the generated LEF; the kit's are from `../shared/reference/hvl_reference.csv`.
+
+<!-- cells:begin -->
+| cell | function | sites | width µm | area µm² | kit hvl cell | kit width µm |
+|---|---|---|---|---|---|---|
+| `ovtac_hv__inv_1` | Y = !A | 3 | 1.440 | 5.861 | inv_1 | 1.44 |
+| `ovtac_hv__inv_2` | Y = !A | 5 | 2.400 | 9.768 | inv_2 | 2.4 |
+| `ovtac_hv__inv_4` | Y = !A | 8 | 3.840 | 15.629 | inv_4 | 3.84 |
+| `ovtac_hv__buf_2` | X = A | 7 | 3.360 | 13.675 | buf_2 | 3.36 |
+| `ovtac_hv__buf_4` | X = A | 10 | 4.800 | 19.536 | buf_4 | 4.8 |
+| `ovtac_hv__tiehi_1` | HI = 1 | 7 | 3.360 | 13.675 | conb_1 | 2.4 |
+| `ovtac_hv__tielo_1` | LO = 0 | 7 | 3.360 | 13.675 | conb_1 | 2.4 |
+| `ovtac_hv__tap_1` | tap | 2 | 0.960 | 3.907 | (tapvpwrvgnd_1 not in hvl) | — |
+| `ovtac_hv__fill_1` | fill | 1 | 0.480 | 1.954 | fill_1 | 0.48 |
+| `ovtac_hv__fill_2` | fill | 2 | 0.960 | 3.907 | fill_2 | 0.96 |
+| `ovtac_hv__fill_4` | fill | 4 | 1.920 | 7.814 | fill_4 | 1.92 |
+<!-- cells:end -->
+
+How drives are built: X2 and X4 add finger pairs (2 and 4 fingers of Wn 0.75 / Wp 1.5, gates
+strapped in poly). BUF_2/BUF_4 are a one-finger input inverter driving 2/4 output fingers.
+TIEHI/TIELO hold their output with two fingers (one 1.5 µm pfet gave 70 mV at ss 125 °C and 10 µA,
+over the 50 mV mark) and a one-finger keeper on the other device's gate; the kit has one `conb_1`
+(2.4 µm) giving both HI and LO.
