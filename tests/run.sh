@@ -76,6 +76,19 @@ if grep -q "MASTERS $(echo $CELLS | wc -w)" $T/log/read_lef.log && ! grep -q "\[
 else rec openroad_lef all FAIL "$(grep -m3 'WARNING\|ERROR' $T/log/read_lef.log | tr '\n' ';')"; fi
 stage "views"
 
+# ---- bad input: one clear ERROR line naming the thing, non-zero exit, nothing left behind
+for bad in ovtac_hv__inv_3:drive ovtac_hv__nand9_1:cell; do
+  c=${bad%%:*}; what=${bad##*:}
+  out=$(make -s cell CELL=$c 2>&1); rc=$?
+  if [ $rc != 0 ] && echo "$out" | grep -q "^ERROR: unknown $what .*$c" && [ ! -e $B/mag/$c.mag ]; then
+    rec bad_input "CELL=$c" PASS "$(echo "$out" | grep -m1 ERROR | cut -c1-90)"
+  else rec bad_input "CELL=$c" FAIL "rc=$rc: $out"; fi
+done
+out=$(PATH=/usr/bin:/bin make -s tools 2>&1); rc=$?
+if [ $rc != 0 ] && echo "$out" | grep -q "^ERROR: tool '.*' not on PATH"; then rec bad_input missing_tool PASS "$out"
+else rec bad_input missing_tool FAIL "rc=$rc: $out"; fi
+stage "bad input"
+
 # ---- damage: each must be caught by its check, for the right reason
 bash tests/damage.sh $B $T $SEED "$LOGIC" >> $T/res/global.res
 stage "damage cases"
