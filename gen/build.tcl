@@ -5,6 +5,7 @@ set ::OV(root) [file dirname [file dirname [file normalize [info script]]]]
 source $::OV(root)/tech/template.tcl
 source $::OV(root)/gen/tile.tcl
 source $::OV(root)/gen/cells.tcl
+if {[catch {
 set args [lrange $argv [lsearch -exact $argv [info script]] end]
 set full [lindex $argv end-1]
 set ::OV(out) [file normalize [lindex $argv end]]
@@ -25,7 +26,7 @@ file delete -force $tmp; file mkdir $tmp
 cd $tmp
 set kind [dict get $def kind]
 switch -- $kind {
-    logic { ov_cell $full [dict get $def cols] [dict get $def routes] [dict get $def pins] }
+    logic { ov_cell $full [dict get $def cols] [dict get $def pins]; puts "ROUTES $::OV(route,$full)" }
     tap   { ov_tap $full }
     fill  { ov_fill $full [dict get $def cols] }
 }
@@ -49,4 +50,9 @@ file rename -force $tmp/$full.gds $::OV(out)/gds/$full.gds
 file rename -force $tmp/$full.lef $::OV(out)/lef/$full.lef
 cd $::OV(out)
 file delete -force $tmp
+} err]} {
+    puts stderr "ERROR: building [lindex $argv end-1]: $err"
+    if {[info exists ::env(OV_DEBUG)]} { puts stderr $::errorInfo }
+    exit 1
+}
 quit -noprompt

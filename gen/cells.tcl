@@ -1,8 +1,8 @@
 # OVTAC cell definitions: one entry per cell, from which every view is written.
-# name  {kind function pins columns routes}
+# name  {kind function pins columns}
 #   kind: logic | tap | fill ; function: Verilog expression of the output(s) or {} ;
 #   pins: {NAME dir} in port order (supplies are added: VGND VNB VPB VPWR).
-#   columns/routes: see gen/tile.tcl.
+#   columns: see gen/tile.tcl (nets are joined by the tiler's channel router).
 proc ov_inv_cols {n} {
     set c {{c VGND VPWR}}
     for {set i 0} {$i < $n} {incr i} {
@@ -26,22 +26,60 @@ proc ov_buf_cols {n1 n2} {
     return $c
 }
 
+# output inverter of a compound gate: starts right after a {c VGND VPWR} column and adds d fingers
+proc ov_tail {in out d} {
+    set c {}
+    for {set i 0} {$i < $d} {incr i} {
+        lappend c [list g $in]
+        lappend c [expr {$i % 2 == 0 ? [list c $out $out] : {c VGND VPWR}}]
+    }
+    return $c
+}
+# the same, leftwards (mirror), for cells whose {c VGND VPWR} column is on the left
+proc ov_tail_left {in out d} { return [concat [lreverse [ov_tail $in $out $d]] {{c VGND VPWR}}] }
+
 set ::OV_CELLS [dict create]
-proc ov_def {name kind func pins cols routes} {
-    dict set ::OV_CELLS $name [dict create kind $kind func $func pins $pins cols $cols routes $routes]
+proc ov_def {name kind func pins cols} {
+    dict set ::OV_CELLS $name [dict create kind $kind func $func pins $pins cols $cols]
 }
 foreach d {1 2 4} {
-    # fingers share the input by a poly strap; X4's two output strips join on met1 (lo track)
-    ov_def inv_$d logic {Y = !A} {{A input} {Y output}} [ov_inv_cols $d] [expr {$d > 2 ? {{A poly} {Y lo}} : {{A poly}}}]
+    ov_def inv_$d logic {Y = !A} {{A input} {Y output}} [ov_inv_cols $d]
 }
-ov_def buf_2 logic {X = A} {{A input} {X output}} [ov_buf_cols 1 2] {{A poly} {n1 poly} {n1 hi}}
-ov_def buf_4 logic {X = A} {{A input} {X output}} [ov_buf_cols 1 4] {{A poly} {n1 poly} {n1 hi} {X lo}}
+ov_def buf_2 logic {X = A} {{A input} {X output}} [ov_buf_cols 1 2]
+ov_def buf_4 logic {X = A} {{A input} {X output}} [ov_buf_cols 1 4]
 ov_def tiehi_1 logic {HI = 1} {{HI output}} \
-    {{c VGND x} {g HI n} {c n0 VPWR} {g n0 p} {c x HI} {g n0 p} {c x VPWR}} {{n0 poly} {n0 lo} {HI hi}}
+    {{c VGND x} {g HI n} {c n0 VPWR} {g n0 p} {c x HI} {g n0 p} {c x VPWR}}
 ov_def tielo_1 logic {LO = 0} {{LO output}} \
-    {{c x VPWR} {g LO p} {c VGND p0} {g p0 n} {c LO x} {g p0 n} {c VGND x}} {{p0 poly} {p0 hi} {LO lo}}
-ov_def tap_1 tap {} {} {} {}
-foreach s {1 2 4} { ov_def fill_$s fill {} {} $s {} }
+    {{c x VPWR} {g LO p} {c VGND p0} {g p0 n} {c LO x} {g p0 n} {c VGND x}}
+# OR2: NOR2 (A, B) then the output inverter sharing the rail column
+foreach d {1 2} {
+    ov_def or2_$d logic {X = A | B} {{A input} {B input} {X output}} \
+        [concat {{c VGND n0} {g A} {c n0 -} {g B} {c VGND VPWR}} [ov_tail n0 X $d]]
+}
+# AO21: AOI21, a diffusion break, the output inverter
+foreach d {1 2 4} {
+    ov_def ao21_$d logic {X = (A1 & A2) | B1} {{A1 input} {A2 input} {B1 input} {X output}} \
+        [concat {{c n0 m} {g A1} {c - VPWR} {g A2} {c VGND m} {g B1} {c n0 n0} {b} {c VGND VPWR}} [ov_tail n0 X $d]]
+}
+# AO22: AOI22 (gate order A1 A2 B2 B1), a diffusion break, the output inverter
+foreach d {1 2} {
+    ov_def ao22_$d logic {X = (A1 & A2) | (B1 & B2)} {{A1 input} {A2 input} {B1 input} {B2 input} {X output}} \
+        [concat {{c n0 m} {g A1} {c - VPWR} {g A2} {c VGND m} {g B2} {c - n0} {g B1} {c n0 m} {b} {c VGND VPWR}} [ov_tail n0 X $d]]
+}
+# C2: Muller C-element, AO222 with Q fed back: one-row AOI222 (gate order A Q Q B A B) whose
+# last column is shared with the output inverter. Static CMOS, no keeper.
+foreach d {1 2 4} {
+    ov_def c2_$d logic {Q = C(A, B)} {{A input} {B input} {Q output}} \
+        [concat {{c n0 VPWR} {g A} {c - p1} {g Q} {c VGND p2} {g Q} {c - n0} {g B} {c n0 p2} {g A} {c - p1} {g B} {c VGND VPWR}} [ov_tail n0 Q $d]]
+}
+# C2R: C2 with active-low reset: RESET_B in series with the pull-down network and a pfet from
+# VPWR to the internal node; the output inverter on the left.
+foreach d {1 2} {
+    ov_def c2r_$d logic {Q = C(A, B), RESET_B} {{A input} {B input} {RESET_B input} {Q output}} \
+        [concat [ov_tail_left n0 Q $d] {{g RESET_B} {c r n0} {g Q} {c - p2} {g A} {c n0 p1} {g A} {c - VPWR} {g B} {c r p1} {g Q} {c - p2} {g B} {c n0 n0}}]
+}
+ov_def tap_1 tap {} {} {}
+foreach s {1 2 4} { ov_def fill_$s fill {} {} $s }
 
 proc ov_cellnames {} { return [dict keys $::OV_CELLS] }
 proc ov_full {c} { return "[tpl lib]__$c" }

@@ -11,6 +11,7 @@ addpath $magdir
 drc style drc(full)
 drc off
 snap internal
+set ::H [expr {round([tpl cell_h]*200)}]
 set tap [tpl lib]__tap_1
 proc cellw {c} {
     load $c -silent
@@ -18,9 +19,8 @@ proc cellw {c} {
     return [lindex $b 2]
 }
 proc place {c x y {flip 0}} {
-    set ypt [expr {$flip ? "[expr {$y + 814}]i" : "${y}i"}]
     box ${x}i ${y}i ${x}i ${y}i
-    if {$flip} { getcell $c v child 0 0 parent ${x}i [expr {$y+814}]i } else { getcell $c child 0 0 parent ${x}i ${y}i }
+    if {$flip} { getcell $c v child 0 0 parent ${x}i [expr {$y+$::H}]i } else { getcell $c child 0 0 parent ${x}i ${y}i }
 }
 proc count_drc {top} {
     load $top
@@ -35,10 +35,11 @@ proc count_drc {top} {
 }
 set out [open $report.tmp w]
 set tw [cellw $tap]
+foreach c $cells { set W($c) [cellw $c] }
 set total 0
 if {$mode eq "tapped"} {
     foreach c $cells {
-        set w [cellw $c]
+        set w $W($c)
         set top drc_$c
         load $top -silent
         place $tap 0 0
@@ -56,19 +57,16 @@ if {$mode eq "tapped"} {
     load $top -silent
     set maxgap [expr {round([tpl tap_max]*200) - 2*$tw}]
     for {set r 0} {$r < 3} {incr r} {
-        set y [expr {$r*814}]
         set flip [expr {$r == 1}]
-        if {$flip} { set y 0; set base [expr {$r*814}] } else { set base [expr {$r*814}] }
+        set base [expr {$r*$::H}]
         set x 0
         place $tap $x $base $flip; set x [expr {$x+$tw}]; set run 0
         foreach c $cells {
-            set w [cellw $c]
+            set w $W($c)
             if {$run + $w > $maxgap} { place $tap $x $base $flip; set x [expr {$x+$tw}]; set run 0 }
-            load $top
             place $c $x $base $flip
             set x [expr {$x+$w}]; set run [expr {$run+$w}]
         }
-        load $top
         place $tap $x $base $flip
     }
     lassign [count_drc $top] n why

@@ -5,8 +5,7 @@
 #   c NNET PNET      a source/drain column: NET = contacted to that net, '-' plain diffusion,
 #                    'x' no diffusion. VGND/VPWR go straight to the rails.
 #   b                a diffusion break
-# and a list of routes {NET channel}: poly (strap between fingers), mid (li1 in the middle
-# channel), hi / lo (met1 on the upper / lower wiring track).
+# Nets are joined automatically (see ov_route below).
 # A cell may hold several gates: the column list simply carries all of them.
 
 set ::OV(contacts) {mvndc mvpdc mvpsc mvnsc mcon pc}
@@ -114,13 +113,124 @@ proc ov_new {name} {
     snap internal
 }
 
-proc ov_outfirst {a b} {
-    set ka [expr {[lindex $a 0] eq "g"}]; set kb [expr {[lindex $b 0] eq "g"}]
-    return [expr {$ka - $kb}]
+# ---------------------------------------------------------------------------------------------
+# The tiler proper. Nets with more than one terminal (contact strips, input pads) are joined by
+# a small channel router: each net gets one channel -- li1 across the middle channel ("mid") or
+# one met1 track (index k, y = m1_offset + k*m1_pitch) -- chosen so that li1 (li.3 0.17) and met1
+# (met1.2 0.14) spacings hold; terminals reach the channel with li1 extensions in their column.
+# Fingers of one input next to each other share a poly strap and one poly contact.
+
+proc ov_dapp {stVar k1 k2 val} {
+    upvar 1 $stVar st
+    set cur {}
+    if {[dict exists $st $k1 $k2]} { set cur [dict get $st $k1 $k2] }
+    lappend cur $val
+    dict set st $k1 $k2 $cur
 }
 
-# the tiler proper
-proc ov_cell {name cols routes pins} {
+proc ov_gap_ok {a0 a1 b0 b1 s} {
+    return [expr {$a1 + $s <= $b0 + 1e-6 || $b1 + $s <= $a0 + 1e-6}]
+}
+
+# li1 intervals in column j, other than net $net: {y0 y1}
+proc ov_occ {st j net} {
+    set out {}
+    foreach f [dict get $st fixed $j] { lassign $f y0 y1 n; if {$n ne $net} { lappend out [list $y0 $y1] } }
+    dict for {tid t} [dict get $st terms] {
+        lassign $t col n y0 y1
+        if {$col == $j && $n ne $net} { lappend out [list $y0 $y1] }
+    }
+    foreach m [dict get $st mids] {
+        lassign $m ja jb n
+        if {$j >= $ja && $j <= $jb && $n ne $net} { lappend out [list [tpl pad_y0] [tpl pad_y1]] }
+    }
+    return $out
+}
+
+# try to put $net on channel $ch; return the new state or "" if it does not fit
+proc ov_chan_y {ch} {
+    if {$ch eq "mid"} { return [list [tpl pad_y0] [tpl pad_y1]] }
+    set y [expr {[tpl m1_offset] + $ch*[tpl m1_pitch]}]
+    return [list [expr {$y-0.085}] [expr {$y+0.085}]]
+}
+# can terminal $tid of $net reach channel $ch with an li1 extension in its column?
+proc ov_reach {st net tid ch} {
+    lassign [ov_chan_y $ch] e0 e1
+    lassign [dict get $st terms $tid] col n y0 y1 kind
+    set y0 [expr {min($y0,$e0)}]; set y1 [expr {max($y1,$e1)}]
+    foreach o [ov_occ $st $col $net] { if {![ov_gap_ok $y0 $y1 {*}$o 0.17]} { return 0 } }
+    return 1
+}
+proc ov_try {st net ch {tids {}}} {
+    if {$tids eq ""} { set tids [dict get $st nets $net] }
+    set cols {}
+    foreach tid $tids { lappend cols [lindex [dict get $st terms $tid] 0] }
+    set ja [tcl::mathfunc::min {*}$cols]; set jb [tcl::mathfunc::max {*}$cols]
+    if {$ch eq "mid"} { set e0 [tpl pad_y0]; set e1 [tpl pad_y1] } else {
+        set y [expr {[tpl m1_offset] + $ch*[tpl m1_pitch]}]
+        set e0 [expr {$y-0.085}]; set e1 [expr {$y+0.085}]
+    }
+    # terminals reach the channel
+    foreach tid $tids {
+        lassign [dict get $st terms $tid] col n y0 y1 kind
+        set y0 [expr {min($y0,$e0)}]; set y1 [expr {max($y1,$e1)}]
+        foreach o [ov_occ $st $col $net] {
+            if {![ov_gap_ok $y0 $y1 {*}$o 0.17]} { return "" }
+        }
+        dict set st terms $tid [list $col $n $y0 $y1 $kind]
+    }
+    if {$ch eq "mid"} {
+        for {set j $ja} {$j <= $jb} {incr j} {
+            foreach o [ov_occ $st $j $net] { if {![ov_gap_ok $e0 $e1 {*}$o 0.17]} { return "" } }
+        }
+        dict lappend st mids [list $ja $jb $net]
+    } else {
+        set xa [expr {[dict get $st xc $ja] - 0.145}]; set xb [expr {[dict get $st xc $jb] + 0.145}]
+        if {[dict exists $st tracks $ch]} {
+            foreach bar [dict get $st tracks $ch] {
+                lassign $bar x0 x1
+                if {![ov_gap_ok $xa $xb $x0 $x1 0.14]} { return "" }
+            }
+        }
+        ov_dapp st tracks $ch [list $xa $xb $net $tids]
+    }
+    ov_dapp st route $net $ch
+    return $st
+}
+
+proc ov_route {st todo} {
+    if {![llength $todo]} { return $st }
+    set net [lindex $todo 0]
+    set chans [concat mid [tpl m1_route_tracks]]
+    foreach ch $chans {
+        set s2 [ov_try $st $net $ch]
+        if {$s2 eq ""} continue
+        set r [ov_route $s2 [lrange $todo 1 end]]
+        if {$r ne ""} { return $r }
+    }
+    # two channels: the terminals that reach c1 go there, the rest on c2, joined through one
+    # terminal (the via) whose li1 reaches both
+    set all [dict get $st nets $net]
+    foreach c1 $chans {
+        set t1 [lmap t $all { expr {[ov_reach $st $net $t $c1] ? $t : [continue]} }]
+        set rest [lmap t $all { expr {$t in $t1 ? [continue] : $t} }]
+        if {[llength $t1] < 1 || [llength $rest] < 1} continue
+        foreach c2 $chans {
+            if {$c2 eq $c1} continue
+            foreach via $t1 {
+                set s1 [ov_try $st $net $c1 $t1]
+                if {$s1 eq ""} break
+                set s2 [ov_try $s1 $net $c2 [concat $rest $via]]
+                if {$s2 eq ""} continue
+                set r [ov_route $s2 [lrange $todo 1 end]]
+                if {$r ne ""} { return $r }
+            }
+        }
+    }
+    return ""
+}
+
+proc ov_cell {name cols pins} {
     ov_new $name
     lassign [ov_width $cols] cw sites
     set w [expr {$sites*[tpl site_w]}]
@@ -132,20 +242,21 @@ proc ov_cell {name cols routes pins} {
     set li_n0 [expr {$nb-0.02}]; set li_n1 [expr {$nt+0.02}]
     set li_p0 [expr {$pb-0.02}]; set li_p1 [expr {$pt+0.02}]
     set pad0 [tpl pad_y0]; set pad1 [tpl pad_y1]
-    # terminals: net -> list of {kind xcentre ...}
-    array set term {}
+    set st [dict create terms {} nets {} mids {} tracks {} route {} xc {} fixed {}]
     set gates {}
-    set i 0
+    set tid 0
+    set j 0
     foreach col $cols {
         set cwid [ov_colw $col]
         set xc [expr {$x + $cwid/2.0}]
+        dict set st xc $j $xc
+        dict set st fixed $j {}
         switch -- [lindex $col 0] {
             g {
                 set net [lindex $col 1]; set v [lindex $col 2]; if {$v eq ""} { set v np }
                 if {$v ni {np n p}} { ov_die "cell $name: gate variant '$v' (np, n or p)" }
                 ov_place fp_$v $x
-                lappend gates [list $i $net $xc]
-                lappend term($net) [list g $i $xc]
+                lappend gates [list $j $net]
             }
             c {
                 lassign $col - nn pn
@@ -153,117 +264,107 @@ proc ov_cell {name cols routes pins} {
                     if {$net eq "x"} continue
                     if {$net eq "-"} { ov_place sd_$side $x; continue }
                     ov_place sdc_$side $x
-                    set lx0 [expr {$xc-0.085}]; set lx1 [expr {$xc+0.085}]
-                    if {$side eq "n"} {
-                        if {$net eq "VGND"} { ov_paint locali $lx0 0 $lx1 $li_n1 } \
-                        elseif {$net eq "VPWR"} { ov_die "cell $name: nfet contact on VPWR" }
-                    } else {
-                        if {$net eq "VPWR"} { ov_paint locali $lx0 $li_p0 $lx1 $h } \
-                        elseif {$net eq "VGND"} { ov_die "cell $name: pfet contact on VGND" }
-                    }
-                    if {$net ni {VGND VPWR}} { lappend term($net) [list $side $i $xc] }
+                    if {$side eq "n" && $net eq "VPWR"} { ov_die "cell $name: nfet contact on VPWR" }
+                    if {$side eq "p" && $net eq "VGND"} { ov_die "cell $name: pfet contact on VGND" }
+                    if {$net eq "VGND"} { ov_dapp st fixed $j [list 0 $li_n1 VGND] }
+                    if {$net eq "VPWR"} { ov_dapp st fixed $j [list $li_p0 $h VPWR] }
                 }
-                if {$nn eq $pn && $nn ni {- x VGND VPWR}} {
-                    ov_paint locali [expr {$xc-0.085}] $li_n0 [expr {$xc+0.085}] $li_p1
+                set sig {}
+                foreach side {n p} net [list $nn $pn] { if {$net ni {x - VGND VPWR}} { lappend sig $side $net } }
+                if {[llength $sig] == 4 && [lindex $sig 1] eq [lindex $sig 3]} {
+                    dict set st terms [incr tid] [list $j [lindex $sig 1] $li_n0 $li_p1 np]
+                    ov_dapp st nets [lindex $sig 1] $tid
+                } else {
+                    foreach {side net} $sig {
+                        if {$side eq "n"} { set y0 $li_n0; set y1 $li_n1 } else { set y0 $li_p0; set y1 $li_p1 }
+                        dict set st terms [incr tid] [list $j $net $y0 $y1 $side]
+                        ov_dapp st nets $net $tid
+                    }
                 }
             }
             b {}
         }
         set x [expr {$x + $cwid}]
-        incr i
+        incr j
     }
-    # gate contacts: one per poly-connected group
-    set polynets {}
-    foreach r $routes { if {[lindex $r 1] eq "poly"} { lappend polynets [lindex $r 0] } }
-    set padded {}
+    # poly straps: neighbouring fingers of one net (no other gate between) share one contact
+    set groups {}
+    set prev ""
     foreach g $gates {
-        lassign $g gi net xc
-        if {$net in $polynets && $net in $padded} continue
-        lappend padded $net
-        ov_paint poly [expr {$xc-0.25}] [tpl polybar_y0] [expr {$xc+0.25}] [tpl polybar_y1]
+        lassign $g gj net
+        if {$prev ne "" && [lindex $prev 1] eq $net} {
+            lset groups end 1 $gj
+        } else {
+            lappend groups [list $gj $gj $net]
+        }
+        set prev $g
+    }
+    foreach grp $groups {
+        lassign $grp ja jb net
+        set xa [dict get $st xc $ja]; set xb [dict get $st xc $jb]
+        ov_paint poly [expr {$xa-0.25}] [tpl polybar_y0] [expr {$xb+0.25}] [tpl polybar_y1]
         set pcy0 [tpl pc_y0]
-        ov_paint locali [expr {$xc-0.085}] $pad0 [expr {$xc+0.085}] $pad1
-        ov_paint pc [expr {$xc-0.085}] $pcy0 [expr {$xc+0.085}] [expr {$pcy0+0.17}]
-        set ::OV(pad,$name,$gi) 1
+        ov_paint pc [expr {$xa-0.085}] $pcy0 [expr {$xa+0.085}] [expr {$pcy0+0.17}]
+        dict set st terms [incr tid] [list $ja $net $pad0 $pad1 g]
+        ov_dapp st nets $net $tid
     }
-    # routes
-    foreach r $routes {
-        lassign $r net ch
-        if {![info exists term($net)]} { ov_die "cell $name: route of net '$net' that has no terminal" }
-        set ts {}
-        foreach t $term($net) {
-            lassign $t k gi
-            if {$k eq "g" && ($ch eq "poly" || ![info exists ::OV(pad,$name,$gi)])} {
-                if {$ch eq "poly"} { lappend ts $t }
-                continue
-            }
-            if {$ch ne "poly"} { lappend ts $t }
-        }
-        if {[llength $ts] < 1} { ov_die "cell $name: route $ch of net '$net' has no terminal" }
-        set xs {}
-        foreach t $ts { lappend xs [lindex $t 2] }
-        set xa [tcl::mathfunc::min {*}$xs]; set xb [tcl::mathfunc::max {*}$xs]
-        switch -- $ch {
-            poly {
-                ov_paint poly [expr {$xa-0.25}] [tpl polybar_y0] [expr {$xb+0.25}] [tpl polybar_y1]
-            }
-            mid {
-                foreach t $ts {
-                    lassign $t k gi xc
-                    if {$k eq "n"} { ov_paint locali [expr {$xc-0.085}] $li_n0 [expr {$xc+0.085}] $pad1 }
-                    if {$k eq "p"} { ov_paint locali [expr {$xc-0.085}] $pad0 [expr {$xc+0.085}] $li_p1 }
-                }
-                ov_paint locali [expr {$xa-0.085}] $pad0 [expr {$xb+0.085}] $pad1
-            }
-            hi - lo {
-                set yc [tpl ${ch}_y]
-                foreach t $ts {
-                    lassign $t k gi xc
-                    if {$k eq "g"} {
-                        if {$ch eq "hi"} { ov_paint locali [expr {$xc-0.085}] $pad0 [expr {$xc+0.085}] [expr {$yc+0.085}] } \
-                        else { ov_paint locali [expr {$xc-0.085}] [expr {$yc-0.085}] [expr {$xc+0.085}] $pad1 }
-                    } elseif {$k eq "n" && $ch eq "hi"} {
-                        ov_paint locali [expr {$xc-0.085}] $li_n0 [expr {$xc+0.085}] [expr {$yc+0.085}]
-                    } elseif {$k eq "p" && $ch eq "lo"} {
-                        ov_paint locali [expr {$xc-0.085}] [expr {$yc-0.085}] [expr {$xc+0.085}] $li_p1
-                    }
-                }
-                ov_paint metal1 [expr {$xa-0.145}] [expr {$yc-0.115}] [expr {$xb+0.145}] [expr {$yc+0.115}]
-                foreach t $ts {
-                    set xc [lindex $t 2]
-                    ov_paint mcon [expr {$xc-0.085}] [expr {$yc-0.085}] [expr {$xc+0.085}] [expr {$yc+0.085}]
-                }
-            }
-            default { ov_die "cell $name: route channel '$ch' (poly, mid, hi or lo)" }
+    # route every net with more than one terminal, longest first
+    set todo {}
+    dict for {net tids} [dict get $st nets] {
+        if {[llength $tids] > 1} {
+            set cs [lmap t $tids {lindex [dict get $st terms $t] 0}]
+            lappend todo [list $net [expr {[tcl::mathfunc::max {*}$cs] - [tcl::mathfunc::min {*}$cs]}]]
         }
     }
-    # pins: on li1 at the first terminal (pad for inputs, strip for outputs)
+    set todo [lmap t [lsort -integer -decreasing -index 1 $todo] {lindex $t 0}]
+    set r [ov_route $st $todo]
+    if {$r eq ""} { ov_die "cell $name: the channel router found no way to join nets $todo" }
+    set st $r
+    set ::OV(route,$name) [dict get $st route]
+    # paint: rail strips, terminals (with their extensions), mid bars, met1 bars and mcons
+    dict for {j fl} [dict get $st fixed] {
+        set xc [dict get $st xc $j]
+        foreach f $fl { lassign $f y0 y1; ov_paint locali [expr {$xc-0.085}] $y0 [expr {$xc+0.085}] $y1 }
+    }
+    dict for {t v} [dict get $st terms] {
+        lassign $v j net y0 y1
+        set xc [dict get $st xc $j]
+        ov_paint locali [expr {$xc-0.085}] $y0 [expr {$xc+0.085}] $y1
+    }
+    foreach m [dict get $st mids] {
+        lassign $m ja jb net
+        ov_paint locali [expr {[dict get $st xc $ja]-0.085}] $pad0 [expr {[dict get $st xc $jb]+0.085}] $pad1
+    }
+    dict for {k bars} [dict get $st tracks] {
+        set y [expr {[tpl m1_offset] + $k*[tpl m1_pitch]}]
+        foreach bar $bars {
+            lassign $bar xa xb net tids
+            ov_paint metal1 $xa [expr {$y-0.115}] $xb [expr {$y+0.115}]
+            foreach t $tids {
+                set xc [dict get $st xc [lindex [dict get $st terms $t] 0]]
+                ov_paint mcon [expr {$xc-0.085}] [expr {$y-0.085}] [expr {$xc+0.085}] [expr {$y+0.085}]
+            }
+        }
+    }
+    # pins on li1: inputs on their first pad, outputs on a contact strip (np, then n, then p)
     foreach p $pins {
         lassign $p pn dir
-        if {![info exists term($pn)]} { ov_die "cell $name: pin $pn has no terminal" }
-        set done 0
-        set order $term($pn)
-        if {$dir eq "output"} { set order [lsort -command ov_outfirst $order] }
-        foreach t $order {
-            lassign $t k gi xc
-            if {$k eq "g" && [info exists ::OV(pad,$name,$gi)]} {
-                ov_pin $pn locali [expr {$xc-0.085}] $pad0 [expr {$xc+0.085}] $pad1 $dir signal
-                set done 1; break
-            }
-            if {$k eq "n" && [lsearch -exact $term($pn) [list p $gi $xc]] >= 0} {
-                ov_pin $pn locali [expr {$xc-0.085}] $li_n0 [expr {$xc+0.085}] $li_p1 $dir signal
-                set done 1; break
-            }
-            if {$k eq "n"} {
-                ov_pin $pn locali [expr {$xc-0.085}] $li_n0 [expr {$xc+0.085}] $li_n1 $dir signal
-                set done 1; break
-            }
-            if {$k eq "p"} {
-                ov_pin $pn locali [expr {$xc-0.085}] $li_p0 [expr {$xc+0.085}] $li_p1 $dir signal
-                set done 1; break
-            }
+        if {![dict exists $st nets $pn]} { ov_die "cell $name: pin $pn has no terminal" }
+        set best ""; set bestrank 9
+        foreach t [dict get $st nets $pn] {
+            set kind [lindex [dict get $st terms $t] 4]
+            set rank [expr {$dir eq "input" ? [lsearch {g np n p} $kind] : [lsearch {np n p g} $kind]}]
+            if {$rank < $bestrank} { set best $t; set bestrank $rank }
         }
-        if {!$done} { ov_die "cell $name: no li1 shape for pin $pn" }
+        lassign [dict get $st terms $best] j net y0 y1 kind
+        set xc [dict get $st xc $j]
+        switch -- $kind {
+            g  { set y0 $pad0; set y1 $pad1 }
+            np { set y0 $li_n0; set y1 $li_p1 }
+            n  { set y0 $li_n0; set y1 $li_n1 }
+            p  { set y0 $li_p0; set y1 $li_p1 }
+        }
+        ov_pin $pn locali [expr {$xc-0.085}] $y0 [expr {$xc+0.085}] $y1 $dir signal
     }
     ov_railpins $w
     ov_props $w logic

@@ -58,6 +58,194 @@ XMN1 LO p0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
 XMP0 p0 LO VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
 .ENDS
 
+.SUBCKT ovtac_hv__or2_1 A B VGND VNB VPB VPWR X
+XMNA n0 A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNB n0 B VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPB m B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPA n0 A m VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNO_0 X n0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPO_0 X n0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+.ENDS
+
+.SUBCKT ovtac_hv__or2_2 A B VGND VNB VPB VPWR X
+XMNA n0 A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNB n0 B VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPB m B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPA n0 A m VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNO_0 X n0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPO_0 X n0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNO_1 X n0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPO_1 X n0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+.ENDS
+
+.SUBCKT ovtac_hv__ao21_1 A1 A2 B1 VGND VNB VPB VPWR X
+XMNA1 n0 A1 sa VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNA2 sa A2 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNB1 n0 B1 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPA1 m A1 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPA2 m A2 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPB1 n0 B1 m VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNO_0 X n0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPO_0 X n0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+.ENDS
+
+.SUBCKT ovtac_hv__ao21_2 A1 A2 B1 VGND VNB VPB VPWR X
+XMNA1 n0 A1 sa VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNA2 sa A2 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNB1 n0 B1 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPA1 m A1 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPA2 m A2 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPB1 n0 B1 m VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNO_0 X n0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPO_0 X n0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNO_1 X n0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPO_1 X n0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+.ENDS
+
+.SUBCKT ovtac_hv__ao21_4 A1 A2 B1 VGND VNB VPB VPWR X
+XMNA1 n0 A1 sa VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNA2 sa A2 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNB1 n0 B1 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPA1 m A1 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPA2 m A2 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPB1 n0 B1 m VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNO_0 X n0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPO_0 X n0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNO_1 X n0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPO_1 X n0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNO_2 X n0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPO_2 X n0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNO_3 X n0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPO_3 X n0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+.ENDS
+
+.SUBCKT ovtac_hv__ao22_1 A1 A2 B1 B2 VGND VNB VPB VPWR X
+XMNA1 n0 A1 sa VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNA2 sa A2 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNB1 n0 B1 sb VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNB2 sb B2 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPA1 m A1 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPA2 m A2 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPB1 n0 B1 m VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPB2 n0 B2 m VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNO_0 X n0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPO_0 X n0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+.ENDS
+
+.SUBCKT ovtac_hv__ao22_2 A1 A2 B1 B2 VGND VNB VPB VPWR X
+XMNA1 n0 A1 sa VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNA2 sa A2 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNB1 n0 B1 sb VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNB2 sb B2 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPA1 m A1 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPA2 m A2 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPB1 n0 B1 m VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPB2 n0 B2 m VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNO_0 X n0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPO_0 X n0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNO_1 X n0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPO_1 X n0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+.ENDS
+
+.SUBCKT ovtac_hv__c2_1 A B VGND VNB VPB VPWR Q
+XMNA1 n0 A a1 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNB1 a1 B VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNA2 n0 A a2 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNQ2 a2 Q VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNB3 n0 B a3 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNQ3 a3 Q VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPA1 p1 A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPB1 p1 B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPA2 p2 A p1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPQ2 p2 Q p1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPB3 n0 B p2 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPQ3 n0 Q p2 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNO_0 Q n0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPO_0 Q n0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+.ENDS
+
+.SUBCKT ovtac_hv__c2_2 A B VGND VNB VPB VPWR Q
+XMNA1 n0 A a1 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNB1 a1 B VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNA2 n0 A a2 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNQ2 a2 Q VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNB3 n0 B a3 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNQ3 a3 Q VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPA1 p1 A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPB1 p1 B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPA2 p2 A p1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPQ2 p2 Q p1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPB3 n0 B p2 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPQ3 n0 Q p2 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNO_0 Q n0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPO_0 Q n0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNO_1 Q n0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPO_1 Q n0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+.ENDS
+
+.SUBCKT ovtac_hv__c2_4 A B VGND VNB VPB VPWR Q
+XMNA1 n0 A a1 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNB1 a1 B VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNA2 n0 A a2 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNQ2 a2 Q VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNB3 n0 B a3 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNQ3 a3 Q VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPA1 p1 A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPB1 p1 B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPA2 p2 A p1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPQ2 p2 Q p1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPB3 n0 B p2 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPQ3 n0 Q p2 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNO_0 Q n0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPO_0 Q n0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNO_1 Q n0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPO_1 Q n0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNO_2 Q n0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPO_2 Q n0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNO_3 Q n0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPO_3 Q n0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+.ENDS
+
+.SUBCKT ovtac_hv__c2r_1 A B RESET_B VGND VNB VPB VPWR Q
+XMNA1 n0 A a1 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNB1 a1 B r VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNA2 n0 A a2 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNQ2 a2 Q r VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNB3 n0 B a3 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNQ3 a3 Q r VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPA1 p1 A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPB1 p1 B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPA2 p2 A p1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPQ2 p2 Q p1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPB3 n0 B p2 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPQ3 n0 Q p2 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNR r RESET_B VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPR n0 RESET_B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNO_0 Q n0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPO_0 Q n0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+.ENDS
+
+.SUBCKT ovtac_hv__c2r_2 A B RESET_B VGND VNB VPB VPWR Q
+XMNA1 n0 A a1 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNB1 a1 B r VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNA2 n0 A a2 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNQ2 a2 Q r VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNB3 n0 B a3 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNQ3 a3 Q r VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPA1 p1 A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPB1 p1 B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPA2 p2 A p1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPQ2 p2 Q p1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPB3 n0 B p2 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPQ3 n0 Q p2 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNR r RESET_B VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPR n0 RESET_B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNO_0 Q n0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPO_0 Q n0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNO_1 Q n0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPO_1 Q n0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+.ENDS
+
 .SUBCKT ovtac_hv__tap_1 VGND VPWR
 .ENDS
 

@@ -163,7 +163,7 @@ MACRO ovtac_hv__inv_4
         RECT 1.055 0.280 1.225 3.250 ;
         RECT 2.615 0.280 2.785 3.250 ;
       LAYER met1 ;
-        RECT 0.995 0.440 2.845 0.670 ;
+        RECT 0.995 2.660 2.845 2.890 ;
     END
   END Y
   PIN VGND
@@ -307,7 +307,7 @@ MACRO ovtac_hv__buf_4
         RECT 1.925 0.280 2.095 3.250 ;
         RECT 3.485 0.280 3.655 3.250 ;
       LAYER met1 ;
-        RECT 1.865 0.440 3.715 0.670 ;
+        RECT 1.865 2.660 3.715 2.890 ;
     END
   END X
   PIN VGND
@@ -355,9 +355,9 @@ MACRO ovtac_hv__buf_4
   OBS
       LAYER li1 ;
         RECT 0.365 0.280 0.535 3.250 ;
-        RECT 1.535 1.190 1.705 2.860 ;
+        RECT 1.535 0.470 1.705 1.520 ;
       LAYER met1 ;
-        RECT 0.305 2.660 1.765 2.890 ;
+        RECT 0.305 0.440 1.765 0.670 ;
   END
 END ovtac_hv__buf_4
 MACRO ovtac_hv__tiehi_1
@@ -421,10 +421,8 @@ MACRO ovtac_hv__tiehi_1
   END VPB
   OBS
       LAYER li1 ;
-        RECT 1.205 0.280 1.375 1.070 ;
-        RECT 1.595 0.470 1.765 1.520 ;
-      LAYER met1 ;
-        RECT 1.145 0.440 1.825 0.670 ;
+        RECT 1.205 1.190 1.765 1.520 ;
+        RECT 1.205 0.280 1.375 1.190 ;
   END
 END ovtac_hv__tiehi_1
 MACRO ovtac_hv__tielo_1
@@ -441,10 +439,10 @@ MACRO ovtac_hv__tielo_1
     ANTENNADIFFAREA 0.210000 ;
     PORT
       LAYER li1 ;
-        RECT 0.815 0.470 0.985 1.520 ;
-        RECT 1.985 0.280 2.155 1.070 ;
+        RECT 0.815 1.190 0.985 2.860 ;
+        RECT 1.985 0.280 2.155 2.860 ;
       LAYER met1 ;
-        RECT 0.755 0.440 2.215 0.670 ;
+        RECT 0.755 2.660 2.215 2.890 ;
     END
   END LO
   PIN VGND
@@ -489,11 +487,1214 @@ MACRO ovtac_hv__tielo_1
   OBS
       LAYER li1 ;
         RECT 1.205 1.710 1.375 3.250 ;
-        RECT 1.595 1.190 1.765 2.860 ;
+        RECT 1.595 1.190 1.765 2.490 ;
       LAYER met1 ;
-        RECT 1.145 2.660 1.825 2.890 ;
+        RECT 1.145 2.290 1.825 2.520 ;
   END
 END ovtac_hv__tielo_1
+MACRO ovtac_hv__or2_1
+  CLASS CORE ;
+  FOREIGN ovtac_hv__or2_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 3.360 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE ovtac_hv_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.125000 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.815 1.190 0.985 1.520 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.125000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.595 1.190 1.765 1.520 ;
+    END
+  END B
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.630000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.765 0.280 2.935 3.250 ;
+    END
+  END X
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 0.425 0.110 0.595 1.070 ;
+        RECT 1.985 0.110 2.155 1.070 ;
+        RECT 0.000 -0.110 3.360 0.110 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 3.360 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.960 3.360 4.180 ;
+        RECT 1.985 1.710 2.155 3.960 ;
+      LAYER met1 ;
+        RECT 0.000 3.830 3.360 4.310 ;
+    END
+  END VPWR
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.170 3.360 1.400 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.400 3.360 4.070 ;
+    END
+  END VPB
+  OBS
+      LAYER li1 ;
+        RECT 0.425 1.710 0.595 3.250 ;
+        RECT 1.205 0.280 1.375 2.860 ;
+        RECT 2.375 1.190 2.545 2.860 ;
+      LAYER met1 ;
+        RECT 0.365 2.660 2.605 2.890 ;
+  END
+END ovtac_hv__or2_1
+MACRO ovtac_hv__or2_2
+  CLASS CORE ;
+  FOREIGN ovtac_hv__or2_2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 3.840 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE ovtac_hv_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.125000 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.665 1.190 0.835 1.520 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.125000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.445 1.190 1.615 1.520 ;
+    END
+  END B
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.630000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.615 0.280 2.785 3.250 ;
+    END
+  END X
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 0.275 0.110 0.445 1.070 ;
+        RECT 1.835 0.110 2.005 1.070 ;
+        RECT 3.395 0.110 3.565 1.070 ;
+        RECT 0.000 -0.110 3.840 0.110 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 3.840 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.960 3.840 4.180 ;
+        RECT 1.835 1.710 2.005 3.960 ;
+        RECT 3.395 1.710 3.565 3.960 ;
+      LAYER met1 ;
+        RECT 0.000 3.830 3.840 4.310 ;
+    END
+  END VPWR
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.170 3.840 1.400 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.400 3.840 4.070 ;
+    END
+  END VPB
+  OBS
+      LAYER li1 ;
+        RECT 0.275 1.710 0.445 3.250 ;
+        RECT 1.055 0.280 1.225 2.860 ;
+        RECT 2.225 1.190 2.395 2.860 ;
+      LAYER met1 ;
+        RECT 0.215 2.660 2.455 2.890 ;
+  END
+END ovtac_hv__or2_2
+MACRO ovtac_hv__ao21_1
+  CLASS CORE ;
+  FOREIGN ovtac_hv__ao21_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 4.320 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE ovtac_hv_site ;
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.125000 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.615 1.190 0.785 1.520 ;
+    END
+  END A1
+  PIN A2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.125000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.395 1.190 1.565 1.520 ;
+    END
+  END A2
+  PIN B1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.125000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.175 1.190 2.345 1.520 ;
+    END
+  END B1
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.630000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.925 0.280 4.095 3.250 ;
+    END
+  END X
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 1.785 0.110 1.955 1.070 ;
+        RECT 3.145 0.110 3.315 1.070 ;
+        RECT 0.000 -0.110 4.320 0.110 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 4.320 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.960 4.320 4.180 ;
+        RECT 1.005 1.710 1.175 3.960 ;
+        RECT 3.145 1.710 3.315 3.960 ;
+      LAYER met1 ;
+        RECT 0.000 3.830 4.320 4.310 ;
+    END
+  END VPWR
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.170 4.320 1.400 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.400 4.320 4.070 ;
+    END
+  END VPB
+  OBS
+      LAYER li1 ;
+        RECT 0.225 1.710 0.395 3.250 ;
+        RECT 1.785 1.710 1.955 3.250 ;
+        RECT 0.225 0.280 0.395 1.070 ;
+        RECT 2.565 0.280 2.735 3.250 ;
+        RECT 3.535 0.470 3.705 1.520 ;
+      LAYER met1 ;
+        RECT 0.165 2.660 2.015 2.890 ;
+        RECT 0.165 0.440 3.765 0.670 ;
+  END
+END ovtac_hv__ao21_1
+MACRO ovtac_hv__ao21_2
+  CLASS CORE ;
+  FOREIGN ovtac_hv__ao21_2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 5.280 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE ovtac_hv_site ;
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.125000 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.705 1.190 0.875 1.520 ;
+    END
+  END A1
+  PIN A2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.125000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.485 1.190 1.655 1.520 ;
+    END
+  END A2
+  PIN B1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.125000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.265 1.190 2.435 1.520 ;
+    END
+  END B1
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.630000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.015 0.280 4.185 3.250 ;
+    END
+  END X
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 1.875 0.110 2.045 1.070 ;
+        RECT 3.235 0.110 3.405 1.070 ;
+        RECT 4.795 0.110 4.965 1.070 ;
+        RECT 0.000 -0.110 5.280 0.110 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 5.280 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.960 5.280 4.180 ;
+        RECT 1.095 1.710 1.265 3.960 ;
+        RECT 3.235 1.710 3.405 3.960 ;
+        RECT 4.795 1.710 4.965 3.960 ;
+      LAYER met1 ;
+        RECT 0.000 3.830 5.280 4.310 ;
+    END
+  END VPWR
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.170 5.280 1.400 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.400 5.280 4.070 ;
+    END
+  END VPB
+  OBS
+      LAYER li1 ;
+        RECT 0.315 1.710 0.485 3.250 ;
+        RECT 1.875 1.710 2.045 3.250 ;
+        RECT 0.315 0.280 0.485 1.070 ;
+        RECT 2.655 0.280 2.825 3.250 ;
+        RECT 3.625 0.470 3.795 1.520 ;
+      LAYER met1 ;
+        RECT 0.255 2.660 2.105 2.890 ;
+        RECT 0.255 0.440 3.855 0.670 ;
+  END
+END ovtac_hv__ao21_2
+MACRO ovtac_hv__ao21_4
+  CLASS CORE ;
+  FOREIGN ovtac_hv__ao21_4 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 6.720 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE ovtac_hv_site ;
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.125000 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.645 1.190 0.815 1.520 ;
+    END
+  END A1
+  PIN A2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.125000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.425 1.190 1.595 1.520 ;
+    END
+  END A2
+  PIN B1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.125000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.205 1.190 2.375 1.520 ;
+    END
+  END B1
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 1.260000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.955 0.280 4.125 3.250 ;
+        RECT 5.515 0.280 5.685 3.250 ;
+      LAYER met1 ;
+        RECT 3.895 2.660 5.745 2.890 ;
+    END
+  END X
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 1.815 0.110 1.985 1.070 ;
+        RECT 3.175 0.110 3.345 1.070 ;
+        RECT 4.735 0.110 4.905 1.070 ;
+        RECT 6.295 0.110 6.465 1.070 ;
+        RECT 0.000 -0.110 6.720 0.110 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 6.720 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.960 6.720 4.180 ;
+        RECT 1.035 1.710 1.205 3.960 ;
+        RECT 3.175 1.710 3.345 3.960 ;
+        RECT 4.735 1.710 4.905 3.960 ;
+        RECT 6.295 1.710 6.465 3.960 ;
+      LAYER met1 ;
+        RECT 0.000 3.830 6.720 4.310 ;
+    END
+  END VPWR
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.170 6.720 1.400 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.400 6.720 4.070 ;
+    END
+  END VPB
+  OBS
+      LAYER li1 ;
+        RECT 0.255 1.710 0.425 3.250 ;
+        RECT 1.815 1.710 1.985 3.250 ;
+        RECT 0.255 0.280 0.425 1.070 ;
+        RECT 2.595 0.280 2.765 3.250 ;
+        RECT 3.565 0.470 3.735 1.520 ;
+      LAYER met1 ;
+        RECT 0.195 2.660 2.045 2.890 ;
+        RECT 0.195 0.440 3.795 0.670 ;
+  END
+END ovtac_hv__ao21_4
+MACRO ovtac_hv__ao22_1
+  CLASS CORE ;
+  FOREIGN ovtac_hv__ao22_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 5.280 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE ovtac_hv_site ;
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.125000 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.705 1.190 0.875 1.520 ;
+    END
+  END A1
+  PIN A2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.125000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.485 1.190 1.655 1.520 ;
+    END
+  END A2
+  PIN B1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.125000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.045 1.190 3.215 1.520 ;
+    END
+  END B1
+  PIN B2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.125000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.265 1.190 2.435 1.520 ;
+    END
+  END B2
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.630000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.795 0.280 4.965 3.250 ;
+    END
+  END X
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 1.875 0.110 2.045 1.070 ;
+        RECT 4.015 0.110 4.185 1.070 ;
+        RECT 0.000 -0.110 5.280 0.110 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 5.280 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.960 5.280 4.180 ;
+        RECT 1.095 1.710 1.265 3.960 ;
+        RECT 4.015 1.710 4.185 3.960 ;
+      LAYER met1 ;
+        RECT 0.000 3.830 5.280 4.310 ;
+    END
+  END VPWR
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.170 5.280 1.400 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.400 5.280 4.070 ;
+    END
+  END VPB
+  OBS
+      LAYER li1 ;
+        RECT 0.315 1.710 0.485 3.250 ;
+        RECT 1.875 1.710 2.045 3.250 ;
+        RECT 0.315 0.280 0.485 1.070 ;
+        RECT 2.655 0.470 2.825 3.250 ;
+        RECT 3.435 1.710 3.605 3.250 ;
+        RECT 3.435 0.280 3.605 1.070 ;
+        RECT 4.405 0.470 4.575 1.520 ;
+      LAYER met1 ;
+        RECT 0.255 2.660 3.665 2.890 ;
+        RECT 0.255 0.440 4.635 0.670 ;
+  END
+END ovtac_hv__ao22_1
+MACRO ovtac_hv__ao22_2
+  CLASS CORE ;
+  FOREIGN ovtac_hv__ao22_2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 6.240 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE ovtac_hv_site ;
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.125000 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.795 1.190 0.965 1.520 ;
+    END
+  END A1
+  PIN A2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.125000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.575 1.190 1.745 1.520 ;
+    END
+  END A2
+  PIN B1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.125000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.135 1.190 3.305 1.520 ;
+    END
+  END B1
+  PIN B2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.125000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.355 1.190 2.525 1.520 ;
+    END
+  END B2
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.630000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.885 0.280 5.055 3.250 ;
+    END
+  END X
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 1.965 0.110 2.135 1.070 ;
+        RECT 4.105 0.110 4.275 1.070 ;
+        RECT 5.665 0.110 5.835 1.070 ;
+        RECT 0.000 -0.110 6.240 0.110 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 6.240 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.960 6.240 4.180 ;
+        RECT 1.185 1.710 1.355 3.960 ;
+        RECT 4.105 1.710 4.275 3.960 ;
+        RECT 5.665 1.710 5.835 3.960 ;
+      LAYER met1 ;
+        RECT 0.000 3.830 6.240 4.310 ;
+    END
+  END VPWR
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.170 6.240 1.400 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.400 6.240 4.070 ;
+    END
+  END VPB
+  OBS
+      LAYER li1 ;
+        RECT 0.405 1.710 0.575 3.250 ;
+        RECT 1.965 1.710 2.135 3.250 ;
+        RECT 0.405 0.280 0.575 1.070 ;
+        RECT 2.745 0.470 2.915 3.250 ;
+        RECT 3.525 1.710 3.695 3.250 ;
+        RECT 3.525 0.280 3.695 1.070 ;
+        RECT 4.495 0.470 4.665 1.520 ;
+      LAYER met1 ;
+        RECT 0.345 2.660 3.755 2.890 ;
+        RECT 0.345 0.440 4.725 0.670 ;
+  END
+END ovtac_hv__ao22_2
+MACRO ovtac_hv__c2_1
+  CLASS CORE ;
+  FOREIGN ovtac_hv__c2_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 6.240 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE ovtac_hv_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 2.250000 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.695 0.840 0.865 1.520 ;
+        RECT 3.815 0.840 3.985 1.520 ;
+      LAYER met1 ;
+        RECT 0.635 0.810 4.045 1.040 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 2.250000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.035 1.190 3.205 3.230 ;
+        RECT 4.595 1.190 4.765 3.230 ;
+      LAYER met1 ;
+        RECT 2.975 3.030 4.825 3.260 ;
+    END
+  END B
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 2.250000 ;
+    ANTENNADIFFAREA 0.630000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.475 1.190 1.645 2.860 ;
+        RECT 5.765 0.280 5.935 3.250 ;
+      LAYER met1 ;
+        RECT 1.415 2.660 5.995 2.890 ;
+    END
+  END Q
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 1.865 0.110 2.035 1.070 ;
+        RECT 4.985 0.110 5.155 1.070 ;
+        RECT 0.000 -0.110 6.240 0.110 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 6.240 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.960 6.240 4.180 ;
+        RECT 0.305 1.710 0.475 3.960 ;
+        RECT 4.985 1.710 5.155 3.960 ;
+      LAYER met1 ;
+        RECT 0.000 3.830 6.240 4.310 ;
+    END
+  END VPWR
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.170 6.240 1.400 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.400 6.240 4.070 ;
+    END
+  END VPB
+  OBS
+      LAYER li1 ;
+        RECT 1.085 1.710 1.255 3.250 ;
+        RECT 1.865 1.710 2.035 3.250 ;
+        RECT 0.305 0.280 0.475 1.070 ;
+        RECT 2.645 0.470 2.815 3.250 ;
+        RECT 3.425 1.710 3.595 3.250 ;
+        RECT 4.205 1.710 4.375 3.250 ;
+        RECT 3.425 0.280 3.595 1.070 ;
+        RECT 5.375 0.470 5.545 1.520 ;
+      LAYER met1 ;
+        RECT 1.025 2.290 4.435 2.520 ;
+        RECT 1.805 1.920 3.655 2.150 ;
+        RECT 0.245 0.440 5.605 0.670 ;
+  END
+END ovtac_hv__c2_1
+MACRO ovtac_hv__c2_2
+  CLASS CORE ;
+  FOREIGN ovtac_hv__c2_2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 7.200 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE ovtac_hv_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 2.250000 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.785 0.840 0.955 1.520 ;
+        RECT 3.905 0.840 4.075 1.520 ;
+      LAYER met1 ;
+        RECT 0.725 0.810 4.135 1.040 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 2.250000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.125 1.190 3.295 3.230 ;
+        RECT 4.685 1.190 4.855 3.230 ;
+      LAYER met1 ;
+        RECT 3.065 3.030 4.915 3.260 ;
+    END
+  END B
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 2.250000 ;
+    ANTENNADIFFAREA 0.630000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.565 1.190 1.735 2.860 ;
+        RECT 5.855 0.280 6.025 3.250 ;
+      LAYER met1 ;
+        RECT 1.505 2.660 6.085 2.890 ;
+    END
+  END Q
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 1.955 0.110 2.125 1.070 ;
+        RECT 5.075 0.110 5.245 1.070 ;
+        RECT 6.635 0.110 6.805 1.070 ;
+        RECT 0.000 -0.110 7.200 0.110 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 7.200 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.960 7.200 4.180 ;
+        RECT 0.395 1.710 0.565 3.960 ;
+        RECT 5.075 1.710 5.245 3.960 ;
+        RECT 6.635 1.710 6.805 3.960 ;
+      LAYER met1 ;
+        RECT 0.000 3.830 7.200 4.310 ;
+    END
+  END VPWR
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.170 7.200 1.400 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.400 7.200 4.070 ;
+    END
+  END VPB
+  OBS
+      LAYER li1 ;
+        RECT 1.175 1.710 1.345 3.250 ;
+        RECT 1.955 1.710 2.125 3.250 ;
+        RECT 0.395 0.280 0.565 1.070 ;
+        RECT 2.735 0.470 2.905 3.250 ;
+        RECT 3.515 1.710 3.685 3.250 ;
+        RECT 4.295 1.710 4.465 3.250 ;
+        RECT 3.515 0.280 3.685 1.070 ;
+        RECT 5.465 0.470 5.635 1.520 ;
+      LAYER met1 ;
+        RECT 1.115 2.290 4.525 2.520 ;
+        RECT 1.895 1.920 3.745 2.150 ;
+        RECT 0.335 0.440 5.695 0.670 ;
+  END
+END ovtac_hv__c2_2
+MACRO ovtac_hv__c2_4
+  CLASS CORE ;
+  FOREIGN ovtac_hv__c2_4 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 8.640 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE ovtac_hv_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 2.250000 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.725 0.840 0.895 1.520 ;
+        RECT 3.845 0.840 4.015 1.520 ;
+      LAYER met1 ;
+        RECT 0.665 0.810 4.075 1.040 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 2.250000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.065 1.190 3.235 3.230 ;
+        RECT 4.625 1.190 4.795 3.230 ;
+      LAYER met1 ;
+        RECT 3.005 3.030 4.855 3.260 ;
+    END
+  END B
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 2.250000 ;
+    ANTENNADIFFAREA 1.260000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.505 1.190 1.675 2.860 ;
+        RECT 5.795 0.280 5.965 3.250 ;
+        RECT 7.355 0.280 7.525 3.250 ;
+      LAYER met1 ;
+        RECT 1.445 2.660 7.585 2.890 ;
+    END
+  END Q
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 1.895 0.110 2.065 1.070 ;
+        RECT 5.015 0.110 5.185 1.070 ;
+        RECT 6.575 0.110 6.745 1.070 ;
+        RECT 8.135 0.110 8.305 1.070 ;
+        RECT 0.000 -0.110 8.640 0.110 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 8.640 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.960 8.640 4.180 ;
+        RECT 0.335 1.710 0.505 3.960 ;
+        RECT 5.015 1.710 5.185 3.960 ;
+        RECT 6.575 1.710 6.745 3.960 ;
+        RECT 8.135 1.710 8.305 3.960 ;
+      LAYER met1 ;
+        RECT 0.000 3.830 8.640 4.310 ;
+    END
+  END VPWR
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.170 8.640 1.400 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.400 8.640 4.070 ;
+    END
+  END VPB
+  OBS
+      LAYER li1 ;
+        RECT 1.115 1.710 1.285 3.250 ;
+        RECT 1.895 1.710 2.065 3.250 ;
+        RECT 0.335 0.280 0.505 1.070 ;
+        RECT 2.675 0.470 2.845 3.250 ;
+        RECT 3.455 1.710 3.625 3.250 ;
+        RECT 4.235 1.710 4.405 3.250 ;
+        RECT 3.455 0.280 3.625 1.070 ;
+        RECT 5.405 0.470 5.575 1.520 ;
+      LAYER met1 ;
+        RECT 1.055 2.290 4.465 2.520 ;
+        RECT 1.835 1.920 3.685 2.150 ;
+        RECT 0.275 0.440 5.635 0.670 ;
+  END
+END ovtac_hv__c2_4
+MACRO ovtac_hv__c2r_1
+  CLASS CORE ;
+  FOREIGN ovtac_hv__c2r_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 7.200 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE ovtac_hv_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 2.250000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.125 1.190 3.295 1.520 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 2.250000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.685 1.190 4.855 3.600 ;
+        RECT 6.245 1.190 6.415 3.600 ;
+      LAYER met1 ;
+        RECT 4.625 3.400 6.475 3.630 ;
+    END
+  END B
+  PIN RESET_B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.125000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.565 1.190 1.735 1.520 ;
+    END
+  END RESET_B
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 2.250000 ;
+    ANTENNADIFFAREA 0.630000 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.395 0.280 0.565 3.250 ;
+        RECT 2.345 1.190 2.515 2.490 ;
+        RECT 5.465 1.190 5.635 2.490 ;
+      LAYER met1 ;
+        RECT 0.335 2.290 5.695 2.520 ;
+    END
+  END Q
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 1.175 0.110 1.345 1.070 ;
+        RECT 0.000 -0.110 7.200 0.110 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 7.200 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.960 7.200 4.180 ;
+        RECT 1.175 1.710 1.345 3.960 ;
+        RECT 4.295 1.710 4.465 3.960 ;
+      LAYER met1 ;
+        RECT 0.000 3.830 7.200 4.310 ;
+    END
+  END VPWR
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.170 7.200 1.400 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.400 7.200 4.070 ;
+    END
+  END VPB
+  OBS
+      LAYER li1 ;
+        RECT 0.785 1.190 0.955 2.860 ;
+        RECT 1.955 1.710 2.125 3.250 ;
+        RECT 2.735 1.710 2.905 3.250 ;
+        RECT 3.515 1.710 3.685 3.250 ;
+        RECT 5.075 1.710 5.245 3.250 ;
+        RECT 5.855 1.710 6.025 3.250 ;
+        RECT 1.955 0.280 2.125 1.070 ;
+        RECT 3.515 0.280 3.685 1.070 ;
+        RECT 5.075 0.280 5.245 1.070 ;
+        RECT 6.635 0.280 6.805 3.250 ;
+      LAYER met1 ;
+        RECT 3.455 3.030 5.305 3.260 ;
+        RECT 0.725 2.660 6.865 2.890 ;
+        RECT 2.675 1.920 6.085 2.150 ;
+        RECT 1.895 0.810 5.305 1.040 ;
+        RECT 3.455 0.440 6.865 0.670 ;
+  END
+END ovtac_hv__c2r_1
+MACRO ovtac_hv__c2r_2
+  CLASS CORE ;
+  FOREIGN ovtac_hv__c2r_2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 7.680 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE ovtac_hv_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 2.250000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.755 1.190 3.925 1.520 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 2.250000 ;
+    PORT
+      LAYER li1 ;
+        RECT 5.315 1.190 5.485 3.600 ;
+        RECT 6.875 1.190 7.045 3.600 ;
+      LAYER met1 ;
+        RECT 5.255 3.400 7.105 3.630 ;
+    END
+  END B
+  PIN RESET_B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.125000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.195 1.190 2.365 1.520 ;
+    END
+  END RESET_B
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 2.250000 ;
+    ANTENNADIFFAREA 0.630000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.025 0.280 1.195 3.250 ;
+        RECT 2.975 1.190 3.145 2.490 ;
+        RECT 6.095 1.190 6.265 2.490 ;
+      LAYER met1 ;
+        RECT 0.965 2.290 6.325 2.520 ;
+    END
+  END Q
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 0.245 0.110 0.415 1.070 ;
+        RECT 1.805 0.110 1.975 1.070 ;
+        RECT 0.000 -0.110 7.680 0.110 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 7.680 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.960 7.680 4.180 ;
+        RECT 0.245 1.710 0.415 3.960 ;
+        RECT 1.805 1.710 1.975 3.960 ;
+        RECT 4.925 1.710 5.095 3.960 ;
+      LAYER met1 ;
+        RECT 0.000 3.830 7.680 4.310 ;
+    END
+  END VPWR
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.170 7.680 1.400 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.400 7.680 4.070 ;
+    END
+  END VPB
+  OBS
+      LAYER li1 ;
+        RECT 0.635 1.190 0.805 2.860 ;
+        RECT 2.585 1.710 2.755 3.250 ;
+        RECT 3.365 1.710 3.535 3.250 ;
+        RECT 4.145 1.710 4.315 3.250 ;
+        RECT 5.705 1.710 5.875 3.250 ;
+        RECT 6.485 1.710 6.655 3.250 ;
+        RECT 2.585 0.280 2.755 1.070 ;
+        RECT 4.145 0.280 4.315 1.070 ;
+        RECT 5.705 0.280 5.875 1.070 ;
+        RECT 7.265 0.280 7.435 3.250 ;
+      LAYER met1 ;
+        RECT 4.085 3.030 5.935 3.260 ;
+        RECT 0.575 2.660 7.495 2.890 ;
+        RECT 3.305 1.920 6.715 2.150 ;
+        RECT 2.525 0.810 5.935 1.040 ;
+        RECT 4.085 0.440 7.495 0.670 ;
+  END
+END ovtac_hv__c2r_2
 MACRO ovtac_hv__tap_1
   CLASS CORE WELLTAP ;
   FOREIGN ovtac_hv__tap_1 ;

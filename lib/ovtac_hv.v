@@ -176,6 +176,381 @@ endmodule
 `endcelldefine
 
 `celldefine
+module ovtac_hv__or2_1 (
+    X,
+    A,
+    B
+`ifdef USE_POWER_PINS
+    ,
+    VPWR, VGND, VPB, VNB
+`endif
+);
+    output X;
+    input  A;
+    input  B;
+`ifdef USE_POWER_PINS
+    inout  VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign X = A | B;
+    specify
+        (A => X) = 0;
+        (B => X) = 0;
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module ovtac_hv__or2_2 (
+    X,
+    A,
+    B
+`ifdef USE_POWER_PINS
+    ,
+    VPWR, VGND, VPB, VNB
+`endif
+);
+    output X;
+    input  A;
+    input  B;
+`ifdef USE_POWER_PINS
+    inout  VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign X = A | B;
+    specify
+        (A => X) = 0;
+        (B => X) = 0;
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module ovtac_hv__ao21_1 (
+    X,
+    A1,
+    A2,
+    B1
+`ifdef USE_POWER_PINS
+    ,
+    VPWR, VGND, VPB, VNB
+`endif
+);
+    output X;
+    input  A1;
+    input  A2;
+    input  B1;
+`ifdef USE_POWER_PINS
+    inout  VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign X = (A1 & A2) | B1;
+    specify
+        (A1 => X) = 0;
+        (A2 => X) = 0;
+        (B1 => X) = 0;
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module ovtac_hv__ao21_2 (
+    X,
+    A1,
+    A2,
+    B1
+`ifdef USE_POWER_PINS
+    ,
+    VPWR, VGND, VPB, VNB
+`endif
+);
+    output X;
+    input  A1;
+    input  A2;
+    input  B1;
+`ifdef USE_POWER_PINS
+    inout  VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign X = (A1 & A2) | B1;
+    specify
+        (A1 => X) = 0;
+        (A2 => X) = 0;
+        (B1 => X) = 0;
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module ovtac_hv__ao21_4 (
+    X,
+    A1,
+    A2,
+    B1
+`ifdef USE_POWER_PINS
+    ,
+    VPWR, VGND, VPB, VNB
+`endif
+);
+    output X;
+    input  A1;
+    input  A2;
+    input  B1;
+`ifdef USE_POWER_PINS
+    inout  VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign X = (A1 & A2) | B1;
+    specify
+        (A1 => X) = 0;
+        (A2 => X) = 0;
+        (B1 => X) = 0;
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module ovtac_hv__ao22_1 (
+    X,
+    A1,
+    A2,
+    B1,
+    B2
+`ifdef USE_POWER_PINS
+    ,
+    VPWR, VGND, VPB, VNB
+`endif
+);
+    output X;
+    input  A1;
+    input  A2;
+    input  B1;
+    input  B2;
+`ifdef USE_POWER_PINS
+    inout  VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign X = (A1 & A2) | (B1 & B2);
+    specify
+        (A1 => X) = 0;
+        (A2 => X) = 0;
+        (B1 => X) = 0;
+        (B2 => X) = 0;
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module ovtac_hv__ao22_2 (
+    X,
+    A1,
+    A2,
+    B1,
+    B2
+`ifdef USE_POWER_PINS
+    ,
+    VPWR, VGND, VPB, VNB
+`endif
+);
+    output X;
+    input  A1;
+    input  A2;
+    input  B1;
+    input  B2;
+`ifdef USE_POWER_PINS
+    inout  VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign X = (A1 & A2) | (B1 & B2);
+    specify
+        (A1 => X) = 0;
+        (A2 => X) = 0;
+        (B1 => X) = 0;
+        (B2 => X) = 0;
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module ovtac_hv__c2_1 (
+    Q,
+    A,
+    B
+`ifdef USE_POWER_PINS
+    ,
+    VPWR, VGND, VPB, VNB
+`endif
+);
+    output Q;
+    input  A;
+    input  B;
+`ifdef USE_POWER_PINS
+    inout  VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign Q = C(A, B);
+    specify
+        (A => Q) = 0;
+        (B => Q) = 0;
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module ovtac_hv__c2_2 (
+    Q,
+    A,
+    B
+`ifdef USE_POWER_PINS
+    ,
+    VPWR, VGND, VPB, VNB
+`endif
+);
+    output Q;
+    input  A;
+    input  B;
+`ifdef USE_POWER_PINS
+    inout  VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign Q = C(A, B);
+    specify
+        (A => Q) = 0;
+        (B => Q) = 0;
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module ovtac_hv__c2_4 (
+    Q,
+    A,
+    B
+`ifdef USE_POWER_PINS
+    ,
+    VPWR, VGND, VPB, VNB
+`endif
+);
+    output Q;
+    input  A;
+    input  B;
+`ifdef USE_POWER_PINS
+    inout  VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign Q = C(A, B);
+    specify
+        (A => Q) = 0;
+        (B => Q) = 0;
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module ovtac_hv__c2r_1 (
+    Q,
+    A,
+    B,
+    RESET_B
+`ifdef USE_POWER_PINS
+    ,
+    VPWR, VGND, VPB, VNB
+`endif
+);
+    output Q;
+    input  A;
+    input  B;
+    input  RESET_B;
+`ifdef USE_POWER_PINS
+    inout  VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign Q = C(A, B), RESET_B;
+    specify
+        (A => Q) = 0;
+        (B => Q) = 0;
+        (RESET_B => Q) = 0;
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module ovtac_hv__c2r_2 (
+    Q,
+    A,
+    B,
+    RESET_B
+`ifdef USE_POWER_PINS
+    ,
+    VPWR, VGND, VPB, VNB
+`endif
+);
+    output Q;
+    input  A;
+    input  B;
+    input  RESET_B;
+`ifdef USE_POWER_PINS
+    inout  VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign Q = C(A, B), RESET_B;
+    specify
+        (A => Q) = 0;
+        (B => Q) = 0;
+        (RESET_B => Q) = 0;
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module ovtac_hv__tap_1 (
 `ifdef USE_POWER_PINS
     VPWR, VGND

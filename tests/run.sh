@@ -11,7 +11,7 @@ export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 T0=$(date +%s.%N)
 ST=$T0
 stage() { local now=$(date +%s.%N); printf '== stage %-28s %6.1f s\n' "$1" "$(echo "$now - $ST" | bc)"; ST=$now; }
-rec() { echo "$1|$2|$3|$4" >> $T/res/global.res; }
+rec() { echo "$1|$2|$3|$(echo "$4" | tr '\n' ' ')" >> $T/res/global.res; }
 
 echo "OVTAC test run, seed $SEED, $NP cores"
 rm -rf build && make -s all >/tmp/ovtac_build.$$ 2>&1 || { cat /tmp/ovtac_build.$$; echo "build failed"; echo "0 passed, 1 failed"; exit 1; }
@@ -97,7 +97,7 @@ stage "damage cases"
 cat $T/res/*.res > $T/results.txt
 python3 - $T/results.txt <<'PY'
 import sys, collections
-rows = [l.rstrip("\n").split("|", 3) for l in open(sys.argv[1]) if l.strip()]
+rows = [l.rstrip("\n").split("|", 3) for l in open(sys.argv[1]) if l.count("|") >= 3]
 checks = []; cells = []
 for ch, c, r, m in rows:
     if ch not in checks: checks.append(ch)

@@ -32,5 +32,43 @@ proc topo_tielo {drive} {
 }
 proc topo_none {drive} { return {} }
 
+# (SPICE is case-blind: internal node names must not clash with pins, so no x or y)
+# device helpers: n/p finger with X1 widths
+proc N {name d g s} { return [list $name n $d $g $s VNB [tpl wn] [tpl gate_l]] }
+proc P {name d g s} { return [list $name p $d $g $s VPB [tpl wp] [tpl gate_l]] }
+
+# OR2: NOR2 (nfets A, B in parallel; pfets VPWR-B-m-A-n0) + output inverter
+proc topo_or2 {drive} {
+    return [concat [list [N MNA n0 A VGND] [N MNB n0 B VGND] [P MPB m B VPWR] [P MPA n0 A m]] \
+                   [topo_inverter O_ n0 X $drive]]
+}
+# AO21: AOI21 (n: n0-A1-sa-A2-VGND, n0-B1-VGND; p: VPWR-(A1|A2)-m-B1-n0) + output inverter
+proc topo_ao21 {drive} {
+    return [concat [list [N MNA1 n0 A1 sa] [N MNA2 sa A2 VGND] [N MNB1 n0 B1 VGND] \
+                         [P MPA1 m A1 VPWR] [P MPA2 m A2 VPWR] [P MPB1 n0 B1 m]] \
+                   [topo_inverter O_ n0 X $drive]]
+}
+# AO22: AOI22 (n: n0-A1-sa-A2-VGND, n0-B1-sb-B2-VGND; p: VPWR-(A1|A2)-m-(B1|B2)-n0) + inverter
+proc topo_ao22 {drive} {
+    return [concat [list [N MNA1 n0 A1 sa] [N MNA2 sa A2 VGND] [N MNB1 n0 B1 sb] [N MNB2 sb B2 VGND] \
+                         [P MPA1 m A1 VPWR] [P MPA2 m A2 VPWR] [P MPB1 n0 B1 m] [P MPB2 n0 B2 m]] \
+                   [topo_inverter O_ n0 X $drive]]
+}
+# C2: AOI222 on (A,B), (A,Q), (B,Q) giving n0 = !Q_next, then Q = !n0 fed back.
+#   n: n0-A-a1-B-VGND, n0-A-a2-Q-VGND, n0-B-a3-Q-VGND
+#   p: VPWR-(A|B)-p1-(A|Q)-p2-(B|Q)-n0
+proc topo_c2_core {gnd} {
+    return [list [N MNA1 n0 A a1] [N MNB1 a1 B $gnd] [N MNA2 n0 A a2] [N MNQ2 a2 Q $gnd] \
+                 [N MNB3 n0 B a3] [N MNQ3 a3 Q $gnd] \
+                 [P MPA1 p1 A VPWR] [P MPB1 p1 B VPWR] [P MPA2 p2 A p1] [P MPQ2 p2 Q p1] \
+                 [P MPB3 n0 B p2] [P MPQ3 n0 Q p2]]
+}
+proc topo_c2 {drive} { return [concat [topo_c2_core VGND] [topo_inverter O_ n0 Q $drive]] }
+# C2R: the C2 core above a series reset nfet (r-RESET_B-VGND) and a reset pfet VPWR-n0
+proc topo_c2r {drive} {
+    return [concat [topo_c2_core r] [list [N MNR r RESET_B VGND] [P MPR n0 RESET_B VPWR]] \
+                   [topo_inverter O_ n0 Q $drive]]
+}
+
 # cell base name -> topology proc
-set ::OV_TOPO {inv topo_inv buf topo_buf tiehi topo_tiehi tielo topo_tielo tap topo_none fill topo_none}
+set ::OV_TOPO {inv topo_inv buf topo_buf or2 topo_or2 ao21 topo_ao21 ao22 topo_ao22 c2 topo_c2 c2r topo_c2r tiehi topo_tiehi tielo topo_tielo tap topo_none fill topo_none}

@@ -70,8 +70,7 @@ Generated from `tech/template.tcl` (also in `docs/template.md`):
 | `pad_y1` | 1.52 | um | li1 input pad upper edge |
 | `polybar_y0` | 1.22 | um | poly strap joining fingers of one input, lower edge |
 | `polybar_y1` | 1.49 | um | poly strap upper edge |
-| `hi_y` | 2.775 | um | upper met1 wiring channel centre (a met1 track) |
-| `lo_y` | 0.555 | um | lower met1 wiring channel centre (a met1 track) |
+| `m1_route_tracks` | 7 1 6 2 5 8 9 | - | met1 tracks (index k: y = m1_offset + k*m1_pitch) the tiler may use inside a cell, in order of preference; 3 and 4 (the middle channel) stay free for pin access, 0 and 10 are the rails |
 | `pin_li_y0` | 0.28 | um | li1 pin shapes lie between pin_li_y0 ... |
 | `pin_li_y1` | 3.25 | um | ... and pin_li_y1 |
 | `tap_w` | 0.96 | um | tap_1 width (2 sites; 1 site fails diff/tap.15b against a neighbour) |
@@ -102,6 +101,18 @@ Widths are measured from the generated LEF; the kit's are from `../shared/refere
 | `ovtac_hv__buf_4` | X = A | 10 | 4.800 | 19.536 | buf_4 | 4.8 |
 | `ovtac_hv__tiehi_1` | HI = 1 | 7 | 3.360 | 13.675 | conb_1 | 2.4 |
 | `ovtac_hv__tielo_1` | LO = 0 | 7 | 3.360 | 13.675 | conb_1 | 2.4 |
+| `ovtac_hv__or2_1` | X = A | B | 7 | 3.360 | 13.675 | — | — |
+| `ovtac_hv__or2_2` | X = A | B | 8 | 3.840 | 15.629 | — | — |
+| `ovtac_hv__ao21_1` | X = (A1 & A2) | B1 | 9 | 4.320 | 17.582 | — | — |
+| `ovtac_hv__ao21_2` | X = (A1 & A2) | B1 | 11 | 5.280 | 21.490 | — | — |
+| `ovtac_hv__ao21_4` | X = (A1 & A2) | B1 | 14 | 6.720 | 27.350 | — | — |
+| `ovtac_hv__ao22_1` | X = (A1 & A2) | (B1 & B2) | 11 | 5.280 | 21.490 | — | — |
+| `ovtac_hv__ao22_2` | X = (A1 & A2) | (B1 & B2) | 13 | 6.240 | 25.397 | — | — |
+| `ovtac_hv__c2_1` | Q = C(A, B) | 13 | 6.240 | 25.397 | — | — |
+| `ovtac_hv__c2_2` | Q = C(A, B) | 15 | 7.200 | 29.304 | — | — |
+| `ovtac_hv__c2_4` | Q = C(A, B) | 18 | 8.640 | 35.165 | — | — |
+| `ovtac_hv__c2r_1` | Q = C(A, B), RESET_B | 15 | 7.200 | 29.304 | — | — |
+| `ovtac_hv__c2r_2` | Q = C(A, B), RESET_B | 16 | 7.680 | 31.258 | — | — |
 | `ovtac_hv__tap_1` | tap | 2 | 0.960 | 3.907 | (tapvpwrvgnd_1 not in hvl) | — |
 | `ovtac_hv__fill_1` | fill | 1 | 0.480 | 1.954 | fill_1 | 0.48 |
 | `ovtac_hv__fill_2` | fill | 2 | 0.960 | 3.907 | fill_2 | 0.96 |
