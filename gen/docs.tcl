@@ -27,7 +27,7 @@ if {$what eq "readme"} {
         if {[lindex $f 1] eq "tt_025C_3v30" && [lindex $f 3] ne ""} { set kit([lindex $f 0]) [lindex $f 3] }
     }
     close $h
-    set kitname {inv_1 inv_1 inv_2 inv_2 inv_4 inv_4 buf_2 buf_2 buf_4 buf_4 tiehi_1 conb_1 tielo_1 conb_1 fill_1 fill_1 fill_2 fill_2 fill_4 fill_4}
+    set kitname {or2_1 or2_1 ao21_1 a21o_1 ao22_1 a22o_1 inv_1 inv_1 inv_2 inv_2 inv_4 inv_4 buf_2 buf_2 buf_4 buf_4 tiehi_1 conb_1 tielo_1 conb_1 fill_1 fill_1 fill_2 fill_2 fill_4 fill_4}
     set tab "| cell | function | sites | width µm | area µm² | kit hvl cell | kit width µm |\n|---|---|---|---|---|---|---|\n"
     foreach c [ov_cellnames] {
         set f $lefdir/[ov_full $c].lef
@@ -36,9 +36,11 @@ if {$what eq "readme"} {
         regexp {SIZE ([0-9.]+) BY ([0-9.]+)} $txt -> w hh
         set func [dict get $::OV_CELLS $c func]
         if {$func eq ""} { set func [dict get $::OV_CELLS $c kind] }
+        set func [string map {| \\|} $func]
         set kc "—"; set kw "—"
         if {[dict exists $kitname $c]} { set kc [dict get $kitname $c]; if {[info exists kit($kc)]} { set kw $kit($kc) } }
         if {$c eq "tap_1"} { set kc "(tapvpwrvgnd_1 not in hvl)" }
+        if {$c eq "c2_1"} { set kc "(no C-element: a22o_1 + or2_1)"; set kw "8.64" }
         append tab "| `[ov_full $c]` | $func | [expr {round($w/[tpl site_w])}] | $w | [format %.3f [expr {$w*$hh}]] | $kc | $kw |\n"
     }
     set fh [open $readme]; set txt [read $fh]; close $fh

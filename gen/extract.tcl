@@ -12,9 +12,10 @@ foreach c $cells {
     file copy -force $magdir/$c.mag $tmp/$c.mag
     load $c
     select top cell
-    extract no all
-    extract do local
-    if {$mode eq "pex"} { extract do capacitance; extract do coupling; extract do adjust }
+    # lvs: devices and connectivity only. pex: Magic's default extraction (area, perimeter and
+    # coupling capacitance); "extract no all" followed by "extract do capacitance" was seen to
+    # give capacitances tens of times too large, so pex keeps the defaults.
+    if {$mode eq "lvs"} { extract no all; extract do local }
     extract all
     ext2spice lvs
     if {$mode eq "pex"} { ext2spice cthresh 0; ext2spice rthresh 0 }

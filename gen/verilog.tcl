@@ -8,6 +8,45 @@ set fh [open $out.tmp w]
 puts $fh "// [tpl lib] functional models, written by gen/verilog.tcl from gen/cells.tcl"
 puts $fh "// Supplies are ports under USE_POWER_PINS, as in the kit's libraries."
 puts $fh "`timescale 1ns / 1ps\n`default_nettype none"
+# state-holding C-elements: user-defined primitives (reset dominates in the C2R one)
+puts $fh {
+// Muller C-element: Q goes to A when A == B, holds otherwise
+primitive ovtac_hv__udp_c2 (Q, A, B);
+    output Q; reg Q;
+    input A, B;
+    table
+    //  A B : Q : Q+
+        1 1 : ? : 1 ;
+        0 0 : ? : 0 ;
+        1 0 : ? : - ;
+        0 1 : ? : - ;
+        1 x : 1 : 1 ;
+        x 1 : 1 : 1 ;
+        0 x : 0 : 0 ;
+        x 0 : 0 : 0 ;
+    endtable
+endprimitive
+
+// C-element with active-low reset: RESET_B = 0 forces Q = 0 whatever A and B are
+primitive ovtac_hv__udp_c2r (Q, A, B, RESET_B);
+    output Q; reg Q;
+    input A, B, RESET_B;
+    table
+    //  A B R : Q : Q+
+        ? ? 0 : ? : 0 ;
+        1 1 1 : ? : 1 ;
+        0 0 1 : ? : 0 ;
+        1 0 1 : ? : - ;
+        0 1 1 : ? : - ;
+        1 x 1 : 1 : 1 ;
+        x 1 1 : 1 : 1 ;
+        0 x 1 : 0 : 0 ;
+        x 0 1 : 0 : 0 ;
+        0 0 x : ? : 0 ;
+        0 ? x : 0 : 0 ;
+        ? 0 x : 0 : 0 ;
+    endtable
+endprimitive}
 foreach c [ov_cellnames] {
     set def [dict get $::OV_CELLS $c]
     set ins {}; set outs {}
@@ -31,7 +70,13 @@ foreach c [ov_cellnames] {
     if {$f ne ""} {
         regexp {^(\S+)\s*=\s*(.*)$} $f -> o e
         if {$e eq "1"} { set e "1'b1" } elseif {$e eq "0"} { set e "1'b0" }
-        puts $fh "    assign $o = $e;"
+        if {[regexp {^C\(A, B\), RESET_B$} $e]} {
+            puts $fh "    ovtac_hv__udp_c2r u0 ($o, A, B, RESET_B);"
+        } elseif {[regexp {^C\(A, B\)$} $e]} {
+            puts $fh "    ovtac_hv__udp_c2 u0 ($o, A, B);"
+        } else {
+            puts $fh "    assign $o = $e;"
+        }
         if {[llength $ins]} {
             puts $fh "    specify"
             foreach i $ins { foreach o $outs { puts $fh "        ($i => $o) = 0;" } }

@@ -3,6 +3,44 @@
 `timescale 1ns / 1ps
 `default_nettype none
 
+// Muller C-element: Q goes to A when A == B, holds otherwise
+primitive ovtac_hv__udp_c2 (Q, A, B);
+    output Q; reg Q;
+    input A, B;
+    table
+    //  A B : Q : Q+
+        1 1 : ? : 1 ;
+        0 0 : ? : 0 ;
+        1 0 : ? : - ;
+        0 1 : ? : - ;
+        1 x : 1 : 1 ;
+        x 1 : 1 : 1 ;
+        0 x : 0 : 0 ;
+        x 0 : 0 : 0 ;
+    endtable
+endprimitive
+
+// C-element with active-low reset: RESET_B = 0 forces Q = 0 whatever A and B are
+primitive ovtac_hv__udp_c2r (Q, A, B, RESET_B);
+    output Q; reg Q;
+    input A, B, RESET_B;
+    table
+    //  A B R : Q : Q+
+        ? ? 0 : ? : 0 ;
+        1 1 1 : ? : 1 ;
+        0 0 1 : ? : 0 ;
+        1 0 1 : ? : - ;
+        0 1 1 : ? : - ;
+        1 x 1 : 1 : 1 ;
+        x 1 1 : 1 : 1 ;
+        0 x 1 : 0 : 0 ;
+        x 0 1 : 0 : 0 ;
+        0 0 x : ? : 0 ;
+        0 ? x : 0 : 0 ;
+        ? 0 x : 0 : 0 ;
+    endtable
+endprimitive
+
 `celldefine
 module ovtac_hv__inv_1 (
     Y,
@@ -420,7 +458,7 @@ module ovtac_hv__c2_1 (
     supply1 VPB;
     supply0 VNB;
 `endif
-    assign Q = C(A, B);
+    ovtac_hv__udp_c2 u0 (Q, A, B);
     specify
         (A => Q) = 0;
         (B => Q) = 0;
@@ -449,7 +487,7 @@ module ovtac_hv__c2_2 (
     supply1 VPB;
     supply0 VNB;
 `endif
-    assign Q = C(A, B);
+    ovtac_hv__udp_c2 u0 (Q, A, B);
     specify
         (A => Q) = 0;
         (B => Q) = 0;
@@ -478,7 +516,7 @@ module ovtac_hv__c2_4 (
     supply1 VPB;
     supply0 VNB;
 `endif
-    assign Q = C(A, B);
+    ovtac_hv__udp_c2 u0 (Q, A, B);
     specify
         (A => Q) = 0;
         (B => Q) = 0;
@@ -509,7 +547,7 @@ module ovtac_hv__c2r_1 (
     supply1 VPB;
     supply0 VNB;
 `endif
-    assign Q = C(A, B), RESET_B;
+    ovtac_hv__udp_c2r u0 (Q, A, B, RESET_B);
     specify
         (A => Q) = 0;
         (B => Q) = 0;
@@ -541,7 +579,7 @@ module ovtac_hv__c2r_2 (
     supply1 VPB;
     supply0 VNB;
 `endif
-    assign Q = C(A, B), RESET_B;
+    ovtac_hv__udp_c2r u0 (Q, A, B, RESET_B);
     specify
         (A => Q) = 0;
         (B => Q) = 0;

@@ -58,3 +58,42 @@ klayout -b -r $D/rename.py -rd src=$k -rd name=$c -rd out=$D/gds/$c.gds > $D/ren
 klayout -b -r gen/xor_check.py -rd "ours=$D/gds/$c.gds" -rd "kit=$(ls ${SHARED:-../shared}/reference/hvl/gds/*.gds | tr '\n' ' ') $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds" -rd report=$D/xor.txt > $D/xor.log 2>&1
 if grep -q "^EQUAL $c " $D/xor.txt; then echo "damage_xor|$c|PASS|caught by XOR: $(cat $D/xor.txt) ($(basename $k) renamed)"
 else echo "damage_xor|$c|FAIL|XOR did not find $(basename $k) renamed to $c: $(cat $D/xor.txt)"; fi
+
+# 4. an inner node cut: the C-element's feedback (Q back to its own gates) left unconnected.
+#    Must fail LVS and the hold vectors of the function check.
+F=$D/fault; mkdir -p $F
+pickc() { local want=$1; shift; local a=(); for x in "$@"; do case $x in *__${want}_*) a+=($x);; esac; done; pick "${a[@]}"; }
+ALL=($(gen/cells.sh))
+c=$(pickc c2 "${ALL[@]}")
+short=${c#ovtac_hv__}
+cat > $F/cut.tcl <<TCL
+set d [dict get \$::OV_CELLS $short]
+dict set d cols [lmap col [dict get \$d cols] { expr {\$col eq "g Q" ? "g Qcut" : \$col} }]
+dict set ::OV_CELLS $short \$d
+TCL
+OV_OVERRIDE=$F/cut.tcl $MAGIC gen/build.tcl $c $F/cut > $F/cut_build.log 2>&1
+$MAGIC gen/extract.tcl $F/cut/mag $F/cut/ext lvs $c > /dev/null 2>&1
+$MAGIC gen/extract.tcl $F/cut/mag $F/cut/ext pex $c > /dev/null 2>&1
+lv=$(bash tests/lvs.sh $F/cut/ext/$c.lvs.spice $B/lib/ovtac_hv.cdl $c $F/cut_lvs.txt 2>&1); lrc=$?
+fn=$(tclsh tests/func.tcl $F/cut/ext $F/cut/func tt $c 2>&1)
+if [ $lrc != 0 ] && [[ "$fn" == *" FAIL "* ]]; then
+  echo "damage_feedback_cut|$c|PASS|caught by LVS ($(echo $lv | cut -c1-60)) and function ($(echo $fn | cut -d: -f2 | cut -c1-70))"
+else echo "damage_feedback_cut|$c|FAIL|LVS: $lv | function: $fn"; fi
+
+# 5. two inputs of an asymmetric cell swapped: AO21 with A1 and B1 exchanged.
+#    Must fail LVS and the function check.
+c=$(pickc ao21 "${ALL[@]}")
+short=${c#ovtac_hv__}
+cat > $F/swap.tcl <<TCL
+set d [dict get \$::OV_CELLS $short]
+dict set d cols [lmap col [dict get \$d cols] { string map {"g A1" "g B1" "g B1" "g A1"} \$col }]
+dict set ::OV_CELLS $short \$d
+TCL
+OV_OVERRIDE=$F/swap.tcl $MAGIC gen/build.tcl $c $F/swap > $F/swap_build.log 2>&1
+$MAGIC gen/extract.tcl $F/swap/mag $F/swap/ext lvs $c > /dev/null 2>&1
+$MAGIC gen/extract.tcl $F/swap/mag $F/swap/ext pex $c > /dev/null 2>&1
+lv=$(bash tests/lvs.sh $F/swap/ext/$c.lvs.spice $B/lib/ovtac_hv.cdl $c $F/swap_lvs.txt 2>&1); lrc=$?
+fn=$(tclsh tests/func.tcl $F/swap/ext $F/swap/func tt $c 2>&1)
+if [ $lrc != 0 ] && [[ "$fn" == *" FAIL "* ]]; then
+  echo "damage_input_swap|$c|PASS|caught by LVS ($(echo $lv | cut -c1-60)) and function ($(echo $fn | cut -d: -f2 | cut -c1-70))"
+else echo "damage_input_swap|$c|FAIL|LVS: $lv | function: $fn"; fi

@@ -57,6 +57,19 @@ for c in tiehi tielo; do
 done
 stage "tie DC / load test"
 
+# ---- function of every logic cell on its extraction with parasitics, tt and ss, against Icarus
+FUNCCELLS=$(for c in $LOGIC; do case $c in *__tie*) ;; *) echo $c;; esac; done)
+$MAGIC gen/extract.tcl $B/mag $B/ext pex $FUNCCELLS > $T/log/pex_func.log 2>&1
+tclsh tests/func.tcl $B/ext $T/func tt $FUNCCELLS > $T/func_tt.txt 2>&1 &
+tclsh tests/func.tcl $B/ext $T/func ss $FUNCCELLS > $T/func_ss.txt 2>&1
+wait
+for c in $FUNCCELLS; do
+  a=$(grep "^FUNC $c " $T/func_tt.txt); b=$(grep "^FUNC $c " $T/func_ss.txt)
+  if [[ "$a" == *" PASS "* && "$b" == *" PASS "* ]]; then rec function $c PASS "tt: ${a#FUNC $c PASS }; ss: ${b#FUNC $c PASS }"
+  else rec function $c FAIL "tt: ${a:-no result (see $T/func_tt.txt)} | ss: ${b:-no result (see $T/func_ss.txt)}"; fi
+done
+stage "function (ngspice vs Verilog)"
+
 # ---- committed views equal the regenerated ones
 for f in lib/ovtac_hv.lef lib/ovtac_hv.cdl lib/ovtac_hv.v lib/ovtac_hv.tlef docs/template.md README.md; do
   g=$B/lib/$(basename $f); [ $f = docs/template.md ] && g=$B/docs/template.md; [ $f = README.md ] && g=$B/README.md

@@ -1,0 +1,185 @@
+# tclsh tests/func.tcl <pexdir> <outdir> <tt|ss|tt,ss> <cells...>
+# Function of each logic cell on its Magic extraction with parasitics, in ngspice at tt 27 C 3.3 V
+# and ss 125 C 3.0 V (libs.tech/combined/sky130.lib.spice). The vectors: every input combination
+# (combinational cells); for C-elements the hold vectors and every transition pair of (A, B); for
+# C2R a reset from every state. The expected outputs come from simulating lib/ovtac_hv.v in Icarus
+# Verilog on the same vectors. Pass: every sampled output within 10 % of its rail.
+# Prints one line per cell: "FUNC <cell> PASS|FAIL <detail>".
+set root [file dirname [file dirname [file normalize [info script]]]]
+source $root/tech/template.tcl
+proc ov_die {msg} { puts stderr "ERROR: $msg"; exit 1 }
+source $root/gen/cells.tcl
+lassign $argv pexdir outdir corners
+set cells [lrange $argv 3 end]
+file mkdir $outdir
+set P 4.0        ;# ns per vector
+set TR 0.1       ;# input transition, ns
+set LOAD 10f     ;# output load
+set vfile [expr {[info exists ::env(OV_VERILOG)] ? $::env(OV_VERILOG) : "$root/lib/ovtac_hv.v"}]
+
+# Eulerian circuit over every single-input transition of (A,B): from each code, A flips and B
+# flips (8 edges, holds included). Both inputs changing at once is a race for a C-element (the
+# result depends on which crosses its threshold first) and is not a valid handshake step.
+proc pair_walk {} {
+    foreach a {00 01 10 11} {
+        set out($a) [list [expr {[string index $a 0] ? 0 : 1}][string index $a 1] [string index $a 0][expr {[string index $a 1] ? 0 : 1}]]
+    }
+    set stack {00}; set walk {}
+    while {[llength $stack]} {
+        set v [lindex $stack end]
+        if {[llength $out($v)]} {
+            set n [lindex $out($v) 0]; set out($v) [lrange $out($v) 1 end]
+            lappend stack $n
+        } else { lappend walk $v; set stack [lrange $stack 0 end-1] }
+    }
+    return [lreverse $walk]
+}
+proc vectors {c} {
+    set def [dict get $::OV_CELLS $c]
+    set ins [lmap p [dict get $def pins] { expr {[lindex $p 1] eq "input" ? [lindex $p 0] : [continue]} }]
+    set f [dict get $def func]
+    set vs {}
+    if {[string match "*C(A, B), RESET_B*" $f]} {
+        # reset first, then every single-input (A,B) transition; from each state a reset pulse,
+        # then the state before it is rebuilt by single-input steps (through 11 if Q was 1)
+        lappend vs {0 0 0}
+        set q 0
+        foreach ab [pair_walk] {
+            set a [string index $ab 0]; set b [string index $ab 1]
+            lappend vs [list $a $b 1]
+            if {$a == $b} { set q $a }
+            lappend vs [list $a $b 0] [list $a $b 1]
+            if {$q && $a != $b} { lappend vs {1 1 1} [list $a $b 1] }
+        }
+    } elseif {[string match "*C(A, B)*" $f]} {
+        foreach ab [pair_walk] { lappend vs [list [string index $ab 0] [string index $ab 1]] }
+        # the hold vectors named in the requirements, explicitly
+        lappend vs {1 1} {1 0} {0 0} {0 1}
+    } else {
+        set n [llength $ins]
+        for {set i 0} {$i < (1 << $n)} {incr i} {
+            set v {}
+            for {set k [expr {$n-1}]} {$k >= 0} {incr k -1} { lappend v [expr {($i >> $k) & 1}] }
+            lappend vs $v
+        }
+    }
+    return [list $ins $vs]
+}
+
+# ---- expected values from the Verilog model (Icarus)
+file mkdir $outdir/$corners; set outdir $outdir/$corners
+set tb [open $outdir/func_tb.v w]
+puts $tb "`timescale 1ns/1ps\nmodule tb;"
+foreach c $cells {
+    set def [dict get $::OV_CELLS [ov_short $c]]
+    lassign [vectors [ov_short $c]] ins vs
+    set outs [lmap p [dict get $def pins] { expr {[lindex $p 1] eq "output" ? [lindex $p 0] : [continue]} }]
+    set V($c) $vs; set IN($c) $ins; set OUT($c) $outs
+    set id [string map {ovtac_hv__ ""} $c]
+    foreach i $ins { puts $tb "    reg ${id}_$i;" }
+    foreach o $outs { puts $tb "    wire ${id}_$o;" }
+    puts $tb "    $c u_$id ([join [concat [lmap i $ins {string cat .$i "(${id}_$i)"}] [lmap o $outs {string cat .$o "(${id}_$o)"}]] {, }]);"
+    puts $tb "    initial begin"
+    set k 0
+    foreach v $vs {
+        puts $tb "        [join [lmap i $ins b $v {string cat "${id}_$i = 1'b$b;"}] { }]"
+        puts $tb "        #[expr {$P-0.2}] \$display(\"EXP $c $k [join [lmap o $outs {string cat %b}] { }]\", [join [lmap o $outs {string cat ${id}_$o}] {, }]);"
+        puts $tb "        #0.2 ;"
+        incr k
+    }
+    puts $tb "    end"
+}
+puts $tb "endmodule"
+close $tb
+if {[catch {exec iverilog -g2012 -o $outdir/func_tb.vvp $vfile $outdir/func_tb.v 2>@1} msg]} { ov_die "iverilog: $msg" }
+set exp [exec vvp -n $outdir/func_tb.vvp]
+set fh [open $outdir/func_expected.txt w]; puts $fh $exp; close $fh
+foreach l [split $exp \n] {
+    if {[regexp {^EXP (\S+) (\d+) (.*)$} $l -> c k vals]} { set E($c,$k) $vals }
+}
+
+# ---- analog runs on the extracted netlists, one ngspice per corner
+set lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+set res {}
+set CORN {tt {27 3.3} ss {125 3.0}}
+foreach corner [split $corners ,] {
+    if {![dict exists $CORN $corner]} { ov_die "unknown corner '$corner' (tt or ss)" }
+    lassign [dict get $CORN $corner] T VDD
+    set sp [open $outdir/func_$corner.sp w]
+    puts $sp "* function of every logic cell, corner $corner $T C $VDD V\n.lib $lib $corner\n.temp $T\n.option noinit"
+    foreach c $cells { puts $sp ".include $pexdir/$c.pex.spice" }
+    puts $sp "VDD vdd 0 DC $VDD"
+    foreach c $cells {
+        set id [string map {ovtac_hv__ ""} $c]
+        # port order of the extracted subckt
+        set fh [open $pexdir/$c.pex.spice]; set txt [read $fh]; close $fh
+        regexp -line "^\\.subckt $c (.*)$" $txt -> ports
+        set conn {}
+        foreach p $ports {
+            switch -- $p { VPWR - VPB { lappend conn vdd } VGND - VNB { lappend conn 0 } default { lappend conn ${id}_$p } }
+        }
+        puts $sp "X$id [join $conn] $c"
+        foreach o $OUT($c) { puts $sp "C${id}_$o ${id}_$o 0 $LOAD" }
+        foreach i $IN($c) {
+            set pwl "0 [expr {[lindex [lindex $V($c) 0] [lsearch $IN($c) $i]]*$VDD}]"
+            set prev [lindex [lindex $V($c) 0] [lsearch $IN($c) $i]]
+            set k 0
+            foreach v $V($c) {
+                set b [lindex $v [lsearch $IN($c) $i]]
+                if {$b != $prev} {
+                    append pwl " [expr {$k*$P}]n [expr {$prev*$VDD}] [expr {$k*$P+$TR}]n [expr {$b*$VDD}]"
+                    set prev $b
+                }
+                incr k
+            }
+            puts $sp "V${id}_$i ${id}_$i 0 PWL($pwl)"
+        }
+    }
+    set tend 0
+    foreach c $cells { set tend [expr {max($tend, [llength $V($c)]*$P)}] }
+    puts $sp ".control\ntran 0.02n ${tend}n"
+    foreach c $cells {
+        set id [string map {ovtac_hv__ ""} $c]
+        set k 0
+        foreach v $V($c) {
+            set t [expr {($k+1)*$P - 0.2}]
+            foreach o $OUT($c) { puts $sp "meas tran m_${id}_${o}_$k FIND v(${id}_$o) AT=${t}n" }
+            incr k
+        }
+    }
+    puts $sp "quit\n.endc\n.end"
+    close $sp
+    catch {exec ngspice -b $outdir/func_$corner.sp > $outdir/func_$corner.log 2>@1}
+    set fh [open $outdir/func_$corner.log]; set log [read $fh]; close $fh
+    foreach l [split $log \n] {
+        if {[regexp {^m_(\S+)\s*=\s*(\S+)} $l -> key val]} { set M($corner,[string tolower $key]) $val }
+    }
+    foreach c $cells {
+        set id [string map {ovtac_hv__ ""} $c]
+        set bad {}; set n 0
+        set k 0
+        foreach v $V($c) {
+            if {![info exists E($c,$k)]} { lappend bad "vector $k: no Verilog result"; incr k; continue }
+            foreach o $OUT($c) e $E($c,$k) {
+                set key [string tolower ${id}_${o}_$k]
+                if {$e ni {0 1}} { lappend bad "vector $k ([join $v {}]): Verilog gives $o=$e"; continue }
+                if {![info exists M($corner,$key)]} { lappend bad "vector $k: no ngspice result for $o"; continue }
+                set y $M($corner,$key)
+                set ok [expr {$e ? $y >= 0.9*$VDD : $y <= 0.1*$VDD}]
+                incr n
+                if {!$ok} { lappend bad "$corner vector $k ([join $IN($c) {}]=[join $v {}]): $o=[format %.3f $y] V, expected $e" }
+            }
+            incr k
+        }
+        dict lappend res $c [list $corner $n $bad]
+    }
+}
+foreach c $cells {
+    set allbad {}; set tot 0
+    foreach r [dict get $res $c] { lassign $r corner n bad; incr tot $n; set allbad [concat $allbad $bad] }
+    if {[llength $allbad]} {
+        puts "FUNC $c FAIL [llength $allbad] of $tot samples wrong: [join [lrange $allbad 0 2] {; }]"
+    } else {
+        puts "FUNC $c PASS $tot samples ($corners) within 10 % of the rails, as the Verilog model"
+    }
+}
