@@ -70,6 +70,23 @@ for c in $FUNCCELLS; do
 done
 stage "function (ngspice vs Verilog)"
 
+# ---- drive strength: X2 / X4 output current at least 1.7x / 3x that of X1 (both directions)
+tclsh char/drive.tcl $B/ext $T/drive $FUNCCELLS > $T/drive.txt 2>&1
+for c in $FUNCCELLS; do
+  d=${c##*_}; [ "$d" = 1 ] && continue
+  fam=${c%_*}; ref=${fam}_1; [ "$fam" = ovtac_hv__buf ] && ref=ovtac_hv__inv_1
+  read -r _ _ dn up <<< "$(grep "^DRIVE $c " $T/drive.txt)"
+  read -r _ _ dn1 up1 <<< "$(grep "^DRIVE $ref " $T/drive.txt)"
+  need=$([ "$d" = 2 ] && echo 1.7 || echo 3.0)
+  ok=$(awk -v a=$dn -v b=$up -v a1=$dn1 -v b1=$up1 -v n=$need 'BEGIN{print (a1>0 && b1>0 && a/a1>=n && b/b1>=n) ? 1 : 0}')
+  msg=$(awk -v a=$dn -v b=$up -v a1=$dn1 -v b1=$up1 -v r=${ref#ovtac_hv__} 'BEGIN{printf "down %.0f uA (%.2fx %s), up %.0f uA (%.2fx)", a, a/a1, r, b, b/b1}')
+  [ "$ok" = 1 ] && rec drive_ratio $c PASS "$msg, need ${need}x" || rec drive_ratio $c FAIL "$msg, need ${need}x"
+done
+# ---- C-element figures (reported, compared with the targets in the README)
+printf '%s\n' $FUNCCELLS | grep '__c2' | xargs -P $NP -I{} tclsh char/c2perf.tcl $B/ext $T/c2perf {} > $T/c2perf.tmp 2>&1
+sort $T/c2perf.tmp > $T/c2perf.txt
+stage "drive, C-element figures"
+
 # ---- committed views equal the regenerated ones
 for f in lib/ovtac_hv.lef lib/ovtac_hv.cdl lib/ovtac_hv.v lib/ovtac_hv.tlef docs/template.md README.md; do
   g=$B/lib/$(basename $f); [ $f = docs/template.md ] && g=$B/docs/template.md; [ $f = README.md ] && g=$B/README.md
@@ -127,6 +144,8 @@ for ch, c, r, m in rows:
     if not c.startswith("ovtac_hv__") or r != "PASS" or ch.startswith("damage"):
         print("%-5s %-18s %-28s %s" % (r, ch, c, m[:160]))
 PY
+echo; echo "C-element figures (10 fF, 0.1 ns inputs, last input; ps, ps, ps, ps, fJ per Q cycle):"
+echo "  cell corner Q-rise Q-fall tran-rise tran-fall energy"; sed 's/^C2PERF /  /' $T/c2perf.txt
 P=$(grep -c '|PASS|' $T/results.txt); F=$(grep -c '|FAIL|' $T/results.txt)
 printf 'total wall time %.1f s\n' "$(echo "$(date +%s.%N) - $T0" | bc)"
 echo "$P passed, $F failed"

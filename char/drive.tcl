@@ -1,0 +1,57 @@
+# tclsh char/drive.tcl <pexdir> <outdir> <cells...> : output current of each cell on its extracted
+# netlist at tt 27 C 3.3 V: the output held at VDD while the inputs ask for 0 (pull-down current)
+# and held at 0 while the inputs ask for 1 (pull-up current).
+# Prints "DRIVE <cell> <Idown_uA> <Iup_uA>".
+set root [file dirname [file dirname [file normalize [info script]]]]
+lassign $argv pexdir outdir
+set cells [lrange $argv 2 end]
+file mkdir $outdir
+# input values for output low / high, per cell family (in pin order of the definition)
+set VEC {
+    inv  {{1} {0}}
+    buf  {{0} {1}}
+    or2  {{0 0} {1 0}}
+    ao21 {{0 0 0} {0 0 1}}
+    ao22 {{0 0 0 0} {0 0 1 1}}
+    c2   {{0 0} {1 1}}
+    c2r  {{0 0 1} {1 1 1}}
+}
+source $root/tech/template.tcl
+proc ov_die {m} { puts stderr "ERROR: $m"; exit 1 }
+source $root/gen/cells.tcl
+set lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+set VDD 3.3
+set sp [open $outdir/drive.sp w]
+puts $sp "* output currents, tt\n.lib $lib tt\n.temp 27\nVDD vdd 0 DC $VDD"
+foreach c $cells { puts $sp ".include $pexdir/$c.pex.spice" }
+set meas {}
+foreach c $cells {
+    set s [ov_short $c]; regexp {^(.*)_\d+$} $s -> fam
+    if {![dict exists $VEC $fam]} { ov_die "drive: no input vectors for family $fam" }
+    set def [dict get $::OV_CELLS $s]
+    set ins [lmap p [dict get $def pins] { expr {[lindex $p 1] eq "input" ? [lindex $p 0] : [continue]} }]
+    set out [lindex [lmap p [dict get $def pins] { expr {[lindex $p 1] eq "output" ? [lindex $p 0] : [continue]} }] 0]
+    set fh [open $pexdir/$c.pex.spice]; set txt [read $fh]; close $fh
+    regexp -line "^\\.subckt $c (.*)$" $txt -> ports
+    foreach dir {dn up} v [dict get $VEC $fam] forced [list $VDD 0] {
+        set id ${s}_$dir
+        set conn [lmap p $ports {
+            if {$p in {VPWR VPB}} { string cat vdd } elseif {$p in {VGND VNB}} { string cat 0 } \
+            elseif {$p eq $out} { string cat ${id}_o } else { string cat [expr {[lindex $v [lsearch $ins $p]] ? "vdd" : "0"}] } }]
+        puts $sp "X$id [join $conn] $c\nV$id ${id}_o 0 DC $forced"
+        lappend meas $id
+    }
+}
+puts $sp ".control\nop"
+foreach m $meas { puts $sp "let i_$m = abs(i(V$m))*1e6\necho \"I $m \$&i_$m\"" }
+puts $sp "quit\n.endc\n.end"
+close $sp
+catch {exec ngspice -b $outdir/drive.sp > $outdir/drive.log 2>@1}
+set fh [open $outdir/drive.log]; set log [read $fh]; close $fh
+foreach l [split $log \n] { if {[regexp {^I (\S+) (\S+)} $l -> id v]} { set I($id) $v } }
+foreach c $cells {
+    set s [ov_short $c]
+    if {[info exists I(${s}_dn)] && [info exists I(${s}_up)]} {
+        puts [format "DRIVE %s %.0f %.0f" $c $I(${s}_dn) $I(${s}_up)]
+    } else { puts "DRIVE $c nan nan" }
+}
