@@ -119,8 +119,55 @@ Widths are measured from the generated LEF; the kit's are from `../shared/refere
 | `ovtac_hv__fill_4` | fill | 4 | 1.920 | 7.814 | fill_4 | 1.92 |
 <!-- cells:end -->
 
-How drives are built: X2 and X4 add finger pairs (2 and 4 fingers of Wn 0.75 / Wp 1.5, gates
+How drives are built: every gate is one row of finger pairs (one nfet Wn 0.75 and one pfet
+Wp 1.5 on a 0.5 µm poly column). X2 and X4 add finger pairs (2 and 4 fingers of Wn 0.75 / Wp 1.5, gates
 strapped in poly). BUF_2/BUF_4 are a one-finger input inverter driving 2/4 output fingers.
+OR2, AO21, AO22, C2 and C2R are the inverting gate (NOR2, AOI21, AOI22, AOI222) followed by an
+output inverter of 1, 2 or 4 fingers; only the output inverter grows with the drive. Measured on
+the extracted netlists (tt, output held at the opposite rail; `char/drive.tcl`), every family gives
+2.00× (X2) and 4.00× (X4) the X1 output current in both directions (inv_1: 261 µA down, 235 µA up).
 TIEHI/TIELO hold their output with two fingers (one 1.5 µm pfet gave 70 mV at ss 125 °C and 10 µA,
 over the 50 mV mark) and a one-finger keeper on the other device's gate; the kit has one `conb_1`
 (2.4 µm) giving both HI and LO.
+
+## Logic and state cells
+
+- OR2 = NOR2 + inverter sharing the rail column (7 sites, as the kit's or2_1).
+- AO21 = AOI21 (gate order A1 A2 B1), a diffusion break, the output inverter (9 sites = a21o_1).
+- AO22 = AOI22 (gate order A1 A2 B2 B1), a break, the output inverter (11 sites = a22o_1).
+- C2 = the Muller C-element as an AO222 with Q fed back: a one-row AOI222 (gate order A Q Q B A B,
+  pull-up VPWR-(A|B)-(A|Q)-(B|Q)-n0) whose last column is shared with the output inverter; static
+  CMOS, no keeper, no ratioed device. 13 sites (25.4 µm²) for c2_1; the kit has no C-element and
+  builds the function from a22o_1 + or2_1 in 18 sites (35.2 µm²).
+- C2R = C2 with RESET_B: an nfet in series with the whole pull-down network and a pfet from VPWR
+  to the internal node; RESET_B = 0 forces Q = 0 whatever A and B are. 15 sites.
+- In Verilog the C-elements are user-defined primitives (`ovtac_hv__udp_c2`, `ovtac_hv__udp_c2r`)
+  with `?` and `-` rows; reset dominates.
+
+Internal nets are joined by the tiler's channel router (`ov_route` in `gen/tile.tcl`): li1 in the
+middle channel or a met1 track inside the cell (tracks 1, 2 and 5–9; tracks 3–4 stay free so that
+input pads can be reached), two channels joined through one terminal when one does not fit.
+
+### C-element figures against the targets
+
+`char/c2perf.tcl` on the Magic extraction with parasitic C, 10 fF load, inputs ramping full swing
+in 0.1 ns, the last-arriving input 2 ns after the first (worst of A-last and B-last), energy drawn
+from VPWR per full Q cycle with the load. Figures from `make test` (they are printed at its end):
+
+| c2_1 | Q↑ ps | Q↓ ps | Q tran ↑/↓ ps | energy fJ | target |
+|---|---|---|---|---|---|
+| tt 27 °C 3.3 V | 524 | 523 | 223 / 235 | 430 | ≤ 500 ps, tran ≤ 200 ps, ≤ 380 fJ |
+| ss 125 °C 3.0 V | 786 | 748 | 321 / 349 | 358 | ≤ 750 ps |
+
+**Not met yet, by 5 % (delay), 17 % (transition) and 13 % (energy).** The schematic figures in
+the flow notes (468 / 451 ps, 381 fJ) carry no junction or wiring capacitance; the extraction
+adds them. What was tried, each built, extracted and measured with the same bench:
+- pull-up order: (A|B) next to n0 gives 401 / 590 ps, 399 fJ; (A|B) in the middle 492 / 581 ps,
+  412 fJ; the order kept ((A|B) at VPWR) has the lowest worst delay.
+- a 2-finger output inverter in c2_1: 483 / 527 ps, transition 151 / 170 ps, but 507 fJ.
+- wider pull-up pfets (2.0 µm): Q↓ 540 ps, energy up.
+- the one change that meets all four (measured by narrowing the Q-gated devices to 0.42 µm in
+  the extracted netlist): 417 / 475 ps, 201 / 191 ps, 348 fJ. The Q-gated devices only hold
+  state, so they can be narrow; but a narrow pfet beside wide ones needs its own diffusion island
+  in this row style, and an exhaustive search of one-row orderings with that island found none
+  within the 15-site limit. Left open (see the issue note).
