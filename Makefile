@@ -3,6 +3,7 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 export PDK_ROOT PDK
+export OMP_WAIT_POLICY := passive
 LIB := ovtac_hv
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)

@@ -8,6 +8,9 @@ RANDOM=$SEED
 NP=$(nproc)
 MAGIC="magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+# ngspice evaluates devices with OpenMP; with busy-waiting threads, several ngspice processes on
+# 2 cores ran 20 times slower (measured). Passive waiting keeps them at full speed.
+export OMP_WAIT_POLICY=passive
 T0=$(date +%s.%N)
 ST=$T0
 stage() { local now=$(date +%s.%N); printf '== stage %-28s %6.1f s\n' "$1" "$(echo "$now - $ST" | bc)"; ST=$now; }
