@@ -25,11 +25,12 @@ cp $B/mag/*.mag $D/mag/
 # 2. the only contact of a node removed: the poly contact under an input pin
 INS=(); for x in "${LOGIC[@]}"; do case $x in *__tie*) ;; *) INS+=($x);; esac; done
 c=$(pick "${INS[@]}")
+pin=$(pick $(gen/pins.sh $c input))
 cat > $D/contact.tcl <<TCL
 load $c
-# the input pin A: replace its poly contact by plain poly and li1 (same shapes, no cut)
+# the input pin $pin: replace its poly contact by plain poly and li1 (same shapes, no cut)
 set fh [open $c.mag]; set txt [read \$fh]; close \$fh
-regexp -line {^[fr]label locali (-?\d+) (-?\d+) (-?\d+) (-?\d+) .* A$} \$txt -> x0 y0 x1 y1
+regexp -line {^[fr]label locali (-?\d+) (-?\d+) (-?\d+) (-?\d+) .* $pin\$} \$txt -> x0 y0 x1 y1
 snap internal
 box \$x0 \$y0 \$x1 \$y1
 erase pc
@@ -42,7 +43,7 @@ TCL
 $MAGIC gen/extract.tcl $D/mag $D/ext lvs $c > $D/contact_ext.log 2>&1
 msg=$(bash tests/lvs.sh $D/ext/$c.lvs.spice $B/lib/ovtac_hv.cdl $c $D/lvs_contact.txt 2>&1); rc=$?
 if [ $rc != 0 ] && grep -q "do not match\|Mismatch\|failed pin matching" $D/lvs_contact.txt; then
-  echo "damage_contact|$c|PASS|caught by LVS: ${msg:0:140}"
+  echo "damage_contact|$c|PASS|contact of pin $pin removed, caught by LVS: ${msg:0:120}"
 else echo "damage_contact|$c|FAIL|LVS passed or failed for another reason: $msg"; fi
 cp $B/mag/*.mag $D/mag/
 # 3. a kit cell renamed into the library: the XOR finds it equal
