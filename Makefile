@@ -11,12 +11,16 @@ B := build
 SHARED ?= ../shared
 CELLS := $(shell gen/cells.sh)
 GEN_SRC := tech/template.tcl gen/tile.tcl gen/cells.tcl gen/build.tcl $(wildcard leaves/*.mag)
-VIEWS := $(B)/lib/$(LIB).lef $(B)/lib/$(LIB).cdl $(B)/lib/$(LIB).v $(B)/lib/$(LIB).tlef \
+CORNERS := tt_025C_3v30 ss_125C_3v00 ff_n40C_3v60
+CHARCELLS := $(filter-out %__tap_1 %__fill_1 %__fill_2 %__fill_4,$(CELLS))
+LIBS := $(foreach k,$(CORNERS),$(B)/lib/$(LIB)__$(k).lib)
+VIEWS := $(LIBS) $(B)/lib/$(LIB).lef $(B)/lib/$(LIB).cdl $(B)/lib/$(LIB).v $(B)/lib/$(LIB).tlef \
          $(B)/docs/template.md $(B)/README.md
 MAKEFLAGS += -j$(shell nproc)
 
 .PHONY: all cell test lib tools clean
 .DELETE_ON_ERROR:
+.SECONDARY:
 
 all: tools $(VIEWS)
 	@echo "built $(words $(CELLS)) cells and views in $(B)/ (make lib copies the committed views into lib/, docs/, README.md)"
@@ -38,6 +42,18 @@ cell:
 	  if [ $$rc != 0 ] || grep -q ERROR $(B)/build_cell.log; then grep -h ERROR $(B)/build_cell.log || tail -5 $(B)/build_cell.log; exit 1; fi
 	@echo "built $(B)/mag/$(CELL).mag $(B)/gds/$(CELL).gds $(B)/lef/$(CELL).lef"
 
+# extraction with parasitic C, then one ngspice process per cell and corner
+$(B)/ext/%.pex.spice: $(B)/mag/%.mag gen/extract.tcl
+	@$(MAGIC) gen/extract.tcl $(abspath $(B))/mag $(abspath $(B))/ext pex $* > $(B)/ext_$*.log 2>&1
+	@[ -s $@ ] || { echo "ERROR: extraction of $* failed (see $(B)/ext_$*.log)"; exit 1; }
+define CHAR_RULE
+$(B)/char/%.$(1).char: $(B)/ext/%.pex.spice char/cellchar.tcl char/corners.tcl
+	@mkdir -p $(B)/char; OMP_NUM_THREADS=1 tclsh char/cellchar.tcl $(abspath $(B))/ext $(abspath $(B))/char $(1) $$*
+$(B)/lib/$(LIB)__$(1).lib: $(foreach c,$(CHARCELLS),$(B)/char/$(c).$(1).char) char/liberty.tcl $(foreach c,$(CELLS),$(B)/lef/$(c).lef)
+	@mkdir -p $$(@D); tclsh char/liberty.tcl $(abspath $(B))/char $(abspath $(B))/lef $(1) $$@; echo "liberty $$@"
+endef
+$(foreach k,$(CORNERS),$(eval $(call CHAR_RULE,$(k))))
+
 $(B)/lib/$(LIB).lef: $(foreach c,$(CELLS),$(B)/lef/$(c).lef) gen/leflib.tcl
 	@mkdir -p $(@D); tclsh gen/leflib.tcl $@ $(filter %.lef,$^)
 $(B)/lib/$(LIB).cdl: gen/cdl.tcl gen/cells.tcl tech/template.tcl $(wildcard topologies/*.tcl)
@@ -53,7 +69,7 @@ $(B)/README.md: README.md gen/docs.tcl $(foreach c,$(CELLS),$(B)/lef/$(c).lef)
 
 # copy the regenerated views over the committed ones (then review and commit)
 lib: all
-	cp $(B)/lib/$(LIB).lef $(B)/lib/$(LIB).cdl $(B)/lib/$(LIB).v $(B)/lib/$(LIB).tlef lib/
+	cp $(B)/lib/$(LIB).lef $(B)/lib/$(LIB).cdl $(B)/lib/$(LIB).v $(B)/lib/$(LIB).tlef $(LIBS) lib/
 	cp $(B)/docs/template.md docs/template.md
 	cp $(B)/README.md README.md
 

@@ -98,3 +98,30 @@ fn=$(tclsh tests/func.tcl $F/swap/ext $F/swap/func tt $c 2>&1)
 if [ $lrc != 0 ] && [[ "$fn" == *" FAIL "* ]]; then
   echo "damage_input_swap|$c|PASS|caught by LVS ($(echo $lv | cut -c1-60)) and function ($(echo $fn | cut -d: -f2 | cut -c1-70))"
 else echo "damage_input_swap|$c|FAIL|LVS: $lv | function: $fn"; fi
+
+# 6. a Liberty delay halved: the entry the re-simulation check picks for a seeded cell, in a copy
+CH=(); for x in "${LOGIC[@]}"; do case $x in *__tie*) ;; *) CH+=($x);; esac; done
+c=$(pick "${CH[@]}"); sd=$RANDOM; k=tt_025C_3v30
+read -r _ pin table i j <<< "$(OV_RESIM_CHOICE=1 tclsh tests/resim.tcl lib/ovtac_hv__$k.lib $B/ext $F/resim $k $c $sd)"
+tclsh > $F/halve.log 2>&1 <<TCL
+set fh [open lib/ovtac_hv__$k.lib]; set txt [read \$fh]; close \$fh
+set a [string first "cell ($c)" \$txt]
+set a [string first "related_pin : \"$pin\"" \$txt \$a]
+set a [string first "$table (" \$txt \$a]
+set a [string first "values (" \$txt \$a]
+set e [string first ")" \$txt \$a]
+set rows [regexp -all -inline -indices {"[^"]*"} [string range \$txt \$a \$e]]
+lassign [lindex \$rows $i] r0 r1
+set row [string range \$txt [expr {\$a+\$r0+1}] [expr {\$a+\$r1-1}]]
+set vals [split \$row ,]
+set old [string trim [lindex \$vals $j]]
+lset vals $j " [format %.4g [expr {\$old/2.0}]]"
+if {$j == 0} { lset vals 0 [string trim [lindex \$vals 0]] }
+set txt [string replace \$txt [expr {\$a+\$r0+1}] [expr {\$a+\$r1-1}] [join \$vals ,]]
+set fh [open $F/halved.lib w]; puts -nonewline \$fh \$txt; close \$fh
+puts "halved $c $pin $table \[$i,$j\]: \$old"
+TCL
+l=$(OMP_NUM_THREADS=1 tclsh tests/resim.tcl $F/halved.lib $B/ext $F/resim $k $c $sd)
+if [[ "$l" == *" FAIL "* ]] && ! cmp -s $F/halved.lib lib/ovtac_hv__$k.lib; then
+  echo "damage_liberty|$c|PASS|$(tail -1 $F/halve.log); caught by re-simulation: ${l#RESIM $c FAIL }"
+else echo "damage_liberty|$c|FAIL|$(tail -1 $F/halve.log); re-simulation did not catch it: $l"; fi

@@ -90,8 +90,26 @@ printf '%s\n' $FUNCCELLS | grep '__c2' | xargs -P $NP -I{} tclsh char/c2perf.tcl
 sort $T/c2perf.tmp > $T/c2perf.txt
 stage "drive, C-element figures"
 
+# ---- Liberty: OpenSTA reads each corner without warning and times a netlist of every cell;
+#      one arc per cell (seeded) re-simulated at a table point and midway within 10 %
+CORNERS="tt_025C_3v30 ss_125C_3v00 ff_n40C_3v60"
+for k in $CORNERS; do
+  r=$(tclsh tests/sta_check.tcl lib/ovtac_hv__$k.lib $T/sta_$k 2>&1)
+  read -r _ _ fin warn <<< "$r"
+  if [ "${fin%/*}" = "${fin#*/}" ] && [ "$warn" = 0 ] && [ -n "$fin" ]; then rec liberty_sta $k PASS "OpenSTA: no warning, $fin outputs with finite arrival"
+  else rec liberty_sta $k FAIL "$r (see $T/sta_$k/sta_run.log)"; fi
+done
+CHARC=$(for c in $LOGIC; do case $c in *__tie*) ;; *) echo $c;; esac; done)
+i=0; for c in $CHARC; do i=$((i+1)); k=$(echo $CORNERS | tr ' ' '\n' | sed -n "$(( (SEED + i) % 3 + 1 ))p"); echo "$c $k $((SEED + i))"; done > $T/resim_plan.txt
+xargs -P $NP -L1 bash -c 'OMP_NUM_THREADS=1 tclsh tests/resim.tcl lib/ovtac_hv__$1.lib '$B'/ext '$T'/resim/$0 $1 $0 $2' < $T/resim_plan.txt > $T/resim.txt 2>&1
+while read -r c k sd; do
+  l=$(grep "^RESIM $c " $T/resim.txt)
+  case "$l" in *" PASS "*) rec resim $c PASS "$k seed $sd: ${l#RESIM $c PASS }";; *) rec resim $c FAIL "$k seed $sd: ${l:-no result}";; esac
+done < $T/resim_plan.txt
+stage "Liberty (OpenSTA, re-simulation)"
+
 # ---- committed views equal the regenerated ones
-for f in lib/ovtac_hv.lef lib/ovtac_hv.cdl lib/ovtac_hv.v lib/ovtac_hv.tlef docs/template.md README.md; do
+for f in lib/ovtac_hv.lef lib/ovtac_hv.cdl lib/ovtac_hv.v lib/ovtac_hv.tlef lib/ovtac_hv__*.lib docs/template.md README.md; do
   g=$B/lib/$(basename $f); [ $f = docs/template.md ] && g=$B/docs/template.md; [ $f = README.md ] && g=$B/README.md
   if cmp -s $f $g; then rec views_equal $f PASS "equal to regenerated $g"
   else rec views_equal $f FAIL "differs from regenerated $g: $(diff $f $g 2>&1 | head -3 | tr '\n' ' ') (run make lib)"; fi

@@ -1,0 +1,185 @@
+# tclsh char/cellchar.tcl <pexdir> <outdir> <corner> <cell>
+# Characterize one cell at one corner on its Magic extraction (parasitic C): one ngspice process
+# loads the models once; every arc has its own copy of the cell, supply and load in the same deck,
+# so each (slew, load) point is one transient ("alterparam" + "reset" between points).
+# Writes <outdir>/<cell>__<corner>.char: a Tcl dict of tables (ns, pF, pJ, nW).
+set root [file dirname [file dirname [file normalize [info script]]]]
+source $root/tech/template.tcl
+proc ov_die {m} { puts stderr "ERROR: $m"; exit 1 }
+source $root/gen/cells.tcl
+source $root/char/corners.tcl
+lassign $argv pexdir outdir corner cell
+if {![dict exists $::OV_CORNERS $corner]} { ov_die "unknown corner '$corner': known are [dict keys $::OV_CORNERS]" }
+set s [ov_short $cell]
+if {$s eq "" || ![dict exists $::OV_CELLS $s]} { ov_die "unknown cell '$cell'" }
+lassign [dict get $::OV_CORNERS $corner] model T V
+set def [dict get $::OV_CELLS $s]
+set ins [lmap p [dict get $def pins] { expr {[lindex $p 1] eq "input" ? [lindex $p 0] : [continue]} }]
+set out [lindex [lmap p [dict get $def pins] { expr {[lindex $p 1] eq "output" ? [lindex $p 0] : [continue]} }] 0]
+set drive [regsub {^.*_} $s ""]
+set slews [char_slews]
+set loads [char_loads $drive]
+# a check may ask for other points (tests/resim.tcl)
+if {[info exists ::env(OV_CHAR_SLEWS)]} { set slews $::env(OV_CHAR_SLEWS) }
+if {[info exists ::env(OV_CHAR_LOADS)]} { set loads $::env(OV_CHAR_LOADS) }
+file mkdir $outdir
+
+# ---- arcs: {pin sense sidevalues-or-sequence}
+set func [dict get $def func]
+set arcs {}
+set cel [string match "*C(A, B)*" $func]
+if {$cel} {
+    # C-element: A->Q (B high before A rises, low before A falls), B->Q likewise; RESET_B->Q with A=B=1
+    lappend arcs [list A positive_unate {B seq}] [list B positive_unate {A seq}]
+    if {"RESET_B" in $ins} {
+        set arcs [lmap a $arcs { lreplace $a 2 2 [concat [lindex $a 2] RESET_B 1] }]
+        lappend arcs [list RESET_B positive_unate {A 1 B 1}]
+    }
+} else {
+    regexp {^\S+\s*=\s*(.*)$} $func -> e
+    set te [string map {& && | ||} $e]
+    foreach p $ins { set te [regsub -all "\\m$p\\M" $te "\$ev($p)"] }
+    foreach p $ins {
+        set others [lsearch -all -inline -not $ins $p]
+        set n [llength $others]
+        set found 0
+        for {set k 0} {$k < (1 << $n) && !$found} {incr k} {
+            set side {}
+            for {set b 0} {$b < $n} {incr b} { set ev([lindex $others $b]) [expr {($k >> $b) & 1}]; lappend side [lindex $others $b] $ev([lindex $others $b]) }
+            set ev($p) 0; set y0 [expr $te]
+            set ev($p) 1; set y1 [expr $te]
+            if {$y0 != $y1} { set found 1; lappend arcs [list $p [expr {$y1 ? "positive_unate" : "negative_unate"}] $side] }
+        }
+    }
+}
+set t1 1; set t2 5; set tend 9
+set fh [open $pexdir/$cell.pex.spice]; set txt [read $fh]; close $fh
+if {![regexp -line "^\\.subckt $cell (.*)$" $txt -> ports]} { ov_die "$pexdir/$cell.pex.spice: no .subckt $cell" }
+set sp [open $outdir/$cell.$corner.sp w]
+puts $sp "* $cell at $corner ($model, $T C, $V V)\n.lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $model\n.temp $T\n.include $pexdir/$cell.pex.spice"
+puts $sp ".param sl=[lindex $slews 0]n cl=[lindex $loads 0]p\n.param rp={sl/0.6}"
+proc pwl_pulse {ta tb V} { return "PWL(0 0 ${ta}n 0 {${ta}n+rp} $V ${tb}n $V {${tb}n+rp} 0)" }
+set k 0
+foreach a $arcs {
+    lassign $a pin sense side
+    set conn {}
+    foreach p $ports {
+        switch -- $p {
+            VPWR - VPB { lappend conn vdd$k }
+            VGND - VNB { lappend conn 0 }
+            default { lappend conn [string tolower ${p}_$k] }
+        }
+    }
+    puts $sp "VDD$k vdd$k 0 DC $V\nX$k [join $conn] $cell\nCL$k [string tolower ${out}_$k] 0 {cl}"
+    puts $sp "VIN$k [string tolower ${pin}_$k] 0 [pwl_pulse $t1 $t2 $V]"
+    foreach {q val} $side {
+        set nd [string tolower ${q}_$k]
+        if {$val eq "seq"} {
+            puts $sp "VS${k}_$q $nd 0 PWL(0 0 0.3n 0 {0.3n+rp} $V 3n $V {3n+rp} 0)"
+        } else { puts $sp "VS${k}_$q $nd 0 DC [expr {$val*$V}]" }
+    }
+    incr k
+}
+# leakage: one copy per state; C-elements reach each held state through a short history
+set leak {}
+set n [llength $ins]
+set j 0
+for {set m 0} {$m < (1 << $n)} {incr m} {
+    set vals {}
+    for {set b 0} {$b < $n} {incr b} { lappend vals [expr {($m >> ($n-1-$b)) & 1}] }
+    set hist [list {}]
+    if {$cel} {
+        array unset vv; foreach p $ins x $vals { set vv($p) $x }
+        if {$vv(A) != $vv(B) && (![info exists vv(RESET_B)] || $vv(RESET_B))} { set hist {0 1} }
+    }
+    foreach h $hist {
+        set conn {}
+        foreach p $ports {
+            switch -- $p { VPWR - VPB { lappend conn vl$j } VGND - VNB { lappend conn 0 } default { lappend conn [string tolower ${p}_l$j] } }
+        }
+        puts $sp "VL$j vl$j 0 DC $V\nXL$j [join $conn] $cell"
+        set when {}
+        foreach p $ins x $vals {
+            set nd [string tolower ${p}_l$j]
+            if {$h ne "" && $p in {A B}} {
+                # first all A,B = h (sets Q = h), then the final values
+                puts $sp "VLS${j}_$p $nd 0 PWL(0 [expr {$h*$V}] 3n [expr {$h*$V}] 3.1n [expr {$x*$V}])"
+            } else { puts $sp "VLS${j}_$p $nd 0 DC [expr {$x*$V}]" }
+            lappend when [expr {$x ? $p : "!$p"}]
+        }
+        if {$h ne ""} { lappend when [expr {$h ? $out : "!$out"}] }
+        lappend leak [list $j [join $when &]]
+        incr j
+    }
+}
+puts $sp ".control"
+# leakage first: a long, coarse transient so that every held state has settled (at 9 ns some
+# internal nodes of held C-element states were still charging)
+puts $sp "tran 1n 400n"
+foreach l $leak { lassign $l j w; puts $sp "meas tran il_$j FIND i(VL$j) AT=399n" }
+set slews_loop $slews
+if {![llength $arcs]} { set slews_loop {} }
+set i 0
+foreach sl $slews_loop {
+    set jj 0
+    foreach cl $loads {
+        puts $sp "alterparam sl=${sl}n\nalterparam cl=${cl}p\nreset\ntran 0.01n ${tend}n"
+        set k 0
+        foreach a $arcs {
+            lassign $a pin sense
+            set o [string tolower ${out}_$k]; set in [string tolower ${pin}_$k]
+            set h [expr {$V/2}]
+            if {$sense eq "positive_unate"} { set er RISE; set ef FALL; set tr $t1; set tf $t2 } else { set er FALL; set ef RISE; set tr $t2; set tf $t1 }
+            set tag ${k}_${i}_$jj
+            puts $sp "meas tran cr_$tag TRIG v($in) VAL=$h $er=1 TARG v($o) VAL=$h RISE=1"
+            puts $sp "meas tran cf_$tag TRIG v($in) VAL=$h $ef=1 TARG v($o) VAL=$h FALL=1"
+            puts $sp "meas tran tr_$tag TRIG v($o) VAL=[expr {0.2*$V}] RISE=1 TARG v($o) VAL=[expr {0.8*$V}] RISE=1"
+            puts $sp "meas tran tf_$tag TRIG v($o) VAL=[expr {0.8*$V}] FALL=1 TARG v($o) VAL=[expr {0.2*$V}] FALL=1"
+            puts $sp "meas tran qr_$tag INTEG i(VDD$k) FROM=[expr {$tr-0.05}]n TO=[expr {$tr+3.9}]n"
+            puts $sp "meas tran qf_$tag INTEG i(VDD$k) FROM=[expr {$tf-0.05}]n TO=[expr {$tf+3.9}]n"
+            if {$i == 0 && $jj == 0} {
+                puts $sp "meas tran qin_$k INTEG i(VIN$k) FROM=[expr {$t1-0.05}]n TO=[expr {$t1+3.5}]n"
+            }
+            incr k
+        }
+        incr jj
+    }
+    incr i
+}
+puts $sp "quit\n.endc\n.end"
+close $sp
+catch {exec ngspice -b $outdir/$cell.$corner.sp > $outdir/$cell.$corner.log 2>@1}
+set fh [open $outdir/$cell.$corner.log]; set log [read $fh]; close $fh
+array set M {}
+foreach l [split $log \n] { if {[regexp {^(\w+)\s*=\s*([-+0-9.eE]+)} $l -> key val]} { set M($key) $val } }
+# assemble: times in ns, caps in pF, energies in pJ, leakage in nW
+set res [dict create cell $cell corner $corner slews $slews loads $loads voltage $V temp $T model $model]
+set k 0
+foreach a $arcs {
+    lassign $a pin sense side
+    foreach q {cr cf tr tf qr qf} { set tab($q) {} }
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+        foreach q {cr cf tr tf qr qf} { set row($q) {} }
+        for {set jj 0} {$jj < [llength $loads]} {incr jj} {
+            set tag ${k}_${i}_$jj
+            foreach q {cr cf tr tf} {
+                if {![info exists M(${q}_$tag)]} { ov_die "$cell $corner: no measurement ${q}_$tag (see $outdir/$cell.$corner.log)" }
+                lappend row($q) [expr {$M(${q}_$tag)*1e9}]
+            }
+            set cl [lindex $loads $jj]
+            # internal energy = supply energy of the event - half the load energy (C V^2 / 2)
+            lappend row(qr) [expr {-$M(qr_$tag)*$V*1e12 - 0.5*$cl*$V*$V}]
+            lappend row(qf) [expr {-$M(qf_$tag)*$V*1e12 - 0.5*$cl*$V*$V}]
+        }
+        foreach q {cr cf tr tf qr qf} { lappend tab($q) $row($q) }
+    }
+    set cin [expr {abs($M(qin_$k))/$V*1e12}]
+    dict set res arcs $pin [dict create sense $sense side $side cell_rise $tab(cr) cell_fall $tab(cf) \
+        rise_transition $tab(tr) fall_transition $tab(tf) rise_power $tab(qr) fall_power $tab(qf) cin $cin]
+    incr k
+}
+set lk {}
+foreach l $leak { lassign $l j w; lappend lk $w [expr {abs($M(il_$j))*$V*1e9}] }
+dict set res leakage $lk
+set fh [open $outdir/$cell.$corner.char.tmp w]; puts $fh $res; close $fh
+file rename -force $outdir/$cell.$corner.char.tmp $outdir/$cell.$corner.char

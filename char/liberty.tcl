@@ -1,0 +1,160 @@
+# tclsh char/liberty.tcl <chardir> <lefdir> <corner> <out.lib>
+# Write the Liberty file of one corner from the .char results of every cell (char/cellchar.tcl)
+# and the cell sizes in the generated LEF. Numbers are rounded to 4 significant digits, so the
+# file is the same byte for byte when regenerated from the same runs.
+set root [file dirname [file dirname [file normalize [info script]]]]
+source $root/tech/template.tcl
+proc ov_die {m} { puts stderr "ERROR: $m"; exit 1 }
+source $root/gen/cells.tcl
+source $root/char/corners.tcl
+lassign $argv chardir lefdir corner out
+if {![dict exists $::OV_CORNERS $corner]} { ov_die "unknown corner '$corner': known are [dict keys $::OV_CORNERS]" }
+lassign [dict get $::OV_CORNERS $corner] model T V
+proc f {x} { return [format %.4g $x] }
+proc vals {tab} { return "\"[join [lmap r $tab {join [lmap x $r {f $x}] {, }}] "\", \\\n                \""]\"" }
+proc idx {l} { return "\"[join [lmap x $l {f $x}] {, }]\"" }
+set lib [tpl lib]__$corner
+set o [open $out.tmp w]
+# output text writes braces as << and >> (Tcl counts braces inside quoted words of a body)
+proc P {s} { puts $::o [string map {<< "\{" >> "\}"} $s] }
+P "/* $lib: [tpl lib] thick-oxide cells at $corner ($model models from
+   libs.tech/combined/sky130.lib.spice, $T C, $V V). Written by char/liberty.tcl from ngspice runs
+   (char/cellchar.tcl) on Magic extractions with parasitic capacitance. Delays 50 %-50 %,
+   transitions 20 %-80 %; internal power = supply energy of the event minus C*V^2/2 of the load. */
+library ($lib) <<
+    technology (cmos);
+    delay_model : table_lookup;
+    time_unit : \"1ns\";
+    voltage_unit : \"1V\";
+    current_unit : \"1mA\";
+    pulling_resistance_unit : \"1kohm\";
+    leakage_power_unit : \"1nW\";
+    capacitive_load_unit (1, pf);
+    nom_process : 1;
+    nom_temperature : $T;
+    nom_voltage : $V;
+    operating_conditions ($corner) <<
+        process : 1;
+        temperature : $T;
+        voltage : $V;
+    >>
+    default_operating_conditions : $corner;
+    input_threshold_pct_rise : 50;
+    input_threshold_pct_fall : 50;
+    output_threshold_pct_rise : 50;
+    output_threshold_pct_fall : 50;
+    slew_lower_threshold_pct_rise : 20;
+    slew_upper_threshold_pct_rise : 80;
+    slew_lower_threshold_pct_fall : 20;
+    slew_upper_threshold_pct_fall : 80;
+    slew_derate_from_library : 1;
+    default_max_transition : [f [expr {[lindex [char_slews] end]*1.5}]];
+    default_cell_leakage_power : 0;
+    default_fanout_load : 1;
+    default_inout_pin_cap : 0;
+    default_input_pin_cap : 0;
+    default_output_pin_cap : 0;
+    default_leakage_power_density : 0;
+    voltage_map (VPWR, $V);
+    voltage_map (VPB, $V);
+    voltage_map (VGND, 0);
+    voltage_map (VNB, 0);"
+foreach d [tpl drives] {
+    set L [char_loads $d]
+    P "    lu_table_template (delay_x$d) <<
+        variable_1 : input_net_transition;
+        variable_2 : total_output_net_capacitance;
+        index_1 ([idx [char_slews]]);
+        index_2 ([idx $L]);
+    >>
+    power_lut_template (energy_x$d) <<
+        variable_1 : input_transition_time;
+        variable_2 : total_output_net_capacitance;
+        index_1 ([idx [char_slews]]);
+        index_2 ([idx $L]);
+    >>"
+}
+foreach c [ov_cellnames] {
+    set full [ov_full $c]
+    set def [dict get $::OV_CELLS $c]
+    set kind [dict get $def kind]
+    set fh [open $lefdir/$full.lef]; set lt [read $fh]; close $fh
+    regexp {SIZE ([0-9.]+) BY ([0-9.]+)} $lt -> w h
+    regexp {^(.*)_(\d+)$} $c -> fam drive
+    P "    cell ($full) <<\n        area : [f [expr {$w*$h}]];\n        cell_footprint : \"$fam\";"
+    if {$kind in {tap fill}} {
+        P "        dont_touch : true;\n        dont_use : true;"
+        if {$kind eq "tap"} { P "        is_physical_only : true;" }
+        set pgs [expr {$kind eq "tap" ? {VPWR VGND} : {VPWR VGND VPB VNB}}]
+    } else { set pgs {VPWR VGND VPB VNB} }
+    foreach pg $pgs {
+        set t [dict get {VPWR primary_power VGND primary_ground VPB nwell VNB pwell} $pg]
+        P "        pg_pin ($pg) <<\n            voltage_name : $pg;\n            pg_type : $t;"
+        if {$pg in {VPB VNB}} { P "            physical_connection : device_layer;" }
+        P "        >>"
+    }
+    if {$kind in {tap fill}} { P "    >>"; continue }
+    set cf $chardir/$full.$corner.char
+    if {![file exists $cf]} { ov_die "$cf missing: characterize $full at $corner first (make lib-char)" }
+    set fh [open $cf]; set ch [read $fh]; close $fh
+    set lk [dict get $ch leakage]
+    set sum 0; set n 0
+    foreach {w val} $lk {
+        P "        leakage_power () <<\n            when : \"$w\";\n            value : [f $val];\n            related_pg_pin : VPWR;\n        >>"
+        set sum [expr {$sum+$val}]; incr n
+    }
+    P "        cell_leakage_power : [f [expr {$sum/max($n,1)}]];"
+    set func [dict get $def func]
+    set ins [lmap p [dict get $def pins] { expr {[lindex $p 1] eq "input" ? [lindex $p 0] : [continue]} }]
+    set outp [lindex [lmap p [dict get $def pins] { expr {[lindex $p 1] eq "output" ? [lindex $p 0] : [continue]} }] 0]
+    set cel [string match "*C(A, B)*" $func]
+    if {$cel} {
+        if {"RESET_B" in $ins} {
+            P "        statetable (\"A B RESET_B\", \"IQ\") <<
+            table : \"- - L : - : L, \\
+                     L L H : - : L, \\
+                     H H H : - : H, \\
+                     L H H : - : N, \\
+                     H L H : - : N\";
+        >>"
+        } else {
+            P "        statetable (\"A B\", \"IQ\") <<
+            table : \"L L : - : L, \\
+                     H H : - : H, \\
+                     L H : - : N, \\
+                     H L : - : N\";
+        >>"
+        }
+    }
+    foreach p $ins {
+        set cin [dict get $ch arcs $p cin]
+        P "        pin ($p) <<\n            direction : input;\n            capacitance : [f $cin];\n            related_power_pin : VPWR;\n            related_ground_pin : VGND;\n        >>"
+    }
+    regexp {^\S+\s*=\s*(.*)$} $func -> e
+    set e [string map {& "&" | "|"} $e]
+    P "        pin ($outp) <<\n            direction : output;"
+    if {$cel} {
+        P "            state_function : \"IQ\";\n            internal_node : \"IQ\";"
+    } elseif {$e eq "1" || $e eq "0"} {
+        P "            function : \"$e\";"
+    } else { P "            function : \"$e\";" }
+    P "            max_capacitance : [f [lindex [char_loads $drive] end]];\n            related_power_pin : VPWR;\n            related_ground_pin : VGND;"
+    if {[dict exists $ch arcs]} {
+        dict for {p a} [dict get $ch arcs] {
+            P "            timing () <<\n                related_pin : \"$p\";\n                timing_sense : [dict get $a sense];\n                timing_type : combinational;"
+            foreach k {cell_rise rise_transition cell_fall fall_transition} {
+                P "                $k (delay_x$drive) <<\n                    values ([vals [dict get $a $k]]);\n                >>"
+            }
+            P "            >>"
+            P "            internal_power () <<\n                related_pin : \"$p\";\n                related_pg_pin : VPWR;"
+            foreach k {rise_power fall_power} {
+                P "                $k (energy_x$drive) <<\n                    values ([vals [dict get $a $k]]);\n                >>"
+            }
+            P "            >>"
+        }
+    }
+    P "        >>\n    >>"
+}
+P ">>"
+close $o
+file rename -force $out.tmp $out
