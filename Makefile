@@ -14,7 +14,7 @@ GEN_SRC := tech/template.tcl gen/tile.tcl gen/cells.tcl gen/build.tcl $(wildcard
 CORNERS := tt_025C_3v30 ss_125C_3v00 ff_n40C_3v60
 CHARCELLS := $(filter-out %__tap_1 %__fill_1 %__fill_2 %__fill_4,$(CELLS))
 LIBS := $(foreach k,$(CORNERS),$(B)/lib/$(LIB)__$(k).lib)
-VIEWS := $(LIBS) $(B)/lib/$(LIB).lef $(B)/lib/$(LIB).cdl $(B)/lib/$(LIB).v $(B)/lib/$(LIB).tlef \
+VIEWS := $(LIBS) $(B)/docs/datasheets.stamp $(B)/lib/$(LIB).lef $(B)/lib/$(LIB).cdl $(B)/lib/$(LIB).v $(B)/lib/$(LIB).tlef \
          $(B)/docs/template.md $(B)/README.md
 MAKEFLAGS += -j$(shell nproc)
 
@@ -54,6 +54,9 @@ $(B)/lib/$(LIB)__$(1).lib: $(foreach c,$(CHARCELLS),$(B)/char/$(c).$(1).char) ch
 endef
 $(foreach k,$(CORNERS),$(eval $(call CHAR_RULE,$(k))))
 
+$(B)/docs/datasheets.stamp: $(foreach k,tt_025C_3v30 ss_125C_3v00,$(foreach c,$(CHARCELLS),$(B)/char/$(c).$(k).char)) char/datasheet.tcl
+	@mkdir -p $(B)/docs/datasheets; tclsh char/datasheet.tcl $(abspath $(B))/char $(abspath $(B))/lef $(SHARED)/reference/hvl_reference.csv $(B)/docs/datasheets && touch $@
+
 $(B)/lib/$(LIB).lef: $(foreach c,$(CELLS),$(B)/lef/$(c).lef) gen/leflib.tcl
 	@mkdir -p $(@D); tclsh gen/leflib.tcl $@ $(filter %.lef,$^)
 $(B)/lib/$(LIB).cdl: gen/cdl.tcl gen/cells.tcl tech/template.tcl $(wildcard topologies/*.tcl)
@@ -71,6 +74,7 @@ $(B)/README.md: README.md gen/docs.tcl $(foreach c,$(CELLS),$(B)/lef/$(c).lef)
 lib: all
 	cp $(B)/lib/$(LIB).lef $(B)/lib/$(LIB).cdl $(B)/lib/$(LIB).v $(B)/lib/$(LIB).tlef $(LIBS) lib/
 	cp $(B)/docs/template.md docs/template.md
+	mkdir -p docs/datasheets; cp $(B)/docs/datasheets/*.md docs/datasheets/
 	cp $(B)/README.md README.md
 
 test: all

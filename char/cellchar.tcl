@@ -100,23 +100,24 @@ for {set m 0} {$m < (1 << $n)} {incr m} {
         puts $sp "VL$j vl$j 0 DC $V\nXL$j [join $conn] $cell"
         set when {}
         foreach p $ins x $vals {
-            set nd [string tolower ${p}_l$j]
-            if {$h ne "" && $p in {A B}} {
-                # first all A,B = h (sets Q = h), then the final values
-                puts $sp "VLS${j}_$p $nd 0 PWL(0 [expr {$h*$V}] 3n [expr {$h*$V}] 3.1n [expr {$x*$V}])"
-            } else { puts $sp "VLS${j}_$p $nd 0 DC [expr {$x*$V}]" }
+            puts $sp "VLS${j}_$p [string tolower ${p}_l$j] 0 DC [expr {$x*$V}]"
             lappend when [expr {$x ? $p : "!$p"}]
         }
-        if {$h ne ""} { lappend when [expr {$h ? $out : "!$out"}] }
+        if {$h ne ""} {
+            # a held state: the operating point is steered to it by a nodeset on the output
+            puts $sp ".nodeset v([string tolower ${out}_l$j])=[expr {$h*$V}]"
+            lappend when [expr {$h ? $out : "!$out"}]
+        }
         lappend leak [list $j [join $when &]]
         incr j
     }
 }
 puts $sp ".control"
-# leakage first: a long, coarse transient so that every held state has settled (at 9 ns some
-# internal nodes of held C-element states were still charging)
-puts $sp "tran 1n 400n"
-foreach l $leak { lassign $l j w; puts $sp "meas tran il_$j FIND i(VL$j) AT=399n" }
+# leakage first: a DC operating point with tight tolerances (a transient left internal nodes of
+# held states still settling, and its last digits changed from run to run)
+puts $sp "option reltol=1e-6 abstol=1e-15 vntol=1e-9\nop"
+foreach l $leak { lassign $l j w; puts $sp "let il_$j = i(VL$j)\necho \"il_$j = \$&il_$j\"" }
+puts $sp "option reltol=1e-3 abstol=1e-12 vntol=1e-6"
 set slews_loop $slews
 if {![llength $arcs]} { set slews_loop {} }
 set i 0

@@ -11,6 +11,8 @@ lassign $argv chardir lefdir corner out
 if {![dict exists $::OV_CORNERS $corner]} { ov_die "unknown corner '$corner': known are [dict keys $::OV_CORNERS]" }
 lassign [dict get $::OV_CORNERS $corner] model T V
 proc f {x} { return [format %.4g $x] }
+# leakage: 3 significant digits, and below 1e-4 nW (numerical noise of the operating point) 0
+proc fl {x} { return [expr {abs($x) < 1e-4 ? 0 : [format %.3g $x]}] }
 proc vals {tab} { return "\"[join [lmap r $tab {join [lmap x $r {f $x}] {, }}] "\", \\\n                \""]\"" }
 proc idx {l} { return "\"[join [lmap x $l {f $x}] {, }]\"" }
 set lib [tpl lib]__$corner
@@ -100,10 +102,11 @@ foreach c [ov_cellnames] {
     set lk [dict get $ch leakage]
     set sum 0; set n 0
     foreach {w val} $lk {
-        P "        leakage_power () <<\n            when : \"$w\";\n            value : [f $val];\n            related_pg_pin : VPWR;\n        >>"
         set sum [expr {$sum+$val}]; incr n
+        if {$w eq ""} continue
+        P "        leakage_power () <<\n            when : \"$w\";\n            value : [fl $val];\n            related_pg_pin : VPWR;\n        >>"
     }
-    P "        cell_leakage_power : [f [expr {$sum/max($n,1)}]];"
+    P "        cell_leakage_power : [fl [expr {$sum/max($n,1)}]];"
     set func [dict get $def func]
     set ins [lmap p [dict get $def pins] { expr {[lindex $p 1] eq "input" ? [lindex $p 0] : [continue]} }]
     set outp [lindex [lmap p [dict get $def pins] { expr {[lindex $p 1] eq "output" ? [lindex $p 0] : [continue]} }] 0]

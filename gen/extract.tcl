@@ -20,7 +20,22 @@ foreach c $cells {
     ext2spice lvs
     if {$mode eq "pex"} { ext2spice cthresh 0; ext2spice rthresh 0 }
     ext2spice -o $tmp/$c.spice
-    file rename -force $tmp/$c.spice $outdir/$c.$mode.spice
+    # Magic writes coupling capacitors in hash order, different from run to run: write them
+    # sorted, each with its two nodes in order, so that characterization is repeatable
+    set fh [open $tmp/$c.spice]; set lines [split [read $fh] \n]; close $fh
+    set caps {}; set rest {}
+    foreach l $lines {
+        if {[regexp {^C\d+ (\S+) (\S+) (.*)$} $l -> a b v]} {
+            lappend caps [list {*}[lsort [list $a $b]] $v]
+        } else { lappend rest $l }
+    }
+    set caps [lsort -index 1 [lsort -index 0 $caps]]
+    set i [lsearch -exact $rest ".ends"]
+    set k 0
+    set cl [lmap cap $caps { lassign $cap a b v; set x "C[incr k] $a $b $v" }]
+    set rest [linsert $rest $i {*}$cl]
+    set fh [open $tmp/$c.sorted w]; puts -nonewline $fh [join $rest \n]; close $fh
+    file rename -force $tmp/$c.sorted $outdir/$c.$mode.spice
     cd $outdir
     file delete -force $tmp
 }

@@ -109,8 +109,9 @@ done < $T/resim_plan.txt
 stage "Liberty (OpenSTA, re-simulation)"
 
 # ---- committed views equal the regenerated ones
-for f in lib/ovtac_hv.lef lib/ovtac_hv.cdl lib/ovtac_hv.v lib/ovtac_hv.tlef lib/ovtac_hv__*.lib docs/template.md README.md; do
+for f in lib/ovtac_hv.lef lib/ovtac_hv.cdl lib/ovtac_hv.v lib/ovtac_hv.tlef lib/ovtac_hv__*.lib docs/template.md README.md docs/datasheets/*.md; do
   g=$B/lib/$(basename $f); [ $f = docs/template.md ] && g=$B/docs/template.md; [ $f = README.md ] && g=$B/README.md
+  case $f in docs/datasheets/*) g=$B/$f;; esac
   if cmp -s $f $g; then rec views_equal $f PASS "equal to regenerated $g"
   else rec views_equal $f FAIL "differs from regenerated $g: $(diff $f $g 2>&1 | head -3 | tr '\n' ' ') (run make lib)"; fi
 done
