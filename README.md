@@ -27,7 +27,9 @@ Also: `make cell CELL=ovtac_hv__inv_2` builds one cell; `make lib` copies the re
 | `leaves/` | hand-drawn leaves (`fp_np/fp_n/fp_p` finger pairs, `sdc_*`/`sd_*` source-drain columns, `rail`, `tap`) |
 | `gen/` | `cells.tcl` (one definition per cell: function, pins, columns, routes), `tile.tcl` (tiler), `build.tcl` (one cell → mag/gds/lef), view writers (`cdl.tcl`, `verilog.tcl`, `tlef.tcl`, `leflib.tcl`, `docs.tcl`), checks (`drc.tcl`, `extract.tcl`, `array_gds.py`, `xor_check.py`) |
 | `topologies/` | transistor templates that write the CDL |
-| `lib/` | committed `ovtac_hv.lef`, `.cdl`, `.v`, `.tlef` |
+| `lib/` | committed `ovtac_hv.lef`, `.cdl`, `.v`, `.tlef` and Liberty `ovtac_hv__{tt_025C_3v30,ss_125C_3v00,ff_n40C_3v60}.lib` |
+| `char/` | `corners.tcl` (corners, slews, loads), `cellchar.tcl` (ngspice bench, one process per cell and corner), `liberty.tcl`, `datasheet.tcl`, `c2perf.tcl`, `drive.tcl` |
+| `docs/datasheets/` | one generated page per logic cell |
 | `tests/` | `run.sh` (the runner), `lvs.sh`, `tie.sh`, damage cases |
 | `build/` | everything generated (git-ignored): `build/gds/<cell>.gds`, `build/mag`, `build/lef`, reports |
 
@@ -171,3 +173,19 @@ adds them. What was tried, each built, extracted and measured with the same benc
   state, so they can be narrow; but a narrow pfet beside wide ones needs its own diffusion island
   in this row style, and an exhaustive search of one-row orderings with that island found none
   within the 15-site limit. Left open (see the issue note).
+
+## Characterization and Liberty
+
+Every figure comes from ngspice 45 on the Magic extraction with parasitic capacitance
+(`libs.tech/combined/sky130.lib.spice`), corners tt 25 °C 3.3 V, ss 125 °C 3.0 V, ff −40 °C 3.6 V.
+`char/cellchar.tcl` puts one copy of the cell per arc in one deck, so a (slew, load) point is one
+transient; the models load once per cell and corner (`alterparam` + `reset` between points).
+Tables are 5 × 5: input transition 0.05–1.0 ns (20–80 %), load 2–40 fF × drive. Internal power is
+the supply energy of the event minus C·V²/2 of the load; leakage per state from a DC operating
+point (held C-element states steered by a nodeset on Q). C2 and C2R are described with a
+`statetable` and `state_function : "IQ"`; their arcs are A→Q and B→Q (both edges) and RESET_B→Q.
+Magic writes coupling capacitors in hash order; `gen/extract.tcl` sorts them so that the Liberty
+regenerates byte for byte. `make` characterizes all cells at three corners (3 min on 8 cores).
+Checks: OpenSTA reads each Liberty without warning and times a netlist holding every cell; one
+arc per cell (seeded, printed) is re-simulated at a table point and midway and must land within
+10 %; a copy with one delay halved must fail that check.
