@@ -18,7 +18,7 @@ VIEWS := $(LIBS) $(B)/docs/datasheets.stamp $(B)/lib/$(LIB).lef $(B)/lib/$(LIB).
          $(B)/docs/template.md $(B)/README.md
 MAKEFLAGS += -j$(shell nproc)
 
-.PHONY: all cell test lib tools clean
+.PHONY: all cell test lib tools clean compare
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -79,6 +79,10 @@ lib: all
 
 test: all
 	@bash tests/run.sh
+
+# our cells and the kit's hvl counterparts on the same bench (kit GDS for measurement only)
+compare: all
+	@tclsh char/compare.tcl $(abspath $(B)) $(abspath $(SHARED))/reference/hvl/gds $(abspath $(SHARED))/reference/hvl_reference.csv $(abspath $(B))/compare
 
 clean:
 	rm -rf $(B)

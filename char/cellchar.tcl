@@ -11,6 +11,8 @@ source $root/char/corners.tcl
 lassign $argv pexdir outdir corner cell
 if {![dict exists $::OV_CORNERS $corner]} { ov_die "unknown corner '$corner': known are [dict keys $::OV_CORNERS]" }
 set s [ov_short $cell]
+# make compare runs a kit cell on this bench with the definition of our counterpart
+if {[info exists ::env(OV_CHAR_AS)]} { set s $::env(OV_CHAR_AS) }
 if {$s eq "" || ![dict exists $::OV_CELLS $s]} { ov_die "unknown cell '$cell'" }
 lassign [dict get $::OV_CORNERS $corner] model T V
 set def [dict get $::OV_CELLS $s]

@@ -189,3 +189,29 @@ regenerates byte for byte. `make` characterizes all cells at three corners (3 mi
 Checks: OpenSTA reads each Liberty without warning and times a netlist holding every cell; one
 arc per cell (seeded, printed) is re-simulated at a table point and midway and must land within
 10 %; a copy with one delay halved must fail that check.
+
+### Against the kit, same bench (`make compare`)
+
+Our cells and the kit's hvl counterparts (their GDS extracted by Magic exactly like ours, for
+measurement only), ngspice, same model file, input transition 0.1 ns, worst arc; ratios ours/kit
+at 10 fF (20 fF within ±0.03 of these) from the run of `make compare` on this commit:
+
+| cell (kit) | area | delay tt / ss | output tran tt / ss | energy rise+fall tt / ss | input cap |
+|---|---|---|---|---|---|
+| inv_1 (inv_1) | 1.00 | 0.99 / 0.99 | 0.99 / 0.99 | 0.99 / 0.99 | 0.96 |
+| inv_2 (inv_2) | 1.00 | 0.99 / 0.99 | 0.98 / 0.98 | 0.98 / 0.98 | 0.97 |
+| inv_4 (inv_4) | 1.00 | 0.97 / 0.97 | 0.97 / 0.97 | 0.95 / 0.95 | 0.95 |
+| buf_2 (buf_2) | 1.00 | 0.72 / 0.70 | 0.85 / 0.82 | 1.01 / 1.02 | 1.62 |
+| buf_4 (buf_4) | 1.00 | 0.97 / 0.97 | 0.96 / 0.96 | 0.96 / 0.96 | 0.97 |
+| or2_1 (or2_1) | 1.00 | 0.56 / 0.53 | 0.71 / 0.67 | 1.12 / 1.12 | 1.94 |
+| ao21_1 (a21o_1) | 1.00 | 1.03 / 1.03 | 1.00 / 1.01 | 1.02 / 1.02 | 0.92 |
+| ao22_1 (a22o_1) | 1.00 | 1.00 / 1.00 | 1.00 / 1.00 | 1.00 / 1.00 | 0.92 |
+
+Where we lose: **ao21_1 is 3 % slower and uses 2 % more energy** than a21o_1 (its worst arc is
+A2→X through the two-nfet stack; the kit's cell puts the stack input nearer the output node);
+**or2_1 uses 12 % more energy and has 1.9× the input capacitance** and **buf_2 1.6× the input
+capacitance**, because our first stage is a full X1 finger pair (Wn 0.75 / Wp 1.5) where the
+kit uses a smaller input stage; in exchange they are 44 % and 28 % faster. Energy is the supply
+energy of a rise and a fall with the load. Published kit figures are printed by `make compare`
+beside the measurements; our bench on the kit's GDS reads slower than the kit's own Liberty, so
+only the same-bench ratios are compared.
