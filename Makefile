@@ -77,7 +77,7 @@ lib: all
 	mkdir -p docs/datasheets; cp $(B)/docs/datasheets/*.md docs/datasheets/
 	cp $(B)/README.md README.md
 
-test: all
+test: tools
 	@bash tests/run.sh
 
 # our cells and the kit's hvl counterparts on the same bench (kit GDS for measurement only)
