@@ -125,3 +125,16 @@ l=$(OMP_NUM_THREADS=1 tclsh tests/resim.tcl $F/halved.lib $B/ext $F/resim $k $c 
 if [[ "$l" == *" FAIL "* ]] && ! cmp -s $F/halved.lib lib/ovtac_hv__$k.lib; then
   echo "damage_liberty|$c|PASS|$(tail -1 $F/halve.log); caught by re-simulation: ${l#RESIM $c FAIL }"
 else echo "damage_liberty|$c|FAIL|$(tail -1 $F/halve.log); re-simulation did not catch it: $l"; fi
+
+# 7. a CDL device with a wrong W: LVS must report a property error (netgen still says "match")
+c=$(pick "${CH[@]}")
+awk -v c="$c" '
+  $1==".SUBCKT" && $2==c {inside=1; done=0}
+  inside && !done && $1 ~ /^X/ { sub(/w=0\.75/, "w=0.85"); sub(/w=1\.5/, "w=1.6"); done=1 }
+  $1==".ENDS" {inside=0}
+  {print}' $B/lib/ovtac_hv.cdl > $F/wrong_w.cdl
+dev=$(diff $B/lib/ovtac_hv.cdl $F/wrong_w.cdl | grep '^>' | cut -c3-)
+msg=$(bash tests/lvs.sh $B/ext/$c.lvs.spice $F/wrong_w.cdl $c $F/lvs_wrong_w.txt 2>&1); rc=$?
+if [ $rc != 0 ] && [[ "$msg" == *"property errors"* ]]; then
+  echo "damage_cdl_w|$c|PASS|CDL device changed to '$dev': caught by LVS: ${msg:0:110}"
+else echo "damage_cdl_w|$c|FAIL|CDL device changed to '$dev': LVS said: $msg"; fi
