@@ -19,9 +19,9 @@ Also: `make cell CELL=ovtac_hv__inv_2` builds one cell; `make lib` copies the re
 (`lib/ovtac_hv.lef .cdl .v .tlef`, `docs/template.md`, this README's tables) over the committed ones.
 `.ci/run` runs `make test`. `make test` rebuilds everything from source (it starts from an
 empty `build/`), so it does not depend on a previous `make`. Measured on a clean clone limited to
-2 cores (`taskset -c 0,1 bash .ci/run`): the test runner took 1010 s, of which 775 s are the
-build stage (all cells, all views, characterization of 19 cells at three corners); 182 checks
-passed. (That run also ran `make all` once before the runner, which `make test` no longer does.)
+2 cores (`taskset -c 2,3 bash .ci/run`, this commit's test set): 16 min 6 s in all, of which the
+build stage (all cells, all views, characterization of 19 cells at three corners) took 778 s;
+183 checks passed, 0 failed. A table of checks × cells and each stage's wall time are printed.
 
 ## Where things are
 
