@@ -16,8 +16,8 @@ if {[info exists ::env(OV_CHAR_AS)]} { set s $::env(OV_CHAR_AS) }
 if {$s eq "" || ![dict exists $::OV_CELLS $s]} { ov_die "unknown cell '$cell'" }
 lassign [dict get $::OV_CORNERS $corner] model T V
 set def [dict get $::OV_CELLS $s]
-set ins [lmap p [dict get $def pins] { expr {[lindex $p 1] eq "input" ? [lindex $p 0] : [continue]} }]
-set out [lindex [lmap p [dict get $def pins] { expr {[lindex $p 1] eq "output" ? [lindex $p 0] : [continue]} }] 0]
+set ins [ov_pins $def input]
+set out [lindex [ov_pins $def output] 0]
 set drive [regsub {^.*_} $s ""]
 set slews [char_slews]
 set loads [char_loads $drive]

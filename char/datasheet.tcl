@@ -59,7 +59,7 @@ foreach c [ov_cellnames] {
             foreach k {tt_025C_3v30 ss_125C_3v00} {
                 set A [dict get $ch $k arcs $pn]
                 set S [dict get $ch $k slews]; set L [dict get $ch $k loads]
-                append md "| $pn → [lindex [lmap p [dict get $d pins] { expr {[lindex $p 1] eq "output" ? [lindex $p 0] : [continue]} }] 0] ([dict get $A sense]) | $k "
+                append md "| $pn → [lindex [ov_pins $d output] 0] ([dict get $A sense]) | $k "
                 foreach t {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
                     append md "| [format %.4f [interp $S $L [dict get $A $t] 0.1 0.01]] "
                 }

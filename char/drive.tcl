@@ -29,8 +29,8 @@ foreach c $cells {
     set s [ov_short $c]; regexp {^(.*)_\d+$} $s -> fam
     if {![dict exists $VEC $fam]} { ov_die "drive: no input vectors for family $fam" }
     set def [dict get $::OV_CELLS $s]
-    set ins [lmap p [dict get $def pins] { expr {[lindex $p 1] eq "input" ? [lindex $p 0] : [continue]} }]
-    set out [lindex [lmap p [dict get $def pins] { expr {[lindex $p 1] eq "output" ? [lindex $p 0] : [continue]} }] 0]
+    set ins [ov_pins $def input]
+    set out [lindex [ov_pins $def output] 0]
     set fh [open $pexdir/$c.pex.spice]; set txt [read $fh]; close $fh
     regexp -line "^\\.subckt $c (.*)$" $txt -> ports
     foreach dir {dn up} v [dict get $VEC $fam] forced [list $VDD 0] {

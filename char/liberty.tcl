@@ -108,8 +108,8 @@ foreach c [ov_cellnames] {
     }
     P "        cell_leakage_power : [fl [expr {$sum/max($n,1)}]];"
     set func [dict get $def func]
-    set ins [lmap p [dict get $def pins] { expr {[lindex $p 1] eq "input" ? [lindex $p 0] : [continue]} }]
-    set outp [lindex [lmap p [dict get $def pins] { expr {[lindex $p 1] eq "output" ? [lindex $p 0] : [continue]} }] 0]
+    set ins [ov_pins $def input]
+    set outp [lindex [ov_pins $def output] 0]
     set cel [string match "*C(A, B)*" $func]
     if {$cel} {
         if {"RESET_B" in $ins} {

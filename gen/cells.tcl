@@ -81,6 +81,10 @@ foreach d {1 2} {
 ov_def tap_1 tap {} {} {}
 foreach s {1 2 4} { ov_def fill_$s fill {} {} $s }
 
+# pin names of a definition in one direction (input or output), in definition order
+proc ov_pins {def dir} {
+    return [lmap p [dict get $def pins] { expr {[lindex $p 1] eq $dir ? [lindex $p 0] : [continue]} }]
+}
 proc ov_cellnames {} { return [dict keys $::OV_CELLS] }
 proc ov_full {c} { return "[tpl lib]__$c" }
 proc ov_short {full} {

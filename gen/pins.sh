@@ -6,5 +6,5 @@ proc ov_die {m} { puts stderr "ERROR: \$m"; exit 1 }
 source gen/cells.tcl
 set c [ov_short $1]
 if {![dict exists \$::OV_CELLS \$c]} { ov_die "unknown cell $1" }
-puts [join [lmap p [dict get \$::OV_CELLS \$c pins] { expr {[lindex \$p 1] eq "$2" ? [lindex \$p 0] : [continue]} }] " "]
+puts [join [ov_pins [dict get \$::OV_CELLS \$c] $2] " "]
 T

@@ -60,44 +60,32 @@ klayout -b -r gen/xor_check.py -rd "ours=$D/gds/$c.gds" -rd "kit=$(ls ${SHARED:-
 if grep -q "^EQUAL $c " $D/xor.txt; then echo "damage_xor|$c|PASS|caught by XOR: $(cat $D/xor.txt) ($(basename $k) renamed)"
 else echo "damage_xor|$c|FAIL|XOR did not find $(basename $k) renamed to $c: $(cat $D/xor.txt)"; fi
 
-# 4. an inner node cut: the C-element's feedback (Q back to its own gates) left unconnected.
-#    Must fail LVS and the hold vectors of the function check.
+# 4 and 5: a cell rebuilt by the generator from an altered definition (<tag>: the column map,
+# a Tcl command applied to each column); must fail LVS and the function check.
 F=$D/fault; mkdir -p $F
 pickc() { local want=$1; shift; local a=(); for x in "$@"; do case $x in *__${want}_*) a+=($x);; esac; done; pick "${a[@]}"; }
 ALL=($(gen/cells.sh))
-c=$(pickc c2 "${ALL[@]}")
-short=${c#ovtac_hv__}
-cat > $F/cut.tcl <<TCL
+fault_case() {
+  local name=$1 tag=$2 c=$3 colmap=$4 short=${3#ovtac_hv__}
+  cat > $F/$tag.tcl <<TCL
 set d [dict get \$::OV_CELLS $short]
-dict set d cols [lmap col [dict get \$d cols] { expr {\$col eq "g Q" ? "g Qcut" : \$col} }]
+dict set d cols [lmap col [dict get \$d cols] { $colmap }]
 dict set ::OV_CELLS $short \$d
 TCL
-OV_OVERRIDE=$F/cut.tcl $MAGIC gen/build.tcl $c $F/cut > $F/cut_build.log 2>&1
-$MAGIC gen/extract.tcl $F/cut/mag $F/cut/ext lvs $c > /dev/null 2>&1
-$MAGIC gen/extract.tcl $F/cut/mag $F/cut/ext pex $c > /dev/null 2>&1
-lv=$(bash tests/lvs.sh $F/cut/ext/$c.lvs.spice $B/lib/ovtac_hv.cdl $c $F/cut_lvs.txt 2>&1); lrc=$?
-fn=$(tclsh tests/func.tcl $F/cut/ext $F/cut/func tt $c 2>&1)
-if [ $lrc != 0 ] && [[ "$fn" == *" FAIL "* ]]; then
-  echo "damage_feedback_cut|$c|PASS|caught by LVS ($(echo $lv | cut -c1-60)) and function ($(echo $fn | cut -d: -f2 | cut -c1-70))"
-else echo "damage_feedback_cut|$c|FAIL|LVS: $lv | function: $fn"; fi
-
-# 5. two inputs of an asymmetric cell swapped: AO21 with A1 and B1 exchanged.
-#    Must fail LVS and the function check.
-c=$(pickc ao21 "${ALL[@]}")
-short=${c#ovtac_hv__}
-cat > $F/swap.tcl <<TCL
-set d [dict get \$::OV_CELLS $short]
-dict set d cols [lmap col [dict get \$d cols] { string map {"g A1" "g B1" "g B1" "g A1"} \$col }]
-dict set ::OV_CELLS $short \$d
-TCL
-OV_OVERRIDE=$F/swap.tcl $MAGIC gen/build.tcl $c $F/swap > $F/swap_build.log 2>&1
-$MAGIC gen/extract.tcl $F/swap/mag $F/swap/ext lvs $c > /dev/null 2>&1
-$MAGIC gen/extract.tcl $F/swap/mag $F/swap/ext pex $c > /dev/null 2>&1
-lv=$(bash tests/lvs.sh $F/swap/ext/$c.lvs.spice $B/lib/ovtac_hv.cdl $c $F/swap_lvs.txt 2>&1); lrc=$?
-fn=$(tclsh tests/func.tcl $F/swap/ext $F/swap/func tt $c 2>&1)
-if [ $lrc != 0 ] && [[ "$fn" == *" FAIL "* ]]; then
-  echo "damage_input_swap|$c|PASS|caught by LVS ($(echo $lv | cut -c1-60)) and function ($(echo $fn | cut -d: -f2 | cut -c1-70))"
-else echo "damage_input_swap|$c|FAIL|LVS: $lv | function: $fn"; fi
+  OV_OVERRIDE=$F/$tag.tcl $MAGIC gen/build.tcl $c $F/$tag > $F/${tag}_build.log 2>&1
+  $MAGIC gen/extract.tcl $F/$tag/mag $F/$tag/ext lvs $c > /dev/null 2>&1
+  $MAGIC gen/extract.tcl $F/$tag/mag $F/$tag/ext pex $c > /dev/null 2>&1
+  local lv fn lrc
+  lv=$(bash tests/lvs.sh $F/$tag/ext/$c.lvs.spice $B/lib/ovtac_hv.cdl $c $F/${tag}_lvs.txt 2>&1); lrc=$?
+  fn=$(tclsh tests/func.tcl $F/$tag/ext $F/$tag/func tt $c 2>&1)
+  if [ $lrc != 0 ] && [[ "$fn" == *" FAIL "* ]]; then
+    echo "$name|$c|PASS|caught by LVS ($(echo $lv | cut -c1-60)) and function ($(echo $fn | cut -d: -f2 | cut -c1-70))"
+  else echo "$name|$c|FAIL|LVS: $lv | function: $fn"; fi
+}
+# 4. an inner node cut: the C-element's feedback (Q back to its own gates) left unconnected
+fault_case damage_feedback_cut cut "$(pickc c2 "${ALL[@]}")" 'expr {$col eq "g Q" ? "g Qcut" : $col}'
+# 5. two inputs of an asymmetric cell swapped: AO21 with A1 and B1 exchanged
+fault_case damage_input_swap swap "$(pickc ao21 "${ALL[@]}")" 'string map {"g A1" "g B1" "g B1" "g A1"} $col'
 
 # 6. a Liberty delay halved: the entry the re-simulation check picks for a seeded cell, in a copy
 CH=(); for x in "${LOGIC[@]}"; do case $x in *__tie*) ;; *) CH+=($x);; esac; done

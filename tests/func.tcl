@@ -36,7 +36,7 @@ proc pair_walk {} {
 }
 proc vectors {c} {
     set def [dict get $::OV_CELLS $c]
-    set ins [lmap p [dict get $def pins] { expr {[lindex $p 1] eq "input" ? [lindex $p 0] : [continue]} }]
+    set ins [ov_pins $def input]
     set f [dict get $def func]
     set vs {}
     if {[string match "*C(A, B), RESET_B*" $f]} {
@@ -73,7 +73,7 @@ puts $tb "`timescale 1ns/1ps\nmodule tb;"
 foreach c $cells {
     set def [dict get $::OV_CELLS [ov_short $c]]
     lassign [vectors [ov_short $c]] ins vs
-    set outs [lmap p [dict get $def pins] { expr {[lindex $p 1] eq "output" ? [lindex $p 0] : [continue]} }]
+    set outs [ov_pins $def output]
     set V($c) $vs; set IN($c) $ins; set OUT($c) $outs
     set id [string map {ovtac_hv__ ""} $c]
     foreach i $ins { puts $tb "    reg ${id}_$i;" }

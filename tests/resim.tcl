@@ -13,7 +13,7 @@ expr {srand($seed)}
 proc pick {l} { return [lindex $l [expr {int(rand()*[llength $l])}]] }
 set s [ov_short $cell]
 set d [dict get $::OV_CELLS $s]
-set ins [lmap p [dict get $d pins] { expr {[lindex $p 1] eq "input" ? [lindex $p 0] : [continue]} }]
+set ins [ov_pins $d input]
 set pin [pick $ins]
 set table [pick {cell_rise cell_fall rise_transition fall_transition}]
 set i [expr {int(rand()*4)}]; set j [expr {int(rand()*4)}]
@@ -45,6 +45,6 @@ set tab [dict get $ch arcs $pin $table]
 set got_pt [lindex $tab 0 0]; set got_mid [lindex $tab 1 1]
 set e1 [expr {abs($got_pt-$exp_pt)/$got_pt}]; set e2 [expr {abs($got_mid-$exp_mid)/$got_mid}]
 set msg [format "%s %s->%s slew %.3g load %.3g: sim %.4f lib %.4f (%.1f %%); midway slew %.3g load %.3g: sim %.4f lib %.4f (%.1f %%)" \
-    $table $pin [lindex [lmap p [dict get $d pins] { expr {[lindex $p 1] eq "output" ? [lindex $p 0] : [continue]} }] 0] \
+    $table $pin [lindex [ov_pins $d output] 0] \
     $s0 $l0 $got_pt $exp_pt [expr {$e1*100}] $sm $lm $got_mid $exp_mid [expr {$e2*100}]]
 puts "RESIM $cell [expr {$e1 <= 0.10 && $e2 <= 0.10 ? "PASS" : "FAIL"}] $msg"
