@@ -18,7 +18,7 @@ VIEWS := $(LIBS) $(B)/docs/datasheets.stamp $(B)/lib/$(LIB).lef $(B)/lib/$(LIB).
          $(B)/docs/template.md $(B)/README.md
 MAKEFLAGS += -j$(shell nproc)
 
-.PHONY: all cell test lib tools clean compare
+.PHONY: all cell test lib tools clean compare block
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -70,12 +70,21 @@ $(B)/docs/template.md: gen/docs.tcl tech/template.tcl
 $(B)/README.md: README.md gen/docs.tcl $(foreach c,$(CELLS),$(B)/lef/$(c).lef)
 	@cp README.md $@.in; tclsh gen/docs.tcl readme $@.in $(B)/lef $(SHARED)/reference/hvl_reference.csv && mv $@.in $@
 
+# place and route a gate-level netlist with the library (platform/ovtac_hv), then merged-GDS DRC,
+# LVS and STA with the block's SPEF: make block VERILOG=<file> TOP=<module> [SDC=<file>]
+VERILOG ?= blocks/allcells/allcells.v
+TOP ?= allcells
+SDC ?= $(if $(wildcard $(dir $(VERILOG))$(TOP).sdc),$(dir $(VERILOG))$(TOP).sdc,blocks/default.sdc)
+block: tools $(foreach c,$(CELLS),$(B)/gds/$(c).gds)
+	@bash blocks/block.sh $(VERILOG) $(TOP) $(SDC)
+
 # copy the regenerated views over the committed ones (then review and commit)
 lib: all
 	cp $(B)/lib/$(LIB).lef $(B)/lib/$(LIB).cdl $(B)/lib/$(LIB).v $(B)/lib/$(LIB).tlef $(LIBS) lib/
 	cp $(B)/docs/template.md docs/template.md
 	mkdir -p docs/datasheets; cp $(B)/docs/datasheets/*.md docs/datasheets/
 	cp $(B)/README.md README.md
+	$(MAKE) -s block VERILOG=blocks/allcells/allcells.v TOP=allcells && cp $(B)/blocks/allcells/report.txt blocks/allcells/report.txt
 
 test: tools
 	@bash tests/run.sh

@@ -80,9 +80,15 @@ proc ov_props {w kind} {
     set e [expr {$w < 0.84 ? (0.84-$w)/2.0 : 0}]
     property MASKHINTS_HVI [ov_um [expr {-$e}]] 0um [ov_um [expr {$w+$e}]] [ov_um $h]
     if {$kind eq "tap"} {
-        property MASKHINTS_PSDM 0um 0um [ov_um $w] [ov_um [tpl tap_psdm_y1]]
-        property MASKHINTS_NSDM 0um [ov_um [tpl tap_nsdm_y0]] [ov_um $w] [ov_um $h]
-    } elseif {$kind eq "logic"} {
+        # p-tap implant below, n-tap implant above, and the edge bands of every cell (sdm_band)
+        set b [tpl sdm_band]
+        property MASKHINTS_PSDM 0um [ov_um $b] [ov_um $w] [ov_um [tpl tap_psdm_y1]] \
+            0um [ov_um [expr {$h-$b}]] [ov_um $w] [ov_um $h]
+        property MASKHINTS_NSDM 0um 0um [ov_um $w] [ov_um $b] \
+            0um [ov_um [tpl tap_nsdm_y0]] [ov_um $w] [ov_um [expr {$h-$b}]]
+    } else {
+        # logic and fill: the implants of a row run unbroken through fillers (a gap in psdm
+        # left by a filler would meet the next row's psdm corner to corner: psdm.1)
         property MASKHINTS_HVNTM 0um 0um [ov_um $w] [ov_um [tpl hvntm_y1]]
         property MASKHINTS_NSDM 0um 0um [ov_um $w] [ov_um [tpl sdm_y]]
         property MASKHINTS_PSDM 0um [ov_um [tpl sdm_y]] [ov_um $w] [ov_um $h]

@@ -10,22 +10,29 @@ puts $fh "UNITS\n  DATABASE MICRONS 1000 ;\nEND UNITS\n\nMANUFACTURINGGRID 0.005
 puts $fh "SITE [tpl site_name]\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE [tpl site_w] BY [tpl cell_h] ;\nEND [tpl site_name]\n"
 puts $fh "LAYER nwell\n  TYPE MASTERSLICE ;\nEND nwell\n\nLAYER pwell\n  TYPE MASTERSLICE ;\nEND pwell\n"
 set layers {}
-foreach {n dir p w s rules} $::TPL_LAYERS {
-    if {![string is double $p]} { set p [tpl $p] }
-    dict set layers $n [list $dir $p $w $s]
+foreach {n dir p o w s a r c e rules} $::TPL_LAYERS {
+    dict set layers $n [list $dir [tpl_layer_val $p] [tpl_layer_val $o] $w $s $a $r $c $e]
 }
 set cuts [dict create]
-foreach {c lo hi w s eb ea} $::TPL_CUTS { dict set cuts $lo [list $c $hi $w $s $eb $ea] }
-foreach {n dir p w s rules} $::TPL_LAYERS {
-    lassign [dict get $layers $n] dir p w s
-    puts $fh "LAYER $n\n  TYPE ROUTING ;\n  DIRECTION $dir ;\n  PITCH $p ;\n  WIDTH $w ;\n  MINWIDTH $w ;\n  SPACING $s ;\nEND $n\n"
+foreach {c lo hi w s eb ea r} $::TPL_CUTS { dict set cuts $lo [list $c $hi $w $s $eb $ea $r] }
+foreach {n dir p o w s a r c e rules} $::TPL_LAYERS {
+    lassign [dict get $layers $n] dir p o w s a r c e
+    puts $fh "LAYER $n\n  TYPE ROUTING ;\n  DIRECTION $dir ;\n  PITCH $p ;\n  OFFSET $o ;\n  WIDTH $w ;\n  MINWIDTH $w ;"
+    if {[dict exists $::TPL_WIDESPACE $n]} {
+        lassign [dict get $::TPL_WIDESPACE $n] ww ws
+        puts $fh "  SPACINGTABLE\n    PARALLELRUNLENGTH 0\n    WIDTH 0 $s\n    WIDTH $ww $ws ;"
+    } else {
+        puts $fh "  SPACING $s ;"
+    }
+    if {[dict exists $::TPL_MINENCL $n]} { puts $fh "  MINENCLOSEDAREA [dict get $::TPL_MINENCL $n] ;" }
+    puts $fh "  AREA $a ;\n  RESISTANCE RPERSQ $r ;\n  CAPACITANCE CPERSQDIST $c ;\n  EDGECAPACITANCE $e ;\nEND $n\n"
     if {[dict exists $cuts $n]} {
-        lassign [dict get $cuts $n] c hi cw cs eb ea
-        puts $fh "LAYER $c\n  TYPE CUT ;\n  WIDTH $cw ;\n  SPACING $cs ;\nEND $c\n"
+        lassign [dict get $cuts $n] c hi cw cs eb ea cr
+        puts $fh "LAYER $c\n  TYPE CUT ;\n  WIDTH $cw ;\n  SPACING $cs ;\n  RESISTANCE $cr ;\nEND $c\n"
     }
 }
 # default vias: cut centred, enclosures as the rules ask (long side along the layer direction)
-foreach {c lo hi w s eb ea} $::TPL_CUTS {
+foreach {c lo hi w s eb ea r} $::TPL_CUTS {
     set h [expr {$w/2.0}]
     set vname [string toupper "${lo}_${hi}_via"]
     puts $fh "VIA $vname DEFAULT"

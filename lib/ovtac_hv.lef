@@ -1709,7 +1709,7 @@ MACRO ovtac_hv__tap_1
       LAYER pwell ;
         RECT 0.000 0.170 0.960 1.400 ;
       LAYER li1 ;
-        RECT 0.395 0.110 0.565 0.910 ;
+        RECT 0.395 0.110 0.565 0.915 ;
         RECT 0.000 -0.110 0.960 0.110 ;
       LAYER met1 ;
         RECT 0.000 -0.240 0.960 0.240 ;

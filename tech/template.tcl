@@ -21,6 +21,7 @@ set ::TPL_TABLE {
     sdm_y        1.40   um  "NSDM (below) / PSDM (above) edge in logic cells; mask hints run to the cell edges"
     tap_psdm_y1  1.02   um  "tap cell: PSDM upper edge (>= 0.38 below sdm_y: nsdm.1/psdm.1 across the abutment)"
     tap_nsdm_y0  1.78   um  "tap cell: NSDM lower edge (>= 0.38 above sdm_y)"
+    sdm_band     0.38   um  "every cell, the tap too, has NSDM in its lowest and PSDM in its highest band of this height (nsdm.2/psdm.2), so rows offset by any number of sites meet implant to like implant"
     hvntm_y1     1.235  um  "HVNTM mask-hint upper edge (ndiff top + 0.185)"
     gate_l       0.50   um  "gate length (poly.13 MV minimum)"
     col_sd       0.28   um  "source/drain column: 0.055 + 0.17 licon + 0.055"

@@ -126,3 +126,19 @@ msg=$(bash tests/lvs.sh $B/ext/$c.lvs.spice $F/wrong_w.cdl $c $F/lvs_wrong_w.txt
 if [ $rc != 0 ] && [[ "$msg" == *"property errors"* ]]; then
   echo "damage_cdl_w|$c|PASS|CDL device changed to '$dev': caught by LVS: ${msg:0:110}"
 else echo "damage_cdl_w|$c|FAIL|CDL device changed to '$dev': LVS said: $msg"; fi
+
+# 8. a LEF pin moved off its shape: the first rectangle of a seeded signal pin, one li1 pitch
+#    left or right, in a copy of the library LEF; the LEF-vs-GDS pin check must name that pin
+c=$(pick "${LOGIC[@]}")
+pin=$(pick $(gen/pins.sh $c input) $(gen/pins.sh $c output))
+dx=$(pick 0.48 -0.48)
+awk -v c="$c" -v p="$pin" -v dx="$dx" '
+  $1=="MACRO" {inm=($2==c)}
+  inm && $1=="PIN" {inp=($2==p)}
+  inm && inp && $1=="RECT" && !done { printf "        RECT %.3f %s %.3f %s ;\n", $2+dx, $3, $4+dx, $5; done=1; next }
+  {print}' $B/lib/ovtac_hv.lef > $F/moved_pin.lef
+moved=$(diff $B/lib/ovtac_hv.lef $F/moved_pin.lef | grep '^>' | tr -s ' ' | cut -c3-)
+msg=$(python3 tests/pin_check.py $F/moved_pin.lef $B/gds 2>&1 | grep -v ": [0-9]* pin rectangles"); rc=$?
+if ! python3 tests/pin_check.py $F/moved_pin.lef $B/gds > /dev/null 2>&1 && [[ "$msg" == *"$c: pin $pin "* ]]; then
+  echo "damage_lef_pin|$c|PASS|pin $pin moved by $dx um ($moved): caught by the LEF-vs-GDS pin check: ${msg#pin check }"
+else echo "damage_lef_pin|$c|FAIL|pin $pin moved by $dx um ($moved): pin check said: $msg"; fi

@@ -1,11 +1,22 @@
 #!/bin/bash
-# tests/lvs.sh <extracted.spice> <cdl> <cell> <report>
+# tests/lvs.sh <extracted.spice> <cdl> <cell> <report> [<verilog>]
 # netgen LVS; passes only on "Circuits match uniquely" with no property errors.
+# With <verilog> (a block), the schematic is that netlist over the cells' CDL.
 # netgen exits 0 even on property errors or unreadable files: parse the report.
-ext=$1; cdl=$2; cell=$3; rep=$4
+ext=$1; cdl=$2; cell=$3; rep=$4; ver=$5
 setup=$PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl
-for f in "$ext" "$cdl" "$setup"; do [ -r "$f" ] || { echo "LVS $cell: cannot read $f"; exit 1; }; done
-netgen -batch lvs "$ext $cell" "$cdl $cell" "$setup" "$rep" > "$rep.log" 2>&1
+for f in "$ext" "$cdl" "$setup" $ver; do [ -r "$f" ] || { echo "LVS $cell: cannot read $f"; exit 1; }; done
+if [ -n "$ver" ]; then
+    cat > "$rep.tcl" <<EOF
+set c1 [readnet spice $ext]
+set c2 [readnet spice $cdl]
+readnet verilog $ver \$c2
+lvs "\$c1 $cell" "\$c2 $cell" $setup $rep
+EOF
+    netgen -batch source "$rep.tcl" > "$rep.log" 2>&1
+else
+    netgen -batch lvs "$ext $cell" "$cdl $cell" "$setup" "$rep" > "$rep.log" 2>&1
+fi
 grep -q "don't know type\|No such file\|Cannot find\|not found" "$rep.log" && { echo "LVS $cell: netgen could not read an input (see $rep.log)"; exit 1; }
 if grep -q "has no elements and/or nodes" "$rep"; then
     # a cell without devices (tap, fill): netgen compares pins only; both sides must be empty

@@ -126,7 +126,41 @@ openroad -no_init -exit $T/read_lef.tcl > $T/log/read_lef.log 2>&1
 if grep -q "MASTERS $(echo $CELLS | wc -w)" $T/log/read_lef.log && ! grep -q "\[WARNING\|\[ERROR" $T/log/read_lef.log; then
   rec openroad_lef all PASS "$(echo $CELLS | wc -w) masters, no warning"
 else rec openroad_lef all FAIL "$(grep -m3 'WARNING\|ERROR' $T/log/read_lef.log | tr '\n' ';')"; fi
+# ---- LEF-vs-GDS: every pin rectangle of the library LEF lies on its labelled net in the cell GDS
+python3 tests/pin_check.py $B/lib/ovtac_hv.lef $B/gds > $T/pin_check.txt 2>&1
+for c in $CELLS; do
+  l=$(grep "^pin check $c:" $T/pin_check.txt)
+  if [ -n "$l" ] && ! grep "^pin check $c:" $T/pin_check.txt | grep -q "not on\|missing"; then rec lef_pins $c PASS "${l#pin check $c: }"
+  else rec lef_pins $c FAIL "$(echo "${l:-no result (see $T/pin_check.txt)}" | head -2)"; fi
+done
 stage "views"
+
+# ---- block: the allcells netlist placed and routed with the platform, merged GDS checked
+bash blocks/block.sh blocks/allcells/allcells.v allcells blocks/allcells/allcells.sdc > $T/log/block.log 2>&1
+R=$B/blocks/allcells/report.txt
+bl() { grep -m1 "$1" $R 2>/dev/null; }
+if [ -s $R ]; then
+  [ "$(bl '^detailed-routing violations')" = "detailed-routing violations 0" ] && rec block_route allcells PASS "$(bl '^wirelength'); 0 detailed-routing violations" || rec block_route allcells FAIL "$(bl '^detailed-routing')"
+  u=$(bl '^utilisation' | awk '{print $2}')
+  awk -v u=$u 'BEGIN{exit !(u >= 70)}' && rec block_util allcells PASS "$(bl '^utilisation'), need >= 70 %" || rec block_util allcells FAIL "$(bl '^utilisation'), need >= 70 %"
+  g=$(bl '^tap spacing' | awk '{print $3}'); tm=$(tclsh <<<'source tech/template.tcl; puts [tpl tap_max]')
+  awk -v g=$g -v m=$tm 'BEGIN{exit !(g > 0 && g <= m)}' && rec block_taps allcells PASS "$(bl '^tap spacing')" || rec block_taps allcells FAIL "$(bl '^tap spacing')"
+  [ "$(bl '^magic drc')" = "magic drc(full): 0 errors" ] && rec block_drc_magic allcells PASS "merged GDS: 0 errors" || rec block_drc_magic allcells FAIL "$(bl '^magic drc'); $(sed -n 2,4p $B/blocks/allcells/magic_drc.rpt | tr '\n' ';')"
+  [ "$(bl '^klayout deck')" = "klayout deck: 0 errors" ] && rec block_drc_klayout allcells PASS "merged GDS: 0 errors" || rec block_drc_klayout allcells FAIL "$(bl '^klayout deck')"
+  [[ "$(bl '^LVS')" == *"match uniquely, no property errors"* ]] && rec block_lvs allcells PASS "$(bl '^LVS') (extraction vs Verilog + CDL)" || rec block_lvs allcells FAIL "$(bl '^LVS')"
+  for k in tt_025C_3v30 ss_125C_3v00; do
+    l=$(bl "^STA corner $k"); lg=$B/blocks/allcells/sta_$k.log
+    sl=$(echo "$l" | awk '{print $5}')
+    un=$(awk '/unannotated drivers/{f=1;next} /partially/{f=0} f' $lg 2>/dev/null | grep -vc '^ *VPWR$\|^ *VGND$\|^ *$')
+    if [[ "$sl" =~ ^-?[0-9.]+$ ]] && [ "$un" = 0 ] && ! grep -q "Warning" $lg; then rec block_sta "allcells $k" PASS "SPEF from OpenROAD, every signal net annotated, worst slack $sl ns"
+    else rec block_sta "allcells $k" FAIL "${l:-no STA result}; unannotated signal drivers: $un (see $lg)"; fi
+  done
+  w=$(bl '^wall time' | awk '{print $3}')
+  [ -n "$w" ] && [ "$w" -lt 300 ] && rec block_time allcells PASS "netlist to checked GDS in $w s on $NP cores (need < 300 s on 2)" || rec block_time allcells FAIL "${w:-?} s"
+else
+  rec block_route allcells FAIL "no report: $(grep -m2 ERROR $T/log/block.log | tr '\n' ';')"
+fi
+stage "block (allcells P&R, DRC, LVS, STA)"
 
 # ---- bad input: one clear ERROR line naming the thing, non-zero exit, nothing left behind
 for bad in ovtac_hv__inv_3:drive ovtac_hv__nand9_1:cell; do
@@ -139,6 +173,13 @@ done
 out=$(PATH=/usr/bin:/bin make -s tools 2>&1); rc=$?
 if [ $rc != 0 ] && echo "$out" | grep -q "^ERROR: tool '.*' not on PATH"; then rec bad_input missing_tool PASS "$out"
 else rec bad_input missing_tool FAIL "rc=$rc: $out"; fi
+for bad in unknown_cell:bad_cell:nand9_1 missing_pin:bad_pin:"input pin B of instance u1" wrong_pin:wrong_pin:"pin Z"; do
+  IFS=: read -r f top want <<< "$bad"
+  out=$(make -s block VERILOG=tests/cases/block_$f.v TOP=$top 2>&1); rc=$?
+  if [ $rc != 0 ] && [ "$(echo "$out" | grep -c '^ERROR')" = 1 ] && echo "$out" | grep -q "^ERROR: .*$want" && [ ! -e $B/blocks/$top ]; then
+    rec bad_input "block $f" PASS "$(echo "$out" | grep -m1 ERROR | cut -c1-110)"
+  else rec bad_input "block $f" FAIL "rc=$rc: $(echo "$out" | tail -3 | tr '\n' ' ')"; fi
+done
 stage "bad input"
 
 # ---- damage: each must be caught by its check, for the right reason

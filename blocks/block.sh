@@ -1,0 +1,52 @@
+#!/bin/bash
+# blocks/block.sh <verilog> <top> <sdc> : place and route a gate-level netlist with ovtac_hv, then
+# merge the GDS, DRC (Magic drc(full) and the kit KLayout deck), LVS (netgen against the netlist
+# over the cells' CDL) and STA with the block's SPEF at tt and ss. Everything goes to
+# build/blocks/<top>/; the summary is build/blocks/<top>/report.txt. Exit 1 on any failure.
+set -o pipefail
+ver=$1; top=$2; sdc=$3
+root=$(cd "$(dirname "$0")/.." && pwd)
+cd "$root"
+die() { echo "ERROR: $*"; exit 1; }
+[ -n "$ver" ] && [ -n "$top" ] || die "give VERILOG=<netlist> TOP=<module> [SDC=<file>]"
+[ -r "$ver" ] || die "netlist '$ver' not found"
+[ -r "$sdc" ] || die "constraints '$sdc' not found"
+for t in openroad sta magic netgen klayout; do command -v $t >/dev/null || die "tool '$t' not on PATH"; done
+set -a; eval "$(sed -n 's/^export \([A-Z_]*\) *?*= *\(.*\)$/\1="${\1:-\2}"/p' platform/ovtac_hv/config.mk)"; set +a
+for f in $TECH_LEF $SC_LEF $LIB_FILES $LIB_FILES_SS $SC_CDL; do [ -r "$f" ] || die "platform file $f missing (run make lib)"; done
+ls $GDS_DIR/*.gds >/dev/null 2>&1 || die "no cell GDS in $GDS_DIR (run make)"
+out=build/blocks/$top; rm -rf "$out.tmp"; mkdir -p "$out.tmp"
+export OV_TOP=$top OV_VERILOG=$(readlink -f "$ver") OV_SDC=$(readlink -f "$sdc") OV_OUT=$root/$out.tmp
+T0=$(date +%s); t=$T0
+lap() { local n=$(date +%s); printf "stage %-10s %4d s\n" "$1" $((n - t)) | tee -a $out.tmp/stages.txt; t=$n; }
+openroad -exit -no_init blocks/flow.tcl > $out.tmp/openroad.log 2>&1 \
+    || { grep -m3 "^ERROR\|\[ERROR" $out.tmp/openroad.log || tail -3 $out.tmp/openroad.log; exit 1; }
+lap "pnr"
+( cd $out.tmp && magic -dnull -noconsole -rcfile $PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc $root/blocks/merge.tcl \
+    $top.def $top $root/$GDS_DIR $root/$TECH_LEF . > merge.log 2>&1 )
+[ -s $out.tmp/$top.gds ] && [ -s $out.tmp/$top.lvs.spice ] || die "GDS merge failed (see $out.tmp/merge.log)"
+lap "merge"
+kl=$(bash tests/klayout_drc.sh $out.tmp/$top.gds $top $out.tmp/klayout_drc.lyrdb); lap "klayout"
+lvs=$(bash tests/lvs.sh $out.tmp/$top.lvs.spice $SC_CDL $top $out.tmp/lvs.rpt $out.tmp/$top.pwr.v); lap "lvs"
+sta_res=""
+for lib in $LIB_FILES $LIB_FILES_SS; do
+    k=$(basename $lib .lib); k=${k#*__}
+    OV_LIB=$lib OV_NETLIST=$out.tmp/$top.pwr.v OV_SPEF=$out.tmp/$top.spef OV_CORNER=$k \
+        sta -exit -no_init blocks/sta.tcl > $out.tmp/sta_$k.log 2>&1
+    sta_res+="$(grep '^RESULT' $out.tmp/sta_$k.log || echo "RESULT corner $k failed")"$'\n'
+done
+lap "sta"
+{
+  echo "# block $top ($ver), ovtac_hv — written by blocks/block.sh"
+  cat $out.tmp/pnr.rpt
+  echo "magic drc(full): $(head -1 $out.tmp/magic_drc.rpt)"
+  echo "klayout deck: $kl"
+  echo "$lvs"
+  printf "%s" "$sta_res" | sed 's/^RESULT /STA /'
+  echo "wall time $(( $(date +%s) - T0 )) s (pnr $(awk '/pnr/{print $3}' $out.tmp/stages.txt) s)"
+} > $out.tmp/report.txt
+rm -rf "$out"; mv "$out.tmp" "$out"
+cat $out/report.txt
+grep -q "^detailed-routing violations 0$" $out/report.txt && grep -q "^magic drc(full): 0 errors" $out/report.txt \
+  && grep -q "^klayout deck: 0 errors" $out/report.txt && grep -q "match uniquely, no property errors" $out/report.txt \
+  && ! grep -q "failed\|worst_slack_ns none" $out/report.txt || { echo "ERROR: block $top failed a check (see $out/report.txt)"; exit 1; }

@@ -1,0 +1,7 @@
+# default constraints for `make block` without SDC=: a self-timed block has no clock, so a
+# virtual clock of 10 ns bounds every port-to-port path
+create_clock -name vclk -period 10
+set_input_delay 0 -clock vclk [all_inputs]
+set_output_delay 0 -clock vclk [all_outputs]
+set_load 0.01 [all_outputs]
+set_input_transition 0.2 [all_inputs]

@@ -1,0 +1,130 @@
+# openroad -exit -no_init blocks/flow.tcl — place and route one gate-level netlist with ovtac_hv.
+# env: OV_TOP, OV_VERILOG, OV_SDC, OV_OUT (output folder), and the platform's config.mk variables.
+set root [file dirname [file dirname [file normalize [info script]]]]
+source $root/tech/template.tcl
+source $root/tech/layers.tcl
+proc die {msg} { puts "ERROR: $msg"; exit 1 }
+proc stage {name} {
+    global t0 tl
+    set now [clock milliseconds]
+    if {[info exists tl]} { puts [format "stage %-12s %6.1f s" [lindex $tl 0] [expr {($now - [lindex $tl 1]) / 1000.0}]] }
+    set tl [list $name $now]
+    if {$name eq "end"} { puts [format "stage %-12s %6.1f s" total [expr {($now - $t0) / 1000.0}]] }
+}
+set t0 [clock milliseconds]
+set top $::env(OV_TOP); set out $::env(OV_OUT); set pdir $root/$::env(PLATFORM_DIR)
+file mkdir $out
+stage read
+read_lef -tech $root/$::env(TECH_LEF)
+read_lef -library $root/$::env(SC_LEF)
+read_liberty $root/$::env(LIB_FILES)
+# netlist checks before linking: every instance's cell is in the library, every pin it names
+# exists on that cell (cells defined as modules in the netlist itself are skipped)
+set vtext [exec cat $::env(OV_VERILOG)]
+regsub -all {//[^\n]*} $vtext {} vtext
+regsub -all {/\*.*?\*/} $vtext {} vtext
+set own [regexp -all -inline {\mmodule\s+([A-Za-z_][\w$]*)} $vtext]
+set own [lmap {m n} $own {set n}]
+foreach {all cell inst conns} [regexp -all -inline {([A-Za-z_][\w$]*)\s+([A-Za-z_][\w$]*|\\\S+)\s*\(((?:[^;])*?)\)\s*;} $vtext] {
+    if {$cell in {module input output inout wire assign reg} || $cell in $own} { continue }
+    set m [[ord::get_db] findMaster $cell]
+    if {$m eq "NULL"} { die "netlist $::env(OV_VERILOG): instance $inst uses cell $cell, which is not in $::env(SC_LEF) (use a cell of the library; see README)" }
+    foreach {x pin} [regexp -all -inline {\.\s*([A-Za-z_]\w*)\s*\(} $conns] {
+        if {[$m findMTerm $pin] eq "NULL"} { die "netlist $::env(OV_VERILOG): instance $inst ($cell) connects pin $pin, which $cell does not have (pins: [lmap t [$m getMTerms] {$t getName}])" }
+    }
+}
+if {[catch {read_verilog $::env(OV_VERILOG)} e]} { die "cannot read netlist $::env(OV_VERILOG): $e" }
+if {[catch {link_design $top} e]} { die "netlist $::env(OV_VERILOG): top module $top does not link ($e; see the message above)" }
+# every signal input of every instance is connected
+foreach inst [[ord::get_db_block] getInsts] {
+    foreach it [$inst getITerms] {
+        set mt [$it getMTerm]
+        if {[$mt getSigType] ne "SIGNAL" || [$mt getIoType] ne "INPUT"} { continue }
+        if {[$it getNet] eq "NULL"} { die "netlist $::env(OV_VERILOG): input pin [$mt getName] of instance [$inst getName] ([[$inst getMaster] getName]) is not connected" }
+    }
+}
+read_sdc $::env(OV_SDC)
+source $pdir/setRC.tcl
+
+stage floorplan
+# a near-square core at the target utilisation (whole rows, width on the site grid), no smaller than one met4 strap pitch (pdn.tcl),
+# on the site grid; a margin of one row height around it
+set sw [tpl site_w]; set sh [tpl cell_h]
+set area 0
+foreach inst [[ord::get_db_block] getInsts] {
+    set m [$inst getMaster]; set area [expr {$area + double([$m getWidth]) * [$m getHeight] / 1e6}]
+}
+set side [expr {max(sqrt($area / ($::env(CORE_UTILIZATION) / 100.0)), $::env(PDN_STRAP_PITCH))}]
+set ch [expr {max(round($side / $sh), ceil($::env(PDN_STRAP_PITCH) / $sh)) * $sh}]
+set cw [expr {ceil(max($area / ($::env(CORE_UTILIZATION) / 100.0) / $ch, $::env(PDN_STRAP_PITCH)) / $sw) * $sw}]
+set mx [expr {ceil($::env(CORE_MARGIN) / $sw) * $sw}]; set my [expr {ceil($::env(CORE_MARGIN) / $sh) * $sh}]
+initialize_floorplan -site $::env(PLACE_SITE) -die_area [list 0 0 [expr {$cw + 2*$mx}] [expr {$ch + 2*$my}]] \
+    -core_area [list $mx $my [expr {$mx + $cw}] [expr {$my + $ch}]]
+source $pdir/make_tracks.tcl
+source $pdir/tapcell.tcl
+source $pdir/pdn.tcl
+pdngen
+place_pins -hor_layers met3 -ver_layers met2
+
+stage place
+set_dont_use $::env(DONT_USE_CELLS)
+global_placement -density $::env(PLACE_DENSITY) -skip_io
+detailed_placement
+check_placement -verbose
+filler_placement $::env(FILL_CELLS)
+global_connect
+check_placement -verbose
+
+stage route
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
+global_route -allow_congestion
+# SPEF: OpenROAD's RC estimate on the global routes, layer RC from tech/layers.tcl (setRC.tcl).
+# (extract_parasitics -lef_rc aborts in this OpenROAD build, 26Q2, without an RCX rules file.)
+estimate_parasitics -global_routing -spef_file $out/$top.spef
+detailed_route -output_drc $out/drt.rpt -droute_end_iter 64 -verbose 0
+set nviol [detailed_route_num_drvs]
+
+stage write
+write_def $out/$top.def
+# the LVS netlist: with supplies, without the device-less physical cells (taps, fillers)
+write_verilog -include_pwr_gnd -remove_cells [list $::env(TAP_CELL_NAME) {*}$::env(FILL_CELLS)] $out/$top.pwr.v
+write_db $out/$top.odb
+
+# report: utilisation, wirelength, routing violations
+set block [ord::get_db_block]
+set core [$block getCoreArea]
+set carea [expr {double([$core dx]) * [$core dy] / 1e6}]
+set sarea 0; set ncell 0; set larea 0
+foreach inst [$block getInsts] {
+    set m [$inst getMaster]
+    if {[$m getType] eq "CORE_SPACER"} { continue }
+    set a [expr {double([$m getWidth]) * [$m getHeight] / 1e6}]
+    set sarea [expr {$sarea + $a}]; incr ncell
+    if {[$m getName] ne $::env(TAP_CELL_NAME)} { set larea [expr {$larea + $a}] }
+}
+report_wire_length -net * -detailed_route -file $out/wirelength.csv
+set wl 0
+foreach line [lrange [split [string trim [exec cat $out/wirelength.csv]] \n] 1 end] {
+    set wl [expr {$wl + [lindex $line 2]}]
+}
+# tap spacing: in every row, the largest distance between neighbouring tap_1 (the row ends are taps)
+set taps [dict create]
+foreach inst [$block getInsts] {
+    if {[[$inst getMaster] getName] ne $::env(TAP_CELL_NAME)} { continue }
+    lassign [$inst getLocation] x y
+    dict lappend taps $y $x
+}
+set gap 0
+dict for {y xs} $taps {
+    set xs [lsort -integer $xs]
+    for {set i 1} {$i < [llength $xs]} {incr i} { set gap [expr {max($gap, [lindex $xs $i] - [lindex $xs $i-1])}] }
+}
+set fh [open $out/pnr.rpt w]
+puts $fh "block $top: $ncell cells (with taps), core [format %.2f $carea] um^2"
+puts $fh "utilisation [format %.1f [expr {100.0 * $sarea / $carea}]] % (cells and taps over core area; netlist cells alone [format %.1f [expr {100.0 * $larea / $carea}]] %)"
+puts $fh "wirelength [format %.1f $wl] um (signal, detailed route)"
+puts $fh "tap spacing [format %.2f [expr {$gap / 1000.0}]] um at most (template tap_max [tpl tap_max] um)"
+puts $fh "detailed-routing violations $nviol"
+close $fh
+puts [string trim [exec cat $out/pnr.rpt]]
+stage end
