@@ -89,7 +89,10 @@ proc ov_props {w kind} {
     } else {
         # logic and fill: the implants of a row run unbroken through fillers (a gap in psdm
         # left by a filler would meet the next row's psdm corner to corner: psdm.1)
-        property MASKHINTS_HVNTM 0um 0um [ov_um $w] [ov_um [tpl hvntm_y1]]
+        # a 1-site filler's HVNTM is widened past its edges to hvntm.1 (0.7); its neighbours have
+        # HVNTM over the same band, or (a tap) no n-diffusion there
+        set eh [expr {$w < 0.7 ? (0.7-$w)/2.0 : 0}]
+        property MASKHINTS_HVNTM [ov_um [expr {-$eh}]] 0um [ov_um [expr {$w+$eh}]] [ov_um [tpl hvntm_y1]]
         property MASKHINTS_NSDM 0um 0um [ov_um $w] [ov_um [tpl sdm_y]]
         property MASKHINTS_PSDM 0um [ov_um [tpl sdm_y]] [ov_um $w] [ov_um $h]
     }

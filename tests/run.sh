@@ -183,7 +183,7 @@ done
 stage "bad input"
 
 # ---- damage: each must be caught by its check, for the right reason
-bash tests/damage.sh $B $T $SEED "$LOGIC" >> $T/res/global.res
+bash tests/damage/run.sh $B $T $SEED "$LOGIC" $NP >> $T/res/global.res
 stage "damage cases"
 
 # ---- table and summary

@@ -16,7 +16,9 @@ make test    # rebuild, then every check; the last line is "N passed, N failed"
 ```
 
 Also: `make cell CELL=ovtac_hv__inv_2` builds one cell; `make lib` copies the regenerated views
-(`lib/ovtac_hv.lef .cdl .v .tlef`, `docs/template.md`, this README's tables) over the committed ones.
+(`lib/ovtac_hv.lef .cdl .v .tlef`, `docs/template.md`, this README's tables) over the committed ones;
+`make block VERILOG=<netlist.v> TOP=<module> [SDC=<file>]` places and routes your gate-level
+netlist with the library and checks the result (see "Blocks" below).
 `.ci/run` runs `make test`. `make test` rebuilds everything from source (it starts from an
 empty `build/`), so it does not depend on a previous `make`. Measured on a clean clone limited to
 2 cores (`taskset -c 2,3 bash .ci/run`, this commit's test set): 16 min 6 s in all, of which the
@@ -34,7 +36,9 @@ build stage (all cells, all views, characterization of 19 cells at three corners
 | `lib/` | committed `ovtac_hv.lef`, `.cdl`, `.v`, `.tlef` and Liberty `ovtac_hv__{tt_025C_3v30,ss_125C_3v00,ff_n40C_3v60}.lib` |
 | `char/` | `corners.tcl` (corners, slews, loads), `cellchar.tcl` (ngspice bench, one process per cell and corner), `liberty.tcl`, `datasheet.tcl`, `c2perf.tcl`, `drive.tcl` |
 | `docs/datasheets/` | one generated page per logic cell |
-| `tests/` | `run.sh` (the runner), `lvs.sh`, `tie.sh`, damage cases |
+| `platform/ovtac_hv/` | the OpenROAD platform: `config.mk` (files, site, tap/fill/tie cells, layers), `make_tracks.tcl`, `tapcell.tcl`, `pdn.tcl`, `setRC.tcl` — numbers read from `tech/` |
+| `blocks/` | `flow.tcl` (OpenROAD), `merge.tcl` (Magic: merged GDS, drc(full), extraction), `sta.tcl`, `block.sh` (`make block`); `allcells/` the proof block (Verilog, SDC, committed `report.txt`) |
+| `tests/` | `run.sh` (the runner), `lvs.sh`, `tie.sh`, `pin_check.py` (LEF vs GDS), `damage/` (one file per damage case), `cases/` (bad netlists for `make block`) |
 | `build/` | everything generated (git-ignored): `build/gds/<cell>.gds`, `build/mag`, `build/lef`, reports |
 
 A cell's views from its name: `build/{mag,gds,lef}/<cell>.*`, its entry in `lib/ovtac_hv.{lef,cdl,v}`,
@@ -178,6 +182,33 @@ adds them. What was tried, each built, extracted and measured with the same benc
   state, so they can be narrow; but a narrow pfet beside wide ones needs its own diffusion island
   in this row style, and an exhaustive search of one-row orderings with that island found none
   within the 15-site limit. Left open (see the issue note).
+
+## Blocks: OpenROAD platform and `make block`
+
+`platform/ovtac_hv/` is laid out like an OpenROAD-flow-scripts platform and written for this
+library: tech LEF `lib/ovtac_hv.tlef` (site, pitches and track offsets from the template, sky130
+rule values, area and sheet RC in `tech/layers.tcl`), cell LEF, Liberty per corner, tracks, taps
+(`tap_1` every ≤ `tap_max` in a row and at both row ends), fillers (`fill_4/2/1`), PDN (VPWR/VGND on
+the cells' met1 rails, 1.6 µm met4 straps, pins on met4), RC per layer. `blocks/flow.tcl` runs
+floorplan, taps, PDN, pin placement, global and detailed placement, fillers, global and detailed
+routing (met1–met4), then writes DEF, the supply-connected Verilog and the SPEF; `blocks/merge.tcl`
+merges the DEF with the per-cell GDS in Magic (`build/blocks/<top>/<top>.gds`), runs `drc(full)`
+on the whole block and extracts it; the kit KLayout deck runs on the merged GDS; netgen compares
+the extraction with the routed netlist over the cells' CDL; OpenSTA times the netlist with the
+SPEF at tt and ss. A netlist that uses an unknown cell, names a pin the cell does not have or leaves
+an input unconnected stops before placement with one `ERROR:` line naming it.
+
+The SPEF is OpenROAD's estimate on the global routes with the layer RC of `tech/layers.tcl`
+(`estimate_parasitics -global_routing`): `extract_parasitics -lef_rc` aborts in this OpenROAD
+build (26Q2) without an RCX rules file, and the kit ships none for this stack.
+
+`blocks/allcells/allcells.v` instantiates every logic cell at every drive in dual-rail stages: a
+DIMS half adder (four C2 minterms, OR2/AO21/AO22 merges), a WCHB register of C2R per rail,
+completion detection, and a three-stage C2R/inverter Muller ring. The ring is a real loop; OpenSTA
+breaks it itself (no `set_disable_timing` in the SDC) and the C-elements' own feedback is inside the
+cell (statetable). Its report, from `make lib` on this commit, is `blocks/allcells/report.txt`:
+
+<!-- allcells report -->
 
 ## Characterization and Liberty
 
