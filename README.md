@@ -183,6 +183,35 @@ adds them. What was tried, each built, extracted and measured with the same benc
   in this row style, and an exhaustive search of one-row orderings with that island found none
   within the 15-site limit. Left open (see the issue note).
 
+## Checks, and the damage that proves each one bites
+
+`make test` starts from an empty `build/`, rebuilds every cell and view, runs every check below,
+prints a table of checks × cells, each stage's wall time and, last, `N passed, N failed`.
+Per cell: Magic `drc(full)` between taps, the kit KLayout deck (feol, beol, offgrid), netgen LVS
+(match, no property error), XOR against every kit cell, LEF-vs-GDS pins, function on the
+extraction at tt and ss against the Verilog, drive ratios, one seeded Liberty arc re-simulated.
+Library: a three-row abutment array (Magic and KLayout), tie cells under load, OpenSTA on every
+Liberty, OpenROAD reading the LEFs, committed views equal to regenerated ones, bad input.
+Block: the allcells block (routing violations, utilisation, tap spacing, both DRCs on the merged
+GDS, LVS, STA with SPEF at tt and ss, wall time).
+
+Each damage case (`tests/damage/<case>.sh`) builds a damaged copy under `build/test/damage/`, on a
+cell picked by the run's seed (printed; `SEED=<n> make test` repeats a run), and passes only when
+the named check fails with a message naming the rule, net, pin or arc:
+
+| case | damage | caught by |
+|---|---|---|
+| `spacing` | met1 patch 0.07 µm from the VGND rail | Magic DRC, `met1.2` |
+| `contact` | the poly contact under an input pin removed | LVS (pin/net mismatch) |
+| `input_swap` | AO21 rebuilt with A1 ↔ B1 | LVS and the function check |
+| `feedback_cut` | C2 rebuilt with its feedback gates on a floating net | LVS and the function check (hold vectors) |
+| `lef_pin` | one pin rectangle of the library LEF moved by one li1 pitch | LEF-vs-GDS pin check (`tests/pin_check.py`), naming cell and pin |
+| `liberty_delay` | one Liberty table value halved | re-simulation of that arc, naming it |
+| `xor_rename` | a kit hvl cell renamed into the library | XOR against the kit cells |
+| `cdl_w` | one CDL device with a wrong W | LVS property error |
+| `block_lvs` | one input of one instance of the routed allcells netlist moved to another net | block LVS |
+| `block_drc` | a met1 square 0.07 µm from a rail in the merged allcells GDS | kit KLayout deck, `m1.2` |
+
 ## Blocks: OpenROAD platform and `make block`
 
 `platform/ovtac_hv/` is laid out like an OpenROAD-flow-scripts platform and written for this
@@ -206,9 +235,12 @@ build (26Q2) without an RCX rules file, and the kit ships none for this stack.
 DIMS half adder (four C2 minterms, OR2/AO21/AO22 merges), a WCHB register of C2R per rail,
 completion detection, and a three-stage C2R/inverter Muller ring. The ring is a real loop; OpenSTA
 breaks it itself (no `set_disable_timing` in the SDC) and the C-elements' own feedback is inside the
-cell (statetable). Its report, from `make lib` on this commit, is `blocks/allcells/report.txt`:
-
-<!-- allcells report -->
+cell (statetable). Its report, from `make lib` on this commit, is `blocks/allcells/report.txt`: 30 logic cells and 18
+taps on a 834 µm² core, utilisation 82.9 % with taps (74.5 % for the netlist's cells alone),
+715.5 µm of signal wire, taps at most 28.32 µm apart, 0 detailed-routing violations, 0 errors from
+Magic `drc(full)` and from the kit KLayout deck on the merged GDS, LVS match with no property
+error, worst slack 7.204 ns (tt) and 5.962 ns (ss) against the 10 ns virtual clock; netlist to
+checked GDS in 7 s on 8 cores.
 
 ## Characterization and Liberty
 
