@@ -12,7 +12,7 @@ SHARED ?= ../shared
 CELLS := $(shell gen/cells.sh)
 GEN_SRC := tech/template.tcl gen/tile.tcl gen/cells.tcl gen/build.tcl $(wildcard leaves/*.mag)
 CORNERS := tt_025C_3v30 ss_125C_3v00 ff_n40C_3v60
-CHARCELLS := $(filter-out %__tap_1 %__fill_1 %__fill_2 %__fill_4,$(CELLS))
+CHARCELLS := $(foreach c,$(CELLS),$(if $(findstring __fill_,$(c))$(findstring __tap_,$(c)),,$(c)))
 LIBS := $(foreach k,$(CORNERS),$(B)/lib/$(LIB)__$(k).lib)
 VIEWS := $(LIBS) $(B)/docs/datasheets.stamp $(B)/lib/$(LIB).lef $(B)/lib/$(LIB).cdl $(B)/lib/$(LIB).v $(B)/lib/$(LIB).tlef \
          $(B)/docs/template.md $(B)/README.md

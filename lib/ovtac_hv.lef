@@ -1729,50 +1729,6 @@ MACRO ovtac_hv__tap_1
     END
   END VPWR
 END ovtac_hv__tap_1
-MACRO ovtac_hv__fill_1
-  CLASS CORE SPACER ;
-  FOREIGN ovtac_hv__fill_1 ;
-  ORIGIN 0.000 0.000 ;
-  SIZE 0.480 BY 4.070 ;
-  SYMMETRY X Y ;
-  SITE ovtac_hv_site ;
-  PIN VGND
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER li1 ;
-        RECT 0.000 -0.110 0.480 0.110 ;
-      LAYER met1 ;
-        RECT 0.000 -0.240 0.480 0.240 ;
-    END
-  END VGND
-  PIN VPWR
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER li1 ;
-        RECT 0.000 3.960 0.480 4.180 ;
-      LAYER met1 ;
-        RECT 0.000 3.830 0.480 4.310 ;
-    END
-  END VPWR
-  PIN VNB
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER pwell ;
-        RECT 0.000 0.170 0.480 1.400 ;
-    END
-  END VNB
-  PIN VPB
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER nwell ;
-        RECT -0.180 1.400 0.660 4.070 ;
-    END
-  END VPB
-END ovtac_hv__fill_1
 MACRO ovtac_hv__fill_2
   CLASS CORE SPACER ;
   FOREIGN ovtac_hv__fill_2 ;
@@ -1817,6 +1773,50 @@ MACRO ovtac_hv__fill_2
     END
   END VPB
 END ovtac_hv__fill_2
+MACRO ovtac_hv__fill_3
+  CLASS CORE SPACER ;
+  FOREIGN ovtac_hv__fill_3 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.440 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE ovtac_hv_site ;
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 -0.110 1.440 0.110 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.440 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.960 1.440 4.180 ;
+      LAYER met1 ;
+        RECT 0.000 3.830 1.440 4.310 ;
+    END
+  END VPWR
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.170 1.440 1.400 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.400 1.440 4.070 ;
+    END
+  END VPB
+END ovtac_hv__fill_3
 MACRO ovtac_hv__fill_4
   CLASS CORE SPACER ;
   FOREIGN ovtac_hv__fill_4 ;

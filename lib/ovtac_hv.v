@@ -604,7 +604,7 @@ endmodule
 `endcelldefine
 
 `celldefine
-module ovtac_hv__fill_1 (
+module ovtac_hv__fill_2 (
 `ifdef USE_POWER_PINS
     VPWR, VGND, VPB, VNB
 `endif
@@ -621,7 +621,7 @@ endmodule
 `endcelldefine
 
 `celldefine
-module ovtac_hv__fill_2 (
+module ovtac_hv__fill_3 (
 `ifdef USE_POWER_PINS
     VPWR, VGND, VPB, VNB
 `endif

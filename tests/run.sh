@@ -160,6 +160,11 @@ if [ -s $R ]; then
 else
   rec block_route allcells FAIL "no report: $(grep -m2 ERROR $T/log/block.log | tr '\n' ';')"
 fi
+# a larger netlist (six allcells, 180 instances): routes, both DRCs and LVS clean
+bash blocks/block.sh tests/cases/allcells_x6.v allcells_x6 blocks/default.sdc > $T/log/block_x6.log 2>&1; rc=$?
+R6=$B/blocks/allcells_x6/report.txt
+if [ $rc = 0 ]; then rec block_x6 allcells_x6 PASS "$(grep -m1 '^block' $R6); $(grep -m1 '^detailed-routing' $R6); DRC 0/0; $(grep -m1 '^LVS' $R6 | cut -d: -f2)"
+else rec block_x6 allcells_x6 FAIL "$(grep -h -m4 'ERROR\|violations\|drc\|deck\|^LVS' $T/log/block_x6.log $R6 2>/dev/null | tr '\n' ';')"; fi
 stage "block (allcells P&R, DRC, LVS, STA)"
 
 # ---- bad input: one clear ERROR line naming the thing, non-zero exit, nothing left behind

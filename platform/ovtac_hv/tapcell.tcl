@@ -1,4 +1,26 @@
-# Taps: tap_1 in every row, at most tap_max apart (template); tap_1 also ends every row.
-# tapcell -distance is half the in-row pitch (alternate rows are offset by it).
-tapcell -distance [expr {[tpl tap_max] / 2.0}] \
-    -tapcell_master $::env(TAP_CELL_NAME) -endcap_master $::env(ENDCAP_CELL_NAME)
+# Taps: tap_1 at both ends of every row and in columns at most tap_max apart (template), at the
+# same x in every row. (OpenROAD's tapcell offsets alternate rows; a tap diagonally next to a tap
+# of the next row leaves the rows' HVNTM meeting corner to corner at the shared VGND edge,
+# hvntm.1/hvntm.2, and a tap must keep its own band free of HVNTM, hvntm.4 against its p-tap.)
+# Gaps between taps are 0 or at least 2 sites: there is no 1-site filler in the platform.
+set block [ord::get_db_block]
+set master [[ord::get_db] findMaster $::env(TAP_CELL_NAME)]
+set dbu [$block getDbUnitsPerMicron]
+set sw [expr {round([tpl site_w] * $dbu)}]
+set tw [$master getWidth]
+set pitch [expr {int(floor([tpl tap_max] * $dbu / $sw)) * $sw}]
+set ntap 0
+foreach row [$block getRows] {
+    set bb [$row getBBox]
+    set x0 [$bb xMin]; set x1 [$bb xMax]; set y [$bb yMin]
+    set xs {}
+    for {set x $x0} {$x + $tw + 2 * $sw <= $x1 - $tw} {incr x $pitch} { lappend xs $x }
+    lappend xs [expr {$x1 - $tw}]
+    foreach x $xs {
+        set inst [odb::dbInst_create $block $master "TAP_[incr ntap]"]
+        $inst setOrient [$row getOrient]
+        $inst setLocation $x $y
+        $inst setPlacementStatus FIRM
+    }
+}
+puts "taps: $ntap tap_1 in columns [expr {$pitch / double($dbu)}] um apart, and at the row ends"

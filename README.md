@@ -125,8 +125,8 @@ Widths are measured from the generated LEF; the kit's are from `../shared/refere
 | `ovtac_hv__c2r_1` | Q = C(A, B), RESET_B | 15 | 7.200 | 29.304 | — | — |
 | `ovtac_hv__c2r_2` | Q = C(A, B), RESET_B | 16 | 7.680 | 31.258 | — | — |
 | `ovtac_hv__tap_1` | tap | 2 | 0.960 | 3.907 | (tapvpwrvgnd_1 not in hvl) | — |
-| `ovtac_hv__fill_1` | fill | 1 | 0.480 | 1.954 | fill_1 | 0.48 |
 | `ovtac_hv__fill_2` | fill | 2 | 0.960 | 3.907 | fill_2 | 0.96 |
+| `ovtac_hv__fill_3` | fill | 3 | 1.440 | 5.861 | — | — |
 | `ovtac_hv__fill_4` | fill | 4 | 1.920 | 7.814 | fill_4 | 1.92 |
 <!-- cells:end -->
 
@@ -217,7 +217,8 @@ the named check fails with a message naming the rule, net, pin or arc:
 `platform/ovtac_hv/` is laid out like an OpenROAD-flow-scripts platform and written for this
 library: tech LEF `lib/ovtac_hv.tlef` (site, pitches and track offsets from the template, sky130
 rule values, area and sheet RC in `tech/layers.tcl`), cell LEF, Liberty per corner, tracks, taps
-(`tap_1` every ≤ `tap_max` in a row and at both row ends), fillers (`fill_4/2/1`), PDN (VPWR/VGND on
+(`tap_1` at both row ends and in columns ≤ `tap_max` apart, at the same x in every row), fillers
+(`fill_4/3/2`), PDN (VPWR/VGND on
 the cells' met1 rails, 1.6 µm met4 straps, pins on met4), RC per layer. `blocks/flow.tcl` runs
 floorplan, taps, PDN, pin placement, global and detailed placement, fillers, global and detailed
 routing (met1–met4), then writes DEF, the supply-connected Verilog and the SPEF; `blocks/merge.tcl`
@@ -226,6 +227,14 @@ on the whole block and extracts it; the kit KLayout deck runs on the merged GDS;
 the extraction with the routed netlist over the cells' CDL; OpenSTA times the netlist with the
 SPEF at tt and ss. A netlist that uses an unknown cell, names a pin the cell does not have or leaves
 an input unconnected stops before placement with one `ERROR:` line naming it.
+
+Taps and fillers are the platform's own rules, found by routing larger netlists: OpenROAD's
+`tapcell` offsets alternate rows, and a tap diagonally next to the next row's tap leaves the two
+rows' HVNTM meeting corner to corner at their shared VGND edge (hvntm.1/.2 in both decks); so
+`tapcell.tcl` places taps in aligned columns. There is no 1-site filler: its HVNTM alone is
+narrower than hvntm.1 (0.7 µm) and, widened, would reach into a tap beside it (hvntm.4, 0.185 µm
+from the p-tap). With no 1-site filler in the LEF, OpenROAD's detailed placement leaves no 1-site
+gaps (checked: with `fill_1` in the LEF it left one and filling failed); `fill_3` covers odd gaps.
 
 The SPEF is OpenROAD's estimate on the global routes with the layer RC of `tech/layers.tcl`
 (`estimate_parasitics -global_routing`): `extract_parasitics -lef_rc` aborts in this OpenROAD
