@@ -39,6 +39,7 @@ lap "sta"
 {
   echo "# block $top ($ver), ovtac_hv — written by blocks/block.sh"
   cat $out.tmp/pnr.rpt
+  echo "openroad warnings $(grep -c '^\[WARNING' $out.tmp/openroad.log)"
   echo "magic drc(full): $(head -1 $out.tmp/magic_drc.rpt)"
   echo "klayout deck: $kl"
   echo "$lvs"

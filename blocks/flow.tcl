@@ -69,7 +69,8 @@ place_pins -hor_layers met3 -ver_layers met2
 stage place
 set_dont_use $::env(DONT_USE_CELLS)
 global_placement -density $::env(PLACE_DENSITY) -skip_io
-detailed_placement -disallow_one_site_gaps
+
+detailed_placement
 check_placement -verbose
 filler_placement $::env(FILL_CELLS)
 global_connect

@@ -79,9 +79,7 @@ foreach d {1 2} {
         [concat [ov_tail_left n0 Q $d] {{g RESET_B} {c r n0} {g Q} {c - p2} {g A} {c n0 p1} {g A} {c - VPWR} {g B} {c r p1} {g Q} {c - p2} {g B} {c n0 n0}}]
 }
 ov_def tap_1 tap {} {} {}
-# no 1-site filler: its HVNTM could not meet hvntm.1 (0.7) without reaching into a tap beside it
-# (hvntm.4); with none in the LEF, OpenROAD leaves no 1-site gaps
-foreach s {2 3 4} { ov_def fill_$s fill {} {} $s }
+foreach s {1 2 3 4} { ov_def fill_$s fill {} {} $s }
 
 # pin names of a definition in one direction (input or output), in definition order
 proc ov_pins {def dir} {

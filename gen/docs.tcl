@@ -27,7 +27,7 @@ if {$what eq "readme"} {
         if {[lindex $f 1] eq "tt_025C_3v30" && [lindex $f 3] ne ""} { set kit([lindex $f 0]) [lindex $f 3] }
     }
     close $h
-    set kitname {or2_1 or2_1 ao21_1 a21o_1 ao22_1 a22o_1 inv_1 inv_1 inv_2 inv_2 inv_4 inv_4 buf_2 buf_2 buf_4 buf_4 tiehi_1 conb_1 tielo_1 conb_1 fill_2 fill_2 fill_4 fill_4}
+    set kitname {or2_1 or2_1 ao21_1 a21o_1 ao22_1 a22o_1 inv_1 inv_1 inv_2 inv_2 inv_4 inv_4 buf_2 buf_2 buf_4 buf_4 tiehi_1 conb_1 tielo_1 conb_1 fill_1 fill_1 fill_2 fill_2 fill_4 fill_4}
     set tab "| cell | function | sites | width µm | area µm² | kit hvl cell | kit width µm |\n|---|---|---|---|---|---|---|\n"
     foreach c [ov_cellnames] {
         set f $lefdir/[ov_full $c].lef

@@ -76,7 +76,9 @@ proc ov_rails {w} {
 proc ov_props {w kind} {
     set h [tpl cell_h]
     property FIXED_BBOX "0 0 [expr {round($w*200)}] [expr {round($h*200)}]"
-    property MASKHINTS_HVI 0um 0um [ov_um $w] [ov_um $h]
+    # HVI covers the widened n-well of a 1-site filler (nwell.9; overlaps only HVI of neighbours)
+    set e [expr {$w < 0.84 ? (0.84-$w)/2.0 : 0}]
+    property MASKHINTS_HVI [ov_um [expr {-$e}]] 0um [ov_um [expr {$w+$e}]] [ov_um $h]
     if {$kind eq "tap"} {
         # p-tap implant below, n-tap implant above, and the edge bands of every cell (sdm_band)
         set b [tpl sdm_band]
@@ -87,7 +89,11 @@ proc ov_props {w kind} {
     } else {
         # logic and fill: the implants of a row run unbroken through fillers (a gap in psdm
         # left by a filler would meet the next row's psdm corner to corner: psdm.1)
-        property MASKHINTS_HVNTM 0um 0um [ov_um $w] [ov_um [tpl hvntm_y1]]
+        # a 1-site filler's HVNTM is widened past its edges to hvntm.1 (0.7); its neighbours have
+        # HVNTM over the same band, or (a tap) only p-tap and n-tap in HVI there (hvntm.4 asks
+        # 0.185 from low-voltage n+ diffusion only)
+        set eh [expr {$w < 0.7 ? (0.7-$w)/2.0 : 0}]
+        property MASKHINTS_HVNTM [ov_um [expr {-$eh}]] 0um [ov_um [expr {$w+$eh}]] [ov_um [tpl hvntm_y1]]
         property MASKHINTS_NSDM 0um 0um [ov_um $w] [ov_um [tpl sdm_y]]
         property MASKHINTS_PSDM 0um [ov_um [tpl sdm_y]] [ov_um $w] [ov_um $h]
     }
@@ -391,6 +397,12 @@ proc ov_fill {name sites} {
     ov_new $name
     set w [expr {$sites*[tpl site_w]}]
     ov_rails $w
+    # a 1-site filler's n-well alone would be narrower than nwell.1 (0.84): widen it past the
+    # edges; every neighbour has n-well over the same band, so it only overlaps n-well
+    if {$w < 0.84} {
+        set e [expr {(0.84 - $w)/2.0}]
+        ov_paint nwell [expr {-$e}] [tpl nwell_y0] [expr {$w+$e}] [tpl cell_h]
+    }
     ov_railpins $w
     ov_props $w fill
     return $w

@@ -249,6 +249,9 @@ XMPO_1 Q n0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
 .SUBCKT ovtac_hv__tap_1 VGND VPWR
 .ENDS
 
+.SUBCKT ovtac_hv__fill_1 VGND VNB VPB VPWR
+.ENDS
+
 .SUBCKT ovtac_hv__fill_2 VGND VNB VPB VPWR
 .ENDS
 

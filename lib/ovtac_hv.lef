@@ -1729,6 +1729,50 @@ MACRO ovtac_hv__tap_1
     END
   END VPWR
 END ovtac_hv__tap_1
+MACRO ovtac_hv__fill_1
+  CLASS CORE SPACER ;
+  FOREIGN ovtac_hv__fill_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 0.480 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE ovtac_hv_site ;
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 -0.110 0.480 0.110 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.480 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.960 0.480 4.180 ;
+      LAYER met1 ;
+        RECT 0.000 3.830 0.480 4.310 ;
+    END
+  END VPWR
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.170 0.480 1.400 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.180 1.400 0.660 4.070 ;
+    END
+  END VPB
+END ovtac_hv__fill_1
 MACRO ovtac_hv__fill_2
   CLASS CORE SPACER ;
   FOREIGN ovtac_hv__fill_2 ;

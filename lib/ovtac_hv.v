@@ -604,6 +604,23 @@ endmodule
 `endcelldefine
 
 `celldefine
+module ovtac_hv__fill_1 (
+`ifdef USE_POWER_PINS
+    VPWR, VGND, VPB, VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout  VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
 module ovtac_hv__fill_2 (
 `ifdef USE_POWER_PINS
     VPWR, VGND, VPB, VNB

@@ -155,6 +155,7 @@ if [ -s $R ]; then
     if [[ "$sl" =~ ^-?[0-9.]+$ ]] && [ "$un" = 0 ] && ! grep -q "Warning" $lg; then rec block_sta "allcells $k" PASS "SPEF from OpenROAD, every signal net annotated, worst slack $sl ns"
     else rec block_sta "allcells $k" FAIL "${l:-no STA result}; unannotated signal drivers: $un (see $lg)"; fi
   done
+  [ "$(bl '^openroad warnings')" = "openroad warnings 0" ] && rec block_warnings allcells PASS "OpenROAD: no warning from reading the platform to writing the SPEF" || rec block_warnings allcells FAIL "$(bl '^openroad warnings'): $(grep -m3 '^\[WARNING' $B/blocks/allcells/openroad.log | tr '\n' ';')"
   w=$(bl '^wall time' | awk '{print $3}')
   [ -n "$w" ] && [ "$w" -lt 300 ] && rec block_time allcells PASS "netlist to checked GDS in $w s on $NP cores (need < 300 s on 2)" || rec block_time allcells FAIL "${w:-?} s"
 else

@@ -125,6 +125,7 @@ Widths are measured from the generated LEF; the kit's are from `../shared/refere
 | `ovtac_hv__c2r_1` | Q = C(A, B), RESET_B | 15 | 7.200 | 29.304 | — | — |
 | `ovtac_hv__c2r_2` | Q = C(A, B), RESET_B | 16 | 7.680 | 31.258 | — | — |
 | `ovtac_hv__tap_1` | tap | 2 | 0.960 | 3.907 | (tapvpwrvgnd_1 not in hvl) | — |
+| `ovtac_hv__fill_1` | fill | 1 | 0.480 | 1.954 | fill_1 | 0.48 |
 | `ovtac_hv__fill_2` | fill | 2 | 0.960 | 3.907 | fill_2 | 0.96 |
 | `ovtac_hv__fill_3` | fill | 3 | 1.440 | 5.861 | — | — |
 | `ovtac_hv__fill_4` | fill | 4 | 1.920 | 7.814 | fill_4 | 1.92 |
@@ -218,7 +219,7 @@ the named check fails with a message naming the rule, net, pin or arc:
 library: tech LEF `lib/ovtac_hv.tlef` (site, pitches and track offsets from the template, sky130
 rule values, area and sheet RC in `tech/layers.tcl`), cell LEF, Liberty per corner, tracks, taps
 (`tap_1` at both row ends and in columns ≤ `tap_max` apart, at the same x in every row), fillers
-(`fill_4/3/2`), PDN (VPWR/VGND on
+(`fill_4/3/2/1`), PDN (VPWR/VGND on
 the cells' met1 rails, 1.6 µm met4 straps, pins on met4), RC per layer. `blocks/flow.tcl` runs
 floorplan, taps, PDN, pin placement, global and detailed placement, fillers, global and detailed
 routing (met1–met4), then writes DEF, the supply-connected Verilog and the SPEF; `blocks/merge.tcl`
@@ -228,13 +229,12 @@ the extraction with the routed netlist over the cells' CDL; OpenSTA times the ne
 SPEF at tt and ss. A netlist that uses an unknown cell, names a pin the cell does not have or leaves
 an input unconnected stops before placement with one `ERROR:` line naming it.
 
-Taps and fillers are the platform's own rules, found by routing larger netlists: OpenROAD's
-`tapcell` offsets alternate rows, and a tap diagonally next to the next row's tap leaves the two
-rows' HVNTM meeting corner to corner at their shared VGND edge (hvntm.1/.2 in both decks); so
-`tapcell.tcl` places taps in aligned columns. There is no 1-site filler: its HVNTM alone is
-narrower than hvntm.1 (0.7 µm) and, widened, would reach into a tap beside it (hvntm.4, 0.185 µm
-from the p-tap). With no 1-site filler in the LEF, OpenROAD's detailed placement leaves no 1-site
-gaps (checked: with `fill_1` in the LEF it left one and filling failed); `fill_3` covers odd gaps.
+Taps are the platform's own rule, found by routing a larger netlist (`tests/cases/allcells_x6.v`):
+OpenROAD's `tapcell` offsets alternate rows, and a tap diagonally next to the next row's tap left
+the two rows' HVNTM meeting corner to corner at their shared VGND edge (hvntm.1/.2 in both decks);
+`tapcell.tcl` places taps in aligned columns instead. Fillers `fill_4/3/2/1`; `fill_1`'s HVNTM is
+widened to hvntm.1 (0.7 µm) past its edges, over its neighbours' HVNTM or a tap's p/n-tap (hvntm.4
+concerns low-voltage n+ diffusion only).
 
 The SPEF is OpenROAD's estimate on the global routes with the layer RC of `tech/layers.tcl`
 (`estimate_parasitics -global_routing`): `extract_parasitics -lef_rc` aborts in this OpenROAD
@@ -244,12 +244,14 @@ build (26Q2) without an RCX rules file, and the kit ships none for this stack.
 DIMS half adder (four C2 minterms, OR2/AO21/AO22 merges), a WCHB register of C2R per rail,
 completion detection, and a three-stage C2R/inverter Muller ring. The ring is a real loop; OpenSTA
 breaks it itself (no `set_disable_timing` in the SDC) and the C-elements' own feedback is inside the
-cell (statetable). Its report, from `make lib` on this commit, is `blocks/allcells/report.txt`: 30 logic cells and 18
-taps on a 834 µm² core, utilisation 82.9 % with taps (74.5 % for the netlist's cells alone),
-715.5 µm of signal wire, taps at most 28.32 µm apart, 0 detailed-routing violations, 0 errors from
-Magic `drc(full)` and from the kit KLayout deck on the merged GDS, LVS match with no property
-error, worst slack 7.204 ns (tt) and 5.962 ns (ss) against the 10 ns virtual clock; netlist to
-checked GDS in 7 s on 8 cores.
+cell (statetable). Its report, from `make lib` on this commit, is `blocks/allcells/report.txt`: 30 logic cells and 14
+taps on an 834 µm² core, utilisation 81.0 % with taps (74.5 % for the netlist's cells alone),
+752.9 µm of signal wire, taps at most 28.32 µm apart, 0 detailed-routing violations, no OpenROAD
+warning, 0 errors from Magic `drc(full)` and from the kit KLayout deck on the merged GDS, LVS match
+with no property error, worst slack 7.218 ns (tt) and 5.982 ns (ss) against the 10 ns virtual
+clock; netlist to checked GDS in 10 s on 6 cores. `make test` also routes
+`tests/cases/allcells_x6.v` (six copies, 180 instances, 4982 µm² core): 0 violations, both DRCs
+and LVS clean.
 
 ## Characterization and Liberty
 
