@@ -21,9 +21,10 @@ Also: `make cell CELL=ovtac_hv__inv_2` builds one cell; `make lib` copies the re
 netlist with the library and checks the result (see "Blocks" below).
 `.ci/run` runs `make test`. `make test` rebuilds everything from source (it starts from an
 empty `build/`), so it does not depend on a previous `make`. Measured on a clean clone limited to
-2 cores (`taskset -c 2,3 bash .ci/run`, this commit's test set): 16 min 6 s in all, of which the
-build stage (all cells, all views, characterization of 19 cells at three corners) took 778 s;
-183 checks passed, 0 failed. A table of checks × cells and each stage's wall time are printed.
+2 cores (`CI=true taskset -c 0,1 bash .ci/run`, commit 541aa06, nothing else running): 20 min 14 s
+in all, of which the build stage (all cells, all views, characterization of 19 cells at three
+corners) took 923 s and the block stage (allcells and allcells_x6, each placed, routed and
+checked) 59 s; 228 checks passed, 0 failed. A table of checks × cells and each stage's wall time are printed.
 
 ## Where things are
 
@@ -249,7 +250,7 @@ taps on an 834 µm² core, utilisation 81.0 % with taps (74.5 % for the netlist'
 752.9 µm of signal wire, taps at most 28.32 µm apart, 0 detailed-routing violations, no OpenROAD
 warning, 0 errors from Magic `drc(full)` and from the kit KLayout deck on the merged GDS, LVS match
 with no property error, worst slack 7.218 ns (tt) and 5.982 ns (ss) against the 10 ns virtual
-clock; netlist to checked GDS in 10 s on 6 cores. `make test` also routes
+clock; netlist to checked GDS in 10 s on 6 cores (9 s in the 2-core CI run). `make test` also routes
 `tests/cases/allcells_x6.v` (six copies, 180 instances, 4982 µm² core): 0 violations, both DRCs
 and LVS clean.
 
