@@ -26,7 +26,7 @@ all: tools $(VIEWS)
 	@echo "built $(words $(CELLS)) cells and views in $(B)/ (make lib copies the committed views into lib/, docs/, README.md)"
 
 tools:
-	@for t in magic netgen klayout ngspice openroad iverilog tclsh; do \
+	@for t in magic netgen klayout ngspice openroad sta yosys iverilog tclsh; do \
 	  command -v $$t >/dev/null || { echo "ERROR: tool '$$t' not on PATH (install it or fix PATH)"; exit 1; }; done
 	@[ -r "$(MAGICRC)" ] || { echo "ERROR: PDK not found at $(PDK_ROOT)/$(PDK) (set PDK_ROOT)"; exit 1; }
 

@@ -237,6 +237,16 @@ the two rows' HVNTM meeting corner to corner at their shared VGND edge (hvntm.1/
 widened to hvntm.1 (0.7 µm) past its edges, over its neighbours' HVNTM or a tap's p/n-tap (hvntm.4
 concerns low-voltage n+ diffusion only).
 
+Combinational logic written as RTL can be mapped onto the library first, as `make test` does:
+
+```
+yosys -p "read_verilog my.v; synth -top my -flatten; abc -liberty lib/ovtac_hv__tt_025C_3v30.lib; \
+  opt_clean; hilomap -hicell ovtac_hv__tiehi_1 HI -locell ovtac_hv__tielo_1 LO; write_verilog -noattr -noexpr my_net.v"
+make block VERILOG=my_net.v TOP=my
+```
+
+C-elements are not inferred from RTL: instantiate `ovtac_hv__c2_*` / `c2r_*` by name.
+
 The SPEF is OpenROAD's estimate on the global routes with the layer RC of `tech/layers.tcl`
 (`estimate_parasitics -global_routing`): `extract_parasitics -lef_rc` aborts in this OpenROAD
 build (26Q2) without an RCX rules file, and the kit ships none for this stack.
@@ -252,7 +262,8 @@ warning, 0 errors from Magic `drc(full)` and from the kit KLayout deck on the me
 with no property error, worst slack 7.218 ns (tt) and 5.982 ns (ss) against the 10 ns virtual
 clock; netlist to checked GDS in 10 s on 6 cores (9 s in the 2-core CI run). `make test` also routes
 `tests/cases/allcells_x6.v` (six copies, 180 instances, 4982 µm² core): 0 violations, both DRCs
-and LVS clean.
+and LVS clean; and a 4-bit adder synthesized from RTL by Yosys/ABC onto the tt Liberty
+(`tests/cases/add4.v`, bus ports, tie cells) goes through `make block` clean as well.
 
 ## Characterization and Liberty
 
