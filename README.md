@@ -21,10 +21,11 @@ Also: `make cell CELL=ovtac_hv__inv_2` builds one cell; `make lib` copies the re
 netlist with the library and checks the result (see "Blocks" below).
 `.ci/run` runs `make test`. `make test` rebuilds everything from source (it starts from an
 empty `build/`), so it does not depend on a previous `make`. Measured on a clean clone limited to
-2 cores (`CI=true taskset -c 0,1 bash .ci/run`, commit 541aa06, nothing else running): 20 min 14 s
+2 cores (`CI=true taskset -c 0,1 bash .ci/run`, commit 3fc0597, nothing else running): 16 min 45 s
 in all, of which the build stage (all cells, all views, characterization of 19 cells at three
-corners) took 923 s and the block stage (allcells and allcells_x6, each placed, routed and
-checked) 59 s; 228 checks passed, 0 failed. A table of checks × cells and each stage's wall time are printed.
+corners) took 761 s and the block stage (allcells, allcells_x6 and the Yosys adder, each placed,
+routed and checked) 60 s; 229 checks passed, 0 failed. (The run before it, commit 541aa06, took
+20 min 14 s with a 923 s build stage: this machine's speed varies by that much.) A table of checks × cells and each stage's wall time are printed.
 
 ## Where things are
 
