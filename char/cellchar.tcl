@@ -3,10 +3,7 @@
 # loads the models once; every arc has its own copy of the cell, supply and load in the same deck,
 # so each (slew, load) point is one transient ("alterparam" + "reset" between points).
 # Writes <outdir>/<cell>__<corner>.char: a Tcl dict of tables (ns, pF, pJ, nW).
-set root [file dirname [file dirname [file normalize [info script]]]]
-source $root/tech/template.tcl
-proc ov_die {m} { puts stderr "ERROR: $m"; exit 1 }
-source $root/gen/cells.tcl
+source [file join [file dirname [file dirname [file normalize [info script]]]] gen env.tcl]
 source $root/char/corners.tcl
 lassign $argv pexdir outdir corner cell
 if {![dict exists $::OV_CORNERS $corner]} { ov_die "unknown corner '$corner': known are [dict keys $::OV_CORNERS]" }

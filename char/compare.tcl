@@ -4,14 +4,11 @@
 # Prints, per pair and corner: area, worst delay, worst output transition, rise+fall energy
 # (supply energy of both events, load included) and the largest input cap, as ours / kit ratios,
 # with the kit's published Liberty figures beside.
-set root [file dirname [file dirname [file normalize [info script]]]]
-source $root/tech/template.tcl
-proc ov_die {m} { puts stderr "ERROR: $m"; exit 1 }
-source $root/gen/cells.tcl
+source [file join [file dirname [file dirname [file normalize [info script]]]] gen env.tcl]
 source $root/char/corners.tcl
 lassign $argv B kitdir csv outdir
 file mkdir $outdir/ext $outdir/char
-set PAIRS {inv_1 inv_1 inv_2 inv_2 inv_4 inv_4 buf_2 buf_2 buf_4 buf_4 or2_1 or2_1 ao21_1 a21o_1 ao22_1 a22o_1}
+set PAIRS [ov_kit_logic]
 set magic [list magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc]
 # extract the kit cells from their GDS the same way as ours (pex, sorted coupling caps)
 foreach {o k} $PAIRS {

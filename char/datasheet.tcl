@@ -2,14 +2,11 @@
 # One page per logic cell: function, pins, size, delays and energies at tt and ss (input
 # transition 0.1 ns, load 10 fF, interpolated in the characterized tables), input capacitance,
 # leakage, and the kit's published figures for its counterpart where it has one.
-set root [file dirname [file dirname [file normalize [info script]]]]
-source $root/tech/template.tcl
-proc ov_die {m} { puts stderr "ERROR: $m"; exit 1 }
-source $root/gen/cells.tcl
+source [file join [file dirname [file dirname [file normalize [info script]]]] gen env.tcl]
 source $root/char/corners.tcl
 lassign $argv chardir lefdir csv outdir
 file mkdir $outdir
-set kitmap {inv_1 inv_1 inv_2 inv_2 inv_4 inv_4 buf_2 buf_2 buf_4 buf_4 or2_1 or2_1 ao21_1 a21o_1 ao22_1 a22o_1}
+set kitmap [ov_kit_logic]
 array set KIT {}
 set h [open $csv]; set hdr [split [gets $h] ,]
 while {[gets $h l] >= 0} {

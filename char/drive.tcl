@@ -2,7 +2,7 @@
 # netlist at tt 27 C 3.3 V: the output held at VDD while the inputs ask for 0 (pull-down current)
 # and held at 0 while the inputs ask for 1 (pull-up current).
 # Prints "DRIVE <cell> <Idown_uA> <Iup_uA>".
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file dirname [file normalize [info script]]]] gen env.tcl]
 lassign $argv pexdir outdir
 set cells [lrange $argv 2 end]
 file mkdir $outdir
@@ -16,9 +16,6 @@ set VEC {
     c2   {{0 0} {1 1}}
     c2r  {{0 0 1} {1 1 1}}
 }
-source $root/tech/template.tcl
-proc ov_die {m} { puts stderr "ERROR: $m"; exit 1 }
-source $root/gen/cells.tcl
 set lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 set VDD 3.3
 set sp [open $outdir/drive.sp w]

@@ -2,10 +2,7 @@
 # Write the Liberty file of one corner from the .char results of every cell (char/cellchar.tcl)
 # and the cell sizes in the generated LEF. Numbers are rounded to 4 significant digits, so the
 # file is the same byte for byte when regenerated from the same runs.
-set root [file dirname [file dirname [file normalize [info script]]]]
-source $root/tech/template.tcl
-proc ov_die {m} { puts stderr "ERROR: $m"; exit 1 }
-source $root/gen/cells.tcl
+source [file join [file dirname [file dirname [file normalize [info script]]]] gen env.tcl]
 source $root/char/corners.tcl
 lassign $argv chardir lefdir corner out
 if {![dict exists $::OV_CORNERS $corner]} { ov_die "unknown corner '$corner': known are [dict keys $::OV_CORNERS]" }

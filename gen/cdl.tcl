@@ -1,8 +1,5 @@
 # tclsh gen/cdl.tcl <out.cdl>  — write the library CDL from topologies/ (never from layout)
-set ::OV(root) [file dirname [file dirname [file normalize [info script]]]]
-source $::OV(root)/tech/template.tcl
-proc ov_die {msg} { puts stderr "ERROR: $msg"; exit 1 }
-source $::OV(root)/gen/cells.tcl
+source [file join [file dirname [file dirname [file normalize [info script]]]] gen env.tcl]
 foreach f [lsort [glob $::OV(root)/topologies/*.tcl]] { source $f }
 set out [lindex $argv 0]
 set model(n) sky130_fd_pr__nfet_g5v0d10v5

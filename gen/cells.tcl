@@ -81,6 +81,16 @@ foreach d {1 2} {
 ov_def tap_1 tap {} {} {}
 foreach s {1 2 3 4} { ov_def fill_$s fill {} {} $s }
 
+# the kit's hvl counterpart of each cell that has one (README widths, datasheets, make compare)
+set ::OV_KIT {inv_1 inv_1 inv_2 inv_2 inv_4 inv_4 buf_2 buf_2 buf_4 buf_4 or2_1 or2_1 ao21_1 a21o_1
+              ao22_1 a22o_1 tiehi_1 conb_1 tielo_1 conb_1 fill_1 fill_1 fill_2 fill_2 fill_4 fill_4}
+# the counterpart pairs of cells with inputs (those with timing arcs on both sides)
+proc ov_kit_logic {} {
+    set r {}
+    foreach {o k} $::OV_KIT { if {[llength [ov_pins [dict get $::OV_CELLS $o] input]]} { lappend r $o $k } }
+    return $r
+}
+
 # pin names of a definition in one direction (input or output), in definition order
 proc ov_pins {def dir} {
     return [lmap p [dict get $def pins] { expr {[lindex $p 1] eq $dir ? [lindex $p 0] : [continue]} }]

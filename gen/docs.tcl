@@ -1,9 +1,6 @@
 # tclsh gen/docs.tcl template <out.md>   — docs/template.md from tech/template.tcl
 # tclsh gen/docs.tcl readme <README.md> <lefdir> <kit.csv> — regenerate the README cell table
-set ::OV(root) [file dirname [file dirname [file normalize [info script]]]]
-source $::OV(root)/tech/template.tcl
-proc ov_die {msg} { puts stderr "ERROR: $msg"; exit 1 }
-source $::OV(root)/gen/cells.tcl
+source [file join [file dirname [file dirname [file normalize [info script]]]] gen env.tcl]
 lassign $argv what out
 proc write_atomic {f txt} { set h [open $f.tmp w]; puts -nonewline $h $txt; close $h; file rename -force $f.tmp $f }
 proc template_table {} {
@@ -27,7 +24,7 @@ if {$what eq "readme"} {
         if {[lindex $f 1] eq "tt_025C_3v30" && [lindex $f 3] ne ""} { set kit([lindex $f 0]) [lindex $f 3] }
     }
     close $h
-    set kitname {or2_1 or2_1 ao21_1 a21o_1 ao22_1 a22o_1 inv_1 inv_1 inv_2 inv_2 inv_4 inv_4 buf_2 buf_2 buf_4 buf_4 tiehi_1 conb_1 tielo_1 conb_1 fill_1 fill_1 fill_2 fill_2 fill_4 fill_4}
+    set kitname $::OV_KIT
     set tab "| cell | function | sites | width µm | area µm² | kit hvl cell | kit width µm |\n|---|---|---|---|---|---|---|\n"
     foreach c [ov_cellnames] {
         set f $lefdir/[ov_full $c].lef

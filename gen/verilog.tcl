@@ -1,8 +1,5 @@
 # tclsh gen/verilog.tcl <out.v> — functional Verilog with specify blocks, from gen/cells.tcl
-set ::OV(root) [file dirname [file dirname [file normalize [info script]]]]
-source $::OV(root)/tech/template.tcl
-proc ov_die {msg} { puts stderr "ERROR: $msg"; exit 1 }
-source $::OV(root)/gen/cells.tcl
+source [file join [file dirname [file dirname [file normalize [info script]]]] gen env.tcl]
 set out [lindex $argv 0]
 set fh [open $out.tmp w]
 puts $fh "// [tpl lib] functional models, written by gen/verilog.tcl from gen/cells.tcl"

@@ -5,10 +5,7 @@
 # C2R a reset from every state. The expected outputs come from simulating lib/ovtac_hv.v in Icarus
 # Verilog on the same vectors. Pass: every sampled output within 10 % of its rail.
 # Prints one line per cell: "FUNC <cell> PASS|FAIL <detail>".
-set root [file dirname [file dirname [file normalize [info script]]]]
-source $root/tech/template.tcl
-proc ov_die {msg} { puts stderr "ERROR: $msg"; exit 1 }
-source $root/gen/cells.tcl
+source [file join [file dirname [file dirname [file normalize [info script]]]] gen env.tcl]
 lassign $argv pexdir outdir corners
 set cells [lrange $argv 3 end]
 file mkdir $outdir

@@ -3,10 +3,7 @@
 # point midway to the next one, with the characterization bench, and compare with the Liberty
 # table (bilinear interpolation at the midpoint). Pass: both within 10 %.
 # Prints "RESIM <cell> PASS|FAIL <detail>".
-set root [file dirname [file dirname [file normalize [info script]]]]
-source $root/tech/template.tcl
-proc ov_die {m} { puts stderr "ERROR: $m"; exit 1 }
-source $root/gen/cells.tcl
+source [file join [file dirname [file dirname [file normalize [info script]]]] gen env.tcl]
 source $root/char/corners.tcl
 lassign $argv lib pexdir outdir corner cell seed
 expr {srand($seed)}

@@ -162,16 +162,20 @@ else
   rec block_route allcells FAIL "no report: $(grep -m2 ERROR $T/log/block.log | tr '\n' ';')"
 fi
 # a larger netlist (six allcells, 180 instances): routes, both DRCs and LVS clean
-bash blocks/block.sh tests/cases/allcells_x6.v allcells_x6 blocks/default.sdc > $T/log/block_x6.log 2>&1; rc=$?
-R6=$B/blocks/allcells_x6/report.txt
-if [ $rc = 0 ]; then rec block_x6 allcells_x6 PASS "$(grep -m1 '^block' $R6); $(grep -m1 '^detailed-routing' $R6); DRC 0/0; $(grep -m1 '^LVS' $R6 | cut -d: -f2)"
-else rec block_x6 allcells_x6 FAIL "$(grep -h -m4 'ERROR\|violations\|drc\|deck\|^LVS' $T/log/block_x6.log $R6 2>/dev/null | tr '\n' ';')"; fi
-# a netlist synthesized by Yosys/ABC onto the library (bus ports, tie cells), then make block
-yosys -q -p "read_verilog tests/cases/add4.v; synth -top add4 -flatten; abc -liberty lib/ovtac_hv__tt_025C_3v30.lib; opt_clean; hilomap -hicell ovtac_hv__tiehi_1 HI -locell ovtac_hv__tielo_1 LO; write_verilog -noattr -noexpr $T/add4_net.v" > $T/log/yosys_add4.log 2>&1
-bash blocks/block.sh $T/add4_net.v add4 blocks/default.sdc > $T/log/block_add4.log 2>&1; rc=$?
-RA=$B/blocks/add4/report.txt
-if [ $rc = 0 ]; then rec block_yosys add4 PASS "$(grep -c ovtac_hv__ $T/add4_net.v) cells from Yosys/ABC; $(grep -m1 '^detailed-routing' $RA); DRC 0/0; $(grep -m1 '^LVS' $RA | cut -d: -f2)"
-else rec block_yosys add4 FAIL "$(grep -h -m4 'ERROR\|violations\|drc\|deck\|^LVS' $T/log/yosys_add4.log $T/log/block_add4.log $RA 2>/dev/null | tr '\n' ';')"; fi
+# block_pass <check> <verilog> <top> <prefix> : make block on another netlist; block.sh exits 1 on any
+# routing violation, DRC error, LVS mismatch or STA failure
+block_pass() {
+  local R=$B/blocks/$3/report.txt
+  if bash blocks/block.sh $2 $3 blocks/default.sdc > $T/log/block_$3.log 2>&1; then
+    rec $1 $3 PASS "$4$(grep -m1 '^block' $R); $(grep -m1 '^detailed-routing' $R); DRC 0/0; $(grep -m1 '^LVS' $R | cut -d: -f2)"
+  else rec $1 $3 FAIL "$(grep -h -m4 'ERROR\|violations\|drc\|deck\|^LVS' $T/log/block_$3.log $R 2>/dev/null | tr '\n' ';')"; fi
+}
+# a larger netlist (six allcells, 180 instances)
+block_pass block_x6 tests/cases/allcells_x6.v allcells_x6 ""
+# a netlist synthesized by Yosys/ABC onto the library (bus ports, tie cells)
+yosys -q -p "read_verilog tests/cases/add4.v; synth -top add4 -flatten; abc -liberty lib/ovtac_hv__tt_025C_3v30.lib; opt_clean; hilomap -hicell ovtac_hv__tiehi_1 HI -locell ovtac_hv__tielo_1 LO; write_verilog -noattr -noexpr $T/add4_net.v" > $T/log/yosys_add4.log 2>&1 \
+  || rec block_yosys add4 FAIL "Yosys: $(tail -2 $T/log/yosys_add4.log | tr '\n' ';')"
+[ -s $T/add4_net.v ] && block_pass block_yosys $T/add4_net.v add4 "$(grep -c ovtac_hv__ $T/add4_net.v) cells from Yosys/ABC; "
 stage "block (allcells P&R, DRC, LVS, STA)"
 
 # ---- bad input: one clear ERROR line naming the thing, non-zero exit, nothing left behind

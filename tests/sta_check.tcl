@@ -1,10 +1,7 @@
 # tclsh tests/sta_check.tcl <lib> <outdir> : OpenSTA reads the Liberty file, then times a netlist
 # holding one instance of every logic cell (inputs and outputs on ports). Prints
 # "STA <corner> <n_endpoints_with_finite_arrival>/<n_expected> <warnings>"; the netlist goes to outdir.
-set root [file dirname [file dirname [file normalize [info script]]]]
-source $root/tech/template.tcl
-proc ov_die {m} { puts stderr "ERROR: $m"; exit 1 }
-source $root/gen/cells.tcl
+source [file join [file dirname [file dirname [file normalize [info script]]]] gen env.tcl]
 lassign $argv lib outdir
 file mkdir $outdir
 set v [open $outdir/allcells_sta.v w]

@@ -1,0 +1,7 @@
+# Sourced by every tclsh script of the project: the repository root ($root, ::OV(root)), the
+# template, ov_die and the cell definitions.
+set ::OV(root) [file dirname [file dirname [file normalize [info script]]]]
+set root $::OV(root)
+source $root/tech/template.tcl
+proc ov_die {msg} { puts stderr "ERROR: $msg"; exit 1 }
+source $root/gen/cells.tcl
