@@ -14,7 +14,7 @@ GEN_SRC := tech/template.tcl gen/env.tcl gen/tile.tcl gen/cells.tcl gen/build.tc
 CORNERS := tt_025C_3v30 ss_125C_3v00 ff_n40C_3v60
 CHARCELLS := $(foreach c,$(CELLS),$(if $(findstring __fill_,$(c))$(findstring __tap_,$(c)),,$(c)))
 LIBS := $(foreach k,$(CORNERS),$(B)/lib/$(LIB)__$(k).lib)
-VIEWS := $(LIBS) $(B)/docs/datasheets.stamp $(B)/lib/$(LIB).lef $(B)/lib/$(LIB).cdl $(B)/lib/$(LIB).v $(B)/lib/$(LIB).tlef \
+VIEWS := $(LIBS) $(B)/docs/datasheets.stamp $(B)/lib/$(LIB).lef $(B)/lib/$(LIB).cdl $(B)/lib/$(LIB).v $(B)/lib/$(LIB)_tech.tlef \
          $(B)/docs/template.md $(B)/README.md
 MAKEFLAGS += -j$(shell nproc)
 
@@ -68,7 +68,7 @@ $(B)/lib/$(LIB).cdl: gen/cdl.tcl gen/cells.tcl tech/template.tcl $(wildcard topo
 	@mkdir -p $(@D); tclsh gen/cdl.tcl $@
 $(B)/lib/$(LIB).v: gen/verilog.tcl gen/cells.tcl
 	@mkdir -p $(@D); tclsh gen/verilog.tcl $@
-$(B)/lib/$(LIB).tlef: gen/tlef.tcl tech/template.tcl tech/layers.tcl
+$(B)/lib/$(LIB)_tech.tlef: gen/tlef.tcl tech/template.tcl tech/layers.tcl
 	@mkdir -p $(@D); tclsh gen/tlef.tcl $@
 $(B)/docs/template.md: gen/docs.tcl tech/template.tcl
 	@mkdir -p $(@D); tclsh gen/docs.tcl template $@
@@ -85,7 +85,7 @@ block: tools $(foreach c,$(CELLS),$(B)/gds/$(c).gds)
 
 # copy the regenerated views over the committed ones (then review and commit)
 lib: all
-	cp $(B)/lib/$(LIB).lef $(B)/lib/$(LIB).cdl $(B)/lib/$(LIB).v $(B)/lib/$(LIB).tlef $(LIBS) lib/
+	cp $(B)/lib/$(LIB).lef $(B)/lib/$(LIB).cdl $(B)/lib/$(LIB).v $(B)/lib/$(LIB)_tech.tlef $(LIBS) lib/
 	cp $(B)/docs/template.md docs/template.md
 	mkdir -p docs/datasheets; cp $(B)/docs/datasheets/*.md docs/datasheets/
 	cp $(B)/README.md README.md

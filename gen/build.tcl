@@ -46,7 +46,9 @@ switch -- $kind {
 select top cell
 save $full
 gds write $full.gds
-lef write $full.lef
+# -toplayer: a pin joined by in-cell met1 is that met1 only (its li1 becomes OBS), so a router
+# reaches it on met1 and never drops its own mcon beside one of the cell's (ct.1 in a block)
+lef write $full.lef -toplayer
 file rename -force $tmp/$full.mag $::OV(out)/mag/$full.mag
 file rename -force $tmp/$full.gds $::OV(out)/gds/$full.gds
 file rename -force $tmp/$full.lef $::OV(out)/lef/$full.lef

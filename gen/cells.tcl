@@ -71,21 +71,19 @@ foreach d {1 2} {
     ov_def ao22_$d logic {X = (A1 & A2) | (B1 & B2)} {{A1 input} {A2 input} {B1 input} {B2 input} {X output}} \
         [concat {{c n0 m} {g A1} {c - VPWR} {g A2} {c VGND m} {g B2} {c - n0} {g B1} {c n0 m} {b} {c VGND VPWR}} [ov_tail n0 X $d]]
 }
-# C2: Muller C-element, AO222 with Q fed back: one-row AOI222 (gate order A Q Q B A B) whose
-# last column is shared with the output inverter. Static CMOS, no keeper. The Q-gated devices only
-# hold state: they are narrow (wn_hold / wp_hold), the diffusion steps in the columns beside them.
+# C2: Muller C-element, AO222 (A.B + A.Q + B.Q) with Q fed back, the two Q terms sharing one Q
+# device per network (A.B + Q.(A+B): at most two devices in series, n and p alike); gate order
+# Q A B A B, the last column shared with the output inverter. Static CMOS, no keeper. The Q-gated
+# devices only hold state: narrow (wn_hold / wp_hold), the diffusion steps in the column beside them.
 foreach d {1 2 4} {
     ov_def c2_$d logic {Q = C(A, B)} {{A input} {B input} {Q output}} \
-        [concat {{c n0 VPWR} {g A} {c - p1} {g Q np hold} {c VGND p2} {g Q np hold} {c - n0} {g B} {c n0 p2} {g A} {c - p1} {g B} {c VGND VPWR}} [ov_tail n0 Q $d]]
+        [concat {{c sn sp} {g Q np hold} {c n0 n0} {g A} {c - -} {g B} {c VGND VPWR} {g A} {c sn sp} {g B} {c VGND VPWR}} [ov_tail n0 Q $d]]
 }
-# C2R: C2 with active-low reset: RESET_B in series with the pull-down network and a pfet from
-# VPWR to the internal node; the output inverter on the left.
-# The Q-gated devices are narrow (wn_hold / wp_hold) in c2r_1; in c2r_2 the four diffusion steps
-# this needs would take a 17th site, so c2r_2 keeps full-width Q-gated devices.
+# C2R: C2 with active-low reset: RESET_B in series with the pull-down network (node r) and a pfet
+# from VPWR to n0 (its p column n0 forces a break before the output inverter, on the right).
 foreach d {1 2} {
-    set q [expr {$d == 1 ? {g Q np hold} : {g Q}}]
     ov_def c2r_$d logic {Q = C(A, B), RESET_B} {{A input} {B input} {RESET_B input} {Q output}} \
-        [concat [ov_tail_left n0 Q $d] [list {g RESET_B} {c r n0} $q {c - p2} {g A} {c n0 p1} {g A} {c - VPWR} {g B} {c r p1} $q {c - p2} {g B} {c n0 n0}]]
+        [concat {{c sn sp} {g Q np hold} {c n0 n0} {g A} {c - -} {g B} {c r VPWR} {g A} {c sn sp} {g B} {c r VPWR} {g RESET_B} {c VGND n0} {b} {c VGND VPWR}} [ov_tail n0 Q $d]]
 }
 ov_def tap_1 tap {} {} {}
 foreach s {1 2 3 4} { ov_def fill_$s fill {} {} $s }

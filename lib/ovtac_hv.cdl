@@ -150,16 +150,14 @@ XMPO_1 X n0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
 .SUBCKT ovtac_hv__c2_1 A B VGND VNB VPB VPWR Q
 XMNA1 n0 A a1 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
 XMNB1 a1 B VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMNA2 n0 A a2 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMNQ2 a2 Q VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
-XMNB3 n0 B a3 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMNQ3 a3 Q VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
-XMPA1 p1 A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNQ n0 Q sn VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+XMNA2 sn A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNB2 sn B VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPA1 n0 A p1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
 XMPB1 p1 B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
-XMPA2 p2 A p1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
-XMPQ2 p2 Q p1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
-XMPB3 n0 B p2 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
-XMPQ3 n0 Q p2 VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
+XMPQ n0 Q sp VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
+XMPA2 sp A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPB2 sp B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
 XMNO_0 Q n0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
 XMPO_0 Q n0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
 .ENDS
@@ -167,16 +165,14 @@ XMPO_0 Q n0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
 .SUBCKT ovtac_hv__c2_2 A B VGND VNB VPB VPWR Q
 XMNA1 n0 A a1 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
 XMNB1 a1 B VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMNA2 n0 A a2 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMNQ2 a2 Q VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
-XMNB3 n0 B a3 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMNQ3 a3 Q VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
-XMPA1 p1 A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNQ n0 Q sn VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+XMNA2 sn A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNB2 sn B VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPA1 n0 A p1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
 XMPB1 p1 B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
-XMPA2 p2 A p1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
-XMPQ2 p2 Q p1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
-XMPB3 n0 B p2 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
-XMPQ3 n0 Q p2 VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
+XMPQ n0 Q sp VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
+XMPA2 sp A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPB2 sp B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
 XMNO_0 Q n0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
 XMPO_0 Q n0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
 XMNO_1 Q n0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
@@ -186,16 +182,14 @@ XMPO_1 Q n0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
 .SUBCKT ovtac_hv__c2_4 A B VGND VNB VPB VPWR Q
 XMNA1 n0 A a1 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
 XMNB1 a1 B VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMNA2 n0 A a2 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMNQ2 a2 Q VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
-XMNB3 n0 B a3 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMNQ3 a3 Q VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
-XMPA1 p1 A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNQ n0 Q sn VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+XMNA2 sn A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNB2 sn B VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPA1 n0 A p1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
 XMPB1 p1 B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
-XMPA2 p2 A p1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
-XMPQ2 p2 Q p1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
-XMPB3 n0 B p2 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
-XMPQ3 n0 Q p2 VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
+XMPQ n0 Q sp VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
+XMPA2 sp A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPB2 sp B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
 XMNO_0 Q n0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
 XMPO_0 Q n0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
 XMNO_1 Q n0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
@@ -209,16 +203,14 @@ XMPO_3 Q n0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
 .SUBCKT ovtac_hv__c2r_1 A B RESET_B VGND VNB VPB VPWR Q
 XMNA1 n0 A a1 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
 XMNB1 a1 B r VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMNA2 n0 A a2 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMNQ2 a2 Q r VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
-XMNB3 n0 B a3 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMNQ3 a3 Q r VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
-XMPA1 p1 A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNQ n0 Q sn VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+XMNA2 sn A r VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNB2 sn B r VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPA1 n0 A p1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
 XMPB1 p1 B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
-XMPA2 p2 A p1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
-XMPQ2 p2 Q p1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
-XMPB3 n0 B p2 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
-XMPQ3 n0 Q p2 VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
+XMPQ n0 Q sp VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
+XMPA2 sp A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPB2 sp B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
 XMNR r RESET_B VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
 XMPR n0 RESET_B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
 XMNO_0 Q n0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
@@ -228,16 +220,14 @@ XMPO_0 Q n0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
 .SUBCKT ovtac_hv__c2r_2 A B RESET_B VGND VNB VPB VPWR Q
 XMNA1 n0 A a1 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
 XMNB1 a1 B r VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMNA2 n0 A a2 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMNQ2 a2 Q r VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMNB3 n0 B a3 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMNQ3 a3 Q r VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMPA1 p1 A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNQ n0 Q sn VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+XMNA2 sn A r VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNB2 sn B r VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPA1 n0 A p1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
 XMPB1 p1 B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
-XMPA2 p2 A p1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
-XMPQ2 p2 Q p1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
-XMPB3 n0 B p2 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
-XMPQ3 n0 Q p2 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPQ n0 Q sp VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
+XMPA2 sp A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPB2 sp B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
 XMNR r RESET_B VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
 XMPR n0 RESET_B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
 XMNO_0 Q n0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5

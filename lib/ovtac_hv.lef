@@ -37,9 +37,6 @@ MACRO ovtac_hv__inv_1
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER li1 ;
-        RECT 0.245 0.110 0.415 1.070 ;
-        RECT 0.000 -0.110 1.440 0.110 ;
       LAYER met1 ;
         RECT 0.000 -0.240 1.440 0.240 ;
     END
@@ -48,9 +45,6 @@ MACRO ovtac_hv__inv_1
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 3.960 1.440 4.180 ;
-        RECT 0.245 1.790 0.415 3.960 ;
       LAYER met1 ;
         RECT 0.000 3.830 1.440 4.310 ;
     END
@@ -71,6 +65,13 @@ MACRO ovtac_hv__inv_1
         RECT 0.000 1.480 1.440 4.070 ;
     END
   END VPB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 3.960 1.440 4.180 ;
+        RECT 0.245 1.790 0.415 3.960 ;
+        RECT 0.245 0.110 0.415 1.070 ;
+        RECT 0.000 -0.110 1.440 0.110 ;
+  END
 END ovtac_hv__inv_1
 MACRO ovtac_hv__inv_2
   CLASS CORE ;
@@ -101,10 +102,6 @@ MACRO ovtac_hv__inv_2
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER li1 ;
-        RECT 0.335 0.110 0.505 1.070 ;
-        RECT 1.895 0.110 2.065 1.070 ;
-        RECT 0.000 -0.110 2.400 0.110 ;
       LAYER met1 ;
         RECT 0.000 -0.240 2.400 0.240 ;
     END
@@ -113,10 +110,6 @@ MACRO ovtac_hv__inv_2
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 3.960 2.400 4.180 ;
-        RECT 0.335 1.790 0.505 3.960 ;
-        RECT 1.895 1.790 2.065 3.960 ;
       LAYER met1 ;
         RECT 0.000 3.830 2.400 4.310 ;
     END
@@ -137,6 +130,15 @@ MACRO ovtac_hv__inv_2
         RECT 0.000 1.480 2.400 4.070 ;
     END
   END VPB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 3.960 2.400 4.180 ;
+        RECT 0.335 1.790 0.505 3.960 ;
+        RECT 1.895 1.790 2.065 3.960 ;
+        RECT 0.335 0.110 0.505 1.070 ;
+        RECT 1.895 0.110 2.065 1.070 ;
+        RECT 0.000 -0.110 2.400 0.110 ;
+  END
 END ovtac_hv__inv_2
 MACRO ovtac_hv__inv_4
   CLASS CORE ;
@@ -159,9 +161,6 @@ MACRO ovtac_hv__inv_4
     USE SIGNAL ;
     ANTENNADIFFAREA 1.260000 ;
     PORT
-      LAYER li1 ;
-        RECT 1.055 0.280 1.225 3.330 ;
-        RECT 2.615 0.280 2.785 3.330 ;
       LAYER met1 ;
         RECT 0.995 2.660 2.845 2.890 ;
     END
@@ -170,11 +169,6 @@ MACRO ovtac_hv__inv_4
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER li1 ;
-        RECT 0.275 0.110 0.445 1.070 ;
-        RECT 1.835 0.110 2.005 1.070 ;
-        RECT 3.395 0.110 3.565 1.070 ;
-        RECT 0.000 -0.110 3.840 0.110 ;
       LAYER met1 ;
         RECT 0.000 -0.240 3.840 0.240 ;
     END
@@ -183,11 +177,6 @@ MACRO ovtac_hv__inv_4
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 3.960 3.840 4.180 ;
-        RECT 0.275 1.790 0.445 3.960 ;
-        RECT 1.835 1.790 2.005 3.960 ;
-        RECT 3.395 1.790 3.565 3.960 ;
       LAYER met1 ;
         RECT 0.000 3.830 3.840 4.310 ;
     END
@@ -208,6 +197,19 @@ MACRO ovtac_hv__inv_4
         RECT 0.000 1.480 3.840 4.070 ;
     END
   END VPB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 3.960 3.840 4.180 ;
+        RECT 0.275 1.790 0.445 3.960 ;
+        RECT 0.275 0.110 0.445 1.070 ;
+        RECT 1.055 0.280 1.225 3.330 ;
+        RECT 1.835 1.790 2.005 3.960 ;
+        RECT 1.835 0.110 2.005 1.070 ;
+        RECT 2.615 0.280 2.785 3.330 ;
+        RECT 3.395 1.790 3.565 3.960 ;
+        RECT 3.395 0.110 3.565 1.070 ;
+        RECT 0.000 -0.110 3.840 0.110 ;
+  END
 END ovtac_hv__inv_4
 MACRO ovtac_hv__buf_2
   CLASS CORE ;
@@ -238,10 +240,6 @@ MACRO ovtac_hv__buf_2
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER li1 ;
-        RECT 1.235 0.110 1.405 1.070 ;
-        RECT 2.795 0.110 2.965 1.070 ;
-        RECT 0.000 -0.110 3.360 0.110 ;
       LAYER met1 ;
         RECT 0.000 -0.240 3.360 0.240 ;
     END
@@ -250,10 +248,6 @@ MACRO ovtac_hv__buf_2
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 3.960 3.360 4.180 ;
-        RECT 1.235 1.790 1.405 3.960 ;
-        RECT 2.795 1.790 2.965 3.960 ;
       LAYER met1 ;
         RECT 0.000 3.830 3.360 4.310 ;
     END
@@ -276,8 +270,14 @@ MACRO ovtac_hv__buf_2
   END VPB
   OBS
       LAYER li1 ;
+        RECT 0.000 3.960 3.360 4.180 ;
         RECT 0.395 0.280 0.565 3.330 ;
+        RECT 1.235 1.790 1.405 3.960 ;
         RECT 1.625 1.190 1.795 2.860 ;
+        RECT 2.795 1.790 2.965 3.960 ;
+        RECT 1.235 0.110 1.405 1.070 ;
+        RECT 2.795 0.110 2.965 1.070 ;
+        RECT 0.000 -0.110 3.360 0.110 ;
       LAYER met1 ;
         RECT 0.335 2.660 1.855 2.890 ;
   END
@@ -303,9 +303,6 @@ MACRO ovtac_hv__buf_4
     USE SIGNAL ;
     ANTENNADIFFAREA 1.260000 ;
     PORT
-      LAYER li1 ;
-        RECT 1.925 0.280 2.095 3.330 ;
-        RECT 3.485 0.280 3.655 3.330 ;
       LAYER met1 ;
         RECT 1.865 2.660 3.715 2.890 ;
     END
@@ -314,11 +311,6 @@ MACRO ovtac_hv__buf_4
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER li1 ;
-        RECT 1.145 0.110 1.315 1.070 ;
-        RECT 2.705 0.110 2.875 1.070 ;
-        RECT 4.265 0.110 4.435 1.070 ;
-        RECT 0.000 -0.110 4.800 0.110 ;
       LAYER met1 ;
         RECT 0.000 -0.240 4.800 0.240 ;
     END
@@ -327,11 +319,6 @@ MACRO ovtac_hv__buf_4
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 3.960 4.800 4.180 ;
-        RECT 1.145 1.790 1.315 3.960 ;
-        RECT 2.705 1.790 2.875 3.960 ;
-        RECT 4.265 1.790 4.435 3.960 ;
       LAYER met1 ;
         RECT 0.000 3.830 4.800 4.310 ;
     END
@@ -354,8 +341,18 @@ MACRO ovtac_hv__buf_4
   END VPB
   OBS
       LAYER li1 ;
+        RECT 0.000 3.960 4.800 4.180 ;
         RECT 0.365 0.280 0.535 3.330 ;
+        RECT 1.145 1.790 1.315 3.960 ;
+        RECT 1.145 0.110 1.315 1.070 ;
         RECT 1.535 0.470 1.705 1.520 ;
+        RECT 1.925 0.280 2.095 3.330 ;
+        RECT 2.705 1.790 2.875 3.960 ;
+        RECT 2.705 0.110 2.875 1.070 ;
+        RECT 3.485 0.280 3.655 3.330 ;
+        RECT 4.265 1.790 4.435 3.960 ;
+        RECT 4.265 0.110 4.435 1.070 ;
+        RECT 0.000 -0.110 4.800 0.110 ;
       LAYER met1 ;
         RECT 0.305 0.440 1.765 0.670 ;
   END
@@ -373,9 +370,6 @@ MACRO ovtac_hv__tiehi_1
     ANTENNAGATEAREA 0.375000 ;
     ANTENNADIFFAREA 0.420000 ;
     PORT
-      LAYER li1 ;
-        RECT 0.815 1.190 0.985 2.860 ;
-        RECT 1.985 1.790 2.155 3.330 ;
       LAYER met1 ;
         RECT 0.755 2.660 2.215 2.890 ;
     END
@@ -384,9 +378,6 @@ MACRO ovtac_hv__tiehi_1
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER li1 ;
-        RECT 0.425 0.110 0.595 1.070 ;
-        RECT 0.000 -0.110 3.360 0.110 ;
       LAYER met1 ;
         RECT 0.000 -0.240 3.360 0.240 ;
     END
@@ -395,10 +386,6 @@ MACRO ovtac_hv__tiehi_1
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 3.960 3.360 4.180 ;
-        RECT 1.205 1.790 1.375 3.960 ;
-        RECT 2.765 1.790 2.935 3.960 ;
       LAYER met1 ;
         RECT 0.000 3.830 3.360 4.310 ;
     END
@@ -421,8 +408,15 @@ MACRO ovtac_hv__tiehi_1
   END VPB
   OBS
       LAYER li1 ;
+        RECT 0.000 3.960 3.360 4.180 ;
+        RECT 0.815 1.190 0.985 2.860 ;
+        RECT 1.205 1.790 1.375 3.960 ;
+        RECT 1.985 1.790 2.155 3.330 ;
+        RECT 2.765 1.790 2.935 3.960 ;
         RECT 1.205 1.190 1.765 1.520 ;
+        RECT 0.425 0.110 0.595 1.070 ;
         RECT 1.205 0.280 1.375 1.190 ;
+        RECT 0.000 -0.110 3.360 0.110 ;
   END
 END ovtac_hv__tiehi_1
 MACRO ovtac_hv__tielo_1
@@ -438,9 +432,6 @@ MACRO ovtac_hv__tielo_1
     ANTENNAGATEAREA 0.750000 ;
     ANTENNADIFFAREA 0.210000 ;
     PORT
-      LAYER li1 ;
-        RECT 0.815 1.190 0.985 2.860 ;
-        RECT 1.985 0.280 2.155 2.860 ;
       LAYER met1 ;
         RECT 0.755 2.660 2.215 2.890 ;
     END
@@ -449,10 +440,6 @@ MACRO ovtac_hv__tielo_1
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER li1 ;
-        RECT 1.205 0.110 1.375 1.070 ;
-        RECT 2.765 0.110 2.935 1.070 ;
-        RECT 0.000 -0.110 3.360 0.110 ;
       LAYER met1 ;
         RECT 0.000 -0.240 3.360 0.240 ;
     END
@@ -461,9 +448,6 @@ MACRO ovtac_hv__tielo_1
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 3.960 3.360 4.180 ;
-        RECT 0.425 1.790 0.595 3.960 ;
       LAYER met1 ;
         RECT 0.000 3.830 3.360 4.310 ;
     END
@@ -486,8 +470,15 @@ MACRO ovtac_hv__tielo_1
   END VPB
   OBS
       LAYER li1 ;
+        RECT 0.000 3.960 3.360 4.180 ;
+        RECT 0.425 1.790 0.595 3.960 ;
+        RECT 0.815 1.190 0.985 2.860 ;
         RECT 1.205 1.790 1.375 3.330 ;
         RECT 1.595 1.190 1.765 2.490 ;
+        RECT 1.205 0.110 1.375 1.070 ;
+        RECT 1.985 0.280 2.155 2.860 ;
+        RECT 2.765 0.110 2.935 1.070 ;
+        RECT 0.000 -0.110 3.360 0.110 ;
       LAYER met1 ;
         RECT 1.145 2.290 1.825 2.520 ;
   END
@@ -530,10 +521,6 @@ MACRO ovtac_hv__or2_1
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER li1 ;
-        RECT 0.395 0.110 0.565 1.070 ;
-        RECT 2.015 0.110 2.185 1.070 ;
-        RECT 0.000 -0.110 3.360 0.110 ;
       LAYER met1 ;
         RECT 0.000 -0.240 3.360 0.240 ;
     END
@@ -542,9 +529,6 @@ MACRO ovtac_hv__or2_1
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 3.960 3.360 4.180 ;
-        RECT 2.015 1.790 2.185 3.960 ;
       LAYER met1 ;
         RECT 0.000 3.830 3.360 4.310 ;
     END
@@ -567,9 +551,14 @@ MACRO ovtac_hv__or2_1
   END VPB
   OBS
       LAYER li1 ;
+        RECT 0.000 3.960 3.360 4.180 ;
         RECT 0.395 1.790 0.565 3.330 ;
+        RECT 0.395 0.110 0.565 1.070 ;
         RECT 1.175 0.280 1.345 2.860 ;
+        RECT 2.015 1.790 2.185 3.960 ;
         RECT 2.405 1.190 2.575 2.860 ;
+        RECT 2.015 0.110 2.185 1.070 ;
+        RECT 0.000 -0.110 3.360 0.110 ;
       LAYER met1 ;
         RECT 0.335 2.660 2.635 2.890 ;
   END
@@ -612,11 +601,6 @@ MACRO ovtac_hv__or2_2
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER li1 ;
-        RECT 0.275 0.110 0.445 1.070 ;
-        RECT 1.835 0.110 2.005 1.070 ;
-        RECT 3.395 0.110 3.565 1.070 ;
-        RECT 0.000 -0.110 3.840 0.110 ;
       LAYER met1 ;
         RECT 0.000 -0.240 3.840 0.240 ;
     END
@@ -625,10 +609,6 @@ MACRO ovtac_hv__or2_2
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 3.960 3.840 4.180 ;
-        RECT 1.835 1.790 2.005 3.960 ;
-        RECT 3.395 1.790 3.565 3.960 ;
       LAYER met1 ;
         RECT 0.000 3.830 3.840 4.310 ;
     END
@@ -651,9 +631,16 @@ MACRO ovtac_hv__or2_2
   END VPB
   OBS
       LAYER li1 ;
+        RECT 0.000 3.960 3.840 4.180 ;
         RECT 0.275 1.790 0.445 3.330 ;
+        RECT 0.275 0.110 0.445 1.070 ;
         RECT 1.055 0.280 1.225 2.860 ;
+        RECT 1.835 1.790 2.005 3.960 ;
         RECT 2.225 1.190 2.395 2.860 ;
+        RECT 3.395 1.790 3.565 3.960 ;
+        RECT 1.835 0.110 2.005 1.070 ;
+        RECT 3.395 0.110 3.565 1.070 ;
+        RECT 0.000 -0.110 3.840 0.110 ;
       LAYER met1 ;
         RECT 0.215 2.660 2.455 2.890 ;
   END
@@ -705,10 +692,6 @@ MACRO ovtac_hv__ao21_1
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER li1 ;
-        RECT 1.785 0.110 1.955 1.070 ;
-        RECT 3.145 0.110 3.315 1.070 ;
-        RECT 0.000 -0.110 4.320 0.110 ;
       LAYER met1 ;
         RECT 0.000 -0.240 4.320 0.240 ;
     END
@@ -717,10 +700,6 @@ MACRO ovtac_hv__ao21_1
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 3.960 4.320 4.180 ;
-        RECT 1.005 1.790 1.175 3.960 ;
-        RECT 3.145 1.790 3.315 3.960 ;
       LAYER met1 ;
         RECT 0.000 3.830 4.320 4.310 ;
     END
@@ -743,11 +722,17 @@ MACRO ovtac_hv__ao21_1
   END VPB
   OBS
       LAYER li1 ;
+        RECT 0.000 3.960 4.320 4.180 ;
         RECT 0.225 1.790 0.395 3.330 ;
+        RECT 1.005 1.790 1.175 3.960 ;
         RECT 1.785 1.790 1.955 3.330 ;
         RECT 0.225 0.280 0.395 1.070 ;
+        RECT 1.785 0.110 1.955 1.070 ;
         RECT 2.565 0.280 2.735 3.330 ;
+        RECT 3.145 1.790 3.315 3.960 ;
+        RECT 3.145 0.110 3.315 1.070 ;
         RECT 3.535 0.470 3.705 1.520 ;
+        RECT 0.000 -0.110 4.320 0.110 ;
       LAYER met1 ;
         RECT 0.165 2.660 2.015 2.890 ;
         RECT 0.165 0.440 3.765 0.670 ;
@@ -800,11 +785,6 @@ MACRO ovtac_hv__ao21_2
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER li1 ;
-        RECT 1.875 0.110 2.045 1.070 ;
-        RECT 3.235 0.110 3.405 1.070 ;
-        RECT 4.795 0.110 4.965 1.070 ;
-        RECT 0.000 -0.110 5.280 0.110 ;
       LAYER met1 ;
         RECT 0.000 -0.240 5.280 0.240 ;
     END
@@ -813,11 +793,6 @@ MACRO ovtac_hv__ao21_2
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 3.960 5.280 4.180 ;
-        RECT 1.095 1.790 1.265 3.960 ;
-        RECT 3.235 1.790 3.405 3.960 ;
-        RECT 4.795 1.790 4.965 3.960 ;
       LAYER met1 ;
         RECT 0.000 3.830 5.280 4.310 ;
     END
@@ -840,11 +815,19 @@ MACRO ovtac_hv__ao21_2
   END VPB
   OBS
       LAYER li1 ;
+        RECT 0.000 3.960 5.280 4.180 ;
         RECT 0.315 1.790 0.485 3.330 ;
+        RECT 1.095 1.790 1.265 3.960 ;
         RECT 1.875 1.790 2.045 3.330 ;
         RECT 0.315 0.280 0.485 1.070 ;
+        RECT 1.875 0.110 2.045 1.070 ;
         RECT 2.655 0.280 2.825 3.330 ;
+        RECT 3.235 1.790 3.405 3.960 ;
+        RECT 4.795 1.790 4.965 3.960 ;
+        RECT 3.235 0.110 3.405 1.070 ;
         RECT 3.625 0.470 3.795 1.520 ;
+        RECT 4.795 0.110 4.965 1.070 ;
+        RECT 0.000 -0.110 5.280 0.110 ;
       LAYER met1 ;
         RECT 0.255 2.660 2.105 2.890 ;
         RECT 0.255 0.440 3.855 0.670 ;
@@ -889,9 +872,6 @@ MACRO ovtac_hv__ao21_4
     USE SIGNAL ;
     ANTENNADIFFAREA 1.260000 ;
     PORT
-      LAYER li1 ;
-        RECT 3.955 0.280 4.125 3.330 ;
-        RECT 5.515 0.280 5.685 3.330 ;
       LAYER met1 ;
         RECT 3.895 2.660 5.745 2.890 ;
     END
@@ -900,12 +880,6 @@ MACRO ovtac_hv__ao21_4
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER li1 ;
-        RECT 1.815 0.110 1.985 1.070 ;
-        RECT 3.175 0.110 3.345 1.070 ;
-        RECT 4.735 0.110 4.905 1.070 ;
-        RECT 6.295 0.110 6.465 1.070 ;
-        RECT 0.000 -0.110 6.720 0.110 ;
       LAYER met1 ;
         RECT 0.000 -0.240 6.720 0.240 ;
     END
@@ -914,12 +888,6 @@ MACRO ovtac_hv__ao21_4
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 3.960 6.720 4.180 ;
-        RECT 1.035 1.790 1.205 3.960 ;
-        RECT 3.175 1.790 3.345 3.960 ;
-        RECT 4.735 1.790 4.905 3.960 ;
-        RECT 6.295 1.790 6.465 3.960 ;
       LAYER met1 ;
         RECT 0.000 3.830 6.720 4.310 ;
     END
@@ -942,11 +910,23 @@ MACRO ovtac_hv__ao21_4
   END VPB
   OBS
       LAYER li1 ;
+        RECT 0.000 3.960 6.720 4.180 ;
         RECT 0.255 1.790 0.425 3.330 ;
+        RECT 1.035 1.790 1.205 3.960 ;
         RECT 1.815 1.790 1.985 3.330 ;
         RECT 0.255 0.280 0.425 1.070 ;
+        RECT 1.815 0.110 1.985 1.070 ;
         RECT 2.595 0.280 2.765 3.330 ;
+        RECT 3.175 1.790 3.345 3.960 ;
+        RECT 3.175 0.110 3.345 1.070 ;
         RECT 3.565 0.470 3.735 1.520 ;
+        RECT 3.955 0.280 4.125 3.330 ;
+        RECT 4.735 1.790 4.905 3.960 ;
+        RECT 4.735 0.110 4.905 1.070 ;
+        RECT 5.515 0.280 5.685 3.330 ;
+        RECT 6.295 1.790 6.465 3.960 ;
+        RECT 6.295 0.110 6.465 1.070 ;
+        RECT 0.000 -0.110 6.720 0.110 ;
       LAYER met1 ;
         RECT 0.195 2.660 2.045 2.890 ;
         RECT 0.195 0.440 3.795 0.670 ;
@@ -1008,10 +988,6 @@ MACRO ovtac_hv__ao22_1
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER li1 ;
-        RECT 1.875 0.110 2.045 1.070 ;
-        RECT 4.015 0.110 4.185 1.070 ;
-        RECT 0.000 -0.110 5.280 0.110 ;
       LAYER met1 ;
         RECT 0.000 -0.240 5.280 0.240 ;
     END
@@ -1020,10 +996,6 @@ MACRO ovtac_hv__ao22_1
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 3.960 5.280 4.180 ;
-        RECT 1.095 1.790 1.265 3.960 ;
-        RECT 4.015 1.790 4.185 3.960 ;
       LAYER met1 ;
         RECT 0.000 3.830 5.280 4.310 ;
     END
@@ -1046,13 +1018,19 @@ MACRO ovtac_hv__ao22_1
   END VPB
   OBS
       LAYER li1 ;
+        RECT 0.000 3.960 5.280 4.180 ;
         RECT 0.315 1.790 0.485 3.330 ;
+        RECT 1.095 1.790 1.265 3.960 ;
         RECT 1.875 1.790 2.045 3.330 ;
         RECT 0.315 0.280 0.485 1.070 ;
+        RECT 1.875 0.110 2.045 1.070 ;
         RECT 2.655 0.470 2.825 3.330 ;
         RECT 3.435 1.790 3.605 3.330 ;
+        RECT 4.015 1.790 4.185 3.960 ;
         RECT 3.435 0.280 3.605 1.070 ;
+        RECT 4.015 0.110 4.185 1.070 ;
         RECT 4.405 0.470 4.575 1.520 ;
+        RECT 0.000 -0.110 5.280 0.110 ;
       LAYER met1 ;
         RECT 0.255 2.660 3.665 2.890 ;
         RECT 0.255 0.440 4.635 0.670 ;
@@ -1114,11 +1092,6 @@ MACRO ovtac_hv__ao22_2
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER li1 ;
-        RECT 1.965 0.110 2.135 1.070 ;
-        RECT 4.105 0.110 4.275 1.070 ;
-        RECT 5.665 0.110 5.835 1.070 ;
-        RECT 0.000 -0.110 6.240 0.110 ;
       LAYER met1 ;
         RECT 0.000 -0.240 6.240 0.240 ;
     END
@@ -1127,11 +1100,6 @@ MACRO ovtac_hv__ao22_2
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 3.960 6.240 4.180 ;
-        RECT 1.185 1.790 1.355 3.960 ;
-        RECT 4.105 1.790 4.275 3.960 ;
-        RECT 5.665 1.790 5.835 3.960 ;
       LAYER met1 ;
         RECT 0.000 3.830 6.240 4.310 ;
     END
@@ -1154,13 +1122,21 @@ MACRO ovtac_hv__ao22_2
   END VPB
   OBS
       LAYER li1 ;
+        RECT 0.000 3.960 6.240 4.180 ;
         RECT 0.405 1.790 0.575 3.330 ;
+        RECT 1.185 1.790 1.355 3.960 ;
         RECT 1.965 1.790 2.135 3.330 ;
         RECT 0.405 0.280 0.575 1.070 ;
+        RECT 1.965 0.110 2.135 1.070 ;
         RECT 2.745 0.470 2.915 3.330 ;
         RECT 3.525 1.790 3.695 3.330 ;
+        RECT 4.105 1.790 4.275 3.960 ;
+        RECT 5.665 1.790 5.835 3.960 ;
         RECT 3.525 0.280 3.695 1.070 ;
+        RECT 4.105 0.110 4.275 1.070 ;
         RECT 4.495 0.470 4.665 1.520 ;
+        RECT 5.665 0.110 5.835 1.070 ;
+        RECT 0.000 -0.110 6.240 0.110 ;
       LAYER met1 ;
         RECT 0.345 2.660 3.755 2.890 ;
         RECT 0.345 0.440 4.725 0.670 ;
@@ -1170,6 +1146,99 @@ MACRO ovtac_hv__c2_1
   CLASS CORE ;
   FOREIGN ovtac_hv__c2_1 ;
   ORIGIN 0.000 0.000 ;
+  SIZE 5.760 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE ovtac_hv_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 2.250000 ;
+    PORT
+      LAYER met1 ;
+        RECT 1.595 1.920 3.445 2.150 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 2.250000 ;
+    PORT
+      LAYER met1 ;
+        RECT 2.375 3.030 4.225 3.260 ;
+    END
+  END B
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.420000 ;
+    ANTENNADIFFAREA 0.630000 ;
+    PORT
+      LAYER met1 ;
+        RECT 0.755 2.660 5.395 2.890 ;
+    END
+  END Q
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 5.760 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.830 5.760 4.310 ;
+    END
+  END VPWR
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.170 5.760 1.480 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.480 5.760 4.070 ;
+    END
+  END VPB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 3.960 5.760 4.180 ;
+        RECT 0.425 1.790 0.595 3.330 ;
+        RECT 0.815 1.190 0.985 2.860 ;
+        RECT 0.425 0.280 0.595 1.070 ;
+        RECT 1.265 0.280 1.435 3.330 ;
+        RECT 1.655 1.190 1.825 2.120 ;
+        RECT 2.435 1.190 2.605 3.230 ;
+        RECT 2.825 1.790 2.995 3.960 ;
+        RECT 3.215 1.190 3.385 2.120 ;
+        RECT 3.605 1.790 3.775 3.330 ;
+        RECT 3.995 1.190 4.165 3.230 ;
+        RECT 4.385 1.790 4.555 3.960 ;
+        RECT 2.825 0.110 2.995 1.070 ;
+        RECT 3.605 0.280 3.775 1.070 ;
+        RECT 4.385 0.110 4.555 1.070 ;
+        RECT 4.775 0.470 4.945 1.520 ;
+        RECT 5.165 0.280 5.335 3.330 ;
+        RECT 0.000 -0.110 5.760 0.110 ;
+      LAYER met1 ;
+        RECT 0.365 2.290 3.835 2.520 ;
+        RECT 0.365 0.810 3.835 1.040 ;
+        RECT 1.205 0.440 5.005 0.670 ;
+  END
+END ovtac_hv__c2_1
+MACRO ovtac_hv__c2_2
+  CLASS CORE ;
+  FOREIGN ovtac_hv__c2_2 ;
+  ORIGIN 0.000 0.000 ;
   SIZE 6.240 BY 4.070 ;
   SYMMETRY X Y ;
   SITE ovtac_hv_site ;
@@ -1178,11 +1247,8 @@ MACRO ovtac_hv__c2_1
     USE SIGNAL ;
     ANTENNAGATEAREA 2.250000 ;
     PORT
-      LAYER li1 ;
-        RECT 0.635 0.840 0.805 1.520 ;
-        RECT 3.875 0.840 4.045 1.520 ;
       LAYER met1 ;
-        RECT 0.575 0.810 4.105 1.040 ;
+        RECT 1.445 1.920 3.295 2.150 ;
     END
   END A
   PIN B
@@ -1190,34 +1256,24 @@ MACRO ovtac_hv__c2_1
     USE SIGNAL ;
     ANTENNAGATEAREA 2.250000 ;
     PORT
-      LAYER li1 ;
-        RECT 3.095 1.190 3.265 3.230 ;
-        RECT 4.655 1.190 4.825 3.230 ;
       LAYER met1 ;
-        RECT 3.035 3.030 4.885 3.260 ;
+        RECT 2.225 3.030 4.075 3.260 ;
     END
   END B
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.840000 ;
+    ANTENNAGATEAREA 0.420000 ;
     ANTENNADIFFAREA 0.630000 ;
     PORT
-      LAYER li1 ;
-        RECT 1.475 1.190 1.645 2.860 ;
-        RECT 5.825 0.280 5.995 3.330 ;
       LAYER met1 ;
-        RECT 1.415 2.660 6.055 2.890 ;
+        RECT 0.605 2.660 5.245 2.890 ;
     END
   END Q
   PIN VGND
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER li1 ;
-        RECT 1.865 0.110 2.035 1.070 ;
-        RECT 5.045 0.110 5.215 1.070 ;
-        RECT 0.000 -0.110 6.240 0.110 ;
       LAYER met1 ;
         RECT 0.000 -0.240 6.240 0.240 ;
     END
@@ -1226,10 +1282,6 @@ MACRO ovtac_hv__c2_1
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 3.960 6.240 4.180 ;
-        RECT 0.245 1.790 0.415 3.960 ;
-        RECT 5.045 1.790 5.215 3.960 ;
       LAYER met1 ;
         RECT 0.000 3.830 6.240 4.310 ;
     END
@@ -1252,340 +1304,35 @@ MACRO ovtac_hv__c2_1
   END VPB
   OBS
       LAYER li1 ;
-        RECT 1.025 1.790 1.195 3.330 ;
-        RECT 1.865 1.790 2.035 3.330 ;
-        RECT 0.245 0.280 0.415 1.070 ;
-        RECT 2.705 0.470 2.875 3.330 ;
-        RECT 3.485 1.790 3.655 3.330 ;
-        RECT 4.265 1.790 4.435 3.330 ;
-        RECT 3.485 0.280 3.655 1.070 ;
-        RECT 5.435 0.470 5.605 1.520 ;
+        RECT 0.000 3.960 6.240 4.180 ;
+        RECT 0.275 1.790 0.445 3.330 ;
+        RECT 0.665 1.190 0.835 2.860 ;
+        RECT 0.275 0.280 0.445 1.070 ;
+        RECT 1.115 0.280 1.285 3.330 ;
+        RECT 1.505 1.190 1.675 2.120 ;
+        RECT 2.285 1.190 2.455 3.230 ;
+        RECT 2.675 1.790 2.845 3.960 ;
+        RECT 3.065 1.190 3.235 2.120 ;
+        RECT 3.455 1.790 3.625 3.330 ;
+        RECT 3.845 1.190 4.015 3.230 ;
+        RECT 4.235 1.790 4.405 3.960 ;
+        RECT 2.675 0.110 2.845 1.070 ;
+        RECT 3.455 0.280 3.625 1.070 ;
+        RECT 4.235 0.110 4.405 1.070 ;
+        RECT 4.625 0.470 4.795 1.520 ;
+        RECT 5.015 0.280 5.185 3.330 ;
+        RECT 5.795 1.790 5.965 3.960 ;
+        RECT 5.795 0.110 5.965 1.070 ;
+        RECT 0.000 -0.110 6.240 0.110 ;
       LAYER met1 ;
-        RECT 0.965 2.290 4.495 2.520 ;
-        RECT 1.805 1.920 3.715 2.150 ;
-        RECT 0.185 0.440 5.665 0.670 ;
-  END
-END ovtac_hv__c2_1
-MACRO ovtac_hv__c2_2
-  CLASS CORE ;
-  FOREIGN ovtac_hv__c2_2 ;
-  ORIGIN 0.000 0.000 ;
-  SIZE 7.200 BY 4.070 ;
-  SYMMETRY X Y ;
-  SITE ovtac_hv_site ;
-  PIN A
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 2.250000 ;
-    PORT
-      LAYER li1 ;
-        RECT 0.725 0.840 0.895 1.520 ;
-        RECT 3.965 0.840 4.135 1.520 ;
-      LAYER met1 ;
-        RECT 0.665 0.810 4.195 1.040 ;
-    END
-  END A
-  PIN B
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 2.250000 ;
-    PORT
-      LAYER li1 ;
-        RECT 3.185 1.190 3.355 3.230 ;
-        RECT 4.745 1.190 4.915 3.230 ;
-      LAYER met1 ;
-        RECT 3.125 3.030 4.975 3.260 ;
-    END
-  END B
-  PIN Q
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.840000 ;
-    ANTENNADIFFAREA 0.630000 ;
-    PORT
-      LAYER li1 ;
-        RECT 1.565 1.190 1.735 2.860 ;
-        RECT 5.915 0.280 6.085 3.330 ;
-      LAYER met1 ;
-        RECT 1.505 2.660 6.145 2.890 ;
-    END
-  END Q
-  PIN VGND
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER li1 ;
-        RECT 1.955 0.110 2.125 1.070 ;
-        RECT 5.135 0.110 5.305 1.070 ;
-        RECT 6.695 0.110 6.865 1.070 ;
-        RECT 0.000 -0.110 7.200 0.110 ;
-      LAYER met1 ;
-        RECT 0.000 -0.240 7.200 0.240 ;
-    END
-  END VGND
-  PIN VPWR
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER li1 ;
-        RECT 0.000 3.960 7.200 4.180 ;
-        RECT 0.335 1.790 0.505 3.960 ;
-        RECT 5.135 1.790 5.305 3.960 ;
-        RECT 6.695 1.790 6.865 3.960 ;
-      LAYER met1 ;
-        RECT 0.000 3.830 7.200 4.310 ;
-    END
-  END VPWR
-  PIN VNB
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER pwell ;
-        RECT 0.000 0.170 7.200 1.480 ;
-    END
-  END VNB
-  PIN VPB
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER nwell ;
-        RECT 0.000 1.480 7.200 4.070 ;
-    END
-  END VPB
-  OBS
-      LAYER li1 ;
-        RECT 1.115 1.790 1.285 3.330 ;
-        RECT 1.955 1.790 2.125 3.330 ;
-        RECT 0.335 0.280 0.505 1.070 ;
-        RECT 2.795 0.470 2.965 3.330 ;
-        RECT 3.575 1.790 3.745 3.330 ;
-        RECT 4.355 1.790 4.525 3.330 ;
-        RECT 3.575 0.280 3.745 1.070 ;
-        RECT 5.525 0.470 5.695 1.520 ;
-      LAYER met1 ;
-        RECT 1.055 2.290 4.585 2.520 ;
-        RECT 1.895 1.920 3.805 2.150 ;
-        RECT 0.275 0.440 5.755 0.670 ;
+        RECT 0.215 2.290 3.685 2.520 ;
+        RECT 0.215 0.810 3.685 1.040 ;
+        RECT 1.055 0.440 4.855 0.670 ;
   END
 END ovtac_hv__c2_2
 MACRO ovtac_hv__c2_4
   CLASS CORE ;
   FOREIGN ovtac_hv__c2_4 ;
-  ORIGIN 0.000 0.000 ;
-  SIZE 8.640 BY 4.070 ;
-  SYMMETRY X Y ;
-  SITE ovtac_hv_site ;
-  PIN A
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 2.250000 ;
-    PORT
-      LAYER li1 ;
-        RECT 0.665 0.840 0.835 1.520 ;
-        RECT 3.905 0.840 4.075 1.520 ;
-      LAYER met1 ;
-        RECT 0.605 0.810 4.135 1.040 ;
-    END
-  END A
-  PIN B
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 2.250000 ;
-    PORT
-      LAYER li1 ;
-        RECT 3.125 1.190 3.295 3.230 ;
-        RECT 4.685 1.190 4.855 3.230 ;
-      LAYER met1 ;
-        RECT 3.065 3.030 4.915 3.260 ;
-    END
-  END B
-  PIN Q
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.840000 ;
-    ANTENNADIFFAREA 1.260000 ;
-    PORT
-      LAYER li1 ;
-        RECT 1.505 1.190 1.675 2.860 ;
-        RECT 5.855 0.280 6.025 3.330 ;
-        RECT 7.415 0.280 7.585 3.330 ;
-      LAYER met1 ;
-        RECT 1.445 2.660 7.645 2.890 ;
-    END
-  END Q
-  PIN VGND
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER li1 ;
-        RECT 1.895 0.110 2.065 1.070 ;
-        RECT 5.075 0.110 5.245 1.070 ;
-        RECT 6.635 0.110 6.805 1.070 ;
-        RECT 8.195 0.110 8.365 1.070 ;
-        RECT 0.000 -0.110 8.640 0.110 ;
-      LAYER met1 ;
-        RECT 0.000 -0.240 8.640 0.240 ;
-    END
-  END VGND
-  PIN VPWR
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER li1 ;
-        RECT 0.000 3.960 8.640 4.180 ;
-        RECT 0.275 1.790 0.445 3.960 ;
-        RECT 5.075 1.790 5.245 3.960 ;
-        RECT 6.635 1.790 6.805 3.960 ;
-        RECT 8.195 1.790 8.365 3.960 ;
-      LAYER met1 ;
-        RECT 0.000 3.830 8.640 4.310 ;
-    END
-  END VPWR
-  PIN VNB
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER pwell ;
-        RECT 0.000 0.170 8.640 1.480 ;
-    END
-  END VNB
-  PIN VPB
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER nwell ;
-        RECT 0.000 1.480 8.640 4.070 ;
-    END
-  END VPB
-  OBS
-      LAYER li1 ;
-        RECT 1.055 1.790 1.225 3.330 ;
-        RECT 1.895 1.790 2.065 3.330 ;
-        RECT 0.275 0.280 0.445 1.070 ;
-        RECT 2.735 0.470 2.905 3.330 ;
-        RECT 3.515 1.790 3.685 3.330 ;
-        RECT 4.295 1.790 4.465 3.330 ;
-        RECT 3.515 0.280 3.685 1.070 ;
-        RECT 5.465 0.470 5.635 1.520 ;
-      LAYER met1 ;
-        RECT 0.995 2.290 4.525 2.520 ;
-        RECT 1.835 1.920 3.745 2.150 ;
-        RECT 0.215 0.440 5.695 0.670 ;
-  END
-END ovtac_hv__c2_4
-MACRO ovtac_hv__c2r_1
-  CLASS CORE ;
-  FOREIGN ovtac_hv__c2r_1 ;
-  ORIGIN 0.000 0.000 ;
-  SIZE 7.200 BY 4.070 ;
-  SYMMETRY X Y ;
-  SITE ovtac_hv_site ;
-  PIN A
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 2.250000 ;
-    PORT
-      LAYER li1 ;
-        RECT 3.125 1.190 3.295 1.520 ;
-    END
-  END A
-  PIN B
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 2.250000 ;
-    PORT
-      LAYER li1 ;
-        RECT 4.685 1.190 4.855 3.600 ;
-        RECT 6.365 1.190 6.535 3.600 ;
-      LAYER met1 ;
-        RECT 4.625 3.400 6.595 3.630 ;
-    END
-  END B
-  PIN RESET_B
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 1.125000 ;
-    PORT
-      LAYER li1 ;
-        RECT 1.445 1.190 1.615 1.520 ;
-    END
-  END RESET_B
-  PIN Q
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.840000 ;
-    ANTENNADIFFAREA 0.630000 ;
-    PORT
-      LAYER li1 ;
-        RECT 0.275 0.280 0.445 3.330 ;
-        RECT 2.285 1.190 2.455 2.490 ;
-        RECT 5.525 1.190 5.695 2.490 ;
-      LAYER met1 ;
-        RECT 0.215 2.290 5.755 2.520 ;
-    END
-  END Q
-  PIN VGND
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER li1 ;
-        RECT 1.055 0.110 1.225 1.070 ;
-        RECT 0.000 -0.110 7.200 0.110 ;
-      LAYER met1 ;
-        RECT 0.000 -0.240 7.200 0.240 ;
-    END
-  END VGND
-  PIN VPWR
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER li1 ;
-        RECT 0.000 3.960 7.200 4.180 ;
-        RECT 1.055 1.790 1.225 3.960 ;
-        RECT 4.295 1.790 4.465 3.960 ;
-      LAYER met1 ;
-        RECT 0.000 3.830 7.200 4.310 ;
-    END
-  END VPWR
-  PIN VNB
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER pwell ;
-        RECT 0.000 0.170 7.200 1.480 ;
-    END
-  END VNB
-  PIN VPB
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER nwell ;
-        RECT 0.000 1.480 7.200 4.070 ;
-    END
-  END VPB
-  OBS
-      LAYER li1 ;
-        RECT 0.665 1.190 0.835 2.860 ;
-        RECT 1.835 1.790 2.005 3.330 ;
-        RECT 2.735 1.790 2.905 3.330 ;
-        RECT 3.515 1.790 3.685 3.330 ;
-        RECT 5.075 1.790 5.245 3.330 ;
-        RECT 5.975 1.790 6.145 3.330 ;
-        RECT 1.835 0.280 2.005 1.070 ;
-        RECT 3.515 0.280 3.685 1.070 ;
-        RECT 5.075 0.280 5.245 1.070 ;
-        RECT 6.755 0.280 6.925 3.330 ;
-      LAYER met1 ;
-        RECT 3.455 3.030 5.305 3.260 ;
-        RECT 0.605 2.660 6.985 2.890 ;
-        RECT 2.675 1.920 6.205 2.150 ;
-        RECT 1.775 0.810 5.305 1.040 ;
-        RECT 3.455 0.440 6.985 0.670 ;
-  END
-END ovtac_hv__c2r_1
-MACRO ovtac_hv__c2r_2
-  CLASS CORE ;
-  FOREIGN ovtac_hv__c2r_2 ;
   ORIGIN 0.000 0.000 ;
   SIZE 7.680 BY 4.070 ;
   SYMMETRY X Y ;
@@ -1595,8 +1342,8 @@ MACRO ovtac_hv__c2r_2
     USE SIGNAL ;
     ANTENNAGATEAREA 2.250000 ;
     PORT
-      LAYER li1 ;
-        RECT 3.755 1.190 3.925 1.520 ;
+      LAYER met1 ;
+        RECT 1.385 1.920 3.235 2.150 ;
     END
   END A
   PIN B
@@ -1604,44 +1351,24 @@ MACRO ovtac_hv__c2r_2
     USE SIGNAL ;
     ANTENNAGATEAREA 2.250000 ;
     PORT
-      LAYER li1 ;
-        RECT 5.315 1.190 5.485 3.600 ;
-        RECT 6.875 1.190 7.045 3.600 ;
       LAYER met1 ;
-        RECT 5.255 3.400 7.105 3.630 ;
+        RECT 2.165 3.030 4.015 3.260 ;
     END
   END B
-  PIN RESET_B
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 1.125000 ;
-    PORT
-      LAYER li1 ;
-        RECT 2.195 1.190 2.365 1.520 ;
-    END
-  END RESET_B
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 2.250000 ;
-    ANTENNADIFFAREA 0.630000 ;
+    ANTENNAGATEAREA 0.420000 ;
+    ANTENNADIFFAREA 1.260000 ;
     PORT
-      LAYER li1 ;
-        RECT 1.025 0.280 1.195 3.330 ;
-        RECT 2.975 1.190 3.145 2.490 ;
-        RECT 6.095 1.190 6.265 2.490 ;
       LAYER met1 ;
-        RECT 0.965 2.290 6.325 2.520 ;
+        RECT 0.545 2.660 6.745 2.890 ;
     END
   END Q
   PIN VGND
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER li1 ;
-        RECT 0.245 0.110 0.415 1.070 ;
-        RECT 1.805 0.110 1.975 1.070 ;
-        RECT 0.000 -0.110 7.680 0.110 ;
       LAYER met1 ;
         RECT 0.000 -0.240 7.680 0.240 ;
     END
@@ -1650,11 +1377,6 @@ MACRO ovtac_hv__c2r_2
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 3.960 7.680 4.180 ;
-        RECT 0.245 1.790 0.415 3.960 ;
-        RECT 1.805 1.790 1.975 3.960 ;
-        RECT 4.925 1.790 5.095 3.960 ;
       LAYER met1 ;
         RECT 0.000 3.830 7.680 4.310 ;
     END
@@ -1677,22 +1399,249 @@ MACRO ovtac_hv__c2r_2
   END VPB
   OBS
       LAYER li1 ;
-        RECT 0.635 1.190 0.805 2.860 ;
-        RECT 2.585 1.790 2.755 3.330 ;
-        RECT 3.365 1.790 3.535 3.330 ;
-        RECT 4.145 1.790 4.315 3.330 ;
-        RECT 5.705 1.790 5.875 3.330 ;
-        RECT 6.485 1.790 6.655 3.330 ;
-        RECT 2.585 0.280 2.755 1.070 ;
-        RECT 4.145 0.280 4.315 1.070 ;
-        RECT 5.705 0.280 5.875 1.070 ;
-        RECT 7.265 0.280 7.435 3.330 ;
+        RECT 0.000 3.960 7.680 4.180 ;
+        RECT 0.215 1.790 0.385 3.330 ;
+        RECT 0.605 1.190 0.775 2.860 ;
+        RECT 0.215 0.280 0.385 1.070 ;
+        RECT 1.055 0.280 1.225 3.330 ;
+        RECT 1.445 1.190 1.615 2.120 ;
+        RECT 2.225 1.190 2.395 3.230 ;
+        RECT 2.615 1.790 2.785 3.960 ;
+        RECT 3.005 1.190 3.175 2.120 ;
+        RECT 3.395 1.790 3.565 3.330 ;
+        RECT 3.785 1.190 3.955 3.230 ;
+        RECT 4.175 1.790 4.345 3.960 ;
+        RECT 2.615 0.110 2.785 1.070 ;
+        RECT 3.395 0.280 3.565 1.070 ;
+        RECT 4.175 0.110 4.345 1.070 ;
+        RECT 4.565 0.470 4.735 1.520 ;
+        RECT 4.955 0.280 5.125 3.330 ;
+        RECT 5.735 1.790 5.905 3.960 ;
+        RECT 5.735 0.110 5.905 1.070 ;
+        RECT 6.515 0.280 6.685 3.330 ;
+        RECT 7.295 1.790 7.465 3.960 ;
+        RECT 7.295 0.110 7.465 1.070 ;
+        RECT 0.000 -0.110 7.680 0.110 ;
       LAYER met1 ;
-        RECT 4.085 3.030 5.935 3.260 ;
-        RECT 0.575 2.660 7.495 2.890 ;
-        RECT 3.305 1.920 6.715 2.150 ;
-        RECT 2.525 0.810 5.935 1.040 ;
-        RECT 4.085 0.440 7.495 0.670 ;
+        RECT 0.155 2.290 3.625 2.520 ;
+        RECT 0.155 0.810 3.625 1.040 ;
+        RECT 0.995 0.440 4.795 0.670 ;
+  END
+END ovtac_hv__c2_4
+MACRO ovtac_hv__c2r_1
+  CLASS CORE ;
+  FOREIGN ovtac_hv__c2r_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 6.720 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE ovtac_hv_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 2.250000 ;
+    PORT
+      LAYER met1 ;
+        RECT 1.395 3.030 3.245 3.260 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 2.250000 ;
+    PORT
+      LAYER met1 ;
+        RECT 2.175 3.400 4.025 3.630 ;
+    END
+  END B
+  PIN RESET_B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.125000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.575 1.190 4.745 1.520 ;
+    END
+  END RESET_B
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.420000 ;
+    ANTENNADIFFAREA 0.630000 ;
+    PORT
+      LAYER met1 ;
+        RECT 0.555 2.660 6.555 2.890 ;
+    END
+  END Q
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 6.720 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.830 6.720 4.310 ;
+    END
+  END VPWR
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.170 6.720 1.480 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.480 6.720 4.070 ;
+    END
+  END VPB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 3.960 6.720 4.180 ;
+        RECT 0.225 1.790 0.395 3.330 ;
+        RECT 0.615 1.190 0.785 2.860 ;
+        RECT 0.225 0.280 0.395 1.070 ;
+        RECT 1.065 0.280 1.235 3.330 ;
+        RECT 1.455 1.190 1.625 3.230 ;
+        RECT 2.235 1.190 2.405 3.600 ;
+        RECT 2.625 1.790 2.795 3.960 ;
+        RECT 3.015 1.190 3.185 3.230 ;
+        RECT 3.405 1.790 3.575 3.330 ;
+        RECT 3.795 1.190 3.965 3.600 ;
+        RECT 4.185 1.790 4.355 3.960 ;
+        RECT 4.965 1.790 5.135 3.330 ;
+        RECT 5.545 1.790 5.715 3.960 ;
+        RECT 5.935 1.190 6.105 2.490 ;
+        RECT 2.625 0.280 2.795 1.070 ;
+        RECT 3.405 0.280 3.575 1.070 ;
+        RECT 4.185 0.280 4.355 1.070 ;
+        RECT 4.965 0.110 5.135 1.070 ;
+        RECT 5.545 0.110 5.715 1.070 ;
+        RECT 6.325 0.280 6.495 3.330 ;
+        RECT 0.000 -0.110 6.720 0.110 ;
+      LAYER met1 ;
+        RECT 1.005 2.290 6.165 2.520 ;
+        RECT 0.165 1.920 3.635 2.150 ;
+        RECT 2.565 0.810 4.415 1.040 ;
+        RECT 0.165 0.440 3.635 0.670 ;
+  END
+END ovtac_hv__c2r_1
+MACRO ovtac_hv__c2r_2
+  CLASS CORE ;
+  FOREIGN ovtac_hv__c2r_2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 7.680 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE ovtac_hv_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 2.250000 ;
+    PORT
+      LAYER met1 ;
+        RECT 1.485 3.030 3.335 3.260 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 2.250000 ;
+    PORT
+      LAYER met1 ;
+        RECT 2.265 3.400 4.115 3.630 ;
+    END
+  END B
+  PIN RESET_B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.125000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.665 1.190 4.835 1.520 ;
+    END
+  END RESET_B
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.420000 ;
+    ANTENNADIFFAREA 0.630000 ;
+    PORT
+      LAYER met1 ;
+        RECT 0.645 2.660 6.645 2.890 ;
+    END
+  END Q
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 7.680 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.830 7.680 4.310 ;
+    END
+  END VPWR
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.170 7.680 1.480 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.480 7.680 4.070 ;
+    END
+  END VPB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 3.960 7.680 4.180 ;
+        RECT 0.315 1.790 0.485 3.330 ;
+        RECT 0.705 1.190 0.875 2.860 ;
+        RECT 0.315 0.280 0.485 1.070 ;
+        RECT 1.155 0.280 1.325 3.330 ;
+        RECT 1.545 1.190 1.715 3.230 ;
+        RECT 2.325 1.190 2.495 3.600 ;
+        RECT 2.715 1.790 2.885 3.960 ;
+        RECT 3.105 1.190 3.275 3.230 ;
+        RECT 3.495 1.790 3.665 3.330 ;
+        RECT 3.885 1.190 4.055 3.600 ;
+        RECT 4.275 1.790 4.445 3.960 ;
+        RECT 5.055 1.790 5.225 3.330 ;
+        RECT 5.635 1.790 5.805 3.960 ;
+        RECT 6.025 1.190 6.195 2.490 ;
+        RECT 2.715 0.280 2.885 1.070 ;
+        RECT 3.495 0.280 3.665 1.070 ;
+        RECT 4.275 0.280 4.445 1.070 ;
+        RECT 5.055 0.110 5.225 1.070 ;
+        RECT 5.635 0.110 5.805 1.070 ;
+        RECT 6.415 0.280 6.585 3.330 ;
+        RECT 7.195 1.790 7.365 3.960 ;
+        RECT 7.195 0.110 7.365 1.070 ;
+        RECT 0.000 -0.110 7.680 0.110 ;
+      LAYER met1 ;
+        RECT 1.095 2.290 6.255 2.520 ;
+        RECT 0.255 1.920 3.725 2.150 ;
+        RECT 2.655 0.810 4.505 1.040 ;
+        RECT 0.255 0.440 3.725 0.670 ;
   END
 END ovtac_hv__c2r_2
 MACRO ovtac_hv__tap_1
@@ -1708,9 +1657,6 @@ MACRO ovtac_hv__tap_1
     PORT
       LAYER pwell ;
         RECT 0.000 0.170 0.960 1.480 ;
-      LAYER li1 ;
-        RECT 0.395 0.110 0.565 0.935 ;
-        RECT 0.000 -0.110 0.960 0.110 ;
       LAYER met1 ;
         RECT 0.000 -0.240 0.960 0.240 ;
     END
@@ -1721,13 +1667,17 @@ MACRO ovtac_hv__tap_1
     PORT
       LAYER nwell ;
         RECT 0.000 1.480 0.960 4.070 ;
-      LAYER li1 ;
-        RECT 0.000 3.960 0.960 4.180 ;
-        RECT 0.395 2.025 0.565 3.960 ;
       LAYER met1 ;
         RECT 0.000 3.830 0.960 4.310 ;
     END
   END VPWR
+  OBS
+      LAYER li1 ;
+        RECT 0.000 3.960 0.960 4.180 ;
+        RECT 0.395 2.025 0.565 3.960 ;
+        RECT 0.395 0.110 0.565 0.935 ;
+        RECT 0.000 -0.110 0.960 0.110 ;
+  END
 END ovtac_hv__tap_1
 MACRO ovtac_hv__fill_1
   CLASS CORE SPACER ;
@@ -1740,8 +1690,6 @@ MACRO ovtac_hv__fill_1
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 -0.110 0.480 0.110 ;
       LAYER met1 ;
         RECT 0.000 -0.240 0.480 0.240 ;
     END
@@ -1750,8 +1698,6 @@ MACRO ovtac_hv__fill_1
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 3.960 0.480 4.180 ;
       LAYER met1 ;
         RECT 0.000 3.830 0.480 4.310 ;
     END
@@ -1772,6 +1718,11 @@ MACRO ovtac_hv__fill_1
         RECT -0.180 1.480 0.660 4.070 ;
     END
   END VPB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 3.960 0.480 4.180 ;
+        RECT 0.000 -0.110 0.480 0.110 ;
+  END
 END ovtac_hv__fill_1
 MACRO ovtac_hv__fill_2
   CLASS CORE SPACER ;
@@ -1784,8 +1735,6 @@ MACRO ovtac_hv__fill_2
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 -0.110 0.960 0.110 ;
       LAYER met1 ;
         RECT 0.000 -0.240 0.960 0.240 ;
     END
@@ -1794,8 +1743,6 @@ MACRO ovtac_hv__fill_2
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 3.960 0.960 4.180 ;
       LAYER met1 ;
         RECT 0.000 3.830 0.960 4.310 ;
     END
@@ -1816,6 +1763,11 @@ MACRO ovtac_hv__fill_2
         RECT 0.000 1.480 0.960 4.070 ;
     END
   END VPB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 3.960 0.960 4.180 ;
+        RECT 0.000 -0.110 0.960 0.110 ;
+  END
 END ovtac_hv__fill_2
 MACRO ovtac_hv__fill_3
   CLASS CORE SPACER ;
@@ -1828,8 +1780,6 @@ MACRO ovtac_hv__fill_3
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 -0.110 1.440 0.110 ;
       LAYER met1 ;
         RECT 0.000 -0.240 1.440 0.240 ;
     END
@@ -1838,8 +1788,6 @@ MACRO ovtac_hv__fill_3
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 3.960 1.440 4.180 ;
       LAYER met1 ;
         RECT 0.000 3.830 1.440 4.310 ;
     END
@@ -1860,6 +1808,11 @@ MACRO ovtac_hv__fill_3
         RECT 0.000 1.480 1.440 4.070 ;
     END
   END VPB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 3.960 1.440 4.180 ;
+        RECT 0.000 -0.110 1.440 0.110 ;
+  END
 END ovtac_hv__fill_3
 MACRO ovtac_hv__fill_4
   CLASS CORE SPACER ;
@@ -1872,8 +1825,6 @@ MACRO ovtac_hv__fill_4
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 -0.110 1.920 0.110 ;
       LAYER met1 ;
         RECT 0.000 -0.240 1.920 0.240 ;
     END
@@ -1882,8 +1833,6 @@ MACRO ovtac_hv__fill_4
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 3.960 1.920 4.180 ;
       LAYER met1 ;
         RECT 0.000 3.830 1.920 4.310 ;
     END
@@ -1904,5 +1853,10 @@ MACRO ovtac_hv__fill_4
         RECT 0.000 1.480 1.920 4.070 ;
     END
   END VPB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 3.960 1.920 4.180 ;
+        RECT 0.000 -0.110 1.920 0.110 ;
+  END
 END ovtac_hv__fill_4
 END LIBRARY

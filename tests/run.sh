@@ -155,7 +155,7 @@ done
 stage "Liberty (OpenSTA, re-simulation)"
 
 # ---- committed views equal the regenerated ones
-for f in lib/ovtac_hv.lef lib/ovtac_hv.cdl lib/ovtac_hv.v lib/ovtac_hv.tlef lib/ovtac_hv__*.lib docs/template.md README.md docs/datasheets/*.md; do
+for f in lib/ovtac_hv.lef lib/ovtac_hv.cdl lib/ovtac_hv.v lib/ovtac_hv_tech.tlef lib/ovtac_hv__*.lib docs/template.md README.md docs/datasheets/*.md; do
   g=$B/lib/$(basename $f); [ $f = docs/template.md ] && g=$B/docs/template.md; [ $f = README.md ] && g=$B/README.md
   case $f in docs/datasheets/*) g=$B/$f;; esac
   if cmp -s $f $g; then rec views_equal $f PASS "equal to regenerated $g"
@@ -163,7 +163,7 @@ for f in lib/ovtac_hv.lef lib/ovtac_hv.cdl lib/ovtac_hv.v lib/ovtac_hv.tlef lib/
 done
 # ---- OpenROAD reads the tech LEF and the cell LEF without error or warning
 cat > $T/read_lef.tcl <<TCL
-read_lef -tech $B/lib/ovtac_hv.tlef
+read_lef -tech $B/lib/ovtac_hv_tech.tlef
 read_lef -library $B/lib/ovtac_hv.lef
 puts "MASTERS [llength [[[ord::get_db] getLibs] getMasters]]"
 exit

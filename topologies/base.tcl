@@ -57,20 +57,19 @@ proc topo_ao22 {drive} {
                          [P MPA1 m A1 VPWR] [P MPA2 m A2 VPWR] [P MPB1 n0 B1 m] [P MPB2 n0 B2 m]] \
                    [topo_inverter O_ n0 X $drive]]
 }
-# C2: AOI222 on (A,B), (A,Q), (B,Q) giving n0 = !Q_next, then Q = !n0 fed back.
-#   n: n0-A-a1-B-VGND, n0-A-a2-Q-VGND, n0-B-a3-Q-VGND
-#   p: VPWR-(A|B)-p1-(A|Q)-p2-(B|Q)-n0
-proc topo_c2_core {gnd {hold ""}} {
-    return [list [N MNA1 n0 A a1] [N MNB1 a1 B $gnd] [N MNA2 n0 A a2] [N MNQ2 a2 Q $gnd $hold] \
-                 [N MNB3 n0 B a3] [N MNQ3 a3 Q $gnd $hold] \
-                 [P MPA1 p1 A VPWR] [P MPB1 p1 B VPWR] [P MPA2 p2 A p1] [P MPQ2 p2 Q p1 $hold] \
-                 [P MPB3 n0 B p2] [P MPQ3 n0 Q p2 $hold]]
+# C2: AO222 with Q fed back, n0 = !(A.B + A.Q + B.Q) = !Q_next, the two Q terms sharing one Q
+# device per network: n0 = !(A.B + Q.(A+B)), each network at most two devices high
+#   n: n0-A-a1-B-VGND, n0-Q-sn, sn-A-VGND, sn-B-VGND
+#   p: n0-A-p1-B-VPWR, n0-Q-sp, sp-A-VPWR, sp-B-VPWR   (the Q-gated devices only hold state:
+#   narrow, wn_hold / wp_hold)
+proc topo_c2_core {{gnd VGND}} {
+    return [list [N MNA1 n0 A a1] [N MNB1 a1 B $gnd] [N MNQ n0 Q sn hold] [N MNA2 sn A $gnd] [N MNB2 sn B $gnd] \
+                 [P MPA1 n0 A p1] [P MPB1 p1 B VPWR] [P MPQ n0 Q sp hold] [P MPA2 sp A VPWR] [P MPB2 sp B VPWR]]
 }
-# (in C2 the Q-gated devices only hold state: narrow, wn_hold / wp_hold)
-proc topo_c2 {drive} { return [concat [topo_c2_core VGND hold] [topo_inverter O_ n0 Q $drive]] }
+proc topo_c2 {drive} { return [concat [topo_c2_core] [topo_inverter O_ n0 Q $drive]] }
 # C2R: the C2 core above a series reset nfet (r-RESET_B-VGND) and a reset pfet VPWR-n0
 proc topo_c2r {drive} {
-    return [concat [topo_c2_core r [expr {$drive == 1 ? "hold" : ""}]] [list [N MNR r RESET_B VGND] [P MPR n0 RESET_B VPWR]] \
+    return [concat [topo_c2_core r] [list [N MNR r RESET_B VGND] [P MPR n0 RESET_B VPWR]] \
                    [topo_inverter O_ n0 Q $drive]]
 }
 

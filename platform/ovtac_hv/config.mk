@@ -2,7 +2,7 @@
 # Paths are relative to the repository root; the block flow (blocks/flow.tcl) reads these.
 export PLATFORM          = ovtac_hv
 export PLATFORM_DIR      = platform/ovtac_hv
-export TECH_LEF          = lib/ovtac_hv.tlef
+export TECH_LEF          = lib/ovtac_hv_tech.tlef
 export SC_LEF            = lib/ovtac_hv.lef
 export LIB_FILES         = lib/ovtac_hv__tt_025C_3v30.lib
 export LIB_FILES_SS      = lib/ovtac_hv__ss_125C_3v00.lib

@@ -16,7 +16,7 @@ make test    # rebuild, then every check; the last line is "N passed, N failed"
 ```
 
 Also: `make cell CELL=ovtac_hv__inv_2` builds one cell; `make lib` copies the regenerated views
-(`lib/ovtac_hv.lef .cdl .v .tlef`, `docs/template.md`, this README's tables) over the committed ones;
+(`lib/ovtac_hv.lef .cdl .v`, `lib/ovtac_hv_tech.tlef`, `docs/template.md`, this README's tables) over the committed ones;
 `make block VERILOG=<netlist.v> TOP=<module> [SDC=<file>]` places and routes your gate-level
 netlist with the library and checks the result (see "Blocks" below).
 `.ci/run` runs `make test`. `make test` rebuilds everything from source (it starts from an
@@ -36,7 +36,7 @@ build stage. A table of checks × cells and each stage's wall time are printed.
 | `leaves/` | hand-drawn leaves (`fp_np/fp_n/fp_p` finger pairs, `sdc_*`/`sd_*` source-drain columns, `rail`, `tap`) |
 | `gen/` | `cells.tcl` (one definition per cell: function, pins, columns, routes), `tile.tcl` (tiler), `build.tcl` (one cell → mag/gds/lef), view writers (`cdl.tcl`, `verilog.tcl`, `tlef.tcl`, `leflib.tcl`, `docs.tcl`), checks (`drc.tcl`, `extract.tcl`, `array_gds.py`, `xor_check.py`) |
 | `topologies/` | transistor templates that write the CDL |
-| `lib/` | committed `ovtac_hv.lef`, `.cdl`, `.v`, `.tlef` and Liberty `ovtac_hv__{tt_025C_3v30,ss_125C_3v00,ff_n40C_3v60}.lib` |
+| `lib/` | committed `ovtac_hv.lef`, `.cdl`, `.v`, the tech LEF `ovtac_hv_tech.tlef` (its own name: OpenROAD names a LEF library after its file) and Liberty `ovtac_hv__{tt_025C_3v30,ss_125C_3v00,ff_n40C_3v60}.lib` |
 | `char/` | `corners.tcl` (corners, slews, loads), `cellchar.tcl` (ngspice bench, one process per cell and corner), `liberty.tcl`, `datasheet.tcl`, `c2perf.tcl`, `drive.tcl` |
 | `docs/datasheets/` | one generated page per logic cell |
 | `platform/ovtac_hv/` | the OpenROAD platform: `config.mk` (files, site, tap/fill/tie cells, layers), `make_tracks.tcl`, `tapcell.tcl`, `pdn.tcl`, `setRC.tcl` — numbers read from `tech/` |
@@ -131,10 +131,10 @@ Widths are measured from the generated LEF; the kit's are from `../shared/refere
 | `ovtac_hv__ao21_4` | X = (A1 & A2) \| B1 | 14 | 6.720 | 27.350 | — | — |
 | `ovtac_hv__ao22_1` | X = (A1 & A2) \| (B1 & B2) | 11 | 5.280 | 21.490 | a22o_1 | 5.28 |
 | `ovtac_hv__ao22_2` | X = (A1 & A2) \| (B1 & B2) | 13 | 6.240 | 25.397 | — | — |
-| `ovtac_hv__c2_1` | Q = C(A, B) | 13 | 6.240 | 25.397 | (no C-element: a22o_1 + or2_1) | 8.64 |
-| `ovtac_hv__c2_2` | Q = C(A, B) | 15 | 7.200 | 29.304 | — | — |
-| `ovtac_hv__c2_4` | Q = C(A, B) | 18 | 8.640 | 35.165 | — | — |
-| `ovtac_hv__c2r_1` | Q = C(A, B), RESET_B | 15 | 7.200 | 29.304 | — | — |
+| `ovtac_hv__c2_1` | Q = C(A, B) | 12 | 5.760 | 23.443 | (no C-element: a22o_1 + or2_1) | 8.64 |
+| `ovtac_hv__c2_2` | Q = C(A, B) | 13 | 6.240 | 25.397 | — | — |
+| `ovtac_hv__c2_4` | Q = C(A, B) | 16 | 7.680 | 31.258 | — | — |
+| `ovtac_hv__c2r_1` | Q = C(A, B), RESET_B | 14 | 6.720 | 27.350 | — | — |
 | `ovtac_hv__c2r_2` | Q = C(A, B), RESET_B | 16 | 7.680 | 31.258 | — | — |
 | `ovtac_hv__tap_1` | tap | 2 | 0.960 | 3.907 | (tapvpwrvgnd_1 not in hvl) | — |
 | `ovtac_hv__fill_1` | fill | 1 | 0.480 | 1.954 | fill_1 | 0.48 |
@@ -146,7 +146,7 @@ Widths are measured from the generated LEF; the kit's are from `../shared/refere
 How drives are built: every gate is one row of finger pairs (one nfet Wn 0.75 and one pfet
 Wp 1.5 on a 0.5 µm poly column). X2 and X4 add finger pairs (2 and 4 fingers of Wn 0.75 / Wp 1.5, gates
 strapped in poly). BUF_2/BUF_4 are a one-finger input inverter driving 2/4 output fingers.
-OR2, AO21, AO22, C2 and C2R are the inverting gate (NOR2, AOI21, AOI22, AOI222) followed by an
+OR2, AO21, AO22, C2 and C2R are the inverting gate (NOR2, AOI21, AOI22, AOI222 with Q fed back) followed by an
 output inverter of 1, 2 or 4 fingers; only the output inverter grows with the drive.
 
 Sized devices: a gate column may carry a size (`{g Q np hold}` in `gen/cells.tcl`), whose widths
@@ -155,11 +155,10 @@ writes the CDL from the same keys, so layout and schematic cannot disagree. The 
 at the rail side of their diffusion; where a source/drain column lies between gates of different
 width the diffusion steps inside it, and the column widens from 0.28 to `col_jog` 0.34 (0.25 of
 wide diffusion past the wider gate for poly.7, holding the contact, then 0.075 to the narrower
-gate's poly for poly.4). Used for: the Q-gated (state-holding) devices of C2 (all drives) and
-c2r_1 (`hold`, 0.42 / 0.42; c2r_2 keeps full-width ones: its four diffusion steps would need a
-17th site); buf_2's input inverter (`in`, 0.48 / 0.96); or2_1's NOR2 (`nor`, 0.42 / 0.62). buf_4
+gate's poly for poly.4). Used for: the Q-gated (state-holding) devices of C2 and C2R (all
+drives; `hold`, 0.42 / 0.42); buf_2's input inverter (`in`, 0.48 / 0.96); or2_1's NOR2 (`nor`, 0.42 / 0.62). buf_4
 and or2_2 keep full first stages (a small one made buf_4 25 % slower than the kit's, and or2_2
-slower than before). No cell changed its width. Measured on
+slower than before). No cell grew; the C-elements shrank (below). Measured on
 the extracted netlists (tt, output held at the opposite rail; `char/drive.tcl`), every family gives
 2.00× (X2) and 4.00× (X4) the X1 output current in both directions (inv_1: 261 µA down, 235 µA up).
 TIEHI/TIELO hold their output with two fingers (one 1.5 µm pfet gave 70 mV at ss 125 °C and 10 µA,
@@ -171,12 +170,15 @@ over the 50 mV mark) and a one-finger keeper on the other device's gate; the kit
 - OR2 = NOR2 + inverter sharing the rail column (7 sites, as the kit's or2_1).
 - AO21 = AOI21 (gate order A1 A2 B1), a diffusion break, the output inverter (9 sites = a21o_1).
 - AO22 = AOI22 (gate order A1 A2 B2 B1), a break, the output inverter (11 sites = a22o_1).
-- C2 = the Muller C-element as an AO222 with Q fed back: a one-row AOI222 (gate order A Q Q B A B,
-  pull-up VPWR-(A|B)-(A|Q)-(B|Q)-n0) whose last column is shared with the output inverter; static
-  CMOS, no keeper, no ratioed device. 13 sites (25.4 µm²) for c2_1; the kit has no C-element and
-  builds the function from a22o_1 + or2_1 in 18 sites (35.2 µm²).
+- C2 = the Muller C-element as an AO222 with Q fed back, Q = A·B + A·Q + B·Q, the two Q terms
+  sharing one Q-gated device per network: n0 = !(A·B + Q·(A+B)). Pull-down n0-A-B-VGND and
+  n0-Q-(A|B)-VGND, the pull-up its mirror, so neither network is more than two devices high (the
+  series-parallel AOI222 put three pfets between VPWR and n0). One row, gate order Q A B A B, the
+  last column shared with the output inverter; static CMOS, no keeper, no ratioed device. 12 sites
+  (23.4 µm²) for c2_1; the kit has no C-element and builds the function from a22o_1 + or2_1 in
+  18 sites (35.2 µm²).
 - C2R = C2 with RESET_B: an nfet in series with the whole pull-down network and a pfet from VPWR
-  to the internal node; RESET_B = 0 forces Q = 0 whatever A and B are. 15 sites.
+  to the internal node; RESET_B = 0 forces Q = 0 whatever A and B are. 14 sites (c2r_1).
 - In Verilog the C-elements are user-defined primitives (`ovtac_hv__udp_c2`, `ovtac_hv__udp_c2r`)
   with `?` and `-` rows; reset dominates.
 
@@ -186,24 +188,25 @@ input pads can be reached), two channels joined through one terminal when one do
 
 ### C-element figures against the targets
 
-`char/c2perf.tcl` on the Magic extraction with parasitic C, 10 fF load, inputs ramping full swing
+`char/c2perf.tcl` on Magic's R+C extraction (`extresist`), 10 fF load, inputs ramping full swing
 in 0.1 ns, the last-arriving input 2 ns after the first (worst of A-last and B-last), energy drawn
 from VPWR per full Q cycle with the load. Figures from `make test` (they are printed at its end):
 
 | c2_1 | Q↑ ps | Q↓ ps | Q tran ↑/↓ ps | energy fJ | target (issue 11) |
 |---|---|---|---|---|---|
-| tt 27 °C 3.3 V | 436 | 485 | 236 / 211 | 362 | ≤ 420 ps, tran ≤ 200 ps, ≤ 350 fJ |
-| ss 125 °C 3.0 V | 639 | 695 | 336 / 310 | 302 | ≤ 620 ps |
+| tt 27 °C 3.3 V | 346 | 385 | 196 / 170 | 322 | ≤ 420 ps, tran ≤ 200 ps, ≤ 350 fJ |
+| ss 125 °C 3.0 V | 501 | 545 | 276 / 249 | 267 | ≤ 620 ps |
 
-**Not met yet (rows in `docs/unmet.md`), but closer:** on the same C-only extraction as before,
-narrowing the Q-gated devices to 0.42 µm (diffusion steps, 13 sites kept) took c2_1 from
-525 / 524 ps, 224 / 235 ps, 431 fJ to 426 / 486 ps, 207 / 196 ps, 357 fJ at tt and from 787 / 750 to
-633 / 690 ps at ss; the table above is the R+C extraction, which adds 2–30 ps. What is left is
-Q↓: n0 rises through three full pfets in series (VPWR-(A|B)-(A|Q)-(B|Q)-n0). Tried before, with
-full-width Q-gated devices: other pull-up orders ((A|B) next to n0: 401 / 590 ps; in the middle
-492 / 581 ps), a 2-finger output inverter (483 / 527 ps but 507 fJ), wider pull-up pfets (Q↓
-540 ps). The mirror form (two pfets in series) would meet the delays, but the requirements ask
-for the AO222 form.
+All four targets are met (no C-element row is left in `docs/unmet.md`). The series-parallel
+AOI222 (gate order A Q Q B A B, Q-gated devices 0.42 µm, 13 sites) gave 436 / 485 ps, 236 / 211 ps
+and 362 fJ at tt and 639 / 695 ps at ss on the same bench: its Q↓ waited for n0 to rise through
+three full pfets in series (VPWR-(A|B)-(A|Q)-(B|Q)-n0), and no pull-up order, wider pfet or
+2-finger output inverter tried fitted the targets in 13 sites. Sharing the Q device of the A·Q
+and B·Q terms keeps the same logic with two devices in series, one Q-gated device fewer per
+network (less load on Q and on n0) and one site less. The other C-elements, worst edge at tt
+before → after (R+C, same bench): c2_2 496 → 390 ps, c2_4 618 → 489 ps, c2r_1 602 → 465 ps,
+c2r_2 688 → 458 ps; c2_2, c2_4 and c2r_1 are each one site narrower, c2r_2 keeps its width and
+now has narrow Q-gated devices too.
 
 ## DRC: three kit decks and our own thick-oxide rules
 
@@ -265,7 +268,7 @@ the named check fails with a message naming the rule, net, pin or arc:
 ## Blocks: OpenROAD platform and `make block`
 
 `platform/ovtac_hv/` is laid out like an OpenROAD-flow-scripts platform and written for this
-library: tech LEF `lib/ovtac_hv.tlef` (site, pitches and track offsets from the template, sky130
+library: tech LEF `lib/ovtac_hv_tech.tlef` (site, pitches and track offsets from the template, sky130
 rule values, area and sheet RC in `tech/layers.tcl`), cell LEF, Liberty per corner, tracks, taps
 (`tap_1` at both row ends and in columns ≤ `tap_max` apart, at the same x in every row), fillers
 (`fill_4/3/2/1`), PDN (VPWR/VGND on
@@ -277,6 +280,11 @@ on the whole block and extracts it; the kit KLayout deck runs on the merged GDS;
 the extraction with the routed netlist over the cells' CDL; OpenSTA times the netlist with the
 SPEF at tt and ss. A netlist that uses an unknown cell, names a pin the cell does not have or leaves
 an input unconnected stops before placement with one `ERROR:` line naming it.
+
+The cell LEFs are written with Magic's `lef write -toplayer`: a pin whose net the cell joins on
+met1 (an input driving two gates) is that met1 bar alone, its li1 strips are obstructions. Written
+without it, the router reached c2r_1's B on one of its li1 strips with its own mcon 0.04 from the
+cell's (ct.1 in Magic and both KLayout decks on the allcells block).
 
 Taps are the platform's own rule, found by routing a larger netlist (`tests/cases/allcells_x6.v`):
 OpenROAD's `tapcell` offsets alternate rows, and a tap diagonally next to the next row's tap left
