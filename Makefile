@@ -9,6 +9,9 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 B := build
 SHARED ?= ../shared
+export SHARED
+# the kit's hvl figures (README widths, datasheets, make compare): a committed fixture
+KITCSV := tests/fixtures/hvl_reference.csv
 CELLS := $(shell gen/cells.sh)
 GEN_SRC := tech/template.tcl gen/env.tcl gen/tile.tcl gen/cells.tcl gen/build.tcl $(wildcard leaves/*.mag)
 CORNERS := tt_025C_3v30 ss_125C_3v00 ff_n40C_3v60
@@ -17,6 +20,8 @@ LIBS := $(foreach k,$(CORNERS),$(B)/lib/$(LIB)__$(k).lib)
 VIEWS := $(LIBS) $(B)/docs/datasheets.stamp $(B)/lib/$(LIB).lef $(B)/lib/$(LIB).cdl $(B)/lib/$(LIB).v $(B)/lib/$(LIB)_tech.tlef \
          $(B)/docs/template.md $(B)/README.md
 MAKEFLAGS += -j$(shell nproc)
+# our Tcl writers run through gen/run.tcl: a Tcl error is one ERROR line naming the script
+TCL := tclsh gen/run.tcl
 
 .PHONY: all cell test lib tools clean compare block
 .DELETE_ON_ERROR:
@@ -53,27 +58,27 @@ $(B)/ext/%.rc.spice: $(B)/mag/%.mag gen/extract.tcl
 	@[ -s $@ ] || { echo "ERROR: R+C extraction of $* failed (see $(B)/ext_rc_$*.log)"; exit 1; }
 define CHAR_RULE
 $(B)/char/%.$(1).char: $(B)/ext/%.rc.spice char/cellchar.tcl char/corners.tcl
-	@mkdir -p $(B)/char; OMP_NUM_THREADS=1 tclsh char/cellchar.tcl $(abspath $(B))/ext $(abspath $(B))/char $(1) $$*
+	@mkdir -p $(B)/char; OMP_NUM_THREADS=1 $(TCL) char/cellchar.tcl $(abspath $(B))/ext $(abspath $(B))/char $(1) $$*
 $(B)/lib/$(LIB)__$(1).lib: $(foreach c,$(CHARCELLS),$(B)/char/$(c).$(1).char) char/liberty.tcl $(foreach c,$(CELLS),$(B)/lef/$(c).lef)
-	@mkdir -p $$(@D); tclsh char/liberty.tcl $(abspath $(B))/char $(abspath $(B))/lef $(1) $$@; echo "liberty $$@"
+	@mkdir -p $$(@D); $(TCL) char/liberty.tcl $(abspath $(B))/char $(abspath $(B))/lef $(1) $$@ && echo "liberty $$@"
 endef
 $(foreach k,$(CORNERS),$(eval $(call CHAR_RULE,$(k))))
 
-$(B)/docs/datasheets.stamp: $(foreach k,tt_025C_3v30 ss_125C_3v00,$(foreach c,$(CHARCELLS),$(B)/char/$(c).$(k).char)) char/datasheet.tcl
-	@mkdir -p $(B)/docs/datasheets; tclsh char/datasheet.tcl $(abspath $(B))/char $(abspath $(B))/lef $(SHARED)/reference/hvl_reference.csv $(B)/docs/datasheets && touch $@
+$(B)/docs/datasheets.stamp: $(foreach k,tt_025C_3v30 ss_125C_3v00,$(foreach c,$(CHARCELLS),$(B)/char/$(c).$(k).char)) char/datasheet.tcl $(KITCSV)
+	@mkdir -p $(B)/docs/datasheets; $(TCL) char/datasheet.tcl $(abspath $(B))/char $(abspath $(B))/lef $(KITCSV) $(B)/docs/datasheets && touch $@
 
 $(B)/lib/$(LIB).lef: $(foreach c,$(CELLS),$(B)/lef/$(c).lef) gen/leflib.tcl
-	@mkdir -p $(@D); tclsh gen/leflib.tcl $@ $(filter %.lef,$^)
+	@mkdir -p $(@D); $(TCL) gen/leflib.tcl $@ $(filter %.lef,$^)
 $(B)/lib/$(LIB).cdl: gen/cdl.tcl gen/cells.tcl tech/template.tcl $(wildcard topologies/*.tcl)
-	@mkdir -p $(@D); tclsh gen/cdl.tcl $@
+	@mkdir -p $(@D); $(TCL) gen/cdl.tcl $@
 $(B)/lib/$(LIB).v: gen/verilog.tcl gen/cells.tcl
-	@mkdir -p $(@D); tclsh gen/verilog.tcl $@
+	@mkdir -p $(@D); $(TCL) gen/verilog.tcl $@
 $(B)/lib/$(LIB)_tech.tlef: gen/tlef.tcl tech/template.tcl tech/layers.tcl
-	@mkdir -p $(@D); tclsh gen/tlef.tcl $@
+	@mkdir -p $(@D); $(TCL) gen/tlef.tcl $@
 $(B)/docs/template.md: gen/docs.tcl tech/template.tcl
-	@mkdir -p $(@D); tclsh gen/docs.tcl template $@
-$(B)/README.md: README.md gen/docs.tcl $(foreach c,$(CELLS),$(B)/lef/$(c).lef)
-	@cp README.md $@.in; tclsh gen/docs.tcl readme $@.in $(B)/lef $(SHARED)/reference/hvl_reference.csv && mv $@.in $@
+	@mkdir -p $(@D); $(TCL) gen/docs.tcl template $@
+$(B)/README.md: README.md gen/docs.tcl $(KITCSV) $(foreach c,$(CELLS),$(B)/lef/$(c).lef)
+	@cp README.md $@.in; $(TCL) gen/docs.tcl readme $@.in $(B)/lef $(KITCSV) && mv $@.in $@ || { rm -f $@.in; exit 1; }
 
 # place and route a gate-level netlist with the library (platform/ovtac_hv), then merged-GDS DRC,
 # LVS and STA with the block's SPEF: make block VERILOG=<file> TOP=<module> [SDC=<file>]
@@ -81,7 +86,7 @@ VERILOG ?= blocks/allcells/allcells.v
 TOP ?= allcells
 SDC ?= $(if $(wildcard $(dir $(VERILOG))$(TOP).sdc),$(dir $(VERILOG))$(TOP).sdc,blocks/default.sdc)
 block: tools $(foreach c,$(CELLS),$(B)/gds/$(c).gds)
-	@bash blocks/block.sh $(VERILOG) $(TOP) $(SDC)
+	@bash blocks/block.sh "$(VERILOG)" "$(TOP)" "$(SDC)"
 
 # copy the regenerated views over the committed ones (then review and commit)
 lib: all
@@ -96,7 +101,7 @@ test: tools
 
 # our cells and the kit's hvl counterparts on the same bench (kit GDS for measurement only)
 compare: all
-	@tclsh char/compare.tcl $(abspath $(B)) $(abspath $(SHARED))/reference/hvl/gds $(abspath $(SHARED))/reference/hvl_reference.csv $(abspath $(B))/compare
+	@g=$$(bash gen/hvl_gds.sh) && $(TCL) char/compare.tcl $(abspath $(B)) $(abspath $(KITCSV)) $(abspath $(B))/compare $$(for f in $$g; do realpath $$f; done)
 
 clean:
 	rm -rf $(B)

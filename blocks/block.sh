@@ -8,7 +8,9 @@ ver=$1; top=$2; sdc=$3
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
 die() { echo "ERROR: $*"; exit 1; }
-[ -n "$ver" ] && [ -n "$top" ] || die "give VERILOG=<netlist> TOP=<module> [SDC=<file>]"
+[ -n "$ver" ] || die "VERILOG is empty: give make block VERILOG=<gate-level netlist> TOP=<its top module> [SDC=<file>]"
+[ -n "$top" ] || die "TOP is empty: give make block VERILOG=$ver TOP=<the top module of $ver> [SDC=<file>]"
+[ -n "$sdc" ] || die "SDC is empty: give SDC=<file>, or leave SDC out for $(dirname "$ver")/$top.sdc or blocks/default.sdc"
 [ -r "$ver" ] || die "netlist '$ver' not found"
 [ -r "$sdc" ] || die "constraints '$sdc' not found"
 for t in openroad sta magic netgen klayout; do command -v $t >/dev/null || die "tool '$t' not on PATH"; done
@@ -16,6 +18,8 @@ set -a; eval "$(sed -n 's/^export \([A-Z_]*\) *?*= *\(.*\)$/\1="${\1:-\2}"/p' pl
 for f in $TECH_LEF $SC_LEF $LIB_FILES $LIB_FILES_SS $SC_CDL; do [ -r "$f" ] || die "platform file $f missing (run make lib)"; done
 ls $GDS_DIR/*.gds >/dev/null 2>&1 || die "no cell GDS in $GDS_DIR (run make)"
 out=build/blocks/$top; rm -rf "$out.tmp"; mkdir -p "$out.tmp"
+# a run that stops before its report leaves no half-made folder (after P&R the logs go to $out)
+trap 'rm -rf "$out.tmp"' EXIT
 export OV_TOP=$top OV_VERILOG=$(readlink -f "$ver") OV_SDC=$(readlink -f "$sdc") OV_OUT=$root/$out.tmp
 T0=$(date +%s); t=$T0
 lap() { local n=$(date +%s); printf "stage %-10s %4d s\n" "$1" $((n - t)) | tee -a $out.tmp/stages.txt; t=$n; }
@@ -24,7 +28,7 @@ openroad -exit -no_init blocks/flow.tcl > $out.tmp/openroad.log 2>&1 \
 lap "pnr"
 ( cd $out.tmp && magic -dnull -noconsole -rcfile $PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc $root/blocks/merge.tcl \
     $top.def $top $root/$GDS_DIR $root/$TECH_LEF . > merge.log 2>&1 )
-[ -s $out.tmp/$top.gds ] && [ -s $out.tmp/$top.lvs.spice ] || die "GDS merge failed (see $out.tmp/merge.log)"
+[ -s $out.tmp/$top.gds ] && [ -s $out.tmp/$top.lvs.spice ] || { rm -rf "$out"; mv "$out.tmp" "$out"; die "GDS merge failed (see $out/merge.log)"; }
 lap "merge"
 bash tests/klayout_drc.sh $out.tmp/$top.gds $top $out.tmp/klayout_drc.lyrdb > $out.tmp/klayout_drc.txt &
 bash tests/hv_rules.sh $out.tmp/$top.gds $out.tmp/hv_rules.lyrdb > $out.tmp/hv_rules.txt &
@@ -40,6 +44,7 @@ done
 lap "sta"
 {
   echo "# block $top ($ver), ovtac_hv — written by blocks/block.sh"
+  echo "constraints $sdc"
   cat $out.tmp/pnr.rpt
   echo "openroad warnings $(grep -c '^\[WARNING' $out.tmp/openroad.log)"
   echo "magic drc(full): $(head -1 $out.tmp/magic_drc.rpt)"

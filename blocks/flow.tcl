@@ -34,7 +34,7 @@ foreach {all cell inst conns} [regexp -all -inline {([A-Za-z_][\w$]*)\s+([A-Za-z
     }
 }
 if {[catch {read_verilog $::env(OV_VERILOG)} e]} { die "cannot read netlist $::env(OV_VERILOG): $e" }
-if {[catch {link_design $top} e]} { die "netlist $::env(OV_VERILOG): top module $top does not link ($e; see the message above)" }
+if {[catch {link_design $top} e]} { die "netlist $::env(OV_VERILOG): top module $top does not link ($e)" }
 # every signal input of every instance is connected
 foreach inst [[ord::get_db_block] getInsts] {
     foreach it [$inst getITerms] {
@@ -68,7 +68,12 @@ place_pins -hor_layers met3 -ver_layers met2
 
 stage place
 set_dont_use $::env(DONT_USE_CELLS)
-global_placement -density $::env(PLACE_DENSITY) -skip_io
+# the platform's density, raised where the block's own cells need more (a small core holds more
+# taps per cell than a large one: OpenROAD would warn GPL-0302 and raise it itself)
+set lb [gpl::get_global_placement_uniform_density -pad_left 0 -pad_right 0]
+set density [expr {min(1.0, max($::env(PLACE_DENSITY), $lb + 0.05))}]
+puts [format "placement density %.3f (platform %s, uniform lower bound %.3f)" $density $::env(PLACE_DENSITY) $lb]
+global_placement -density $density -skip_io
 
 detailed_placement
 check_placement -verbose
@@ -123,6 +128,7 @@ dict for {y xs} $taps {
 set fh [open $out/pnr.rpt w]
 puts $fh "block $top: $ncell cells (with taps), core [format %.2f $carea] um^2"
 puts $fh "utilisation [format %.1f [expr {100.0 * $sarea / $carea}]] % (cells and taps over core area; netlist cells alone [format %.1f [expr {100.0 * $larea / $carea}]] %)"
+puts $fh "placement density [format %.3f $density] (platform $::env(PLACE_DENSITY), uniform lower bound [format %.3f $lb])"
 puts $fh "wirelength [format %.1f $wl] um (signal, detailed route)"
 puts $fh "tap spacing [format %.2f [expr {$gap / 1000.0}]] um at most (template tap_max [tpl tap_max] um)"
 puts $fh "detailed-routing violations $nviol"

@@ -18,7 +18,6 @@ if {$s eq "" || ![dict exists $::OV_CELLS $s]} { ov_die "unknown cell '$cell'" }
 lassign [dict get $::OV_CORNERS $corner] model T V
 set def [dict get $::OV_CELLS $s]
 set ins [ov_pins $def input]
-set out [lindex [ov_pins $def output] 0]
 set drive [regsub {^.*_} $s ""]
 set slews [char_slews]
 set loads [char_loads $drive]
@@ -35,32 +34,51 @@ if {$pointsmode} {
 }
 file mkdir $outdir
 
-# ---- arcs: {pin sense sidevalues-or-sequence}
-set func [dict get $def func]
+# ---- arcs: {pin output sense side}; side: {pin v1 v2 ...}, the other inputs' values while the
+# switching input rises (v1) and while it falls (v2). Combinational cells: the first assignment of
+# the other inputs (counting up) for which the input changes the output; v1 = v2, applied as DC.
+# Cells that hold state (C statements, gen/logic.tcl): from all inputs low, v1 ramps in at 0.3 ns,
+# the input rises and switches the output, the others go to v2 (only falls) without a change, and
+# the input's fall switches it back; the first such (v1, v2), found on the cell's logic model.
+set outs [ov_pins $def output]
+set stateful [ov_stateful $def]
 set arcs {}
-set cel [string match "*C(A, B)*" $func]
-if {$cel} {
-    # C-element: A->Q (B high before A rises, low before A falls), B->Q likewise; RESET_B->Q with A=B=1
-    lappend arcs [list A positive_unate {B seq}] [list B positive_unate {A seq}]
-    if {"RESET_B" in $ins} {
-        set arcs [lmap a $arcs { lreplace $a 2 2 [concat [lindex $a 2] RESET_B 1] }]
-        lappend arcs [list RESET_B positive_unate {A 1 B 1}]
-    }
-} else {
-    regexp {^\S+\s*=\s*(.*)$} $func -> e
-    set te [string map {& && | ||} $e]
-    foreach p $ins { set te [regsub -all "\\m$p\\M" $te "\$ev($p)"] }
+proc bits {names k} { set d {}; set n [llength $names]; for {set b 0} {$b < $n} {incr b} { dict set d [lindex $names $b] [expr {($k >> $b) & 1}] }; return $d }
+foreach o $outs {
     foreach p $ins {
+        if {$p ni [ov_cone $def $o]} continue
         set others [lsearch -all -inline -not $ins $p]
         set n [llength $others]
         set found 0
         for {set k 0} {$k < (1 << $n) && !$found} {incr k} {
-            set side {}
-            for {set b 0} {$b < $n} {incr b} { set ev([lindex $others $b]) [expr {($k >> $b) & 1}]; lappend side [lindex $others $b] $ev([lindex $others $b]) }
-            set ev($p) 0; set y0 [expr $te]
-            set ev($p) 1; set y1 [expr $te]
-            if {$y0 != $y1} { set found 1; lappend arcs [list $p [expr {$y1 ? "positive_unate" : "negative_unate"}] $side] }
+            set s1 [bits $others $k]
+            if {!$stateful} {
+                set y0 [dict get [ov_eval $def [dict merge $s1 [list $p 0]]] $o]
+                set y1 [dict get [ov_eval $def [dict merge $s1 [list $p 1]]] $o]
+                if {$y0 != $y1} {
+                    set found 1
+                    lappend arcs [list $p $o [expr {$y1 ? "positive_unate" : "negative_unate"}] [concat {*}[lmap q $others {list $q [dict get $s1 $q] [dict get $s1 $q]}]]]
+                }
+                continue
+            }
+            set z [bits $ins 0]
+            set st [ov_state $def [ov_eval $def $z]]
+            set ev [ov_eval $def [dict merge $z $s1 [list $p 0]] $st]; set st [ov_state $def $ev]; set y0 [dict get $ev $o]
+            set ev [ov_eval $def [dict merge $z $s1 [list $p 1]] $st]; set st1 [ov_state $def $ev]; set y1 [dict get $ev $o]
+            if {$y0 == $y1} continue
+            # v2: s1 with some of its ones cleared, s1 itself first
+            for {set m $k} {$m >= 0 && !$found} {set m [expr {$m == 0 ? -1 : ($m - 1) & $k}]} {
+                set s2 [bits $others $m]
+                set ev [ov_eval $def [dict merge $z $s2 [list $p 1]] $st1]; set st2 [ov_state $def $ev]
+                if {[dict get $ev $o] != $y1} continue
+                set ev [ov_eval $def [dict merge $z $s2 [list $p 0]] $st2]
+                if {[dict get $ev $o] == $y1} continue
+                set found 1
+                lappend arcs [list $p $o [expr {$y1 ? "positive_unate" : "negative_unate"}] [concat {*}[lmap q $others {list $q [dict get $s1 $q] [dict get $s2 $q]}]]]
+                if {$m == 0} break
+            }
         }
+        if {!$found} { ov_die "$s: no input sequence makes $p switch $o (check the function in gen/cells.tcl)" }
     }
 }
 # events: the input rises at t1 and falls at t1 + span, the run ends span later; a C-element's other
@@ -82,7 +100,7 @@ puts $sp ".param sl=[lindex $slews 0]n cl=[lindex $loads 0]p t2=6n tq=4.75n\n.pa
 proc pwl_pulse {ta V} { return "PWL(0 0 ${ta}n 0 {${ta}n+rp} $V {t2} $V {t2+rp} 0)" }
 set k 0
 foreach a $arcs {
-    lassign $a pin sense side
+    lassign $a pin out sense side
     set conn {}
     foreach p $ports {
         switch -- $p {
@@ -93,11 +111,13 @@ foreach a $arcs {
     }
     puts $sp "VDD$k vdd$k 0 DC $V\nX$k [join $conn] $cell\nCL$k [string tolower ${out}_$k] 0 {cl}"
     puts $sp "VIN$k [string tolower ${pin}_$k] 0 [pwl_pulse $t1 $V]"
-    foreach {q val} $side {
+    foreach {q v1 v2} $side {
         set nd [string tolower ${q}_$k]
-        if {$val eq "seq"} {
+        if {$v1 && !$v2} {
             puts $sp "VS${k}_$q $nd 0 PWL(0 0 0.3n 0 {0.3n+rp} $V {tq} $V {tq+rp} 0)"
-        } else { puts $sp "VS${k}_$q $nd 0 DC [expr {$val*$V}]" }
+        } elseif {$v1 && $stateful} {
+            puts $sp "VS${k}_$q $nd 0 PWL(0 0 0.3n 0 {0.3n+rp} $V)"
+        } else { puts $sp "VS${k}_$q $nd 0 DC [expr {$v1*$V}]" }
     }
     incr k
 }
@@ -111,10 +131,21 @@ set j 0
 for {set m 0} {$m < (1 << $n)} {incr m} {
     set vals {}
     for {set b 0} {$b < $n} {incr b} { lappend vals [expr {($m >> ($n-1-$b)) & 1}] }
+    # held states: the vector applied after all inputs low and after all inputs high; where the two
+    # histories leave different C outputs, both states are simulated
     set hist [list {}]
-    if {$cel} {
-        array unset vv; foreach p $ins x $vals { set vv($p) $x }
-        if {$vv(A) != $vv(B) && (![info exists vv(RESET_B)] || $vv(RESET_B))} { set hist {0 1} }
+    if {$stateful} {
+        set v [dict create]; foreach p $ins x $vals { dict set v $p $x }
+        set sts {}
+        foreach x {0 1} {
+            set st [ov_state $def [ov_eval $def [bits $ins [expr {$x ? (1 << $n) - 1 : 0}]]]]
+            lappend sts [ov_state $def [ov_eval $def $v $st]]
+        }
+        lassign $sts s0 s1
+        if {$s0 ne $s1} {
+            set hist {}
+            foreach st $sts { lappend hist [dict filter $st script {q y} { expr {[dict get $s0 $q] != [dict get $s1 $q]} }] }
+        }
     }
     foreach h $hist {
         set conn {}
@@ -127,10 +158,10 @@ for {set m 0} {$m < (1 << $n)} {incr m} {
             puts $sp "VLS${j}_$p [string tolower ${p}_l$j] 0 DC [expr {$x*$V}]"
             lappend when [expr {$x ? $p : "!$p"}]
         }
-        if {$h ne ""} {
-            # a held state: the operating point is steered to it by a nodeset on the output
-            puts $sp ".nodeset v([string tolower ${out}_l$j])=[expr {$h*$V}]"
-            lappend when [expr {$h ? $out : "!$out"}]
+        # a held state: the operating point is steered to it by a nodeset on the output
+        dict for {q y} $h {
+            puts $sp ".nodeset v([string tolower ${q}_l$j])=[expr {$y*$V}]"
+            lappend when [expr {$y ? $q : "!$q"}]
         }
         lappend leak [list $j [join $when &]]
         incr j
@@ -156,7 +187,7 @@ foreach pt $pts {
     puts $sp "alterparam sl=${sl}n\nalterparam cl=${cl}p\nalterparam t2=${t2}n\nalterparam tq=[expr {$t1 + 0.75*$sp_}]n\nreset\ntran 0.01n ${tend}n 0 [tmax $cl $drive]n"
     set k 0
     foreach a $arcs {
-        lassign $a pin sense
+        lassign $a pin out sense
         set o [string tolower ${out}_$k]; set in [string tolower ${pin}_$k]
         set h [expr {$V/2}]
         if {$sense eq "positive_unate"} { set er RISE; set ef FALL; set tr $t1; set tf $t2 } else { set er FALL; set ef RISE; set tr $t2; set tf $t1 }
@@ -190,7 +221,7 @@ foreach l [split $log \n] { if {[regexp {^(\w+)\s*=\s*([-+0-9.eE]+)} $l -> key v
 set res [dict create cell $cell corner $corner slews $slews loads $loads voltage $V temp $T model $model]
 set k 0
 foreach a $arcs {
-    lassign $a pin sense side
+    lassign $a pin out sense side
     foreach q {cr cf tr tf qr qf} { set tab($q) {} }
     for {set i 0} {$i < [llength $slews]} {incr i} {
         foreach q {cr cf tr tf qr qf} { set row($q) {} }
@@ -208,8 +239,10 @@ foreach a $arcs {
         foreach q {cr cf tr tf qr qf} { lappend tab($q) $row($q) }
     }
     set cin [expr {abs($M(qin_$k))/$V*1e12}]
-    dict set res arcs $pin [dict create sense $sense side $side cell_rise $tab(cr) cell_fall $tab(cf) \
+    # an arc is named by its input pin, and "<pin>><output>" in a cell of several outputs
+    dict set res arcs [expr {[llength $outs] > 1 ? "$pin>$out" : $pin}] [dict create out $out sense $sense side $side cell_rise $tab(cr) cell_fall $tab(cf) \
         rise_transition $tab(tr) fall_transition $tab(tf) rise_power $tab(qr) fall_power $tab(qf) cin $cin]
+    if {![dict exists $res cin $pin]} { dict set res cin $pin $cin }
     incr k
 }
 set lk {}

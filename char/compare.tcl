@@ -1,4 +1,5 @@
-# tclsh char/compare.tcl <build> <kitgdsdir> <kit.csv> <outdir>
+# tclsh char/compare.tcl <build> <kit.csv> <outdir> <kit hvl GDS files...> (gen/hvl_gds.sh lists them:
+# one GDS per cell, or the PDK's one library GDS)
 # Same bench, same extraction, same model file for our cells and the kit's hvl counterparts
 # (their GDS is used for measurement only): input transition 0.1 ns, loads 10 and 20 fF, tt and ss.
 # Prints, per pair and corner: area, worst delay, worst output transition, rise+fall energy
@@ -6,7 +7,7 @@
 # with the kit's published Liberty figures beside.
 source [file join [file dirname [file dirname [file normalize [info script]]]] gen env.tcl]
 source $root/char/corners.tcl
-lassign $argv B kitdir csv outdir
+set kitgds [lassign $argv B csv outdir]
 file mkdir $outdir/ext $outdir/char
 set PAIRS [ov_kit_logic]
 set magic [list magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc]
@@ -16,7 +17,9 @@ foreach {o k} $PAIRS {
     if {[file exists $outdir/ext/$kc.rc.spice]} continue
     file mkdir $outdir/mag
     set t [open $outdir/mag/read_$k.tcl w]
-    puts $t "gds read $kitdir/$kc.gds\nload $kc\nsave $outdir/mag/$kc.mag\nquit -noprompt"
+    set g [lsearch -inline -glob $kitgds */$kc.gds]
+    if {$g eq ""} { set g [lindex $kitgds 0] }
+    puts $t "gds read $g\nload $kc\nsave $outdir/mag/$kc.mag\nquit -noprompt"
     close $t
     exec {*}$magic $outdir/mag/read_$k.tcl > $outdir/mag/read_$k.log 2>@1
     exec {*}$magic $root/gen/extract.tcl $outdir/mag $outdir/ext rc $kc > $outdir/ext/$kc.log 2>@1

@@ -104,43 +104,66 @@ foreach c [ov_cellnames] {
         P "        leakage_power () <<\n            when : \"$w\";\n            value : [fl $val];\n            related_pg_pin : VPWR;\n        >>"
     }
     P "        cell_leakage_power : [fl [expr {$sum/max($n,1)}]];"
-    set func [dict get $def func]
     set ins [ov_pins $def input]
-    set outp [lindex [ov_pins $def output] 0]
-    set cel [string match "*C(A, B)*" $func]
-    if {$cel} {
-        if {"RESET_B" in $ins} {
-            P "        statetable (\"A B RESET_B\", \"IQ\") <<
+    set outs [ov_pins $def output]
+    # state: one statetable for the cell's C statements (gen/logic.tcl), an internal node each
+    set cst [lmap st [ov_stmts $def] { expr {[lindex $st 1] eq "comb" ? [continue] : $st} }]
+    set iq {}
+    foreach st $cst { dict set iq [lindex $st 0] [expr {[llength $cst] == 1 ? "IQ" : "IQ_[lindex $st 0]"}] }
+    if {[llength $cst] == 1 && [lindex $cst 0 1] eq "cr"} {
+        P "        statetable (\"A B RESET_B\", \"IQ\") <<
             table : \"- - L : - : L, \\
                      L L H : - : L, \\
                      H H H : - : H, \\
                      L H H : - : N, \\
                      H L H : - : N\";
         >>"
-        } else {
-            P "        statetable (\"A B\", \"IQ\") <<
+    } elseif {[llength $cst] == 1 && [lindex $cst 0 3] eq {A B}} {
+        P "        statetable (\"A B\", \"IQ\") <<
             table : \"L L : - : L, \\
                      H H : - : H, \\
                      L H : - : N, \\
                      H L : - : N\";
         >>"
+    } elseif {[llength $cst]} {
+        # every combination of the inputs the C-elements read: the next value of each (H, L, or N: holds)
+        set sin {}
+        foreach st $cst { foreach n [ov_cone $def [lindex $st 0]] { if {$n ni $sin} { lappend sin $n } } }
+        set sin [lmap x $ins { expr {$x in $sin ? $x : [continue]} }]
+        set rows {}
+        set n [llength $sin]
+        for {set m 0} {$m < (1 << $n)} {incr m} {
+            set v {}; set lv {}
+            for {set b 0} {$b < $n} {incr b} { set x [expr {($m >> ($n-1-$b)) & 1}]; dict set v [lindex $sin $b] $x; lappend lv [expr {$x ? "H" : "L"}] }
+            set nx {}
+            foreach st $cst {
+                set y0 [dict get [ov_eval $def $v [dict create [lindex $st 0] 0]] [lindex $st 0]]
+                set y1 [dict get [ov_eval $def $v [dict create [lindex $st 0] 1]] [lindex $st 0]]
+                lappend nx [expr {$y0 == $y1 ? ($y0 ? "H" : "L") : "N"}]
+            }
+            lappend rows "[join $lv { }] : [join [lrepeat [llength $cst] -] { }] : [join $nx { }]"
         }
+        P "        statetable (\"[join $sin { }]\", \"[join [dict values $iq] { }]\") <<
+            table : \"[join $rows ", \\\n                     "]\";
+        >>"
     }
     foreach p $ins {
-        set cin [dict get $ch arcs $p cin]
+        set cin [expr {[dict exists $ch cin $p] ? [dict get $ch cin $p] : [dict get $ch arcs $p cin]}]
         P "        pin ($p) <<\n            direction : input;\n            capacitance : [f $cin];\n            related_power_pin : VPWR;\n            related_ground_pin : VGND;\n        >>"
     }
-    regexp {^\S+\s*=\s*(.*)$} $func -> e
-    set e [string map {& "&" | "|"} $e]
+    foreach outp $outs {
     P "        pin ($outp) <<\n            direction : output;"
-    if {$cel} {
-        P "            state_function : \"IQ\";\n            internal_node : \"IQ\";"
-    } elseif {$e eq "1" || $e eq "0"} {
+    if {[dict exists $iq $outp]} {
+        P "            state_function : \"[dict get $iq $outp]\";\n            internal_node : \"[dict get $iq $outp]\";"
+    } else {
+        set e [ov_expand $def $outp]
         P "            function : \"$e\";"
-    } else { P "            function : \"$e\";" }
+    }
     P "            max_capacitance : [f [lindex [char_loads $drive] end]];\n            related_power_pin : VPWR;\n            related_ground_pin : VGND;"
     if {[dict exists $ch arcs]} {
-        dict for {p a} [dict get $ch arcs] {
+        dict for {key a} [dict get $ch arcs] {
+            if {[dict exists $a out] && [dict get $a out] ne $outp} continue
+            set p [lindex [split $key >] 0]
             P "            timing () <<\n                related_pin : \"$p\";\n                timing_sense : [dict get $a sense];\n                timing_type : combinational;"
             foreach k {cell_rise rise_transition cell_fall fall_transition} {
                 P "                $k (delay_x$drive) <<\n                    values ([vals [dict get $a $k]]);\n                >>"
@@ -153,7 +176,9 @@ foreach c [ov_cellnames] {
             P "            >>"
         }
     }
-    P "        >>\n    >>"
+    P "        >>"
+    }
+    P "    >>"
 }
 P ">>"
 close $o

@@ -5,3 +5,4 @@ set root $::OV(root)
 source $root/tech/template.tcl
 proc ov_die {msg} { puts stderr "ERROR: $msg"; exit 1 }
 source $root/gen/cells.tcl
+source $root/gen/logic.tcl

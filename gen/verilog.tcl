@@ -24,6 +24,35 @@ primitive ovtac_hv__udp_c2 (Q, A, B);
     endtable
 endprimitive
 
+// three-input Muller C-element: Q goes to 1 when all are 1, to 0 when all are 0, holds otherwise
+primitive ovtac_hv__udp_c3 (Q, A, B, C);
+    output Q; reg Q;
+    input A, B, C;
+    table
+    //  A B C : Q : Q+
+        1 1 1 : ? : 1 ;
+        0 0 0 : ? : 0 ;
+        1 1 0 : ? : - ;
+        1 0 1 : ? : - ;
+        0 1 1 : ? : - ;
+        1 0 0 : ? : - ;
+        0 1 0 : ? : - ;
+        0 0 1 : ? : - ;
+        1 1 x : 1 : 1 ;
+        1 x 1 : 1 : 1 ;
+        x 1 1 : 1 : 1 ;
+        1 x x : 1 : 1 ;
+        x 1 x : 1 : 1 ;
+        x x 1 : 1 : 1 ;
+        0 0 x : 0 : 0 ;
+        0 x 0 : 0 : 0 ;
+        x 0 0 : 0 : 0 ;
+        0 x x : 0 : 0 ;
+        x 0 x : 0 : 0 ;
+        x x 0 : 0 : 0 ;
+    endtable
+endprimitive
+
 // C-element with active-low reset: RESET_B = 0 forces Q = 0 whatever A and B are
 primitive ovtac_hv__udp_c2r (Q, A, B, RESET_B);
     output Q; reg Q;
@@ -63,20 +92,24 @@ foreach c [ov_cellnames] {
     puts $fh "`ifdef USE_POWER_PINS\n    inout  [join $sup {, }];\n`else"
     foreach s $sup { puts $fh "    [expr {[string match *GND $s] || $s eq "VNB" ? "supply0" : "supply1"}] $s;" }
     puts $fh "`endif"
-    set f [dict get $def func]
-    if {$f ne ""} {
-        regexp {^(\S+)\s*=\s*(.*)$} $f -> o e
-        if {$e eq "1"} { set e "1'b1" } elseif {$e eq "0"} { set e "1'b0" }
-        if {[regexp {^C\(A, B\), RESET_B$} $e]} {
-            puts $fh "    ovtac_hv__udp_c2r u0 ($o, A, B, RESET_B);"
-        } elseif {[regexp {^C\(A, B\)$} $e]} {
-            puts $fh "    ovtac_hv__udp_c2 u0 ($o, A, B);"
-        } else {
-            puts $fh "    assign $o = $e;"
+    if {[dict get $def func] ne ""} {
+        # one line per statement of the function (gen/logic.tcl): assign, or a C-element UDP
+        set u -1
+        foreach st [ov_stmts $def] {
+            lassign $st lhs kind rhs args
+            if {$lhs ni $outs} { puts $fh "    wire $lhs;" }
+            switch -- $kind {
+                comb {
+                    if {$rhs eq "1"} { set rhs "1'b1" } elseif {$rhs eq "0"} { set rhs "1'b0" }
+                    puts $fh "    assign $lhs = $rhs;"
+                }
+                cr { puts $fh "    ovtac_hv__udp_c2r u[incr u] ($lhs, A, B, RESET_B);" }
+                c  { puts $fh "    ovtac_hv__udp_c[llength $args] u[incr u] ($lhs, [join $args {, }]);" }
+            }
         }
         if {[llength $ins]} {
             puts $fh "    specify"
-            foreach i $ins { foreach o $outs { puts $fh "        ($i => $o) = 0;" } }
+            foreach o $outs { foreach i $ins { if {$i in [ov_cone $def $o]} { puts $fh "        ($i => $o) = 0;" } } }
             puts $fh "    endspecify"
         }
     }

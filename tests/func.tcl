@@ -31,6 +31,50 @@ proc pair_walk {} {
     }
     return [lreverse $walk]
 }
+# the same over n inputs: every single-input flip of every code (n * 2^n steps), from all low
+proc cube_walk {n} {
+    set N [expr {1 << $n}]
+    for {set v 0} {$v < $N} {incr v} { set out($v) {}; for {set b [expr {$n-1}]} {$b >= 0} {incr b -1} { lappend out($v) [expr {$v ^ (1 << $b)}] } }
+    set stack {0}; set walk {}
+    while {[llength $stack]} {
+        set v [lindex $stack end]
+        if {[llength $out($v)]} {
+            set nx [lindex $out($v) 0]; set out($v) [lrange $out($v) 1 end]
+            lappend stack $nx
+        } else { lappend walk $v; set stack [lrange $stack 0 end-1] }
+    }
+    return [lmap v [lreverse $walk] { set r {}; for {set b [expr {$n-1}]} {$b >= 0} {incr b -1} { lappend r [expr {($v >> $b) & 1}] }; set r }]
+}
+# the inputs' rail groups: pins <name><digit> of one name form a group (a dual-rail pair, a 1-of-4
+# code), any other pin is a group of its own
+proc rail_groups {ins} {
+    set g [dict create]
+    foreach p $ins { if {![regexp {^(.*\D)\d$} $p -> k]} { set k $p }; dict lappend g $k $p }
+    return [dict values $g]
+}
+proc perms {l} {
+    if {[llength $l] <= 1} { return [list $l] }
+    set r {}
+    foreach x $l { foreach p [perms [lsearch -all -inline -not -exact $l $x]] { lappend r [concat [list $x] $p] } }
+    return $r
+}
+# 4-phase protocol: for every valid code (one rail of each group high), every order in which its
+# rails rise and every order in which they return to zero, one input at a time
+proc protocol_vectors {ins} {
+    set codes {{}}
+    foreach g [rail_groups $ins] { set codes [concat {*}[lmap c $codes { lmap r $g { concat $c [list $r] } }]] }
+    set vs [list [lrepeat [llength $ins] 0]]
+    foreach code $codes {
+        foreach up [perms $code] {
+            foreach dn [perms $code] {
+                set hi {}
+                foreach r $up { lappend hi $r; lappend vs [lmap p $ins { expr {$p in $hi} }] }
+                foreach r $dn { set hi [lsearch -all -inline -not -exact $hi $r]; lappend vs [lmap p $ins { expr {$p in $hi} }] }
+            }
+        }
+    }
+    return $vs
+}
 proc vectors {c} {
     set def [dict get $::OV_CELLS $c]
     set ins [ov_pins $def input]
@@ -52,6 +96,14 @@ proc vectors {c} {
         foreach ab [pair_walk] { lappend vs [list [string index $ab 0] [string index $ab 1]] }
         # the hold vectors named in the requirements, explicitly
         lappend vs {1 1} {1 0} {0 0} {0 1}
+    } elseif {[ov_stateful $def] && [info exists ::OV_FUNC_VECTORS($c)]} {
+        # a cell with its own protocol vectors (the adder: valid codes and spacers in both orders)
+        set vs [$::OV_FUNC_VECTORS($c) $ins]
+    } elseif {[ov_stateful $def]} {
+        # the protocol (every code, every order, holds on every partial code and spacer), then every
+        # single-input step from every code (n 2^n steps; up to 4 inputs)
+        set vs [protocol_vectors $ins]
+        if {[llength $ins] <= 4} { set vs [concat $vs [cube_walk [llength $ins]]] }
     } else {
         set n [llength $ins]
         for {set i 0} {$i < (1 << $n)} {incr i} {

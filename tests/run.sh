@@ -67,7 +67,11 @@ done
 stage "abutment array DRC"
 
 # ---- XOR against every kit cell
-KIT="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds $(ls ${SHARED:-../shared}/reference/hvl/gds/*.gds | tr '\n' ' ')"
+# (the hd library is in every install; the hvl cells from the PDK or $SHARED: gen/hvl_gds.sh, and
+# when neither has them the run fails on that line instead of dropping them)
+HVL=$(bash gen/hvl_gds.sh 2> $T/log/hvl_gds.err) && rec xor_kit sky130_fd_sc_hvl PASS "$(echo "$HVL" | wc -l) GDS file(s) in $(dirname "$(echo "$HVL" | head -1)")" \
+  || rec xor_kit sky130_fd_sc_hvl FAIL "$(cat $T/log/hvl_gds.err)"
+KIT="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds $(echo $HVL)"
 klayout -b -r gen/xor_check.py -rd "ours=$(for c in $CELLS; do echo -n "$B/gds/$c.gds "; done)" -rd "kit=$KIT" -rd report=$T/xor.txt > $T/log/xor.log 2>&1
 for c in $CELLS; do
   l=$(grep " $c " $T/xor.txt; grep " $c\$" $T/xor.txt)
@@ -240,7 +244,7 @@ else rec bad_input missing_tool FAIL "rc=$rc: $out"; fi
 for bad in unknown_cell:bad_cell:nand9_1 missing_pin:bad_pin:"input pin B of instance u1" wrong_pin:wrong_pin:"pin Z"; do
   IFS=: read -r f top want <<< "$bad"
   out=$(make -s block VERILOG=tests/cases/block_$f.v TOP=$top 2>&1); rc=$?
-  if [ $rc != 0 ] && [ "$(echo "$out" | grep -c '^ERROR')" = 1 ] && echo "$out" | grep -q "^ERROR: .*$want" && [ ! -e $B/blocks/$top ]; then
+  if [ $rc != 0 ] && [ "$(echo "$out" | grep -c '^ERROR')" = 1 ] && echo "$out" | grep -q "^ERROR: .*$want" && [ ! -e $B/blocks/$top ] && [ ! -e $B/blocks/$top.tmp ]; then
     rec bad_input "block $f" PASS "$(echo "$out" | grep -m1 ERROR | cut -c1-110)"
   else rec bad_input "block $f" FAIL "rc=$rc: $(echo "$out" | tail -3 | tr '\n' ' ')"; fi
 done

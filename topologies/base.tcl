@@ -62,9 +62,13 @@ proc topo_ao22 {drive} {
 #   n: n0-A-a1-B-VGND, n0-Q-sn, sn-A-VGND, sn-B-VGND
 #   p: n0-A-p1-B-VPWR, n0-Q-sp, sp-A-VPWR, sp-B-VPWR   (the Q-gated devices only hold state:
 #   narrow, wn_hold / wp_hold)
-proc topo_c2_core {{gnd VGND}} {
-    return [list [N MNA1 n0 A a1] [N MNB1 a1 B $gnd] [N MNQ n0 Q sn hold] [N MNA2 sn A $gnd] [N MNB2 sn B $gnd] \
-                 [P MPA1 n0 A p1] [P MPB1 p1 B VPWR] [P MPQ n0 Q sp hold] [P MPA2 sp A VPWR] [P MPB2 sp B VPWR]]
+proc topo_c2_core {{gnd VGND}} { return [topo_c2x A B Q n0 "" $gnd] }
+# the same core on inputs x, y with feedback q and internal node n; device and net names take pfx
+proc topo_c2x {x y q n pfx {gnd VGND}} {
+    return [list [N MN${pfx}A1 $n $x ${pfx}a1] [N MN${pfx}B1 ${pfx}a1 $y $gnd] [N MN${pfx}Q $n $q ${pfx}sn hold] \
+                 [N MN${pfx}A2 ${pfx}sn $x $gnd] [N MN${pfx}B2 ${pfx}sn $y $gnd] \
+                 [P MP${pfx}A1 $n $x ${pfx}p1] [P MP${pfx}B1 ${pfx}p1 $y VPWR] [P MP${pfx}Q $n $q ${pfx}sp hold] \
+                 [P MP${pfx}A2 ${pfx}sp $x VPWR] [P MP${pfx}B2 ${pfx}sp $y VPWR]]
 }
 proc topo_c2 {drive} { return [concat [topo_c2_core] [topo_inverter O_ n0 Q $drive]] }
 # C2R: the C2 core above a series reset nfet (r-RESET_B-VGND) and a reset pfet VPWR-n0
@@ -73,5 +77,31 @@ proc topo_c2r {drive} {
                    [topo_inverter O_ n0 Q $drive]]
 }
 
+# C3: three-input C-element, the same form: n0 = !(A.B.C + Q.(A+B+C)), three in series for A.B.C
+#   n: n0-A-a1-B-a2-C-VGND, n0-Q-sn, sn-(A|B|C)-VGND; p: the mirror to VPWR
+proc topo_c3 {drive} {
+    set d [list [N MNA1 n0 A a1] [N MNB1 a1 B a2] [N MNC1 a2 C VGND] [N MNQ n0 Q sn hold] \
+                [N MNA2 sn A VGND] [N MNB2 sn B VGND] [N MNC2 sn C VGND] \
+                [P MPA1 n0 A p1] [P MPB1 p1 B p2] [P MPC1 p2 C VPWR] [P MPQ n0 Q sp hold] \
+                [P MPA2 sp A VPWR] [P MPB2 sp B VPWR] [P MPC2 sp C VPWR]]
+    return [concat $d [topo_inverter O_ n0 Q $drive]]
+}
+# CD2: completion of two dual-rail pairs, Q = C(A0|A1, B0|B1): NOR2s give an, bn; the C2 core on
+# (an, bn) holds qi = C(an, bn) = !Q in its feedback inverter (n0 -> qi); Q = !qi
+proc topo_cd2 {drive} {
+    set d [list [N MNA0 an A0 VGND] [N MNA1 an A1 VGND] [P MPA0 ma A0 VPWR] [P MPA1 an A1 ma] \
+                [N MNB0 bn B0 VGND] [N MNB1 bn B1 VGND] [P MPB0 mb B0 VPWR] [P MPB1 bn B1 mb]]
+    return [concat $d [topo_c2x an bn qi n0 k] [topo_inverter F_ n0 qi 1] [topo_inverter O_ qi Q $drive]]
+}
+# ENC14: dual-rail A, B to 1-of-4, four C2 (core + output inverter): E0 = C(A0,B0), E1 = C(A0,B1),
+# E2 = C(A1,B0), E3 = C(A1,B1)
+proc topo_enc14 {drive} {
+    set d {}
+    foreach {e a b} {0 A0 B0 1 A0 B1 2 A1 B0 3 A1 B1} {
+        set d [concat $d [topo_c2x $a $b E$e m$e c$e] [topo_inverter O${e}_ m$e E$e $drive]]
+    }
+    return $d
+}
+
 # cell base name -> topology proc
-set ::OV_TOPO {inv topo_inv buf topo_buf or2 topo_or2 ao21 topo_ao21 ao22 topo_ao22 c2 topo_c2 c2r topo_c2r tiehi topo_tiehi tielo topo_tielo tap topo_none fill topo_none}
+set ::OV_TOPO {c3 topo_c3 cd2 topo_cd2 enc14 topo_enc14 inv topo_inv buf topo_buf or2 topo_or2 ao21 topo_ao21 ao22 topo_ao22 c2 topo_c2 c2r topo_c2r tiehi topo_tiehi tielo topo_tielo tap topo_none fill topo_none}

@@ -1,15 +1,20 @@
 #!/bin/bash
 # a kit cell renamed into the library: the XOR against the kit cells must find it equal
 source "$(dirname "$0")/common.sh"
-k=$(pick $(ls ${SHARED:-../shared}/reference/hvl/gds/*.gds))
+HVL=$(bash gen/hvl_gds.sh) || { fail kit "$(bash gen/hvl_gds.sh 2>&1 >/dev/null)"; exit 0; }
+# a kit cell of a per-cell GDS, or of the PDK's one library GDS
+k=sky130_fd_sc_hvl__$(pick inv_1 inv_2 buf_2 or2_1 a21o_1 a22o_1)
+src=$(echo "$HVL" | grep "/$k.gds$" || echo "$HVL" | head -1)
 c=$(pick "${LOGIC[@]}")
 cat > $D/rename.py <<'PY'
 import pya
 ly = pya.Layout(); ly.read(src)
-ly.top_cell().name = name
-ly.write(out)
+cell = ly.cell(kit)
+cell.name = name
+opt = pya.SaveLayoutOptions(); opt.select_cell(cell.cell_index())
+ly.write(out, opt)
 PY
-klayout -b -r $D/rename.py -rd src=$k -rd name=$c -rd out=$D/$c.gds > $D/rename.log 2>&1
-klayout -b -r gen/xor_check.py -rd "ours=$D/$c.gds" -rd "kit=$(ls ${SHARED:-../shared}/reference/hvl/gds/*.gds | tr '\n' ' ') $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds" -rd report=$D/xor.txt > $D/xor.log 2>&1
-if grep -q "^EQUAL $c " $D/xor.txt; then pass $c "caught by XOR: $(cat $D/xor.txt) ($(basename $k) renamed)"
-else fail $c "XOR did not find $(basename $k) renamed to $c: $(cat $D/xor.txt)"; fi
+klayout -b -r $D/rename.py -rd src=$src -rd kit=$k -rd name=$c -rd out=$D/$c.gds > $D/rename.log 2>&1
+klayout -b -r gen/xor_check.py -rd "ours=$D/$c.gds" -rd "kit=$(echo $HVL) $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds" -rd report=$D/xor.txt > $D/xor.log 2>&1
+if grep -q "^EQUAL $c " $D/xor.txt; then pass $c "caught by XOR: $(cat $D/xor.txt) ($k renamed)"
+else fail $c "XOR did not find $k renamed to $c: $(cat $D/xor.txt)"; fi

@@ -112,7 +112,7 @@ diffusion, well and implant edges before any cell is built (`ov_check_leaves` in
 
 ## Cells
 
-Widths are measured from the generated LEF; the kit's are from `../shared/reference/hvl_reference.csv`.
+Widths are measured from the generated LEF; the kit's are from `tests/fixtures/hvl_reference.csv` (the kit's published figures; source in `tests/fixtures/README.md`).
 
 <!-- cells:begin -->
 | cell | function | sites | width µm | area µm² | kit hvl cell | kit width µm |
