@@ -59,8 +59,17 @@ $(B)/lib/$(LIB)__$(1).lib: $(foreach c,$(CHARCELLS),$(B)/char/$(c).$(1).char) ch
 endef
 $(foreach k,$(CORNERS),$(eval $(call CHAR_RULE,$(k))))
 
-$(B)/docs/datasheets.stamp: $(foreach k,tt_025C_3v30 ss_125C_3v00,$(foreach c,$(CHARCELLS),$(B)/char/$(c).$(k).char)) char/datasheet.tcl
-	@mkdir -p $(B)/docs/datasheets; tclsh char/datasheet.tcl $(abspath $(B))/char $(abspath $(B))/lef $(SHARED)/reference/hvl_reference.csv $(B)/docs/datasheets && touch $@
+# datasheets: one page per cell, its layout picture (every cell) and its delay-versus-load curves
+# at tt and ss (cells with timing arcs: not the fill, tap and tie cells)
+DS := $(B)/docs/datasheets
+ARCCELLS := $(foreach c,$(CHARCELLS),$(if $(findstring __tie,$(c)),,$(c)))
+DS_SVGS := $(foreach c,$(CELLS),$(DS)/$(c).layout.svg) $(foreach c,$(ARCCELLS),$(DS)/$(c).delay.svg)
+$(DS)/%.layout.svg: $(B)/gds/%.gds gen/layout_svg.py
+	@mkdir -p $(@D); python3 gen/layout_svg.py $< $@
+$(DS)/%.delay.svg: $(B)/char/%.tt_025C_3v30.char $(B)/char/%.ss_125C_3v00.char char/delay_svg.tcl
+	@mkdir -p $(@D); tclsh char/delay_svg.tcl $(abspath $(B))/char $* $@
+$(B)/docs/datasheets.stamp: $(foreach k,tt_025C_3v30 ss_125C_3v00,$(foreach c,$(CHARCELLS),$(B)/char/$(c).$(k).char)) $(foreach c,$(CELLS),$(B)/lef/$(c).lef) $(DS_SVGS) char/datasheet.tcl
+	@mkdir -p $(DS); tclsh char/datasheet.tcl $(abspath $(B))/char $(abspath $(B))/lef $(SHARED)/reference/hvl_reference.csv $(DS) && touch $@
 
 $(B)/lib/$(LIB).lef: $(foreach c,$(CELLS),$(B)/lef/$(c).lef) gen/leflib.tcl
 	@mkdir -p $(@D); tclsh gen/leflib.tcl $@ $(filter %.lef,$^)
@@ -87,7 +96,7 @@ block: tools $(foreach c,$(CELLS),$(B)/gds/$(c).gds)
 lib: all
 	cp $(B)/lib/$(LIB).lef $(B)/lib/$(LIB).cdl $(B)/lib/$(LIB).v $(B)/lib/$(LIB)_tech.tlef $(LIBS) lib/
 	cp $(B)/docs/template.md docs/template.md
-	mkdir -p docs/datasheets; cp $(B)/docs/datasheets/*.md docs/datasheets/
+	mkdir -p docs/datasheets; cp $(B)/docs/datasheets/*.md $(B)/docs/datasheets/*.svg docs/datasheets/
 	cp $(B)/README.md README.md
 	$(MAKE) -s block VERILOG=blocks/allcells/allcells.v TOP=allcells && cp $(B)/blocks/allcells/report.txt blocks/allcells/report.txt
 

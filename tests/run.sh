@@ -155,7 +155,7 @@ done
 stage "Liberty (OpenSTA, re-simulation)"
 
 # ---- committed views equal the regenerated ones
-for f in lib/ovtac_hv.lef lib/ovtac_hv.cdl lib/ovtac_hv.v lib/ovtac_hv_tech.tlef lib/ovtac_hv__*.lib docs/template.md README.md docs/datasheets/*.md; do
+for f in lib/ovtac_hv.lef lib/ovtac_hv.cdl lib/ovtac_hv.v lib/ovtac_hv_tech.tlef lib/ovtac_hv__*.lib docs/template.md README.md docs/datasheets/*.md docs/datasheets/*.svg; do
   g=$B/lib/$(basename $f); [ $f = docs/template.md ] && g=$B/docs/template.md; [ $f = README.md ] && g=$B/README.md
   case $f in docs/datasheets/*) g=$B/$f;; esac
   if cmp -s $f $g; then rec views_equal $f PASS "equal to regenerated $g"
