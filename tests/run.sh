@@ -159,7 +159,7 @@ done
 stage "Liberty (OpenSTA, re-simulation)"
 
 # ---- committed views equal the regenerated ones
-for f in lib/ovtac_hv.lef lib/ovtac_hv.cdl lib/ovtac_hv.v lib/ovtac_hv_tech.tlef lib/ovtac_hv__*.lib docs/template.md README.md docs/datasheets/*.md; do
+for f in lib/ovtac_hv.lef lib/ovtac_hv.cdl lib/ovtac_hv.v lib/ovtac_hv_tech.tlef lib/ovtac_hv__*.lib docs/template.md README.md docs/datasheets/*.md docs/datasheets/*.svg; do
   g=$B/lib/$(basename $f); [ $f = docs/template.md ] && g=$B/docs/template.md; [ $f = README.md ] && g=$B/README.md
   case $f in docs/datasheets/*) g=$B/$f;; esac
   if cmp -s $f $g; then rec views_equal $f PASS "equal to regenerated $g"
@@ -182,6 +182,12 @@ for c in $CELLS; do
   l=$(grep "^pin check $c:" $T/pin_check.txt)
   if [ -n "$l" ] && ! grep "^pin check $c:" $T/pin_check.txt | grep -q "not on\|missing"; then rec lef_pins $c PASS "${l#pin check $c: }"
   else rec lef_pins $c FAIL "$(echo "${l:-no result (see $T/pin_check.txt)}" | head -2)"; fi
+done
+# ---- the README's "Using the library" blocks, run as written with each tool
+bash tests/usage.sh $B $T/usage > $T/log/usage.log 2>&1
+for k in openroad opensta yosys icarus magic; do
+  l=$(grep "^usage_$k|" $T/log/usage.log)
+  [ -n "$l" ] && echo "$l" >> $T/res/global.res || rec usage_$k README FAIL "no result: $(tail -2 $T/log/usage.log)"
 done
 stage "views"
 
