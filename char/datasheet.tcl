@@ -60,13 +60,17 @@ foreach c [ov_cellnames] {
     foreach p [dict get $d pins] {
         lassign $p pn dir
         if {$dir eq "input"} {
-            append md "| $pn | input | [format %.2f [expr {[dict get $ch tt_025C_3v30 arcs $pn cin]*1000}]] | [format %.2f [expr {[dict get $ch ss_125C_3v00 arcs $pn cin]*1000}]] |\n"
+            set cf {}
+            foreach k {tt_025C_3v30 ss_125C_3v00} {
+                lappend cf [format %.2f [expr {1000*([dict exists $ch $k cin $pn] ? [dict get $ch $k cin $pn] : [dict get $ch $k arcs $pn cin])}]]
+            }
+            append md "| $pn | input | [join $cf { | }] |\n"
         } else { append md "| $pn | output | | |\n" }
     }
     append md "| VPWR VGND VPB VNB | supply, bulk | | |\n\n"
     append md "!\[$full layout]($full.layout.svg)\n\n[string map [list CELL $full] $layoutnote]\n"
     set arcs [expr {[dict exists $ch tt_025C_3v30 arcs] ? [dict get $ch tt_025C_3v30 arcs] : {}}]
-    set op [lindex [ov_pins $d output] 0]
+    set op [expr {[llength [ov_pins $d output]] > 1 ? "output" : [lindex [ov_pins $d output] 0]}]
     if {[dict size $arcs]} {
         set S [dict get $ch tt_025C_3v30 slews]
         append md "\n!\[$full delay versus load]($full.delay.svg)\n\n"
@@ -86,7 +90,8 @@ foreach c [ov_cellnames] {
             foreach k {tt_025C_3v30 ss_125C_3v00} {
                 set A [dict get $ch $k arcs $pn]
                 set S [dict get $ch $k slews]; set L [dict get $ch $k loads]; set V [dict get $ch $k voltage]
-                append md "| $pn → $op ([dict get $A sense]) | $k "
+                set ao [expr {[dict exists $A out] ? [dict get $A out] : $op}]
+                append md "| [lindex [split $pn >] 0] → $ao ([dict get $A sense]) | $k "
                 foreach t {cell_rise cell_fall rise_transition fall_transition} {
                     append md "| [format %.4f [interp $S $L [dict get $A $t] 0.1 0.01]] "
                 }

@@ -30,7 +30,8 @@ foreach k $corners {
         foreach {t edge} {cell_rise rise cell_fall fall} {
             set ys [lindex [dict get $a $t] $mid]
             foreach x $loads y $ys { set xmax [expr {max($xmax,$x)}]; set ymax [expr {max($ymax,$y)}] }
-            dict lappend curves $k [list "$pin \u2192 $outpin, output $edge" [lindex $colours [expr {$i % [llength $colours]}]] $edge $loads $ys]
+            set ao [expr {[dict exists $a out] ? [dict get $a out] : $outpin}]
+            dict lappend curves $k [list "[lindex [split $pin >] 0] \u2192 $ao, output $edge" [lindex $colours [expr {$i % [llength $colours]}]] $edge $loads $ys]
         }
         incr i
     }

@@ -330,6 +330,8 @@ proc ov_try {st net ch {tids {}}} {
 
 proc ov_route {st todo} {
     if {![llength $todo]} { return $st }
+    # a bounded search: a row that needs more tries than this has more nets than channels
+    if {[incr ::OV(route_tries)] > 20000} { return "" }
     set net [lindex $todo 0]
     set chans [concat mid [tpl m1_route_tracks]]
     foreach ch $chans {
@@ -450,6 +452,7 @@ proc ov_cell {name cols pins} {
         }
     }
     set todo [lmap t [lsort -integer -decreasing -index 1 $todo] {lindex $t 0}]
+    set ::OV(route_tries) 0
     set r [ov_route $st $todo]
     if {$r eq ""} { ov_die "cell $name: the channel router found no way to join nets $todo" }
     set st $r
