@@ -1,4 +1,5 @@
 # Power: VPWR/VGND on the cells' met1 rails (template rail width), met4 straps, met4 pins.
+source [file join [file dirname [file normalize [info script]]] tech.tcl]
 add_global_connection -net VPWR -inst_pattern {.*} -pin_pattern {^VPWR$} -power
 add_global_connection -net VPWR -inst_pattern {.*} -pin_pattern {^VPB$}
 add_global_connection -net VGND -inst_pattern {.*} -pin_pattern {^VGND$} -ground

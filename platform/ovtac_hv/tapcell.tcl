@@ -3,6 +3,7 @@
 # of the next row leaves the rows' HVNTM meeting corner to corner at the shared VGND edge,
 # hvntm.1/hvntm.2, and a tap must keep its own band free of HVNTM, hvntm.4 against its p-tap.)
 # Gaps between taps are 0 or at least 2 sites: there is no 1-site filler in the platform.
+source [file join [file dirname [file normalize [info script]]] tech.tcl]
 set block [ord::get_db_block]
 set master [[ord::get_db] findMaster $::env(TAP_CELL_NAME)]
 set dbu [$block getDbUnitsPerMicron]
