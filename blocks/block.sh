@@ -12,7 +12,15 @@ die() { echo "ERROR: $*"; exit 1; }
 [ -r "$ver" ] || die "netlist '$ver' not found"
 [ -r "$sdc" ] || die "constraints '$sdc' not found"
 for t in openroad sta magic netgen klayout; do command -v $t >/dev/null || die "tool '$t' not on PATH"; done
-set -a; eval "$(sed -n 's/^export \([A-Z_]*\) *?*= *\(.*\)$/\1="${\1:-\2}"/p' platform/ovtac_hv/config.mk)"; set +a
+# the platform's exported variables, as make reads platform/ovtac_hv/config.mk (paths are absolute)
+pc=$root/platform/ovtac_hv/config.mk
+pv=$(env -u MAKEFLAGS -u MAKELEVEL make -s --no-print-directory -f "$pc" -f - \
+    OVTAC_VARS="$(sed -n 's/^export  *\([A-Z][A-Z0-9_]*\).*/\1/p' "$pc")" <<'MK'
+$(foreach v,$(OVTAC_VARS),$(info export $v='$($v)'))
+all: ;@:
+MK
+) || die "cannot read $pc"
+eval "$pv"
 for f in $TECH_LEF $SC_LEF $LIB_FILES $LIB_FILES_SS $SC_CDL; do [ -r "$f" ] || die "platform file $f missing (run make lib)"; done
 ls $GDS_DIR/*.gds >/dev/null 2>&1 || die "no cell GDS in $GDS_DIR (run make)"
 out=build/blocks/$top; rm -rf "$out.tmp"; mkdir -p "$out.tmp"
@@ -23,7 +31,7 @@ openroad -exit -no_init blocks/flow.tcl > $out.tmp/openroad.log 2>&1 \
     || { grep -m3 "^ERROR\|\[ERROR" $out.tmp/openroad.log || tail -3 $out.tmp/openroad.log; exit 1; }
 lap "pnr"
 ( cd $out.tmp && magic -dnull -noconsole -rcfile $PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc $root/blocks/merge.tcl \
-    $top.def $top $root/$GDS_DIR $root/$TECH_LEF . > merge.log 2>&1 )
+    $top.def $top $GDS_DIR $TECH_LEF . > merge.log 2>&1 )
 [ -s $out.tmp/$top.gds ] && [ -s $out.tmp/$top.lvs.spice ] || die "GDS merge failed (see $out.tmp/merge.log)"
 lap "merge"
 bash tests/klayout_drc.sh $out.tmp/$top.gds $top $out.tmp/klayout_drc.lyrdb > $out.tmp/klayout_drc.txt &

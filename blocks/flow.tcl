@@ -12,12 +12,12 @@ proc stage {name} {
     if {$name eq "end"} { puts [format "stage %-12s %6.1f s" total [expr {($now - $t0) / 1000.0}]] }
 }
 set t0 [clock milliseconds]
-set top $::env(OV_TOP); set out $::env(OV_OUT); set pdir $root/$::env(PLATFORM_DIR)
+set top $::env(OV_TOP); set out $::env(OV_OUT); set pdir $::env(PLATFORM_DIR)
 file mkdir $out
 stage read
-read_lef -tech $root/$::env(TECH_LEF)
-read_lef -library $root/$::env(SC_LEF)
-read_liberty $root/$::env(LIB_FILES)
+read_lef -tech $::env(TECH_LEF)
+read_lef -library $::env(SC_LEF)
+foreach lib $::env(LIB_FILES) { read_liberty $lib }
 # netlist checks before linking: every instance's cell is in the library, every pin it names
 # exists on that cell (cells defined as modules in the netlist itself are skipped)
 set vtext [exec cat $::env(OV_VERILOG)]
