@@ -1,0 +1,154 @@
+#!/bin/bash
+# tests/orfs.sh <build dir> <out dir> : the platform platform/ovtac_hv as shipped, in
+# OpenROAD-flow-scripts ($FLOW_HOME, default /opt/orfs/flow): the RTL tests/cases/orfs_add4.v
+# (config tests/cases/orfs_add4/config.mk) from synthesis to the final GDS, the cell GDS taken from
+# <build dir>/gds. Then the checks of our own block flow on ORFS's final GDS: Magic drc(full), the
+# kit deck sky130A_mr.drc through ORFS's `make drc` (the platform's KLAYOUT_DRC_FILE),
+# sky130A.lydrc with FEOL, tests/hv_rules.drc, and netgen LVS of a Magic extraction of the GDS
+# against ORFS's final netlist (written from 6_final.odb with supplies) over lib/ovtac_hv.cdl.
+# Everything is written under <out dir> (ORFS's WORK_HOME is <out dir>/work; make runs there).
+# Prints one line per check, "name|design|PASS or FAIL|message", and exits 0.
+root=$(cd "$(dirname "$0")/.." && pwd)
+B=$(readlink -f "$1"); O=$2
+d=orfs_add4
+rec() { echo "$1|$d|$2|$(echo "$3" | tr '\n' ' ' | sed 's/ *$//')"; }
+[ -n "$1" ] && [ -n "$O" ] || { echo "usage: tests/orfs.sh <build dir> <out dir>" >&2; exit 0; }
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk} PDK=${PDK:-sky130A}
+export OMP_WAIT_POLICY=passive
+FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}; export FLOW_HOME
+mkdir -p "$O"; O=$(readlink -f "$O")
+W=$O/work; rm -rf "$W" "$O/chk"; mkdir -p "$W" "$O/chk" "$O/xdg"; chmod 700 "$O/xdg"
+export XDG_RUNTIME_DIR=$O/xdg
+[ -r "$FLOW_HOME/Makefile" ] || { rec orfs_flow FAIL "no OpenROAD-flow-scripts at FLOW_HOME=$FLOW_HOME"; exit 0; }
+ls "$B"/gds/*.gds > /dev/null 2>&1 || { rec orfs_flow FAIL "no cell GDS in $B/gds (run make)"; exit 0; }
+P=$root/platform/ovtac_hv
+cfg=$root/tests/cases/$d/config.mk
+# the documented call: ORFS's Makefile, the platform folder and the design config by absolute path
+orfs() { ( cd "$W" && make -f "$FLOW_HOME/Makefile" PLATFORM_DIR="$P" DESIGN_CONFIG="$cfg" WORK_HOME="$W" \
+    OVTAC_GDS_DIR="$B/gds" "$@" ); }
+R=$W/results/ovtac_hv/$d/base; L=$W/logs/ovtac_hv/$d/base; RP=$W/reports/ovtac_hv/$d/base
+T0=$(date +%s)
+orfs > "$O/flow.log" 2>&1; rc=$?
+T1=$(date +%s)
+if [ $rc != 0 ] || [ ! -s "$R/6_final.gds" ]; then
+    rec orfs_flow FAIL "make (synth to finish) exit $rc after $((T1 - T0)) s: $(grep -m3 'ERROR\|Error' "$O/flow.log")"
+    exit 0
+fi
+ncell=$(grep -c '^ *ovtac_hv__' "$R/6_final.v")
+rec orfs_flow PASS "make (synth to finish, 6_final.gds) in $((T1 - T0)) s: $ncell cells in 6_final.v; slowest steps: $(awk '/^Log +Elapsed/ {delete t; n=0} $1 ~ /^[0-9]_/ && $2 ~ /^[0-9]+$/ {t[$1]=$2} END {for (k in t) print t[k], k}' "$O/flow.log" | sort -rn | head -3 | awk '{printf "%s %s s, ", $2, $1}' | sed 's/, $//')"
+
+# routing: ORFS's metric after detailed routing
+nv=$(python3 -c "import json,sys; print(json.load(open(sys.argv[1]))['detailedroute__route__drc_errors'])" "$L/5_2_route.json" 2>/dev/null)
+[ "$nv" = 0 ] && rec orfs_route PASS "0 detailed-routing violations" || rec orfs_route FAIL "detailed-routing violations: ${nv:-no metric in $L/5_2_route.json}"
+
+# taps: the platform's tapcell.tcl (aligned columns, row ends, at most tap_max apart)
+tm=$(tclsh <<< "source $root/tech/template.tcl; puts [tpl tap_max]")
+msg=$(python3 - "$R/6_final.def" "$tm" "$root/lib/ovtac_hv.lef" <<'PY'
+import re, sys, collections
+s = open(sys.argv[1]).read(); tmax = float(sys.argv[2])
+lef = open(sys.argv[3]).read()
+tw = float(re.search(r'MACRO ovtac_hv__tap_1\b.*?SIZE ([\d.]+) BY', lef, re.S).group(1))
+u = int(re.search(r'UNITS DISTANCE MICRONS (\d+)', s).group(1))
+rows = {int(m.group(2)): (int(m.group(1)), int(m.group(1)) + int(m.group(3)) * int(m.group(4)))
+        for m in re.finditer(r'^ROW \S+ \S+ (-?\d+) (-?\d+) \S+ DO (\d+) BY 1 STEP (\d+) \d+ ;', s, re.M)}
+taps = collections.defaultdict(list)
+for m in re.finditer(r'^\s*- \S+ ovtac_hv__tap_1 .*?\( (-?\d+) (-?\d+) \)', s, re.M):
+    taps[int(m.group(2))].append(int(m.group(1)))
+bad = []
+cols = set(tuple(sorted(v)) for v in taps.values())
+if not rows: bad.append("no ROW in the DEF")
+if set(taps) != set(rows): bad.append("%d of %d rows have taps" % (len(set(taps) & set(rows)), len(rows)))
+if len(cols) != 1: bad.append("tap x differs between rows (%d patterns)" % len(cols))
+gap = 0
+for y, xs in taps.items():
+    xs = sorted(xs); x0, x1 = rows.get(y, (None, None))
+    if x0 is not None and (xs[0] != x0 or xs[-1] != x1 - round(tw * u)):
+        bad.append("row y=%g: no tap at one of its ends" % (y / u))
+    gap = max([gap] + [b - a for a, b in zip(xs, xs[1:])])
+if gap / u > tmax: bad.append("taps %.2f um apart, tap_max %g" % (gap / u, tmax))
+n = sum(len(v) for v in taps.values())
+print(("FAIL " + "; ".join(bad)) if bad else
+      "PASS %d tap_1 in %d rows, the same %d columns in every row, at most %.2f um apart (tap_max %g)" % (n, len(taps), len(next(iter(cols))), gap / u, tmax))
+PY
+)
+[ -n "$msg" ] || msg="FAIL the tap check did not run on $R/6_final.def"
+rec orfs_taps "${msg%% *}" "${msg#* }"
+
+# RCX: 6_final.spef from OpenRCX with the kit's rules (the platform's RCX_RULES)
+rules=$(grep -o 'Reading extraction model file [^ ]*' "$L/6_report.log" | awk '{print $5}')
+nn=$(grep -c '^\*D_NET' "$R/6_final.spef" 2>/dev/null)
+if [ -n "$rules" ] && [ "${nn:-0}" -gt 0 ]; then rec orfs_rcx PASS "6_final.spef: $nn nets extracted by OpenRCX with $(basename "$rules")"
+else rec orfs_rcx FAIL "no OpenRCX SPEF (rules '${rules}', ${nn:-0} nets; see $L/6_report.log)"; fi
+
+# the checks on the final GDS, two at a time
+gds=$R/6_final.gds
+cat > "$O/chk/magic.tcl" <<'EOF'
+# the final GDS as ORFS wrote it: extraction for LVS first (switching to the drc(full) style first
+# left the nfets out of the extraction in Magic 8.3.629), then drc(full) on the whole layout
+set i [lsearch -exact $argv [info script]]
+lassign [lrange $argv [expr {$i+1}] end] gds top
+gds readonly true
+gds rescale false
+gds flatglob VIA_*
+gds read $gds
+load $top
+select top cell
+expand
+extract no all
+extract do local
+extract all
+ext2spice lvs
+ext2spice -o $top.lvs.spice
+drc style drc(full)
+drc check
+drc catchup
+set n 0; set why {}
+foreach {msg boxes} [drc listall why] {
+    incr n [llength $boxes]
+    lappend why "  [llength $boxes] x $msg"
+}
+set fh [open magic_drc.rpt w]
+puts $fh "$n errors"
+foreach l $why { puts $fh $l }
+close $fh
+quit -noprompt
+EOF
+( cd "$O/chk" && magic -dnull -noconsole -rcfile "$PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc" magic.tcl "$gds" $d > magic.log 2>&1 ) &
+orfs drc > "$O/drc.log" 2>&1 &
+wait
+bash "$root/tests/lydrc.sh" "$gds" $d "$O/chk/lydrc.lyrdb" > "$O/chk/lydrc.txt" 2>&1 &
+bash "$root/tests/hv_rules.sh" "$gds" "$O/chk/hv_rules.lyrdb" > "$O/chk/hv_rules.txt" 2>&1 &
+cat > "$O/chk/pwr_v.tcl" <<EOF
+read_db $R/6_final.odb
+write_verilog -include_pwr_gnd -remove_cells {ovtac_hv__tap_1 ovtac_hv__fill_1 ovtac_hv__fill_2 ovtac_hv__fill_3 ovtac_hv__fill_4} $O/chk/$d.pwr.v
+EOF
+openroad -exit -no_init "$O/chk/pwr_v.tcl" > "$O/chk/pwr_v.log" 2>&1
+lvs=$(bash "$root/tests/lvs.sh" "$O/chk/$d.lvs.spice" "$root/lib/ovtac_hv.cdl" $d "$O/chk/lvs.rpt" "$O/chk/$d.pwr.v")
+wait
+
+m=$(head -1 "$O/chk/magic_drc.rpt" 2>/dev/null)
+[ "$m" = "0 errors" ] && rec orfs_drc_magic PASS "Magic drc(full) on 6_final.gds: 0 errors" \
+  || rec orfs_drc_magic FAIL "Magic drc(full): ${m:-no report (see $O/chk/magic.log)}; $(sed -n 2,4p "$O/chk/magic_drc.rpt" 2>/dev/null)"
+k=$(python3 - "$RP/6_drc.lyrdb" <<'PY' 2>&1
+import re, sys, collections
+s = open(sys.argv[1]).read()
+if "<categories>" not in s: sys.exit("no report")
+cats = re.findall(r'<item>.*?<category>\'?([^<\']*)\'?</category>', s, re.S)
+c = collections.Counter(cats)
+print("%d errors%s" % (len(cats), (": " + ", ".join("%s x%d" % kv for kv in c.most_common(5))) if cats else ""))
+PY
+)
+if [ "$k" = "0 errors" ] && grep -q "sky130A_mr.drc" "$O/drc.log" && grep -q "FEOL section" "$O/drc.log"; then
+    rec orfs_drc_klayout PASS "ORFS make drc (KLAYOUT_DRC_FILE: kit sky130A_mr.drc, feol/beol/offgrid): 0 errors"
+else rec orfs_drc_klayout FAIL "ORFS make drc: ${k:-no report} (see $O/drc.log)"; fi
+l=$(tail -1 "$O/chk/lydrc.txt")
+[ "$l" = "0 markers" ] && rec orfs_drc_lydrc PASS "sky130A.lydrc (FEOL) on 6_final.gds: 0 markers" || rec orfs_drc_lydrc FAIL "sky130A.lydrc (FEOL): $l"
+h=$(tail -1 "$O/chk/hv_rules.txt")
+[ "$h" = "0 markers" ] && rec orfs_hv_rules PASS "tests/hv_rules.drc on 6_final.gds: 0 markers" || rec orfs_hv_rules FAIL "tests/hv_rules.drc: $h"
+[[ "$lvs" == *"match uniquely, no property errors"* ]] \
+  && rec orfs_lvs PASS "$lvs (Magic extraction of 6_final.gds vs 6_final.odb netlist + lib/ovtac_hv.cdl)" \
+  || rec orfs_lvs FAIL "${lvs:-netgen did not run} (see $O/chk/lvs.rpt)"
+T2=$(date +%s)
+[ $((T2 - T0)) -lt 600 ] && rec orfs_time PASS "$((T2 - T0)) s on $(nproc) cores (flow $((T1 - T0)) s, checks $((T2 - T1)) s), need < 600 s on 2" \
+  || rec orfs_time FAIL "$((T2 - T0)) s on $(nproc) cores (flow $((T1 - T0)) s, checks $((T2 - T1)) s), need < 600 s on 2"
+exit 0
