@@ -236,6 +236,10 @@ yosys -q -p "read_verilog tests/cases/add4.v; synth -top add4 -flatten; abc -lib
 [ -s $T/add4_net.v ] && block_pass block_yosys $T/add4_net.v add4 "$(grep -c ovtac_hv__ $T/add4_net.v) cells from Yosys/ABC; "
 stage "block (allcells P&R, DRC, LVS, STA)"
 
+# ---- the platform in OpenROAD-flow-scripts as shipped: RTL to GDS, then DRC and LVS of ORFS's final GDS
+bash tests/orfs.sh $B $T/orfs >> $T/res/global.res 2> $T/log/orfs.log
+stage "ORFS (orfs_add4 RTL to GDS, DRC, LVS)"
+
 # ---- bad input: one clear ERROR line naming the thing, non-zero exit, nothing left behind
 for bad in ovtac_hv__inv_3:drive ovtac_hv__nand9_1:cell; do
   c=${bad%%:*}; what=${bad##*:}
