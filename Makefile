@@ -6,7 +6,9 @@ export PDK_ROOT PDK
 export OMP_WAIT_POLICY := passive
 LIB := ovtac_hv
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+# Magic with address-space randomization off: its extresist sums parasitics in an order that follows
+# heap addresses, and the last digit of a capacitance changed from run to run (then the Liberty)
+MAGIC := setarch $(shell uname -m) -R magic -dnull -noconsole -rcfile $(MAGICRC)
 B := build
 SHARED ?= ../shared
 export SHARED

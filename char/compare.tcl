@@ -10,7 +10,7 @@ source $root/char/corners.tcl
 set kitgds [lassign $argv B csv outdir]
 file mkdir $outdir/ext $outdir/char
 set PAIRS [ov_kit_logic]
-set magic [list magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc]
+set magic [list setarch [exec uname -m] -R magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc]
 # extract the kit cells from their GDS the same way as ours (rc: parasitic R and C, extresist)
 foreach {o k} $PAIRS {
     set kc sky130_fd_sc_hvl__$k

@@ -86,12 +86,6 @@ foreach d {1 2} {
         [concat {{c sn sp} {g Q np hold} {c n0 n0} {g A} {c - -} {g B} {c r VPWR} {g A} {c sn sp} {g B} {c r VPWR} {g RESET_B} {c VGND n0} {b} {c VGND VPWR}} [ov_tail n0 Q $d]]
 }
 # --- Release 2: the adder's cells (one row each, shared diffusion, the tiler's router)
-# a C2 core and its output inverter on inputs x, y, output q (internal node n, branch nodes s/t):
-# {c s t} Q-gated {c n n} x - y | x {c s t} y | the output inverter
-proc ov_c2_cols {x y q n s t} {
-    return [list [list c $s $t] [list g $q np hold] [list c $n $n] [list g $x] {c - -} [list g $y] {c VGND VPWR} \
-                 [list g $x] [list c $s $t] [list g $y] {c VGND VPWR} [list g $n] [list c $q $q]]
-}
 # C3: A.B.C in series (gate order C B A), the Q-gated pair, A B C to VGND/VPWR, the output inverter
 ov_def c3_1 logic {Q = C(A, B, C)} {{A input} {B input} {C input} {Q output}} \
     [concat {{c VGND VPWR} {g C} {c - -} {g B} {c - -} {g A} {c n0 n0} {g Q np hold} {c sn sp} {g A} {c VGND VPWR} {g B} {c sn sp} {g C} {c VGND VPWR}} [ov_tail n0 Q 1]]
@@ -100,11 +94,6 @@ ov_def cd2_1 logic {Q = C(A0 | A1, B0 | B1)} {{A0 input} {A1 input} {B0 input} {
     [concat {{c qi qi} {g n0} {c VGND VPWR} {g A0} {c an -} {g A1} {c VGND an} {b}
              {c ksn ksp} {g bn} {c VGND VPWR} {g an} {c ksn ksp} {g qi np hold} {c n0 n0} {g an} {c - -} {g bn} {c VGND VPWR} {g B0} {c bn -} {g B1} {c VGND bn} {b}
              {c VGND VPWR}} [ov_tail qi Q 1]]
-# ENC14: four C2, every other one mirrored, diffusion breaks between them
-ov_def enc14_1 logic {E0 = C(A0, B0); E1 = C(A0, B1); E2 = C(A1, B0); E3 = C(A1, B1)} \
-    {{A0 input} {A1 input} {B0 input} {B1 input} {E0 output} {E1 output} {E2 output} {E3 output}} \
-    [concat [ov_c2_cols A0 B0 E0 m0 s0 t0] {{b}} [lreverse [ov_c2_cols A0 B1 E1 m1 s1 t1]] {{b}} \
-            [ov_c2_cols A1 B0 E2 m2 s2 t2] {{b}} [lreverse [ov_c2_cols A1 B1 E3 m3 s3 t3]]]
 
 ov_def tap_1 tap {} {} {}
 foreach s {1 2 3 4} { ov_def fill_$s fill {} {} $s }

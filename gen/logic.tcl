@@ -101,3 +101,12 @@ proc ov_expand {def name} {
     }
     ov_die "ov_expand: no statement for $name"
 }
+# the timing arcs a cell has: {input output} for each output and each input in its cone
+proc ov_arcpairs {def} {
+    set r {}
+    foreach o [ov_pins $def output] { foreach p [ov_pins $def input] { if {$p in [ov_cone $def $o]} { lappend r [list $p $o] } } }
+    return $r
+}
+# an arc's name in the characterization results: its input, or "<input>><output>" in a cell of
+# several outputs
+proc ov_arckey {def pin out} { return [expr {[llength [ov_pins $def output]] > 1 ? "$pin>$out" : $pin}] }

@@ -211,7 +211,11 @@ proc ov_props {w kind} {
         # a 1-site filler's HVNTM is widened past its edges to hvntm.1 (0.7); its neighbours have
         # HVNTM over the same band, or (a tap) only p-tap and n-tap in HVI there (hvntm.4 asks
         # 0.185 from low-voltage n+ diffusion only)
-        set eh [expr {$w < 0.7 ? (0.7-$w)/2.0 : 0}]
+        # a logic cell's n-diffusion may lie margin_x from its edge, and its HVNTM (0.185 past it,
+        # hvntm_y1 - ndiff top) then past the edge: the hint covers that much past both edges down to
+        # the rail, so the two rows' HVNTM meet at the shared VGND edge (hvntm.2 across rows)
+        set ep [expr {max(0, [tpl hvntm_y1] - [tpl ndiff_y0] - [tpl wn] - [tpl margin_x])}]
+        set eh [expr {$w < 0.7 ? (0.7-$w)/2.0 : ($kind eq "logic" ? $ep : 0)}]
         property MASKHINTS_HVNTM [ov_um [expr {-$eh}]] 0um [ov_um [expr {$w+$eh}]] [ov_um [tpl hvntm_y1]]
         property MASKHINTS_NSDM 0um 0um [ov_um $w] [ov_um [tpl sdm_y]]
         property MASKHINTS_PSDM 0um [ov_um [tpl sdm_y]] [ov_um $w] [ov_um $h]

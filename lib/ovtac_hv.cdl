@@ -236,6 +236,50 @@ XMNO_1 Q n0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
 XMPO_1 Q n0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
 .ENDS
 
+.SUBCKT ovtac_hv__c3_1 A B C VGND VNB VPB VPWR Q
+XMNA1 n0 A a1 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNB1 a1 B a2 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNC1 a2 C VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNQ n0 Q sn VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+XMNA2 sn A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNB2 sn B VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNC2 sn C VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPA1 n0 A p1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPB1 p1 B p2 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPC1 p2 C VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPQ n0 Q sp VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
+XMPA2 sp A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPB2 sp B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPC2 sp C VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNO_0 Q n0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPO_0 Q n0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+.ENDS
+
+.SUBCKT ovtac_hv__cd2_1 A0 A1 B0 B1 VGND VNB VPB VPWR Q
+XMNA0 an A0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNA1 an A1 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPA0 ma A0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPA1 an A1 ma VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNB0 bn B0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNB1 bn B1 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPB0 mb B0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPB1 bn B1 mb VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNkA1 n0 an ka1 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNkB1 ka1 bn VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNkQ n0 qi ksn VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+XMNkA2 ksn an VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNkB2 ksn bn VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPkA1 n0 an kp1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPkB1 kp1 bn VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPkQ n0 qi ksp VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
+XMPkA2 ksp an VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPkB2 ksp bn VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNF_0 qi n0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPF_0 qi n0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNO_0 Q qi VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPO_0 Q qi VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+.ENDS
+
 .SUBCKT ovtac_hv__tap_1 VGND VPWR
 .ENDS
 

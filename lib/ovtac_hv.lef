@@ -1644,6 +1644,236 @@ MACRO ovtac_hv__c2r_2
         RECT 0.255 0.440 3.725 0.670 ;
   END
 END ovtac_hv__c2r_2
+MACRO ovtac_hv__c3_1
+  CLASS CORE ;
+  FOREIGN ovtac_hv__c3_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 7.200 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE ovtac_hv_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 2.250000 ;
+    PORT
+      LAYER met1 ;
+        RECT 2.225 3.400 4.195 3.630 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 2.250000 ;
+    PORT
+      LAYER met1 ;
+        RECT 1.445 1.920 4.975 2.150 ;
+    END
+  END B
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 2.250000 ;
+    PORT
+      LAYER met1 ;
+        RECT 0.665 2.660 5.755 2.890 ;
+    END
+  END C
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.420000 ;
+    ANTENNADIFFAREA 0.630000 ;
+    PORT
+      LAYER met1 ;
+        RECT 3.065 2.290 6.925 2.520 ;
+    END
+  END Q
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 7.200 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.830 7.200 4.310 ;
+    END
+  END VPWR
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.170 7.200 1.480 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.480 7.200 4.070 ;
+    END
+  END VPB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 3.960 7.200 4.180 ;
+        RECT 0.335 1.790 0.505 3.960 ;
+        RECT 0.725 1.190 0.895 2.860 ;
+        RECT 1.505 1.190 1.675 2.120 ;
+        RECT 2.285 1.190 2.455 3.600 ;
+        RECT 0.335 0.110 0.505 1.070 ;
+        RECT 2.675 0.280 2.845 3.330 ;
+        RECT 3.125 1.190 3.295 2.490 ;
+        RECT 3.575 1.790 3.745 3.330 ;
+        RECT 3.965 1.190 4.135 3.600 ;
+        RECT 4.355 1.790 4.525 3.960 ;
+        RECT 4.745 1.190 4.915 2.120 ;
+        RECT 5.135 1.790 5.305 3.330 ;
+        RECT 5.525 1.190 5.695 2.860 ;
+        RECT 5.915 1.790 6.085 3.960 ;
+        RECT 3.575 0.280 3.745 1.070 ;
+        RECT 4.355 0.110 4.525 1.070 ;
+        RECT 5.135 0.280 5.305 1.070 ;
+        RECT 5.915 0.110 6.085 1.070 ;
+        RECT 6.305 0.470 6.475 1.520 ;
+        RECT 6.695 0.280 6.865 3.330 ;
+        RECT 0.000 -0.110 7.200 0.110 ;
+      LAYER met1 ;
+        RECT 3.515 3.030 5.365 3.260 ;
+        RECT 3.515 0.810 5.365 1.040 ;
+        RECT 2.615 0.440 6.535 0.670 ;
+  END
+END ovtac_hv__c3_1
+MACRO ovtac_hv__cd2_1
+  CLASS CORE ;
+  FOREIGN ovtac_hv__cd2_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 10.560 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE ovtac_hv_site ;
+  PIN A0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.125000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.435 1.190 1.605 1.520 ;
+    END
+  END A0
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.125000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.215 1.190 2.385 1.520 ;
+    END
+  END A1
+  PIN B0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.125000 ;
+    PORT
+      LAYER li1 ;
+        RECT 7.595 1.190 7.765 1.520 ;
+    END
+  END B0
+  PIN B1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.125000 ;
+    PORT
+      LAYER li1 ;
+        RECT 8.375 1.190 8.545 1.520 ;
+    END
+  END B1
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.630000 ;
+    PORT
+      LAYER li1 ;
+        RECT 10.125 0.280 10.295 3.330 ;
+    END
+  END Q
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 10.560 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.830 10.560 4.310 ;
+    END
+  END VPWR
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.170 10.560 1.480 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.480 10.560 4.070 ;
+    END
+  END VPB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 3.960 10.560 4.180 ;
+        RECT 0.265 0.280 0.435 3.330 ;
+        RECT 1.045 1.790 1.215 3.960 ;
+        RECT 0.655 0.470 0.825 1.520 ;
+        RECT 1.045 0.110 1.215 1.070 ;
+        RECT 1.825 0.280 1.995 2.120 ;
+        RECT 2.605 1.790 2.775 3.330 ;
+        RECT 3.185 1.790 3.355 3.330 ;
+        RECT 3.575 1.190 3.745 2.490 ;
+        RECT 3.965 1.790 4.135 3.960 ;
+        RECT 4.355 1.190 4.525 2.120 ;
+        RECT 4.745 1.790 4.915 3.330 ;
+        RECT 5.195 1.190 5.365 2.860 ;
+        RECT 2.605 0.110 2.775 1.070 ;
+        RECT 3.185 0.280 3.355 1.070 ;
+        RECT 3.965 0.110 4.135 1.070 ;
+        RECT 4.745 0.280 4.915 1.070 ;
+        RECT 5.645 0.280 5.815 3.330 ;
+        RECT 6.035 1.190 6.205 2.120 ;
+        RECT 6.815 1.190 6.985 2.490 ;
+        RECT 7.205 1.790 7.375 3.960 ;
+        RECT 7.205 0.110 7.375 1.070 ;
+        RECT 7.985 0.280 8.155 2.490 ;
+        RECT 8.765 1.790 8.935 3.330 ;
+        RECT 9.345 1.790 9.515 3.960 ;
+        RECT 9.735 1.190 9.905 2.860 ;
+        RECT 8.765 0.110 8.935 1.070 ;
+        RECT 9.345 0.110 9.515 1.070 ;
+        RECT 0.000 -0.110 10.560 0.110 ;
+      LAYER met1 ;
+        RECT 3.125 3.030 4.975 3.260 ;
+        RECT 0.205 2.660 9.965 2.890 ;
+        RECT 3.515 2.290 8.995 2.520 ;
+        RECT 1.765 1.920 6.265 2.150 ;
+        RECT 3.125 0.810 4.975 1.040 ;
+        RECT 0.595 0.440 5.875 0.670 ;
+  END
+END ovtac_hv__cd2_1
 MACRO ovtac_hv__tap_1
   CLASS CORE WELLTAP ;
   FOREIGN ovtac_hv__tap_1 ;

@@ -20,6 +20,35 @@ primitive ovtac_hv__udp_c2 (Q, A, B);
     endtable
 endprimitive
 
+// three-input Muller C-element: Q goes to 1 when all are 1, to 0 when all are 0, holds otherwise
+primitive ovtac_hv__udp_c3 (Q, A, B, C);
+    output Q; reg Q;
+    input A, B, C;
+    table
+    //  A B C : Q : Q+
+        1 1 1 : ? : 1 ;
+        0 0 0 : ? : 0 ;
+        1 1 0 : ? : - ;
+        1 0 1 : ? : - ;
+        0 1 1 : ? : - ;
+        1 0 0 : ? : - ;
+        0 1 0 : ? : - ;
+        0 0 1 : ? : - ;
+        1 1 x : 1 : 1 ;
+        1 x 1 : 1 : 1 ;
+        x 1 1 : 1 : 1 ;
+        1 x x : 1 : 1 ;
+        x 1 x : 1 : 1 ;
+        x x 1 : 1 : 1 ;
+        0 0 x : 0 : 0 ;
+        0 x 0 : 0 : 0 ;
+        x 0 0 : 0 : 0 ;
+        0 x x : 0 : 0 ;
+        x 0 x : 0 : 0 ;
+        x x 0 : 0 : 0 ;
+    endtable
+endprimitive
+
 // C-element with active-low reset: RESET_B = 0 forces Q = 0 whatever A and B are
 primitive ovtac_hv__udp_c2r (Q, A, B, RESET_B);
     output Q; reg Q;
@@ -584,6 +613,73 @@ module ovtac_hv__c2r_2 (
         (A => Q) = 0;
         (B => Q) = 0;
         (RESET_B => Q) = 0;
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module ovtac_hv__c3_1 (
+    Q,
+    A,
+    B,
+    C
+`ifdef USE_POWER_PINS
+    ,
+    VPWR, VGND, VPB, VNB
+`endif
+);
+    output Q;
+    input  A;
+    input  B;
+    input  C;
+`ifdef USE_POWER_PINS
+    inout  VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    ovtac_hv__udp_c3 u0 (Q, A, B, C);
+    specify
+        (A => Q) = 0;
+        (B => Q) = 0;
+        (C => Q) = 0;
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module ovtac_hv__cd2_1 (
+    Q,
+    A0,
+    A1,
+    B0,
+    B1
+`ifdef USE_POWER_PINS
+    ,
+    VPWR, VGND, VPB, VNB
+`endif
+);
+    output Q;
+    input  A0;
+    input  A1;
+    input  B0;
+    input  B1;
+`ifdef USE_POWER_PINS
+    inout  VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    ovtac_hv__udp_c2 u0 (Q, A0 | A1, B0 | B1);
+    specify
+        (A0 => Q) = 0;
+        (A1 => Q) = 0;
+        (B0 => Q) = 0;
+        (B1 => Q) = 0;
     endspecify
 endmodule
 `endcelldefine

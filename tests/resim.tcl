@@ -11,7 +11,7 @@ proc pick {l} { return [lindex $l [expr {int(rand()*[llength $l])}]] }
 set s [ov_short $cell]
 set d [dict get $::OV_CELLS $s]
 set ins [ov_pins $d input]
-set pin [pick $ins]
+lassign [pick [ov_arcpairs $d]] pin out
 set table [pick {cell_rise cell_fall rise_transition fall_transition}]
 set drive [regsub {^.*_} $s ""]
 set S [char_slews]; set L [char_loads $drive]
@@ -22,7 +22,7 @@ set a [string first "cell ($cell)" $txt]
 if {$a < 0} { puts "RESIM $cell FAIL no cell $cell in $lib"; exit }
 set b [string first "    cell (" $txt [expr {$a+10}]]; if {$b < 0} { set b end }
 set ct [string range $txt $a $b]
-set k [string first "related_pin : \"$pin\"" $ct]
+set k [string first "related_pin : \"$pin\"" $ct [string first "pin ($out)" $ct]]
 set ct [string range $ct $k end]
 set re "$table \\(delay_x\\d+\\) \\{\\s*values \\((\[^)\]*)\\)"
 if {![regexp $re $ct -> vals]} { puts "RESIM $cell FAIL no $table for pin $pin"; exit }
@@ -32,16 +32,16 @@ set s0 [lindex $S $i]; set s1 [lindex $S [expr {$i+1}]]; set l0 [lindex $L $j]; 
 set sm [expr {($s0+$s1)/2.0}]; set lm [expr {($l0+$l1)/2.0}]
 set exp_pt [tv $i $j]
 set exp_mid [expr {([tv $i $j]+[tv [expr {$i+1}] $j]+[tv $i [expr {$j+1}]]+[tv [expr {$i+1}] [expr {$j+1}]])/4.0}]
-if {[info exists ::env(OV_RESIM_CHOICE)]} { puts "CHOICE $pin $table $i $j"; exit }
+if {[info exists ::env(OV_RESIM_CHOICE)]} { puts "CHOICE $pin $table $i $j $out"; exit }
 # simulate the two points with the characterization bench
 set env(OV_CHAR_SLEWS) [list $s0 $sm]; set env(OV_CHAR_LOADS) [list $l0 $lm]
 file mkdir $outdir
 if {[catch {exec tclsh $root/char/cellchar.tcl $pexdir $outdir $corner $cell 2>@1} msg]} { puts "RESIM $cell FAIL bench: $msg"; exit }
 set fh [open $outdir/$cell.$corner.char]; set ch [read $fh]; close $fh
-set tab [dict get $ch arcs $pin $table]
+set tab [dict get $ch arcs [ov_arckey $d $pin $out] $table]
 set got_pt [lindex $tab 0 0]; set got_mid [lindex $tab 1 1]
 set e1 [expr {abs($got_pt-$exp_pt)/$got_pt}]; set e2 [expr {abs($got_mid-$exp_mid)/$got_mid}]
 set msg [format "%s %s->%s slew %.3g load %.3g: sim %.4f lib %.4f (%.1f %%); midway slew %.3g load %.3g: sim %.4f lib %.4f (%.1f %%)" \
-    $table $pin [lindex [ov_pins $d output] 0] \
+    $table $pin $out \
     $s0 $l0 $got_pt $exp_pt [expr {$e1*100}] $sm $lm $got_mid $exp_mid [expr {$e2*100}]]
 puts "RESIM $cell [expr {$e1 <= 0.10 && $e2 <= 0.10 ? "PASS" : "FAIL"}] $msg"

@@ -19,12 +19,13 @@ proc draw {idx} {
 }
 set fh [open $lib]; set LIB [read $fh]; close $fh
 # the values of one table of one arc, as rows (slew) of columns (load)
-proc libtable {cell pin table} {
+proc libtable {cell key table} {
+    lassign [split $key >] pin out
     set a [string first "cell ($cell)" $::LIB]
     if {$a < 0} { return "" }
     set b [string first "    cell (" $::LIB [expr {$a+10}]]; if {$b < 0} { set b end }
     set ct [string range $::LIB $a $b]
-    set k [string first "related_pin : \"$pin\"" $ct]
+    set k [string first "related_pin : \"$pin\"" $ct [expr {$out eq "" ? 0 : [string first "pin ($out)" $ct]}]]
     if {$k < 0} { return "" }
     set ct [string range $ct $k end]
     set re [string map [list T $table O [format %c 123]] {T \(delay_x\d+\) \O\s*values \(([^)]*)\)}]
@@ -49,7 +50,7 @@ for {set k 0} {$k < $n} {incr k} {
     set c [pick $pool]
     set d [dict get $::OV_CELLS [ov_short $c]]
     set drive [regsub {^.*_} [ov_short $c] ""]
-    lappend P($c) [list [pick [ov_pins $d input]] [pick {cell_rise cell_fall rise_transition fall_transition}] \
+    lappend P($c) [list [ov_arckey $d {*}[pick [ov_arcpairs $d]]] [pick {cell_rise cell_fall rise_transition fall_transition}] \
         [draw [char_slews]] [draw [char_loads $drive]]]
 }
 file mkdir $outdir

@@ -6,7 +6,7 @@ B=$PWD/build; T=$B/test
 SEED=${SEED:-$(date +%s)}
 RANDOM=$SEED
 NP=$(nproc)
-MAGIC="magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
+MAGIC="setarch $(uname -m) -R magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 # ngspice evaluates devices with OpenMP; with busy-waiting threads, several ngspice processes on
 # 2 cores ran 20 times slower (measured). Passive waiting keeps them at full speed.

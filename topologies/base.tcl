@@ -93,15 +93,5 @@ proc topo_cd2 {drive} {
                 [N MNB0 bn B0 VGND] [N MNB1 bn B1 VGND] [P MPB0 mb B0 VPWR] [P MPB1 bn B1 mb]]
     return [concat $d [topo_c2x an bn qi n0 k] [topo_inverter F_ n0 qi 1] [topo_inverter O_ qi Q $drive]]
 }
-# ENC14: dual-rail A, B to 1-of-4, four C2 (core + output inverter): E0 = C(A0,B0), E1 = C(A0,B1),
-# E2 = C(A1,B0), E3 = C(A1,B1)
-proc topo_enc14 {drive} {
-    set d {}
-    foreach {e a b} {0 A0 B0 1 A0 B1 2 A1 B0 3 A1 B1} {
-        set d [concat $d [topo_c2x $a $b E$e m$e c$e] [topo_inverter O${e}_ m$e E$e $drive]]
-    }
-    return $d
-}
-
 # cell base name -> topology proc
-set ::OV_TOPO {c3 topo_c3 cd2 topo_cd2 enc14 topo_enc14 inv topo_inv buf topo_buf or2 topo_or2 ao21 topo_ao21 ao22 topo_ao22 c2 topo_c2 c2r topo_c2r tiehi topo_tiehi tielo topo_tielo tap topo_none fill topo_none}
+set ::OV_TOPO {c3 topo_c3 cd2 topo_cd2 inv topo_inv buf topo_buf or2 topo_or2 ao21 topo_ao21 ao22 topo_ao22 c2 topo_c2 c2r topo_c2r tiehi topo_tiehi tielo topo_tielo tap topo_none fill topo_none}

@@ -3,10 +3,13 @@
 //    into dual-rail sum s and carry c;
 //  - a WCHB output register: one C2R per rail, acknowledged by the (inverted) output ack;
 //  - completion: per-pair OR-like merges and a C2, buffered back as the input acknowledges;
-//  - a three-stage Muller ring of C2R and inverters (a free-running handshake loop).
-module allcells (a_t, a_f, b_t, b_f, rst_n, ack_in, s_t, s_f, c_t, c_f, ack_a, ack_b, done, ring);
+//  - a three-stage Muller ring of C2R and inverters (a free-running handshake loop);
+//  - Release 2: the completion of (a, b) (CD2) and a C3 joining it with the half adder's
+//    completion and the output acknowledge.
+module allcells (a_t, a_f, b_t, b_f, rst_n, ack_in, s_t, s_f, c_t, c_f, ack_a, ack_b, done, ring, enc_done);
   input a_t, a_f, b_t, b_f, rst_n, ack_in;
-  output s_t, s_f, c_t, c_f, ack_a, ack_b, done, ring;
+  output s_t, s_f, c_t, c_f, ack_a, ack_b, done, ring, enc_done;
+  wire cde;
   wire hi, lo, m11, m10, m01, m00, st0, sf0, ct0, cf0, cf1, ackn;
   wire ds, dc, dn, dn_b, r0, r1, r2, n0, n1, n2;
 
@@ -45,4 +48,7 @@ module allcells (a_t, a_f, b_t, b_f, rst_n, ack_in, s_t, s_f, c_t, c_f, ack_a, a
   ovtac_hv__inv_1  u_n1 (.A(r1), .Y(n1));
   ovtac_hv__inv_1  u_n2 (.A(r2), .Y(n2));
   ovtac_hv__buf_2  u_ring (.A(r1), .X(ring));
+
+  ovtac_hv__cd2_1   u_cde (.A0(a_f), .A1(a_t), .B0(b_f), .B1(b_t), .Q(cde));
+  ovtac_hv__c3_1    u_c3  (.A(cde), .B(dn), .C(ack_in), .Q(enc_done));
 endmodule

@@ -14,9 +14,10 @@ set ntap 0
 foreach row [$block getRows] {
     set bb [$row getBBox]
     set x0 [$bb xMin]; set x1 [$bb xMax]; set y [$bb yMin]
-    set xs {}
-    for {set x $x0} {$x + $tw + 2 * $sw <= $x1 - $tw} {incr x $pitch} { lappend xs $x }
-    lappend xs [expr {$x1 - $tw}]
+    # n equal steps from the first tap to the last, on the site grid: each at most pitch
+    set span [expr {($x1 - $tw - $x0) / $sw}]
+    set n [expr {max(1, ($span + $pitch / $sw - 1) / ($pitch / $sw))}]
+    set xs [lmap i [lsearch -all [lrepeat [expr {$n + 1}] 0] 0] { expr {$x0 + ($i * $span / $n) * $sw} }]
     foreach x $xs {
         set inst [odb::dbInst_create $block $master "TAP_[incr ntap]"]
         $inst setOrient [$row getOrient]

@@ -3,10 +3,11 @@
 # copy of the tt Liberty; the re-simulation must fail on that arc
 source "$(dirname "$0")/common.sh"
 c=$(pick "${INS[@]}"); sd=$RANDOM; k=tt_025C_3v30
-read -r _ pin table i j <<< "$(OV_RESIM_CHOICE=1 tclsh tests/resim.tcl lib/ovtac_hv__$k.lib $B/ext $D/resim $k $c $sd)"
+read -r _ pin table i j out <<< "$(OV_RESIM_CHOICE=1 tclsh tests/resim.tcl lib/ovtac_hv__$k.lib $B/ext $D/resim $k $c $sd)"
 tclsh > $D/halve.log 2>&1 <<TCL
 set fh [open lib/ovtac_hv__$k.lib]; set txt [read \$fh]; close \$fh
 set a [string first "cell ($c)" \$txt]
+set a [string first "pin ($out)" \$txt \$a]
 set a [string first "related_pin : \"$pin\"" \$txt \$a]
 set a [string first "$table (" \$txt \$a]
 set a [string first "values (" \$txt \$a]

@@ -15,6 +15,15 @@ make         # build every cell and view into build/ (tools on PATH, kit under $
 make test    # rebuild, then every check; the last line is "N passed, N failed"
 ```
 
+Nothing beside the clone is needed: the kit's published hvl figures the README, datasheets and
+`make compare` print are a committed fixture (`tests/fixtures/hvl_reference.csv`, source named in
+`tests/fixtures/README.md`). The kit's hvl GDS (the XOR check, `make compare`) is taken from
+`$PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hvl/gds` when the PDK has it, else from
+`$SHARED/reference/hvl/gds` (`SHARED` defaults to `../shared`); where neither exists `make test`
+fails on one line saying where it looked (the XOR against `sky130_fd_sc_hd` always runs). A Tcl
+error in any view writer is one `ERROR:` line naming the script (`gen/run.tcl`); every view is
+written to a temporary name and renamed.
+
 Also: `make cell CELL=ovtac_hv__inv_2` builds one cell; `make lib` copies the regenerated views
 (`lib/ovtac_hv.lef .cdl .v`, `lib/ovtac_hv_tech.tlef`, `docs/template.md`, this README's tables) over the committed ones;
 `make block VERILOG=<netlist.v> TOP=<module> [SDC=<file>]` places and routes your gate-level
@@ -136,6 +145,8 @@ Widths are measured from the generated LEF; the kit's are from `tests/fixtures/h
 | `ovtac_hv__c2_4` | Q = C(A, B) | 16 | 7.680 | 31.258 | — | — |
 | `ovtac_hv__c2r_1` | Q = C(A, B), RESET_B | 14 | 6.720 | 27.350 | — | — |
 | `ovtac_hv__c2r_2` | Q = C(A, B), RESET_B | 16 | 7.680 | 31.258 | — | — |
+| `ovtac_hv__c3_1` | Q = C(A, B, C) | 15 | 7.200 | 29.304 | — | — |
+| `ovtac_hv__cd2_1` | Q = C(A0 \| A1, B0 \| B1) | 22 | 10.560 | 42.979 | — | — |
 | `ovtac_hv__tap_1` | tap | 2 | 0.960 | 3.907 | (tapvpwrvgnd_1 not in hvl) | — |
 | `ovtac_hv__fill_1` | fill | 1 | 0.480 | 1.954 | fill_1 | 0.48 |
 | `ovtac_hv__fill_2` | fill | 2 | 0.960 | 3.907 | fill_2 | 0.96 |
@@ -179,6 +190,23 @@ over the 50 mV mark) and a one-finger keeper on the other device's gate; the kit
   18 sites (35.2 µm²).
 - C2R = C2 with RESET_B: an nfet in series with the whole pull-down network and a pfet from VPWR
   to the internal node; RESET_B = 0 forces Q = 0 whatever A and B are. 14 sites (c2r_1).
+- C3 = the three-input C-element in the same form: n0 = !(A·B·C + Q·(A+B+C)), three devices in
+  series for A·B·C, one Q-gated device per network, the output inverter; 15 sites.
+- CD2 = completion of two dual-rail pairs, Q = C(A0|A1, B0|B1): a NOR2 per pair, the C2 core on
+  the two NOR outputs, whose feedback inverter holds C(an, bn) = !Q, and the output inverter
+  (22 sites; an or2_1 per pair and a c2_1 take 26).
+- ENC14 (dual-rail A, B to 1-of-4: four C2 in one row, 45 sites, LVS clean, every function
+  vector passing) and EOFA (the early-output full adder, eofa_1/eofa_2: 64/77 sites, LVS clean)
+  are drawn, on branch `eofa`, but not in the library yet (`docs/unmet.md`). ENC14's 7 × 7
+  characterization on its R+C extraction took 17 min per corner (8 arcs, each on its own copy of the
+  48-device cell), too much for the 2-core CI; EOFA is wider (30.7 µm) than the gap between the
+  block's tap columns, which LU.2/LU.3 (every diffusion within 15 µm of a tap) keep at most 30 µm.
+- A cell's function (`gen/cells.tcl`) is one or more statements `NAME = EXPR` separated by `;`,
+  with `C(…)` for a C-element (`gen/logic.tcl`); the Verilog, the Liberty (functions, one
+  statetable for all C outputs), the characterization's arcs and the function checks' expected
+  values are all read from it. Arcs of a cell that holds state are found on this logic model: the
+  other inputs rise before the switching input, fall (only) after it switched the output, and its
+  fall switches it back. Cells of several outputs name an arc `<input>><output>`.
 - In Verilog the C-elements are user-defined primitives (`ovtac_hv__udp_c2`, `ovtac_hv__udp_c2r`)
   with `?` and `-` rows; reset dominates.
 
@@ -261,7 +289,8 @@ the named check fails with a message naming the rule, net, pin or arc:
 | `block_lvs` | one input of one instance of the routed allcells netlist moved to another net | block LVS |
 | `block_drc` | a met1 square 0.07 µm from a rail in the merged allcells GDS | kit KLayout deck, `m1.2` |
 | `liberty_interp` | every timing table of one cell 7 % slow, in a copy of the tt Liberty | random-point re-simulation (`tests/resim_random.tcl`), naming the points |
-| `unmet_row` | the `c2_1 delay tt` row removed from a copy of `docs/unmet.md` | the unmet-list check (`tests/unmet_check.sh`), naming the figure |
+| `unmet_row` | c2_1's tt delay set over its target in a copy of the measurements, no row for it in a copy of `docs/unmet.md` | the unmet-list check (`tests/unmet_check.sh`), naming the figure |
+| `usage_snippet` | one path in one of the README's "Using the library" blocks made stale | that tool's usage check (`tests/usage.sh`), the other four still passing |
 | `ndiff_well` | the n-diffusion of a cell moved 0.1 µm towards the n-well | `sky130A.lydrc` between taps, `hvdifftap.18` |
 | `hv_rules` | five copies: HVNTM cut to 0.1 above the n-diffusion, HVNTM 0.1 from the p-diffusion, HVNTM 0.1 from a tap's p-tap, HVNTM outside HVI, a low-voltage n-well 0.5 from HVI | `tests/hv_rules.drc`, naming hvntm.3, .5, .6a, .10 and hvi.5 |
 
@@ -293,6 +322,27 @@ the two rows' HVNTM meeting corner to corner at their shared VGND edge (hvntm.1/
 widened to hvntm.1 (0.7 µm) past its edges, over its neighbours' HVNTM or 0.11 into a tap, whose
 p-tap lies 0.33 from its edges (0.22 from that HVNTM: hvntm.6a asks 0.185).
 
+`make block` needs only its netlist: an empty `VERILOG`, `TOP` or `SDC` stops with one line
+saying what to give; the report names the constraints file it used; the placement density is the
+platform's 0.85, raised where a small block's cells need more (no GPL-0302 warning); a run that
+stops early leaves no `build/blocks/<top>.tmp/`.
+
+### Using the platform in OpenROAD-flow-scripts
+
+`platform/ovtac_hv/` works in ORFS as shipped. Build the cell GDS with `make` first. Then, in your
+design's `config.mk`, set `PLATFORM = ovtac_hv`, `DESIGN_NAME`, `VERILOG_FILES`, `SDC_FILE` and
+`CORE_UTILIZATION`, and run
+`make -f $FLOW_HOME/Makefile PLATFORM_DIR=<repo>/platform/ovtac_hv DESIGN_CONFIG=<abs>/config.mk WORK_HOME=<out>`.
+The platform finds everything from its own location: views in `lib/`, per-cell GDS in `build/gds/`
+(or `OVTAC_GDS_DIR=`), the tables in `tech/`. From the PDK it takes the KLayout tech and layer
+map, the OpenRCX rules (`RCX_RULES`) and the DRC deck `sky130A_mr.drc` (through `drc.drc`, for
+`make drc`). Taps are placed by the platform's `tapcell.tcl` in aligned columns. The library has no
+flip-flops, so RTL must be combinational, and ORFS's `make lvs` is not supported: `tests/orfs.sh`
+(in `make test`) takes `tests/cases/orfs_add4.v` from RTL to GDS through ORFS and checks the GDS
+with Magic, both KLayout decks, `hv_rules.drc` and netgen.
+
+### Mapping RTL with `make block`
+
 Combinational logic written as RTL can be mapped onto the library first, as `make test` does:
 
 ```
@@ -301,7 +351,8 @@ yosys -p "read_verilog my.v; synth -top my -flatten; abc -liberty lib/ovtac_hv__
 make block VERILOG=my_net.v TOP=my
 ```
 
-C-elements are not inferred from RTL: instantiate `ovtac_hv__c2_*` / `c2r_*` by name.
+C-elements are not inferred from RTL: instantiate `ovtac_hv__c2_*`, `c2r_*`, `c3_1`, `cd2_1` by
+name.
 
 The SPEF is OpenROAD's estimate on the global routes with the layer RC of `tech/layers.tcl`
 (`estimate_parasitics -global_routing`): `extract_parasitics -lef_rc` aborts in this OpenROAD

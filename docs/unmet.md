@@ -15,3 +15,6 @@ extraction of both, 0.1 ns input, 10 fF, worst arc).
 | ao22_1 delay against a22o_1 | ≤ 1.00× | 1.01× (tt 0.3689 / 0.3652 ns, ss 0.5492 / 0.5427 ns) | `make compare` | ao22_1 |
 | ao22_1 energy against a22o_1 | ≤ 1.00× | 1.002× tt (0.3032 / 0.3025 pJ), 1.004× ss | `make compare` | ao22_1 |
 | inv_4 delay against inv_4, tt | ≤ 1.00× | 1.003× (0.08427 / 0.08398 ns) | `make compare` | inv_4 |
+| enc14_1 area against 4 × c2_1 | ≤ 0.85× | 0.94× (45 / 48 sites, 87.9 / 93.8 µm²), and not in the library yet: its 7 × 7 characterization took 17 min per corner, too long for the 2-core CI | LEF size of the layout on branch `eofa` | enc14_1, issue 12 |
+| eofa_1 area against the Release 1 gate list (170 µm²) | ≤ 0.75× | not in the library: the one-row layout (branch `eofa`, LVS clean) is 64 sites, 125.0 µm² (0.74×), but wider than the block's tap pitch (≤ 30 µm, LU.2/LU.3) | LEF size | eofa_1, issue 12 |
+| eofa_1 / eofa_2 delay E→SUM, E→COUT (fall), CIN→SUM against the Release 1 composition | faster on each, tt and ss | not measured (not in the library) | — | eofa_1, eofa_2, issue 12 |
