@@ -265,6 +265,83 @@ the named check fails with a message naming the rule, net, pin or arc:
 | `ndiff_well` | the n-diffusion of a cell moved 0.1 µm towards the n-well | `sky130A.lydrc` between taps, `hvdifftap.18` |
 | `hv_rules` | five copies: HVNTM cut to 0.1 above the n-diffusion, HVNTM 0.1 from the p-diffusion, HVNTM 0.1 from a tap's p-tap, HVNTM outside HVI, a low-voltage n-well 0.5 from HVI | `tests/hv_rules.drc`, naming hvntm.3, .5, .6a, .10 and hvi.5 |
 
+## Using the library
+
+The lines below load the committed views, from the repository root (the per-cell `.mag` are in
+`build/mag/` after `make`). `tests/usage.sh` runs each block as written on
+`tests/cases/usage_top.v` (inv_1 and or2_1 into c2_1 and c2r_1, c2_1 through buf_2) or
+`tests/cases/usage_rtl.v`, so they cannot go stale; put your own files in their place.
+
+OpenROAD (`openroad -exit usage.tcl`):
+<!-- usage:openroad -->
+```tcl
+read_lef -tech lib/ovtac_hv_tech.tlef
+read_lef -library lib/ovtac_hv.lef
+read_liberty lib/ovtac_hv__tt_025C_3v30.lib
+read_verilog tests/cases/usage_top.v
+link_design usage_top
+```
+
+OpenSTA (`sta -exit usage.tcl`), all three corners; `report_checks` reports the worst (ss):
+<!-- usage:opensta -->
+```tcl
+define_corners tt ss ff
+read_liberty -corner tt lib/ovtac_hv__tt_025C_3v30.lib
+read_liberty -corner ss lib/ovtac_hv__ss_125C_3v00.lib
+read_liberty -corner ff lib/ovtac_hv__ff_n40C_3v60.lib
+read_verilog tests/cases/usage_top.v
+link_design usage_top
+create_clock -name vclk -period 10
+set_input_delay 0 -clock vclk [all_inputs]
+set_output_delay 0 -clock vclk [all_outputs]
+report_checks -from [get_ports a] -to [get_ports q]
+```
+
+Yosys (`yosys -s usage.ys`). The library has no flip-flops, so no `dfflibmap`. C-elements are
+never inferred from RTL: instantiate `ovtac_hv__c2_*` / `ovtac_hv__c2r_*` by name (`read_liberty
+-lib` makes them black boxes that `synth` and `abc` keep).
+<!-- usage:yosys -->
+```
+read_liberty -lib lib/ovtac_hv__tt_025C_3v30.lib
+read_verilog tests/cases/usage_rtl.v
+synth -top usage_rtl -flatten
+abc -liberty lib/ovtac_hv__tt_025C_3v30.lib
+opt_clean
+hilomap -hicell ovtac_hv__tiehi_1 HI -locell ovtac_hv__tielo_1 LO
+stat -liberty lib/ovtac_hv__tt_025C_3v30.lib
+write_verilog -noattr usage_rtl_net.v
+```
+
+Icarus Verilog: the models need no define and no `-g` flag; `-gspecify` keeps their specify paths
+(zero delay, for SDF annotation), `-DUSE_POWER_PINS` gives every cell VPWR/VGND/VPB/VNB ports as in
+the kit. The C-elements are the UDPs `ovtac_hv__udp_c2` and `ovtac_hv__udp_c2r` in the same file.
+<!-- usage:icarus -->
+```sh
+iverilog -Wall -gspecify -o usage_tb.vvp lib/ovtac_hv.v tests/cases/usage_top.v tests/cases/usage_tb.v
+vvp -n usage_tb.vvp
+```
+
+Magic (`magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc usage.tcl`):
+a new cell with tap_1, inv_1, c2_1 and tap_1 abutted as subcells, checked with `drc(full)`:
+<!-- usage:magic -->
+```tcl
+addpath build/mag
+load usage_row -silent
+set x 0
+foreach c {ovtac_hv__tap_1 ovtac_hv__inv_1 ovtac_hv__c2_1 ovtac_hv__tap_1} {
+    load $c -silent; set w [lindex [property FIXED_BBOX] 2]; load usage_row -silent
+    box ${x}i 0 ${x}i 0
+    getcell $c child 0 0 parent ${x}i 0
+    incr x $w
+}
+drc style drc(full)
+select top cell
+drc check; drc catchup
+puts "usage_row: [drc list count total] DRC errors"
+save usage_row
+quit -noprompt
+```
+
 ## Blocks: OpenROAD platform and `make block`
 
 `platform/ovtac_hv/` is laid out like an OpenROAD-flow-scripts platform and written for this
