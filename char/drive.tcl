@@ -15,6 +15,8 @@ set VEC {
     ao22 {{0 0 0 0} {0 0 1 1}}
     c2   {{0 0} {1 1}}
     c2r  {{0 0 1} {1 1 1}}
+    c3   {{0 0 0} {1 1 1}}
+    cd2  {{0 0 0 0} {1 0 1 0}}
 }
 set lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 set VDD 3.3

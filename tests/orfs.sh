@@ -24,7 +24,7 @@ ls "$B"/gds/*.gds > /dev/null 2>&1 || { rec orfs_flow FAIL "no cell GDS in $B/gd
 P=$root/platform/ovtac_hv
 cfg=$root/tests/cases/$d/config.mk
 # the documented call: ORFS's Makefile, the platform folder and the design config by absolute path
-orfs() { ( cd "$W" && make -f "$FLOW_HOME/Makefile" PLATFORM_DIR="$P" DESIGN_CONFIG="$cfg" WORK_HOME="$W" \
+orfs() { ( cd "$W" && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u MAKEOVERRIDES make -f "$FLOW_HOME/Makefile" PLATFORM_DIR="$P" DESIGN_CONFIG="$cfg" WORK_HOME="$W" \
     OVTAC_GDS_DIR="$B/gds" "$@" ); }
 R=$W/results/ovtac_hv/$d/base; L=$W/logs/ovtac_hv/$d/base; RP=$W/reports/ovtac_hv/$d/base
 T0=$(date +%s)
