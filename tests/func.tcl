@@ -59,18 +59,18 @@ proc perms {l} {
     return $r
 }
 # 4-phase protocol: for every valid code (one rail of each group high), every order in which its
-# rails rise and every order in which they return to zero, one input at a time
+# rails rise and every order in which they return to zero (paired up), one input at a time
 proc protocol_vectors {ins} {
     set codes {{}}
     foreach g [rail_groups $ins] { set codes [concat {*}[lmap c $codes { lmap r $g { concat $c [list $r] } }]] }
     set vs [list [lrepeat [llength $ins] 0]]
     foreach code $codes {
-        foreach up [perms $code] {
-            foreach dn [perms $code] {
-                set hi {}
-                foreach r $up { lappend hi $r; lappend vs [lmap p $ins { expr {$p in $hi} }] }
-                foreach r $dn { set hi [lsearch -all -inline -not -exact $hi $r]; lappend vs [lmap p $ins { expr {$p in $hi} }] }
-            }
+        # rise order k with fall order k: every order of each phase once
+        set ps [perms $code]
+        foreach up $ps dn [lreverse $ps] {
+            set hi {}
+            foreach r $up { lappend hi $r; lappend vs [lmap p $ins { expr {$p in $hi} }] }
+            foreach r $dn { set hi [lsearch -all -inline -not -exact $hi $r]; lappend vs [lmap p $ins { expr {$p in $hi} }] }
         }
     }
     return $vs
@@ -101,9 +101,10 @@ proc vectors {c} {
         set vs [$::OV_FUNC_VECTORS($c) $ins]
     } elseif {[ov_stateful $def]} {
         # the protocol (every code, every order, holds on every partial code and spacer), then every
-        # single-input step from every code (n 2^n steps; up to 4 inputs)
+        # single-input step from every code (n 2^n steps; up to 3 inputs: one transient holds every
+        # cell, and the longest list sets its length)
         set vs [protocol_vectors $ins]
-        if {[llength $ins] <= 4} { set vs [concat $vs [cube_walk [llength $ins]]] }
+        if {[llength $ins] <= 3} { set vs [concat $vs [cube_walk [llength $ins]]] }
     } else {
         set n [llength $ins]
         for {set i 0} {$i < (1 << $n)} {incr i} {

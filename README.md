@@ -327,7 +327,7 @@ report_checks -from [get_ports a] -to [get_ports q]
 ```
 
 Yosys (`yosys -s usage.ys`). The library has no flip-flops, so no `dfflibmap`. C-elements are
-never inferred from RTL: instantiate `ovtac_hv__c2_*` / `ovtac_hv__c2r_*` by name (`read_liberty
+never inferred from RTL: instantiate `ovtac_hv__c2_*`, `c2r_*`, `c3_1`, `cd2_1` by name (`read_liberty
 -lib` makes them black boxes that `synth` and `abc` keep).
 <!-- usage:yosys -->
 ```
@@ -343,7 +343,8 @@ write_verilog -noattr usage_rtl_net.v
 
 Icarus Verilog: the models need no define and no `-g` flag; `-gspecify` keeps their specify paths
 (zero delay, for SDF annotation), `-DUSE_POWER_PINS` gives every cell VPWR/VGND/VPB/VNB ports as in
-the kit. The C-elements are the UDPs `ovtac_hv__udp_c2` and `ovtac_hv__udp_c2r` in the same file.
+the kit. The C-elements are the UDPs `ovtac_hv__udp_c2`, `ovtac_hv__udp_c2r` and `ovtac_hv__udp_c3` in the
+same file.
 <!-- usage:icarus -->
 ```sh
 iverilog -Wall -gspecify -o usage_tb.vvp lib/ovtac_hv.v tests/cases/usage_top.v tests/cases/usage_tb.v
