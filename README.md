@@ -479,7 +479,14 @@ arc per cell (seeded, printed) is re-simulated at a table point and midway and m
 (`tests/resim_random.tcl`: ten cells drawn, then pin, table and a (slew, load) anywhere inside the
 table) are re-simulated from the R+C extraction and must each land within 5 % of the Liberty's
 bilinear interpolation; the report is printed into `build/test/resim_random.txt` and the
-committed `docs/resim_random.txt` is from the run of `make test` on this commit. A copy with one
+committed `docs/resim_random.txt` is the same check with seed 4242 on this commit's Liberty:
+149 of 150 points within 5 %, one at 5.34 % (inv_4 A→Y fall delay at ff, 0.874 ns input, 5 fF:
+27.5 ps simulated, 26.1 ps interpolated). There the fall delay of a strong cell shrinks towards
+3 ps at the slowest input and lightest load and bends in both indices; a finer scan of inv_4 at ff
+gave 7.0 % at worst between the index points 0.6 / 1.0 ns and 2 / 8 fF, 2.7–2.9 % with one more
+index in each (0.8 ns; 3.5 or 5 fF). Dropping any present index instead (0.05 ns, or 5 × drive fF)
+costs up to 17 % and 4.9 % elsewhere, so 7 × 7 does not reach 5 % everywhere: a row in
+`docs/unmet.md`, and a `make test` whose seed draws that corner fails. A copy with one
 cell's timing tables 7 % slow must fail it (`tests/damage/liberty_interp.sh`).
 
 ### Against the kit, same bench (`make compare`)
