@@ -484,7 +484,7 @@ committed `docs/resim_random.txt` is the same check with seed 4242 on this commi
 27.5 ps simulated, 26.1 ps interpolated). There the fall delay of a strong cell shrinks towards
 3 ps at the slowest input and lightest load and bends in both indices; a finer scan of inv_4 at ff
 gave 7.0 % at worst between the index points 0.6 / 1.0 ns and 2 / 8 fF, 2.7–2.9 % with one more
-index in each (0.8 ns; 3.5 or 5 fF). Dropping any present index instead (0.05 ns, or 5 × drive fF)
+index in each (0.8 ns; 3.5 or 5 fF). Dropping any present index instead (0.05 ns, or 20 fF × drive)
 costs up to 17 % and 4.9 % elsewhere, so 7 × 7 does not reach 5 % everywhere: a row in
 `docs/unmet.md`, and a `make test` whose seed draws that corner fails. A copy with one
 cell's timing tables 7 % slow must fail it (`tests/damage/liberty_interp.sh`).
