@@ -29,13 +29,19 @@ Also: `make cell CELL=ovtac_hv__inv_2` builds one cell; `make lib` copies the re
 `make block VERILOG=<netlist.v> TOP=<module> [SDC=<file>]` places and routes your gate-level
 netlist with the library and checks the result (see "Blocks" below).
 `.ci/run` runs `make test`. `make test` rebuilds everything from source (it starts from an
-empty `build/`), so it does not depend on a previous `make`. Measured on a clean clone limited to
-2 cores (`CI=true taskset -c 0,1 bash .ci/run`, commit 798b459, nothing else running): 28 min 9 s
-in all, of which the build stage (all cells, all views, characterization of 19 cells on their R+C
-extraction at three corners, 7 × 7 tables) took 1045 s, the Liberty checks (OpenSTA, seeded and
-150 random re-simulations) 248 s and the block stage 130 s; 307 checks passed, 0 failed. Before
-the R+C 7 × 7 characterization (commit 3fc0597, C-only 5 × 5) it was 16 min 45 s with a 761 s
-build stage. A table of checks × cells and each stage's wall time are printed.
+empty `build/`, whose first stage is `make`), so it does not depend on a previous `make`. Measured
+on the code of commit 2f56130 (later commits change only text):
+
+| | 2 cores: fresh clone, `CI=true taskset -c 0,1 bash .ci/run`, nothing else running | 8 cores: clean copy, `make test` |
+|---|---|---|
+| `make` (26 cells, every view, 21 cells characterized on their R+C extraction at three corners, 7 × 7) | 1228 s | 389 s |
+| `make test` in all | 2135 s (35 min 35 s): 396 passed, 0 failed | 1123 s (18 min 43 s): 396 passed, 0 failed |
+
+The largest other stages on 2 cores: the Liberty checks (OpenSTA, seeded and 150 random
+re-simulations) 338 s, the allcells block 156 s, per-cell DRC/LVS 107 s, the ORFS run 77 s, the
+damage cases 61 s. A clone with nothing beside it ran `make` in 7 min 56 s on 6 cores and
+regenerated every committed view byte for byte. A table of checks × cells and each stage's wall
+time are printed.
 
 ## Where things are
 
