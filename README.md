@@ -444,14 +444,16 @@ build (26Q2) without an RCX rules file, and the kit ships none for this stack.
 
 `blocks/allcells/allcells.v` instantiates every logic cell at every drive in dual-rail stages: a
 DIMS half adder (four C2 minterms, OR2/AO21/AO22 merges), a WCHB register of C2R per rail,
-completion detection, and a three-stage C2R/inverter Muller ring. The ring is a real loop; OpenSTA
-breaks it itself (no `set_disable_timing` in the SDC) and the C-elements' own feedback is inside the
-cell (statetable). Its report, from `make lib` on this commit, is `blocks/allcells/report.txt`: 30 logic cells and 14
-taps on an 834 µm² core, utilisation 81.0 % with taps (74.5 % for the netlist's cells alone),
-742.7 µm of signal wire, taps at most 28.32 µm apart, 0 detailed-routing violations, no OpenROAD
-warning, 0 errors from Magic `drc(full)`, the kit KLayout deck, `sky130A.lydrc` and
-`tests/hv_rules.drc` on the merged GDS, LVS match with no property error, worst slack 7.111 ns (tt)
-and 5.859 ns (ss) against the 10 ns virtual clock; netlist to checked GDS in 22 s on 8 cores (18 s
+completion detection, a three-stage C2R/inverter Muller ring, and (Release 2) a CD2 over the
+dual-rail inputs joined by a C3 with the half adder's completion and the output acknowledge. The
+ring is a real loop; OpenSTA breaks it itself (no `set_disable_timing` in the SDC) and the
+C-elements' own feedback is inside the cell (statetable). Its report, from `make lib` on this
+commit, is `blocks/allcells/report.txt`: 32 logic cells and 21 taps on a 903 µm² core, utilisation
+83.3 % with taps (74.2 % for the netlist's cells alone), placement density 0.88, 815.5 µm of signal
+wire, taps at most 15.36 µm apart (equal steps: the row needs two), 0 detailed-routing violations,
+no OpenROAD warning, 0 errors from Magic `drc(full)`, the kit KLayout deck, `sky130A.lydrc` and
+`tests/hv_rules.drc` on the merged GDS, LVS match with no property error, worst slack 7.043 ns (tt)
+and 5.773 ns (ss) against the 10 ns virtual clock; netlist to checked GDS in 26 s on 8 cores (25 s
 in the 2-core CI run). `make test` also routes
 `tests/cases/allcells_x6.v` (six copies, 180 instances, 4982 µm² core): 0 violations, the four DRC runs
 and LVS clean; and a 4-bit adder synthesized from RTL by Yosys/ABC onto the tt Liberty
