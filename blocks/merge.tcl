@@ -15,27 +15,7 @@ select top cell
 expand
 gds write $outdir/$top.gds.tmp
 file rename -force $outdir/$top.gds.tmp $outdir/$top.gds
-# extraction for LVS (before DRC: switching to the drc(full) style left the nfets out of
-# the extraction in Magic 8.3.629)
-set here [pwd]
-cd $outdir
-extract no all
-extract do local
-extract all
-ext2spice lvs
-ext2spice -o $top.lvs.spice
-cd $here
-# DRC of the whole block, full style
-drc style drc(full)
-drc check
-drc catchup
-set n 0; set why {}
-foreach {msg boxes} [drc listall why] {
-    incr n [llength $boxes]
-    lappend why "  [llength $boxes] x $msg"
-}
-set fh [open $outdir/magic_drc.rpt w]
-puts $fh "$n errors"
-foreach l $why { puts $fh $l }
-close $fh
+# extraction for LVS, then drc(full) of the whole block
+source [file join [file dirname [file normalize [info script]]] check.tcl]
+ov_block_check $top $outdir
 quit -noprompt

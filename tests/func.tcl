@@ -14,24 +14,9 @@ set TR 0.1       ;# input transition, ns
 set LOAD 10f     ;# output load
 set vfile [expr {[info exists ::env(OV_VERILOG)] ? $::env(OV_VERILOG) : "$root/lib/ovtac_hv.v"}]
 
-# Eulerian circuit over every single-input transition of (A,B): from each code, A flips and B
-# flips (8 edges, holds included). Both inputs changing at once is a race for a C-element (the
-# result depends on which crosses its threshold first) and is not a valid handshake step.
-proc pair_walk {} {
-    foreach a {00 01 10 11} {
-        set out($a) [list [expr {[string index $a 0] ? 0 : 1}][string index $a 1] [string index $a 0][expr {[string index $a 1] ? 0 : 1}]]
-    }
-    set stack {00}; set walk {}
-    while {[llength $stack]} {
-        set v [lindex $stack end]
-        if {[llength $out($v)]} {
-            set n [lindex $out($v) 0]; set out($v) [lrange $out($v) 1 end]
-            lappend stack $n
-        } else { lappend walk $v; set stack [lrange $stack 0 end-1] }
-    }
-    return [lreverse $walk]
-}
-# the same over n inputs: every single-input flip of every code (n * 2^n steps), from all low
+# Eulerian circuit over every single-input flip of every code of n inputs (n * 2^n steps, holds
+# included), from all low. Two inputs changing at once is a race for a C-element (the result
+# depends on which crosses its threshold first) and is not a valid handshake step.
 proc cube_walk {n} {
     set N [expr {1 << $n}]
     for {set v 0} {$v < $N} {incr v} { set out($v) {}; for {set b [expr {$n-1}]} {$b >= 0} {incr b -1} { lappend out($v) [expr {$v ^ (1 << $b)}] } }
@@ -85,20 +70,17 @@ proc vectors {c} {
         # then the state before it is rebuilt by single-input steps (through 11 if Q was 1)
         lappend vs {0 0 0}
         set q 0
-        foreach ab [pair_walk] {
-            set a [string index $ab 0]; set b [string index $ab 1]
+        foreach ab [cube_walk 2] {
+            lassign $ab a b
             lappend vs [list $a $b 1]
             if {$a == $b} { set q $a }
             lappend vs [list $a $b 0] [list $a $b 1]
             if {$q && $a != $b} { lappend vs {1 1 1} [list $a $b 1] }
         }
     } elseif {[string match "*C(A, B)*" $f]} {
-        foreach ab [pair_walk] { lappend vs [list [string index $ab 0] [string index $ab 1]] }
+        set vs [cube_walk 2]
         # the hold vectors named in the requirements, explicitly
         lappend vs {1 1} {1 0} {0 0} {0 1}
-    } elseif {[ov_stateful $def] && [info exists ::OV_FUNC_VECTORS($c)]} {
-        # a cell with its own protocol vectors (the adder: valid codes and spacers in both orders)
-        set vs [$::OV_FUNC_VECTORS($c) $ins]
     } elseif {[ov_stateful $def]} {
         # the protocol (every code, every order, holds on every partial code and spacer), then every
         # single-input step from every code (n 2^n steps; up to 3 inputs: one transient holds every

@@ -83,10 +83,9 @@ else rec orfs_rcx FAIL "no OpenRCX SPEF (rules '${rules}', ${nn:-0} nets; see $L
 # the checks on the final GDS, two at a time
 gds=$R/6_final.gds
 cat > "$O/chk/magic.tcl" <<'EOF'
-# the final GDS as ORFS wrote it: extraction for LVS first (switching to the drc(full) style first
-# left the nfets out of the extraction in Magic 8.3.629), then drc(full) on the whole layout
+# the final GDS as ORFS wrote it: extraction for LVS, then drc(full) on the whole layout
 set i [lsearch -exact $argv [info script]]
-lassign [lrange $argv [expr {$i+1}] end] gds top
+lassign [lrange $argv [expr {$i+1}] end] gds top root
 gds readonly true
 gds rescale false
 gds flatglob VIA_*
@@ -94,26 +93,11 @@ gds read $gds
 load $top
 select top cell
 expand
-extract no all
-extract do local
-extract all
-ext2spice lvs
-ext2spice -o $top.lvs.spice
-drc style drc(full)
-drc check
-drc catchup
-set n 0; set why {}
-foreach {msg boxes} [drc listall why] {
-    incr n [llength $boxes]
-    lappend why "  [llength $boxes] x $msg"
-}
-set fh [open magic_drc.rpt w]
-puts $fh "$n errors"
-foreach l $why { puts $fh $l }
-close $fh
+source $root/blocks/check.tcl
+ov_block_check $top .
 quit -noprompt
 EOF
-( cd "$O/chk" && magic -dnull -noconsole -rcfile "$PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc" magic.tcl "$gds" $d > magic.log 2>&1 ) &
+( cd "$O/chk" && magic -dnull -noconsole -rcfile "$PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc" magic.tcl "$gds" $d "$root" > magic.log 2>&1 ) &
 orfs drc > "$O/drc.log" 2>&1 &
 wait
 bash "$root/tests/lydrc.sh" "$gds" $d "$O/chk/lydrc.lyrdb" > "$O/chk/lydrc.txt" 2>&1 &

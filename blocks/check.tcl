@@ -1,0 +1,27 @@
+# Sourced by Magic scripts that check a whole routed layout (blocks/merge.tcl, tests/orfs.sh):
+# ov_block_check <top> <outdir>, with <top> loaded, selected and expanded, writes
+# <outdir>/<top>.lvs.spice (extraction for LVS, done first: switching to the drc(full) style left
+# the nfets out of the extraction in Magic 8.3.629) and <outdir>/magic_drc.rpt (drc(full) of the
+# whole layout: "<n> errors" and one line per rule).
+proc ov_block_check {top outdir} {
+    set here [pwd]
+    cd $outdir
+    extract no all
+    extract do local
+    extract all
+    ext2spice lvs
+    ext2spice -o $top.lvs.spice
+    cd $here
+    drc style drc(full)
+    drc check
+    drc catchup
+    set n 0; set why {}
+    foreach {msg boxes} [drc listall why] {
+        incr n [llength $boxes]
+        lappend why "  [llength $boxes] x $msg"
+    }
+    set fh [open $outdir/magic_drc.rpt w]
+    puts $fh "$n errors"
+    foreach l $why { puts $fh $l }
+    close $fh
+}
