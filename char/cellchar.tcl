@@ -42,45 +42,78 @@ file mkdir $outdir
 # the input's fall switches it back; the first such (v1, v2), found on the cell's logic model.
 set outs [ov_pins $def output]
 set stateful [ov_stateful $def]
-set arcs {}
 proc bits {names k} { set d {}; set n [llength $names]; for {set b 0} {$b < $n} {incr b} { dict set d [lindex $names $b] [expr {($k >> $b) & 1}] }; return $d }
-foreach o $outs {
-    foreach p $ins {
-        if {$p ni [ov_cone $def $o]} continue
-        set others [lsearch -all -inline -not $ins $p]
-        set n [llength $others]
-        set found 0
-        for {set k 0} {$k < (1 << $n) && !$found} {incr k} {
-            set s1 [bits $others $k]
-            if {!$stateful} {
-                set y0 [dict get [ov_eval $def [dict merge $s1 [list $p 0]]] $o]
-                set y1 [dict get [ov_eval $def [dict merge $s1 [list $p 1]]] $o]
-                if {$y0 != $y1} {
-                    set found 1
-                    lappend arcs [list $p $o [expr {$y1 ? "positive_unate" : "negative_unate"}] [concat {*}[lmap q $others {list $q [dict get $s1 $q] [dict get $s1 $q]}]]]
-                }
-                continue
+# every input sequence (in search order) that makes pin p switch output o: a list of {sense side}
+proc arc_cands {def ins p o stateful} {
+    set others [lsearch -all -inline -not $ins $p]
+    set n [llength $others]
+    set r {}
+    for {set k 0} {$k < (1 << $n)} {incr k} {
+        set s1 [bits $others $k]
+        if {!$stateful} {
+            set y0 [dict get [ov_eval $def [dict merge $s1 [list $p 0]]] $o]
+            set y1 [dict get [ov_eval $def [dict merge $s1 [list $p 1]]] $o]
+            if {$y0 != $y1} {
+                lappend r [list [expr {$y1 ? "positive_unate" : "negative_unate"}] [concat {*}[lmap q $others {list $q [dict get $s1 $q] [dict get $s1 $q]}]]]
             }
-            set z [bits $ins 0]
-            set st [ov_state $def [ov_eval $def $z]]
-            set ev [ov_eval $def [dict merge $z $s1 [list $p 0]] $st]; set st [ov_state $def $ev]; set y0 [dict get $ev $o]
-            set ev [ov_eval $def [dict merge $z $s1 [list $p 1]] $st]; set st1 [ov_state $def $ev]; set y1 [dict get $ev $o]
-            if {$y0 == $y1} continue
-            # v2: s1 with some of its ones cleared, s1 itself first
-            for {set m $k} {$m >= 0 && !$found} {set m [expr {$m == 0 ? -1 : ($m - 1) & $k}]} {
-                set s2 [bits $others $m]
-                set ev [ov_eval $def [dict merge $z $s2 [list $p 1]] $st1]; set st2 [ov_state $def $ev]
-                if {[dict get $ev $o] != $y1} continue
-                set ev [ov_eval $def [dict merge $z $s2 [list $p 0]] $st2]
-                if {[dict get $ev $o] == $y1} continue
-                set found 1
-                lappend arcs [list $p $o [expr {$y1 ? "positive_unate" : "negative_unate"}] [concat {*}[lmap q $others {list $q [dict get $s1 $q] [dict get $s2 $q]}]]]
-                if {$m == 0} break
-            }
+            continue
         }
-        if {!$found} { ov_die "$s: no input sequence makes $p switch $o (check the function in gen/cells.tcl)" }
+        set z [bits $ins 0]
+        set st [ov_state $def [ov_eval $def $z]]
+        set ev [ov_eval $def [dict merge $z $s1 [list $p 0]] $st]; set st [ov_state $def $ev]; set y0 [dict get $ev $o]
+        set ev [ov_eval $def [dict merge $z $s1 [list $p 1]] $st]; set st1 [ov_state $def $ev]; set y1 [dict get $ev $o]
+        if {$y0 == $y1} continue
+        # v2: s1 with some of its ones cleared, s1 itself first
+        for {set m $k} {$m >= 0} {set m [expr {$m == 0 ? -1 : ($m - 1) & $k}]} {
+            set s2 [bits $others $m]
+            set ev [ov_eval $def [dict merge $z $s2 [list $p 1]] $st1]; set st2 [ov_state $def $ev]
+            if {[dict get $ev $o] != $y1} continue
+            set ev [ov_eval $def [dict merge $z $s2 [list $p 0]] $st2]
+            if {[dict get $ev $o] == $y1} continue
+            lappend r [list [expr {$y1 ? "positive_unate" : "negative_unate"}] [concat {*}[lmap q $others {list $q [dict get $s1 $q] [dict get $s2 $q]}]]]
+            if {$m == 0} break
+        }
+    }
+    return $r
+}
+# copies: one per input sequence; a copy serves every output that sequence switches. Per pin, the
+# outputs of its cone are covered greedily: the first uncovered output's sequence (in search order)
+# that switches the most uncovered outputs (a single-output cell: the first sequence found).
+# arcs: {pin output sense side copy}
+set arcs {}
+set copies {}
+foreach p $ins {
+    set todo {}
+    foreach o $outs {
+        if {$p ni [ov_cone $def $o]} continue
+        set c [arc_cands $def $ins $p $o $stateful]
+        if {![llength $c]} { ov_die "$s: no input sequence makes $p switch $o (check the function in gen/cells.tcl)" }
+        dict set cand $p $o $c
+        lappend todo $o
+    }
+    while {[llength $todo]} {
+        set o0 [lindex $todo 0]
+        set best {}; set bestn 0
+        foreach c [dict get $cand $p $o0] {
+            set side [lindex $c 1]
+            set cov {}
+            foreach o $todo {
+                foreach c2 [dict get $cand $p $o] { if {[lindex $c2 1] eq $side} { lappend cov [list $o [lindex $c2 0]]; break } }
+            }
+            if {[llength $cov] > $bestn} { set best [list $side $cov]; set bestn [llength $cov] }
+        }
+        lassign $best side cov
+        set ci [llength $copies]
+        lappend copies [list $p $side [lmap x $cov {lindex $x 0}]]
+        foreach x $cov {
+            lassign $x o sense
+            lappend arcs [list $p $o $sense $side $ci]
+            set todo [lsearch -all -inline -not -exact $todo $o]
+        }
     }
 }
+# keep the arcs in output order (the order of the Liberty and the datasheets)
+set arcs [concat {*}[lmap o $outs { lmap a $arcs { expr {[lindex $a 1] eq $o ? $a : [continue]} } }]]
 # events: the input rises at t1 and falls at t1 + span, the run ends span later; a C-element's other
 # input is high from 0.3 ns to t1 + 0.75 span (after Q has risen, before the switching input
 # falls). span grows with the input ramp and the load (2 to 5 ns). The largest time step is 10 ps,
@@ -93,14 +126,14 @@ set netf $pexdir/$cell.rc.spice
 if {![file exists $netf]} { ov_die "no extracted netlist $netf (gen/extract.tcl rc)" }
 set fh [open $netf]; set txt [read $fh]; close $fh
 if {![regexp -line "^\\.subckt $cell (.*)$" $txt -> ports]} { ov_die "$netf: no .subckt $cell" }
-set head "* $cell at $corner ($model, $T C, $V V)\n.lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $model\n.temp $T\n.include $netf"
+set head "* $cell at $corner ($model, $T C, $V V)\n.options klu\n.lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $model\n.temp $T\n.include $netf"
 set sp [open $outdir/$cell.$corner.sp w]
 puts $sp $head
 puts $sp ".param sl=[lindex $slews 0]n cl=[lindex $loads 0]p t2=6n tq=4.75n\n.param rp={sl/0.6}"
 proc pwl_pulse {ta V} { return "PWL(0 0 ${ta}n 0 {${ta}n+rp} $V {t2} $V {t2+rp} 0)" }
 set k 0
-foreach a $arcs {
-    lassign $a pin out sense side
+foreach cp $copies {
+    lassign $cp pin side couts
     set conn {}
     foreach p $ports {
         switch -- $p {
@@ -109,7 +142,8 @@ foreach a $arcs {
             default { lappend conn [string tolower ${p}_$k] }
         }
     }
-    puts $sp "VDD$k vdd$k 0 DC $V\nX$k [join $conn] $cell\nCL$k [string tolower ${out}_$k] 0 {cl}"
+    puts $sp "VDD$k vdd$k 0 DC $V\nX$k [join $conn] $cell"
+    foreach out $couts { puts $sp "CL$k[expr {[llength $couts] > 1 ? "_$out" : ""}] [string tolower ${out}_$k] 0 {cl}" }
     puts $sp "VIN$k [string tolower ${pin}_$k] 0 [pwl_pulse $t1 $V]"
     foreach {q v1 v2} $side {
         set nd [string tolower ${q}_$k]
@@ -187,8 +221,8 @@ foreach pt $pts {
     puts $sp "alterparam sl=${sl}n\nalterparam cl=${cl}p\nalterparam t2=${t2}n\nalterparam tq=[expr {$t1 + 0.75*$sp_}]n\nreset\ntran 0.01n ${tend}n 0 [tmax $cl $drive]n"
     set k 0
     foreach a $arcs {
-        lassign $a pin out sense
-        set o [string tolower ${out}_$k]; set in [string tolower ${pin}_$k]
+        lassign $a pin out sense side c
+        set o [string tolower ${out}_$c]; set in [string tolower ${pin}_$c]
         set h [expr {$V/2}]
         if {$sense eq "positive_unate"} { set er RISE; set ef FALL; set tr $t1; set tf $t2 } else { set er FALL; set ef RISE; set tr $t2; set tf $t1 }
         set tag ${k}_${i}_$jj
@@ -196,10 +230,10 @@ foreach pt $pts {
         puts $sp "meas tran cf_$tag TRIG v($in) VAL=$h $ef=1 TARG v($o) VAL=$h FALL=1"
         puts $sp "meas tran tr_$tag TRIG v($o) VAL=[expr {0.2*$V}] RISE=1 TARG v($o) VAL=[expr {0.8*$V}] RISE=1"
         puts $sp "meas tran tf_$tag TRIG v($o) VAL=[expr {0.8*$V}] FALL=1 TARG v($o) VAL=[expr {0.2*$V}] FALL=1"
-        puts $sp "meas tran qr_$tag INTEG i(VDD$k) FROM=[expr {$tr-0.05}]n TO=[expr {$tr+$sp_-0.1}]n"
-        puts $sp "meas tran qf_$tag INTEG i(VDD$k) FROM=[expr {$tf-0.05}]n TO=[expr {$tf+$sp_-0.1}]n"
+        puts $sp "meas tran qr_$tag INTEG i(VDD$c) FROM=[expr {$tr-0.05}]n TO=[expr {$tr+$sp_-0.1}]n"
+        puts $sp "meas tran qf_$tag INTEG i(VDD$c) FROM=[expr {$tf-0.05}]n TO=[expr {$tf+$sp_-0.1}]n"
         if {$i == 0 && $jj == 0} {
-            puts $sp "meas tran qin_$k INTEG i(VIN$k) FROM=[expr {$t1-0.05}]n TO=[expr {$t1+0.75*$sp_}]n"
+            puts $sp "meas tran qin_$k INTEG i(VIN$c) FROM=[expr {$t1-0.05}]n TO=[expr {$t1+0.75*$sp_}]n"
         }
         incr k
     }
@@ -221,7 +255,9 @@ foreach l [split $log \n] { if {[regexp {^(\w+)\s*=\s*([-+0-9.eE]+)} $l -> key v
 set res [dict create cell $cell corner $corner slews $slews loads $loads voltage $V temp $T model $model]
 set k 0
 foreach a $arcs {
-    lassign $a pin out sense side
+    lassign $a pin out sense side c
+    # a copy whose input event switches n outputs: each arc gets 1/n of the event's internal energy
+    set nc [llength [lindex $copies $c 2]]
     foreach q {cr cf tr tf qr qf} { set tab($q) {} }
     for {set i 0} {$i < [llength $slews]} {incr i} {
         foreach q {cr cf tr tf qr qf} { set row($q) {} }
@@ -232,9 +268,10 @@ foreach a $arcs {
                 lappend row($q) [expr {$M(${q}_$tag)*1e9}]
             }
             set cl [lindex $loads [expr {$pointsmode ? $i : $jj}]]
-            # internal energy = supply energy of the event - half the load energy (C V^2 / 2)
-            lappend row(qr) [expr {-$M(qr_$tag)*$V*1e12 - 0.5*$cl*$V*$V}]
-            lappend row(qf) [expr {-$M(qf_$tag)*$V*1e12 - 0.5*$cl*$V*$V}]
+            # internal energy = supply energy of the event - half the load energy (C V^2 / 2) of each
+            # output it switches, shared by those outputs' arcs
+            lappend row(qr) [expr {(-$M(qr_$tag)*$V*1e12 - $nc*0.5*$cl*$V*$V)/$nc}]
+            lappend row(qf) [expr {(-$M(qf_$tag)*$V*1e12 - $nc*0.5*$cl*$V*$V)/$nc}]
         }
         foreach q {cr cf tr tf qr qf} { lappend tab($q) $row($q) }
     }

@@ -17,6 +17,7 @@ set VEC {
     c2r  {{0 0 1} {1 1 1}}
     c3   {{0 0 0} {1 1 1}}
     cd2  {{0 0 0 0} {1 0 1 0}}
+    enc14 {{0 0 0 0} {1 0 1 0}}
 }
 set lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 set VDD 3.3

@@ -28,7 +28,12 @@ file delete -force $tmp; file mkdir $tmp
 cd $tmp
 set kind [dict get $def kind]
 switch -- $kind {
-    logic { ov_cell $full [dict get $def cols] [dict get $def pins]; puts "ROUTES $::OV(route,$full)" }
+    logic {
+        # names the function defines besides its pins (internal nets) are labelled in the layout
+        set pn [lmap p [dict get $def pins] {lindex $p 0}]
+        set inames [lmap n [regexp -all -inline -- {\m\w+(?=\s*=)} [dict get $def func]] { expr {$n in $pn ? [continue] : $n} }]
+        ov_cell $full [dict get $def cols] [dict get $def pins] $inames [expr {[dict exists $def hints] ? [dict get $def hints] : {}}]; puts "ROUTES $::OV(route,$full)"
+    }
     tap   { ov_tap $full }
     fill  { ov_fill $full [dict get $def cols] }
 }

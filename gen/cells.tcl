@@ -95,6 +95,48 @@ ov_def cd2_1 logic {Q = C(A0 | A1, B0 | B1)} {{A0 input} {A1 input} {B0 input} {
              {c ksn ksp} {g bn} {c VGND VPWR} {g an} {c ksn ksp} {g qi np hold} {c n0 n0} {g an} {c - -} {g bn} {c VGND VPWR} {g B0} {c bn -} {g B1} {c VGND bn} {b}
              {c VGND VPWR}} [ov_tail qi Q 1]]
 
+# ENC14: dual-rail A, B to 1-of-4, four C2 cores with their output inverters (E_i = C(A_a, B_b));
+# every other one mirrored, a diffusion break between them (each core's diffusion runs from its
+# sn/sp column to its output column: no shared column is possible)
+proc ov_c2_unit {a b q n pfx} {
+    return [list [list c ${pfx}sn ${pfx}sp] [list g $q np hold] [list c $n $n] [list g $a] {c - -} [list g $b] {c VGND VPWR} \
+                 [list g $a] [list c ${pfx}sn ${pfx}sp] [list g $b] {c VGND VPWR} [list g $n] [list c $q $q]]
+}
+ov_def enc14_1 logic {E0 = C(A0, B0); E1 = C(A0, B1); E2 = C(A1, B0); E3 = C(A1, B1)} \
+    {{A0 input} {A1 input} {B0 input} {B1 input} {E0 output} {E1 output} {E2 output} {E3 output}} \
+    [concat [ov_c2_unit A0 B0 E0 n0 e0] {b} [lreverse [ov_c2_unit A0 B1 E1 n1 e1]] {b} \
+            [ov_c2_unit A1 B0 E2 n2 e2] {b} [lreverse [ov_c2_unit A1 B1 E3 n3 e3]]]
+
+# EOFA: early-output full adder (topologies/base.tcl topo_eofa: NOR2s n1, n2 and inverters int1, int2,
+# NAND int3, each sum rail an AO22 merged into its C-element, AO21 carry rails). The gate order is
+# one with few diffusion breaks (8; the odd-degree diffusion nodes give at least 6) that the tiler's
+# channel router can join (with the middle-channel tracks, m1_extra_tracks): 60 sites, the widest
+# cell that fits between two taps of a block (tap_max)
+set ::OV_EOFA_COLS {
+1 {{c COUT0 COUT0} {g c0} {c VGND VPWR} {g n1} {c int1 int1} {b} {c VGND n1} {g E3} {c n1 p1} {g E0}
+   {c VGND VPWR} {g c1} {c COUT1 COUT1} {b} {c c1 c1} {g E3} {c VGND w1} {g CIN1} {c z1 VPWR}
+   {g int2} {c c1 w1} {b} {c c0 c0} {g E0} {c VGND w0} {g CIN0} {c z0 VPWR} {g int2} {c c0 w0} {b}
+   {c SUM1 SUM1} {g s1} {c VGND VPWR} {g int3} {c h1 s1} {g SUM1} {c s1 sp1} {g int1} {c y1 m1s}
+   {g CIN1} {c VGND sp1} {b} {c s1 VPWR} {g int2} {c x1 m1s} {g CIN0} {c VGND VPWR} {b} {c int2 int2}
+   {g n2} {c VGND VPWR} {g E1} {c n2 p2} {g E2} {c VGND n2} {b} {c int3 VPWR} {g n1} {c nk int3}
+   {g n2} {c VGND VPWR} {g int3} {c h0 s0} {g SUM0} {c s0 sp0} {g int1} {c y0 m0s} {g CIN0}
+   {c VGND sp0} {b} {c SUM0 SUM0} {g s0} {c VGND VPWR} {g CIN1} {c x0 m0s} {g int2} {c s0 VPWR}}
+}
+# the channel of each net (met1 track k, or two tracks joined at a gate or shared strip), in routing
+# order: a track assignment found off-line for this gate order; the tiler checks it like any route
+set ::OV_EOFA_HINTS {
+1 {int1 {1} int2 {2} CIN1 {4} n1 {2 5} CIN0 {6} int3 {3 7} c0 {3 6} s0 {3 5} E0 {7} s1 {3 8} n2 {3 8}
+   c1 {3} m0s {7} E3 {4} SUM0 {8} m1s {9} SUM1 {9} w1 {8} w0 {8} sp1 {8} sp0 {9}}
+}
+# not in the library yet (docs/unmet.md): the channel router finds no way to join this row's nets;
+# ov_eofa_def defines it once the row routes
+proc ov_eofa_def {d} {
+    ov_def eofa_$d logic {int1 = E0 | E3; int2 = E1 | E2; int3 = int1 | int2; SUM1 = C(int2 & CIN0 | int1 & CIN1, int3); SUM0 = C(int2 & CIN1 | int1 & CIN0, int3); COUT1 = int2 & CIN1 | E3; COUT0 = int2 & CIN0 | E0} \
+        {{E0 input} {E1 input} {E2 input} {E3 input} {CIN0 input} {CIN1 input} {SUM0 output} {SUM1 output} {COUT0 output} {COUT1 output}} \
+        [dict get $::OV_EOFA_COLS $d]
+    dict set ::OV_CELLS eofa_$d hints [dict get $::OV_EOFA_HINTS $d]
+}
+
 ov_def tap_1 tap {} {} {}
 foreach s {1 2 3 4} { ov_def fill_$s fill {} {} $s }
 

@@ -9,6 +9,8 @@
 # A cell may hold several gates: the column list simply carries all of them.
 
 set ::OV(contacts) {mvndc mvpdc mvpsc mvnsc mcon pc}
+set ::OV(extra) {}
+set ::OV(hints) {}
 
 proc ov_die {msg} { puts stderr "ERROR: $msg"; exit 1 }
 
@@ -320,6 +322,10 @@ proc ov_try {st net ch {tids {}}} {
         dict lappend st mids [list $ja $jb $net]
     } else {
         set xa [expr {[dict get $st xc $ja] - 0.145}]; set xb [expr {[dict get $st xc $jb] + 0.145}]
+        # the middle-channel tracks (wide cells only) stay clear of every pin's terminal
+        if {$ch in $::OV(extra)} {
+            foreach x [dict get $st pinx] { if {![ov_gap_ok $xa $xb [expr {$x-0.145}] [expr {$x+0.145}] 0.14]} { return "" } }
+        }
         if {[dict exists $st tracks $ch]} {
             foreach bar [dict get $st tracks $ch] {
                 lassign $bar x0 x1
@@ -332,12 +338,30 @@ proc ov_try {st net ch {tids {}}} {
     return $st
 }
 
+# the terminal that carries pin pn: inputs on their first pad, outputs on a contact strip (np,
+# then n, then p)
+proc ov_pin_term {st pn dir} {
+    set best ""; set bestrank 9
+    foreach t [dict get $st nets $pn] {
+        set kind [lindex [dict get $st terms $t] 4]
+        set rank [expr {$dir eq "input" ? [lsearch {g np n p} $kind] : [lsearch {np n p g} $kind]}]
+        if {$rank < $bestrank} { set best $t; set bestrank $rank }
+    }
+    return $best
+}
 proc ov_route {st todo} {
     if {![llength $todo]} { return $st }
+    if {[info exists ::env(OV_ROUTE_DEBUG)] && [llength $todo] < $::OV(route_left)} { set ::OV(route_left) [llength $todo]; puts stderr "ROUTE stuck at [lindex $todo 0] ([llength $todo] left)" }
     # a bounded search: a row that needs more tries than this has more nets than channels
-    if {[incr ::OV(route_tries)] > 20000} { return "" }
+    if {[incr ::OV(route_tries)] > $::OV(route_max)} { return "" }
     set net [lindex $todo 0]
-    set chans [concat mid [tpl m1_route_tracks]]
+    set chans [concat mid [tpl m1_route_tracks] $::OV(extra)]
+    # a cell may name each net's channels (::OV(hints): net -> {channel} or {c1 c2}): tried first
+    set hint {}
+    if {[dict exists $::OV(hints) $net]} {
+        set hint [dict get $::OV(hints) $net]
+        if {[llength $hint] == 1} { set chans [concat $hint [lsearch -all -inline -not -exact $chans $hint]] }
+    }
     foreach ch $chans {
         set s2 [ov_try $st $net $ch]
         if {$s2 eq ""} continue
@@ -347,11 +371,14 @@ proc ov_route {st todo} {
     # two channels: the terminals that reach c1 go there, the rest on c2, joined through one
     # terminal (the via) whose li1 reaches both
     set all [dict get $st nets $net]
+    if {[llength $hint] == 2} { set chans [concat [lindex $hint 0] [lsearch -all -inline -not -exact $chans [lindex $hint 0]]] }
     foreach c1 $chans {
         set t1 [lmap t $all { expr {[ov_reach $st $net $t $c1] ? $t : [continue]} }]
         set rest [lmap t $all { expr {$t in $t1 ? [continue] : $t} }]
         if {[llength $t1] < 1 || [llength $rest] < 1} continue
-        foreach c2 $chans {
+        set c2s $chans
+        if {[llength $hint] == 2 && $c1 eq [lindex $hint 0]} { set c2s [concat [lindex $hint 1] [lsearch -all -inline -not -exact $chans [lindex $hint 1]]] }
+        foreach c2 $c2s {
             if {$c2 eq $c1} continue
             foreach via $t1 {
                 set s1 [ov_try $st $net $c1 $t1]
@@ -366,7 +393,7 @@ proc ov_route {st todo} {
     return ""
 }
 
-proc ov_cell {name cols pins} {
+proc ov_cell {name cols pins {labels {}} {hints {}}} {
     ov_new $name
     lassign [ov_width $cols] cw sites
     set w [expr {$sites*[tpl site_w]}]
@@ -456,8 +483,39 @@ proc ov_cell {name cols pins} {
         }
     }
     set todo [lmap t [lsort -integer -decreasing -index 1 $todo] {lindex $t 0}]
-    set ::OV(route_tries) 0
+    if {[llength $hints]} {
+        # the cell's own net order and channels (checked as any other route), extra tracks allowed
+        set todo [concat [lmap n [dict keys $hints] { expr {$n in $todo ? $n : [continue]} }] [lmap n $todo { expr {[dict exists $hints $n] ? [continue] : $n} }]]
+        dict set st pinx [lmap p $pins { if {[lindex $p 1] ne "input"} continue; dict get $st xc [lindex [dict get $st terms [ov_pin_term $st [lindex $p 0] [lindex $p 1]]] 0] }]
+        set ::OV(extra) [tpl m1_extra_tracks]
+    }
+    set ::OV(hints) $hints
+    set ::OV(route_tries) 0; set ::OV(route_left) 1e9
+    if {![info exists ::OV(route_max)]} { set ::OV(route_max) [expr {[info exists ::env(OV_ROUTE_MAX)] ? $::env(OV_ROUTE_MAX) : 20000}] }
     set r [ov_route $st $todo]
+    if {$r eq ""} {
+        # second try, most constrained first: nets with a terminal on the n side (li1 reaches only
+        # the two met1 tracks over the n diffusion), then on the p side, then gate and shared
+        # strips, each class longest first
+        set cls {}
+        foreach net $todo {
+            set kinds [lmap t [dict get $st nets $net] {lindex [dict get $st terms $t] 4}]
+            lappend cls [list $net [expr {"n" in $kinds ? 0 : ("p" in $kinds ? 1 : 2)}]]
+        }
+        set todo2 [lmap t [lsort -integer -index 1 $cls] {lindex $t 0}]
+        set ::OV(route_tries) 0; set ::OV(route_left) 1e9
+        set r [ov_route $st $todo2]
+        if {$r eq ""} {
+            # third try (cells too wide for the tracks above): the middle-channel tracks too
+            # (m1_extra_tracks), clear of every pin's terminal so that a router still reaches it
+            dict set st pinx [lmap p $pins { if {[lindex $p 1] ne "input"} continue; dict get $st xc [lindex [dict get $st terms [ov_pin_term $st [lindex $p 0] [lindex $p 1]]] 0] }]
+            set ::OV(extra) [tpl m1_extra_tracks]
+            set ::OV(route_tries) 0; set ::OV(route_left) 1e9
+            set r [ov_route $st $todo2]
+            set ::OV(extra) {}
+        }
+    }
+    set ::OV(extra) {}; set ::OV(hints) {}
     if {$r eq ""} { ov_die "cell $name: the channel router found no way to join nets $todo" }
     set st $r
     set ::OV(route,$name) [dict get $st route]
@@ -490,12 +548,7 @@ proc ov_cell {name cols pins} {
     foreach p $pins {
         lassign $p pn dir
         if {![dict exists $st nets $pn]} { ov_die "cell $name: pin $pn has no terminal" }
-        set best ""; set bestrank 9
-        foreach t [dict get $st nets $pn] {
-            set kind [lindex [dict get $st terms $t] 4]
-            set rank [expr {$dir eq "input" ? [lsearch {g np n p} $kind] : [lsearch {np n p g} $kind]}]
-            if {$rank < $bestrank} { set best $t; set bestrank $rank }
-        }
+        set best [ov_pin_term $st $pn $dir]
         lassign [dict get $st terms $best] j net y0 y1 kind
         set xc [dict get $st xc $j]
         switch -- $kind {
@@ -505,6 +558,15 @@ proc ov_cell {name cols pins} {
             p  { set y0 $li_p0; set y1 $li_p1 }
         }
         ov_pin $pn locali [expr {$xc-0.085}] $y0 [expr {$xc+0.085}] $y1 $dir signal
+    }
+    # internal nets the function names (gen/cells.tcl, e.g. EOFA's int1): a plain label on one
+    # terminal, so that the extracted netlists carry the name (benches probe them)
+    foreach net $labels {
+        if {![dict exists $st nets $net]} { ov_die "cell $name: internal net $net has no terminal" }
+        lassign [dict get $st terms [lindex [dict get $st nets $net] 0]] j - y0 y1
+        set xc [dict get $st xc $j]
+        ov_box [expr {$xc-0.085}] $y0 [expr {$xc+0.085}] $y1
+        label $net c locali
     }
     ov_railpins $w
     ov_props $w logic

@@ -280,6 +280,57 @@ XMNO_0 Q qi VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
 XMPO_0 Q qi VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
 .ENDS
 
+.SUBCKT ovtac_hv__enc14_1 A0 A1 B0 B1 VGND VNB VPB VPWR E0 E1 E2 E3
+XMNe0A1 n0 A0 e0a1 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNe0B1 e0a1 B0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNe0Q n0 E0 e0sn VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+XMNe0A2 e0sn A0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNe0B2 e0sn B0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPe0A1 n0 A0 e0p1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPe0B1 e0p1 B0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPe0Q n0 E0 e0sp VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
+XMPe0A2 e0sp A0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPe0B2 e0sp B0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNO0_0 E0 n0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPO0_0 E0 n0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNe1A1 n1 A0 e1a1 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNe1B1 e1a1 B1 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNe1Q n1 E1 e1sn VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+XMNe1A2 e1sn A0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNe1B2 e1sn B1 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPe1A1 n1 A0 e1p1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPe1B1 e1p1 B1 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPe1Q n1 E1 e1sp VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
+XMPe1A2 e1sp A0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPe1B2 e1sp B1 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNO1_0 E1 n1 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPO1_0 E1 n1 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNe2A1 n2 A1 e2a1 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNe2B1 e2a1 B0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNe2Q n2 E2 e2sn VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+XMNe2A2 e2sn A1 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNe2B2 e2sn B0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPe2A1 n2 A1 e2p1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPe2B1 e2p1 B0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPe2Q n2 E2 e2sp VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
+XMPe2A2 e2sp A1 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPe2B2 e2sp B0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNO2_0 E2 n2 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPO2_0 E2 n2 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNe3A1 n3 A1 e3a1 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNe3B1 e3a1 B1 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNe3Q n3 E3 e3sn VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+XMNe3A2 e3sn A1 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNe3B2 e3sn B1 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPe3A1 n3 A1 e3p1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPe3B1 e3p1 B1 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPe3Q n3 E3 e3sp VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
+XMPe3A2 e3sp A1 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPe3B2 e3sp B1 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNO3_0 E3 n3 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPO3_0 E3 n3 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+.ENDS
+
 .SUBCKT ovtac_hv__tap_1 VGND VPWR
 .ENDS
 

@@ -1874,6 +1874,204 @@ MACRO ovtac_hv__cd2_1
         RECT 0.595 0.440 5.875 0.670 ;
   END
 END ovtac_hv__cd2_1
+MACRO ovtac_hv__enc14_1
+  CLASS CORE ;
+  FOREIGN ovtac_hv__enc14_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 21.600 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE ovtac_hv_site ;
+  PIN A0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 4.500000 ;
+    PORT
+      LAYER met1 ;
+        RECT 1.535 2.290 9.425 2.520 ;
+    END
+  END A0
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 4.500000 ;
+    PORT
+      LAYER met1 ;
+        RECT 12.175 2.290 20.065 2.520 ;
+    END
+  END A1
+  PIN B0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 4.500000 ;
+    PORT
+      LAYER met1 ;
+        RECT 2.315 2.660 14.805 2.890 ;
+    END
+  END B0
+  PIN B1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 4.500000 ;
+    PORT
+      LAYER met1 ;
+        RECT 6.795 0.440 19.285 0.670 ;
+    END
+  END B1
+  PIN E0
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.420000 ;
+    ANTENNADIFFAREA 0.630000 ;
+    PORT
+      LAYER met1 ;
+        RECT 0.695 0.440 5.335 0.670 ;
+    END
+  END E0
+  PIN E1
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.420000 ;
+    ANTENNADIFFAREA 0.630000 ;
+    PORT
+      LAYER met1 ;
+        RECT 5.625 1.920 10.265 2.150 ;
+    END
+  END E1
+  PIN E2
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.420000 ;
+    ANTENNADIFFAREA 0.630000 ;
+    PORT
+      LAYER met1 ;
+        RECT 11.335 1.920 15.975 2.150 ;
+    END
+  END E2
+  PIN E3
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.420000 ;
+    ANTENNADIFFAREA 0.630000 ;
+    PORT
+      LAYER met1 ;
+        RECT 16.265 2.660 20.905 2.890 ;
+    END
+  END E3
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 21.600 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.830 21.600 4.310 ;
+    END
+  END VPWR
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.170 21.600 1.480 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.480 21.600 4.070 ;
+    END
+  END VPB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 3.960 21.600 4.180 ;
+        RECT 0.365 1.790 0.535 3.330 ;
+        RECT 0.365 0.280 0.535 1.070 ;
+        RECT 0.755 0.470 0.925 1.520 ;
+        RECT 1.205 0.280 1.375 3.330 ;
+        RECT 1.595 1.190 1.765 2.490 ;
+        RECT 2.375 1.190 2.545 2.860 ;
+        RECT 2.765 1.790 2.935 3.960 ;
+        RECT 3.155 1.190 3.325 2.490 ;
+        RECT 3.545 1.790 3.715 3.330 ;
+        RECT 3.935 1.190 4.105 2.860 ;
+        RECT 4.325 1.790 4.495 3.960 ;
+        RECT 4.715 1.190 4.885 2.120 ;
+        RECT 2.765 0.110 2.935 1.070 ;
+        RECT 3.545 0.280 3.715 1.070 ;
+        RECT 4.325 0.110 4.495 1.070 ;
+        RECT 5.105 0.280 5.275 3.330 ;
+        RECT 5.685 0.280 5.855 3.330 ;
+        RECT 6.075 1.190 6.245 3.230 ;
+        RECT 6.465 1.790 6.635 3.960 ;
+        RECT 7.245 1.790 7.415 3.600 ;
+        RECT 6.465 0.110 6.635 1.070 ;
+        RECT 6.855 0.470 7.025 1.520 ;
+        RECT 7.635 1.190 7.805 2.490 ;
+        RECT 8.025 1.790 8.195 3.960 ;
+        RECT 7.245 0.280 7.415 1.070 ;
+        RECT 8.025 0.110 8.195 1.070 ;
+        RECT 8.415 0.470 8.585 1.520 ;
+        RECT 9.195 1.190 9.365 2.490 ;
+        RECT 9.585 0.280 9.755 3.330 ;
+        RECT 10.035 1.190 10.205 2.120 ;
+        RECT 10.425 1.790 10.595 3.600 ;
+        RECT 11.005 1.790 11.175 3.600 ;
+        RECT 11.395 1.190 11.565 2.120 ;
+        RECT 10.425 0.280 10.595 1.070 ;
+        RECT 11.005 0.280 11.175 1.070 ;
+        RECT 11.845 0.280 12.015 3.330 ;
+        RECT 12.235 1.190 12.405 2.490 ;
+        RECT 13.015 1.190 13.185 2.860 ;
+        RECT 13.405 1.790 13.575 3.960 ;
+        RECT 13.795 1.190 13.965 2.490 ;
+        RECT 14.185 1.790 14.355 3.600 ;
+        RECT 14.575 1.190 14.745 2.860 ;
+        RECT 14.965 1.790 15.135 3.960 ;
+        RECT 15.355 1.190 15.525 3.230 ;
+        RECT 13.405 0.110 13.575 1.070 ;
+        RECT 14.185 0.280 14.355 1.070 ;
+        RECT 14.965 0.110 15.135 1.070 ;
+        RECT 15.745 0.280 15.915 3.330 ;
+        RECT 16.325 0.280 16.495 3.330 ;
+        RECT 16.715 1.190 16.885 2.120 ;
+        RECT 17.105 1.790 17.275 3.960 ;
+        RECT 17.885 1.790 18.055 3.330 ;
+        RECT 17.105 0.110 17.275 1.070 ;
+        RECT 17.495 0.470 17.665 1.520 ;
+        RECT 18.275 1.190 18.445 2.490 ;
+        RECT 18.665 1.790 18.835 3.960 ;
+        RECT 17.885 0.280 18.055 1.070 ;
+        RECT 18.665 0.110 18.835 1.070 ;
+        RECT 19.055 0.470 19.225 1.520 ;
+        RECT 19.835 1.190 20.005 2.490 ;
+        RECT 20.225 0.280 20.395 3.330 ;
+        RECT 20.675 1.190 20.845 2.860 ;
+        RECT 21.065 1.790 21.235 3.330 ;
+        RECT 21.065 0.280 21.235 1.070 ;
+        RECT 0.000 -0.110 21.600 0.110 ;
+      LAYER met1 ;
+        RECT 7.185 3.400 10.655 3.630 ;
+        RECT 10.945 3.400 14.415 3.630 ;
+        RECT 0.305 3.030 3.775 3.260 ;
+        RECT 6.015 3.030 9.815 3.260 ;
+        RECT 11.785 3.030 15.585 3.260 ;
+        RECT 17.825 3.030 21.295 3.260 ;
+        RECT 1.145 1.920 4.945 2.150 ;
+        RECT 16.655 1.920 20.455 2.150 ;
+        RECT 0.305 0.810 3.775 1.040 ;
+        RECT 7.185 0.810 10.655 1.040 ;
+        RECT 10.945 0.810 14.415 1.040 ;
+        RECT 17.825 0.810 21.295 1.040 ;
+  END
+END ovtac_hv__enc14_1
 MACRO ovtac_hv__tap_1
   CLASS CORE WELLTAP ;
   FOREIGN ovtac_hv__tap_1 ;

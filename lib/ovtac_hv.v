@@ -685,6 +685,54 @@ endmodule
 `endcelldefine
 
 `celldefine
+module ovtac_hv__enc14_1 (
+    E0,
+    E1,
+    E2,
+    E3,
+    A0,
+    A1,
+    B0,
+    B1
+`ifdef USE_POWER_PINS
+    ,
+    VPWR, VGND, VPB, VNB
+`endif
+);
+    output E0;
+    output E1;
+    output E2;
+    output E3;
+    input  A0;
+    input  A1;
+    input  B0;
+    input  B1;
+`ifdef USE_POWER_PINS
+    inout  VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    ovtac_hv__udp_c2 u0 (E0, A0, B0);
+    ovtac_hv__udp_c2 u1 (E1, A0, B1);
+    ovtac_hv__udp_c2 u2 (E2, A1, B0);
+    ovtac_hv__udp_c2 u3 (E3, A1, B1);
+    specify
+        (A0 => E0) = 0;
+        (B0 => E0) = 0;
+        (A0 => E1) = 0;
+        (B1 => E1) = 0;
+        (A1 => E2) = 0;
+        (B0 => E2) = 0;
+        (A1 => E3) = 0;
+        (B1 => E3) = 0;
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module ovtac_hv__tap_1 (
 `ifdef USE_POWER_PINS
     VPWR, VGND

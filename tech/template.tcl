@@ -40,6 +40,7 @@ set ::TPL_TABLE {
     polybar_y0   1.22   um  "poly strap joining fingers of one input, lower edge"
     polybar_y1   1.49   um  "poly strap upper edge"
     m1_route_tracks {7 1 6 2 5 8 9} - "met1 tracks (index k: y = m1_offset + k*m1_pitch) the tiler may use inside a cell, in order of preference; 3 and 4 (the middle channel) stay free for pin access, 0 and 10 are the rails"
+    m1_extra_tracks {3 4} - "middle-channel met1 tracks a cell uses only when the tracks above cannot join its nets (the adder cells), and then nowhere over a pin terminal (a router reaches every pin)"
     pin_li_y0    0.28   um  "li1 pin shapes lie between pin_li_y0 ..."
     pin_li_y1    3.33   um  "... and pin_li_y1"
     tap_w        0.96   um  "tap_1 width (2 sites; 1 site fails diff/tap.15b against a neighbour)"

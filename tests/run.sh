@@ -120,7 +120,7 @@ printf '%s\n' $FUNCCELLS | grep '__c2' | xargs -P $NP -I{} tclsh char/c2perf.tcl
 sort $T/c2perf.tmp > $T/c2perf.txt
 # ---- figures with a target that make test measures: a figure that misses its target must have
 #      its row in docs/unmet.md, and a row whose figure now meets its target must leave the list
-bash tests/unmet_check.sh docs/unmet.md $T/c2perf.txt | while IFS='|' read -r k r m; do rec unmet_list "$k" "$r" "$m"; done
+bash tests/unmet_check.sh docs/unmet.md $T/c2perf.txt $B/lef | while IFS='|' read -r k r m; do rec unmet_list "$k" "$r" "$m"; done
 stage "drive, C-element figures"
 
 # ---- Liberty: OpenSTA reads each corner without warning and times a netlist of every cell;

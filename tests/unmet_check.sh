@@ -1,8 +1,8 @@
 #!/bin/bash
-# tests/unmet_check.sh <unmet.md> <c2perf.txt> : the figures make test measures against their
+# tests/unmet_check.sh <unmet.md> <c2perf.txt> [<lefdir>] : the figures make test measures against their
 # targets; a figure that misses its target must have its row in the list (first column = key),
 # a row whose figure meets its target must leave it. One line "<key>|PASS|FAIL|<why>" per figure.
-U=$1; P=$2
+U=$1; P=$2; L=${3:-build/lef}
 fig() {  # <key> <measured> <target> <unit>
   local row; row=$(grep -F "| $1 |" "$U")
   if awk -v m=$2 -v t=$3 'BEGIN{exit !(m <= t)}'; then
@@ -18,3 +18,8 @@ fig "c2_1 delay tt" $(( r > f ? r : f )) 420 ps
 fig "c2_1 delay ss" $(( rs > fs ? rs : fs )) 620 ps
 fig "c2_1 Q transition tt" $(( tr > tf ? tr : tf )) 200 ps
 fig "c2_1 energy tt" $e 350 fJ
+# areas of the Release 2 cells against their Release 1 compositions (LEF sizes)
+w() { awk '$1=="SIZE"{print $2; exit}' "$L/ovtac_hv__$1.lef" 2>/dev/null; }
+we=$(w enc14_1); wc=$(w c2_1)
+if [ -z "$we" ] || [ -z "$wc" ]; then echo "enc14_1|FAIL|no LEF size for enc14_1 or c2_1 in $L"
+else fig "enc14_1 area against 4 × c2_1" $(awk -v a=$we -v b=$wc 'BEGIN{printf "%.3f", a/(4*b)}') 0.85 x; fi

@@ -93,5 +93,44 @@ proc topo_cd2 {drive} {
                 [N MNB0 bn B0 VGND] [N MNB1 bn B1 VGND] [P MPB0 mb B0 VPWR] [P MPB1 bn B1 mb]]
     return [concat $d [topo_c2x an bn qi n0 k] [topo_inverter F_ n0 qi 1] [topo_inverter O_ qi Q $drive]]
 }
+# ENC14: four C2 cores, E0 = C(A0, B0), E1 = C(A0, B1), E2 = C(A1, B0), E3 = C(A1, B1), each with its
+# output inverter (core node n<i>, nets e<i>sn / e<i>sp / e<i>a1 / e<i>p1)
+proc topo_enc14 {drive} {
+    set d {}
+    foreach i {0 1 2 3} a {A0 A0 A1 A1} b {B0 B1 B0 B1} {
+        set d [concat $d [topo_c2x $a $b E$i n$i e$i] [topo_inverter O${i}_ n$i E$i $drive]]
+    }
+    return $d
+}
+# EOFA: the early-output full adder, equations (1)-(4) of the paper. OR1 = E0|E3 and OR2 = E1|E2 are
+# NOR2s (n1, n2) with output inverters (int1, int2); OR3 is NAND(n1, n2) = int3. Each sum rail is the
+# AO22 merged into its C-element: SUM1 = C(isum1, int3), isum1 = int2.CIN0 + int1.CIN1; since isum1
+# implies int3, the core node s1 (= !SUM1) is pulled low by isum1 (set), pulled high by !int3
+# (reset), held low by SUM1.int3 and held high by SUM1'.isum1' (the AO22's complement in p):
+#   n: s1-int2-x1-CIN0-VGND, s1-int1-y1-CIN1-VGND, s1-SUM1-h1-int3-VGND
+#   p: s1-int3-VPWR, s1-SUM1-sp1-(int1|CIN1)-m1s-(int2|CIN0)-VPWR
+# SUM0 the same with CIN0 and CIN1 swapped. The carry rails are AO21s (AOI21 + inverter):
+# COUT1 = int2.CIN1 + E3, COUT0 = int2.CIN0 + E0. Output inverters have <drive> fingers.
+proc topo_eofa_sum {o ca cb s x y h sp m drive} {
+    return [concat [list [N MN${o}A $s int2 $x] [N MN${o}B $x $ca VGND] [N MN${o}C $s int1 $y] [N MN${o}D $y $cb VGND] \
+                         [N MN${o}Q $s $o $h] [N MN${o}H $h int3 VGND] \
+                         [P MP${o}R $s int3 VPWR] [P MP${o}Q $s $o $sp] [P MP${o}C $sp int1 $m] [P MP${o}D $sp $cb $m] \
+                         [P MP${o}A $m int2 VPWR] [P MP${o}B $m $ca VPWR]] \
+                   [topo_inverter O${o}_ $s $o $drive]]
+}
+proc topo_eofa_cout {o c e k z w drive} {
+    return [concat [list [N MN${o}A $k int2 $z] [N MN${o}B $z $c VGND] [N MN${o}E $k $e VGND] \
+                         [P MP${o}A $w int2 VPWR] [P MP${o}B $w $c VPWR] [P MP${o}E $k $e $w]] \
+                   [topo_inverter O${o}_ $k $o $drive]]
+}
+proc topo_eofa {drive} {
+    set d [list [N MNE0 n1 E0 VGND] [N MNE3 n1 E3 VGND] [P MPE0 p1 E0 VPWR] [P MPE3 n1 E3 p1] \
+                [N MNE1 n2 E1 VGND] [N MNE2 n2 E2 VGND] [P MPE1 p2 E1 VPWR] [P MPE2 n2 E2 p2] \
+                [N MNK1 int3 n1 nk] [N MNK2 nk n2 VGND] [P MPK1 int3 n1 VPWR] [P MPK2 int3 n2 VPWR]]
+    return [concat $d [topo_inverter I1_ n1 int1 1] [topo_inverter I2_ n2 int2 1] \
+                   [topo_eofa_sum SUM1 CIN0 CIN1 s1 x1 y1 h1 sp1 m1s $drive] \
+                   [topo_eofa_sum SUM0 CIN1 CIN0 s0 x0 y0 h0 sp0 m0s $drive] \
+                   [topo_eofa_cout COUT1 CIN1 E3 c1 z1 w1 $drive] [topo_eofa_cout COUT0 CIN0 E0 c0 z0 w0 $drive]]
+}
 # cell base name -> topology proc
-set ::OV_TOPO {c3 topo_c3 cd2 topo_cd2 inv topo_inv buf topo_buf or2 topo_or2 ao21 topo_ao21 ao22 topo_ao22 c2 topo_c2 c2r topo_c2r tiehi topo_tiehi tielo topo_tielo tap topo_none fill topo_none}
+set ::OV_TOPO {eofa topo_eofa enc14 topo_enc14 c3 topo_c3 cd2 topo_cd2 inv topo_inv buf topo_buf or2 topo_or2 ao21 topo_ao21 ao22 topo_ao22 c2 topo_c2 c2r topo_c2r tiehi topo_tiehi tielo topo_tielo tap topo_none fill topo_none}

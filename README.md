@@ -107,6 +107,7 @@ Generated from `tech/template.tcl` (also in `docs/template.md`):
 | `polybar_y0` | 1.22 | um | poly strap joining fingers of one input, lower edge |
 | `polybar_y1` | 1.49 | um | poly strap upper edge |
 | `m1_route_tracks` | 7 1 6 2 5 8 9 | - | met1 tracks (index k: y = m1_offset + k*m1_pitch) the tiler may use inside a cell, in order of preference; 3 and 4 (the middle channel) stay free for pin access, 0 and 10 are the rails |
+| `m1_extra_tracks` | 3 4 | - | middle-channel met1 tracks a cell uses only when the tracks above cannot join its nets (the adder cells), and then nowhere over a pin terminal (a router reaches every pin) |
 | `pin_li_y0` | 0.28 | um | li1 pin shapes lie between pin_li_y0 ... |
 | `pin_li_y1` | 3.33 | um | ... and pin_li_y1 |
 | `tap_w` | 0.96 | um | tap_1 width (2 sites; 1 site fails diff/tap.15b against a neighbour) |
@@ -153,6 +154,7 @@ Widths are measured from the generated LEF; the kit's are from `tests/fixtures/h
 | `ovtac_hv__c2r_2` | Q = C(A, B), RESET_B | 16 | 7.680 | 31.258 | — | — |
 | `ovtac_hv__c3_1` | Q = C(A, B, C) | 15 | 7.200 | 29.304 | — | — |
 | `ovtac_hv__cd2_1` | Q = C(A0 \| A1, B0 \| B1) | 22 | 10.560 | 42.979 | — | — |
+| `ovtac_hv__enc14_1` | E0 = C(A0, B0); E1 = C(A0, B1); E2 = C(A1, B0); E3 = C(A1, B1) | 45 | 21.600 | 87.912 | — | — |
 | `ovtac_hv__tap_1` | tap | 2 | 0.960 | 3.907 | (tapvpwrvgnd_1 not in hvl) | — |
 | `ovtac_hv__fill_1` | fill | 1 | 0.480 | 1.954 | fill_1 | 0.48 |
 | `ovtac_hv__fill_2` | fill | 2 | 0.960 | 3.907 | fill_2 | 0.96 |
@@ -201,12 +203,18 @@ over the 50 mV mark) and a one-finger keeper on the other device's gate; the kit
 - CD2 = completion of two dual-rail pairs, Q = C(A0|A1, B0|B1): a NOR2 per pair, the C2 core on
   the two NOR outputs, whose feedback inverter holds C(an, bn) = !Q, and the output inverter
   (22 sites; an or2_1 per pair and a c2_1 take 26).
-- ENC14 (dual-rail A, B to 1-of-4: four C2 in one row, 45 sites, LVS clean, every function
-  vector passing) and EOFA (the early-output full adder, eofa_1/eofa_2: 64/77 sites, LVS clean)
-  are drawn, on branch `eofa`, but not in the library yet (`docs/unmet.md`). ENC14's 7 × 7
-  characterization on its R+C extraction took 17 min per corner (8 arcs, each on its own copy of the
-  48-device cell), too much for the 2-core CI; EOFA is wider (30.7 µm) than the gap between the
-  block's tap columns, which LU.2/LU.3 (every diffusion within 15 µm of a tap) keep at most 30 µm.
+- ENC14 = dual-rail A, B to 1-of-4, E0 = C(A0, B0), E1 = C(A0, B1), E2 = C(A1, B0), E3 = C(A1, B1):
+  four C2 cores with their output inverters in one row, every other one mirrored (45 sites against
+  48 for 4 × c2_1). Each core's diffusion is one path whose ends are its Q-gated source column and
+  its output column (the two odd nodes of its diffusion graph), so no column can be shared between
+  cores and the three diffusion breaks are the fewest possible; the 0.85× area target stays in
+  `docs/unmet.md`. Its characterization runs one copy per switching input, each copy serving both
+  outputs that input switches (4 copies, about 5 min per corner on one core).
+- EOFA (the early-output full adder, eofa_1/eofa_2) is defined (`topologies/base.tcl` topo_eofa,
+  its gate order in `gen/cells.tcl`) but not in the library yet (`docs/unmet.md`): in 60 sites,
+  the widest cell that fits between the block's tap columns (LU.2/LU.3: every diffusion within
+  15 µm of a tap keeps them at most 30 µm apart), the tiler's channel router has not yet found a
+  way to join its 21 nets.
 - A cell's function (`gen/cells.tcl`) is one or more statements `NAME = EXPR` separated by `;`,
   with `C(…)` for a C-element (`gen/logic.tcl`); the Verilog, the Liberty (functions, one
   statetable for all C outputs), the characterization's arcs and the function checks' expected

@@ -33,4 +33,4 @@ Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–
 | B1 → X (positive_unate) | tt_025C_3v30 | 0.2070 | 0.2696 | 0.0909 | 0.0935 | 0.1710 | 0.1216 | 0.1166 | 0.0671 |
 | B1 → X (positive_unate) | ss_125C_3v00 | 0.2836 | 0.3731 | 0.1277 | 0.1359 | 0.1420 | 0.1002 | 0.0970 | 0.0552 |
 
-**Leakage (tt):** mean 0.064 nW over 8 states (!A1&!A2&!B1 0.0575, !A1&!A2&B1 0.0564, !A1&A2&!B1 0.0673, !A1&A2&B1 0.0564, A1&!A2&!B1 0.0821, A1&!A2&B1 0.0564, A1&A2&!B1 0.08, A1&A2&B1 0.0564)
+**Leakage (tt):** mean 0.064 nW over 8 states (!A1&!A2&!B1 0.0574, !A1&!A2&B1 0.0563, !A1&A2&!B1 0.0672, !A1&A2&B1 0.0563, A1&!A2&!B1 0.082, A1&!A2&B1 0.0563, A1&A2&!B1 0.0799, A1&A2&B1 0.0563)

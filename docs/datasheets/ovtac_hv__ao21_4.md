@@ -33,4 +33,4 @@ Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–
 | B1 → X (positive_unate) | tt_025C_3v30 | 0.2452 | 0.3459 | 0.0797 | 0.0979 | 0.2524 | 0.2213 | 0.1979 | 0.1669 |
 | B1 → X (positive_unate) | ss_125C_3v00 | 0.3353 | 0.4800 | 0.1140 | 0.1397 | 0.2081 | 0.1784 | 0.1631 | 0.1334 |
 
-**Leakage (tt):** mean 0.101 nW over 8 states (!A1&!A2&!B1 0.0794, !A1&!A2&B1 0.102, !A1&A2&!B1 0.0892, !A1&A2&B1 0.102, A1&!A2&!B1 0.104, A1&!A2&B1 0.102, A1&A2&!B1 0.126, A1&A2&B1 0.102)
+**Leakage (tt):** mean 0.101 nW over 8 states (!A1&!A2&!B1 0.0793, !A1&!A2&B1 0.102, !A1&A2&!B1 0.0891, !A1&A2&B1 0.102, A1&!A2&!B1 0.104, A1&!A2&B1 0.102, A1&A2&!B1 0.125, A1&A2&B1 0.102)

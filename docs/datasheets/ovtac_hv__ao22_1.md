@@ -36,7 +36,7 @@ Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–
 | B2 → X (positive_unate) | tt_025C_3v30 | 0.2816 | 0.2919 | 0.1546 | 0.1307 | 0.1393 | 0.1079 | 0.0849 | 0.0534 |
 | B2 → X (positive_unate) | ss_125C_3v00 | 0.4108 | 0.4060 | 0.2191 | 0.1922 | 0.1164 | 0.0896 | 0.0714 | 0.0446 |
 
-**Leakage (tt):** mean 0.0589 nW over 16 states (!A1&!A2&!B1&!B2 0.0367, !A1&!A2&!B1&B2 0.0465, !A1&!A2&B1&!B2 0.0613, !A1&!A2&B1&B2 0.0445, !A1&A2&!B1&!B2 0.0465, !A1&A2&!B1&B2 0.0564, !A1&A2&B1&!B2 0.0711, !A1&A2&B1&B2 0.0445, A1&!A2&!B1&!B2 0.0613, A1&!A2&!B1&B2 0.0711, A1&!A2&B1&!B2 0.0859, A1&!A2&B1&B2 0.0445, A1&A2&!B1&!B2 0.0761, A1&A2&!B1&B2 0.0758, A1&A2&B1&!B2 0.0758, A1&A2&B1&B2 0.0445)
+**Leakage (tt):** mean 0.0589 nW over 16 states (!A1&!A2&!B1&!B2 0.0367, !A1&!A2&!B1&B2 0.0465, !A1&!A2&B1&!B2 0.0613, !A1&!A2&B1&B2 0.0445, !A1&A2&!B1&!B2 0.0465, !A1&A2&!B1&B2 0.0563, !A1&A2&B1&!B2 0.0711, !A1&A2&B1&B2 0.0445, A1&!A2&!B1&!B2 0.0613, A1&!A2&!B1&B2 0.0711, A1&!A2&B1&!B2 0.0859, A1&!A2&B1&B2 0.0445, A1&A2&!B1&!B2 0.0761, A1&A2&!B1&B2 0.0758, A1&A2&B1&!B2 0.0758, A1&A2&B1&B2 0.0445)
 
 **Kit counterpart** `sky130_fd_sc_hvl__a22o_1` (published Liberty, `hvl_reference.csv`, 10 fF):
 

@@ -27,7 +27,7 @@ Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–
 | A → X (positive_unate) | tt_025C_3v30 | 0.2342 | 0.2613 | 0.0783 | 0.0768 | 0.2480 | 0.1880 | 0.1935 | 0.1336 |
 | A → X (positive_unate) | ss_125C_3v00 | 0.3196 | 0.3524 | 0.1115 | 0.1086 | 0.2048 | 0.1524 | 0.1598 | 0.1074 |
 
-**Leakage (tt):** mean 0.084 nW over 2 states (!A 0.0663, A 0.102)
+**Leakage (tt):** mean 0.0841 nW over 2 states (!A 0.0663, A 0.102)
 
 **Kit counterpart** `sky130_fd_sc_hvl__buf_4` (published Liberty, `hvl_reference.csv`, 10 fF):
 

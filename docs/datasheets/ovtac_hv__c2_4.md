@@ -30,4 +30,4 @@ Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–
 | B → Q (positive_unate) | tt_025C_3v30 | 0.3781 | 0.4889 | 0.1137 | 0.1297 | 0.3264 | 0.3114 | 0.2719 | 0.2570 |
 | B → Q (positive_unate) | ss_125C_3v00 | 0.5613 | 0.6894 | 0.1691 | 0.1853 | 0.2723 | 0.2510 | 0.2273 | 0.2060 |
 
-**Leakage (tt):** mean 0.103 nW over 6 states (!A&!B 0.0707, !A&B&!Q 0.0891, !A&B&Q 0.129, A&!B&!Q 0.104, A&!B&Q 0.113, A&B 0.113)
+**Leakage (tt):** mean 0.103 nW over 6 states (!A&!B 0.0706, !A&B&!Q 0.089, !A&B&Q 0.128, A&!B&!Q 0.104, A&!B&Q 0.113, A&B 0.113)

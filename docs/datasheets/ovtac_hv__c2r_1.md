@@ -33,4 +33,4 @@ Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–
 | RESET_B → Q (positive_unate) | tt_025C_3v30 | 0.4815 | 0.3416 | 0.2238 | 0.1624 | 0.1922 | 0.1841 | 0.1378 | 0.1296 |
 | RESET_B → Q (positive_unate) | ss_125C_3v00 | 0.7171 | 0.4671 | 0.3208 | 0.2388 | 0.1609 | 0.1511 | 0.1159 | 0.1061 |
 
-**Leakage (tt):** mean 0.0589 nW over 10 states (!A&!B&!RESET_B 0.0357, !A&!B&RESET_B 0.0379, !A&B&!RESET_B 0.0365, !A&B&RESET_B&!Q 0.0563, !A&B&RESET_B&Q 0.0712, A&!B&!RESET_B 0.0533, A&!B&RESET_B&!Q 0.0711, A&!B&RESET_B&Q 0.0555, A&B&!RESET_B 0.116, A&B&RESET_B 0.0555)
+**Leakage (tt):** mean 0.0589 nW over 10 states (!A&!B&!RESET_B 0.0356, !A&!B&RESET_B 0.0378, !A&B&!RESET_B 0.0364, !A&B&RESET_B&!Q 0.0563, !A&B&RESET_B&Q 0.0712, A&!B&!RESET_B 0.0532, A&!B&RESET_B&!Q 0.071, A&!B&RESET_B&Q 0.0554, A&B&!RESET_B 0.116, A&B&RESET_B 0.0554)

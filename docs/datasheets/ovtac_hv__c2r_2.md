@@ -33,4 +33,4 @@ Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–
 | RESET_B → Q (positive_unate) | tt_025C_3v30 | 0.4745 | 0.3193 | 0.1576 | 0.1108 | 0.2324 | 0.2164 | 0.1780 | 0.1620 |
 | RESET_B → Q (positive_unate) | ss_125C_3v00 | 0.7129 | 0.4337 | 0.2317 | 0.1600 | 0.1944 | 0.1765 | 0.1494 | 0.1315 |
 
-**Leakage (tt):** mean 0.0735 nW over 10 states (!A&!B&!RESET_B 0.0467, !A&!B&RESET_B 0.0489, !A&B&!RESET_B 0.0475, !A&B&RESET_B&!Q 0.0673, !A&B&RESET_B&Q 0.094, A&!B&!RESET_B 0.0643, A&!B&RESET_B&!Q 0.0821, A&!B&RESET_B&Q 0.0783, A&B&!RESET_B 0.127, A&B&RESET_B 0.0783)
+**Leakage (tt):** mean 0.0734 nW over 10 states (!A&!B&!RESET_B 0.0466, !A&!B&RESET_B 0.0488, !A&B&!RESET_B 0.0474, !A&B&RESET_B&!Q 0.0672, !A&B&RESET_B&Q 0.094, A&!B&!RESET_B 0.0642, A&!B&RESET_B&!Q 0.082, A&!B&RESET_B&Q 0.0782, A&B&!RESET_B 0.127, A&B&RESET_B 0.0782)

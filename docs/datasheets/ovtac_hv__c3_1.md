@@ -33,4 +33,4 @@ Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–
 | C → Q (positive_unate) | tt_025C_3v30 | 0.4081 | 0.5189 | 0.2108 | 0.1964 | 0.2431 | 0.1785 | 0.1887 | 0.1240 |
 | C → Q (positive_unate) | ss_125C_3v00 | 0.6175 | 0.7400 | 0.3012 | 0.2892 | 0.2027 | 0.1463 | 0.1577 | 0.1013 |
 
-**Leakage (tt):** mean 0.0562 nW over 14 states (!A&!B&!C 0.0385, !A&!B&C&!Q 0.0467, !A&!B&C&Q 0.0759, !A&B&!C&!Q 0.047, !A&B&!C&Q 0.0605, !A&B&C&!Q 0.0565, !A&B&C&Q 0.0605, A&!B&!C&!Q 0.0638, A&!B&!C&Q 0.0447, A&!B&C&!Q 0.0712, A&!B&C&Q 0.0447, A&B&!C&!Q 0.0877, A&B&!C&Q 0.0447, A&B&C 0.0447)
+**Leakage (tt):** mean 0.0561 nW over 14 states (!A&!B&!C 0.0383, !A&!B&C&!Q 0.0465, !A&!B&C&Q 0.0757, !A&B&!C&!Q 0.0469, !A&B&!C&Q 0.0604, !A&B&C&!Q 0.0563, !A&B&C&Q 0.0603, A&!B&!C&!Q 0.0637, A&!B&!C&Q 0.0446, A&!B&C&!Q 0.0711, A&!B&C&Q 0.0446, A&B&!C&!Q 0.0875, A&B&!C&Q 0.0446, A&B&C 0.0446)
