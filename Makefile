@@ -15,6 +15,8 @@ export SHARED
 # the kit's hvl figures (README widths, datasheets, make compare): a committed fixture
 KITCSV := tests/fixtures/hvl_reference.csv
 CELLS := $(shell gen/cells.sh)
+# cells drawn and checked (make test) but not yet in the library's views
+PENDING := $(shell gen/cells.sh pending)
 GEN_SRC := tech/template.tcl gen/env.tcl gen/tile.tcl gen/cells.tcl gen/build.tcl $(wildcard leaves/*.mag)
 CORNERS := tt_025C_3v30 ss_125C_3v00 ff_n40C_3v60
 CHARCELLS := $(foreach c,$(CELLS),$(if $(findstring __fill_,$(c))$(findstring __tap_,$(c)),,$(c)))
@@ -29,7 +31,7 @@ TCL := tclsh gen/run.tcl
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: tools $(VIEWS)
+all: tools $(VIEWS) $(foreach c,$(PENDING),$(B)/gds/$(c).gds) $(B)/pending/$(LIB)_pending.cdl
 	@echo "built $(words $(CELLS)) cells and views in $(B)/ (make lib copies the committed views into lib/, docs/, README.md)"
 
 tools:
@@ -82,6 +84,8 @@ $(B)/lib/$(LIB).lef: $(foreach c,$(CELLS),$(B)/lef/$(c).lef) gen/leflib.tcl
 	@mkdir -p $(@D); $(TCL) gen/leflib.tcl $@ $(filter %.lef,$^)
 $(B)/lib/$(LIB).cdl: gen/cdl.tcl gen/cells.tcl tech/template.tcl $(wildcard topologies/*.tcl)
 	@mkdir -p $(@D); $(TCL) gen/cdl.tcl $@
+$(B)/pending/$(LIB)_pending.cdl: gen/cdl.tcl gen/cells.tcl tech/template.tcl $(wildcard topologies/*.tcl)
+	@mkdir -p $(@D); $(TCL) gen/cdl.tcl $@ pending
 $(B)/lib/$(LIB).v: gen/verilog.tcl gen/cells.tcl
 	@mkdir -p $(@D); $(TCL) gen/verilog.tcl $@
 $(B)/lib/$(LIB)_tech.tlef: gen/tlef.tcl tech/template.tcl tech/layers.tcl

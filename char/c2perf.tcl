@@ -9,6 +9,7 @@ file mkdir $outdir
 set lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 foreach {corner T VDD} {tt 27 3.3 ss 125 3.0} {
     set fh [open $pexdir/$cell.rc.spice]; set txt [read $fh]; close $fh
+    regsub -all {\n\+} $txt " " txt
     regexp -line "^\\.subckt $cell (.*)$" $txt -> ports
     set conn [lmap p $ports { switch -- $p { VPWR - VPB {string cat vdd} VGND - VNB {string cat 0} RESET_B {string cat vdd} default {string tolower $p} } }]
     # A first then B last (cycle 1), B first then A last (cycle 2); period 8 ns each

@@ -43,18 +43,22 @@ file mkdir $outdir
 set outs [ov_pins $def output]
 set stateful [ov_stateful $def]
 proc bits {names k} { set d {}; set n [llength $names]; for {set b 0} {$b < $n} {incr b} { dict set d [lindex $names $b] [expr {($k >> $b) & 1}] }; return $d }
-# every input sequence (in search order) that makes pin p switch output o: a list of {sense side}
+# every input sequence (in search order) that makes pin p switch output o: a list of
+# {sense side edge}, edge "both" where the input's rise switches the output and its fall switches it
+# back. A state-holding output that the input's fall never switches back (an early-output adder's SUM
+# from CIN: SUM returns to spacer only when its operands leave) has one-edge arcs only: edge "rise"
+# or "fall", the output's edge the input's rise causes (Liberty combinational_rise / _fall).
 proc arc_cands {def ins p o stateful} {
     set others [lsearch -all -inline -not $ins $p]
     set n [llength $others]
-    set r {}
+    set r {}; set one {}
     for {set k 0} {$k < (1 << $n)} {incr k} {
         set s1 [bits $others $k]
         if {!$stateful} {
             set y0 [dict get [ov_eval $def [dict merge $s1 [list $p 0]]] $o]
             set y1 [dict get [ov_eval $def [dict merge $s1 [list $p 1]]] $o]
             if {$y0 != $y1} {
-                lappend r [list [expr {$y1 ? "positive_unate" : "negative_unate"}] [concat {*}[lmap q $others {list $q [dict get $s1 $q] [dict get $s1 $q]}]]]
+                lappend r [list [expr {$y1 ? "positive_unate" : "negative_unate"}] [concat {*}[lmap q $others {list $q [dict get $s1 $q] [dict get $s1 $q]}]] both]
             }
             continue
         }
@@ -63,6 +67,7 @@ proc arc_cands {def ins p o stateful} {
         set ev [ov_eval $def [dict merge $z $s1 [list $p 0]] $st]; set st [ov_state $def $ev]; set y0 [dict get $ev $o]
         set ev [ov_eval $def [dict merge $z $s1 [list $p 1]] $st]; set st1 [ov_state $def $ev]; set y1 [dict get $ev $o]
         if {$y0 == $y1} continue
+        lappend one [list [expr {$y1 ? "positive_unate" : "negative_unate"}] [concat {*}[lmap q $others {list $q [dict get $s1 $q] [dict get $s1 $q]}]] [expr {$y1 ? "rise" : "fall"}]]
         # v2: s1 with some of its ones cleared, s1 itself first
         for {set m $k} {$m >= 0} {set m [expr {$m == 0 ? -1 : ($m - 1) & $k}]} {
             set s2 [bits $others $m]
@@ -70,11 +75,11 @@ proc arc_cands {def ins p o stateful} {
             if {[dict get $ev $o] != $y1} continue
             set ev [ov_eval $def [dict merge $z $s2 [list $p 0]] $st2]
             if {[dict get $ev $o] == $y1} continue
-            lappend r [list [expr {$y1 ? "positive_unate" : "negative_unate"}] [concat {*}[lmap q $others {list $q [dict get $s1 $q] [dict get $s2 $q]}]]]
+            lappend r [list [expr {$y1 ? "positive_unate" : "negative_unate"}] [concat {*}[lmap q $others {list $q [dict get $s1 $q] [dict get $s2 $q]}]] both]
             if {$m == 0} break
         }
     }
-    return $r
+    return [expr {[llength $r] ? $r : $one}]
 }
 # copies: one per input sequence; a copy serves every output that sequence switches. Per pin, the
 # outputs of its cone are covered greedily: the first uncovered output's sequence (in search order)
@@ -98,7 +103,7 @@ foreach p $ins {
             set side [lindex $c 1]
             set cov {}
             foreach o $todo {
-                foreach c2 [dict get $cand $p $o] { if {[lindex $c2 1] eq $side} { lappend cov [list $o [lindex $c2 0]]; break } }
+                foreach c2 [dict get $cand $p $o] { if {[lindex $c2 1] eq $side} { lappend cov [list $o [lindex $c2 0] [lindex $c2 2]]; break } }
             }
             if {[llength $cov] > $bestn} { set best [list $side $cov]; set bestn [llength $cov] }
         }
@@ -106,8 +111,8 @@ foreach p $ins {
         set ci [llength $copies]
         lappend copies [list $p $side [lmap x $cov {lindex $x 0}]]
         foreach x $cov {
-            lassign $x o sense
-            lappend arcs [list $p $o $sense $side $ci]
+            lassign $x o sense edge
+            lappend arcs [list $p $o $sense $side $ci $edge]
             set todo [lsearch -all -inline -not -exact $todo $o]
         }
     }
@@ -125,6 +130,8 @@ proc tmax {cl drive} { return [expr {max(0.01, min(0.05, (0.12 + 8.0*$cl/$drive)
 set netf $pexdir/$cell.rc.spice
 if {![file exists $netf]} { ov_die "no extracted netlist $netf (gen/extract.tcl rc)" }
 set fh [open $netf]; set txt [read $fh]; close $fh
+# a long port list continues on "+" lines
+regsub -all {\n\+} $txt " " txt
 if {![regexp -line "^\\.subckt $cell (.*)$" $txt -> ports]} { ov_die "$netf: no .subckt $cell" }
 set head "* $cell at $corner ($model, $T C, $V V)\n.options klu\n.lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $model\n.temp $T\n.include $netf"
 set sp [open $outdir/$cell.$corner.sp w]
@@ -155,10 +162,30 @@ foreach cp $copies {
     }
     incr k
 }
-# leakage: its own deck, one copy per state; C-elements reach each held state through a short history
+# leakage: its own decks, one copy per state, at most 32 copies a deck (leak.sp, leak1.sp, ...: one
+# operating point of the 128 states of a 6-input adder cell took 3.5 GB); C-elements reach each held
+# state through a short history
 set sp0 $sp
-set sp [open $outdir/$cell.$corner.leak.sp w]
-puts $sp $head
+set leakdecks {}
+proc leak_close {} {
+    global sp leakn
+    puts $sp ".control"
+    # a DC operating point with tight tolerances (a transient left internal nodes of held states
+    # still settling, and its last digits changed from run to run)
+    puts $sp "option reltol=1e-6 abstol=1e-15 vntol=1e-9\nop"
+    foreach j $leakn { puts $sp "let il_$j = i(VL$j)\necho \"il_$j = \$&il_$j\"" }
+    puts $sp "quit\n.endc\n.end"
+    close $sp
+}
+proc leak_open {} {
+    global sp leakn leakdecks outdir cell corner head
+    set d leak[expr {[llength $leakdecks] ? [llength $leakdecks] : ""}].sp
+    lappend leakdecks $d
+    set sp [open $outdir/$cell.$corner.$d w]
+    puts $sp $head
+    set leakn {}
+}
+leak_open
 set leak {}
 set n [llength $ins]
 set j 0
@@ -186,6 +213,8 @@ for {set m 0} {$m < (1 << $n)} {incr m} {
         foreach p $ports {
             switch -- $p { VPWR - VPB { lappend conn vl$j } VGND - VNB { lappend conn 0 } default { lappend conn [string tolower ${p}_l$j] } }
         }
+        if {[llength $leakn] == 32} { leak_close; leak_open }
+        lappend leakn $j
         puts $sp "VL$j vl$j 0 DC $V\nXL$j [join $conn] $cell"
         set when {}
         foreach p $ins x $vals {
@@ -201,13 +230,7 @@ for {set m 0} {$m < (1 << $n)} {incr m} {
         incr j
     }
 }
-puts $sp ".control"
-# a DC operating point with tight tolerances (a transient left internal nodes of held states still
-# settling, and its last digits changed from run to run)
-puts $sp "option reltol=1e-6 abstol=1e-15 vntol=1e-9\nop"
-foreach l $leak { lassign $l j w; puts $sp "let il_$j = i(VL$j)\necho \"il_$j = \$&il_$j\"" }
-puts $sp "quit\n.endc\n.end"
-close $sp
+leak_close
 set sp $sp0
 puts $sp ".control"
 puts $sp "option reltol=1e-3 abstol=1e-12 vntol=1e-6"
@@ -221,17 +244,21 @@ foreach pt $pts {
     puts $sp "alterparam sl=${sl}n\nalterparam cl=${cl}p\nalterparam t2=${t2}n\nalterparam tq=[expr {$t1 + 0.75*$sp_}]n\nreset\ntran 0.01n ${tend}n 0 [tmax $cl $drive]n"
     set k 0
     foreach a $arcs {
-        lassign $a pin out sense side c
+        lassign $a pin out sense side c edge
         set o [string tolower ${out}_$c]; set in [string tolower ${pin}_$c]
         set h [expr {$V/2}]
         if {$sense eq "positive_unate"} { set er RISE; set ef FALL; set tr $t1; set tf $t2 } else { set er FALL; set ef RISE; set tr $t2; set tf $t1 }
         set tag ${k}_${i}_$jj
-        puts $sp "meas tran cr_$tag TRIG v($in) VAL=$h $er=1 TARG v($o) VAL=$h RISE=1"
-        puts $sp "meas tran cf_$tag TRIG v($in) VAL=$h $ef=1 TARG v($o) VAL=$h FALL=1"
-        puts $sp "meas tran tr_$tag TRIG v($o) VAL=[expr {0.2*$V}] RISE=1 TARG v($o) VAL=[expr {0.8*$V}] RISE=1"
-        puts $sp "meas tran tf_$tag TRIG v($o) VAL=[expr {0.8*$V}] FALL=1 TARG v($o) VAL=[expr {0.2*$V}] FALL=1"
-        puts $sp "meas tran qr_$tag INTEG i(VDD$c) FROM=[expr {$tr-0.05}]n TO=[expr {$tr+$sp_-0.1}]n"
-        puts $sp "meas tran qf_$tag INTEG i(VDD$c) FROM=[expr {$tf-0.05}]n TO=[expr {$tf+$sp_-0.1}]n"
+        if {$edge ne "fall"} {
+            puts $sp "meas tran cr_$tag TRIG v($in) VAL=$h $er=1 TARG v($o) VAL=$h RISE=1"
+            puts $sp "meas tran tr_$tag TRIG v($o) VAL=[expr {0.2*$V}] RISE=1 TARG v($o) VAL=[expr {0.8*$V}] RISE=1"
+            puts $sp "meas tran qr_$tag INTEG i(VDD$c) FROM=[expr {$tr-0.05}]n TO=[expr {$tr+$sp_-0.1}]n"
+        }
+        if {$edge ne "rise"} {
+            puts $sp "meas tran cf_$tag TRIG v($in) VAL=$h $ef=1 TARG v($o) VAL=$h FALL=1"
+            puts $sp "meas tran tf_$tag TRIG v($o) VAL=[expr {0.8*$V}] FALL=1 TARG v($o) VAL=[expr {0.2*$V}] FALL=1"
+            puts $sp "meas tran qf_$tag INTEG i(VDD$c) FROM=[expr {$tf-0.05}]n TO=[expr {$tf+$sp_-0.1}]n"
+        }
         if {$i == 0 && $jj == 0} {
             puts $sp "meas tran qin_$k INTEG i(VIN$c) FROM=[expr {$t1-0.05}]n TO=[expr {$t1+0.75*$sp_}]n"
         }
@@ -241,11 +268,12 @@ foreach pt $pts {
 puts $sp "quit\n.endc\n.end"
 close $sp
 # (a re-simulation of given points needs no leakage)
-set decks [expr {[llength $leak] && !$pointsmode ? {leak.sp sp} : {sp}}]
+set decks [expr {[llength $leak] && !$pointsmode ? [concat $leakdecks sp] : {sp}}]
 if {[llength $decks] == 1} { set leak {} }
 set log ""
 foreach d $decks {
-    set f [expr {$d eq "sp" ? "$outdir/$cell.$corner" : "$outdir/$cell.$corner.leak"}]
+    set f $outdir/$cell.$corner.[file rootname $d]
+    if {$d eq "sp"} { set f $outdir/$cell.$corner }
     catch {exec ngspice -b $outdir/$cell.$corner.$d > $f.log 2>@1}
     set fh [open $f.log]; append log [read $fh]; close $fh
 }
@@ -255,30 +283,42 @@ foreach l [split $log \n] { if {[regexp {^(\w+)\s*=\s*([-+0-9.eE]+)} $l -> key v
 set res [dict create cell $cell corner $corner slews $slews loads $loads voltage $V temp $T model $model]
 set k 0
 foreach a $arcs {
-    lassign $a pin out sense side c
+    lassign $a pin out sense side c edge
     # a copy whose input event switches n outputs: each arc gets 1/n of the event's internal energy
-    set nc [llength [lindex $copies $c 2]]
+    # (the input's rise switches every output of the copy, its fall those of two-edge arcs)
+    set n1 0; set n2 0
+    foreach b $arcs { if {[lindex $b 4] == $c} { incr n1; if {[lindex $b 5] eq "both"} { incr n2 } } }
+    set pos [expr {$sense eq "positive_unate"}]
+    set nr [expr {$pos ? $n1 : $n2}]; set nf [expr {$pos ? $n2 : $n1}]
+    set qs [dict get {both {cr cf tr tf qr qf} rise {cr tr qr} fall {cf tf qf}} $edge]
     foreach q {cr cf tr tf qr qf} { set tab($q) {} }
     for {set i 0} {$i < [llength $slews]} {incr i} {
         foreach q {cr cf tr tf qr qf} { set row($q) {} }
         for {set jj 0} {$jj < ($pointsmode ? 1 : [llength $loads])} {incr jj} {
             set tag ${k}_${i}_$jj
             foreach q {cr cf tr tf} {
+                if {$q ni $qs} continue
                 if {![info exists M(${q}_$tag)]} { ov_die "$cell $corner: no measurement ${q}_$tag (see $outdir/$cell.$corner.log)" }
                 lappend row($q) [expr {$M(${q}_$tag)*1e9}]
             }
             set cl [lindex $loads [expr {$pointsmode ? $i : $jj}]]
             # internal energy = supply energy of the event - half the load energy (C V^2 / 2) of each
             # output it switches, shared by those outputs' arcs
-            lappend row(qr) [expr {(-$M(qr_$tag)*$V*1e12 - $nc*0.5*$cl*$V*$V)/$nc}]
-            lappend row(qf) [expr {(-$M(qf_$tag)*$V*1e12 - $nc*0.5*$cl*$V*$V)/$nc}]
+            if {"qr" in $qs} { lappend row(qr) [expr {(-$M(qr_$tag)*$V*1e12 - $nr*0.5*$cl*$V*$V)/$nr}] }
+            if {"qf" in $qs} { lappend row(qf) [expr {(-$M(qf_$tag)*$V*1e12 - $nf*0.5*$cl*$V*$V)/$nf}] }
         }
         foreach q {cr cf tr tf qr qf} { lappend tab($q) $row($q) }
     }
     set cin [expr {abs($M(qin_$k))/$V*1e12}]
     # an arc is named by its input pin, and "<pin>><output>" in a cell of several outputs
-    dict set res arcs [expr {[llength $outs] > 1 ? "$pin>$out" : $pin}] [dict create out $out sense $sense side $side cell_rise $tab(cr) cell_fall $tab(cf) \
-        rise_transition $tab(tr) fall_transition $tab(tf) rise_power $tab(qr) fall_power $tab(qf) cin $cin]
+    # a one-edge arc has its edge's tables only, and says which (key edge)
+    set ad [dict create out $out sense $sense side $side]
+    if {$edge ne "both"} { dict set ad edge $edge }
+    foreach q {cr cf tr tf qr qf} key {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+        if {$q in $qs} { dict set ad $key $tab($q) }
+    }
+    dict set ad cin $cin
+    dict set res arcs [expr {[llength $outs] > 1 ? "$pin>$out" : $pin}] $ad
     if {![dict exists $res cin $pin]} { dict set res cin $pin $cin }
     incr k
 }

@@ -92,16 +92,17 @@ foreach c [ov_cellnames] {
                 set S [dict get $ch $k slews]; set L [dict get $ch $k loads]; set V [dict get $ch $k voltage]
                 set ao [expr {[dict exists $A out] ? [dict get $A out] : $op}]
                 append md "| [lindex [split $pn >] 0] → $ao ([dict get $A sense]) | $k "
+                # a one-edge arc (an early-output adder's SUM from CIN) has no entry for the other edge
                 foreach t {cell_rise cell_fall rise_transition fall_transition} {
-                    append md "| [format %.4f [interp $S $L [dict get $A $t] 0.1 0.01]] "
+                    append md [expr {[dict exists $A $t] ? "| [format %.4f [interp $S $L [dict get $A $t] 0.1 0.01]] " : "| — "}]
                 }
                 # the load's half of C V^2, taken off the supply energy by char/cellchar.tcl
                 set half [expr {0.5*0.01*$V*$V}]
                 foreach t {rise_power fall_power} {
-                    append md "| [format %.4f [expr {[interp $S $L [dict get $A $t] 0.1 0.01] + $half}]] "
+                    append md [expr {[dict exists $A $t] ? "| [format %.4f [expr {[interp $S $L [dict get $A $t] 0.1 0.01] + $half}]] " : "| — "}]
                 }
                 foreach t {rise_power fall_power} {
-                    append md "| [format %.4f [interp $S $L [dict get $A $t] 0.1 0.01]] "
+                    append md [expr {[dict exists $A $t] ? "| [format %.4f [interp $S $L [dict get $A $t] 0.1 0.01]] " : "| — "}]
                 }
                 append md "|\n"
             }

@@ -28,6 +28,7 @@ foreach k $corners {
     set i 0
     dict for {pin a} [dict get $C arcs] {
         foreach {t edge} {cell_rise rise cell_fall fall} {
+            if {![dict exists $a $t]} continue
             set ys [lindex [dict get $a $t] $mid]
             foreach x $loads y $ys { set xmax [expr {max($xmax,$x)}]; set ymax [expr {max($ymax,$y)}] }
             set ao [expr {[dict exists $a out] ? [dict get $a out] : $outpin}]

@@ -6,7 +6,8 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] g
 lassign $argv pexdir outdir
 set cells [lrange $argv 2 end]
 file mkdir $outdir
-# input values for output low / high, per cell family (in pin order of the definition)
+# input values for output low / high, per cell family (in pin order of the definition); a cell of
+# several outputs is measured on its first, the others left open
 set VEC {
     inv  {{1} {0}}
     buf  {{0} {1}}
@@ -18,6 +19,7 @@ set VEC {
     c3   {{0 0 0} {1 1 1}}
     cd2  {{0 0 0 0} {1 0 1 0}}
     enc14 {{0 0 0 0} {1 0 1 0}}
+    eofa {{0 0 0 0 0 0} {1 0 0 0 1 0}}
 }
 set lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 set VDD 3.3
@@ -32,12 +34,14 @@ foreach c $cells {
     set ins [ov_pins $def input]
     set out [lindex [ov_pins $def output] 0]
     set fh [open $pexdir/$c.pex.spice]; set txt [read $fh]; close $fh
+    regsub -all {\n\+} $txt " " txt
     regexp -line "^\\.subckt $c (.*)$" $txt -> ports
     foreach dir {dn up} v [dict get $VEC $fam] forced [list $VDD 0] {
         set id ${s}_$dir
         set conn [lmap p $ports {
             if {$p in {VPWR VPB}} { string cat vdd } elseif {$p in {VGND VNB}} { string cat 0 } \
-            elseif {$p eq $out} { string cat ${id}_o } else { string cat [expr {[lindex $v [lsearch $ins $p]] ? "vdd" : "0"}] } }]
+            elseif {$p eq $out} { string cat ${id}_o } elseif {$p ni $ins} { string cat ${id}_$p } \
+            else { string cat [expr {[lindex $v [lsearch $ins $p]] ? "vdd" : "0"}] } }]
         puts $sp "X$id [join $conn] $c\nV$id ${id}_o 0 DC $forced"
         lappend meas $id
     }

@@ -47,7 +47,7 @@ library ($lib) <<
     slew_lower_threshold_pct_fall : 20;
     slew_upper_threshold_pct_fall : 80;
     slew_derate_from_library : 1;
-    default_max_transition : [f [expr {[lindex [char_slews] end]*1.5}]];
+    default_max_transition : [f [lindex [char_slews] end]];
     default_cell_leakage_power : 0;
     default_fanout_load : 1;
     default_inout_pin_cap : 0;
@@ -164,13 +164,17 @@ foreach c [ov_cellnames] {
         dict for {key a} [dict get $ch arcs] {
             if {[dict exists $a out] && [dict get $a out] ne $outp} continue
             set p [lindex [split $key >] 0]
-            P "            timing () <<\n                related_pin : \"$p\";\n                timing_sense : [dict get $a sense];\n                timing_type : combinational;"
+            # a one-edge arc (key edge): combinational_rise / combinational_fall with that edge's tables
+            set tt [expr {[dict exists $a edge] ? "combinational_[dict get $a edge]" : "combinational"}]
+            P "            timing () <<\n                related_pin : \"$p\";\n                timing_sense : [dict get $a sense];\n                timing_type : $tt;"
             foreach k {cell_rise rise_transition cell_fall fall_transition} {
+                if {![dict exists $a $k]} continue
                 P "                $k (delay_x$drive) <<\n                    values ([vals [dict get $a $k]]);\n                >>"
             }
             P "            >>"
             P "            internal_power () <<\n                related_pin : \"$p\";\n                related_pg_pin : VPWR;"
             foreach k {rise_power fall_power} {
+                if {![dict exists $a $k]} continue
                 P "                $k (energy_x$drive) <<\n                    values ([vals [dict get $a $k]]);\n                >>"
             }
             P "            >>"

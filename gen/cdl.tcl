@@ -1,7 +1,8 @@
-# tclsh gen/cdl.tcl <out.cdl>  — write the library CDL from topologies/ (never from layout)
+# tclsh gen/cdl.tcl <out.cdl> [pending] — write the library CDL from topologies/ (never from layout);
+# with "pending": the CDL of the cells drawn but not yet in the library (gen/cells.tcl ov_pending)
 source [file join [file dirname [file dirname [file normalize [info script]]]] gen env.tcl]
 foreach f [lsort [glob $::OV(root)/topologies/*.tcl]] { source $f }
-set out [lindex $argv 0]
+lassign $argv out which
 set model(n) sky130_fd_pr__nfet_g5v0d10v5
 set model(p) sky130_fd_pr__pfet_g5v0d10v5
 proc cell_ports {c} {
@@ -16,7 +17,7 @@ proc cell_ports {c} {
 set fh [open $out.tmp w]
 puts $fh "* [tpl lib] CDL, written by gen/cdl.tcl from topologies/ (not from layout)"
 puts $fh "* devices: X instances, W and L in um, one per finger"
-foreach c [ov_cellnames] {
+foreach c [expr {$which eq "pending" ? [ov_pending] : [ov_cellnames]}] {
     regexp {^(.*)_(\d+)$} $c -> base drive
     if {![dict exists $::OV_TOPO $base]} { ov_die "no topology for cell $c in topologies/" }
     set devs [[dict get $::OV_TOPO $base] $drive]

@@ -108,33 +108,42 @@ ov_def enc14_1 logic {E0 = C(A0, B0); E1 = C(A0, B1); E2 = C(A1, B0); E3 = C(A1,
             [ov_c2_unit A1 B0 E2 n2 e2] {b} [lreverse [ov_c2_unit A1 B1 E3 n3 e3]]]
 
 # EOFA: early-output full adder (topologies/base.tcl topo_eofa: NOR2s n1, n2 and inverters int1, int2,
-# NAND int3, each sum rail an AO22 merged into its C-element, AO21 carry rails). The gate order is
-# one with few diffusion breaks (8; the odd-degree diffusion nodes give at least 6) that the tiler's
-# channel router can join (with the middle-channel tracks, m1_extra_tracks): 60 sites, the widest
-# cell that fits between two taps of a block (tap_max)
+# NAND int3, each sum rail an AO22 merged into its C-element, AO21 carry rails). Pieces: six
+# inverters, NOR1, NOR2, NAND, each sum core in two parts (int3/SUM1/int1/CIN1 and int2/CIN0) and the
+# two carry cores; every piece but the carry cores has one {c VGND VPWR} end, so a diffusion run holds
+# at most two of them (sharing that column) and 9 runs (8 breaks) is the least: 60 sites, the widest
+# cell that fits between two taps of a block (tap_max). The order of the runs and their pairing was
+# searched off-line against the router's own rules (the gate order of the first draft needed 8 met1
+# tracks where only 7 reach, beside the CIN1 pin); the middle-channel tracks (m1_extra_tracks) are
+# still needed (twice), clear of every input pin.
+# runs: COUT1 inv | carry 1 | NOR1 + COUT0 inv | carry 0 | int2 inv + NOR2 | NAND + int1 inv |
+#       SUM1 inv + sum core 1 | sum core 1 (int2, CIN0) + sum core 0 (CIN1, int2) | sum core 0 + SUM0 inv
 set ::OV_EOFA_COLS {
-1 {{c COUT0 COUT0} {g c0} {c VGND VPWR} {g n1} {c int1 int1} {b} {c VGND n1} {g E3} {c n1 p1} {g E0}
-   {c VGND VPWR} {g c1} {c COUT1 COUT1} {b} {c c1 c1} {g E3} {c VGND w1} {g CIN1} {c z1 VPWR}
-   {g int2} {c c1 w1} {b} {c c0 c0} {g E0} {c VGND w0} {g CIN0} {c z0 VPWR} {g int2} {c c0 w0} {b}
-   {c SUM1 SUM1} {g s1} {c VGND VPWR} {g int3} {c h1 s1} {g SUM1} {c s1 sp1} {g int1} {c y1 m1s}
-   {g CIN1} {c VGND sp1} {b} {c s1 VPWR} {g int2} {c x1 m1s} {g CIN0} {c VGND VPWR} {b} {c int2 int2}
-   {g n2} {c VGND VPWR} {g E1} {c n2 p2} {g E2} {c VGND n2} {b} {c int3 VPWR} {g n1} {c nk int3}
-   {g n2} {c VGND VPWR} {g int3} {c h0 s0} {g SUM0} {c s0 sp0} {g int1} {c y0 m0s} {g CIN0}
-   {c VGND sp0} {b} {c SUM0 SUM0} {g s0} {c VGND VPWR} {g CIN1} {c x0 m0s} {g int2} {c s0 VPWR}}
+1 {{c COUT1 COUT1} {g c1} {c VGND VPWR} {b} {c VGND w1} {g CIN1} {c z1 VPWR} {g int2} {c c1 w1} {g E3}
+   {c VGND c1} {b} {c VGND n1} {g E3} {c n1 p1} {g E0} {c VGND VPWR} {g c0} {c COUT0 COUT0} {b}
+   {c VGND c0} {g E0} {c c0 w0} {g int2} {c z0 VPWR} {g CIN0} {c VGND w0} {b} {c int2 int2} {g n2}
+   {c VGND VPWR} {g E1} {c n2 p2} {g E2} {c VGND n2} {b} {c int3 VPWR} {g n1} {c nk int3} {g n2}
+   {c VGND VPWR} {g n1} {c int1 int1} {b} {c SUM1 SUM1} {g s1} {c VGND VPWR} {g int3} {c h1 s1}
+   {g SUM1} {c s1 sp1} {g int1} {c y1 m1s} {g CIN1} {c VGND sp1} {b} {c s1 VPWR} {g int2} {c x1 m1s}
+   {g CIN0} {c VGND VPWR} {g CIN1} {c x0 m0s} {g int2} {c s0 VPWR} {b} {c VGND sp0} {g CIN0} {c y0 m0s}
+   {g int1} {c s0 sp0} {g SUM0} {c h0 s0} {g int3} {c VGND VPWR} {g s0} {c SUM0 SUM0}}
 }
-# the channel of each net (met1 track k, or two tracks joined at a gate or shared strip), in routing
-# order: a track assignment found off-line for this gate order; the tiler checks it like any route
+# the channel of each net, in routing order: {k} one met1 track (or mid), or {c1 c2 j} two channels,
+# c1 holding every terminal that reaches it, c2 the rest, joined through the terminal in column j
+# (the via). An assignment found off-line (every pair of nets checked for li1 and met1 spacing as
+# ov_try does); the tiler tries it first and checks it like any route.
 set ::OV_EOFA_HINTS {
-1 {int1 {1} int2 {2} CIN1 {4} n1 {2 5} CIN0 {6} int3 {3 7} c0 {3 6} s0 {3 5} E0 {7} s1 {3 8} n2 {3 8}
-   c1 {3} m0s {7} E3 {4} SUM0 {8} m1s {9} SUM1 {9} w1 {8} w0 {8} sp1 {8} sp0 {9}}
+1 {w1 {8} c1 {2 7 1} n1 {6 1 41} c0 {2 7 17} w0 {7} int2 {9} n2 {2 7 29} int3 {3 7 47} int1 {4}
+   SUM1 {2} s1 {1 6 45} sp1 {7} m1s {6} m0s {7} s0 {1 5 75} sp0 {9} SUM0 {7} CIN1 {5} E0 {8} CIN0 {8}}
 }
-# not in the library yet (docs/unmet.md): the channel router finds no way to join this row's nets;
-# ov_eofa_def defines it once the row routes
-proc ov_eofa_def {d} {
+foreach d {1} {
     ov_def eofa_$d logic {int1 = E0 | E3; int2 = E1 | E2; int3 = int1 | int2; SUM1 = C(int2 & CIN0 | int1 & CIN1, int3); SUM0 = C(int2 & CIN1 | int1 & CIN0, int3); COUT1 = int2 & CIN1 | E3; COUT0 = int2 & CIN0 | E0} \
         {{E0 input} {E1 input} {E2 input} {E3 input} {CIN0 input} {CIN1 input} {SUM0 output} {SUM1 output} {COUT0 output} {COUT1 output}} \
         [dict get $::OV_EOFA_COLS $d]
     dict set ::OV_CELLS eofa_$d hints [dict get $::OV_EOFA_HINTS $d]
+    # built and checked by make test (DRC, LVS, its function bench, a damage case), not yet in the
+    # library's views (LEF, Liberty, Verilog, datasheet): docs/unmet.md says why
+    dict set ::OV_CELLS eofa_$d pending 1
 }
 
 ov_def tap_1 tap {} {} {}
@@ -154,7 +163,9 @@ proc ov_kit_logic {} {
 proc ov_pins {def dir} {
     return [lmap p [dict get $def pins] { expr {[lindex $p 1] eq $dir ? [lindex $p 0] : [continue]} }]
 }
-proc ov_cellnames {} { return [dict keys $::OV_CELLS] }
+# the library's cells; ov_pending: cells drawn and checked but not yet in the library's views
+proc ov_cellnames {} { return [dict keys [dict filter $::OV_CELLS script {c d} { expr {![dict exists $d pending]} }]] }
+proc ov_pending {} { return [dict keys [dict filter $::OV_CELLS script {c d} { dict exists $d pending }]] }
 proc ov_full {c} { return "[tpl lib]__$c" }
 proc ov_short {full} {
     set pre "[tpl lib]__"

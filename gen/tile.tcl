@@ -356,11 +356,29 @@ proc ov_route {st todo} {
     if {[incr ::OV(route_tries)] > $::OV(route_max)} { return "" }
     set net [lindex $todo 0]
     set chans [concat mid [tpl m1_route_tracks] $::OV(extra)]
-    # a cell may name each net's channels (::OV(hints): net -> {channel} or {c1 c2}): tried first
+    # a cell may name each net's channels (::OV(hints): net -> {channel} or {c1 c2 ?j?}): tried first
     set hint {}
     if {[dict exists $::OV(hints) $net]} {
         set hint [dict get $::OV(hints) $net]
         if {[llength $hint] == 1} { set chans [concat $hint [lsearch -all -inline -not -exact $chans $hint]] }
+    }
+    # a two-channel hint {c1 c2 ?j?} is tried first, as the two-channel step below does it (j: the
+    # column of the via terminal)
+    if {[llength $hint] >= 2} {
+        lassign $hint c1 c2 vj
+        set all [dict get $st nets $net]
+        set t1 [lmap t $all { expr {[ov_reach $st $net $t $c1] ? $t : [continue]} }]
+        set rest [lmap t $all { expr {$t in $t1 ? [continue] : $t} }]
+        set s1 [expr {[llength $t1] && [llength $rest] ? [ov_try $st $net $c1 $t1] : ""}]
+        if {$s1 ne ""} {
+            foreach via $t1 {
+                if {$vj ne "" && [lindex [dict get $st terms $via] 0] != $vj} continue
+                set s2 [ov_try $s1 $net $c2 [concat $rest $via]]
+                if {$s2 eq ""} continue
+                set r [ov_route $s2 [lrange $todo 1 end]]
+                if {$r ne ""} { return $r }
+            }
+        }
     }
     foreach ch $chans {
         set s2 [ov_try $st $net $ch]
@@ -371,13 +389,13 @@ proc ov_route {st todo} {
     # two channels: the terminals that reach c1 go there, the rest on c2, joined through one
     # terminal (the via) whose li1 reaches both
     set all [dict get $st nets $net]
-    if {[llength $hint] == 2} { set chans [concat [lindex $hint 0] [lsearch -all -inline -not -exact $chans [lindex $hint 0]]] }
+    if {[llength $hint] >= 2} { set chans [concat [lindex $hint 0] [lsearch -all -inline -not -exact $chans [lindex $hint 0]]] }
     foreach c1 $chans {
         set t1 [lmap t $all { expr {[ov_reach $st $net $t $c1] ? $t : [continue]} }]
         set rest [lmap t $all { expr {$t in $t1 ? [continue] : $t} }]
         if {[llength $t1] < 1 || [llength $rest] < 1} continue
         set c2s $chans
-        if {[llength $hint] == 2 && $c1 eq [lindex $hint 0]} { set c2s [concat [lindex $hint 1] [lsearch -all -inline -not -exact $chans [lindex $hint 1]]] }
+        if {[llength $hint] >= 2 && $c1 eq [lindex $hint 0]} { set c2s [concat [lindex $hint 1] [lsearch -all -inline -not -exact $chans [lindex $hint 1]]] }
         foreach c2 $c2s {
             if {$c2 eq $c1} continue
             foreach via $t1 {
@@ -559,8 +577,10 @@ proc ov_cell {name cols pins {labels {}} {hints {}}} {
         }
         ov_pin $pn locali [expr {$xc-0.085}] $y0 [expr {$xc+0.085}] $y1 $dir signal
     }
+    ov_railpins $w
     # internal nets the function names (gen/cells.tcl, e.g. EOFA's int1): a plain label on one
-    # terminal, so that the extracted netlists carry the name (benches probe them)
+    # terminal, so that the extracted netlists carry the name (benches probe them). After the rail
+    # pins: a label inside VNB's port box (the pwell band) made "port make" miss VNB
     foreach net $labels {
         if {![dict exists $st nets $net]} { ov_die "cell $name: internal net $net has no terminal" }
         lassign [dict get $st terms [lindex [dict get $st nets $net] 0]] j - y0 y1
@@ -568,7 +588,6 @@ proc ov_cell {name cols pins {labels {}} {hints {}}} {
         ov_box [expr {$xc-0.085}] $y0 [expr {$xc+0.085}] $y1
         label $net c locali
     }
-    ov_railpins $w
     ov_props $w logic
     return $w
 }

@@ -35,6 +35,7 @@ foreach cell $cells {
     set f $pexdir/$cell.pex.spice
     if {![file exists $f]} { ov_die "no extracted netlist $f" }
     set fh [open $f]; set txt [read $fh]; close $fh
+    regsub -all {\n\+} $txt " " txt
     if {![regexp -line "^\\.subckt $cell (.*)$" $txt -> ports]} { ov_die "$f: no .subckt $cell" }
     foreach n {int1 int2} {
         if {![regexp -nocase "\[ \n\]$n\[ \n\]" $txt]} { ov_die "$f: no internal node $n (the layout labels it)" }
@@ -47,7 +48,7 @@ foreach cell $cells {
         set pwl "0 0"; set prev 0; set k 0
         foreach s $steps {
             set b [expr {$i in [lindex $s 1]}]
-            if {$b != $prev} { append pwl " [expr {$k*$P}]n [expr {$prev*$VDD}] [expr {$k*$P+$TR}]n [expr {$b*$VDD}]"; set prev $b }
+            if {$b != $prev} { append pwl " [expr {$k*$P+0.5}]n [expr {$prev*$VDD}] [expr {$k*$P+0.5+$TR}]n [expr {$b*$VDD}]"; set prev $b }
             incr k
         }
         puts $sp "V_$i [string tolower $i] 0 PWL($pwl)"

@@ -145,6 +145,7 @@ foreach corner [split $corners ,] {
         set id [string map {ovtac_hv__ ""} $c]
         # port order of the extracted subckt
         set fh [open $pexdir/$c.pex.spice]; set txt [read $fh]; close $fh
+        regsub -all {\n\+} $txt " " txt
         regexp -line "^\\.subckt $c (.*)$" $txt -> ports
         set conn {}
         foreach p $ports {

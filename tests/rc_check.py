@@ -5,7 +5,8 @@ import sys, re, collections
 ext = sys.argv[1]
 def read(path):
     ports, devs = None, collections.Counter()
-    for l in open(path):
+    # "+" lines continue the line before (a long port list)
+    for l in re.sub(r"\n\+", " ", open(path).read()).splitlines():
         if l.lower().startswith(".subckt"):
             ports = sorted(l.split()[2:])
         elif l.startswith("X"):

@@ -12,7 +12,7 @@ set s [ov_short $cell]
 set d [dict get $::OV_CELLS $s]
 set ins [ov_pins $d input]
 lassign [pick [ov_arcpairs $d]] pin out
-set table [pick {cell_rise cell_fall rise_transition fall_transition}]
+set tables {cell_rise cell_fall rise_transition fall_transition}
 set drive [regsub {^.*_} $s ""]
 set S [char_slews]; set L [char_loads $drive]
 set i [expr {int(rand()*([llength $S]-1))}]; set j [expr {int(rand()*([llength $L]-1))}]
@@ -23,7 +23,9 @@ if {$a < 0} { puts "RESIM $cell FAIL no cell $cell in $lib"; exit }
 set b [string first "    cell (" $txt [expr {$a+10}]]; if {$b < 0} { set b end }
 set ct [string range $txt $a $b]
 set k [string first "related_pin : \"$pin\"" $ct [string first "pin ($out)" $ct]]
-set ct [string range $ct $k end]
+# this arc's timing group only; a one-edge arc has the tables of its edge only
+set ct [string range $ct $k [string first "\n            \}" $ct $k]]
+set table [pick [lmap t $tables { expr {[regexp "$t \\(delay_x" $ct] ? $t : [continue]} }]]
 set re "$table \\(delay_x\\d+\\) \\{\\s*values \\((\[^)\]*)\\)"
 if {![regexp $re $ct -> vals]} { puts "RESIM $cell FAIL no $table for pin $pin"; exit }
 set rows [lmap r [regexp -all -inline {"[^"]*"} $vals] { split [string trim $r \"] , }]

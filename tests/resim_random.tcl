@@ -27,7 +27,8 @@ proc libtable {cell key table} {
     set ct [string range $::LIB $a $b]
     set k [string first "related_pin : \"$pin\"" $ct [expr {$out eq "" ? 0 : [string first "pin ($out)" $ct]}]]
     if {$k < 0} { return "" }
-    set ct [string range $ct $k end]
+    # this arc's timing group only (a one-edge arc has the tables of its edge only)
+    set ct [string range $ct $k [string first "\n            \}" $ct $k]]
     set re [string map [list T $table O [format %c 123]] {T \(delay_x\d+\) \O\s*values \(([^)]*)\)}]
     if {![regexp $re $ct -> vals]} { return "" }
     return [lmap r [regexp -all -inline {"[^"]*"} $vals] { lmap v [split [string trim $r \"] ,] { string trim $v } }]
@@ -50,8 +51,10 @@ for {set k 0} {$k < $n} {incr k} {
     set c [pick $pool]
     set d [dict get $::OV_CELLS [ov_short $c]]
     set drive [regsub {^.*_} [ov_short $c] ""]
-    lappend P($c) [list [ov_arckey $d {*}[pick [ov_arcpairs $d]]] [pick {cell_rise cell_fall rise_transition fall_transition}] \
-        [draw [char_slews]] [draw [char_loads $drive]]]
+    set key [ov_arckey $d {*}[pick [ov_arcpairs $d]]]
+    set avail [lmap t {cell_rise cell_fall rise_transition fall_transition} { expr {[libtable $c $key $t] ne "" ? $t : [continue]} }]
+    if {![llength $avail]} { set avail cell_rise }
+    lappend P($c) [list $key [pick $avail] [draw [char_slews]] [draw [char_loads $drive]]]
 }
 file mkdir $outdir
 set worst 0; set where ""; set fail 0; set cnt 0

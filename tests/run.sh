@@ -27,6 +27,23 @@ TAP=$(for c in $CELLS; do case $c in *__tap_*) echo $c;; esac; done)
 
 # ---- per-cell: Magic DRC between taps, KLayout deck, LVS
 printf '%s\n' $CELLS | xargs -P $NP -I{} bash tests/cell_checks.sh {} $B $T
+# ---- cells drawn but not yet in the library's views (gen/cells.sh pending: the adder cell EOFA):
+#      the same DRC and LVS (against their own CDL), and the adder's function bench on the extraction
+#      with parasitics at tt and ss: every valid code, E before CIN and CIN before E, early reset,
+#      one product term of equations (1)-(4) per code (tests/eofa.tcl)
+PENDING=$(gen/cells.sh pending)
+for c in $PENDING; do bash tests/cell_checks.sh $c $B $T $B/pending/ovtac_hv_pending.cdl & done; wait
+if [ -n "$PENDING" ]; then
+  $MAGIC gen/extract.tcl $B/mag $B/ext pex $PENDING > $T/log/pex_pending.log 2>&1
+  tclsh tests/eofa.tcl $B/ext $T/eofa tt $PENDING > $T/eofa_tt.txt 2>&1 &
+  tclsh tests/eofa.tcl $B/ext $T/eofa ss $PENDING > $T/eofa_ss.txt 2>&1
+  wait
+  for c in $PENDING; do
+    a=$(grep "^EOFA $c tt " $T/eofa_tt.txt); b=$(grep "^EOFA $c ss " $T/eofa_ss.txt)
+    if [[ "$a" == *" PASS "* && "$b" == *" PASS "* ]]; then rec adder_function $c PASS "tt: ${a#EOFA $c tt PASS }; ss: ${b#EOFA $c ss PASS }"
+    else rec adder_function $c FAIL "tt: ${a:-no result (see $T/eofa_tt.txt)} | ss: ${b:-no result (see $T/eofa_ss.txt)}"; fi
+  done
+fi
 stage "per-cell DRC, KLayout, LVS"
 
 # ---- abutment array: Magic (from .mag) and KLayout (assembled from the per-cell GDS)
@@ -41,7 +58,8 @@ n=$(awk '$1=="array"{print $2}' $T/drc/array.magic.txt 2>/dev/null)
 # ---- sky130A.lydrc with front-end checks (hvdifftap.*, hvntm.*, hvpoly.*) and tests/hv_rules.drc
 #      (the thick-oxide rules no kit deck checks, docs/drc_coverage.md): the array, and every cell
 #      alone between two taps (one row per cell; markers are attributed to the cell by row)
-klayout -b -r gen/array_gds.py -rd gdsdir=$B/gds -rd "cells=$CELLS" -rd tapmax=30 -rd mode=tapped -rd out=$T/tapped.gds > $T/log/tapped_gds.log 2>&1
+# (the pending cells too, in rows after the library's)
+klayout -b -r gen/array_gds.py -rd gdsdir=$B/gds -rd "cells=$CELLS $PENDING" -rd tapmax=30 -rd mode=tapped -rd out=$T/tapped.gds > $T/log/tapped_gds.log 2>&1
 bash tests/lydrc.sh $T/array.gds ovtac_array $T/drc/array.ly.lyrdb > $T/log/array.ly.log 2>&1 &
 bash tests/hv_rules.sh $T/array.gds $T/drc/array.hv.lyrdb > $T/log/array.hv.log 2>&1 &
 bash tests/hv_rules.sh $T/tapped.gds $T/drc/tapped.hv.lyrdb > $T/log/tapped.hv.log 2>&1 &
@@ -53,7 +71,7 @@ for k in ly:lydrc:"sky130A.lydrc (FEOL)" hv:hv_rules:"tests/hv_rules.drc"; do
   l=$(tail -1 $T/log/array.$x.log)
   [ "$l" = "0 markers" ] && rec ${chk}_array all PASS "$what: 0 markers" || rec ${chk}_array all FAIL "$what: $l"
   i=0
-  for c in $CELLS; do
+  for c in $CELLS $PENDING; do
     case $c in *__tap_*) continue;; esac
     m=$(awk -v i=$i -v h=$H '$3 != "?" && $3 >= (3*i-0.5)*h && $3 < (3*i+1.5)*h {print $1}' $T/drc/tapped.$x.lyrdb.markers 2>/dev/null | sort | uniq -c | awk '{printf "%s x%d, ", $2, $1}')
     if [ ! -s $T/drc/tapped.$x.lyrdb ]; then rec $chk $c FAIL "$what did not run: $(tail -1 $T/log/tapped.$x.log)"

@@ -210,11 +210,23 @@ over the 50 mV mark) and a one-finger keeper on the other device's gate; the kit
   cores and the three diffusion breaks are the fewest possible; the 0.85× area target stays in
   `docs/unmet.md`. Its characterization runs one copy per switching input, each copy serving both
   outputs that input switches (4 copies, about 5 min per corner on one core).
-- EOFA (the early-output full adder, eofa_1/eofa_2) is defined (`topologies/base.tcl` topo_eofa,
-  its gate order in `gen/cells.tcl`) but not in the library yet (`docs/unmet.md`): in 60 sites,
-  the widest cell that fits between the block's tap columns (LU.2/LU.3: every diffusion within
-  15 µm of a tap keeps them at most 30 µm apart), the tiler's channel router has not yet found a
-  way to join its 21 nets.
+- EOFA = the early-output full adder of the reference paper, equations (1)–(4): NOR2s of (E0, E3)
+  and (E1, E2) with their inverters (int1, int2 = OR1, OR2), a NAND of the NOR outputs (int3 =
+  OR3), each sum rail an AO22 merged into its C-element (SUM1 = C(int2·CIN0 + int1·CIN1, int3),
+  SUM0 with CIN0/CIN1 exchanged) and AO21 carry rails (COUT1 = int2·CIN1 + E3, COUT0 = int2·CIN0 +
+  E0). `ovtac_hv__eofa_1` is one row of 60 sites (117.2 µm², 0.69× the 170 µm² of the paper's gate
+  list from Release 1 cells), the widest cell that fits between the block's tap columns (LU.2/LU.3:
+  every diffusion within 15 µm of a tap). Every piece of it but the two carry cores has one
+  VGND/VPWR end, so a diffusion run holds at most two pieces and 9 runs (8 breaks) is the least;
+  the order of the runs was searched off-line against the tiler's own spacing rules (the first
+  draft's order needed 8 met1 tracks where 7 reach), and the routing is given as per-net channel
+  hints that the tiler checks like any route (`gen/cells.tcl`). The middle-channel tracks 3 and 4
+  carry two nets, clear of every input pin. It is clean in Magic drc(full), the kit deck,
+  sky130A.lydrc and hv_rules between taps, LVS-clean against `topo_eofa`, and its function bench
+  (`tests/eofa.tcl`, below) passes at tt and ss; a copy with CIN0 and CIN1 swapped fails both
+  (damage case `eofa_cin_swap`). It is not yet in the library's views (`gen/cells.sh pending`;
+  `docs/unmet.md` says what is missing). eofa_2 is not drawn: doubled output drivers do not fit in
+  60 sites.
 - A cell's function (`gen/cells.tcl`) is one or more statements `NAME = EXPR` separated by `;`,
   with `C(…)` for a C-element (`gen/logic.tcl`); the Verilog, the Liberty (functions, one
   statetable for all C outputs), the characterization's arcs and the function checks' expected
@@ -282,8 +294,18 @@ extraction at tt and ss against the Verilog, drive ratios, one seeded Liberty ar
 Library: a three-row abutment array (Magic and the three KLayout runs), tie cells under load, OpenSTA on every
 Liberty, OpenROAD reading the LEFs, committed views equal to regenerated ones, bad input.
 Block: the allcells block (routing violations, utilisation, tap spacing, the four DRC runs on the merged
-GDS, LVS, STA with SPEF at tt and ss, wall time). The figures not yet met (`docs/unmet.md`) are
-printed right before the closing line; a figure `make test` measures (the C-element's) that
+GDS, LVS, STA with SPEF at tt and ss, wall time).
+Cells drawn but not yet in the library's views (`gen/cells.sh pending`: eofa_1): Magic `drc(full)`,
+the kit deck, `sky130A.lydrc` and `hv_rules` between taps, LVS against their own CDL
+(`build/pending/ovtac_hv_pending.cdl`, from `topologies/`), and the adder's function bench
+(`tests/eofa.tcl`) on the extraction with parasitics at tt 27 °C 3.3 V and ss 125 °C 3.0 V: every
+valid code (one-hot E, dual-rail CIN), 10 fF on every output, once E before CIN (then the early
+reset: E drops while CIN stays valid, then CIN drops) and once CIN before E; every output is
+sampled after every step against the cell's logic model (before CIN, SUM stays spacer and COUT is
+already valid for E0/E3; after the early reset SUM and COUT are spacer), and at every valid code
+the internal nodes int1/int2 (probed by name in the extracted netlist) give exactly one high sum
+term and one high carry term of equations (1)–(4). The figures not yet met (`docs/unmet.md`) are
+printed right before the closing line; a figure `make test` measures (the C-element's, enc14_1's area) that
 misses its target without a row there, or meets it with a row still there, fails the run.
 
 Each damage case (`tests/damage/<case>.sh`) builds a damaged copy under `build/test/damage/`, on a
@@ -296,6 +318,7 @@ the named check fails with a message naming the rule, net, pin or arc:
 | `contact` | the poly contact under an input pin removed | LVS (pin/net mismatch) |
 | `input_swap` | AO21 rebuilt with A1 ↔ B1 | LVS and the function check |
 | `feedback_cut` | C2 rebuilt with its feedback gates on a floating net | LVS and the function check (hold vectors) |
+| `eofa_cin_swap` | EOFA rebuilt with CIN0 ↔ CIN1 | LVS and the adder's function bench (`tests/eofa.tcl`) |
 | `lef_pin` | one pin rectangle of the library LEF moved by one li1 pitch | LEF-vs-GDS pin check (`tests/pin_check.py`), naming cell and pin |
 | `liberty_delay` | one Liberty table value halved | re-simulation of that arc, naming it |
 | `xor_rename` | a kit hvl cell renamed into the library | XOR against the kit cells |
@@ -475,15 +498,28 @@ on`), the way a router's block sees the drawn cell (`libs.tech/combined/sky130.l
 tt 25 °C 3.3 V, ss 125 °C 3.0 V, ff −40 °C 3.6 V. The C-only extraction read transitions up to
 17 % faster (c2_1 A→Q rise at 0.05 ns, 2 fF: 0.128 against 0.151 ns): the R+C netlist is checked
 against it in `make test` (same ports, same devices with the same W and L).
-`char/cellchar.tcl` puts one copy of the cell per arc in one deck, so a (slew, load) point is one
+`char/cellchar.tcl` puts one copy of the cell per switching input in one deck (a copy serves every
+output that input's event switches: enc14_1's 8 arcs need 4 copies), so a (slew, load) point is one
 transient; the models load once per cell and corner (`alterparam` + `reset` between points);
-leakage has its own deck (one copy per state, a DC operating point), so the transients carry only
-the arcs' copies. Each point's event spacing grows with its ramp and load (2–5 ns), and the time
-step is 10 ps (relaxed to at most 50 ps at heavy loads; 10 ps agreed with 2 ps within 0.3 %).
-Tables are 7 × 7: input transition 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1.0 ns (20–80 %), load 0.5, 2,
-5, 10, 20, 35, 60 fF × drive. Chosen from the routed blocks (OpenSTA with their SPEF at ss):
-input transitions up to 0.61 ns (allcells, allcells_x6), net loads 0.3–40 fF (one 200 fF port
-net in allcells_x6), with steps of about 2× so that bilinear interpolation stays within 5 %.
+leakage has its own decks (one copy per state, at most 32 a deck, a DC operating point), so the
+transients carry only the arcs' copies. An output that holds state and that the input's fall never
+switches back (the early-output adder's SUM from CIN: SUM returns to spacer only when its operands
+leave) gets a one-edge arc, `timing_type : combinational_rise` with that edge's tables only. Each point's event spacing grows with its ramp and load (2–5 ns), and the time
+step is 10 ps (relaxed to at most 50 ps at heavy loads; 10 ps agreed with 2 ps within 0.3 % on
+c2_1, not on the fastest outputs: below).
+Tables are 7 × 7: input transition 0.02, 0.037, 0.067, 0.12, 0.22, 0.41, 0.75 ns (20–80 %), load
+0.5, 1, 2.4, 5.5, 12, 27, 60 fF × drive (`char/corners.tcl`). The range is from the routed blocks
+(OpenSTA with their SPEF at ss): input transitions up to 0.61 ns (allcells, allcells_x6), net loads
+0.3–40 fF (one 200 fF port net in allcells_x6); `default_max_transition` is the table's last slew,
+so STA never extrapolates. The top slew is 0.75 ns, not the 1.0 ns of earlier tables: at ff a fast
+cell's fall delay at a slow input and a light load shrinks to zero and below (inv_2 at 0.4 fF:
+12 ps at 0.62 ns, −11 ps at 1.0 ns), which no 7-point index interpolates within 5 % (the 1.0 ns
+grid was 21 % off there). The points are nearly geometric (about 1.8× per slew step, 2.2× per load
+step), chosen on a simulated 20 × 20 log-spaced grid (0.01–1.0 ns × 0.2–60 fF per drive) of
+inv_1/2/4, buf_4, ao21_4 and c2_4 at ff, tt and ss: worst bilinear error 3.6 % for delays (inv_2
+fall, ff, 0.6 ns) and 3.7 % for transitions once the bench's time-step jitter is smoothed out.
+That jitter is real: with a 10 ps largest step, 12–20 ps output transitions at ff carry up to about
+5 % of noise (inv_2 ff fall transition at 1 fF: 15.3 ps with 10 ps steps, 14.0 ps with 2 ps).
 Internal power is the supply energy of the event minus C·V²/2 of the load; leakage per state from
 a DC operating point (held C-element states steered by a nodeset on Q). C2 and C2R are described
 with a `statetable` and `state_function : "IQ"`; their arcs are A→Q and B→Q (both edges) and
@@ -495,15 +531,8 @@ arc per cell (seeded, printed) is re-simulated at a table point and midway and m
 (`tests/resim_random.tcl`: ten cells drawn, then pin, table and a (slew, load) anywhere inside the
 table) are re-simulated from the R+C extraction and must each land within 5 % of the Liberty's
 bilinear interpolation; the report is printed into `build/test/resim_random.txt` and the
-committed `docs/resim_random.txt` is the same check with seed 4242 on this commit's Liberty:
-149 of 150 points within 5 %, one at 5.34 % (inv_4 A→Y fall delay at ff, 0.874 ns input, 5 fF:
-27.5 ps simulated, 26.1 ps interpolated). There the fall delay of a strong cell shrinks towards
-3 ps at the slowest input and lightest load and bends in both indices; a finer scan of inv_4 at ff
-gave 7.0 % at worst between the index points 0.6 / 1.0 ns and 2 / 8 fF, 2.7–2.9 % with one more
-index in each (0.8 ns; 3.5 or 5 fF). Dropping any present index instead (0.05 ns, or 20 fF × drive)
-costs up to 17 % and 4.9 % elsewhere, so 7 × 7 does not reach 5 % everywhere: a row in
-`docs/unmet.md`, and a `make test` whose seed draws that corner fails. A copy with one
-cell's timing tables 7 % slow must fail it (`tests/damage/liberty_interp.sh`).
+committed `docs/resim_random.txt` is the same check with seed 4242 on this commit's Liberty. A copy
+with one cell's timing tables 7 % slow must fail it (`tests/damage/liberty_interp.sh`).
 
 ### Against the kit, same bench (`make compare`)
 

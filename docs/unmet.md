@@ -1,7 +1,7 @@
 # Figures not yet met
 
 The one list of figures below their target. `make test` prints it right before its closing line.
-The first column is the figure's key: for the figures `make test` measures (the C-element's,
+The first column is the figure's key: for the figures `make test` measures (the C-element's and enc14_1's area,
 `tests/unmet_check.sh`), a miss without its row, or a row whose figure now meets its target,
 fails the run. A row leaves only when the measurement meets the target. No release is tagged
 while the list holds a row. Figures against the kit are from `make compare` (same bench, R+C
@@ -16,6 +16,6 @@ extraction of both, 0.1 ns input, 10 fF, worst arc).
 | ao22_1 energy against a22o_1 | ≤ 1.00× | 1.002× tt (0.3032 / 0.3025 pJ), 1.004× ss | `make compare` | ao22_1 |
 | inv_4 delay against inv_4, tt | ≤ 1.00× | 1.003× (0.08427 / 0.08398 ns) | `make compare` | inv_4 |
 | enc14_1 area against 4 × c2_1 | ≤ 0.85× | 0.94× (45 / 48 sites, 87.9 / 93.8 µm²): four C2 cores need three diffusion breaks (each core's diffusion path ends at its Q-gated source and its output, the odd nodes of its diffusion graph) | LEF size | enc14_1, issue 12 |
-| eofa_1 area against the Release 1 gate list (170 µm²) | ≤ 0.75× | not in the library: in 60 sites (117.2 µm², 0.69×; the widest cell that fits between the block's tap columns, LU.2/LU.3) the tiler's channel router finds no way to join its 21 nets; a one-row layout of 64 sites (125.0 µm², 0.74×, LVS clean) did not fit between taps | `make cell CELL=ovtac_hv__eofa_1` | eofa_1, issue 12 |
-| eofa_1 / eofa_2 delay E→SUM, E→COUT (fall), CIN→SUM against the Release 1 composition | faster on each, tt and ss | not measured (not in the library) | — | eofa_1, eofa_2, issue 12 |
-| Liberty within 5 % of a re-simulation anywhere inside the tables | ≤ 5 % | 5.34 %: inv_4 A→Y cell_fall at ff, 0.874 ns input, 5.0 fF (sim 27.5 ps, Liberty 26.1 ps; the fall delay shrinks towards 3 ps at 1 ns and 2 fF, and bends in both indices); 149 of 150 points of seed 4242 within 5 % (`docs/resim_random.txt`) | `tests/resim_random.tcl` (random points, in `make test` with the run's seed) | the 7 × 7 index choice, issue 11 |
+| eofa_1 in the library's views (LEF, Liberty, Verilog, datasheet) and the allcells block | released like Release 1 | drawn and checked, not released (`gen/cells.sh pending`): 60 sites, 117.2 µm² (0.69× the 170 µm² gate list, the area target met), DRC (four runs) and LVS clean, its function bench passing at tt and ss; but (1) in the allcells block OpenROAD's detailed router sat in pin access ("Init gr pin query") for over 6 CPU-minutes (the block alone routes in 26 s), and (2) its characterization does not fit CI yet: one leakage operating point of the 6-input cell took about 40 s a state on this machine (up to 128 states) | `make block` with an eofa_1 instance; `char/cellchar.tcl` | eofa_1, issue 12 |
+| eofa_2 (doubled output drivers) | drawn, in the library | not drawn: its drivers do not fit in the 60 sites between two tap columns | — | eofa_2, issue 12 |
+| eofa_1 / eofa_2 delay E→SUM, E→COUT (fall), CIN→SUM against the Release 1 composition | faster on each, tt and ss | not measured against the composition. eofa_1 alone, one point (0.1 ns input, 10 fF, tt, R+C extraction, `char/cellchar.tcl` with OV_CHAR_POINTS): E→SUM 0.75–0.94 ns rise / 0.86–0.95 ns fall, E0→COUT0 0.22 / 0.30 ns, CIN→SUM 0.40–0.45 ns (rise only: SUM returns to spacer with its operands), CIN→COUT 0.33 / 0.37 ns; the full 7 × 7 characterization of its 6 copies took about 1.5 min a point on this loaded machine | — | eofa_1, eofa_2, issue 12 |

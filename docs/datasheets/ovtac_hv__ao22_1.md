@@ -21,20 +21,20 @@ Layout from `build/gds/ovtac_hv__ao22_1.gds` (drawing layers to met1, each merge
 
 ![ovtac_hv__ao22_1 delay versus load](ovtac_hv__ao22_1.delay.svg)
 
-Delay (X rise and fall, 50 %–50 %) versus load at input transition 0.2 ns, tt and ss, one curve per arc and output edge (the characterized load points).
+Delay (X rise and fall, 50 %–50 %) versus load at input transition 0.12 ns, tt and ss, one curve per arc and output edge (the characterized load points).
 
 Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of X. Energies are per transition of X, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative.
 
 | arc | corner | X rise delay ns | X fall delay ns | X rise tran ns | X fall tran ns | VPWR energy, X rise pJ | VPWR energy, X fall pJ | internal energy, X rise pJ | internal energy, X fall pJ |
 |---|---|---|---|---|---|---|---|---|---|
-| A1 → X (positive_unate) | tt_025C_3v30 | 0.3646 | 0.3290 | 0.1618 | 0.1395 | 0.1565 | 0.1351 | 0.1021 | 0.0807 |
-| A1 → X (positive_unate) | ss_125C_3v00 | 0.5374 | 0.4629 | 0.2316 | 0.2051 | 0.1319 | 0.1124 | 0.0869 | 0.0674 |
-| A2 → X (positive_unate) | tt_025C_3v30 | 0.3689 | 0.3459 | 0.1617 | 0.1413 | 0.1566 | 0.1466 | 0.1022 | 0.0921 |
-| A2 → X (positive_unate) | ss_125C_3v00 | 0.5492 | 0.4866 | 0.2315 | 0.2076 | 0.1321 | 0.1216 | 0.0871 | 0.0766 |
-| B1 → X (positive_unate) | tt_025C_3v30 | 0.2778 | 0.2766 | 0.1544 | 0.1289 | 0.1398 | 0.0967 | 0.0853 | 0.0422 |
-| B1 → X (positive_unate) | ss_125C_3v00 | 0.3992 | 0.3837 | 0.2191 | 0.1897 | 0.1165 | 0.0806 | 0.0715 | 0.0356 |
-| B2 → X (positive_unate) | tt_025C_3v30 | 0.2816 | 0.2919 | 0.1546 | 0.1307 | 0.1393 | 0.1079 | 0.0849 | 0.0534 |
-| B2 → X (positive_unate) | ss_125C_3v00 | 0.4108 | 0.4060 | 0.2191 | 0.1922 | 0.1164 | 0.0896 | 0.0714 | 0.0446 |
+| A1 → X (positive_unate) | tt_025C_3v30 | 0.3640 | 0.3279 | 0.1618 | 0.1390 | 0.1566 | 0.1352 | 0.1022 | 0.0808 |
+| A1 → X (positive_unate) | ss_125C_3v00 | 0.5363 | 0.4613 | 0.2316 | 0.2045 | 0.1320 | 0.1124 | 0.0870 | 0.0674 |
+| A2 → X (positive_unate) | tt_025C_3v30 | 0.3681 | 0.3447 | 0.1617 | 0.1409 | 0.1567 | 0.1466 | 0.1023 | 0.0921 |
+| A2 → X (positive_unate) | ss_125C_3v00 | 0.5478 | 0.4849 | 0.2317 | 0.2071 | 0.1322 | 0.1216 | 0.0872 | 0.0766 |
+| B1 → X (positive_unate) | tt_025C_3v30 | 0.2773 | 0.2760 | 0.1545 | 0.1291 | 0.1398 | 0.0968 | 0.0854 | 0.0424 |
+| B1 → X (positive_unate) | ss_125C_3v00 | 0.3982 | 0.3827 | 0.2191 | 0.1894 | 0.1165 | 0.0806 | 0.0715 | 0.0356 |
+| B2 → X (positive_unate) | tt_025C_3v30 | 0.2810 | 0.2913 | 0.1546 | 0.1309 | 0.1394 | 0.1079 | 0.0849 | 0.0534 |
+| B2 → X (positive_unate) | ss_125C_3v00 | 0.4097 | 0.4049 | 0.2190 | 0.1921 | 0.1164 | 0.0896 | 0.0714 | 0.0446 |
 
 **Leakage (tt):** mean 0.0589 nW over 16 states (!A1&!A2&!B1&!B2 0.0367, !A1&!A2&!B1&B2 0.0465, !A1&!A2&B1&!B2 0.0613, !A1&!A2&B1&B2 0.0445, !A1&A2&!B1&!B2 0.0465, !A1&A2&!B1&B2 0.0563, !A1&A2&B1&!B2 0.0711, !A1&A2&B1&B2 0.0445, A1&!A2&!B1&!B2 0.0613, A1&!A2&!B1&B2 0.0711, A1&!A2&B1&!B2 0.0859, A1&!A2&B1&B2 0.0445, A1&A2&!B1&!B2 0.0761, A1&A2&!B1&B2 0.0758, A1&A2&B1&!B2 0.0758, A1&A2&B1&B2 0.0445)
 

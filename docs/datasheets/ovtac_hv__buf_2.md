@@ -18,14 +18,14 @@ Layout from `build/gds/ovtac_hv__buf_2.gds` (drawing layers to met1, each merged
 
 ![ovtac_hv__buf_2 delay versus load](ovtac_hv__buf_2.delay.svg)
 
-Delay (X rise and fall, 50 %–50 %) versus load at input transition 0.2 ns, tt and ss, one curve per arc and output edge (the characterized load points).
+Delay (X rise and fall, 50 %–50 %) versus load at input transition 0.12 ns, tt and ss, one curve per arc and output edge (the characterized load points).
 
 Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of X. Energies are per transition of X, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative.
 
 | arc | corner | X rise delay ns | X fall delay ns | X rise tran ns | X fall tran ns | VPWR energy, X rise pJ | VPWR energy, X fall pJ | internal energy, X rise pJ | internal energy, X fall pJ |
 |---|---|---|---|---|---|---|---|---|---|
-| A → X (positive_unate) | tt_025C_3v30 | 0.2297 | 0.2523 | 0.0978 | 0.0893 | 0.1727 | 0.0981 | 0.1183 | 0.0436 |
-| A → X (positive_unate) | ss_125C_3v00 | 0.3217 | 0.3454 | 0.1393 | 0.1292 | 0.1432 | 0.0807 | 0.0982 | 0.0357 |
+| A → X (positive_unate) | tt_025C_3v30 | 0.2294 | 0.2520 | 0.0977 | 0.0889 | 0.1728 | 0.0983 | 0.1184 | 0.0438 |
+| A → X (positive_unate) | ss_125C_3v00 | 0.3213 | 0.3449 | 0.1393 | 0.1292 | 0.1432 | 0.0808 | 0.0982 | 0.0358 |
 
 **Leakage (tt):** mean 0.0502 nW over 2 states (!A 0.0441, A 0.0563)
 

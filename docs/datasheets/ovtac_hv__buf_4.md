@@ -18,14 +18,14 @@ Layout from `build/gds/ovtac_hv__buf_4.gds` (drawing layers to met1, each merged
 
 ![ovtac_hv__buf_4 delay versus load](ovtac_hv__buf_4.delay.svg)
 
-Delay (X rise and fall, 50 %–50 %) versus load at input transition 0.2 ns, tt and ss, one curve per arc and output edge (the characterized load points).
+Delay (X rise and fall, 50 %–50 %) versus load at input transition 0.12 ns, tt and ss, one curve per arc and output edge (the characterized load points).
 
 Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of X. Energies are per transition of X, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative.
 
 | arc | corner | X rise delay ns | X fall delay ns | X rise tran ns | X fall tran ns | VPWR energy, X rise pJ | VPWR energy, X fall pJ | internal energy, X rise pJ | internal energy, X fall pJ |
 |---|---|---|---|---|---|---|---|---|---|
-| A → X (positive_unate) | tt_025C_3v30 | 0.2342 | 0.2613 | 0.0783 | 0.0768 | 0.2480 | 0.1880 | 0.1935 | 0.1336 |
-| A → X (positive_unate) | ss_125C_3v00 | 0.3196 | 0.3524 | 0.1115 | 0.1086 | 0.2048 | 0.1524 | 0.1598 | 0.1074 |
+| A → X (positive_unate) | tt_025C_3v30 | 0.2346 | 0.2618 | 0.0784 | 0.0768 | 0.2477 | 0.1877 | 0.1933 | 0.1332 |
+| A → X (positive_unate) | ss_125C_3v00 | 0.3202 | 0.3530 | 0.1118 | 0.1088 | 0.2047 | 0.1522 | 0.1597 | 0.1072 |
 
 **Leakage (tt):** mean 0.0841 nW over 2 states (!A 0.0663, A 0.102)
 

@@ -20,17 +20,17 @@ Layout from `build/gds/ovtac_hv__c2r_2.gds` (drawing layers to met1, each merged
 
 ![ovtac_hv__c2r_2 delay versus load](ovtac_hv__c2r_2.delay.svg)
 
-Delay (Q rise and fall, 50 %–50 %) versus load at input transition 0.2 ns, tt and ss, one curve per arc and output edge (the characterized load points).
+Delay (Q rise and fall, 50 %–50 %) versus load at input transition 0.12 ns, tt and ss, one curve per arc and output edge (the characterized load points).
 
 Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of Q. Energies are per transition of Q, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative.
 
 | arc | corner | Q rise delay ns | Q fall delay ns | Q rise tran ns | Q fall tran ns | VPWR energy, Q rise pJ | VPWR energy, Q fall pJ | internal energy, Q rise pJ | internal energy, Q fall pJ |
 |---|---|---|---|---|---|---|---|---|---|
-| A → Q (positive_unate) | tt_025C_3v30 | 0.4665 | 0.4298 | 0.1577 | 0.1337 | 0.2810 | 0.2008 | 0.2265 | 0.1464 |
-| A → Q (positive_unate) | ss_125C_3v00 | 0.7096 | 0.6097 | 0.2320 | 0.1947 | 0.2349 | 0.1646 | 0.1899 | 0.1196 |
-| B → Q (positive_unate) | tt_025C_3v30 | 0.4382 | 0.4274 | 0.1574 | 0.1335 | 0.2486 | 0.2112 | 0.1941 | 0.1567 |
-| B → Q (positive_unate) | ss_125C_3v00 | 0.6692 | 0.6056 | 0.2316 | 0.1947 | 0.2087 | 0.1727 | 0.1637 | 0.1277 |
-| RESET_B → Q (positive_unate) | tt_025C_3v30 | 0.4745 | 0.3193 | 0.1576 | 0.1108 | 0.2324 | 0.2164 | 0.1780 | 0.1620 |
-| RESET_B → Q (positive_unate) | ss_125C_3v00 | 0.7129 | 0.4337 | 0.2317 | 0.1600 | 0.1944 | 0.1765 | 0.1494 | 0.1315 |
+| A → Q (positive_unate) | tt_025C_3v30 | 0.4665 | 0.4297 | 0.1574 | 0.1335 | 0.2811 | 0.2010 | 0.2266 | 0.1466 |
+| A → Q (positive_unate) | ss_125C_3v00 | 0.7095 | 0.6093 | 0.2318 | 0.1945 | 0.2350 | 0.1647 | 0.1900 | 0.1197 |
+| B → Q (positive_unate) | tt_025C_3v30 | 0.4382 | 0.4271 | 0.1574 | 0.1336 | 0.2488 | 0.2113 | 0.1944 | 0.1569 |
+| B → Q (positive_unate) | ss_125C_3v00 | 0.6692 | 0.6049 | 0.2315 | 0.1946 | 0.2089 | 0.1728 | 0.1639 | 0.1278 |
+| RESET_B → Q (positive_unate) | tt_025C_3v30 | 0.4740 | 0.3191 | 0.1576 | 0.1109 | 0.2326 | 0.2165 | 0.1782 | 0.1621 |
+| RESET_B → Q (positive_unate) | ss_125C_3v00 | 0.7124 | 0.4333 | 0.2315 | 0.1598 | 0.1945 | 0.1765 | 0.1495 | 0.1315 |
 
 **Leakage (tt):** mean 0.0734 nW over 10 states (!A&!B&!RESET_B 0.0466, !A&!B&RESET_B 0.0488, !A&B&!RESET_B 0.0474, !A&B&RESET_B&!Q 0.0672, !A&B&RESET_B&Q 0.094, A&!B&!RESET_B 0.0642, A&!B&RESET_B&!Q 0.082, A&!B&RESET_B&Q 0.0782, A&B&!RESET_B 0.127, A&B&RESET_B 0.0782)

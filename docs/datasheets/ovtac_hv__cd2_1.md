@@ -21,19 +21,19 @@ Layout from `build/gds/ovtac_hv__cd2_1.gds` (drawing layers to met1, each merged
 
 ![ovtac_hv__cd2_1 delay versus load](ovtac_hv__cd2_1.delay.svg)
 
-Delay (Q rise and fall, 50 %–50 %) versus load at input transition 0.2 ns, tt and ss, one curve per arc and output edge (the characterized load points).
+Delay (Q rise and fall, 50 %–50 %) versus load at input transition 0.12 ns, tt and ss, one curve per arc and output edge (the characterized load points).
 
 Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of Q. Energies are per transition of Q, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative.
 
 | arc | corner | Q rise delay ns | Q fall delay ns | Q rise tran ns | Q fall tran ns | VPWR energy, Q rise pJ | VPWR energy, Q fall pJ | internal energy, Q rise pJ | internal energy, Q fall pJ |
 |---|---|---|---|---|---|---|---|---|---|
-| A0 → Q (positive_unate) | tt_025C_3v30 | 0.6191 | 0.7117 | 0.1493 | 0.1232 | 0.3868 | 0.2647 | 0.3323 | 0.2102 |
-| A0 → Q (positive_unate) | ss_125C_3v00 | 0.8771 | 1.0326 | 0.2088 | 0.1813 | 0.3091 | 0.2295 | 0.2641 | 0.1845 |
-| A1 → Q (positive_unate) | tt_025C_3v30 | 0.6020 | 0.6930 | 0.1493 | 0.1234 | 0.3844 | 0.2481 | 0.3299 | 0.1937 |
-| A1 → Q (positive_unate) | ss_125C_3v00 | 0.8520 | 1.0039 | 0.2087 | 0.1815 | 0.3064 | 0.2159 | 0.2614 | 0.1709 |
-| B0 → Q (positive_unate) | tt_025C_3v30 | 0.6216 | 0.6750 | 0.1491 | 0.1234 | 0.3870 | 0.2609 | 0.3326 | 0.2064 |
-| B0 → Q (positive_unate) | ss_125C_3v00 | 0.8778 | 0.9778 | 0.2088 | 0.1813 | 0.3120 | 0.2225 | 0.2670 | 0.1775 |
-| B1 → Q (positive_unate) | tt_025C_3v30 | 0.6055 | 0.6556 | 0.1491 | 0.1234 | 0.3842 | 0.2444 | 0.3298 | 0.1899 |
-| B1 → Q (positive_unate) | ss_125C_3v00 | 0.8539 | 0.9483 | 0.2088 | 0.1813 | 0.3092 | 0.2089 | 0.2642 | 0.1639 |
+| A0 → Q (positive_unate) | tt_025C_3v30 | 0.6186 | 0.7109 | 0.1495 | 0.1235 | 0.3867 | 0.2648 | 0.3323 | 0.2103 |
+| A0 → Q (positive_unate) | ss_125C_3v00 | 0.8764 | 1.0314 | 0.2092 | 0.1815 | 0.3090 | 0.2296 | 0.2640 | 0.1846 |
+| A1 → Q (positive_unate) | tt_025C_3v30 | 0.6015 | 0.6927 | 0.1494 | 0.1235 | 0.3843 | 0.2483 | 0.3298 | 0.1939 |
+| A1 → Q (positive_unate) | ss_125C_3v00 | 0.8512 | 1.0032 | 0.2091 | 0.1814 | 0.3064 | 0.2160 | 0.2614 | 0.1710 |
+| B0 → Q (positive_unate) | tt_025C_3v30 | 0.6212 | 0.6742 | 0.1495 | 0.1235 | 0.3870 | 0.2609 | 0.3325 | 0.2065 |
+| B0 → Q (positive_unate) | ss_125C_3v00 | 0.8771 | 0.9766 | 0.2093 | 0.1815 | 0.3120 | 0.2226 | 0.2670 | 0.1776 |
+| B1 → Q (positive_unate) | tt_025C_3v30 | 0.6050 | 0.6552 | 0.1495 | 0.1234 | 0.3842 | 0.2445 | 0.3297 | 0.1901 |
+| B1 → Q (positive_unate) | ss_125C_3v00 | 0.8531 | 0.9476 | 0.2092 | 0.1814 | 0.3092 | 0.2090 | 0.2642 | 0.1640 |
 
 **Leakage (tt):** mean 0.125 nW over 22 states (!A0&!A1&!B0&!B1 0.146, !A0&!A1&!B0&B1&!Q 0.15, !A0&!A1&!B0&B1&Q 0.15, !A0&!A1&B0&!B1&!Q 0.166, !A0&!A1&B0&!B1&Q 0.166, !A0&!A1&B0&B1&!Q 0.15, !A0&!A1&B0&B1&Q 0.15, !A0&A1&!B0&!B1&!Q 0.135, !A0&A1&!B0&!B1&Q 0.135, !A0&A1&!B0&B1 0.0825, !A0&A1&B0&!B1 0.0983, !A0&A1&B0&B1 0.0825, A0&!A1&!B0&!B1&!Q 0.151, A0&!A1&!B0&!B1&Q 0.151, A0&!A1&!B0&B1 0.0983, A0&!A1&B0&!B1 0.114, A0&!A1&B0&B1 0.0983, A0&A1&!B0&!B1&!Q 0.135, A0&A1&!B0&!B1&Q 0.135, A0&A1&!B0&B1 0.0825, A0&A1&B0&!B1 0.0983, A0&A1&B0&B1 0.0825)

@@ -24,27 +24,27 @@ Layout from `build/gds/ovtac_hv__enc14_1.gds` (drawing layers to met1, each merg
 
 ![ovtac_hv__enc14_1 delay versus load](ovtac_hv__enc14_1.delay.svg)
 
-Delay (output rise and fall, 50 %–50 %) versus load at input transition 0.2 ns, tt and ss, one curve per arc and output edge (the characterized load points).
+Delay (output rise and fall, 50 %–50 %) versus load at input transition 0.12 ns, tt and ss, one curve per arc and output edge (the characterized load points).
 
 Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of output. Energies are per transition of output, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative.
 
 | arc | corner | output rise delay ns | output fall delay ns | output rise tran ns | output fall tran ns | VPWR energy, output rise pJ | VPWR energy, output fall pJ | internal energy, output rise pJ | internal energy, output fall pJ |
 |---|---|---|---|---|---|---|---|---|---|
-| A0 → E0 (positive_unate) | tt_025C_3v30 | 0.3542 | 0.3920 | 0.1989 | 0.1713 | 0.2780 | 0.1513 | 0.2235 | 0.0969 |
-| A0 → E0 (positive_unate) | ss_125C_3v00 | 0.5119 | 0.5528 | 0.2800 | 0.2522 | 0.2297 | 0.1253 | 0.1847 | 0.0803 |
-| B0 → E0 (positive_unate) | tt_025C_3v30 | 0.3302 | 0.3913 | 0.2000 | 0.1722 | 0.2566 | 0.1587 | 0.2021 | 0.1042 |
-| B0 → E0 (positive_unate) | ss_125C_3v00 | 0.4801 | 0.5518 | 0.2818 | 0.2536 | 0.2129 | 0.1309 | 0.1679 | 0.0859 |
-| A0 → E1 (positive_unate) | tt_025C_3v30 | 0.3633 | 0.4003 | 0.2000 | 0.1737 | 0.2780 | 0.1513 | 0.2235 | 0.0969 |
-| A0 → E1 (positive_unate) | ss_125C_3v00 | 0.5248 | 0.5643 | 0.2825 | 0.2554 | 0.2297 | 0.1253 | 0.1847 | 0.0803 |
-| B1 → E1 (positive_unate) | tt_025C_3v30 | 0.3390 | 0.4000 | 0.2015 | 0.1739 | 0.2610 | 0.1562 | 0.2065 | 0.1018 |
-| B1 → E1 (positive_unate) | ss_125C_3v00 | 0.4934 | 0.5637 | 0.2842 | 0.2560 | 0.2165 | 0.1288 | 0.1715 | 0.0838 |
-| A1 → E2 (positive_unate) | tt_025C_3v30 | 0.3576 | 0.3928 | 0.2003 | 0.1725 | 0.2778 | 0.1534 | 0.2234 | 0.0990 |
-| A1 → E2 (positive_unate) | ss_125C_3v00 | 0.5171 | 0.5542 | 0.2831 | 0.2548 | 0.2295 | 0.1270 | 0.1845 | 0.0820 |
-| B0 → E2 (positive_unate) | tt_025C_3v30 | 0.3394 | 0.4002 | 0.2020 | 0.1741 | 0.2566 | 0.1587 | 0.2021 | 0.1042 |
-| B0 → E2 (positive_unate) | ss_125C_3v00 | 0.4930 | 0.5632 | 0.2849 | 0.2564 | 0.2129 | 0.1309 | 0.1679 | 0.0859 |
-| A1 → E3 (positive_unate) | tt_025C_3v30 | 0.3509 | 0.3844 | 0.1990 | 0.1711 | 0.2778 | 0.1534 | 0.2234 | 0.0990 |
-| A1 → E3 (positive_unate) | ss_125C_3v00 | 0.5059 | 0.5416 | 0.2813 | 0.2525 | 0.2295 | 0.1270 | 0.1845 | 0.0820 |
-| B1 → E3 (positive_unate) | tt_025C_3v30 | 0.3298 | 0.3880 | 0.2004 | 0.1720 | 0.2610 | 0.1562 | 0.2065 | 0.1018 |
-| B1 → E3 (positive_unate) | ss_125C_3v00 | 0.4795 | 0.5465 | 0.2831 | 0.2537 | 0.2165 | 0.1288 | 0.1715 | 0.0838 |
+| A0 → E0 (positive_unate) | tt_025C_3v30 | 0.3539 | 0.3917 | 0.1991 | 0.1713 | 0.2780 | 0.1514 | 0.2235 | 0.0970 |
+| A0 → E0 (positive_unate) | ss_125C_3v00 | 0.5113 | 0.5521 | 0.2802 | 0.2520 | 0.2296 | 0.1253 | 0.1846 | 0.0803 |
+| B0 → E0 (positive_unate) | tt_025C_3v30 | 0.3298 | 0.3906 | 0.2005 | 0.1722 | 0.2566 | 0.1587 | 0.2021 | 0.1042 |
+| B0 → E0 (positive_unate) | ss_125C_3v00 | 0.4796 | 0.5507 | 0.2821 | 0.2535 | 0.2129 | 0.1309 | 0.1679 | 0.0859 |
+| A0 → E1 (positive_unate) | tt_025C_3v30 | 0.3630 | 0.4000 | 0.2004 | 0.1735 | 0.2780 | 0.1514 | 0.2235 | 0.0970 |
+| A0 → E1 (positive_unate) | ss_125C_3v00 | 0.5242 | 0.5636 | 0.2827 | 0.2553 | 0.2296 | 0.1253 | 0.1846 | 0.0803 |
+| B1 → E1 (positive_unate) | tt_025C_3v30 | 0.3387 | 0.3992 | 0.2016 | 0.1738 | 0.2610 | 0.1562 | 0.2066 | 0.1018 |
+| B1 → E1 (positive_unate) | ss_125C_3v00 | 0.4928 | 0.5625 | 0.2843 | 0.2560 | 0.2165 | 0.1288 | 0.1715 | 0.0838 |
+| A1 → E2 (positive_unate) | tt_025C_3v30 | 0.3573 | 0.3925 | 0.2004 | 0.1725 | 0.2778 | 0.1535 | 0.2233 | 0.0991 |
+| A1 → E2 (positive_unate) | ss_125C_3v00 | 0.5165 | 0.5535 | 0.2834 | 0.2546 | 0.2294 | 0.1270 | 0.1844 | 0.0820 |
+| B0 → E2 (positive_unate) | tt_025C_3v30 | 0.3390 | 0.3994 | 0.2021 | 0.1740 | 0.2566 | 0.1587 | 0.2021 | 0.1042 |
+| B0 → E2 (positive_unate) | ss_125C_3v00 | 0.4925 | 0.5620 | 0.2850 | 0.2563 | 0.2129 | 0.1309 | 0.1679 | 0.0859 |
+| A1 → E3 (positive_unate) | tt_025C_3v30 | 0.3506 | 0.3841 | 0.1993 | 0.1710 | 0.2778 | 0.1535 | 0.2233 | 0.0991 |
+| A1 → E3 (positive_unate) | ss_125C_3v00 | 0.5054 | 0.5410 | 0.2815 | 0.2525 | 0.2294 | 0.1270 | 0.1844 | 0.0820 |
+| B1 → E3 (positive_unate) | tt_025C_3v30 | 0.3295 | 0.3873 | 0.2009 | 0.1721 | 0.2610 | 0.1562 | 0.2066 | 0.1018 |
+| B1 → E3 (positive_unate) | ss_125C_3v00 | 0.4790 | 0.5453 | 0.2834 | 0.2538 | 0.2165 | 0.1288 | 0.1715 | 0.0838 |
 
 **Leakage (tt):** mean 0.201 nW over 30 states (!A0&!A1&!B0&!B1 0.152, !A0&!A1&!B0&B1&!E1&!E3 0.189, !A0&!A1&!B0&B1&E1&E3 0.197, !A0&!A1&B0&!B1&!E0&!E2 0.189, !A0&!A1&B0&!B1&E0&E2 0.197, !A0&!A1&B0&B1&!E0&!E1&!E2&!E3 0.225, !A0&!A1&B0&B1&E0&E1&E2&E3 0.241, !A0&A1&!B0&!B1&!E2&!E3 0.218, !A0&A1&!B0&!B1&E2&E3 0.165, !A0&A1&!B0&B1&!E1&!E2 0.21, !A0&A1&!B0&B1&E1&E2 0.187, !A0&A1&B0&!B1&!E0&!E3 0.21, !A0&A1&B0&!B1&E0&E3 0.187, !A0&A1&B0&B1&!E0&!E1 0.202, !A0&A1&B0&B1&E0&E1 0.21, A0&!A1&!B0&!B1&!E0&!E1 0.218, A0&!A1&!B0&!B1&E0&E1 0.165, A0&!A1&!B0&B1&!E0&!E3 0.21, A0&!A1&!B0&B1&E0&E3 0.187, A0&!A1&B0&!B1&!E1&!E2 0.21, A0&!A1&B0&!B1&E1&E2 0.187, A0&!A1&B0&B1&!E2&!E3 0.202, A0&!A1&B0&B1&E2&E3 0.21, A0&A1&!B0&!B1&!E0&!E1&!E2&!E3 0.285, A0&A1&!B0&!B1&E0&E1&E2&E3 0.178, A0&A1&!B0&B1&!E0&!E2 0.231, A0&A1&!B0&B1&E0&E2 0.178, A0&A1&B0&!B1&!E1&!E3 0.231, A0&A1&B0&!B1&E1&E3 0.178, A0&A1&B0&B1 0.178)

@@ -18,14 +18,14 @@ Layout from `build/gds/ovtac_hv__inv_1.gds` (drawing layers to met1, each merged
 
 ![ovtac_hv__inv_1 delay versus load](ovtac_hv__inv_1.delay.svg)
 
-Delay (Y rise and fall, 50 %–50 %) versus load at input transition 0.2 ns, tt and ss, one curve per arc and output edge (the characterized load points).
+Delay (Y rise and fall, 50 %–50 %) versus load at input transition 0.12 ns, tt and ss, one curve per arc and output edge (the characterized load points).
 
 Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of Y. Energies are per transition of Y, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative.
 
 | arc | corner | Y rise delay ns | Y fall delay ns | Y rise tran ns | Y fall tran ns | VPWR energy, Y rise pJ | VPWR energy, Y fall pJ | internal energy, Y rise pJ | internal energy, Y fall pJ |
 |---|---|---|---|---|---|---|---|---|---|
-| A → Y (negative_unate) | tt_025C_3v30 | 0.1442 | 0.1233 | 0.1399 | 0.1088 | 0.1511 | -0.0086 | 0.0966 | -0.0630 |
-| A → Y (negative_unate) | ss_125C_3v00 | 0.1848 | 0.1670 | 0.1933 | 0.1581 | 0.1252 | -0.0063 | 0.0802 | -0.0513 |
+| A → Y (negative_unate) | tt_025C_3v30 | 0.1444 | 0.1234 | 0.1414 | 0.1103 | 0.1512 | -0.0086 | 0.0967 | -0.0630 |
+| A → Y (negative_unate) | ss_125C_3v00 | 0.1847 | 0.1669 | 0.1935 | 0.1587 | 0.1252 | -0.0064 | 0.0802 | -0.0514 |
 
 **Leakage (tt):** mean 0.0168 nW over 2 states (!A 0.0227, A 0.0109)
 

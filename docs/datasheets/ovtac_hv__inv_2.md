@@ -18,14 +18,14 @@ Layout from `build/gds/ovtac_hv__inv_2.gds` (drawing layers to met1, each merged
 
 ![ovtac_hv__inv_2 delay versus load](ovtac_hv__inv_2.delay.svg)
 
-Delay (Y rise and fall, 50 %–50 %) versus load at input transition 0.2 ns, tt and ss, one curve per arc and output edge (the characterized load points).
+Delay (Y rise and fall, 50 %–50 %) versus load at input transition 0.12 ns, tt and ss, one curve per arc and output edge (the characterized load points).
 
 Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of Y. Energies are per transition of Y, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative.
 
 | arc | corner | Y rise delay ns | Y fall delay ns | Y rise tran ns | Y fall tran ns | VPWR energy, Y rise pJ | VPWR energy, Y fall pJ | internal energy, Y rise pJ | internal energy, Y fall pJ |
 |---|---|---|---|---|---|---|---|---|---|
-| A → Y (negative_unate) | tt_025C_3v30 | 0.1007 | 0.0856 | 0.0824 | 0.0659 | 0.1851 | -0.0252 | 0.1306 | -0.0796 |
-| A → Y (negative_unate) | ss_125C_3v00 | 0.1243 | 0.1123 | 0.1072 | 0.0880 | 0.1528 | -0.0198 | 0.1078 | -0.0648 |
+| A → Y (negative_unate) | tt_025C_3v30 | 0.1006 | 0.0848 | 0.0830 | 0.0668 | 0.1854 | -0.0248 | 0.1309 | -0.0792 |
+| A → Y (negative_unate) | ss_125C_3v00 | 0.1244 | 0.1122 | 0.1087 | 0.0892 | 0.1529 | -0.0198 | 0.1079 | -0.0648 |
 
 **Leakage (tt):** mean 0.0336 nW over 2 states (!A 0.0454, A 0.0218)
 

@@ -18,14 +18,14 @@ Layout from `build/gds/ovtac_hv__inv_4.gds` (drawing layers to met1, each merged
 
 ![ovtac_hv__inv_4 delay versus load](ovtac_hv__inv_4.delay.svg)
 
-Delay (Y rise and fall, 50 %–50 %) versus load at input transition 0.2 ns, tt and ss, one curve per arc and output edge (the characterized load points).
+Delay (Y rise and fall, 50 %–50 %) versus load at input transition 0.12 ns, tt and ss, one curve per arc and output edge (the characterized load points).
 
 Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of Y. Energies are per transition of Y, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative.
 
 | arc | corner | Y rise delay ns | Y fall delay ns | Y rise tran ns | Y fall tran ns | VPWR energy, Y rise pJ | VPWR energy, Y fall pJ | internal energy, Y rise pJ | internal energy, Y fall pJ |
 |---|---|---|---|---|---|---|---|---|---|
-| A → Y (negative_unate) | tt_025C_3v30 | 0.0837 | 0.0685 | 0.0614 | 0.0507 | 0.2636 | -0.0507 | 0.2092 | -0.1051 |
-| A → Y (negative_unate) | ss_125C_3v00 | 0.1008 | 0.0907 | 0.0751 | 0.0621 | 0.2161 | -0.0415 | 0.1711 | -0.0865 |
+| A → Y (negative_unate) | tt_025C_3v30 | 0.0833 | 0.0683 | 0.0614 | 0.0506 | 0.2641 | -0.0503 | 0.2097 | -0.1048 |
+| A → Y (negative_unate) | ss_125C_3v00 | 0.1009 | 0.0906 | 0.0757 | 0.0627 | 0.2165 | -0.0409 | 0.1715 | -0.0859 |
 
 **Leakage (tt):** mean 0.0673 nW over 2 states (!A 0.0909, A 0.0437)
 

@@ -19,16 +19,16 @@ Layout from `build/gds/ovtac_hv__or2_1.gds` (drawing layers to met1, each merged
 
 ![ovtac_hv__or2_1 delay versus load](ovtac_hv__or2_1.delay.svg)
 
-Delay (X rise and fall, 50 %–50 %) versus load at input transition 0.2 ns, tt and ss, one curve per arc and output edge (the characterized load points).
+Delay (X rise and fall, 50 %–50 %) versus load at input transition 0.12 ns, tt and ss, one curve per arc and output edge (the characterized load points).
 
 Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of X. Energies are per transition of X, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative.
 
 | arc | corner | X rise delay ns | X fall delay ns | X rise tran ns | X fall tran ns | VPWR energy, X rise pJ | VPWR energy, X fall pJ | internal energy, X rise pJ | internal energy, X fall pJ |
 |---|---|---|---|---|---|---|---|---|---|
-| A → X (positive_unate) | tt_025C_3v30 | 0.2402 | 0.4186 | 0.1466 | 0.1659 | 0.1447 | 0.0668 | 0.0903 | 0.0123 |
-| A → X (positive_unate) | ss_125C_3v00 | 0.3365 | 0.6121 | 0.2057 | 0.2475 | 0.1201 | 0.0555 | 0.0751 | 0.0105 |
-| B → X (positive_unate) | tt_025C_3v30 | 0.2514 | 0.4362 | 0.1481 | 0.1660 | 0.1448 | 0.0741 | 0.0903 | 0.0197 |
-| B → X (positive_unate) | ss_125C_3v00 | 0.3548 | 0.6422 | 0.2079 | 0.2474 | 0.1206 | 0.0616 | 0.0756 | 0.0166 |
+| A → X (positive_unate) | tt_025C_3v30 | 0.2398 | 0.4178 | 0.1472 | 0.1652 | 0.1447 | 0.0670 | 0.0903 | 0.0125 |
+| A → X (positive_unate) | ss_125C_3v00 | 0.3358 | 0.6107 | 0.2060 | 0.2464 | 0.1201 | 0.0557 | 0.0751 | 0.0107 |
+| B → X (positive_unate) | tt_025C_3v30 | 0.2509 | 0.4350 | 0.1483 | 0.1652 | 0.1448 | 0.0742 | 0.0903 | 0.0198 |
+| B → X (positive_unate) | ss_125C_3v00 | 0.3541 | 0.6402 | 0.2083 | 0.2466 | 0.1206 | 0.0618 | 0.0756 | 0.0168 |
 
 **Leakage (tt):** mean 0.0433 nW over 4 states (!A&!B 0.0563, !A&B 0.0494, A&!B 0.0336, A&B 0.0336)
 

@@ -19,15 +19,15 @@ Layout from `build/gds/ovtac_hv__or2_2.gds` (drawing layers to met1, each merged
 
 ![ovtac_hv__or2_2 delay versus load](ovtac_hv__or2_2.delay.svg)
 
-Delay (X rise and fall, 50 %–50 %) versus load at input transition 0.2 ns, tt and ss, one curve per arc and output edge (the characterized load points).
+Delay (X rise and fall, 50 %–50 %) versus load at input transition 0.12 ns, tt and ss, one curve per arc and output edge (the characterized load points).
 
 Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of X. Energies are per transition of X, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative.
 
 | arc | corner | X rise delay ns | X fall delay ns | X rise tran ns | X fall tran ns | VPWR energy, X rise pJ | VPWR energy, X fall pJ | internal energy, X rise pJ | internal energy, X fall pJ |
 |---|---|---|---|---|---|---|---|---|---|
-| A → X (positive_unate) | tt_025C_3v30 | 0.2040 | 0.3067 | 0.0901 | 0.1032 | 0.1725 | 0.1161 | 0.1181 | 0.0617 |
-| A → X (positive_unate) | ss_125C_3v00 | 0.2781 | 0.4296 | 0.1262 | 0.1502 | 0.1433 | 0.0954 | 0.0983 | 0.0504 |
-| B → X (positive_unate) | tt_025C_3v30 | 0.2215 | 0.3250 | 0.0924 | 0.1035 | 0.1750 | 0.1326 | 0.1206 | 0.0782 |
-| B → X (positive_unate) | ss_125C_3v00 | 0.3042 | 0.4584 | 0.1298 | 0.1501 | 0.1460 | 0.1091 | 0.1010 | 0.0641 |
+| A → X (positive_unate) | tt_025C_3v30 | 0.2036 | 0.3066 | 0.0901 | 0.1033 | 0.1727 | 0.1164 | 0.1183 | 0.0619 |
+| A → X (positive_unate) | ss_125C_3v00 | 0.2777 | 0.4294 | 0.1260 | 0.1500 | 0.1432 | 0.0955 | 0.0982 | 0.0505 |
+| B → X (positive_unate) | tt_025C_3v30 | 0.2213 | 0.3246 | 0.0920 | 0.1032 | 0.1752 | 0.1329 | 0.1207 | 0.0784 |
+| B → X (positive_unate) | ss_125C_3v00 | 0.3038 | 0.4576 | 0.1296 | 0.1500 | 0.1460 | 0.1092 | 0.1010 | 0.0642 |
 
 **Leakage (tt):** mean 0.063 nW over 4 states (!A&!B 0.0673, !A&B 0.0721, A&!B 0.0563, A&B 0.0563)
