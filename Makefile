@@ -17,7 +17,7 @@ KITCSV := tests/fixtures/hvl_reference.csv
 CELLS := $(shell gen/cells.sh)
 # cells drawn and checked (make test) but not yet in the library's views
 PENDING := $(shell gen/cells.sh pending)
-GEN_SRC := tech/template.tcl gen/env.tcl gen/tile.tcl gen/cells.tcl gen/build.tcl $(wildcard leaves/*.mag)
+GEN_SRC := tech/template.tcl tech/layers.tcl gen/env.tcl gen/tile.tcl gen/cells.tcl gen/build.tcl $(wildcard leaves/*.mag)
 CORNERS := tt_025C_3v30 ss_125C_3v00 ff_n40C_3v60
 CHARCELLS := $(foreach c,$(CELLS),$(if $(findstring __fill_,$(c))$(findstring __tap_,$(c)),,$(c)))
 LIBS := $(foreach k,$(CORNERS),$(B)/lib/$(LIB)__$(k).lib)

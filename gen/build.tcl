@@ -3,6 +3,8 @@
 # under <outdir> (temp name, then rename).
 set ::OV(root) [file dirname [file dirname [file normalize [info script]]]]
 source $::OV(root)/tech/template.tcl
+# the routing layers and vias (the tiler checks that a block's router reaches every met1 pin)
+source $::OV(root)/tech/layers.tcl
 source $::OV(root)/gen/tile.tcl
 source $::OV(root)/gen/cells.tcl
 # a test may rebuild a damaged copy of a cell from an altered definition (never the sources)

@@ -131,10 +131,13 @@ set ::OV_EOFA_COLS {
 # the channel of each net, in routing order: {k} one met1 track (or mid), or {c1 c2 j} two channels,
 # c1 holding every terminal that reaches it, c2 the rest, joined through the terminal in column j
 # (the via). An assignment found off-line (every pair of nets checked for li1 and met1 spacing as
-# ov_try does); the tiler tries it first and checks it like any route.
+# ov_try does); the tiler tries it first and checks it like any route. The rest (E0, CIN0, SUM1, c0,
+# w0, sp1) the tiler places itself: the first draft's E0 {8} CIN0 {8} left E0 a met1 pin between int2
+# (track 9) and track-7 bars with no via1 a block's router could reach (ov_m1_pin_reach), and
+# OpenROAD's detailed router then repaired it without end.
 set ::OV_EOFA_HINTS {
-1 {w1 {8} c1 {2 7 1} n1 {6 1 41} c0 {2 7 17} w0 {7} int2 {9} n2 {2 7 29} int3 {3 7 47} int1 {4}
-   SUM1 {2} s1 {1 6 45} sp1 {7} m1s {6} m0s {7} s0 {1 5 75} sp0 {9} SUM0 {7} CIN1 {5} E0 {8} CIN0 {8}}
+1 {w1 {8} c1 {2 7 1} n1 {6 1 41} int2 {9} n2 {2 7 29} int3 {3 7 47} int1 {4}
+   s1 {1 6 45} m1s {6} m0s {7} s0 {1 5 75} sp0 {9} SUM0 {7} CIN1 {5}}
 }
 foreach d {1} {
     ov_def eofa_$d logic {int1 = E0 | E3; int2 = E1 | E2; int3 = int1 | int2; SUM1 = C(int2 & CIN0 | int1 & CIN1, int3); SUM0 = C(int2 & CIN1 | int1 & CIN0, int3); COUT1 = int2 & CIN1 | E3; COUT0 = int2 & CIN0 | E0} \

@@ -349,8 +349,90 @@ proc ov_pin_term {st pn dir} {
     }
     return $best
 }
+# A pin whose terminal the channel router joins on met1 becomes that met1 (lef write -toplayer), and
+# a block's router reaches it only through a via1 on its grid: a met2 track x (met2 offset + k *
+# pitch, the same in every placement since the site width is the met2 pitch) on a met1 track, met1
+# wires of the layer's width running along tracks and across them between grid points. Its via1
+# (met1 pad as the tech LEF's default via: the larger enclosure along the track) must keep the met1
+# spacing from every met1 shape of another net (bars, rails) and lie inside the cell. Is there such a
+# via, on the pin's met1 or reached from it inside the cell? (OpenROAD's pin access picks on-grid
+# points; a met1 pin with none sends its detailed router into endless repair iterations.)
+proc ov_m1_shapes_ok {r shapes s} {
+    lassign $r a0 b0 a1 b1
+    foreach o $shapes {
+        lassign $o c0 d0 c1 d1
+        set dx [expr {max($c0-$a1, $a0-$c1)}]; set dy [expr {max($d0-$b1, $b0-$d1)}]
+        if {$dx < $s - 1e-6 && $dy < $s - 1e-6} {
+            if {$dx <= 0 || $dy <= 0 || hypot($dx,$dy) < $s - 1e-6} { return 0 }
+        }
+    }
+    return 1
+}
+proc ov_yk {k} { expr {[tpl m1_offset] + $k*[tpl m1_pitch]} }
+proc ov_m1_pin_reach {st net w} {
+    foreach {n dir p o wd s - - - - -} $::TPL_LAYERS { set L($n) [list [tpl_layer_val $p] [tpl_layer_val $o] $wd $s] }
+    foreach {n lo hi cwid csp eb ea -} $::TPL_CUTS { if {$lo eq "met1" && $hi eq "met2"} { set cw $cwid; lassign $eb e0 e1 } }
+    lassign $L(met1) - - m1w s
+    lassign $L(met2) p2 o2
+    set hw [expr {$m1w/2.0}]
+    set px [expr {$cw/2.0 + max($e0,$e1)}]; set py [expr {$cw/2.0 + min($e0,$e1)}]
+    set h [tpl cell_h]; set r [expr {[tpl rail_w]/2.0}]
+    # other nets' met1: bars, rails; the pin's own bars
+    set other [list [list 0 [expr {-$r}] $w $r] [list 0 [expr {$h-$r}] $w [expr {$h+$r}]]]
+    set own {}
+    dict for {k bars} [dict get $st tracks] {
+        set y [expr {[tpl m1_offset] + $k*[tpl m1_pitch]}]
+        foreach bar $bars {
+            lassign $bar xa xb n
+            if {$n eq $net} { lappend own [list $k $xa $xb] } else { lappend other [list $xa [expr {$y-0.115}] $xb [expr {$y+0.115}]] }
+        }
+    }
+    set xs {}
+    for {set x $o2} {$x < $w - 1e-6} {set x [expr {$x + $p2}]} { lappend xs $x }
+    set nk [expr {int(round($h/[tpl m1_pitch]))}]
+    set q {}; set seen [dict create]
+    foreach b $own {
+        lassign $b k xa xb
+        set y [ov_yk $k]
+        for {set i 0} {$i < [llength $xs]} {incr i} {
+            set x [lindex $xs $i]
+            set seg [list [expr {min($x-$hw,$xa)}] [expr {$y-$hw}] [expr {max($x+$hw,$xb)}] [expr {$y+$hw}]]
+            if {![dict exists $seen $i,$k] && [ov_m1_shapes_ok $seg $other $s]} { dict set seen $i,$k 1; lappend q [list $i $k] }
+        }
+    }
+    while {[llength $q]} {
+        set q [lassign $q node]
+        lassign $node i k
+        set x [lindex $xs $i]; set y [ov_yk $k]
+        if {$x - $px > -1e-6 && $x + $px < $w + 1e-6 && \
+            [ov_m1_shapes_ok [list [expr {$x-$px}] [expr {$y-$py}] [expr {$x+$px}] [expr {$y+$py}]] $other $s]} { return 1 }
+        foreach {ni nk2} [list [expr {$i-1}] $k [expr {$i+1}] $k $i [expr {$k-1}] $i [expr {$k+1}]] {
+            if {$ni < 0 || $ni >= [llength $xs] || $nk2 < 1 || $nk2 >= $nk || [dict exists $seen $ni,$nk2]} continue
+            set nx [lindex $xs $ni]; set ny [ov_yk $nk2]
+            set seg [list [expr {min($x,$nx)-$hw}] [expr {min($y,$ny)-$hw}] [expr {max($x,$nx)+$hw}] [expr {max($y,$ny)+$hw}]]
+            if {[ov_m1_shapes_ok $seg $other $s]} { dict set seen $ni,$nk2 1; lappend q [list $ni $nk2] }
+        }
+    }
+    return 0
+}
+# every pin joined on met1 (a track channel) has its via: the nets that fail
+proc ov_m1_pins_unreached {st} {
+    set bad {}
+    foreach p $::OV(pins) {
+        set pn [lindex $p 0]
+        if {![dict exists $st route $pn]} continue
+        if {![llength [lsearch -all -inline -not -exact [dict get $st route $pn] mid]]} continue
+        if {![ov_m1_pin_reach $st $pn $::OV(w)]} { lappend bad $pn }
+    }
+    return $bad
+}
 proc ov_route {st todo} {
-    if {![llength $todo]} { return $st }
+    # a complete route stands only if a block's router can reach every met1 pin (ov_m1_pin_reach)
+    if {![llength $todo]} {
+        set bad [ov_m1_pins_unreached $st]
+        if {[llength $bad]} { lappend ::OV(unreached) $bad; return "" }
+        return $st
+    }
     if {[info exists ::env(OV_ROUTE_DEBUG)] && [llength $todo] < $::OV(route_left)} { set ::OV(route_left) [llength $todo]; puts stderr "ROUTE stuck at [lindex $todo 0] ([llength $todo] left)" }
     # a bounded search: a row that needs more tries than this has more nets than channels
     if {[incr ::OV(route_tries)] > $::OV(route_max)} { return "" }
@@ -508,6 +590,7 @@ proc ov_cell {name cols pins {labels {}} {hints {}}} {
         set ::OV(extra) [tpl m1_extra_tracks]
     }
     set ::OV(hints) $hints
+    set ::OV(pins) $pins; set ::OV(w) $w; set ::OV(unreached) {}
     set ::OV(route_tries) 0; set ::OV(route_left) 1e9
     if {![info exists ::OV(route_max)]} { set ::OV(route_max) [expr {[info exists ::env(OV_ROUTE_MAX)] ? $::env(OV_ROUTE_MAX) : 20000}] }
     set r [ov_route $st $todo]
@@ -534,7 +617,10 @@ proc ov_cell {name cols pins {labels {}} {hints {}}} {
         }
     }
     set ::OV(extra) {}; set ::OV(hints) {}
-    if {$r eq ""} { ov_die "cell $name: the channel router found no way to join nets $todo" }
+    if {$r eq ""} {
+        set u [lsort -unique [concat {*}$::OV(unreached)]]
+        ov_die "cell $name: the channel router found no way to join nets $todo[expr {[llength $u] ? " that leaves every met1 pin a via a router reaches (complete routes failed on $u)" : ""}]"
+    }
     set st $r
     set ::OV(route,$name) [dict get $st route]
     # paint: rail strips, terminals (with their extensions), mid bars, met1 bars and mcons

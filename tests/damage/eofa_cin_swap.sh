@@ -1,14 +1,15 @@
 #!/bin/bash
 # the early-output adder with its carry inputs swapped (every CIN0 gate on CIN1 and back, the
-# router's hints for the two nets swapped with them): LVS against the CDL and the adder's function
+# router's hints for the two nets, where given, swapped with them): LVS against the CDL and the adder's function
 # bench (tests/eofa.tcl) must both fail, naming the cell
 source "$(dirname "$0")/common.sh"
 c=$(pickc eofa $(gen/cells.sh pending)); short=${c#ovtac_hv__}
 cat > $D/override.tcl <<TCL
 set d [dict get \$::OV_CELLS $short]
 dict set d cols [lmap col [dict get \$d cols] { string map {"g CIN0" "g CIN1" "g CIN1" "g CIN0"} \$col }]
-set h [dict get \$d hints]; set h0 [dict get \$h CIN0]; dict set h CIN0 [dict get \$h CIN1]; dict set h CIN1 \$h0
-dict set d hints \$h
+set h [dict get \$d hints]; set h2 [dict remove \$h CIN0 CIN1]
+foreach {a b} {CIN0 CIN1 CIN1 CIN0} { if {[dict exists \$h \$a]} { dict set h2 \$b [dict get \$h \$a] } }
+dict set d hints \$h2
 dict set ::OV_CELLS $short \$d
 TCL
 OV_OVERRIDE=$D/override.tcl $MAGIC gen/build.tcl $c $D > $D/build.log 2>&1

@@ -221,7 +221,10 @@ over the 50 mV mark) and a one-finger keeper on the other device's gate; the kit
   the order of the runs was searched off-line against the tiler's own spacing rules (the first
   draft's order needed 8 met1 tracks where 7 reach), and the routing is given as per-net channel
   hints that the tiler checks like any route (`gen/cells.tcl`). The middle-channel tracks 3 and 4
-  carry two nets, clear of every input pin. It is clean in Magic drc(full), the kit deck,
+  carry two nets, clear of every input pin. Every pin the tiler joins on met1 (it becomes a met1
+pin) must keep a via1 on the block router's grid that clears every other met1 shape, on the pin or
+reached from it inside the cell (`ov_m1_pin_reach` in `gen/tile.tcl`); a first eofa route left E0
+between two bars with no such via, and OpenROAD's detailed router repaired it without end. It is clean in Magic drc(full), the kit deck,
   sky130A.lydrc and hv_rules between taps, LVS-clean against `topo_eofa`, and its function bench
   (`tests/eofa.tcl`, below) passes at tt and ss; a copy with CIN0 and CIN1 swapped fails both
   (damage case `eofa_cin_swap`). It is not yet in the library's views (`gen/cells.sh pending`;
