@@ -30,17 +30,20 @@ Also: `make cell CELL=ovtac_hv__inv_2` builds one cell; `make lib` copies the re
 netlist with the library and checks the result (see "Blocks" below).
 `.ci/run` runs `make test`. `make test` rebuilds everything from source (it starts from an
 empty `build/`, whose first stage is `make`), so it does not depend on a previous `make`. Measured
-on the code of commit 2f56130 (later commits change only text):
+on this machine kind (8 cores) on the code of commits 3403818 / 09622a5 (the latter changes only
+eofa_1's routing), two runs at once, each on its own cores:
 
-| | 2 cores: fresh clone, `CI=true taskset -c 0,1 bash .ci/run`, nothing else running | 8 cores: clean copy, `make test` |
+| | 2 cores: fresh clone of 3403818, `CI=true taskset -c 0,1 bash .ci/run` | 6 cores: fresh clone of 09622a5, `taskset -c 2-7 make test` |
 |---|---|---|
-| `make` (26 cells, every view, 21 cells characterized on their R+C extraction at three corners, 7 × 7) | 1228 s | 389 s |
-| `make test` in all | 2135 s (35 min 35 s): 396 passed, 0 failed | 1123 s (18 min 43 s): 396 passed, 0 failed |
+| `make` (27 cells, every view, 22 cells characterized on their R+C extraction at three corners, 7 × 7; eofa_1 built) | 1819 s | 722 s |
+| `make test` in all | 2705 s (45 min 5 s): 417 passed, 0 failed | 1582 s (26 min 22 s): 417 passed, 0 failed |
 
-The largest other stages on 2 cores: the Liberty checks (OpenSTA, seeded and 150 random
-re-simulations) 338 s, the allcells block 156 s, per-cell DRC/LVS 107 s, the ORFS run 77 s, the
-damage cases 61 s. A clone with nothing beside it ran `make` in 7 min 56 s on 6 cores and
-regenerated every committed view byte for byte. A table of checks × cells and each stage's wall
+The 2-core run shared the machine with the 6-core one for its first 26 minutes, so its build stage
+is slower than alone would be (the 2-core run of commit 2f56130, 26 cells, with nothing else
+running took 1228 s for `make` and 2135 s in all). The largest
+other stages on 2 cores: the Liberty checks (OpenSTA, seeded and 150 random re-simulations) 278 s,
+the blocks (allcells, allcells_x6, the Yosys add4) 264 s, per-cell DRC/LVS with eofa_1's function
+bench 116 s, the damage cases 64 s, the ORFS run 54 s. A table of checks × cells and each stage's wall
 time are printed.
 
 ## Where things are
