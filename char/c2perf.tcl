@@ -4,13 +4,12 @@
 # Delay: 50 % of the last input to 50 % of Q. Transition: Q 20-80 %. Energy: supply energy over
 # one full Q cycle (up and down, both orders of arrival), load included, per cycle.
 # Prints "C2PERF <cell> <corner> rise_ps fall_ps tran_rise_ps tran_fall_ps energy_fJ".
+source [file join [file dirname [file dirname [file normalize [info script]]]] gen env.tcl]
 lassign $argv pexdir outdir cell
+set ports [ov_subckt_ports $pexdir/$cell.rc.spice $cell]
 file mkdir $outdir
 set lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 foreach {corner T VDD} {tt 27 3.3 ss 125 3.0} {
-    set fh [open $pexdir/$cell.rc.spice]; set txt [read $fh]; close $fh
-    regsub -all {\n\+} $txt " " txt
-    regexp -line "^\\.subckt $cell (.*)$" $txt -> ports
     set conn [lmap p $ports { switch -- $p { VPWR - VPB {string cat vdd} VGND - VNB {string cat 0} RESET_B {string cat vdd} default {string tolower $p} } }]
     # A first then B last (cycle 1), B first then A last (cycle 2); period 8 ns each
     set r 0.1
@@ -47,11 +46,11 @@ quit
     catch {exec ngspice -b $sp > $sp.log 2>@1}
     set fh [open $sp.log]; set log [read $fh]; close $fh
     foreach k {dr1 df1 dr2 df2 tr1 tf1 tr2 tf2} {
-        if {![regexp -line "^$k\\s*=\\s*(\\S+)" $log -> v($k)]} { set v($k) nan }
+        if {![regexp -line "^$k\\s*=\\s*(\\S+)" $log -> M($k)]} { set M($k) nan }
     }
     regexp -line {^ENERGY (\S+)} $log -> e
     set f {x {expr {$x*1e12}}}
     puts [format "C2PERF %s %s %.0f %.0f %.0f %.0f %.0f" $cell $corner \
-        [expr {max($v(dr1),$v(dr2))*1e12}] [expr {max($v(df1),$v(df2))*1e12}] \
-        [expr {max($v(tr1),$v(tr2))*1e12}] [expr {max($v(tf1),$v(tf2))*1e12}] [expr {$e*1e15}]]
+        [expr {max($M(dr1),$M(dr2))*1e12}] [expr {max($M(df1),$M(df2))*1e12}] \
+        [expr {max($M(tr1),$M(tr2))*1e12}] [expr {max($M(tf1),$M(tf2))*1e12}] [expr {$e*1e15}]]
 }

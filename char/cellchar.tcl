@@ -129,10 +129,7 @@ proc span {sl cl drive} { return [expr {min(5.0, 2.0 + 2.0*$sl/0.6 + 30.0*$cl/$d
 proc tmax {cl drive} { return [expr {max(0.01, min(0.05, (0.12 + 8.0*$cl/$drive)/12.0))}] }
 set netf $pexdir/$cell.rc.spice
 if {![file exists $netf]} { ov_die "no extracted netlist $netf (gen/extract.tcl rc)" }
-set fh [open $netf]; set txt [read $fh]; close $fh
-# a long port list continues on "+" lines
-regsub -all {\n\+} $txt " " txt
-if {![regexp -line "^\\.subckt $cell (.*)$" $txt -> ports]} { ov_die "$netf: no .subckt $cell" }
+set ports [ov_subckt_ports $netf $cell]
 set head "* $cell at $corner ($model, $T C, $V V)\n.options klu\n.lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $model\n.temp $T\n.include $netf"
 set sp [open $outdir/$cell.$corner.sp w]
 puts $sp $head

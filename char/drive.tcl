@@ -33,9 +33,7 @@ foreach c $cells {
     set def [dict get $::OV_CELLS $s]
     set ins [ov_pins $def input]
     set out [lindex [ov_pins $def output] 0]
-    set fh [open $pexdir/$c.pex.spice]; set txt [read $fh]; close $fh
-    regsub -all {\n\+} $txt " " txt
-    regexp -line "^\\.subckt $c (.*)$" $txt -> ports
+    set ports [ov_subckt_ports $pexdir/$c.pex.spice $c]
     foreach dir {dn up} v [dict get $VEC $fam] forced [list $VDD 0] {
         set id ${s}_$dir
         set conn [lmap p $ports {

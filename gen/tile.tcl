@@ -583,10 +583,11 @@ proc ov_cell {name cols pins {labels {}} {hints {}}} {
         }
     }
     set todo [lmap t [lsort -integer -decreasing -index 1 $todo] {lindex $t 0}]
+    # the input pins' columns (x), which the middle-channel tracks keep clear of
+    dict set st pinx [lmap p $pins { if {[lindex $p 1] ne "input" || ![dict exists $st nets [lindex $p 0]]} continue; dict get $st xc [lindex [dict get $st terms [ov_pin_term $st [lindex $p 0] [lindex $p 1]]] 0] }]
     if {[llength $hints]} {
         # the cell's own net order and channels (checked as any other route), extra tracks allowed
         set todo [concat [lmap n [dict keys $hints] { expr {$n in $todo ? $n : [continue]} }] [lmap n $todo { expr {[dict exists $hints $n] ? [continue] : $n} }]]
-        dict set st pinx [lmap p $pins { if {[lindex $p 1] ne "input"} continue; dict get $st xc [lindex [dict get $st terms [ov_pin_term $st [lindex $p 0] [lindex $p 1]]] 0] }]
         set ::OV(extra) [tpl m1_extra_tracks]
     }
     set ::OV(hints) $hints
@@ -609,7 +610,6 @@ proc ov_cell {name cols pins {labels {}} {hints {}}} {
         if {$r eq ""} {
             # third try (cells too wide for the tracks above): the middle-channel tracks too
             # (m1_extra_tracks), clear of every pin's terminal so that a router still reaches it
-            dict set st pinx [lmap p $pins { if {[lindex $p 1] ne "input"} continue; dict get $st xc [lindex [dict get $st terms [ov_pin_term $st [lindex $p 0] [lindex $p 1]]] 0] }]
             set ::OV(extra) [tpl m1_extra_tracks]
             set ::OV(route_tries) 0; set ::OV(route_left) 1e9
             set r [ov_route $st $todo2]

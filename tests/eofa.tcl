@@ -34,9 +34,8 @@ foreach cell $cells {
     set outs [ov_pins $def output]
     set f $pexdir/$cell.pex.spice
     if {![file exists $f]} { ov_die "no extracted netlist $f" }
+    set ports [ov_subckt_ports $f $cell]
     set fh [open $f]; set txt [read $fh]; close $fh
-    regsub -all {\n\+} $txt " " txt
-    if {![regexp -line "^\\.subckt $cell (.*)$" $txt -> ports]} { ov_die "$f: no .subckt $cell" }
     foreach n {int1 int2} {
         if {![regexp -nocase "\[ \n\]$n\[ \n\]" $txt]} { ov_die "$f: no internal node $n (the layout labels it)" }
     }

@@ -144,9 +144,7 @@ foreach corner [split $corners ,] {
     foreach c $cells {
         set id [string map {ovtac_hv__ ""} $c]
         # port order of the extracted subckt
-        set fh [open $pexdir/$c.pex.spice]; set txt [read $fh]; close $fh
-        regsub -all {\n\+} $txt " " txt
-        regexp -line "^\\.subckt $c (.*)$" $txt -> ports
+        set ports [ov_subckt_ports $pexdir/$c.pex.spice $c]
         set conn {}
         foreach p $ports {
             switch -- $p { VPWR - VPB { lappend conn vdd } VGND - VNB { lappend conn 0 } default { lappend conn ${id}_$p } }
