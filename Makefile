@@ -52,13 +52,14 @@ cell:
 	@echo "built $(B)/mag/$(CELL).mag $(B)/gds/$(CELL).gds $(B)/lef/$(CELL).lef"
 
 # extraction with parasitic C (pex: function and figure checks) and with parasitic R and C
-# (rc, Magic extresist: what the Liberty is characterized on), then one ngspice process per cell
+# (rc, Magic extresist: what the Liberty is characterized on), each by gen/extract.sh (a fixed
+# environment: the extraction is the same on every machine), then one ngspice process per cell
 # and corner
-$(B)/ext/%.pex.spice: $(B)/mag/%.mag gen/extract.tcl
-	@$(MAGIC) gen/extract.tcl $(abspath $(B))/mag $(abspath $(B))/ext pex $* > $(B)/ext_$*.log 2>&1
+$(B)/ext/%.pex.spice: $(B)/mag/%.mag gen/extract.tcl gen/extract.sh
+	@bash gen/extract.sh $(B)/mag $(B)/ext pex $* > $(B)/ext_$*.log 2>&1
 	@[ -s $@ ] || { echo "ERROR: extraction of $* failed (see $(B)/ext_$*.log)"; exit 1; }
-$(B)/ext/%.rc.spice: $(B)/mag/%.mag gen/extract.tcl
-	@$(MAGIC) gen/extract.tcl $(abspath $(B))/mag $(abspath $(B))/ext rc $* > $(B)/ext_rc_$*.log 2>&1
+$(B)/ext/%.rc.spice: $(B)/mag/%.mag gen/extract.tcl gen/extract.sh
+	@bash gen/extract.sh $(B)/mag $(B)/ext rc $* > $(B)/ext_rc_$*.log 2>&1
 	@[ -s $@ ] || { echo "ERROR: R+C extraction of $* failed (see $(B)/ext_rc_$*.log)"; exit 1; }
 define CHAR_RULE
 $(B)/char/%.$(1).char: $(B)/ext/%.rc.spice char/cellchar.tcl char/corners.tcl

@@ -45,7 +45,9 @@ lvs=$(bash tests/lvs.sh $out.tmp/$top.lvs.spice $SC_CDL $top $out.tmp/lvs.rpt $o
 sta_res=""
 for lib in $LIB_FILES $LIB_FILES_SS; do
     k=$(basename $lib .lib); k=${k#*__}
-    OV_LIB=$lib OV_NETLIST=$out.tmp/$top.pwr.v OV_SPEF=$out.tmp/$top.spef OV_CORNER=$k \
+    # the SPEF of the kit's nominal RCX rules at tt, of its maximum ones at ss
+    spef=$out.tmp/$top.spef; [ $lib = $LIB_FILES_SS ] && spef=$out.tmp/$top.max.spef
+    OV_LIB=$lib OV_NETLIST=$out.tmp/$top.pwr.v OV_SPEF=$spef OV_CORNER=$k \
         sta -exit -no_init blocks/sta.tcl > $out.tmp/sta_$k.log 2>&1
     sta_res+="$(grep '^RESULT' $out.tmp/sta_$k.log || echo "RESULT corner $k failed")"$'\n'
 done
@@ -60,6 +62,7 @@ lap "sta"
   echo "klayout sky130A.lydrc (FEOL): $ly"
   echo "hv rules (tests/hv_rules.drc): $hv"
   echo "$lvs"
+  echo "spef OpenRCX $(grep -c '^\*D_NET' $out.tmp/$top.spef) nets ($(basename $RCX_RULES), tt), $(grep -c '^\*D_NET' $out.tmp/$top.max.spef) nets ($(basename $RCX_RULES_MAX), ss)"
   printf "%s" "$sta_res" | sed 's/^RESULT /STA /'
   echo "wall time $(( $(date +%s) - T0 )) s (pnr $(awk '/pnr/{print $3}' $out.tmp/stages.txt) s)"
 } > $out.tmp/report.txt

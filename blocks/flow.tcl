@@ -57,6 +57,11 @@ foreach inst [[ord::get_db_block] getInsts] {
 set side [expr {max(sqrt($area / ($::env(CORE_UTILIZATION) / 100.0)), $::env(PDN_STRAP_PITCH))}]
 set ch [expr {max(round($side / $sh), ceil($::env(PDN_STRAP_PITCH) / $sh)) * $sh}]
 set cw [expr {ceil(max($area / ($::env(CORE_UTILIZATION) / 100.0) / $ch, $::env(PDN_STRAP_PITCH)) / $sw) * $sw}]
+# and wide enough for the widest cell between two tap columns (a block of one eofa_1, 60 sites)
+set maxw 0
+foreach inst [[ord::get_db_block] getInsts] { set maxw [expr {max($maxw, [[$inst getMaster] getWidth] / 1000.0)}] }
+set tapw [expr {[[[ord::get_db] findMaster $::env(TAP_CELL_NAME)] getWidth] / 1000.0}]
+set cw [expr {max($cw, ceil(($maxw + 2*$tapw) / $sw) * $sw)}]
 set mx [expr {ceil($::env(CORE_MARGIN) / $sw) * $sw}]; set my [expr {ceil($::env(CORE_MARGIN) / $sh) * $sh}]
 initialize_floorplan -site $::env(PLACE_SITE) -die_area [list 0 0 [expr {$cw + 2*$mx}] [expr {$ch + 2*$my}]] \
     -core_area [list $mx $my [expr {$mx + $cw}] [expr {$my + $ch}]]
@@ -84,11 +89,17 @@ check_placement -verbose
 stage route
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
 global_route -allow_congestion
-# SPEF: OpenROAD's RC estimate on the global routes, layer RC from tech/layers.tcl (setRC.tcl).
-# (extract_parasitics -lef_rc aborts in this OpenROAD build, 26Q2, without an RCX rules file.)
-estimate_parasitics -global_routing -spef_file $out/$top.spef
 detailed_route -output_drc $out/drt.rpt -droute_end_iter 64 -verbose 0
 set nviol [detailed_route_num_drvs]
+
+stage extract
+# SPEF from the detailed routes: OpenRCX with the kit's rules (libs.tech/openlane, as OpenLane calls
+# it), the nominal rules for tt (<top>.spef) and the maximum ones for ss (<top>.max.spef)
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $::env(RCX_RULES) -lef_res
+write_spef $out/$top.spef
+extract_parasitics -ext_model_file $::env(RCX_RULES_MAX) -lef_res
+write_spef $out/$top.max.spef
 
 stage write
 write_def $out/$top.def

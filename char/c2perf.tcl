@@ -1,14 +1,14 @@
 # tclsh char/c2perf.tcl <extdir> <outdir> <cell> : C-element figures on the R+C extraction (<cell>.rc.spice)
 # 10 fF load, inputs ramp full swing in 0.1 ns, the last-arriving input 2 ns after the first;
-# tt 27 C 3.3 V and ss 125 C 3.0 V (libs.tech/combined/sky130.lib.spice).
+# tt 27 C 3.3 V and ss 125 C 3.0 V (libs.tech/combined/sky130.lib.spice, its fet models: spice_lib in char/corners.tcl).
 # Delay: 50 % of the last input to 50 % of Q. Transition: Q 20-80 %. Energy: supply energy over
 # one full Q cycle (up and down, both orders of arrival), load included, per cycle.
 # Prints "C2PERF <cell> <corner> rise_ps fall_ps tran_rise_ps tran_fall_ps energy_fJ".
 source [file join [file dirname [file dirname [file normalize [info script]]]] gen env.tcl]
+source $root/char/corners.tcl
 lassign $argv pexdir outdir cell
 set ports [ov_subckt_ports $pexdir/$cell.rc.spice $cell]
 file mkdir $outdir
-set lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 foreach {corner T VDD} {tt 27 3.3 ss 125 3.0} {
     set conn [lmap p $ports { switch -- $p { VPWR - VPB {string cat vdd} VGND - VNB {string cat 0} RESET_B {string cat vdd} default {string tolower $p} } }]
     # A first then B last (cycle 1), B first then A last (cycle 2); period 8 ns each
@@ -18,7 +18,7 @@ foreach {corner T VDD} {tt 27 3.3 ss 125 3.0} {
     set sp $outdir/c2perf_${cell}_$corner.sp
     set o [open $sp w]
     puts $o "* $cell figures, $corner
-.lib $lib $corner
+[spice_lib $corner]
 .temp $T
 .include $pexdir/$cell.rc.spice
 VDD vdd 0 DC $VDD

@@ -1,6 +1,6 @@
 # tclsh char/cellchar.tcl <extdir> <outdir> <corner> <cell>
 # Characterize one cell at one corner on its Magic extraction with parasitic R and C
-# (<extdir>/<cell>.rc.spice, gen/extract.tcl rc): one
+# (<extdir>/<cell>.rc.spice, gen/extract.sh rc): one
 # ngspice process loads the models once; every arc has its own copy of the cell, supply and load
 # in the same deck, so each (slew, load) point is one transient ("alterparam" + "reset" between
 # points). Leakage (one copy per state, a DC operating point) is a second deck, so the transients
@@ -32,6 +32,17 @@ if {$pointsmode} {
 } else {
     foreach sl $slews { foreach cl $loads { lappend pts [list $sl $cl] } }
 }
+# a cell of key "table separable" (gen/cells.tcl) is simulated at 17 points of the grid only
+# (sep_fill, char/corners.tcl); OV_CHAR_FULL=1 simulates every point (char/sep_check.tcl)
+set sep [expr {!$pointsmode && [dict exists $def table] && [dict get $def table] eq "separable"
+               && ![info exists ::env(OV_CHAR_SLEWS)] && ![info exists ::env(OV_CHAR_LOADS)]}]
+if {[info exists ::env(OV_CHAR_FULL)]} { set sep 0 }
+if {$sep} {
+    set pts [lmap p $pts {
+        set i [lsearch -exact $slews [lindex $p 0]]; set j [lsearch -exact $loads [lindex $p 1]]
+        expr {[sep_simulated $i $j [llength $slews] [llength $loads]] ? $p : [continue]}
+    }]
+}
 file mkdir $outdir
 
 # ---- arcs: {pin output sense side}; side: {pin v1 v2 ...}, the other inputs' values while the
@@ -54,6 +65,8 @@ proc arc_cands {def ins p o stateful} {
     set r {}; set one {}
     for {set k 0} {$k < (1 << $n)} {incr k} {
         set s1 [bits $others $k]
+        # a dual-rail cell's inputs form valid codes only (v2, s1 with ones cleared, is valid then)
+        if {![ov_valid $def [dict merge $s1 [list $p 1]]]} continue
         if {!$stateful} {
             set y0 [dict get [ov_eval $def [dict merge $s1 [list $p 0]]] $o]
             set y1 [dict get [ov_eval $def [dict merge $s1 [list $p 1]]] $o]
@@ -128,9 +141,9 @@ set t1 1
 proc span {sl cl drive} { return [expr {min(5.0, 2.0 + 2.0*$sl/0.6 + 30.0*$cl/$drive)}] }
 proc tmax {cl drive} { return [expr {max(0.01, min(0.05, (0.12 + 8.0*$cl/$drive)/12.0))}] }
 set netf $pexdir/$cell.rc.spice
-if {![file exists $netf]} { ov_die "no extracted netlist $netf (gen/extract.tcl rc)" }
+if {![file exists $netf]} { ov_die "no extracted netlist $netf (gen/extract.sh rc)" }
 set ports [ov_subckt_ports $netf $cell]
-set head "* $cell at $corner ($model, $T C, $V V)\n.options klu\n.lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $model\n.temp $T\n.include $netf"
+set head "* $cell at $corner ($model, $T C, $V V)\n.options klu\n[spice_lib $model]\n.temp $T\n.include $netf"
 set sp [open $outdir/$cell.$corner.sp w]
 puts $sp $head
 puts $sp ".param sl=[lindex $slews 0]n cl=[lindex $loads 0]p t2=6n tq=4.75n\n.param rp={sl/0.6}"
@@ -168,8 +181,10 @@ proc leak_close {} {
     global sp leakn
     puts $sp ".control"
     # a DC operating point with tight tolerances (a transient left internal nodes of held states
-    # still settling, and its last digits changed from run to run)
-    puts $sp "option reltol=1e-6 abstol=1e-15 vntol=1e-9\nop"
+    # still settling, and its last digits changed from run to run). reltol 1e-6 (with abstol 1e-15)
+    # did not converge on eofa_1's 31 states: ngspice fell back to a pseudo-transient whose
+    # "operating point" drew 400 nA a state (1e-4: 0.1 nA, as with the default 1e-3)
+    puts $sp "option reltol=1e-4 abstol=1e-14 vntol=1e-8\nop"
     foreach j $leakn { puts $sp "let il_$j = i(VL$j)\necho \"il_$j = \$&il_$j\"" }
     puts $sp "quit\n.endc\n.end"
     close $sp
@@ -191,18 +206,32 @@ for {set m 0} {$m < (1 << $n)} {incr m} {
     for {set b 0} {$b < $n} {incr b} { lappend vals [expr {($m >> ($n-1-$b)) & 1}] }
     # held states: the vector applied after all inputs low and after all inputs high; where the two
     # histories leave different C outputs, both states are simulated
+    set v [dict create]; foreach p $ins x $vals { dict set v $p $x }
+    if {![ov_valid $def $v]} continue
     set hist [list {}]
     if {$stateful} {
-        set v [dict create]; foreach p $ins x $vals { dict set v $p $x }
+        # the states the vector holds: reached from all inputs low through one vector u (all high,
+        # or, in a dual-rail cell, every valid code), then the vector; a state is named by the
+        # outputs that differ between them
         set sts {}
-        foreach x {0 1} {
-            set st [ov_state $def [ov_eval $def [bits $ins [expr {$x ? (1 << $n) - 1 : 0}]]]]
-            lappend sts [ov_state $def [ov_eval $def $v $st]]
+        set us [list [expr {(1 << $n) - 1}]]
+        if {[llength [ov_rails $def]]} {
+            set us {}
+            for {set u 1} {$u < (1 << $n)} {incr u} { if {[ov_valid $def [bits $ins $u]]} { lappend us $u } }
         }
-        lassign $sts s0 s1
-        if {$s0 ne $s1} {
-            set hist {}
-            foreach st $sts { lappend hist [dict filter $st script {q y} { expr {[dict get $s0 $q] != [dict get $s1 $q]} }] }
+        set z [ov_state $def [ov_eval $def [bits $ins 0]]]
+        lappend sts [ov_state $def [ov_eval $def $v $z]]
+        foreach u $us {
+            set st [ov_state $def [ov_eval $def [bits $ins $u] $z]]
+            set st [ov_state $def [ov_eval $def $v $st]]
+            if {$st ni $sts} { lappend sts $st }
+        }
+        if {[llength $sts] > 1} {
+            set diff {}
+            foreach q [dict keys [lindex $sts 0]] {
+                if {[llength [lsort -unique [lmap st $sts { dict get $st $q }]]] > 1} { lappend diff $q }
+            }
+            set hist [lmap st $sts { dict filter $st key {*}$diff }]
         }
     }
     foreach h $hist {
@@ -272,12 +301,16 @@ foreach d $decks {
     set f $outdir/$cell.$corner.[file rootname $d]
     if {$d eq "sp"} { set f $outdir/$cell.$corner }
     catch {exec ngspice -b $outdir/$cell.$corner.$d > $f.log 2>@1}
-    set fh [open $f.log]; append log [read $fh]; close $fh
+    set fh [open $f.log]; set txt [read $fh]; close $fh
+    # an operating point ngspice reached only by its pseudo-transient fallback is not a DC solution
+    if {$d ne "sp" && [string match "*Transient op started*" $txt]} { ov_die "$cell $corner: the leakage operating point did not converge (see $f.log)" }
+    append log $txt
 }
 array set M {}
 foreach l [split $log \n] { if {[regexp {^(\w+)\s*=\s*([-+0-9.eE]+)} $l -> key val]} { set M($key) $val } }
 # assemble: times in ns, caps in pF, energies in pJ, leakage in nW
 set res [dict create cell $cell corner $corner slews $slews loads $loads voltage $V temp $T model $model]
+if {$sep} { dict set res table separable }
 set k 0
 foreach a $arcs {
     lassign $a pin out sense side c edge
@@ -293,12 +326,17 @@ foreach a $arcs {
         foreach q {cr cf tr tf qr qf} { set row($q) {} }
         for {set jj 0} {$jj < ($pointsmode ? 1 : [llength $loads])} {incr jj} {
             set tag ${k}_${i}_$jj
+            set cl [lindex $loads [expr {$pointsmode ? $i : $jj}]]
+            # (a separable cell's point not simulated: filled below)
+            if {$sep && [list [lindex $slews $i] $cl] ni $pts} {
+                foreach q $qs { lappend row($q) "" }
+                continue
+            }
             foreach q {cr cf tr tf} {
                 if {$q ni $qs} continue
                 if {![info exists M(${q}_$tag)]} { ov_die "$cell $corner: no measurement ${q}_$tag (see $outdir/$cell.$corner.log)" }
                 lappend row($q) [expr {$M(${q}_$tag)*1e9}]
             }
-            set cl [lindex $loads [expr {$pointsmode ? $i : $jj}]]
             # internal energy = supply energy of the event - half the load energy (C V^2 / 2) of each
             # output it switches, shared by those outputs' arcs
             if {"qr" in $qs} { lappend row(qr) [expr {(-$M(qr_$tag)*$V*1e12 - $nr*0.5*$cl*$V*$V)/$nr}] }
@@ -306,6 +344,7 @@ foreach a $arcs {
         }
         foreach q {cr cf tr tf qr qf} { lappend tab($q) $row($q) }
     }
+    if {$sep} { foreach q $qs { set tab($q) [sep_fill $tab($q) $slews $loads] } }
     set cin [expr {abs($M(qin_$k))/$V*1e12}]
     # an arc is named by its input pin, and "<pin>><output>" in a cell of several outputs
     # a one-edge arc has its edge's tables only, and says which (key edge)

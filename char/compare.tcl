@@ -22,7 +22,7 @@ foreach {o k} $PAIRS {
     puts $t "gds read $g\nload $kc\nsave $outdir/mag/$kc.mag\nquit -noprompt"
     close $t
     exec {*}$magic $outdir/mag/read_$k.tcl > $outdir/mag/read_$k.log 2>@1
-    exec {*}$magic $root/gen/extract.tcl $outdir/mag $outdir/ext rc $kc > $outdir/ext/$kc.log 2>@1
+    exec bash $root/gen/extract.sh $outdir/mag $outdir/ext rc $kc > $outdir/ext/$kc.log 2>@1
 }
 set env(OV_CHAR_SLEWS) 0.1
 set env(OV_CHAR_LOADS) {0.01 0.02}

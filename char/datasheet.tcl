@@ -82,7 +82,14 @@ foreach c [ov_cellnames] {
         append md "(VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF "
         append md "load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both "
         append md "edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's "
-        append md "internal energy is negative.\n\n"
+        append md "internal energy is negative."
+        if {[llength [ov_rails $d]]} {
+            append md " Arcs and leakage states apply valid codes only (at most one high input of each of [join [lmap g [ov_rails $d] {string cat "{" [join $g ", "] "}"}] " and "])."
+        }
+        if {[dict exists $ch tt_025C_3v30 table]} {
+            append md " The tables are rebuilt from 17 of their 49 (slew, load) points (`sep_fill` in `char/corners.tcl`; checked against the whole grid: `docs/separable.txt`)."
+        }
+        append md "\n\n"
         append md "| arc | corner | $op rise delay ns | $op fall delay ns | $op rise tran ns | $op fall tran ns "
         append md "| VPWR energy, $op rise pJ | VPWR energy, $op fall pJ | internal energy, $op rise pJ | internal energy, $op fall pJ |\n"
         append md "|---|---|---|---|---|---|---|---|---|---|\n"

@@ -3,6 +3,7 @@
 # and held at 0 while the inputs ask for 1 (pull-up current).
 # Prints "DRIVE <cell> <Idown_uA> <Iup_uA>".
 source [file join [file dirname [file dirname [file normalize [info script]]]] gen env.tcl]
+source $root/char/corners.tcl
 lassign $argv pexdir outdir
 set cells [lrange $argv 2 end]
 file mkdir $outdir
@@ -21,10 +22,9 @@ set VEC {
     enc14 {{0 0 0 0} {1 0 1 0}}
     eofa {{0 0 0 0 0 0} {1 0 0 0 1 0}}
 }
-set lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 set VDD 3.3
 set sp [open $outdir/drive.sp w]
-puts $sp "* output currents, tt\n.lib $lib tt\n.temp 27\nVDD vdd 0 DC $VDD"
+puts $sp "* output currents, tt\n[spice_lib tt]\n.temp 27\nVDD vdd 0 DC $VDD"
 foreach c $cells { puts $sp ".include $pexdir/$c.pex.spice" }
 set meas {}
 foreach c $cells {

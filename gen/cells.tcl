@@ -3,6 +3,9 @@
 #   kind: logic | tap | fill ; function: Verilog expression of the output(s) or {} ;
 #   pins: {NAME dir} in port order (supplies are added: VGND VNB VPB VPWR).
 #   columns: see gen/tile.tcl (nets are joined by the tiler's channel router).
+#   optional keys: rails (groups of inputs of a dual-rail or 1-of-n code: at most one high;
+#   characterization applies only such vectors), table separable (characterized at 17 points of
+#   the grid, char/cellchar.tcl), hints (channels of nets), pending.
 proc ov_inv_cols {n} {
     set c {{c VGND VPWR}}
     for {set i 0} {$i < $n} {incr i} {
@@ -94,6 +97,7 @@ ov_def cd2_1 logic {Q = C(A0 | A1, B0 | B1)} {{A0 input} {A1 input} {B0 input} {
     [concat {{c qi qi} {g n0} {c VGND VPWR} {g A0} {c an -} {g A1} {c VGND an} {b}
              {c ksn ksp} {g bn} {c VGND VPWR} {g an} {c ksn ksp} {g qi np hold} {c n0 n0} {g an} {c - -} {g bn} {c VGND VPWR} {g B0} {c bn -} {g B1} {c VGND bn} {b}
              {c VGND VPWR}} [ov_tail qi Q 1]]
+dict set ::OV_CELLS cd2_1 rails {{A0 A1} {B0 B1}}
 
 # ENC14: dual-rail A, B to 1-of-4, four C2 cores with their output inverters (E_i = C(A_a, B_b));
 # every other one mirrored, a diffusion break between them (each core's diffusion runs from its
@@ -106,6 +110,7 @@ ov_def enc14_1 logic {E0 = C(A0, B0); E1 = C(A0, B1); E2 = C(A1, B0); E3 = C(A1,
     {{A0 input} {A1 input} {B0 input} {B1 input} {E0 output} {E1 output} {E2 output} {E3 output}} \
     [concat [ov_c2_unit A0 B0 E0 n0 e0] {b} [lreverse [ov_c2_unit A0 B1 E1 n1 e1]] {b} \
             [ov_c2_unit A1 B0 E2 n2 e2] {b} [lreverse [ov_c2_unit A1 B1 E3 n3 e3]]]
+dict set ::OV_CELLS enc14_1 rails {{A0 A1} {B0 B1}}
 
 # EOFA: early-output full adder (topologies/base.tcl topo_eofa: NOR2s n1, n2 and inverters int1, int2,
 # NAND int3, each sum rail an AO22 merged into its C-element, AO21 carry rails). Pieces: six
@@ -144,10 +149,13 @@ foreach d {1} {
         {{E0 input} {E1 input} {E2 input} {E3 input} {CIN0 input} {CIN1 input} {SUM0 output} {SUM1 output} {COUT0 output} {COUT1 output}} \
         [dict get $::OV_EOFA_COLS $d]
     dict set ::OV_CELLS eofa_$d hints [dict get $::OV_EOFA_HINTS $d]
-    # built and checked by make test (DRC, LVS, its function bench, a damage case), not yet in the
-    # library's views (LEF, Liberty, Verilog, datasheet): docs/unmet.md says why
-    dict set ::OV_CELLS eofa_$d pending 1
+    dict set ::OV_CELLS eofa_$d rails {{E0 E1 E2 E3} {CIN0 CIN1}}
 }
+
+# tables from 17 of the 49 grid points (char/corners.tcl, sep_fill): the cells whose every arc runs
+# through a C-element core (or a logic stage) before the output stage; checked against the whole
+# grid in docs/separable.txt
+foreach c {c2_1 c2_2 c2_4 c2r_1 c2r_2 c3_1 cd2_1 enc14_1 eofa_1} { dict set ::OV_CELLS $c table separable }
 
 ov_def tap_1 tap {} {} {}
 foreach s {1 2 3 4} { ov_def fill_$s fill {} {} $s }

@@ -1,17 +1,13 @@
-# magic -dnull -noconsole -rcfile <magicrc> gen/extract.tcl <magdir> <outdir> <mode> <cells...>
-#   mode lvs: <outdir>/<cell>.lvs.spice (devices only, for netgen)
-#   mode pex: <outdir>/<cell>.pex.spice (devices + parasitic C to substrate and coupling)
-#   mode rc:  <outdir>/<cell>.rc.spice (devices + parasitic R and C: extresist, as a router's
-#             block sees the drawn cell; what the Liberty is characterized on)
+# magic -dnull -noconsole -rcfile <magicrc> extract.tcl <mode> <cells...>, run by gen/extract.sh in a
+# directory of its own that holds <cell>.mag; writes <cell>.<mode>.spice there:
+#   mode lvs: devices only, for netgen
+#   mode pex: devices + parasitic C to substrate and coupling
+#   mode rc:  devices + parasitic R and C (extresist, as a router's block sees the drawn cell; what
+#             the Liberty is characterized on)
 set i [lsearch -exact $argv [info script]]
-lassign [lrange $argv [expr {$i+1}] [expr {$i+3}]] magdir outdir mode
-set cells [lrange $argv [expr {$i+4}] end]
-file mkdir $outdir
+set mode [lindex $argv [expr {$i+1}]]
+set cells [lrange $argv [expr {$i+2}] end]
 foreach c $cells {
-    set tmp $outdir/tmp.$c.$mode.[pid]
-    file delete -force $tmp; file mkdir $tmp
-    cd $tmp
-    file copy -force $magdir/$c.mag $tmp/$c.mag
     load $c
     select top cell
     # lvs: devices and connectivity only. pex: Magic's default extraction (area, perimeter and
@@ -27,10 +23,10 @@ foreach c $cells {
     ext2spice lvs
     if {$mode in {pex rc}} { ext2spice cthresh 0; ext2spice rthresh 0 }
     if {$mode eq "rc"} { ext2spice extresist on }
-    ext2spice -o $tmp/$c.spice
+    ext2spice -o $c.spice
     # Magic writes coupling capacitors in hash order, different from run to run: write them
     # sorted, each with its two nodes in order, so that characterization is repeatable
-    set fh [open $tmp/$c.spice]; set lines [split [read $fh] \n]; close $fh
+    set fh [open $c.spice]; set lines [split [read $fh] \n]; close $fh
     set caps {}; set rest {}
     foreach l $lines {
         if {[regexp {^C\d+ (\S+) (\S+) (.*)$} $l -> a b v]} {
@@ -42,9 +38,6 @@ foreach c $cells {
     set k 0
     set cl [lmap cap $caps { lassign $cap a b v; set x "C[incr k] $a $b $v" }]
     set rest [linsert $rest $i {*}$cl]
-    set fh [open $tmp/$c.sorted w]; puts -nonewline $fh [join $rest \n]; close $fh
-    file rename -force $tmp/$c.sorted $outdir/$c.$mode.spice
-    cd $outdir
-    file delete -force $tmp
+    set fh [open $c.$mode.spice w]; puts -nonewline $fh [join $rest \n]; close $fh
 }
 quit -noprompt

@@ -110,3 +110,14 @@ proc ov_arcpairs {def} {
 # an arc's name in the characterization results: its input, or "<input>><output>" in a cell of
 # several outputs
 proc ov_arckey {def pin out} { return [expr {[llength [ov_pins $def output]] > 1 ? "$pin>$out" : $pin}] }
+# dual-rail and 1-of-n codes: a cell's optional "rails" key lists groups of inputs of which at most one
+# is high (a valid code or the spacer); characterization applies only such vectors
+proc ov_rails {def} { return [expr {[dict exists $def rails] ? [dict get $def rails] : {}}] }
+proc ov_valid {def vals} {
+    foreach g [ov_rails $def] {
+        set n 0
+        foreach p $g { if {[dict exists $vals $p] && [dict get $vals $p]} { incr n } }
+        if {$n > 1} { return 0 }
+    }
+    return 1
+}

@@ -19,7 +19,7 @@ bash tests/klayout_drc.sh $B/gds/$c.gds $c $T/drc/$c.lyrdb > $T/log/$c.kl.log 2>
 rc=$?; msg=$(tail -1 $T/log/$c.kl.log)
 [ $rc = 0 ] && rec klayout_drc PASS "$msg" || rec klayout_drc FAIL "$msg"
 # extraction + LVS
-$MAGIC gen/extract.tcl $B/mag $B/ext lvs $c > $T/log/$c.ext.log 2>&1
+bash gen/extract.sh $B/mag $B/ext lvs $c > $T/log/$c.ext.log 2>&1
 msg=$(bash tests/lvs.sh $B/ext/$c.lvs.spice $CDL $c $T/lvs/$c.txt 2>&1); rc=$?
 [ $rc = 0 ] && rec lvs PASS "$msg" || rec lvs FAIL "$msg"
 exit 0

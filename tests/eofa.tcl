@@ -12,6 +12,7 @@
 # carry terms (int2.CIN1, E3 | int2.CIN0, E0) must be high.
 # Prints "EOFA <cell> <corner> PASS|FAIL <detail>".
 source [file join [file dirname [file dirname [file normalize [info script]]]] gen env.tcl]
+source $root/char/corners.tcl
 lassign $argv pexdir outdir corner
 set cells [lrange $argv 3 end]
 set CORN {tt {27 3.3} ss {125 3.0}}
@@ -28,7 +29,6 @@ foreach e {E0 E1 E2 E3} {
         lappend steps [list "$c" [list $c]] [list "$c+$e valid" [list $e $c]] [list "$e" [list $e]] [list spacer {}]
     }
 }
-set lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 foreach cell $cells {
     set def [dict get $::OV_CELLS [ov_short $cell]]
     set outs [ov_pins $def output]
@@ -40,7 +40,7 @@ foreach cell $cells {
         if {![regexp -nocase "\[ \n\]$n\[ \n\]" $txt]} { ov_die "$f: no internal node $n (the layout labels it)" }
     }
     set sp [open $outdir/$cell.$corner.sp w]
-    puts $sp "* EOFA bench $cell $corner\n.options klu\n.lib $lib $corner\n.temp $T\n.option noinit\n.include $f\nVDD vdd 0 DC $VDD"
+    puts $sp "* EOFA bench $cell $corner\n.options klu\n[spice_lib $corner]\n.temp $T\n.option noinit\n.include $f\nVDD vdd 0 DC $VDD"
     puts $sp "X1 [join [lmap p $ports { expr {$p in {VPWR VPB} ? "vdd" : ($p in {VGND VNB} ? "0" : [string tolower $p])} }]] $cell"
     foreach o $outs { puts $sp "C_$o [string tolower $o] 0 10f" }
     foreach i $ins {

@@ -1,11 +1,12 @@
 # tclsh tests/func.tcl <pexdir> <outdir> <tt|ss|tt,ss> <cells...>
 # Function of each logic cell on its Magic extraction with parasitics, in ngspice at tt 27 C 3.3 V
-# and ss 125 C 3.0 V (libs.tech/combined/sky130.lib.spice). The vectors: every input combination
+# and ss 125 C 3.0 V (libs.tech/combined/sky130.lib.spice, its fet models: spice_lib in char/corners.tcl). The vectors: every input combination
 # (combinational cells); for C-elements the hold vectors and every transition pair of (A, B); for
 # C2R a reset from every state. The expected outputs come from simulating lib/ovtac_hv.v in Icarus
 # Verilog on the same vectors. Pass: every sampled output within 10 % of its rail.
 # Prints one line per cell: "FUNC <cell> PASS|FAIL <detail>".
 source [file join [file dirname [file dirname [file normalize [info script]]]] gen env.tcl]
+source $root/char/corners.tcl
 lassign $argv pexdir outdir corners
 set cells [lrange $argv 3 end]
 file mkdir $outdir
@@ -30,12 +31,12 @@ proc cube_walk {n} {
     }
     return [lmap v [lreverse $walk] { set r {}; for {set b [expr {$n-1}]} {$b >= 0} {incr b -1} { lappend r [expr {($v >> $b) & 1}] }; set r }]
 }
-# the inputs' rail groups: pins <name><digit> of one name form a group (a dual-rail pair, a 1-of-4
-# code), any other pin is a group of its own
-proc rail_groups {ins} {
-    set g [dict create]
-    foreach p $ins { if {![regexp {^(.*\D)\d$} $p -> k]} { set k $p }; dict lappend g $k $p }
-    return [dict values $g]
+# the inputs' rail groups: the cell's rails (gen/cells.tcl: a dual-rail pair, a 1-of-4 code), any
+# other pin a group of its own
+proc rail_groups {def ins} {
+    set g [ov_rails $def]
+    foreach p $ins { if {$p ni [concat {*}$g]} { lappend g [list $p] } }
+    return $g
 }
 proc perms {l} {
     if {[llength $l] <= 1} { return [list $l] }
@@ -45,9 +46,9 @@ proc perms {l} {
 }
 # 4-phase protocol: for every valid code (one rail of each group high), every order in which its
 # rails rise and every order in which they return to zero (paired up), one input at a time
-proc protocol_vectors {ins} {
+proc protocol_vectors {def ins} {
     set codes {{}}
-    foreach g [rail_groups $ins] { set codes [concat {*}[lmap c $codes { lmap r $g { concat $c [list $r] } }]] }
+    foreach g [rail_groups $def $ins] { set codes [concat {*}[lmap c $codes { lmap r $g { concat $c [list $r] } }]] }
     set vs [list [lrepeat [llength $ins] 0]]
     foreach code $codes {
         # rise order k with fall order k: every order of each phase once
@@ -85,7 +86,7 @@ proc vectors {c} {
         # the protocol (every code, every order, holds on every partial code and spacer), then every
         # single-input step from every code (n 2^n steps; up to 3 inputs: one transient holds every
         # cell, and the longest list sets its length)
-        set vs [protocol_vectors $ins]
+        set vs [protocol_vectors $def $ins]
         if {[llength $ins] <= 3} { set vs [concat $vs [cube_walk [llength $ins]]] }
     } else {
         set n [llength $ins]
@@ -131,14 +132,13 @@ foreach l [split $exp \n] {
 }
 
 # ---- analog runs on the extracted netlists, one ngspice per corner
-set lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 set res {}
 set CORN {tt {27 3.3} ss {125 3.0}}
 foreach corner [split $corners ,] {
     if {![dict exists $CORN $corner]} { ov_die "unknown corner '$corner' (tt or ss)" }
     lassign [dict get $CORN $corner] T VDD
     set sp [open $outdir/func_$corner.sp w]
-    puts $sp "* function of every logic cell, corner $corner $T C $VDD V\n.lib $lib $corner\n.temp $T\n.option noinit"
+    puts $sp "* function of every logic cell, corner $corner $T C $VDD V\n[spice_lib $corner]\n.temp $T\n.option noinit"
     foreach c $cells { puts $sp ".include $pexdir/$c.pex.spice" }
     puts $sp "VDD vdd 0 DC $VDD"
     foreach c $cells {

@@ -27,18 +27,20 @@ TAP=$(for c in $CELLS; do case $c in *__tap_*) echo $c;; esac; done)
 
 # ---- per-cell: Magic DRC between taps, KLayout deck, LVS
 printf '%s\n' $CELLS | xargs -P $NP -I{} bash tests/cell_checks.sh {} $B $T
-# ---- cells drawn but not yet in the library's views (gen/cells.sh pending: the adder cell EOFA):
-#      the same DRC and LVS (against their own CDL), and the adder's function bench on the extraction
-#      with parasitics at tt and ss: every valid code, E before CIN and CIN before E, early reset,
-#      one product term of equations (1)-(4) per code (tests/eofa.tcl)
+# ---- cells drawn but not yet in the library's views (gen/cells.sh pending): the same DRC and LVS
+#      (against their own CDL)
 PENDING=$(gen/cells.sh pending)
 for c in $PENDING; do bash tests/cell_checks.sh $c $B $T $B/pending/ovtac_hv_pending.cdl & done; wait
-if [ -n "$PENDING" ]; then
-  $MAGIC gen/extract.tcl $B/mag $B/ext pex $PENDING > $T/log/pex_pending.log 2>&1
-  tclsh tests/eofa.tcl $B/ext $T/eofa tt $PENDING > $T/eofa_tt.txt 2>&1 &
-  tclsh tests/eofa.tcl $B/ext $T/eofa ss $PENDING > $T/eofa_ss.txt 2>&1
+# ---- the adder cells (EOFA): the adder's function bench on the extraction with parasitics at tt and
+#      ss: every valid code, E before CIN and CIN before E, early reset, one product term of
+#      equations (1)-(4) per code (tests/eofa.tcl)
+ADDERS=$(printf '%s\n' $CELLS $PENDING | grep '__eofa_' | tr '\n' ' ')
+if [ -n "$ADDERS" ]; then
+  bash gen/extract.sh $B/mag $B/ext pex $ADDERS > $T/log/pex_adders.log 2>&1
+  tclsh tests/eofa.tcl $B/ext $T/eofa tt $ADDERS > $T/eofa_tt.txt 2>&1 &
+  tclsh tests/eofa.tcl $B/ext $T/eofa ss $ADDERS > $T/eofa_ss.txt 2>&1
   wait
-  for c in $PENDING; do
+  for c in $ADDERS; do
     a=$(grep "^EOFA $c tt " $T/eofa_tt.txt); b=$(grep "^EOFA $c ss " $T/eofa_ss.txt)
     if [[ "$a" == *" PASS "* && "$b" == *" PASS "* ]]; then rec adder_function $c PASS "tt: ${a#EOFA $c tt PASS }; ss: ${b#EOFA $c ss PASS }"
     else rec adder_function $c FAIL "tt: ${a:-no result (see $T/eofa_tt.txt)} | ss: ${b:-no result (see $T/eofa_ss.txt)}"; fi
@@ -98,7 +100,7 @@ done
 stage "XOR against kit cells"
 
 # ---- tie cells: DC and 20 fF on the extracted netlist, tt and ss
-$MAGIC gen/extract.tcl $B/mag $B/ext pex ovtac_hv__tiehi_1 ovtac_hv__tielo_1 > $T/log/pex.log 2>&1
+bash gen/extract.sh $B/mag $B/ext pex ovtac_hv__tiehi_1 ovtac_hv__tielo_1 > $T/log/pex.log 2>&1
 bash tests/tie.sh $B/ext $T/tie > $T/tie.txt 2>&1
 for c in tiehi tielo; do
   cell=ovtac_hv__${c}_1
@@ -110,7 +112,7 @@ stage "tie DC / load test"
 
 # ---- function of every logic cell on its extraction with parasitics, tt and ss, against Icarus
 FUNCCELLS=$(for c in $LOGIC; do case $c in *__tie*) ;; *) echo $c;; esac; done)
-$MAGIC gen/extract.tcl $B/mag $B/ext pex $FUNCCELLS > $T/log/pex_func.log 2>&1
+bash gen/extract.sh $B/mag $B/ext pex $FUNCCELLS > $T/log/pex_func.log 2>&1
 tclsh tests/func.tcl $B/ext $T/func tt $FUNCCELLS > $T/func_tt.txt 2>&1 &
 tclsh tests/func.tcl $B/ext $T/func ss $FUNCCELLS > $T/func_ss.txt 2>&1
 wait
@@ -138,8 +140,11 @@ printf '%s\n' $FUNCCELLS | grep '__c2' | xargs -P $NP -I{} tclsh char/c2perf.tcl
 sort $T/c2perf.tmp > $T/c2perf.txt
 # ---- figures with a target that make test measures: a figure that misses its target must have
 #      its row in docs/unmet.md, and a row whose figure now meets its target must leave the list
-bash tests/unmet_check.sh docs/unmet.md $T/c2perf.txt $B/lef | while IFS='|' read -r k r m; do rec unmet_list "$k" "$r" "$m"; done
-stage "drive, C-element figures"
+# ---- the adder cell against the same adder composed of Release 1 cells, both routed (make block),
+#      OpenSTA with OpenRCX SPEF at tt and ss (blocks/eofa_cmp/run.sh)
+bash blocks/eofa_cmp/run.sh $T/eofa_delays.txt > $T/log/eofa_cmp.log 2>&1 || echo "eofa_cmp failed: $(tail -2 $T/log/eofa_cmp.log)" > $T/eofa_delays.txt
+bash tests/unmet_check.sh docs/unmet.md $T/c2perf.txt $B/lef $T/eofa_delays.txt | while IFS='|' read -r k r m; do rec unmet_list "$k" "$r" "$m"; done
+stage "drive, C-element and adder figures"
 
 # ---- Liberty: OpenSTA reads each corner without warning and times a netlist of every cell;
 #      one arc per cell (seeded) re-simulated at a table point and midway within 10 %
@@ -182,6 +187,13 @@ for f in lib/ovtac_hv.lef lib/ovtac_hv.cdl lib/ovtac_hv.v lib/ovtac_hv_tech.tlef
   case $f in docs/datasheets/*) g=$B/$f;; esac
   if cmp -s $f $g; then rec views_equal $f PASS "equal to regenerated $g"
   else rec views_equal $f FAIL "differs from regenerated $g: $(diff $f $g 2>&1 | head -3 | tr '\n' ' ') (run make lib)"; fi
+done
+# ---- the R+C extraction the Liberty is characterized on is the same under another environment,
+#      working directory and path (gen/extract.sh; enc14_1's capacitances had differed in the last
+#      digit on another machine, then its Liberty)
+for c in ovtac_hv__enc14_1 ovtac_hv__c2_1; do
+  r=$(bash tests/rep_check.sh $B/mag $B/ext/$c.rc.spice $c $T/rep/$c)
+  rec extraction_repeatable $c "${r%% *}" "${r#* }"
 done
 # ---- OpenROAD reads the tech LEF and the cell LEF without error or warning
 cat > $T/read_lef.tcl <<TCL
@@ -228,8 +240,9 @@ if [ -s $R ]; then
     l=$(bl "^STA corner $k"); lg=$B/blocks/allcells/sta_$k.log
     sl=$(echo "$l" | awk '{print $5}')
     un=$(awk '/unannotated drivers/{f=1;next} /partially/{f=0} f' $lg 2>/dev/null | grep -vc '^ *VPWR$\|^ *VGND$\|^ *$')
-    if [[ "$sl" =~ ^-?[0-9.]+$ ]] && [ "$un" = 0 ] && ! grep -q "Warning" $lg; then rec block_sta "allcells $k" PASS "SPEF from OpenROAD, every signal net annotated, worst slack $sl ns"
-    else rec block_sta "allcells $k" FAIL "${l:-no STA result}; unannotated signal drivers: $un (see $lg)"; fi
+    sp=$(bl '^spef OpenRCX')
+    if [[ "$sl" =~ ^-?[0-9.]+$ ]] && [ "$un" = 0 ] && ! grep -q "Warning" $lg && [[ "$sp" =~ ^spef\ OpenRCX\ [1-9] ]]; then rec block_sta "allcells $k" PASS "SPEF from OpenRCX on the detailed routes (${sp#spef OpenRCX }), every signal net annotated, worst slack $sl ns"
+    else rec block_sta "allcells $k" FAIL "${l:-no STA result}; unannotated signal drivers: $un (see $lg); ${sp:-no OpenRCX SPEF}"; fi
   done
   [ "$(bl '^openroad warnings')" = "openroad warnings 0" ] && rec block_warnings allcells PASS "OpenROAD: no warning from reading the platform to writing the SPEF" || rec block_warnings allcells FAIL "$(bl '^openroad warnings'): $(grep -m3 '^\[WARNING' $B/blocks/allcells/openroad.log | tr '\n' ';')"
   w=$(bl '^wall time' | awk '{print $3}')

@@ -1,18 +1,17 @@
 #!/bin/bash
 # tests/tie.sh <pex-dir> <outdir> : DC and load test of TIEHI/TIELO on their extracted netlists
-# (parasitic C), at tt 27 C 3.3 V and ss 125 C 3.0 V (libs.tech/combined/sky130.lib.spice).
+# (parasitic C), at tt 27 C 3.3 V and ss 125 C 3.0 V (libs.tech/combined/sky130.lib.spice, its fet models: spice_lib in char/corners.tcl).
 # Pass: output within 50 mV of its rail while sourcing 10 uA and while sinking 10 uA (DC),
 # and, driving 20 fF, within 50 mV of its rail 200 ns after the supply ramps up in 10 ns.
 ext=$1; out=$2; mkdir -p "$out"
-lib=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
-[ -r "$lib" ] || { echo "tie: model file $lib missing (set PDK_ROOT)"; exit 1; }
 fail=0
 for corner in "tt 27 3.3" "ss 125 3.0"; do
   set -- $corner; c=$1; T=$2; V=$3
   deck=$out/tie_$c.sp
+  models=$(tclsh <<<"proc ov_die {m} { puts stderr \"tie: \$m\"; exit 1 }; source char/corners.tcl; puts \[spice_lib $c\]") || exit 1
   cat > $deck.tmp <<SP
 * tie cells, corner $c $T C $V V
-.lib $lib $c
+$models
 .include $ext/ovtac_hv__tiehi_1.pex.spice
 .include $ext/ovtac_hv__tielo_1.pex.spice
 .temp $T

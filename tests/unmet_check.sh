@@ -1,8 +1,8 @@
 #!/bin/bash
-# tests/unmet_check.sh <unmet.md> <c2perf.txt> [<lefdir>] : the figures make test measures against their
+# tests/unmet_check.sh <unmet.md> <c2perf.txt> [<lefdir> [<eofa_delays.txt>]] : the figures make test measures against their
 # targets; a figure that misses its target must have its row in the list (first column = key),
 # a row whose figure meets its target must leave it. One line "<key>|PASS|FAIL|<why>" per figure.
-U=$1; P=$2; L=${3:-build/lef}
+U=$1; P=$2; L=${3:-build/lef}; D=$4
 fig() {  # <key> <measured> <target> <unit>
   local row; row=$(grep -F "| $1 |" "$U")
   if awk -v m=$2 -v t=$3 'BEGIN{exit !(m <= t)}'; then
@@ -23,3 +23,14 @@ w() { awk '$1=="SIZE"{print $2; exit}' "$L/ovtac_hv__$1.lef" 2>/dev/null; }
 we=$(w enc14_1); wc=$(w c2_1)
 if [ -z "$we" ] || [ -z "$wc" ]; then echo "enc14_1|FAIL|no LEF size for enc14_1 or c2_1 in $L"
 else fig "enc14_1 area against 4 × c2_1" $(awk -v a=$we -v b=$wc 'BEGIN{printf "%.3f", a/(4*b)}') 0.85 x; fi
+# the adder cell's delays against the Release 1 composition (blocks/eofa_cmp/run.sh): faster on each
+# figure at tt and ss, i.e. a ratio eofa_1 / composition of at most 0.999
+if [ -n "$D" ]; then
+  for k in tt_025C_3v30 ss_125C_3v00; do
+    for f in e_sum_fall e_cout_fall cin_sum_rise; do
+      r=$(awk -v k=$k -v f=$f '$1==k && $2==f {printf "%.3f", $4/$3}' "$D" 2>/dev/null)
+      if [ -z "$r" ]; then echo "eofa_1 $f ${k%%_*}|FAIL|no $f at $k in $D: $(head -c 200 "$D" 2>/dev/null)"
+      else fig "eofa_1 $f ${k%%_*} against the composition" $r 0.999 x; fi
+    done
+  done
+fi

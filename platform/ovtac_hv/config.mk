@@ -63,6 +63,7 @@ export MAX_ROUTING_LAYER ?= met4
 export KLAYOUT_TECH_FILE = $(OVTAC_PDK)/libs.tech/klayout/tech/sky130A.lyt
 export GDS_LAYER_MAP     = $(OVTAC_PDK)/libs.tech/klayout/tech/sky130A.map
 export RCX_RULES        ?= $(OVTAC_PDK)/libs.tech/openlane/rules.openrcx.sky130A.nom.calibre
+export RCX_RULES_MAX    ?= $(OVTAC_PDK)/libs.tech/openlane/rules.openrcx.sky130A.max.calibre
 export KLAYOUT_DRC_FILE  = $(OVTAC_PLATFORM_DIR)/drc.drc
 export PWR_NETS_VOLTAGES ?= VPWR 3.3
 export GND_NETS_VOLTAGES ?= VGND 0.0

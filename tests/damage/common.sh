@@ -25,8 +25,8 @@ dict set d cols [lmap col [dict get \$d cols] { $colmap }]
 dict set ::OV_CELLS $short \$d
 TCL
   OV_OVERRIDE=$D/override.tcl $MAGIC gen/build.tcl $c $D > $D/build.log 2>&1
-  $MAGIC gen/extract.tcl $D/mag $D/ext lvs $c > /dev/null 2>&1
-  $MAGIC gen/extract.tcl $D/mag $D/ext pex $c > /dev/null 2>&1
+  bash gen/extract.sh $D/mag $D/ext lvs $c > /dev/null 2>&1
+  bash gen/extract.sh $D/mag $D/ext pex $c > /dev/null 2>&1
   local lv fn lrc
   lv=$(bash tests/lvs.sh $D/ext/$c.lvs.spice $B/lib/ovtac_hv.cdl $c $D/lvs.txt 2>&1); lrc=$?
   fn=$(tclsh tests/func.tcl $D/ext $D/func tt $c 2>&1)

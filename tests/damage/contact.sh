@@ -18,7 +18,7 @@ save $c
 quit -noprompt
 TCL
 (cd $D/mag && $MAGIC $D/cut.tcl > $D/cut.log 2>&1)
-$MAGIC gen/extract.tcl $D/mag $D/ext lvs $c > $D/ext.log 2>&1
+bash gen/extract.sh $D/mag $D/ext lvs $c > $D/ext.log 2>&1
 msg=$(bash tests/lvs.sh $D/ext/$c.lvs.spice $B/lib/ovtac_hv.cdl $c $D/lvs.txt 2>&1); rc=$?
 if [ $rc != 0 ] && grep -q "do not match\|Mismatch\|failed pin matching" $D/lvs.txt; then
   pass $c "contact of pin $pin removed, caught by LVS: ${msg:0:120}"

@@ -158,6 +158,7 @@ Widths are measured from the generated LEF; the kit's are from `tests/fixtures/h
 | `ovtac_hv__c3_1` | Q = C(A, B, C) | 15 | 7.200 | 29.304 | — | — |
 | `ovtac_hv__cd2_1` | Q = C(A0 \| A1, B0 \| B1) | 22 | 10.560 | 42.979 | — | — |
 | `ovtac_hv__enc14_1` | E0 = C(A0, B0); E1 = C(A0, B1); E2 = C(A1, B0); E3 = C(A1, B1) | 45 | 21.600 | 87.912 | — | — |
+| `ovtac_hv__eofa_1` | int1 = E0 \| E3; int2 = E1 \| E2; int3 = int1 \| int2; SUM1 = C(int2 & CIN0 \| int1 & CIN1, int3); SUM0 = C(int2 & CIN1 \| int1 & CIN0, int3); COUT1 = int2 & CIN1 \| E3; COUT0 = int2 & CIN0 \| E0 | 60 | 28.800 | 117.216 | — | — |
 | `ovtac_hv__tap_1` | tap | 2 | 0.960 | 3.907 | (tapvpwrvgnd_1 not in hvl) | — |
 | `ovtac_hv__fill_1` | fill | 1 | 0.480 | 1.954 | fill_1 | 0.48 |
 | `ovtac_hv__fill_2` | fill | 2 | 0.960 | 3.907 | fill_2 | 0.96 |
@@ -211,8 +212,9 @@ over the 50 mV mark) and a one-finger keeper on the other device's gate; the kit
   48 for 4 × c2_1). Each core's diffusion is one path whose ends are its Q-gated source column and
   its output column (the two odd nodes of its diffusion graph), so no column can be shared between
   cores and the three diffusion breaks are the fewest possible; the 0.85× area target stays in
-  `docs/unmet.md`. Its characterization runs one copy per switching input, each copy serving both
-  outputs that input switches (4 copies, about 5 min per corner on one core).
+  `docs/unmet.md`. Its arcs and leakage states apply valid codes only (`rails` in `gen/cells.tcl`: at
+  most one of A0/A1 and one of B0/B1 high), so each input needs a copy per output it switches (8
+  copies for 8 arcs), and its tables are separable (17 of 49 points simulated, below).
 - EOFA = the early-output full adder of the reference paper, equations (1)–(4): NOR2s of (E0, E3)
   and (E1, E2) with their inverters (int1, int2 = OR1, OR2), a NAND of the NOR outputs (int3 =
   OR3), each sum rail an AO22 merged into its C-element (SUM1 = C(int2·CIN0 + int1·CIN1, int3),
@@ -230,9 +232,18 @@ reached from it inside the cell (`ov_m1_pin_reach` in `gen/tile.tcl`); a first e
 between two bars with no such via, and OpenROAD's detailed router repaired it without end. It is clean in Magic drc(full), the kit deck,
   sky130A.lydrc and hv_rules between taps, LVS-clean against `topo_eofa`, and its function bench
   (`tests/eofa.tcl`, below) passes at tt and ss; a copy with CIN0 and CIN1 swapped fails both
-  (damage case `eofa_cin_swap`). It is not yet in the library's views (`gen/cells.sh pending`;
-  `docs/unmet.md` says what is missing). eofa_2 is not drawn: doubled output drivers do not fit in
-  60 sites.
+  (damage case `eofa_cin_swap`). It is in the library with every view (LEF, CDL, Verilog with
+  its C-elements as UDPs, Liberty at three corners, datasheet) and in the allcells block, fed by
+  enc14_1's code and a dual-rail carry-in. Its arcs and leakage states apply valid codes only
+  (one-hot E, dual-rail CIN: 12 copies for 20 arcs, 31 leakage states) and its tables are separable
+  (below). Against the same adder composed of Release 1 cells (3 or2_1, 2 ao22_1, 2 ao21_1,
+  2 c2_1), both routed by the block flow and timed by OpenSTA with OpenRCX SPEF, 0.1 ns inputs and
+  10 fF loads (`blocks/eofa_cmp/run.sh`, run by `make test`; `docs/eofa_delays.txt`): E→SUM early
+  reset 0.973 against 1.553 ns at tt (0.63×; ss 0.62×), CIN→SUM 0.483 against 0.763 ns (0.63×; ss
+  0.69×), E→SUM rise 0.83× / 0.82×, but E→COUT fall 0.950 against 0.936 ns (1.02×; ss 0.995×),
+  on the unmet list. The paper's 0.238 / 0.301 / 0.063 ns (direct sum reset, sum reset through the
+  carry, their difference) are from a 32/28 nm library, for comparison only. eofa_2 is not drawn:
+  doubled output drivers do not fit in 60 sites.
 - A cell's function (`gen/cells.tcl`) is one or more statements `NAME = EXPR` separated by `;`,
   with `C(…)` for a C-element (`gen/logic.tcl`); the Verilog, the Liberty (functions, one
   statetable for all C outputs), the characterization's arcs and the function checks' expected
@@ -298,13 +309,14 @@ Per cell: Magic `drc(full)` between taps, the kit KLayout deck (feol, beol, offg
 (match, no property error), XOR against every kit cell, LEF-vs-GDS pins, function on the
 extraction at tt and ss against the Verilog, drive ratios, one seeded Liberty arc re-simulated.
 Library: a three-row abutment array (Magic and the three KLayout runs), tie cells under load, OpenSTA on every
-Liberty, OpenROAD reading the LEFs, committed views equal to regenerated ones, bad input.
+Liberty, OpenROAD reading the LEFs, committed views equal to regenerated ones, the R+C extraction
+repeatable under another environment and path (`tests/rep_check.sh`), bad input.
 Block: the allcells block (routing violations, utilisation, tap spacing, the four DRC runs on the merged
 GDS, LVS, STA with SPEF at tt and ss, wall time).
-Cells drawn but not yet in the library's views (`gen/cells.sh pending`: eofa_1): Magic `drc(full)`,
-the kit deck, `sky130A.lydrc` and `hv_rules` between taps, LVS against their own CDL
-(`build/pending/ovtac_hv_pending.cdl`, from `topologies/`), and the adder's function bench
-(`tests/eofa.tcl`) on the extraction with parasitics at tt 27 °C 3.3 V and ss 125 °C 3.0 V: every
+Cells drawn but not yet in the library's views (`gen/cells.sh pending`; none at present) get
+Magic `drc(full)`, the kit deck, `sky130A.lydrc` and `hv_rules` between taps and LVS against their
+own CDL (`build/pending/ovtac_hv_pending.cdl`, from `topologies/`). The adder cells (eofa_1) also
+get the adder's function bench (`tests/eofa.tcl`) on the extraction with parasitics at tt 27 °C 3.3 V and ss 125 °C 3.0 V: every
 valid code (one-hot E, dual-rail CIN), 10 fF on every output, once E before CIN (then the early
 reset: E drops while CIN stays valid, then CIN drops) and once CIN before E; every output is
 sampled after every step against the cell's logic model (before CIN, SUM stays spacer and COUT is
@@ -335,6 +347,7 @@ the named check fails with a message naming the rule, net, pin or arc:
 | `unmet_row` | c2_1's tt delay set over its target in a copy of the measurements, no row for it in a copy of `docs/unmet.md` | the unmet-list check (`tests/unmet_check.sh`), naming the figure |
 | `usage_snippet` | one path in one of the README's "Using the library" blocks made stale | that tool's usage check (`tests/usage.sh`), the other four still passing |
 | `ndiff_well` | the n-diffusion of a cell moved 0.1 µm towards the n-well | `sky130A.lydrc` between taps, `hvdifftap.18` |
+| `extraction_env` | one capacitance's last digit changed in enc14_1's reference R+C netlist (what another environment gave it before `gen/extract.sh`) | the extraction repeatability check (`tests/rep_check.sh`) |
 | `hv_rules` | five copies: HVNTM cut to 0.1 above the n-diffusion, HVNTM 0.1 from the p-diffusion, HVNTM 0.1 from a tap's p-tap, HVNTM outside HVI, a low-voltage n-well 0.5 from HVI | `tests/hv_rules.drc`, naming hvntm.3, .5, .6a, .10 and hvi.5 |
 
 ## Using the library
@@ -475,9 +488,12 @@ make block VERILOG=my_net.v TOP=my
 C-elements are not inferred from RTL: instantiate `ovtac_hv__c2_*`, `c2r_*`, `c3_1`, `cd2_1` by
 name.
 
-The SPEF is OpenROAD's estimate on the global routes with the layer RC of `tech/layers.tcl`
-(`estimate_parasitics -global_routing`): `extract_parasitics -lef_rc` aborts in this OpenROAD
-build (26Q2) without an RCX rules file, and the kit ships none for this stack.
+The SPEF comes from the detailed routes: OpenRCX with the kit's rules, the way OpenLane calls it
+(`define_process_corner -ext_model_index 0 X`, then `extract_parasitics -ext_model_file <rules>
+-lef_res`), `libs.tech/openlane/rules.openrcx.sky130A.nom.calibre` for STA at tt (`<top>.spef`) and
+`.max.calibre` at ss (`<top>.max.spef`); the platform names them (`RCX_RULES`, `RCX_RULES_MAX`). It
+replaced OpenROAD's estimate on the global routes (the allcells block routed by commit b9c773c, its input net a_f: 6.4 fF
+estimated, 7.4 fF extracted with the nominal rules, 8.1 fF with the maximum ones).
 
 `blocks/allcells/allcells.v` instantiates every logic cell at every drive in dual-rail stages: a
 DIMS half adder (four C2 minterms, OR2/AO21/AO22 merges), a WCHB register of C2R per rail,
@@ -505,10 +521,26 @@ tt 25 °C 3.3 V, ss 125 °C 3.0 V, ff −40 °C 3.6 V. The C-only extraction rea
 17 % faster (c2_1 A→Q rise at 0.05 ns, 2 fF: 0.128 against 0.151 ns): the R+C netlist is checked
 against it in `make test` (same ports, same devices with the same W and L).
 `char/cellchar.tcl` puts one copy of the cell per switching input in one deck (a copy serves every
-output that input's event switches: enc14_1's 8 arcs need 4 copies), so a (slew, load) point is one
-transient; the models load once per cell and corner (`alterparam` + `reset` between points);
-leakage has its own decks (one copy per state, at most 32 a deck, a DC operating point), so the
-transients carry only the arcs' copies. An output that holds state and that the input's fall never
+output that input's event switches), so a (slew, load) point is one
+transient; a cell with dual-rail or 1-of-n inputs (`rails` in `gen/cells.tcl`: cd2_1, enc14_1,
+eofa_1) gets side inputs and leakage states from valid codes only, its held states reached from
+the spacer through every valid code; the models load once per cell and corner (`alterparam` + `reset` between points);
+leakage has its own decks (one copy per state, at most 32 a deck, a DC operating point at reltol
+1e-4, abstol 1e-14: at 1e-6 eofa_1's 31 states did not converge and ngspice's pseudo-transient
+fallback "solved" them at 400 nA a state, so a leakage run that falls back stops the build), so the
+transients carry only the arcs' copies. ngspice reads only the fet models of the kit's
+`libs.tech/combined/sky130.lib.spice` section of the corner (`spice_lib` in `char/corners.tcl`: its
+parameters, global and fet model files, not the bipolar, diode, resistor, capacitor and legacy
+models): 0.1 s instead of 6 s a process, with identical results (c2_1 and ao22_1 at ss, byte for
+byte). The cells of key `table separable` (every cell with a C-element: c2, c2r, c3_1, cd2_1,
+enc14_1, eofa_1; every arc runs through a C-element core or a logic stage before its output stage)
+are simulated at 17 of the 49 points, the middle row and column and the four corners; every other
+point is the row's value plus the column's less the middle's, plus the nearest corner's remainder
+scaled bilinearly (`sep_fill`). Against the whole grid simulated at three corners
+(`char/sep_check.tcl`, `docs/separable.txt`): the C-element cells' delays and transitions within
+2.71 % (cd2_1 at ff), eofa_1's delays within 0.73 % and transitions within 3.93 % (E0→COUT0, the
+two-stage carry path, at 0.41 ns and 1 fF, ff), energies within 3.1 % of their table's range. The
+two-stage AND-OR cells (4.5 % off) and the inverters (22 %) keep the whole grid. An output that holds state and that the input's fall never
 switches back (the early-output adder's SUM from CIN: SUM returns to spacer only when its operands
 leave) gets a one-edge arc, `timing_type : combinational_rise` with that edge's tables only. Each point's event spacing grows with its ramp and load (2–5 ns), and the time
 step is 10 ps (relaxed to at most 50 ps at heavy loads; 10 ps agreed with 2 ps within 0.3 % on
@@ -530,7 +562,13 @@ Internal power is the supply energy of the event minus C·V²/2 of the load; lea
 a DC operating point (held C-element states steered by a nodeset on Q). C2 and C2R are described
 with a `statetable` and `state_function : "IQ"`; their arcs are A→Q and B→Q (both edges) and
 RESET_B→Q. Magic writes coupling capacitors in hash order; `gen/extract.tcl` sorts them so that
-the Liberty regenerates byte for byte.
+the Liberty regenerates byte for byte. Magic's extraction also visits nodes in an order that follows
+heap addresses, and those follow the process's environment, arguments and working directory:
+enc14_1's netlist differed in one capacitance's last digit under another environment, and CI's
+Liberty then differed from the committed one. `gen/extract.sh` runs every extraction with a fixed
+environment, in a new directory of fixed-length name, with relative arguments, one Magic process a
+cell; `make test` extracts two cells again under another environment and path and compares
+(`extraction_repeatable`).
 Checks: OpenSTA reads each Liberty without warning and times a netlist holding every cell; one
 arc per cell (seeded, printed) is re-simulated at a table point and midway and must land within
 10 %; a copy with one delay halved must fail that check. And 50 random points per corner

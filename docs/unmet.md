@@ -16,6 +16,6 @@ extraction of both, 0.1 ns input, 10 fF, worst arc).
 | ao22_1 energy against a22o_1 | ≤ 1.00× | 1.002× tt (0.3032 / 0.3025 pJ), 1.004× ss | `make compare` | ao22_1 |
 | inv_4 delay against inv_4, tt | ≤ 1.00× | 1.003× (0.08427 / 0.08398 ns) | `make compare` | inv_4 |
 | enc14_1 area against 4 × c2_1 | ≤ 0.85× | 0.94× (45 / 48 sites, 87.9 / 93.8 µm²): four C2 cores need three diffusion breaks (each core's diffusion path ends at its Q-gated source and its output, the odd nodes of its diffusion graph) | LEF size | enc14_1, issue 12 |
-| eofa_1 in the library's views (LEF, Liberty, Verilog, datasheet) and the allcells block | released like Release 1 | drawn and checked, not released (`gen/cells.sh pending`): 60 sites, 117.2 µm² (0.69× the 170 µm² gate list, the area target met), DRC (four runs) and LVS clean, its function bench passing at tt and ss, and (with its LEF put in `lib/` by hand) routed in the allcells block with 0 violations, DRC 0/0/0/0 and LVS clean. Its characterization does not fit CI yet: 6 copies of the 60-device cell for 22 arcs took about 1.5 min a table point on this loaded machine (49 points, 3 corners), and one leakage operating point about 40 s a state (up to 128 states) | `char/cellchar.tcl`; `make block` with an eofa_1 instance | eofa_1, issue 12 |
 | eofa_2 (doubled output drivers) | drawn, in the library | not drawn: its drivers do not fit in the 60 sites between two tap columns | — | eofa_2, issue 12 |
-| eofa_1 / eofa_2 delay E→SUM, E→COUT (fall), CIN→SUM against the Release 1 composition | faster on each, tt and ss | not measured against the composition. eofa_1 alone, one point (0.1 ns input, 10 fF, tt, R+C extraction, `char/cellchar.tcl` with OV_CHAR_POINTS): E→SUM 0.75–0.94 ns rise / 0.86–0.95 ns fall, E0→COUT0 0.22 / 0.30 ns, CIN→SUM 0.40–0.45 ns (rise only: SUM returns to spacer with its operands), CIN→COUT 0.33 / 0.37 ns; the full 7 × 7 characterization of its 6 copies took about 1.5 min a point on this loaded machine | — | eofa_1, eofa_2, issue 12 |
+| eofa_1 e_cout_fall tt against the composition | ≤ 0.999× (faster) | 1.015× (0.9501 / 0.9360 ns, E1→COUT1 falling, the early reset of the carry; ss 0.995×, 1.3598 / 1.3665 ns). The other figures are met: E→SUM fall 0.63× tt / 0.62× ss, CIN→SUM 0.63× / 0.69×, E→SUM rise 0.83× / 0.82× (`docs/eofa_delays.txt`). The path is E1's NOR2, whose output rises through two series pfets, then the int2 inverter, which drives four gates across the row (both carry cores and both sum cores), then the carry core, whose int2 pfet sits behind E3's: a second int2 finger or the int2 pfet moved next to the output node would take it; the 60 sites between two tap columns leave no room for the first | `blocks/eofa_cmp/run.sh` (make test) | eofa_1, issue 12 |
+| eofa_2 delay E→SUM, E→COUT (fall), CIN→SUM against the composition | faster on each, tt and ss | not measured: eofa_2 not drawn | — | eofa_2, issue 12 |

@@ -21,13 +21,13 @@ Layout from `build/gds/ovtac_hv__c2_1.gds` (drawing layers to met1, each merged;
 
 Delay (Q rise and fall, 50 %–50 %) versus load at input transition 0.12 ns, tt and ss, one curve per arc and output edge (the characterized load points).
 
-Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of Q. Energies are per transition of Q, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative.
+Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of Q. Energies are per transition of Q, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative. The tables are rebuilt from 17 of their 49 (slew, load) points (`sep_fill` in `char/corners.tcl`; checked against the whole grid: `docs/separable.txt`).
 
 | arc | corner | Q rise delay ns | Q fall delay ns | Q rise tran ns | Q fall tran ns | VPWR energy, Q rise pJ | VPWR energy, Q fall pJ | internal energy, Q rise pJ | internal energy, Q fall pJ |
 |---|---|---|---|---|---|---|---|---|---|
-| A → Q (positive_unate) | tt_025C_3v30 | 0.3540 | 0.3918 | 0.1959 | 0.1695 | 0.2299 | 0.1487 | 0.1755 | 0.0942 |
-| A → Q (positive_unate) | ss_125C_3v00 | 0.5120 | 0.5522 | 0.2760 | 0.2492 | 0.1909 | 0.1229 | 0.1459 | 0.0779 |
-| B → Q (positive_unate) | tt_025C_3v30 | 0.3278 | 0.3883 | 0.1957 | 0.1697 | 0.1946 | 0.1618 | 0.1402 | 0.1074 |
-| B → Q (positive_unate) | ss_125C_3v00 | 0.4775 | 0.5478 | 0.2760 | 0.2497 | 0.1626 | 0.1334 | 0.1176 | 0.0884 |
+| A → Q (positive_unate) | tt_025C_3v30 | 0.3540 | 0.3918 | 0.1959 | 0.1694 | 0.2299 | 0.1487 | 0.1755 | 0.0942 |
+| A → Q (positive_unate) | ss_125C_3v00 | 0.5121 | 0.5523 | 0.2761 | 0.2492 | 0.1909 | 0.1229 | 0.1459 | 0.0779 |
+| B → Q (positive_unate) | tt_025C_3v30 | 0.3278 | 0.3884 | 0.1957 | 0.1697 | 0.1948 | 0.1618 | 0.1403 | 0.1073 |
+| B → Q (positive_unate) | ss_125C_3v00 | 0.4775 | 0.5479 | 0.2759 | 0.2497 | 0.1626 | 0.1334 | 0.1176 | 0.0884 |
 
 **Leakage (tt):** mean 0.0525 nW over 6 states (!A&!B 0.0379, !A&B&!Q 0.0563, !A&B&Q 0.0603, A&!B&!Q 0.0711, A&!B&Q 0.0446, A&B 0.0445)

@@ -21,13 +21,13 @@ Layout from `build/gds/ovtac_hv__c2_2.gds` (drawing layers to met1, each merged;
 
 Delay (Q rise and fall, 50 %–50 %) versus load at input transition 0.12 ns, tt and ss, one curve per arc and output edge (the characterized load points).
 
-Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of Q. Energies are per transition of Q, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative.
+Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of Q. Energies are per transition of Q, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative. The tables are rebuilt from 17 of their 49 (slew, load) points (`sep_fill` in `char/corners.tcl`; checked against the whole grid: `docs/separable.txt`).
 
 | arc | corner | Q rise delay ns | Q fall delay ns | Q rise tran ns | Q fall tran ns | VPWR energy, Q rise pJ | VPWR energy, Q fall pJ | internal energy, Q rise pJ | internal energy, Q fall pJ |
 |---|---|---|---|---|---|---|---|---|---|
-| A → Q (positive_unate) | tt_025C_3v30 | 0.3405 | 0.3979 | 0.1301 | 0.1264 | 0.2635 | 0.1842 | 0.2091 | 0.1297 |
+| A → Q (positive_unate) | tt_025C_3v30 | 0.3405 | 0.3980 | 0.1301 | 0.1264 | 0.2635 | 0.1842 | 0.2091 | 0.1297 |
 | A → Q (positive_unate) | ss_125C_3v00 | 0.4983 | 0.5604 | 0.1880 | 0.1836 | 0.2188 | 0.1510 | 0.1738 | 0.1060 |
-| B → Q (positive_unate) | tt_025C_3v30 | 0.3141 | 0.3930 | 0.1301 | 0.1263 | 0.2282 | 0.1971 | 0.1738 | 0.1427 |
-| B → Q (positive_unate) | ss_125C_3v00 | 0.4637 | 0.5535 | 0.1878 | 0.1837 | 0.1902 | 0.1614 | 0.1452 | 0.1164 |
+| B → Q (positive_unate) | tt_025C_3v30 | 0.3141 | 0.3930 | 0.1301 | 0.1263 | 0.2282 | 0.1971 | 0.1737 | 0.1427 |
+| B → Q (positive_unate) | ss_125C_3v00 | 0.4637 | 0.5535 | 0.1878 | 0.1836 | 0.1902 | 0.1614 | 0.1452 | 0.1164 |
 
 **Leakage (tt):** mean 0.0693 nW over 6 states (!A&!B 0.0488, !A&B&!Q 0.0672, !A&B&Q 0.083, A&!B&!Q 0.082, A&!B&Q 0.0673, A&B 0.0673)

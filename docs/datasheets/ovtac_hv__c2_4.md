@@ -21,13 +21,13 @@ Layout from `build/gds/ovtac_hv__c2_4.gds` (drawing layers to met1, each merged;
 
 Delay (Q rise and fall, 50 %–50 %) versus load at input transition 0.12 ns, tt and ss, one curve per arc and output edge (the characterized load points).
 
-Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of Q. Energies are per transition of Q, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative.
+Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of Q. Energies are per transition of Q, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative. The tables are rebuilt from 17 of their 49 (slew, load) points (`sep_fill` in `char/corners.tcl`; checked against the whole grid: `docs/separable.txt`).
 
 | arc | corner | Q rise delay ns | Q fall delay ns | Q rise tran ns | Q fall tran ns | VPWR energy, Q rise pJ | VPWR energy, Q fall pJ | internal energy, Q rise pJ | internal energy, Q fall pJ |
 |---|---|---|---|---|---|---|---|---|---|
-| A → Q (positive_unate) | tt_025C_3v30 | 0.4055 | 0.4967 | 0.1139 | 0.1299 | 0.3623 | 0.2988 | 0.3078 | 0.2443 |
-| A → Q (positive_unate) | ss_125C_3v00 | 0.5962 | 0.7008 | 0.1693 | 0.1857 | 0.3013 | 0.2408 | 0.2563 | 0.1958 |
-| B → Q (positive_unate) | tt_025C_3v30 | 0.3785 | 0.4891 | 0.1140 | 0.1297 | 0.3262 | 0.3110 | 0.2718 | 0.2566 |
-| B → Q (positive_unate) | ss_125C_3v00 | 0.5619 | 0.6898 | 0.1692 | 0.1856 | 0.2721 | 0.2506 | 0.2271 | 0.2056 |
+| A → Q (positive_unate) | tt_025C_3v30 | 0.4055 | 0.4968 | 0.1138 | 0.1298 | 0.3623 | 0.2988 | 0.3078 | 0.2443 |
+| A → Q (positive_unate) | ss_125C_3v00 | 0.5962 | 0.7009 | 0.1694 | 0.1856 | 0.3013 | 0.2408 | 0.2563 | 0.1958 |
+| B → Q (positive_unate) | tt_025C_3v30 | 0.3785 | 0.4891 | 0.1138 | 0.1297 | 0.3262 | 0.3110 | 0.2717 | 0.2566 |
+| B → Q (positive_unate) | ss_125C_3v00 | 0.5619 | 0.6898 | 0.1691 | 0.1857 | 0.2720 | 0.2506 | 0.2270 | 0.2056 |
 
 **Leakage (tt):** mean 0.103 nW over 6 states (!A&!B 0.0706, !A&B&!Q 0.089, !A&B&Q 0.128, A&!B&!Q 0.104, A&!B&Q 0.113, A&B 0.113)

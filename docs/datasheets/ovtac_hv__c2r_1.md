@@ -22,15 +22,15 @@ Layout from `build/gds/ovtac_hv__c2r_1.gds` (drawing layers to met1, each merged
 
 Delay (Q rise and fall, 50 %–50 %) versus load at input transition 0.12 ns, tt and ss, one curve per arc and output edge (the characterized load points).
 
-Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of Q. Energies are per transition of Q, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative.
+Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of Q. Energies are per transition of Q, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative. The tables are rebuilt from 17 of their 49 (slew, load) points (`sep_fill` in `char/corners.tcl`; checked against the whole grid: `docs/separable.txt`).
 
 | arc | corner | Q rise delay ns | Q fall delay ns | Q rise tran ns | Q fall tran ns | VPWR energy, Q rise pJ | VPWR energy, Q fall pJ | internal energy, Q rise pJ | internal energy, Q fall pJ |
 |---|---|---|---|---|---|---|---|---|---|
-| A → Q (positive_unate) | tt_025C_3v30 | 0.4710 | 0.4278 | 0.2238 | 0.1795 | 0.2406 | 0.1639 | 0.1861 | 0.1095 |
-| A → Q (positive_unate) | ss_125C_3v00 | 0.7082 | 0.6062 | 0.3210 | 0.2641 | 0.2008 | 0.1352 | 0.1558 | 0.0902 |
-| B → Q (positive_unate) | tt_025C_3v30 | 0.4442 | 0.4271 | 0.2236 | 0.1794 | 0.2090 | 0.1749 | 0.1545 | 0.1204 |
-| B → Q (positive_unate) | ss_125C_3v00 | 0.6691 | 0.6054 | 0.3205 | 0.2640 | 0.1753 | 0.1439 | 0.1303 | 0.0989 |
-| RESET_B → Q (positive_unate) | tt_025C_3v30 | 0.4807 | 0.3413 | 0.2236 | 0.1627 | 0.1923 | 0.1841 | 0.1379 | 0.1297 |
+| A → Q (positive_unate) | tt_025C_3v30 | 0.4711 | 0.4278 | 0.2237 | 0.1796 | 0.2406 | 0.1639 | 0.1861 | 0.1094 |
+| A → Q (positive_unate) | ss_125C_3v00 | 0.7082 | 0.6062 | 0.3209 | 0.2641 | 0.2008 | 0.1352 | 0.1558 | 0.0902 |
+| B → Q (positive_unate) | tt_025C_3v30 | 0.4443 | 0.4271 | 0.2236 | 0.1794 | 0.2091 | 0.1748 | 0.1546 | 0.1204 |
+| B → Q (positive_unate) | ss_125C_3v00 | 0.6691 | 0.6054 | 0.3205 | 0.2640 | 0.1754 | 0.1438 | 0.1304 | 0.0988 |
+| RESET_B → Q (positive_unate) | tt_025C_3v30 | 0.4807 | 0.3413 | 0.2236 | 0.1627 | 0.1924 | 0.1841 | 0.1379 | 0.1297 |
 | RESET_B → Q (positive_unate) | ss_125C_3v00 | 0.7160 | 0.4665 | 0.3205 | 0.2391 | 0.1610 | 0.1511 | 0.1160 | 0.1061 |
 
 **Leakage (tt):** mean 0.0589 nW over 10 states (!A&!B&!RESET_B 0.0356, !A&!B&RESET_B 0.0378, !A&B&!RESET_B 0.0364, !A&B&RESET_B&!Q 0.0563, !A&B&RESET_B&Q 0.0712, A&!B&!RESET_B 0.0532, A&!B&RESET_B&!Q 0.071, A&!B&RESET_B&Q 0.0554, A&B&!RESET_B 0.116, A&B&RESET_B 0.0554)

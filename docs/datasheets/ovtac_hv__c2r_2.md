@@ -22,11 +22,11 @@ Layout from `build/gds/ovtac_hv__c2r_2.gds` (drawing layers to met1, each merged
 
 Delay (Q rise and fall, 50 %–50 %) versus load at input transition 0.12 ns, tt and ss, one curve per arc and output edge (the characterized load points).
 
-Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of Q. Energies are per transition of Q, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative.
+Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of Q. Energies are per transition of Q, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative. The tables are rebuilt from 17 of their 49 (slew, load) points (`sep_fill` in `char/corners.tcl`; checked against the whole grid: `docs/separable.txt`).
 
 | arc | corner | Q rise delay ns | Q fall delay ns | Q rise tran ns | Q fall tran ns | VPWR energy, Q rise pJ | VPWR energy, Q fall pJ | internal energy, Q rise pJ | internal energy, Q fall pJ |
 |---|---|---|---|---|---|---|---|---|---|
-| A → Q (positive_unate) | tt_025C_3v30 | 0.4665 | 0.4297 | 0.1574 | 0.1335 | 0.2811 | 0.2010 | 0.2266 | 0.1466 |
+| A → Q (positive_unate) | tt_025C_3v30 | 0.4665 | 0.4297 | 0.1575 | 0.1335 | 0.2811 | 0.2010 | 0.2266 | 0.1466 |
 | A → Q (positive_unate) | ss_125C_3v00 | 0.7095 | 0.6093 | 0.2318 | 0.1945 | 0.2350 | 0.1647 | 0.1900 | 0.1197 |
 | B → Q (positive_unate) | tt_025C_3v30 | 0.4382 | 0.4271 | 0.1574 | 0.1336 | 0.2488 | 0.2113 | 0.1944 | 0.1569 |
 | B → Q (positive_unate) | ss_125C_3v00 | 0.6692 | 0.6049 | 0.2315 | 0.1946 | 0.2089 | 0.1728 | 0.1639 | 0.1278 |

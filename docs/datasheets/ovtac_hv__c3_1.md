@@ -22,15 +22,15 @@ Layout from `build/gds/ovtac_hv__c3_1.gds` (drawing layers to met1, each merged;
 
 Delay (Q rise and fall, 50 %–50 %) versus load at input transition 0.12 ns, tt and ss, one curve per arc and output edge (the characterized load points).
 
-Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of Q. Energies are per transition of Q, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative.
+Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of Q. Energies are per transition of Q, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative. The tables are rebuilt from 17 of their 49 (slew, load) points (`sep_fill` in `char/corners.tcl`; checked against the whole grid: `docs/separable.txt`).
 
 | arc | corner | Q rise delay ns | Q fall delay ns | Q rise tran ns | Q fall tran ns | VPWR energy, Q rise pJ | VPWR energy, Q fall pJ | internal energy, Q rise pJ | internal energy, Q fall pJ |
 |---|---|---|---|---|---|---|---|---|---|
-| A → Q (positive_unate) | tt_025C_3v30 | 0.4306 | 0.4872 | 0.2108 | 0.1959 | 0.2808 | 0.1539 | 0.2263 | 0.0995 |
-| A → Q (positive_unate) | ss_125C_3v00 | 0.6471 | 0.6996 | 0.3017 | 0.2886 | 0.2327 | 0.1272 | 0.1877 | 0.0822 |
-| B → Q (positive_unate) | tt_025C_3v30 | 0.4135 | 0.5142 | 0.2123 | 0.1965 | 0.2641 | 0.1633 | 0.2097 | 0.1088 |
+| A → Q (positive_unate) | tt_025C_3v30 | 0.4306 | 0.4873 | 0.2109 | 0.1959 | 0.2808 | 0.1539 | 0.2263 | 0.0994 |
+| A → Q (positive_unate) | ss_125C_3v00 | 0.6471 | 0.6996 | 0.3016 | 0.2886 | 0.2327 | 0.1272 | 0.1877 | 0.0822 |
+| B → Q (positive_unate) | tt_025C_3v30 | 0.4136 | 0.5143 | 0.2124 | 0.1965 | 0.2641 | 0.1632 | 0.2097 | 0.1088 |
 | B → Q (positive_unate) | ss_125C_3v00 | 0.6170 | 0.7242 | 0.3026 | 0.2888 | 0.2167 | 0.1322 | 0.1717 | 0.0872 |
-| C → Q (positive_unate) | tt_025C_3v30 | 0.4075 | 0.5178 | 0.2110 | 0.1961 | 0.2432 | 0.1784 | 0.1887 | 0.1240 |
+| C → Q (positive_unate) | tt_025C_3v30 | 0.4075 | 0.5178 | 0.2111 | 0.1961 | 0.2433 | 0.1784 | 0.1888 | 0.1239 |
 | C → Q (positive_unate) | ss_125C_3v00 | 0.6165 | 0.7384 | 0.3014 | 0.2888 | 0.2027 | 0.1463 | 0.1577 | 0.1013 |
 
 **Leakage (tt):** mean 0.0561 nW over 14 states (!A&!B&!C 0.0383, !A&!B&C&!Q 0.0465, !A&!B&C&Q 0.0757, !A&B&!C&!Q 0.0469, !A&B&!C&Q 0.0604, !A&B&C&!Q 0.0563, !A&B&C&Q 0.0603, A&!B&!C&!Q 0.0637, A&!B&!C&Q 0.0446, A&!B&C&!Q 0.0711, A&!B&C&Q 0.0446, A&B&!C&!Q 0.0875, A&B&!C&Q 0.0446, A&B&C 0.0446)

@@ -23,17 +23,17 @@ Layout from `build/gds/ovtac_hv__cd2_1.gds` (drawing layers to met1, each merged
 
 Delay (Q rise and fall, 50 %–50 %) versus load at input transition 0.12 ns, tt and ss, one curve per arc and output edge (the characterized load points).
 
-Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of Q. Energies are per transition of Q, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative.
+Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of Q. Energies are per transition of Q, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative. Arcs and leakage states apply valid codes only (at most one high input of each of {A0, A1} and {B0, B1}). The tables are rebuilt from 17 of their 49 (slew, load) points (`sep_fill` in `char/corners.tcl`; checked against the whole grid: `docs/separable.txt`).
 
 | arc | corner | Q rise delay ns | Q fall delay ns | Q rise tran ns | Q fall tran ns | VPWR energy, Q rise pJ | VPWR energy, Q fall pJ | internal energy, Q rise pJ | internal energy, Q fall pJ |
 |---|---|---|---|---|---|---|---|---|---|
-| A0 → Q (positive_unate) | tt_025C_3v30 | 0.6186 | 0.7109 | 0.1495 | 0.1235 | 0.3867 | 0.2648 | 0.3323 | 0.2103 |
-| A0 → Q (positive_unate) | ss_125C_3v00 | 0.8764 | 1.0314 | 0.2092 | 0.1815 | 0.3090 | 0.2296 | 0.2640 | 0.1846 |
-| A1 → Q (positive_unate) | tt_025C_3v30 | 0.6015 | 0.6927 | 0.1494 | 0.1235 | 0.3843 | 0.2483 | 0.3298 | 0.1939 |
-| A1 → Q (positive_unate) | ss_125C_3v00 | 0.8512 | 1.0032 | 0.2091 | 0.1814 | 0.3064 | 0.2160 | 0.2614 | 0.1710 |
-| B0 → Q (positive_unate) | tt_025C_3v30 | 0.6212 | 0.6742 | 0.1495 | 0.1235 | 0.3870 | 0.2609 | 0.3325 | 0.2065 |
+| A0 → Q (positive_unate) | tt_025C_3v30 | 0.6186 | 0.7110 | 0.1495 | 0.1235 | 0.3868 | 0.2647 | 0.3324 | 0.2103 |
+| A0 → Q (positive_unate) | ss_125C_3v00 | 0.8764 | 1.0314 | 0.2093 | 0.1815 | 0.3090 | 0.2296 | 0.2640 | 0.1846 |
+| A1 → Q (positive_unate) | tt_025C_3v30 | 0.6015 | 0.6927 | 0.1493 | 0.1235 | 0.3844 | 0.2483 | 0.3299 | 0.1938 |
+| A1 → Q (positive_unate) | ss_125C_3v00 | 0.8513 | 1.0032 | 0.2091 | 0.1815 | 0.3064 | 0.2160 | 0.2614 | 0.1710 |
+| B0 → Q (positive_unate) | tt_025C_3v30 | 0.6213 | 0.6743 | 0.1495 | 0.1235 | 0.3870 | 0.2609 | 0.3326 | 0.2065 |
 | B0 → Q (positive_unate) | ss_125C_3v00 | 0.8771 | 0.9766 | 0.2093 | 0.1815 | 0.3120 | 0.2226 | 0.2670 | 0.1776 |
-| B1 → Q (positive_unate) | tt_025C_3v30 | 0.6050 | 0.6552 | 0.1495 | 0.1234 | 0.3842 | 0.2445 | 0.3297 | 0.1901 |
-| B1 → Q (positive_unate) | ss_125C_3v00 | 0.8531 | 0.9476 | 0.2092 | 0.1814 | 0.3092 | 0.2090 | 0.2642 | 0.1640 |
+| B1 → Q (positive_unate) | tt_025C_3v30 | 0.6050 | 0.6553 | 0.1496 | 0.1235 | 0.3843 | 0.2445 | 0.3298 | 0.1900 |
+| B1 → Q (positive_unate) | ss_125C_3v00 | 0.8531 | 0.9476 | 0.2092 | 0.1814 | 0.3091 | 0.2090 | 0.2641 | 0.1640 |
 
-**Leakage (tt):** mean 0.125 nW over 22 states (!A0&!A1&!B0&!B1 0.146, !A0&!A1&!B0&B1&!Q 0.15, !A0&!A1&!B0&B1&Q 0.15, !A0&!A1&B0&!B1&!Q 0.166, !A0&!A1&B0&!B1&Q 0.166, !A0&!A1&B0&B1&!Q 0.15, !A0&!A1&B0&B1&Q 0.15, !A0&A1&!B0&!B1&!Q 0.135, !A0&A1&!B0&!B1&Q 0.135, !A0&A1&!B0&B1 0.0825, !A0&A1&B0&!B1 0.0983, !A0&A1&B0&B1 0.0825, A0&!A1&!B0&!B1&!Q 0.151, A0&!A1&!B0&!B1&Q 0.151, A0&!A1&!B0&B1 0.0983, A0&!A1&B0&!B1 0.114, A0&!A1&B0&B1 0.0983, A0&A1&!B0&!B1&!Q 0.135, A0&A1&!B0&!B1&Q 0.135, A0&A1&!B0&B1 0.0825, A0&A1&B0&!B1 0.0983, A0&A1&B0&B1 0.0825)
+**Leakage (tt):** mean 0.134 nW over 13 states (!A0&!A1&!B0&!B1 0.146, !A0&!A1&!B0&B1&!Q 0.15, !A0&!A1&!B0&B1&Q 0.15, !A0&!A1&B0&!B1&!Q 0.166, !A0&!A1&B0&!B1&Q 0.166, !A0&A1&!B0&!B1&!Q 0.135, !A0&A1&!B0&!B1&Q 0.135, !A0&A1&!B0&B1 0.0825, !A0&A1&B0&!B1 0.0983, A0&!A1&!B0&!B1&!Q 0.151, A0&!A1&!B0&!B1&Q 0.151, A0&!A1&!B0&B1 0.0983, A0&!A1&B0&!B1 0.114)
