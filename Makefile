@@ -27,7 +27,7 @@ MAKEFLAGS += -j$(shell nproc)
 # our Tcl writers run through gen/run.tcl: a Tcl error is one ERROR line naming the script
 TCL := tclsh gen/run.tcl
 
-.PHONY: all cell test lib tools clean compare block
+.PHONY: all cell test lib tools clean compare block macro
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -103,6 +103,37 @@ TOP ?= allcells
 SDC ?= $(if $(wildcard $(dir $(VERILOG))$(TOP).sdc),$(dir $(VERILOG))$(TOP).sdc,blocks/default.sdc)
 block: tools $(foreach c,$(CELLS),$(B)/gds/$(c).gds)
 	@bash blocks/block.sh "$(VERILOG)" "$(TOP)" "$(SDC)"
+
+# the shuttle macro: make macro [BITS=4] writes the relative-timed ripple-carry adder's netlist and
+# constraints (gen/rca.tcl), places and routes it with every block check (blocks/block.sh), then its
+# views for a top level in build/macro/: LEF abstract, Liberty timing models at tt and ss, the
+# routed Verilog and the GDS
+BITS ?= 4
+MB := $(B)/macro
+# eofa_1 (60 sites) fills nearly a whole segment between two tap columns (29.76 um): at the
+# platform's 75 % (and at 70 %) the detailed placer found no free segment for the last adder
+# (DPL-0036); 60 % leaves room
+MACRO_UTIL ?= 60
+# the codes of the relative-timing margin run ("a b cin" triples; empty: char/rt_margin.tcl's set)
+RT_CODES ?=
+macro: tools $(foreach c,$(CELLS),$(B)/gds/$(c).gds)
+	@mkdir -p $(MB); $(TCL) gen/rca.tcl $(BITS) $(MB)/rca$(BITS).v $(MB)/rca$(BITS).sdc
+	@CORE_UTILIZATION=$(MACRO_UTIL) bash blocks/block.sh $(MB)/rca$(BITS).v rca$(BITS) $(MB)/rca$(BITS).sdc
+	@OV_ODB=$(B)/blocks/rca$(BITS)/rca$(BITS).odb OV_LEF=$(MB)/rca$(BITS).lef openroad -exit -no_init blocks/macro_views.tcl > $(MB)/rca$(BITS).views.log 2>&1 \
+	  || { tail -3 $(MB)/rca$(BITS).views.log; echo "ERROR: LEF abstract of rca$(BITS) failed (see $(MB)/rca$(BITS).views.log)"; exit 1; }
+	@for k in $(CORNERS); do spef=$(B)/blocks/rca$(BITS)/rca$(BITS).spef; [ $$k = ss_125C_3v00 ] && spef=$(B)/blocks/rca$(BITS)/rca$(BITS).max.spef; \
+	  [ $$k = ff_n40C_3v60 ] && continue; \
+	  OV_LIB=lib/$(LIB)__$$k.lib OV_TOP=rca$(BITS) OV_NETLIST=$(B)/blocks/rca$(BITS)/rca$(BITS).pwr.v OV_SDC=$(MB)/rca$(BITS).sdc \
+	  OV_SPEF=$$spef OV_OUT=$(MB)/rca$(BITS)__$$k.lib OV_CORNER=$$k sta -exit -no_init blocks/macro_model.tcl > $(MB)/rca$(BITS)_$$k.model.log 2>&1 \
+	  || { tail -3 $(MB)/rca$(BITS)_$$k.model.log; echo "ERROR: timing model of rca$(BITS) at $$k failed"; exit 1; }; done
+	@cp $(B)/blocks/rca$(BITS)/rca$(BITS).pwr.v $(MB)/rca$(BITS).routed.v; cp $(B)/blocks/rca$(BITS)/rca$(BITS).gds $(MB)/rca$(BITS).gds
+	@mkdir -p $(MB)/rt; cd $(MB)/rt && $(MAGIC) $(abspath blocks/macro_rt.tcl) $(abspath $(B))/blocks/rca$(BITS)/rca$(BITS).def rca$(BITS) \
+	  $(abspath $(B))/gds $(abspath lib/$(LIB)_tech.tlef) $(abspath $(MB))/rca$(BITS).rc.spice > rt_ext_rca$(BITS).log 2>&1; \
+	  [ -s $(abspath $(MB))/rca$(BITS).rc.spice ] || { echo "ERROR: R+C extraction of rca$(BITS) failed (see $(MB)/rt/rt_ext_rca$(BITS).log)"; exit 1; }
+	@for k in tt_025C_3v30 ss_125C_3v00; do OMP_NUM_THREADS=1 $(TCL) char/rt_margin.tcl $(MB)/rca$(BITS).rc.spice $(BITS) $(MB)/rt $$k "$(RT_CODES)" > $(MB)/rca$(BITS)_rt_$$k.txt & done; wait; \
+	  cat $(MB)/rca$(BITS)_rt_tt_025C_3v30.txt $(MB)/rca$(BITS)_rt_ss_125C_3v00.txt > $(MB)/rca$(BITS)_rt.txt; grep '^RTMIN' $(MB)/rca$(BITS)_rt.txt
+	@$(TCL) gen/rca_datasheet.tcl $(BITS) $(MB) $(B)/blocks/rca$(BITS) $(MB)/rca$(BITS).md
+	@echo "macro rca$(BITS): $(MB)/rca$(BITS).{v,sdc,lef,routed.v,gds,md}, $(MB)/rca$(BITS)__{tt_025C_3v30,ss_125C_3v00}.lib, relative-timing margins $(MB)/rca$(BITS)_rt.txt; checks in $(B)/blocks/rca$(BITS)/report.txt"
 
 # copy the regenerated views over the committed ones (then review and commit)
 lib: all

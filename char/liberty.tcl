@@ -108,6 +108,10 @@ foreach c [ov_cellnames] {
     set outs [ov_pins $def output]
     # state: one statetable for the cell's C statements (gen/logic.tcl), an internal node each
     set cst [lmap st [ov_stmts $def] { expr {[lindex $st 1] eq "comb" ? [continue] : $st} }]
+    # a cell with state-holding and combinational outputs (the adder's SUM and COUT) is instantiated
+    # by name, never inferred: synthesis could otherwise map logic onto its combinational outputs,
+    # and ABC's Liberty reader stops on its state outputs (a pin with neither function nor ff/latch)
+    if {[llength $cst] && [llength $cst] < [llength $outs]} { P "        dont_use : true;" }
     set iq {}
     foreach st $cst { dict set iq [lindex $st 0] [expr {[llength $cst] == 1 ? "IQ" : "IQ_[lindex $st 0]"}] }
     if {[llength $cst] == 1 && [lindex $cst 0 1] eq "cr"} {

@@ -41,6 +41,17 @@ foreach {c lo hi w s eb ea r} $::TPL_CUTS {
         set dir [lindex [dict get $layers [expr {$lay eq $c ? $lo : $lay}]] 0]
         if {$dir eq "HORIZONTAL"} { set ex $b; set ey $a } else { set ex $a; set ey $b }
         if {$lay eq $c} { set ex 0; set ey 0 }
+        # on met3 and met4 a landing meets the layer's minimum area by itself, lengthened along the
+        # layer's direction: OpenROAD's detailed router left a via2 and a via3 0.24 um apart as a
+        # 0.196 um2 met3 island (m3.6, 0.24 um2) in three blocks and reported no violation
+        if {$lay in {met3 met4}} {
+            set amin [lindex [dict get $layers $lay] 5]
+            set wx [expr {2*($h+$ex)}]; set wy [expr {2*($h+$ey)}]
+            if {$wx*$wy < $amin} {
+                set need [expr {ceil($amin / ($dir eq "HORIZONTAL" ? $wy : $wx) / 0.01) * 0.01}]
+                if {$dir eq "HORIZONTAL"} { set ex [expr {$need/2.0 - $h}] } else { set ey [expr {$need/2.0 - $h}] }
+            }
+        }
         puts $fh "  LAYER $lay ;\n    RECT [format %.3f [expr {-$h-$ex}]] [format %.3f [expr {-$h-$ey}]] [format %.3f [expr {$h+$ex}]] [format %.3f [expr {$h+$ey}]] ;"
     }
     puts $fh "END $vname\n"

@@ -180,16 +180,16 @@ VIA MET2_MET3_VIA DEFAULT
   LAYER via2 ;
     RECT -0.100 -0.100 0.100 0.100 ;
   LAYER met3 ;
-    RECT -0.165 -0.165 0.165 0.165 ;
+    RECT -0.365 -0.165 0.365 0.165 ;
 END MET2_MET3_VIA
 
 VIA MET3_MET4_VIA DEFAULT
   LAYER met3 ;
-    RECT -0.190 -0.160 0.190 0.160 ;
+    RECT -0.375 -0.160 0.375 0.160 ;
   LAYER via3 ;
     RECT -0.100 -0.100 0.100 0.100 ;
   LAYER met4 ;
-    RECT -0.165 -0.165 0.165 0.165 ;
+    RECT -0.165 -0.365 0.165 0.365 ;
 END MET3_MET4_VIA
 
 VIA MET4_MET5_VIA DEFAULT

@@ -267,6 +267,48 @@ yosys -q -p "read_verilog tests/cases/add4.v; synth -top add4 -flatten; abc -lib
 [ -s $T/add4_net.v ] && block_pass block_yosys $T/add4_net.v add4 "$(grep -c ovtac_hv__ $T/add4_net.v) cells from Yosys/ABC; "
 stage "block (allcells P&R, DRC, LVS, STA)"
 
+# ---- the shuttle macro (issue 13): make macro BITS=4 and BITS=8 (P&R and every block check, its
+#      views, the R+C extraction and the relative-timing margins at tt and ss on the codes whose carry
+#      propagates through every bit: rca4 with either carry-in, rca8 with carry-in 0, its worst), then
+#      300 random codes with
+#      4-phase handshakes through each routed netlist in Icarus
+for bits in 4 8; do
+  m=rca$bits; R=$B/blocks/$m/report.txt
+  codes="0 15 0 15 0 1"; [ $bits = 8 ] && codes="0 255 0"
+  make -s macro BITS=$bits RT_CODES="$codes" > $T/log/macro_$m.log 2>&1; mrc=$?
+  if [ -s $R ]; then
+    mb() { grep -m1 "$1" $R; }
+    if [ "$(mb '^detailed-routing violations')" = "detailed-routing violations 0" ] && [ "$(mb '^magic drc')" = "magic drc(full): 0 errors" ] \
+       && [ "$(mb '^klayout deck')" = "klayout deck: 0 errors" ] && [ "$(mb '^klayout sky130A.lydrc')" = "klayout sky130A.lydrc (FEOL): 0 markers" ] \
+       && [ "$(mb '^hv rules')" = "hv rules (tests/hv_rules.drc): 0 markers" ]; then
+      rec macro_route_drc $m PASS "$(mb '^block'); $(mb '^utilisation' | cut -d'(' -f1); 0 routing violations; DRC 0/0/0/0 (Magic, mr deck, lydrc, hv_rules)"
+    else rec macro_route_drc $m FAIL "$(grep -h 'violations\|drc\|deck\|rules' $R | tr '\n' ';')"; fi
+    [[ "$(mb '^LVS')" == *"match uniquely, no property errors"* ]] && rec macro_lvs $m PASS "$(mb '^LVS')" || rec macro_lvs $m FAIL "$(mb '^LVS')"
+    # STA with the OpenRCX SPEF at tt and ss; the only warnings the carry pins' set_max_delay (STA-1551/1554:
+    # an internal pin is not a port, the constraint applies pin to pin)
+    ow=$(grep '^\[WARNING' $B/blocks/$m/openroad.log | grep -vc 'STA-155[14]')
+    sl=$(grep '^STA corner' $R | awk '{printf "%s %s ns, ", $3, $5}')
+    if [ "$(grep -c '^STA corner .* worst_slack_ns [0-9.]' $R)" = 2 ] && [ "$ow" = 0 ] && [[ "$(mb '^spef OpenRCX')" =~ ^spef\ OpenRCX\ [1-9] ]]; then
+      rec macro_sta $m PASS "worst slack ${sl%, } (the carry nets' set_max_delay 0.1 ns met); SPEF from OpenRCX; no OpenROAD warning but the carry pins' STA-1551/1554"
+    else rec macro_sta $m FAIL "${sl:-no STA}; $ow other OpenROAD warnings; $(mb '^spef')"; fi
+  else rec macro_route_drc $m FAIL "no report: $(grep -m2 ERROR $T/log/macro_$m.log | tr '\n' ';')"; fi
+  v=$B/macro/$m
+  if [ -s $v.lef ] && [ -s ${v}__tt_025C_3v30.lib ] && [ -s ${v}__ss_125C_3v00.lib ] && [ -s $v.routed.v ] && [ -s $v.gds ] \
+     && [ "$(grep -c '^  PIN ' $v.lef)" = "$(( 4*bits + 2 + 2*bits + 3 + 2 ))" ]; then
+    rec macro_views $m PASS "LEF abstract ($(grep -c '^  PIN ' $v.lef) pins, $(awk '/^  SIZE/{print $2 "x" $4; exit}' $v.lef) um), Liberty models at tt and ss, routed Verilog, GDS in build/macro"
+  else rec macro_views $m FAIL "missing or incomplete views in $B/macro ($(grep -m1 ERROR $T/log/macro_$m.log))"; fi
+  r=$(tclsh tests/rca_random.tcl $bits $v.routed.v $T/rca 300 $SEED | head -1)
+  [[ "$r" == "RCA $m PASS "* ]] && rec macro_random $m PASS "${r#RCA $m PASS }" || rec macro_random $m FAIL "${r:-no result}"
+  for k in tt_025C_3v30 ss_125C_3v00; do
+    l=$(grep "^RTMIN $k " ${v}_rt.txt 2>/dev/null)
+    [ -n "$l" ] && rec macro_rt_run "$m ${k%%_*}" PASS "ngspice on the R+C extraction: worst margin $(echo $l | awk '{print $3 " ps (" $4 ", stage " $5 ")"}')" \
+      || rec macro_rt_run "$m ${k%%_*}" FAIL "no margin measured (see $T/log/macro_$m.log)"
+  done
+done
+cat $B/macro/rca4_rt.txt $B/macro/rca8_rt.txt > $T/rt_margins.txt 2>/dev/null
+bash tests/unmet_check.sh docs/unmet.md - - - $T/rt_margins.txt | while IFS='|' read -r k r m; do rec unmet_list "$k" "$r" "$m"; done
+stage "macro rca4, rca8 (P&R, checks, margins, Icarus)"
+
 # ---- the platform in OpenROAD-flow-scripts as shipped: RTL to GDS, then DRC and LVS of ORFS's final GDS
 bash tests/orfs.sh $B $T/orfs >> $T/res/global.res 2> $T/log/orfs.log
 stage "ORFS (orfs_add4 RTL to GDS, DRC, LVS)"

@@ -8,7 +8,7 @@ fail=0
 for corner in "tt 27 3.3" "ss 125 3.0"; do
   set -- $corner; c=$1; T=$2; V=$3
   deck=$out/tie_$c.sp
-  models=$(tclsh <<<"proc ov_die {m} { puts stderr \"tie: \$m\"; exit 1 }; source char/corners.tcl; puts \[spice_lib $c\]") || exit 1
+  models=$(tclsh <<<"proc ov_die {m} { puts stderr \"tie: \$m\"; exit 1 }; source char/corners.tcl; puts [spice_lib $c]") || exit 1
   cat > $deck.tmp <<SP
 * tie cells, corner $c $T C $V V
 $models

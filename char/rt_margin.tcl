@@ -1,0 +1,139 @@
+# tclsh char/rt_margin.tcl <rc.spice> <bits> <outdir> <corner> [<codes>]
+# The relative-timing margin of the macro rca<bits> (the paper's Fig. 2b early reset) on its Magic
+# R+C extraction (blocks/macro_rt.tcl: merged layout flattened, net names from the routed DEF), in
+# ngspice at one corner. Per code: the carry-in's rail rises, then every operand rail of the code
+# at once; when every output is valid the operands drop at once (the early reset) while the
+# carry-in stays valid, then the carry-in drops. For every stage i < bits-1 the margin is
+# t(SUM(i+1) falls) - t(COUT(i) falls), 50 % crossings after the operands' drop, of the rails that
+# were high; the assumption holds when every margin is positive. Codes (default): every operand bit
+# propagating with either carry-in (the carry ripples through every stage), every bit generating,
+# every bit killing, and alternating propagate/generate. 10 fF on every output port.
+# Prints "RTM <top> <corner> <code> <stage> <t_cout_ps> <t_sum_ps> <margin_ps>" per stage and code,
+# "RTLAT <top> <corner> <code> done_rise_ps <t> done_fall_ps <t> energy_pJ <e>" per code (done rises after
+# the operand rails rise, falls after they drop, the early reset; the supply energy of the whole code),
+# "RTLEAK <top> <corner> spacer_nW <p>" (inputs low, before the first code) and
+# "RTMIN <top> <corner> <worst margin ps> <code> <stage>" (<top>: the extracted subcircuit, rca<bits>_flat).
+source [file join [file dirname [file dirname [file normalize [info script]]]] gen env.tcl]
+source $root/char/corners.tcl
+lassign $argv net bits outdir corner codes
+if {![dict exists $::OV_CORNERS $corner]} { ov_die "unknown corner '$corner': known are [dict keys $::OV_CORNERS]" }
+lassign [dict get $::OV_CORNERS $corner] model T V
+if {![file readable $net]} { ov_die "no extracted netlist $net (blocks/macro_rt.tcl)" }
+set fh [open $net]; set txt [read $fh]; close $fh
+if {![regexp -line {^\.subckt\s+(\S+)} $txt -> top]} { ov_die "$net has no .subckt" }
+set ports [ov_subckt_ports $net $top]
+file mkdir $outdir
+set full [expr {(1 << $bits) - 1}]
+# codes given flat ("a b cin a b cin ...", as make macro RT_CODES= passes them): in threes
+if {$codes ne "" && [llength [lindex $codes 0]] == 1} {
+    if {[llength $codes] % 3} { ov_die "codes '$codes': give a, b and cin for each code" }
+    set codes [lmap {a b c} $codes { list $a $b $c }]
+}
+if {$codes eq ""} {
+    # {a b cin}
+    set alt 0; for {set i 0} {$i < $bits} {incr i 2} { set alt [expr {$alt | (1 << $i)}] }
+    set codes [list [list $full 0 1] [list 0 $full 0] [list $full $full 0] [list 0 0 1] [list $full [expr {$alt & $full}] 1]]
+}
+set tr 0.1
+# input rails, relative to the code's start: the carry-in rises at 1 ns, the operand rails at 2 ns;
+# the operands drop 4 ns + 1 ns a bit later (the carry has rippled through), the carry-in 3 ns after
+set t_up 2.0; set t_down [expr {$t_up + 4.0 + $bits}]; set c_up 1.0; set c_down [expr {$t_down + 3.0}]
+set P [expr {$c_down + 3.0}]
+foreach p $ports { set pw($p) {} }
+set meas {}
+set k 0
+foreach code $codes {
+    lassign $code a b cin
+    set t0 [expr {$k * $P}]
+    set hi {}
+    for {set i 0} {$i < $bits} {incr i} {
+        lappend hi [expr {($a >> $i) & 1 ? "a1_$i" : "a0_$i"}] [expr {($b >> $i) & 1 ? "b1_$i" : "b0_$i"}]
+    }
+    foreach p $hi { lappend pw($p) [list [expr {$t0 + $t_up}] [expr {$t0 + $t_down}]] }
+    lappend pw(cin$cin) [list [expr {$t0 + $c_up}] [expr {$t0 + $c_down}]]
+    # the rails that are high once the code is valid: carries into each stage
+    set c $cin
+    for {set i 0} {$i < $bits} {incr i} {
+        set ai [expr {($a >> $i) & 1}]; set bi [expr {($b >> $i) & 1}]
+        set s [expr {$ai ^ $bi ^ $c}]
+        set co [expr {($ai & $bi) | ($c & ($ai ^ $bi))}]
+        set S($k,$i) $s; set C($k,$i) $co
+        set c $co
+    }
+    for {set i 0} {$i + 1 < $bits} {incr i} {
+        set cn [expr {"x1.c$C($k,$i)_[expr {$i + 1}]"}]
+        set sn "sum$S($k,[expr {$i + 1}])_[expr {$i + 1}]"
+        set td [expr {$t0 + $t_down}]
+        lappend meas "meas tran tc_${k}_$i WHEN v($cn)=[expr {$V/2}] FALL=1 TD=${td}n"
+        lappend meas "meas tran ts_${k}_$i WHEN v($sn)=[expr {$V/2}] FALL=1 TD=${td}n"
+    }
+    # the code's latency (operands valid -> done rises; operands dropped -> done falls) and its
+    # energy (the supply over the whole code)
+    lappend meas "meas tran dr_$k WHEN v(done)=[expr {$V/2}] RISE=1 TD=[expr {$t0 + $t_up}]n"
+    lappend meas "meas tran df_$k WHEN v(done)=[expr {$V/2}] FALL=1 TD=[expr {$t0 + $t_down}]n"
+    lappend meas "meas tran q_$k INTEG i(VDD) FROM=${t0}n TO=[expr {$t0 + $P}]n"
+    incr k
+}
+set tend [expr {$k * $P}]
+set sp [open $outdir/rt_$top.$corner.sp w]
+puts $sp "* relative-timing margin of $top at $corner ($model, $T C, $V V)\n.options klu\n[spice_lib $model]\n.temp $T\n.include $net"
+puts $sp "VDD vdd 0 DC $V"
+set conn {}
+foreach p $ports {
+    switch -glob -- $p {
+        VPWR - VPB { lappend conn vdd }
+        VGND - VNB { lappend conn 0 }
+        default { lappend conn [string tolower $p] }
+    }
+}
+puts $sp "X1 [join $conn] $top"
+foreach p $ports {
+    if {[regexp {^(a[01]_|b[01]_|cin)} $p]} {
+        set pts "0 0"
+        foreach e $pw($p) {
+            lassign $e u d
+            append pts " ${u}n 0 [expr {$u + $tr}]n $V ${d}n $V [expr {$d + $tr}]n 0"
+        }
+        puts $sp "V_$p [string tolower $p] 0 PWL($pts)"
+    } elseif {[regexp {^(sum|cout|done)} $p]} {
+        puts $sp "C_$p [string tolower $p] 0 10f"
+    }
+}
+puts $sp ".control\noption reltol=1e-3\ntran 0.01n ${tend}n 0 0.02n"
+puts $sp "meas tran ileak FIND i(VDD) AT=0.5n"
+foreach m $meas { puts $sp $m }
+puts $sp "quit\n.endc\n.end"
+close $sp
+catch {exec ngspice -b $outdir/rt_$top.$corner.sp > $outdir/rt_$top.$corner.log 2>@1}
+set fh [open $outdir/rt_$top.$corner.log]; set log [read $fh]; close $fh
+array set M {}
+foreach l [split $log \n] { if {[regexp {^(\w+)\s*=\s*([-+0-9.eE]+)} $l -> key val]} { set M($key) $val } }
+set worst ""; set wk ""; set wi ""
+set k 0
+foreach code $codes {
+    lassign $code a b cin
+    for {set i 0} {$i + 1 < $bits} {incr i} {
+        if {![info exists M(tc_${k}_$i)] || ![info exists M(ts_${k}_$i)]} {
+            puts "RTM $top $corner a=$a,b=$b,cin=$cin $i no crossing (see $outdir/rt_$top.$corner.log)"
+            set worst -1e9; set wk "a=$a,b=$b,cin=$cin"; set wi $i; continue
+        }
+        set td [expr {($k * $P + $t_down) * 1e-9}]
+        set tc [expr {($M(tc_${k}_$i) - $td) * 1e12}]; set ts [expr {($M(ts_${k}_$i) - $td) * 1e12}]
+        set mg [expr {$ts - $tc}]
+        puts [format "RTM %s %s a=%d,b=%d,cin=%d %d %.1f %.1f %.1f" $top $corner $a $b $cin $i $tc $ts $mg]
+        if {$worst eq "" || $mg < $worst} { set worst $mg; set wk "a=$a,b=$b,cin=$cin"; set wi $i }
+    }
+    incr k
+}
+set k 0
+foreach code $codes {
+    lassign $code a b cin
+    set t0 [expr {$k * $P}]
+    set dr [expr {[info exists M(dr_$k)] ? ($M(dr_$k) - ($t0 + $t_up) * 1e-9) * 1e12 : -1}]
+    set df [expr {[info exists M(df_$k)] ? ($M(df_$k) - ($t0 + $t_down) * 1e-9) * 1e12 : -1}]
+    set e [expr {[info exists M(q_$k)] ? -$M(q_$k) * $V * 1e12 : -1}]
+    puts [format "RTLAT %s %s a=%d,b=%d,cin=%d done_rise_ps %.1f done_fall_ps %.1f energy_pJ %.3f" $top $corner $a $b $cin $dr $df $e]
+    incr k
+}
+if {[info exists M(ileak)]} { puts [format "RTLEAK %s %s spacer_nW %.2f" $top $corner [expr {abs($M(ileak)) * $V * 1e9}]] }
+puts [format "RTMIN %s %s %.1f %s %s" $top $corner $worst $wk $wi]

@@ -1,0 +1,110 @@
+# tclsh gen/run.tcl gen/rca.tcl <bits> <out.v> <out.sdc>
+# The shuttle macro's gate-level netlist: a relative-timed ripple-carry adder of <bits> bits
+# (module rca<bits>) after the reference paper, section III. Per bit i: an ENC14 turning the
+# dual-rail operands (a0_i a1_i, b0_i b1_i) into the 1-of-4 code E, and an EOFA adding E to the
+# carry of bit i-1 (bit 0: cin0 cin1). Completion: a CD2 per two dual-rail outputs (the SUM pairs,
+# then the COUT pair; an odd one left over through an OR2 of its rails), joined by a tree of C3 and
+# C2 into done (high when every output is valid, low when every output is spacer).
+# The constraints express the relative-timing assumption (the early reset of bit i+1's sum must
+# come after bit i's carry has reset): every carry net between two stages gets a set_max_delay,
+# so the placer keeps the stages side by side and the carry wires short.
+set bits [lindex $argv 0]
+set outv [lindex $argv 1]
+set outs [lindex $argv 2]
+if {![string is integer -strict $bits] || $bits < 1 || $bits > 64} {
+    puts stderr "ERROR: BITS='$bits': give a whole number of bits from 1 to 64 (make macro BITS=4)"; exit 1
+}
+set lib ovtac_hv
+set m rca$bits
+set ports {}
+for {set i 0} {$i < $bits} {incr i} { lappend ports a0_$i a1_$i b0_$i b1_$i }
+lappend ports cin0 cin1
+for {set i 0} {$i < $bits} {incr i} { lappend ports sum0_$i sum1_$i }
+lappend ports cout0 cout1 done
+set v {}
+lappend v "// $m: relative-timed ripple-carry adder of $bits bits, ovtac_hv (written by gen/rca.tcl; do not edit)"
+lappend v "// dual-rail: rail 1 high = logic 1, both rails low = spacer; done = completion of every output"
+lappend v "module $m ([join $ports {, }]);"
+set ins {}; for {set i 0} {$i < $bits} {incr i} { lappend ins a0_$i a1_$i b0_$i b1_$i }
+lappend v "  input [join [concat $ins cin0 cin1] {, }];"
+set os {}; for {set i 0} {$i < $bits} {incr i} { lappend os sum0_$i sum1_$i }
+lappend v "  output [join [concat $os cout0 cout1 done] {, }];"
+# carries: c0_i c1_i into bit i (bit 0: the ports), out of the last bit: the ports
+proc cin {r i} { return [expr {$i == 0 ? "cin$r" : "c${r}_$i"}] }
+proc cout {r i bits} { return [expr {$i == $bits - 1 ? "cout$r" : "c${r}_[expr {$i + 1}]"}] }
+for {set i 0} {$i < $bits} {incr i} {
+    lappend v "  wire e0_$i, e1_$i, e2_$i, e3_$i;"
+}
+for {set i 1} {$i < $bits} {incr i} { lappend v "  wire c0_$i, c1_$i;" }
+for {set i 0} {$i < $bits} {incr i} {
+    lappend v "  ${lib}__enc14_1 u_enc_$i (.A0(a0_$i), .A1(a1_$i), .B0(b0_$i), .B1(b1_$i), .E0(e0_$i), .E1(e1_$i), .E2(e2_$i), .E3(e3_$i));"
+    lappend v "  ${lib}__eofa_1  u_fa_$i (.E0(e0_$i), .E1(e1_$i), .E2(e2_$i), .E3(e3_$i), .CIN0([cin 0 $i]), .CIN1([cin 1 $i]),"
+    lappend v "                   .SUM0(sum0_$i), .SUM1(sum1_$i), .COUT0([cout 0 $i $bits]), .COUT1([cout 1 $i $bits]));"
+}
+# completion: the dual-rail outputs in pairs
+set pairs {}
+for {set i 0} {$i < $bits} {incr i} { lappend pairs [list sum0_$i sum1_$i] }
+lappend pairs {cout0 cout1}
+set sig {}; set k 0
+set dw {}
+for {set j 0} {$j + 1 < [llength $pairs]} {incr j 2} {
+    lassign [lindex $pairs $j] p0 p1; lassign [lindex $pairs [expr {$j + 1}]] q0 q1
+    lappend dw d$k
+    lappend v "  ${lib}__cd2_1 u_cd_$k (.A0($p0), .A1($p1), .B0($q0), .B1($q1), .Q(d$k));"
+    lappend sig d$k; incr k
+}
+if {[llength $pairs] % 2} {
+    lassign [lindex $pairs end] p0 p1
+    lappend dw d$k
+    lappend v "  ${lib}__or2_1 u_cd_$k (.A($p0), .B($p1), .X(d$k));"
+    lappend sig d$k; incr k
+}
+# the C-element tree: threes (C3), a last two (C2)
+set t 0
+while {[llength $sig] > 1} {
+    set nx {}
+    set n [llength $sig]
+    set top [expr {$n <= 3}]
+    for {set j 0} {$j < $n} {} {
+        set left [expr {$n - $j}]
+        set take [expr {$left >= 3 && $left != 4 ? 3 : ($left >= 2 ? 2 : 1)}]
+        set grp [lrange $sig $j [expr {$j + $take - 1}]]
+        incr j $take
+        if {$take == 1} { lappend nx [lindex $grp 0]; continue }
+        set o [expr {$top ? "done" : "t$t"}]
+        if {!$top} { lappend dw t$t }
+        if {$take == 3} {
+            lassign $grp x y z
+            lappend v "  ${lib}__c3_1 u_ct_$t (.A($x), .B($y), .C($z), .Q($o));"
+        } else {
+            lassign $grp x y
+            lappend v "  ${lib}__c2_1 u_ct_$t (.A($x), .B($y), .Q($o));"
+        }
+        lappend nx $o; incr t
+    }
+    set sig $nx
+}
+if {[lindex $sig 0] ne "done"} { lappend v "  ${lib}__buf_2 u_done (.A([lindex $sig 0]), .X(done));" }
+set i [lsearch -glob $v "  wire e0_0*"]
+set v [linsert $v $i "  wire [join $dw {, }];"]
+lappend v "endmodule"
+# constraints
+set s {}
+lappend s "# $m: written by gen/rca.tcl. A self-timed block has no clock: a virtual clock of 10 ns bounds"
+lappend s "# every port-to-port path. The relative-timing assumption (bit i's carry resets before bit i+1's"
+lappend s "# sum does) as set_max_delay on every carry net between two stages: pin to pin, 0.1 ns"
+lappend s "create_clock -name vclk -period 10"
+lappend s "set_input_delay 0 -clock vclk \[all_inputs\]"
+lappend s "set_output_delay 0 -clock vclk \[all_outputs\]"
+lappend s "set_load 0.01 \[all_outputs\]"
+lappend s "set_input_transition 0.2 \[all_inputs\]"
+for {set i 0} {$i + 1 < $bits} {incr i} {
+    foreach r {0 1} {
+        lappend s "set_max_delay 0.1 -from \[get_pins u_fa_$i/COUT$r\] -to \[get_pins u_fa_[expr {$i + 1}]/CIN$r\]"
+    }
+}
+foreach {f txt} [list $outv [join $v \n] $outs [join $s \n]] {
+    file mkdir [file dirname $f]
+    set fh [open $f.tmp w]; puts $fh $txt; close $fh
+    file rename -force $f.tmp $f
+}

@@ -28,6 +28,8 @@ Also: `make cell CELL=ovtac_hv__inv_2` builds one cell; `make lib` copies the re
 (`lib/ovtac_hv.lef .cdl .v`, `lib/ovtac_hv_tech.tlef`, `docs/template.md`, this README's tables) over the committed ones;
 `make block VERILOG=<netlist.v> TOP=<module> [SDC=<file>]` places and routes your gate-level
 netlist with the library and checks the result (see "Blocks" below).
+`make macro [BITS=4]` builds the shuttle macro, the relative-timed ripple-carry adder `rca<BITS>`
+(`BITS=8` the same way; see "The shuttle macro" below and `docs/bringup.md`).
 `.ci/run` runs `make test`. `make test` rebuilds everything from source (it starts from an
 empty `build/`, whose first stage is `make`), so it does not depend on a previous `make`. Measured
 on this machine kind (8 cores) on the code of commits 3403818 / 09622a5 (the latter changes only
@@ -58,7 +60,7 @@ time are printed.
 | `char/` | `corners.tcl` (corners, slews, loads), `cellchar.tcl` (ngspice bench, one process per cell and corner), `liberty.tcl`, `datasheet.tcl`, `c2perf.tcl`, `drive.tcl` |
 | `docs/datasheets/` | one generated page per logic cell |
 | `platform/ovtac_hv/` | the OpenROAD platform: `config.mk` (files, site, tap/fill/tie cells, layers), `make_tracks.tcl`, `tapcell.tcl`, `pdn.tcl`, `setRC.tcl` — numbers read from `tech/` |
-| `blocks/` | `flow.tcl` (OpenROAD), `merge.tcl` (Magic: merged GDS, drc(full), extraction), `sta.tcl`, `block.sh` (`make block`); `allcells/` the proof block (Verilog, SDC, committed `report.txt`) |
+| `blocks/` | `flow.tcl` (OpenROAD), `merge.tcl` (Magic: merged GDS, drc(full), extraction), `sta.tcl`, `block.sh` (`make block`); `allcells/` the proof block (Verilog, SDC, committed `report.txt`); `eofa_cmp/` the adder cell against its Release 1 composition; `macro_rt.tcl`, `macro_views.tcl`, `macro_model.tcl` (the macro's R+C extraction, LEF abstract, timing models) |
 | `tests/` | `run.sh` (the runner), `lvs.sh`, `tie.sh`, `pin_check.py` (LEF vs GDS), `damage/` (one file per damage case), `cases/` (bad netlists for `make block`) |
 | `build/` | everything generated (git-ignored): `build/gds/<cell>.gds`, `build/mag`, `build/lef`, reports |
 
@@ -511,6 +513,52 @@ in the 2-core CI run). `make test` also routes
 `tests/cases/allcells_x6.v` (six copies, 180 instances, 4982 µm² core): 0 violations, the four DRC runs
 and LVS clean; and a 4-bit adder synthesized from RTL by Yosys/ABC onto the tt Liberty
 (`tests/cases/add4.v`, bus ports, tie cells) goes through `make block` clean as well.
+
+## The shuttle macro (`make macro`)
+
+`make macro BITS=4` (or `BITS=8`) writes `rca<BITS>` from `gen/rca.tcl`: per bit an enc14_1 and an
+eofa_1 (the carry rippling from bit to bit), a cd2_1 per two dual-rail outputs (the sum pairs, then
+the carry-out pair; an odd one through an or2_1) and a C3/C2 tree into `done`. Ports: `a0_<i> a1_<i>
+b0_<i> b1_<i>`, `cin0 cin1`, `sum0_<i> sum1_<i>`, `cout0 cout1`, `done`. Its constraints put the
+relative-timing assumption on every carry net between two stages (`set_max_delay 0.1` pin to pin;
+OpenSTA warns STA-1551/1554 that an internal pin is not a port, and applies it). `blocks/block.sh`
+places and routes it at 60 % (`MACRO_UTIL`: eofa_1 fills nearly a whole segment between two tap
+columns, and at 70 % the detailed placer found no free one) and runs every block check (Magic
+`drc(full)`, the kit deck, `sky130A.lydrc`, `hv_rules`, LVS, STA with OpenRCX SPEF at tt and ss).
+Then `build/macro/` receives the LEF abstract (`write_abstract_lef`), Liberty timing models at tt
+and ss (OpenSTA `write_timing_model`), the routed Verilog, the GDS and a one-page datasheet
+(`gen/rca_datasheet.tcl`). `blocks/macro_rt.tcl` flattens the routed macro and extracts it with
+parasitic R and C (Magic `extresist`, net names from the DEF), and `char/rt_margin.tcl` drives codes
+through it in ngspice at tt and ss: per code the carry-in rises, then the operands; when every
+output is valid the operands drop at once while the carry-in stays valid (the paper's early reset,
+Fig. 2b), and for every stage i the margin t(SUM(i+1)↓) − t(COUT(i)↓) is measured at 50 %; it also
+gives each code's latency (`done` rising after the operands, falling after they drop), its energy
+and the leakage at spacer. `make test` builds both macros with every check, runs 300 random codes
+with 4-phase handshakes through each routed netlist in Icarus (`tests/rca_random.tcl`) and measures
+the margins (rca8 on its worst code, the carry propagating through every bit with carry-in 0).
+
+Measured by `make macro BITS=4` and `BITS=8 RT_CODES="0 255 0"` on this commit (figures from
+ngspice on the R+C extraction, 0.1 ns input ramps, 10 fF on every output):
+
+| | rca4 | rca8 |
+|---|---|---|
+| size (LEF abstract) | 48.00 × 48.84 µm | 64.32 × 65.12 µm |
+| checks | 0 routing violations, DRC 0/0/0/0, LVS match | the same |
+| `done` ↑ after the operands, worst code (carry through every bit), tt / ss | 4.30 / 6.27 ns | 7.22 / 10.51 ns |
+| `done` ↓ after the operands drop, tt / ss | 2.90–3.08 / 4.20–4.43 ns | 3.63 / 5.24 ns |
+| energy per operation (valid and return to zero), tt / ss | 10.1–11.0 / 8.3–9.1 pJ | 22.8 / 18.9 pJ |
+| leakage at spacer, tt / ss | 2.33 / 24.17 nW | — |
+| worst relative-timing margin, tt / ss | −45.3 / −42.0 ps | −117.7 / −144.9 ps |
+| the paper's figures (32/28 nm, comparison only) | 0.238 ns direct sum reset, 0.301 ns through the carry, −0.063 ns margin | |
+
+The relative-timing assumption does not hold at eofa_1's carry drive (X1), the only one the library
+has: the carry-out falls through eofa_1's slow E→COUT path (E1/E2 → NOR2 → int2 → carry core,
+1.02× the Release 1 composition's) into the next bit's 20 fF CIN over a routed wire, while the next
+sum resets straight from its own operands. The sweep over X1, X2, X4 is not possible yet: an eofa
+with stronger carry drivers needs more than the 60 sites between two tap columns. `docs/unmet.md`
+lists the margins and the fixes (a faster carry-out, a later sum reset, or completion over the
+internal carries); `docs/bringup.md` tells the tester what it means (nothing, if the next code
+waits 1 ns after `done` falls).
 
 ## Characterization and Liberty
 
