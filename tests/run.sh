@@ -300,8 +300,8 @@ for bits in 4 8; do
   r=$(tclsh tests/rca_random.tcl $bits $v.routed.v $T/rca 300 $SEED | head -1)
   [[ "$r" == "RCA $m PASS "* ]] && rec macro_random $m PASS "${r#RCA $m PASS }" || rec macro_random $m FAIL "${r:-no result}"
   for k in tt_025C_3v30 ss_125C_3v00; do
-    l=$(grep "^RTMIN $k " ${v}_rt.txt 2>/dev/null)
-    [ -n "$l" ] && rec macro_rt_run "$m ${k%%_*}" PASS "ngspice on the R+C extraction: worst margin $(echo $l | awk '{print $3 " ps (" $4 ", stage " $5 ")"}')" \
+    l=$(grep "^RTMIN ${m}_flat $k " ${v}_rt.txt 2>/dev/null)
+    [ -n "$l" ] && rec macro_rt_run "$m ${k%%_*}" PASS "ngspice on the R+C extraction: worst margin $(echo $l | awk '{print $4 " ps (" $5 ", stage " $6 ")"}')" \
       || rec macro_rt_run "$m ${k%%_*}" FAIL "no margin measured (see $T/log/macro_$m.log)"
   done
 done

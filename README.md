@@ -314,7 +314,13 @@ Library: a three-row abutment array (Magic and the three KLayout runs), tie cell
 Liberty, OpenROAD reading the LEFs, committed views equal to regenerated ones, the R+C extraction
 repeatable under another environment and path (`tests/rep_check.sh`), bad input.
 Block: the allcells block (routing violations, utilisation, tap spacing, the four DRC runs on the merged
-GDS, LVS, STA with SPEF at tt and ss, wall time).
+GDS, LVS, STA with OpenRCX SPEF at tt and ss, wall time).
+Figures: the C-element's (`char/c2perf.tcl`), enc14_1's area, eofa_1's delays against its Release 1
+composition (`blocks/eofa_cmp/run.sh`: both routed, OpenSTA) and the macro's relative-timing
+margins, each against its target: a figure that misses must have its row in `docs/unmet.md`, and a
+row whose figure meets must leave it (`tests/unmet_check.sh`).
+Macro: `make macro` for rca4 and rca8 (routing, the four DRC runs, LVS, STA, the views), 300 random
+4-phase codes through each routed netlist in Icarus, the relative-timing margins in ngspice.
 Cells drawn but not yet in the library's views (`gen/cells.sh pending`; none at present) get
 Magic `drc(full)`, the kit deck, `sky130A.lydrc` and `hv_rules` between taps and LVS against their
 own CDL (`build/pending/ovtac_hv_pending.cdl`, from `topologies/`). The adder cells (eofa_1) also
