@@ -27,7 +27,10 @@ if grep -q "has no elements and/or nodes" "$rep"; then
     echo "LVS $cell: device-less cell: pin lists differ or devices present"; exit 1
 fi
 if ! grep -q "Circuits match uniquely" "$rep"; then
-    echo "LVS $cell: $(grep -m1 'Final result' "$rep" | sed 's/Final result: *//') $(grep -m2 'no matching pin\|Mismatch' "$rep" | tr -s ' ' | tr '\n' ' ')"
+    # (netgen may resolve a symmetric cell's devices by property value, then fail the pins: name
+    # the property errors too)
+    pe=""; grep -q "had property errors" "$rep" && pe="; property errors: $(grep -m1 -A1 'had property errors' "$rep" | tail -1 | tr -s ' ')"
+    echo "LVS $cell: $(grep -m1 'Final result' "$rep" | sed 's/Final result: *//') $(grep -m2 'no matching pin\|Mismatch' "$rep" | tr -s ' ' | tr '\n' ' ')$pe"
     exit 1
 fi
 if grep -q "Property errors were found" "$rep"; then

@@ -32,21 +32,21 @@ netlist with the library and checks the result (see "Blocks" below).
 (`BITS=8` the same way; see "The shuttle macro" below and `docs/bringup.md`).
 `.ci/run` runs `make test`. `make test` rebuilds everything from source (it starts from an
 empty `build/`, whose first stage is `make`), so it does not depend on a previous `make`. Measured
-on this machine kind (8 cores) on the code of commits 3403818 / 09622a5 (the latter changes only
-eofa_1's routing), two runs at once, each on its own cores:
+on this machine kind (8 cores), two runs at once, each on its own cores, each a fresh clone:
 
-| | 2 cores: fresh clone of 3403818, `CI=true taskset -c 0,1 bash .ci/run` | 6 cores: fresh clone of 09622a5, `taskset -c 2-7 make test` |
+| | 2 cores: commit 0ce12ea, `CI=true taskset -c 0,1 bash .ci/run` | 6 cores: commit 54ce5a6, `taskset -c 2-7 make test` |
 |---|---|---|
-| `make` (27 cells, every view, 22 cells characterized on their R+C extraction at three corners, 7 × 7; eofa_1 built) | 1819 s | 722 s |
-| `make test` in all | 2705 s (45 min 5 s): 417 passed, 0 failed | 1582 s (26 min 22 s): 417 passed, 0 failed |
+| `make` (28 cells, every view, 23 cells characterized on their R+C extraction at three corners) | 1001 s | 360 s |
+| `make test` in all | 1838 s (30 min 38 s): 448 passed, 4 failed | 1038 s (17 min 18 s): 451 passed, 1 failed |
 
-The 2-core run shared the machine with the 6-core one for its first 26 minutes, so its build stage
-is slower than alone would be (the 2-core run of commit 2f56130, 26 cells, with nothing else
-running took 1228 s for `make` and 2135 s in all). The largest
-other stages on 2 cores: the Liberty checks (OpenSTA, seeded and 150 random re-simulations) 278 s,
-the blocks (allcells, allcells_x6, the Yosys add4) 264 s, per-cell DRC/LVS with eofa_1's function
-bench 116 s, the damage cases 64 s, the ORFS run 54 s. A table of checks × cells and each stage's wall
-time are printed.
+The 2-core run's four failures were the macro's margin-run checks reading the margin lines under an
+old name (fixed in 54ce5a6, which changes only that check and this README); the 6-core run's one was
+the `cdl_w` damage case on enc14_1, whose LVS report named the failed pin matching but not the
+property errors netgen had found (fixed after it: `tests/lvs.sh` names both). The largest stages on
+2 cores after `make`: the Liberty checks (OpenSTA, seeded and 150 random re-simulations) 243 s,
+the blocks (allcells, allcells_x6, the Yosys add4, eofa_1 against its composition) 179 s, the macros
+(rca4, rca8: P&R, checks, margins, Icarus) 147 s, per-cell DRC/LVS with eofa_1's function bench
+80 s. A table of checks × cells and each stage's wall time are printed.
 
 ## Where things are
 
