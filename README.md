@@ -32,21 +32,19 @@ netlist with the library and checks the result (see "Blocks" below).
 (`BITS=8` the same way; see "The shuttle macro" below and `docs/bringup.md`).
 `.ci/run` runs `make test`. `make test` rebuilds everything from source (it starts from an
 empty `build/`, whose first stage is `make`), so it does not depend on a previous `make`. Measured
-on this machine kind (8 cores), two runs at once, each on its own cores, each a fresh clone:
+on this machine kind (8 cores), two runs at once of commit a5d90f0 (the commit after it changes
+only this table), each a fresh clone on its own cores:
 
-| | 2 cores: commit 0ce12ea, `CI=true taskset -c 0,1 bash .ci/run` | 6 cores: commit 54ce5a6, `taskset -c 2-7 make test` |
+| | 2 cores: `CI=true taskset -c 0,1 bash .ci/run` | 6 cores: `taskset -c 2-7 make test` |
 |---|---|---|
-| `make` (28 cells, every view, 23 cells characterized on their R+C extraction at three corners) | 1001 s | 360 s |
-| `make test` in all | 1838 s (30 min 38 s): 448 passed, 4 failed | 1038 s (17 min 18 s): 451 passed, 1 failed |
+| `make` (28 cells, every view, 23 cells characterized on their R+C extraction at three corners) | 967 s | 410 s |
+| `make test` in all | 1830 s (30 min 30 s): 452 passed, 0 failed | 1245 s (20 min 45 s): 452 passed, 0 failed |
 
-The 2-core run's four failures were the macro's margin-run checks reading the margin lines under an
-old name (fixed in 54ce5a6, which changes only that check and this README); the 6-core run's one was
-the `cdl_w` damage case on enc14_1, whose LVS report named the failed pin matching but not the
-property errors netgen had found (fixed after it: `tests/lvs.sh` names both). The largest stages on
-2 cores after `make`: the Liberty checks (OpenSTA, seeded and 150 random re-simulations) 243 s,
-the blocks (allcells, allcells_x6, the Yosys add4, eofa_1 against its composition) 179 s, the macros
-(rca4, rca8: P&R, checks, margins, Icarus) 147 s, per-cell DRC/LVS with eofa_1's function bench
-80 s. A table of checks × cells and each stage's wall time are printed.
+The largest stages on
+2 cores after `make`: the Liberty checks (OpenSTA, seeded and 150 random re-simulations) 209 s,
+the macros (rca4, rca8: P&R, checks, margins, Icarus) 192 s, the blocks (allcells, allcells_x6, the
+Yosys add4) 187 s, per-cell DRC/LVS with eofa_1's function bench 70 s; eofa_1 against its
+composition runs with the C-element figures (43 s with the drive ratios). A table of checks × cells and each stage's wall time are printed.
 
 ## Where things are
 
