@@ -331,6 +331,10 @@ for bad in unknown_cell:bad_cell:nand9_1 missing_pin:bad_pin:"input pin B of ins
     rec bad_input "block $f" PASS "$(echo "$out" | grep -m1 ERROR | cut -c1-110)"
   else rec bad_input "block $f" FAIL "rc=$rc: $(echo "$out" | tail -3 | tr '\n' ' ')"; fi
 done
+out=$(make -s macro BITS=0 2>&1); rc=$?
+if [ $rc != 0 ] && [ "$(echo "$out" | grep -c '^ERROR')" = 1 ] && echo "$out" | grep -q "^ERROR: .*BITS='0'" && [ ! -e $B/macro/rca0.v ] && [ ! -e $B/blocks/rca0 ]; then
+  rec bad_input "macro BITS=0" PASS "$(echo "$out" | grep -m1 ERROR | cut -c1-110)"
+else rec bad_input "macro BITS=0" FAIL "rc=$rc: $(echo "$out" | tail -3 | tr '\n' ' ')"; fi
 stage "bad input"
 
 # ---- damage: each must be caught by its check, for the right reason

@@ -4,21 +4,12 @@
 # a row whose figure meets its target must leave it. One line "<key>|PASS|FAIL|<why>" per figure.
 # (a file given as "-" skips its figures)
 U=$1; P=$2; L=${3:-build/lef}; D=$4; RT=$5
-fig() {  # <key> <measured> <target> <unit>
-  local row; row=$(grep -F "| $1 |" "$U")
-  if awk -v m=$2 -v t=$3 'BEGIN{exit !(m <= t)}'; then
-    [ -z "$row" ] && echo "$1|PASS|$2 $4 meets <= $3 $4" || echo "$1|FAIL|$2 $4 meets <= $3 $4 but is still listed in $U: remove the row"
+fig() {  # <key> <measured> <target> <unit> [<op>]: the figure meets its target when measured <op> target
+  local row op=${5:-<=}; row=$(grep -F "| $1 |" "$U")
+  if awk -v m=$2 -v t=$3 -v op="$op" 'BEGIN{exit !(op == ">" ? m > t : m <= t)}'; then
+    [ -z "$row" ] && echo "$1|PASS|$2 $4 meets $op $3 $4" || echo "$1|FAIL|$2 $4 meets $op $3 $4 but is still listed in $U: remove the row"
   else
-    [ -n "$row" ] && echo "$1|PASS|$2 $4 misses <= $3 $4, listed in $U" || echo "$1|FAIL|$2 $4 misses <= $3 $4 and is not in $U: add the row"
-  fi
-}
-# a figure that must exceed its target (a margin)
-figmin() {  # <key> <measured> <target> <unit>
-  local row; row=$(grep -F "| $1 |" "$U")
-  if awk -v m=$2 -v t=$3 'BEGIN{exit !(m > t)}'; then
-    [ -z "$row" ] && echo "$1|PASS|$2 $4 meets > $3 $4" || echo "$1|FAIL|$2 $4 meets > $3 $4 but is still listed in $U: remove the row"
-  else
-    [ -n "$row" ] && echo "$1|PASS|$2 $4 misses > $3 $4, listed in $U" || echo "$1|FAIL|$2 $4 misses > $3 $4 and is not in $U: add the row"
+    [ -n "$row" ] && echo "$1|PASS|$2 $4 misses $op $3 $4, listed in $U" || echo "$1|FAIL|$2 $4 misses $op $3 $4 and is not in $U: add the row"
   fi
 }
 if [ "$P" != "-" ]; then
@@ -56,7 +47,7 @@ if [ -n "$RT" ] && [ "$RT" != "-" ]; then
     for k in tt_025C_3v30 ss_125C_3v00; do
       v=$(awk -v t=${m}_flat -v k=$k '$1=="RTMIN" && $2==t && $3==k {print $4; exit}' "$RT" 2>/dev/null)
       if [ -z "$v" ]; then echo "$m relative-timing margin ${k%%_*}|FAIL|no RTMIN for $m at $k in $RT"
-      else figmin "$m relative-timing margin ${k%%_*}" $v 0 ps; fi
+      else fig "$m relative-timing margin ${k%%_*}" $v 0 ps ">"; fi
     done
   done
 fi
