@@ -32,19 +32,19 @@ netlist with the library and checks the result (see "Blocks" below).
 (`BITS=8` the same way; see "The shuttle macro" below and `docs/bringup.md`).
 `.ci/run` runs `make test`. `make test` rebuilds everything from source (it starts from an
 empty `build/`, whose first stage is `make`), so it does not depend on a previous `make`. Measured
-on this machine kind (8 cores), two runs at once of commit a5d90f0 (the commit after it changes
-only this table), each a fresh clone on its own cores:
+on this machine kind (8 cores), two runs at once of commit 25004c7 (the commit after it changes
+only this table), each a fresh clone on its own cores, seed 1797460875:
 
 | | 2 cores: `CI=true taskset -c 0,1 bash .ci/run` | 6 cores: `taskset -c 2-7 make test` |
 |---|---|---|
-| `make` (28 cells, every view, 23 cells characterized on their R+C extraction at three corners) | 967 s | 410 s |
-| `make test` in all | 1830 s (30 min 30 s): 452 passed, 0 failed | 1245 s (20 min 45 s): 452 passed, 0 failed |
+| `make` (28 cells, every view, 23 cells characterized on their R+C extraction at three corners) | 1049 s | 492 s |
+| `make test` in all | 1891 s (31 min 31 s): 453 passed, 0 failed | 1191 s (19 min 51 s): 453 passed, 0 failed |
 
 The largest stages on
-2 cores after `make`: the Liberty checks (OpenSTA, seeded and 150 random re-simulations) 209 s,
-the macros (rca4, rca8: P&R, checks, margins, Icarus) 192 s, the blocks (allcells, allcells_x6, the
-Yosys add4) 187 s, per-cell DRC/LVS with eofa_1's function bench 70 s; eofa_1 against its
-composition runs with the C-element figures (43 s with the drive ratios). A table of checks × cells and each stage's wall time are printed.
+2 cores after `make`: the Liberty checks (OpenSTA, seeded and 150 random re-simulations) 214 s,
+the macros (rca4, rca8: P&R, checks, margins, Icarus) 197 s, the blocks (allcells, allcells_x6, the
+Yosys add4) 180 s, per-cell DRC/LVS with eofa_1's function bench 71 s; eofa_1 against its
+composition runs with the C-element figures (31 s with the drive ratios). A table of checks × cells and each stage's wall time are printed.
 
 ## Where things are
 
