@@ -19,8 +19,9 @@ Nothing beside the clone is needed: the kit's published hvl figures the README, 
 `make compare` print are a committed fixture (`tests/fixtures/hvl_reference.csv`, source named in
 `tests/fixtures/README.md`). The kit's hvl GDS (the XOR check, `make compare`) is taken from
 `$PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hvl/gds` when the PDK has it, else from
-`$SHARED/reference/hvl/gds` (`SHARED` defaults to `../shared`); where neither exists `make test`
-fails on one line saying where it looked (the XOR against `sky130_fd_sc_hd` always runs). A Tcl
+`$SHARED/reference/hvl/gds` (`SHARED` defaults to `../shared`); where neither exists (a lone clone
+on a PDK without hvl) the XOR runs against `sky130_fd_sc_hd` alone, which it always does, and the
+`xor_kit` line says where it looked; the `xor_rename` damage case then renames an hd cell. A Tcl
 error in any view writer is one `ERROR:` line naming the script (`gen/run.tcl`); every view is
 written to a temporary name and renamed.
 
@@ -345,7 +346,7 @@ the named check fails with a message naming the rule, net, pin or arc:
 | `eofa_cin_swap` | EOFA rebuilt with CIN0 ↔ CIN1 | LVS and the adder's function bench (`tests/eofa.tcl`) |
 | `lef_pin` | one pin rectangle of the library LEF moved by one li1 pitch | LEF-vs-GDS pin check (`tests/pin_check.py`), naming cell and pin |
 | `liberty_delay` | one Liberty table value halved | re-simulation of that arc, naming it |
-| `xor_rename` | a kit hvl cell renamed into the library | XOR against the kit cells |
+| `xor_rename` | a kit hvl cell (an hd cell where no hvl GDS is at hand) renamed into the library | XOR against the kit cells |
 | `cdl_w` | one CDL device with a wrong W | LVS property error |
 | `block_lvs` | one input of one instance of the routed allcells netlist moved to another net | block LVS |
 | `block_drc` | a met1 square 0.07 µm from a rail in the merged allcells GDS | kit KLayout deck, `m1.2` |
