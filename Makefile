@@ -121,10 +121,9 @@ macro: tools $(foreach c,$(CELLS),$(B)/gds/$(c).gds)
 	@CORE_UTILIZATION=$(MACRO_UTIL) bash blocks/block.sh $(MB)/rca$(BITS).v rca$(BITS) $(MB)/rca$(BITS).sdc
 	@OV_ODB=$(B)/blocks/rca$(BITS)/rca$(BITS).odb OV_LEF=$(MB)/rca$(BITS).lef openroad -exit -no_init blocks/macro_views.tcl > $(MB)/rca$(BITS).views.log 2>&1 \
 	  || { tail -3 $(MB)/rca$(BITS).views.log; echo "ERROR: LEF abstract of rca$(BITS) failed (see $(MB)/rca$(BITS).views.log)"; exit 1; }
-	@for k in $(CORNERS); do spef=$(B)/blocks/rca$(BITS)/rca$(BITS).spef; [ $$k = ss_125C_3v00 ] && spef=$(B)/blocks/rca$(BITS)/rca$(BITS).max.spef; \
-	  [ $$k = ff_n40C_3v60 ] && continue; \
+	@for k in tt_025C_3v30 ss_125C_3v00; do \
 	  OV_LIB=lib/$(LIB)__$$k.lib OV_TOP=rca$(BITS) OV_NETLIST=$(B)/blocks/rca$(BITS)/rca$(BITS).pwr.v OV_SDC=$(MB)/rca$(BITS).sdc \
-	  OV_SPEF=$$spef OV_OUT=$(MB)/rca$(BITS)__$$k.lib OV_CORNER=$$k sta -exit -no_init blocks/macro_model.tcl > $(MB)/rca$(BITS)_$$k.model.log 2>&1 \
+	  OV_SPEF=$$(bash blocks/spef.sh $(B)/blocks/rca$(BITS) rca$(BITS) $$k) OV_OUT=$(MB)/rca$(BITS)__$$k.lib OV_CORNER=$$k sta -exit -no_init blocks/macro_model.tcl > $(MB)/rca$(BITS)_$$k.model.log 2>&1 \
 	  || { tail -3 $(MB)/rca$(BITS)_$$k.model.log; echo "ERROR: timing model of rca$(BITS) at $$k failed"; exit 1; }; done
 	@cp $(B)/blocks/rca$(BITS)/rca$(BITS).pwr.v $(MB)/rca$(BITS).routed.v; cp $(B)/blocks/rca$(BITS)/rca$(BITS).gds $(MB)/rca$(BITS).gds
 	@mkdir -p $(MB)/rt; cd $(MB)/rt && $(MAGIC) $(abspath blocks/macro_rt.tcl) $(abspath $(B))/blocks/rca$(BITS)/rca$(BITS).def rca$(BITS) \

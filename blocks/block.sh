@@ -45,9 +45,7 @@ lvs=$(bash tests/lvs.sh $out.tmp/$top.lvs.spice $SC_CDL $top $out.tmp/lvs.rpt $o
 sta_res=""
 for lib in $LIB_FILES $LIB_FILES_SS; do
     k=$(basename $lib .lib); k=${k#*__}
-    # the SPEF of the kit's nominal RCX rules at tt, of its maximum ones at ss
-    spef=$out.tmp/$top.spef; [ $lib = $LIB_FILES_SS ] && spef=$out.tmp/$top.max.spef
-    OV_LIB=$lib OV_NETLIST=$out.tmp/$top.pwr.v OV_SPEF=$spef OV_CORNER=$k \
+    OV_LIB=$lib OV_NETLIST=$out.tmp/$top.pwr.v OV_SPEF=$(bash blocks/spef.sh $out.tmp $top $k) OV_CORNER=$k \
         sta -exit -no_init blocks/sta.tcl > $out.tmp/sta_$k.log 2>&1
     sta_res+="$(grep '^RESULT' $out.tmp/sta_$k.log || echo "RESULT corner $k failed")"$'\n'
 done

@@ -35,8 +35,7 @@ if {$pointsmode} {
 # a cell of key "table separable" (gen/cells.tcl) is simulated at 17 points of the grid only
 # (sep_fill, char/corners.tcl); OV_CHAR_FULL=1 simulates every point (char/sep_check.tcl)
 set sep [expr {!$pointsmode && [dict exists $def table] && [dict get $def table] eq "separable"
-               && ![info exists ::env(OV_CHAR_SLEWS)] && ![info exists ::env(OV_CHAR_LOADS)]}]
-if {[info exists ::env(OV_CHAR_FULL)]} { set sep 0 }
+               && ![info exists ::env(OV_CHAR_SLEWS)] && ![info exists ::env(OV_CHAR_LOADS)] && ![info exists ::env(OV_CHAR_FULL)]}]
 if {$sep} {
     set pts [lmap p $pts {
         set i [lsearch -exact $slews [lindex $p 0]]; set j [lsearch -exact $loads [lindex $p 1]]
@@ -204,8 +203,6 @@ set j 0
 for {set m 0} {$m < (1 << $n)} {incr m} {
     set vals {}
     for {set b 0} {$b < $n} {incr b} { lappend vals [expr {($m >> ($n-1-$b)) & 1}] }
-    # held states: the vector applied after all inputs low and after all inputs high; where the two
-    # histories leave different C outputs, both states are simulated
     set v [dict create]; foreach p $ins x $vals { dict set v $p $x }
     if {![ov_valid $def $v]} continue
     set hist [list {}]
@@ -328,7 +325,7 @@ foreach a $arcs {
             set tag ${k}_${i}_$jj
             set cl [lindex $loads [expr {$pointsmode ? $i : $jj}]]
             # (a separable cell's point not simulated: filled below)
-            if {$sep && [list [lindex $slews $i] $cl] ni $pts} {
+            if {$sep && ![sep_simulated $i $jj [llength $slews] [llength $loads]]} {
                 foreach q $qs { lappend row($q) "" }
                 continue
             }

@@ -278,20 +278,19 @@ for bits in 4 8; do
   codes="0 15 0 15 0 1"; [ $bits = 8 ] && codes="0 255 0"
   make -s macro BITS=$bits RT_CODES="$codes" > $T/log/macro_$m.log 2>&1; mrc=$?
   if [ -s $R ]; then
-    mb() { grep -m1 "$1" $R; }
-    if [ "$(mb '^detailed-routing violations')" = "detailed-routing violations 0" ] && [ "$(mb '^magic drc')" = "magic drc(full): 0 errors" ] \
-       && [ "$(mb '^klayout deck')" = "klayout deck: 0 errors" ] && [ "$(mb '^klayout sky130A.lydrc')" = "klayout sky130A.lydrc (FEOL): 0 markers" ] \
-       && [ "$(mb '^hv rules')" = "hv rules (tests/hv_rules.drc): 0 markers" ]; then
-      rec macro_route_drc $m PASS "$(mb '^block'); $(mb '^utilisation' | cut -d'(' -f1); 0 routing violations; DRC 0/0/0/0 (Magic, mr deck, lydrc, hv_rules)"
+    if [ "$(bl '^detailed-routing violations')" = "detailed-routing violations 0" ] && [ "$(bl '^magic drc')" = "magic drc(full): 0 errors" ] \
+       && [ "$(bl '^klayout deck')" = "klayout deck: 0 errors" ] && [ "$(bl '^klayout sky130A.lydrc')" = "klayout sky130A.lydrc (FEOL): 0 markers" ] \
+       && [ "$(bl '^hv rules')" = "hv rules (tests/hv_rules.drc): 0 markers" ]; then
+      rec macro_route_drc $m PASS "$(bl '^block'); $(bl '^utilisation' | cut -d'(' -f1); 0 routing violations; DRC 0/0/0/0 (Magic, mr deck, lydrc, hv_rules)"
     else rec macro_route_drc $m FAIL "$(grep -h 'violations\|drc\|deck\|rules' $R | tr '\n' ';')"; fi
-    [[ "$(mb '^LVS')" == *"match uniquely, no property errors"* ]] && rec macro_lvs $m PASS "$(mb '^LVS')" || rec macro_lvs $m FAIL "$(mb '^LVS')"
+    [[ "$(bl '^LVS')" == *"match uniquely, no property errors"* ]] && rec macro_lvs $m PASS "$(bl '^LVS')" || rec macro_lvs $m FAIL "$(bl '^LVS')"
     # STA with the OpenRCX SPEF at tt and ss; the only warnings the carry pins' set_max_delay (STA-1551/1554:
     # an internal pin is not a port, the constraint applies pin to pin)
     ow=$(grep '^\[WARNING' $B/blocks/$m/openroad.log | grep -vc 'STA-155[14]')
     sl=$(grep '^STA corner' $R | awk '{printf "%s %s ns, ", $3, $5}')
-    if [ "$(grep -c '^STA corner .* worst_slack_ns [0-9.]' $R)" = 2 ] && [ "$ow" = 0 ] && [[ "$(mb '^spef OpenRCX')" =~ ^spef\ OpenRCX\ [1-9] ]]; then
+    if [ "$(grep -c '^STA corner .* worst_slack_ns [0-9.]' $R)" = 2 ] && [ "$ow" = 0 ] && [[ "$(bl '^spef OpenRCX')" =~ ^spef\ OpenRCX\ [1-9] ]]; then
       rec macro_sta $m PASS "worst slack ${sl%, } (the carry nets' set_max_delay 0.1 ns met); SPEF from OpenRCX; no OpenROAD warning but the carry pins' STA-1551/1554"
-    else rec macro_sta $m FAIL "${sl:-no STA}; $ow other OpenROAD warnings; $(mb '^spef')"; fi
+    else rec macro_sta $m FAIL "${sl:-no STA}; $ow other OpenROAD warnings; $(bl '^spef')"; fi
   else rec macro_route_drc $m FAIL "no report: $(grep -m2 ERROR $T/log/macro_$m.log | tr '\n' ';')"; fi
   v=$B/macro/$m
   if [ -s $v.lef ] && [ -s ${v}__tt_025C_3v30.lib ] && [ -s ${v}__ss_125C_3v00.lib ] && [ -s $v.routed.v ] && [ -s $v.gds ] \

@@ -15,8 +15,8 @@ done
 res=""
 for k in tt_025C_3v30 ss_125C_3v00; do
   for top in eofa_comp eofa_cell; do
-    b=build/blocks/$top; spef=$b/$top.spef; [ $k = ss_125C_3v00 ] && spef=$b/$top.max.spef
-    res+=$(OV_LIB=lib/ovtac_hv__$k.lib OV_TOP=$top OV_NETLIST=$b/$top.pwr.v OV_SPEF=$spef OV_SDC=$d/eofa.sdc OV_CORNER=$k \
+    b=build/blocks/$top
+    res+=$(OV_LIB=lib/ovtac_hv__$k.lib OV_TOP=$top OV_NETLIST=$b/$top.pwr.v OV_SPEF=$(bash blocks/spef.sh $b $top $k) OV_SDC=$d/eofa.sdc OV_CORNER=$k \
       sta -exit -no_init $d/delays.tcl 2>&1 | grep '^DELAY')$'\n'
   done
 done
