@@ -1,6 +1,6 @@
 #!/bin/bash
 # blocks/block.sh <verilog> <top> <sdc> : place and route a gate-level netlist with ovtac_hv, then
-# merge the GDS, DRC (Magic drc(full), the kit KLayout deck sky130A_mr.drc, sky130A.lydrc with FEOL and tests/hv_rules.drc), LVS (netgen against the netlist
+# merge the GDS (KLayout, blocks/merge_gds.py), DRC (Magic drc(full), the kit KLayout deck sky130A_mr.drc, sky130A.lydrc with FEOL and tests/hv_rules.drc), LVS (netgen against the netlist
 # over the cells' CDL) and STA with the block's SPEF at tt and ss. Everything goes to
 # build/blocks/<top>/; the summary is build/blocks/<top>/report.txt. Exit 1 on any failure.
 set -o pipefail
@@ -34,8 +34,10 @@ lap() { local n=$(date +%s); printf "stage %-10s %4d s\n" "$1" $((n - t)) | tee 
 openroad -exit -no_init blocks/flow.tcl > $out.tmp/openroad.log 2>&1 \
     || { grep -m3 "^ERROR\|\[ERROR" $out.tmp/openroad.log || tail -3 $out.tmp/openroad.log; exit 1; }
 lap "pnr"
-( cd $out.tmp && magic -dnull -noconsole -rcfile $PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc $root/blocks/merge.tcl \
-    $top.def $top $GDS_DIR $TECH_LEF . > merge.log 2>&1 )
+klayout -b -r blocks/merge_gds.py -rd in_def=$out.tmp/$top.def -rd top=$top -rd lefs="$TECH_LEF $SC_LEF" -rd gdsdir=$GDS_DIR \
+    -rd layermap=$GDS_LAYER_MAP -rd out=$out.tmp/$top.gds > $out.tmp/merge.log 2>&1
+( cd $out.tmp && [ -s $top.gds ] && magic -dnull -noconsole -rcfile $PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc $root/blocks/gds_check.tcl \
+    $top.gds $top . >> merge.log 2>&1 )
 [ -s $out.tmp/$top.gds ] && [ -s $out.tmp/$top.lvs.spice ] || { rm -rf "$out"; mv "$out.tmp" "$out"; die "GDS merge failed (see $out/merge.log)"; }
 lap "merge"
 bash tests/klayout_drc.sh $out.tmp/$top.gds $top $out.tmp/klayout_drc.lyrdb > $out.tmp/klayout_drc.txt &
@@ -54,6 +56,7 @@ lap "sta"
   echo "# block $top ($ver), ovtac_hv — written by blocks/block.sh"
   echo "constraints $sdc"
   cat $out.tmp/pnr.rpt
+  python3 tests/tap_check.py $out.tmp/$top.def $SC_LEF "$(tclsh <<<'source tech/template.tcl; puts [tpl tap_max]')" 2>&1
   echo "openroad warnings $(grep -c '^\[WARNING' $out.tmp/openroad.log)"
   echo "magic drc(full): $(head -1 $out.tmp/magic_drc.rpt)"
   echo "klayout deck: $kl"

@@ -1,4 +1,4 @@
-# Sourced by Magic scripts that check a whole routed layout (blocks/merge.tcl, tests/orfs.sh):
+# Sourced by blocks/gds_check.tcl, which checks a whole routed layout (make block, tests/orfs.sh):
 # ov_block_check <top> <outdir>, with <top> loaded, selected and expanded, writes
 # <outdir>/<top>.lvs.spice (extraction for LVS, done first: switching to the drc(full) style left
 # the nfets out of the extraction in Magic 8.3.629) and <outdir>/magic_drc.rpt (drc(full) of the

@@ -124,24 +124,11 @@ set wl 0
 foreach line [lrange [split [string trim [exec cat $out/wirelength.csv]] \n] 1 end] {
     set wl [expr {$wl + [lindex $line 2]}]
 }
-# tap spacing: in every row, the largest distance between neighbouring tap_1 (the row ends are taps)
-set taps [dict create]
-foreach inst [$block getInsts] {
-    if {[[$inst getMaster] getName] ne $::env(TAP_CELL_NAME)} { continue }
-    lassign [$inst getLocation] x y
-    dict lappend taps $y $x
-}
-set gap 0
-dict for {y xs} $taps {
-    set xs [lsort -integer $xs]
-    for {set i 1} {$i < [llength $xs]} {incr i} { set gap [expr {max($gap, [lindex $xs $i] - [lindex $xs $i-1])}] }
-}
 set fh [open $out/pnr.rpt w]
 puts $fh "block $top: $ncell cells (with taps), core [format %.2f $carea] um^2"
 puts $fh "utilisation [format %.1f [expr {100.0 * $sarea / $carea}]] % (cells and taps over core area; netlist cells alone [format %.1f [expr {100.0 * $larea / $carea}]] %)"
 puts $fh "placement density [format %.3f $density] (platform $::env(PLACE_DENSITY), uniform lower bound [format %.3f $lb])"
 puts $fh "wirelength [format %.1f $wl] um (signal, detailed route)"
-puts $fh "tap spacing [format %.2f [expr {$gap / 1000.0}]] um at most (template tap_max [tpl tap_max] um)"
 puts $fh "detailed-routing violations $nviol"
 close $fh
 puts [string trim [exec cat $out/pnr.rpt]]

@@ -123,32 +123,55 @@ dict set ::OV_CELLS enc14_1 rails {{A0 A1} {B0 B1}}
 # still needed (twice), clear of every input pin.
 # runs: COUT1 inv | carry 1 | NOR1 + COUT0 inv | carry 0 | int2 inv + NOR2 | NAND + int1 inv |
 #       SUM1 inv + sum core 1 | sum core 1 (int2, CIN0) + sum core 0 (CIN1, int2) | sum core 0 + SUM0 inv
-set ::OV_EOFA_COLS {
-1 {{c COUT1 COUT1} {g c1} {c VGND VPWR} {b} {c VGND w1} {g CIN1} {c z1 VPWR} {g int2} {c c1 w1} {g E3}
-   {c VGND c1} {b} {c VGND n1} {g E3} {c n1 p1} {g E0} {c VGND VPWR} {g c0} {c COUT0 COUT0} {b}
-   {c VGND c0} {g E0} {c c0 w0} {g int2} {c z0 VPWR} {g CIN0} {c VGND w0} {b} {c int2 int2} {g n2}
-   {c VGND VPWR} {g E1} {c n2 p2} {g E2} {c VGND n2} {b} {c int3 VPWR} {g n1} {c nk int3} {g n2}
-   {c VGND VPWR} {g n1} {c int1 int1} {b} {c SUM1 SUM1} {g s1} {c VGND VPWR} {g int3} {c h1 s1}
+# int3's NAND pulls down through narrow nfets (template size rst): int3 falls, and with it both
+# sums, later in the early reset, while it rises (the forward path) as fast as before: the carry-out
+# of a ripple-carry adder's bit resets before the next bit's sum (the relative-timing assumption of
+# the macro, char/rt_margin.tcl)
+# Drive d: each of the four output inverters has d fingers (ov_tail), and so has the int2 inverter,
+# which drives both carry cores and both sum cores across the row: the carry's early reset runs
+# E1/E2 -> NOR2 -> int2 -> carry core -> COUT, and doubling only the output inverters made it
+# slower (in rca4: they load the carry cores, while the doubled SUM inverters reset the next sum
+# sooner). The rest is the same at every drive. ov_eofa_cols 2 is 68 sites: more than a segment
+# between two tap columns holds (60), so the library has no eofa_2 yet (docs/unmet.md).
+proc ov_eofa_core {c cin e k z w} {
+    return [list [list c VGND $w] [list g $cin] [list c $z VPWR] {g int2} [list c $k $w] [list g $e] [list c VGND $k]]
+}
+proc ov_eofa_cols {d} {
+    return [concat [ov_tail_left c1 COUT1 $d] {b} [ov_eofa_core c1 CIN1 E3 c1 z1 w1] {b} \
+   {{c VGND n1} {g E3} {c n1 p1} {g E0} {c VGND VPWR}} [ov_tail c0 COUT0 $d] {b} \
+   [lreverse [ov_eofa_core c0 CIN0 E0 c0 z0 w0]] {b} [ov_tail_left n2 int2 $d] \
+   {{g E1} {c n2 p2} {g E2} {c VGND n2} {b} {c int3 VPWR} {g n1 np rst} {c nk int3} {g n2 np rst}
+   {c VGND VPWR} {g n1} {c int1 int1} {b}} [ov_tail_left s1 SUM1 $d] {{g int3} {c h1 s1}
    {g SUM1} {c s1 sp1} {g int1} {c y1 m1s} {g CIN1} {c VGND sp1} {b} {c s1 VPWR} {g int2} {c x1 m1s}
    {g CIN0} {c VGND VPWR} {g CIN1} {c x0 m0s} {g int2} {c s0 VPWR} {b} {c VGND sp0} {g CIN0} {c y0 m0s}
-   {g int1} {c s0 sp0} {g SUM0} {c h0 s0} {g int3} {c VGND VPWR} {g s0} {c SUM0 SUM0}}
+   {g int1} {c s0 sp0} {g SUM0} {c h0 s0} {g int3} {c VGND VPWR}} [ov_tail s0 SUM0 $d]]
 }
 # the channel of each net, in routing order: {k} one met1 track (or mid), or {c1 c2 j} two channels,
 # c1 holding every terminal that reaches it, c2 the rest, joined through the terminal in column j
-# (the via). An assignment found off-line (every pair of nets checked for li1 and met1 spacing as
+# (the via; given here as {net n}: the column of the n-th gate of that net, at every drive).
+# An assignment found off-line for eofa_1 (every pair of nets checked for li1 and met1 spacing as
 # ov_try does); the tiler tries it first and checks it like any route. The rest (E0, CIN0, SUM1, c0,
 # w0, sp1) the tiler places itself: the first draft's E0 {8} CIN0 {8} left E0 a met1 pin between int2
 # (track 9) and track-7 bars with no via1 a block's router could reach (ov_m1_pin_reach), and
 # OpenROAD's detailed router then repaired it without end.
-set ::OV_EOFA_HINTS {
-1 {w1 {8} c1 {2 7 1} n1 {6 1 41} int2 {9} n2 {2 7 29} int3 {3 7 47} int1 {4}
-   s1 {1 6 45} m1s {6} m0s {7} s0 {1 5 75} sp0 {9} SUM0 {7} CIN1 {5}}
+proc ov_eofa_hints {d} {
+    set cols [ov_eofa_cols $d]
+    set h {}
+    foreach {net hint} {w1 {8} c1 {2 7 {c1 1}} n1 {6 1 {n1 2}} int2 {9} n2 {2 7 {n2 1}} int3 {3 7 {int3 1}} int1 {4}
+                        s1 {1 6 {s1 1}} m1s {6} m0s {7} s0 {1 5 {s0 1}} sp0 {9} SUM0 {7} CIN1 {5}} {
+        if {[llength $hint] == 3} {
+            lassign [lindex $hint 2] g n
+            lset hint 2 [lindex [lsearch -all -exact $cols [list g $g]] [expr {$n - 1}]]
+        }
+        lappend h $net $hint
+    }
+    return $h
 }
 foreach d {1} {
     ov_def eofa_$d logic {int1 = E0 | E3; int2 = E1 | E2; int3 = int1 | int2; SUM1 = C(int2 & CIN0 | int1 & CIN1, int3); SUM0 = C(int2 & CIN1 | int1 & CIN0, int3); COUT1 = int2 & CIN1 | E3; COUT0 = int2 & CIN0 | E0} \
         {{E0 input} {E1 input} {E2 input} {E3 input} {CIN0 input} {CIN1 input} {SUM0 output} {SUM1 output} {COUT0 output} {COUT1 output}} \
-        [dict get $::OV_EOFA_COLS $d]
-    dict set ::OV_CELLS eofa_$d hints [dict get $::OV_EOFA_HINTS $d]
+        [ov_eofa_cols $d]
+    dict set ::OV_CELLS eofa_$d hints [ov_eofa_hints $d]
     dict set ::OV_CELLS eofa_$d rails {{E0 E1 E2 E3} {CIN0 CIN1}}
 }
 

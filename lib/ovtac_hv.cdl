@@ -340,8 +340,8 @@ XMNE1 n2 E1 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
 XMNE2 n2 E2 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
 XMPE1 p2 E1 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
 XMPE2 n2 E2 p2 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
-XMNK1 int3 n1 nk VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMNK2 nk n2 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNK1 int3 n1 nk VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+XMNK2 nk n2 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 XMPK1 int3 n1 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
 XMPK2 int3 n2 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
 XMNI1_0 int1 n1 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5

@@ -29,6 +29,8 @@ set ::TPL_TABLE {
     wp_in        0.96   um  "pfet width of buf_2's input stage"
     wn_nor       0.42   um  "nfet width of OR2's NOR2 stage (input capacitance within 1.2x the kit's)"
     wp_nor       0.62   um  "pfet width of OR2's NOR2 stage"
+    wn_rst       0.42   um  "nfet width of EOFA's int3 NAND (its sums reset later than its carries: the macro's relative-timing margin)"
+    wp_rst       1.50   um  "pfet width of EOFA's int3 NAND (full: the forward path unchanged)"
     col_jog      0.34   um  "source/drain column where the diffusion steps between gates of different W: 0.25 wide diffusion past the wider gate (poly.7, holding the contact 0.055 from that gate and 0.04 inside the step) + 0.075 to the narrower gate's poly (poly.4)"
     gate_l       0.50   um  "gate length (poly.13 MV minimum)"
     col_sd       0.28   um  "source/drain column: 0.055 + 0.17 licon + 0.055"

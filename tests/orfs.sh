@@ -41,38 +41,11 @@ rec orfs_flow PASS "make (synth to finish, 6_final.gds) in $((T1 - T0)) s: $ncel
 nv=$(python3 -c "import json,sys; print(json.load(open(sys.argv[1]))['detailedroute__route__drc_errors'])" "$L/5_2_route.json" 2>/dev/null)
 [ "$nv" = 0 ] && rec orfs_route PASS "0 detailed-routing violations" || rec orfs_route FAIL "detailed-routing violations: ${nv:-no metric in $L/5_2_route.json}"
 
-# taps: the platform's tapcell.tcl (aligned columns, row ends, at most tap_max apart)
+# taps: the platform's tapcell.tcl (row ends; columns alternating between rows: a row's own taps
+# with those of the row above, and with those of the row below, at most tap_max apart)
 tm=$(tclsh <<< "source $root/tech/template.tcl; puts [tpl tap_max]")
-msg=$(python3 - "$R/6_final.def" "$tm" "$root/lib/ovtac_hv.lef" <<'PY'
-import re, sys, collections
-s = open(sys.argv[1]).read(); tmax = float(sys.argv[2])
-lef = open(sys.argv[3]).read()
-tw = float(re.search(r'MACRO ovtac_hv__tap_1\b.*?SIZE ([\d.]+) BY', lef, re.S).group(1))
-u = int(re.search(r'UNITS DISTANCE MICRONS (\d+)', s).group(1))
-rows = {int(m.group(2)): (int(m.group(1)), int(m.group(1)) + int(m.group(3)) * int(m.group(4)))
-        for m in re.finditer(r'^ROW \S+ \S+ (-?\d+) (-?\d+) \S+ DO (\d+) BY 1 STEP (\d+) \d+ ;', s, re.M)}
-taps = collections.defaultdict(list)
-for m in re.finditer(r'^\s*- \S+ ovtac_hv__tap_1 .*?\( (-?\d+) (-?\d+) \)', s, re.M):
-    taps[int(m.group(2))].append(int(m.group(1)))
-bad = []
-cols = set(tuple(sorted(v)) for v in taps.values())
-if not rows: bad.append("no ROW in the DEF")
-if set(taps) != set(rows): bad.append("%d of %d rows have taps" % (len(set(taps) & set(rows)), len(rows)))
-if len(cols) != 1: bad.append("tap x differs between rows (%d patterns)" % len(cols))
-gap = 0
-for y, xs in taps.items():
-    xs = sorted(xs); x0, x1 = rows.get(y, (None, None))
-    if x0 is not None and (xs[0] != x0 or xs[-1] != x1 - round(tw * u)):
-        bad.append("row y=%g: no tap at one of its ends" % (y / u))
-    gap = max([gap] + [b - a for a, b in zip(xs, xs[1:])])
-if gap / u > tmax: bad.append("taps %.2f um apart, tap_max %g" % (gap / u, tmax))
-n = sum(len(v) for v in taps.values())
-print(("FAIL " + "; ".join(bad)) if bad else
-      "PASS %d tap_1 in %d rows, the same %d columns in every row, at most %.2f um apart (tap_max %g)" % (n, len(taps), len(next(iter(cols))), gap / u, tmax))
-PY
-)
-[ -n "$msg" ] || msg="FAIL the tap check did not run on $R/6_final.def"
-rec orfs_taps "${msg%% *}" "${msg#* }"
+msg=$(python3 "$root/tests/tap_check.py" "$R/6_final.def" "$root/lib/ovtac_hv.lef" "$tm" 2>&1) && v=PASS || v=FAIL
+rec orfs_taps $v "${msg:-the tap check did not run on $R/6_final.def}"
 
 # RCX: 6_final.spef from OpenRCX with the kit's rules (the platform's RCX_RULES)
 rules=$(grep -o 'Reading extraction model file [^ ]*' "$L/6_report.log" | awk '{print $5}')
@@ -82,22 +55,7 @@ else rec orfs_rcx FAIL "no OpenRCX SPEF (rules '${rules}', ${nn:-0} nets; see $L
 
 # the checks on the final GDS, two at a time
 gds=$R/6_final.gds
-cat > "$O/chk/magic.tcl" <<'EOF'
-# the final GDS as ORFS wrote it: extraction for LVS, then drc(full) on the whole layout
-set i [lsearch -exact $argv [info script]]
-lassign [lrange $argv [expr {$i+1}] end] gds top root
-gds readonly true
-gds rescale false
-gds flatglob VIA_*
-gds read $gds
-load $top
-select top cell
-expand
-source $root/blocks/check.tcl
-ov_block_check $top .
-quit -noprompt
-EOF
-( cd "$O/chk" && magic -dnull -noconsole -rcfile "$PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc" magic.tcl "$gds" $d "$root" > magic.log 2>&1 ) &
+( cd "$O/chk" && magic -dnull -noconsole -rcfile "$PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc" "$root/blocks/gds_check.tcl" "$gds" $d . > magic.log 2>&1 ) &
 orfs drc > "$O/drc.log" 2>&1 &
 wait
 bash "$root/tests/lydrc.sh" "$gds" $d "$O/chk/lydrc.lyrdb" > "$O/chk/lydrc.txt" 2>&1 &

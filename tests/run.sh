@@ -61,7 +61,7 @@ n=$(awk '$1=="array"{print $2}' $T/drc/array.magic.txt 2>/dev/null)
 #      (the thick-oxide rules no kit deck checks, docs/drc_coverage.md): the array, and every cell
 #      alone between two taps (one row per cell; markers are attributed to the cell by row)
 # (the pending cells too, in rows after the library's)
-klayout -b -r gen/array_gds.py -rd gdsdir=$B/gds -rd "cells=$CELLS $PENDING" -rd tapmax=30 -rd mode=tapped -rd out=$T/tapped.gds > $T/log/tapped_gds.log 2>&1
+klayout -b -r gen/array_gds.py -rd gdsdir=$B/gds -rd "cells=$CELLS $PENDING" -rd tapmax=$(tclsh <<<'source tech/template.tcl; puts [tpl tap_max]') -rd mode=tapped -rd out=$T/tapped.gds > $T/log/tapped_gds.log 2>&1
 bash tests/lydrc.sh $T/array.gds ovtac_array $T/drc/array.ly.lyrdb > $T/log/array.ly.log 2>&1 &
 bash tests/hv_rules.sh $T/array.gds $T/drc/array.hv.lyrdb > $T/log/array.hv.log 2>&1 &
 bash tests/hv_rules.sh $T/tapped.gds $T/drc/tapped.hv.lyrdb > $T/log/tapped.hv.log 2>&1 &
@@ -230,8 +230,7 @@ if [ -s $R ]; then
   [ "$(bl '^detailed-routing violations')" = "detailed-routing violations 0" ] && rec block_route allcells PASS "$(bl '^wirelength'); 0 detailed-routing violations" || rec block_route allcells FAIL "$(bl '^detailed-routing')"
   u=$(bl '^utilisation' | awk '{print $2}')
   awk -v u=$u 'BEGIN{exit !(u >= 70)}' && rec block_util allcells PASS "$(bl '^utilisation'), need >= 70 %" || rec block_util allcells FAIL "$(bl '^utilisation'), need >= 70 %"
-  g=$(bl '^tap spacing' | awk '{print $3}'); tm=$(tclsh <<<'source tech/template.tcl; puts [tpl tap_max]')
-  awk -v g=$g -v m=$tm 'BEGIN{exit !(g > 0 && g <= m)}' && rec block_taps allcells PASS "$(bl '^tap spacing')" || rec block_taps allcells FAIL "$(bl '^tap spacing')"
+  [[ "$(bl '^tap spacing')" == *": PASS" ]] && rec block_taps allcells PASS "$(bl '^tap spacing')" || rec block_taps allcells FAIL "$(bl '^tap spacing')"
   [ "$(bl '^magic drc')" = "magic drc(full): 0 errors" ] && rec block_drc_magic allcells PASS "merged GDS: 0 errors" || rec block_drc_magic allcells FAIL "$(bl '^magic drc'); $(sed -n 2,4p $B/blocks/allcells/magic_drc.rpt | tr '\n' ';')"
   [ "$(bl '^klayout deck')" = "klayout deck: 0 errors" ] && rec block_drc_klayout allcells PASS "merged GDS: 0 errors" || rec block_drc_klayout allcells FAIL "$(bl '^klayout deck')"
   [ "$(bl '^klayout sky130A.lydrc')" = "klayout sky130A.lydrc (FEOL): 0 markers" ] && rec block_drc_lydrc allcells PASS "merged GDS: sky130A.lydrc 0 markers" || rec block_drc_lydrc allcells FAIL "$(bl '^klayout sky130A.lydrc')"
@@ -307,6 +306,8 @@ for bits in 4 8; do
 done
 cat $B/macro/rca4_rt.txt $B/macro/rca8_rt.txt > $T/rt_margins.txt 2>/dev/null
 bash tests/unmet_check.sh docs/unmet.md - - - $T/rt_margins.txt | while IFS='|' read -r k r m; do rec unmet_list "$k" "$r" "$m"; done
+# the committed sweep report (docs/rt_sweep.txt) holds the margins this run measured
+bash tests/rt_report.sh docs/rt_sweep.txt $T/rt_margins.txt | while IFS='|' read -r k r m; do rec rt_sweep_report "$k" "$r" "$m"; done
 stage "macro rca4, rca8 (P&R, checks, margins, Icarus)"
 
 # ---- the platform in OpenROAD-flow-scripts as shipped: RTL to GDS, then DRC and LVS of ORFS's final GDS

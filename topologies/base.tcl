@@ -126,8 +126,10 @@ proc topo_eofa_cout {o c e k z w drive} {
 proc topo_eofa {drive} {
     set d [list [N MNE0 n1 E0 VGND] [N MNE3 n1 E3 VGND] [P MPE0 p1 E0 VPWR] [P MPE3 n1 E3 p1] \
                 [N MNE1 n2 E1 VGND] [N MNE2 n2 E2 VGND] [P MPE1 p2 E1 VPWR] [P MPE2 n2 E2 p2] \
-                [N MNK1 int3 n1 nk] [N MNK2 nk n2 VGND] [P MPK1 int3 n1 VPWR] [P MPK2 int3 n2 VPWR]]
-    return [concat $d [topo_inverter I1_ n1 int1 1] [topo_inverter I2_ n2 int2 1] \
+                [N MNK1 int3 n1 nk rst] [N MNK2 nk n2 VGND rst] [P MPK1 int3 n1 VPWR] [P MPK2 int3 n2 VPWR]]
+    # int2 (OR2 of E1, E2) drives both carry cores and both sum cores across the row: it grows with
+    # the drive (the carry's early reset runs int2 -> carry core -> COUT)
+    return [concat $d [topo_inverter I1_ n1 int1 1] [topo_inverter I2_ n2 int2 $drive] \
                    [topo_eofa_sum SUM1 CIN0 CIN1 s1 x1 y1 h1 sp1 m1s $drive] \
                    [topo_eofa_sum SUM0 CIN1 CIN0 s0 x0 y0 h0 sp0 m0s $drive] \
                    [topo_eofa_cout COUT1 CIN1 E3 c1 z1 w1 $drive] [topo_eofa_cout COUT0 CIN0 E0 c0 z0 w0 $drive]]

@@ -100,6 +100,8 @@ Generated from `tech/template.tcl` (also in `docs/template.md`):
 | `wp_in` | 0.96 | um | pfet width of buf_2's input stage |
 | `wn_nor` | 0.42 | um | nfet width of OR2's NOR2 stage (input capacitance within 1.2x the kit's) |
 | `wp_nor` | 0.62 | um | pfet width of OR2's NOR2 stage |
+| `wn_rst` | 0.42 | um | nfet width of EOFA's int3 NAND (its sums reset later than its carries: the macro's relative-timing margin) |
+| `wp_rst` | 1.50 | um | pfet width of EOFA's int3 NAND (full: the forward path unchanged) |
 | `col_jog` | 0.34 | um | source/drain column where the diffusion steps between gates of different W: 0.25 wide diffusion past the wider gate (poly.7, holding the contact 0.055 from that gate and 0.04 inside the step) + 0.075 to the narrower gate's poly (poly.4) |
 | `gate_l` | 0.50 | um | gate length (poly.13 MV minimum) |
 | `col_sd` | 0.28 | um | source/drain column: 0.055 + 0.17 licon + 0.055 |
@@ -240,11 +242,19 @@ between two bars with no such via, and OpenROAD's detailed router repaired it wi
   (below). Against the same adder composed of Release 1 cells (3 or2_1, 2 ao22_1, 2 ao21_1,
   2 c2_1), both routed by the block flow and timed by OpenSTA with OpenRCX SPEF, 0.1 ns inputs and
   10 fF loads (`blocks/eofa_cmp/run.sh`, run by `make test`; `docs/eofa_delays.txt`): E→SUM early
-  reset 0.973 against 1.553 ns at tt (0.63×; ss 0.62×), CIN→SUM 0.483 against 0.763 ns (0.63×; ss
-  0.69×), E→SUM rise 0.83× / 0.82×, but E→COUT fall 0.950 against 0.936 ns (1.02×; ss 0.995×),
-  on the unmet list. The paper's 0.238 / 0.301 / 0.063 ns (direct sum reset, sum reset through the
-  carry, their difference) are from a 32/28 nm library, for comparison only. eofa_2 is not drawn:
-  doubled output drivers do not fit in 60 sites.
+  reset 1.117 against 1.553 ns at tt (0.72×; ss 0.73×), CIN→SUM 0.479 against 0.763 ns (0.63×; ss
+  0.68×), E→SUM rise 0.83× / 0.82×, but E→COUT fall 0.940 against 0.936 ns (1.004×; ss 0.98×),
+  on the unmet list. The NAND of int3 pulls down through narrow nfets (template `wn_rst` 0.42 µm,
+  `wp_rst` 1.5 µm): in the early reset int3, and with it both sums, falls later (E→SUM fall 0.877 →
+  1.032 ns at tt, 1.273 → 1.545 ns at ss in the Liberty), while int3 rises as before (E→SUM rise
+  0.925 → 0.920 ns) and E→COUT fall is a little faster (0.911 → 0.898 ns): that is what makes the
+  macro's relative-timing margin positive (below). The knob was chosen on the extracted netlist
+  with ngspice before it was drawn: with the COUT load at 30 fF and the SUM load at 10 fF, t(SUM↓) −
+  t(COUT↓) after E1 falls went from −174 to −3 ps at tt and from −227 to +70 ps at ss (a narrow
+  SUM inverter nfet instead: −114 / −126 ps; doubled COUT inverters: −139 / −177 ps). The paper's 0.238 / 0.301 / 0.063 ns (direct sum reset, sum reset through the
+  carry, their difference) are from a 32/28 nm library, for comparison only. eofa_2 is not in the
+  library: `ov_eofa_cols 2` (every output inverter and the int2 inverter doubled) routes in 68
+  sites, more than a segment between two tap columns holds (`docs/unmet.md`).
 - A cell's function (`gen/cells.tcl`) is one or more statements `NAME = EXPR` separated by `;`,
   with `C(…)` for a C-element (`gen/logic.tcl`); the Verilog, the Liberty (functions, one
   statetable for all C outputs), the characterization's arcs and the function checks' expected
@@ -312,8 +322,10 @@ extraction at tt and ss against the Verilog, drive ratios, one seeded Liberty ar
 Library: a three-row abutment array (Magic and the three KLayout runs), tie cells under load, OpenSTA on every
 Liberty, OpenROAD reading the LEFs, committed views equal to regenerated ones, the R+C extraction
 repeatable under another environment and path (`tests/rep_check.sh`), bad input.
-Block: the allcells block (routing violations, utilisation, tap spacing, the four DRC runs on the merged
-GDS, LVS, STA with OpenRCX SPEF at tt and ss, wall time).
+Block: the allcells block (routing violations, utilisation, taps (`tests/tap_check.py` on the DEF: a
+tap at both row ends, a row's taps with those of the row above, and with those of the row below, at
+most `tap_max` apart), the four DRC runs on the merged GDS, LVS, STA with OpenRCX SPEF at tt and
+ss, wall time).
 Figures: the C-element's (`char/c2perf.tcl`), enc14_1's area, eofa_1's delays against its Release 1
 composition (`blocks/eofa_cmp/run.sh`: both routed, OpenSTA) and the macro's relative-timing
 margins, each against its target: a figure that misses must have its row in `docs/unmet.md`, and a
@@ -356,6 +368,7 @@ the named check fails with a message naming the rule, net, pin or arc:
 | `ndiff_well` | the n-diffusion of a cell moved 0.1 µm towards the n-well | `sky130A.lydrc` between taps, `hvdifftap.18` |
 | `extraction_env` | one capacitance's last digit changed in enc14_1's reference R+C netlist (what another environment gave it before `gen/extract.sh`) | the extraction repeatability check (`tests/rep_check.sh`) |
 | `hv_rules` | five copies: HVNTM cut to 0.1 above the n-diffusion, HVNTM 0.1 from the p-diffusion, HVNTM 0.1 from a tap's p-tap, HVNTM outside HVI, a low-voltage n-well 0.5 from HVI | `tests/hv_rules.drc`, naming hvntm.3, .5, .6a, .10 and hvi.5 |
+| `tap_sparse` | the routed allcells block's DEF without the tap columns of its inner rows (row ends kept), merged again | the block's tap check (`tests/tap_check.py`) and Magic `drc(full)` on the merged GDS, LU.2/LU.3 |
 
 ## Using the library
 
@@ -444,9 +457,15 @@ rule values, area and sheet RC in `tech/layers.tcl`), cell LEF, Liberty per corn
 (`fill_4/3/2/1`), PDN (VPWR/VGND on
 the cells' met1 rails, 1.6 µm met4 straps, pins on met4), RC per layer. `blocks/flow.tcl` runs
 floorplan, taps, PDN, pin placement, global and detailed placement, fillers, global and detailed
-routing (met1–met4), then writes DEF, the supply-connected Verilog and the SPEF; `blocks/merge.tcl`
-merges the DEF with the per-cell GDS in Magic (`build/blocks/<top>/<top>.gds`), runs `drc(full)`
-on the whole block and extracts it; the kit KLayout deck runs on the merged GDS; netgen compares
+routing (met1–met4), then writes DEF, the supply-connected Verilog and the SPEF;
+`blocks/merge_gds.py` streams the block as ORFS does (KLayout reads the DEF over the LEFs with the
+kit's LEF/DEF layer map, and every placed cell is its own GDS: `build/blocks/<top>/<top>.gds`);
+`blocks/gds_check.tcl` reads that GDS in Magic, runs `drc(full)` on the whole block and extracts it
+(the same script checks ORFS's final GDS in `tests/orfs.sh`). Magic's own GDS writer, used before,
+adds shapes in the parent (it re-derives HVNTM across cells): in a trial with tap columns
+alternating between rows, where a cell sat over a tap of the next row, its bridge stopped 0.205 µm
+short of the neighbour's HVNTM (hvntm.2 in the kit deck), while every cell's own HVNTM already runs
+to its edges. The kit KLayout deck runs on the merged GDS; netgen compares
 the extraction with the routed netlist over the cells' CDL; OpenSTA times the netlist with the
 SPEF at tt and ss. A netlist that uses an unknown cell, names a pin the cell does not have or leaves
 an input unconnected stops before placement with one `ERROR:` line naming it.
@@ -508,13 +527,13 @@ completion detection, a three-stage C2R/inverter Muller ring, and (Release 2) a 
 dual-rail inputs joined by a C3 with the half adder's completion and the output acknowledge. The
 ring is a real loop; OpenSTA breaks it itself (no `set_disable_timing` in the SDC) and the
 C-elements' own feedback is inside the cell (statetable). Its report, from `make lib` on this
-commit, is `blocks/allcells/report.txt`: 32 logic cells and 21 taps on a 903 µm² core, utilisation
-83.3 % with taps (74.2 % for the netlist's cells alone), placement density 0.88, 815.5 µm of signal
-wire, taps at most 15.36 µm apart (equal steps: the row needs two), 0 detailed-routing violations,
-no OpenROAD warning, 0 errors from Magic `drc(full)`, the kit KLayout deck, `sky130A.lydrc` and
-`tests/hv_rules.drc` on the merged GDS, LVS match with no property error, worst slack 7.043 ns (tt)
-and 5.773 ns (ss) against the 10 ns virtual clock; netlist to checked GDS in 26 s on 8 cores (25 s
-in the 2-core CI run). `make test` also routes
+commit, is `blocks/allcells/report.txt`: 34 logic cells and 24 taps on a 1172 µm² core,
+utilisation 82.7 % with taps (74.7 % for the netlist's cells alone), placement density 0.89,
+1483.4 µm of signal wire, a row's taps with its neighbour's at most 29.76 µm apart, 0
+detailed-routing violations, no OpenROAD warning, 0 errors from Magic `drc(full)`, the kit KLayout
+deck, `sky130A.lydrc` and `tests/hv_rules.drc` on the merged GDS, LVS match with no property error,
+worst slack 6.989 ns (tt) and 5.676 ns (ss) against the 10 ns virtual clock; netlist to checked GDS
+in 27 s on 8 cores. `make test` also routes
 `tests/cases/allcells_x6.v` (six copies, 180 instances, 4982 µm² core): 0 violations, the four DRC runs
 and LVS clean; and a 4-bit adder synthesized from RTL by Yosys/ABC onto the tt Liberty
 (`tests/cases/add4.v`, bus ports, tie cells) goes through `make block` clean as well.
@@ -549,21 +568,23 @@ ngspice on the R+C extraction, 0.1 ns input ramps, 10 fF on every output):
 |---|---|---|
 | size (LEF abstract) | 48.00 × 48.84 µm | 64.32 × 65.12 µm |
 | checks | 0 routing violations, DRC 0/0/0/0, LVS match | the same |
-| `done` ↑ after the operands, worst code (carry through every bit), tt / ss | 4.30 / 6.27 ns | 7.22 / 10.51 ns |
-| `done` ↓ after the operands drop, tt / ss | 2.90–3.08 / 4.20–4.43 ns | 3.63 / 5.24 ns |
-| energy per operation (valid and return to zero), tt / ss | 10.1–11.0 / 8.3–9.1 pJ | 22.8 / 18.9 pJ |
-| leakage at spacer, tt / ss | 2.33 / 24.17 nW | — |
-| worst relative-timing margin, tt / ss | −45.3 / −42.0 ps | −117.7 / −144.9 ps |
+| `done` ↑ after the operands, worst code (carry through every bit), tt / ss | 4.30 / 6.27 ns | 7.27 / 10.58 ns |
+| `done` ↓ after the operands drop, tt / ss | 3.06–3.23 / 4.47–4.70 ns | 3.80 / 5.53 ns |
+| energy per operation (valid and return to zero), tt / ss | 10.1–11.0 / 8.3–9.1 pJ | 22.7 / 18.8 pJ |
+| leakage at spacer, tt / ss | 2.30 / 24.16 nW | 4.80 / 47.91 nW |
+| worst relative-timing margin, tt / ss | 142.9 / 277.7 ps | 86.0 / 196.9 ps |
 | the paper's figures (32/28 nm, comparison only) | 0.238 ns direct sum reset, 0.301 ns through the carry, −0.063 ns margin | |
 
-The relative-timing assumption does not hold at eofa_1's carry drive (X1), the only one the library
-has: the carry-out falls through eofa_1's slow E→COUT path (E1/E2 → NOR2 → int2 → carry core,
-1.02× the Release 1 composition's) into the next bit's 20 fF CIN over a routed wire, while the next
-sum resets straight from its own operands. The sweep over X1, X2, X4 is not possible yet: an eofa
-with stronger carry drivers needs more than the 60 sites between two tap columns. `docs/unmet.md`
-lists the margins and the fixes (a faster carry-out, a later sum reset, or completion over the
-internal carries); `docs/bringup.md` tells the tester what it means (nothing, if the next code
-waits 1 ns after `done` falls).
+The relative-timing assumption holds at eofa_1's drive (X1) in both macros at tt and ss, so the
+macro uses X1 (`docs/rt_sweep.txt`, whose margins `make test` checks against its own run). It did not before eofa_1's int3 NAND got its narrow nfets: −45.3 / −42.0 ps
+(rca4) and −117.7 / −144.9 ps (rca8), the carry-out falling through the slow E→COUT path (E1/E2 →
+NOR2 → int2 → carry core) into the next bit's 20 fF CIN while the next sum reset straight from its
+own operands. The sum now resets later (int3 falls through the narrow pull-down) and its forward
+path is unchanged, which costs the reset: `done` falls 0.15 ns later in rca4 at tt (3.06–3.23
+against 2.90–3.08 ns). The sweep's X2 and X4 points are not in the library: eofa_2 (68 sites) does
+not fit between two of the platform's tap columns; a trial with tap columns alternating between rows
+(branch `checker`, not on main: Magic's hvntm.2 there, `docs/unmet.md`) measured X2 in rca4 at
+210.9 / 381.3 ps. `docs/bringup.md` tells the tester what the margin means.
 
 ## Characterization and Liberty
 

@@ -41,7 +41,7 @@ VPWR ramps. Every C-element then has all its inputs low and settles to 0, so eve
    means 1.
 4. Return to zero: drop every input rail. The operands may drop before the carry-in (the early
    reset of the paper's Fig. 2b); wait until `done` falls.
-5. Wait at least 1 ns after `done` falls before the next code (the relative-timing margin below).
+5. The next code may follow as soon as `done` has fallen (the relative-timing margin below holds).
 
 ## Expected latency (rca4)
 
@@ -50,25 +50,26 @@ reset, carry-in still valid) to `done` falling; energy of one whole code (valid 
 
 | code (a, b, carry-in) | class | done ↑ tt / ss (ns) | done ↓ tt / ss (ns) | energy tt / ss (pJ) |
 |---|---|---|---|---|
-| 15, 0, 1 | carry through every bit | 4.07 / 5.93 | 2.90 / 4.20 | 10.5 / 8.7 |
-| 0, 15, 0 | carry through every bit | 4.30 / 6.27 | 2.97 / 4.28 | 11.0 / 9.1 |
-| 15, 15, 0 | every bit generates | 2.79 / 4.04 | 3.08 / 4.43 | 10.1 / 8.3 |
-| 0, 0, 1 | every bit kills | 2.76 / 4.01 | 3.01 / 4.34 | 10.1 / 8.4 |
-| 15, 5, 1 | alternating | 3.16 / 4.59 | 3.06 / 4.42 | 10.3 / 8.5 |
+| 15, 0, 1 | carry through every bit | 4.05 / 5.91 | 3.06 / 4.47 | 10.4 / 8.6 |
+| 0, 15, 0 | carry through every bit | 4.30 / 6.27 | 3.13 / 4.56 | 11.0 / 9.1 |
+| 15, 15, 0 | every bit generates | 2.78 / 4.03 | 3.23 / 4.70 | 10.1 / 8.3 |
+| 0, 0, 1 | every bit kills | 2.75 / 3.99 | 3.16 / 4.60 | 10.1 / 8.4 |
+| 15, 5, 1 | alternating | 3.17 / 4.60 | 3.23 / 4.70 | 10.3 / 8.5 |
 
-Cycle time (done ↑ plus done ↓, the tester's own delays not included): at most 7.3 ns at tt and
-10.6 ns at ss for rca4. rca8's worst code (0, 255, 0): done ↑ 7.22 / 10.51 ns, done ↓ 3.63 /
-5.24 ns, 22.8 / 18.9 pJ.
+Cycle time (done ↑ plus done ↓, the tester's own delays not included): at most 7.4 ns at tt and
+10.8 ns at ss for rca4. rca8's worst code (0, 255, 0): done ↑ 7.27 / 10.58 ns, done ↓ 3.80 /
+5.53 ns, 22.7 / 18.8 pJ.
 
 ## Relative-timing assumption
 
 The early reset drops a stage's sum as soon as its own operands leave, without waiting for its
 carry-in; the design assumes the previous stage's carry-out has reset before that (margin
-t(SUM(i+1)↓) − t(COUT(i)↓) > 0). Measured on the extracted macro: the worst margin is −45.3 ps at tt and −42.0 ps at ss for rca4, −117.7 and −144.9 ps for rca8, both on the code whose carry ripples through every bit with carry-in 0 (a = 0, b = all ones). The assumption
-does not hold at the X1 carry drive, the only one the library has: `docs/unmet.md` says by how
-much and what would fix it. On a tester the consequence is nil as long as the next code comes
-more than 1 ns after `done` falls (the carries have reset long before: every carry-out falls
-within 2 ns of the operands' drop at ss); inside a faster environment it is a hazard.
+t(SUM(i+1)↓) − t(COUT(i)↓) > 0). Measured on the extracted macro: the worst margin is 142.9 ps at
+tt and 277.7 ps at ss for rca4, 86.0 and 196.9 ps for rca8, both on the code whose carry ripples
+through every bit with carry-in 0 (a = 0, b = all ones); `docs/rt_sweep.txt` has them. The
+assumption holds: `done` falling means every carry has reset too, and the next code may follow at
+once. The margin comes from eofa_1's sum resetting later than its carry (its int3 NAND's narrow
+pull-down), so a slow sum reset on silicon is expected, not a fault.
 
 ## What to measure first on silicon
 
@@ -76,7 +77,8 @@ within 2 ns of the operands' drop at ss); inside a faster environment it is a ha
 2. One code, by hand: `done` rises, the outputs are right; then spacer, `done` falls.
 3. The carry chain's worst code (a = 0…0, b = 1…1, carry-in 0: the carry ripples through every bit):
    the time from the last operand rail to `done` rising, against the table above.
-4. Back-to-back codes with the early reset at the tester's fastest rate; then shrink the wait of
-   step 5 towards zero to find where the relative-timing margin runs out.
+4. Back-to-back codes with the early reset at the tester's fastest rate, the next code right after
+   `done` falls: a wrong sum there (the carry of the code before still high) means the
+   relative-timing margin is smaller on silicon than simulated.
 5. At the supply's corners (3.0 V and 3.6 V) and, if possible, warm: latency scales like the
    library's ss/tt figures.
