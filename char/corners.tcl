@@ -25,7 +25,7 @@ proc char_loads {drive} { return [lmap l {0.0005 0.001 0.0024 0.0055 0.012 0.027
 # corners (17 of 49 points). Any other point is the row's value plus the column's, less the middle
 # point's, plus the nearest corner's remainder scaled bilinearly from the middle lines. Against every
 # point simulated (docs/separable.txt, char/sep_check.tcl, three corners) this rebuilt every delay and
-# transition of the C-element cells within 2.71 % (cd2_1 at ff) and of eofa_1 within 3.93 % (its
+# transition of the C-element cells within 2.71 % (cd2_1 at ff) and of eofa_1 within 3.92 % (its
 # two-stage carry path E0->COUT0 at ff); the two-stage AND-OR cells would be 4.5 % off and the
 # inverters 22 %, so they keep the whole grid.
 proc sep_simulated {i j n m} {

@@ -59,7 +59,7 @@ composition runs with the C-element figures (31 s with the drive ratios). A tabl
 | `char/` | `corners.tcl` (corners, slews, loads), `cellchar.tcl` (ngspice bench, one process per cell and corner), `liberty.tcl`, `datasheet.tcl`, `c2perf.tcl`, `drive.tcl` |
 | `docs/datasheets/` | one generated page per logic cell |
 | `platform/ovtac_hv/` | the OpenROAD platform: `config.mk` (files, site, tap/fill/tie cells, layers), `make_tracks.tcl`, `tapcell.tcl`, `pdn.tcl`, `setRC.tcl` — numbers read from `tech/` |
-| `blocks/` | `flow.tcl` (OpenROAD), `merge.tcl` (Magic: merged GDS, drc(full), extraction), `sta.tcl`, `block.sh` (`make block`), `spef.sh` (the SPEF a corner reads); `allcells/` the proof block (Verilog, SDC, committed `report.txt`); `eofa_cmp/` the adder cell against its Release 1 composition; `macro_rt.tcl`, `macro_views.tcl`, `macro_model.tcl` (the macro's R+C extraction, LEF abstract, timing models) |
+| `blocks/` | `flow.tcl` (OpenROAD), `merge_gds.py` (KLayout: the merged GDS), `gds_check.tcl` (Magic: drc(full) and extraction of a whole GDS), `sta.tcl`, `block.sh` (`make block`), `spef.sh` (the SPEF a corner reads); `allcells/` the proof block (Verilog, SDC, committed `report.txt`); `eofa_cmp/` the adder cell against its Release 1 composition; `macro_rt.tcl`, `macro_views.tcl`, `macro_model.tcl` (the macro's R+C extraction, LEF abstract, timing models) |
 | `tests/` | `run.sh` (the runner), `lvs.sh`, `tie.sh`, `pin_check.py` (LEF vs GDS), `damage/` (one file per damage case), `cases/` (bad netlists for `make block`) |
 | `build/` | everything generated (git-ignored): `build/gds/<cell>.gds`, `build/mag`, `build/lef`, reports |
 
@@ -612,7 +612,7 @@ are simulated at 17 of the 49 points, the middle row and column and the four cor
 point is the row's value plus the column's less the middle's, plus the nearest corner's remainder
 scaled bilinearly (`sep_fill`). Against the whole grid simulated at three corners
 (`char/sep_check.tcl`, `docs/separable.txt`): the C-element cells' delays and transitions within
-2.71 % (cd2_1 at ff), eofa_1's delays within 0.73 % and transitions within 3.93 % (E0→COUT0, the
+2.71 % (cd2_1 at ff), eofa_1's delays within 0.72 % and transitions within 3.92 % (E0→COUT0, the
 two-stage carry path, at 0.41 ns and 1 fF, ff), energies within 3.1 % of their table's range. The
 two-stage AND-OR cells (4.5 % off) and the inverters (22 %) keep the whole grid. An output that holds state and that the input's fall never
 switches back (the early-output adder's SUM from CIN: SUM returns to spacer only when its operands

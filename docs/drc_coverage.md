@@ -4,7 +4,7 @@ Which of the three DRC runs of `make test` checks each SKY130 periphery rule tha
 cells, and the check of our own where none does. The three runs, each on every cell alone between
 two taps (`TAP|cell|TAP`), on the three-row abutment array and on every block's merged GDS:
 
-- **M** — Magic `drc(full)` with the kit's `sky130A.tech` (`gen/drc.tcl`, `blocks/merge.tcl`);
+- **M** — Magic `drc(full)` with the kit's `sky130A.tech` (`gen/drc.tcl`, `blocks/gds_check.tcl`);
 - **K1** — `libs.tech/klayout/drc/sky130A_mr.drc` with feol, beol and offgrid on (`tests/klayout_drc.sh`);
 - **K2** — `libs.tech/klayout/drc/sky130A.lydrc` with its documented `FEOL` flag switched on, read
   from the PDK at run time (`tests/lydrc.sh`; the script is the macro's `<text>` element);
