@@ -148,30 +148,36 @@ proc ov_eofa_cols {d} {
 }
 # the channel of each net, in routing order: {k} one met1 track (or mid), or {c1 c2 j} two channels,
 # c1 holding every terminal that reaches it, c2 the rest, joined through the terminal in column j
-# (the via; given here as {net n}: the column of the n-th gate of that net, at every drive).
+# (the via; given here as {net n}: the column of the n-th gate of that net, of any size, at every
+# drive). n1 names no via (the tiler picks one): the route eofa_1 is drawn with since its int3 NAND
+# was sized; the off-line assignment had n1's second gate.
 # An assignment found off-line for eofa_1 (every pair of nets checked for li1 and met1 spacing as
 # ov_try does); the tiler tries it first and checks it like any route. The rest (E0, CIN0, SUM1, c0,
 # w0, sp1) the tiler places itself: the first draft's E0 {8} CIN0 {8} left E0 a met1 pin between int2
 # (track 9) and track-7 bars with no via1 a block's router could reach (ov_m1_pin_reach), and
 # OpenROAD's detailed router then repaired it without end.
-proc ov_eofa_hints {d} {
-    set cols [ov_eofa_cols $d]
+proc ov_eofa_hints {cols} {
     set h {}
-    foreach {net hint} {w1 {8} c1 {2 7 {c1 1}} n1 {6 1 {n1 2}} int2 {9} n2 {2 7 {n2 1}} int3 {3 7 {int3 1}} int1 {4}
+    foreach {net hint} {w1 {8} c1 {2 7 {c1 1}} n1 {6 1} int2 {9} n2 {2 7 {n2 1}} int3 {3 7 {int3 1}} int1 {4}
                         s1 {1 6 {s1 1}} m1s {6} m0s {7} s0 {1 5 {s0 1}} sp0 {9} SUM0 {7} CIN1 {5}} {
         if {[llength $hint] == 3} {
             lassign [lindex $hint 2] g n
-            lset hint 2 [lindex [lsearch -all -exact $cols [list g $g]] [expr {$n - 1}]]
+            # the gate columns of net g (any size), the n-th of them
+            set js {}; set j 0
+            foreach col $cols { if {[lindex $col 0] eq "g" && [lindex $col 1] eq $g} { lappend js $j }; incr j }
+            if {[llength $js] < $n} { ov_die "eofa hints: $net's via is gate $n of $g, which has [llength $js]" }
+            lset hint 2 [lindex $js [expr {$n - 1}]]
         }
         lappend h $net $hint
     }
     return $h
 }
 foreach d {1} {
+    set cols [ov_eofa_cols $d]
     ov_def eofa_$d logic {int1 = E0 | E3; int2 = E1 | E2; int3 = int1 | int2; SUM1 = C(int2 & CIN0 | int1 & CIN1, int3); SUM0 = C(int2 & CIN1 | int1 & CIN0, int3); COUT1 = int2 & CIN1 | E3; COUT0 = int2 & CIN0 | E0} \
         {{E0 input} {E1 input} {E2 input} {E3 input} {CIN0 input} {CIN1 input} {SUM0 output} {SUM1 output} {COUT0 output} {COUT1 output}} \
-        [ov_eofa_cols $d]
-    dict set ::OV_CELLS eofa_$d hints [ov_eofa_hints $d]
+        $cols
+    dict set ::OV_CELLS eofa_$d hints [ov_eofa_hints $cols]
     dict set ::OV_CELLS eofa_$d rails {{E0 E1 E2 E3} {CIN0 CIN1}}
 }
 
