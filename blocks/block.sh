@@ -56,7 +56,7 @@ lap "sta"
   echo "# block $top ($ver), ovtac_hv — written by blocks/block.sh"
   echo "constraints $sdc"
   cat $out.tmp/pnr.rpt
-  python3 tests/tap_check.py $out.tmp/$top.def $SC_LEF "$(tclsh <<<'source tech/template.tcl; puts [tpl tap_max]')" 2>&1
+  python3 tests/tap_check.py $out.tmp/$top.def $SC_LEF 2>&1
   echo "openroad warnings $(grep -c '^\[WARNING' $out.tmp/openroad.log)"
   echo "magic drc(full): $(head -1 $out.tmp/magic_drc.rpt)"
   echo "klayout deck: $kl"

@@ -41,10 +41,9 @@ rec orfs_flow PASS "make (synth to finish, 6_final.gds) in $((T1 - T0)) s: $ncel
 nv=$(python3 -c "import json,sys; print(json.load(open(sys.argv[1]))['detailedroute__route__drc_errors'])" "$L/5_2_route.json" 2>/dev/null)
 [ "$nv" = 0 ] && rec orfs_route PASS "0 detailed-routing violations" || rec orfs_route FAIL "detailed-routing violations: ${nv:-no metric in $L/5_2_route.json}"
 
-# taps: the platform's tapcell.tcl (row ends; columns alternating between rows: a row's own taps
-# with those of the row above, and with those of the row below, at most tap_max apart)
-tm=$(tclsh <<< "source $root/tech/template.tcl; puts [tpl tap_max]")
-msg=$(python3 "$root/tests/tap_check.py" "$R/6_final.def" "$root/lib/ovtac_hv.lef" "$tm" 2>&1) && v=PASS || v=FAIL
+# taps: the platform's tapcell.tcl (row ends; a row's own taps with those of the row above, and
+# with those of the row below, at most tap_max apart: tests/tap_check.py)
+msg=$(python3 "$root/tests/tap_check.py" "$R/6_final.def" "$root/lib/ovtac_hv.lef" 2>&1) && v=PASS || v=FAIL
 rec orfs_taps $v "${msg:-the tap check did not run on $R/6_final.def}"
 
 # RCX: 6_final.spef from OpenRCX with the kit's rules (the platform's RCX_RULES)

@@ -25,7 +25,7 @@ out = re.sub(r'^COMPONENTS \d+ ;', 'COMPONENTS %d ;' % n, out, flags=re.M)
 open(sys.argv[2], 'w').write(out)
 print("%d inner-row tap columns taken out (%s)" % (len(gone), " ".join(gone)))
 PY
-tl=$(python3 tests/tap_check.py $D/allcells.def lib/ovtac_hv.lef "$(tclsh <<<'source tech/template.tcl; puts [tpl tap_max]')" 2>&1); trc=$?
+tl=$(python3 tests/tap_check.py $D/allcells.def lib/ovtac_hv.lef 2>&1); trc=$?
 klayout -b -r blocks/merge_gds.py -rd in_def=$D/allcells.def -rd top=allcells -rd lefs="lib/ovtac_hv_tech.tlef lib/ovtac_hv.lef" -rd gdsdir=$B/gds \
     -rd layermap=$PDK_ROOT/$PDK/libs.tech/klayout/tech/sky130A.map -rd out=$D/allcells.gds > $D/merge.log 2>&1
 ( cd $D && magic -dnull -noconsole -rcfile $PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc $OLDPWD/blocks/gds_check.tcl allcells.gds allcells . >> merge.log 2>&1 )
