@@ -110,29 +110,32 @@ block: tools $(foreach c,$(CELLS),$(B)/gds/$(c).gds)
 # routed Verilog and the GDS
 BITS ?= 4
 MB := $(B)/macro
-# eofa_1 (60 sites) fills nearly a whole segment between two tap columns (29.76 um): at the
-# platform's 75 % (and at 70 %) the detailed placer found no free segment for the last adder
-# (DPL-0036); 60 % leaves room
+# the adders (60 and 68 sites) sit in the inner rows' segments (blocks/flow.tcl sizes the core for
+# them); 60 % as before the platform's taps alternated
 MACRO_UTIL ?= 60
 # the codes of the relative-timing margin run ("a b cin" triples; empty: char/rt_margin.tcl's set)
 RT_CODES ?=
+# the adders' drive: the macro uses eofa_1; make macro EOFA=2 builds the carry-drive sweep's X2 point,
+# module rca<BITS>_x2 (docs/rt_sweep.txt)
+EOFA ?= 1
+MN := rca$(BITS)$(if $(filter-out 1,$(EOFA)),_x$(EOFA))
 macro: tools $(foreach c,$(CELLS),$(B)/gds/$(c).gds)
-	@mkdir -p $(MB); $(TCL) gen/rca.tcl $(BITS) $(MB)/rca$(BITS).v $(MB)/rca$(BITS).sdc
-	@CORE_UTILIZATION=$(MACRO_UTIL) bash blocks/block.sh $(MB)/rca$(BITS).v rca$(BITS) $(MB)/rca$(BITS).sdc
-	@OV_ODB=$(B)/blocks/rca$(BITS)/rca$(BITS).odb OV_LEF=$(MB)/rca$(BITS).lef openroad -exit -no_init blocks/macro_views.tcl > $(MB)/rca$(BITS).views.log 2>&1 \
-	  || { tail -3 $(MB)/rca$(BITS).views.log; echo "ERROR: LEF abstract of rca$(BITS) failed (see $(MB)/rca$(BITS).views.log)"; exit 1; }
+	@mkdir -p $(MB); $(TCL) gen/rca.tcl $(BITS) $(MB)/$(MN).v $(MB)/$(MN).sdc $(EOFA)
+	@CORE_UTILIZATION=$(MACRO_UTIL) bash blocks/block.sh $(MB)/$(MN).v $(MN) $(MB)/$(MN).sdc
+	@OV_ODB=$(B)/blocks/$(MN)/$(MN).odb OV_LEF=$(MB)/$(MN).lef openroad -exit -no_init blocks/macro_views.tcl > $(MB)/$(MN).views.log 2>&1 \
+	  || { tail -3 $(MB)/$(MN).views.log; echo "ERROR: LEF abstract of $(MN) failed (see $(MB)/$(MN).views.log)"; exit 1; }
 	@for k in tt_025C_3v30 ss_125C_3v00; do \
-	  OV_LIB=lib/$(LIB)__$$k.lib OV_TOP=rca$(BITS) OV_NETLIST=$(B)/blocks/rca$(BITS)/rca$(BITS).pwr.v OV_SDC=$(MB)/rca$(BITS).sdc \
-	  OV_SPEF=$$(bash blocks/spef.sh $(B)/blocks/rca$(BITS) rca$(BITS) $$k) OV_OUT=$(MB)/rca$(BITS)__$$k.lib OV_CORNER=$$k sta -exit -no_init blocks/macro_model.tcl > $(MB)/rca$(BITS)_$$k.model.log 2>&1 \
-	  || { tail -3 $(MB)/rca$(BITS)_$$k.model.log; echo "ERROR: timing model of rca$(BITS) at $$k failed"; exit 1; }; done
-	@cp $(B)/blocks/rca$(BITS)/rca$(BITS).pwr.v $(MB)/rca$(BITS).routed.v; cp $(B)/blocks/rca$(BITS)/rca$(BITS).gds $(MB)/rca$(BITS).gds
-	@mkdir -p $(MB)/rt; cd $(MB)/rt && $(MAGIC) $(abspath blocks/macro_rt.tcl) $(abspath $(B))/blocks/rca$(BITS)/rca$(BITS).def rca$(BITS) \
-	  $(abspath $(B))/gds $(abspath lib/$(LIB)_tech.tlef) $(abspath $(MB))/rca$(BITS).rc.spice > rt_ext_rca$(BITS).log 2>&1; \
-	  [ -s $(abspath $(MB))/rca$(BITS).rc.spice ] || { echo "ERROR: R+C extraction of rca$(BITS) failed (see $(MB)/rt/rt_ext_rca$(BITS).log)"; exit 1; }
-	@for k in tt_025C_3v30 ss_125C_3v00; do OMP_NUM_THREADS=1 $(TCL) char/rt_margin.tcl $(MB)/rca$(BITS).rc.spice $(BITS) $(MB)/rt $$k "$(RT_CODES)" > $(MB)/rca$(BITS)_rt_$$k.txt & done; wait; \
-	  cat $(MB)/rca$(BITS)_rt_tt_025C_3v30.txt $(MB)/rca$(BITS)_rt_ss_125C_3v00.txt > $(MB)/rca$(BITS)_rt.txt; grep '^RTMIN' $(MB)/rca$(BITS)_rt.txt
-	@$(TCL) gen/rca_datasheet.tcl $(BITS) $(MB) $(B)/blocks/rca$(BITS) $(MB)/rca$(BITS).md
-	@echo "macro rca$(BITS): $(MB)/rca$(BITS).{v,sdc,lef,routed.v,gds,md}, $(MB)/rca$(BITS)__{tt_025C_3v30,ss_125C_3v00}.lib, relative-timing margins $(MB)/rca$(BITS)_rt.txt; checks in $(B)/blocks/rca$(BITS)/report.txt"
+	  OV_LIB=lib/$(LIB)__$$k.lib OV_TOP=$(MN) OV_NETLIST=$(B)/blocks/$(MN)/$(MN).pwr.v OV_SDC=$(MB)/$(MN).sdc \
+	  OV_SPEF=$$(bash blocks/spef.sh $(B)/blocks/$(MN) $(MN) $$k) OV_OUT=$(MB)/$(MN)__$$k.lib OV_CORNER=$$k sta -exit -no_init blocks/macro_model.tcl > $(MB)/$(MN)_$$k.model.log 2>&1 \
+	  || { tail -3 $(MB)/$(MN)_$$k.model.log; echo "ERROR: timing model of $(MN) at $$k failed"; exit 1; }; done
+	@cp $(B)/blocks/$(MN)/$(MN).pwr.v $(MB)/$(MN).routed.v; cp $(B)/blocks/$(MN)/$(MN).gds $(MB)/$(MN).gds
+	@mkdir -p $(MB)/rt; cd $(MB)/rt && $(MAGIC) $(abspath blocks/macro_rt.tcl) $(abspath $(B))/blocks/$(MN)/$(MN).def $(MN) \
+	  $(abspath $(B))/gds $(abspath lib/$(LIB)_tech.tlef) $(abspath $(MB))/$(MN).rc.spice > rt_ext_$(MN).log 2>&1; \
+	  [ -s $(abspath $(MB))/$(MN).rc.spice ] || { echo "ERROR: R+C extraction of $(MN) failed (see $(MB)/rt/rt_ext_$(MN).log)"; exit 1; }
+	@for k in tt_025C_3v30 ss_125C_3v00; do OMP_NUM_THREADS=1 $(TCL) char/rt_margin.tcl $(MB)/$(MN).rc.spice $(BITS) $(MB)/rt $$k "$(RT_CODES)" > $(MB)/$(MN)_rt_$$k.txt & done; wait; \
+	  cat $(MB)/$(MN)_rt_tt_025C_3v30.txt $(MB)/$(MN)_rt_ss_125C_3v00.txt > $(MB)/$(MN)_rt.txt; grep '^RTMIN' $(MB)/$(MN)_rt.txt
+	@$(TCL) gen/rca_datasheet.tcl $(BITS) $(MB) $(B)/blocks/$(MN) $(MB)/$(MN).md $(MN)
+	@echo "macro $(MN): $(MB)/$(MN).{v,sdc,lef,routed.v,gds,md}, $(MB)/$(MN)__{tt_025C_3v30,ss_125C_3v00}.lib, relative-timing margins $(MB)/$(MN)_rt.txt; checks in $(B)/blocks/$(MN)/report.txt"
 
 # copy the regenerated views over the committed ones (then review and commit)
 lib: all

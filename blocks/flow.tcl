@@ -57,12 +57,44 @@ foreach inst [[ord::get_db_block] getInsts] {
 set side [expr {max(sqrt($area / ($::env(CORE_UTILIZATION) / 100.0)), $::env(PDN_STRAP_PITCH))}]
 set ch [expr {max(round($side / $sh), ceil($::env(PDN_STRAP_PITCH) / $sh)) * $sh}]
 set cw [expr {ceil(max($area / ($::env(CORE_UTILIZATION) / 100.0) / $ch, $::env(PDN_STRAP_PITCH)) / $sw) * $sw}]
-# and wide enough for the widest cell between two tap columns (a block of one eofa_1, 60 sites)
-set maxw 0
-foreach inst [[ord::get_db_block] getInsts] { set maxw [expr {max($maxw, [[$inst getMaster] getWidth] / 1000.0)}] }
-set tapw [expr {[[[ord::get_db] findMaster $::env(TAP_CELL_NAME)] getWidth] / 1000.0}]
-set cw [expr {max($cw, ceil(($maxw + 2*$tapw) / $sw) * $sw)}]
+# and wide enough for the widest cell between two tap columns. A cell wider than a column pitch less
+# a tap (the adder cells) fits only an inner row's segment of two pitches (tapcell.tcl): the core is
+# then 2k pitches and a tap wide (k >= 1, its inner rows' segments whole) with as many rows as the
+# area asks, at least three, and more until its segments hold as many of the widest cell as the
+# netlist has such cells; of every k up to 8, the smallest core (rca4: the smallest die, 70.56 x
+# 48.84 um, gave a worst relative-timing margin of 23.9 ps at tt, the smallest core 122.9 ps)
+source $pdir/tech.tcl
 set mx [expr {ceil($::env(CORE_MARGIN) / $sw) * $sw}]; set my [expr {ceil($::env(CORE_MARGIN) / $sh) * $sh}]
+set maxw 0; set nwide 0
+set tapw [expr {[[[ord::get_db] findMaster $::env(TAP_CELL_NAME)] getWidth] / 1000.0}]
+set pitch [expr {floor([tpl tap_max] / $sw + 1e-9) * $sw}]
+foreach inst [[ord::get_db_block] getInsts] {
+    set w [expr {[[$inst getMaster] getWidth] / 1000.0}]
+    set maxw [expr {max($maxw, $w)}]
+    if {$w + $tapw > $pitch + 1e-6} { incr nwide }
+}
+set cw [expr {max($cw, ceil(($maxw + 2*$tapw) / $sw) * $sw)}]
+if {$nwide} {
+    set ps [expr {round($pitch / $sw)}]; set ms [expr {round($maxw / $sw)}]; set ts [expr {round($tapw / $sw)}]
+    set best {}
+    for {set k 1} {$k <= 8} {incr k} {
+        set ns [expr {2*$k*$ps + $ts}]
+        set nrow [expr {max(3, int(ceil($::env(PDN_STRAP_PITCH) / $sh - 1e-9)), int(ceil($area / ($::env(CORE_UTILIZATION) / 100.0) / ($ns * $sw) / $sh - 1e-9)))}]
+        while 1 {
+            set slots 0
+            for {set r 0} {$r < $nrow} {incr r} {
+                set xs [ovtac_tap_columns $ns $ts $r $nrow]
+                foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] { incr slots [expr {($b - $a - $ts) / $ms}] }
+            }
+            if {$slots >= $nwide} break
+            incr nrow
+        }
+        if {![llength $best] || $ns * $nrow < [lindex $best 0] * [lindex $best 1]} { set best [list $ns $nrow $slots] }
+    }
+    lassign $best ns nrow slots
+    set cw [expr {$ns * $sw}]; set ch [expr {$nrow * $sh}]
+    puts [format "core %.2f x %.2f um: %d rows whose tap segments hold %d of the widest cell (%d such cells)" $cw $ch $nrow $slots $nwide]
+}
 initialize_floorplan -site $::env(PLACE_SITE) -die_area [list 0 0 [expr {$cw + 2*$mx}] [expr {$ch + 2*$my}]] \
     -core_area [list $mx $my [expr {$mx + $cw}] [expr {$my + $ch}]]
 source $pdir/make_tracks.tcl

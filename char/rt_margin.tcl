@@ -61,7 +61,12 @@ foreach code $codes {
         set c $co
     }
     for {set i 0} {$i + 1 < $bits} {incr i} {
-        set cn [expr {"x1.c$C($k,$i)_[expr {$i + 1}]"}]
+        # the carry net's node by the net's name, or (where the extraction named it after the cell's
+        # pin: extresist keeps one of the net's labels) by the driving adder's COUT pin
+        set cn "c$C($k,$i)_[expr {$i + 1}]"
+        if {![regexp "\\s$cn\\s" $txt]} { set cn "u_fa_$i.COUT$C($k,$i)" }
+        if {![regexp "\\s[string map {. \\.} $cn]\\s" $txt]} { ov_die "$net: no node c$C($k,$i)_[expr {$i + 1}] nor $cn" }
+        set cn x1.$cn
         set sn "sum$S($k,[expr {$i + 1}])_[expr {$i + 1}]"
         set td [expr {$t0 + $t_down}]
         lappend meas "meas tran tc_${k}_$i WHEN v($cn)=[expr {$V/2}] FALL=1 TD=${td}n"

@@ -1,8 +1,9 @@
-# klayout -b -r gen/array_gds.py -rd gdsdir=DIR -rd cells="c1 c2 ..." -rd tapmax=30.0 -rd out=ARRAY.gds [-rd mode=tapped]
+# klayout -b -r gen/array_gds.py -rd gdsdir=DIR -rd cells="c1 c2 ..." -rd out=ARRAY.gds [-rd mode=tapped]
 # Assemble the abutment array from the separate per-cell GDS files, the way a router streams
-# out: three rows, the middle one flipped (rows share rails), taps at row ends and within tapmax.
-# mode=tapped: every cell alone between two taps (TAP|cell|TAP), one per row, rows 3 heights
-# apart (no interaction); row i (from 0) holds the i-th cell of the list, the tap excluded.
+# out: three rows, the middle one flipped (rows share rails), between tap columns as a block places
+# them (gen/array_plan.tcl, the plan gen/drc.tcl gives Magic).
+# mode=tapped: every cell alone between two taps (TAP|cell|TAP; a cell that fits only an inner row:
+# the array of it alone, with fillers), each group 4 rows above the one before (no interaction).
 import pya, os
 ly = pya.Layout()
 ly.dbu = 0.001
@@ -23,31 +24,26 @@ def width(c):
     # other layers (a filler's widened n-well) may overhang the edges
     li = ly.find_layer(68, 20)
     return round(lib[c].dbbox_per_layer(li).width() / 0.48) * 0.48
-tw = width(tap)
-if globals().get("mode", "") == "tapped":
-    for i, c in enumerate(logic):
-        y = i * 3 * H
-        for c2, x in ((tap, 0.0), (c, tw), (tap, tw + width(c))):
-            top.insert(pya.DCellInstArray(lib[c2].cell_index(), pya.DCplxTrans(1, 0, False, x, y)))
-    ly.write(out + ".tmp.gds")
-    os.replace(out + ".tmp.gds", out)
-    raise SystemExit(0)
-maxgap = float(tapmax) - 2 * tw
-for r in range(3):
-    flip = (r == 1)
-    def put(c, x):
-        if flip:
-            t = pya.DCplxTrans(1, 0, True, x, (r + 1) * H)   # mirror about x-axis, shift up
-        else:
-            t = pya.DCplxTrans(1, 0, False, x, r * H)
-        top.insert(pya.DCellInstArray(lib[c].cell_index(), t))
-    x = 0.0
-    put(tap, x); x += tw; run = 0.0
-    for c in logic:
-        w = width(c)
-        if run + w > maxgap:
-            put(tap, x); x += tw; run = 0.0
-        put(c, x); x += w; run += w
-    put(tap, x)
+# the placements: gen/array_plan.tcl (the same plan gen/drc.tcl gives Magic), widths in sites
+import subprocess
+here = os.path.dirname(os.path.abspath(__file__))
+pre = tap[:-len("tap_1")]
+fills = [pre + "fill_%d" % k for k in (1, 2, 3, 4)]
+sites = lambda c: round(width(c) / 0.48)
+tapped = globals().get("mode", "") == "tapped"
+args = ["tclsh", os.path.join(here, "array_plan.tcl"), "tapped" if tapped else "array", tap,
+        ",".join("%d=%s" % (k, f) for k, f in zip((1, 2, 3, 4), fills)), "%s=%d" % (tap, sites(tap))]
+args += ["%s=%d" % (c, sites(c)) for c in logic]
+plan = subprocess.run(args, capture_output=True, text=True, check=True).stdout.split("\n")
+# groups stacked with an empty row between (no interaction): group g starts 4 rows above group g-1
+for line in filter(None, plan):
+    g, r, flip, x, c = line.split()
+    if c not in lib: lib[c] = load(c)   # a filler
+    y = (int(g) * 4 + int(r)) * H
+    if flip == "1":
+        t = pya.DCplxTrans(1, 0, True, int(x) * 0.48, y + H)   # mirror about x-axis, shift up
+    else:
+        t = pya.DCplxTrans(1, 0, False, int(x) * 0.48, y)
+    top.insert(pya.DCellInstArray(lib[c].cell_index(), t))
 ly.write(out + ".tmp.gds")
 os.replace(out + ".tmp.gds", out)

@@ -116,9 +116,8 @@ dict set ::OV_CELLS enc14_1 rails {{A0 A1} {B0 B1}}
 # NAND int3, each sum rail an AO22 merged into its C-element, AO21 carry rails). Pieces: six
 # inverters, NOR1, NOR2, NAND, each sum core in two parts (int3/SUM1/int1/CIN1 and int2/CIN0) and the
 # two carry cores; every piece but the carry cores has one {c VGND VPWR} end, so a diffusion run holds
-# at most two of them (sharing that column) and 9 runs (8 breaks) is the least: 60 sites, the widest
-# cell that fits between two taps of a block (tap_max). The order of the runs and their pairing was
-# searched off-line against the router's own rules (the gate order of the first draft needed 8 met1
+# at most two of them (sharing that column) and 9 runs (8 breaks) is the least: 60 sites. The order
+# of the runs and their pairing was searched off-line against the router's own rules (the gate order of the first draft needed 8 met1
 # tracks where only 7 reach, beside the CIN1 pin); the middle-channel tracks (m1_extra_tracks) are
 # still needed (twice), clear of every input pin.
 # runs: COUT1 inv | carry 1 | NOR1 + COUT0 inv | carry 0 | int2 inv + NOR2 | NAND + int1 inv |
@@ -131,8 +130,8 @@ dict set ::OV_CELLS enc14_1 rails {{A0 A1} {B0 B1}}
 # which drives both carry cores and both sum cores across the row: the carry's early reset runs
 # E1/E2 -> NOR2 -> int2 -> carry core -> COUT, and doubling only the output inverters made it
 # slower (in rca4: they load the carry cores, while the doubled SUM inverters reset the next sum
-# sooner). The rest is the same at every drive. ov_eofa_cols 2 is 68 sites: more than a segment
-# between two tap columns holds (60), so the library has no eofa_2 yet (docs/unmet.md).
+# sooner). The rest is the same at every drive. eofa_1 is 60 sites and eofa_2 68: both wider than a
+# segment of a block's first or last row (57), they sit in its inner rows (119; tapcell.tcl).
 proc ov_eofa_core {c cin e k z w} {
     return [list [list c VGND $w] [list g $cin] [list c $z VPWR] {g int2} [list c $k $w] [list g $e] [list c VGND $k]]
 }
@@ -172,7 +171,7 @@ proc ov_eofa_hints {cols} {
     }
     return $h
 }
-foreach d {1} {
+foreach d {1 2} {
     set cols [ov_eofa_cols $d]
     ov_def eofa_$d logic {int1 = E0 | E3; int2 = E1 | E2; int3 = int1 | int2; SUM1 = C(int2 & CIN0 | int1 & CIN1, int3); SUM0 = C(int2 & CIN1 | int1 & CIN0, int3); COUT1 = int2 & CIN1 | E3; COUT0 = int2 & CIN0 | E0} \
         {{E0 input} {E1 input} {E2 input} {E3 input} {CIN0 input} {CIN1 input} {SUM0 output} {SUM1 output} {COUT0 output} {COUT1 output}} \
@@ -184,7 +183,7 @@ foreach d {1} {
 # tables from 17 of the 49 grid points (char/corners.tcl, sep_fill): the cells whose every arc runs
 # through a C-element core (or a logic stage) before the output stage; checked against the whole
 # grid in docs/separable.txt
-foreach c {c2_1 c2_2 c2_4 c2r_1 c2r_2 c3_1 cd2_1 enc14_1 eofa_1} { dict set ::OV_CELLS $c table separable }
+foreach c {c2_1 c2_2 c2_4 c2r_1 c2r_2 c3_1 cd2_1 enc14_1 eofa_1 eofa_2} { dict set ::OV_CELLS $c table separable }
 
 ov_def tap_1 tap {} {} {}
 foreach s {1 2 3 4} { ov_def fill_$s fill {} {} $s }

@@ -1,9 +1,13 @@
 # magic -dnull -noconsole -rcfile <magicrc> gen/drc.tcl <magdir> <report> <mode> <cells...>
 #   mode "tapped": each cell alone as TAP|cell|TAP      -> one line per cell: "<cell> <errors>"
-#   mode "array":  the cells in three rows (middle flipped), taps at row ends and every tap_max
+#                  (a cell wider than a tap pitch less a tap: in the inner row of three, as a block
+#                  places it; gen/array_plan.tcl)
+#   mode "array":  the cells in three rows (middle flipped) between tap columns as a block places
+#                  them (gen/array_plan.tcl)
 # Full DRC style (drc(fast) skips nwell.4, LU.2/3, hvi.5). Report lists every error by rule.
 set ::OV(root) [file dirname [file dirname [file normalize [info script]]]]
 source $::OV(root)/tech/template.tcl
+source $::OV(root)/gen/array_plan.tcl
 set i [lsearch -exact $argv [info script]]
 lassign [lrange $argv [expr {$i+1}] [expr {$i+3}]] magdir report mode
 set cells [lrange $argv [expr {$i+4}] end]
@@ -34,17 +38,20 @@ proc count_drc {top} {
     return [list $n $why]
 }
 set out [open $report.tmp w]
-set tw [cellw $tap]
-foreach c $cells { set W($c) [cellw $c] }
+set L [tpl lib]__
+set Wd [dict create]
+foreach c [concat $cells $tap [lmap k {1 2 3 4} {set k ${L}fill_$k}]] { dict set Wd $c [expr {[cellw $c] / 96}] }
+set fill [dict create 1 ${L}fill_1 2 ${L}fill_2 3 ${L}fill_3 4 ${L}fill_4]
+set logic [lmap c $cells { expr {$c eq $tap ? [continue] : $c} }]
+proc place_group {top g} {
+    load $top -silent
+    foreach p $g { lassign $p row flip x c; place $c [expr {$x*96}] [expr {$row*$::H}] $flip }
+}
 set total 0
 if {$mode eq "tapped"} {
-    foreach c $cells {
-        set w $W($c)
+    foreach c $logic g [ov_array_plan tapped $Wd $tap $fill $logic] {
         set top drc_$c
-        load $top -silent
-        place $tap 0 0
-        place $c $tw 0
-        place $tap [expr {$tw+$w}] 0
+        place_group $top $g
         lassign [count_drc $top] n why
         puts $out "$c $n"
         foreach l $why { puts $out $l }
@@ -52,23 +59,8 @@ if {$mode eq "tapped"} {
         incr total $n
     }
 } else {
-    # rows of the given cells with taps at both ends and at least every tap_max
     set top drc_array
-    load $top -silent
-    set maxgap [expr {round([tpl tap_max]*200) - 2*$tw}]
-    for {set r 0} {$r < 3} {incr r} {
-        set flip [expr {$r == 1}]
-        set base [expr {$r*$::H}]
-        set x 0
-        place $tap $x $base $flip; set x [expr {$x+$tw}]; set run 0
-        foreach c $cells {
-            set w $W($c)
-            if {$run + $w > $maxgap} { place $tap $x $base $flip; set x [expr {$x+$tw}]; set run 0 }
-            place $c $x $base $flip
-            set x [expr {$x+$w}]; set run [expr {$run+$w}]
-        }
-        place $tap $x $base $flip
-    }
+    place_group $top [lindex [ov_array_plan array $Wd $tap $fill $logic] 0]
     lassign [count_drc $top] n why
     puts $out "array $n"
     foreach l $why { puts $out $l }

@@ -1,6 +1,7 @@
-# tclsh gen/run.tcl gen/rca.tcl <bits> <out.v> <out.sdc>
+# tclsh gen/run.tcl gen/rca.tcl <bits> <out.v> <out.sdc> [<eofa drive>]
 # The shuttle macro's gate-level netlist: a relative-timed ripple-carry adder of <bits> bits
-# (module rca<bits>) after the reference paper, section III. Per bit i: an ENC14 turning the
+# (module rca<bits>; built from eofa_<d>, d > 1: module rca<bits>_x<d>, a point of the carry-drive
+# sweep, docs/rt_sweep.txt) after the reference paper, section III. Per bit i: an ENC14 turning the
 # dual-rail operands (a0_i a1_i, b0_i b1_i) into the 1-of-4 code E, and an EOFA adding E to the
 # carry of bit i-1 (bit 0: cin0 cin1). Completion: a CD2 per two dual-rail outputs (the SUM pairs,
 # then the COUT pair; an odd one left over through an OR2 of its rails), joined by a tree of C3 and
@@ -14,8 +15,12 @@ set outs [lindex $argv 2]
 if {![string is integer -strict $bits] || $bits < 1 || $bits > 64} {
     puts stderr "ERROR: BITS='$bits': give a whole number of bits from 1 to 64 (make macro BITS=4)"; exit 1
 }
-set lib ovtac_hv
-set m rca$bits
+source [file join [file dirname [file normalize [info script]]] env.tcl]
+set drive [expr {$argc > 3 ? [lindex $argv 3] : 1}]
+set adders [lmap c [ov_cellnames] { expr {[string match eofa_* $c] ? [string range $c 5 end] : [continue]} }]
+if {$drive ni $adders} { ov_die "EOFA='$drive': the library's adder drives are [join $adders {, }] (make macro EOFA=1)" }
+set lib [tpl lib]
+set m rca$bits[expr {$drive == 1 ? "" : "_x$drive"}]
 set ports {}
 for {set i 0} {$i < $bits} {incr i} { lappend ports a0_$i a1_$i b0_$i b1_$i }
 lappend ports cin0 cin1
@@ -38,7 +43,7 @@ for {set i 0} {$i < $bits} {incr i} {
 for {set i 1} {$i < $bits} {incr i} { lappend v "  wire c0_$i, c1_$i;" }
 for {set i 0} {$i < $bits} {incr i} {
     lappend v "  ${lib}__enc14_1 u_enc_$i (.A0(a0_$i), .A1(a1_$i), .B0(b0_$i), .B1(b1_$i), .E0(e0_$i), .E1(e1_$i), .E2(e2_$i), .E3(e3_$i));"
-    lappend v "  ${lib}__eofa_1  u_fa_$i (.E0(e0_$i), .E1(e1_$i), .E2(e2_$i), .E3(e3_$i), .CIN0([cin 0 $i]), .CIN1([cin 1 $i]),"
+    lappend v "  ${lib}__eofa_$drive  u_fa_$i (.E0(e0_$i), .E1(e1_$i), .E2(e2_$i), .E3(e3_$i), .CIN0([cin 0 $i]), .CIN1([cin 1 $i]),"
     lappend v "                   .SUM0(sum0_$i), .SUM1(sum1_$i), .COUT0([cout 0 $i $bits]), .COUT1([cout 1 $i $bits]));"
 }
 # completion: the dual-rail outputs in pairs

@@ -1,10 +1,10 @@
-# tclsh gen/run.tcl gen/rca_datasheet.tcl <bits> <macrodir> <blockdir> <out.md>
+# tclsh gen/run.tcl gen/rca_datasheet.tcl <bits> <macrodir> <blockdir> <out.md> [<module>]
 # The macro's one-page datasheet from its make macro run: size and pins (LEF abstract), the block
 # checks (report.txt), and from the ngspice runs on its R+C extraction (char/rt_margin.tcl) the
 # latency per code class, the cycle time, the energy per operation, the leakage and the
 # relative-timing margins, at tt and ss.
-lassign $argv bits mdir bdir out
-set m rca$bits
+lassign $argv bits mdir bdir out m
+if {$m eq ""} { set m rca$bits }
 proc slurp {f} { if {![file readable $f]} { ov_die "missing $f (run make macro BITS=[lindex $::argv 0])" }; set h [open $f]; set t [read $h]; close $h; return $t }
 proc ov_die {msg} { puts stderr "ERROR: $msg"; exit 1 }
 set lef [slurp $mdir/$m.lef]

@@ -394,6 +394,79 @@ XMNOCOUT0_0 COUT0 c0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
 XMPOCOUT0_0 COUT0 c0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
 .ENDS
 
+.SUBCKT ovtac_hv__eofa_2 E0 E1 E2 E3 CIN0 CIN1 VGND VNB VPB VPWR SUM0 SUM1 COUT0 COUT1
+XMNE0 n1 E0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNE3 n1 E3 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPE0 p1 E0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPE3 n1 E3 p1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNE1 n2 E1 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNE2 n2 E2 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPE1 p2 E1 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPE2 n2 E2 p2 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNK1 int3 n1 nk VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+XMNK2 nk n2 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+XMPK1 int3 n1 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPK2 int3 n2 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNI1_0 int1 n1 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPI1_0 int1 n1 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNI2_0 int2 n2 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPI2_0 int2 n2 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNI2_1 int2 n2 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPI2_1 int2 n2 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNSUM1A s1 int2 x1 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNSUM1B x1 CIN0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNSUM1C s1 int1 y1 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNSUM1D y1 CIN1 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNSUM1Q s1 SUM1 h1 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNSUM1H h1 int3 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPSUM1R s1 int3 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPSUM1Q s1 SUM1 sp1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPSUM1C sp1 int1 m1s VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPSUM1D sp1 CIN1 m1s VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPSUM1A m1s int2 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPSUM1B m1s CIN0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNOSUM1_0 SUM1 s1 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPOSUM1_0 SUM1 s1 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNOSUM1_1 SUM1 s1 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPOSUM1_1 SUM1 s1 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNSUM0A s0 int2 x0 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNSUM0B x0 CIN1 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNSUM0C s0 int1 y0 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNSUM0D y0 CIN0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNSUM0Q s0 SUM0 h0 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNSUM0H h0 int3 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPSUM0R s0 int3 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPSUM0Q s0 SUM0 sp0 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPSUM0C sp0 int1 m0s VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPSUM0D sp0 CIN0 m0s VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPSUM0A m0s int2 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPSUM0B m0s CIN1 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNOSUM0_0 SUM0 s0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPOSUM0_0 SUM0 s0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNOSUM0_1 SUM0 s0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPOSUM0_1 SUM0 s0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNCOUT1A c1 int2 z1 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNCOUT1B z1 CIN1 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNCOUT1E c1 E3 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPCOUT1A w1 int2 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPCOUT1B w1 CIN1 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPCOUT1E c1 E3 w1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNOCOUT1_0 COUT1 c1 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPOCOUT1_0 COUT1 c1 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNOCOUT1_1 COUT1 c1 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPOCOUT1_1 COUT1 c1 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNCOUT0A c0 int2 z0 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNCOUT0B z0 CIN0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNCOUT0E c0 E0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPCOUT0A w0 int2 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPCOUT0B w0 CIN0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPCOUT0E c0 E0 w0 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNOCOUT0_0 COUT0 c0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPOCOUT0_0 COUT0 c0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNOCOUT0_1 COUT0 c0 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPOCOUT0_1 COUT0 c0 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+.ENDS
+
 .SUBCKT ovtac_hv__tap_1 VGND VPWR
 .ENDS
 

@@ -803,6 +803,76 @@ endmodule
 `endcelldefine
 
 `celldefine
+module ovtac_hv__eofa_2 (
+    SUM0,
+    SUM1,
+    COUT0,
+    COUT1,
+    E0,
+    E1,
+    E2,
+    E3,
+    CIN0,
+    CIN1
+`ifdef USE_POWER_PINS
+    ,
+    VPWR, VGND, VPB, VNB
+`endif
+);
+    output SUM0;
+    output SUM1;
+    output COUT0;
+    output COUT1;
+    input  E0;
+    input  E1;
+    input  E2;
+    input  E3;
+    input  CIN0;
+    input  CIN1;
+`ifdef USE_POWER_PINS
+    inout  VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire int1;
+    assign int1 = E0 | E3;
+    wire int2;
+    assign int2 = E1 | E2;
+    wire int3;
+    assign int3 = int1 | int2;
+    ovtac_hv__udp_c2 u0 (SUM1, int2 & CIN0 | int1 & CIN1, int3);
+    ovtac_hv__udp_c2 u1 (SUM0, int2 & CIN1 | int1 & CIN0, int3);
+    assign COUT1 = int2 & CIN1 | E3;
+    assign COUT0 = int2 & CIN0 | E0;
+    specify
+        (E0 => SUM0) = 0;
+        (E1 => SUM0) = 0;
+        (E2 => SUM0) = 0;
+        (E3 => SUM0) = 0;
+        (CIN0 => SUM0) = 0;
+        (CIN1 => SUM0) = 0;
+        (E0 => SUM1) = 0;
+        (E1 => SUM1) = 0;
+        (E2 => SUM1) = 0;
+        (E3 => SUM1) = 0;
+        (CIN0 => SUM1) = 0;
+        (CIN1 => SUM1) = 0;
+        (E0 => COUT0) = 0;
+        (E1 => COUT0) = 0;
+        (E2 => COUT0) = 0;
+        (CIN0 => COUT0) = 0;
+        (E1 => COUT1) = 0;
+        (E2 => COUT1) = 0;
+        (E3 => COUT1) = 0;
+        (CIN1 => COUT1) = 0;
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module ovtac_hv__tap_1 (
 `ifdef USE_POWER_PINS
     VPWR, VGND

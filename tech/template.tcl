@@ -45,8 +45,8 @@ set ::TPL_TABLE {
     m1_extra_tracks {3 4} - "middle-channel met1 tracks a cell uses only when the tracks above cannot join its nets (the adder cells), and then nowhere over a pin terminal (a router reaches every pin)"
     pin_li_y0    0.28   um  "li1 pin shapes lie between pin_li_y0 ..."
     pin_li_y1    3.33   um  "... and pin_li_y1"
-    tap_w        0.96   um  "tap_1 width (2 sites; 1 site fails diff/tap.15b against a neighbour)"
-    tap_max      30.0   um  "maximum tap-to-tap distance in a row: LU.2/LU.3 need every diffusion within 15 um of a tap"
+    tap_w        2.40   um  "tap_1 width (5 sites; its p-tap, 0.3 wide, 1.05 from either edge): the hole the p-tap cuts in Magic's generated HVNTM stays clear of the neighbours' HVNTM whatever the row across VGND holds (an inner row's tap; hvntm.1/.2). Taps of 2 to 4 sites failed (tests/cases/tap_hvntm_sweep.tcl)"
+    tap_max      30.0   um  "maximum distance between tap columns: LU.2/LU.3 need every diffusion within 15 um of a tap of its row or of the row sharing its substrate or well (inner rows keep every second column, alternating)"
     drives       {1 2 4} -  "drive strengths built by adding fingers"
 }
 namespace eval tpl {}

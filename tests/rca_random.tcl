@@ -1,4 +1,4 @@
-# tclsh tests/rca_random.tcl <bits> <netlist.v> <outdir> [<n> [<seed>]]
+# tclsh tests/rca_random.tcl <bits> <netlist.v> <outdir> [<n> [<seed> [<module>]]]
 # <n> random codes (default 300) through the macro rca<bits> (the routed netlist, with supplies)
 # in Icarus Verilog with the library's Verilog (lib/ovtac_hv.v, C-elements as UDPs), each a 4-phase
 # return-to-zero handshake: the operands' and the carry-in's rails rise one at a time in a random
@@ -6,10 +6,10 @@
 # the spacer, the operands first (the early reset) and the carry-in last, one rail at a time; when
 # done falls every output must be spacer. Prints "RCA rca<bits> PASS|FAIL <detail>".
 source [file join [file dirname [file dirname [file normalize [info script]]]] gen env.tcl]
-lassign $argv bits net outdir n seed
+lassign $argv bits net outdir n seed m
 if {$n eq ""} { set n 300 }
 if {$seed eq ""} { set seed 1 }
-set m rca$bits
+if {$m eq ""} { set m rca$bits }
 file mkdir $outdir
 set ins {}
 for {set i 0} {$i < $bits} {incr i} { lappend ins a0_$i a1_$i b0_$i b1_$i }

@@ -50,18 +50,23 @@ stage "per-cell DRC, KLayout, LVS"
 
 # ---- abutment array: Magic (from .mag) and KLayout (assembled from the per-cell GDS)
 $MAGIC gen/drc.tcl $B/mag $T/drc/array.magic.txt array $CELLS > $T/log/array.drc.log 2>&1 &
-klayout -b -r gen/array_gds.py -rd gdsdir=$B/gds -rd "cells=$CELLS" -rd tapmax=$(tclsh <<<'source tech/template.tcl; puts [tpl tap_max]') -rd out=$T/array.gds > $T/log/array_gds.log 2>&1 \
+# an inner row's tap with every logic cell across its VGND edge at every offset (Magic's HVNTM)
+$MAGIC tests/cases/tap_hvntm_sweep.tcl $B/mag $T/drc/tap_hvntm_sweep.txt $LOGIC > $T/log/tap_hvntm_sweep.log 2>&1 &
+klayout -b -r gen/array_gds.py -rd gdsdir=$B/gds -rd "cells=$CELLS" -rd out=$T/array.gds > $T/log/array_gds.log 2>&1 \
   && bash tests/klayout_drc.sh $T/array.gds ovtac_array $T/drc/array.lyrdb > $T/log/array.kl.log 2>&1
 klrc=$?
 wait
 n=$(awk '$1=="array"{print $2}' $T/drc/array.magic.txt 2>/dev/null)
 [ "$n" = 0 ] && rec magic_drc_array all PASS "0 errors, 3 rows, middle flipped" || rec magic_drc_array all FAIL "${n:-no report} errors: $(sed -n 2,4p $T/drc/array.magic.txt 2>/dev/null | tr '\n' ';')"
+r=$(tail -1 $T/drc/tap_hvntm_sweep.txt 2>/dev/null)
+[[ "$r" =~ ^hvntm\ 0\ of\ [1-9] ]] && rec tap_hvntm_sweep $TAP PASS "Magic drc(full): $r configurations with hvntm errors (tests/cases/tap_hvntm_sweep.tcl)" \
+  || rec tap_hvntm_sweep $TAP FAIL "${r:-no report (see $T/log/tap_hvntm_sweep.log)}: $(head -2 $T/drc/tap_hvntm_sweep.txt 2>/dev/null | tr '\n' ';')"
 [ $klrc = 0 ] && rec klayout_drc_array all PASS "$(tail -1 $T/log/array.kl.log)" || rec klayout_drc_array all FAIL "$(tail -1 $T/log/array.kl.log)"
 # ---- sky130A.lydrc with front-end checks (hvdifftap.*, hvntm.*, hvpoly.*) and tests/hv_rules.drc
 #      (the thick-oxide rules no kit deck checks, docs/drc_coverage.md): the array, and every cell
 #      alone between two taps (one row per cell; markers are attributed to the cell by row)
 # (the pending cells too, in rows after the library's)
-klayout -b -r gen/array_gds.py -rd gdsdir=$B/gds -rd "cells=$CELLS $PENDING" -rd tapmax=$(tclsh <<<'source tech/template.tcl; puts [tpl tap_max]') -rd mode=tapped -rd out=$T/tapped.gds > $T/log/tapped_gds.log 2>&1
+klayout -b -r gen/array_gds.py -rd gdsdir=$B/gds -rd "cells=$CELLS $PENDING" -rd mode=tapped -rd out=$T/tapped.gds > $T/log/tapped_gds.log 2>&1
 bash tests/lydrc.sh $T/array.gds ovtac_array $T/drc/array.ly.lyrdb > $T/log/array.ly.log 2>&1 &
 bash tests/hv_rules.sh $T/array.gds $T/drc/array.hv.lyrdb > $T/log/array.hv.log 2>&1 &
 bash tests/hv_rules.sh $T/tapped.gds $T/drc/tapped.hv.lyrdb > $T/log/tapped.hv.log 2>&1 &
@@ -75,7 +80,7 @@ for k in ly:lydrc:"sky130A.lydrc (FEOL)" hv:hv_rules:"tests/hv_rules.drc"; do
   i=0
   for c in $CELLS $PENDING; do
     case $c in *__tap_*) continue;; esac
-    m=$(awk -v i=$i -v h=$H '$3 != "?" && $3 >= (3*i-0.5)*h && $3 < (3*i+1.5)*h {print $1}' $T/drc/tapped.$x.lyrdb.markers 2>/dev/null | sort | uniq -c | awk '{printf "%s x%d, ", $2, $1}')
+    m=$(awk -v i=$i -v h=$H '$3 != "?" && $3 >= (4*i-0.5)*h && $3 < (4*i+3.5)*h {print $1}' $T/drc/tapped.$x.lyrdb.markers 2>/dev/null | sort | uniq -c | awk '{printf "%s x%d, ", $2, $1}')
     if [ ! -s $T/drc/tapped.$x.lyrdb ]; then rec $chk $c FAIL "$what did not run: $(tail -1 $T/log/tapped.$x.log)"
     elif [ -z "$m" ]; then rec $chk $c PASS "$what, TAP|cell|TAP: 0 markers"
     else rec $chk $c FAIL "$what, TAP|cell|TAP: ${m%, }"; fi
@@ -271,11 +276,14 @@ stage "block (allcells P&R, DRC, LVS, STA)"
 #      views, the R+C extraction and the relative-timing margins at tt and ss on the codes whose carry
 #      propagates through every bit: rca4 with either carry-in, rca8 with carry-in 0, its worst), then
 #      300 random codes with
-#      4-phase handshakes through each routed netlist in Icarus
-for bits in 4 8; do
-  m=rca$bits; R=$B/blocks/$m/report.txt
+#      4-phase handshakes through each routed netlist in Icarus; and rca4 built from eofa_2 (rca4_x2),
+#      the carry-drive sweep's X2 point (docs/rt_sweep.txt), with the same checks
+for bd in 4:1 8:1 4:2; do
+  bits=${bd%:*}; d=${bd#*:}
+  m=rca$bits; [ $d = 1 ] || m=rca${bits}_x$d
+  R=$B/blocks/$m/report.txt
   codes="0 15 0 15 0 1"; [ $bits = 8 ] && codes="0 255 0"
-  make -s macro BITS=$bits RT_CODES="$codes" > $T/log/macro_$m.log 2>&1; mrc=$?
+  make -s macro BITS=$bits EOFA=$d RT_CODES="$codes" > $T/log/macro_$m.log 2>&1; mrc=$?
   if [ -s $R ]; then
     if [ "$(bl '^detailed-routing violations')" = "detailed-routing violations 0" ] && [ "$(bl '^magic drc')" = "magic drc(full): 0 errors" ] \
        && [ "$(bl '^klayout deck')" = "klayout deck: 0 errors" ] && [ "$(bl '^klayout sky130A.lydrc')" = "klayout sky130A.lydrc (FEOL): 0 markers" ] \
@@ -296,7 +304,7 @@ for bits in 4 8; do
      && [ "$(grep -c '^  PIN ' $v.lef)" = "$(( 4*bits + 2 + 2*bits + 3 + 2 ))" ]; then
     rec macro_views $m PASS "LEF abstract ($(grep -c '^  PIN ' $v.lef) pins, $(awk '/^  SIZE/{print $2 "x" $4; exit}' $v.lef) um), Liberty models at tt and ss, routed Verilog, GDS in build/macro"
   else rec macro_views $m FAIL "missing or incomplete views in $B/macro ($(grep -m1 ERROR $T/log/macro_$m.log))"; fi
-  r=$(tclsh tests/rca_random.tcl $bits $v.routed.v $T/rca 300 $SEED | head -1)
+  r=$(tclsh tests/rca_random.tcl $bits $v.routed.v $T/rca 300 $SEED $m | head -1)
   [[ "$r" == "RCA $m PASS "* ]] && rec macro_random $m PASS "${r#RCA $m PASS }" || rec macro_random $m FAIL "${r:-no result}"
   for k in tt_025C_3v30 ss_125C_3v00; do
     l=$(grep "^RTMIN ${m}_flat $k " ${v}_rt.txt 2>/dev/null)
@@ -304,11 +312,11 @@ for bits in 4 8; do
       || rec macro_rt_run "$m ${k%%_*}" FAIL "no margin measured (see $T/log/macro_$m.log)"
   done
 done
-cat $B/macro/rca4_rt.txt $B/macro/rca8_rt.txt > $T/rt_margins.txt 2>/dev/null
+cat $B/macro/rca4_rt.txt $B/macro/rca8_rt.txt $B/macro/rca4_x2_rt.txt > $T/rt_margins.txt 2>/dev/null
 bash tests/unmet_check.sh docs/unmet.md - - - $T/rt_margins.txt | while IFS='|' read -r k r m; do rec unmet_list "$k" "$r" "$m"; done
 # the committed sweep report (docs/rt_sweep.txt) holds the margins this run measured
 bash tests/rt_report.sh docs/rt_sweep.txt $T/rt_margins.txt | while IFS='|' read -r k r m; do rec rt_sweep_report "$k" "$r" "$m"; done
-stage "macro rca4, rca8 (P&R, checks, margins, Icarus)"
+stage "macro rca4, rca8, rca4_x2 (P&R, checks, margins, Icarus)"
 
 # ---- the platform in OpenROAD-flow-scripts as shipped: RTL to GDS, then DRC and LVS of ORFS's final GDS
 bash tests/orfs.sh $B $T/orfs >> $T/res/global.res 2> $T/log/orfs.log

@@ -30,13 +30,15 @@ if [ -z "$we" ] || [ -z "$wc" ]; then echo "enc14_1|FAIL|no LEF size for enc14_1
 else fig "enc14_1 area against 4 × c2_1" $(awk -v a=$we -v b=$wc 'BEGIN{printf "%.3f", a/(4*b)}') 0.85 x; fi
 fi
 # the adder cell's delays against the Release 1 composition (blocks/eofa_cmp/run.sh): faster on each
-# figure at tt and ss, i.e. a ratio eofa_1 / composition of at most 0.999
+# figure at tt and ss, i.e. a ratio eofa_1 / composition (and eofa_2 / composition) of at most 0.999
 if [ -n "$D" ] && [ "$D" != "-" ]; then
   for k in tt_025C_3v30 ss_125C_3v00; do
     for f in e_sum_fall e_cout_fall cin_sum_rise; do
-      r=$(awk -v k=$k -v f=$f '$1==k && $2==f {printf "%.3f", $4/$3}' "$D" 2>/dev/null)
-      if [ -z "$r" ]; then echo "eofa_1 $f ${k%%_*}|FAIL|no $f at $k in $D: $(head -c 200 "$D" 2>/dev/null)"
-      else fig "eofa_1 $f ${k%%_*} against the composition" $r 0.999 x; fi
+      for col in 4:eofa_1 6:eofa_2; do
+        r=$(awk -v k=$k -v f=$f -v c=${col%%:*} '$1==k && $2==f && $c > 0 {printf "%.3f", $c/$3}' "$D" 2>/dev/null)
+        if [ -z "$r" ]; then echo "${col#*:} $f ${k%%_*}|FAIL|no $f at $k in $D: $(head -c 200 "$D" 2>/dev/null)"
+        else fig "${col#*:} $f ${k%%_*} against the composition" $r 0.999 x; fi
+      done
     done
   done
 fi

@@ -6,11 +6,13 @@
 //  - a three-stage Muller ring of C2R and inverters (a free-running handshake loop);
 //  - Release 2: the completion of (a, b) (CD2) and a C3 joining it with the half adder's
 //    completion and the output acknowledge; the 1-of-4 code of (a, b) (ENC14) on its own ports,
-//    and the early-output full adder (EOFA) of that code and a dual-rail carry-in.
+//    and the early-output full adders (EOFA X1, then X2 taking its carry) of that code and a dual-rail
+//    carry-in.
 module allcells (a_t, a_f, b_t, b_f, rst_n, ack_in, cin0, cin1, s_t, s_f, c_t, c_f, ack_a, ack_b, done, ring, enc_done, e0, e1, e2, e3,
-                 sum0, sum1, cout0, cout1);
+                 sum0, sum1, cout0, cout1, sum0_2, sum1_2, cout0_2, cout1_2);
   input a_t, a_f, b_t, b_f, rst_n, ack_in, cin0, cin1;
   output s_t, s_f, c_t, c_f, ack_a, ack_b, done, ring, enc_done, e0, e1, e2, e3, sum0, sum1, cout0, cout1;
+  output sum0_2, sum1_2, cout0_2, cout1_2;
   wire cde;
   wire hi, lo, m11, m10, m01, m00, st0, sf0, ct0, cf0, cf1, ackn;
   wire ds, dc, dn, dn_b, r0, r1, r2, n0, n1, n2;
@@ -56,4 +58,6 @@ module allcells (a_t, a_f, b_t, b_f, rst_n, ack_in, cin0, cin1, s_t, s_f, c_t, c
   ovtac_hv__enc14_1 u_enc (.A0(a_f), .A1(a_t), .B0(b_f), .B1(b_t), .E0(e0), .E1(e1), .E2(e2), .E3(e3));
   ovtac_hv__eofa_1  u_eofa (.E0(e0), .E1(e1), .E2(e2), .E3(e3), .CIN0(cin0), .CIN1(cin1),
                             .SUM0(sum0), .SUM1(sum1), .COUT0(cout0), .COUT1(cout1));
+  ovtac_hv__eofa_2  u_eofa2 (.E0(e0), .E1(e1), .E2(e2), .E3(e3), .CIN0(cout0), .CIN1(cout1),
+                             .SUM0(sum0_2), .SUM1(sum1_2), .COUT0(cout0_2), .COUT1(cout1_2));
 endmodule

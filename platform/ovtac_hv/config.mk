@@ -47,7 +47,7 @@ export PLACE_DENSITY    ?= 0.85
 export CORE_MARGIN      ?= 4.07
 export MAKE_TRACKS       = $(OVTAC_PLATFORM_DIR)/make_tracks.tcl
 export LAYER_PARASITICS_FILE ?= $(OVTAC_PLATFORM_DIR)/setRC.tcl
-# taps in aligned columns (tapcell.tcl); OpenROAD's tapcell offsets alternate rows (hvntm.1/.2)
+# taps in columns at the same x in every row, inner rows every second one (tapcell.tcl)
 export TAPCELL_TCL       = $(OVTAC_PLATFORM_DIR)/tapcell.tcl
 export PDN_TCL          ?= $(OVTAC_PLATFORM_DIR)/pdn.tcl
 export PDN_STRAP_W       = 1.6

@@ -1,35 +1,32 @@
-# Taps: tap_1 at both ends of every row and in columns at most tap_max apart (template), at the
-# same x in every row, a full pitch apart from the row's start. (OpenROAD's tapcell offsets alternate rows; a tap diagonally next to a tap
-# of the next row leaves the rows' HVNTM meeting corner to corner at the shared VGND edge,
-# hvntm.1/hvntm.2, and a tap must keep its own band free of HVNTM, hvntm.4 against its p-tap.)
-# Gaps between taps are 0 or at least 2 sites: there is no 1-site filler in the platform.
+# Taps: tap_1 at both ends of every row and in columns at most tap_max (template) apart, a full
+# pitch apart from the row's start, at the same x in every row. The first and the last row keep every
+# column; an inner row keeps every second one, alternating with its neighbours (row r the columns
+# j = r mod 2), so each row's taps with those of the row sharing its substrate (VGND edge) or its
+# n-well (VPWR edge) are at most tap_max apart (LU.2/LU.3), and an inner row's segment holds a cell
+# of two pitches less a tap (the adder's wide cells). An inner row's tap then has logic cells across
+# its VGND edge: tap_1 is drawn for that (tech/template.tcl tap_w, tests/cases/tap_hvntm_sweep.tcl).
+# Gaps between taps are 0 or at least 2 sites: there is no 1-site filler in the platform. The columns
+# of a row: ovtac_tap_columns (tech.tcl), which blocks/flow.tcl also asks when it sizes the core.
 source [file join [file dirname [file normalize [info script]]] tech.tcl]
 set block [ord::get_db_block]
 set master [[ord::get_db] findMaster $::env(TAP_CELL_NAME)]
 set dbu [$block getDbUnitsPerMicron]
 set sw [expr {round([tpl site_w] * $dbu)}]
 set tw [$master getWidth]
-set pitch [expr {int(floor([tpl tap_max] * $dbu / $sw)) * $sw}]
 set ntap 0
-foreach row [$block getRows] {
+# rows from the bottom up (r: the row's index)
+set rows [lmap p [lsort -integer -index 0 [lmap row [$block getRows] { list [[$row getBBox] yMin] $row }]] { lindex $p 1 }]
+set nrow [llength $rows]
+set r -1
+foreach row $rows {
+    incr r
     set bb [$row getBBox]
-    set x0 [$bb xMin]; set x1 [$bb xMax]; set y [$bb yMin]
-    # columns a full pitch apart from the row's start (so that a segment holds a cell of up to
-    # pitch - tap width: the adder's wide cells), and one at the row's end, less than a pitch after
-    # the last; that last column abuts the end one where they would overlap, and moves one site
-    # left where it would leave a one-site gap
-    set xe [expr {$x1 - $tw}]
-    set xs {}
-    for {set x $x0} {$x < $xe} {incr x $pitch} { lappend xs $x }
-    set g [expr {$xe - ([lindex $xs end] + $tw)}]
-    if {[llength $xs] > 1 && $g < 0} { lset xs end [expr {$xe - $tw}] }
-    if {[llength $xs] > 1 && $g == $sw} { lset xs end [expr {[lindex $xs end] - $sw}] }
-    lappend xs $xe
-    foreach x $xs {
+    set x0 [$bb xMin]; set y [$bb yMin]
+    foreach x [ovtac_tap_columns [expr {([$bb xMax] - $x0) / $sw}] [expr {$tw / $sw}] $r $nrow] {
         set inst [odb::dbInst_create $block $master "TAP_[incr ntap]"]
         $inst setOrient [$row getOrient]
-        $inst setLocation $x $y
+        $inst setLocation [expr {$x0 + $x * $sw}] $y
         $inst setPlacementStatus FIRM
     }
 }
-puts "taps: $ntap tap_1 in columns [expr {$pitch / double($dbu)}] um apart, and at the row ends"
+puts "taps: $ntap tap_1 in columns [expr {int(floor([tpl tap_max] / [tpl site_w] + 1e-9)) * [tpl site_w]}] um apart (inner rows every second column, alternating), and at the row ends"

@@ -9,7 +9,7 @@
 source "$(dirname "$0")/common.sh"
 c=$(pick "${LOGIC[@]}")
 tap=$(printf '%s\n' "${ALL[@]}" | grep '__tap_')
-klayout -b -r gen/array_gds.py -rd gdsdir=$B/gds -rd "cells=$c $tap" -rd tapmax=30 -rd mode=tapped -rd out=$D/tapped.gds > $D/array.log 2>&1
+klayout -b -r gen/array_gds.py -rd gdsdir=$B/gds -rd "cells=$c $tap" -rd mode=tapped -rd out=$D/tapped.gds > $D/array.log 2>&1
 read -r nb wn pt wp <<< "$(tclsh <<<'source tech/template.tcl; puts "[tpl ndiff_y0] [tpl wn] [tpl pdiff_y1] [tpl wp]"')"
 cat > $D/dmg.py <<'PY'
 import pya

@@ -19,7 +19,7 @@ ly.write(dst)
 print("moved %d n-diffusion shapes up by 0.1 um" % n)
 PY
 klayout -b -r $D/move.py -rd src=$B/gds/$c.gds -rd dst=$D/gds/$c.gds -rd nw=$nw > $D/move.txt 2>&1
-klayout -b -r gen/array_gds.py -rd gdsdir=$D/gds -rd "cells=$c $tap" -rd tapmax=30 -rd mode=tapped -rd out=$D/tapped.gds > $D/array.log 2>&1
+klayout -b -r gen/array_gds.py -rd gdsdir=$D/gds -rd "cells=$c $tap" -rd mode=tapped -rd out=$D/tapped.gds > $D/array.log 2>&1
 msg=$(bash tests/lydrc.sh $D/tapped.gds ovtac_array $D/lydrc.lyrdb 2>&1); rc=$?
 if [ $rc != 0 ] && [[ "$msg" == *"hvdifftap.18"* ]]; then pass $c "$(cat $D/move.txt): caught by sky130A.lydrc between taps: $msg"
 else fail $c "$(cat $D/move.txt): sky130A.lydrc said: $msg"; fi

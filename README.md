@@ -116,8 +116,8 @@ Generated from `tech/template.tcl` (also in `docs/template.md`):
 | `m1_extra_tracks` | 3 4 | - | middle-channel met1 tracks a cell uses only when the tracks above cannot join its nets (the adder cells), and then nowhere over a pin terminal (a router reaches every pin) |
 | `pin_li_y0` | 0.28 | um | li1 pin shapes lie between pin_li_y0 ... |
 | `pin_li_y1` | 3.33 | um | ... and pin_li_y1 |
-| `tap_w` | 0.96 | um | tap_1 width (2 sites; 1 site fails diff/tap.15b against a neighbour) |
-| `tap_max` | 30.0 | um | maximum tap-to-tap distance in a row: LU.2/LU.3 need every diffusion within 15 um of a tap |
+| `tap_w` | 2.40 | um | tap_1 width (5 sites; its p-tap, 0.3 wide, 1.05 from either edge): the hole the p-tap cuts in Magic's generated HVNTM stays clear of the neighbours' HVNTM whatever the row across VGND holds (an inner row's tap; hvntm.1/.2). Taps of 2 to 4 sites failed (tests/cases/tap_hvntm_sweep.tcl) |
+| `tap_max` | 30.0 | um | maximum distance between tap columns: LU.2/LU.3 need every diffusion within 15 um of a tap of its row or of the row sharing its substrate or well (inner rows keep every second column, alternating) |
 | `drives` | 1 2 4 | - | drive strengths built by adding fingers |
 <!-- template:end -->
 
@@ -127,7 +127,8 @@ W 0.75); the middle channel with poly contacts and li1 input pads at 1.19–1.52
 n-well: hvdifftap.17); VPWR rail on the upper edge. Gates are 0.5 µm poly
 columns, source/drain columns 0.28 µm. Outputs are vertical li1 strips, inputs li1 pads; internal
 nets use li1 in the middle channel or met1 on the tracks at 0.555 and 2.775. Cells carry no taps:
-`tap_1` (2 sites) is placed at row ends and at most every 30 µm (LU.2/LU.3: 15 µm to a tap).
+`tap_1` (5 sites) is placed at row ends and in columns at most 30 µm apart, inner rows keeping every
+second column (LU.2/LU.3: 15 µm to a tap of the row or of the row sharing its well or substrate).
 HVI, HVNTM, NSDM and PSDM are written as mask hints running to the cell edges, so cells streamed
 separately and abutted by a router stay clean. The leaves are checked against the template's
 diffusion, well and implant edges before any cell is built (`ov_check_leaves` in `gen/tile.tcl`).
@@ -162,7 +163,8 @@ Widths are measured from the generated LEF; the kit's are from `tests/fixtures/h
 | `ovtac_hv__cd2_1` | Q = C(A0 \| A1, B0 \| B1) | 22 | 10.560 | 42.979 | — | — |
 | `ovtac_hv__enc14_1` | E0 = C(A0, B0); E1 = C(A0, B1); E2 = C(A1, B0); E3 = C(A1, B1) | 45 | 21.600 | 87.912 | — | — |
 | `ovtac_hv__eofa_1` | int1 = E0 \| E3; int2 = E1 \| E2; int3 = int1 \| int2; SUM1 = C(int2 & CIN0 \| int1 & CIN1, int3); SUM0 = C(int2 & CIN1 \| int1 & CIN0, int3); COUT1 = int2 & CIN1 \| E3; COUT0 = int2 & CIN0 \| E0 | 60 | 28.800 | 117.216 | — | — |
-| `ovtac_hv__tap_1` | tap | 2 | 0.960 | 3.907 | (tapvpwrvgnd_1 not in hvl) | — |
+| `ovtac_hv__eofa_2` | int1 = E0 \| E3; int2 = E1 \| E2; int3 = int1 \| int2; SUM1 = C(int2 & CIN0 \| int1 & CIN1, int3); SUM0 = C(int2 & CIN1 \| int1 & CIN0, int3); COUT1 = int2 & CIN1 \| E3; COUT0 = int2 & CIN0 \| E0 | 68 | 32.640 | 132.845 | — | — |
+| `ovtac_hv__tap_1` | tap | 5 | 2.400 | 9.768 | (tapvpwrvgnd_1 not in hvl) | — |
 | `ovtac_hv__fill_1` | fill | 1 | 0.480 | 1.954 | fill_1 | 0.48 |
 | `ovtac_hv__fill_2` | fill | 2 | 0.960 | 3.907 | fill_2 | 0.96 |
 | `ovtac_hv__fill_3` | fill | 3 | 1.440 | 5.861 | — | — |
@@ -223,8 +225,8 @@ over the 50 mV mark) and a one-finger keeper on the other device's gate; the kit
   OR3), each sum rail an AO22 merged into its C-element (SUM1 = C(int2·CIN0 + int1·CIN1, int3),
   SUM0 with CIN0/CIN1 exchanged) and AO21 carry rails (COUT1 = int2·CIN1 + E3, COUT0 = int2·CIN0 +
   E0). `ovtac_hv__eofa_1` is one row of 60 sites (117.2 µm², 0.69× the 170 µm² of the paper's gate
-  list from Release 1 cells), the widest cell that fits between the block's tap columns (LU.2/LU.3:
-  every diffusion within 15 µm of a tap). Every piece of it but the two carry cores has one
+  list from Release 1 cells); it is wider than a segment of a block's first or last row (57 sites)
+  and sits in an inner row (119 sites, the platform's alternating tap columns). Every piece of it but the two carry cores has one
   VGND/VPWR end, so a diffusion run holds at most two pieces and 9 runs (8 breaks) is the least;
   the order of the runs was searched off-line against the tiler's own spacing rules (the first
   draft's order needed 8 met1 tracks where 7 reach), and the routing is given as per-net channel
@@ -242,9 +244,10 @@ between two bars with no such via, and OpenROAD's detailed router repaired it wi
   (below). Against the same adder composed of Release 1 cells (3 or2_1, 2 ao22_1, 2 ao21_1,
   2 c2_1), both routed by the block flow and timed by OpenSTA with OpenRCX SPEF, 0.1 ns inputs and
   10 fF loads (`blocks/eofa_cmp/run.sh`, run by `make test`; `docs/eofa_delays.txt`): E→SUM early
-  reset 1.117 against 1.553 ns at tt (0.72×; ss 0.73×), CIN→SUM 0.479 against 0.763 ns (0.63×; ss
-  0.68×), E→SUM rise 0.83× / 0.82×, but E→COUT fall 0.940 against 0.936 ns (1.004×; ss 0.98×),
-  on the unmet list. The NAND of int3 pulls down through narrow nfets (template `wn_rst` 0.42 µm,
+  reset 1.115 against 1.543 ns at tt (0.72×; ss 0.73×), CIN→SUM 0.476 against 0.754 ns (0.63×; ss
+  0.69×), E→SUM rise 0.82× / 0.81×, E→COUT fall 0.932 against 0.954 ns (0.98×; ss 0.96×). E→COUT
+  fall was 0.940 against 0.936 ns (1.004×) with the platform's previous 2-site tap: the cell is the
+  same, the two blocks' floorplans and routes are not. The NAND of int3 pulls down through narrow nfets (template `wn_rst` 0.42 µm,
   `wp_rst` 1.5 µm): in the early reset int3, and with it both sums, falls later (E→SUM fall 0.877 →
   1.032 ns at tt, 1.273 → 1.545 ns at ss in the Liberty), while int3 rises as before (E→SUM rise
   0.925 → 0.920 ns) and E→COUT fall is a little faster (0.911 → 0.898 ns): that is what makes the
@@ -252,9 +255,15 @@ between two bars with no such via, and OpenROAD's detailed router repaired it wi
   with ngspice before it was drawn: with the COUT load at 30 fF and the SUM load at 10 fF, t(SUM↓) −
   t(COUT↓) after E1 falls went from −174 to −3 ps at tt and from −227 to +70 ps at ss (a narrow
   SUM inverter nfet instead: −114 / −126 ps; doubled COUT inverters: −139 / −177 ps). The paper's 0.238 / 0.301 / 0.063 ns (direct sum reset, sum reset through the
-  carry, their difference) are from a 32/28 nm library, for comparison only. eofa_2 is not in the
-  library: `ov_eofa_cols 2` (every output inverter and the int2 inverter doubled) routes in 68
-  sites, more than a segment between two tap columns holds (`docs/unmet.md`).
+  carry, their difference) are from a 32/28 nm library, for comparison only.
+- `ovtac_hv__eofa_2` (`ov_eofa_cols 2`) doubles every output inverter (SUM0, SUM1, COUT0, COUT1) and
+  the int2 inverter, which drives both carry cores and both sum cores across the row (doubling only
+  the output inverters slowed the carry's early reset: they load the carry cores); the rest, the
+  NAND's narrow nfets too, is eofa_1's. One row of 68 sites (132.8 µm²), in an inner row of a block
+  like eofa_1, with every view and check eofa_1 has (the function bench at tt and ss, the allcells
+  block, where it takes eofa_1's carry). Against the same composition: E→SUM early reset 0.74× tt /
+  0.76× ss, E→COUT fall 0.95× / 0.93×, CIN→SUM 0.58× / 0.60×, E→SUM rise 0.72× / 0.71×
+  (`docs/eofa_delays.txt`).
 - A cell's function (`gen/cells.tcl`) is one or more statements `NAME = EXPR` separated by `;`,
   with `C(…)` for a C-element (`gen/logic.tcl`); the Verilog, the Liberty (functions, one
   statetable for all C outputs), the characterization's arcs and the function checks' expected
@@ -453,7 +462,8 @@ quit -noprompt
 `platform/ovtac_hv/` is laid out like an OpenROAD-flow-scripts platform and written for this
 library: tech LEF `lib/ovtac_hv_tech.tlef` (site, pitches and track offsets from the template, sky130
 rule values, area and sheet RC in `tech/layers.tcl`), cell LEF, Liberty per corner, tracks, taps
-(`tap_1` at both row ends and in columns ≤ `tap_max` apart, at the same x in every row), fillers
+(`tap_1` at both row ends and in columns ≤ `tap_max` apart at the same x in every row, the first
+and last row keeping every column and an inner row every second one, alternating), fillers
 (`fill_4/3/2/1`), PDN (VPWR/VGND on
 the cells' met1 rails, 1.6 µm met4 straps, pins on met4), RC per layer. `blocks/flow.tcl` runs
 floorplan, taps, PDN, pin placement, global and detailed placement, fillers, global and detailed
@@ -478,9 +488,17 @@ cell's (ct.1 in Magic and both KLayout decks on the allcells block).
 Taps are the platform's own rule, found by routing a larger netlist (`tests/cases/allcells_x6.v`):
 OpenROAD's `tapcell` offsets alternate rows, and a tap diagonally next to the next row's tap left
 the two rows' HVNTM meeting corner to corner at their shared VGND edge (hvntm.1/.2 in both decks);
-`tapcell.tcl` places taps in aligned columns instead. Fillers `fill_4/3/2/1`; `fill_1`'s HVNTM is
+`tapcell.tcl` places taps in columns at the same x in every row instead. The first and last row keep
+every column (a segment holds 57 sites); an inner row keeps every second one, alternating with its
+neighbours, and its segments hold 119 sites (the adder cells wider than 57 sites go there; a block
+with such a cell gets three rows and two column pitches at least). An inner row's tap has logic
+cells across its VGND edge, where the hole its p-tap cuts in Magic's generated HVNTM (p-tap + 0.185)
+meets the other row's HVNTM: with a 2-, 3- or 4-site tap, Magic drc(full) found hvntm.1/.2 notches
+and slivers in many placements of the cells across (`tests/cases/tap_hvntm_sweep.tcl`, every logic
+cell at every offset, run by `make test`; damage case `tap_narrow`); `tap_1` is 5 sites with its
+0.3 µm p-tap in the middle, and the sweep finds none. Fillers `fill_4/3/2/1`; `fill_1`'s HVNTM is
 widened to hvntm.1 (0.7 µm) past its edges, over its neighbours' HVNTM or 0.11 into a tap, whose
-p-tap lies 0.33 from its edges (0.22 from that HVNTM: hvntm.6a asks 0.185).
+p-tap lies 1.05 from its edges.
 
 `make block` needs only its netlist: an empty `VERILOG`, `TOP` or `SDC` stops with one line
 saying what to give; the report names the constraints file it used; the placement density is the
@@ -496,7 +514,8 @@ design's `config.mk`, set `PLATFORM = ovtac_hv`, `DESIGN_NAME`, `VERILOG_FILES`,
 The platform finds everything from its own location: views in `lib/`, per-cell GDS in `build/gds/`
 (or `OVTAC_GDS_DIR=`), the tables in `tech/`. From the PDK it takes the KLayout tech and layer
 map, the OpenRCX rules (`RCX_RULES`) and the DRC deck `sky130A_mr.drc` (through `drc.drc`, for
-`make drc`). Taps are placed by the platform's `tapcell.tcl` in aligned columns. The library has no
+`make drc`). Taps are placed by the platform's `tapcell.tcl` (columns at the same x in every row,
+inner rows every second one). The library has no
 flip-flops, so RTL must be combinational, and ORFS's `make lvs` is not supported: `tests/orfs.sh`
 (in `make test`) takes `tests/cases/orfs_add4.v` from RTL to GDS through ORFS and checks the GDS
 with Magic, both KLayout decks, `hv_rules.drc` and netgen.
@@ -546,8 +565,8 @@ the carry-out pair; an odd one through an or2_1) and a C3/C2 tree into `done`. P
 b0_<i> b1_<i>`, `cin0 cin1`, `sum0_<i> sum1_<i>`, `cout0 cout1`, `done`. Its constraints put the
 relative-timing assumption on every carry net between two stages (`set_max_delay 0.1` pin to pin;
 OpenSTA warns STA-1551/1554 that an internal pin is not a port, and applies it). `blocks/block.sh`
-places and routes it at 60 % (`MACRO_UTIL`: eofa_1 fills nearly a whole segment between two tap
-columns, and at 70 % the detailed placer found no free one) and runs every block check (Magic
+places and routes it at 60 % (`MACRO_UTIL`; the adders sit in the inner rows' segments, and
+`blocks/flow.tcl` sizes the core so that those hold every adder) and runs every block check (Magic
 `drc(full)`, the kit deck, `sky130A.lydrc`, `hv_rules`, LVS, STA with OpenRCX SPEF at tt and ss).
 Then `build/macro/` receives the LEF abstract (`write_abstract_lef`), Liberty timing models at tt
 and ss (OpenSTA `write_timing_model`), the routed Verilog, the GDS and a one-page datasheet
