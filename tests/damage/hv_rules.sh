@@ -7,10 +7,12 @@
 #   hvntm.10  an HVNTM square 2 um left of the row, outside HVI
 #   hvi.5     a low-voltage n-well square 0.5 um left of the row's HVI
 source "$(dirname "$0")/common.sh"
-c=$(pick "${LOGIC[@]}")
+# (a cell that fits a full row's segment, alone in one row as TAP|cell|TAP: not the adders, which
+# gen/array_plan.tcl puts in the inner row of three)
+c=$(pick $(printf '%s\n' "${LOGIC[@]}" | grep -v '__eofa_'))
 tap=$(printf '%s\n' "${ALL[@]}" | grep '__tap_')
 klayout -b -r gen/array_gds.py -rd gdsdir=$B/gds -rd "cells=$c $tap" -rd mode=tapped -rd out=$D/tapped.gds > $D/array.log 2>&1
-read -r nb wn pt wp <<< "$(tclsh <<<'source tech/template.tcl; puts "[tpl ndiff_y0] [tpl wn] [tpl pdiff_y1] [tpl wp]"')"
+read -r nb wn pt wp tw <<< "$(tclsh <<<'source tech/template.tcl; puts "[tpl ndiff_y0] [tpl wn] [tpl pdiff_y1] [tpl wp] [tpl tap_w]"')"
 cat > $D/dmg.py <<'PY'
 import pya
 ly = pya.Layout(); ly.read(src)
@@ -26,7 +28,7 @@ if rule == "hvntm.3":
     keep = hv & pya.Region(pya.DBox(-100, -100, 1000, nt + 0.1).to_itype(dbu))
     top.shapes(L(125, 20)).clear(); top.shapes(L(125, 20)).insert(keep)
 elif rule == "hvntm.5":
-    box(125, 20, 1.5, pb - 0.1 - 0.7, 2.2, pb - 0.1)
+    box(125, 20, float(tw) + 0.54, pb - 0.1 - 0.7, float(tw) + 1.24, pb - 0.1)
 elif rule == "hvntm.6a":
     b = ptap.to_dtype(dbu); box(125, 20, b.right + 0.1, b.bottom, b.right + 0.8, b.bottom + 0.7)
 elif rule == "hvntm.10":
@@ -38,7 +40,7 @@ ly.write(dst)
 PY
 ok=1; msg=""
 for rule in hvntm.3 hvntm.5 hvntm.6a hvntm.10 hvi.5; do
-  klayout -b -r $D/dmg.py -rd src=$D/tapped.gds -rd dst=$D/$rule.gds -rd rule=$rule -rd nb=$nb -rd wn=$wn -rd pt=$pt -rd wp=$wp > $D/$rule.log 2>&1
+  klayout -b -r $D/dmg.py -rd src=$D/tapped.gds -rd dst=$D/$rule.gds -rd rule=$rule -rd nb=$nb -rd wn=$wn -rd pt=$pt -rd wp=$wp -rd tw=$tw > $D/$rule.log 2>&1
   m=$(bash tests/hv_rules.sh $D/$rule.gds $D/$rule.lyrdb 2>&1); rc=$?
   if [ $rc != 0 ] && [[ "$m" == *"$rule "* ]]; then msg+="$rule caught; "; else ok=0; msg+="$rule NOT caught ($m); "; fi
 done

@@ -5,7 +5,7 @@
 source "$(dirname "$0")/common.sh"
 c=$(pick "${LOGIC[@]}")
 tap=$(printf '%s\n' "${ALL[@]}" | grep '__tap_')
-mkdir -p $D/gds; cp $B/gds/$c.gds $B/gds/$tap.gds $D/gds/
+mkdir -p $D/gds; cp $B/gds/$c.gds $B/gds/$tap.gds $B/gds/ovtac_hv__fill_*.gds $D/gds/
 nw=$(tclsh <<<'source tech/template.tcl; puts [tpl nwell_y0]')
 cat > $D/move.py <<'PY'
 import pya

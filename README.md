@@ -599,11 +599,12 @@ macro uses X1 (`docs/rt_sweep.txt`, whose margins `make test` checks against its
 (rca4) and −117.7 / −144.9 ps (rca8), the carry-out falling through the slow E→COUT path (E1/E2 →
 NOR2 → int2 → carry core) into the next bit's 20 fF CIN while the next sum reset straight from its
 own operands. The sum now resets later (int3 falls through the narrow pull-down) and its forward
-path is unchanged, which costs the reset: `done` falls 0.15 ns later in rca4 at tt (3.06–3.23
-against 2.90–3.08 ns). The sweep's X2 and X4 points are not in the library: eofa_2 (68 sites) does
-not fit between two of the platform's tap columns; a trial with tap columns alternating between rows
-(branch `checker`, not on main: Magic's hvntm.2 there, `docs/unmet.md`) measured X2 in rca4 at
-210.9 / 381.3 ps. `docs/bringup.md` tells the tester what the margin means.
+path is unchanged, which costs the reset (`done` fell 0.15 ns later in rca4 at tt when it came).
+The sweep's X2 point is `make macro BITS=4 EOFA=2`: rca4 built from eofa_2 (module `rca4_x2`, the
+same generator, flow and checks; in `make test`), 169.9 / 322.1 ps at tt / ss. X4 is not in the
+library (`docs/unmet.md`). The margins follow the placement: with the platform's previous 2-site tap
+and aligned tap columns rca4 gave 142.9 / 277.7 ps and rca8 86.0 / 196.9 ps. `docs/bringup.md`
+tells the tester what the margin means.
 
 ## Characterization and Liberty
 
