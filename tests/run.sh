@@ -274,7 +274,7 @@ stage "block (allcells P&R, DRC, LVS, STA)"
 
 # ---- the shuttle macro (issue 13): make macro BITS=4 and BITS=8 (P&R and every block check, its
 #      views, the R+C extraction and the relative-timing margins at tt and ss on the codes whose carry
-#      propagates through every bit: rca4 with either carry-in, rca8 with carry-in 0, its worst), then
+#      propagates through every bit, with either carry-in), then
 #      300 random codes with
 #      4-phase handshakes through each routed netlist in Icarus; and rca4 built from eofa_2 (rca4_x2),
 #      the carry-drive sweep's X2 point (docs/rt_sweep.txt), with the same checks
@@ -282,7 +282,7 @@ for bd in 4:1 8:1 4:2; do
   bits=${bd%:*}; d=${bd#*:}
   m=rca$bits; [ $d = 1 ] || m=rca${bits}_x$d
   R=$B/blocks/$m/report.txt
-  codes="0 15 0 15 0 1"; [ $bits = 8 ] && codes="0 255 0"
+  codes="0 15 0 15 0 1"; [ $bits = 8 ] && codes="0 255 0 255 0 1"
   make -s macro BITS=$bits EOFA=$d RT_CODES="$codes" > $T/log/macro_$m.log 2>&1; mrc=$?
   if [ -s $R ]; then
     if [ "$(bl '^detailed-routing violations')" = "detailed-routing violations 0" ] && [ "$(bl '^magic drc')" = "magic drc(full): 0 errors" ] \

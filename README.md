@@ -580,19 +580,23 @@ and the leakage at spacer. `make test` builds both macros with every check, runs
 with 4-phase handshakes through each routed netlist in Icarus (`tests/rca_random.tcl`) and measures
 the margins (rca8 on its worst code, the carry propagating through every bit with carry-in 0).
 
-Measured by `make macro BITS=4` and `BITS=8 RT_CODES="0 255 0"` on this commit (figures from
+Measured by `make macro BITS=4` and `BITS=8` (the default five codes) on this commit (figures from
 ngspice on the R+C extraction, 0.1 ns input ramps, 10 fF on every output):
 
 | | rca4 | rca8 |
 |---|---|---|
-| size (LEF abstract) | 48.00 × 48.84 µm | 64.32 × 65.12 µm |
+| size (LEF abstract) | 130.08 × 28.49 µm | 130.08 × 40.70 µm |
 | checks | 0 routing violations, DRC 0/0/0/0, LVS match | the same |
-| `done` ↑ after the operands, worst code (carry through every bit), tt / ss | 4.30 / 6.27 ns | 7.27 / 10.58 ns |
-| `done` ↓ after the operands drop, tt / ss | 3.06–3.23 / 4.47–4.70 ns | 3.80 / 5.53 ns |
-| energy per operation (valid and return to zero), tt / ss | 10.1–11.0 / 8.3–9.1 pJ | 22.7 / 18.8 pJ |
-| leakage at spacer, tt / ss | 2.30 / 24.16 nW | 4.80 / 47.91 nW |
-| worst relative-timing margin, tt / ss | 142.9 / 277.7 ps | 86.0 / 196.9 ps |
+| `done` ↑ after the operands, worst code (carry through every bit), tt / ss | 4.33 / 6.30 ns | 6.69 / 9.76 ns |
+| `done` ↓ after the operands drop, tt / ss | 3.13–3.23 / 4.57–4.70 ns | 3.58–3.71 / 5.22–5.39 ns |
+| energy per operation (valid and return to zero), tt / ss | 10.0–10.8 / 8.3–8.9 pJ | 20.5–22.0 / 16.9–18.2 pJ |
+| leakage at spacer, tt / ss | 2.73 / 24.08 nW | 4.81 / 48.01 nW |
+| worst relative-timing margin, tt / ss | 122.9 / 247.0 ps | 84.8 / 195.8 ps |
 | the paper's figures (32/28 nm, comparison only) | 0.238 ns direct sum reset, 0.301 ns through the carry, −0.063 ns margin | |
+
+The macros are larger than with the platform's previous 2-site tap and aligned tap columns (48.00 ×
+48.84 and 64.32 × 65.12 µm): an adder (60 sites) now sits only in an inner row's segment of 119
+sites, and `blocks/flow.tcl` gives the core enough of them (rca4: 2 × 62 sites + a tap wide, 5 rows).
 
 The relative-timing assumption holds at eofa_1's drive (X1) in both macros at tt and ss, so the
 macro uses X1 (`docs/rt_sweep.txt`, whose margins `make test` checks against its own run). It did not before eofa_1's int3 NAND got its narrow nfets: −45.3 / −42.0 ps

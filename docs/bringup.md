@@ -50,23 +50,23 @@ reset, carry-in still valid) to `done` falling; energy of one whole code (valid 
 
 | code (a, b, carry-in) | class | done ↑ tt / ss (ns) | done ↓ tt / ss (ns) | energy tt / ss (pJ) |
 |---|---|---|---|---|
-| 15, 0, 1 | carry through every bit | 4.05 / 5.91 | 3.06 / 4.47 | 10.4 / 8.6 |
-| 0, 15, 0 | carry through every bit | 4.30 / 6.27 | 3.13 / 4.56 | 11.0 / 9.1 |
-| 15, 15, 0 | every bit generates | 2.78 / 4.03 | 3.23 / 4.70 | 10.1 / 8.3 |
-| 0, 0, 1 | every bit kills | 2.75 / 3.99 | 3.16 / 4.60 | 10.1 / 8.4 |
-| 15, 5, 1 | alternating | 3.17 / 4.60 | 3.23 / 4.70 | 10.3 / 8.5 |
+| 15, 0, 1 | carry through every bit | 4.27 / 6.21 | 3.13 / 4.57 | 10.7 / 8.8 |
+| 0, 15, 0 | carry through every bit | 4.33 / 6.30 | 3.13 / 4.58 | 10.8 / 8.9 |
+| 15, 15, 0 | every bit generates | 2.81 / 4.07 | 3.23 / 4.70 | 10.0 / 8.3 |
+| 0, 0, 1 | every bit kills | 2.84 / 4.12 | 3.22 / 4.68 | 10.2 / 8.4 |
+| 15, 5, 1 | alternating | 3.26 / 4.73 | 3.19 / 4.64 | 10.3 / 8.5 |
 
-Cycle time (done ↑ plus done ↓, the tester's own delays not included): at most 7.4 ns at tt and
-10.8 ns at ss for rca4. rca8's worst code (0, 255, 0): done ↑ 7.27 / 10.58 ns, done ↓ 3.80 /
-5.53 ns, 22.7 / 18.8 pJ.
+Cycle time (done ↑ plus done ↓, the tester's own delays not included): at most 7.5 ns at tt and
+10.9 ns at ss for rca4. rca8's worst code (0, 255, 0): done ↑ 6.69 / 9.76 ns, done ↓
+3.62 / 5.27 ns, 22.0 / 18.2 pJ (a = 255, b = 0, carry-in 1: 6.50 / 9.48 ns and 3.58 / 5.22 ns).
 
 ## Relative-timing assumption
 
 The early reset drops a stage's sum as soon as its own operands leave, without waiting for its
 carry-in; the design assumes the previous stage's carry-out has reset before that (margin
-t(SUM(i+1)↓) − t(COUT(i)↓) > 0). Measured on the extracted macro: the worst margin is 142.9 ps at
-tt and 277.7 ps at ss for rca4, 86.0 and 196.9 ps for rca8, both on the code whose carry ripples
-through every bit with carry-in 0 (a = 0, b = all ones); `docs/rt_sweep.txt` has them. The
+t(SUM(i+1)↓) − t(COUT(i)↓) > 0). Measured on the extracted macro: the worst margin is 122.9 ps at
+tt and 247.0 ps at ss for rca4 (a = 0, b = 15, carry-in 0), 84.8 and 195.8 ps for rca8 (a = 255, b = 0,
+carry-in 1), each on a code whose carry ripples through every bit; `docs/rt_sweep.txt` has them. The
 assumption holds: `done` falling means every carry has reset too, and the next code may follow at
 once. The margin comes from eofa_1's sum resetting later than its carry (its int3 NAND's narrow
 pull-down), so a slow sum reset on silicon is expected, not a fault.
