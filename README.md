@@ -631,13 +631,14 @@ transients carry only the arcs' copies. ngspice reads only the fet models of the
 parameters, global and fet model files, not the bipolar, diode, resistor, capacitor and legacy
 models): 0.1 s instead of 6 s a process, with identical results (c2_1 and ao22_1 at ss, byte for
 byte). The cells of key `table separable` (every cell with a C-element: c2, c2r, c3_1, cd2_1,
-enc14_1, eofa_1; every arc runs through a C-element core or a logic stage before its output stage)
+enc14_1, eofa_1, eofa_2; every arc runs through a C-element core or a logic stage before its output stage)
 are simulated at 17 of the 49 points, the middle row and column and the four corners; every other
 point is the row's value plus the column's less the middle's, plus the nearest corner's remainder
 scaled bilinearly (`sep_fill`). Against the whole grid simulated at three corners
 (`char/sep_check.tcl`, `docs/separable.txt`): the C-element cells' delays and transitions within
 2.71 % (cd2_1 at ff), eofa_1's delays within 0.72 % and transitions within 3.92 % (E0→COUT0, the
-two-stage carry path, at 0.41 ns and 1 fF, ff), energies within 3.1 % of their table's range. The
+two-stage carry path, at 0.41 ns and 1 fF, ff), eofa_2's within 0.92 % and 4.02 % (E3→COUT1 at
+0.22 ns and 1 fF, tt), energies within 3.1 % of their table's range. The
 two-stage AND-OR cells (4.5 % off) and the inverters (22 %) keep the whole grid. An output that holds state and that the input's fall never
 switches back (the early-output adder's SUM from CIN: SUM returns to spacer only when its operands
 leave) gets a one-edge arc, `timing_type : combinational_rise` with that edge's tables only. Each point's event spacing grows with its ramp and load (2–5 ns), and the time
