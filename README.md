@@ -318,7 +318,7 @@ at its left and right edges in `sky130A.lydrc` (n-well 0.15 beyond the p-diffusi
 row its neighbour's n-well covers it, which `TAP|cell|TAP`, the array and the blocks show (0
 markers). The lydrc deck found the n-diffusion 0.35 from the n-well in the first template (now
 0.43), and our own check found `fill_1`'s widened HVNTM 0.11 from a neighbouring tap's p-tap
-(hvntm.6a asks 0.185; the tap's p-tap is now 0.33 from its edges).
+(hvntm.6a asks 0.185; the tap's p-tap is now 1.05 from its edges).
 
 ## Checks, and the damage that proves each one bites
 

@@ -23,7 +23,9 @@ What the checks found: the template's n-diffusion sat 0.35 from the n-well (hvdi
 `pdiff_y1` 3.31, finger widths kept, no width or height change); and `fill_1`'s HVNTM, widened to
 0.7 past its edges, came 0.11 from a neighbouring tap's p-tap (hvntm.6a asks 0.185; no kit deck
 sees it, ours did, in `TAP|fill_1|TAP` and 4 times in the routed allcells block) — the tap's p-tap
-is now 0.30 wide, 0.33 from the tap's edges, and the implant edge `sdm_y` follows the n-well.
+was made 0.30 wide, 0.33 from the tap's edges (now 1.05: tap_1 is 5 sites wide for the hvntm.1/.2
+of Magic's generated HVNTM in an inner row, `tap_w` in `tech/template.tcl`), and the implant edge
+`sdm_y` follows the n-well.
 
 Damage cases: `tests/damage/ndiff_well.sh` (n-diffusion moved 0.1 towards the well, must be
 reported by K2 as hvdifftap.18), `tests/damage/hv_rules.sh` (above), `spacing` (M, met1.2) and
