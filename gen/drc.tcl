@@ -49,7 +49,8 @@ proc place_group {top g} {
 }
 set total 0
 if {$mode eq "tapped"} {
-    foreach c $logic g [ov_array_plan tapped $Wd $tap $fill $logic] {
+    # (the tap itself too: TAP|TAP|TAP)
+    foreach c $cells g [ov_array_plan tapped $Wd $tap $fill $cells] {
         set top drc_$c
         place_group $top $g
         lassign [count_drc $top] n why
