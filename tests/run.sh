@@ -344,6 +344,10 @@ out=$(make -s macro BITS=0 2>&1); rc=$?
 if [ $rc != 0 ] && [ "$(echo "$out" | grep -c '^ERROR')" = 1 ] && echo "$out" | grep -q "^ERROR: .*BITS='0'" && [ ! -e $B/macro/rca0.v ] && [ ! -e $B/blocks/rca0 ]; then
   rec bad_input "macro BITS=0" PASS "$(echo "$out" | grep -m1 ERROR | cut -c1-110)"
 else rec bad_input "macro BITS=0" FAIL "rc=$rc: $(echo "$out" | tail -3 | tr '\n' ' ')"; fi
+out=$(make -s macro BITS=4 EOFA=3 2>&1); rc=$?
+if [ $rc != 0 ] && [ "$(echo "$out" | grep -c '^ERROR')" = 1 ] && echo "$out" | grep -q "^ERROR: .*EOFA='3'" && [ ! -e $B/macro/rca4_x3.v ] && [ ! -e $B/blocks/rca4_x3 ]; then
+  rec bad_input "macro EOFA=3" PASS "$(echo "$out" | grep -m1 ERROR | cut -c1-110)"
+else rec bad_input "macro EOFA=3" FAIL "rc=$rc: $(echo "$out" | tail -3 | tr '\n' ' ')"; fi
 stage "bad input"
 
 # ---- damage: each must be caught by its check, for the right reason

@@ -30,7 +30,8 @@ Also: `make cell CELL=ovtac_hv__inv_2` builds one cell; `make lib` copies the re
 `make block VERILOG=<netlist.v> TOP=<module> [SDC=<file>]` places and routes your gate-level
 netlist with the library and checks the result (see "Blocks" below).
 `make macro [BITS=4]` builds the shuttle macro, the relative-timed ripple-carry adder `rca<BITS>`
-(`BITS=8` the same way; see "The shuttle macro" below and `docs/bringup.md`).
+(`BITS=8` the same way; see "The shuttle macro" below and `docs/bringup.md`); `EOFA=2` builds it
+from eofa_2 (module `rca<BITS>_x2`, a point of the carry-drive sweep, `docs/rt_sweep.txt`).
 `.ci/run` runs `make test`. `make test` rebuilds everything from source (it starts from an
 empty `build/`, whose first stage is `make`), so it does not depend on a previous `make`. Measured
 on this machine kind (8 cores), two runs at once of commit 25004c7 (the commit after it changes
