@@ -34,19 +34,19 @@ netlist with the library and checks the result (see "Blocks" below).
 from eofa_2 (module `rca<BITS>_x2`, a point of the carry-drive sweep, `docs/rt_sweep.txt`).
 `.ci/run` runs `make test`. `make test` rebuilds everything from source (it starts from an
 empty `build/`, whose first stage is `make`), so it does not depend on a previous `make`. Measured
-on this machine kind (8 cores), two runs at once of commit 25004c7 (the commit after it changes
-only this table), each a fresh clone on its own cores, seed 1797460875:
+on this machine kind (8 cores), two runs at once of commit 588ecc6 (the commits after it add one
+bad-input check and change documents), each a fresh clone on its own cores:
 
-| | 2 cores: `CI=true taskset -c 0,1 bash .ci/run` | 6 cores: `taskset -c 2-7 make test` |
+| | 2 cores: `CI=true taskset -c 0,1 bash .ci/run` (seed 1797480002) | 6 cores: `taskset -c 2-7 make test` (seed 1797480003) |
 |---|---|---|
-| `make` (28 cells, every view, 23 cells characterized on their R+C extraction at three corners) | 1049 s | 492 s |
-| `make test` in all | 1891 s (31 min 31 s): 453 passed, 0 failed | 1191 s (19 min 51 s): 453 passed, 0 failed |
+| `make` (29 cells, every view, 24 cells characterized on their R+C extraction at three corners) | 1369 s | 623 s |
+| `make test` in all | 2393 s (39 min 53 s): 491 passed, 0 failed | 1528 s (25 min 28 s): 491 passed, 0 failed |
 
 The largest stages on
-2 cores after `make`: the Liberty checks (OpenSTA, seeded and 150 random re-simulations) 214 s,
-the macros (rca4, rca8: P&R, checks, margins, Icarus) 197 s, the blocks (allcells, allcells_x6, the
-Yosys add4) 180 s, per-cell DRC/LVS with eofa_1's function bench 71 s; eofa_1 against its
-composition runs with the C-element figures (31 s with the drive ratios). A table of checks × cells and each stage's wall time are printed.
+2 cores after `make`: the Liberty checks (OpenSTA, seeded and 150 random re-simulations) 374 s,
+the macros (rca4, rca8, rca4_x2: P&R, checks, margins, Icarus) 235 s, the blocks (allcells,
+allcells_x6, the Yosys add4) 88 s, per-cell DRC/LVS with the adders' function bench 84 s; the adder
+cells against their composition run with the C-element figures (49 s with the drive ratios). A table of checks × cells and each stage's wall time are printed.
 
 ## Where things are
 
