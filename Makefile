@@ -27,7 +27,7 @@ MAKEFLAGS += -j$(shell nproc)
 # our Tcl writers run through gen/run.tcl: a Tcl error is one ERROR line naming the script
 TCL := tclsh gen/run.tcl
 
-.PHONY: all cell test lib tools clean compare block macro
+.PHONY: all cell test score lib tools clean compare block macro
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -145,8 +145,15 @@ lib: all
 	cp $(B)/README.md README.md
 	$(MAKE) -s block VERILOG=blocks/allcells/allcells.v TOP=allcells && cp $(B)/blocks/allcells/report.txt blocks/allcells/report.txt
 
+# every check, with the committed seeds of tests/seeds.sh and the fixed fault list
+# tests/damage/faults.txt (SEED is not read)
 test: tools
-	@bash tests/run.sh
+	@env -u SEED bash tests/run.sh
+
+# the random draws of make test with a new seed (default: from the clock, printed): a score for
+# review, never a gate; exits 0 whatever the score
+score: all
+	@bash tests/score.sh $(SEED)
 
 # our cells and the kit's hvl counterparts on the same bench (kit GDS for measurement only)
 compare: all

@@ -15,7 +15,7 @@ set ::OV_CORNERS {
 # log-spaced grid (0.01-1.0 ns x 0.2-60 fF per drive) of inv_1/2/4, buf_4, ao21_4, c2_4 at ff, tt
 # and ss: worst bilinear error at 8 x 8 points per interval 3.6 % for delays (inv_2 cell_fall, ff,
 # 0.6 ns), 3.7 % for transitions once the bench's time-step jitter (up to ~5 % on 12-20 ps
-# transitions at ff) is smoothed out; tests/resim_random.tcl, 16 runs of 50 points: worst 2.9 %.
+# transitions at ff) is smoothed out; the random-point check (then tests/resim_random.tcl), 16 runs of 50 points: worst 2.9 %.
 proc char_slews {} { return {0.02 0.037 0.067 0.12 0.22 0.41 0.75} }
 proc char_loads {drive} { return [lmap l {0.0005 0.001 0.0024 0.0055 0.012 0.027 0.06} { expr {$l*$drive} }] }
 

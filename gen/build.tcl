@@ -7,8 +7,6 @@ source $::OV(root)/tech/template.tcl
 source $::OV(root)/tech/layers.tcl
 source $::OV(root)/gen/tile.tcl
 source $::OV(root)/gen/cells.tcl
-# a test may rebuild a damaged copy of a cell from an altered definition (never the sources)
-if {[info exists ::env(OV_OVERRIDE)]} { source $::env(OV_OVERRIDE) }
 if {[catch {
 set args [lrange $argv [lsearch -exact $argv [info script]] end]
 set full [lindex $argv end-1]

@@ -1,12 +1,14 @@
 #!/bin/bash
-# a Liberty copy with every timing table of one seeded cell scaled by 1.07 (delays and transitions
-# 7 % slow everywhere): the random-point re-simulation (tests/resim_random.tcl) on that cell must
-# find points over 5 %
+# batch
+# a Liberty copy with every timing table of one cell scaled by 1.07 (delays and transitions 7 %
+# slow everywhere; item <cell>@<corner>): the random-point check against the same simulated values
+# (make test's own run, $T/resim: every cell has points at every corner) must find a point of that
+# cell over 5 %
 source "$(dirname "$0")/common.sh"
-CH=(); for x in "${INS[@]}"; do CH+=($x); done
-c=$(pick "${CH[@]}")
-k=tt_025C_3v30
-python3 - lib/ovtac_hv__$k.lib $D/damaged.lib $c <<'PY'
+for it in "${ITEMS[@]}"; do
+  item "$it"; c=${DES%@*}; k=${DES#*@}
+  python3 - lib/ovtac_hv__$k.lib $D/damaged.lib $c > $D/scale.log 2>&1 <<'PY'
+# deliberate test bug (tests/damage/liberty_interp.sh), in a copy of the Liberty only
 import sys, re
 s = open(sys.argv[1]).read(); c = sys.argv[3]
 a = s.index("cell (%s)" % c); b = s.find("\n    cell (", a + 10); b = len(s) if b < 0 else b
@@ -16,7 +18,10 @@ def scale(m):
 body = re.sub(r"((?:cell_rise|cell_fall|rise_transition|fall_transition) \(delay_x\d+\) \{\s*values \()([^)]*)", scale, s[a:b])
 open(sys.argv[2], "w").write(s[:a] + body + s[b:])
 PY
-out=$(OMP_NUM_THREADS=1 tclsh tests/resim_random.tcl $D/damaged.lib $B/ext $D/sim $k $SEED 4 $c 2>&1)
-l=$(echo "$out" | grep '^RESIMR')
-if [[ "$l" == *" FAIL "* ]] && echo "$out" | grep -q "^POINT FAIL $c"; then pass $c "timing tables x1.07: caught by the random-point re-simulation: ${l#RESIMR $k FAIL }"
-else fail $c "timing tables x1.07 not caught: ${l:-$(echo "$out" | tail -2)}"; fi
+  out=$(tclsh tests/resim.tcl check $D/damaged.lib $T/resim $k $c 2>&1)
+  n=$(echo "$out" | grep -c "^POINT ")
+  if [ "$n" -gt 0 ] && echo "$out" | grep -q "^POINT FAIL $c "; then
+    pass $DES "timing tables x1.07: caught by the random-point check: $(echo "$out" | grep -m1 "^POINT FAIL $c " | cut -c12-200)"
+  else fail $DES "timing tables x1.07 not caught by the $n points of $c at $k: $(echo "$out" | grep '^POINT' | sort -t'(' -k2 -rn | head -1 | cut -c1-200)"; fi
+  rm -f $D/damaged.lib
+done

@@ -1,15 +1,31 @@
 #!/bin/bash
-# tests/damage/run.sh <build> <testdir> <seed> "<logic cells>" <jobs> — every damage case, <jobs>
-# at a time; prints the cases' result lines in a fixed order
+# tests/damage/run.sh <build> <testdir> <jobs> <list> — the damage cases of <list> (lines
+# "<case> <item>": tests/damage/faults.txt, or make score's draw), <jobs> calls at a time; prints one
+# result line per list line, in list order (a line without its result: FAIL)
 here=$(dirname "$0")
-mkdir -p $2/damage
-CASES=$(ls $here/*.sh | grep -v '/common.sh$\|/run.sh$' | sort)
-for f in $CASES; do
-  while [ "$(jobs -rp | wc -l)" -ge "${5:-1}" ]; do wait -n; done
-  OMP_NUM_THREADS=1 bash $f "$1" "$2" "$3" "$4" > "$2/damage/$(basename $f .sh).res" 2>&1 &
-done
+B=$1; T=$2; NJ=${3:-1}; LIST=$4
+[ -s "$LIST" ] || { echo "damage_list|$LIST|FAIL|no fault list"; exit 1; }
+R=$T/damage/res; rm -rf $R; mkdir -p $R
+cases=$(awk '{print $1}' $LIST | awk '!s[$0]++')
+for c in $cases; do [ -r $here/$c.sh ] || echo "damage_$c|-|FAIL|no case script $here/$c.sh"; done
+# the calls: a batch case once with all its items, any other once per item; the longest first
+n=0
+calls() {
+  for c in $cases; do
+    [ -r $here/$c.sh ] || continue
+    items=$(awk -v c=$c '$1==c{print $2}' $LIST | tr '\n' ' ')
+    if head -12 $here/$c.sh | grep -q '^# batch'; then echo "$c $items"
+    else for it in $items; do echo "$c $it"; done; fi
+  done | awk '{k = ($1 ~ /^(tap_sparse|block_|feedback_cut|input_swap|usage_snippet|hv_rules|ndiff_well)/) ? 0 : 1; print k, NR, $0}' | sort -k1,1n -k2,2n | cut -d' ' -f3-
+}
+while read -r c its; do
+  while [ "$(jobs -rp | wc -l)" -ge "$NJ" ]; do wait -n; done
+  n=$((n+1))
+  bash $here/$c.sh "$B" "$T" $its > $R/$c.$n.res 2>&1 &
+done < <(calls)
 wait
-for f in $CASES; do
-  n=$(basename $f .sh); r=$2/damage/$n.res
-  grep "^damage_$n|" $r 2>/dev/null || echo "damage_$n|-|FAIL|case produced no result: $(tail -2 $r 2>/dev/null | tr '\n' ' ')"
-done
+while read -r c it; do
+  d=${it%%:*}
+  l=$(cat $R/$c.*.res 2>/dev/null | grep -F -m1 "damage_$c|$d|")
+  [ -n "$l" ] && echo "$l" || echo "damage_$c|$d|FAIL|case produced no result: $(cat $R/$c.*.res 2>/dev/null | grep -v '^damage_' | tail -2 | tr '\n' ' ')"
+done < $LIST

@@ -1,0 +1,99 @@
+# tclsh tests/damage/faults.tcl : the fixed list of faults make test runs (tests/damage/faults.txt is
+# this script's output, committed; make test fails when the two differ). One line per fault:
+#   <case> <item>      item = <design>[:<arg>...]; the design is a cell, a cell@corner, a block or a
+#                      figure; the args fix what a case would otherwise choose (a pin, a net, a pair)
+# Every fault kind runs on every design it applies to:
+#   netlist kinds  contact (the poly contact under a cell's first input pin), input_swap (the first
+#                  pair of inputs whose swap changes the function, ov_eval over every input and held
+#                  state; ao21 A1/B1 and the adder's CIN0/CIN1 as the requirements name them),
+#                  feedback_cut (a C-element's first state-holding gate: the gate its output or
+#                  inner node feeds back to), cdl_w (the cell's first CDL device)
+#   layout kinds   spacing (every cell), ndiff_well, hv_rules (every cell with devices), lef_pin (the
+#                  first signal pin), xor_rename (every cell: a kit cell renamed to it), tap_narrow
+#   Liberty kinds  liberty_delay, liberty_interp: every characterized cell at every corner
+#   block kinds    block_drc, block_lvs, tap_sparse: every block make test builds
+#   report kinds   extraction_env (the cells tests/run.sh re-extracts: the list's own entries),
+#                  rt_report (every margin of docs/rt_sweep.txt), unmet_row (every C-element figure
+#                  with a target), usage_snippet (every tool's README block)
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] gen env.tcl]
+source $root/char/corners.tcl
+# the blocks make test builds (tests/run.sh) and the ORFS run of the platform (tests/orfs.sh)
+set BLOCKS {allcells allcells_x6 add4 rca4 rca8 rca4_x2 orfs_add4}
+# the cells whose R+C extraction make test repeats under another environment (tests/rep_check.sh)
+set REP {enc14_1 c2_1}
+# the pairs the requirements name (Release 1: AO21 A1 and B1; Release 2: EOFA CIN0 and CIN1)
+set NAMED_SWAP {ao21 {A1 B1} eofa {CIN0 CIN1}}
+set CORNERS {tt_025C_3v30 ss_125C_3v00 ff_n40C_3v60}
+
+# every held state of a definition (its C outputs at 0 and 1)
+proc states {def} {
+    set cs [lmap s [ov_stmts $def] { expr {[lindex $s 1] eq "comb" ? [continue] : [lindex $s 0]} }]
+    set r {{}}
+    foreach c $cs { set r [concat {*}[lmap x $r { list [concat $x [list $c 0]] [concat $x [list $c 1]] }]] }
+    return $r
+}
+# does swapping inputs a and b change any output, for any input vector and held state?
+proc asymmetric {def a b} {
+    set ins [ov_pins $def input]; set outs [ov_pins $def output]; set n [llength $ins]
+    for {set v 0} {$v < (1 << $n)} {incr v} {
+        set vals {}; set k 0
+        foreach p $ins { dict set vals $p [expr {($v >> $k) & 1}]; incr k }
+        set sw $vals; dict set sw $a [dict get $vals $b]; dict set sw $b [dict get $vals $a]
+        foreach st [states $def] {
+            set e1 [ov_eval $def $vals $st]; set e2 [ov_eval $def $sw $st]
+            foreach o $outs { if {[dict get $e1 $o] != [dict get $e2 $o]} { return 1 } }
+        }
+    }
+    return 0
+}
+proc family {c} { return [regsub {_\d+$} $c ""] }
+
+set L {}
+foreach b $BLOCKS { foreach k {block_drc block_lvs tap_sparse} { lappend L "$k $b" } }
+foreach c [ov_cellnames] {
+    set d [dict get $::OV_CELLS $c]; set f [ov_full $c]
+    set kind [dict get $d kind]
+    set ins [ov_pins $d input]; set outs [ov_pins $d output]
+    lappend L "spacing $f"
+    lappend L "xor_rename $f"
+    if {$kind eq "tap"} { lappend L "tap_narrow $f" }
+    if {$kind ne "logic"} continue
+    lappend L "cdl_w $f:1"
+    lappend L "ndiff_well $f"
+    lappend L "hv_rules $f"
+    lappend L "lef_pin $f:[lindex [concat $ins $outs] 0]"
+    if {[llength $ins]} {
+        lappend L "contact $f:[lindex $ins 0]"
+        foreach k $CORNERS { lappend L "liberty_delay $f@$k" "liberty_interp $f@$k" }
+    }
+    # input swap: the named pair, else the first asymmetric pair in pin order
+    set pair {}
+    if {[dict exists $NAMED_SWAP [family $c]]} {
+        set pair [dict get $NAMED_SWAP [family $c]]
+        if {![asymmetric $d {*}$pair]} { ov_die "$c: the named swap $pair does not change the function" }
+    } else {
+        for {set i 0} {$i < [llength $ins] && $pair eq ""} {incr i} {
+            for {set j [expr {$i+1}]} {$j < [llength $ins]} {incr j} {
+                if {[asymmetric $d [lindex $ins $i] [lindex $ins $j]]} { set pair [list [lindex $ins $i] [lindex $ins $j]]; break }
+            }
+        }
+    }
+    if {$pair ne ""} { lappend L "input_swap $f:[join $pair :]" }
+    # feedback cut: the first gate column marked as holding state (np hold), else the first gate of
+    # a C output
+    if {[ov_stateful $d]} {
+        set cut ""
+        foreach col [dict get $d cols] { if {[lindex $col 0] eq "g" && [lrange $col 2 end] eq {np hold}} { set cut [lindex $col 1]; break } }
+        if {$cut eq ""} {
+            set cs [lmap s [ov_stmts $d] { expr {[lindex $s 1] eq "comb" ? [continue] : [lindex $s 0]} }]
+            foreach col [dict get $d cols] { if {[lindex $col 0] eq "g" && [lindex $col 1] in $cs} { set cut [lindex $col 1]; break } }
+        }
+        if {$cut eq ""} { ov_die "$c holds state but no gate of its output or inner node feeds back" }
+        lappend L "feedback_cut $f:$cut"
+    }
+    if {$c in $REP} { lappend L "extraction_env $f" }
+}
+foreach m {rca4 rca8 rca4_x2} { foreach k {tt ss} { lappend L "rt_report $m@$k" } }
+foreach k {"c2_1 delay tt" "c2_1 delay ss" "c2_1 Q transition tt" "c2_1 energy tt"} { lappend L "unmet_row [string map {" " +} $k]" }
+foreach t {openroad opensta yosys icarus magic} { lappend L "usage_snippet $t" }
+puts [join [lsort -index 0 $L] \n]
