@@ -6,9 +6,9 @@
 # (in the cell's own coordinates, so a flipped row is damaged the same way). Every cell's group of
 # rows must be caught in each copy, naming the rule:
 #   hvntm.3   HVNTM cut back to 0.1 above the n-diffusion top (enclosure 0.185 asked)
-#   hvntm.5   an HVNTM square 0.1 below the p-diffusion
+#   hvntm.5   an HVNTM square 0.1 below the cell's first p-diffusion
 #   hvntm.6a  an HVNTM square 0.1 beside the left tap's p-tap
-#   hvntm.10  an HVNTM square 2 um left of the row, outside HVI
+#   hvntm.10  an HVNTM square 2 um left of the row's HVI, outside it
 #   hvi.5     a low-voltage n-well square 0.5 um left of the row's HVI
 source "$(dirname "$0")/common.sh"
 rm -rf $DC; mkdir -p $DC
@@ -31,6 +31,7 @@ tw = [i for i in top.each_inst() if i.cell.name.endswith("__tap_1")][0].cell.dbb
 top.flatten(True)
 ptaps = pya.Region(top.begin_shapes_rec(L(65, 44))) & pya.Region(top.begin_shapes_rec(L(94, 20)))
 hvi = pya.Region(top.begin_shapes_rec(L(75, 20)))
+pdiff = pya.Region(top.begin_shapes_rec(L(65, 20))) & pya.Region(top.begin_shapes_rec(L(94, 20)))
 hvntm = pya.Region(top.begin_shapes_rec(L(125, 20)))
 def put(l, d, t, box): top.shapes(L(l, d)).insert(t * box)
 def local(t, reg, x0, x1):
@@ -42,14 +43,21 @@ for t in places:
     if rule == "hvntm.3":
         cut += pya.Region((t * pya.DBox(-50, nt + 0.1, 200, h)).to_itype(dbu))
     elif rule == "hvntm.5":
-        put(125, 20, t, pya.DBox(0.54, pb - 0.1 - 0.7, 1.24, pb - 0.1))
+        # under the lowest part of the cell's p-diffusion near its left edge (the diffusion of a
+        # narrow device starts higher: its pieces, lowest first)
+        win = (t * pya.DBox(0, 0, 5, h)).to_itype(dbu)
+        parts = (pdiff & pya.Region(win)).decompose_trapezoids_to_region()
+        d = sorted([t.inverted() * p.bbox().to_dtype(dbu) for p in parts.each()], key=lambda b: (round(b.bottom, 3), b.left))[0]
+        put(125, 20, t, pya.DBox(d.left, d.bottom - 0.1 - 0.7, d.left + 0.7, d.bottom - 0.1))
     elif rule == "hvntm.6a":
         b = sorted(local(t, ptaps, -tw, 0), key=lambda b: b.left)[0]
         put(125, 20, t, pya.DBox(b.right + 0.1, b.bottom, b.right + 0.8, b.bottom + 0.7))
     elif rule == "hvntm.10":
-        put(125, 20, t, pya.DBox(-tw - 2.7, 1.0, -tw - 2.0, 1.7))
+        # left of the row (an adder sits further in its row), outside HVI
+        left = min(b.left for b in local(t, hvi, -200, 5))
+        put(125, 20, t, pya.DBox(left - 2.7, 1.0, left - 2.0, 1.7))
     elif rule == "hvi.5":
-        left = min(b.left for b in local(t, hvi, -tw - 5, 5))
+        left = min(b.left for b in local(t, hvi, -200, 5))
         put(64, 20, t, pya.DBox(left - 0.5 - 1.0, 2.0, left - 0.5, 3.0))
 if rule == "hvntm.3":
     top.shapes(L(125, 20)).clear(); top.shapes(L(125, 20)).insert(hvntm - cut)
