@@ -5,7 +5,8 @@
 # in the same deck, so each (slew, load) point is one transient ("alterparam" + "reset" between
 # points). Leakage (one copy per state, a DC operating point) is a second deck, so the transients
 # carry only the arcs' copies. OV_CHAR_POINTS="s1 l1 s2 l2 ..." simulates those (slew, load)
-# pairs instead of the grid (tables of one column, row k = pair k).
+# pairs instead of the grid (tables of one column, row k = pair k); OV_CHAR_INPUTS="A B ..." with
+# it: the arcs of those inputs only.
 # Writes <outdir>/<cell>__<corner>.char: a Tcl dict of tables (ns, pF, pJ, nW).
 source [file join [file dirname [file dirname [file normalize [info script]]]] gen env.tcl]
 source $root/char/corners.tcl
@@ -100,6 +101,9 @@ proc arc_cands {def ins p o stateful} {
 set arcs {}
 set copies {}
 foreach p $ins {
+    # a check may ask for the arcs of some inputs only (tests/resim.tcl: OV_CHAR_INPUTS, with
+    # OV_CHAR_POINTS): the other inputs' copies are left out of the deck
+    if {[info exists ::env(OV_CHAR_INPUTS)] && $p ni $::env(OV_CHAR_INPUTS)} continue
     set todo {}
     foreach o $outs {
         if {$p ni [ov_cone $def $o]} continue

@@ -14,8 +14,9 @@
 #   its edge's).
 # tclsh tests/resim.tcl sim <plan> <extdir> <outdir> <cell> <corner>
 #   Simulates the plan's points of <cell> at <corner> with the characterization bench
-#   (char/cellchar.tcl, OV_CHAR_POINTS) from its R+C extraction, in <outdir>/<cell>.<corner>/ (its
-#   own folder), and writes there sim.txt: the plan's lines with the simulated value appended.
+#   (char/cellchar.tcl, OV_CHAR_POINTS; one run per switching input, OV_CHAR_INPUTS) from its R+C
+#   extraction, in <outdir>/<cell>.<corner>/ (its own folder), and writes there sim.txt: the plan's
+#   lines with the simulated value appended.
 # tclsh tests/resim.tcl check <lib> <simdir> <corner> [<cells...>]
 #   Compares the simulated values (<simdir>/<cell>.<corner>/sim.txt) of the cells (default: every
 #   cell simulated at that corner) with the Liberty <lib>. Prints per cell
@@ -108,17 +109,25 @@ sim {
     set w $outdir/$cell.$corner
     file delete -force $w; file mkdir $w
     if {![llength $lines]} { ov_die "no point of $cell at $corner in $plan" }
-    set env(OV_CHAR_POINTS) [concat {*}[lmap l $lines { lrange $l 5 6 }]]
-    if {[catch {exec tclsh $root/char/cellchar.tcl $extdir $w $corner $cell 2>@1} msg]} { ov_die "bench: $msg" }
-    set ch [readfile $w/$cell.$corner.char]
-    set out {}; set r 0
-    foreach l $lines {
-        set key [lindex $l 3]; set t [lindex $l 4]
-        set v [expr {[dict exists $ch arcs $key $t] ? [lindex [dict get $ch arcs $key $t] $r 0] : ""}]
-        if {$v eq ""} { set v none }
-        lappend out "$l $v"
-        incr r
+    # one bench run per switching input, with that input's copy only (an adder's deck of every
+    # input's copy took six times as long a point), each in a folder of its own under $w
+    set pins [lsort -unique [lmap l $lines { lindex [split [lindex $l 3] >] 0 }]]
+    foreach pin $pins {
+        set mine [lmap l $lines { expr {[lindex [split [lindex $l 3] >] 0] eq $pin ? $l : [continue]} }]
+        set env(OV_CHAR_POINTS) [concat {*}[lmap l $mine { lrange $l 5 6 }]]
+        set env(OV_CHAR_INPUTS) $pin
+        file mkdir $w/$pin
+        if {[catch {exec tclsh $root/char/cellchar.tcl $extdir $w/$pin $corner $cell 2>@1} msg]} { ov_die "bench ($pin): $msg" }
+        set ch [readfile $w/$pin/$cell.$corner.char]
+        set r 0
+        foreach l $mine {
+            set key [lindex $l 3]; set t [lindex $l 4]
+            set v [expr {[dict exists $ch arcs $key $t] ? [lindex [dict get $ch arcs $key $t] $r 0] : ""}]
+            set V($l) [expr {$v eq "" ? "none" : $v}]
+            incr r
+        }
     }
+    set out [lmap l $lines { string cat $l " " $V($l) }]
     set fh [open $w/sim.txt.tmp w]; puts $fh [join $out \n]; close $fh
     file rename -force $w/sim.txt.tmp $w/sim.txt
 }
