@@ -19,7 +19,7 @@ MAGIC="magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A
 NCELLS=$(gen/cells.sh | wc -w)
 NINST=$(grep -c '^ *ovtac_hv__' tests/cases/usage_top.v)
 res() { echo "usage_$1|README|$2|$(printf '%s' "$3" | tr '\n' ' ' | cut -c1-300)"; }
-# a hang guard only, never a limit: each block ran in at most GUARD_MEASURED s on 2 cores (README);
+# a hang guard only, never a limit: the five blocks ran in 2.0 s together (tests/usage.sh on 52e6a8c);
 # the guard is more than ten times that, and a block stopped by it fails with its own message
 GUARD=300
 hung() { [ "$1" = 124 ] && echo "stopped by the hang guard after $GUARD s; "; }

@@ -328,7 +328,7 @@ prints a table of checks × cells, each stage's wall time and, last, `N passed, 
 Per cell: Magic `drc(full)` between taps, the kit KLayout deck (feol, beol, offgrid),
 `sky130A.lydrc` with FEOL and `tests/hv_rules.drc` between taps, netgen LVS
 (match, no property error), XOR against every kit cell, LEF-vs-GDS pins, function on the
-extraction at tt and ss against the Verilog, drive ratios, one seeded Liberty arc re-simulated.
+extraction at tt and ss against the Verilog, drive ratios, one Liberty arc a corner re-simulated.
 Library: a three-row abutment array (Magic and the three KLayout runs), tie cells under load, OpenSTA on every
 Liberty, OpenROAD reading the LEFs, committed views equal to regenerated ones, the R+C extraction
 repeatable under another environment and path (`tests/rep_check.sh`), bad input.
@@ -355,30 +355,51 @@ term and one high carry term of equations (1)–(4). The figures not yet met (`d
 printed right before the closing line; a figure `make test` measures (the C-element's, enc14_1's area) that
 misses its target without a row there, or meets it with a row still there, fails the run.
 
-Each damage case (`tests/damage/<case>.sh`) builds a damaged copy under `build/test/damage/`, on a
-cell picked by the run's seed (printed; `SEED=<n> make test` repeats a run), and passes only when
-the named check fails with a message naming the rule, net, pin or arc:
+Nothing that gates `make test` is drawn anew: every draw uses a committed seed (`tests/seeds.sh`,
+printed in the run's header: the re-simulated arcs, the random table points, the macro's random
+codes, the length of the environment the extraction is repeated under), and `SEED` is not read.
+The damage cases are a fixed list, `tests/damage/faults.txt`, written by `tests/damage/faults.tcl`
+from the cells' definitions and the blocks the run builds (the committed list must be what the
+script writes today: `fault_list`): every fault kind on every design it applies to, one result
+line per fault and design. Each case (`tests/damage/<case>.sh <build> <testdir> <item>...`, an
+item `<design>[:<arg>...]`) builds its damaged copy under `build/test/damage/<case>/`, never in
+the sources (a cell is rebuilt from a copy of the sources whose `gen/cells.tcl` ends with the
+deliberate test bug, saying so), and passes only when the named check fails with a message naming
+the rule, net, pin or arc. A case with `# batch` in its head runs all its copies in one check run
+(one Magic, KLayout or XOR run), attributing results to each copy.
 
-| case | damage | caught by |
-|---|---|---|
-| `spacing` | met1 patch 0.07 µm from the VGND rail | Magic DRC, `met1.2` |
-| `contact` | the poly contact under an input pin removed | LVS (pin/net mismatch) |
-| `input_swap` | AO21 rebuilt with A1 ↔ B1 | LVS and the function check |
-| `feedback_cut` | C2 rebuilt with its feedback gates on a floating net | LVS and the function check (hold vectors) |
-| `eofa_cin_swap` | EOFA rebuilt with CIN0 ↔ CIN1 | LVS and the adder's function bench (`tests/eofa.tcl`) |
-| `lef_pin` | one pin rectangle of the library LEF moved by one li1 pitch | LEF-vs-GDS pin check (`tests/pin_check.py`), naming cell and pin |
-| `liberty_delay` | one Liberty table value halved | re-simulation of that arc, naming it |
-| `xor_rename` | a kit hvl cell (an hd cell where no hvl GDS is at hand) renamed into the library | XOR against the kit cells |
-| `cdl_w` | one CDL device with a wrong W | LVS property error |
-| `block_lvs` | one input of one instance of the routed allcells netlist moved to another net | block LVS |
-| `block_drc` | a met1 square 0.07 µm from a rail in the merged allcells GDS | kit KLayout deck, `m1.2` |
-| `liberty_interp` | every timing table of one cell 7 % slow, in a copy of the tt Liberty | random-point re-simulation (`tests/resim_random.tcl`), naming the points |
-| `unmet_row` | c2_1's tt delay set over its target in a copy of the measurements, no row for it in a copy of `docs/unmet.md` | the unmet-list check (`tests/unmet_check.sh`), naming the figure |
-| `usage_snippet` | one path in one of the README's "Using the library" blocks made stale | that tool's usage check (`tests/usage.sh`), the other four still passing |
-| `ndiff_well` | the n-diffusion of a cell moved 0.1 µm towards the n-well | `sky130A.lydrc` between taps, `hvdifftap.18` |
-| `extraction_env` | one capacitance's last digit changed in enc14_1's reference R+C netlist (what another environment gave it before `gen/extract.sh`) | the extraction repeatability check (`tests/rep_check.sh`) |
-| `hv_rules` | five copies: HVNTM cut to 0.1 above the n-diffusion, HVNTM 0.1 from the p-diffusion, HVNTM 0.1 from a tap's p-tap, HVNTM outside HVI, a low-voltage n-well 0.5 from HVI | `tests/hv_rules.drc`, naming hvntm.3, .5, .6a, .10 and hvi.5 |
-| `tap_sparse` | the routed allcells block's DEF without the tap columns of its inner rows (row ends kept), merged again | the block's tap check (`tests/tap_check.py`) and Magic `drc(full)` on the merged GDS, LU.2/LU.3 |
+| case | on | damage | caught by |
+|---|---|---|---|
+| `spacing` | every cell | met1 patch 0.07 µm from the VGND rail | Magic DRC between taps, `met1.2` |
+| `contact` | every cell with inputs | the poly contact under its first input pin removed | LVS (pin/net mismatch) |
+| `input_swap` | every cell with an input pair whose swap changes the function (every input and held state): AO21 A1 ↔ B1 and EOFA CIN0 ↔ CIN1 as the requirements name them, else the first such pair | the cell rebuilt with the pair swapped | LVS and the function check (the adder's bench for the adders) |
+| `feedback_cut` | every cell that holds state | its first state-holding gate (`np hold`, else the first gate of a C output) on a net of its own | LVS and the function check (hold vectors; the adder's bench) |
+| `cdl_w` | every cell with devices | its first CDL device 0.1 µm wider | LVS property error |
+| `lef_pin` | every cell with pins | its first pin's first rectangle moved by one li1 pitch | LEF-vs-GDS pin check (`tests/pin_check.py`), naming that cell and pin only |
+| `xor_rename` | every cell | a kit cell (its hvl counterpart, else inv_1; hd where no hvl GDS is at hand) saved under its name | XOR against the kit cells |
+| `ndiff_well` | every cell with devices | the n-diffusion moved 0.1 µm towards the n-well | `sky130A.lydrc` between taps, `hvdifftap.18` in that cell's rows |
+| `hv_rules` | every cell with devices (an adder in its inner row) | five copies: HVNTM cut to 0.1 above the n-diffusion, HVNTM 0.1 from the p-diffusion, HVNTM 0.1 from the left tap's p-tap, HVNTM outside HVI, a low-voltage n-well 0.5 from HVI | `tests/hv_rules.drc`, naming hvntm.3, .5, .6a, .10 and hvi.5 in that cell's rows |
+| `tap_narrow` | the tap | tap_1 drawn 2 sites wide | the tap's HVNTM sweep over every logic cell, hvntm.1/.2 |
+| `liberty_delay` | every cell with arcs, every corner | the table value the re-simulation checks halved | the re-simulation check, naming the arc |
+| `liberty_interp` | every cell with arcs, every corner | every timing table of the cell 7 % slow | the random-point check, naming the points |
+| `block_drc` | every block (allcells, allcells_x6, add4, rca4, rca8, rca4_x2, orfs_add4) | a met1 square 0.07 µm from an instance's rail in the merged GDS | kit KLayout deck, `m1.2` |
+| `block_lvs` | every block | one input of one instance moved to another net | block LVS |
+| `tap_sparse` | every block | the DEF without the tap columns of its inner rows (row ends kept), merged again | the tap check (`tests/tap_check.py`) and Magic `drc(full)`, LU.2/LU.3 |
+| `extraction_env` | the cells re-extracted (enc14_1, c2_1) | one capacitance's last digit changed in the reference R+C netlist | the extraction repeatability check (`tests/rep_check.sh`) |
+| `rt_report` | every margin of `docs/rt_sweep.txt` | that margin 0.1 ps off in a copy | the sweep report check, naming macro and corner only |
+| `unmet_row` | every C-element figure with a target | the figure over its target in a copy of the measurements, its row taken out of a copy of `docs/unmet.md` | the unmet-list check (`tests/unmet_check.sh`), naming the figure |
+| `usage_snippet` | every tool of "Using the library" | one path in that tool's block made stale | that tool's usage check (`tests/usage.sh`), the other four still passing |
+
+`make score [SEED=<n>]` (after `make`; default seed from the clock, printed) runs the same draws
+with a new seed: the Liberty re-simulation (every arc and 50 points per corner), 300 random codes
+through each routed macro (built if missing), and three random picks of each damage kind with a
+random device, pin, net or instance where the kind takes one. It prints "N of M points within
+5 %", "damaged copies caught N of M" and the survivors by name, and exits 0 whatever the score
+(non-zero only when it could not run). It is a score for review; `make test` never calls it.
+No verdict reads a time: the block's and ORFS's wall times are information lines. Tools that could
+run on are bounded by what they count (the detailed router's 64 iterations, the tiler's 20000
+route tries, ngspice's stop time); the README blocks' 300 s `timeout` is a hang guard only (the
+five ran in 2 s), and a block it stops fails with its own message.
 
 ## Using the library
 
@@ -669,15 +690,17 @@ Liberty then differed from the committed one. `gen/extract.sh` runs every extrac
 environment, in a new directory of fixed-length name, with relative arguments, one Magic process a
 cell; `make test` extracts two cells again under another environment and path and compares
 (`extraction_repeatable`).
-Checks: OpenSTA reads each Liberty without warning and times a netlist holding every cell; one
-arc per cell (seeded, printed) is re-simulated at a table point and midway and must land within
-10 %; a copy with one delay halved must fail that check. And 50 random points per corner
-(`tests/resim_random.tcl`: ten cells drawn, then pin, table and a (slew, load) anywhere inside the
-table) are re-simulated from the R+C extraction and must each land within 5 % of the Liberty's
-bilinear interpolation; the report is printed into `build/test/resim_random.txt` and the
-committed `docs/resim_random.txt` is the same check with seed 4242 on this commit's Liberty: 150
-of 150 points within 5 %, worst 2.01 % (buf_2 A→X fall transition at ff, 0.22 ns, 1.2 fF). A copy
-with one cell's timing tables 7 % slow must fail it (`tests/damage/liberty_interp.sh`).
+Checks: OpenSTA reads each Liberty without warning and times a netlist holding every cell; for
+every cell at every corner one arc (drawn with the committed seed `SEED_RESIM`, `tests/seeds.sh`)
+is re-simulated at a table point and midway and must land within 10 %; a copy with that delay
+halved must fail the check, for every cell at every corner (`liberty_delay`). And 50 random points
+per corner (seed `SEED_POINTS`; every cell gets its share, then pin, table and a (slew, load)
+anywhere inside the table) are re-simulated from the R+C extraction and must each land within 5 %
+of the Liberty's bilinear interpolation (`tests/resim.tcl plan | sim | check`: one bench run per
+cell, corner and switching input, in its own folder, serving both checks). The report is
+`build/test/resim_random.txt`; the committed `docs/resim_random.txt` must equal it line for line
+(`resim_report`). A copy with one cell's timing tables 7 % slow must fail it, for every cell at
+every corner (`liberty_interp`, checked against the same simulations).
 
 ### Against the kit, same bench (`make compare`)
 
