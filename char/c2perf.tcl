@@ -27,6 +27,7 @@ VB b 0 PWL($pb)
 X1 [join $conn] $cell
 CL q 0 10f
 .control
+set num_threads=1
 tran 0.005n 17n
 meas tran dr1 TRIG v(b) VAL=[expr {$VDD/2}] RISE=1 TARG v(q) VAL=[expr {$VDD/2}] RISE=1
 meas tran df1 TRIG v(b) VAL=[expr {$VDD/2}] FALL=1 TARG v(q) VAL=[expr {$VDD/2}] FALL=1

@@ -178,7 +178,7 @@ set sp0 $sp
 set leakdecks {}
 proc leak_close {} {
     global sp leakn
-    puts $sp ".control"
+    puts $sp ".control\nset num_threads=1"
     # a DC operating point with tight tolerances (a transient left internal nodes of held states
     # still settling, and its last digits changed from run to run). reltol 1e-6 (with abstol 1e-15)
     # did not converge on eofa_1's 31 states: ngspice fell back to a pseudo-transient whose
@@ -255,7 +255,7 @@ for {set m 0} {$m < (1 << $n)} {incr m} {
 }
 leak_close
 set sp $sp0
-puts $sp ".control"
+puts $sp ".control\nset num_threads=1"
 puts $sp "option reltol=1e-3 abstol=1e-12 vntol=1e-6"
 if {![llength $arcs]} { set pts {} }
 set np 0

@@ -44,7 +44,7 @@ foreach c $cells {
         lappend meas $id
     }
 }
-puts $sp ".control\nop"
+puts $sp ".control\nset num_threads=1\nop"
 foreach m $meas { puts $sp "let i_$m = abs(i(V$m))*1e6\necho \"I $m \$&i_$m\"" }
 puts $sp "quit\n.endc\n.end"
 close $sp

@@ -104,7 +104,7 @@ foreach p $ports {
         puts $sp "C_$p [string tolower $p] 0 10f"
     }
 }
-puts $sp ".control\noption reltol=1e-3\ntran 0.01n ${tend}n 0 0.02n"
+puts $sp ".control\nset num_threads=1\noption reltol=1e-3\ntran 0.01n ${tend}n 0 0.02n"
 puts $sp "meas tran ileak FIND i(VDD) AT=0.5n"
 foreach m $meas { puts $sp $m }
 puts $sp "quit\n.endc\n.end"

@@ -52,7 +52,7 @@ foreach cell $cells {
         }
         puts $sp "V_$i [string tolower $i] 0 PWL($pwl)"
     }
-    puts $sp ".control\ntran 0.02n [expr {[llength $steps]*$P}]n"
+    puts $sp ".control\nset num_threads=1\ntran 0.02n [expr {[llength $steps]*$P}]n"
     set k 0
     foreach s $steps {
         set t [expr {($k+1)*$P - 0.2}]

@@ -168,7 +168,7 @@ foreach corner [split $corners ,] {
     }
     set tend 0
     foreach c $cells { set tend [expr {max($tend, [llength $V($c)]*$P)}] }
-    puts $sp ".control\ntran 0.02n ${tend}n"
+    puts $sp ".control\nset num_threads=1\ntran 0.02n ${tend}n"
     foreach c $cells {
         set id [string map {ovtac_hv__ ""} $c]
         set k 0

@@ -33,6 +33,7 @@ Ch3 hi3 0 20f
 Xl3 lo3 0 vr 0 vr ovtac_hv__tielo_1
 Cl3 lo3 0 20f
 .control
+set num_threads=1
 op
 echo RESULT dc_hi_source $V-v(hi1)
 print $V-v(hi1) $V-v(hi2) v(lo1) v(lo2)
