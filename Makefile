@@ -54,7 +54,8 @@ cell:
 # extraction with parasitic C (pex: function and figure checks) and with parasitic R and C
 # (rc, Magic extresist: what the Liberty is characterized on), each by gen/extract.sh (a fixed
 # environment: the extraction is the same on every machine), then one ngspice process per cell
-# and corner
+# and corner, on one thread, writing its decks and logs in build/char/<cell>.<corner>/ only and its
+# result build/char/<cell>.<corner>.char
 $(B)/ext/%.pex.spice: $(B)/mag/%.mag gen/extract.tcl gen/extract.sh
 	@bash gen/extract.sh $(B)/mag $(B)/ext pex $* > $(B)/ext_$*.log 2>&1
 	@[ -s $@ ] || { echo "ERROR: extraction of $* failed (see $(B)/ext_$*.log)"; exit 1; }
@@ -132,6 +133,7 @@ macro: tools $(foreach c,$(CELLS),$(B)/gds/$(c).gds)
 	@mkdir -p $(MB)/rt; cd $(MB)/rt && $(MAGIC) $(abspath blocks/macro_rt.tcl) $(abspath $(B))/blocks/$(MN)/$(MN).def $(MN) \
 	  $(abspath $(B))/gds $(abspath lib/$(LIB)_tech.tlef) $(abspath $(MB))/$(MN).rc.spice > rt_ext_$(MN).log 2>&1; \
 	  [ -s $(abspath $(MB))/$(MN).rc.spice ] || { echo "ERROR: R+C extraction of $(MN) failed (see $(MB)/rt/rt_ext_$(MN).log)"; exit 1; }
+# the two corners at once, each in its own folder $(MB)/rt/<corner>/ (char/rt_margin.tcl)
 	@for k in tt_025C_3v30 ss_125C_3v00; do OMP_NUM_THREADS=1 $(TCL) char/rt_margin.tcl $(MB)/$(MN).rc.spice $(BITS) $(MB)/rt $$k "$(RT_CODES)" > $(MB)/$(MN)_rt_$$k.txt & done; wait; \
 	  cat $(MB)/$(MN)_rt_tt_025C_3v30.txt $(MB)/$(MN)_rt_ss_125C_3v00.txt > $(MB)/$(MN)_rt.txt; grep '^RTMIN' $(MB)/$(MN)_rt.txt
 	@$(TCL) gen/rca_datasheet.tcl $(BITS) $(MB) $(B)/blocks/$(MN) $(MB)/$(MN).md $(MN)

@@ -4,10 +4,13 @@
 # Delay: 50 % of the last input to 50 % of Q. Transition: Q 20-80 %. Energy: supply energy over
 # one full Q cycle (up and down, both orders of arrival), load included, per cycle.
 # Prints "C2PERF <cell> <corner> rise_ps fall_ps tran_rise_ps tran_fall_ps energy_fJ".
+# Decks and logs in <outdir>/<cell>/ (make test runs one process per cell into the same <outdir>);
+# ngspice on one thread (set num_threads=1 in the deck's .control).
 source [file join [file dirname [file dirname [file normalize [info script]]]] gen env.tcl]
 source $root/char/corners.tcl
 lassign $argv pexdir outdir cell
 set ports [ov_subckt_ports $pexdir/$cell.rc.spice $cell]
+set outdir $outdir/$cell
 file mkdir $outdir
 foreach {corner T VDD} {tt 27 3.3 ss 125 3.0} {
     set conn [lmap p $ports { switch -- $p { VPWR - VPB {string cat vdd} VGND - VNB {string cat 0} RESET_B {string cat vdd} default {string tolower $p} } }]

@@ -6,7 +6,10 @@
 # points). Leakage (one copy per state, a DC operating point) is a second deck, so the transients
 # carry only the arcs' copies. OV_CHAR_POINTS="s1 l1 s2 l2 ..." simulates those (slew, load)
 # pairs instead of the grid (tables of one column, row k = pair k).
-# Writes <outdir>/<cell>__<corner>.char: a Tcl dict of tables (ns, pF, pJ, nW).
+# Writes <outdir>/<cell>.<corner>.char: a Tcl dict of tables (ns, pF, pJ, nW). Its decks and
+# ngspice logs go to the run's own folder <outdir>/<cell>.<corner>/ (make runs one process per cell
+# and corner into the same <outdir>: each writes in its folder only, then renames its .char into
+# <outdir>). Every deck runs ngspice on one thread (set num_threads=1 in its .control).
 source [file join [file dirname [file dirname [file normalize [info script]]]] gen env.tcl]
 source $root/char/corners.tcl
 lassign $argv pexdir outdir corner cell
@@ -42,7 +45,8 @@ if {$sep} {
         expr {[sep_simulated $i $j [llength $slews] [llength $loads]] ? $p : [continue]}
     }]
 }
-file mkdir $outdir
+set rundir $outdir/$cell.$corner
+file mkdir $outdir $rundir
 
 # ---- arcs: {pin output sense side}; side: {pin v1 v2 ...}, the other inputs' values while the
 # switching input rises (v1) and while it falls (v2). Combinational cells: the first assignment of
@@ -143,7 +147,7 @@ set netf $pexdir/$cell.rc.spice
 if {![file exists $netf]} { ov_die "no extracted netlist $netf (gen/extract.sh rc)" }
 set ports [ov_subckt_ports $netf $cell]
 set head "* $cell at $corner ($model, $T C, $V V)\n.options klu\n[spice_lib $model]\n.temp $T\n.include $netf"
-set sp [open $outdir/$cell.$corner.sp w]
+set sp [open $rundir/$cell.$corner.sp w]
 puts $sp $head
 puts $sp ".param sl=[lindex $slews 0]n cl=[lindex $loads 0]p t2=6n tq=4.75n\n.param rp={sl/0.6}"
 proc pwl_pulse {ta V} { return "PWL(0 0 ${ta}n 0 {${ta}n+rp} $V {t2} $V {t2+rp} 0)" }
@@ -189,10 +193,10 @@ proc leak_close {} {
     close $sp
 }
 proc leak_open {} {
-    global sp leakn leakdecks outdir cell corner head
+    global sp leakn leakdecks rundir cell corner head
     set d leak[expr {[llength $leakdecks] ? [llength $leakdecks] : ""}].sp
     lappend leakdecks $d
-    set sp [open $outdir/$cell.$corner.$d w]
+    set sp [open $rundir/$cell.$corner.$d w]
     puts $sp $head
     set leakn {}
 }
@@ -295,9 +299,9 @@ set decks [expr {[llength $leak] && !$pointsmode ? [concat $leakdecks sp] : {sp}
 if {[llength $decks] == 1} { set leak {} }
 set log ""
 foreach d $decks {
-    set f $outdir/$cell.$corner.[file rootname $d]
-    if {$d eq "sp"} { set f $outdir/$cell.$corner }
-    catch {exec ngspice -b $outdir/$cell.$corner.$d > $f.log 2>@1}
+    set f $rundir/$cell.$corner.[file rootname $d]
+    if {$d eq "sp"} { set f $rundir/$cell.$corner }
+    catch {exec ngspice -b $rundir/$cell.$corner.$d > $f.log 2>@1}
     set fh [open $f.log]; set txt [read $fh]; close $fh
     # an operating point ngspice reached only by its pseudo-transient fallback is not a DC solution
     if {$d ne "sp" && [string match "*Transient op started*" $txt]} { ov_die "$cell $corner: the leakage operating point did not converge (see $f.log)" }
@@ -331,7 +335,7 @@ foreach a $arcs {
             }
             foreach q {cr cf tr tf} {
                 if {$q ni $qs} continue
-                if {![info exists M(${q}_$tag)]} { ov_die "$cell $corner: no measurement ${q}_$tag (see $outdir/$cell.$corner.log)" }
+                if {![info exists M(${q}_$tag)]} { ov_die "$cell $corner: no measurement ${q}_$tag (see $rundir/$cell.$corner.log)" }
                 lappend row($q) [expr {$M(${q}_$tag)*1e9}]
             }
             # internal energy = supply energy of the event - half the load energy (C V^2 / 2) of each
@@ -358,5 +362,5 @@ foreach a $arcs {
 set lk {}
 foreach l $leak { lassign $l j w; lappend lk $w [expr {abs($M(il_$j))*$V*1e9}] }
 dict set res leakage $lk
-set fh [open $outdir/$cell.$corner.char.tmp w]; puts $fh $res; close $fh
-file rename -force $outdir/$cell.$corner.char.tmp $outdir/$cell.$corner.char
+set fh [open $rundir/$cell.$corner.char.tmp w]; puts $fh $res; close $fh
+file rename -force $rundir/$cell.$corner.char.tmp $outdir/$cell.$corner.char

@@ -1,7 +1,8 @@
 # tclsh char/drive.tcl <pexdir> <outdir> <cells...> : output current of each cell on its extracted
 # netlist at tt 27 C 3.3 V: the output held at VDD while the inputs ask for 0 (pull-down current)
 # and held at 0 while the inputs ask for 1 (pull-up current).
-# Prints "DRIVE <cell> <Idown_uA> <Iup_uA>".
+# Prints "DRIVE <cell> <Idown_uA> <Iup_uA>". One ngspice process (one deck <outdir>/drive.sp for
+# every cell), on one thread (set num_threads=1 in the deck's .control).
 source [file join [file dirname [file dirname [file normalize [info script]]]] gen env.tcl]
 source $root/char/corners.tcl
 lassign $argv pexdir outdir

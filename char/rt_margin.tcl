@@ -13,6 +13,8 @@
 # the operand rails rise, falls after they drop, the early reset; the supply energy of the whole code),
 # "RTLEAK <top> <corner> spacer_nW <p>" (inputs low, before the first code) and
 # "RTMIN <top> <corner> <worst margin ps> <code> <stage>" (<top>: the extracted subcircuit, rca<bits>_flat).
+# Deck and log in <outdir>/<corner>/ (make macro runs tt and ss at once into the same <outdir>);
+# ngspice on one thread (set num_threads=1 in the deck's .control).
 source [file join [file dirname [file dirname [file normalize [info script]]]] gen env.tcl]
 source $root/char/corners.tcl
 lassign $argv net bits outdir corner codes
@@ -22,6 +24,7 @@ if {![file readable $net]} { ov_die "no extracted netlist $net (blocks/macro_rt.
 set fh [open $net]; set txt [read $fh]; close $fh
 if {![regexp -line {^\.subckt\s+(\S+)} $txt -> top]} { ov_die "$net has no .subckt" }
 set ports [ov_subckt_ports $net $top]
+set outdir $outdir/$corner
 file mkdir $outdir
 set full [expr {(1 << $bits) - 1}]
 # codes given flat ("a b cin a b cin ...", as make macro RT_CODES= passes them): in threes

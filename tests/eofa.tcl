@@ -10,7 +10,8 @@
 # probed by name in the extracted netlist and the product terms of equations (1)-(4) evaluated:
 # exactly one of the sum terms (int2.CIN0, int1.CIN1 | int2.CIN1, int1.CIN0) and exactly one of the
 # carry terms (int2.CIN1, E3 | int2.CIN0, E0) must be high.
-# Prints "EOFA <cell> <corner> PASS|FAIL <detail>".
+# Prints "EOFA <cell> <corner> PASS|FAIL <detail>". Decks and logs in <outdir>/<corner>/ (make test
+# runs tt and ss at once into the same <outdir>); ngspice on one thread (set num_threads=1).
 source [file join [file dirname [file dirname [file normalize [info script]]]] gen env.tcl]
 source $root/char/corners.tcl
 lassign $argv pexdir outdir corner
@@ -19,6 +20,7 @@ set CORN {tt {27 3.3} ss {125 3.0}}
 if {![dict exists $CORN $corner]} { ov_die "unknown corner '$corner' (tt or ss)" }
 lassign [dict get $CORN $corner] T VDD
 set P 5.0; set TR 0.1
+set outdir $outdir/$corner
 file mkdir $outdir
 set ins {E0 E1 E2 E3 CIN0 CIN1}
 # the steps: {label {inputs high}}

@@ -4,7 +4,8 @@
 # (combinational cells); for C-elements the hold vectors and every transition pair of (A, B); for
 # C2R a reset from every state. The expected outputs come from simulating lib/ovtac_hv.v in Icarus
 # Verilog on the same vectors. Pass: every sampled output within 10 % of its rail.
-# Prints one line per cell: "FUNC <cell> PASS|FAIL <detail>".
+# Prints one line per cell: "FUNC <cell> PASS|FAIL <detail>". Files in <outdir>/<corners>/ (make test
+# runs tt and ss at once into the same <outdir>); ngspice on one thread (set num_threads=1).
 source [file join [file dirname [file dirname [file normalize [info script]]]] gen env.tcl]
 source $root/char/corners.tcl
 lassign $argv pexdir outdir corners

@@ -3,6 +3,8 @@
 # (parasitic C), at tt 27 C 3.3 V and ss 125 C 3.0 V (libs.tech/combined/sky130.lib.spice, its fet models: spice_lib in char/corners.tcl).
 # Pass: output within 50 mV of its rail while sourcing 10 uA and while sinking 10 uA (DC),
 # and, driving 20 fF, within 50 mV of its rail 200 ns after the supply ramps up in 10 ns.
+# One worker: the two corners run one after the other (tie_tt.sp, tie_ss.sp in <outdir>); ngspice on
+# one thread (set num_threads=1 in the deck's .control).
 ext=$1; out=$2; mkdir -p "$out"
 fail=0
 for corner in "tt 27 3.3" "ss 125 3.0"; do
