@@ -61,7 +61,7 @@ cells against their composition run with the C-element figures (49 s with the dr
 | `docs/datasheets/` | one generated page per logic cell |
 | `platform/ovtac_hv/` | the OpenROAD platform: `config.mk` (files, site, tap/fill/tie cells, layers), `make_tracks.tcl`, `tapcell.tcl`, `pdn.tcl`, `setRC.tcl` — numbers read from `tech/` |
 | `blocks/` | `flow.tcl` (OpenROAD), `merge_gds.py` (KLayout: the merged GDS), `gds_check.tcl` (Magic: drc(full) and extraction of a whole GDS), `sta.tcl`, `block.sh` (`make block`), `spef.sh` (the SPEF a corner reads); `allcells/` the proof block (Verilog, SDC, committed `report.txt`); `eofa_cmp/` the adder cell against its Release 1 composition; `macro_rt.tcl`, `macro_views.tcl`, `macro_model.tcl` (the macro's R+C extraction, LEF abstract, timing models) |
-| `tests/` | `run.sh` (the runner), `lvs.sh`, `tie.sh`, `pin_check.py` (LEF vs GDS), `damage/` (one file per damage case), `cases/` (bad netlists for `make block`) |
+| `tests/` | `run.sh` (the runner), `lvs.sh`, `tie.sh`, `pin_check.py` (LEF vs GDS), `threads.sh` (ngspice on one thread, `threads_damage.sh` its fault), `damage/` (one file per damage case), `cases/` (bad netlists for `make block`) |
 | `build/` | everything generated (git-ignored): `build/gds/<cell>.gds`, `build/mag`, `build/lef`, reports |
 
 A cell's views from its name: `build/{mag,gds,lef}/<cell>.*`, its entry in `lib/ovtac_hv.{lef,cdl,v}`,
@@ -627,7 +627,11 @@ the spacer through every valid code; the models load once per cell and corner (`
 leakage has its own decks (one copy per state, at most 32 a deck, a DC operating point at reltol
 1e-4, abstol 1e-14: at 1e-6 eofa_1's 31 states did not converge and ngspice's pseudo-transient
 fallback "solved" them at 400 nA a state, so a leakage run that falls back stops the build), so the
-transients carry only the arcs' copies. ngspice reads only the fet models of the kit's
+transients carry only the arcs' copies. Each cell and corner's run writes its decks and logs in its
+own folder `build/char/<cell>.<corner>/`, and every deck the project writes (characterization, function,
+adder, tie, drive, C-element and macro benches) starts its `.control` with `set num_threads=1`: ngspice 45
+otherwise evaluates devices on two OpenMP threads whatever `OMP_NUM_THREADS` says (`tests/threads.sh`
+runs the decks of every bench under strace and counts the threads ngspice creates). ngspice reads only the fet models of the kit's
 `libs.tech/combined/sky130.lib.spice` section of the corner (`spice_lib` in `char/corners.tcl`: its
 parameters, global and fet model files, not the bipolar, diode, resistor, capacitor and legacy
 models): 0.1 s instead of 6 s a process, with identical results (c2_1 and ao22_1 at ss, byte for
