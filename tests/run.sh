@@ -330,6 +330,15 @@ bash tests/unmet_check.sh docs/unmet.md - - - $T/rt_margins.txt | while IFS='|' 
 bash tests/rt_report.sh docs/rt_sweep.txt $T/rt_margins.txt | while IFS='|' read -r k r m; do rec rt_sweep_report "$k" "$r" "$m"; done
 stage "macro rca4, rca8, rca4_x2 (P&R, checks, margins, Icarus)"
 
+# ---- every ngspice bench runs its decks on one thread: each bench on a small cell, then its decks
+#      again in ngspice under strace, counting the threads it creates (tests/threads.sh; rt_margin
+#      on build/macro/rca4.rc.spice from the macro stage above)
+bash tests/threads.sh $B $T/threads > $T/threads.txt 2>&1
+for b in cellchar func eofa tie drive c2perf rt_margin resim; do
+  grep "^threads|$b|" $T/threads.txt >> $T/res/global.res || rec threads $b FAIL "no result: $(tail -2 $T/threads.txt | tr '\n' ' ')"
+done
+stage "one ngspice thread a run (strace)"
+
 # ---- the platform in OpenROAD-flow-scripts as shipped: RTL to GDS, then DRC and LVS of ORFS's final GDS
 bash tests/orfs.sh $B $T/orfs >> $T/res/global.res 2> $T/log/orfs.log
 stage "ORFS (orfs_add4 RTL to GDS, DRC, LVS)"

@@ -40,15 +40,11 @@ check_deck() {
 
 if [ "$1" = --check ]; then check_deck "$(realpath -m "$2")" "$(realpath -m "$3")"; exit 0; fi
 
-[ $# = 2 ] || { echo "ERROR: usage: tests/threads.sh <build> <outdir>" >&2; exit 2; }
-B=$(realpath -m "$1"); O=$(realpath -m "$2")
-rm -rf "$O"; mkdir -p "$O"
 BENCHES="cellchar func eofa tie drive c2perf rt_margin resim"
 K=tt_025C_3v30
 
 # the benches' own runs (their stdout and stderr in <outdir>/<bench>.log); C-only extractions of
 # the small cells into <outdir>/ext (gen/extract.sh pex, as make test does)
-bash gen/extract.sh "$B/mag" "$O/ext" pex ovtac_hv__inv_1 ovtac_hv__eofa_1 ovtac_hv__tiehi_1 ovtac_hv__tielo_1 > "$O/extract.log" 2>&1
 bench() {
   case $1 in
     cellchar) tclsh char/cellchar.tcl "$B/ext" "$O/cellchar" $K ovtac_hv__inv_1 ;;
@@ -62,7 +58,8 @@ bench() {
       mkdir -p "$O/stub"; printf '#!/bin/sh\n# ngspice stub (tests/threads.sh): the deck is run by the check\nexit 0\n' > "$O/stub/ngspice"
       chmod +x "$O/stub/ngspice"
       PATH="$O/stub:$PATH" tclsh char/rt_margin.tcl "$B/macro/rca4.rc.spice" 4 "$O/rt_margin" $K "15 0 1" ;;
-    resim) tclsh tests/resim.tcl lib/ovtac_hv__$K.lib "$B/ext" "$O/resim/ovtac_hv__inv_1" $K ovtac_hv__inv_1 1 ;;
+    resim) tclsh tests/resim.tcl plan lib 1 1 1 $K ovtac_hv__inv_1 > "$O/resim_plan.txt" \
+             && tclsh tests/resim.tcl sim "$O/resim_plan.txt" "$B/ext" "$O/resim" ovtac_hv__inv_1 $K ;;
   esac
 }
 # the decks each bench writes (each must exist)
@@ -75,9 +72,16 @@ decks() {
     drive) echo "$O"/drive/drive.sp ;;
     c2perf) echo "$O"/c2perf/ovtac_hv__c2_1/c2perf_ovtac_hv__c2_1_tt.sp "$O"/c2perf/ovtac_hv__c2_1/c2perf_ovtac_hv__c2_1_ss.sp ;;
     rt_margin) echo "$O"/rt_margin/$K/rt_rca4_flat.$K.sp ;;
-    resim) echo "$O"/resim/ovtac_hv__inv_1/ovtac_hv__inv_1.$K/*.sp ;;
+    resim) echo "$O"/resim/ovtac_hv__inv_1.$K/A/ovtac_hv__inv_1.$K/*.sp ;;
   esac
 }
+# tests/threads.sh --decks <outdir> <bench>: the decks the check ran for <bench> in a run into <outdir>
+# (tests/damage/threads.sh damages a copy of the first)
+if [ "$1" = --decks ]; then O=$(realpath -m "$2"); ds=$(decks $3); [ $3 = rt_margin ] && ds=${ds%.sp}.cut.sp; echo $ds; exit 0; fi
+[ $# = 2 ] || { echo "ERROR: usage: tests/threads.sh <build> <outdir>" >&2; exit 2; }
+B=$(realpath -m "$1"); O=$(realpath -m "$2")
+rm -rf "$O"; mkdir -p "$O"
+bash gen/extract.sh "$B/mag" "$O/ext" pex ovtac_hv__inv_1 ovtac_hv__eofa_1 ovtac_hv__tiehi_1 ovtac_hv__tielo_1 > "$O/extract.log" 2>&1
 mkdir -p "$O/trace"
 for b in $BENCHES; do
   if ! command -v strace >/dev/null; then echo "threads|$b|FAIL|strace not on PATH (the thread check needs it)"; continue; fi

@@ -14,7 +14,8 @@
 #   block kinds    block_drc, block_lvs, tap_sparse: every block make test builds
 #   report kinds   extraction_env (the cells tests/run.sh re-extracts: the list's own entries),
 #                  rt_report (every margin of docs/rt_sweep.txt), unmet_row (every C-element figure
-#                  with a target), usage_snippet (every tool's README block)
+#                  with a target), usage_snippet (every tool's README block), threads (every
+#                  ngspice bench: a deck of it without its one-thread line)
 source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] gen env.tcl]
 source $root/char/corners.tcl
 # the blocks make test builds (tests/run.sh) and the ORFS run of the platform (tests/orfs.sh)
@@ -96,4 +97,6 @@ foreach c [ov_cellnames] {
 foreach m {rca4 rca8 rca4_x2} { foreach k {tt ss} { lappend L "rt_report $m@$k" } }
 foreach k {"c2_1 delay tt" "c2_1 delay ss" "c2_1 Q transition tt" "c2_1 energy tt"} { lappend L "unmet_row [string map {" " +} $k]" }
 foreach t {openroad opensta yosys icarus magic} { lappend L "usage_snippet $t" }
+# every ngspice bench the thread test runs (tests/threads.sh)
+foreach b {cellchar func eofa tie drive c2perf rt_margin resim} { lappend L "threads $b" }
 puts [join [lsort -index 0 $L] \n]

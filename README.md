@@ -61,7 +61,7 @@ cells against their composition run with the C-element figures (49 s with the dr
 | `docs/datasheets/` | one generated page per logic cell |
 | `platform/ovtac_hv/` | the OpenROAD platform: `config.mk` (files, site, tap/fill/tie cells, layers), `make_tracks.tcl`, `tapcell.tcl`, `pdn.tcl`, `setRC.tcl` — numbers read from `tech/` |
 | `blocks/` | `flow.tcl` (OpenROAD), `merge_gds.py` (KLayout: the merged GDS), `gds_check.tcl` (Magic: drc(full) and extraction of a whole GDS), `sta.tcl`, `block.sh` (`make block`), `spef.sh` (the SPEF a corner reads); `allcells/` the proof block (Verilog, SDC, committed `report.txt`); `eofa_cmp/` the adder cell against its Release 1 composition; `macro_rt.tcl`, `macro_views.tcl`, `macro_model.tcl` (the macro's R+C extraction, LEF abstract, timing models) |
-| `tests/` | `run.sh` (the runner), `lvs.sh`, `tie.sh`, `pin_check.py` (LEF vs GDS), `threads.sh` (ngspice on one thread, `threads_damage.sh` its fault), `damage/` (one file per damage case), `cases/` (bad netlists for `make block`) |
+| `tests/` | `run.sh` (the runner), `lvs.sh`, `tie.sh`, `pin_check.py` (LEF vs GDS), `threads.sh` (ngspice on one thread), `seeds.sh` (the committed seeds), `score.sh` (`make score`), `resim.tcl` (Liberty re-simulation), `damage/` (one file per damage case), `cases/` (bad netlists for `make block`) |
 | `build/` | everything generated (git-ignored): `build/gds/<cell>.gds`, `build/mag`, `build/lef`, reports |
 
 A cell's views from its name: `build/{mag,gds,lef}/<cell>.*`, its entry in `lib/ovtac_hv.{lef,cdl,v}`,
@@ -389,6 +389,7 @@ the rule, net, pin or arc. A case with `# batch` in its head runs all its copies
 | `rt_report` | every margin of `docs/rt_sweep.txt` | that margin 0.1 ps off in a copy | the sweep report check, naming macro and corner only |
 | `unmet_row` | every C-element figure with a target | the figure over its target in a copy of the measurements, its row taken out of a copy of `docs/unmet.md` | the unmet-list check (`tests/unmet_check.sh`), naming the figure |
 | `usage_snippet` | every tool of "Using the library" | one path in that tool's block made stale | that tool's usage check (`tests/usage.sh`), the other four still passing |
+| `threads` | every ngspice bench (cellchar, func, eofa, tie, drive, c2perf, rt_margin, resim) | a copy of a deck the thread test ran, without its `set num_threads=1` | the thread check (`tests/threads.sh`: strace counts the threads ngspice creates) |
 
 `make score [SEED=<n>]` (after `make`; default seed from the clock, printed) runs the same draws
 with a new seed: the Liberty re-simulation (every arc and 50 points per corner), 300 random codes
