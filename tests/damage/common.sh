@@ -16,7 +16,8 @@ fail() { echo "damage_$CASE|$1|FAIL|$2"; }
 item() {
   local f; IFS=: read -r -a f <<< "$1"
   DES=${f[0]}; A1=${f[1]}; A2=${f[2]}
-  D=$T/damage/$CASE/${1//:/_}; rm -rf "$D"; mkdir -p "$D"
+  # (a folder name without the characters a Tcl tool would read in a path: a net b[1])
+  D=$T/damage/$CASE/$(printf '%s' "$1" | tr ':[]$ ' '_____'); rm -rf "$D"; mkdir -p "$D"
 }
 # the folder of the whole case (a batch case)
 DC=$T/damage/$CASE/_batch

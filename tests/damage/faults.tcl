@@ -11,7 +11,8 @@
 #   layout kinds   spacing (every cell), ndiff_well, hv_rules (every cell with devices), lef_pin (the
 #                  first signal pin), xor_rename (every cell: a kit cell renamed to it), tap_narrow
 #   Liberty kinds  liberty_delay, liberty_interp: every characterized cell at every corner
-#   block kinds    block_drc, block_lvs, tap_sparse: every block make test builds
+#   block kinds    block_drc, block_lvs, tap_sparse: every block make test builds (tap_sparse: those
+#                  with a tap column)
 #   report kinds   extraction_env (the cells tests/run.sh re-extracts: the list's own entries),
 #                  rt_report (every margin of docs/rt_sweep.txt), unmet_row (every C-element figure
 #                  with a target), usage_snippet (every tool's README block), threads (every
@@ -20,6 +21,9 @@ source [file join [file dirname [file dirname [file dirname [file normalize [inf
 source $root/char/corners.tcl
 # the blocks make test builds (tests/run.sh) and the ORFS run of the platform (tests/orfs.sh)
 set BLOCKS {allcells allcells_x6 add4 rca4 rca8 rca4_x2 orfs_add4}
+# the blocks whose rows hold only their row-end taps (add4: 7 rows 27.84 um wide, narrower than
+# a tap pitch, tap_max in tech/template.tcl): no tap column to take out (tap_sparse)
+set NO_TAP_COLUMN {add4}
 # the cells whose R+C extraction make test repeats under another environment (tests/rep_check.sh)
 set REP {enc14_1 c2_1}
 # the pairs the requirements name (Release 1: AO21 A1 and B1; Release 2: EOFA CIN0 and CIN1)
@@ -50,7 +54,10 @@ proc asymmetric {def a b} {
 proc family {c} { return [regsub {_\d+$} $c ""] }
 
 set L {}
-foreach b $BLOCKS { foreach k {block_drc block_lvs tap_sparse} { lappend L "$k $b" } }
+foreach b $BLOCKS {
+    foreach k {block_drc block_lvs} { lappend L "$k $b" }
+    if {$b ni $NO_TAP_COLUMN} { lappend L "tap_sparse $b" }
+}
 foreach c [ov_cellnames] {
     set d [dict get $::OV_CELLS $c]; set f [ov_full $c]
     set kind [dict get $d kind]

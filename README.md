@@ -384,7 +384,7 @@ the rule, net, pin or arc. A case with `# batch` in its head runs all its copies
 | `liberty_interp` | every cell with arcs, every corner | every timing table of the cell 7 % slow | the random-point check, naming the points |
 | `block_drc` | every block (allcells, allcells_x6, add4, rca4, rca8, rca4_x2, orfs_add4) | a met1 square 0.07 µm from an instance's rail in the merged GDS | kit KLayout deck, `m1.2` |
 | `block_lvs` | every block | one input of one instance moved to another net | block LVS |
-| `tap_sparse` | every block | the DEF without the tap columns of its inner rows (row ends kept), merged again | the tap check (`tests/tap_check.py`) and Magic `drc(full)`, LU.2/LU.3 |
+| `tap_sparse` | every block with a tap column (not add4, whose rows are narrower than a tap pitch) | the DEF without the tap columns of its inner rows (row ends kept), merged again | the tap check (`tests/tap_check.py`) and Magic `drc(full)`, LU.2/LU.3 |
 | `extraction_env` | the cells re-extracted (enc14_1, c2_1) | one capacitance's last digit changed in the reference R+C netlist | the extraction repeatability check (`tests/rep_check.sh`) |
 | `rt_report` | every margin of `docs/rt_sweep.txt` | that margin 0.1 ps off in a copy | the sweep report check, naming macro and corner only |
 | `unmet_row` | every C-element figure with a target | the figure over its target in a copy of the measurements, its row taken out of a copy of `docs/unmet.md` | the unmet-list check (`tests/unmet_check.sh`), naming the figure |
