@@ -20,7 +20,7 @@ rec() { echo "$1|$2|$3|$(echo "$4" | tr '\n' ' ')" >> $T/res/global.res; }
 echo "OVTAC test run, $NP cores; seeds (tests/seeds.sh): resim arcs $SEED_RESIM, table points $SEED_POINTS, macro codes $SEED_RCA, extraction pad $SEED_REP_PAD"
 rm -rf build && make -s all >/tmp/ovtac_build.$$ 2>&1 || { cat /tmp/ovtac_build.$$; echo "build failed"; echo "0 passed, 1 failed"; exit 1; }
 rm -f /tmp/ovtac_build.$$
-mkdir -p $T/res $T/log $T/drc $T/lvs $T/damage
+mkdir -p $T/res $T/log $T/drc $T/damage
 stage "build (all cells, views)"
 CELLS=$(gen/cells.sh)
 LOGIC=$(for c in $CELLS; do case $c in *__tap_*|*__fill_*) ;; *) echo $c;; esac; done)
@@ -381,7 +381,7 @@ bash tests/damage/run.sh $B $T $NP tests/damage/faults.txt >> $T/res/global.res
 stage "damage cases"
 
 # ---- table and summary
-cat $T/res/*.res > $T/results.txt
+cat $T/res/global.res $(ls $T/cells/*/*.res | sort) > $T/results.txt
 python3 - $T/results.txt <<'PY'
 import sys, collections
 rows = [l.rstrip("\n").split("|", 3) for l in open(sys.argv[1]) if l.count("|") >= 3]

@@ -21,11 +21,11 @@ calls() {
 while read -r c its; do
   while [ "$(jobs -rp | wc -l)" -ge "$NJ" ]; do wait -n; done
   n=$((n+1))
-  bash $here/$c.sh "$B" "$T" $its > $R/$c.$n.res 2>&1 &
+  mkdir -p $R/$n; bash $here/$c.sh "$B" "$T" $its > $R/$n/$c.res 2>&1 &
 done < <(calls)
 wait
 while read -r c it; do
   d=${it%%:*}
-  l=$(cat $R/$c.*.res 2>/dev/null | grep -F -m1 "damage_$c|$d|")
-  [ -n "$l" ] && echo "$l" || echo "damage_$c|$d|FAIL|case produced no result: $(cat $R/$c.*.res 2>/dev/null | grep -v '^damage_' | tail -2 | tr '\n' ' ')"
+  l=$(cat $R/*/$c.res 2>/dev/null | grep -F -m1 "damage_$c|$d|")
+  [ -n "$l" ] && echo "$l" || echo "damage_$c|$d|FAIL|case produced no result: $(cat $R/*/$c.res 2>/dev/null | grep -v '^damage_' | tail -2 | tr '\n' ' ')"
 done < $LIST
