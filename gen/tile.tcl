@@ -619,7 +619,7 @@ proc ov_cell {name cols pins {labels {}} {hints {}}} {
     set ::OV(extra) {}; set ::OV(hints) {}
     if {$r eq ""} {
         set u [lsort -unique [concat {*}$::OV(unreached)]]
-        ov_die "cell $name: the channel router found no way to join nets $todo[expr {[llength $u] ? " that leaves every met1 pin a via a router reaches (complete routes failed on $u)" : ""}]"
+        ov_die "cell $name: the channel router found no way to join nets $todo[expr {[llength $u] ? " that leaves every met1 pin a via a router reaches (complete routes failed on $u)" : ""}] in three searches of at most $::OV(route_max) tries each[expr {$::OV(route_tries) > $::OV(route_max) ? " (the last stopped at that limit)" : ""}]"
     }
     set st $r
     set ::OV(route,$name) [dict get $st route]
