@@ -51,24 +51,9 @@ PY
   # (a merge that lost a LEF macro or a via places cells wrongly: its errors would prove nothing)
   bad=$(grep -m2 "not found in LEF\|Invalid via\|^ERROR" $D/merge.log | tr '\n' ' ')
   if [ -n "$bad" ] || [ ! -s $D/$DES.gds ]; then fail $DES "$cut: the merge of the copy went wrong: ${bad:-$(tail -1 $D/merge.log)}"; continue; fi
-  # Magic drc(full) on the whole merged copy, as blocks/check.tcl runs it (without its extraction)
-  cat > $D/drc.tcl <<TCL
-gds readonly true
-gds rescale false
-gds flatglob VIA_*
-gds read $DES.gds
-load $DES
-select top cell
-expand
-drc style drc(full)
-drc check
-drc catchup
-set n 0; set why {}
-foreach {msg boxes} [drc listall why] { incr n [llength \$boxes]; lappend why "  [llength \$boxes] x \$msg" }
-set fh [open magic_drc.rpt w]; puts \$fh "\$n errors"; foreach l \$why { puts \$fh \$l }; close \$fh
-quit -noprompt
-TCL
-  (cd $D && $MAGIC drc.tcl > magic.log 2>&1)
+  # Magic drc(full) on the whole merged copy, as the block flow runs it (blocks/gds_check.tcl, its
+  # DRC step only)
+  (g=$PWD/blocks/gds_check.tcl; cd $D && $MAGIC $g $DES.gds $DES . drc > magic.log 2>&1)
   lu=$(rules ""); oth=$(rules -v)
   if [ $trc != 0 ] && [[ "$tl" == *"FAIL: "*"more than tap_max"* ]] && [ -n "$lu" ]; then
     pass $DES "$cut: caught by the tap check (${tl##*FAIL: }) and by Magic drc(full) on the merged copy ($(head -1 $D/magic_drc.rpt): $lu${oth:+; also $oth})"
