@@ -21,7 +21,7 @@ calls() {
 while read -r c its; do
   while [ "$(jobs -rp | wc -l)" -ge "$NJ" ]; do wait -n; done
   n=$((n+1))
-  mkdir -p $R/$n; bash $here/$c.sh "$B" "$T" $its > $R/$n/$c.res 2>&1 &
+  mkdir -p $R/$n; bash $here/$c.sh "$B" "$T" $its > $R/$n/$c.res 2>&1 < /dev/null &
 done < <(calls)
 wait
 while read -r c it; do
