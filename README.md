@@ -238,7 +238,7 @@ reached from it inside the cell (`ov_m1_pin_reach` in `gen/tile.tcl`); a first e
 between two bars with no such via, and OpenROAD's detailed router repaired it without end. It is clean in Magic drc(full), the kit deck,
   sky130A.lydrc and hv_rules between taps, LVS-clean against `topo_eofa`, and its function bench
   (`tests/eofa.tcl`, below) passes at tt and ss; a copy with CIN0 and CIN1 swapped fails both
-  (damage case `eofa_cin_swap`). It is in the library with every view (LEF, CDL, Verilog with
+  (damage case `input_swap` on CIN0 and CIN1). It is in the library with every view (LEF, CDL, Verilog with
   its C-elements as UDPs, Liberty at three corners, datasheet) and in the allcells block, fed by
   enc14_1's code and a dual-rail carry-in. Its arcs and leakage states apply valid codes only
   (one-hot E, dual-rail CIN: 12 copies for 20 arcs, 31 leakage states) and its tables are separable
@@ -335,7 +335,10 @@ repeatable under another environment and path (`tests/rep_check.sh`), bad input.
 Block: the allcells block (routing violations, utilisation, taps (`tests/tap_check.py` on the DEF: a
 tap at both row ends, a row's taps with those of the row above, and with those of the row below, at
 most `tap_max` apart), the four DRC runs on the merged GDS, LVS, STA with OpenRCX SPEF at tt and
-ss, wall time).
+ss; its wall time is printed, not judged).
+Threads: every ngspice bench (characterization, function, adder, tie, drive, C-element figures,
+relative-timing margins, re-simulation) runs on a small cell and its decks run again under strace,
+which counts the threads ngspice creates: one (`tests/threads.sh`).
 Figures: the C-element's (`char/c2perf.tcl`), enc14_1's area, eofa_1's delays against its Release 1
 composition (`blocks/eofa_cmp/run.sh`: both routed, OpenSTA) and the macro's relative-timing
 margins, each against its target: a figure that misses must have its row in `docs/unmet.md`, and a
