@@ -151,12 +151,17 @@ set netf $pexdir/$cell.rc.spice
 if {![file exists $netf]} { ov_die "no extracted netlist $netf (gen/extract.sh rc)" }
 set ports [ov_subckt_ports $netf $cell]
 set head "* $cell at $corner ($model, $T C, $V V)\n.options klu\n[spice_lib $model]\n.temp $T\n.include $netf"
-set sp [open $rundir/$cell.$corner.sp w]
-puts $sp $head
-puts $sp ".param sl=[lindex $slews 0]n cl=[lindex $loads 0]p t2=6n tq=4.75n\n.param rp={sl/0.6}"
+# one transient deck per copy (<cell>.<corner>.t<k>.sp): in one deck every copy took the smallest
+# time step any of them needed (eofa_1 at tt: 200 s with its decks apart and one state a leakage
+# deck, 550 s before; delays within 0.2 %, internal energies within 1.2 % of the one-deck run)
 proc pwl_pulse {ta V} { return "PWL(0 0 ${ta}n 0 {${ta}n+rp} $V {t2} $V {t2+rp} 0)" }
+set trandecks {}
 set k 0
 foreach cp $copies {
+    set sp [open $rundir/$cell.$corner.t$k.sp w]
+    lappend trandecks t$k.sp
+    puts $sp $head
+    puts $sp ".param sl=[lindex $slews 0]n cl=[lindex $loads 0]p t2=6n tq=4.75n\n.param rp={sl/0.6}"
     lassign $cp pin side couts
     set conn {}
     foreach p $ports {
@@ -177,12 +182,12 @@ foreach cp $copies {
             puts $sp "VS${k}_$q $nd 0 PWL(0 0 0.3n 0 {0.3n+rp} $V)"
         } else { puts $sp "VS${k}_$q $nd 0 DC [expr {$v1*$V}]" }
     }
+    set tsp($k) $sp
     incr k
 }
-# leakage: its own decks, one copy per state, at most 32 copies a deck (leak.sp, leak1.sp, ...: one
-# operating point of the 128 states of a 6-input adder cell took 3.5 GB); C-elements reach each held
-# state through a short history
-set sp0 $sp
+# leakage: its own decks, one state a deck (leak.sp, leak1.sp, ...: one operating point of the 31
+# states of eofa_1 in one deck took 110 s, its 31 decks 17 s; one of 128 states took 3.5 GB);
+# C-elements reach each held state through a short history
 set leakdecks {}
 proc leak_close {} {
     global sp leakn
@@ -244,7 +249,7 @@ for {set m 0} {$m < (1 << $n)} {incr m} {
         foreach p $ports {
             switch -- $p { VPWR - VPB { lappend conn vl$j } VGND - VNB { lappend conn 0 } default { lappend conn [string tolower ${p}_l$j] } }
         }
-        if {[llength $leakn] == 32} { leak_close; leak_open }
+        if {[llength $leakn] == 1} { leak_close; leak_open }
         lappend leakn $j
         puts $sp "VL$j vl$j 0 DC $V\nXL$j [join $conn] $cell"
         set when {}
@@ -262,9 +267,10 @@ for {set m 0} {$m < (1 << $n)} {incr m} {
     }
 }
 leak_close
-set sp $sp0
-puts $sp ".control\nset num_threads=1"
-puts $sp "option reltol=1e-3 abstol=1e-12 vntol=1e-6"
+foreach c [array names tsp] {
+    puts $tsp($c) ".control\nset num_threads=1"
+    puts $tsp($c) "option reltol=1e-3 abstol=1e-12 vntol=1e-6"
+}
 if {![llength $arcs]} { set pts {} }
 set np 0
 foreach pt $pts {
@@ -272,10 +278,13 @@ foreach pt $pts {
     if {$pointsmode} { set i $np; set jj 0 } else { set i [lsearch -exact $slews $sl]; set jj [lsearch -exact $loads $cl] }
     incr np
     set sp_ [span $sl $cl $drive]; set t2 [expr {$t1 + $sp_}]; set tend [expr {$t2 + $sp_}]
-    puts $sp "alterparam sl=${sl}n\nalterparam cl=${cl}p\nalterparam t2=${t2}n\nalterparam tq=[expr {$t1 + 0.75*$sp_}]n\nreset\ntran 0.01n ${tend}n 0 [tmax $cl $drive]n"
+    foreach c [array names tsp] {
+        puts $tsp($c) "alterparam sl=${sl}n\nalterparam cl=${cl}p\nalterparam t2=${t2}n\nalterparam tq=[expr {$t1 + 0.75*$sp_}]n\nreset\ntran 0.01n ${tend}n 0 [tmax $cl $drive]n"
+    }
     set k 0
     foreach a $arcs {
         lassign $a pin out sense side c edge
+        set sp $tsp($c)
         set o [string tolower ${out}_$c]; set in [string tolower ${pin}_$c]
         set h [expr {$V/2}]
         if {$sense eq "positive_unate"} { set er RISE; set ef FALL; set tr $t1; set tf $t2 } else { set er FALL; set ef RISE; set tr $t2; set tf $t1 }
@@ -296,19 +305,17 @@ foreach pt $pts {
         incr k
     }
 }
-puts $sp "quit\n.endc\n.end"
-close $sp
+foreach c [array names tsp] { puts $tsp($c) "quit\n.endc\n.end"; close $tsp($c) }
 # (a re-simulation of given points needs no leakage)
-set decks [expr {[llength $leak] && !$pointsmode ? [concat $leakdecks sp] : {sp}}]
-if {[llength $decks] == 1} { set leak {} }
+set decks [expr {[llength $leak] && !$pointsmode ? [concat $leakdecks $trandecks] : $trandecks}]
+if {![llength $leak] || $pointsmode} { set leak {} }
 set log ""
 foreach d $decks {
     set f $rundir/$cell.$corner.[file rootname $d]
-    if {$d eq "sp"} { set f $rundir/$cell.$corner }
     catch {exec ngspice -b $rundir/$cell.$corner.$d > $f.log 2>@1}
     set fh [open $f.log]; set txt [read $fh]; close $fh
     # an operating point ngspice reached only by its pseudo-transient fallback is not a DC solution
-    if {$d ne "sp" && [string match "*Transient op started*" $txt]} { ov_die "$cell $corner: the leakage operating point did not converge (see $f.log)" }
+    if {[string match leak* $d] && [string match "*Transient op started*" $txt]} { ov_die "$cell $corner: the leakage operating point did not converge (see $f.log)" }
     append log $txt
 }
 array set M {}
