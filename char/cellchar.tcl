@@ -153,7 +153,8 @@ set ports [ov_subckt_ports $netf $cell]
 set head "* $cell at $corner ($model, $T C, $V V)\n.options klu\n[spice_lib $model]\n.temp $T\n.include $netf"
 # one transient deck per copy (<cell>.<corner>.t<k>.sp): in one deck every copy took the smallest
 # time step any of them needed (eofa_1 at tt: 200 s with its decks apart and one state a leakage
-# deck, 550 s before; delays within 0.2 %, internal energies within 1.2 % of the one-deck run)
+# deck, 550 s before, on one thread; delays within 0.2 %, internal energies within 1.2 % of the
+# one-deck run)
 proc pwl_pulse {ta V} { return "PWL(0 0 ${ta}n 0 {${ta}n+rp} $V {t2} $V {t2+rp} 0)" }
 set trandecks {}
 set k 0
@@ -185,9 +186,11 @@ foreach cp $copies {
     set tsp($k) $sp
     incr k
 }
-# leakage: its own decks, one state a deck (leak.sp, leak1.sp, ...: one operating point of the 31
-# states of eofa_1 in one deck took 110 s, its 31 decks 17 s; one of 128 states took 3.5 GB);
-# C-elements reach each held state through a short history
+# leakage: its own decks, one copy per state, at most 32 copies a deck (leak.sp, leak1.sp, ...: one
+# operating point of the 128 states of a 6-input adder cell took 3.5 GB); C-elements reach each held
+# state through a short history. (One state a deck took eofa_1 17 s instead of 110 s, but at ff
+# cd2_1's held states A1 alone then settled at 582 uW: a C-element balanced mid-rail, which the
+# nodeset on Q did not prevent.)
 set leakdecks {}
 proc leak_close {} {
     global sp leakn
@@ -249,7 +252,7 @@ for {set m 0} {$m < (1 << $n)} {incr m} {
         foreach p $ports {
             switch -- $p { VPWR - VPB { lappend conn vl$j } VGND - VNB { lappend conn 0 } default { lappend conn [string tolower ${p}_l$j] } }
         }
-        if {[llength $leakn] == 1} { leak_close; leak_open }
+        if {[llength $leakn] == 32} { leak_close; leak_open }
         lappend leakn $j
         puts $sp "VL$j vl$j 0 DC $V\nXL$j [join $conn] $cell"
         set when {}

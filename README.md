@@ -572,13 +572,13 @@ completion detection, a three-stage C2R/inverter Muller ring, and (Release 2) a 
 dual-rail inputs joined by a C3 with the half adder's completion and the output acknowledge. The
 ring is a real loop; OpenSTA breaks it itself (no `set_disable_timing` in the SDC) and the
 C-elements' own feedback is inside the cell (statetable). Its report, from `make lib` on this
-commit, is `blocks/allcells/report.txt`: 34 logic cells and 24 taps on a 1172 µm² core,
-utilisation 82.7 % with taps (74.7 % for the netlist's cells alone), placement density 0.89,
-1483.4 µm of signal wire, a row's taps with its neighbour's at most 29.76 µm apart, 0
+commit, is `blocks/allcells/report.txt`: 51 cells with its 16 taps on a 1512 µm² core,
+utilisation 77.0 % with taps (66.7 % for the netlist's cells alone), placement density 0.85,
+1525.0 µm of signal wire, a row's taps with its neighbour's at most 29.76 µm apart, 0
 detailed-routing violations, no OpenROAD warning, 0 errors from Magic `drc(full)`, the kit KLayout
 deck, `sky130A.lydrc` and `tests/hv_rules.drc` on the merged GDS, LVS match with no property error,
-worst slack 6.989 ns (tt) and 5.676 ns (ss) against the 10 ns virtual clock; netlist to checked GDS
-in 27 s on 8 cores. `make test` also routes
+worst slack 6.871 ns (tt) and 5.496 ns (ss) against the 10 ns virtual clock; netlist to checked GDS
+in 43 s on 6 cores. `make test` also routes
 `tests/cases/allcells_x6.v` (six copies, 180 instances, 4982 µm² core): 0 violations, the four DRC runs
 and LVS clean; and a 4-bit adder synthesized from RTL by Yosys/ABC onto the tt Liberty
 (`tests/cases/add4.v`, bus ports, tie cells) goes through `make block` clean as well.
@@ -644,15 +644,19 @@ on`), the way a router's block sees the drawn cell (`libs.tech/combined/sky130.l
 tt 25 °C 3.3 V, ss 125 °C 3.0 V, ff −40 °C 3.6 V. The C-only extraction read transitions up to
 17 % faster (c2_1 A→Q rise at 0.05 ns, 2 fF: 0.128 against 0.151 ns): the R+C netlist is checked
 against it in `make test` (same ports, same devices with the same W and L).
-`char/cellchar.tcl` puts one copy of the cell per switching input in one deck (a copy serves every
-output that input's event switches), so a (slew, load) point is one
-transient; a cell with dual-rail or 1-of-n inputs (`rails` in `gen/cells.tcl`: cd2_1, enc14_1,
+`char/cellchar.tcl` makes one copy of the cell per switching input (a copy serves every output
+that input's event switches), each in a transient deck of its own, so a (slew, load) point is one
+transient of one copy (in one deck of every copy, each took the smallest time step any needed:
+eofa_1 at tt took 550 s on one thread, 200 s with its decks apart and its leakage states one a
+deck, delays within 0.2 % and internal energies within 1.2 % of the one-deck run, measured on the
+build of commit a8486ff); a cell with dual-rail or 1-of-n inputs (`rails` in `gen/cells.tcl`: cd2_1, enc14_1,
 eofa_1) gets side inputs and leakage states from valid codes only, its held states reached from
-the spacer through every valid code; the models load once per cell and corner (`alterparam` + `reset` between points);
+the spacer through every valid code; the models load once per deck (`alterparam` + `reset` between points);
 leakage has its own decks (one copy per state, at most 32 a deck, a DC operating point at reltol
 1e-4, abstol 1e-14: at 1e-6 eofa_1's 31 states did not converge and ngspice's pseudo-transient
-fallback "solved" them at 400 nA a state, so a leakage run that falls back stops the build), so the
-transients carry only the arcs' copies. Each cell and corner's run writes its decks and logs in its
+fallback "solved" them at 400 nA a state, so a leakage run that falls back stops the build). One
+state a deck took eofa_1 17 s instead of 110 s, but at ff two held states of cd2_1 then settled
+at 582 µW (a C-element balanced mid-rail), so the leakage decks stay as they were. Each cell and corner's run writes its decks and logs in its
 own folder `build/char/<cell>.<corner>/`, and every deck the project writes (characterization, function,
 adder, tie, drive, C-element and macro benches) starts its `.control` with `set num_threads=1`: ngspice 45
 otherwise evaluates devices on two OpenMP threads whatever `OMP_NUM_THREADS` says (`tests/threads.sh`

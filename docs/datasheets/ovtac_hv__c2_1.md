@@ -25,7 +25,7 @@ Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–
 
 | arc | corner | Q rise delay ns | Q fall delay ns | Q rise tran ns | Q fall tran ns | VPWR energy, Q rise pJ | VPWR energy, Q fall pJ | internal energy, Q rise pJ | internal energy, Q fall pJ |
 |---|---|---|---|---|---|---|---|---|---|
-| A → Q (positive_unate) | tt_025C_3v30 | 0.3540 | 0.3918 | 0.1959 | 0.1694 | 0.2299 | 0.1487 | 0.1755 | 0.0942 |
+| A → Q (positive_unate) | tt_025C_3v30 | 0.3540 | 0.3918 | 0.1959 | 0.1695 | 0.2299 | 0.1487 | 0.1755 | 0.0942 |
 | A → Q (positive_unate) | ss_125C_3v00 | 0.5121 | 0.5523 | 0.2761 | 0.2492 | 0.1909 | 0.1229 | 0.1459 | 0.0779 |
 | B → Q (positive_unate) | tt_025C_3v30 | 0.3278 | 0.3884 | 0.1957 | 0.1697 | 0.1948 | 0.1618 | 0.1403 | 0.1073 |
 | B → Q (positive_unate) | ss_125C_3v00 | 0.4775 | 0.5479 | 0.2759 | 0.2497 | 0.1626 | 0.1334 | 0.1176 | 0.0884 |

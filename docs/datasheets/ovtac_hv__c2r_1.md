@@ -30,7 +30,7 @@ Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–
 | A → Q (positive_unate) | ss_125C_3v00 | 0.7082 | 0.6062 | 0.3209 | 0.2641 | 0.2008 | 0.1352 | 0.1558 | 0.0902 |
 | B → Q (positive_unate) | tt_025C_3v30 | 0.4443 | 0.4271 | 0.2236 | 0.1794 | 0.2091 | 0.1748 | 0.1546 | 0.1204 |
 | B → Q (positive_unate) | ss_125C_3v00 | 0.6691 | 0.6054 | 0.3205 | 0.2640 | 0.1754 | 0.1438 | 0.1304 | 0.0988 |
-| RESET_B → Q (positive_unate) | tt_025C_3v30 | 0.4807 | 0.3413 | 0.2236 | 0.1627 | 0.1924 | 0.1841 | 0.1379 | 0.1297 |
+| RESET_B → Q (positive_unate) | tt_025C_3v30 | 0.4807 | 0.3413 | 0.2236 | 0.1628 | 0.1924 | 0.1841 | 0.1379 | 0.1297 |
 | RESET_B → Q (positive_unate) | ss_125C_3v00 | 0.7160 | 0.4665 | 0.3205 | 0.2391 | 0.1610 | 0.1511 | 0.1160 | 0.1061 |
 
 **Leakage (tt):** mean 0.0589 nW over 10 states (!A&!B&!RESET_B 0.0356, !A&!B&RESET_B 0.0378, !A&B&!RESET_B 0.0364, !A&B&RESET_B&!Q 0.0563, !A&B&RESET_B&Q 0.0712, A&!B&!RESET_B 0.0532, A&!B&RESET_B&!Q 0.071, A&!B&RESET_B&Q 0.0554, A&B&!RESET_B 0.116, A&B&RESET_B 0.0554)

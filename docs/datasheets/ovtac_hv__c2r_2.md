@@ -30,7 +30,7 @@ Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–
 | A → Q (positive_unate) | ss_125C_3v00 | 0.7095 | 0.6093 | 0.2318 | 0.1945 | 0.2350 | 0.1647 | 0.1900 | 0.1197 |
 | B → Q (positive_unate) | tt_025C_3v30 | 0.4382 | 0.4271 | 0.1574 | 0.1336 | 0.2488 | 0.2113 | 0.1944 | 0.1569 |
 | B → Q (positive_unate) | ss_125C_3v00 | 0.6692 | 0.6049 | 0.2315 | 0.1946 | 0.2089 | 0.1728 | 0.1639 | 0.1278 |
-| RESET_B → Q (positive_unate) | tt_025C_3v30 | 0.4740 | 0.3191 | 0.1576 | 0.1109 | 0.2326 | 0.2165 | 0.1782 | 0.1621 |
-| RESET_B → Q (positive_unate) | ss_125C_3v00 | 0.7124 | 0.4333 | 0.2315 | 0.1598 | 0.1945 | 0.1765 | 0.1495 | 0.1315 |
+| RESET_B → Q (positive_unate) | tt_025C_3v30 | 0.4740 | 0.3191 | 0.1576 | 0.1108 | 0.2326 | 0.2165 | 0.1782 | 0.1621 |
+| RESET_B → Q (positive_unate) | ss_125C_3v00 | 0.7124 | 0.4333 | 0.2315 | 0.1597 | 0.1945 | 0.1765 | 0.1495 | 0.1315 |
 
 **Leakage (tt):** mean 0.0734 nW over 10 states (!A&!B&!RESET_B 0.0466, !A&!B&RESET_B 0.0488, !A&B&!RESET_B 0.0474, !A&B&RESET_B&!Q 0.0672, !A&B&RESET_B&Q 0.094, A&!B&!RESET_B 0.0642, A&!B&RESET_B&!Q 0.082, A&!B&RESET_B&Q 0.0782, A&B&!RESET_B 0.127, A&B&RESET_B 0.0782)

@@ -26,7 +26,7 @@ Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–
 
 | arc | corner | Q rise delay ns | Q fall delay ns | Q rise tran ns | Q fall tran ns | VPWR energy, Q rise pJ | VPWR energy, Q fall pJ | internal energy, Q rise pJ | internal energy, Q fall pJ |
 |---|---|---|---|---|---|---|---|---|---|
-| A → Q (positive_unate) | tt_025C_3v30 | 0.4306 | 0.4873 | 0.2109 | 0.1959 | 0.2808 | 0.1539 | 0.2263 | 0.0994 |
+| A → Q (positive_unate) | tt_025C_3v30 | 0.4306 | 0.4873 | 0.2109 | 0.1958 | 0.2808 | 0.1539 | 0.2263 | 0.0994 |
 | A → Q (positive_unate) | ss_125C_3v00 | 0.6471 | 0.6996 | 0.3016 | 0.2886 | 0.2327 | 0.1272 | 0.1877 | 0.0822 |
 | B → Q (positive_unate) | tt_025C_3v30 | 0.4136 | 0.5143 | 0.2124 | 0.1965 | 0.2641 | 0.1632 | 0.2097 | 0.1088 |
 | B → Q (positive_unate) | ss_125C_3v00 | 0.6170 | 0.7242 | 0.3026 | 0.2888 | 0.2167 | 0.1322 | 0.1717 | 0.0872 |
