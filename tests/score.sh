@@ -44,13 +44,14 @@ done
 # ---- the damage kinds with random picks
 pick() { local a=($@); echo ${a[$((RANDOM % ${#a[@]}))]}; }
 # what some kinds damage comes from make test's run (build/test): the macros' margins, the
-# C-element figures, the blocks; a kind whose inputs are not there is not drawn (printed)
-for f in rt_margins.txt c2perf.txt orfs; do [ -e $B/test/$f ] && ln -s $B/test/$f $T/$f; done
+# C-element figures, the thread test's decks, the blocks; a kind whose inputs are not there is not drawn (printed)
+for f in rt_margins.txt c2perf.txt orfs threads; do [ -e $B/test/$f ] && ln -s $B/test/$f $T/$f; done
 built() {  # <case> <item>: are the inputs of this damage there?
   local c=${2%%:*}
   case $1 in
     rt_report) [ -s $T/rt_margins.txt ];;
     unmet_row) [ -s $T/c2perf.txt ];;
+    threads) [ -d $T/threads ];;
     block_*|tap_sparse) [ $c = orfs_add4 ] && [ -s $T/orfs/chk/lvs.rpt ] || [ -s $B/blocks/$c/report.txt ];;
     *) true;;
   esac
