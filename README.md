@@ -34,19 +34,23 @@ netlist with the library and checks the result (see "Blocks" below).
 from eofa_2 (module `rca<BITS>_x2`, a point of the carry-drive sweep, `docs/rt_sweep.txt`).
 `.ci/run` runs `make test`. `make test` rebuilds everything from source (it starts from an
 empty `build/`, whose first stage is `make`), so it does not depend on a previous `make`. Measured
-on this machine kind (8 cores), two runs at once of commit 588ecc6 (the commits after it add one
-bad-input check and change documents), each a fresh clone on its own cores:
+on this machine kind (8 cores), commit 683c1b8, each a fresh clone on its own cores, the 2-core run
+started when the 6-core one was in its build (and sharing the machine with two `make score` runs
+for 3.5 minutes):
 
-| | 2 cores: `CI=true taskset -c 0,1 bash .ci/run` (seed 1797480002) | 6 cores: `taskset -c 2-7 make test` (seed 1797480003) |
+| | 2 cores: `CI=true taskset -c 0,1 bash .ci/run` | 6 cores: `taskset -c 2-7 make test` |
 |---|---|---|
-| `make` (29 cells, every view, 24 cells characterized on their R+C extraction at three corners) | 1369 s | 623 s |
-| `make test` in all | 2393 s (39 min 53 s): 491 passed, 0 failed | 1528 s (25 min 28 s): 491 passed, 0 failed |
+| `make` (29 cells, every view, 24 cells characterized on their R+C extraction at three corners) | 1428 s | 662 s |
+| `make test` in all | 2811 s (46 min 51 s): 855 passed, 0 failed | 1790 s (29 min 50 s): 855 passed, 0 failed |
 
-The largest stages on
-2 cores after `make`: the Liberty checks (OpenSTA, seeded and 150 random re-simulations) 374 s,
-the macros (rca4, rca8, rca4_x2: P&R, checks, margins, Icarus) 235 s, the blocks (allcells,
-allcells_x6, the Yosys add4) 88 s, per-cell DRC/LVS with the adders' function bench 84 s; the adder
-cells against their composition run with the C-element figures (49 s with the drive ratios). A table of checks × cells and each stage's wall time are printed.
+Both printed the same seeds and the same result table (check, item and verdict, line for line; the
+messages differ only in the build folder's path and in the times). The largest stages on 2 cores
+after `make`: the macros (rca4, rca8, rca4_x2: P&R, checks, margins, Icarus) 418 s, the damage
+cases (375 faults) 268 s, the blocks (allcells, allcells_x6, the Yosys add4) 140 s, per-cell
+DRC/LVS with the adders' function bench 120 s, the function checks 86 s, the adder cells against
+their composition with the C-element figures and drive ratios 92 s, the Liberty checks 69 s. A
+table of checks × cells and each stage's wall time are printed. The commit before this work
+(2995cdd) ran 4226 s on 2 cores here while sharing the machine with a 6-core build.
 
 ## Where things are
 
