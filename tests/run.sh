@@ -94,10 +94,9 @@ stage "abutment array DRC"
 
 # ---- XOR against every kit cell
 # (the hd library is in every install; the hvl cells from the PDK when it has them, else from
-# $SHARED: gen/hvl_gds.sh. A clone with neither, on a PDK without hvl, compares with hd alone and
-# says so on the xor_kit line)
+# $SHARED: gen/hvl_gds.sh. Without either, xor_kit fails naming where gen/hvl_gds.sh looked)
 if HVL=$(bash gen/hvl_gds.sh 2> $T/log/hvl_gds.err); then rec xor_kit sky130_fd_sc_hvl PASS "$(echo "$HVL" | wc -l) GDS file(s) in $(dirname "$(echo "$HVL" | head -1)")"
-else HVL=""; rec xor_kit sky130_fd_sc_hvl PASS "not installed, XOR against sky130_fd_sc_hd only: $(cat $T/log/hvl_gds.err)"; fi
+else HVL=""; rec xor_kit sky130_fd_sc_hvl FAIL "the kit's hvl cells are missing: $(cat $T/log/hvl_gds.err)"; fi
 KIT="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds $(echo $HVL)"
 klayout -b -r gen/xor_check.py -rd "ours=$(for c in $CELLS; do echo -n "$B/gds/$c.gds "; done)" -rd "kit=$KIT" -rd report=$T/xor.txt > $T/log/xor.log 2>&1
 for c in $CELLS; do
