@@ -7,14 +7,16 @@ source "$(dirname "$0")/common.sh"
 rm -rf $DC; mkdir -p $DC
 HD=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 if HVL=$(bash gen/hvl_gds.sh 2>/dev/null); then pre=sky130_fd_sc_hvl__; else HVL=""; pre=sky130_fd_sc_hd__; fi
-kitof() { tclsh <<T
+# each item's kit counterpart (gen/cells.tcl OV_KIT, else inv_1), read once
+declare -A KIT
+while read -r c n; do KIT[$c]=$n; done < <(tclsh <<T
 source tech/template.tcl
 proc ov_die {m} { puts stderr \$m; exit 1 }
 source gen/cells.tcl
-set s [ov_short $1]
-puts [expr {[dict exists \$::OV_KIT \$s] ? [dict get \$::OV_KIT \$s] : "inv_1"}]
+foreach it {${ITEMS[*]}} { set c [lindex [split \$it :] 0]; set s [ov_short \$c]
+    puts "\$c [expr {[dict exists \$::OV_KIT \$s] ? [dict get \$::OV_KIT \$s] : "inv_1"}]" }
 T
-}
+)
 cat > $DC/rename.py <<'EOF'
 # deliberate test bug (tests/damage/xor_rename.sh): a kit cell saved under one of our names
 import pya
@@ -26,7 +28,7 @@ ly.write(out, opt)
 EOF
 ours=""
 for it in "${ITEMS[@]}"; do
-  c=${it%%:*}; n=$(kitof $c)
+  c=${it%%:*}; n=${KIT[$c]}
   k=$pre$n
   src=$(echo "$HVL" | grep "/$k.gds$")
   # (no hvl GDS of that name: the kit's inv_1)
