@@ -1,4 +1,4 @@
-# OVTAC — thick-oxide standard cells for SKY130.   make | make test | make cell CELL=<name>
+# OVTAC — thick-oxide standard cells for SKY130.   make | make test | make check | make cell CELL=<name>
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
@@ -17,22 +17,25 @@ KITCSV := tests/fixtures/hvl_reference.csv
 CELLS := $(shell gen/cells.sh)
 # cells drawn and checked (make test) but not yet in the library's views
 PENDING := $(shell gen/cells.sh pending)
-GEN_SRC := tech/template.tcl tech/layers.tcl gen/env.tcl gen/tile.tcl gen/cells.tcl gen/build.tcl $(wildcard leaves/*.mag)
+GEN_SRC := tech/template.tcl tech/layers.tcl gen/env.tcl gen/tile.tcl gen/cells.tcl gen/build.tcl \
+           $(wildcard leaves/*.mag)
 CORNERS := tt_025C_3v30 ss_125C_3v00 ff_n40C_3v60
 CHARCELLS := $(foreach c,$(CELLS),$(if $(findstring __fill_,$(c))$(findstring __tap_,$(c)),,$(c)))
 LIBS := $(foreach k,$(CORNERS),$(B)/lib/$(LIB)__$(k).lib)
-VIEWS := $(LIBS) $(B)/docs/datasheets.stamp $(B)/lib/$(LIB).lef $(B)/lib/$(LIB).cdl $(B)/lib/$(LIB).v $(B)/lib/$(LIB)_tech.tlef \
+VIEWS := $(LIBS) $(B)/docs/datasheets.stamp $(B)/lib/$(LIB).lef $(B)/lib/$(LIB).cdl $(B)/lib/$(LIB).v \
+         $(B)/lib/$(LIB)_tech.tlef \
          $(B)/docs/template.md $(B)/README.md
 MAKEFLAGS += -j$(shell nproc)
 # our Tcl writers run through gen/run.tcl: a Tcl error is one ERROR line naming the script
 TCL := tclsh gen/run.tcl
 
-.PHONY: all cell test score lib tools clean compare block macro
+.PHONY: all cell test check score lib tools clean compare block macro
 .DELETE_ON_ERROR:
 .SECONDARY:
 
 all: tools $(VIEWS) $(foreach c,$(PENDING),$(B)/gds/$(c).gds) $(B)/pending/$(LIB)_pending.cdl
-	@echo "built $(words $(CELLS)) cells and views in $(B)/ (make lib copies the committed views into lib/, docs/, README.md)"
+	@echo "built $(words $(CELLS)) cells and views in $(B)/" \
+	  "(make lib copies the committed views into lib/, docs/, README.md)"
 
 tools:
 	@for t in magic netgen klayout ngspice openroad sta yosys iverilog tclsh; do \
@@ -41,14 +44,16 @@ tools:
 
 $(B)/gds/%.gds $(B)/mag/%.mag $(B)/lef/%.lef &: $(GEN_SRC)
 	@mkdir -p $(B)
-	@$(MAGIC) gen/build.tcl $* $(abspath $(B)) > $(B)/build_$*.log 2>&1 || { grep -h ERROR $(B)/build_$*.log || tail -5 $(B)/build_$*.log; exit 1; }
+	@$(MAGIC) gen/build.tcl $* $(abspath $(B)) > $(B)/build_$*.log 2>&1 \
+	  || { grep -h ERROR $(B)/build_$*.log || tail -5 $(B)/build_$*.log; exit 1; }
 	@echo "cell $*"
 
 cell:
 	@[ -n "$(CELL)" ] || { echo "ERROR: give CELL=<name>, e.g. make cell CELL=$(LIB)__inv_2"; exit 1; }
 	@mkdir -p $(B)
 	@$(MAGIC) gen/build.tcl $(CELL) $(abspath $(B)) > $(B)/build_cell.log 2>&1; rc=$$?; \
-	  if [ $$rc != 0 ] || grep -q ERROR $(B)/build_cell.log; then grep -h ERROR $(B)/build_cell.log || tail -5 $(B)/build_cell.log; exit 1; fi
+	  if [ $$rc != 0 ] || grep -q ERROR $(B)/build_cell.log; then \
+	    grep -h ERROR $(B)/build_cell.log || tail -5 $(B)/build_cell.log; exit 1; fi
 	@echo "built $(B)/mag/$(CELL).mag $(B)/gds/$(CELL).gds $(B)/lef/$(CELL).lef"
 
 # extraction with parasitic C (pex: function and figure checks) and with parasitic R and C
@@ -65,7 +70,8 @@ $(B)/ext/%.rc.spice: $(B)/mag/%.mag gen/extract.tcl gen/extract.sh
 define CHAR_RULE
 $(B)/char/%.$(1).char: $(B)/ext/%.rc.spice char/cellchar.tcl char/corners.tcl
 	@mkdir -p $(B)/char; OMP_NUM_THREADS=1 $(TCL) char/cellchar.tcl $(abspath $(B))/ext $(abspath $(B))/char $(1) $$*
-$(B)/lib/$(LIB)__$(1).lib: $(foreach c,$(CHARCELLS),$(B)/char/$(c).$(1).char) char/liberty.tcl $(foreach c,$(CELLS),$(B)/lef/$(c).lef)
+$(B)/lib/$(LIB)__$(1).lib: $(foreach c,$(CHARCELLS),$(B)/char/$(c).$(1).char) char/liberty.tcl \
+  $(foreach c,$(CELLS),$(B)/lef/$(c).lef)
 	@mkdir -p $$(@D); $(TCL) char/liberty.tcl $(abspath $(B))/char $(abspath $(B))/lef $(1) $$@ && echo "liberty $$@"
 endef
 $(foreach k,$(CORNERS),$(eval $(call CHAR_RULE,$(k))))
@@ -79,7 +85,8 @@ $(DS)/%.layout.svg: $(B)/gds/%.gds gen/layout_svg.py
 	@mkdir -p $(@D); python3 gen/layout_svg.py $< $@
 $(DS)/%.delay.svg: $(B)/char/%.tt_025C_3v30.char $(B)/char/%.ss_125C_3v00.char char/delay_svg.tcl
 	@mkdir -p $(@D); $(TCL) char/delay_svg.tcl $(abspath $(B))/char $* $@
-$(B)/docs/datasheets.stamp: $(foreach k,tt_025C_3v30 ss_125C_3v00,$(foreach c,$(CHARCELLS),$(B)/char/$(c).$(k).char)) $(foreach c,$(CELLS),$(B)/lef/$(c).lef) $(DS_SVGS) char/datasheet.tcl $(KITCSV)
+$(B)/docs/datasheets.stamp: $(foreach k,tt_025C_3v30 ss_125C_3v00,$(foreach c,$(CHARCELLS),$(B)/char/$(c).$(k).char)) \
+  $(foreach c,$(CELLS),$(B)/lef/$(c).lef) $(DS_SVGS) char/datasheet.tcl $(KITCSV)
 	@mkdir -p $(DS); $(TCL) char/datasheet.tcl $(abspath $(B))/char $(abspath $(B))/lef $(KITCSV) $(DS) && touch $@
 
 $(B)/lib/$(LIB).lef: $(foreach c,$(CELLS),$(B)/lef/$(c).lef) gen/leflib.tcl
@@ -105,39 +112,20 @@ SDC ?= $(if $(wildcard $(dir $(VERILOG))$(TOP).sdc),$(dir $(VERILOG))$(TOP).sdc,
 block: tools $(foreach c,$(CELLS),$(B)/gds/$(c).gds)
 	@bash blocks/block.sh "$(VERILOG)" "$(TOP)" "$(SDC)"
 
-# the shuttle macro: make macro [BITS=4] writes the relative-timed ripple-carry adder's netlist and
-# constraints (gen/rca.tcl), places and routes it with every block check (blocks/block.sh), then its
-# views for a top level in build/macro/: LEF abstract, Liberty timing models at tt and ss, the
-# routed Verilog and the GDS
+# the shuttle macro: make macro [BITS=4] [EOFA=1]: its netlist, P&R with every block check, LEF
+# abstract, Liberty models at tt and ss, routed Verilog, GDS, R+C extraction, relative-timing margins
+# and datasheet in build/macro/ (macro/macro.sh, its steps named there)
 BITS ?= 4
-MB := $(B)/macro
 # the adders (60 and 68 sites) sit in the inner rows' segments (blocks/flow.tcl sizes the core for
 # them); 60 % as before the platform's taps alternated
 MACRO_UTIL ?= 60
-# the codes of the relative-timing margin run ("a b cin" triples; empty: char/rt_margin.tcl's set)
+# the codes of the relative-timing margin run ("a b cin" triples; empty: macro/rt_margin.tcl's set)
 RT_CODES ?=
 # the adders' drive: the macro uses eofa_1; make macro EOFA=2 builds the carry-drive sweep's X2 point,
 # module rca<BITS>_x2 (docs/rt_sweep.txt)
 EOFA ?= 1
-MN := rca$(BITS)$(if $(filter-out 1,$(EOFA)),_x$(EOFA))
 macro: tools $(foreach c,$(CELLS),$(B)/gds/$(c).gds)
-	@mkdir -p $(MB); $(TCL) gen/rca.tcl $(BITS) $(MB)/$(MN).v $(MB)/$(MN).sdc $(EOFA)
-	@CORE_UTILIZATION=$(MACRO_UTIL) bash blocks/block.sh $(MB)/$(MN).v $(MN) $(MB)/$(MN).sdc
-	@OV_ODB=$(B)/blocks/$(MN)/$(MN).odb OV_LEF=$(MB)/$(MN).lef openroad -exit -no_init blocks/macro_views.tcl > $(MB)/$(MN).views.log 2>&1 \
-	  || { tail -3 $(MB)/$(MN).views.log; echo "ERROR: LEF abstract of $(MN) failed (see $(MB)/$(MN).views.log)"; exit 1; }
-	@for k in tt_025C_3v30 ss_125C_3v00; do \
-	  OV_LIB=lib/$(LIB)__$$k.lib OV_TOP=$(MN) OV_NETLIST=$(B)/blocks/$(MN)/$(MN).pwr.v OV_SDC=$(MB)/$(MN).sdc \
-	  OV_SPEF=$$(bash blocks/spef.sh $(B)/blocks/$(MN) $(MN) $$k) OV_OUT=$(MB)/$(MN)__$$k.lib OV_CORNER=$$k sta -exit -no_init blocks/macro_model.tcl > $(MB)/$(MN)_$$k.model.log 2>&1 \
-	  || { tail -3 $(MB)/$(MN)_$$k.model.log; echo "ERROR: timing model of $(MN) at $$k failed"; exit 1; }; done
-	@cp $(B)/blocks/$(MN)/$(MN).pwr.v $(MB)/$(MN).routed.v; cp $(B)/blocks/$(MN)/$(MN).gds $(MB)/$(MN).gds
-	@mkdir -p $(MB)/rt; cd $(MB)/rt && $(MAGIC) $(abspath blocks/macro_rt.tcl) $(abspath $(B))/blocks/$(MN)/$(MN).def $(MN) \
-	  $(abspath $(B))/gds $(abspath lib/$(LIB)_tech.tlef) $(abspath $(MB))/$(MN).rc.spice > rt_ext_$(MN).log 2>&1; \
-	  [ -s $(abspath $(MB))/$(MN).rc.spice ] || { echo "ERROR: R+C extraction of $(MN) failed (see $(MB)/rt/rt_ext_$(MN).log)"; exit 1; }
-# the two corners at once, each in its own folder $(MB)/rt/<corner>/ (char/rt_margin.tcl)
-	@for k in tt_025C_3v30 ss_125C_3v00; do OMP_NUM_THREADS=1 $(TCL) char/rt_margin.tcl $(MB)/$(MN).rc.spice $(BITS) $(MB)/rt $$k "$(RT_CODES)" > $(MB)/$(MN)_rt_$$k.txt & done; wait; \
-	  cat $(MB)/$(MN)_rt_tt_025C_3v30.txt $(MB)/$(MN)_rt_ss_125C_3v00.txt > $(MB)/$(MN)_rt.txt; grep '^RTMIN' $(MB)/$(MN)_rt.txt
-	@$(TCL) gen/rca_datasheet.tcl $(BITS) $(MB) $(B)/blocks/$(MN) $(MB)/$(MN).md $(MN)
-	@echo "macro $(MN): $(MB)/$(MN).{v,sdc,lef,routed.v,gds,md}, $(MB)/$(MN)__{tt_025C_3v30,ss_125C_3v00}.lib, relative-timing margins $(MB)/$(MN)_rt.txt; checks in $(B)/blocks/$(MN)/report.txt"
+	@bash macro/macro.sh "$(BITS)" "$(EOFA)" "$(MACRO_UTIL)" "$(RT_CODES)"
 
 # copy the regenerated views over the committed ones (then review and commit)
 lib: all
@@ -145,12 +133,19 @@ lib: all
 	cp $(B)/docs/template.md docs/template.md
 	mkdir -p docs/datasheets; cp $(B)/docs/datasheets/*.md $(B)/docs/datasheets/*.svg docs/datasheets/
 	cp $(B)/README.md README.md
-	$(MAKE) -s block VERILOG=blocks/allcells/allcells.v TOP=allcells && cp $(B)/blocks/allcells/report.txt blocks/allcells/report.txt
+	$(MAKE) -s block VERILOG=blocks/allcells/allcells.v TOP=allcells \
+	  && cp $(B)/blocks/allcells/report.txt blocks/allcells/report.txt
 
 # every check, with the committed seeds of tests/seeds.sh and the fixed fault list
 # tests/damage/faults.txt (SEED is not read)
 test: tools
 	@env -u SEED bash tests/run.sh
+
+# one stage of make test on the current build (make check STAGE=xor; the stages: tests/stages/), or every
+# per-cell check of one cell (make check CELL=ovtac_hv__c2_1); make check alone: every stage, no rebuild
+check: tools
+	@env -u SEED bash tests/run.sh $(if $(STAGE),--stage $(STAGE)) $(if $(CELL),--cell $(CELL)) \
+	  $(if $(STAGE)$(CELL),,--stage-all)
 
 # the random draws of make test with a new seed (default: from the clock, printed): a score for
 # review, never a gate; exits 0 whatever the score
@@ -159,7 +154,8 @@ score: all
 
 # our cells and the kit's hvl counterparts on the same bench (kit GDS for measurement only)
 compare: all
-	@g=$$(bash gen/hvl_gds.sh) && $(TCL) char/compare.tcl $(abspath $(B)) $(abspath $(KITCSV)) $(abspath $(B))/compare $$(for f in $$g; do realpath $$f; done)
+	@g=$$(bash gen/hvl_gds.sh) && $(TCL) char/compare.tcl $(abspath $(B)) $(abspath $(KITCSV)) $(abspath $(B))/compare \
+	  $$(for f in $$g; do realpath $$f; done)
 
 clean:
 	rm -rf $(B)

@@ -161,7 +161,7 @@ puts $fh "block $top: $ncell cells (with taps), core [format %.2f $carea] um^2"
 puts $fh "utilisation [format %.1f [expr {100.0 * $sarea / $carea}]] % (cells and taps over core area; netlist cells alone [format %.1f [expr {100.0 * $larea / $carea}]] %)"
 puts $fh "placement density [format %.3f $density] (platform $::env(PLACE_DENSITY), uniform lower bound [format %.3f $lb])"
 puts $fh "wirelength [format %.1f $wl] um (signal, detailed route)"
-puts $fh "detailed-routing violations $nviol"
+puts $fh "route_violations $nviol (detailed routing)"
 close $fh
 puts [string trim [exec cat $out/pnr.rpt]]
 stage end

@@ -125,7 +125,7 @@ dict set ::OV_CELLS enc14_1 rails {{A0 A1} {B0 B1}}
 # int3's NAND pulls down through narrow nfets (template size rst): int3 falls, and with it both
 # sums, later in the early reset, while it rises (the forward path) as fast as before: the carry-out
 # of a ripple-carry adder's bit resets before the next bit's sum (the relative-timing assumption of
-# the macro, char/rt_margin.tcl)
+# the macro, macro/rt_margin.tcl)
 # Drive d: each of the four output inverters has d fingers (ov_tail), and so has the int2 inverter,
 # which drives both carry cores and both sum cores across the row: the carry's early reset runs
 # E1/E2 -> NOR2 -> int2 -> carry core -> COUT, and doubling only the output inverters made it

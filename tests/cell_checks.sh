@@ -12,17 +12,17 @@ W=$T/cells/$c; rm -rf $W; mkdir -p $W
 R=$W/$c.res; : > $R
 rec() { echo "$1|$c|$2|$3" >> $R; }
 # Magic full DRC, TAP|cell|TAP
-$MAGIC gen/drc.tcl $B/mag $W/magic.txt tapped $c > $W/drc.log 2>&1
+$MAGIC signoff/drc.tcl $B/mag $W/magic.txt tapped $c > $W/drc.log 2>&1
 if [ -s $W/magic.txt ]; then
   n=$(awk -v c=$c '$1==c{print $2}' $W/magic.txt)
   if [ "$n" = 0 ]; then rec magic_drc PASS "0 errors"; else rec magic_drc FAIL "$n errors: $(sed -n 2,3p $W/magic.txt | tr -s ' ' | tr '\n' ';')"; fi
 else rec magic_drc FAIL "no DRC report (see $W/drc.log)"; fi
 # KLayout, the kit's deck
-bash tests/klayout_drc.sh $B/gds/$c.gds $c $W/kl.lyrdb > $W/kl.log 2>&1
+bash signoff/klayout_drc.sh $B/gds/$c.gds $c $W/kl.lyrdb > $W/kl.log 2>&1
 rc=$?; msg=$(tail -1 $W/kl.log)
 [ $rc = 0 ] && rec klayout_drc PASS "$msg" || rec klayout_drc FAIL "$msg"
 # extraction + LVS
 bash gen/extract.sh $B/mag $B/ext lvs $c > $W/ext.log 2>&1
-msg=$(bash tests/lvs.sh $B/ext/$c.lvs.spice $CDL $c $W/lvs.txt 2>&1); rc=$?
+msg=$(bash signoff/lvs.sh $B/ext/$c.lvs.spice $CDL $c $W/lvs.txt 2>&1); rc=$?
 [ $rc = 0 ] && rec lvs PASS "$msg" || rec lvs FAIL "$msg"
 exit 0

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """tests/pin_check.py <lef> <gdsdir> : LEF-vs-GDS pin check.
 Every RECT of every signal and supply PIN in the LEF (li1, met1) must lie inside the cell GDS's
-drawing on that layer, in the shapes of the net that carries the pin's label (li1-mcon-met1 connectivity). Prints one line per cell and
-exits 1 when any pin rectangle is off its shape (names cell, pin, layer and rectangle)."""
+drawing on that layer, in the shapes of the net that carries the pin's label (li1-mcon-met1
+connectivity). Prints, per cell, its findings ("pin check <cell>: ...", naming cell, pin, layer and
+rectangle of any pin off its shape) and its verdict "pin result <cell> PASS|FAIL"; exits 1 when any
+cell fails."""
 import re, sys, os
 import klayout.db as db
 
@@ -37,11 +39,13 @@ def main():
     for cell, rects in sorted(macros.items()):
         gds = os.path.join(gdsdir, cell + ".gds")
         if not os.path.exists(gds):
-            print("pin check %s: GDS %s missing" % (cell, gds)); bad += 1; continue
+            print("pin check %s: GDS %s missing" % (cell, gds)); bad += 1
+            print("pin result %s FAIL" % cell); continue
         ly = db.Layout(); ly.read(gds)
         top = ly.cell(cell)
         if top is None:
-            print("pin check %s: no cell %s in %s" % (cell, cell, gds)); bad += 1; continue
+            print("pin check %s: no cell %s in %s" % (cell, cell, gds)); bad += 1
+            print("pin result %s FAIL" % cell); continue
         # connectivity li1 - mcon - met1, nets named by the pin labels
         l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
         li = l2n.make_layer(ly.layer(67, 20), "li1")
@@ -69,6 +73,7 @@ def main():
                 print("pin check %s: %s" % (cell, e))
         else:
             print("pin check %s: %d pin rectangles on their labelled shapes" % (cell, len(rects)))
+        print("pin result %s %s" % (cell, "FAIL" if errs else "PASS"))
     return 1 if bad else 0
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@
 #   strace -f -qq -e trace=clone,clone3,execve
 # and each clone with CLONE_THREAD is a thread the ngspice process created: none may be.
 # rt_margin needs the macro's R+C extraction <build>/macro/rca4.rc.spice (make macro). Its bench
-# (char/rt_margin.tcl, one code at tt) writes its deck with an ngspice stub first on PATH (the full
+# (macro/rt_margin.tcl, one code at tt) writes its deck with an ngspice stub first on PATH (the full
 # transient takes minutes); that deck then runs with the stop time of its tran line cut to 1 ns,
 # its text otherwise as written.
 # Prints one line per bench: "threads|<bench>|PASS|<decks>: ngspice used 1 thread" or
@@ -51,13 +51,13 @@ bench() {
     func) tclsh tests/func.tcl "$O/ext" "$O/func" tt ovtac_hv__inv_1 ;;
     eofa) tclsh tests/eofa.tcl "$O/ext" "$O/eofa" tt ovtac_hv__eofa_1 ;;
     tie) bash tests/tie.sh "$O/ext" "$O/tie" ;;
-    drive) tclsh char/drive.tcl "$O/ext" "$O/drive" ovtac_hv__inv_1 ;;
-    c2perf) tclsh char/c2perf.tcl "$B/ext" "$O/c2perf" ovtac_hv__c2_1 ;;
+    drive) tclsh tests/drive.tcl "$O/ext" "$O/drive" ovtac_hv__inv_1 ;;
+    c2perf) tclsh tests/c2perf.tcl "$B/ext" "$O/c2perf" ovtac_hv__c2_1 ;;
     rt_margin)
       [ -s "$B/macro/rca4.rc.spice" ] || { echo "no macro extraction $B/macro/rca4.rc.spice (make macro)"; return 1; }
       mkdir -p "$O/stub"; printf '#!/bin/sh\n# ngspice stub (tests/threads.sh): the deck is run by the check\nexit 0\n' > "$O/stub/ngspice"
       chmod +x "$O/stub/ngspice"
-      PATH="$O/stub:$PATH" tclsh char/rt_margin.tcl "$B/macro/rca4.rc.spice" 4 "$O/rt_margin" $K "15 0 1" ;;
+      PATH="$O/stub:$PATH" tclsh macro/rt_margin.tcl "$B/macro/rca4.rc.spice" 4 "$O/rt_margin" $K "15 0 1" ;;
     resim) tclsh tests/resim.tcl plan lib 1 1 1 $K ovtac_hv__inv_1 > "$O/resim_plan.txt" \
              && tclsh tests/resim.tcl sim "$O/resim_plan.txt" "$B/ext" "$O/resim" ovtac_hv__inv_1 $K ;;
   esac

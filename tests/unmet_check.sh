@@ -42,7 +42,7 @@ if [ -n "$D" ] && [ "$D" != "-" ]; then
     done
   done
 fi
-# the macro's relative-timing margin (char/rt_margin.tcl, make macro): the worst over its codes and
+# the macro's relative-timing margin (macro/rt_margin.tcl, make macro): the worst over its codes and
 # stages must be positive at tt and ss
 if [ -n "$RT" ] && [ "$RT" != "-" ]; then
   for m in rca4 rca8; do

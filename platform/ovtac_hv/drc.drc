@@ -1,6 +1,6 @@
 # KLAYOUT_DRC_FILE of the platform (OpenROAD-flow-scripts `make drc`: klayout -rd in_gds=<gds>
 # -rd report_file=<lyrdb> -r drc.drc). Runs the kit's deck $PDK_ROOT/$PDK/libs.tech/klayout/drc/
-# sky130A_mr.drc, read at run time, with the options tests/klayout_drc.sh gives it: feol, beol and
+# sky130A_mr.drc, read at run time, with the options signoff/klayout_drc.sh gives it: feol, beol and
 # offgrid on, floating_met and seal off.
 deck = File.join(ENV["PDK_ROOT"] || "/opt/pdk", ENV["PDK"] || "sky130A", "libs.tech", "klayout", "drc", "sky130A_mr.drc")
 File.readable?(deck) || raise("kit KLayout deck #{deck} not found (set PDK_ROOT)")

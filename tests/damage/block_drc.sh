@@ -2,7 +2,7 @@
 # a met1 rectangle 0.07 um beside an instance's VGND rail (m1.2 asks 0.14), item <block>[:<instance>]:
 # in a copy of the block's merged GDS, one 0.60 x 0.14 um met1 rectangle (m1.1 width, m1.6 area kept)
 # on the cell's side of the rail, where no other met1 is within 0.14 um; the kit KLayout deck
-# (tests/klayout_drc.sh) on the copy must report m1.2 at that gap. Without an instance: the first
+# (signoff/klayout_drc.sh) on the copy must report m1.2 at that gap. Without an instance: the first
 # logic instance of the DEF in sorted name order with such a place over its own width (the leftmost)
 source "$(dirname "$0")/common.sh"
 source "$(dirname "$0")/blocks.sh"
@@ -73,7 +73,7 @@ PY
   a=$(grep -m1 '^ADDED ' $D/add.txt)
   if [ -z "$a" ] || [ ! -s $D/$DES.gds ]; then fail $DES "no rectangle added: $(sed -n 's/^NONE: //p' $D/add.txt | grep -m1 . || tail -2 $D/add.txt | tr '\n' ' ')"; continue; fi
   a=${a#ADDED }; gap=${a##*; gap }; a=${a%; gap *}
-  msg=$(bash tests/klayout_drc.sh $D/$DES.gds $DES $D/drc.lyrdb 2>&1); rc=$?
+  msg=$(bash signoff/klayout_drc.sh $D/$DES.gds $DES $D/drc.lyrdb 2>&1); rc=$?
   # the m1.2 markers of the report that touch the gap between the rectangle and the rail
   at=$(python3 - $D/drc.lyrdb $gap <<'PY'
 import re, sys

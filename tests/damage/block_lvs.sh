@@ -1,7 +1,7 @@
 #!/bin/bash
 # an instance's input on the wrong net, item <block>[:<instance>[:<net>]]: in a copy of the block's
 # netlist with supplies, the instance's first signal input (the cell LEF's order) moved to another
-# signal net; block LVS (tests/lvs.sh: the block's Magic extraction against that netlist over the
+# signal net; block LVS (signoff/lvs.sh: the block's Magic extraction against that netlist over the
 # cells' CDL), which matched on the real netlist, must fail. Without args: the first instance in
 # sorted name order that has a signal input, and the first signal net in sorted order that is on
 # none of its pins
@@ -47,7 +47,7 @@ PY
   # (netgen runs in the item's folder, on names without it: a net named in the item, b[1], puts
   # brackets in the folder's name, which netgen's Tcl would read as a command)
   ext=$(readlink -f $BEXT)
-  msg=$(cd $D && bash $OLDPWD/tests/lvs.sh $ext $CDL $DES lvs.rpt $DES.pwr.v 2>&1); rc=$?
+  msg=$(cd $D && bash $OLDPWD/signoff/lvs.sh $ext $CDL $DES lvs.rpt $DES.pwr.v 2>&1); rc=$?
   if [ $BLVSOK = 1 ] && [ $rc != 0 ] && [[ "$msg" == "LVS $DES: "* ]] && [[ "$msg" != *"cannot read"* ]] && [[ "$msg" != *"could not read"* ]]; then
     pass $DES "$mv: block LVS matched on the real netlist and fails on the copy: ${msg:0:140}"
   elif [ $BLVSOK != 1 ]; then fail $DES "$mv: the block's own LVS did not match on the real netlist, so this failure proves nothing: ${msg:0:140}"

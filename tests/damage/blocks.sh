@@ -7,7 +7,7 @@
 #     lvs.rpt)
 #   any other block, of make block or make macro (blocks/block.sh; make test builds allcells,
 #     allcells_x6, add4, rca4, rca8, rca4_x2): <build>/blocks/<name>/<name>.{gds,def,pwr.v,lvs.spice},
-#     its checks in report.txt and magic_drc.rpt
+#     its checks in report.txt (judged by signoff/block_judge.sh) and magic_drc.rpt
 # The platform's views (platform/ovtac_hv/config.mk) are the committed ones in lib/ (absolute paths:
 # KLayout reads the LEFs of a DEF relative to the DEF's folder).
 TLEF=$PWD/lib/ovtac_hv_tech.tlef; SLEF=$PWD/lib/ovtac_hv.lef; CDL=$PWD/lib/ovtac_hv.cdl
@@ -24,11 +24,12 @@ block() {
     orfs_add4)
       local r=$T/orfs/work/results/ovtac_hv/$d/base c=$T/orfs/chk
       BG=$r/6_final.gds; BDEF=$r/6_final.def; BPWR=$c/$d.pwr.v; BEXT=$c/$d.lvs.spice; BMDRC=$c/magic_drc.rpt
-      grep -q "Circuits match uniquely" $c/lvs.rpt 2>/dev/null && ! grep -q "Property errors were found" $c/lvs.rpt && BLVSOK=1;;
+      grep -q "Circuits match uniquely" $c/lvs.rpt 2>/dev/null &&
+        ! grep -q "Property errors were found" $c/lvs.rpt && BLVSOK=1;;
     *)
       local r=$B/blocks/$d
       BG=$r/$d.gds; BDEF=$r/$d.def; BPWR=$r/$d.pwr.v; BEXT=$r/$d.lvs.spice; BMDRC=$r/magic_drc.rpt
-      grep -q "^LVS $d: match uniquely, no property errors" $r/report.txt 2>/dev/null && BLVSOK=1;;
+      [ -s $r/report.txt ] && bash signoff/block_judge.sh $r/report.txt | grep -q '^lvs|PASS|' && BLVSOK=1;;
   esac
   for v in $need; do [ -s "${!v}" ] || miss+=" ${!v}"; done
   [ -z "$miss" ] || { fail "$d" "the block's results are missing:$miss"; return 1; }

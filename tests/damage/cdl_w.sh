@@ -13,7 +13,7 @@ for it in "${ITEMS[@]}"; do
     {print}' $B/lib/ovtac_hv.cdl > $D/wrong_w.cdl
   dev=$(diff $B/lib/ovtac_hv.cdl $D/wrong_w.cdl | grep '^>' | cut -c3-)
   [ -n "$dev" ] || { fail $c "no device $n in the CDL of $c"; continue; }
-  msg=$(bash tests/lvs.sh $B/ext/$c.lvs.spice $D/wrong_w.cdl $c $D/lvs.txt 2>&1); rc=$?
+  msg=$(bash signoff/lvs.sh $B/ext/$c.lvs.spice $D/wrong_w.cdl $c $D/lvs.txt 2>&1); rc=$?
   if [ $rc != 0 ] && [[ "$msg" == *"property errors"* ]]; then
     pass $c "CDL device $n changed to '$dev': caught by LVS: ${msg:0:110}"
   else fail $c "CDL device $n changed to '$dev': LVS said: $msg"; fi

@@ -32,7 +32,7 @@ rebuild() {
   (cd $D/src && $MAGIC gen/build.tcl $c $D) > $D/build.log 2>&1
   bash gen/extract.sh $D/mag $D/ext lvs $c > $D/ext.log 2>&1
   bash gen/extract.sh $D/mag $D/ext pex $c >> $D/ext.log 2>&1
-  LV=$(bash tests/lvs.sh $D/ext/$c.lvs.spice $B/lib/ovtac_hv.cdl $c $D/lvs.txt 2>&1); LRC=$?
+  LV=$(bash signoff/lvs.sh $D/ext/$c.lvs.spice $B/lib/ovtac_hv.cdl $c $D/lvs.txt 2>&1); LRC=$?
   [ -s $D/ext/$c.lvs.spice ] && [ -s $D/ext/$c.pex.spice ]
 }
 # the function check of a rebuilt cell: the adder's bench for the adders (every valid code, early

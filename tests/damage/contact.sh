@@ -22,7 +22,7 @@ TCL
   (cd $D/mag && $MAGIC $D/cut.tcl > $D/cut.log 2>&1)
   if grep -q NOPIN $D/cut.log || cmp -s $D/mag/$c.mag $B/mag/$c.mag; then fail $c "no li1 label of pin $pin to cut under"; continue; fi
   bash gen/extract.sh $D/mag $D/ext lvs $c > $D/ext.log 2>&1
-  msg=$(bash tests/lvs.sh $D/ext/$c.lvs.spice $B/lib/ovtac_hv.cdl $c $D/lvs.txt 2>&1); rc=$?
+  msg=$(bash signoff/lvs.sh $D/ext/$c.lvs.spice $B/lib/ovtac_hv.cdl $c $D/lvs.txt 2>&1); rc=$?
   if [ $rc != 0 ] && grep -q "do not match\|Mismatch\|failed pin matching" $D/lvs.txt; then
     pass $c "contact of pin $pin removed, caught by LVS: ${msg:0:120}"
   else fail $c "contact of pin $pin removed: LVS passed or failed for another reason: $msg"; fi

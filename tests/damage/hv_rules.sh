@@ -1,6 +1,6 @@
 #!/bin/bash
 # batch
-# the rules no kit deck checks (tests/hv_rules.drc, docs/drc_coverage.md): every cell between taps
+# the rules no kit deck checks (signoff/hv_rules.drc, docs/drc_coverage.md): every cell between taps
 # as make test's own tapped run places it (TAP|cell|TAP in one row; an adder in the inner, flipped
 # row of three), and five damaged copies of that layout, one per rule, each damaged at every cell
 # (in the cell's own coordinates, so a flipped row is damaged the same way). Every cell's group of
@@ -13,7 +13,7 @@
 source "$(dirname "$0")/common.sh"
 rm -rf $DC; mkdir -p $DC
 cells=(); for it in "${ITEMS[@]}"; do cells+=(${it%%:*}); done
-klayout -b -r gen/array_gds.py -rd gdsdir=$B/gds -rd "cells=${cells[*]} $TAP" -rd mode=tapped -rd out=$DC/tapped.gds > $DC/array.log 2>&1
+klayout -b -r signoff/array_gds.py -rd gdsdir=$B/gds -rd "cells=${cells[*]} $TAP" -rd mode=tapped -rd out=$DC/tapped.gds > $DC/array.log 2>&1
 read -r nb wn pt wp H <<< "$(tclsh <<<'source tech/template.tcl; puts "[tpl ndiff_y0] [tpl wn] [tpl pdiff_y1] [tpl wp] [tpl cell_h]"')"
 cat > $DC/dmg.py <<'EOF'
 # deliberate test bug (tests/damage/hv_rules.sh), applied to a copy of the tapped layout: at every
@@ -68,7 +68,7 @@ rules="hvntm.3 hvntm.5 hvntm.6a hvntm.10 hvi.5"
 for rule in $rules; do
   ( klayout -b -r $DC/dmg.py -rd src=$DC/tapped.gds -rd dst=$DC/$rule.gds -rd rule=$rule -rd "cells=${cells[*]}" \
       -rd nb=$nb -rd wn=$wn -rd pt=$pt -rd wp=$wp -rd H=$H > $DC/$rule.log 2>&1
-    bash tests/hv_rules.sh $DC/$rule.gds $DC/$rule.lyrdb > $DC/$rule.deck.txt 2>&1 )
+    bash signoff/hv_rules.sh $DC/$rule.gds $DC/$rule.lyrdb > $DC/$rule.deck.txt 2>&1 )
 done
 i=0
 for c in "${cells[@]}"; do
@@ -77,6 +77,6 @@ for c in "${cells[@]}"; do
     m=$(awk -v i=$i -v h=$H '$3 != "?" && $3 >= (4*i-0.5)*h && $3 < (4*i+3.5)*h {print $1}' $DC/$rule.lyrdb.markers 2>/dev/null | sort -u | tr '\n' ' ')
     if [[ " $m" == *" $rule "* ]]; then msg+="$rule caught; "; else ok=0; msg+="$rule NOT caught (${m:-no marker in this group}; $(tail -1 $DC/$rule.log)); "; fi
   done
-  [ $ok = 1 ] && pass $c "tests/hv_rules.drc: ${msg%; }" || fail $c "tests/hv_rules.drc: ${msg%; }"
+  [ $ok = 1 ] && pass $c "signoff/hv_rules.drc: ${msg%; }" || fail $c "signoff/hv_rules.drc: ${msg%; }"
   i=$((i+1))
 done

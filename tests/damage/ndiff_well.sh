@@ -26,8 +26,8 @@ for it in "${ITEMS[@]}"; do
   c=${it%%:*}; cells+=($c)
   klayout -b -r $DC/move.py -rd src=$B/gds/$c.gds -rd dst=$DC/gds/$c.gds -rd nw=$nw > $DC/$c.move.txt 2>&1
 done
-klayout -b -r gen/array_gds.py -rd gdsdir=$DC/gds -rd "cells=${cells[*]} $TAP" -rd mode=tapped -rd out=$DC/tapped.gds > $DC/array.log 2>&1
-msg=$(bash tests/lydrc.sh $DC/tapped.gds ovtac_array $DC/lydrc.lyrdb 2>&1)
+klayout -b -r signoff/array_gds.py -rd gdsdir=$DC/gds -rd "cells=${cells[*]} $TAP" -rd mode=tapped -rd out=$DC/tapped.gds > $DC/array.log 2>&1
+msg=$(bash signoff/lydrc.sh $DC/tapped.gds ovtac_array $DC/lydrc.lyrdb 2>&1)
 i=0
 for c in "${cells[@]}"; do
   m=$(awk -v i=$i -v h=$H '$3 != "?" && $3 >= (4*i-0.5)*h && $3 < (4*i+3.5)*h {print $1}' $DC/lydrc.lyrdb.markers 2>/dev/null | sort | uniq -c | awk '{printf "%s x%d, ", $2, $1}')

@@ -22,7 +22,7 @@ for g in cells tap; do
     echo "quit -noprompt"
   } > $DC/$g/cut.tcl
   (cd $DC/$g/mag && $MAGIC $DC/$g/cut.tcl > $DC/$g/cut.log 2>&1)
-  $MAGIC gen/drc.tcl $DC/$g/mag $DC/$g/drc.txt tapped "$@" > $DC/$g/drc.log 2>&1
+  $MAGIC signoff/drc.tcl $DC/$g/mag $DC/$g/drc.txt tapped "$@" > $DC/$g/drc.log 2>&1
   for c in "$@"; do
     r=$(awk -v c=$c '$1 ~ /^ovtac_hv__/ {f = ($1 == c)} f' $DC/$g/drc.txt 2>/dev/null)
     if cmp -s $DC/$g/mag/$c.mag $B/mag/$c.mag; then fail $c "the copy was not changed (see $DC/$g/cut.log)"

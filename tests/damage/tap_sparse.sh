@@ -1,6 +1,6 @@
 #!/bin/bash
 # a block without its tap columns, item <block>: in a copy of the block's DEF every tap_1 that is not
-# at a row's end taken out (the row-end taps kept). Both the block's tap check (tests/tap_check.py)
+# at a row's end taken out (the row-end taps kept). Both the block's tap check (signoff/tap_check.py)
 # and Magic drc(full) on the copy merged to GDS as the block flow merges it (blocks/merge_gds.py;
 # LU.2/LU.3: a diffusion farther than 15 um from every tap of its well or substrate) must catch it.
 # A block whose rows are too short for a tap column (add4's) has nothing to take out: FAIL
@@ -13,7 +13,7 @@ for it in "${ITEMS[@]}"; do
   item "$it"
   block $DES "BDEF BMDRC" || continue
   # the block itself passes both checks (else their failure on the copy would prove nothing)
-  t0=$(python3 tests/tap_check.py $BDEF $SLEF 2>&1) || { fail $DES "the block's own tap check fails: $t0"; continue; }
+  t0=$(python3 signoff/tap_check.py $BDEF $SLEF 2>&1) || { fail $DES "the block's own tap check fails: $t0"; continue; }
   grep -q '(LU\.[23])' $BMDRC && { fail $DES "the block's own Magic drc(full) reports LU.2/LU.3: $(grep '(LU\.' $BMDRC | tr -s ' ' | tr '\n' ';')"; continue; }
   python3 - $BDEF $D/$DES.def $SLEF > $D/cut.txt 2>&1 <<'PY'
 # deliberate test bug (tests/damage/tap_sparse.sh), applied to a copy of the DEF only: the taps
@@ -45,15 +45,15 @@ print("CUT %d tap_1 of the tap columns taken out of %d rows, %d row-end taps kep
 PY
   cut=$(grep -m1 '^CUT ' $D/cut.txt); cut=${cut#CUT }
   if [ -z "$cut" ]; then fail $DES "no tap taken out: $(sed -n 's/^NONE: //p' $D/cut.txt | grep -m1 . || tail -2 $D/cut.txt | tr '\n' ' ')"; continue; fi
-  tl=$(python3 tests/tap_check.py $D/$DES.def $SLEF 2>&1); trc=$?
+  tl=$(python3 signoff/tap_check.py $D/$DES.def $SLEF 2>&1); trc=$?
   klayout -b -r blocks/merge_gds.py -rd in_def=$D/$DES.def -rd top=$DES -rd lefs="$TLEF $SLEF" -rd gdsdir=$B/gds \
       -rd layermap=$LMAP -rd out=$D/$DES.gds > $D/merge.log 2>&1
   # (a merge that lost a LEF macro or a via places cells wrongly: its errors would prove nothing)
   bad=$(grep -m2 "not found in LEF\|Invalid via\|^ERROR" $D/merge.log | tr '\n' ' ')
   if [ -n "$bad" ] || [ ! -s $D/$DES.gds ]; then fail $DES "$cut: the merge of the copy went wrong: ${bad:-$(tail -1 $D/merge.log)}"; continue; fi
-  # Magic drc(full) on the whole merged copy, as the block flow runs it (blocks/gds_check.tcl, its
+  # Magic drc(full) on the whole merged copy, as the block flow runs it (signoff/gds_check.tcl, its
   # DRC step only)
-  (g=$PWD/blocks/gds_check.tcl; cd $D && $MAGIC $g $DES.gds $DES . drc > magic.log 2>&1)
+  (g=$PWD/signoff/gds_check.tcl; cd $D && $MAGIC $g $DES.gds $DES . drc > magic.log 2>&1)
   lu=$(rules ""); oth=$(rules -v)
   if [ $trc != 0 ] && [[ "$tl" == *"FAIL: "*"more than tap_max"* ]] && [ -n "$lu" ]; then
     pass $DES "$cut: caught by the tap check (${tl##*FAIL: }) and by Magic drc(full) on the merged copy ($(head -1 $D/magic_drc.rpt): $lu${oth:+; also $oth})"

@@ -38,7 +38,7 @@ for it in "${ITEMS[@]}"; do
   klayout -b -r $DC/rename.py -rd src=$src -rd kit=$k -rd name=$c -rd out=$DC/$c.gds > $DC/$c.rename.log 2>&1
   [ -s $DC/$c.gds ] && ours+="$DC/$c.gds "
 done
-klayout -b -r gen/xor_check.py -rd "ours=$ours" -rd "kit=$(echo $HVL) $HD" -rd report=$DC/xor.txt > $DC/xor.log 2>&1
+klayout -b -r signoff/xor_check.py -rd "ours=$ours" -rd "kit=$(echo $HVL) $HD" -rd report=$DC/xor.txt > $DC/xor.log 2>&1
 while read -r c k; do
   if grep -q "^EQUAL $c " $DC/xor.txt; then pass $c "$k renamed to $c: caught by XOR: $(grep -m1 "^EQUAL $c " $DC/xor.txt)"
   else fail $c "XOR did not find $k renamed to $c: $(grep " $c\( \|$\)" $DC/xor.txt | head -1)"; fi

@@ -1,5 +1,5 @@
 #!/bin/bash
-# tests/lydrc.sh <gds> <top> <report.lyrdb> : the kit's second KLayout deck, sky130A.lydrc, with
+# signoff/lydrc.sh <gds> <top> <report.lyrdb> : the kit's second KLayout deck, sky130A.lydrc, with
 # its front-end checks switched on (FEOL = true; it holds the hvdifftap.*, hvntm.*, hvpoly.* and
 # difftap.* relational rules that neither Magic nor sky130A_mr.drc checks). The deck is read from
 # the PDK at run time; only its documented FEOL flag is switched, in a copy under build/.

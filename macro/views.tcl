@@ -1,4 +1,4 @@
-# openroad -exit -no_init blocks/macro_views.tcl — the views of a routed macro for a top level:
+# openroad -exit -no_init macro/views.tcl — the views of a routed macro for a top level:
 # its LEF abstract (pins on met2/met3, obstructions over the rest) from the block's database.
 # env: OV_ODB (the routed block), OV_LEF (out)
 read_db $::env(OV_ODB)

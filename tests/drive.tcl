@@ -1,4 +1,4 @@
-# tclsh char/drive.tcl <pexdir> <outdir> <cells...> : output current of each cell on its extracted
+# tclsh tests/drive.tcl <pexdir> <outdir> <cells...> : output current of each cell on its extracted
 # netlist at tt 27 C 3.3 V: the output held at VDD while the inputs ask for 0 (pull-down current)
 # and held at 0 while the inputs ask for 1 (pull-up current).
 # Prints "DRIVE <cell> <Idown_uA> <Iup_uA>". One ngspice process (one deck <outdir>/drive.sp for

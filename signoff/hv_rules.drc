@@ -1,11 +1,11 @@
-# tests/hv_rules.drc — thick-oxide rules of the SKY130 periphery rules that none of Magic drc(full),
+# signoff/hv_rules.drc — thick-oxide rules of the SKY130 periphery rules that none of Magic drc(full),
 # sky130A_mr.drc and sky130A.lydrc checks at the foundry value (docs/drc_coverage.md):
 #   hvntm.3   n+ diff inside HVI enclosed by HVNTM >= 0.185 (lydrc's "hvntm.3" tests p+ diff)
 #   hvntm.5   p+ diff inside HVI to HVNTM >= 0.185, no overlap (lydrc: p+ diff outside HVI only)
 #   hvntm.6a  p+ tap to HVNTM >= 0.185, no overlap (lydrc: p+ tap outside HVI only)
 #   hvntm.10  HVNTM must overlap HVI
 #   hvi.5     HVI to a low-voltage n-well (n-well outside HVI) >= 0.70 (no deck checks it)
-# klayout -b -r tests/hv_rules.drc -rd input=ABS.gds -rd report=ABS.lyrdb
+# klayout -b -r signoff/hv_rules.drc -rd input=ABS.gds -rd report=ABS.lyrdb
 source($input)
 report("OVTAC thick-oxide rules no kit deck checks", $report)
 flat

@@ -1,4 +1,4 @@
-# Sourced by blocks/gds_check.tcl, which checks a whole routed layout (make block, tests/orfs.sh,
+# Sourced by signoff/gds_check.tcl, which checks a whole routed layout (make block, tests/orfs.sh,
 # the tap_sparse damage case). With <top> loaded, selected and expanded:
 # ov_block_extract <top> <outdir> writes <outdir>/<top>.lvs.spice (extraction for LVS; done before
 # the DRC: switching to the drc(full) style left the nfets out of the extraction in Magic 8.3.629);

@@ -1,13 +1,13 @@
-# magic -dnull -noconsole -rcfile <magicrc> gen/drc.tcl <magdir> <report> <mode> <cells...>
+# magic -dnull -noconsole -rcfile <magicrc> signoff/drc.tcl <magdir> <report> <mode> <cells...>
 #   mode "tapped": each cell alone as TAP|cell|TAP      -> one line per cell: "<cell> <errors>"
 #                  (a cell wider than a tap pitch less a tap: in the inner row of three, as a block
-#                  places it; gen/array_plan.tcl)
+#                  places it; signoff/array_plan.tcl)
 #   mode "array":  the cells in three rows (middle flipped) between tap columns as a block places
-#                  them (gen/array_plan.tcl)
+#                  them (signoff/array_plan.tcl)
 # Full DRC style (drc(fast) skips nwell.4, LU.2/3, hvi.5). Report lists every error by rule.
 set ::OV(root) [file dirname [file dirname [file normalize [info script]]]]
 source $::OV(root)/tech/template.tcl
-source $::OV(root)/gen/array_plan.tcl
+source $::OV(root)/signoff/array_plan.tcl
 set i [lsearch -exact $argv [info script]]
 lassign [lrange $argv [expr {$i+1}] [expr {$i+3}]] magdir report mode
 set cells [lrange $argv [expr {$i+4}] end]
@@ -24,7 +24,11 @@ proc cellw {c} {
 }
 proc place {c x y {flip 0}} {
     box ${x}i ${y}i ${x}i ${y}i
-    if {$flip} { getcell $c v child 0 0 parent ${x}i [expr {$y+$::H}]i } else { getcell $c child 0 0 parent ${x}i ${y}i }
+    if {$flip} {
+        getcell $c v child 0 0 parent ${x}i [expr {$y+$::H}]i
+    } else {
+        getcell $c child 0 0 parent ${x}i ${y}i
+    }
 }
 proc count_drc {top} {
     load $top
@@ -56,7 +60,9 @@ if {$mode eq "tapped"} {
         lassign [count_drc $top] n why
         puts $out "$c $n"
         foreach l $why { puts $out $l }
-        if {[info exists ::env(OV_DRC_BOXES)]} { foreach {m bs} [drc listall why] { foreach b $bs { puts $out "    $m @ [lmap v $b {expr {$v*0.005}}]" } } }
+        if {[info exists ::env(OV_DRC_BOXES)]} {
+            foreach {m bs} [drc listall why] { foreach b $bs { puts $out "    $m @ [lmap v $b {expr {$v*0.005}}]" } }
+        }
         incr total $n
     }
 } else {

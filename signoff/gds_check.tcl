@@ -1,4 +1,4 @@
-# magic -dnull -noconsole -rcfile <magicrc> blocks/gds_check.tcl <gds> <top> <outdir> [drc]
+# magic -dnull -noconsole -rcfile <magicrc> signoff/gds_check.tcl <gds> <top> <outdir> [drc]
 # A whole routed layout as streamed (blocks/merge_gds.py, or ORFS's final GDS): Magic reads it
 # (the cells as they are, KLayout's via cells flattened), runs drc(full) on the whole block
 # (<outdir>/magic_drc.rpt: "<n> errors" and one line per rule) and extracts it for LVS

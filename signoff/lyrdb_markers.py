@@ -1,4 +1,4 @@
-# tests/lyrdb_markers.py <report.lyrdb> : count a KLayout report's markers by rule; writes
+# signoff/lyrdb_markers.py <report.lyrdb> : count a KLayout report's markers by rule; writes
 # <report>.markers (one "rule x y" per marker); exit 1 on any marker
 import re, sys, collections
 s = open(sys.argv[1]).read()

@@ -1,7 +1,7 @@
-# magic -dnull -noconsole -rcfile <magicrc> blocks/macro_rt.tcl <def> <top> <gdsdir> <tlef> <out.spice>
+# magic -dnull -noconsole -rcfile <magicrc> macro/rc_extract.tcl <def> <top> <gdsdir> <tlef> <out.spice>
 # The routed macro flattened and extracted with parasitic R and C (extresist, as gen/extract.tcl
 # does for a cell), its nets named from the routed DEF (def read -labels), for the relative-timing
-# margin in ngspice (char/rt_margin.tcl).
+# margin in ngspice (macro/rt_margin.tcl).
 set i [lsearch -exact $argv [info script]]
 lassign [lrange $argv [expr {$i+1}] end] def top gdsdir tlef out
 gds readonly true

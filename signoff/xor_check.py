@@ -1,4 +1,4 @@
-# klayout -b -r gen/xor_check.py -rd ours="a.gds b.gds" -rd kit="k1.gds k2.gds ..." -rd report=R
+# klayout -b -r signoff/xor_check.py -rd ours="a.gds b.gds" -rd kit="k1.gds k2.gds ..." -rd report=R
 # XOR of diffusion (65/20), poly (66/20), li1 (67/20) and met1 (68/20) of each of our cells
 # against every kit cell (origin-aligned, and also aligned on the bbox corner). A cell whose
 # XOR is empty on all four layers is equal to a kit cell: the report says EQUAL and names both.

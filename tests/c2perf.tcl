@@ -1,4 +1,4 @@
-# tclsh char/c2perf.tcl <extdir> <outdir> <cell> : C-element figures on the R+C extraction (<cell>.rc.spice)
+# tclsh tests/c2perf.tcl <extdir> <outdir> <cell> : C-element figures on the R+C extraction (<cell>.rc.spice)
 # 10 fF load, inputs ramp full swing in 0.1 ns, the last-arriving input 2 ns after the first;
 # tt 27 C 3.3 V and ss 125 C 3.0 V (libs.tech/combined/sky130.lib.spice, its fet models: spice_lib in char/corners.tcl).
 # Delay: 50 % of the last input to 50 % of Q. Transition: Q 20-80 %. Energy: supply energy over

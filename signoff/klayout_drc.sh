@@ -1,5 +1,5 @@
 #!/bin/bash
-# tests/klayout_drc.sh <gds> <top> <report.lyrdb> : the kit's KLayout deck with feol, beol and
+# signoff/klayout_drc.sh <gds> <top> <report.lyrdb> : the kit's KLayout deck with feol, beol and
 # offgrid on. Prints "<n> errors: <rules>"; exit 1 on any error or when the deck did not run.
 gds=$(readlink -f "$1"); top=$2; rep=$(readlink -f "$(dirname "$3")")/$(basename "$3")
 deck=$PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc

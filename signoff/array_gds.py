@@ -1,7 +1,7 @@
-# klayout -b -r gen/array_gds.py -rd gdsdir=DIR -rd cells="c1 c2 ..." -rd out=ARRAY.gds [-rd mode=tapped]
+# klayout -b -r signoff/array_gds.py -rd gdsdir=DIR -rd cells="c1 c2 ..." -rd out=ARRAY.gds [-rd mode=tapped]
 # Assemble the abutment array from the separate per-cell GDS files, the way a router streams
 # out: three rows, the middle one flipped (rows share rails), between tap columns as a block places
-# them (gen/array_plan.tcl, the plan gen/drc.tcl gives Magic).
+# them (signoff/array_plan.tcl, the plan signoff/drc.tcl gives Magic).
 # mode=tapped: every cell alone between two taps (TAP|cell|TAP; a cell that fits only an inner row:
 # the array of it alone, with fillers), each group 4 rows above the one before (no interaction).
 import pya, os
@@ -24,7 +24,7 @@ def width(c):
     # other layers (a filler's widened n-well) may overhang the edges
     li = ly.find_layer(68, 20)
     return round(lib[c].dbbox_per_layer(li).width() / 0.48) * 0.48
-# the placements: gen/array_plan.tcl (the same plan gen/drc.tcl gives Magic), widths in sites
+# the placements: signoff/array_plan.tcl (the same plan signoff/drc.tcl gives Magic), widths in sites
 import subprocess
 here = os.path.dirname(os.path.abspath(__file__))
 pre = tap[:-len("tap_1")]

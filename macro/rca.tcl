@@ -1,4 +1,4 @@
-# tclsh gen/run.tcl gen/rca.tcl <bits> <out.v> <out.sdc> [<eofa drive>]
+# tclsh gen/run.tcl macro/rca.tcl <bits> <out.v> <out.sdc> [<eofa drive>]
 # The shuttle macro's gate-level netlist: a relative-timed ripple-carry adder of <bits> bits
 # (module rca<bits>; built from eofa_<d>, d > 1: module rca<bits>_x<d>, a point of the carry-drive
 # sweep, docs/rt_sweep.txt) after the reference paper, section III. Per bit i: an ENC14 turning the
@@ -15,10 +15,12 @@ set outs [lindex $argv 2]
 if {![string is integer -strict $bits] || $bits < 1 || $bits > 64} {
     puts stderr "ERROR: BITS='$bits': give a whole number of bits from 1 to 64 (make macro BITS=4)"; exit 1
 }
-source [file join [file dirname [file normalize [info script]]] env.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] gen env.tcl]
 set drive [expr {$argc > 3 ? [lindex $argv 3] : 1}]
 set adders [lmap c [ov_cellnames] { expr {[string match eofa_* $c] ? [string range $c 5 end] : [continue]} }]
-if {$drive ni $adders} { ov_die "EOFA='$drive': the library's adder drives are [join $adders {, }] (make macro EOFA=1)" }
+if {$drive ni $adders} {
+    ov_die "EOFA='$drive': the library's adder drives are [join $adders {, }] (make macro EOFA=1)"
+}
 set lib [tpl lib]
 set m rca$bits[expr {$drive == 1 ? "" : "_x$drive"}]
 set ports {}
@@ -27,7 +29,7 @@ lappend ports cin0 cin1
 for {set i 0} {$i < $bits} {incr i} { lappend ports sum0_$i sum1_$i }
 lappend ports cout0 cout1 done
 set v {}
-lappend v "// $m: relative-timed ripple-carry adder of $bits bits, ovtac_hv (written by gen/rca.tcl; do not edit)"
+lappend v "// $m: relative-timed ripple-carry adder of $bits bits, ovtac_hv (written by macro/rca.tcl; do not edit)"
 lappend v "// dual-rail: rail 1 high = logic 1, both rails low = spacer; done = completion of every output"
 lappend v "module $m ([join $ports {, }]);"
 set ins {}; for {set i 0} {$i < $bits} {incr i} { lappend ins a0_$i a1_$i b0_$i b1_$i }
@@ -42,9 +44,12 @@ for {set i 0} {$i < $bits} {incr i} {
 }
 for {set i 1} {$i < $bits} {incr i} { lappend v "  wire c0_$i, c1_$i;" }
 for {set i 0} {$i < $bits} {incr i} {
-    lappend v "  ${lib}__enc14_1 u_enc_$i (.A0(a0_$i), .A1(a1_$i), .B0(b0_$i), .B1(b1_$i), .E0(e0_$i), .E1(e1_$i), .E2(e2_$i), .E3(e3_$i));"
-    lappend v "  ${lib}__eofa_$drive  u_fa_$i (.E0(e0_$i), .E1(e1_$i), .E2(e2_$i), .E3(e3_$i), .CIN0([cin 0 $i]), .CIN1([cin 1 $i]),"
-    lappend v "                   .SUM0(sum0_$i), .SUM1(sum1_$i), .COUT0([cout 0 $i $bits]), .COUT1([cout 1 $i $bits]));"
+    lappend v [string cat "  ${lib}__enc14_1 u_enc_$i (.A0(a0_$i), .A1(a1_$i), .B0(b0_$i), .B1(b1_$i)," \
+        " .E0(e0_$i), .E1(e1_$i), .E2(e2_$i), .E3(e3_$i));"]
+    lappend v [string cat "  ${lib}__eofa_$drive  u_fa_$i (.E0(e0_$i), .E1(e1_$i), .E2(e2_$i), .E3(e3_$i)," \
+        " .CIN0([cin 0 $i]), .CIN1([cin 1 $i]),"]
+    lappend v [string cat "                   .SUM0(sum0_$i), .SUM1(sum1_$i)," \
+        " .COUT0([cout 0 $i $bits]), .COUT1([cout 1 $i $bits]));"]
 }
 # completion: the dual-rail outputs in pairs
 set pairs {}
@@ -95,7 +100,7 @@ set v [linsert $v $i "  wire [join $dw {, }];"]
 lappend v "endmodule"
 # constraints
 set s {}
-lappend s "# $m: written by gen/rca.tcl. A self-timed block has no clock: a virtual clock of 10 ns bounds"
+lappend s "# $m: written by macro/rca.tcl. A self-timed block has no clock: a virtual clock of 10 ns bounds"
 lappend s "# every port-to-port path. The relative-timing assumption (bit i's carry resets before bit i+1's"
 lappend s "# sum does) as set_max_delay on every carry net between two stages: pin to pin, 0.1 ns"
 lappend s "create_clock -name vclk -period 10"

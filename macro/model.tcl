@@ -1,4 +1,4 @@
-# sta -exit -no_init blocks/macro_model.tcl — a Liberty timing model of a routed macro at one corner
+# sta -exit -no_init macro/model.tcl — a Liberty timing model of a routed macro at one corner
 # (OpenSTA write_timing_model) from its routed netlist, the library's Liberty and the block's SPEF.
 # env: OV_LIB, OV_TOP, OV_NETLIST, OV_SDC, OV_SPEF, OV_OUT, OV_CORNER
 read_liberty $::env(OV_LIB)

@@ -1,4 +1,4 @@
-# Where the DRC contexts put each cell (gen/drc.tcl in Magic, gen/array_gds.py in KLayout): rows of
+# Where the DRC contexts put each cell (signoff/drc.tcl in Magic, signoff/array_gds.py in KLayout): rows of
 # cells between tap_1 columns as platform/ovtac_hv/tapcell.tcl places them, a column every `pitch`
 # sites at the same x in every row, the first and last row keeping every column and an inner row the
 # row start and every second column. Widths in sites.
@@ -9,7 +9,7 @@
 #       cells in order, the outer rows without the cells that fit only an inner row
 # W: dict cell -> width; fill: dict width -> filler cell. Returns a list of groups, each a list of
 # {row flip x cell}.
-# As a script: tclsh gen/array_plan.tcl <tapped|array> <tap> <fill widths: w=cell,...> <cell=w> ...
+# As a script: tclsh signoff/array_plan.tcl <tapped|array> <tap> <fill widths: w=cell,...> <cell=w> ...
 #   prints one line "group row flip x cell" per placement.
 proc ov_plan_pitch {} {
     return [expr {int(floor([tpl tap_max] / [tpl site_w] + 1e-9))}]

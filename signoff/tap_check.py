@@ -1,4 +1,4 @@
-# python3 tests/tap_check.py <def> <lef with ovtac_hv__tap_1>
+# python3 signoff/tap_check.py <def> <lef with ovtac_hv__tap_1>
 # The taps of a placed block (platform/ovtac_hv/tapcell.tcl): every row has a tap_1 at both ends,
 # and the taps of a row together with those of the row above, and together with those of the row
 # below (each neighbour shares one of its diffusions' well or substrate), are at most tap_max
@@ -7,7 +7,8 @@
 import re, sys, collections, os, subprocess
 defs, lefs = sys.argv[1], sys.argv[2]
 tpl = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tech", "template.tcl")
-tmax = float(subprocess.run(["tclsh"], input="source %s; puts [tpl tap_max]" % tpl, capture_output=True, text=True, check=True).stdout)
+tmax = float(subprocess.run(["tclsh"], input="source %s; puts [tpl tap_max]" % tpl,
+                            capture_output=True, text=True, check=True).stdout)
 s = open(defs).read()
 tw = float(re.search(r'MACRO ovtac_hv__tap_1\b.*?SIZE ([\d.]+) BY', open(lefs).read(), re.S).group(1))
 u = int(re.search(r'UNITS DISTANCE MICRONS (\d+)', s).group(1))

@@ -1,6 +1,6 @@
-# tclsh char/rt_margin.tcl <rc.spice> <bits> <outdir> <corner> [<codes>]
+# tclsh macro/rt_margin.tcl <rc.spice> <bits> <outdir> <corner> [<codes>]
 # The relative-timing margin of the macro rca<bits> (the paper's Fig. 2b early reset) on its Magic
-# R+C extraction (blocks/macro_rt.tcl: merged layout flattened, net names from the routed DEF), in
+# R+C extraction (macro/rc_extract.tcl: merged layout flattened, net names from the routed DEF), in
 # ngspice at one corner. Per code: the carry-in's rail rises, then every operand rail of the code
 # at once; when every output is valid the operands drop at once (the early reset) while the
 # carry-in stays valid, then the carry-in drops. For every stage i < bits-1 the margin is
@@ -18,9 +18,11 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] gen env.tcl]
 source $root/char/corners.tcl
 lassign $argv net bits outdir corner codes
-if {![dict exists $::OV_CORNERS $corner]} { ov_die "unknown corner '$corner': known are [dict keys $::OV_CORNERS]" }
+if {![dict exists $::OV_CORNERS $corner]} {
+    ov_die "unknown corner '$corner': known are [dict keys $::OV_CORNERS]"
+}
 lassign [dict get $::OV_CORNERS $corner] model T V
-if {![file readable $net]} { ov_die "no extracted netlist $net (blocks/macro_rt.tcl)" }
+if {![file readable $net]} { ov_die "no extracted netlist $net (macro/rc_extract.tcl)" }
 set fh [open $net]; set txt [read $fh]; close $fh
 if {![regexp -line {^\.subckt\s+(\S+)} $txt -> top]} { ov_die "$net has no .subckt" }
 set ports [ov_subckt_ports $net $top]
@@ -35,7 +37,8 @@ if {$codes ne "" && [llength [lindex $codes 0]] == 1} {
 if {$codes eq ""} {
     # {a b cin}
     set alt 0; for {set i 0} {$i < $bits} {incr i 2} { set alt [expr {$alt | (1 << $i)}] }
-    set codes [list [list $full 0 1] [list 0 $full 0] [list $full $full 0] [list 0 0 1] [list $full [expr {$alt & $full}] 1]]
+    set codes [list [list $full 0 1] [list 0 $full 0] [list $full $full 0] [list 0 0 1] \
+        [list $full [expr {$alt & $full}] 1]]
 }
 set tr 0.1
 # input rails, relative to the code's start: the carry-in rises at 1 ns, the operand rails at 2 ns;
@@ -68,7 +71,9 @@ foreach code $codes {
         # pin: extresist keeps one of the net's labels) by the driving adder's COUT pin
         set cn "c$C($k,$i)_[expr {$i + 1}]"
         if {![regexp "\\s$cn\\s" $txt]} { set cn "u_fa_$i.COUT$C($k,$i)" }
-        if {![regexp "\\s[string map {. \\.} $cn]\\s" $txt]} { ov_die "$net: no node c$C($k,$i)_[expr {$i + 1}] nor $cn" }
+        if {![regexp "\\s[string map {. \\.} $cn]\\s" $txt]} {
+            ov_die "$net: no node c$C($k,$i)_[expr {$i + 1}] nor $cn"
+        }
         set cn x1.$cn
         set sn "sum$S($k,[expr {$i + 1}])_[expr {$i + 1}]"
         set td [expr {$t0 + $t_down}]
@@ -84,7 +89,8 @@ foreach code $codes {
 }
 set tend [expr {$k * $P}]
 set sp [open $outdir/rt_$top.$corner.sp w]
-puts $sp "* relative-timing margin of $top at $corner ($model, $T C, $V V)\n.options klu\n[spice_lib $model]\n.temp $T\n.include $net"
+puts $sp [string cat "* relative-timing margin of $top at $corner ($model, $T C, $V V)\n.options klu\n" \
+    "[spice_lib $model]\n.temp $T\n.include $net"]
 puts $sp "VDD vdd 0 DC $V"
 set conn {}
 foreach p $ports {
@@ -140,8 +146,11 @@ foreach code $codes {
     set dr [expr {[info exists M(dr_$k)] ? ($M(dr_$k) - ($t0 + $t_up) * 1e-9) * 1e12 : -1}]
     set df [expr {[info exists M(df_$k)] ? ($M(df_$k) - ($t0 + $t_down) * 1e-9) * 1e12 : -1}]
     set e [expr {[info exists M(q_$k)] ? -$M(q_$k) * $V * 1e12 : -1}]
-    puts [format "RTLAT %s %s a=%d,b=%d,cin=%d done_rise_ps %.1f done_fall_ps %.1f energy_pJ %.3f" $top $corner $a $b $cin $dr $df $e]
+    puts [format "RTLAT %s %s a=%d,b=%d,cin=%d done_rise_ps %.1f done_fall_ps %.1f energy_pJ %.3f" \
+        $top $corner $a $b $cin $dr $df $e]
     incr k
 }
-if {[info exists M(ileak)]} { puts [format "RTLEAK %s %s spacer_nW %.2f" $top $corner [expr {abs($M(ileak)) * $V * 1e9}]] }
+if {[info exists M(ileak)]} {
+    puts [format "RTLEAK %s %s spacer_nW %.2f" $top $corner [expr {abs($M(ileak)) * $V * 1e9}]]
+}
 puts [format "RTMIN %s %s %.1f %s %s" $top $corner $worst $wk $wi]

@@ -1,0 +1,47 @@
+#!/bin/bash
+# signoff/block_judge.sh <report.txt> [<least utilisation %>] — the one judge of a block's report
+# (blocks/block.sh writes it: make block, make macro, make test's blocks). Prints one line
+# "<term>|PASS|<why>" or "<term>|FAIL|<why>" per term, from the report's values only (counts,
+# numbers, PASS/FAIL fields); a line the report lacks, or a value that is not a number, is a FAIL.
+#   route        route_violations 0
+#   util         utilisation at least <least utilisation %> (only when given)
+#   taps         the tap check's PASS (signoff/tap_check.py)
+#   warnings     openroad_warnings 0
+#   warnings_other  no OpenROAD warning but STA-1551/1554 (a constraint on an internal pin)
+#   drc_magic, drc_kit, drc_lydrc, drc_hv   0 errors / markers in each of the four DRC runs
+#   lvs          netgen's PASS (match uniquely, no property errors)
+#   spef         OpenRCX wrote nets for both corners
+#   sta:<corner> a numeric worst slack (every corner of the report, at least one)
+#   met:<corner> that slack not negative
+#   annotation:<corner>  no unannotated signal driver and no OpenSTA warning at that corner
+# Exit 1 when the report is missing.
+rep=$1; umin=$2
+[ -s "$rep" ] || { echo "report|FAIL|no block report $rep"; exit 1; }
+awk -v umin="$umin" '
+function num(x) { return x ~ /^-?[0-9]+(\.[0-9]+)?$/ }
+function line(k,   i) { return (k in L) ? L[k] : "no " k " line in the report" }
+function judge(t, ok, why) { printf "%s|%s|%s\n", t, ok ? "PASS" : "FAIL", why }
+{ k = $1; if (!(k in L)) { L[k] = $0; F[k] = $2 } }
+$1 == "openroad_warnings" { wn = $2; wi = $NF }
+$1 == "spef" { s1 = $2; s2 = $3 }
+$1 == "sta" { n++; C[n] = $2; S[$2] = $0
+  for (i = 3; i < NF; i += 2) V[$2, $i] = $(i + 1) }
+END {
+  judge("route", ("route_violations" in F) && F["route_violations"] == "0", line("route_violations"))
+  if (umin != "")
+    judge("util", num(F["utilisation"]) && F["utilisation"] + 0 >= umin + 0, line("utilisation") ", need >= " umin " %")
+  judge("taps", F["taps"] == "PASS", line("taps"))
+  judge("warnings", num(wn) && wn == 0, line("openroad_warnings"))
+  judge("warnings_other", num(wn) && num(wi) && wn - wi == 0, line("openroad_warnings"))
+  split("drc_magic drc_kit drc_lydrc drc_hv", D, " ")
+  for (i = 1; i <= 4; i++) judge(D[i], (D[i] in F) && F[D[i]] == "0", line(D[i]))
+  judge("lvs", F["lvs"] == "PASS", line("lvs"))
+  judge("spef", num(s1) && num(s2) && s1 > 0 && s2 > 0, line("spef"))
+  if (n == 0) judge("sta", 0, "no sta line in the report")
+  for (i = 1; i <= n; i++) {
+    c = C[i]
+    judge("sta:" c, num(V[c, "worst_slack_ns"]), S[c])
+    judge("met:" c, num(V[c, "worst_slack_ns"]) && V[c, "worst_slack_ns"] + 0 >= 0, S[c])
+    judge("annotation:" c, V[c, "unannotated"] == "0" && V[c, "warnings"] == "0", S[c])
+  }
+}' "$rep"

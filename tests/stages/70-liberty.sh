@@ -1,0 +1,66 @@
+#!/bin/bash
+# stage: Liberty (OpenSTA, re-simulation)
+# per-cell: yes
+# OpenSTA reads each corner's Liberty without warning and times a netlist of every cell
+# (tests/sta_check.tcl). Every cell at every corner: one arc (seeded) re-simulated at a table point and
+# midway within 10 %; and 50 points per corner (seeded, every cell's share) anywhere inside the tables
+# within 5 % of the Liberty's interpolation; one bench run per cell and corner for both, in its own
+# folder (tests/resim.tcl plan | sim | check; the Liberty damage cases check their copies against these
+# same simulations). The R+C extraction the Liberty is characterized on has the C netlist's ports and
+# devices (tests/rc_check.py). The committed report docs/resim_random.txt is this run's, line for line.
+source "$(dirname "$0")/common.sh"
+for k in $CORNERS; do
+  r=$(tclsh tests/sta_check.tcl lib/ovtac_hv__$k.lib $T/sta_$k 2>&1)
+  read -r _ _ fin warn <<< "$r"
+  if [ "${fin%/*}" = "${fin#*/}" ] && [ "$warn" = 0 ] && [ -n "$fin" ]; then
+    rec liberty_sta $k PASS "OpenSTA: no warning, $fin outputs with finite arrival"
+  else rec liberty_sta $k FAIL "$r (see $T/sta_$k/sta_run.log)"; fi
+done
+CHARC=$FUNCCELLS
+mkdir -p $T/resim
+tclsh tests/resim.tcl plan lib $SEED_RESIM $SEED_POINTS 50 "$CORNERS" $CHARC > $T/resim/plan.txt \
+  2> $T/log/resim_plan.log
+for k in $CORNERS; do for c in $CHARC; do echo "$c $k"; done; done \
+  | xargs -P $NP -L1 bash -c 'tclsh tests/resim.tcl sim '$T'/resim/plan.txt '$B'/ext '$T'/resim $0 $1 \
+      > '$T'/resim/sim_$0.$1.log 2>&1'
+for k in $CORNERS; do tclsh tests/resim.tcl check lib/ovtac_hv__$k.lib $T/resim $k $CHARC > $T/resimr_$k.txt 2>&1; done
+cat $T/resimr_*.txt > $T/resim_random.txt
+for c in $CHARC; do
+  ok=1; msg=""
+  for k in $CORNERS; do
+    l=$(grep "^RESIM $c $k " $T/resimr_$k.txt)
+    case "$l" in
+      "RESIM $c $k PASS "*) msg+="${k%%_*}: ${l#RESIM $c $k PASS }; ";;
+      *) ok=0; msg+="${k%%_*}: ${l:-no result (see $T/resim/sim_$c.$k.log)}; ";;
+    esac
+  done
+  [ $ok = 1 ] && rec resim $c PASS "${msg%; }" || rec resim $c FAIL "${msg%; }"
+done
+python3 tests/rc_check.py $B/ext $CHARC > $T/rc_check.txt 2>&1
+for c in $CHARC; do
+  l=$(grep "^RCCHECK $c " $T/rc_check.txt)
+  case "$l" in
+    *" PASS "*) rec rc_extraction $c PASS "${l#RCCHECK $c PASS }";;
+    *) rec rc_extraction $c FAIL "${l:-no result (see $T/rc_check.txt)}";;
+  esac
+done
+for k in $CORNERS; do
+  l=$(grep "^RESIMR $k " $T/resimr_$k.txt)
+  case "$l" in
+    *" PASS "*) rec resim_random $k PASS "${l#RESIMR $k PASS }";;
+    *) rec resim_random $k FAIL "${l:-no result} (see $T/resimr_$k.txt)";;
+  esac
+done
+{ echo "# tests/resim.tcl as make test runs it (tests/seeds.sh: SEED_RESIM $SEED_RESIM, SEED_POINTS $SEED_POINTS):" \
+    "every cell's arc at every corner at a grid point and midway (within 10 %), and 50 random points per corner" \
+    "(within 5 % of the Liberty's bilinear interpolation), R+C extraction against the Liberty"
+  cat $T/resim_random.txt; } > $T/resim_report.txt
+if cmp -s $T/resim_report.txt docs/resim_random.txt; then
+  rec resim_report docs/resim_random.txt PASS \
+    "equal to this run's report ($(grep -c '^POINT' $T/resim_report.txt) points,\
+ $(grep -c '^RESIM ' $T/resim_report.txt) arcs)"
+else d=$(diff docs/resim_random.txt $T/resim_report.txt 2>&1 | head -3 | tr '\n' ' ')
+  rec resim_report docs/resim_random.txt FAIL \
+    "differs from this run's report $T/resim_report.txt: $d (copy it over after review)"
+fi
+exit 0

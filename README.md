@@ -32,6 +32,8 @@ netlist with the library and checks the result (see "Blocks" below).
 `make macro [BITS=4]` builds the shuttle macro, the relative-timed ripple-carry adder `rca<BITS>`
 (`BITS=8` the same way; see "The shuttle macro" below and `docs/bringup.md`); `EOFA=2` builds it
 from eofa_2 (module `rca<BITS>_x2`, a point of the carry-drive sweep, `docs/rt_sweep.txt`).
+`make check STAGE=<name>` runs one stage of the checks on the current build, `make check CELL=<cell>`
+every per-cell check of one cell (see "Checks" below).
 `.ci/run` runs `make test`. `make test` rebuilds everything from source (it starts from an
 empty `build/`, whose first stage is `make`), so it does not depend on a previous `make`. Measured
 on this machine kind (8 cores), commit 683c1b8, each a fresh clone on its own cores, the 2-core run
@@ -58,14 +60,16 @@ table of checks × cells and each stage's wall time are printed. The commit befo
 |---|---|
 | `tech/template.tcl` | the template table (below); `tech/layers.tcl` routing-layer rules for the tech LEF |
 | `leaves/` | hand-drawn leaves (`fp_np/fp_n/fp_p` finger pairs, `sdc_*`/`sd_*` source-drain columns, `rail`, `tap`) |
-| `gen/` | `cells.tcl` (one definition per cell: function, pins, columns, routes), `tile.tcl` (tiler), `build.tcl` (one cell → mag/gds/lef), view writers (`cdl.tcl`, `verilog.tcl`, `tlef.tcl`, `leflib.tcl`, `docs.tcl`), checks (`drc.tcl`, `extract.tcl`, `array_gds.py`, `xor_check.py`) |
+| `gen/` | `cells.tcl` (one definition per cell: function, pins, columns, routes), `tile.tcl` (tiler), `build.tcl` (one cell → mag/gds/lef), view writers (`cdl.tcl`, `verilog.tcl`, `tlef.tcl`, `leflib.tcl`, `docs.tcl`), `extract.tcl`/`extract.sh` (the cells' extractions) |
 | `topologies/` | transistor templates that write the CDL |
 | `lib/` | committed `ovtac_hv.lef`, `.cdl`, `.v`, the tech LEF `ovtac_hv_tech.tlef` (its own name: OpenROAD names a LEF library after its file) and Liberty `ovtac_hv__{tt_025C_3v30,ss_125C_3v00,ff_n40C_3v60}.lib` |
-| `char/` | `corners.tcl` (corners, slews, loads), `cellchar.tcl` (ngspice bench, one process per cell and corner), `liberty.tcl`, `datasheet.tcl`, `c2perf.tcl`, `drive.tcl` |
+| `char/` | `corners.tcl` (corners, slews, loads), `cellchar.tcl` (ngspice bench, one process per cell and corner), `liberty.tcl`, `datasheet.tcl` |
 | `docs/datasheets/` | one generated page per logic cell |
 | `platform/ovtac_hv/` | the OpenROAD platform: `config.mk` (files, site, tap/fill/tie cells, layers), `make_tracks.tcl`, `tapcell.tcl`, `pdn.tcl`, `setRC.tcl` — numbers read from `tech/` |
-| `blocks/` | `flow.tcl` (OpenROAD), `merge_gds.py` (KLayout: the merged GDS), `gds_check.tcl` (Magic: drc(full) and extraction of a whole GDS), `sta.tcl`, `block.sh` (`make block`), `spef.sh` (the SPEF a corner reads); `allcells/` the proof block (Verilog, SDC, committed `report.txt`); `eofa_cmp/` the adder cell against its Release 1 composition; `macro_rt.tcl`, `macro_views.tcl`, `macro_model.tcl` (the macro's R+C extraction, LEF abstract, timing models) |
-| `tests/` | `run.sh` (the runner), `lvs.sh`, `tie.sh`, `pin_check.py` (LEF vs GDS), `threads.sh` (ngspice on one thread), `seeds.sh` (the committed seeds), `score.sh` (`make score`), `resim.tcl` (Liberty re-simulation), `damage/` (one file per damage case), `cases/` (bad netlists for `make block`) |
+| `signoff/` | the sign-off checks every flow runs (`make block`, `make macro`, the platform in ORFS, `make test`): `drc.tcl` (Magic drc(full) of cells and arrays), `klayout_drc.sh` (the kit's `sky130A_mr.drc`), `lydrc.sh` (`sky130A.lydrc` with FEOL), `hv_rules.drc`/`hv_rules.sh` (our thick-oxide deck), `lyrdb_markers.py`, `lvs.sh` (netgen), `tap_check.py`, `xor_check.py` (XOR against the kit), `array_plan.tcl`/`array_gds.py` (the abutment and tapped arrays), `gds_check.tcl`/`check.tcl` (Magic on a whole GDS), `block_judge.sh` (the one judge of a block's report) |
+| `blocks/` | `block.sh` (`make block`), `flow.tcl` (OpenROAD), `merge_gds.py` (KLayout: the merged GDS), `sta.tcl`, `spef.sh` (the SPEF a corner reads), `default.sdc`; `allcells/` the proof block (Verilog, SDC, committed `report.txt`); `eofa_cmp/` the adder cell against its Release 1 composition |
+| `macro/` | the shuttle macro: `macro.sh` (`make macro`, in named steps), `rca.tcl` (netlist and SDC), `views.tcl` (LEF abstract), `model.tcl` (Liberty timing models), `rc_extract.tcl` (R+C extraction), `rt_margin.tcl` (the relative-timing margins in ngspice), `datasheet.tcl` |
+| `tests/` | `run.sh` (the runner: `make test`, `make check`), `stages/NN-<name>.sh` (one stage each, in order; `common.sh` what they share), the library's benches and checks (`func.tcl`, `eofa.tcl`, `tie.sh`, `drive.tcl`, `c2perf.tcl` (the C-element figures), `resim.tcl`, `rc_check.py`, `pin_check.py`, `sta_check.tcl`, `usage.sh`, `orfs.sh`, `threads.sh`, `rep_check.sh`, `rca_random.tcl`, `unmet_check.sh`, `rt_report.sh`, `table.py`), `seeds.sh` (the committed seeds), `score.sh` (`make score`), `damage/` (one file per damage case), `cases/` (netlists and scripts the checks read), `fixtures/` (files from elsewhere) |
 | `build/` | everything generated (git-ignored): `build/gds/<cell>.gds`, `build/mag`, `build/lef`, reports |
 
 A cell's views from its name: `build/{mag,gds,lef}/<cell>.*`, its entry in `lib/ovtac_hv.{lef,cdl,v}`,
@@ -192,7 +196,7 @@ gate's poly for poly.4). Used for: the Q-gated (state-holding) devices of C2 and
 drives; `hold`, 0.42 / 0.42); buf_2's input inverter (`in`, 0.48 / 0.96); or2_1's NOR2 (`nor`, 0.42 / 0.62). buf_4
 and or2_2 keep full first stages (a small one made buf_4 25 % slower than the kit's, and or2_2
 slower than before). No cell grew; the C-elements shrank (below). Measured on
-the extracted netlists (tt, output held at the opposite rail; `char/drive.tcl`), every family gives
+the extracted netlists (tt, output held at the opposite rail; `tests/drive.tcl`), every family gives
 2.00× (X2) and 4.00× (X4) the X1 output current in both directions (inv_1: 261 µA down, 235 µA up).
 TIEHI/TIELO hold their output with two fingers (one 1.5 µm pfet gave 70 mV at ss 125 °C and 10 µA,
 over the 50 mV mark) and a one-finger keeper on the other device's gate; the kit has one `conb_1`
@@ -284,7 +288,7 @@ input pads can be reached), two channels joined through one terminal when one do
 
 ### C-element figures against the targets
 
-`char/c2perf.tcl` on Magic's R+C extraction (`extresist`), 10 fF load, inputs ramping full swing
+`tests/c2perf.tcl` on Magic's R+C extraction (`extresist`), 10 fF load, inputs ramping full swing
 in 0.1 ns, the last-arriving input 2 ns after the first (worst of A-last and B-last), energy drawn
 from VPWR per full Q cycle with the load. Figures from `make test` (they are printed at its end):
 
@@ -314,8 +318,8 @@ and on every block's merged GDS, and each must report 0:
 |---|---|---|
 | Magic `drc(full)` (`sky130A.tech`) | widths, spacings, enclosures of every drawn layer, poly.13 (MV L 0.5), diff/tap.14–17/19 (MV), hvntm.1/.2 on the generated HVNTM, nwell.8, LU.2/LU.3 (15 µm to a tap) | hvdifftap.18/.24 (checks 0.34, not 0.43), hvdifftap.20 (0.13, not 0.43), hvntm.3/.5/.6a/.10 |
 | `sky130A_mr.drc` (feol, beol, offgrid) | back-end layers, licon/mcon/via rules, hvi.1/.2a, hvntm.1/.2, nwell.9, off-grid | no hvdifftap.* relational rule, no LU |
-| `sky130A.lydrc`, `FEOL = true` (`tests/lydrc.sh`, read from the PDK at run time) | hvdifftap.14–25 (n+ diff to n-well 0.43, p+ diff and n+ tap in n-well 0.33, p+ tap to n-well 0.43), hvi.*, hvnwell.8, hvntm.1/.2/.4 | poly.13 (codes 0.35), hvntm.3/.5/.6a inside HVI, LU |
-| ours, `tests/hv_rules.drc` | hvntm.3, hvntm.5, hvntm.6a, hvntm.10, hvi.5: the rules that apply and no deck above checks | — |
+| `sky130A.lydrc`, `FEOL = true` (`signoff/lydrc.sh`, read from the PDK at run time) | hvdifftap.14–25 (n+ diff to n-well 0.43, p+ diff and n+ tap in n-well 0.33, p+ tap to n-well 0.43), hvi.*, hvnwell.8, hvntm.1/.2/.4 | poly.13 (codes 0.35), hvntm.3/.5/.6a inside HVI, LU |
+| ours, `signoff/hv_rules.drc` | hvntm.3, hvntm.5, hvntm.6a, hvntm.10, hvi.5: the rules that apply and no deck above checks | — |
 
 `docs/drc_coverage.md` lists every hvi.*, hvntm.*, hvdifftap.*, hvpoly.*, hvnwell.*, diff/tap.14–26,
 poly.13 and LU.* rule, whether it applies and which run checks it. A lone cell shows `hvdifftap.17`
@@ -328,22 +332,28 @@ markers). The lydrc deck found the n-diffusion 0.35 from the n-well in the first
 ## Checks, and the damage that proves each one bites
 
 `make test` starts from an empty `build/`, rebuilds every cell and view, runs every check below,
-prints a table of checks × cells, each stage's wall time and, last, `N passed, N failed`.
+prints a table of checks × cells, each stage's wall time and, last, `N passed, N failed`. The checks
+run in stages (`tests/stages/`: cells, array, xor, tie, function, drive, figures, liberty, views, usage,
+blocks, macro, threads, orfs, bad-input, damage); `make check STAGE=<name>` runs one of them again on
+the current build (the later stages read what earlier ones wrote), `make check CELL=<cell>` every
+per-cell check of one cell, `make check` every stage without the rebuild. A stage that stops is a FAIL.
+A block's report (`build/blocks/<top>/report.txt`, one `<key> <value>` line per figure and check) is
+judged by one script, `signoff/block_judge.sh`, for `make block`, `make macro` and the test's blocks.
 Per cell: Magic `drc(full)` between taps, the kit KLayout deck (feol, beol, offgrid),
-`sky130A.lydrc` with FEOL and `tests/hv_rules.drc` between taps, netgen LVS
+`sky130A.lydrc` with FEOL and `signoff/hv_rules.drc` between taps, netgen LVS
 (match, no property error), XOR against every kit cell, LEF-vs-GDS pins, function on the
 extraction at tt and ss against the Verilog, drive ratios, one Liberty arc a corner re-simulated.
 Library: a three-row abutment array (Magic and the three KLayout runs), tie cells under load, OpenSTA on every
 Liberty, OpenROAD reading the LEFs, committed views equal to regenerated ones, the R+C extraction
 repeatable under another environment and path (`tests/rep_check.sh`), bad input.
-Block: the allcells block (routing violations, utilisation, taps (`tests/tap_check.py` on the DEF: a
+Block: the allcells block (routing violations, utilisation, taps (`signoff/tap_check.py` on the DEF: a
 tap at both row ends, a row's taps with those of the row above, and with those of the row below, at
 most `tap_max` apart), the four DRC runs on the merged GDS, LVS, STA with OpenRCX SPEF at tt and
 ss; its wall time is printed, not judged).
 Threads: every ngspice bench (characterization, function, adder, tie, drive, C-element figures,
 relative-timing margins, re-simulation) runs on a small cell and its decks run again under strace,
 which counts the threads ngspice creates: one (`tests/threads.sh`).
-Figures: the C-element's (`char/c2perf.tcl`), enc14_1's area, eofa_1's delays against its Release 1
+Figures: the C-element's (`tests/c2perf.tcl`), enc14_1's area, eofa_1's delays against its Release 1
 composition (`blocks/eofa_cmp/run.sh`: both routed, OpenSTA) and the macro's relative-timing
 margins, each against its target: a figure that misses must have its row in `docs/unmet.md`, and a
 row whose figure meets must leave it (`tests/unmet_check.sh`).
@@ -385,13 +395,13 @@ the rule, net, pin or arc. A case with `# batch` in its head runs all its copies
 | `lef_pin` | every cell with pins | its first pin's first rectangle moved by one li1 pitch | LEF-vs-GDS pin check (`tests/pin_check.py`), naming that cell and pin only |
 | `xor_rename` | every cell | a kit cell (its hvl counterpart, else inv_1; hd where no hvl GDS is at hand) saved under its name | XOR against the kit cells |
 | `ndiff_well` | every cell with devices | the n-diffusion moved 0.1 µm towards the n-well | `sky130A.lydrc` between taps, `hvdifftap.18` in that cell's rows |
-| `hv_rules` | every cell with devices (an adder in its inner row) | five copies: HVNTM cut to 0.1 above the n-diffusion, HVNTM 0.1 from the p-diffusion, HVNTM 0.1 from the left tap's p-tap, HVNTM outside HVI, a low-voltage n-well 0.5 from HVI | `tests/hv_rules.drc`, naming hvntm.3, .5, .6a, .10 and hvi.5 in that cell's rows |
+| `hv_rules` | every cell with devices (an adder in its inner row) | five copies: HVNTM cut to 0.1 above the n-diffusion, HVNTM 0.1 from the p-diffusion, HVNTM 0.1 from the left tap's p-tap, HVNTM outside HVI, a low-voltage n-well 0.5 from HVI | `signoff/hv_rules.drc`, naming hvntm.3, .5, .6a, .10 and hvi.5 in that cell's rows |
 | `tap_narrow` | the tap | tap_1 drawn 2 sites wide | the tap's HVNTM sweep over every logic cell, hvntm.1/.2 |
 | `liberty_delay` | every cell with arcs, every corner | the table value the re-simulation checks halved | the re-simulation check, naming the arc |
 | `liberty_interp` | every cell with arcs, every corner | every timing table of the cell 7 % slow | the random-point check, naming the points |
 | `block_drc` | every block (allcells, allcells_x6, add4, rca4, rca8, rca4_x2, orfs_add4) | a met1 square 0.07 µm from an instance's rail in the merged GDS | kit KLayout deck, `m1.2` |
 | `block_lvs` | every block | one input of one instance moved to another net | block LVS |
-| `tap_sparse` | every block with a tap column (not add4, whose rows are narrower than a tap pitch) | the DEF without the tap columns of its inner rows (row ends kept), merged again | the tap check (`tests/tap_check.py`) and Magic `drc(full)`, LU.2/LU.3 |
+| `tap_sparse` | every block with a tap column (not add4, whose rows are narrower than a tap pitch) | the DEF without the tap columns of its inner rows (row ends kept), merged again | the tap check (`signoff/tap_check.py`) and Magic `drc(full)`, LU.2/LU.3 |
 | `extraction_env` | the cells re-extracted (enc14_1, c2_1) | one capacitance's last digit changed in the reference R+C netlist | the extraction repeatability check (`tests/rep_check.sh`) |
 | `rt_report` | every margin of `docs/rt_sweep.txt` | that margin 0.1 ps off in a copy | the sweep report check, naming macro and corner only |
 | `unmet_row` | every C-element figure with a target | the figure over its target in a copy of the measurements, its row taken out of a copy of `docs/unmet.md` | the unmet-list check (`tests/unmet_check.sh`), naming the figure |
@@ -500,7 +510,7 @@ floorplan, taps, PDN, pin placement, global and detailed placement, fillers, glo
 routing (met1–met4), then writes DEF, the supply-connected Verilog and the SPEF;
 `blocks/merge_gds.py` streams the block as ORFS does (KLayout reads the DEF over the LEFs with the
 kit's LEF/DEF layer map, and every placed cell is its own GDS: `build/blocks/<top>/<top>.gds`);
-`blocks/gds_check.tcl` reads that GDS in Magic, runs `drc(full)` on the whole block and extracts it
+`signoff/gds_check.tcl` reads that GDS in Magic, runs `drc(full)` on the whole block and extracts it
 (the same script checks ORFS's final GDS in `tests/orfs.sh`). Magic's own GDS writer, used before,
 adds shapes in the parent (it re-derives HVNTM across cells): in a trial with tap columns
 alternating between rows, where a cell sat over a tap of the next row, its bridge stopped 0.205 µm
@@ -575,21 +585,21 @@ DIMS half adder (four C2 minterms, OR2/AO21/AO22 merges), a WCHB register of C2R
 completion detection, a three-stage C2R/inverter Muller ring, and (Release 2) a CD2 over the
 dual-rail inputs joined by a C3 with the half adder's completion and the output acknowledge. The
 ring is a real loop; OpenSTA breaks it itself (no `set_disable_timing` in the SDC) and the
-C-elements' own feedback is inside the cell (statetable). Its report, from `make lib` on this
+C-elements' own feedback is inside the cell (statetable). Its report, from `make block` as `make lib` runs it on this
 commit, is `blocks/allcells/report.txt`: 51 cells with its 16 taps on a 1512 µm² core,
 utilisation 77.0 % with taps (66.7 % for the netlist's cells alone), placement density 0.85,
 1525.0 µm of signal wire, a row's taps with its neighbour's at most 29.76 µm apart, 0
 detailed-routing violations, no OpenROAD warning, 0 errors from Magic `drc(full)`, the kit KLayout
-deck, `sky130A.lydrc` and `tests/hv_rules.drc` on the merged GDS, LVS match with no property error,
+deck, `sky130A.lydrc` and `signoff/hv_rules.drc` on the merged GDS, LVS match with no property error,
 worst slack 6.871 ns (tt) and 5.496 ns (ss) against the 10 ns virtual clock; netlist to checked GDS
-in 43 s on 6 cores. `make test` also routes
+in 67 s on 4 cores (`taskset -c 0-3`, beside another 4-core `make test`). `make test` also routes
 `tests/cases/allcells_x6.v` (six copies, 180 instances, 4982 µm² core): 0 violations, the four DRC runs
 and LVS clean; and a 4-bit adder synthesized from RTL by Yosys/ABC onto the tt Liberty
 (`tests/cases/add4.v`, bus ports, tie cells) goes through `make block` clean as well.
 
 ## The shuttle macro (`make macro`)
 
-`make macro BITS=4` (or `BITS=8`) writes `rca<BITS>` from `gen/rca.tcl`: per bit an enc14_1 and an
+`make macro BITS=4` (or `BITS=8`) writes `rca<BITS>` from `macro/rca.tcl`: per bit an enc14_1 and an
 eofa_1 (the carry rippling from bit to bit), a cd2_1 per two dual-rail outputs (the sum pairs, then
 the carry-out pair; an odd one through an or2_1) and a C3/C2 tree into `done`. Ports: `a0_<i> a1_<i>
 b0_<i> b1_<i>`, `cin0 cin1`, `sum0_<i> sum1_<i>`, `cout0 cout1`, `done`. Its constraints put the
@@ -600,8 +610,8 @@ places and routes it at 60 % (`MACRO_UTIL`; the adders sit in the inner rows' se
 `drc(full)`, the kit deck, `sky130A.lydrc`, `hv_rules`, LVS, STA with OpenRCX SPEF at tt and ss).
 Then `build/macro/` receives the LEF abstract (`write_abstract_lef`), Liberty timing models at tt
 and ss (OpenSTA `write_timing_model`), the routed Verilog, the GDS and a one-page datasheet
-(`gen/rca_datasheet.tcl`). `blocks/macro_rt.tcl` flattens the routed macro and extracts it with
-parasitic R and C (Magic `extresist`, net names from the DEF), and `char/rt_margin.tcl` drives codes
+(`macro/datasheet.tcl`). `macro/rc_extract.tcl` flattens the routed macro and extracts it with
+parasitic R and C (Magic `extresist`, net names from the DEF), and `macro/rt_margin.tcl` drives codes
 through it in ngspice at tt and ss: per code the carry-in rises, then the operands; when every
 output is valid the operands drop at once while the carry-in stays valid (the paper's early reset,
 Fig. 2b), and for every stage i the margin t(SUM(i+1)↓) − t(COUT(i)↓) is measured at 50 %; it also

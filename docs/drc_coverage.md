@@ -4,11 +4,11 @@ Which of the three DRC runs of `make test` checks each SKY130 periphery rule tha
 cells, and the check of our own where none does. The three runs, each on every cell alone between
 two taps (`TAP|cell|TAP`), on the three-row abutment array and on every block's merged GDS:
 
-- **M** — Magic `drc(full)` with the kit's `sky130A.tech` (`gen/drc.tcl`, `blocks/gds_check.tcl`);
-- **K1** — `libs.tech/klayout/drc/sky130A_mr.drc` with feol, beol and offgrid on (`tests/klayout_drc.sh`);
+- **M** — Magic `drc(full)` with the kit's `sky130A.tech` (`signoff/drc.tcl`, `signoff/gds_check.tcl`);
+- **K1** — `libs.tech/klayout/drc/sky130A_mr.drc` with feol, beol and offgrid on (`signoff/klayout_drc.sh`);
 - **K2** — `libs.tech/klayout/drc/sky130A.lydrc` with its documented `FEOL` flag switched on, read
-  from the PDK at run time (`tests/lydrc.sh`; the script is the macro's `<text>` element);
-- **ours** — `tests/hv_rules.drc` (`tests/hv_rules.sh`): hvntm.3, hvntm.5, hvntm.6a, hvntm.10 and
+  from the PDK at run time (`signoff/lydrc.sh`; the script is the macro's `<text>` element);
+- **ours** — `signoff/hv_rules.drc` (`signoff/hv_rules.sh`): hvntm.3, hvntm.5, hvntm.6a, hvntm.10 and
   hvi.5, the rules that apply and that none of M, K1, K2 checks at the foundry value. Its damage
   case `tests/damage/hv_rules.sh` breaks each of the five in its own copy and must see each named.
 
@@ -119,7 +119,7 @@ Legend: ✓ = checked at the foundry value; ≠ = checked, but at another value 
 | LU.3 | "P-diff distance to N-tap must be < 15.0um (LU.3)" | 15 | Yes (placed rows) | ✓ `ntap_missing`: nsc/mvnsc grown 15 µm in 1.27 µm steps, confined to nwell | — | — |
 | LU.4 … | Not public (guard rings / ESD diffusion; the forum mentions 12 rules) | ? | No for core cells | — | — | — |
 
-## Rules that apply and that no kit tool checks (at the foundry value): `tests/hv_rules.drc` checks them
+## Rules that apply and that no kit tool checks (at the foundry value): `signoff/hv_rules.drc` checks them
 
 Firm (these apply inside the MV cells / rows):
 1. **hvntm.3**: HVNTM must enclose n+ diff inside HVI by ≥ 0.185. No tool checks it; K2's `hvntm.3` is coded on p+ diff. Magic meets it only by construction, and deliberately cuts HVNTM back within 0.185 of mvpsd.
@@ -137,7 +137,7 @@ Conditional (apply only when the MV cells sit next to LV/1.8 V layout or nets):
 - hvnwell.11: a foundry latch-up-run rule (net based); geometrically covered by K1 `nwell.9`.
 - LU.1 / LU.4+: text not public and ESD/padframe oriented; not checked.
 
-How `tests/hv_rules.drc` measures them (layers by GDS number): hvntm.3 — n+ diff in HVI outside
+How `signoff/hv_rules.drc` measures them (layers by GDS number): hvntm.3 — n+ diff in HVI outside
 n-well (65/20 ∧ 93/44 ∧ 75/20 − 64/20) not covered by HVNTM, and HVNTM enclosure < 0.185;
 hvntm.5 — HVNTM over or < 0.185 from p+ diff (65/20 ∧ 94/20 ∧ 75/20); hvntm.6a — HVNTM over or
 < 0.185 from p+ tap (65/44 ∧ 94/20; no tap of ours butts diffusion, so hvntm.6b's 0.000 along a
