@@ -54,6 +54,14 @@ their composition with the C-element figures and drive ratios 92 s, the Liberty 
 table of checks × cells and each stage's wall time are printed. The commit before this work
 (2995cdd) ran 4226 s on 2 cores here while sharing the machine with a 6-core build.
 
+Commit 79d50d4 (the checks in stages, `signoff/`, `macro/`), on another day: `taskset -c 0-3 make test`
+3038 s while 1fc86b3's `make test` ran beside it on cores 4-7 in 3228 s (855 passed, 0 failed each, the
+same result table line for line); then `CI=true taskset -c 6,7 bash .ci/run` in a fresh clone, alone on
+the machine, 4328 s (72 min 8 s): 855 passed, 0 failed, the same result table. Each of its stages took
+1.5 to 1.6 times as long as 683c1b8's 2-core run above, `make` too (2108 s against 1428 s), whose
+sources these commits did not change; the macros 649 s, the damage cases 433 s, the blocks 224 s. That
+run is over the 60 minutes a 2-core run may take: a row in `docs/unmet.md`.
+
 ## Where things are
 
 | folder | what |
