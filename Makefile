@@ -9,6 +9,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 # Magic with address-space randomization off: its extresist sums parasitics in an order that follows
 # heap addresses, and the last digit of a capacitance changed from run to run (then the Liberty)
 MAGIC := setarch $(shell uname -m) -R magic -dnull -noconsole -rcfile $(MAGICRC)
+export MAGIC
 B := build
 SHARED ?= ../shared
 export SHARED
@@ -26,8 +27,10 @@ VIEWS := $(LIBS) $(B)/docs/datasheets.stamp $(B)/lib/$(LIB).lef $(B)/lib/$(LIB).
          $(B)/lib/$(LIB)_tech.tlef \
          $(B)/docs/template.md $(B)/README.md
 MAKEFLAGS += -j$(shell nproc)
-# our Tcl writers run through gen/run.tcl: a Tcl error is one ERROR line naming the script
+# our Tcl writers run through gen/run.tcl: a Tcl error is one ERROR line naming the script (MAGIC and
+# TCL are exported for macro/macro.sh)
 TCL := tclsh gen/run.tcl
+export TCL
 
 .PHONY: all cell test check score lib tools clean compare block macro
 .DELETE_ON_ERROR:

@@ -16,8 +16,8 @@ set -o pipefail
 bits=$1; d=${2:-1}; util=${3:-60}; codes=$4
 root=$(cd "$(dirname "$0")/.." && pwd); cd "$root"
 B=$root/build; MB=$B/macro; LIB=ovtac_hv
-TCL="tclsh gen/run.tcl"
-MAGIC="setarch $(uname -m) -R magic -dnull -noconsole -rcfile $PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc"
+# Magic and our Tcl runner as the Makefile defines them (make macro exports both)
+: "${MAGIC:?run through make macro}" "${TCL:?run through make macro}"
 MN=rca$bits; [ "$d" = 1 ] || MN=rca${bits}_x$d
 CORNERS="tt_025C_3v30 ss_125C_3v00"
 die() { echo "ERROR: $*"; exit 1; }

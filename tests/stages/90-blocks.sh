@@ -9,8 +9,8 @@ R=$B/blocks/allcells/report.txt
 bl() { grep -m1 "$1" $R 2>/dev/null; }
 if [ -s $R ]; then
   bash signoff/block_judge.sh $R 70 > $T/block_allcells.judge
-  j() { awk -F'|' -v t="$1" '$1 == t {print $2; exit}' $T/block_allcells.judge; }
-  jm() { awk -F'|' -v t="$1" '$1 == t {print $3; exit}' $T/block_allcells.judge; }
+  j() { jget $T/block_allcells.judge "$1" 2; }
+  jm() { jget $T/block_allcells.judge "$1" 3; }
   # rec_term <check> <term> <message when it passes>
   rec_term() { [ "$(j $2)" = PASS ] && rec $1 allcells PASS "$3" || rec $1 allcells FAIL "$(jm $2)"; }
   rec_term block_route route "$(bl '^wirelength'); 0 detailed-routing violations"

@@ -14,7 +14,7 @@ for bd in 4:1 8:1 4:2; do
   make -s macro BITS=$bits EOFA=$d RT_CODES="$codes" > $T/log/macro_$m.log 2>&1
   if [ -s $R ]; then
     bash signoff/block_judge.sh $R > $T/block_$m.judge
-    j() { awk -F'|' -v t="$1" '$1 == t {print $2; exit}' $T/block_$m.judge; }
+    j() { jget $T/block_$m.judge "$1" 2; }
     jf() { grep -E "^($1)\|FAIL\|" $T/block_$m.judge | cut -d'|' -f3 | tr '\n' ';'; }
     if [ -z "$(jf 'route|drc_[a-z]+')" ] && [ "$(grep -cE '^(route|drc_[a-z]+)\|PASS\|' $T/block_$m.judge)" = 5 ]; then
       rec macro_route_drc $m PASS \

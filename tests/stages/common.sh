@@ -6,7 +6,8 @@
 #               it (the tapped checks need it), in CELLS or in PENDING as it is listed
 #   LOGIC       CELLS without taps and fills; TAP the tap cell; FUNCCELLS LOGIC without tie cells
 #   CORNERS     the Liberty corners; NP the cores; MAGIC Magic as the checks run it; the seeds
-# and rec <check> <item> <PASS|FAIL|INFO> <message>: one result line, appended to $T/res/<stage>.res
+# and rec <check> <item> <PASS|FAIL|INFO> <message>: one result line, appended to $T/res/<stage>.res;
+# jget: one term of a block's judged report
 cd "$(dirname "${BASH_SOURCE[0]}")/../.."
 B=$PWD/build; T=$B/test
 unset SEED
@@ -22,6 +23,8 @@ STAGE=$(basename "$0" .sh)
 mkdir -p $T/res $T/log $T/drc $T/damage
 RES=$T/res/$STAGE.res; : > $RES
 rec() { echo "$1|$2|$3|$(echo "$4" | tr '\n' ' ')" >> $RES; }
+# jget <file> <term> <2|3>: the verdict (2) or the why (3) of one term in signoff/block_judge.sh's output
+jget() { awk -F'|' -v t="$2" -v f="$3" '$1 == t {print $f; exit}' "$1"; }
 CELLS=$(gen/cells.sh); PENDING=$(gen/cells.sh pending)
 TAP=$(for c in $CELLS; do case $c in *__tap_*) echo $c;; esac; done)
 if [ -n "$OV_CELL" ]; then
