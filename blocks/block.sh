@@ -70,14 +70,14 @@ done
 lap "sta"
 # the report: one line per figure or check, "<key> <value> ..." (signoff/block_judge.sh reads the
 # values: a count, a number or PASS/FAIL)
-wn=$(grep -c '^\[WARNING' $out.tmp/openroad.log); wi=$(grep '^\[WARNING' $out.tmp/openroad.log | grep -c 'STA-155[14]')
+wn=$(grep -c '^\[WARNING' $out.tmp/openroad.log)
 tp=$(python3 signoff/tap_check.py $out.tmp/$top.def $SC_LEF 2>&1) && tp="PASS $tp" || tp="FAIL $tp"
 {
   echo "# block $top ($ver), ovtac_hv — written by blocks/block.sh"
   echo "constraints $sdc"
   cat $out.tmp/pnr.rpt
   echo "taps $tp"
-  echo "openroad_warnings $wn of which STA-1551/1554 (a constraint on an internal pin) $wi"
+  echo "openroad_warnings $wn"
   echo "drc_magic $(head -1 $out.tmp/magic_drc.rpt) (Magic drc(full), merged GDS)"
   echo "drc_kit $kl (KLayout sky130A_mr.drc)"
   echo "drc_lydrc $ly (KLayout sky130A.lydrc, FEOL)"

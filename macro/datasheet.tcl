@@ -10,6 +10,7 @@ proc slurp {f} {
     set h [open $f]; set t [read $h]; close $h; return $t
 }
 proc ov_die {msg} { puts stderr "ERROR: $msg"; exit 1 }
+source [file join [file dirname [file dirname [file normalize [info script]]]] tech spec.tcl]
 set lef [slurp $mdir/$m.lef]
 regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $lef -> w h
 set pins [regexp -all -inline {PIN (\S+)} $lef]
@@ -63,6 +64,22 @@ foreach l [split $rt \n] {
             " (t(SUM(i+1)↓) − t(COUT(i)↓) after the operands drop with the carry-in valid;" \
             " code $code, stage $st; positive = the assumption holds)  "]
     }
+}
+foreach l [split [slurp $mdir/${m}_rtsta.txt] \n] {
+    if {[regexp {^RTSTAMIN \S+ (\S+) (\S+) (\S+) (\S+) least (\S+)} $l -> k mg st v least]} {
+        lappend md [string cat "**Relative-timing margin in OpenSTA, $k:** worst $mg ps (stage $st; the latest" \
+            " COUT(i)↓ against the earliest SUM(i+1)↓ over full paths, \`macro/rt_sta.tcl\`): $v," \
+            " the specification's least $least ps  "]
+    }
+}
+set tm [slurp $mdir/${m}_timing.txt]
+foreach {x k} [regexp -all -inline -line {^ARCS \S+ (\S+)} $tm] {
+    set arcs [lindex [regexp -inline -line "^ARCS \\S+ $k (\\S+) (\\d+)" $tm] 2]
+    set lines [regexp -all -inline -line "^(?:MODEL|STA) \\S+ $k .*$" $tm]
+    set nf [llength [lsearch -all $lines "* FAIL"]]
+    lappend md [string cat "**Timing model, $k:** \`${m}__$k.lib\`, $arcs arcs; against ngspice on the" \
+        " extraction, [expr {[llength $lines] - $nf}] of [llength $lines] delays within the specification" \
+        " (model +0/+[spec model_over] %, block STA +0/+[spec sta_apart] %; \`${m}_timing.txt\`)  "]
 }
 lappend md "" [string cat "The paper's figures (32/28 nm library, for comparison only): direct sum reset 0.238 ns," \
     " sum reset through the carry 0.301 ns, their difference 0.063 ns."]

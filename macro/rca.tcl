@@ -6,9 +6,12 @@
 # carry of bit i-1 (bit 0: cin0 cin1). Completion: a CD2 per two dual-rail outputs (the SUM pairs,
 # then the COUT pair; an odd one left over through an OR2 of its rails), joined by a tree of C3 and
 # C2 into done (high when every output is valid, low when every output is spacer).
-# The constraints express the relative-timing assumption (the early reset of bit i+1's sum must
-# come after bit i's carry has reset): every carry net between two stages gets a set_max_delay,
-# so the placer keeps the stages side by side and the carry wires short.
+# The constraints bound every port-to-port path with set_max_delay (the specification's latency
+# budget, tech/spec.tcl); the carry chain is timed end to end (one false path, a falling carry, which
+# never delays an output's fall: the SDC gives the reason). The relative-timing
+# assumption (the early reset of bit i+1's sum comes after bit i's carry has reset) is not a
+# constraint here: macro/rt_sta.tcl checks it in OpenSTA from full paths, and macro/rt_margin.tcl
+# measures it in ngspice on the routed macro's R+C extraction.
 set bits [lindex $argv 0]
 set outv [lindex $argv 1]
 set outs [lindex $argv 2]
@@ -16,6 +19,7 @@ if {![string is integer -strict $bits] || $bits < 1 || $bits > 64} {
     puts stderr "ERROR: BITS='$bits': give a whole number of bits from 1 to 64 (make macro BITS=4)"; exit 1
 }
 source [file join [file dirname [file dirname [file normalize [info script]]]] gen env.tcl]
+source $root/tech/spec.tcl
 set drive [expr {$argc > 3 ? [lindex $argv 3] : 1}]
 set adders [lmap c [ov_cellnames] { expr {[string match eofa_* $c] ? [string range $c 5 end] : [continue]} }]
 if {$drive ni $adders} {
@@ -99,20 +103,23 @@ set i [lsearch -glob $v "  wire e0_0*"]
 set v [linsert $v $i "  wire [join $dw {, }];"]
 lappend v "endmodule"
 # constraints
+set budget [format %g [expr {[spec macro_budget] + $bits * [spec macro_budget_bit]}]]
 set s {}
-lappend s "# $m: written by macro/rca.tcl. A self-timed block has no clock: a virtual clock of 10 ns bounds"
-lappend s "# every port-to-port path. The relative-timing assumption (bit i's carry resets before bit i+1's"
-lappend s "# sum does) as set_max_delay on every carry net between two stages: pin to pin, 0.1 ns"
-lappend s "create_clock -name vclk -period 10"
-lappend s "set_input_delay 0 -clock vclk \[all_inputs\]"
-lappend s "set_output_delay 0 -clock vclk \[all_outputs\]"
+lappend s "# $m: written by macro/rca.tcl. A self-timed block has no clock: set_max_delay bounds every"
+lappend s "# port-to-port path by the specification's latency budget, [spec macro_budget] ns + $bits bits x\
+ [spec macro_budget_bit] ns (tech/spec.tcl)."
+lappend s "# The relative-timing assumption is no constraint here: macro/rt_sta.tcl checks it in OpenSTA from"
+lappend s "# full paths, macro/rt_margin.tcl in ngspice on the R+C extraction."
+lappend s "set_max_delay $budget -from \[all_inputs\] -to \[all_outputs\]"
+lappend s "# A falling carry never makes an output fall later: in every EOFA, COUT = int2 & CIN | E3 (E0) falls"
+lappend s "# by its own E alone (a falling CIN can only make it fall sooner), and SUM, a C-element of int3 and"
+lappend s "# (int2 & CIN0 | int1 & CIN1), falls once int3 and that term are low, both by its own E alone. So"
+lappend s "# the output falls are timed on their own stage's reset, not on a carry falling through the chain"
+lappend s "# (which STA would add as a false path: its delay from the last input to drop never occurs)."
+lappend s "# Every rise, the carry chain's included, is timed."
+lappend s "set_false_path -fall_through \[get_pins u_fa_*/CIN*\]"
 lappend s "set_load 0.01 \[all_outputs\]"
 lappend s "set_input_transition 0.2 \[all_inputs\]"
-for {set i 0} {$i + 1 < $bits} {incr i} {
-    foreach r {0 1} {
-        lappend s "set_max_delay 0.1 -from \[get_pins u_fa_$i/COUT$r\] -to \[get_pins u_fa_[expr {$i + 1}]/CIN$r\]"
-    }
-}
 foreach {f txt} [list $outv [join $v \n] $outs [join $s \n]] {
     file mkdir [file dirname $f]
     set fh [open $f.tmp w]; puts $fh $txt; close $fh

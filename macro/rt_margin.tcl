@@ -8,11 +8,19 @@
 # were high; the assumption holds when every margin is positive. Codes (default): every operand bit
 # propagating with either carry-in (the carry ripples through every stage), every bit generating,
 # every bit killing, and alternating propagate/generate. 10 fF on every output port.
-# Prints "RTM <top> <corner> <code> <stage> <t_cout_ps> <t_sum_ps> <margin_ps>" per stage and code,
+# Each code is then run a second time with the carry-in last: the operand rails rise, 2 ns later the
+# carry-in's rail, then the operands drop and the carry-in after them.
+# Prints "RTARC <top> <corner> <code> <from> <port> <rise|fall> <delay_ps>" for every output port that
+# switches: from the 50 % point of the operand rails' rise (<from> operands, first run: every output
+# rises), of their drop (operands, fall) and of the carry-in's rise when it comes last (cin, second
+# run: the outputs that wait for it), to the port's 50 % crossing;
+# "RTM <top> <corner> <code> <stage> <t_cout_ps> <t_sum_ps> <margin_ps>" per stage and code,
 # "RTLAT <top> <corner> <code> done_rise_ps <t> done_fall_ps <t> energy_pJ <e>" per code (done rises after
-# the operand rails rise, falls after they drop, the early reset; the supply energy of the whole code),
+# the operand rails rise, falls after they drop, the early reset; the supply energy of its first run, one operation),
 # "RTLEAK <top> <corner> spacer_nW <p>" (inputs low, before the first code) and
-# "RTMIN <top> <corner> <worst margin ps> <code> <stage>" (<top>: the extracted subcircuit, rca<bits>_flat).
+# "RTMIN <top> <corner> <worst margin ps> <code> <stage>" (<top>: the extracted subcircuit, rca<bits>_flat)
+# and "RTBENCH <top> <corner> ramp_ns <0-100 % input ramp> load_pF <on every output>" (macro/arcs.tcl
+# times the views at the same slew and load).
 # Deck and log in <outdir>/<corner>/ (make macro runs tt and ss at once into the same <outdir>);
 # ngspice on one thread (set num_threads=1 in the deck's .control).
 source [file join [file dirname [file dirname [file normalize [info script]]]] gen env.tcl]
@@ -40,13 +48,17 @@ if {$codes eq ""} {
     set codes [list [list $full 0 1] [list 0 $full 0] [list $full $full 0] [list 0 0 1] \
         [list $full [expr {$alt & $full}] 1]]
 }
-set tr 0.1
+set tr 0.1; set cload 10
 # input rails, relative to the code's start: the carry-in rises at 1 ns, the operand rails at 2 ns;
 # the operands drop 4 ns + 1 ns a bit later (the carry has rippled through), the carry-in 3 ns after
 set t_up 2.0; set t_down [expr {$t_up + 4.0 + $bits}]; set c_up 1.0; set c_down [expr {$t_down + 3.0}]
-set P [expr {$c_down + 3.0}]
+# the second run, the carry-in last (relative to the code's start)
+set b_up [expr {$c_down + 3.0}]; set b_cin [expr {$b_up + 2.0}]; set b_down [expr {$b_cin + 4.0 + $bits}]
+set b_cdown [expr {$b_down + 3.0}]
+set P [expr {$b_cdown + 3.0}]
 foreach p $ports { set pw($p) {} }
 set meas {}
+set arcs {}
 set k 0
 foreach code $codes {
     lassign $code a b cin
@@ -55,8 +67,12 @@ foreach code $codes {
     for {set i 0} {$i < $bits} {incr i} {
         lappend hi [expr {($a >> $i) & 1 ? "a1_$i" : "a0_$i"}] [expr {($b >> $i) & 1 ? "b1_$i" : "b0_$i"}]
     }
-    foreach p $hi { lappend pw($p) [list [expr {$t0 + $t_up}] [expr {$t0 + $t_down}]] }
-    lappend pw(cin$cin) [list [expr {$t0 + $c_up}] [expr {$t0 + $c_down}]]
+    foreach p $hi {
+        lappend pw($p) [list [expr {$t0 + $t_up}] [expr {$t0 + $t_down}]] \
+            [list [expr {$t0 + $b_up}] [expr {$t0 + $b_down}]]
+    }
+    lappend pw(cin$cin) [list [expr {$t0 + $c_up}] [expr {$t0 + $c_down}]] \
+        [list [expr {$t0 + $b_cin}] [expr {$t0 + $b_cdown}]]
     # the rails that are high once the code is valid: carries into each stage
     set c $cin
     for {set i 0} {$i < $bits} {incr i} {
@@ -66,6 +82,24 @@ foreach code $codes {
         set S($k,$i) $s; set C($k,$i) $co
         set c $co
     }
+    # the output ports that switch: every one after the operands (rise, then fall); after the late
+    # carry-in, the sums whose carry it sets (every stage below propagates), the carry-out where
+    # every stage propagates, and done
+    set dep 1; set late {}
+    for {set i 0} {$i < $bits} {incr i} {
+        set o sum$S($k,$i)_$i
+        foreach e {rise fall} t [list $t_up $t_down] {
+            lappend arcs [list $k operands $o $e [expr {$t0 + $t + $tr / 2}]]
+        }
+        if {$dep} { lappend late $o }
+        if {(($a >> $i) & 1) == (($b >> $i) & 1)} { set dep 0 }
+    }
+    set o cout$C($k,[expr {$bits - 1}])
+    foreach e {rise fall} t [list $t_up $t_down] { lappend arcs [list $k operands $o $e [expr {$t0 + $t + $tr / 2}]] }
+    if {$dep} { lappend late $o }
+    foreach e {rise fall} t [list $t_up $t_down] { lappend arcs [list $k operands done $e [expr {$t0 + $t + $tr / 2}]] }
+    lappend late done
+    foreach o $late { lappend arcs [list $k cin $o rise [expr {$t0 + $b_cin + $tr / 2}]] }
     for {set i 0} {$i + 1 < $bits} {incr i} {
         # the carry net's node by the net's name, or (where the extraction named it after the cell's
         # pin: extresist keeps one of the net's labels) by the driving adder's COUT pin
@@ -81,11 +115,17 @@ foreach code $codes {
         lappend meas "meas tran ts_${k}_$i WHEN v($sn)=[expr {$V/2}] FALL=1 TD=${td}n"
     }
     # the code's latency (operands valid -> done rises; operands dropped -> done falls) and its
-    # energy (the supply over the whole code)
+    # energy (the supply over its first run: one operation, carry-in first)
     lappend meas "meas tran dr_$k WHEN v(done)=[expr {$V/2}] RISE=1 TD=[expr {$t0 + $t_up}]n"
     lappend meas "meas tran df_$k WHEN v(done)=[expr {$V/2}] FALL=1 TD=[expr {$t0 + $t_down}]n"
-    lappend meas "meas tran q_$k INTEG i(VDD) FROM=${t0}n TO=[expr {$t0 + $P}]n"
+    lappend meas "meas tran q_$k INTEG i(VDD) FROM=${t0}n TO=[expr {$t0 + $b_up}]n"
     incr k
+}
+set n 0
+foreach x $arcs {
+    lassign $x kk from o e t
+    lappend meas "meas tran oa_$n WHEN v($o)=[expr {$V/2}] [string toupper $e]=1 TD=[expr {$t - $tr / 2}]n"
+    incr n
 }
 set tend [expr {$k * $P}]
 set sp [open $outdir/rt_$top.$corner.sp w]
@@ -110,7 +150,7 @@ foreach p $ports {
         }
         puts $sp "V_$p [string tolower $p] 0 PWL($pts)"
     } elseif {[regexp {^(sum|cout|done)} $p]} {
-        puts $sp "C_$p [string tolower $p] 0 10f"
+        puts $sp "C_$p [string tolower $p] 0 ${cload}f"
     }
 }
 puts $sp ".control\nset num_threads=1\noption reltol=1e-3\ntran 0.01n ${tend}n 0 0.02n"
@@ -122,6 +162,18 @@ catch {exec ngspice -b $outdir/rt_$top.$corner.sp > $outdir/rt_$top.$corner.log 
 set fh [open $outdir/rt_$top.$corner.log]; set log [read $fh]; close $fh
 array set M {}
 foreach l [split $log \n] { if {[regexp {^(\w+)\s*=\s*([-+0-9.eE]+)} $l -> key val]} { set M($key) $val } }
+set n 0
+foreach x $arcs {
+    lassign $x kk from o e t
+    lassign [lindex $codes $kk] a b cin
+    if {[info exists M(oa_$n)]} {
+        puts [format "RTARC %s %s a=%d,b=%d,cin=%d %s %s %s %.1f" $top $corner $a $b $cin $from $o $e \
+            [expr {($M(oa_$n) - $t * 1e-9) * 1e12}]]
+    } else {
+        puts "RTARC $top $corner a=$a,b=$b,cin=$cin $from $o $e none (see $outdir/rt_$top.$corner.log)"
+    }
+    incr n
+}
 set worst ""; set wk ""; set wi ""
 set k 0
 foreach code $codes {
@@ -154,3 +206,4 @@ if {[info exists M(ileak)]} {
     puts [format "RTLEAK %s %s spacer_nW %.2f" $top $corner [expr {abs($M(ileak)) * $V * 1e9}]]
 }
 puts [format "RTMIN %s %s %.1f %s %s" $top $corner $worst $wk $wi]
+puts "RTBENCH $top $corner ramp_ns $tr load_pF [expr {$cload * 1e-3}]"

@@ -7,7 +7,6 @@
 #   util         utilisation at least <least utilisation %> (only when given)
 #   taps         the tap check's PASS (signoff/tap_check.py)
 #   warnings     openroad_warnings 0
-#   warnings_other  no OpenROAD warning but STA-1551/1554 (a constraint on an internal pin)
 #   drc_magic, drc_kit, drc_lydrc, drc_hv   0 errors / markers in each of the four DRC runs
 #   lvs          netgen's PASS (match uniquely, no property errors)
 #   spef         OpenRCX wrote nets for both corners
@@ -22,7 +21,7 @@ function num(x) { return x ~ /^-?[0-9]+(\.[0-9]+)?$/ }
 function line(k,   i) { return (k in L) ? L[k] : "no " k " line in the report" }
 function judge(t, ok, why) { printf "%s|%s|%s\n", t, ok ? "PASS" : "FAIL", why }
 { k = $1; if (!(k in L)) { L[k] = $0; F[k] = $2 } }
-$1 == "openroad_warnings" { wn = $2; wi = $NF }
+$1 == "openroad_warnings" { wn = $2 }
 $1 == "spef" { s1 = $2; s2 = $3 }
 $1 == "sta" { n++; C[n] = $2; S[$2] = $0
   for (i = 3; i < NF; i += 2) V[$2, $i] = $(i + 1) }
@@ -32,7 +31,6 @@ END {
     judge("util", num(F["utilisation"]) && F["utilisation"] + 0 >= umin + 0, line("utilisation") ", need >= " umin " %")
   judge("taps", F["taps"] == "PASS", line("taps"))
   judge("warnings", num(wn) && wn == 0, line("openroad_warnings"))
-  judge("warnings_other", num(wn) && num(wi) && wn - wi == 0, line("openroad_warnings"))
   split("drc_magic drc_kit drc_lydrc drc_hv", D, " ")
   for (i = 1; i <= 4; i++) judge(D[i], (D[i] in F) && F[D[i]] == "0", line(D[i]))
   judge("lvs", F["lvs"] == "PASS", line("lvs"))

@@ -1,17 +1,27 @@
 #!/bin/bash
-# stage: macro rca4, rca8, rca4_x2 (P&R, checks, margins, Icarus)
+# stage: macro rca4, rca8, rca4_x2 (P&R, checks, margins, timing views, Icarus)
 # The shuttle macro: make macro BITS=4 and BITS=8 (P&R and every block check, its views, the R+C
 # extraction and the relative-timing margins at tt and ss on the codes whose carry propagates through
 # every bit, with either carry-in), then 300 random codes with 4-phase handshakes through each routed
 # netlist in Icarus; and rca4 built from eofa_2 (rca4_x2), the carry-drive sweep's X2 point
-# (docs/rt_sweep.txt), with the same checks. Each block report judged by signoff/block_judge.sh.
+# (docs/rt_sweep.txt), with the same checks. Each block report judged by signoff/block_judge.sh;
+# the relative-timing assumption in OpenSTA from full paths; the Liberty models (every arc, never
+# below the extracted macro's ngspice delays, at most model_over % above) and block STA (done, the
+# slowest sum and carry-out: never below, at most sta_apart % apart) against ngspice, tech/spec.tcl.
 source "$(dirname "$0")/common.sh"
+# the three macros side by side (each has its own block folder, files and decks; a place-and-route
+# runs on one core, so they share the cores better than one after the other), then judged in order
+for bd in 4:1 8:1 4:2; do
+  bits=${bd%:*}; d=${bd#*:}
+  m=rca$bits; [ $d = 1 ] || m=rca${bits}_x$d
+  codes="0 15 0 15 0 1"; [ $bits = 8 ] && codes="0 255 0 255 0 1"
+  make -s macro BITS=$bits EOFA=$d RT_CODES="$codes" > $T/log/macro_$m.log 2>&1 &
+done
+wait
 for bd in 4:1 8:1 4:2; do
   bits=${bd%:*}; d=${bd#*:}
   m=rca$bits; [ $d = 1 ] || m=rca${bits}_x$d
   R=$B/blocks/$m/report.txt
-  codes="0 15 0 15 0 1"; [ $bits = 8 ] && codes="0 255 0 255 0 1"
-  make -s macro BITS=$bits EOFA=$d RT_CODES="$codes" > $T/log/macro_$m.log 2>&1
   if [ -s $R ]; then
     bash signoff/block_judge.sh $R > $T/block_$m.judge
     j() { jget $T/block_$m.judge "$1" 2; }
@@ -23,14 +33,14 @@ for bd in 4:1 8:1 4:2; do
     else rec macro_route_drc $m FAIL "$(jf 'route|drc_[a-z]+')"; fi
     [ "$(j lvs)" = PASS ] && rec macro_lvs $m PASS "$(grep -m1 '^lvs' $R | cut -d' ' -f3-)" \
       || rec macro_lvs $m FAIL "$(grep -m1 '^lvs' $R)"
-    # STA with the OpenRCX SPEF at tt and ss; the only warnings the carry pins' set_max_delay
-    # (STA-1551/1554: an internal pin is not a port, the constraint applies pin to pin)
+    # STA with the OpenRCX SPEF at tt and ss, every path of the SDC timed (no constraint on an
+    # internal pin), no OpenROAD warning, every driver annotated
     sl=$(awk '$1 == "sta" {printf "%s %s ns, ", $2, $4}' $R)
-    if [ "$(j met:tt_025C_3v30)" = PASS ] && [ "$(j met:ss_125C_3v00)" = PASS ] && [ "$(j warnings_other)" = PASS ] \
-       && [ "$(j spef)" = PASS ]; then
-      rec macro_sta $m PASS "worst slack ${sl%, } (the carry nets' set_max_delay 0.1 ns met); SPEF from OpenRCX;\
- no OpenROAD warning but the carry pins' STA-1551/1554"
-    else rec macro_sta $m FAIL "${sl:-no STA}; $(jf 'met:[^|]*|warnings_other|spef')"; fi
+    if [ "$(j met:tt_025C_3v30)" = PASS ] && [ "$(j met:ss_125C_3v00)" = PASS ] && [ "$(j warnings)" = PASS ] \
+       && [ "$(j annotation:tt_025C_3v30)" = PASS ] && [ "$(j annotation:ss_125C_3v00)" = PASS ] && [ "$(j spef)" = PASS ]; then
+      rec macro_sta $m PASS "worst slack ${sl%, } against the SDC's latency budget\
+ ($(grep -m1 -o 'set_max_delay [0-9.]*' $B/macro/$m.sdc)); SPEF from OpenRCX; no OpenROAD warning, every driver annotated"
+    else rec macro_sta $m FAIL "${sl:-no STA}; $(jf 'met:[^|]*|warnings|annotation:[^|]*|spef')"; fi
   else rec macro_route_drc $m FAIL "no report: $(grep -m2 ERROR $T/log/macro_$m.log | tr '\n' ';')"; fi
   v=$B/macro/$m
   if [ -s $v.lef ] && [ -s ${v}__tt_025C_3v30.lib ] && [ -s ${v}__ss_125C_3v00.lib ] && [ -s $v.routed.v ] \
@@ -43,6 +53,34 @@ for bd in 4:1 8:1 4:2; do
   r=$(tclsh tests/rca_random.tcl $bits $v.routed.v $T/rca 300 $SEED_RCA $m | head -1)
   [[ "$r" == "RCA $m PASS "* ]] && rec macro_random $m PASS "${r#RCA $m PASS }" \
     || rec macro_random $m FAIL "${r:-no result}"
+  # the relative-timing assumption in OpenSTA (macro/rt_sta.tcl) against the specification's least
+  # margin, and the timing views against ngspice on the extraction (macro/timing_check.tcl)
+  for k in tt_025C_3v30 ss_125C_3v00; do
+    l=$(grep "^RTSTAMIN $m $k " ${v}_rtsta.txt 2>/dev/null)
+    if [ "$(echo "$l" | awk '{print $6}')" = PASS ]; then
+      rec macro_rt_sta "$m ${k%%_*}" PASS "OpenSTA, full paths: worst margin $(echo $l | awk '{print $4 " ps (stage " $5 \
+"), above the specification'"'"'s least " $8 " ps"}')"
+    else rec macro_rt_sta "$m ${k%%_*}" FAIL "${l:-no RTSTAMIN line in ${v}_rtsta.txt}"; fi
+  done
+  tl=$(tail -1 ${v}_timing.txt 2>/dev/null)
+  for k in tt_025C_3v30 ss_125C_3v00; do
+    for t in ARCS MODEL STA TIMINGDATA; do
+      n=$(grep -c "^$t $m $k " ${v}_timing.txt 2>/dev/null); nf=$(grep "^$t $m $k " ${v}_timing.txt 2>/dev/null | grep -c ' FAIL')
+      if [ $t = TIMINGDATA ]; then
+        [ "$nf" = 0 ] || rec macro_timing_data "$m ${k%%_*}" FAIL "$(grep "^$t $m $k " ${v}_timing.txt)"; continue
+      fi
+      what=$(case $t in ARCS) echo "model arcs: the port pairs the block joins";; MODEL) echo "model delays against ngspice";;
+        STA) echo "block STA against ngspice";; esac)
+      if [ "${n:-0}" -gt 0 ] && [ "$nf" = 0 ] && [[ "$tl" == "TIMING $m "* ]]; then
+        rec macro_$(echo $t | tr A-Z a-z) "$m ${k%%_*}" PASS "$what: $n of $n within the specification"
+      else rec macro_$(echo $t | tr A-Z a-z) "$m ${k%%_*}" FAIL "$what: $nf of ${n:-0} out: $(grep "^$t $m $k " ${v}_timing.txt 2>/dev/null \
+        | grep ' FAIL' | head -3 | cut -d' ' -f4- | tr '\n' ';')${tl:+ ($tl)}"; fi
+    done
+    # STA against ngspice for done and the slowest sum and carry-out, one line each
+    grep "^STA $m $k " ${v}_timing.txt 2>/dev/null | while read -r _ _ _ from what p e sp st x vd rest; do
+      rec macro_sta_vs_spice "$m ${k%%_*} $from $what $e" $vd "$p: ngspice $sp ps, STA $st ps ($x)"
+    done
+  done
   for k in tt_025C_3v30 ss_125C_3v00; do
     l=$(grep "^RTMIN ${m}_flat $k " ${v}_rt.txt 2>/dev/null)
     [ -n "$l" ] && rec macro_rt_run "$m ${k%%_*}" PASS \

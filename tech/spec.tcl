@@ -1,0 +1,16 @@
+# OVTAC specification: the values the flow's constraints and checks are judged against (the
+# requirements' and issues' limits, each named where it comes from). Scripts read them with
+# `spec <key>`; a number here is never retyped elsewhere. Columns: key value unit meaning
+set ::SPEC_TABLE {
+    rt_margin_min     0    ps "the requirements, Release 3: COUT(i) returns to 0 before SUM(i+1); every stage's margin t(SUM(i+1) falls) - t(COUT(i) falls) after the operands drop must exceed this, at tt and at ss 125 C"
+    macro_budget      4.0  ns "the macro's port-to-port latency budget, the set_max_delay of its SDC, is macro_budget + bits x macro_budget_bit at every corner (a self-timed block has no clock; the budget bounds every input-to-output path)"
+    macro_budget_bit  1.0  ns "see macro_budget"
+    model_over        10   %  "issue 23: every arc of the macro's Liberty model is never below the ngspice figure of the extracted macro and at most this much above it"
+    sta_apart         5    %  "issue 23: block STA (Liberty and SPEF) against ngspice on Magic's R+C extraction of the routed block: never faster, at most this much apart"
+}
+namespace eval spec {}
+foreach {k v u d} $::SPEC_TABLE { set ::spec::$k $v }
+proc spec {k} {
+    if {![info exists ::spec::$k]} { error "specification: no key '$k' in tech/spec.tcl" }
+    return [set ::spec::$k]
+}

@@ -1,0 +1,139 @@
+#!/bin/bash
+# batch
+# The macro's timing checks on copies of this run's files (build/macro/<macro>_rt.txt, the arrivals
+# in build/macro/timing/<macro>/, the routed block for macro/rt_sta.tcl). Item <macro>@<tt|ss>@<fault>:
+#   model_low / model_high   one model delay (done rise from the operands) set at the limit and one step
+#       past it (0.1 ps below ngspice; 0.01 ps inside / 0.1 ps past model_over % above): its MODEL line
+#       must PASS at the limit and FAIL past it, every other line keeping its verdict
+#   sta_low / sta_high        the same for block STA's done rise against sta_apart %
+#   cin_low                   the same below ngspice for the model's carry-in-to-carry-out rise
+#   arc_missing / arc_extra   one port pair dropped from / added to the model's arcs: ARCS FAILs
+#   no_model / garbled        the model's arrivals removed / one ngspice delay garbled: TIMINGDATA FAILs
+#   max_first / max_second    the model's done rise set inside its window over the slowest code (PASS);
+#       then the first / second code's done rise raised 0.1 ps past it: MODEL FAILs (the slowest code
+#       counts, in either order)
+#   min_first / min_second    the same, the first / second code's done rise halved: MODEL PASSes
+#   slowest_before / slowest_after  the first / last sum port in name order raised 0.1 ps past the
+#       slowest sum: the STA line names that port
+#   rt_first / rt_last        bit 0's / the last bit's operands arrive 300 ps late in a copy of the SDC:
+#       RTSTAMIN names stage 0 / the last stage (the least margin, wherever it lies)
+#   rt_limit                  the least stage's margin moved to +0.1 ps (PASS) and to -0.1 ps (FAIL)
+# tech/spec.tcl gives the limits.
+source "$(dirname "$0")/common.sh"
+spec() { echo "source tech/spec.tcl; puts [spec $1]" | tclsh; }
+over=$(spec model_over); apart=$(spec sta_apart)
+# check <dir> <macro> <corner>: macro/timing_check.tcl on a folder holding rt.txt and the arrivals
+check() { tclsh gen/run.tcl macro/timing_check.tcl $2 $1/rt.txt $1 $3 2>&1; }
+# copy <macro> <corner> <dir>: this run's files into <dir>
+copy() {
+  mkdir -p $3; cp $B/macro/$1_rt.txt $3/rt.txt 2>/dev/null
+  cp $B/macro/timing/$1/arcs_block_$2.txt $B/macro/timing/$1/arcs_model_$2.txt $3/ 2>/dev/null
+  [ -s $3/rt.txt ] && [ -s $3/arcs_block_$2.txt ] && [ -s $3/arcs_model_$2.txt ]
+}
+# setarr <file> <from> <port> <edge> <ns>
+setarr() { awk -v f=$2 -v p=$3 -v e=$4 -v x=$5 '$1 == "ARR" && $2 == f && $3 == p && $4 == e {$5 = x} {print}' $1 > $1.t && mv $1.t $1; }
+# spice <dir> <corner> <from> <port> <edge>: the slowest code's ngspice delay (ps)
+spice() { awk -v k=$2 -v f=$3 -v p=$4 -v e=$5 '$1 == "RTARC" && $3 == k && $5 == f && $6 == p && $7 == e && ($8 + 0 > m || m == "") {m = $8 + 0} END {print m}' $1/rt.txt; }
+# lv <out> <tag> <from> <port>: the verdict of that port's rise line (MODEL: port in field 5; STA: 6)
+lv() { echo "$1" | awk -v t=$2 -v f=$3 -v p=$4 '$1 == t && $4 == f && ((t == "MODEL" && $5 == p && $6 == "rise") || (t == "STA" && $6 == p && $7 == "rise")) {print $NF; exit}'; }
+# the verdicts of every line but the damaged one, to compare with the undamaged copy
+others() { echo "$1" | grep -E '^(ARCS|MODEL|STA) ' | grep -v -F "$2" | awk '{print $1, $2, $3, $4, $5, $6, $7, $NF}'; }
+for it in "${ITEMS[@]}"; do
+  item "$it"; m=${DES%%@*}; kk=${DES#*@}; f=${kk#*@}; kk=${kk%%@*}
+  k=$(case $kk in tt) echo tt_025C_3v30;; ss) echo ss_125C_3v00;; esac)
+  copy $m $k $D/base || { fail $DES "no timing files of $m at $k in $B/macro (make macro BITS=..)"; continue; }
+  base=$(check $D/base $m $k)
+  case $f in
+  model_low|model_high|sta_low|sta_high|cin_low)
+    case $f in model_*) tag=MODEL; file=arcs_model_$k.txt; lim=$over;; sta_*) tag=STA; file=arcs_block_$k.txt; lim=$apart;;
+      cin_low) tag=MODEL; file=arcs_model_$k.txt; lim=$over;; esac
+    from=operands; port=done; key=done
+    if [ $f = cin_low ]; then from=cin; port=$(awk -v k=$k '$1 == "RTARC" && $3 == k && $5 == "cin" && $6 ~ /^cout/ {print $6; exit}' $D/base/rt.txt); key=$port; fi
+    sp=$(spice $D/base $k $from $port rise)
+    [ -n "$sp" ] || { fail $DES "no ngspice delay of $port rise from the $from at $k"; continue; }
+    case $f in
+      *_low) at=$(awk -v s=$sp 'BEGIN {printf "%.5f", s / 1000}'); past=$(awk -v s=$sp 'BEGIN {printf "%.5f", (s - 0.1) / 1000}');;
+      *_high) at=$(awk -v s=$sp -v l=$lim 'BEGIN {printf "%.5f", int(s * (1 + l / 100) * 100) / 100 / 1000}')
+              past=$(awk -v s=$sp -v l=$lim 'BEGIN {printf "%.5f", (s * (1 + l / 100) + 0.1) / 1000}');;
+    esac
+    copy $m $k $D/at; setarr $D/at/$file $from $port rise $at; o_at=$(check $D/at $m $k); v_at=$(lv "$o_at" $tag $from $port)
+    copy $m $k $D/past; setarr $D/past/$file $from $port rise $past; o_past=$(check $D/past $m $k)
+    v_past=$(lv "$o_past" $tag $from $port)
+    sel="$tag $m $k $from"
+    same=$( [ "$(others "$base" "$sel")" = "$(others "$o_past" "$sel")" ] && echo yes)
+    if [ "$v_at" = PASS ] && [ "$v_past" = FAIL ] && [ -n "$same" ]; then
+      pass $DES "$tag $from $port rise at $k: ngspice $sp ps; ${at} ns PASS, ${past} ns FAIL; no other line changed"
+    else fail $DES "$tag $from $port rise at $k: ngspice $sp ps; ${at} ns $v_at, ${past} ns $v_past; others unchanged: ${same:-no}"; fi;;
+  arc_missing|arc_extra)
+    copy $m $k $D/c
+    if [ $f = arc_missing ]; then grep -v '^PATH cin1 cout1$' $D/c/arcs_model_$k.txt > $D/c/t && mv $D/c/t $D/c/arcs_model_$k.txt; what="cin1>cout1"
+    else echo "PATH a0_1 sum0_0" >> $D/c/arcs_model_$k.txt; what="a0_1>sum0_0"; fi
+    o=$(check $D/c $m $k); l=$(echo "$o" | grep "^ARCS $m $k ")
+    if [[ "$l" == *" FAIL "*"$what"* ]] && ! grep -q "^PATH a0_1 sum0_0$" $D/base/arcs_block_$k.txt; then
+      pass $DES "$what: $l"
+    else fail $DES "$what: ${l:-no ARCS line}"; fi;;
+  no_model|garbled)
+    copy $m $k $D/c
+    if [ $f = no_model ]; then rm $D/c/arcs_model_$k.txt
+    else awk -v k=$k '!d && $1 == "RTARC" && $3 == k && $8 ~ /^[0-9]/ {$8 = "x" $8; d = 1} {print}' $D/c/rt.txt > $D/c/t && mv $D/c/t $D/c/rt.txt; fi
+    o=$(check $D/c $m $k)
+    if echo "$o" | grep -q "^TIMINGDATA $m $k FAIL" && echo "$o" | tail -1 | grep -q "^TIMING $m FAIL"; then
+      pass $DES "$(echo "$o" | grep "^TIMINGDATA" | cut -c1-160)"
+    else fail $DES "not refused: $(echo "$o" | grep -v '^MODEL\|^STA' | tr '\n' ';' | cut -c1-200)"; fi;;
+  max_first|max_second|min_first|min_second)
+    copy $m $k $D/c
+    n=$( [ ${f#*_} = first ] && echo 1 || echo 2 )
+    # the model's done rise first set halfway inside its window over the slowest code, so the undamaged
+    # copy PASSes whatever this run measured
+    sp=$(spice $D/c $k operands done rise)
+    md=$(awk -v s=$sp -v l=$over 'BEGIN {printf "%.2f", s * (1 + l / 200)}')
+    setarr $D/c/arcs_model_$k.txt operands done rise $(awk -v x=$md 'BEGIN {printf "%.5f", x / 1000}')
+    cp -r $D/c $D/u; vb=$(check $D/u $m $k | awk '$1 == "MODEL" && $4 == "operands" && $5 == "done" && $6 == "rise" {print $NF}')
+    awk -v k=$k -v n=$n -v f=$f -v md=$md '$1 == "RTARC" && $3 == k && $5 == "operands" && $6 == "done" && $7 == "rise" && ++c == n {
+      $8 = (f ~ /^max/) ? sprintf("%.1f", md + 0.1) : sprintf("%.1f", $8 / 2)} {print}' $D/c/rt.txt > $D/c/t && mv $D/c/t $D/c/rt.txt
+    codes=$(awk -v k=$k '$1 == "RTARC" && $3 == k && $5 == "operands" && $6 == "done" && $7 == "rise"' $D/c/rt.txt | wc -l)
+    o=$(check $D/c $m $k)
+    v=$(echo "$o" | awk '$1 == "MODEL" && $4 == "operands" && $5 == "done" && $6 == "rise" {print $NF}')
+    want=$( [[ $f == max_* ]] && echo FAIL || echo PASS )
+    if [ "$codes" -ge 2 ] && [ "$vb" = PASS ] && [ "$v" = "$want" ]; then
+      pass $DES "model's done rise $md ps (slowest code $sp ps); code $n of $codes's $( [[ $f == max_* ]] && echo "raised to it + 0.1 ps" || echo halved): MODEL $v (undamaged: $vb)"
+    else fail $DES "model's done rise $md ps (slowest code $sp ps); code $n of $codes damaged: MODEL $v, expected $want (undamaged: $vb)"; fi;;
+  slowest_before|slowest_after)
+    copy $m $k $D/c
+    sl=$(echo "$base" | awk '$1 == "STA" && $4 == "operands" && $5 == "sum" && $7 == "rise" {print $6}')
+    slv=$(spice $D/c $k operands $sl rise)
+    ports=$(awk -v k=$k '$1 == "RTARC" && $3 == k && $5 == "operands" && $6 ~ /^sum/ && $7 == "rise" {print $6}' $D/c/rt.txt | sort -u)
+    if [ $f = slowest_before ]; then p=$(echo "$ports" | head -1); else p=$(echo "$ports" | tail -1); fi
+    [ -n "$p" ] && [ -n "$slv" ] || { fail $DES "no sum ports or no slowest sum at $k"; continue; }
+    awk -v k=$k -v p=$p -v x=$slv '$1 == "RTARC" && $3 == k && $5 == "operands" && $6 == p && $7 == "rise" {$8 = sprintf("%.1f", x + 0.1)} {print}' \
+      $D/c/rt.txt > $D/c/t && mv $D/c/t $D/c/rt.txt
+    o=$(check $D/c $m $k)
+    now=$(echo "$o" | awk '$1 == "STA" && $4 == "operands" && $5 == "sum" && $7 == "rise" {print $6}')
+    [ "$now" = "$p" ] && pass $DES "$p raised to the slowest $sl's $slv + 0.1 ps: the STA line now names $now" \
+      || fail $DES "$p raised past $sl: the STA line names ${now:-nothing}"
+    ;;
+  rt_first|rt_last|rt_limit)
+    bits=$(grep -c '^ *ovtac_hv__eofa_[0-9]* *u_fa_' $B/blocks/$m/$m.pwr.v)
+    [ "$bits" -ge 2 ] || { fail $DES "no adder stages in $B/blocks/$m/$m.pwr.v"; continue; }
+    sp=$(bash blocks/spef.sh $B/blocks/$m $m $k)
+    rts() { OV_LIB=lib/ovtac_hv__$k.lib OV_TOP=$m OV_NETLIST=$B/blocks/$m/$m.pwr.v OV_SDC=$1 OV_SPEF=$sp OV_CORNER=$k \
+      sta -exit -no_init macro/rt_sta.tcl 2>&1 | grep '^RTSTA'; }
+    late() { cp $B/macro/$m.sdc $D/$2.sdc
+      echo "set_input_delay $3 [get_ports {a0_$1 a1_$1 b0_$1 b1_$1}]" >> $D/$2.sdc; }
+    if [ $f = rt_limit ]; then
+      r0=$(rts $B/macro/$m.sdc); w=$(echo "$r0" | awk '$1 == "RTSTAMIN" {print $5}'); mg=$(echo "$r0" | awk '$1 == "RTSTAMIN" {print $4}')
+      [ -n "$w" ] || { fail $DES "no RTSTAMIN: $r0"; continue; }
+      late $w in $(awk -v x=$mg 'BEGIN {printf "%.5f", (x - 0.1) / 1000}'); late $w out $(awk -v x=$mg 'BEGIN {printf "%.5f", (x + 0.1) / 1000}')
+      a=$(rts $D/in.sdc | grep '^RTSTAMIN'); b=$(rts $D/out.sdc | grep '^RTSTAMIN')
+      if [ "$(echo $a | awk '{print $6}')" = PASS ] && [ "$(echo $b | awk '{print $6}')" = FAIL ]; then
+        pass $DES "stage $w margin $mg ps: bit $w's operands late by it -0.1 ps: $a; +0.1 ps: $b"
+      else fail $DES "stage $w margin $mg ps: -0.1 ps gives '$a', +0.1 ps gives '$b'"; fi
+    else
+      b=$( [ $f = rt_first ] && echo 0 || echo $((bits - 2)) )
+      late $b late 0.3; r=$(rts $D/late.sdc | grep '^RTSTAMIN')
+      [ "$(echo $r | awk '{print $5}')" = $b ] && pass $DES "bit $b's operands 300 ps late: $r" \
+        || fail $DES "bit $b's operands 300 ps late: ${r:-no RTSTAMIN}, expected stage $b"
+    fi;;
+  *) fail $DES "unknown fault '$f'";;
+  esac
+done

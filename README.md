@@ -610,21 +610,35 @@ and LVS clean; and a 4-bit adder synthesized from RTL by Yosys/ABC onto the tt L
 `make macro BITS=4` (or `BITS=8`) writes `rca<BITS>` from `macro/rca.tcl`: per bit an enc14_1 and an
 eofa_1 (the carry rippling from bit to bit), a cd2_1 per two dual-rail outputs (the sum pairs, then
 the carry-out pair; an odd one through an or2_1) and a C3/C2 tree into `done`. Ports: `a0_<i> a1_<i>
-b0_<i> b1_<i>`, `cin0 cin1`, `sum0_<i> sum1_<i>`, `cout0 cout1`, `done`. Its constraints put the
-relative-timing assumption on every carry net between two stages (`set_max_delay 0.1` pin to pin;
-OpenSTA warns STA-1551/1554 that an internal pin is not a port, and applies it). `blocks/block.sh`
+b0_<i> b1_<i>`, `cin0 cin1`, `sum0_<i> sum1_<i>`, `cout0 cout1`, `done`. Its constraints
+(`build/macro/rca<BITS>.sdc`) bound every port-to-port path with `set_max_delay` (the specification's
+latency budget, 4 ns + 1 ns a bit, `tech/spec.tcl`) and put no constraint on an internal pin: the
+carry chain is timed end to end. They hold one exception, `set_false_path -fall_through` the adders'
+CIN pins, with its reason: in an EOFA a falling carry never makes an output fall later (COUT = int2 ·
+CIN + E3 falls by its own E; SUM, a C-element of int3 and the carry terms, falls once its own E has
+reset), so a fall is timed on its own stage's reset. The relative-timing assumption is checked, not
+constrained: `macro/rt_sta.tcl` takes, per stage, the latest fall of COUT(i) and the earliest fall of
+SUM(i+1) over full paths in OpenSTA (both rails, every input dropping at 0 ns) and judges the least
+margin against the specification's (above 0 ps). `blocks/block.sh`
 places and routes it at 60 % (`MACRO_UTIL`; the adders sit in the inner rows' segments, and
 `blocks/flow.tcl` sizes the core so that those hold every adder) and runs every block check (Magic
 `drc(full)`, the kit deck, `sky130A.lydrc`, `hv_rules`, LVS, STA with OpenRCX SPEF at tt and ss).
 Then `build/macro/` receives the LEF abstract (`write_abstract_lef`), Liberty timing models at tt
-and ss (OpenSTA `write_timing_model`), the routed Verilog, the GDS and a one-page datasheet
-(`macro/datasheet.tcl`). `macro/rc_extract.tcl` flattens the routed macro and extracts it with
+and ss (OpenSTA `write_timing_model`: every input-to-output arc, `cin0/cin1 → cout0/cout1` and `→ done`
+included), the routed Verilog, the GDS and a one-page datasheet (`macro/datasheet.tcl`). `macro/rc_extract.tcl` flattens the routed macro and extracts it with
 parasitic R and C (Magic `extresist`, net names from the DEF), and `macro/rt_margin.tcl` drives codes
 through it in ngspice at tt and ss: per code the carry-in rises, then the operands; when every
 output is valid the operands drop at once while the carry-in stays valid (the paper's early reset,
 Fig. 2b), and for every stage i the margin t(SUM(i+1)↓) − t(COUT(i)↓) is measured at 50 %; it also
 gives each code's latency (`done` rising after the operands, falling after they drop), its energy
-and the leakage at spacer. `make test` builds both macros with every check, runs 300 random codes
+and the leakage at spacer. Each code then runs a second time with the carry-in last (the operands
+rise, 2 ns later the carry-in), which times the carry-in's paths. `macro/arcs.tcl` times the routed
+block (Liberty and SPEF) and the Liberty models in OpenSTA at the bench's slew and load, and
+`macro/timing_check.tcl` holds them against the bench's delays per output and edge
+(`build/macro/rca<BITS>_timing.txt`): the model has every arc the block's paths join, each model delay
+is never below the slowest code's ngspice figure and at most 10 % above it, and block STA for `done`
+and the slowest sum and carry-out is never below it and at most 5 % above (`tech/spec.tcl`);
+`make macro` exits 1 when either fails. `make test` builds both macros with every check, runs 300 random codes
 with 4-phase handshakes through each routed netlist in Icarus (`tests/rca_random.tcl`) and measures
 the margins (rca8 on its worst code, the carry propagating through every bit with carry-in 0).
 
