@@ -112,7 +112,8 @@ $(B)/README.md: README.md gen/docs.tcl $(KITCSV) $(foreach c,$(CELLS),$(B)/lef/$
 VERILOG ?= blocks/allcells/allcells.v
 TOP ?= allcells
 SDC ?= $(if $(wildcard $(dir $(VERILOG))$(TOP).sdc),$(dir $(VERILOG))$(TOP).sdc,blocks/default.sdc)
-block: tools $(foreach c,$(CELLS),$(B)/gds/$(c).gds)
+# a block's STA reads the capacitance of Magic's flat R+C extraction less its cells' own (build/ext)
+block: tools $(foreach c,$(CELLS),$(B)/gds/$(c).gds) $(foreach c,$(CHARCELLS),$(B)/ext/$(c).rc.spice)
 	@bash blocks/block.sh "$(VERILOG)" "$(TOP)" "$(SDC)"
 
 # the shuttle macro: make macro [BITS=4] [EOFA=1]: its netlist, P&R with every block check, LEF
@@ -127,7 +128,7 @@ RT_CODES ?=
 # the adders' drive: the macro uses eofa_1; make macro EOFA=2 builds the carry-drive sweep's X2 point,
 # module rca<BITS>_x2 (docs/rt_sweep.txt)
 EOFA ?= 1
-macro: tools $(foreach c,$(CELLS),$(B)/gds/$(c).gds)
+macro: tools $(foreach c,$(CELLS),$(B)/gds/$(c).gds) $(foreach c,$(CHARCELLS),$(B)/ext/$(c).rc.spice)
 	@bash macro/macro.sh "$(BITS)" "$(EOFA)" "$(MACRO_UTIL)" "$(RT_CODES)"
 
 # copy the regenerated views over the committed ones (then review and commit)

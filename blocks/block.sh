@@ -2,8 +2,9 @@
 # blocks/block.sh <verilog> <top> <sdc> : place and route a gate-level netlist with ovtac_hv, then merge
 # the GDS (KLayout, blocks/merge_gds.py), DRC (Magic drc(full), the kit's KLayout decks sky130A_mr.drc
 # and sky130A.lydrc with FEOL, signoff/hv_rules.drc), LVS (netgen against the netlist over the cells'
-# CDL) and STA with the block's SPEF at tt and ss. Everything goes to build/blocks/<top>/; the summary
-# is build/blocks/<top>/report.txt, judged by signoff/block_judge.sh. Exit 1 on any failure.
+# CDL), Magic's flat R+C extraction (macro/rc_extract.tcl) and STA at tt and ss with the SPEF built from
+# it (blocks/spef.sh). Everything goes to build/blocks/<top>/; the summary is
+# build/blocks/<top>/report.txt, judged by signoff/block_judge.sh. Exit 1 on any failure.
 set -o pipefail
 ver=$1; top=$2; sdc=$3
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -53,6 +54,18 @@ ly=$(bash signoff/lydrc.sh $out.tmp/$top.gds $top $out.tmp/lydrc.lyrdb); wait
 hv=$(tail -1 $out.tmp/hv_rules.txt); kl=$(tail -1 $out.tmp/klayout_drc.txt); lap "klayout"
 lvs=$(bash signoff/lvs.sh $out.tmp/$top.lvs.spice $SC_CDL $top $out.tmp/lvs.rpt $out.tmp/$top.pwr.v); lvsrc=$?
 lap "lvs"
+# the SPEF STA reads (blocks/spef.sh): Magic's flat R+C extraction of the routed block (macro/rc_extract.tcl,
+# in its own folder; the netlist ngspice runs for the macro's figures), less the cells' own R+C extractions
+# of each net's pins, spread over OpenRCX's nodes (blocks/spef_magic.py; docs/wirecap.md: OpenRCX sees
+# no cell geometry under the routes)
+mkdir -p $out.tmp/rc
+( cd $out.tmp/rc && ${MAGIC:-setarch $(uname -m) -R magic -dnull -noconsole -rcfile $PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc} \
+    $root/macro/rc_extract.tcl $root/$out.tmp/$top.def $top $GDS_DIR $TECH_LEF $root/$out.tmp/$top.rc.spice > rc_extract.log 2>&1 )
+[ -s $out.tmp/$top.rc.spice ] || { rm -rf "$out"; mv "$out.tmp" "$out"; die "R+C extraction of $top failed (see $out/rc/rc_extract.log)"; }
+sm=$(python3 blocks/spef_magic.py $out.tmp/$top.spef $out.tmp/$top.def $out.tmp/$top.rc.spice $root/build/ext \
+    $out.tmp/$top.magic.spef $out.tmp/spef_magic.txt) \
+  || { echo "$sm"; rm -rf "$out"; mv "$out.tmp" "$out"; die "SPEF from the R+C extraction of $top failed (see $out/spef_magic.txt)"; }
+lap "rc"
 # STA per corner: worst slack, nets annotated, signal drivers without parasitics (the supplies have
 # none), warnings
 sta_res=""
@@ -85,6 +98,7 @@ tp=$(python3 signoff/tap_check.py $out.tmp/$top.def $SC_LEF 2>&1) && tp="PASS $t
   [ $lvsrc = 0 ] && echo "lvs PASS $lvs" || echo "lvs FAIL $lvs"
   echo "spef $(grep -c '^\*D_NET' $out.tmp/$top.spef) $(grep -c '^\*D_NET' $out.tmp/$top.max.spef) nets at tt and ss," \
     "OpenRCX ($(basename $RCX_RULES), $(basename $RCX_RULES_MAX))"
+  echo "$sm: the capacitance STA reads at every corner, from Magic's flat R+C extraction (blocks/spef_magic.py)"
   printf "%s" "$sta_res"
   echo "wall_time $(( $(date +%s) - T0 )) s (pnr $(awk '/pnr/{print $3}' $out.tmp/stages.txt) s)"
 } > $out.tmp/report.txt

@@ -4,7 +4,7 @@
 #   netlist   its netlist and constraints (macro/rca.tcl)
 #   block     placed and routed with every block check (blocks/block.sh, build/blocks/<module>/)
 #   abstract  its LEF abstract (macro/views.tcl)
-#   models    its Liberty timing models at tt and ss (macro/model.tcl, the block's SPEF)
+#   models    its Liberty timing models at tt and ss (macro/model.tcl, the SPEF blocks/spef.sh chooses)
 #   rt_sta    the relative-timing assumption in OpenSTA from full paths at tt and ss (macro/rt_sta.tcl),
 #             against the specification's least margin (tech/spec.tcl rt_margin_min)
 #   copies    the routed Verilog and the GDS
@@ -55,7 +55,8 @@ grep -h '^RTSTA' $(for k in $CORNERS; do echo $MB/${MN}_rtsta_$k.log; done) > $M
 failed=$(awk '$1 == "RTSTAMIN" && $6 != "PASS" {printf "relative-timing margin %s ps at %s (STA, stage %s) not above %s ps; ", $4, $3, $5, $8}' $MB/${MN}_rtsta.txt)
 # copies
 cp $B/blocks/$MN/$MN.pwr.v $MB/$MN.routed.v; cp $B/blocks/$MN/$MN.gds $MB/$MN.gds
-# rc
+# rc (blocks/block.sh ran the same commands on the same DEF for the SPEF its STA, the models and the
+# timing step read; the two netlists' capacitances agree, docs/wirecap.md)
 # (in a folder of its own: Magic writes its .ext files where it runs, and make test builds macros side by side)
 rm -rf $MB/rc/$MN; mkdir -p $MB/rc/$MN $MB/rt
 (cd $MB/rc/$MN && $MAGIC $root/macro/rc_extract.tcl $B/blocks/$MN/$MN.def $MN $B/gds $root/lib/${LIB}_tech.tlef \

@@ -1,8 +1,8 @@
 #!/bin/bash
 # blocks/eofa_cmp/run.sh [out.txt] — issue 12's delays of ovtac_hv__eofa_1 and eofa_2 against the same adder
 # composed of Release 1 cells (eofa_comp.v: 3 or2_1, 2 ao22_1, 2 ao21_1, 2 c2_1): both placed and
-# routed by the block flow (make block: DRC, LVS, OpenRCX SPEF), then OpenSTA on each at tt (nominal
-# RCX rules) and ss (maximum ones) with eofa.sdc (0.1 ns inputs, 10 fF outputs): the worst path of
+# routed by the block flow (make block: DRC, LVS, the SPEF of Magic's flat R+C extraction), then OpenSTA on
+# each at tt and ss with the SPEF blocks/spef.sh chooses and eofa.sdc (0.1 ns inputs, 10 fF outputs): the worst path of
 # each figure (delays.tcl). Writes <out.txt> (default docs/eofa_delays.txt).
 set -e
 root=$(cd "$(dirname "$0")/../.." && pwd); cd "$root"
@@ -22,7 +22,8 @@ for k in tt_025C_3v30 ss_125C_3v00; do
 done
 {
   echo "# ovtac_hv__eofa_1 and eofa_2 against the Release 1 composition (blocks/eofa_cmp/run.sh): each routed by the block flow,"
-  echo "# OpenSTA with OpenRCX SPEF (nominal rules at tt, maximum at ss), 0.1 ns inputs, 10 fF outputs; worst path, ns."
+  echo "# OpenSTA with the SPEF blocks/spef.sh chooses (Magic's flat R+C extraction, docs/wirecap.md), 0.1 ns inputs,"
+  echo "# 10 fF outputs; worst path, ns."
   echo "# The paper's figures (32/28 nm library, for comparison only): E->SUM early reset 0.238, E(i)->SUM(i+1) through"
   echo "# the carry 0.301, their difference 0.063."
   printf "%-13s %-13s %10s %10s %7s %10s %7s  %s\n" corner figure composition eofa_1 ratio eofa_2 ratio "paths (composition | eofa_1 | eofa_2)"

@@ -2,7 +2,7 @@
 # stage: C-element and adder figures
 # The C-element figures (tests/c2perf.tcl: reported, compared with the targets in the README); the adder
 # cell against the same adder composed of Release 1 cells, both routed (make block), OpenSTA with
-# OpenRCX SPEF at tt and ss (blocks/eofa_cmp/run.sh). A figure that misses its target must have its row
+# the SPEF blocks/spef.sh chooses at tt and ss (blocks/eofa_cmp/run.sh). A figure that misses its target must have its row
 # in docs/unmet.md, and a row whose figure now meets its target must leave the list
 # (tests/unmet_check.sh).
 source "$(dirname "$0")/common.sh"

@@ -26,7 +26,7 @@ if [ -s $R ]; then
   for k in tt_025C_3v30 ss_125C_3v00; do
     if [ "$(j sta:$k)" = PASS ] && [ "$(j annotation:$k)" = PASS ] && [ "$(j spef)" = PASS ]; then
       rec block_sta "allcells $k" PASS \
-        "SPEF from OpenRCX on the detailed routes ($(jm spef)), every signal net annotated,\
+        "SPEF from Magic's flat R+C extraction of the routed block (OpenRCX's nodes; $(jm spef)), every signal net annotated,\
  worst slack $(awk -v k=$k '$1 == "sta" && $2 == k {print $4}' $R) ns"
     else rec block_sta "allcells $k" FAIL "$(jm sta:$k); $(jm spef) (see $B/blocks/allcells/sta_$k.log)"; fi
   done

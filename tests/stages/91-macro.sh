@@ -33,13 +33,13 @@ for bd in 4:1 8:1 4:2; do
     else rec macro_route_drc $m FAIL "$(jf 'route|drc_[a-z]+')"; fi
     [ "$(j lvs)" = PASS ] && rec macro_lvs $m PASS "$(grep -m1 '^lvs' $R | cut -d' ' -f3-)" \
       || rec macro_lvs $m FAIL "$(grep -m1 '^lvs' $R)"
-    # STA with the OpenRCX SPEF at tt and ss, every path of the SDC timed (no constraint on an
-    # internal pin), no OpenROAD warning, every driver annotated
+    # STA at tt and ss with the SPEF of Magic's flat R+C extraction (blocks/spef.sh), every path of the
+    # SDC timed (no constraint on an internal pin), no OpenROAD warning, every driver annotated
     sl=$(awk '$1 == "sta" {printf "%s %s ns, ", $2, $4}' $R)
     if [ "$(j met:tt_025C_3v30)" = PASS ] && [ "$(j met:ss_125C_3v00)" = PASS ] && [ "$(j warnings)" = PASS ] \
        && [ "$(j annotation:tt_025C_3v30)" = PASS ] && [ "$(j annotation:ss_125C_3v00)" = PASS ] && [ "$(j spef)" = PASS ]; then
       rec macro_sta $m PASS "worst slack ${sl%, } against the SDC's latency budget\
- ($(grep -m1 -o 'set_max_delay [0-9.]*' $B/macro/$m.sdc)); SPEF from OpenRCX; no OpenROAD warning, every driver annotated"
+ ($(grep -m1 -o 'set_max_delay [0-9.]*' $B/macro/$m.sdc)); SPEF from Magic's flat R+C extraction; no OpenROAD warning, every driver annotated"
     else rec macro_sta $m FAIL "${sl:-no STA}; $(jf 'met:[^|]*|warnings|annotation:[^|]*|spef')"; fi
   else rec macro_route_drc $m FAIL "no report: $(grep -m2 ERROR $T/log/macro_$m.log | tr '\n' ';')"; fi
   v=$B/macro/$m
