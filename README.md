@@ -75,9 +75,9 @@ run is over the 60 minutes a 2-core run may take: a row in `docs/unmet.md`.
 | `docs/datasheets/` | one generated page per logic cell |
 | `platform/ovtac_hv/` | the OpenROAD platform: `config.mk` (files, site, tap/fill/tie cells, layers), `make_tracks.tcl`, `tapcell.tcl`, `pdn.tcl`, `setRC.tcl` — numbers read from `tech/` |
 | `signoff/` | the sign-off checks every flow runs (`make block`, `make macro`, the platform in ORFS, `make test`): `drc.tcl` (Magic drc(full) of cells and arrays), `klayout_drc.sh` (the kit's `sky130A_mr.drc`), `lydrc.sh` (`sky130A.lydrc` with FEOL), `hv_rules.drc`/`hv_rules.sh` (our thick-oxide deck), `lyrdb_markers.py`, `lvs.sh` (netgen), `tap_check.py`, `xor_check.py` (XOR against the kit), `array_plan.tcl`/`array_gds.py` (the abutment and tapped arrays), `gds_check.tcl`/`check.tcl` (Magic on a whole GDS), `block_judge.sh` (the one judge of a block's report) |
-| `blocks/` | `block.sh` (`make block`), `flow.tcl` (OpenROAD), `merge_gds.py` (KLayout: the merged GDS), `sta.tcl`, `spef.sh` (the SPEF a corner reads), `default.sdc`; `allcells/` the proof block (Verilog, SDC, committed `report.txt`); `eofa_cmp/` the adder cell against its Release 1 composition |
+| `blocks/` | `block.sh` (`make block`), `flow.tcl` (OpenROAD), `merge_gds.py` (KLayout: the merged GDS), `sta.tcl`, `spef.sh` (the SPEF a corner reads), `spef_magic.py` (that SPEF from Magic's flat R+C extraction; `docs/wirecap.md`), `netcap.py` (net capacitances of a Magic netlist or a SPEF), `default.sdc`; `allcells/` the proof block (Verilog, SDC, committed `report.txt`); `eofa_cmp/` the adder cell against its Release 1 composition |
 | `macro/` | the shuttle macro: `macro.sh` (`make macro`, in named steps), `rca.tcl` (netlist and SDC), `views.tcl` (LEF abstract), `model.tcl` (Liberty timing models), `rc_extract.tcl` (R+C extraction), `rt_margin.tcl` (the relative-timing margins in ngspice), `datasheet.tcl` |
-| `tests/` | `run.sh` (the runner: `make test`, `make check`), `stages/NN-<name>.sh` (one stage each, in order; `common.sh` what they share), the library's benches and checks (`func.tcl`, `eofa.tcl`, `tie.sh`, `drive.tcl`, `c2perf.tcl` (the C-element figures), `resim.tcl`, `rc_check.py`, `pin_check.py`, `sta_check.tcl`, `usage.sh`, `orfs.sh`, `threads.sh`, `rep_check.sh`, `rca_random.tcl`, `unmet_check.sh`, `rt_report.sh`, `table.py`), `seeds.sh` (the committed seeds), `score.sh` (`make score`), `damage/` (one file per damage case), `cases/` (netlists and scripts the checks read), `fixtures/` (files from elsewhere) |
+| `tests/` | `run.sh` (the runner: `make test`, `make check`), `stages/NN-<name>.sh` (one stage each, in order; `common.sh` what they share), the library's benches and checks (`func.tcl`, `eofa.tcl`, `tie.sh`, `drive.tcl`, `c2perf.tcl` (the C-element figures), `resim.tcl`, `rc_check.py`, `pin_check.py`, `sta_check.tcl`, `usage.sh`, `orfs.sh`, `threads.sh`, `rep_check.sh`, `rca_random.tcl`, `unmet_check.sh`, `rt_report.sh`, `table.py`), `seeds.sh` (the committed seeds), `score.sh` (`make score`), `damage/` (one file per damage case), `cases/` (netlists and scripts the checks read), `fixtures/` (files from elsewhere), `wirecap/` (the wire-capacitance study of `docs/wirecap.md`: Magic against OpenRCX on small cases and on the routed macros) |
 | `build/` | everything generated (git-ignored): `build/gds/<cell>.gds`, `build/mag`, `build/lef`, reports |
 
 A cell's views from its name: `build/{mag,gds,lef}/<cell>.*`, its entry in `lib/ovtac_hv.{lef,cdl,v}`,
@@ -259,12 +259,14 @@ between two bars with no such via, and OpenROAD's detailed router repaired it wi
   enc14_1's code and a dual-rail carry-in. Its arcs and leakage states apply valid codes only
   (one-hot E, dual-rail CIN: 12 copies for 20 arcs, 31 leakage states) and its tables are separable
   (below). Against the same adder composed of Release 1 cells (3 or2_1, 2 ao22_1, 2 ao21_1,
-  2 c2_1), both routed by the block flow and timed by OpenSTA with OpenRCX SPEF, 0.1 ns inputs and
-  10 fF loads (`blocks/eofa_cmp/run.sh`, run by `make test`; `docs/eofa_delays.txt`): E→SUM early
-  reset 1.115 against 1.543 ns at tt (0.72×; ss 0.73×), CIN→SUM 0.476 against 0.754 ns (0.63×; ss
-  0.69×), E→SUM rise 0.82× / 0.81×, E→COUT fall 0.932 against 0.954 ns (0.98×; ss 0.96×). E→COUT
-  fall was 0.940 against 0.936 ns (1.004×) with the platform's previous 2-site tap: the cell is the
-  same, the two blocks' floorplans and routes are not. The NAND of int3 pulls down through narrow nfets (template `wn_rst` 0.42 µm,
+  2 c2_1), both routed by the block flow and timed by OpenSTA with the SPEF of Magic's flat R+C
+  extraction (`docs/wirecap.md`), 0.1 ns inputs and 10 fF loads (`blocks/eofa_cmp/run.sh`, run by
+  `make test`; `docs/eofa_delays.txt`): E→SUM early reset 1.132 against 1.633 ns at tt (0.69×; ss
+  0.71×), CIN→SUM 0.497 against 0.802 ns (0.62×; ss 0.67×), E→SUM rise 0.77× / 0.77×, E→COUT fall
+  0.960 against 1.033 ns (0.93×; ss 0.91×). With OpenRCX's SPEF, which sees none of the cells under
+  the routes, they were 0.72× / 0.73×, 0.63× / 0.69×, 0.82× / 0.81× and 0.98× / 0.96× (the composition
+  has more routed wire). E→COUT fall was 0.940 against 0.936 ns (1.004×) with the platform's previous
+  2-site tap and OpenRCX's SPEF: the cell is the same, the two blocks' floorplans and routes are not. The NAND of int3 pulls down through narrow nfets (template `wn_rst` 0.42 µm,
   `wp_rst` 1.5 µm): in the early reset int3, and with it both sums, falls later (E→SUM fall 0.877 →
   1.032 ns at tt, 1.273 → 1.545 ns at ss in the Liberty), while int3 rises as before (E→SUM rise
   0.925 → 0.920 ns) and E→COUT fall is a little faster (0.911 → 0.898 ns): that is what makes the
@@ -278,8 +280,8 @@ between two bars with no such via, and OpenROAD's detailed router repaired it wi
   the output inverters slowed the carry's early reset: they load the carry cores); the rest, the
   NAND's narrow nfets too, is eofa_1's. One row of 68 sites (132.8 µm²), in an inner row of a block
   like eofa_1, with every view and check eofa_1 has (the function bench at tt and ss, the allcells
-  block, where it takes eofa_1's carry). Against the same composition: E→SUM early reset 0.74× tt /
-  0.76× ss, E→COUT fall 0.95× / 0.93×, CIN→SUM 0.58× / 0.60×, E→SUM rise 0.72× / 0.71×
+  block, where it takes eofa_1's carry). Against the same composition: E→SUM early reset 0.71× tt /
+  0.73× ss, E→COUT fall 0.90× / 0.88×, CIN→SUM 0.56× / 0.58×, E→SUM rise 0.67× / 0.67×
   (`docs/eofa_delays.txt`).
 - A cell's function (`gen/cells.tcl`) is one or more statements `NAME = EXPR` separated by `;`,
   with `C(…)` for a C-element (`gen/logic.tcl`); the Verilog, the Liberty (functions, one
@@ -356,8 +358,8 @@ Liberty, OpenROAD reading the LEFs, committed views equal to regenerated ones, t
 repeatable under another environment and path (`tests/rep_check.sh`), bad input.
 Block: the allcells block (routing violations, utilisation, taps (`signoff/tap_check.py` on the DEF: a
 tap at both row ends, a row's taps with those of the row above, and with those of the row below, at
-most `tap_max` apart), the four DRC runs on the merged GDS, LVS, STA with OpenRCX SPEF at tt and
-ss; its wall time is printed, not judged).
+most `tap_max` apart), the four DRC runs on the merged GDS, LVS, STA at tt and ss with the SPEF of
+Magic's flat R+C extraction; its wall time is printed, not judged).
 Threads: every ngspice bench (characterization, function, adder, tie, drive, C-element figures,
 relative-timing margins, re-simulation) runs on a small cell and its decks run again under strace,
 which counts the threads ngspice creates: one (`tests/threads.sh`).
@@ -581,12 +583,22 @@ make block VERILOG=my_net.v TOP=my
 C-elements are not inferred from RTL: instantiate `ovtac_hv__c2_*`, `c2r_*`, `c3_1`, `cd2_1` by
 name.
 
-The SPEF comes from the detailed routes: OpenRCX with the kit's rules, the way OpenLane calls it
-(`define_process_corner -ext_model_index 0 X`, then `extract_parasitics -ext_model_file <rules>
--lef_res`), `libs.tech/openlane/rules.openrcx.sky130A.nom.calibre` for STA at tt (`<top>.spef`) and
-`.max.calibre` at ss (`<top>.max.spef`); the platform names them (`RCX_RULES`, `RCX_RULES_MAX`). It
-replaced OpenROAD's estimate on the global routes (the allcells block routed by commit b9c773c, its input net a_f: 6.4 fF
-estimated, 7.4 fF extracted with the nominal rules, 8.1 fF with the maximum ones).
+The SPEF STA reads (`blocks/spef.sh`) carries the capacitance of Magic's flat R+C extraction of the
+routed block (`macro/rc_extract.tcl`, the extraction the macro's ngspice figures run on), written by
+`blocks/spef_magic.py` as `<top>.magic.spef` and read at every corner: per net, every capacitor on the
+net's nodes in the flat netlist less the same net's pins in the cells' own R+C extractions (what the
+Liberty already holds), spread over OpenRCX's nodes and resistances. OpenRCX sees the routes alone:
+none of the cells' li1/met1 under and beside them (their LEF OBS and pins), whatever option
+`extract_parasitics` is given, and its SPEF held 0.45× the flat extraction's wire capacitance on rca4;
+STA with it was 8.1 % faster than ngspice at tt (`docs/wirecap.md`, which also shows that Magic's
+`extresist` counts every coupling capacitance once more to ground, in the cells' extractions too).
+OpenRCX still runs as OpenLane calls it (`define_process_corner -ext_model_index 0 X`, then
+`extract_parasitics -ext_model_file <rules> -lef_res`, `libs.tech/openlane/rules.openrcx.sky130A.nom.calibre`
+→ `<top>.spef`, `.max.calibre` → `<top>.max.spef`; the platform names them `RCX_RULES`, `RCX_RULES_MAX`):
+its nodes and resistances are the Magic SPEF's, and `blocks/spef.sh` falls back to it for a block routed
+before. OpenRCX replaced OpenROAD's estimate on the global routes (the allcells block routed by commit
+b9c773c, its input net a_f: 6.4 fF estimated, 7.4 fF extracted with the nominal rules, 8.1 fF with the
+maximum ones).
 
 `blocks/allcells/allcells.v` instantiates every logic cell at every drive in dual-rail stages: a
 DIMS half adder (four C2 minterms, OR2/AO21/AO22 merges), a WCHB register of C2R per rail,
@@ -599,8 +611,9 @@ utilisation 77.0 % with taps (66.7 % for the netlist's cells alone), placement d
 1525.0 µm of signal wire, a row's taps with its neighbour's at most 29.76 µm apart, 0
 detailed-routing violations, no OpenROAD warning, 0 errors from Magic `drc(full)`, the kit KLayout
 deck, `sky130A.lydrc` and `signoff/hv_rules.drc` on the merged GDS, LVS match with no property error,
-worst slack 6.871 ns (tt) and 5.496 ns (ss) against the 10 ns virtual clock; netlist to checked GDS
-in 67 s on 4 cores (`taskset -c 0-3`, beside another 4-core `make test`). `make test` also routes
+worst slack 6.632 ns (tt) and 5.188 ns (ss) against the 10 ns virtual clock with the SPEF of Magic's flat
+R+C extraction (525.7 fF of wire on its 52 nets, against OpenRCX's 231.6 fF; 6.871 / 5.496 ns with
+OpenRCX's); netlist to checked GDS in 65 s on 3 cores (`taskset -c 5,6,7`, beside other flows). `make test` also routes
 `tests/cases/allcells_x6.v` (six copies, 180 instances, 4982 µm² core): 0 violations, the four DRC runs
 and LVS clean; and a 4-bit adder synthesized from RTL by Yosys/ABC onto the tt Liberty
 (`tests/cases/add4.v`, bus ports, tie cells) goes through `make block` clean as well.
@@ -622,7 +635,8 @@ SUM(i+1) over full paths in OpenSTA (both rails, every input dropping at 0 ns) a
 margin against the specification's (above 0 ps). `blocks/block.sh`
 places and routes it at 60 % (`MACRO_UTIL`; the adders sit in the inner rows' segments, and
 `blocks/flow.tcl` sizes the core so that those hold every adder) and runs every block check (Magic
-`drc(full)`, the kit deck, `sky130A.lydrc`, `hv_rules`, LVS, STA with OpenRCX SPEF at tt and ss).
+`drc(full)`, the kit deck, `sky130A.lydrc`, `hv_rules`, LVS, STA at tt and ss with the SPEF of Magic's
+flat R+C extraction).
 Then `build/macro/` receives the LEF abstract (`write_abstract_lef`), Liberty timing models at tt
 and ss (OpenSTA `write_timing_model`: every input-to-output arc, `cin0/cin1 → cout0/cout1` and `→ done`
 included), the routed Verilog, the GDS and a one-page datasheet (`macro/datasheet.tcl`). `macro/rc_extract.tcl` flattens the routed macro and extracts it with
