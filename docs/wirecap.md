@@ -105,7 +105,7 @@ aF/µm → **1.120** ✓.
 On bare wires the two kits' numbers are within 10 % of each other; OpenRCX is the higher for an
 isolated wire. Over a met1 plate the two disagree more in the fringe term:
 
-- OpenRCX: `Metal 3 OVER 2` = 62.64 aF/µm per side, i.e. half the area (9.37) plus 53.3 per edge.
+- OpenRCX: `Metal 3 OVER 2` = 62.64 aF/µm per side. With Magic's 133.86 aF/µm² for the area, that leaves 53.3 per edge of fringe.
 - Magic: `sideoverlap allm2 … allm1` = 67.05 per edge, plus 133.86 aF/µm² of area.
 
 ### Over cells (`tests/wirecap/hand.py`)
@@ -212,8 +212,9 @@ fF over 9.3 fF. No per-net SPEF can carry that.
 ## 3. Which is right, and the change
 
 **For this kit, Magic's flat extraction is the right capacitance model.** It counts the coupling of a
-route to the cells' li1/met1 under it. That coupling is real: the met1-to-met2 overlap alone is
-133.86 aF/µm² in both kits. OpenRCX cannot see it, whatever option or rules file it is given. On bare
+route to the cells' li1/met1 under it. That coupling is real: Magic's met1-to-met2 overlap is 133.86
+aF/µm², and OpenRCX's own `Metal 3 OVER 2` table puts a met2 wire over met1 at 1.43× its value over
+field. OpenRCX cannot see it, whatever option or rules file it is given. On bare
 routes the two agree (1 above).
 
 **Magic's R+C flow over-counts every coupling capacitor.** That is a tool defect, not physics. But it
