@@ -104,7 +104,7 @@ tp=$(python3 signoff/tap_check.py $out.tmp/$top.def $SC_LEF 2>&1) && tp="PASS $t
 } > $out.tmp/report.txt
 rm -rf "$out"; mv "$out.tmp" "$out"
 cat $out/report.txt
-# make block fails on routing, taps, any of the four DRC runs, LVS, the SPEF or a corner without a
+# make block fails on routing, taps, any of the four DRC runs, LVS, either SPEF or a corner without a
 # worst slack (signoff/block_judge.sh; make test judges the warnings and annotation of its blocks)
-f=$(bash signoff/block_judge.sh $out/report.txt | grep -E '^(route|taps|drc_[a-z]+|lvs|spef|sta:[^|]*)\|FAIL\|')
+f=$(bash signoff/block_judge.sh $out/report.txt | grep -E '^(route|taps|drc_[a-z]+|lvs|spef|spef_magic|sta:[^|]*)\|FAIL\|')
 [ -z "$f" ] || { echo "$f"; echo "ERROR: block $top failed a check (see $out/report.txt)"; exit 1; }

@@ -8,7 +8,7 @@
 #   rt_sta    the relative-timing assumption in OpenSTA from full paths at tt and ss (macro/rt_sta.tcl),
 #             against the specification's least margin (tech/spec.tcl rt_margin_min)
 #   copies    the routed Verilog and the GDS
-#   rc        the routed layout's Magic R+C extraction (macro/rc_extract.tcl)
+#   rc        the routed layout's Magic R+C extraction (macro/rc_extract.tcl, run by blocks/block.sh)
 #   margins   the relative-timing margins at tt and ss at once, each corner in its own folder
 #             build/macro/rt/<corner>/ (macro/rt_margin.tcl; "<rt codes>": "a b cin" triples, empty
 #             for its own set)
@@ -55,13 +55,11 @@ grep -h '^RTSTA' $(for k in $CORNERS; do echo $MB/${MN}_rtsta_$k.log; done) > $M
 failed=$(awk '$1 == "RTSTAMIN" && $6 != "PASS" {printf "relative-timing margin %s ps at %s (STA, stage %s) not above %s ps; ", $4, $3, $5, $8}' $MB/${MN}_rtsta.txt)
 # copies
 cp $B/blocks/$MN/$MN.pwr.v $MB/$MN.routed.v; cp $B/blocks/$MN/$MN.gds $MB/$MN.gds
-# rc (blocks/block.sh ran the same commands on the same DEF for the SPEF its STA, the models and the
-# timing step read; the two netlists' capacitances agree, docs/wirecap.md)
-# (in a folder of its own: Magic writes its .ext files where it runs, and make test builds macros side by side)
-rm -rf $MB/rc/$MN; mkdir -p $MB/rc/$MN $MB/rt
-(cd $MB/rc/$MN && $MAGIC $root/macro/rc_extract.tcl $B/blocks/$MN/$MN.def $MN $B/gds $root/lib/${LIB}_tech.tlef \
-  $MB/$MN.rc.spice > rt_ext_$MN.log 2>&1)
-[ -s $MB/$MN.rc.spice ] || die "R+C extraction of $MN failed (see $MB/rc/$MN/rt_ext_$MN.log)"
+# rc: the one blocks/block.sh made of the routed block for the SPEF its STA, the models and the timing
+# step read (macro/rc_extract.tcl on the routed DEF), so ngspice and STA see one extraction
+mkdir -p $MB/rt
+cp $B/blocks/$MN/$MN.rc.spice $MB/$MN.rc.spice 2>/dev/null \
+  || die "no R+C extraction of $MN in $B/blocks/$MN (blocks/block.sh makes it)"
 # margins
 for k in $CORNERS; do
   OMP_NUM_THREADS=1 $TCL macro/rt_margin.tcl $MB/$MN.rc.spice $bits $MB/rt $k "$codes" > $MB/${MN}_rt_$k.txt &

@@ -10,6 +10,7 @@
 #   drc_magic, drc_kit, drc_lydrc, drc_hv   0 errors / markers in each of the four DRC runs
 #   lvs          netgen's PASS (match uniquely, no property errors)
 #   spef         OpenRCX wrote nets for both corners
+#   spef_magic   the SPEF STA reads (Magic's flat R+C extraction, blocks/spef_magic.py) has nets
 #   sta:<corner> a numeric worst slack (every corner of the report, at least one)
 #   met:<corner> that slack not negative
 #   annotation:<corner>  no unannotated signal driver and no OpenSTA warning at that corner
@@ -23,6 +24,7 @@ function judge(t, ok, why) { printf "%s|%s|%s\n", t, ok ? "PASS" : "FAIL", why }
 { k = $1; if (!(k in L)) { L[k] = $0; F[k] = $2 } }
 $1 == "openroad_warnings" { wn = $2 }
 $1 == "spef" { s1 = $2; s2 = $3 }
+$1 == "spef_magic" { sm = $2 }
 $1 == "sta" { n++; C[n] = $2; S[$2] = $0
   for (i = 3; i < NF; i += 2) V[$2, $i] = $(i + 1) }
 END {
@@ -35,6 +37,7 @@ END {
   for (i = 1; i <= 4; i++) judge(D[i], (D[i] in F) && F[D[i]] == "0", line(D[i]))
   judge("lvs", F["lvs"] == "PASS", line("lvs"))
   judge("spef", num(s1) && num(s2) && s1 > 0 && s2 > 0, line("spef"))
+  judge("spef_magic", num(sm) && sm > 0, line("spef_magic"))
   if (n == 0) judge("sta", 0, "no sta line in the report")
   for (i = 1; i <= n; i++) {
     c = C[i]

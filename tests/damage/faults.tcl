@@ -104,12 +104,14 @@ foreach c [ov_cellnames] {
 foreach m {rca4 rca8 rca4_x2} { foreach k {tt ss} { lappend L "rt_report $m@$k" } }
 # the macro's timing checks (tests/damage/macro_timing.sh): each limit on each side, at tt and ss, on
 # rca4 and rca8; a missing arc, an extra arc, a missing and a garbled input; the slowest code and the
-# slowest sum in either order; the relative-timing STA's least stage first and last, and its limit
+# slowest sum in either order; the relative-timing STA's least stage first and last, and its limit;
+# the unmet list's rows for the timing lines
 foreach x {rca4@tt@model_low rca4@ss@model_high rca8@ss@model_low rca8@tt@model_high rca4@ss@sta_low
            rca4@tt@sta_high rca8@tt@sta_low rca8@ss@sta_high rca4@tt@cin_low rca8@ss@cin_low
            rca4@tt@arc_missing rca8@ss@arc_extra rca4@ss@no_model rca8@tt@garbled rca4@tt@max_first
            rca4@tt@max_second rca4@ss@min_first rca4@ss@min_second rca4@tt@slowest_before
-           rca8@ss@slowest_after rca4@tt@rt_first rca8@ss@rt_last rca4@ss@rt_limit rca8@tt@rt_limit} {
+           rca8@ss@slowest_after rca4@tt@rt_first rca8@ss@rt_last rca4@ss@rt_limit rca8@tt@rt_limit
+           rca4@tt@unlisted rca8@ss@listed rca4@ss@stale_row} {
     lappend L "macro_timing $x"
 }
 foreach k {"c2_1 delay tt" "c2_1 delay ss" "c2_1 Q transition tt" "c2_1 energy tt"} { lappend L "unmet_row [string map {" " +} $k]" }

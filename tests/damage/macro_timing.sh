@@ -18,6 +18,8 @@
 #   rt_first / rt_last        bit 0's / the last bit's operands arrive 300 ps late in a copy of the SDC:
 #       RTSTAMIN names stage 0 / the last stage (the least margin, wherever it lies)
 #   rt_limit                  the least stage's margin moved to +0.1 ps (PASS) and to -0.1 ps (FAIL)
+#   unlisted / listed / stale_row  tests/timing_verdict.sh on copies: a model miss with no row in
+#       docs/unmet.md FAILs, with its row PASSes (a listed miss), a row whose lines all pass FAILs
 # tech/spec.tcl gives the limits.
 source "$(dirname "$0")/common.sh"
 spec() { echo "source tech/spec.tcl; puts [spec $1]" | tclsh; }
@@ -134,6 +136,22 @@ for it in "${ITEMS[@]}"; do
       [ "$(echo $r | awk '{print $5}')" = $b ] && pass $DES "bit $b's operands 300 ps late: $r" \
         || fail $DES "bit $b's operands 300 ps late: ${r:-no RTSTAMIN}, expected stage $b"
     fi;;
+  unlisted|stale_row|listed)
+    # tests/timing_verdict.sh on a copy of this run's timing lines and of docs/unmet.md: one MODEL line of
+    # the corner made to FAIL with no row (must FAIL), with the row (must PASS, a listed miss); every
+    # MODEL line of the corner made to PASS with the row still there (must FAIL: remove the row)
+    key="$m $kk model delays against ngspice"; cp $B/macro/${m}_timing.txt $D/t.txt 2>/dev/null \
+      || { fail $DES "no $B/macro/${m}_timing.txt"; continue; }
+    grep -vF "| $key |" docs/unmet.md > $D/unmet.md
+    if [ $f = stale_row ]; then
+      awk -v m=$m -v k=$k '$1 == "MODEL" && $2 == m && $3 == k {$NF = "PASS"} {print}' $D/t.txt > $D/t2.txt
+    else
+      awk -v m=$m -v k=$k '$1 == "MODEL" && $2 == m && $3 == k {n++; if (n == 1) $NF = "FAIL"; else $NF = "PASS"} {print}' $D/t.txt > $D/t2.txt
+    fi
+    [ $f = unlisted ] || echo "| $key | within +0/+10 % | (a test row) | make macro | $m |" >> $D/unmet.md
+    l=$(bash tests/timing_verdict.sh $D/unmet.md $D/t2.txt $m | grep "^macro_model|$m $kk|")
+    want=$(case $f in unlisted) echo "FAIL|*not listed*";; stale_row) echo "FAIL|*remove the row*";; listed) echo "PASS|*listed in*";; esac)
+    [[ "$l" == "macro_model|$m $kk|"$want ]] && pass $DES "${l:0:200}" || fail $DES "expected ${want%%|*}: ${l:-no macro_model line}";;
   *) fail $DES "unknown fault '$f'";;
   esac
 done

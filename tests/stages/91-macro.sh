@@ -62,23 +62,12 @@ for bd in 4:1 8:1 4:2; do
 "), above the specification'"'"'s least " $8 " ps"}')"
     else rec macro_rt_sta "$m ${k%%_*}" FAIL "${l:-no RTSTAMIN line in ${v}_rtsta.txt}"; fi
   done
-  tl=$(tail -1 ${v}_timing.txt 2>/dev/null)
+  bash tests/timing_verdict.sh docs/unmet.md ${v}_timing.txt $m | while IFS='|' read -r c it vd msg; do rec "$c" "$it" "$vd" "$msg"; done
   for k in tt_025C_3v30 ss_125C_3v00; do
-    for t in ARCS MODEL STA TIMINGDATA; do
-      n=$(grep -c "^$t $m $k " ${v}_timing.txt 2>/dev/null); nf=$(grep "^$t $m $k " ${v}_timing.txt 2>/dev/null | grep -c ' FAIL')
-      if [ $t = TIMINGDATA ]; then
-        [ "$nf" = 0 ] || rec macro_timing_data "$m ${k%%_*}" FAIL "$(grep "^$t $m $k " ${v}_timing.txt)"; continue
-      fi
-      what=$(case $t in ARCS) echo "model arcs: the port pairs the block joins";; MODEL) echo "model delays against ngspice";;
-        STA) echo "block STA against ngspice";; esac)
-      if [ "${n:-0}" -gt 0 ] && [ "$nf" = 0 ] && [[ "$tl" == "TIMING $m "* ]]; then
-        rec macro_$(echo $t | tr A-Z a-z) "$m ${k%%_*}" PASS "$what: $n of $n within the specification"
-      else rec macro_$(echo $t | tr A-Z a-z) "$m ${k%%_*}" FAIL "$what: $nf of ${n:-0} out: $(grep "^$t $m $k " ${v}_timing.txt 2>/dev/null \
-        | grep ' FAIL' | head -3 | cut -d' ' -f4- | tr '\n' ';')${tl:+ ($tl)}"; fi
-    done
-    # STA against ngspice for done and the slowest sum and carry-out, one line each
+    # STA against ngspice for done and the slowest sum and carry-out, one line each (printed; judged
+    # above, with the rest of block STA's lines)
     grep "^STA $m $k " ${v}_timing.txt 2>/dev/null | while read -r _ _ _ from what p e sp st x vd rest; do
-      rec macro_sta_vs_spice "$m ${k%%_*} $from $what $e" $vd "$p: ngspice $sp ps, STA $st ps ($x)"
+      rec macro_sta_vs_spice "$m ${k%%_*} $from $what $e" INFO "$vd: $p: ngspice $sp ps, STA $st ps ($x)"
     done
   done
   for k in tt_025C_3v30 ss_125C_3v00; do

@@ -595,8 +595,8 @@ STA with it was 8.1 % faster than ngspice at tt (`docs/wirecap.md`, which also s
 OpenRCX still runs as OpenLane calls it (`define_process_corner -ext_model_index 0 X`, then
 `extract_parasitics -ext_model_file <rules> -lef_res`, `libs.tech/openlane/rules.openrcx.sky130A.nom.calibre`
 → `<top>.spef`, `.max.calibre` → `<top>.max.spef`; the platform names them `RCX_RULES`, `RCX_RULES_MAX`):
-its nodes and resistances are the Magic SPEF's, and `blocks/spef.sh` falls back to it for a block routed
-before. OpenRCX replaced OpenROAD's estimate on the global routes (the allcells block routed by commit
+its nodes and resistances are the Magic SPEF's; `blocks/spef.sh` never falls back to it (a block routed
+before has no `<top>.magic.spef`, and its STA fails until it is routed again). OpenRCX replaced OpenROAD's estimate on the global routes (the allcells block routed by commit
 b9c773c, its input net a_f: 6.4 fF estimated, 7.4 fF extracted with the nominal rules, 8.1 fF with the
 maximum ones).
 

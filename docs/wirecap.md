@@ -240,11 +240,13 @@ Commit 1c891bc, on main's 94e4f05. It was first made as f4f09e6 on 291631c (kept
   OpenRCX's proportions; OpenRCX's connections and resistances are kept.
   - A net that is not found, or whose capacitance comes out below its pins', stops the run with an `ERROR:` line.
   - The per-net table goes to `build/blocks/<top>/spef_magic.txt`.
-- **`blocks/spef.sh`** chooses `<top>.magic.spef` when it exists, at every corner. That is one
-  extraction, as ngspice uses one netlist at every corner. Otherwise it falls back to OpenRCX (nom at
-  tt, max at ss).
-- **OpenRCX still writes `<top>.spef` and `<top>.max.spef`.** The judge's `spef` line is unchanged.
-- **`macro/macro.sh`** keeps its own extraction for the margins. On rca4 the two netlists' capacitances
+- **`blocks/spef.sh`** chooses `<top>.magic.spef` at every corner. That is one extraction, as ngspice
+  uses one netlist at every corner. (As first made it fell back to OpenRCX when the file was missing;
+  the merged change has no fallback: a missing file fails STA.)
+- **OpenRCX still writes `<top>.spef` and `<top>.max.spef`.** The judge's `spef` line is unchanged; a
+  `spef_magic` line and judge term were added on merging.
+- **`macro/macro.sh`** kept its own extraction for the margins in the first version (on merging it
+  copies the block's, the same commands on the same DEF). On rca4 the two netlists' capacitances
   agree at every node (largest difference 7·10⁻¹⁵ fF). The models step and main's timing step read the
   SPEF `blocks/spef.sh` chooses.
 - **Other files:**
