@@ -76,6 +76,10 @@ for k in $CORNERS; do
   slew=$(awk -v r="$ramp" '/slew_lower_threshold_pct_rise/ {lo=$3+0} /slew_upper_threshold_pct_rise/ {hi=$3+0}
     END {if (r != "" && hi > lo) printf "%.4f", r * (hi - lo) / 100}' $lib)
   [ -n "$slew" ] && [ -n "$load" ] || die "no bench ramp and load in $MB/${MN}_rt.txt or no slew thresholds in $lib"
+  # the models were written at the SDC's input transition: it must be the bench's
+  awk -v s=$slew -v l=$load '$1 == "set_input_transition" {t = $2} $1 == "set_load" {c = $2}
+    END {exit !(t != "" && c != "" && t + 0 == s + 0 && c + 0 == l + 0)}' $MB/$MN.sdc \
+    || die "the SDC's input transition and load ($MB/$MN.sdc) are not the bench's ($slew ns, $load pF)"
   OV_LIB=$lib OV_TOP=$MN OV_NETLIST=$B/blocks/$MN/$MN.pwr.v OV_SDC=$MB/$MN.sdc OV_SLEW=$slew OV_LOAD=$load \
     OV_SPEF=$(bash blocks/spef.sh $B/blocks/$MN $MN $k) sta -exit -no_init macro/arcs.tcl \
     > $MB/timing/$MN/arcs_block_$k.txt 2>&1 || die "block arrivals of $MN at $k failed (see $MB/timing/$MN/arcs_block_$k.txt)"

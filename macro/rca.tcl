@@ -118,8 +118,18 @@ lappend s "# the output falls are timed on their own stage's reset, not on a car
 lappend s "# (which STA would add as a false path: its delay from the last input to drop never occurs)."
 lappend s "# Every rise, the carry chain's included, is timed."
 lappend s "set_false_path -fall_through \[get_pins u_fa_*/CIN*\]"
-lappend s "set_load 0.01 \[all_outputs\]"
-lappend s "set_input_transition 0.2 \[all_inputs\]"
+# the benches' ramp and load (tech/spec.tcl), the ramp in the Liberty's slew thresholds
+set lf $root/lib/${lib}__tt_025C_3v30.lib
+set fh [open $lf]; set lt [read $fh]; close $fh
+if {![regexp {slew_lower_threshold_pct_rise\s*:\s*([0-9.]+)} $lt -> lo]
+    || ![regexp {slew_upper_threshold_pct_rise\s*:\s*([0-9.]+)} $lt -> hi]} {
+    ov_die "no slew thresholds in $lf"
+}
+set slew [format %g [expr {[spec macro_ramp] * ($hi - $lo) / 100.0}]]
+lappend s "# the benches' input ramp, [spec macro_ramp] ns from 0 to 100 %, in the Liberty's $lo-$hi % slew thresholds, and their"
+lappend s "# [spec macro_load] fF on every output (tech/spec.tcl): the Liberty models are written at this input"
+lappend s "set_load [format %g [expr {[spec macro_load] / 1000.0}]] \[all_outputs\]"
+lappend s "set_input_transition $slew \[all_inputs\]"
 foreach {f txt} [list $outv [join $v \n] $outs [join $s \n]] {
     file mkdir [file dirname $f]
     set fh [open $f.tmp w]; puts $fh $txt; close $fh

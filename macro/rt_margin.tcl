@@ -48,7 +48,10 @@ if {$codes eq ""} {
     set codes [list [list $full 0 1] [list 0 $full 0] [list $full $full 0] [list 0 0 1] \
         [list $full [expr {$alt & $full}] 1]]
 }
-set tr 0.1; set cload 10
+# the input ramp (0 to 100 %) and the load on every output: the specification's (tech/spec.tcl), as the
+# macro's SDC states them to STA
+source $root/tech/spec.tcl
+set tr [spec macro_ramp]; set cload [spec macro_load]
 # input rails, relative to the code's start: the carry-in rises at 1 ns, the operand rails at 2 ns;
 # the operands drop 4 ns + 1 ns a bit later (the carry has rippled through), the carry-in 3 ns after
 set t_up 2.0; set t_down [expr {$t_up + 4.0 + $bits}]; set c_up 1.0; set c_down [expr {$t_down + 3.0}]

@@ -5,6 +5,8 @@ set ::SPEC_TABLE {
     rt_margin_min     0    ps "the requirements, Release 3: COUT(i) returns to 0 before SUM(i+1); every stage's margin t(SUM(i+1) falls) - t(COUT(i) falls) after the operands drop must exceed this, at tt and at ss 125 C"
     macro_budget      4.0  ns "the macro's port-to-port latency budget, the set_max_delay of its SDC, is macro_budget + bits x macro_budget_bit at every corner (a self-timed block has no clock; the budget bounds every input-to-output path)"
     macro_budget_bit  1.0  ns "see macro_budget"
+    macro_ramp        0.1  ns "the macro's input ramp, 0 to 100 %: its ngspice benches drive it (macro/rt_margin.tcl), and its SDC's set_input_transition is the same ramp in the Liberty's slew thresholds (20-80 %: 0.06 ns), so its Liberty models, block STA and ngspice see one input"
+    macro_load        10   fF "on every output of the macro, in its benches and in its SDC (set_load)"
     model_over        10   %  "issue 23: every arc of the macro's Liberty model is never below the ngspice figure of the extracted macro and at most this much above it"
     sta_apart         5    %  "issue 23: block STA (Liberty and SPEF) against ngspice on Magic's R+C extraction of the routed block: never faster, at most this much apart"
 }

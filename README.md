@@ -625,7 +625,10 @@ eofa_1 (the carry rippling from bit to bit), a cd2_1 per two dual-rail outputs (
 the carry-out pair; an odd one through an or2_1) and a C3/C2 tree into `done`. Ports: `a0_<i> a1_<i>
 b0_<i> b1_<i>`, `cin0 cin1`, `sum0_<i> sum1_<i>`, `cout0 cout1`, `done`. Its constraints
 (`build/macro/rca<BITS>.sdc`) bound every port-to-port path with `set_max_delay` (the specification's
-latency budget, 4 ns + 1 ns a bit, `tech/spec.tcl`) and put no constraint on an internal pin: the
+latency budget, 4 ns + 1 ns a bit, `tech/spec.tcl`), state the benches' input ramp and load (0.1 ns
+from 0 to 100 %, i.e. `set_input_transition 0.06` in the Liberty's 20–80 % thresholds, and 10 fF:
+`tech/spec.tcl` `macro_ramp`, `macro_load`; the Liberty models are written at that input) and put no
+constraint on an internal pin: the
 carry chain is timed end to end. They hold one exception, `set_false_path -fall_through` the adders'
 CIN pins, with its reason: in an EOFA a falling carry never makes an output fall later (COUT = int2 ·
 CIN + E3 falls by its own E; SUM, a C-element of int3 and the carry terms, falls once its own E has
