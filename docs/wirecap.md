@@ -429,6 +429,23 @@ figure read off this very comparison, which the rules forbid, so none is propose
   take a Magic release that fixes issue #550. Then re-characterize.
 - **Not done here.** It changes the Liberty and every figure, and it is a separate issue.
 
+## 5. The macro's Liberty model against block STA
+
+`make macro`'s timing step (`macro/arcs.tcl`, `macro/timing_check.tcl`) times the Liberty model
+(`macro/model.tcl`, OpenSTA `write_timing_model`) and the routed block at the same input (the SDC's
+`set_input_transition`, the bench's ramp in the Liberty's thresholds, and 10 fF on every output). The
+model's `done` rise comes out below block STA's: rca4 at tt, 4.160 against 4.260 ns (commit ef53001,
+`make macro BITS=4`; `build/macro/timing/rca4/arcs_{model,block}_tt_025C_3v30.txt`).
+
+The path to `done` runs through the sum and carry-out nets, which are also output ports (a0_0 → … →
+u_fa_3/SUM1 → u_cd_1 → u_ct_0 → done). Block STA of the same routed block with `set_load 0` on the
+`sum*` and `cout*` ports gives 4.1598 ns for a0_0 → done rise, the model's 4.1595 ns: the model's arcs
+into `done` are timed with no external load on the other output ports, while the bench (and any top
+level) loads them. The model is therefore optimistic on every arc whose path passes through another
+output port's net, by the delay that port's load adds (about 100 ps for 10 fF here). Not fixed: the
+macro would need its completion tree to tap the sum and carry nets ahead of output buffers, so that no
+path runs through a port's net; that changes the macro's netlist and every figure of it.
+
 ## Times
 
 All measured on this machine, 3 cores, `taskset -c 5,6,7`:
