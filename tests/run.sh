@@ -69,7 +69,7 @@ if printf '%s\n' $ST | grep -q -- '-figures$' && [ -s $T/c2perf.txt ]; then
   echo; echo "C-element figures (10 fF, 0.1 ns inputs, last input; ps, ps, ps, ps, fJ per Q cycle):"
   echo "  cell corner Q-rise Q-fall tran-rise tran-fall energy"; sed 's/^C2PERF /  /' $T/c2perf.txt
 fi
-P=$(grep -c '|PASS|' $T/results.txt); F=$(grep -c '|FAIL|' $T/results.txt)
+P=$(awk -F'|' '$3 == "PASS"' $T/results.txt | wc -l); F=$(awk -F'|' '$3 == "FAIL"' $T/results.txt | wc -l)
 printf 'total wall time %.1f s\n' "$(echo "$(date +%s.%N) - $T0" | bc)"
 echo; echo "Figures not yet met (docs/unmet.md; no release is tagged while it holds a row):"
 grep '^|' docs/unmet.md 2>/dev/null || echo "  docs/unmet.md missing"

@@ -151,7 +151,8 @@ for it in "${ITEMS[@]}"; do
     [ $f = unlisted ] || echo "| $key | within +0/+10 % | (a test row) | make macro | $m |" >> $D/unmet.md
     l=$(bash tests/timing_verdict.sh $D/unmet.md $D/t2.txt $m | grep "^macro_model|$m $kk|")
     want=$(case $f in unlisted) echo "FAIL|*not listed*";; stale_row) echo "FAIL|*remove the row*";; listed) echo "PASS|*listed in*";; esac)
-    [[ "$l" == "macro_model|$m $kk|"$want ]] && pass $DES "${l:0:200}" || fail $DES "expected ${want%%|*}: ${l:-no macro_model line}";;
+    l2=$(echo "$l" | tr "|" " " | cut -c1-200)
+    [[ "$l" == "macro_model|$m $kk|"$want ]] && pass $DES "$l2" || fail $DES "expected ${want%%|*}: ${l2:-no macro_model line}";;
   *) fail $DES "unknown fault '$f'";;
   esac
 done
