@@ -11,13 +11,19 @@
 #   lvs          netgen's PASS (match uniquely, no property errors)
 #   spef         OpenRCX wrote nets for both corners
 #   spef_magic   the SPEF STA reads (Magic's flat R+C extraction, blocks/spef_magic.py) has nets
-#   sta:<corner> a numeric worst slack (every corner of the report, at least one)
+#   sta:<corner> a numeric worst slack
 #   met:<corner> that slack not negative
 #   annotation:<corner>  no unannotated signal driver and no OpenSTA warning at that corner
+# for every corner blocks/block.sh times: the platform's LIB_FILES and LIB_FILES_SS
+# (platform/ovtac_hv/config.mk); a corner without its sta line fails all three, and an sta line of
+# another corner fails its sta term.
 # Exit 1 when the report is missing.
 rep=$1; umin=$2
 [ -s "$rep" ] || { echo "report|FAIL|no block report $rep"; exit 1; }
-awk -v umin="$umin" '
+pc=$(dirname "$0")/../platform/ovtac_hv/config.mk
+ks=$(sed -n 's/^export  *LIB_FILES\(_SS\)\{0,1\}  *= .*__\([A-Za-z0-9_]*\)\.lib.*/\2/p' "$pc" 2>/dev/null | tr '\n' ' ')
+[ -n "$ks" ] || { echo "sta|FAIL|no corner in the platform's LIB_FILES/LIB_FILES_SS ($pc)"; exit 1; }
+awk -v umin="$umin" -v ks="$ks" '
 function num(x) { return x ~ /^-?[0-9]+(\.[0-9]+)?$/ }
 function line(k,   i) { return (k in L) ? L[k] : "no " k " line in the report" }
 function judge(t, ok, why) { printf "%s|%s|%s\n", t, ok ? "PASS" : "FAIL", why }
@@ -25,7 +31,7 @@ function judge(t, ok, why) { printf "%s|%s|%s\n", t, ok ? "PASS" : "FAIL", why }
 $1 == "openroad_warnings" { wn = $2 }
 $1 == "spef" { s1 = $2; s2 = $3 }
 $1 == "spef_magic" { sm = $2 }
-$1 == "sta" { n++; C[n] = $2; S[$2] = $0
+$1 == "sta" && !($2 in S) { n++; C[n] = $2; S[$2] = $0
   for (i = 3; i < NF; i += 2) V[$2, $i] = $(i + 1) }
 END {
   judge("route", ("route_violations" in F) && F["route_violations"] == "0", line("route_violations"))
@@ -38,11 +44,13 @@ END {
   judge("lvs", F["lvs"] == "PASS", line("lvs"))
   judge("spef", num(s1) && num(s2) && s1 > 0 && s2 > 0, line("spef"))
   judge("spef_magic", num(sm) && sm > 0, line("spef_magic"))
-  if (n == 0) judge("sta", 0, "no sta line in the report")
-  for (i = 1; i <= n; i++) {
-    c = C[i]
+  nk = split(ks, K, " ")
+  for (i = 1; i <= nk; i++) {
+    c = K[i]; E[c] = 1
+    if (!(c in S)) S[c] = "no sta line for " c " in the report"
     judge("sta:" c, num(V[c, "worst_slack_ns"]), S[c])
     judge("met:" c, num(V[c, "worst_slack_ns"]) && V[c, "worst_slack_ns"] + 0 >= 0, S[c])
     judge("annotation:" c, V[c, "unannotated"] == "0" && V[c, "warnings"] == "0", S[c])
   }
+  for (i = 1; i <= n; i++) if (!(C[i] in E)) judge("sta:" C[i], 0, S[C[i]] " (not a corner the platform times: " ks ")")
 }' "$rep"

@@ -12,7 +12,8 @@
 #                  first signal pin), xor_rename (every cell: a kit cell renamed to it), tap_narrow
 #   Liberty kinds  liberty_delay, liberty_interp: every characterized cell at every corner
 #   block kinds    block_drc, block_lvs, tap_sparse: every block make test builds (tap_sparse: those
-#                  with a tap column)
+#                  with a tap column); block_report: each line of a block's report that
+#                  signoff/block_judge.sh reads, missing and garbled (every block blocks/block.sh builds)
 #   report kinds   extraction_env (the cells tests/run.sh re-extracts: the list's own entries),
 #                  rt_report (every margin of docs/rt_sweep.txt), unmet_row (every C-element figure
 #                  with a target), usage_snippet (every tool's README block), threads (every
@@ -57,6 +58,8 @@ set L {}
 foreach b $BLOCKS {
     foreach k {block_drc block_lvs} { lappend L "$k $b" }
     if {$b ni $NO_TAP_COLUMN} { lappend L "tap_sparse $b" }
+    # the judge of blocks/block.sh's report (ORFS's block has none)
+    if {$b ne "orfs_add4"} { lappend L "block_report $b" }
 }
 foreach c [ov_cellnames] {
     set d [dict get $::OV_CELLS $c]; set f [ov_full $c]
@@ -104,14 +107,16 @@ foreach c [ov_cellnames] {
 foreach m {rca4 rca8 rca4_x2} { foreach k {tt ss} { lappend L "rt_report $m@$k" } }
 # the macro's timing checks (tests/damage/macro_timing.sh): each limit on each side, at tt and ss, on
 # rca4 and rca8; a missing arc, an extra arc, a missing and a garbled input; the slowest code and the
-# slowest sum in either order; the relative-timing STA's least stage first and last, and its limit;
+# slowest sum in either order; the relative-timing STA's least stage first and last, its limit, its
+# SPEF removed, garbled and cut short, and each rail of its carry and sum made the later one;
 # the unmet list's rows for the timing lines
 foreach x {rca4@tt@model_low rca4@ss@model_high rca8@ss@model_low rca8@tt@model_high rca4@ss@sta_low
            rca4@tt@sta_high rca8@tt@sta_low rca8@ss@sta_high rca4@tt@cin_low rca8@ss@cin_low
            rca4@tt@arc_missing rca8@ss@arc_extra rca4@ss@no_model rca8@tt@garbled rca4@tt@max_first
            rca4@tt@max_second rca4@ss@min_first rca4@ss@min_second rca4@tt@slowest_before
            rca8@ss@slowest_after rca4@tt@rt_first rca8@ss@rt_last rca4@ss@rt_limit rca8@tt@rt_limit
-           rca4@tt@unlisted rca8@ss@listed rca4@ss@stale_row} {
+           rca4@tt@unlisted rca8@ss@listed rca4@ss@stale_row rca4@tt@rt_nospef rca8@ss@rt_garbled
+           rca4@ss@rt_short rca4@tt@rt_cout0 rca4@ss@rt_cout1 rca8@tt@rt_sum0 rca8@ss@rt_sum1} {
     lappend L "macro_timing $x"
 }
 foreach k {"c2_1 delay tt" "c2_1 delay ss" "c2_1 Q transition tt" "c2_1 energy tt"} { lappend L "unmet_row [string map {" " +} $k]" }

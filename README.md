@@ -412,6 +412,8 @@ the rule, net, pin or arc. A case with `# batch` in its head runs all its copies
 | `block_drc` | every block (allcells, allcells_x6, add4, rca4, rca8, rca4_x2, orfs_add4) | a met1 square 0.07 µm from an instance's rail in the merged GDS | kit KLayout deck, `m1.2` |
 | `block_lvs` | every block | one input of one instance moved to another net | block LVS |
 | `tap_sparse` | every block with a tap column (not add4, whose rows are narrower than a tap pitch) | the DEF without the tap columns of its inner rows (row ends kept), merged again | the tap check (`signoff/tap_check.py`) and Magic `drc(full)`, LU.2/LU.3 |
+| `block_report` | every block `blocks/block.sh` builds | each line of its report that `signoff/block_judge.sh` reads taken out, and its value made a non-number (the slack and the unannotated count of each corner apart); the report removed; the report cut after its lvs line | the judge: that line's terms FAIL and every other term keeps its verdict; a corner the platform times (its LIB_FILES, LIB_FILES_SS) without its sta line FAILs |
+| `macro_timing` | rca4 and rca8 at tt and ss (the list in `tests/damage/faults.tcl`) | a model or STA delay of the timing step's copies 0.1 ps past its limit on each side (and one at the limit); an arc missing or extra; the model's arrivals removed, an ngspice delay garbled; the slowest code and the slowest sum port moved first or last; bit 0's or the last bit's operands late in a copy of the SDC; the least relative-timing margin moved to ±0.1 ps; the SPEF of `macro/rt_sta.tcl` removed or cut in half; one rail of the least stage's carry or sum loaded 200 fF; the unmet list's timing rows missing or stale | `macro/timing_check.tcl`, `macro/rt_sta.tcl` and `tests/timing_verdict.sh`, naming the line, the stage or the rail |
 | `extraction_env` | the cells re-extracted (enc14_1, c2_1) | one capacitance's last digit changed in the reference R+C netlist | the extraction repeatability check (`tests/rep_check.sh`) |
 | `rt_report` | every margin of `docs/rt_sweep.txt` | that margin 0.1 ps off in a copy | the sweep report check, naming macro and corner only |
 | `unmet_row` | every C-element figure with a target | the figure over its target in a copy of the measurements, its row taken out of a copy of `docs/unmet.md` | the unmet-list check (`tests/unmet_check.sh`), naming the figure |
