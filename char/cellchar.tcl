@@ -144,7 +144,11 @@ set arcs [concat {*}[lmap o $outs { lmap a $arcs { expr {[lindex $a 1] eq $o ? $
 # falls). span grows with the input ramp and the load (2 to 5 ns). The largest time step is 10 ps,
 # relaxed up to 50 ps where the output's transition is long (heavy loads): measured on c2_1, 10 ps
 # agrees with 2 ps within 0.3 %, 50 ps at the lightest point is 7 % off.
-set t1 1
+# t1 leaves the side inputs 2.7 ns to settle after their ramp starts at 0.3 ns. With t1 = 1 ns (0.7 ns),
+# eofa_1's inner nodes had not settled at ss and its carry-in arcs came out up to 10 % slow
+# (CIN1->SUM0 rise at 0.472 ns, 28 fF: 1006.3 ps; 913.4 ps at t1 = 2 ns, 919.3 at 3, 921.0 at 4; at
+# tt 645.2, 638.1, 641.0, 641.6 ps; OV_CHAR_POINTS runs of this script with t1 changed in a copy)
+set t1 3
 proc span {sl cl drive} { return [expr {min(5.0, 2.0 + 2.0*$sl/0.6 + 30.0*$cl/$drive)}] }
 proc tmax {cl drive} { return [expr {max(0.01, min(0.05, (0.12 + 8.0*$cl/$drive)/12.0))}] }
 set netf $pexdir/$cell.rc.spice
