@@ -25,7 +25,7 @@ Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–
 
 | arc | corner | X rise delay ns | X fall delay ns | X rise tran ns | X fall tran ns | VPWR energy, X rise pJ | VPWR energy, X fall pJ | internal energy, X rise pJ | internal energy, X fall pJ |
 |---|---|---|---|---|---|---|---|---|---|
-| A → X (positive_unate) | tt_025C_3v30 | 0.2036 | 0.3066 | 0.0901 | 0.1033 | 0.1727 | 0.1164 | 0.1183 | 0.0619 |
+| A → X (positive_unate) | tt_025C_3v30 | 0.2036 | 0.3066 | 0.0901 | 0.1033 | 0.1727 | 0.1164 | 0.1182 | 0.0619 |
 | A → X (positive_unate) | ss_125C_3v00 | 0.2777 | 0.4294 | 0.1260 | 0.1500 | 0.1432 | 0.0955 | 0.0982 | 0.0505 |
 | B → X (positive_unate) | tt_025C_3v30 | 0.2213 | 0.3246 | 0.0920 | 0.1032 | 0.1752 | 0.1329 | 0.1207 | 0.0784 |
 | B → X (positive_unate) | ss_125C_3v00 | 0.3038 | 0.4576 | 0.1296 | 0.1500 | 0.1460 | 0.1092 | 0.1010 | 0.0642 |
