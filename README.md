@@ -657,12 +657,14 @@ block (Liberty and SPEF) and the Liberty models in OpenSTA at the bench's slew a
 (`build/macro/rca<BITS>_timing.txt`): the model has every arc the block's paths join, each model delay
 is never below the slowest code's ngspice figure and at most 10 % above it, and block STA for `done`
 and the slowest sum and carry-out is never below it and at most 5 % above (`tech/spec.tcl`);
-`make macro` exits 1 when either fails. Both miss today, on commit ef53001: block STA is up to 3.3 %
-faster than ngspice at tt and up to 7.0 % slower on the carry-in paths at ss, and the models fall up to
-3.8 % below it, so `make macro` writes every view and then exits 1; each miss is a row of
-`docs/unmet.md`, and `docs/wirecap.md` (sections 3 and 5) gives the causes: the Liberty's arcs against
-simulation (enc14_1's inputs switching together, eofa_1's carry-in arc characterized before it settled
-at ss) and a model that times `done` through the sum and carry-out nets with their ports unloaded. `make test` builds both macros with every check, runs 300 random codes
+`make macro` exits 1 when either fails. Both miss today (`make test` on commit 69487a2): block STA is
+up to 3.3 % faster than ngspice on the rising outputs at tt and ss and up to 5.8 % slower on a falling
+sum, and the models fall up to 3.9 % below it, so `make macro` writes every view and then exits 1; each
+miss is a row of `docs/unmet.md`, and `docs/wirecap.md` (sections 3, 5 and 6) gives the causes: the
+Liberty's arcs against simulation (enc14_1's inputs switching together; the side-input states of
+issue 25) and a model that times `done` through the sum and carry-out nets with their ports unloaded.
+eofa_1's carry-in arcs, characterized before the cell settled at ss until commit dc1e5fc, no longer
+make the carry-in paths slow (section 6). `make test` builds both macros with every check, runs 300 random codes
 with 4-phase handshakes through each routed netlist in Icarus (`tests/rca_random.tcl`) and measures
 the margins (rca8 on its worst code, the carry propagating through every bit with carry-in 0).
 

@@ -412,7 +412,7 @@ Each carry stage therefore adds about 7 % at ss (section 3's path).
 
 Both are characterization matters, for separate issues:
 
-- time side inputs long enough to settle, which would move eofa_1's ss CIN arcs by about −8 %;
+- time side inputs long enough to settle, which would move eofa_1's ss CIN arcs by about −8 % (done since: section 6);
 - characterize C-element arcs with simultaneous inputs where the design switches them together.
 
 The SPEF here only makes the wire capacitance right. A derate could cover the tt remainder only with a
@@ -445,6 +445,44 @@ level) loads them. The model is therefore optimistic on every arc whose path pas
 output port's net, by the delay that port's load adds (about 100 ps for 10 fF here). Not fixed: the
 macro would need its completion tree to tap the sum and carry nets ahead of output buffers, so that no
 path runs through a port's net; that changes the macro's netlist and every figure of it.
+
+## 6. Side inputs given time to settle (commit dc1e5fc)
+
+`char/cellchar.tcl` ramped a C-element's side inputs from 0.3 ns and switched the arc's input at
+1 ns. At ss, eofa_1's inner nodes had not settled 0.7 ns after the side input's ramp began (section 3:
+CIN0→COUT0 803.7 ps against 739.7 ps settled). The bench now switches at 3 ns. The time was chosen from
+runs of the bench with only `set t1` changed in a copy: eofa_1, its CIN0/CIN1 arcs, OV_CHAR_POINTS
+"0.472 0.028 0.02 0.0005 0.75 0.06". The figures below are at 0.472 ns and 28 fF, in ps.
+
+| t1 | ss CIN0→COUT0 rise | ss CIN1→SUM0 rise | tt CIN0→COUT0 rise | tt CIN1→SUM0 rise |
+|---|---|---|---|---|
+| 1 ns (before) | 804.0 | 1006.3 | 522.9 | 645.2 |
+| 1.5 ns | 736.0 | 913.6 | 517.2 | 634.1 |
+| 2 ns | 736.3 | 913.4 | 519.2 | 638.1 |
+| 3 ns (now) | 739.2 | 919.3 | 520.5 | 641.0 |
+| 4 ns | 740.0 | 921.0 | 520.8 | 641.6 |
+
+- **3 ns against 4 ns.** The two lie within 0.2 % of each other. 2 ns would still be 0.6 % short.
+- **Cost.** One full characterization of eofa_1 at ss took 125.3 s with t1 = 1 ns and 144.7 s with 3 ns on one core. c2_1 took 2.96 s and 3.27 s.
+- **Liberty change (`make lib`, commit 69487a2, against 1a00d0f).**
+  - eofa_1: the largest change at any point of a delay table is −19.6 % at ss, −4.2 % at tt and +3.1 % at ff.
+  - eofa_2: −6.5 % at ss.
+  - Every other cell, at every corner: within ±2.8 %.
+
+The macros against ngspice, `done` rising after the operands. Before is `make macro` on ef53001; after is `make test` on 69487a2. The ngspice figures did not change (the same extraction).
+
+| macro, corner | block STA before | block STA after | model before | model after |
+|---|---|---|---|---|
+| rca4 tt | −0.32 % | −0.66 % | −2.68 % | −3.03 % |
+| rca4 ss | +2.34 % | −1.15 % | +0.09 % | −3.42 % |
+| rca8 tt | −1.17 % | −1.66 % | −2.64 % | −3.13 % |
+| rca8 ss | +3.02 % | −2.08 % | +1.63 % | −3.48 % |
+
+**The ss lines were slow only because of the unsettled arcs.** With them settled, STA is faster than ngspice on the rising outputs at both corners, by 0.3–3.3 %. That is the same gap as at tt, so one cause remains, on both corners: the Liberty's arcs against the cells in the macro. Section 3 gives the measured part, enc14_1's inputs switching together. The side-input states of issue 25 are not yet measured here.
+
+The carry-in paths at ss are no longer over `sta_apart`: rca4 cin sum1_3 rise went from +6.98 % to −1.74 %.
+
+`docs/unmet.md` holds the rows as this run measured them. No derate was added.
 
 ## Times
 
