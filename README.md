@@ -62,6 +62,10 @@ the machine, 4328 s (72 min 8 s): 855 passed, 0 failed, the same result table. E
 sources these commits did not change; the macros 649 s, the damage cases 433 s, the blocks 224 s. That
 run is over the 60 minutes a 2-core run may take: a row in `docs/unmet.md`.
 
+Commit 1a00d0f (the macro timing checks of issue 23), on another day:
+- `CI=true taskset -c 6,7 bash .ci/run` in a fresh clone, with an empty HOME, ran from 22:28 to 23:03: 919 passed, 0 failed. `make` took 1055 s of that, the macros 350 s and the damage cases 196 s.
+- For its first 21 minutes, `taskset -c 0-5 make test` ran beside it in another folder: 1282 s, 919 passed, 0 failed.
+
 ## Where things are
 
 | folder | what |
