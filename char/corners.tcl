@@ -25,8 +25,8 @@ proc char_loads {drive} { return [lmap l {0.0005 0.001 0.0024 0.0055 0.012 0.027
 # corners (17 of 49 points). Any other point is the row's value plus the column's, less the middle
 # point's, plus the nearest corner's remainder scaled bilinearly from the middle lines. Against every
 # point simulated (docs/separable.txt, char/sep_check.tcl, three corners) this rebuilt every delay and
-# transition of the C-element cells within 2.71 % (cd2_1 at ff) and of eofa_1 within 3.92 % (its
-# two-stage carry path E0->COUT0 at ff); the two-stage AND-OR cells would be 4.5 % off and the
+# transition of the C-element cells within 2.70 % (cd2_1 at ff) and of eofa_2 within 3.96 % (E3->COUT1
+# at tt); eofa_1 would be 4.92 % off (E0->COUT0 at ff), the two-stage AND-OR cells 4.5 % and the
 # inverters 22 %, so they keep the whole grid.
 proc sep_simulated {i j n m} {
     set i0 [expr {$n / 2}]; set j0 [expr {$m / 2}]

@@ -181,9 +181,11 @@ foreach d {1 2} {
 }
 
 # tables from 17 of the 49 grid points (char/corners.tcl, sep_fill): the cells whose every arc runs
-# through a C-element core (or a logic stage) before the output stage; checked against the whole
-# grid in docs/separable.txt
-foreach c {c2_1 c2_2 c2_4 c2r_1 c2r_2 c3_1 cd2_1 enc14_1 eofa_1 eofa_2} { dict set ::OV_CELLS $c table separable }
+# through a C-element core (or a logic stage) before the output stage, and which the 17 points rebuild
+# within 4.5 % (docs/separable.txt; the AND-OR cells would be 4.5 % off). eofa_1 keeps the whole grid:
+# with its side inputs settled (char/cellchar.tcl t1) its E0->COUT0 rise transition at ff rebuilt
+# 4.92 % off
+foreach c {c2_1 c2_2 c2_4 c2r_1 c2r_2 c3_1 cd2_1 enc14_1 eofa_2} { dict set ::OV_CELLS $c table separable }
 
 ov_def tap_1 tap {} {} {}
 foreach s {1 2 3 4} { ov_def fill_$s fill {} {} $s }

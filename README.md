@@ -261,8 +261,8 @@ between two bars with no such via, and OpenROAD's detailed router repaired it wi
   (damage case `input_swap` on CIN0 and CIN1). It is in the library with every view (LEF, CDL, Verilog with
   its C-elements as UDPs, Liberty at three corners, datasheet) and in the allcells block, fed by
   enc14_1's code and a dual-rail carry-in. Its arcs and leakage states apply valid codes only
-  (one-hot E, dual-rail CIN: 12 copies for 20 arcs, 31 leakage states) and its tables are separable
-  (below). Against the same adder composed of Release 1 cells (3 or2_1, 2 ao22_1, 2 ao21_1,
+  (one-hot E, dual-rail CIN: 12 copies for 20 arcs, 31 leakage states); eofa_1's tables are
+  simulated at every grid point, eofa_2's are separable (below). Against the same adder composed of Release 1 cells (3 or2_1, 2 ao22_1, 2 ao21_1,
   2 c2_1), both routed by the block flow and timed by OpenSTA with the SPEF of Magic's flat R+C
   extraction (`docs/wirecap.md`), 0.1 ns inputs and 10 fF loads (`blocks/eofa_cmp/run.sh`, run by
   `make test`; `docs/eofa_delays.txt`): E→SUM early reset 1.132 against 1.633 ns at tt (0.69×; ss
@@ -730,16 +730,17 @@ runs the decks of every bench under strace and counts the threads ngspice create
 `libs.tech/combined/sky130.lib.spice` section of the corner (`spice_lib` in `char/corners.tcl`: its
 parameters, global and fet model files, not the bipolar, diode, resistor, capacitor and legacy
 models): 0.1 s instead of 6 s a process, with identical results (c2_1 and ao22_1 at ss, byte for
-byte). The cells of key `table separable` (every cell with a C-element: c2, c2r, c3_1, cd2_1,
-enc14_1, eofa_1, eofa_2; every arc runs through a C-element core or a logic stage before its output stage)
+byte). The cells of key `table separable` (every cell with a C-element but eofa_1: c2, c2r, c3_1,
+cd2_1, enc14_1, eofa_2; every arc runs through a C-element core or a logic stage before its output stage)
 are simulated at 17 of the 49 points, the middle row and column and the four corners; every other
 point is the row's value plus the column's less the middle's, plus the nearest corner's remainder
 scaled bilinearly (`sep_fill`). Against the whole grid simulated at three corners
-(`char/sep_check.tcl`, `docs/separable.txt`): the C-element cells' delays and transitions within
-2.71 % (cd2_1 at ff), eofa_1's delays within 0.72 % and transitions within 3.92 % (E0→COUT0, the
-two-stage carry path, at 0.41 ns and 1 fF, ff), eofa_2's within 0.92 % and 4.02 % (E3→COUT1 at
-0.22 ns and 1 fF, tt), energies within 3.1 % of their table's range. The
-two-stage AND-OR cells (4.5 % off) and the inverters (22 %) keep the whole grid. An output that holds state and that the input's fall never
+(`char/sep_check.tcl`, `docs/separable.txt`, with the bench of commit dc1e5fc): the C-element cells'
+delays and transitions within 2.70 % (cd2_1 at ff), eofa_2's delays within 0.94 % and transitions
+within 3.96 % (E3→COUT1 at 0.22 ns and 1 fF, tt), energies within 3.11 % of their table's range.
+eofa_1 (delays within 0.71 %, transitions 4.92 % off: E0→COUT0, the two-stage carry path, at 0.41 ns
+and 1 fF, ff; 3.92 % before its side inputs were given time to settle), the two-stage AND-OR cells
+(4.5 % off) and the inverters (22 %) keep the whole grid. An output that holds state and that the input's fall never
 switches back (the early-output adder's SUM from CIN: SUM returns to spacer only when its operands
 leave) gets a one-edge arc, `timing_type : combinational_rise` with that edge's tables only. Each point's event spacing grows with its ramp and load (2–5 ns), and the time
 step is 10 ps (relaxed to at most 50 ps at heavy loads; 10 ps agreed with 2 ps within 0.3 % on
