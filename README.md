@@ -661,7 +661,7 @@ block (Liberty and SPEF) and the Liberty models in OpenSTA at the bench's slew a
 (`build/macro/rca<BITS>_timing.txt`): the model has every arc the block's paths join, each model delay
 is never below the slowest code's ngspice figure and at most 10 % above it, and block STA for `done`
 and the slowest sum and carry-out is never below it and at most 5 % above (`tech/spec.tcl`);
-`make macro` exits 1 when either fails. Both miss today (`make test` on commit 69487a2): block STA is
+`make macro` exits 1 when either fails. Both miss today (`make test` on commit 58eb83a): block STA is
 up to 3.3 % faster than ngspice on the rising outputs at tt and ss and up to 5.8 % slower on a falling
 sum, and the models fall up to 3.9 % below it, so `make macro` writes every view and then exits 1; each
 miss is a row of `docs/unmet.md`, and `docs/wirecap.md` (sections 3, 5 and 6) gives the causes: the
