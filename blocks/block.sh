@@ -18,13 +18,7 @@ die() { echo "ERROR: $*"; exit 1; }
 [ -r "$sdc" ] || die "constraints '$sdc' not found"
 for t in openroad sta magic netgen klayout; do command -v $t >/dev/null || die "tool '$t' not on PATH"; done
 # the platform's exported variables, as make reads platform/ovtac_hv/config.mk (paths are absolute)
-pc=$root/platform/ovtac_hv/config.mk
-pv=$(env -u MAKEFLAGS -u MAKELEVEL make -s --no-print-directory -f "$pc" -f - \
-    OVTAC_VARS="$(sed -n 's/^export  *\([A-Z][A-Z0-9_]*\).*/\1/p' "$pc")" <<'MK'
-$(foreach v,$(OVTAC_VARS),$(info export $v='$($v)'))
-all: ;@:
-MK
-) || die "cannot read $pc"
+pv=$(bash blocks/platform_vars.sh) || die "cannot read platform/ovtac_hv/config.mk"
 eval "$pv"
 for f in $TECH_LEF $SC_LEF $LIB_FILES $LIB_FILES_SS $SC_CDL; do
   [ -r "$f" ] || die "platform file $f missing (run make lib)"
@@ -74,9 +68,7 @@ for lib in $LIB_FILES $LIB_FILES_SS; do
     OV_LIB=$lib OV_NETLIST=$out.tmp/$top.pwr.v OV_SPEF=$(bash blocks/spef.sh $out.tmp $top $k) OV_CORNER=$k \
         sta -exit -no_init blocks/sta.tcl > $out.tmp/sta_$k.log 2>&1
     r=$(grep -m1 '^RESULT corner' $out.tmp/sta_$k.log | awk '{print $4, $5, $6, $7}')
-    un=$(awk '/unannotated drivers/{f=1;next} /partially/{f=0} f' $out.tmp/sta_$k.log \
-      | grep -vc '^ *VPWR$\|^ *VGND$\|^ *$')
-    grep -q 'unannotated drivers' $out.tmp/sta_$k.log || un=none
+    un=$(awk '$1 == "UNANNOTATED" {print $2; exit}' $out.tmp/sta_$k.log); un=${un:-none}
     w=$(grep -c Warning $out.tmp/sta_$k.log)
     sta_res+="sta $k ${r:-worst_slack_ns failed annotated -} unannotated $un warnings $w"$'\n'
 done

@@ -14,19 +14,10 @@ read_verilog $::env(OV_NETLIST)
 link_design $::env(OV_TOP)
 read_sdc $::env(OV_SDC)
 if {[catch {read_spef $::env(OV_SPEF)} e]} { puts "ERROR: read_spef $::env(OV_SPEF): $e"; exit 1 }
-# every signal driver annotated (the supplies have no parasitics): a SPEF cut short leaves nets at zero
-# wire capacitance, and so margins too wide
-sta::redirect_string_begin
-report_parasitic_annotation -report_unannotated
-set s [sta::redirect_string_end]
-if {![regexp {Found (\d+) unannotated drivers} $s -> nun]} { puts "ERROR: no annotation report: '[string trim $s]'"; exit 1 }
-set un {}; set in 0
-foreach l [split $s \n] {
-    if {[string match "Found * unannotated drivers*" $l]} { set in 1; continue }
-    if {[string match "Found *" $l]} { set in 0; continue }
-    set l [string trim $l]
-    if {$in && $l ne "" && $l ni {VPWR VGND}} { lappend un $l }
-}
+# every signal driver annotated: a SPEF cut short leaves nets at zero wire capacitance, and so margins
+# too wide
+source [file join [file dirname [file dirname [file normalize [info script]]]] blocks annotation.tcl]
+if {[catch {unannotated_drivers} un]} { puts "ERROR: $un"; exit 1 }
 if {[llength $un]} { puts "ERROR: [llength $un] signal drivers without parasitics in $::env(OV_SPEF): [lrange $un 0 4]"; exit 1 }
 set top $::env(OV_TOP); set k $::env(OV_CORNER)
 # report_arrival's " r <min>:<max> f <min>:<max>" of one pin, in ns

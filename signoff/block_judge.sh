@@ -15,14 +15,15 @@
 #   met:<corner> that slack not negative
 #   annotation:<corner>  no unannotated signal driver and no OpenSTA warning at that corner
 # for every corner blocks/block.sh times: the platform's LIB_FILES and LIB_FILES_SS
-# (platform/ovtac_hv/config.mk); a corner without its sta line fails all three, and an sta line of
-# another corner fails its sta term.
+# (blocks/platform_vars.sh), named as block.sh names them; a corner without its sta line fails all
+# three, and an sta line of another corner fails its sta term.
 # Exit 1 when the report is missing.
 rep=$1; umin=$2
 [ -s "$rep" ] || { echo "report|FAIL|no block report $rep"; exit 1; }
-pc=$(dirname "$0")/../platform/ovtac_hv/config.mk
-ks=$(sed -n 's/^export  *LIB_FILES\(_SS\)\{0,1\}  *= .*__\([A-Za-z0-9_]*\)\.lib.*/\2/p' "$pc" 2>/dev/null | tr '\n' ' ')
-[ -n "$ks" ] || { echo "sta|FAIL|no corner in the platform's LIB_FILES/LIB_FILES_SS ($pc)"; exit 1; }
+pv=$(bash "$(dirname "$0")/../blocks/platform_vars.sh") && eval "$pv" \
+  || { echo "sta|FAIL|cannot read the platform's config.mk (blocks/platform_vars.sh)"; exit 1; }
+ks=""; for lib in $LIB_FILES $LIB_FILES_SS; do k=$(basename $lib .lib); ks+="${k#*__} "; done
+[ -n "$ks" ] || { echo "sta|FAIL|no corner in the platform's LIB_FILES/LIB_FILES_SS"; exit 1; }
 awk -v umin="$umin" -v ks="$ks" '
 function num(x) { return x ~ /^-?[0-9]+(\.[0-9]+)?$/ }
 function line(k,   i) { return (k in L) ? L[k] : "no " k " line in the report" }

@@ -45,6 +45,22 @@ spice() { awk -v k=$2 -v f=$3 -v p=$4 -v e=$5 '$1 == "RTARC" && $3 == k && $5 ==
 lv() { echo "$1" | awk -v t=$2 -v f=$3 -v p=$4 '$1 == t && $4 == f && ((t == "MODEL" && $5 == p && $6 == "rise") || (t == "STA" && $6 == p && $7 == "rise")) {print $NF; exit}'; }
 # the verdicts of every line but the damaged one, to compare with the undamaged copy
 others() { echo "$1" | grep -E '^(ARCS|MODEL|STA) ' | grep -v -F "$2" | awk '{print $1, $2, $3, $4, $5, $6, $7, $NF}'; }
+# the relative-timing items (macro/rt_sta.tcl on the routed block <m> at corner <k>):
+# rt_design: bits (its adder stages) and sp (the SPEF STA reads); FAILs the item when it has no stages
+rt_design() {
+  bits=$(grep -c '^ *ovtac_hv__eofa_[0-9]* *u_fa_' $B/blocks/$m/$m.pwr.v)
+  [ "$bits" -ge 2 ] || { fail $DES "no adder stages in $B/blocks/$m/$m.pwr.v"; return 1; }
+  sp=$(bash blocks/spef.sh $B/blocks/$m $m $k)
+}
+# rts <sdc> [<spef>]: macro/rt_sta.tcl's RTSTA lines (and its ERROR lines)
+rts() { OV_LIB=lib/ovtac_hv__$k.lib OV_TOP=$m OV_NETLIST=$B/blocks/$m/$m.pwr.v OV_SDC=$1 OV_SPEF=${2:-$sp} OV_CORNER=$k \
+  sta -exit -no_init macro/rt_sta.tcl 2>&1 | grep '^RTSTA\|ERROR'; }
+# rt_least: r0 (the undamaged run's lines) and w (its least stage); FAILs the item without RTSTAMIN
+rt_least() { r0=$(rts $B/macro/$m.sdc); w=$(echo "$r0" | awk '$1 == "RTSTAMIN" {print $5}')
+  [ -n "$w" ] || { fail $DES "no RTSTAMIN: $r0"; return 1; }; }
+# late <bit> <name> <ns>: a copy of the SDC, <name>.sdc, with that bit's operands arriving <ns> late
+late() { cp $B/macro/$m.sdc $D/$2.sdc
+  echo "set_input_delay $3 [get_ports {a0_$1 a1_$1 b0_$1 b1_$1}]" >> $D/$2.sdc; }
 for it in "${ITEMS[@]}"; do
   item "$it"; m=${DES%%@*}; kk=${DES#*@}; f=${kk#*@}; kk=${kk%%@*}
   k=$(case $kk in tt) echo tt_025C_3v30;; ss) echo ss_125C_3v00;; esac)
@@ -119,45 +135,34 @@ for it in "${ITEMS[@]}"; do
     [ "$now" = "$p" ] && pass $DES "$p raised to the slowest $sl's $slv + 0.1 ps: the STA line now names $now" \
       || fail $DES "$p raised past $sl: the STA line names ${now:-nothing}"
     ;;
-  rt_first|rt_last|rt_limit|rt_nospef|rt_garbled|rt_short|rt_cout0|rt_cout1|rt_sum0|rt_sum1)
-    bits=$(grep -c '^ *ovtac_hv__eofa_[0-9]* *u_fa_' $B/blocks/$m/$m.pwr.v)
-    [ "$bits" -ge 2 ] || { fail $DES "no adder stages in $B/blocks/$m/$m.pwr.v"; continue; }
-    sp=$(bash blocks/spef.sh $B/blocks/$m $m $k)
-    # rts <sdc> [<spef>]: macro/rt_sta.tcl's RTSTA lines (and its ERROR lines)
-    rts() { OV_LIB=lib/ovtac_hv__$k.lib OV_TOP=$m OV_NETLIST=$B/blocks/$m/$m.pwr.v OV_SDC=$1 OV_SPEF=${2:-$sp} OV_CORNER=$k \
-      sta -exit -no_init macro/rt_sta.tcl 2>&1 | grep '^RTSTA\|ERROR'; }
-    late() { cp $B/macro/$m.sdc $D/$2.sdc
-      echo "set_input_delay $3 [get_ports {a0_$1 a1_$1 b0_$1 b1_$1}]" >> $D/$2.sdc; }
-    if [ $f = rt_nospef ] || [ $f = rt_garbled ] || [ $f = rt_short ]; then
-      # the SPEF removed; cut in half inside a net (a syntax error); cut before the first net of its
-      # second half (it parses, those nets unannotated): an ERROR naming the cause, no margin printed
-      h=$(( $(wc -l < $sp) / 2 ))
-      case $f in
-        rt_nospef) rm -f $D/g.spef; what="removed"; want="cannot read";;
-        rt_garbled) head -n $h $sp > $D/g.spef; what="cut to its first $h lines"; want="syntax error";;
-        rt_short) awk -v h=$h 'NR > h && /^\*D_NET/ {exit} {print}' $sp > $D/g.spef
-          what="cut before its first net after line $h ($(grep -c '^\*D_NET' $D/g.spef) of $(grep -c '^\*D_NET' $sp) nets)"
-          want="signal drivers without parasitics";;
-      esac
-      r=$(rts $B/macro/$m.sdc $D/g.spef)
-      e=$(echo "$r" | grep -m1 '^ERROR' | cut -c1-200)
-      if [[ "$e" == *"$want"* ]] && [ -z "$(echo "$r" | grep '^RTSTA')" ]; then
-        pass $DES "SPEF $what: $e"
-      else fail $DES "SPEF $what: not refused for '$want': $(echo "$r" | tr '\n' ';' | cut -c1-200)"; fi
-      continue
-    fi
-    if [[ $f == rt_cout* || $f == rt_sum* ]]; then
-      # one rail of the least stage's carry (COUT0 or COUT1 of u_fa_<w>) or of the next stage's sum (SUM0
-      # or SUM1 of u_fa_<w+1>) loaded with 200 fF in a copy of the SDC, so the two rails differ, the loaded
-      # one later: the RTSTA line of stage w must give the latest carry rail (the loaded one) and the
-      # earliest sum rail (the other), as report_arrival gives them here
-      r0=$(rts $B/macro/$m.sdc); w=$(echo "$r0" | awk '$1 == "RTSTAMIN" {print $5}')
-      [ -n "$w" ] || { fail $DES "no RTSTAMIN: $r0"; continue; }
-      case $f in rt_cout*) pin=u_fa_$w/COUT${f#rt_cout}; o=u_fa_$w/COUT$((1 - ${f#rt_cout}));;
-                 rt_sum*) pin=u_fa_$((w + 1))/SUM${f#rt_sum}; o=u_fa_$((w + 1))/SUM$((1 - ${f#rt_sum}));; esac
-      cp $B/macro/$m.sdc $D/rail.sdc
-      echo "set_load 0.2 [get_nets -of_objects [get_pins $pin]]" >> $D/rail.sdc
-      cat > $D/arr.tcl <<EOT
+  rt_nospef|rt_garbled|rt_short)
+    # the SPEF removed; cut in half inside a net (a syntax error); cut before the first net of its
+    # second half (it parses, those nets unannotated): an ERROR naming the cause, no margin printed
+    rt_design || continue
+    h=$(( $(wc -l < $sp) / 2 ))
+    case $f in
+      rt_nospef) rm -f $D/g.spef; what="removed"; want="cannot read";;
+      rt_garbled) head -n $h $sp > $D/g.spef; what="cut to its first $h lines"; want="syntax error";;
+      rt_short) awk -v h=$h 'NR > h && /^\*D_NET/ {exit} {print}' $sp > $D/g.spef
+        what="cut before its first net after line $h ($(grep -c '^\*D_NET' $D/g.spef) of $(grep -c '^\*D_NET' $sp) nets)"
+        want="signal drivers without parasitics";;
+    esac
+    r=$(rts $B/macro/$m.sdc $D/g.spef)
+    e=$(echo "$r" | grep -m1 '^ERROR' | cut -c1-200)
+    if [[ "$e" == *"$want"* ]] && [ -z "$(echo "$r" | grep '^RTSTA')" ]; then
+      pass $DES "SPEF $what: $e"
+    else fail $DES "SPEF $what: not refused for '$want': $(echo "$r" | tr '\n' ';' | cut -c1-200)"; fi;;
+  rt_cout0|rt_cout1|rt_sum0|rt_sum1)
+    # one rail of the least stage's carry (COUT0 or COUT1 of u_fa_<w>) or of the next stage's sum (SUM0
+    # or SUM1 of u_fa_<w+1>) loaded with 200 fF in a copy of the SDC, so the two rails differ, the loaded
+    # one later: the RTSTA line of stage w must give the latest carry rail (the loaded one) and the
+    # earliest sum rail (the other), as report_arrival gives them here
+    rt_design && rt_least || continue
+    case $f in rt_cout*) pin=u_fa_$w/COUT${f#rt_cout}; o=u_fa_$w/COUT$((1 - ${f#rt_cout}));;
+               rt_sum*) pin=u_fa_$((w + 1))/SUM${f#rt_sum}; o=u_fa_$((w + 1))/SUM$((1 - ${f#rt_sum}));; esac
+    cp $B/macro/$m.sdc $D/rail.sdc
+    echo "set_load 0.2 [get_nets -of_objects [get_pins $pin]]" >> $D/rail.sdc
+    cat > $D/arr.tcl <<EOT
 read_liberty lib/ovtac_hv__$k.lib
 read_verilog $B/blocks/$m/$m.pwr.v
 link_design $m
@@ -165,33 +170,31 @@ read_sdc $D/rail.sdc
 read_spef $sp
 foreach p {$pin $o} { report_arrival -digits 5 [get_pins \$p] }
 EOT
-      a=$(sta -exit -no_init $D/arr.tcl 2>&1 | sed -n 's/.*r *\([^ ]*\):\([^ ]*\) *f *\([^ ]*\):\([^ ]*\).*/\3 \4/p')
-      # fall min and max of the loaded rail (line 1) and of the other (line 2)
-      read -r lmin lmax omin omax <<< "$(echo $a)"
-      r=$(rts $D/rail.sdc | awk -v w=$w '$1 == "RTSTA" && $4 == w')
-      case $f in rt_cout*) got=$(echo "$r" | awk '{print $5}'); want=$lmax; other=$omax; what="carry: the latest";;
-                 rt_sum*) got=$(echo "$r" | awk '{print $6}'); want=$omin; other=$lmin; what="sum: the earliest";; esac
-      b=$(echo "$r0" | awk -v w=$w '$1 == "RTSTA" && $4 == w')
-      if [ -n "$want" ] && [ -n "$got" ] && awk -v a=$want -v b=$other -v g=$got -v f=$f 'BEGIN {
-           exit !((f ~ /cout/ ? a > b + 0.05 : b > a + 0.05) && (g - a) * (g - a) < 1e-8) }'; then
-        pass $DES "$pin loaded 200 fF: $what rail, ${want} ns (other rail ${other} ns); stage $w: $r (undamaged: $b)"
-      else fail $DES "$pin loaded 200 fF: report_arrival gives ${want:-?} ns for the rail rt_sta must take (other ${other:-?}); stage $w: ${r:-no RTSTA line}"; fi
-      continue
-    fi
-    if [ $f = rt_limit ]; then
-      r0=$(rts $B/macro/$m.sdc); w=$(echo "$r0" | awk '$1 == "RTSTAMIN" {print $5}'); mg=$(echo "$r0" | awk '$1 == "RTSTAMIN" {print $4}')
-      [ -n "$w" ] || { fail $DES "no RTSTAMIN: $r0"; continue; }
-      late $w in $(awk -v x=$mg 'BEGIN {printf "%.5f", (x - 0.1) / 1000}'); late $w out $(awk -v x=$mg 'BEGIN {printf "%.5f", (x + 0.1) / 1000}')
-      a=$(rts $D/in.sdc | grep '^RTSTAMIN'); b=$(rts $D/out.sdc | grep '^RTSTAMIN')
-      if [ "$(echo $a | awk '{print $6}')" = PASS ] && [ "$(echo $b | awk '{print $6}')" = FAIL ]; then
-        pass $DES "stage $w margin $mg ps: bit $w's operands late by it -0.1 ps: $a; +0.1 ps: $b"
-      else fail $DES "stage $w margin $mg ps: -0.1 ps gives '$a', +0.1 ps gives '$b'"; fi
-    else
-      b=$( [ $f = rt_first ] && echo 0 || echo $((bits - 2)) )
-      late $b late 0.3; r=$(rts $D/late.sdc | grep '^RTSTAMIN')
-      [ "$(echo $r | awk '{print $5}')" = $b ] && pass $DES "bit $b's operands 300 ps late: $r" \
-        || fail $DES "bit $b's operands 300 ps late: ${r:-no RTSTAMIN}, expected stage $b"
-    fi;;
+    a=$(sta -exit -no_init $D/arr.tcl 2>&1 | sed -n 's/.*r *\([^ ]*\):\([^ ]*\) *f *\([^ ]*\):\([^ ]*\).*/\3 \4/p')
+    # fall min and max of the loaded rail (line 1) and of the other (line 2)
+    read -r lmin lmax omin omax <<< "$(echo $a)"
+    r=$(rts $D/rail.sdc | awk -v w=$w '$1 == "RTSTA" && $4 == w')
+    case $f in rt_cout*) got=$(echo "$r" | awk '{print $5}'); want=$lmax; other=$omax; what="carry: the latest";;
+               rt_sum*) got=$(echo "$r" | awk '{print $6}'); want=$omin; other=$lmin; what="sum: the earliest";; esac
+    b=$(echo "$r0" | awk -v w=$w '$1 == "RTSTA" && $4 == w')
+    if [ -n "$want" ] && [ -n "$got" ] && awk -v a=$want -v b=$other -v g=$got -v f=$f 'BEGIN {
+         exit !((f ~ /cout/ ? a > b + 0.05 : b > a + 0.05) && (g - a) * (g - a) < 1e-8) }'; then
+      pass $DES "$pin loaded 200 fF: $what rail, ${want} ns (other rail ${other} ns); stage $w: $r (undamaged: $b)"
+    else fail $DES "$pin loaded 200 fF: report_arrival gives ${want:-?} ns for the rail rt_sta must take (other ${other:-?}); stage $w: ${r:-no RTSTA line}"; fi;;
+  rt_limit)
+    rt_design && rt_least || continue
+    mg=$(echo "$r0" | awk '$1 == "RTSTAMIN" {print $4}')
+    late $w in $(awk -v x=$mg 'BEGIN {printf "%.5f", (x - 0.1) / 1000}'); late $w out $(awk -v x=$mg 'BEGIN {printf "%.5f", (x + 0.1) / 1000}')
+    a=$(rts $D/in.sdc | grep '^RTSTAMIN'); b=$(rts $D/out.sdc | grep '^RTSTAMIN')
+    if [ "$(echo $a | awk '{print $6}')" = PASS ] && [ "$(echo $b | awk '{print $6}')" = FAIL ]; then
+      pass $DES "stage $w margin $mg ps: bit $w's operands late by it -0.1 ps: $a; +0.1 ps: $b"
+    else fail $DES "stage $w margin $mg ps: -0.1 ps gives '$a', +0.1 ps gives '$b'"; fi;;
+  rt_first|rt_last)
+    rt_design || continue
+    b=$( [ $f = rt_first ] && echo 0 || echo $((bits - 2)) )
+    late $b late 0.3; r=$(rts $D/late.sdc | grep '^RTSTAMIN')
+    [ "$(echo $r | awk '{print $5}')" = $b ] && pass $DES "bit $b's operands 300 ps late: $r" \
+      || fail $DES "bit $b's operands 300 ps late: ${r:-no RTSTAMIN}, expected stage $b";;
   unlisted|stale_row|listed)
     # tests/timing_verdict.sh on a copy of this run's timing lines and of docs/unmet.md: one MODEL line of
     # the corner made to FAIL with no row (must FAIL), with the row (must PASS, a listed miss); every
