@@ -49,12 +49,15 @@ if {$sep} {
 set rundir $outdir/$cell.$corner
 file mkdir $outdir $rundir
 
-# ---- arcs: {pin output sense side}; side: {pin v1 v2 ...}, the other inputs' values while the
-# switching input rises (v1) and while it falls (v2). Combinational cells: the first assignment of
-# the other inputs (counting up) for which the input changes the output; v1 = v2, applied as DC.
-# Cells that hold state (C statements, gen/logic.tcl): from all inputs low, v1 ramps in at 0.3 ns,
-# the input rises and switches the output, the others go to v2 (only falls) without a change, and
-# the input's fall switches it back; the first such (v1, v2), found on the cell's logic model.
+# ---- arcs: every side state of every arc. A side state is {pin v1 v2 ...}: the other inputs' values
+# while the switching input rises (v1) and while it falls (v2). Combinational cells: every assignment
+# of the other inputs for which the input changes the output; v1 = v2, applied as DC. Cells that hold
+# state (C statements, gen/logic.tcl): from all inputs low, v1 ramps in at 0.3 ns, the input rises and
+# switches the output, the others go to v2 (only falls) without a change, and the input's fall
+# switches it back; every such (v1, v2), found on the cell's logic model. An arc's delay depends on
+# its side state (an AND-OR gate's output node is pulled through one device of a parallel pair or
+# two), so each state is simulated and written (Liberty `when`, char/liberty.tcl), and the arc a
+# timer uses without a state holds the slowest at every point.
 set outs [ov_pins $def output]
 set stateful [ov_stateful $def]
 proc bits {names k} { set d {}; set n [llength $names]; for {set b 0} {$b < $n} {incr b} { dict set d [lindex $names $b] [expr {($k >> $b) & 1}] }; return $d }
@@ -98,43 +101,31 @@ proc arc_cands {def ins p o stateful} {
     }
     return [expr {[llength $r] ? $r : $one}]
 }
-# copies: one per input sequence; a copy serves every output that sequence switches. Per pin, the
-# outputs of its cone are covered greedily: the first uncovered output's sequence (in search order)
-# that switches the most uncovered outputs (a single-output cell: the first sequence found).
-# arcs: {pin output sense side copy}
+# copies: one per (input, side state); a copy serves every output that state switches.
+# arcs: {pin output sense edge states}, states: a list of {side copy}, in search order (the first
+# is the state the arc was characterized in before every state was)
 set arcs {}
 set copies {}
 foreach p $ins {
-    # a check may ask for the arcs of some inputs only (tests/resim.tcl: OV_CHAR_INPUTS, with
-    # OV_CHAR_POINTS): the other inputs' copies are left out of the deck
+    # a check may ask for the arcs of some inputs only (OV_CHAR_INPUTS, with OV_CHAR_POINTS): the other
+    # inputs' copies are left out of the deck
     if {[info exists ::env(OV_CHAR_INPUTS)] && $p ni $::env(OV_CHAR_INPUTS)} continue
-    set todo {}
     foreach o $outs {
         if {$p ni [ov_cone $def $o]} continue
         set c [arc_cands $def $ins $p $o $stateful]
         if {![llength $c]} { ov_die "$s: no input sequence makes $p switch $o (check the function in gen/cells.tcl)" }
-        dict set cand $p $o $c
-        lappend todo $o
-    }
-    while {[llength $todo]} {
-        set o0 [lindex $todo 0]
-        set best {}; set bestn 0
-        foreach c [dict get $cand $p $o0] {
-            set side [lindex $c 1]
-            set cov {}
-            foreach o $todo {
-                foreach c2 [dict get $cand $p $o] { if {[lindex $c2 1] eq $side} { lappend cov [list $o [lindex $c2 0] [lindex $c2 2]]; break } }
-            }
-            if {[llength $cov] > $bestn} { set best [list $side $cov]; set bestn [llength $cov] }
+        if {[llength [lsort -unique [lmap x $c { list [lindex $x 0] [lindex $x 2] }]]] > 1} {
+            ov_die "$s: $p switches $o with more than one sense or edge ([lsort -unique [lmap x $c { list [lindex $x 0] [lindex $x 2] }]]): not written as one arc"
         }
-        lassign $best side cov
-        set ci [llength $copies]
-        lappend copies [list $p $side [lmap x $cov {lindex $x 0}]]
-        foreach x $cov {
-            lassign $x o sense edge
-            lappend arcs [list $p $o $sense $side $ci $edge]
-            set todo [lsearch -all -inline -not -exact $todo $o]
+        set sts {}
+        foreach x $c {
+            set side [lindex $x 1]
+            set ci [lsearch -exact [lmap cp $copies { lrange $cp 0 1 }] [list $p $side]]
+            if {$ci < 0} { set ci [llength $copies]; lappend copies [list $p $side {}] }
+            lset copies $ci 2 [concat [lindex $copies $ci 2] [list $o]]
+            lappend sts [list $side $ci]
         }
+        lappend arcs [list $p $o [lindex $c 0 0] [lindex $c 0 2] $sts]
     }
 }
 # keep the arcs in output order (the order of the Liberty and the datasheets)
@@ -160,6 +151,13 @@ set head "* $cell at $corner ($model, $T C, $V V)\n.options klu\n[spice_lib $mod
 # deck, 550 s before, on one thread; delays within 0.2 %, internal energies within 1.2 % of the
 # one-deck run)
 proc pwl_pulse {ta V} { return "PWL(0 0 ${ta}n 0 {${ta}n+rp} $V {t2} $V {t2+rp} 0)" }
+# A combinational cell's copy is two instances (suffixes a and b), each switched once from a DC operating
+# point: a's input rises at t1, b's falls at t1. An edge right after the other one left a floating node
+# part-charged: ao21_1 A1->X fall at ss (0.037 ns, 1 fF) was 0.3338 ns 2.2 ns after A1's rise, 0.3415 ns
+# from a held input (the AOI's pull-up node between the A and B pfets, discharged through a pfet only to
+# about its threshold at first, then slowly to 0 V). A cell that holds state reaches its second event
+# through its first (one instance, suffix ""): input rise at t1, fall at t2.
+proc inst {k e} { return [expr {$::stateful ? $k : "$k$e"}] }
 set trandecks {}
 set k 0
 foreach cp $copies {
@@ -168,24 +166,33 @@ foreach cp $copies {
     puts $sp $head
     puts $sp ".param sl=[lindex $slews 0]n cl=[lindex $loads 0]p t2=6n tq=4.75n\n.param rp={sl/0.6}"
     lassign $cp pin side couts
-    set conn {}
-    foreach p $ports {
-        switch -- $p {
-            VPWR - VPB { lappend conn vdd$k }
-            VGND - VNB { lappend conn 0 }
-            default { lappend conn [string tolower ${p}_$k] }
+    foreach e [expr {$stateful ? {a} : {a b}}] {
+        set x [inst $k $e]
+        set conn {}
+        foreach p $ports {
+            switch -- $p {
+                VPWR - VPB { lappend conn vdd$x }
+                VGND - VNB { lappend conn 0 }
+                default { lappend conn [string tolower ${p}_$x] }
+            }
         }
-    }
-    puts $sp "VDD$k vdd$k 0 DC $V\nX$k [join $conn] $cell"
-    foreach out $couts { puts $sp "CL$k[expr {[llength $couts] > 1 ? "_$out" : ""}] [string tolower ${out}_$k] 0 {cl}" }
-    puts $sp "VIN$k [string tolower ${pin}_$k] 0 [pwl_pulse $t1 $V]"
-    foreach {q v1 v2} $side {
-        set nd [string tolower ${q}_$k]
-        if {$v1 && !$v2} {
-            puts $sp "VS${k}_$q $nd 0 PWL(0 0 0.3n 0 {0.3n+rp} $V {tq} $V {tq+rp} 0)"
-        } elseif {$v1 && $stateful} {
-            puts $sp "VS${k}_$q $nd 0 PWL(0 0 0.3n 0 {0.3n+rp} $V)"
-        } else { puts $sp "VS${k}_$q $nd 0 DC [expr {$v1*$V}]" }
+        puts $sp "VDD$x vdd$x 0 DC $V\nX$x [join $conn] $cell"
+        foreach out $couts { puts $sp "CL$x[expr {[llength $couts] > 1 ? "_$out" : ""}] [string tolower ${out}_$x] 0 {cl}" }
+        if {$stateful} {
+            puts $sp "VIN$x [string tolower ${pin}_$x] 0 [pwl_pulse $t1 $V]"
+        } elseif {$e eq "a"} {
+            puts $sp "VIN$x [string tolower ${pin}_$x] 0 PWL(0 0 ${t1}n 0 {${t1}n+rp} $V)"
+        } else {
+            puts $sp "VIN$x [string tolower ${pin}_$x] 0 PWL(0 $V ${t1}n $V {${t1}n+rp} 0)"
+        }
+        foreach {q v1 v2} $side {
+            set nd [string tolower ${q}_$x]
+            if {$v1 && !$v2} {
+                puts $sp "VS${x}_$q $nd 0 PWL(0 0 0.3n 0 {0.3n+rp} $V {tq} $V {tq+rp} 0)"
+            } elseif {$v1 && $stateful} {
+                puts $sp "VS${x}_$q $nd 0 PWL(0 0 0.3n 0 {0.3n+rp} $V)"
+            } else { puts $sp "VS${x}_$q $nd 0 DC [expr {$v1*$V}]" }
+        }
     }
     set tsp($k) $sp
     incr k
@@ -284,30 +291,41 @@ foreach pt $pts {
     lassign $pt sl cl
     if {$pointsmode} { set i $np; set jj 0 } else { set i [lsearch -exact $slews $sl]; set jj [lsearch -exact $loads $cl] }
     incr np
-    set sp_ [span $sl $cl $drive]; set t2 [expr {$t1 + $sp_}]; set tend [expr {$t2 + $sp_}]
+    set sp_ [span $sl $cl $drive]; set t2 [expr {$t1 + $sp_}]; set tend [expr {$stateful ? $t2 + $sp_ : $t2}]
     foreach c [array names tsp] {
         puts $tsp($c) "alterparam sl=${sl}n\nalterparam cl=${cl}p\nalterparam t2=${t2}n\nalterparam tq=[expr {$t1 + 0.75*$sp_}]n\nreset\ntran 0.01n ${tend}n 0 [tmax $cl $drive]n"
     }
+    # each arc in each of its side states (tag <arc>_<state>_<i>_<j>); the input's charge once a copy
+    if {$i == 0 && $jj == 0} {
+        foreach c [array names tsp] {
+            puts $tsp($c) "meas tran qin_c$c INTEG i(VIN[inst $c a]) FROM=[expr {$t1-0.05}]n TO=[expr {$t1+0.75*$sp_}]n"
+        }
+    }
     set k 0
     foreach a $arcs {
-        lassign $a pin out sense side c edge
-        set sp $tsp($c)
-        set o [string tolower ${out}_$c]; set in [string tolower ${pin}_$c]
+        lassign $a pin out sense edge sts
         set h [expr {$V/2}]
-        if {$sense eq "positive_unate"} { set er RISE; set ef FALL; set tr $t1; set tf $t2 } else { set er FALL; set ef RISE; set tr $t2; set tf $t1 }
-        set tag ${k}_${i}_$jj
-        if {$edge ne "fall"} {
-            puts $sp "meas tran cr_$tag TRIG v($in) VAL=$h $er=1 TARG v($o) VAL=$h RISE=1"
-            puts $sp "meas tran tr_$tag TRIG v($o) VAL=[expr {0.2*$V}] RISE=1 TARG v($o) VAL=[expr {0.8*$V}] RISE=1"
-            puts $sp "meas tran qr_$tag INTEG i(VDD$c) FROM=[expr {$tr-0.05}]n TO=[expr {$tr+$sp_-0.1}]n"
-        }
-        if {$edge ne "rise"} {
-            puts $sp "meas tran cf_$tag TRIG v($in) VAL=$h $ef=1 TARG v($o) VAL=$h FALL=1"
-            puts $sp "meas tran tf_$tag TRIG v($o) VAL=[expr {0.8*$V}] FALL=1 TARG v($o) VAL=[expr {0.2*$V}] FALL=1"
-            puts $sp "meas tran qf_$tag INTEG i(VDD$c) FROM=[expr {$tf-0.05}]n TO=[expr {$tf+$sp_-0.1}]n"
-        }
-        if {$i == 0 && $jj == 0} {
-            puts $sp "meas tran qin_$k INTEG i(VIN$c) FROM=[expr {$t1-0.05}]n TO=[expr {$t1+0.75*$sp_}]n"
+        # the input edge that makes the output rise (er) and fall (ef), its time and instance
+        if {$sense eq "positive_unate"} { set er RISE; set ef FALL; set xr a; set xf b } else { set er FALL; set ef RISE; set xr b; set xf a }
+        set tr [expr {$stateful && $xr eq "b" ? $t2 : $t1}]; set tf [expr {$stateful && $xf eq "b" ? $t2 : $t1}]
+        set st 0
+        foreach x $sts {
+            set c [lindex $x 1]
+            set sp $tsp($c)
+            set tag ${k}_${st}_${i}_$jj
+            if {$edge ne "fall"} {
+                set y [inst $c $xr]; set o [string tolower ${out}_$y]; set in [string tolower ${pin}_$y]
+                puts $sp "meas tran cr_$tag TRIG v($in) VAL=$h $er=1 TARG v($o) VAL=$h RISE=1"
+                puts $sp "meas tran tr_$tag TRIG v($o) VAL=[expr {0.2*$V}] RISE=1 TARG v($o) VAL=[expr {0.8*$V}] RISE=1"
+                puts $sp "meas tran qr_$tag INTEG i(VDD$y) FROM=[expr {$tr-0.05}]n TO=[expr {$tr+$sp_-0.1}]n"
+            }
+            if {$edge ne "rise"} {
+                set y [inst $c $xf]; set o [string tolower ${out}_$y]; set in [string tolower ${pin}_$y]
+                puts $sp "meas tran cf_$tag TRIG v($in) VAL=$h $ef=1 TARG v($o) VAL=$h FALL=1"
+                puts $sp "meas tran tf_$tag TRIG v($o) VAL=[expr {0.8*$V}] FALL=1 TARG v($o) VAL=[expr {0.2*$V}] FALL=1"
+                puts $sp "meas tran qf_$tag INTEG i(VDD$y) FROM=[expr {$tf-0.05}]n TO=[expr {$tf+$sp_-0.1}]n"
+            }
+            incr st
         }
         incr k
     }
@@ -330,49 +348,69 @@ foreach l [split $log \n] { if {[regexp {^(\w+)\s*=\s*([-+0-9.eE]+)} $l -> key v
 # assemble: times in ns, caps in pF, energies in pJ, leakage in nW
 set res [dict create cell $cell corner $corner slews $slews loads $loads voltage $V temp $T model $model]
 if {$sep} { dict set res table separable }
+# the side state's values at the event that makes the output rise (and fall): v1 where the input's
+# rise does it, v2 where its fall does; a Liberty condition "A1&!A2" ("" without side inputs)
+proc cond {side v} {
+    return [join [lmap {q v1 v2} $side { expr {[expr {$v == 1 ? $v1 : $v2}] ? $q : "!$q"} }] &]
+}
 set k 0
 foreach a $arcs {
-    lassign $a pin out sense side c edge
-    # a copy whose input event switches n outputs: each arc gets 1/n of the event's internal energy
-    # (the input's rise switches every output of the copy, its fall those of two-edge arcs)
-    set n1 0; set n2 0
-    foreach b $arcs { if {[lindex $b 4] == $c} { incr n1; if {[lindex $b 5] eq "both"} { incr n2 } } }
+    lassign $a pin out sense edge sts
     set pos [expr {$sense eq "positive_unate"}]
-    set nr [expr {$pos ? $n1 : $n2}]; set nf [expr {$pos ? $n2 : $n1}]
     set qs [dict get {both {cr cf tr tf qr qf} rise {cr tr qr} fall {cf tf qf}} $edge]
-    foreach q {cr cf tr tf qr qf} { set tab($q) {} }
-    for {set i 0} {$i < [llength $slews]} {incr i} {
-        foreach q {cr cf tr tf qr qf} { set row($q) {} }
-        for {set jj 0} {$jj < ($pointsmode ? 1 : [llength $loads])} {incr jj} {
-            set tag ${k}_${i}_$jj
-            set cl [lindex $loads [expr {$pointsmode ? $i : $jj}]]
-            # (a separable cell's point not simulated: filled below)
-            if {$sep && ![sep_simulated $i $jj [llength $slews] [llength $loads]]} {
-                foreach q $qs { lappend row($q) "" }
-                continue
+    set sl {}
+    set st 0
+    foreach x $sts {
+        lassign $x side c
+        # a copy whose input event switches n outputs: each arc gets 1/n of the event's internal
+        # energy (the input's rise switches every output of the copy, its fall those of two-edge arcs)
+        set n1 0; set n2 0
+        foreach b $arcs { foreach y [lindex $b 4] { if {[lindex $y 1] == $c} { incr n1; if {[lindex $b 3] eq "both"} { incr n2 } } } }
+        set nr [expr {$pos ? $n1 : $n2}]; set nf [expr {$pos ? $n2 : $n1}]
+        foreach q {cr cf tr tf qr qf} { set tab($q) {} }
+        for {set i 0} {$i < [llength $slews]} {incr i} {
+            foreach q {cr cf tr tf qr qf} { set row($q) {} }
+            for {set jj 0} {$jj < ($pointsmode ? 1 : [llength $loads])} {incr jj} {
+                set tag ${k}_${st}_${i}_$jj
+                set cl [lindex $loads [expr {$pointsmode ? $i : $jj}]]
+                # (a separable cell's point not simulated: filled below)
+                if {$sep && ![sep_simulated $i $jj [llength $slews] [llength $loads]]} {
+                    foreach q $qs { lappend row($q) "" }
+                    continue
+                }
+                foreach q {cr cf tr tf} {
+                    if {$q ni $qs} continue
+                    if {![info exists M(${q}_$tag)]} { ov_die "$cell $corner: no measurement ${q}_$tag (see the logs in $rundir)" }
+                    lappend row($q) [expr {$M(${q}_$tag)*1e9}]
+                }
+                # internal energy = supply energy of the event - half the load energy (C V^2 / 2) of each
+                # output it switches, shared by those outputs' arcs
+                if {"qr" in $qs} { lappend row(qr) [expr {(-$M(qr_$tag)*$V*1e12 - $nr*0.5*$cl*$V*$V)/$nr}] }
+                if {"qf" in $qs} { lappend row(qf) [expr {(-$M(qf_$tag)*$V*1e12 - $nf*0.5*$cl*$V*$V)/$nf}] }
             }
-            foreach q {cr cf tr tf} {
-                if {$q ni $qs} continue
-                if {![info exists M(${q}_$tag)]} { ov_die "$cell $corner: no measurement ${q}_$tag (see $rundir/$cell.$corner.log)" }
-                lappend row($q) [expr {$M(${q}_$tag)*1e9}]
-            }
-            # internal energy = supply energy of the event - half the load energy (C V^2 / 2) of each
-            # output it switches, shared by those outputs' arcs
-            if {"qr" in $qs} { lappend row(qr) [expr {(-$M(qr_$tag)*$V*1e12 - $nr*0.5*$cl*$V*$V)/$nr}] }
-            if {"qf" in $qs} { lappend row(qf) [expr {(-$M(qf_$tag)*$V*1e12 - $nf*0.5*$cl*$V*$V)/$nf}] }
+            foreach q {cr cf tr tf qr qf} { lappend tab($q) $row($q) }
         }
-        foreach q {cr cf tr tf qr qf} { lappend tab($q) $row($q) }
+        if {$sep} { foreach q $qs { set tab($q) [sep_fill $tab($q) $slews $loads] } }
+        # the conditions: the output's rise follows the input's rise (v1) when the arc is positive
+        set sd [dict create side $side when_rise [cond $side [expr {$pos ? 1 : 2}]] when_fall [cond $side [expr {$pos ? 2 : 1}]]]
+        foreach q {cr cf tr tf qr qf} key {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+            if {$q in $qs} { dict set sd $key $tab($q) }
+        }
+        lappend sl $sd
+        incr st
     }
-    if {$sep} { foreach q $qs { set tab($q) [sep_fill $tab($q) $slews $loads] } }
-    set cin [expr {abs($M(qin_$k))/$V*1e12}]
-    # an arc is named by its input pin, and "<pin>><output>" in a cell of several outputs
-    # a one-edge arc has its edge's tables only, and says which (key edge)
-    set ad [dict create out $out sense $sense side $side]
+    set cin [expr {abs($M(qin_c[lindex $sts 0 1]))/$V*1e12}]
+    # an arc is named by its input pin, and "<pin>><output>" in a cell of several outputs; a one-edge
+    # arc has its edge's tables only, and says which (key edge). Its tables (no condition) hold the
+    # greatest value over its side states at every point, energies too; "states" holds each state's
+    # own, with its conditions (when_rise, when_fall)
+    set ad [dict create out $out sense $sense side [dict get [lindex $sl 0] side]]
     if {$edge ne "both"} { dict set ad edge $edge }
-    foreach q {cr cf tr tf qr qf} key {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
-        if {$q in $qs} { dict set ad $key $tab($q) }
+    foreach key {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+        if {[dict exists [lindex $sl 0] $key]} { dict set ad $key [tabmax [lmap sd $sl { dict get $sd $key }]] }
     }
     dict set ad cin $cin
+    dict set ad states $sl
     dict set res arcs [expr {[llength $outs] > 1 ? "$pin>$out" : $pin}] $ad
     if {![dict exists $res cin $pin]} { dict set res cin $pin $cin }
     incr k

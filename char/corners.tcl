@@ -55,6 +55,14 @@ proc sep_fill {T slews loads} {
     return $r
 }
 
+# the greatest value at every point of several tables of one shape (an arc's side states: its table
+# without a condition, char/cellchar.tcl and char/liberty.tcl)
+proc tabmax {ts} {
+    set r [lindex $ts 0]
+    foreach t [lrange $ts 1 end] { set r [lmap ra $r rb $t { lmap x $ra y $rb { expr {max($x, $y)} } }] }
+    return $r
+}
+
 # The models of one corner for ngspice: the lines of section <model> of the kit's
 # libs.tech/combined/sky130.lib.spice that the thick-oxide fets need (its .param lines and the
 # continuous parameter, global and fet model files, by absolute path), without the bipolar, diode,

@@ -73,6 +73,46 @@ foreach d [tpl drives] {
         index_2 ([idx $L]);
     >>"
 }
+# The timing groups of one arc: {timing_type when tables}. The states of an arc (char/cellchar.tcl,
+# key states) each hold the tables of the output's rise under condition when_rise and of its fall under
+# when_fall; states of one condition (a state-holding cell reaches it through several histories) give
+# their greatest value. One condition per edge: one group without a condition. Otherwise a group per
+# condition: of both edges where the condition holds at either (type tt), else of its edge only
+# (combinational_rise or _fall).
+proc arc_groups {a tt} {
+    set sts [dict get $a states]
+    foreach e {rise fall} { set conds($e) {} }
+    foreach sd $sts {
+        foreach e {rise fall} keys {{cell_rise rise_transition rise_power} {cell_fall fall_transition fall_power}} {
+            if {![dict exists $sd [lindex $keys 0]]} continue
+            set w [dict get $sd when_$e]
+            if {$w ni $conds($e)} { lappend conds($e) $w }
+            foreach k $keys {
+                if {![dict exists $sd $k]} continue
+                dict lappend tabs($e,$w) $k [dict get $sd $k]
+            }
+        }
+    }
+    if {[llength $conds(rise)] <= 1 && [llength $conds(fall)] <= 1} { return [list [list $tt "" $a]] }
+    set r {}
+    foreach w [concat $conds(rise) $conds(fall)] {
+        if {[info exists done($w)]} continue
+        set done($w) 1
+        set t {}
+        foreach e {rise fall} {
+            if {![info exists tabs($e,$w)]} continue
+            dict for {k ts} $tabs($e,$w) { dict set t $k [tabmax $ts] }
+        }
+        set gt [expr {[info exists tabs(rise,$w)] && [info exists tabs(fall,$w)] ? $tt :
+                      [info exists tabs(rise,$w)] ? "combinational_rise" : "combinational_fall"}]
+        lappend r [list $gt $w $t]
+    }
+    return $r
+}
+# a condition "A1&!A2" as SDF writes it: "A1 == 1'b1 && A2 == 1'b0"
+proc sdf_cond {w} {
+    return [join [lmap t [split $w &] { expr {[string index $t 0] eq "!" ? "[string range $t 1 end] == 1'b0" : "$t == 1'b1"} }] " && "]
+}
 foreach c [ov_cellnames] {
     set full [ov_full $c]
     set def [dict get $::OV_CELLS $c]
@@ -170,18 +210,32 @@ foreach c [ov_cellnames] {
             set p [lindex [split $key >] 0]
             # a one-edge arc (key edge): combinational_rise / combinational_fall with that edge's tables
             set tt [expr {[dict exists $a edge] ? "combinational_[dict get $a edge]" : "combinational"}]
-            P "            timing () <<\n                related_pin : \"$p\";\n                timing_sense : [dict get $a sense];\n                timing_type : $tt;"
-            foreach k {cell_rise rise_transition cell_fall fall_transition} {
-                if {![dict exists $a $k]} continue
-                P "                $k (delay_x$drive) <<\n                    values ([vals [dict get $a $k]]);\n                >>"
+            set groups [arc_groups $a $tt]
+            # an arc whose delay depends on the side inputs: one group per condition (when), then the
+            # group without a condition, which a timer uses when it knows no state: the greatest
+            # value over the states at every point (char/cellchar.tcl)
+            if {[llength $groups] > 1} { lappend groups [list $tt "" $a] }
+            foreach g $groups {
+                lassign $g gt when tabs
+                P "            timing () <<\n                related_pin : \"$p\";\n                timing_sense : [dict get $a sense];\n                timing_type : $gt;"
+                if {$when ne ""} { P "                when : \"$when\";\n                sdf_cond : \"[sdf_cond $when]\";" }
+                foreach k {cell_rise rise_transition cell_fall fall_transition} {
+                    if {![dict exists $tabs $k]} continue
+                    P "                $k (delay_x$drive) <<\n                    values ([vals [dict get $tabs $k]]);\n                >>"
+                }
+                P "            >>"
             }
-            P "            >>"
-            P "            internal_power () <<\n                related_pin : \"$p\";\n                related_pg_pin : VPWR;"
-            foreach k {rise_power fall_power} {
-                if {![dict exists $a $k]} continue
-                P "                $k (energy_x$drive) <<\n                    values ([vals [dict get $a $k]]);\n                >>"
+            # internal energy: one group per condition, or one without where the arc has one state
+            foreach g [expr {[llength $groups] > 1 ? [lrange $groups 0 end-1] : $groups}] {
+                lassign $g gt when tabs
+                P "            internal_power () <<\n                related_pin : \"$p\";\n                related_pg_pin : VPWR;"
+                if {$when ne ""} { P "                when : \"$when\";" }
+                foreach k {rise_power fall_power} {
+                    if {![dict exists $tabs $k]} continue
+                    P "                $k (energy_x$drive) <<\n                    values ([vals [dict get $tabs $k]]);\n                >>"
+                }
+                P "            >>"
             }
-            P "            >>"
         }
     }
     P "        >>"

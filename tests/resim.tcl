@@ -1,58 +1,51 @@
-# The Liberty against its own cells re-simulated, in three steps (make test: tests/run.sh with the
-# committed seeds of tests/seeds.sh; make score: tests/score.sh with a new seed):
+# The Liberty against its own cells re-simulated, in three steps (make test: tests/stages/70-liberty.sh
+# with the committed seeds of tests/seeds.sh; make score: tests/score.sh with a new seed). The
+# simulation is a bench of its own (tests/arcsim.tcl, not the characterization bench), which tries
+# every side-input state and finds by simulation those in which the input switches the output; the
+# Liberty is read by OpenSTA (tests/libsta.tcl), with each state set by case analysis, so a table is
+# judged as a timer uses it.
 #
-# tclsh tests/resim.tcl plan <libdir> <arc seed> <point seed> <points per corner> <corners> <cells...>
+# tclsh tests/resim.tcl plan <libdir> <arc seed> <point seed> <points per corner> <corners> <workdir> <cells...>
 #   For every cell at every corner, one arc (input, output, table) and a grid point (i, j) drawn
 #   with <arc seed>: it is re-simulated at that point and midway to the next one (the 10 % check).
 #   Then, per corner, <points per corner> points drawn with <point seed>, spread over every cell
 #   (each cell the same number, the rest to drawn cells): an arc, a table and a (slew, load) drawn
 #   uniformly inside a drawn interval of each index, so every part of the table is reached (the
-#   5 % check against the Liberty's bilinear interpolation). Prints the plan, one line per point:
+#   5 % check). The arcs and tables to draw from are those OpenSTA reads in the Liberty of <libdir>
+#   (a one-edge arc has only its edge's). Prints the plan, one line per point:
 #     <cell> <corner> arc <arckey> <table> <slew> <load> <i> <j> grid|mid
 #     <cell> <corner> pt  <arckey> <table> <slew> <load>
-#   (a table is drawn among those the Liberty of <libdir> has for the arc: a one-edge arc has only
-#   its edge's).
 # tclsh tests/resim.tcl sim <plan> <extdir> <outdir> <cell> <corner>
-#   Simulates the plan's points of <cell> at <corner> with the characterization bench
-#   (char/cellchar.tcl, OV_CHAR_POINTS; one run per switching input, OV_CHAR_INPUTS) from its R+C
-#   extraction, in <outdir>/<cell>.<corner>/ (its own folder), and writes there sim.txt: the plan's
-#   lines with the simulated value appended.
-# tclsh tests/resim.tcl check <lib> <simdir> <corner> [<cells...>]
-#   Compares the simulated values (<simdir>/<cell>.<corner>/sim.txt) of the cells (default: every
-#   cell simulated at that corner) with the Liberty <lib>. Prints per cell
-#     RESIM <cell> <corner> PASS|FAIL <table> <arc>: the grid point and midway (the mean of the four
-#       surrounding entries), each within 10 %
-#   per point "POINT ok|FAIL ..." (within 5 % of the bilinear interpolation), then
+#   Simulates the plan's points of <cell> at <corner> with tests/arcsim.tcl (one run per switching
+#   input, every sequence of side states) on the cell's R+C extraction, in <outdir>/<cell>.<corner>/
+#   (its own folder), and writes there sim.txt: per plan line, one line "<plan line> | <event>" for
+#   each event in which the input switched the arc's output on the table's edge (arcsim's fields), or
+#   "<plan line> | none" where no sequence did.
+# tclsh tests/resim.tcl check <lib> <simdir> <corner> <workdir> [<cells...>]
+#   Compares the simulated events (<simdir>/<cell>.<corner>/sim.txt) of the cells (default: every
+#   cell simulated at that corner) with the Liberty <lib> as OpenSTA reads it: each event with the
+#   arc in the side state of its event (set_case_analysis), and the slowest event with the arc when
+#   no state is known (every group; a timer's max-delay and relative-timing checks use it). Prints
+#   per cell
+#     RESIM <cell> <corner> PASS|FAIL <table> <arc>: the grid point and midway: every state within
+#       10 % of its table (the requirements: "one arc a cell re-simulates within 10% of its table"),
+#       and the table without a state not below the slowest state by more than 2 % (never optimistic;
+#       the side-state case of tests/fixtures/c-01)
+#   per point "POINT ok|FAIL ...": every state within 5 % of the Liberty's interpolation and the
+#   table without a state not below the slowest by more than 5 %, then
 #     RESIMR <corner> PASS|FAIL <n> points, <k> over 5 %, worst <e> % (<where>)
-#   A cell or point with no simulated value or no Liberty table is a FAIL.
+#   A cell or point with no simulated event, or a state OpenSTA has no arc in, is a FAIL.
 source [file join [file dirname [file dirname [file normalize [info script]]]] gen env.tcl]
 source $root/char/corners.tcl
 set TABLES {cell_rise cell_fall rise_transition fall_transition}
+# the limits: a state against its own table at the arc's points (the requirements) and at random
+# points (the interpolation); the table without a state below the slowest state: at the arc's points
+# (tests/fixtures/c-01) and at random points (the interpolation)
+set TOL_ARC 0.10
+set TOL_PT 0.05
+set TOL_DEF_ARC 0.02
+set TOL_DEF_PT 0.05
 
-# the values of one table of one arc in a Liberty text, as rows (slew) of columns (load); "" if none
-proc libtable {lib cell key table} {
-    lassign [split $key >] pin out
-    set a [string first "cell ($cell)" $lib]
-    if {$a < 0} { return "" }
-    set b [string first "    cell (" $lib [expr {$a+10}]]; if {$b < 0} { set b end }
-    set ct [string range $lib $a $b]
-    set k [string first "related_pin : \"$pin\"" $ct [expr {$out eq "" ? 0 : [string first "pin ($out)" $ct]}]]
-    if {$k < 0} { return "" }
-    # this arc's timing group only (a one-edge arc has the tables of its edge only)
-    set ct [string range $ct $k [string first "\n            \}" $ct $k]]
-    set re [string map [list T $table O [format %c 123]] {T \(delay_x\d+\) \O\s*values \(([^)]*)\)}]
-    if {![regexp $re $ct -> vals]} { return "" }
-    return [lmap r [regexp -all -inline {"[^"]*"} $vals] { lmap v [split [string trim $r \"] ,] { string trim $v } }]
-}
-proc interp {tab S L s l} {
-    for {set i 0} {$i < [llength $S]-2 && $s > [lindex $S [expr {$i+1}]]} {incr i} {}
-    for {set j 0} {$j < [llength $L]-2 && $l > [lindex $L [expr {$j+1}]]} {incr j} {}
-    set s0 [lindex $S $i]; set s1 [lindex $S [expr {$i+1}]]; set l0 [lindex $L $j]; set l1 [lindex $L [expr {$j+1}]]
-    set u [expr {($s-$s0)/($s1-$s0)}]; set v [expr {($l-$l0)/($l1-$l0)}]
-    set q00 [lindex $tab $i $j]; set q01 [lindex $tab $i [expr {$j+1}]]
-    set q10 [lindex $tab [expr {$i+1}] $j]; set q11 [lindex $tab [expr {$i+1}] [expr {$j+1}]]
-    return [expr {(1-$u)*(1-$v)*$q00 + (1-$u)*$v*$q01 + $u*(1-$v)*$q10 + $u*$v*$q11}]
-}
 proc pick {l} { return [lindex $l [expr {int(rand()*[llength $l])}]] }
 proc draw {idx} {
     set i [expr {int(rand()*([llength $idx]-1))}]
@@ -61,24 +54,45 @@ proc draw {idx} {
 }
 proc drive {c} { return [regsub {^.*_} [ov_short $c] ""] }
 proc readfile {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+# the output edge a table is of, and whether it holds delays or transitions
+proc tedge {t} { return [expr {[string match *rise* $t] ? "rise" : "fall"}] }
+proc tdelay {t} { return [string match cell_* $t] }
 
 set mode [lindex $argv 0]
 switch -- $mode {
 plan {
-    lassign [lrange $argv 1 5] libdir sa sp n corners
-    set cells [lrange $argv 6 end]
-    foreach k $corners { set LIB($k) [readfile $libdir/[tpl lib]__$k.lib] }
-    # the tables the Liberty has for an arc
-    proc avail {k c key} { lmap t $::TABLES { expr {[libtable $::LIB($k) $c $key $t] ne "" ? $t : [continue]} } }
+    lassign [lrange $argv 1 6] libdir sa sp n corners work
+    set cells [lrange $argv 7 end]
+    file mkdir $work
+    # the arcs OpenSTA reads: per corner and cell, the arc keys and each key's tables
+    foreach k $corners {
+        set AV($k) {}
+        if {[catch {exec tclsh $root/tests/libsta.tcl --arcs $libdir/[tpl lib]__$k.lib $work/arcs_$k {*}$cells 2>@1} out]} {
+            ov_die "the arcs of $libdir/[tpl lib]__$k.lib: $out"
+        }
+        foreach l [split $out \n] {
+            lassign $l c pin o pe oe
+            set key [ov_arckey [dict get $::OV_CELLS [ov_short $c]] $pin $o]
+            foreach t [expr {$oe eq "rise" ? {cell_rise rise_transition} : {cell_fall fall_transition}}] {
+                set have [expr {[dict exists $AV($k) $c $key] ? [dict get $AV($k) $c $key] : {}}]
+                if {$t ni $have} { dict set AV($k) $c $key [concat $have $t] }
+            }
+        }
+        foreach c $cells { if {![dict exists $AV($k) $c]} { ov_die "no timing arc of $c in $libdir/[tpl lib]__$k.lib" } }
+    }
+    # an arc key and a table of it, drawn in the order of the keys and tables (search order of the Liberty)
+    proc drawarc {k c} {
+        set keys [lsort [dict keys [dict get $::AV($k) $c]]]
+        set key [pick $keys]
+        set tabs [lmap t $::TABLES { expr {$t in [dict get $::AV($k) $c $key] ? $t : [continue]} }]
+        return [list $key [pick $tabs]]
+    }
     set S [char_slews]
     expr {srand($sa)}
     foreach k $corners {
         foreach c $cells {
-            set d [dict get $::OV_CELLS [ov_short $c]]
             set L [char_loads [drive $c]]
-            set key [ov_arckey $d {*}[pick [ov_arcpairs $d]]]
-            set av [avail $k $c $key]
-            set t [expr {[llength $av] ? [pick $av] : "cell_rise"}]
+            lassign [drawarc $k $c] key t
             set i [expr {int(rand()*([llength $S]-1))}]; set j [expr {int(rand()*([llength $L]-1))}]
             puts "$c $k arc $key $t [lindex $S $i] [lindex $L $j] $i $j grid"
             set sm [expr {([lindex $S $i]+[lindex $S [expr {$i+1}]])/2.0}]
@@ -93,11 +107,8 @@ plan {
         set pool [lmap x [lsort -index 0 [lmap c $cells { list [expr {rand()}] $c }]] { lindex $x 1 }]
         foreach c $cells {
             set m [expr {$per + ([lsearch -exact [lrange $pool 0 [expr {$extra-1}]] $c] >= 0)}]
-            set d [dict get $::OV_CELLS [ov_short $c]]
             for {set q 0} {$q < $m} {incr q} {
-                set key [ov_arckey $d {*}[pick [ov_arcpairs $d]]]
-                set av [avail $k $c $key]
-                set t [expr {[llength $av] ? [pick $av] : "cell_rise"}]
+                lassign [drawarc $k $c] key t
                 puts "$c $k pt $key $t [draw $S] [draw [char_loads [drive $c]]]"
             }
         }
@@ -109,77 +120,137 @@ sim {
     set w $outdir/$cell.$corner
     file delete -force $w; file mkdir $w
     if {![llength $lines]} { ov_die "no point of $cell at $corner in $plan" }
-    # one bench run per switching input, with that input's copy only (an adder's deck of every
-    # input's copy took six times as long a point), each in a folder of its own under $w
-    set pins [lsort -unique [lmap l $lines { lindex [split [lindex $l 3] >] 0 }]]
-    foreach pin $pins {
+    set out {}
+    foreach pin [lsort -unique [lmap l $lines { lindex [split [lindex $l 3] >] 0 }]] {
         set mine [lmap l $lines { expr {[lindex [split [lindex $l 3] >] 0] eq $pin ? $l : [continue]} }]
-        set env(OV_CHAR_POINTS) [concat {*}[lmap l $mine { lrange $l 5 6 }]]
-        set env(OV_CHAR_INPUTS) $pin
-        file mkdir $w/$pin
-        if {[catch {exec tclsh $root/char/cellchar.tcl $extdir $w/$pin $corner $cell 2>@1} msg]} { ov_die "bench ($pin): $msg" }
-        set ch [readfile $w/$pin/$cell.$corner.char]
-        set r 0
+        set pts {}
+        foreach l $mine { set p [lrange $l 5 6]; if {$p ni $pts} { lappend pts $p } }
+        if {[catch {exec tclsh $root/tests/arcsim.tcl $extdir $w/$pin $corner $cell $pin [concat {*}$pts] 2>@1} msg]} {
+            ov_die "tests/arcsim.tcl ($cell $corner $pin): $msg"
+        }
+        set f $w/$pin/$cell.$corner.$pin.txt
+        if {![file readable $f]} { ov_die "tests/arcsim.tcl wrote no $f" }
+        set ev [split [string trim [readfile $f]] \n]
         foreach l $mine {
-            set key [lindex $l 3]; set t [lindex $l 4]
-            set v [expr {[dict exists $ch arcs $key $t] ? [lindex [dict get $ch arcs $key $t] $r 0] : ""}]
-            set V($l) [expr {$v eq "" ? "none" : $v}]
-            incr r
+            lassign [split [lindex $l 3] >] _ o
+            if {$o eq ""} { set o [lindex [ov_pins [dict get $::OV_CELLS [ov_short $cell]] output] 0] }
+            set t [lindex $l 4]
+            set n 0
+            foreach e $ev {
+                # <cell> <corner> <pin> <pin edge> <out> <out edge> <slew> <load> <side> <v1> <v2> <delay> <transition>
+                if {[llength $e] != 13} { ov_die "$f: line not of 13 fields: '$e'" }
+                if {[lindex $e 4] ne $o || [lindex $e 5] ne [tedge $t]} continue
+                if {[lindex $e 6] != [lindex $l 5] || [lindex $e 7] != [lindex $l 6]} continue
+                lappend out "$l | $e"; incr n
+            }
+            if {!$n} { lappend out "$l | none" }
         }
     }
-    set out [lmap l $lines { string cat $l " " $V($l) }]
     set fh [open $w/sim.txt.tmp w]; puts $fh [join $out \n]; close $fh
     file rename -force $w/sim.txt.tmp $w/sim.txt
 }
 check {
-    lassign [lrange $argv 1 3] lib simdir corner
-    set cells [lrange $argv 4 end]
-    set LIB [readfile $lib]
+    lassign [lrange $argv 1 4] lib simdir corner work
+    set cells [lrange $argv 5 end]
     if {![llength $cells]} {
         set cells [lsort [lmap f [glob -nocomplain -directory $simdir *.$corner] { file rootname [file tail $f] }]]
     }
-    set worst 0; set where ""; set fail 0; set cnt 0
+    file mkdir $work
+    # every line read; the queries for OpenSTA: each event in its side state, each plan line without
+    set R {}; set qs {}; set fail 0
     foreach c $cells {
         set f $simdir/$c.$corner/sim.txt
         if {![file exists $f]} { puts "RESIM $c $corner FAIL no simulation ($f)"; incr fail; continue }
-        set S [char_slews]; set L [char_loads [drive $c]]
-        set arc {}
+        set ls {}
         foreach l [split [string trim [readfile $f]] \n] {
-            lassign $l _ _ kind key t s ld
-            set sim [lindex $l end]
-            set tab [libtable $LIB $c $key $t]
-            if {$kind eq "arc"} {
-                lassign [lrange $l 7 9] i j which
-                if {$tab eq "" || ![string is double -strict $sim] || $sim <= 0} {
-                    lappend arc "$which: [expr {$tab eq "" ? "no $t of $key in $lib" : "no simulated value ($sim)"}]"; set arcbad 1; continue
-                }
-                if {$which eq "grid"} { set lv [lindex $tab $i $j] } else {
-                    set lv [expr {([lindex $tab $i $j]+[lindex $tab [expr {$i+1}] $j]+[lindex $tab $i [expr {$j+1}]]+[lindex $tab [expr {$i+1}] [expr {$j+1}]])/4.0}]
-                }
+            if {![regexp {^(.*) \| (.*)$} $l -> pl ev] || [llength $pl] ni {7 10} || ($ev ne "none" && [llength $ev] != 13)} {
+                puts "RESIM $c $corner FAIL line of $f not understood: '$l'"; incr fail; set ls {}; break
+            }
+            lappend ls [list $pl $ev]
+        }
+        dict set R $c $ls
+        set k 0
+        foreach x $ls {
+            lassign $x pl ev
+            lassign $pl _ _ kind key t s ld
+            lassign [split $key >] pin o
+            if {$o eq ""} { set o [lindex [ov_pins [dict get $::OV_CELLS [ov_short $c]] output] 0] }
+            if {$ev ne "none"} {
+                lassign $ev _ _ _ pe _ oe _ _ side
+                lappend qs "q$c.$k $c $pin $pe $o $oe $s $ld $side"
+                lappend qs "d$c.$k $c $pin $pe $o $oe $s $ld -"
+            }
+            incr k
+        }
+    }
+    set fh [open $work/queries.txt w]; puts $fh [join $qs \n]; close $fh
+    if {[llength $qs]} {
+        if {[catch {exec tclsh $root/tests/libsta.tcl $lib $work/queries.txt $work 2>@1} out]} {
+            puts "RESIMR $corner FAIL OpenSTA could not read $lib: $out"; exit 0
+        }
+        foreach l [split $out \n] { set A([lindex $l 0]) [lrange $l 1 2] }
+    }
+    # the Liberty's value (delay or transition) of a query; "" where OpenSTA has no arc
+    proc libval {q t} {
+        if {![info exists ::A($q)]} { return "" }
+        set v [lindex $::A($q) [expr {[tdelay $t] ? 0 : 1}]]
+        return [expr {[string is double -strict $v] ? $v : ""}]
+    }
+    set worst 0; set where ""; set cnt 0; set ptfail 0
+    foreach c [dict keys $R] {
+        # the plan lines of the cell in order, with their events
+        set groups {}
+        set k 0
+        foreach x [dict get $R $c] {
+            lassign $x pl ev
+            dict lappend groups $pl [list $k $ev]
+            incr k
+        }
+        set arc {}; set arcbad 0; set arcname ""
+        dict for {pl evs} $groups {
+            lassign $pl _ _ kind key t s ld
+            set which [expr {$kind eq "arc" ? [lindex $pl 9] : ""}]
+            set tol [expr {$kind eq "arc" ? $::TOL_ARC : $::TOL_PT}]
+            set tdef [expr {$kind eq "arc" ? $::TOL_DEF_ARC : $::TOL_DEF_PT}]
+            set bad {}; set msgs {}; set e_w 0; set slow 0; set slowst ""; set lvdef ""
+            foreach x $evs {
+                lassign $x k ev
+                if {$ev eq "none"} { lappend bad "no side state switches $key on the $t edge in the simulation"; continue }
+                set side [lindex $ev 8]
+                set sim [lindex $ev [expr {[tdelay $t] ? 11 : 12}]]
+                set lv [libval q$c.$k $t]; set lvdef [libval d$c.$k $t]
+                if {![string is double -strict $sim] || $sim <= 0} { lappend bad "$side: no simulated value ($sim)"; continue }
+                if {$lv eq ""} { lappend bad "$side: OpenSTA has no arc in this state"; continue }
                 set e [expr {abs($sim-$lv)/$sim}]
-                lappend arc [format "%s slew %.3g load %.3g: sim %.4f lib %.4f (%.1f %%)" $which $s $ld $sim $lv [expr {$e*100}]]
-                if {$e > 0.10} { set arcbad 1 }
+                if {$e > $tol} { lappend bad [format "%s: sim %.4f lib %.4f (%.1f %%)" $side $sim $lv [expr {$e*100}]] }
+                if {$e > $e_w} { set e_w $e; set ew_st [format "%s: sim %.4f lib %.4f" $side $sim $lv] }
+                if {$sim > $slow} { set slow $sim; set slowst $side }
+            }
+            if {$slow > 0} {
+                if {$lvdef eq ""} { lappend bad "no arc without a state in OpenSTA" } elseif {$lvdef < $slow*(1-$tdef)} {
+                    lappend bad [format "without a state %.4f, %.1f %% below the slowest state %s (%.4f)" $lvdef [expr {(1-$lvdef/$slow)*100}] $slowst $slow]
+                }
+            }
+            set nst [llength [lsearch -all -inline -not [lmap x $evs { lindex $x 1 }] none]]
+            set summary [format "%s slew %.4g load %.4g: %d states, worst %.1f %% (%s), without a state %s against the slowest %.4f (%s)" \
+                $which $s $ld $nst [expr {$e_w*100}] [expr {[info exists ew_st] ? $ew_st : "-"}] [expr {$lvdef eq "" ? "none" : [format %.4f $lvdef]}] $slow $slowst]
+            unset -nocomplain ew_st
+            if {$kind eq "arc"} {
                 set arcname "$t $key"
+                lappend arc [expr {[llength $bad] ? "$summary; FAIL: [join $bad {; }]" : $summary}]
+                if {[llength $bad]} { set arcbad 1 }
             } else {
                 incr cnt
-                if {$tab eq "" || ![string is double -strict $sim] || $sim <= 0} {
-                    puts "POINT FAIL $c $key $t $corner slew $s load $ld: [expr {$tab eq "" ? "no such table in $lib" : "no simulated value"}]"
-                    incr fail; continue
-                }
-                set lv [interp $tab $S $L $s $ld]
-                set e [expr {abs($sim-$lv)/$sim*100}]
-                set ok [expr {$e <= 5.0}]
-                if {!$ok} { incr fail }
-                set line [format "%s %s %s %s slew %.4g ns load %.4g pF: sim %.4f lib %.4f ns (%.2f %%)" $c $key $t $corner $s $ld $sim $lv $e]
-                puts "POINT [expr {$ok ? "ok  " : "FAIL"}] $line"
-                if {$e > $worst} { set worst $e; set where $line }
+                set line [format "%s %s %s %s slew %.4g ns load %.4g pF: %s" $c $key $t $corner $s $ld [string range $summary 1 end]]
+                if {[llength $bad]} { incr ptfail; puts "POINT FAIL $line; [join $bad {; }]" } else { puts "POINT ok   $line" }
+                if {$e_w*100 > $worst} { set worst [expr {$e_w*100}]; set where "$c $key $t slew $s load $ld" }
             }
         }
-        if {![llength $arc]} { puts "RESIM $c $corner FAIL no arc point in $f"; continue }
-        puts "RESIM $c $corner [expr {[info exists arcbad] ? "FAIL" : "PASS"}] [expr {[info exists arcname] ? $arcname : ""}]: [join $arc {; }]"
-        unset -nocomplain arcbad arcname
+        if {![llength $arc]} { puts "RESIM $c $corner FAIL no arc point in $simdir/$c.$corner/sim.txt"; incr fail; continue }
+        puts "RESIM $c $corner [expr {$arcbad ? "FAIL" : "PASS"}] $arcname: [join $arc {; }]"
     }
-    puts [format "RESIMR %s %s %d points, %d over 5 %%, worst %.2f %% (%s)" $corner [expr {$fail == 0 && $cnt > 0 ? "PASS" : "FAIL"}] $cnt $fail $worst $where]
+    puts [format "RESIMR %s %s %d points, %d failed, worst state %.2f %% (%s)" $corner \
+        [expr {$fail == 0 && $ptfail == 0 && $cnt > 0 ? "PASS" : "FAIL"}] $cnt $ptfail $worst $where]
 }
 default { ov_die "tests/resim.tcl: mode plan, sim or check, not '$mode'" }
 }

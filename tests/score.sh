@@ -21,14 +21,14 @@ CHARC=$(awk '$1=="liberty_delay"{sub(/@.*/, "", $2); print $2}' tests/damage/fau
 
 # ---- the Liberty re-simulation
 mkdir -p $T/resim
-tclsh tests/resim.tcl plan lib $SEED $((SEED + 1)) 50 "$CORNERS" $CHARC > $T/resim/plan.txt 2> $T/log/plan.log || { cat $T/log/plan.log; exit 1; }
+tclsh tests/resim.tcl plan lib $SEED $((SEED + 1)) 50 "$CORNERS" $T/resim/plan_sta $CHARC > $T/resim/plan.txt 2> $T/log/plan.log || { cat $T/log/plan.log; exit 1; }
 for k in $CORNERS; do for c in $CHARC; do echo "$c $k"; done; done \
   | xargs -P $NP -L1 bash -c 'tclsh tests/resim.tcl sim '$T'/resim/plan.txt '$B'/ext '$T'/resim $0 $1 > '$T'/resim/sim_$0.$1.log 2>&1'
-for k in $CORNERS; do tclsh tests/resim.tcl check lib/ovtac_hv__$k.lib $T/resim $k $CHARC > $T/resim_$k.txt 2>&1; done
+for k in $CORNERS; do tclsh tests/resim.tcl check lib/ovtac_hv__$k.lib $T/resim $k $T/resim/check_$k $CHARC > $T/resim_$k.txt 2>&1; done
 pts=$(cat $T/resim_*.txt | grep -c '^POINT '); ok=$(cat $T/resim_*.txt | grep -c '^POINT ok')
 arcs=$(cat $T/resim_*.txt | grep -c '^RESIM '); aok=$(cat $T/resim_*.txt | grep -c '^RESIM .* PASS ')
 [ "$pts" -gt 0 ] || { echo "ERROR: the re-simulation ran no point (see $T/resim)"; exit 1; }
-echo "Liberty: $ok of $pts random points within 5 %; $aok of $arcs arcs (a cell at a corner) within 10 %"
+echo "Liberty: $ok of $pts random points pass (every side state within 5 %); $aok of $arcs arcs (a cell at a corner) pass (every state within 10 %)"
 cat $T/resim_*.txt | grep '^POINT FAIL\|^RESIM .* FAIL' | sed 's/^/  survivor: /'
 grep -h '^RESIMR' $T/resim_*.txt | sed 's/^/  /'
 

@@ -10,7 +10,14 @@
 #                  inner node feeds back to), cdl_w (the cell's first CDL device)
 #   layout kinds   spacing (every cell), ndiff_well, hv_rules (every cell with devices), lef_pin (the
 #                  first signal pin), xor_rename (every cell: a kit cell renamed to it), tap_narrow
-#   Liberty kinds  liberty_delay, liberty_interp: every characterized cell at every corner
+#   Liberty kinds  liberty_delay, liberty_interp: every characterized cell at every corner;
+#                  liberty_limit: every characterized cell at every corner, one state's table 10.1 %
+#                  above and below its simulation and the table without a state 2.1 % below the
+#                  slowest, and the check's slowest state against a planted swap (both orders)
+#   case kinds     side_case: every row of tests/fixtures/c-01/ci_rows.csv 10.1 % above and below, the
+#                  table without a state of each arc and point 2.1 % below its slowest row, a planted
+#                  swap of slowest for fastest in the check (both orders) and in the Liberty writer,
+#                  the rows and the Liberty removed and garbled
 #   block kinds    block_drc, block_lvs, tap_sparse: every block make test builds (tap_sparse: those
 #                  with a tap column); block_report: each line of a block's report that
 #                  signoff/block_judge.sh reads, missing and garbled (every block blocks/block.sh builds)
@@ -75,7 +82,10 @@ foreach c [ov_cellnames] {
     lappend L "lef_pin $f:[lindex [concat $ins $outs] 0]"
     if {[llength $ins]} {
         lappend L "contact $f:[lindex $ins 0]"
-        foreach k $CORNERS { lappend L "liberty_delay $f@$k" "liberty_interp $f@$k" }
+        foreach k $CORNERS {
+            lappend L "liberty_delay $f@$k" "liberty_interp $f@$k"
+            foreach x {up down default} { lappend L "liberty_limit $f@$k@$x" }
+        }
     }
     # input swap: the named pair, else the first asymmetric pair in pin order
     set pair {}
@@ -104,6 +114,20 @@ foreach c [ov_cellnames] {
     }
     if {$c in $REP} { lappend L "extraction_env $f" }
 }
+foreach o {fwd rev} { lappend L "liberty_limit minmax@$o" }
+# the side-state case (tests/fixtures/c-01): each row up and down, the slowest row of each arc and point
+# (its table without a state), the planted swaps, the inputs
+set fh [open $root/tests/fixtures/c-01/ci_rows.csv]; set rows [lrange [split [string trim [read $fh]] \n] 1 end]; close $fh
+set n 0
+foreach r $rows {
+    incr n
+    lappend L "side_case ci_rows@$n@up" "side_case ci_rows@$n@down"
+    set f [split $r ,]
+    set g [lrange $f 0 6]
+    if {![info exists slow($g)] || [lindex $f 8] > [lindex $slow($g) 1]} { set slow($g) [list $n [lindex $f 8]] }
+}
+foreach g [lsort [array names slow]] { lappend L "side_case ci_rows@[lindex $slow($g) 0]@default" }
+foreach x {fwd@minmax rev@minmax -@writer -@nocsv -@garbled -@nolib -@badlib} { lappend L "side_case ci_rows@$x" }
 foreach m {rca4 rca8 rca4_x2} { foreach k {tt ss} { lappend L "rt_report $m@$k" } }
 # the macro's timing checks (tests/damage/macro_timing.sh): each limit on each side, at tt and ss, on
 # rca4 and rca8; a missing arc, an extra arc, a missing and a garbled input; the slowest code and the

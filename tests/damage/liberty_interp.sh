@@ -18,7 +18,7 @@ def scale(m):
 body = re.sub(r"((?:cell_rise|cell_fall|rise_transition|fall_transition) \(delay_x\d+\) \{\s*values \()([^)]*)", scale, s[a:b])
 open(sys.argv[2], "w").write(s[:a] + body + s[b:])
 PY
-  out=$(tclsh tests/resim.tcl check $D/damaged.lib $T/resim $k $c 2>&1)
+  out=$(tclsh tests/resim.tcl check $D/damaged.lib $T/resim $k $D/check $c 2>&1)
   n=$(echo "$out" | grep -c "^POINT ")
   if [ "$n" -gt 0 ] && echo "$out" | grep -q "^POINT FAIL $c "; then
     pass $DES "timing tables x1.07: caught by the random-point check: $(echo "$out" | grep -m1 "^POINT FAIL $c " | cut -c12-200)"

@@ -3,10 +3,13 @@
 # per-cell: yes
 # OpenSTA reads each corner's Liberty without warning and times a netlist of every cell
 # (tests/sta_check.tcl). Every cell at every corner: one arc (seeded) re-simulated at a table point and
-# midway within 10 %; and 50 points per corner (seeded, every cell's share) anywhere inside the tables
-# within 5 % of the Liberty's interpolation; one bench run per cell and corner for both, in its own
-# folder (tests/resim.tcl plan | sim | check; the Liberty damage cases check their copies against these
-# same simulations). The R+C extraction the Liberty is characterized on has the C netlist's ports and
+# midway, in every side state that switches it, each within 10 % of its state's table and the table
+# without a state not more than 2 % below the slowest; and 50 points per corner (seeded, every cell's
+# share) anywhere inside the tables, each state within 5 % of the Liberty's interpolation and the
+# table without a state not more than 5 % below the slowest. The bench is the project's independent
+# one (tests/arcsim.tcl), the Liberty is read by OpenSTA (tests/libsta.tcl); one bench run per cell,
+# corner and input for both, in its own folder (tests/resim.tcl plan | sim | check; the Liberty damage
+# cases check their copies against these same simulations). The R+C extraction the Liberty is characterized on has the C netlist's ports and
 # devices (tests/rc_check.py). The committed report docs/resim_random.txt is this run's, line for line.
 source "$(dirname "$0")/common.sh"
 for k in $CORNERS; do
@@ -18,12 +21,12 @@ for k in $CORNERS; do
 done
 CHARC=$FUNCCELLS
 mkdir -p $T/resim
-tclsh tests/resim.tcl plan lib $SEED_RESIM $SEED_POINTS 50 "$CORNERS" $CHARC > $T/resim/plan.txt \
+tclsh tests/resim.tcl plan lib $SEED_RESIM $SEED_POINTS 50 "$CORNERS" $T/resim/plan_sta $CHARC > $T/resim/plan.txt \
   2> $T/log/resim_plan.log
 for k in $CORNERS; do for c in $CHARC; do echo "$c $k"; done; done \
   | xargs -P $NP -L1 bash -c 'tclsh tests/resim.tcl sim '$T'/resim/plan.txt '$B'/ext '$T'/resim $0 $1 \
       > '$T'/resim/sim_$0.$1.log 2>&1'
-for k in $CORNERS; do tclsh tests/resim.tcl check lib/ovtac_hv__$k.lib $T/resim $k $CHARC > $T/resimr_$k.txt 2>&1; done
+for k in $CORNERS; do tclsh tests/resim.tcl check lib/ovtac_hv__$k.lib $T/resim $k $T/resim/check_$k $CHARC > $T/resimr_$k.txt 2>&1; done
 cat $T/resimr_*.txt > $T/resim_random.txt
 for c in $CHARC; do
   ok=1; msg=""
@@ -52,8 +55,10 @@ for k in $CORNERS; do
   esac
 done
 { echo "# tests/resim.tcl as make test runs it (tests/seeds.sh: SEED_RESIM $SEED_RESIM, SEED_POINTS $SEED_POINTS):" \
-    "every cell's arc at every corner at a grid point and midway (within 10 %), and 50 random points per corner" \
-    "(within 5 % of the Liberty's bilinear interpolation), R+C extraction against the Liberty"
+    "every cell's arc at every corner at a grid point and midway (every side state within 10 % of its table," \
+    "the table without a state at most 2 % below the slowest), and 50 random points per corner (every state" \
+    "within 5 % of the Liberty's interpolation, the table without a state at most 5 % below the slowest);" \
+    "tests/arcsim.tcl on the R+C extraction against the Liberty as OpenSTA reads it"
   cat $T/resim_random.txt; } > $T/resim_report.txt
 if cmp -s $T/resim_report.txt docs/resim_random.txt; then
   rec resim_report docs/resim_random.txt PASS \
