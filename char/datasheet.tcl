@@ -87,7 +87,7 @@ foreach c [ov_cellnames] {
             append md " Arcs and leakage states apply valid codes only (at most one high input of each of [join [lmap g [ov_rails $d] {string cat "{" [join $g ", "] "}"}] " and "])."
         }
         # arcs whose delay depends on the other inputs' values (char/cellchar.tcl: every side state)
-        set multi [lmap {pn a} $arcs { expr {[llength [dict get $a states]] > 1 ? [lindex [split $pn >] 0]→[dict get $a out] : [continue]} }]
+        set multi [lmap {pn a} $arcs { expr {[llength [dict get $a states]] > 1 ? "[lindex [split $pn >] 0] → [dict get $a out]" : [continue]} }]
         if {[llength $multi]} {
             append md " The delay of [join $multi {, }] depends on the other inputs' values: each figure below is the greatest over the states in which the arc switches $op (the Liberty's table without a `when`, which a timer uses when it knows no state); the Liberty also holds each state's own table (`when`)."
         }

@@ -81,7 +81,7 @@ Commit 1a00d0f (the macro timing checks of issue 23), on another day:
 | `signoff/` | the sign-off checks every flow runs (`make block`, `make macro`, the platform in ORFS, `make test`): `drc.tcl` (Magic drc(full) of cells and arrays), `klayout_drc.sh` (the kit's `sky130A_mr.drc`), `lydrc.sh` (`sky130A.lydrc` with FEOL), `hv_rules.drc`/`hv_rules.sh` (our thick-oxide deck), `lyrdb_markers.py`, `lvs.sh` (netgen), `tap_check.py`, `xor_check.py` (XOR against the kit), `array_plan.tcl`/`array_gds.py` (the abutment and tapped arrays), `gds_check.tcl`/`check.tcl` (Magic on a whole GDS), `block_judge.sh` (the one judge of a block's report) |
 | `blocks/` | `block.sh` (`make block`), `flow.tcl` (OpenROAD), `merge_gds.py` (KLayout: the merged GDS), `sta.tcl`, `annotation.tcl` (the signal drivers a SPEF leaves without parasitics; also read by `macro/rt_sta.tcl`), `platform_vars.sh` (the platform's variables as make reads `config.mk`; also read by `signoff/block_judge.sh`), `spef.sh` (the SPEF a corner reads), `spef_magic.py` (that SPEF from Magic's flat R+C extraction; `docs/wirecap.md`), `netcap.py` (net capacitances of a Magic netlist or a SPEF), `default.sdc`; `allcells/` the proof block (Verilog, SDC, committed `report.txt`); `eofa_cmp/` the adder cell against its Release 1 composition |
 | `macro/` | the shuttle macro: `macro.sh` (`make macro`, in named steps), `rca.tcl` (netlist and SDC), `views.tcl` (LEF abstract), `model.tcl` (Liberty timing models), `rc_extract.tcl` (R+C extraction), `rt_margin.tcl` (the relative-timing margins in ngspice), `datasheet.tcl` |
-| `tests/` | `run.sh` (the runner: `make test`, `make check`), `stages/NN-<name>.sh` (one stage each, in order; `common.sh` what they share), the library's benches and checks (`func.tcl`, `eofa.tcl`, `tie.sh`, `drive.tcl`, `c2perf.tcl` (the C-element figures), `resim.tcl`, `rc_check.py`, `pin_check.py`, `sta_check.tcl`, `usage.sh`, `orfs.sh`, `threads.sh`, `rep_check.sh`, `rca_random.tcl`, `unmet_check.sh`, `rt_report.sh`, `table.py`), `seeds.sh` (the committed seeds), `score.sh` (`make score`), `damage/` (one file per damage case), `cases/` (netlists and scripts the checks read), `fixtures/` (files from elsewhere), `wirecap/` (the wire-capacitance study of `docs/wirecap.md`: Magic against OpenRCX on small cases and on the routed macros) |
+| `tests/` | `run.sh` (the runner: `make test`, `make check`), `stages/NN-<name>.sh` (one stage each, in order; `common.sh` what they share), the library's benches and checks (`func.tcl`, `eofa.tcl`, `tie.sh`, `drive.tcl`, `c2perf.tcl` (the C-element figures), `resim.tcl` (the Liberty re-simulated), `arcsim.tcl` (its bench, apart from the characterization's), `libsta.tcl` (the Liberty as OpenSTA reads it), `sidestates.tcl` (a case's side-state rows against the Liberty), `rc_check.py`, `pin_check.py`, `sta_check.tcl`, `usage.sh`, `orfs.sh`, `threads.sh`, `rep_check.sh`, `rca_random.tcl`, `unmet_check.sh`, `rt_report.sh`, `table.py`), `seeds.sh` (the committed seeds), `score.sh` (`make score`), `damage/` (one file per damage case), `cases/` (netlists and scripts the checks read), `fixtures/` (files from elsewhere), `wirecap/` (the wire-capacitance study of `docs/wirecap.md`: Magic against OpenRCX on small cases and on the routed macros) |
 | `build/` | everything generated (git-ignored): `build/gds/<cell>.gds`, `build/mag`, `build/lef`, reports |
 
 A cell's views from its name: `build/{mag,gds,lef}/<cell>.*`, its entry in `lib/ovtac_hv.{lef,cdl,v}`,
@@ -347,8 +347,8 @@ markers). The lydrc deck found the n-diffusion 0.35 from the n-well in the first
 
 `make test` starts from an empty `build/`, rebuilds every cell and view, runs every check below,
 prints a table of checks × cells, each stage's wall time and, last, `N passed, N failed`. The checks
-run in stages (`tests/stages/`: cells, array, xor, tie, function, drive, figures, liberty, views, usage,
-blocks, macro, threads, orfs, bad-input, damage); `make check STAGE=<name>` runs one of them again on
+run in stages (`tests/stages/`: cells, array, xor, tie, function, drive, figures, liberty, cases,
+views, usage, blocks, macro, threads, orfs, bad-input, damage); `make check STAGE=<name>` runs one of them again on
 the current build (the later stages read what earlier ones wrote), `make check CELL=<cell>` every
 per-cell check of one cell, `make check` every stage without the rebuild. A stage that stops is a FAIL.
 A block's report (`build/blocks/<top>/report.txt`, one `<key> <value>` line per figure and check) is
@@ -356,7 +356,8 @@ judged by one script, `signoff/block_judge.sh`, for `make block`, `make macro` a
 Per cell: Magic `drc(full)` between taps, the kit KLayout deck (feol, beol, offgrid),
 `sky130A.lydrc` with FEOL and `signoff/hv_rules.drc` between taps, netgen LVS
 (match, no property error), XOR against every kit cell, LEF-vs-GDS pins, function on the
-extraction at tt and ss against the Verilog, drive ratios, one Liberty arc a corner re-simulated.
+extraction at tt and ss against the Verilog, drive ratios, one Liberty arc a corner re-simulated
+in every side state that switches it.
 Library: a three-row abutment array (Magic and the three KLayout runs), tie cells under load, OpenSTA on every
 Liberty, OpenROAD reading the LEFs, committed views equal to regenerated ones, the R+C extraction
 repeatable under another environment and path (`tests/rep_check.sh`), bad input.
@@ -411,8 +412,10 @@ the rule, net, pin or arc. A case with `# batch` in its head runs all its copies
 | `ndiff_well` | every cell with devices | the n-diffusion moved 0.1 µm towards the n-well | `sky130A.lydrc` between taps, `hvdifftap.18` in that cell's rows |
 | `hv_rules` | every cell with devices (an adder in its inner row) | five copies: HVNTM cut to 0.1 above the n-diffusion, HVNTM 0.1 from the p-diffusion, HVNTM 0.1 from the left tap's p-tap, HVNTM outside HVI, a low-voltage n-well 0.5 from HVI | `signoff/hv_rules.drc`, naming hvntm.3, .5, .6a, .10 and hvi.5 in that cell's rows |
 | `tap_narrow` | the tap | tap_1 drawn 2 sites wide | the tap's HVNTM sweep over every logic cell, hvntm.1/.2 |
-| `liberty_delay` | every cell with arcs, every corner | the table value the re-simulation checks halved | the re-simulation check, naming the arc |
+| `liberty_delay` | every cell with arcs, every corner | the table value the re-simulation checks halved (in the slowest state's group) | the re-simulation check, naming the arc |
 | `liberty_interp` | every cell with arcs, every corner | every timing table of the cell 7 % slow | the random-point check, naming the points |
+| `liberty_limit` | every cell with arcs, every corner; the first planned arc whose states differ | at the re-simulated grid point: the fastest state's table 10.1 % above its simulation, the slowest state's 10.1 % below, the table without a state 2.1 % below the slowest; a copy of the check taking the fastest state for the slowest (events in either order) | the re-simulation check, naming the state or the table without a state; the copy must miss the last damage |
+| `side_case` | every CI row of `tests/fixtures/c-01`, each of its arcs and points | the row's state table 10.1 % above and below the row (9.9 % must pass), the table without a state 2.1 % below the slowest row (1.9 % must pass); a copy of the check, and of the Liberty writer's `tabmax`, taking the least; the rows and the Liberty removed and garbled | `tests/sidestates.tcl`: that row or arc alone, every other passing; the writer's copy fails the case |
 | `block_drc` | every block (allcells, allcells_x6, add4, rca4, rca8, rca4_x2, orfs_add4) | a met1 square 0.07 µm from an instance's rail in the merged GDS | kit KLayout deck, `m1.2` |
 | `block_lvs` | every block | one input of one instance moved to another net | block LVS |
 | `tap_sparse` | every block with a tap column (not add4, whose rows are narrower than a tap pitch) | the DEF without the tap columns of its inner rows (row ends kept), merged again | the tap check (`signoff/tap_check.py`) and Magic `drc(full)`, LU.2/LU.3 |
@@ -710,8 +713,28 @@ on`), the way a router's block sees the drawn cell (`libs.tech/combined/sky130.l
 tt 25 °C 3.3 V, ss 125 °C 3.0 V, ff −40 °C 3.6 V. The C-only extraction read transitions up to
 17 % faster (c2_1 A→Q rise at 0.05 ns, 2 fF: 0.128 against 0.151 ns): the R+C netlist is checked
 against it in `make test` (same ports, same devices with the same W and L).
-`char/cellchar.tcl` makes one copy of the cell per switching input (a copy serves every output
-that input's event switches), each in a transient deck of its own, so a (slew, load) point is one
+An arc's delay depends on its side inputs: with A1 = 1, A2 = 0, ao21_1's B1→X fall pulls the AOI's
+output node up through one pfet of the (A1 | A2) pair instead of two in parallel and is 34 % slower
+than with A1 = A2 = 0 (0.2191 against 0.1631 ns at tt, 0.037 ns, 1 fF; `tests/fixtures/c-01`). So
+`char/cellchar.tcl` simulates every side state in which the input switches the output (found on the
+cell's logic model: every assignment of the other inputs for a combinational cell; every history
+(v1, v2) from the spacer for a cell that holds state), and the Liberty has one timing and one
+internal-power group per condition (`when`, with its `sdf_cond`) plus a timing group without a
+condition whose every entry is the greatest over the states (`tabmax`, `char/corners.tcl`): a timer
+that knows no state (OpenSTA without case analysis, every max-delay and relative-timing check of the
+blocks and the macro) takes that one, and one with the side inputs set by case analysis takes the
+state's own. An arc with one state per edge (inverters, buffers, or2, the C-elements' A→Q and B→Q)
+keeps one group. A state-holding cell's condition is the side inputs' values at the event (v1 at
+the input's rise, v2 at its fall); a condition reached through several histories (eofa's E0→COUT0
+fall after CIN0 or CIN1 or neither left) holds the greatest of them, and a condition of one edge only
+is a `combinational_rise` or `combinational_fall` group. The datasheets give the greatest over the
+states. A combinational cell's rise and fall are each simulated from a DC operating point (two
+instances a copy, one input rising, one falling): an edge 2.2 ns after the other one met a pull-up
+node still part-charged (the AOI's node between its A and B pfets, pulled towards 0 V through a pfet
+that stops near its threshold) and ao21_1's A1→X fall at ss came out 0.3338 ns against 0.3415 ns
+from a held input (2.3 % fast); now 0.3413. A state-holding cell reaches its second edge through its
+first. One copy of the cell per (input, side state) (a copy serves every output that state's event
+switches), each in a transient deck of its own, so a (slew, load) point is one
 transient of one copy (in one deck of every copy, each took the smallest time step any needed:
 eofa_1 at tt took 550 s on one thread, 200 s with its decks apart and its leakage states one a
 deck, delays within 0.2 % and internal energies within 1.2 % of the one-deck run, measured on the
@@ -769,17 +792,37 @@ Liberty then differed from the committed one. `gen/extract.sh` runs every extrac
 environment, in a new directory of fixed-length name, with relative arguments, one Magic process a
 cell; `make test` extracts two cells again under another environment and path and compares
 (`extraction_repeatable`).
-Checks: OpenSTA reads each Liberty without warning and times a netlist holding every cell; for
-every cell at every corner one arc (drawn with the committed seed `SEED_RESIM`, `tests/seeds.sh`)
-is re-simulated at a table point and midway and must land within 10 %; a copy with that delay
-halved must fail the check, for every cell at every corner (`liberty_delay`). And 50 random points
-per corner (seed `SEED_POINTS`; every cell gets its share, then pin, table and a (slew, load)
-anywhere inside the table) are re-simulated from the R+C extraction and must each land within 5 %
-of the Liberty's bilinear interpolation (`tests/resim.tcl plan | sim | check`: one bench run per
-cell, corner and switching input, in its own folder, serving both checks). The report is
-`build/test/resim_random.txt`; the committed `docs/resim_random.txt` must equal it line for line
-(`resim_report`). A copy with one cell's timing tables 7 % slow must fail it, for every cell at
-every corner (`liberty_interp`, checked against the same simulations).
+Checks: OpenSTA reads each Liberty without warning and times a netlist holding every cell. The
+Liberty is then judged against a bench of its own, written apart from the characterization bench
+(`tests/arcsim.tcl`: the kit's whole `sky130.lib.spice` section, every input low from the start, the
+side inputs to each legal vector v1 and held at least 4 ns, the input's rise, the side inputs to each
+v2 ⊆ v1, at least 4 ns, the input's fall; which outputs switch, in which state, is what the
+simulation shows, not what the logic model says), and the Liberty is read by OpenSTA
+(`tests/libsta.tcl`: a one-instance netlist per cell, the state set by `set_case_analysis`, the
+other inputs' arcs disabled), not by a reader of the project's. For every cell at every corner one
+arc (drawn with the committed seed `SEED_RESIM`, `tests/seeds.sh`) is re-simulated at a table point
+and midway: every side state that switches it must land within 10 % of its state's table (the
+requirements), and the table without a state must not be below the slowest state by more than 2 %
+(never optimistic; the case's limit). 50 random points per corner (seed `SEED_POINTS`; every cell
+gets its share, then arc, table and a (slew, load) anywhere inside the table): every state within
+5 % of the Liberty's interpolation, and the table without a state not more than 5 % below the
+slowest (`tests/resim.tcl plan | sim | check`: one bench run per cell, corner and switching input,
+in its own folder, serving both checks). The report is `build/test/resim_random.txt`; the
+committed `docs/resim_random.txt` must equal it line for line (`resim_report`). The case of issue 46
+(`tests/fixtures/c-01`, simulated outside the project: ao21_1, ao22_1 and ao22_2 arcs in every
+side state at tt and ss) runs in its own stage (`tests/stages/71-cases.sh`): `tests/arcsim.tcl`
+reproduces its 18 CI rows within 1 %, and the committed Liberty must hold every row of both its
+tables within 10 % in the row's state and its table without a state not more than 2 % below the
+slowest row (`tests/sidestates.tcl`). Damaged copies, each of which must fail: that delay halved,
+for every cell at every corner (`liberty_delay`); one cell's timing tables 7 % slow
+(`liberty_interp`); one state's table 10.1 % above and 10.1 % below its simulation and the table
+without a state 2.1 % below the slowest, the other states untouched, for every cell at every corner
+(`liberty_limit`); each CI row of c-01 10.1 % above and below (at 9.9 % it passes), each of its arcs'
+table without a state 2.1 % below the slowest (at 1.9 % it passes), its rows and the Liberty removed
+or garbled (`side_case`). The greatest over the states is checked on unequal tables in either
+order (`liberty_default`), and planted swaps of the slowest for the fastest, in a copy of the
+writer's `tabmax` and of each check, must make the case fail or the damage go unseen, with the
+states in either order (`side_case` writer and minmax, `liberty_limit` minmax).
 
 ### Against the kit, same bench (`make compare`)
 

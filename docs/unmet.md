@@ -31,4 +31,5 @@ extraction of both, 0.1 ns input, 10 fF, worst arc).
 | rca4_x2 tt block STA against ngspice | every line ≥ ngspice and ≤ +5 % (`tech/spec.tcl` sta_apart) | 9 of 9 out: least -3.00 % (operands cout0 rise), greatest -0.73 % (operands sum1_2 fall); `make test` on commit 58eb83a (causes: `docs/wirecap.md`, sections 3 and 6) | `make macro` (rca4_x2_timing.txt), `make test` | rca4_x2, issues 23, 25, 26 |
 | rca4_x2 ss model delays against ngspice | every delay ≥ ngspice and ≤ +10 % (`tech/spec.tcl` model_over) | 25 of 33 out: least -3.86 % (operands done fall), greatest +1.69 % (operands sum0_0 fall); `make test` on commit 58eb83a (causes: `docs/wirecap.md`, sections 3, 5 and 6) | `make macro` (rca4_x2_timing.txt), `make test` | rca4_x2, issues 23, 25, 26 |
 | rca4_x2 ss block STA against ngspice | every line ≥ ngspice and ≤ +5 % (`tech/spec.tcl` sta_apart) | 9 of 9 out: least -3.31 % (operands cout0 rise), greatest -0.79 % (operands sum1_2 fall); `make test` on commit 58eb83a (causes: `docs/wirecap.md`, sections 3 and 6) | `make macro` (rca4_x2_timing.txt), `make test` | rca4_x2, issues 23, 25, 26 |
+| C-element arcs hold the latest arrival of their inputs together | a max-delay arc not faster than the inputs' worst relative arrival, simultaneous arrival included (review finding 13: the worst side state in time as well as in value) | not characterized: every arc has its side inputs settled long before the switching input (`char/cellchar.tcl`, `tests/arcsim.tcl` alike). enc14_1 with both inputs switching together is 13.9 ps later (`docs/wirecap.md` section 3); a 4-bit dual-rail adder of library cells (netlist not in the repository, review of commit 8aa1cbd) timed 4.6 % (tt) and 5.0 % (ss) faster in STA than in ngspice at bit 0, where two inputs of a C3 rise together. Not done in issue 46: a second kind of state (the side input's edge near the input's, swept) with its own tables and checks | review finding 13 | C-element cells, issue 46 |
 | Magic's R+C extraction counts each coupling capacitance once more to ground | each capacitance once | twice (`extresist`, magic issue #550): rca4's routed wires 479.9 fF R+C against 281.1 fF C-only, its cells' pin nets +57 %; the Liberty, every ngspice figure and the blocks' SPEF carry it alike | `docs/wirecap.md` (`tests/wirecap/run.sh`) | every cell, issue 23 |
