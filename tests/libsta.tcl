@@ -106,6 +106,22 @@ puts $t {proc query {id cell pin pe out oe sl cl side} {
     foreach o $others { set_disable_timing -from $o -to $out $inst }
     foreach {sp sv} $side { set_case_analysis $sv [get_ports ${cell}__$sp] }
     report_checks -${pe}_from [get_ports ${cell}__$pin] -${oe}_to [get_ports ${cell}__$out] -unconstrained -fields {slew} -digits 6 -format full
+    # the output transition of the arc: the greatest over the timing groups OpenSTA keeps in this
+    # state (a group whose `when` the case analysis makes false is disabled; with no state known,
+    # every group), each by OpenSTA's own delay calculation (the pin's slew in report_checks is the
+    # greatest over every group, disabled ones too)
+    set n 0
+    foreach e [get_timing_edges -from [get_pins u_$cell/$pin] -to [get_pins u_$cell/$out]] {
+        if {[$e is_disabled_constant] || [$e is_disabled_cond_default]} continue
+        foreach a [$e timing_arcs] {
+            if {[$a from_edge_name] ne $pe || [$a to_edge_name] ne $oe} continue
+            set r [sta::report_delay_calc_cmd $e $a [sta::cmd_scene] max 6]
+            if {![regexp {Delay = ([-0-9.e]+)} $r -> dl] || ![regexp {Slew = ([-0-9.e]+)} $r -> sl]} { puts "QERROR no delay or slew in the delay calculation of $id" }
+            puts "QGROUP [$e cond] $dl $sl"
+            incr n
+        }
+    }
+    puts "QGROUPS $n"
     foreach {sp sv} $side { unset_case_analysis [get_ports ${cell}__$sp] }
     foreach o $others { unset_disable_timing -from $o -to $out $inst }
     puts "QEND $id"
@@ -127,11 +143,21 @@ set log [run_sta $outdir/libsta_run.tcl $outdir]
 foreach q $Q {
     lassign $q id cell pin pe out oe sl cl side
     if {![regexp "QBEGIN [string map {. \\.} $id]\n(.*?)QEND [string map {. \\.} $id]\n" $log -> rep]} { die "no report of query $id (see $outdir/libsta_run.log)" }
-    if {[string match "*No paths found*" $rep]} { puts "$id none none"; continue }
+    if {![regexp {QGROUPS (\d+)} $rep -> ng]} { die "query $id: no count of timing groups (see $outdir/libsta_run.log)" }
+    if {[string match "*No paths found*" $rep]} {
+        if {$ng} { die "query $id: no path, but $ng timing groups in this state (see $outdir/libsta_run.log)" }
+        puts "$id none none"; continue
+    }
     # the line of the instance's output pin: slew, delay, time, edge, pin (cell)
     set e [expr {$oe eq "rise" ? "\\^" : "v"}]
     if {![regexp -line "^\\s*(\[-0-9.e\]+)\\s+(\[-0-9.e\]+)\\s+(\[-0-9.e\]+)\\s+$e\\s+u_$cell/$out \\($cell\\)\\s*$" $rep -> osl dl tm]} {
         die "query $id: no line of u_$cell/$out in the report (see $outdir/libsta_run.log)"
     }
-    puts "$id $dl $osl"
+    # the path's delay is the latest of the groups kept; the transition their greatest
+    set gd {}; set gs {}
+    foreach {- c d t} [regexp -all -inline -line {^QGROUP (\S*) (\S+) (\S+)$} $rep] { lappend gd $d; lappend gs $t }
+    if {[llength $gd] != $ng || !$ng} { die "query $id: $ng timing groups, [llength $gd] read (see $outdir/libsta_run.log)" }
+    set md [tcl::mathfunc::max {*}$gd]
+    if {abs($md - $dl) > 1e-6} { die "query $id: the path's delay $dl is not the latest of its groups' ($gd)" }
+    puts "$id $dl [tcl::mathfunc::max {*}$gs]"
 }

@@ -231,9 +231,10 @@ check {
                     lappend bad [format "without a state %.4f, %.1f %% below the slowest state %s (%.4f)" $lvdef [expr {(1-$lvdef/$slow)*100}] $slowst $slow]
                 }
             }
-            set nst [llength [lsearch -all -inline -not [lmap x $evs { lindex $x 1 }] none]]
-            set summary [format "%s slew %.4g load %.4g: %d states, worst %.1f %% (%s), without a state %s against the slowest %.4f (%s)" \
-                $which $s $ld $nst [expr {$e_w*100}] [expr {[info exists ew_st] ? $ew_st : "-"}] [expr {$lvdef eq "" ? "none" : [format %.4f $lvdef]}] $slow $slowst]
+            set evl [lsearch -all -inline -not [lmap x $evs { lindex $x 1 }] none]
+            set nev [llength $evl]; set nst [llength [lsort -unique [lmap e $evl { lindex $e 8 }]]]
+            set summary [format "%s slew %.4g load %.4g: %d events in %d states, worst %.1f %% (%s), without a state %s against the slowest %.4f (%s)" \
+                $which $s $ld $nev $nst [expr {$e_w*100}] [expr {[info exists ew_st] ? $ew_st : "-"}] [expr {$lvdef eq "" ? "none" : [format %.4f $lvdef]}] $slow $slowst]
             unset -nocomplain ew_st
             if {$kind eq "arc"} {
                 set arcname "$t $key"
