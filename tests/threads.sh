@@ -58,7 +58,7 @@ bench() {
       mkdir -p "$O/stub"; printf '#!/bin/sh\n# ngspice stub (tests/threads.sh): the deck is run by the check\nexit 0\n' > "$O/stub/ngspice"
       chmod +x "$O/stub/ngspice"
       PATH="$O/stub:$PATH" tclsh macro/rt_margin.tcl "$B/macro/rca4.rc.spice" 4 "$O/rt_margin" $K "15 0 1" ;;
-    resim) tclsh tests/resim.tcl plan lib 1 1 1 $K ovtac_hv__inv_1 > "$O/resim_plan.txt" \
+    resim) tclsh tests/resim.tcl plan lib 1 1 1 $K "$O/resim_plan_sta" ovtac_hv__inv_1 > "$O/resim_plan.txt" \
              && tclsh tests/resim.tcl sim "$O/resim_plan.txt" "$B/ext" "$O/resim" ovtac_hv__inv_1 $K ;;
   esac
 }
@@ -72,7 +72,7 @@ decks() {
     drive) echo "$O"/drive/drive.sp ;;
     c2perf) echo "$O"/c2perf/ovtac_hv__c2_1/c2perf_ovtac_hv__c2_1_tt.sp "$O"/c2perf/ovtac_hv__c2_1/c2perf_ovtac_hv__c2_1_ss.sp ;;
     rt_margin) echo "$O"/rt_margin/$K/rt_rca4_flat.$K.sp ;;
-    resim) echo "$O"/resim/ovtac_hv__inv_1.$K/A/ovtac_hv__inv_1.$K/*.sp ;;
+    resim) echo "$O"/resim/ovtac_hv__inv_1.$K/A/ovtac_hv__inv_1.$K.A/deck.sp ;;
   esac
 }
 # tests/threads.sh --decks <outdir> <bench>: the decks the check ran for <bench> in a run into <outdir>

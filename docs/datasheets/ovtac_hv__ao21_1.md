@@ -22,16 +22,16 @@ Layout from `build/gds/ovtac_hv__ao21_1.gds` (drawing layers to met1, each merge
 
 Delay (X rise and fall, 50 %–50 %) versus load at input transition 0.12 ns, tt and ss, one curve per arc and output edge (the characterized load points).
 
-Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of X. Energies are per transition of X, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative.
+Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of X. Energies are per transition of X, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative. The delay of B1 → X depends on the other inputs' values: each figure below is the greatest over the states in which the arc switches X (the Liberty's table without a `when`, which a timer uses when it knows no state); the Liberty also holds each state's own table (`when`).
 
 | arc | corner | X rise delay ns | X fall delay ns | X rise tran ns | X fall tran ns | VPWR energy, X rise pJ | VPWR energy, X fall pJ | internal energy, X rise pJ | internal energy, X fall pJ |
 |---|---|---|---|---|---|---|---|---|---|
-| A1 → X (positive_unate) | tt_025C_3v30 | 0.3137 | 0.3357 | 0.1578 | 0.1373 | 0.1484 | 0.1125 | 0.0939 | 0.0581 |
-| A1 → X (positive_unate) | ss_125C_3v00 | 0.4580 | 0.4742 | 0.2249 | 0.2021 | 0.1246 | 0.0938 | 0.0796 | 0.0488 |
-| A2 → X (positive_unate) | tt_025C_3v30 | 0.3179 | 0.3567 | 0.1580 | 0.1396 | 0.1484 | 0.1241 | 0.0940 | 0.0697 |
-| A2 → X (positive_unate) | ss_125C_3v00 | 0.4695 | 0.5044 | 0.2249 | 0.2051 | 0.1248 | 0.1031 | 0.0798 | 0.0581 |
-| B1 → X (positive_unate) | tt_025C_3v30 | 0.2190 | 0.2622 | 0.1432 | 0.1259 | 0.1396 | 0.0890 | 0.0852 | 0.0345 |
-| B1 → X (positive_unate) | ss_125C_3v00 | 0.2999 | 0.3632 | 0.1990 | 0.1850 | 0.1162 | 0.0740 | 0.0712 | 0.0290 |
+| A1 → X (positive_unate) | tt_025C_3v30 | 0.3137 | 0.3403 | 0.1578 | 0.1374 | 0.1484 | 0.1142 | 0.0939 | 0.0597 |
+| A1 → X (positive_unate) | ss_125C_3v00 | 0.4580 | 0.4826 | 0.2249 | 0.2020 | 0.1246 | 0.0957 | 0.0796 | 0.0507 |
+| A2 → X (positive_unate) | tt_025C_3v30 | 0.3179 | 0.3613 | 0.1580 | 0.1396 | 0.1484 | 0.1258 | 0.0940 | 0.0713 |
+| A2 → X (positive_unate) | ss_125C_3v00 | 0.4695 | 0.5128 | 0.2249 | 0.2053 | 0.1248 | 0.1050 | 0.0798 | 0.0600 |
+| B1 → X (positive_unate) | tt_025C_3v30 | 0.2308 | 0.3245 | 0.1454 | 0.1395 | 0.1407 | 0.1022 | 0.0863 | 0.0478 |
+| B1 → X (positive_unate) | ss_125C_3v00 | 0.3168 | 0.4571 | 0.2032 | 0.2052 | 0.1171 | 0.0851 | 0.0721 | 0.0401 |
 
 **Leakage (tt):** mean 0.0457 nW over 8 states (!A1&!A2&!B1 0.0465, !A1&!A2&B1 0.0336, !A1&A2&!B1 0.0563, !A1&A2&B1 0.0336, A1&!A2&!B1 0.0711, A1&!A2&B1 0.0336, A1&A2&!B1 0.0572, A1&A2&B1 0.0336)
 

@@ -22,15 +22,15 @@ Layout from `build/gds/ovtac_hv__ao21_2.gds` (drawing layers to met1, each merge
 
 Delay (X rise and fall, 50 %–50 %) versus load at input transition 0.12 ns, tt and ss, one curve per arc and output edge (the characterized load points).
 
-Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of X. Energies are per transition of X, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative.
+Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of X. Energies are per transition of X, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative. The delay of B1 → X depends on the other inputs' values: each figure below is the greatest over the states in which the arc switches X (the Liberty's table without a `when`, which a timer uses when it knows no state); the Liberty also holds each state's own table (`when`).
 
 | arc | corner | X rise delay ns | X fall delay ns | X rise tran ns | X fall tran ns | VPWR energy, X rise pJ | VPWR energy, X fall pJ | internal energy, X rise pJ | internal energy, X fall pJ |
 |---|---|---|---|---|---|---|---|---|---|
-| A1 → X (positive_unate) | tt_025C_3v30 | 0.3143 | 0.3560 | 0.1117 | 0.1072 | 0.1843 | 0.1491 | 0.1298 | 0.0947 |
-| A1 → X (positive_unate) | ss_125C_3v00 | 0.4616 | 0.5010 | 0.1632 | 0.1558 | 0.1543 | 0.1227 | 0.1093 | 0.0777 |
-| A2 → X (positive_unate) | tt_025C_3v30 | 0.3184 | 0.3739 | 0.1118 | 0.1103 | 0.1845 | 0.1615 | 0.1300 | 0.1070 |
-| A2 → X (positive_unate) | ss_125C_3v00 | 0.4731 | 0.5278 | 0.1631 | 0.1601 | 0.1545 | 0.1327 | 0.1095 | 0.0877 |
-| B1 → X (positive_unate) | tt_025C_3v30 | 0.2068 | 0.2695 | 0.0906 | 0.0933 | 0.1712 | 0.1217 | 0.1167 | 0.0673 |
-| B1 → X (positive_unate) | ss_125C_3v00 | 0.2831 | 0.3728 | 0.1277 | 0.1358 | 0.1420 | 0.1003 | 0.0970 | 0.0553 |
+| A1 → X (positive_unate) | tt_025C_3v30 | 0.3143 | 0.3606 | 0.1117 | 0.1071 | 0.1843 | 0.1507 | 0.1298 | 0.0963 |
+| A1 → X (positive_unate) | ss_125C_3v00 | 0.4616 | 0.5097 | 0.1632 | 0.1558 | 0.1543 | 0.1247 | 0.1093 | 0.0797 |
+| A2 → X (positive_unate) | tt_025C_3v30 | 0.3184 | 0.3786 | 0.1118 | 0.1103 | 0.1845 | 0.1631 | 0.1300 | 0.1086 |
+| A2 → X (positive_unate) | ss_125C_3v00 | 0.4731 | 0.5364 | 0.1631 | 0.1600 | 0.1545 | 0.1346 | 0.1095 | 0.0896 |
+| B1 → X (positive_unate) | tt_025C_3v30 | 0.2172 | 0.3420 | 0.0943 | 0.1103 | 0.1727 | 0.1397 | 0.1182 | 0.0852 |
+| B1 → X (positive_unate) | ss_125C_3v00 | 0.2974 | 0.4816 | 0.1336 | 0.1600 | 0.1431 | 0.1149 | 0.0981 | 0.0699 |
 
 **Leakage (tt):** mean 0.064 nW over 8 states (!A1&!A2&!B1 0.0574, !A1&!A2&B1 0.0563, !A1&A2&!B1 0.0672, !A1&A2&B1 0.0563, A1&!A2&!B1 0.082, A1&!A2&B1 0.0563, A1&A2&!B1 0.0799, A1&A2&B1 0.0563)

@@ -22,15 +22,15 @@ Layout from `build/gds/ovtac_hv__ao21_4.gds` (drawing layers to met1, each merge
 
 Delay (X rise and fall, 50 %–50 %) versus load at input transition 0.12 ns, tt and ss, one curve per arc and output edge (the characterized load points).
 
-Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of X. Energies are per transition of X, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative.
+Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of X. Energies are per transition of X, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative. The delay of B1 → X depends on the other inputs' values: each figure below is the greatest over the states in which the arc switches X (the Liberty's table without a `when`, which a timer uses when it knows no state); the Liberty also holds each state's own table (`when`).
 
 | arc | corner | X rise delay ns | X fall delay ns | X rise tran ns | X fall tran ns | VPWR energy, X rise pJ | VPWR energy, X fall pJ | internal energy, X rise pJ | internal energy, X fall pJ |
 |---|---|---|---|---|---|---|---|---|---|
-| A1 → X (positive_unate) | tt_025C_3v30 | 0.3845 | 0.4636 | 0.1053 | 0.1185 | 0.2882 | 0.2691 | 0.2337 | 0.2147 |
-| A1 → X (positive_unate) | ss_125C_3v00 | 0.5649 | 0.6515 | 0.1585 | 0.1692 | 0.2416 | 0.2160 | 0.1966 | 0.1710 |
-| A2 → X (positive_unate) | tt_025C_3v30 | 0.3887 | 0.4764 | 0.1050 | 0.1211 | 0.2883 | 0.2830 | 0.2338 | 0.2285 |
-| A2 → X (positive_unate) | ss_125C_3v00 | 0.5763 | 0.6729 | 0.1584 | 0.1735 | 0.2418 | 0.2275 | 0.1968 | 0.1825 |
-| B1 → X (positive_unate) | tt_025C_3v30 | 0.2456 | 0.3466 | 0.0799 | 0.0980 | 0.2521 | 0.2208 | 0.1976 | 0.1663 |
-| B1 → X (positive_unate) | ss_125C_3v00 | 0.3358 | 0.4808 | 0.1142 | 0.1400 | 0.2079 | 0.1779 | 0.1629 | 0.1329 |
+| A1 → X (positive_unate) | tt_025C_3v30 | 0.3845 | 0.4684 | 0.1053 | 0.1183 | 0.2882 | 0.2708 | 0.2337 | 0.2164 |
+| A1 → X (positive_unate) | ss_125C_3v00 | 0.5649 | 0.6606 | 0.1585 | 0.1692 | 0.2416 | 0.2180 | 0.1966 | 0.1730 |
+| A2 → X (positive_unate) | tt_025C_3v30 | 0.3887 | 0.4812 | 0.1050 | 0.1211 | 0.2883 | 0.2847 | 0.2338 | 0.2302 |
+| A2 → X (positive_unate) | ss_125C_3v00 | 0.5763 | 0.6819 | 0.1584 | 0.1735 | 0.2418 | 0.2295 | 0.1968 | 0.1845 |
+| B1 → X (positive_unate) | tt_025C_3v30 | 0.2552 | 0.4453 | 0.0827 | 0.1211 | 0.2558 | 0.2615 | 0.2014 | 0.2070 |
+| B1 → X (positive_unate) | ss_125C_3v00 | 0.3483 | 0.6283 | 0.1190 | 0.1734 | 0.2107 | 0.2101 | 0.1657 | 0.1651 |
 
 **Leakage (tt):** mean 0.101 nW over 8 states (!A1&!A2&!B1 0.0793, !A1&!A2&B1 0.102, !A1&A2&!B1 0.0891, !A1&A2&B1 0.102, A1&!A2&!B1 0.104, A1&!A2&B1 0.102, A1&A2&!B1 0.125, A1&A2&B1 0.102)

@@ -23,18 +23,18 @@ Layout from `build/gds/ovtac_hv__ao22_1.gds` (drawing layers to met1, each merge
 
 Delay (X rise and fall, 50 %–50 %) versus load at input transition 0.12 ns, tt and ss, one curve per arc and output edge (the characterized load points).
 
-Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of X. Energies are per transition of X, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative.
+Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of X. Energies are per transition of X, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative. The delay of A1 → X, A2 → X, B1 → X, B2 → X depends on the other inputs' values: each figure below is the greatest over the states in which the arc switches X (the Liberty's table without a `when`, which a timer uses when it knows no state); the Liberty also holds each state's own table (`when`).
 
 | arc | corner | X rise delay ns | X fall delay ns | X rise tran ns | X fall tran ns | VPWR energy, X rise pJ | VPWR energy, X fall pJ | internal energy, X rise pJ | internal energy, X fall pJ |
 |---|---|---|---|---|---|---|---|---|---|
-| A1 → X (positive_unate) | tt_025C_3v30 | 0.3640 | 0.3279 | 0.1618 | 0.1390 | 0.1566 | 0.1352 | 0.1022 | 0.0808 |
-| A1 → X (positive_unate) | ss_125C_3v00 | 0.5363 | 0.4613 | 0.2316 | 0.2045 | 0.1320 | 0.1124 | 0.0870 | 0.0674 |
-| A2 → X (positive_unate) | tt_025C_3v30 | 0.3681 | 0.3447 | 0.1617 | 0.1409 | 0.1567 | 0.1466 | 0.1023 | 0.0921 |
-| A2 → X (positive_unate) | ss_125C_3v00 | 0.5478 | 0.4849 | 0.2317 | 0.2071 | 0.1322 | 0.1216 | 0.0872 | 0.0766 |
-| B1 → X (positive_unate) | tt_025C_3v30 | 0.2773 | 0.2760 | 0.1545 | 0.1291 | 0.1398 | 0.0968 | 0.0854 | 0.0424 |
-| B1 → X (positive_unate) | ss_125C_3v00 | 0.3982 | 0.3827 | 0.2191 | 0.1894 | 0.1165 | 0.0806 | 0.0715 | 0.0356 |
-| B2 → X (positive_unate) | tt_025C_3v30 | 0.2810 | 0.2913 | 0.1546 | 0.1309 | 0.1394 | 0.1079 | 0.0849 | 0.0535 |
-| B2 → X (positive_unate) | ss_125C_3v00 | 0.4097 | 0.4049 | 0.2190 | 0.1921 | 0.1164 | 0.0896 | 0.0714 | 0.0446 |
+| A1 → X (positive_unate) | tt_025C_3v30 | 0.3640 | 0.3936 | 0.1672 | 0.1450 | 0.1566 | 0.1398 | 0.1022 | 0.0854 |
+| A1 → X (positive_unate) | ss_125C_3v00 | 0.5363 | 0.5590 | 0.2409 | 0.2124 | 0.1320 | 0.1169 | 0.0870 | 0.0719 |
+| A2 → X (positive_unate) | tt_025C_3v30 | 0.3681 | 0.4129 | 0.1672 | 0.1473 | 0.1567 | 0.1512 | 0.1023 | 0.0968 |
+| A2 → X (positive_unate) | ss_125C_3v00 | 0.5478 | 0.5872 | 0.2407 | 0.2156 | 0.1322 | 0.1260 | 0.0872 | 0.0810 |
+| B1 → X (positive_unate) | tt_025C_3v30 | 0.2952 | 0.3423 | 0.1601 | 0.1447 | 0.1410 | 0.1105 | 0.0866 | 0.0560 |
+| B1 → X (positive_unate) | ss_125C_3v00 | 0.4248 | 0.4814 | 0.2288 | 0.2121 | 0.1174 | 0.0919 | 0.0724 | 0.0469 |
+| B2 → X (positive_unate) | tt_025C_3v30 | 0.2988 | 0.3605 | 0.1603 | 0.1471 | 0.1405 | 0.1217 | 0.0861 | 0.0672 |
+| B2 → X (positive_unate) | ss_125C_3v00 | 0.4361 | 0.5089 | 0.2289 | 0.2157 | 0.1173 | 0.1010 | 0.0723 | 0.0560 |
 
 **Leakage (tt):** mean 0.0589 nW over 16 states (!A1&!A2&!B1&!B2 0.0367, !A1&!A2&!B1&B2 0.0465, !A1&!A2&B1&!B2 0.0613, !A1&!A2&B1&B2 0.0445, !A1&A2&!B1&!B2 0.0465, !A1&A2&!B1&B2 0.0563, !A1&A2&B1&!B2 0.0711, !A1&A2&B1&B2 0.0445, A1&!A2&!B1&!B2 0.0613, A1&!A2&!B1&B2 0.0711, A1&!A2&B1&!B2 0.0859, A1&!A2&B1&B2 0.0445, A1&A2&!B1&!B2 0.0761, A1&A2&!B1&B2 0.0758, A1&A2&B1&!B2 0.0758, A1&A2&B1&B2 0.0445)
 

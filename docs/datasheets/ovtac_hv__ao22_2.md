@@ -23,17 +23,17 @@ Layout from `build/gds/ovtac_hv__ao22_2.gds` (drawing layers to met1, each merge
 
 Delay (X rise and fall, 50 %–50 %) versus load at input transition 0.12 ns, tt and ss, one curve per arc and output edge (the characterized load points).
 
-Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of X. Energies are per transition of X, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative.
+Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of X. Energies are per transition of X, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative. The delay of A1 → X, A2 → X, B1 → X, B2 → X depends on the other inputs' values: each figure below is the greatest over the states in which the arc switches X (the Liberty's table without a `when`, which a timer uses when it knows no state); the Liberty also holds each state's own table (`when`).
 
 | arc | corner | X rise delay ns | X fall delay ns | X rise tran ns | X fall tran ns | VPWR energy, X rise pJ | VPWR energy, X fall pJ | internal energy, X rise pJ | internal energy, X fall pJ |
 |---|---|---|---|---|---|---|---|---|---|
-| A1 → X (positive_unate) | tt_025C_3v30 | 0.3635 | 0.3300 | 0.1157 | 0.1029 | 0.1947 | 0.1699 | 0.1402 | 0.1154 |
-| A1 → X (positive_unate) | ss_125C_3v00 | 0.5378 | 0.4622 | 0.1703 | 0.1502 | 0.1636 | 0.1400 | 0.1186 | 0.0950 |
-| A2 → X (positive_unate) | tt_025C_3v30 | 0.3677 | 0.3450 | 0.1157 | 0.1054 | 0.1948 | 0.1818 | 0.1404 | 0.1273 |
-| A2 → X (positive_unate) | ss_125C_3v00 | 0.5493 | 0.4838 | 0.1705 | 0.1536 | 0.1637 | 0.1495 | 0.1187 | 0.1045 |
-| B1 → X (positive_unate) | tt_025C_3v30 | 0.2767 | 0.2829 | 0.1085 | 0.0963 | 0.1743 | 0.1305 | 0.1199 | 0.0760 |
-| B1 → X (positive_unate) | ss_125C_3v00 | 0.4010 | 0.3910 | 0.1570 | 0.1396 | 0.1449 | 0.1074 | 0.0999 | 0.0624 |
-| B2 → X (positive_unate) | tt_025C_3v30 | 0.2807 | 0.2964 | 0.1086 | 0.0990 | 0.1741 | 0.1422 | 0.1196 | 0.0878 |
-| B2 → X (positive_unate) | ss_125C_3v00 | 0.4127 | 0.4112 | 0.1571 | 0.1432 | 0.1449 | 0.1169 | 0.0999 | 0.0719 |
+| A1 → X (positive_unate) | tt_025C_3v30 | 0.3635 | 0.4111 | 0.1196 | 0.1149 | 0.1947 | 0.1788 | 0.1402 | 0.1244 |
+| A1 → X (positive_unate) | ss_125C_3v00 | 0.5378 | 0.5821 | 0.1770 | 0.1660 | 0.1636 | 0.1476 | 0.1186 | 0.1026 |
+| A2 → X (positive_unate) | tt_025C_3v30 | 0.3677 | 0.4274 | 0.1196 | 0.1181 | 0.1948 | 0.1911 | 0.1404 | 0.1366 |
+| A2 → X (positive_unate) | ss_125C_3v00 | 0.5493 | 0.6071 | 0.1770 | 0.1704 | 0.1637 | 0.1575 | 0.1187 | 0.1125 |
+| B1 → X (positive_unate) | tt_025C_3v30 | 0.2921 | 0.3595 | 0.1133 | 0.1147 | 0.1770 | 0.1493 | 0.1225 | 0.0948 |
+| B1 → X (positive_unate) | ss_125C_3v00 | 0.4230 | 0.5045 | 0.1656 | 0.1658 | 0.1471 | 0.1226 | 0.1021 | 0.0776 |
+| B2 → X (positive_unate) | tt_025C_3v30 | 0.2960 | 0.3749 | 0.1133 | 0.1181 | 0.1767 | 0.1616 | 0.1222 | 0.1071 |
+| B2 → X (positive_unate) | ss_125C_3v00 | 0.4345 | 0.5289 | 0.1657 | 0.1703 | 0.1470 | 0.1325 | 0.1020 | 0.0875 |
 
 **Leakage (tt):** mean 0.075 nW over 16 states (!A1&!A2&!B1&!B2 0.0476, !A1&!A2&!B1&B2 0.0575, !A1&!A2&B1&!B2 0.0722, !A1&!A2&B1&B2 0.0673, !A1&A2&!B1&!B2 0.0575, !A1&A2&!B1&B2 0.0673, !A1&A2&B1&!B2 0.0821, !A1&A2&B1&B2 0.0673, A1&!A2&!B1&!B2 0.0722, A1&!A2&!B1&B2 0.0821, A1&!A2&B1&!B2 0.0968, A1&!A2&B1&B2 0.0673, A1&A2&!B1&!B2 0.0988, A1&A2&!B1&B2 0.0986, A1&A2&B1&!B2 0.0986, A1&A2&B1&B2 0.0673)

@@ -22,7 +22,7 @@ Layout from `build/gds/ovtac_hv__c2r_1.gds` (drawing layers to met1, each merged
 
 Delay (Q rise and fall, 50 %–50 %) versus load at input transition 0.12 ns, tt and ss, one curve per arc and output edge (the characterized load points).
 
-Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of Q. Energies are per transition of Q, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative. The tables are rebuilt from 17 of their 49 (slew, load) points (`sep_fill` in `char/corners.tcl`; checked against the whole grid: `docs/separable.txt`).
+Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of Q. Energies are per transition of Q, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative. The delay of RESET_B → Q depends on the other inputs' values: each figure below is the greatest over the states in which the arc switches Q (the Liberty's table without a `when`, which a timer uses when it knows no state); the Liberty also holds each state's own table (`when`). The tables are rebuilt from 17 of their 49 (slew, load) points (`sep_fill` in `char/corners.tcl`; checked against the whole grid: `docs/separable.txt`).
 
 | arc | corner | Q rise delay ns | Q fall delay ns | Q rise tran ns | Q fall tran ns | VPWR energy, Q rise pJ | VPWR energy, Q fall pJ | internal energy, Q rise pJ | internal energy, Q fall pJ |
 |---|---|---|---|---|---|---|---|---|---|
@@ -30,7 +30,7 @@ Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–
 | A → Q (positive_unate) | ss_125C_3v00 | 0.6982 | 0.6062 | 0.3209 | 0.2641 | 0.2009 | 0.1352 | 0.1559 | 0.0902 |
 | B → Q (positive_unate) | tt_025C_3v30 | 0.4441 | 0.4271 | 0.2236 | 0.1794 | 0.2092 | 0.1748 | 0.1547 | 0.1204 |
 | B → Q (positive_unate) | ss_125C_3v00 | 0.6655 | 0.6054 | 0.3205 | 0.2640 | 0.1754 | 0.1438 | 0.1304 | 0.0988 |
-| RESET_B → Q (positive_unate) | tt_025C_3v30 | 0.4850 | 0.3413 | 0.2235 | 0.1628 | 0.1918 | 0.1842 | 0.1373 | 0.1297 |
-| RESET_B → Q (positive_unate) | ss_125C_3v00 | 0.7245 | 0.4666 | 0.3202 | 0.2391 | 0.1606 | 0.1511 | 0.1156 | 0.1061 |
+| RESET_B → Q (positive_unate) | tt_025C_3v30 | 0.4850 | 0.3413 | 0.2235 | 0.1683 | 0.2502 | 0.1842 | 0.1957 | 0.1297 |
+| RESET_B → Q (positive_unate) | ss_125C_3v00 | 0.7245 | 0.4666 | 0.3202 | 0.2470 | 0.2087 | 0.1511 | 0.1637 | 0.1061 |
 
 **Leakage (tt):** mean 0.0589 nW over 10 states (!A&!B&!RESET_B 0.0356, !A&!B&RESET_B 0.0378, !A&B&!RESET_B 0.0364, !A&B&RESET_B&!Q 0.0563, !A&B&RESET_B&Q 0.0712, A&!B&!RESET_B 0.0532, A&!B&RESET_B&!Q 0.071, A&!B&RESET_B&Q 0.0554, A&B&!RESET_B 0.116, A&B&RESET_B 0.0554)

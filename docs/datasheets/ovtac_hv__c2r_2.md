@@ -22,7 +22,7 @@ Layout from `build/gds/ovtac_hv__c2r_2.gds` (drawing layers to met1, each merged
 
 Delay (Q rise and fall, 50 %–50 %) versus load at input transition 0.12 ns, tt and ss, one curve per arc and output edge (the characterized load points).
 
-Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of Q. Energies are per transition of Q, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative. The tables are rebuilt from 17 of their 49 (slew, load) points (`sep_fill` in `char/corners.tcl`; checked against the whole grid: `docs/separable.txt`).
+Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of Q. Energies are per transition of Q, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative. The delay of RESET_B → Q depends on the other inputs' values: each figure below is the greatest over the states in which the arc switches Q (the Liberty's table without a `when`, which a timer uses when it knows no state); the Liberty also holds each state's own table (`when`). The tables are rebuilt from 17 of their 49 (slew, load) points (`sep_fill` in `char/corners.tcl`; checked against the whole grid: `docs/separable.txt`).
 
 | arc | corner | Q rise delay ns | Q fall delay ns | Q rise tran ns | Q fall tran ns | VPWR energy, Q rise pJ | VPWR energy, Q fall pJ | internal energy, Q rise pJ | internal energy, Q fall pJ |
 |---|---|---|---|---|---|---|---|---|---|
@@ -30,7 +30,7 @@ Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–
 | A → Q (positive_unate) | ss_125C_3v00 | 0.6952 | 0.6093 | 0.2318 | 0.1945 | 0.2349 | 0.1647 | 0.1899 | 0.1197 |
 | B → Q (positive_unate) | tt_025C_3v30 | 0.4364 | 0.4271 | 0.1575 | 0.1336 | 0.2490 | 0.2113 | 0.1945 | 0.1569 |
 | B → Q (positive_unate) | ss_125C_3v00 | 0.6604 | 0.6049 | 0.2315 | 0.1946 | 0.2088 | 0.1728 | 0.1638 | 0.1278 |
-| RESET_B → Q (positive_unate) | tt_025C_3v30 | 0.4784 | 0.3191 | 0.1574 | 0.1108 | 0.2320 | 0.2165 | 0.1776 | 0.1621 |
-| RESET_B → Q (positive_unate) | ss_125C_3v00 | 0.7211 | 0.4334 | 0.2313 | 0.1598 | 0.1942 | 0.1766 | 0.1492 | 0.1316 |
+| RESET_B → Q (positive_unate) | tt_025C_3v30 | 0.4784 | 0.3191 | 0.1574 | 0.1154 | 0.2906 | 0.2165 | 0.2362 | 0.1621 |
+| RESET_B → Q (positive_unate) | ss_125C_3v00 | 0.7211 | 0.4334 | 0.2313 | 0.1674 | 0.2426 | 0.1766 | 0.1976 | 0.1316 |
 
 **Leakage (tt):** mean 0.0734 nW over 10 states (!A&!B&!RESET_B 0.0466, !A&!B&RESET_B 0.0488, !A&B&!RESET_B 0.0474, !A&B&RESET_B&!Q 0.0672, !A&B&RESET_B&Q 0.094, A&!B&!RESET_B 0.0642, A&!B&RESET_B&!Q 0.082, A&!B&RESET_B&Q 0.0782, A&B&!RESET_B 0.127, A&B&RESET_B 0.0782)

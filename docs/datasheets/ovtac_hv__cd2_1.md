@@ -23,7 +23,7 @@ Layout from `build/gds/ovtac_hv__cd2_1.gds` (drawing layers to met1, each merged
 
 Delay (Q rise and fall, 50 %–50 %) versus load at input transition 0.12 ns, tt and ss, one curve per arc and output edge (the characterized load points).
 
-Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of Q. Energies are per transition of Q, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative. Arcs and leakage states apply valid codes only (at most one high input of each of {A0, A1} and {B0, B1}). The tables are rebuilt from 17 of their 49 (slew, load) points (`sep_fill` in `char/corners.tcl`; checked against the whole grid: `docs/separable.txt`).
+Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of Q. Energies are per transition of Q, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative. Arcs and leakage states apply valid codes only (at most one high input of each of {A0, A1} and {B0, B1}). The delay of A0 → Q, A1 → Q, B0 → Q, B1 → Q depends on the other inputs' values: each figure below is the greatest over the states in which the arc switches Q (the Liberty's table without a `when`, which a timer uses when it knows no state); the Liberty also holds each state's own table (`when`). The tables are rebuilt from 17 of their 49 (slew, load) points (`sep_fill` in `char/corners.tcl`; checked against the whole grid: `docs/separable.txt`).
 
 | arc | corner | Q rise delay ns | Q fall delay ns | Q rise tran ns | Q fall tran ns | VPWR energy, Q rise pJ | VPWR energy, Q fall pJ | internal energy, Q rise pJ | internal energy, Q fall pJ |
 |---|---|---|---|---|---|---|---|---|---|

@@ -28,48 +28,48 @@ Layout from `build/gds/ovtac_hv__eofa_1.gds` (drawing layers to met1, each merge
 
 Delay (output rise and fall, 50 %–50 %) versus load at input transition 0.12 ns, tt and ss, one curve per arc and output edge (the characterized load points).
 
-Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of output. Energies are per transition of output, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative. Arcs and leakage states apply valid codes only (at most one high input of each of {E0, E1, E2, E3} and {CIN0, CIN1}).
+Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of output. Energies are per transition of output, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative. Arcs and leakage states apply valid codes only (at most one high input of each of {E0, E1, E2, E3} and {CIN0, CIN1}). The delay of E0 → SUM0, E1 → SUM0, E2 → SUM0, E3 → SUM0, CIN0 → SUM0, CIN1 → SUM0, E0 → SUM1, E1 → SUM1, E2 → SUM1, E3 → SUM1, CIN0 → SUM1, CIN1 → SUM1, E0 → COUT0, CIN0 → COUT0, E3 → COUT1, CIN1 → COUT1 depends on the other inputs' values: each figure below is the greatest over the states in which the arc switches output (the Liberty's table without a `when`, which a timer uses when it knows no state); the Liberty also holds each state's own table (`when`).
 
 | arc | corner | output rise delay ns | output fall delay ns | output rise tran ns | output fall tran ns | VPWR energy, output rise pJ | VPWR energy, output fall pJ | internal energy, output rise pJ | internal energy, output fall pJ |
 |---|---|---|---|---|---|---|---|---|---|
-| E0 → SUM0 (positive_unate) | tt_025C_3v30 | 0.7504 | 1.0825 | 0.2002 | 0.1645 | 0.3114 | 0.2536 | 0.2569 | 0.1992 |
-| E0 → SUM0 (positive_unate) | ss_125C_3v00 | 1.0777 | 1.6036 | 0.2823 | 0.2436 | 0.2584 | 0.2093 | 0.2134 | 0.1643 |
-| E1 → SUM0 (positive_unate) | tt_025C_3v30 | 0.9200 | 1.0316 | 0.2059 | 0.1647 | 0.3795 | 0.2903 | 0.3250 | 0.2358 |
-| E1 → SUM0 (positive_unate) | ss_125C_3v00 | 1.3261 | 1.5448 | 0.2922 | 0.2437 | 0.3151 | 0.2395 | 0.2701 | 0.1945 |
-| E2 → SUM0 (positive_unate) | tt_025C_3v30 | 0.9025 | 1.0099 | 0.2060 | 0.1646 | 0.3789 | 0.2815 | 0.3244 | 0.2271 |
-| E2 → SUM0 (positive_unate) | ss_125C_3v00 | 1.2983 | 1.5120 | 0.2922 | 0.2437 | 0.3141 | 0.2321 | 0.2691 | 0.1871 |
-| E3 → SUM0 (positive_unate) | tt_025C_3v30 | 0.7319 | 1.0632 | 0.2002 | 0.1644 | 0.3087 | 0.2459 | 0.2542 | 0.1914 |
-| E3 → SUM0 (positive_unate) | ss_125C_3v00 | 1.0497 | 1.5735 | 0.2823 | 0.2435 | 0.2558 | 0.2027 | 0.2108 | 0.1577 |
+| E0 → SUM0 (positive_unate) | tt_025C_3v30 | 0.7504 | 1.0825 | 0.2002 | 0.1645 | 0.3548 | 0.2536 | 0.3003 | 0.1992 |
+| E0 → SUM0 (positive_unate) | ss_125C_3v00 | 1.0777 | 1.6042 | 0.2823 | 0.2437 | 0.2942 | 0.2093 | 0.2492 | 0.1643 |
+| E1 → SUM0 (positive_unate) | tt_025C_3v30 | 0.9200 | 1.0316 | 0.2059 | 0.1647 | 0.8484 | 0.4664 | 0.7939 | 0.4119 |
+| E1 → SUM0 (positive_unate) | ss_125C_3v00 | 1.3261 | 1.5448 | 0.2922 | 0.2437 | 0.6937 | 0.3923 | 0.6487 | 0.3473 |
+| E2 → SUM0 (positive_unate) | tt_025C_3v30 | 0.9025 | 1.0099 | 0.2060 | 0.1647 | 0.8471 | 0.4488 | 0.7927 | 0.3943 |
+| E2 → SUM0 (positive_unate) | ss_125C_3v00 | 1.2983 | 1.5120 | 0.2922 | 0.2438 | 0.6917 | 0.3777 | 0.6467 | 0.3327 |
+| E3 → SUM0 (positive_unate) | tt_025C_3v30 | 0.7319 | 1.0633 | 0.2002 | 0.1644 | 0.3520 | 0.2459 | 0.2975 | 0.1914 |
+| E3 → SUM0 (positive_unate) | ss_125C_3v00 | 1.0497 | 1.5740 | 0.2823 | 0.2435 | 0.2915 | 0.2027 | 0.2465 | 0.1577 |
 | CIN0 → SUM0 (positive_unate) | tt_025C_3v30 | 0.3911 | — | 0.1991 | — | 0.1456 | — | 0.0911 | — |
 | CIN0 → SUM0 (positive_unate) | ss_125C_3v00 | 0.5742 | — | 0.2816 | — | 0.1221 | — | 0.0771 | — |
 | CIN1 → SUM0 (positive_unate) | tt_025C_3v30 | 0.4352 | — | 0.2050 | — | 0.1702 | — | 0.1157 | — |
-| CIN1 → SUM0 (positive_unate) | ss_125C_3v00 | 0.6466 | — | 0.2915 | — | 0.1426 | — | 0.0976 | — |
-| E0 → SUM1 (positive_unate) | tt_025C_3v30 | 0.7645 | 1.0950 | 0.2089 | 0.1709 | 0.5155 | 0.5139 | 0.4610 | 0.4595 |
-| E0 → SUM1 (positive_unate) | ss_125C_3v00 | 1.0983 | 1.6219 | 0.2946 | 0.2527 | 0.4280 | 0.4236 | 0.3830 | 0.3786 |
-| E1 → SUM1 (positive_unate) | tt_025C_3v30 | 0.9373 | 1.0438 | 0.2152 | 0.1710 | 0.3839 | 0.2930 | 0.3295 | 0.2385 |
-| E1 → SUM1 (positive_unate) | ss_125C_3v00 | 1.3517 | 1.5630 | 0.3051 | 0.2529 | 0.3188 | 0.2417 | 0.2738 | 0.1967 |
-| E2 → SUM1 (positive_unate) | tt_025C_3v30 | 0.9199 | 1.0222 | 0.2152 | 0.1709 | 0.3833 | 0.2842 | 0.3289 | 0.2297 |
-| E2 → SUM1 (positive_unate) | ss_125C_3v00 | 1.3239 | 1.5302 | 0.3051 | 0.2529 | 0.3178 | 0.2344 | 0.2728 | 0.1894 |
-| E3 → SUM1 (positive_unate) | tt_025C_3v30 | 0.7462 | 1.0757 | 0.2089 | 0.1708 | 0.5112 | 0.4994 | 0.4567 | 0.4449 |
-| E3 → SUM1 (positive_unate) | ss_125C_3v00 | 1.0705 | 1.5918 | 0.2945 | 0.2526 | 0.4238 | 0.4115 | 0.3788 | 0.3665 |
-| CIN0 → SUM1 (positive_unate) | tt_025C_3v30 | 0.4481 | — | 0.2142 | — | 0.1640 | — | 0.1096 | — |
+| CIN1 → SUM0 (positive_unate) | ss_125C_3v00 | 0.6467 | — | 0.2915 | — | 0.1426 | — | 0.0976 | — |
+| E0 → SUM1 (positive_unate) | tt_025C_3v30 | 0.7646 | 1.0955 | 0.2089 | 0.1709 | 0.3590 | 0.2571 | 0.3046 | 0.2027 |
+| E0 → SUM1 (positive_unate) | ss_125C_3v00 | 1.0985 | 1.6232 | 0.2946 | 0.2528 | 0.2976 | 0.2122 | 0.2526 | 0.1672 |
+| E1 → SUM1 (positive_unate) | tt_025C_3v30 | 0.9375 | 1.0438 | 0.2152 | 0.1711 | 0.8791 | 0.4711 | 0.8246 | 0.4167 |
+| E1 → SUM1 (positive_unate) | ss_125C_3v00 | 1.3519 | 1.5630 | 0.3051 | 0.2529 | 0.7186 | 0.3963 | 0.6736 | 0.3513 |
+| E2 → SUM1 (positive_unate) | tt_025C_3v30 | 0.9201 | 1.0222 | 0.2152 | 0.1710 | 0.8778 | 0.4536 | 0.8233 | 0.3991 |
+| E2 → SUM1 (positive_unate) | ss_125C_3v00 | 1.3241 | 1.5302 | 0.3051 | 0.2529 | 0.7165 | 0.3817 | 0.6715 | 0.3367 |
+| E3 → SUM1 (positive_unate) | tt_025C_3v30 | 0.7462 | 1.0762 | 0.2089 | 0.1708 | 0.3572 | 0.2495 | 0.3027 | 0.1950 |
+| E3 → SUM1 (positive_unate) | ss_125C_3v00 | 1.0706 | 1.5930 | 0.2945 | 0.2527 | 0.2956 | 0.2058 | 0.2506 | 0.1608 |
+| CIN0 → SUM1 (positive_unate) | tt_025C_3v30 | 0.4482 | — | 0.2142 | — | 0.1640 | — | 0.1096 | — |
 | CIN0 → SUM1 (positive_unate) | ss_125C_3v00 | 0.6637 | — | 0.3044 | — | 0.1376 | — | 0.0926 | — |
-| CIN1 → SUM1 (positive_unate) | tt_025C_3v30 | 0.4029 | — | 0.2080 | — | 0.1453 | — | 0.0909 | — |
-| CIN1 → SUM1 (positive_unate) | ss_125C_3v00 | 0.5912 | — | 0.2938 | — | 0.1219 | — | 0.0769 | — |
-| E0 → COUT0 (positive_unate) | tt_025C_3v30 | 0.2201 | 0.2947 | 0.1453 | 0.1388 | 0.3114 | 0.2536 | 0.2569 | 0.1992 |
-| E0 → COUT0 (positive_unate) | ss_125C_3v00 | 0.3008 | 0.4130 | 0.2019 | 0.2042 | 0.2584 | 0.2093 | 0.2134 | 0.1643 |
+| CIN1 → SUM1 (positive_unate) | tt_025C_3v30 | 0.4029 | — | 0.2080 | — | 0.1455 | — | 0.0910 | — |
+| CIN1 → SUM1 (positive_unate) | ss_125C_3v00 | 0.5912 | — | 0.2938 | — | 0.1220 | — | 0.0770 | — |
+| E0 → COUT0 (positive_unate) | tt_025C_3v30 | 0.2201 | 0.2947 | 0.1453 | 0.1388 | 0.3899 | 0.3795 | 0.3354 | 0.3251 |
+| E0 → COUT0 (positive_unate) | ss_125C_3v00 | 0.3008 | 0.4130 | 0.2020 | 0.2042 | 0.3244 | 0.3119 | 0.2794 | 0.2669 |
 | E1 → COUT0 (positive_unate) | tt_025C_3v30 | 0.7930 | 0.8977 | 0.1634 | 0.1427 | 0.3839 | 0.2930 | 0.3295 | 0.2385 |
 | E1 → COUT0 (positive_unate) | ss_125C_3v00 | 1.1364 | 1.2814 | 0.2330 | 0.2106 | 0.3188 | 0.2417 | 0.2738 | 0.1967 |
 | E2 → COUT0 (positive_unate) | tt_025C_3v30 | 0.7759 | 0.8763 | 0.1634 | 0.1426 | 0.3833 | 0.2842 | 0.3289 | 0.2297 |
 | E2 → COUT0 (positive_unate) | ss_125C_3v00 | 1.1091 | 1.2487 | 0.2330 | 0.2106 | 0.3178 | 0.2344 | 0.2728 | 0.1894 |
 | CIN0 → COUT0 (positive_unate) | tt_025C_3v30 | 0.3200 | 0.3673 | 0.1607 | 0.1434 | 0.1640 | 0.2205 | 0.1096 | 0.1660 |
-| CIN0 → COUT0 (positive_unate) | ss_125C_3v00 | 0.4706 | 0.5165 | 0.2290 | 0.2103 | 0.1376 | 0.1824 | 0.0926 | 0.1374 |
+| CIN0 → COUT0 (positive_unate) | ss_125C_3v00 | 0.4707 | 0.5165 | 0.2290 | 0.2103 | 0.1376 | 0.1824 | 0.0926 | 0.1374 |
 | E1 → COUT1 (positive_unate) | tt_025C_3v30 | 0.7960 | 0.8981 | 0.1614 | 0.1409 | 0.3795 | 0.2903 | 0.3250 | 0.2358 |
 | E1 → COUT1 (positive_unate) | ss_125C_3v00 | 1.1409 | 1.2816 | 0.2304 | 0.2078 | 0.3151 | 0.2395 | 0.2701 | 0.1945 |
 | E2 → COUT1 (positive_unate) | tt_025C_3v30 | 0.7790 | 0.8768 | 0.1614 | 0.1408 | 0.3789 | 0.2815 | 0.3244 | 0.2271 |
 | E2 → COUT1 (positive_unate) | ss_125C_3v00 | 1.1137 | 1.2489 | 0.2304 | 0.2079 | 0.3141 | 0.2321 | 0.2691 | 0.1871 |
-| E3 → COUT1 (positive_unate) | tt_025C_3v30 | 0.2210 | 0.2644 | 0.1430 | 0.1259 | 0.3087 | 0.2459 | 0.2542 | 0.1914 |
-| E3 → COUT1 (positive_unate) | ss_125C_3v00 | 0.3016 | 0.3649 | 0.1987 | 0.1849 | 0.2558 | 0.2027 | 0.2108 | 0.1577 |
+| E3 → COUT1 (positive_unate) | tt_025C_3v30 | 0.2222 | 0.2981 | 0.1430 | 0.1366 | 0.3854 | 0.3640 | 0.3310 | 0.3096 |
+| E3 → COUT1 (positive_unate) | ss_125C_3v00 | 0.3030 | 0.4172 | 0.1987 | 0.2013 | 0.3199 | 0.2989 | 0.2749 | 0.2539 |
 | CIN1 → COUT1 (positive_unate) | tt_025C_3v30 | 0.3262 | 0.3693 | 0.1591 | 0.1418 | 0.1702 | 0.1990 | 0.1157 | 0.1445 |
 | CIN1 → COUT1 (positive_unate) | ss_125C_3v00 | 0.4810 | 0.5189 | 0.2266 | 0.2077 | 0.1426 | 0.1646 | 0.0976 | 0.1196 |
 

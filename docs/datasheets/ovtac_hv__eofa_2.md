@@ -28,48 +28,48 @@ Layout from `build/gds/ovtac_hv__eofa_2.gds` (drawing layers to met1, each merge
 
 Delay (output rise and fall, 50 %–50 %) versus load at input transition 0.12 ns, tt and ss, one curve per arc and output edge (the characterized load points).
 
-Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of output. Energies are per transition of output, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative. Arcs and leakage states apply valid codes only (at most one high input of each of {E0, E1, E2, E3} and {CIN0, CIN1}). The tables are rebuilt from 17 of their 49 (slew, load) points (`sep_fill` in `char/corners.tcl`; checked against the whole grid: `docs/separable.txt`).
+Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–50 %, transitions 20 %–80 %; rise and fall name the edge of output. Energies are per transition of output, integrated over the event: *VPWR energy* is the energy drawn from the supply (VPWR, with VPB, on the bench), the load's charge included; *internal energy* is VPWR energy minus ½·C·V² of the 10 fF load, the value in the Liberty `internal_power` tables (`rise_power`, `fall_power`). The ½·C·V² is taken off both edges, so where VPWR delivers little on a falling output (an inverter: a few fJ, even slightly negative) the fall's internal energy is negative. Arcs and leakage states apply valid codes only (at most one high input of each of {E0, E1, E2, E3} and {CIN0, CIN1}). The delay of E0 → SUM0, E1 → SUM0, E2 → SUM0, E3 → SUM0, CIN0 → SUM0, CIN1 → SUM0, E0 → SUM1, E1 → SUM1, E2 → SUM1, E3 → SUM1, CIN0 → SUM1, CIN1 → SUM1, E0 → COUT0, CIN0 → COUT0, E3 → COUT1, CIN1 → COUT1 depends on the other inputs' values: each figure below is the greatest over the states in which the arc switches output (the Liberty's table without a `when`, which a timer uses when it knows no state); the Liberty also holds each state's own table (`when`). The tables are rebuilt from 17 of their 49 (slew, load) points (`sep_fill` in `char/corners.tcl`; checked against the whole grid: `docs/separable.txt`).
 
 | arc | corner | output rise delay ns | output fall delay ns | output rise tran ns | output fall tran ns | VPWR energy, output rise pJ | VPWR energy, output fall pJ | internal energy, output rise pJ | internal energy, output fall pJ |
 |---|---|---|---|---|---|---|---|---|---|
-| E0 → SUM0 (positive_unate) | tt_025C_3v30 | 0.7415 | 1.1047 | 0.1345 | 0.1147 | 0.3478 | 0.2951 | 0.2934 | 0.2406 |
-| E0 → SUM0 (positive_unate) | ss_125C_3v00 | 1.0686 | 1.6392 | 0.1943 | 0.1686 | 0.2883 | 0.2421 | 0.2433 | 0.1971 |
-| E1 → SUM0 (positive_unate) | tt_025C_3v30 | 0.8019 | 1.1197 | 0.1388 | 0.1148 | 0.4412 | 0.3463 | 0.3868 | 0.2918 |
-| E1 → SUM0 (positive_unate) | ss_125C_3v00 | 1.1602 | 1.6762 | 0.2019 | 0.1685 | 0.3660 | 0.2836 | 0.3210 | 0.2386 |
-| E2 → SUM0 (positive_unate) | tt_025C_3v30 | 0.7826 | 1.0979 | 0.1388 | 0.1149 | 0.4403 | 0.3373 | 0.3858 | 0.2829 |
-| E2 → SUM0 (positive_unate) | ss_125C_3v00 | 1.1310 | 1.6435 | 0.2019 | 0.1685 | 0.3648 | 0.2763 | 0.3198 | 0.2313 |
-| E3 → SUM0 (positive_unate) | tt_025C_3v30 | 0.7231 | 1.0853 | 0.1344 | 0.1147 | 0.3456 | 0.2842 | 0.2912 | 0.2298 |
-| E3 → SUM0 (positive_unate) | ss_125C_3v00 | 1.0407 | 1.6091 | 0.1943 | 0.1685 | 0.2862 | 0.2333 | 0.2412 | 0.1883 |
+| E0 → SUM0 (positive_unate) | tt_025C_3v30 | 0.7415 | 1.1049 | 0.1345 | 0.1147 | 0.3917 | 0.2951 | 0.3372 | 0.2406 |
+| E0 → SUM0 (positive_unate) | ss_125C_3v00 | 1.0686 | 1.6401 | 0.1943 | 0.1686 | 0.3243 | 0.2421 | 0.2793 | 0.1971 |
+| E1 → SUM0 (positive_unate) | tt_025C_3v30 | 0.8019 | 1.1197 | 0.1388 | 0.1148 | 1.0033 | 0.5589 | 0.9489 | 0.5044 |
+| E1 → SUM0 (positive_unate) | ss_125C_3v00 | 1.1602 | 1.6762 | 0.2019 | 0.1686 | 0.7984 | 0.4816 | 0.7534 | 0.4366 |
+| E2 → SUM0 (positive_unate) | tt_025C_3v30 | 0.7826 | 1.0979 | 0.1388 | 0.1149 | 1.0015 | 0.5410 | 0.9470 | 0.4865 |
+| E2 → SUM0 (positive_unate) | ss_125C_3v00 | 1.1310 | 1.6435 | 0.2019 | 0.1687 | 0.7960 | 0.4670 | 0.7510 | 0.4220 |
+| E3 → SUM0 (positive_unate) | tt_025C_3v30 | 0.7231 | 1.0857 | 0.1344 | 0.1149 | 0.3895 | 0.2842 | 0.3350 | 0.2298 |
+| E3 → SUM0 (positive_unate) | ss_125C_3v00 | 1.0407 | 1.6101 | 0.1943 | 0.1686 | 0.3222 | 0.2333 | 0.2772 | 0.1883 |
 | CIN0 → SUM0 (positive_unate) | tt_025C_3v30 | 0.3681 | — | 0.1344 | — | 0.1773 | — | 0.1228 | — |
 | CIN0 → SUM0 (positive_unate) | ss_125C_3v00 | 0.5448 | — | 0.1950 | — | 0.1484 | — | 0.1034 | — |
 | CIN1 → SUM0 (positive_unate) | tt_025C_3v30 | 0.4111 | — | 0.1395 | — | 0.2066 | — | 0.1522 | — |
-| CIN1 → SUM0 (positive_unate) | ss_125C_3v00 | 0.6140 | — | 0.2035 | — | 0.1728 | — | 0.1278 | — |
-| E0 → SUM1 (positive_unate) | tt_025C_3v30 | 0.7579 | 1.1188 | 0.1395 | 0.1182 | 0.5904 | 0.6021 | 0.5360 | 0.5477 |
-| E0 → SUM1 (positive_unate) | ss_125C_3v00 | 1.0930 | 1.6599 | 0.2018 | 0.1735 | 0.4895 | 0.4935 | 0.4445 | 0.4485 |
-| E1 → SUM1 (positive_unate) | tt_025C_3v30 | 0.8196 | 1.1334 | 0.1446 | 0.1183 | 0.4443 | 0.3523 | 0.3899 | 0.2979 |
-| E1 → SUM1 (positive_unate) | ss_125C_3v00 | 1.1867 | 1.6964 | 0.2101 | 0.1735 | 0.3686 | 0.2886 | 0.3236 | 0.2436 |
-| E2 → SUM1 (positive_unate) | tt_025C_3v30 | 0.8003 | 1.1116 | 0.1444 | 0.1184 | 0.4434 | 0.3434 | 0.3889 | 0.2889 |
-| E2 → SUM1 (positive_unate) | ss_125C_3v00 | 1.1575 | 1.6637 | 0.2100 | 0.1735 | 0.3674 | 0.2813 | 0.3224 | 0.2363 |
-| E3 → SUM1 (positive_unate) | tt_025C_3v30 | 0.7397 | 1.0994 | 0.1396 | 0.1182 | 0.5874 | 0.5907 | 0.5330 | 0.5363 |
-| E3 → SUM1 (positive_unate) | ss_125C_3v00 | 1.0652 | 1.6299 | 0.2018 | 0.1735 | 0.4863 | 0.4839 | 0.4413 | 0.4389 |
-| CIN0 → SUM1 (positive_unate) | tt_025C_3v30 | 0.4280 | — | 0.1453 | — | 0.1980 | — | 0.1435 | — |
-| CIN0 → SUM1 (positive_unate) | ss_125C_3v00 | 0.6380 | — | 0.2118 | — | 0.1657 | — | 0.1207 | — |
-| CIN1 → SUM1 (positive_unate) | tt_025C_3v30 | 0.3808 | — | 0.1396 | — | 0.1767 | — | 0.1222 | — |
+| CIN1 → SUM0 (positive_unate) | ss_125C_3v00 | 0.6141 | — | 0.2035 | — | 0.1728 | — | 0.1278 | — |
+| E0 → SUM1 (positive_unate) | tt_025C_3v30 | 0.7580 | 1.1195 | 0.1395 | 0.1182 | 0.3962 | 0.2983 | 0.3418 | 0.2439 |
+| E0 → SUM1 (positive_unate) | ss_125C_3v00 | 1.0931 | 1.6615 | 0.2018 | 0.1736 | 0.3281 | 0.2450 | 0.2831 | 0.2000 |
+| E1 → SUM1 (positive_unate) | tt_025C_3v30 | 0.8200 | 1.1335 | 0.1446 | 0.1183 | 1.0363 | 0.5684 | 0.9819 | 0.5139 |
+| E1 → SUM1 (positive_unate) | ss_125C_3v00 | 1.1871 | 1.6976 | 0.2101 | 0.1737 | 0.8241 | 0.4912 | 0.7791 | 0.4462 |
+| E2 → SUM1 (positive_unate) | tt_025C_3v30 | 0.8007 | 1.1117 | 0.1444 | 0.1184 | 1.0343 | 0.5505 | 0.9799 | 0.4960 |
+| E2 → SUM1 (positive_unate) | ss_125C_3v00 | 1.1579 | 1.6649 | 0.2100 | 0.1736 | 0.8216 | 0.4767 | 0.7766 | 0.4317 |
+| E3 → SUM1 (positive_unate) | tt_025C_3v30 | 0.7397 | 1.1004 | 0.1396 | 0.1184 | 0.3950 | 0.2909 | 0.3405 | 0.2365 |
+| E3 → SUM1 (positive_unate) | ss_125C_3v00 | 1.0653 | 1.6316 | 0.2018 | 0.1737 | 0.3267 | 0.2388 | 0.2817 | 0.1938 |
+| CIN0 → SUM1 (positive_unate) | tt_025C_3v30 | 0.4281 | — | 0.1453 | — | 0.1980 | — | 0.1435 | — |
+| CIN0 → SUM1 (positive_unate) | ss_125C_3v00 | 0.6381 | — | 0.2118 | — | 0.1657 | — | 0.1207 | — |
+| CIN1 → SUM1 (positive_unate) | tt_025C_3v30 | 0.3808 | — | 0.1396 | — | 0.1767 | — | 0.1223 | — |
 | CIN1 → SUM1 (positive_unate) | ss_125C_3v00 | 0.5634 | — | 0.2023 | — | 0.1479 | — | 0.1029 | — |
-| E0 → COUT0 (positive_unate) | tt_025C_3v30 | 0.2104 | 0.3178 | 0.0920 | 0.1080 | 0.3478 | 0.2951 | 0.2934 | 0.2406 |
-| E0 → COUT0 (positive_unate) | ss_125C_3v00 | 0.2876 | 0.4457 | 0.1294 | 0.1573 | 0.2883 | 0.2421 | 0.2433 | 0.1971 |
+| E0 → COUT0 (positive_unate) | tt_025C_3v30 | 0.2104 | 0.3178 | 0.0920 | 0.1080 | 0.4280 | 0.4271 | 0.3736 | 0.3727 |
+| E0 → COUT0 (positive_unate) | ss_125C_3v00 | 0.2876 | 0.4457 | 0.1294 | 0.1573 | 0.3554 | 0.3497 | 0.3104 | 0.3047 |
 | E1 → COUT0 (positive_unate) | tt_025C_3v30 | 0.7006 | 0.8854 | 0.1141 | 0.1088 | 0.4443 | 0.3523 | 0.3899 | 0.2979 |
 | E1 → COUT0 (positive_unate) | ss_125C_3v00 | 1.0075 | 1.2622 | 0.1672 | 0.1587 | 0.3686 | 0.2886 | 0.3236 | 0.2436 |
 | E2 → COUT0 (positive_unate) | tt_025C_3v30 | 0.6818 | 0.8634 | 0.1143 | 0.1087 | 0.4434 | 0.3434 | 0.3889 | 0.2889 |
 | E2 → COUT0 (positive_unate) | ss_125C_3v00 | 0.9789 | 1.2292 | 0.1672 | 0.1586 | 0.3674 | 0.2813 | 0.3224 | 0.2363 |
 | CIN0 → COUT0 (positive_unate) | tt_025C_3v30 | 0.3247 | 0.3897 | 0.1138 | 0.1143 | 0.1980 | 0.2637 | 0.1435 | 0.2092 |
-| CIN0 → COUT0 (positive_unate) | ss_125C_3v00 | 0.4811 | 0.5473 | 0.1669 | 0.1652 | 0.1657 | 0.2164 | 0.1207 | 0.1714 |
+| CIN0 → COUT0 (positive_unate) | ss_125C_3v00 | 0.4812 | 0.5473 | 0.1669 | 0.1652 | 0.1657 | 0.2164 | 0.1207 | 0.1714 |
 | E1 → COUT1 (positive_unate) | tt_025C_3v30 | 0.7006 | 0.8827 | 0.1137 | 0.1077 | 0.4412 | 0.3463 | 0.3868 | 0.2918 |
 | E1 → COUT1 (positive_unate) | ss_125C_3v00 | 1.0078 | 1.2581 | 0.1664 | 0.1569 | 0.3660 | 0.2836 | 0.3210 | 0.2386 |
 | E2 → COUT1 (positive_unate) | tt_025C_3v30 | 0.6819 | 0.8609 | 0.1138 | 0.1076 | 0.4403 | 0.3373 | 0.3858 | 0.2829 |
 | E2 → COUT1 (positive_unate) | ss_125C_3v00 | 0.9794 | 1.2251 | 0.1664 | 0.1570 | 0.3648 | 0.2763 | 0.3198 | 0.2313 |
-| E3 → COUT1 (positive_unate) | tt_025C_3v30 | 0.2099 | 0.2731 | 0.0912 | 0.0941 | 0.3456 | 0.2842 | 0.2912 | 0.2298 |
-| E3 → COUT1 (positive_unate) | ss_125C_3v00 | 0.2866 | 0.3765 | 0.1283 | 0.1363 | 0.2862 | 0.2333 | 0.2412 | 0.1883 |
+| E3 → COUT1 (positive_unate) | tt_025C_3v30 | 0.2110 | 0.3180 | 0.0913 | 0.1066 | 0.4247 | 0.4088 | 0.3703 | 0.3544 |
+| E3 → COUT1 (positive_unate) | ss_125C_3v00 | 0.2880 | 0.4453 | 0.1283 | 0.1554 | 0.3519 | 0.3345 | 0.3069 | 0.2895 |
 | CIN1 → COUT1 (positive_unate) | tt_025C_3v30 | 0.3277 | 0.3895 | 0.1132 | 0.1132 | 0.2066 | 0.2371 | 0.1522 | 0.1827 |
 | CIN1 → COUT1 (positive_unate) | ss_125C_3v00 | 0.4858 | 0.5461 | 0.1654 | 0.1633 | 0.1728 | 0.1945 | 0.1278 | 0.1495 |
 

@@ -25,10 +25,10 @@ Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–
 
 | arc | corner | X rise delay ns | X fall delay ns | X rise tran ns | X fall tran ns | VPWR energy, X rise pJ | VPWR energy, X fall pJ | internal energy, X rise pJ | internal energy, X fall pJ |
 |---|---|---|---|---|---|---|---|---|---|
-| A → X (positive_unate) | tt_025C_3v30 | 0.2398 | 0.4179 | 0.1472 | 0.1652 | 0.1447 | 0.0670 | 0.0903 | 0.0125 |
+| A → X (positive_unate) | tt_025C_3v30 | 0.2398 | 0.4178 | 0.1472 | 0.1652 | 0.1447 | 0.0670 | 0.0903 | 0.0125 |
 | A → X (positive_unate) | ss_125C_3v00 | 0.3358 | 0.6107 | 0.2060 | 0.2464 | 0.1201 | 0.0557 | 0.0751 | 0.0107 |
-| B → X (positive_unate) | tt_025C_3v30 | 0.2509 | 0.4350 | 0.1483 | 0.1652 | 0.1448 | 0.0742 | 0.0903 | 0.0198 |
-| B → X (positive_unate) | ss_125C_3v00 | 0.3541 | 0.6402 | 0.2083 | 0.2466 | 0.1206 | 0.0618 | 0.0756 | 0.0168 |
+| B → X (positive_unate) | tt_025C_3v30 | 0.2509 | 0.4370 | 0.1483 | 0.1653 | 0.1448 | 0.0745 | 0.0903 | 0.0201 |
+| B → X (positive_unate) | ss_125C_3v00 | 0.3541 | 0.6443 | 0.2083 | 0.2465 | 0.1206 | 0.0621 | 0.0756 | 0.0171 |
 
 **Leakage (tt):** mean 0.0433 nW over 4 states (!A&!B 0.0563, !A&B 0.0494, A&!B 0.0336, A&B 0.0336)
 
