@@ -828,8 +828,10 @@ states in either order (`side_case` writer and minmax, `liberty_limit` minmax).
 
 Our cells and the kit's hvl counterparts (their GDS extracted by Magic exactly like ours, with
 parasitic R and C, for measurement only), ngspice, same model file, input transition 0.1 ns, worst
-arc; ratios ours/kit at 10 fF from the run of `make compare` on this commit (it prints the 20 fF
-ratios too; they differ from these by at most 0.07, or2_1's output transition):
+arc (each arc's greatest over its side states, on both cells); ratios ours/kit at 10 fF from the
+run of `make compare` on the build of this issue's change (issue 46, the Liberty with every side
+state; it prints the 20 fF ratios too; they differ from these by at most 0.07, or2_1's output
+transition):
 
 | cell (kit) | area | delay tt / ss | output tran tt / ss | energy rise+fall tt / ss | input cap |
 |---|---|---|---|---|---|
@@ -838,17 +840,17 @@ ratios too; they differ from these by at most 0.07, or2_1's output transition):
 | inv_4 (inv_4) | 1.00 | 1.00 / 0.99 | 0.98 / 0.97 | 0.93 / 0.92 | 0.93 |
 | buf_2 (buf_2) | 1.00 | 0.88 / 0.87 | 0.96 / 0.95 | 0.98 / 0.98 | 1.18 |
 | buf_4 (buf_4) | 1.00 | 0.99 / 0.99 | 0.97 / 0.97 | 0.97 / 0.97 | 0.97 |
-| or2_1 (or2_1) | 1.00 | 0.83 / 0.81 | 0.88 / 0.87 | 1.01 / 1.01 | 1.19 |
+| or2_1 (or2_1) | 1.00 | 0.84 / 0.82 | 0.88 / 0.87 | 1.01 / 1.01 | 1.19 |
 | ao21_1 (a21o_1) | 1.00 | 1.01 / 1.02 | 1.00 / 1.00 | 1.01 / 1.01 | 0.92 |
-| ao22_1 (a22o_1) | 1.00 | 1.01 / 1.01 | 1.00 / 1.00 | 1.00 / 1.00 | 0.92 |
+| ao22_1 (a22o_1) | 1.00 | 1.00 / 1.01 | 1.00 / 1.00 | 1.00 / 1.00 | 0.92 |
 
 Where we lose (every row in `docs/unmet.md`): **ao21_1 is 1–2 % slower and uses 1 % more energy**
-than a21o_1 and **ao22_1 1 % slower** than a22o_1 (their worst arc is the two-nfet stack; the kit's
-cells put the stack input nearer the output node); **or2_1 uses 1 % more energy**; **inv_4 is
-0.3 % slower at tt** (0.08427 against 0.08398 ns); ao22_1's energy is 0.2 % over (0.3032 against
-0.3025 pJ). Sizing the first stages (above) brought or2_1's input capacitance from 1.95× to 1.19×
+than a21o_1 and **ao22_1 0.5 % slower at ss** than a22o_1 (0.5889 against 0.5857 ns; at tt 0.2 %
+faster, 0.4143 against 0.4153 ns) (their worst arc is the two-nfet stack; the kit's cells put the
+stack input nearer the output node); **or2_1 uses 1 % more energy**; **inv_4 is 0.4 % slower at
+tt** (0.08429 against 0.08399 ns); ao22_1's energy is 0.2 % over (0.3078 against 0.3071 pJ). Sizing the first stages (above) brought or2_1's input capacitance from 1.95× to 1.19×
 and buf_2's from 1.63× to 1.18× the kit's, or2_1's energy from 1.12× to 1.01× (the earlier figures
-on the C-only extraction), and they stay faster than the kit's (0.83× and 0.88×). Energy is the supply energy of a rise and a fall with the
+on the C-only extraction), and they stay faster than the kit's (0.84× and 0.88×). Energy is the supply energy of a rise and a fall with the
 load. Published kit figures are printed by `make compare`
 beside the measurements; our bench on the kit's GDS reads slower than the kit's own Liberty, so
 only the same-bench ratios are compared.
