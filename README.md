@@ -829,8 +829,7 @@ states in either order (`side_case` writer and minmax, `liberty_limit` minmax).
 Our cells and the kit's hvl counterparts (their GDS extracted by Magic exactly like ours, with
 parasitic R and C, for measurement only), ngspice, same model file, input transition 0.1 ns, worst
 arc (each arc's greatest over its side states, on both cells); ratios ours/kit at 10 fF from the
-run of `make compare` on the build of this issue's change (issue 46, the Liberty with every side
-state; it prints the 20 fF ratios too; they differ from these by at most 0.07, or2_1's output
+run of `make compare` on commit 708118c (the Liberty with every side state; it prints the 20 fF ratios too; they differ from these by at most 0.07, or2_1's output
 transition):
 
 | cell (kit) | area | delay tt / ss | output tran tt / ss | energy rise+fall tt / ss | input cap |
