@@ -13,7 +13,7 @@ extraction of both, 0.1 ns input, 10 fF, worst arc).
 | ao21_1 delay against a21o_1 | ≤ 1.00× | 1.01× tt (0.3626 / 0.3586 ns), 1.02× ss (0.5145 / 0.5053 ns); make compare on commit 708118c (char/ as at d906825), each arc's slowest side state on both | `make compare` | ao21_1 |
 | ao21_1 energy against a21o_1 | ≤ 1.00× | 1.01× (tt 0.2742 / 0.2716 pJ and ss; make compare on commit 708118c) | `make compare` | ao21_1 |
 | ao22_1 delay against a22o_1 | ≤ 1.00× | 1.005× at ss (0.5889 / 0.5857 ns; tt 0.998×, 0.4143 / 0.4153 ns); make compare on commit 708118c (char/ as at d906825), each arc's slowest side state on both | `make compare` | ao22_1 |
-| ao22_1 energy against a22o_1 | ≤ 1.00× | 1.002× tt (0.3078 / 0.3071 pJ), 1.004× ss (0.2581 / 0.2571 pJ); issue 46's build | `make compare` | ao22_1 |
+| ao22_1 energy against a22o_1 | ≤ 1.00× | 1.002× tt (0.3078 / 0.3071 pJ), 1.004× ss (0.2581 / 0.2571 pJ); make compare on commit 708118c | `make compare` | ao22_1 |
 | inv_4 delay against inv_4, tt | ≤ 1.00× | 1.004× (0.08429 / 0.08399 ns; make compare on commit 708118c) | `make compare` | inv_4 |
 | enc14_1 area against 4 × c2_1 | ≤ 0.85× | 0.94× (45 / 48 sites, 87.9 / 93.8 µm²): four C2 cores need three diffusion breaks (each core's diffusion path ends at its Q-gated source and its output, the odd nodes of its diffusion graph) | LEF size | enc14_1, issue 12 |
 | the macro's carry drive chosen from a sweep X1, X2, X4 (the smallest with a positive margin at tt and ss) | every drive measured | X1 (eofa_1) and X2 (eofa_2) are measured in `make test` (rca4 122.9 / 247.0 ps, rca8 84.8 / 195.8 ps; rca4_x2 169.9 / 322.1 ps at tt / ss, `docs/rt_sweep.txt`); X1's worst margin is positive, so the macro uses X1 whatever X4 gives. X4 is not in the library: `ov_eofa_cols 4` routes in 85 sites and is clean in Magic drc(full) in an inner row, but in a trial its characterization stopped at ss (no fall transition of SUM0 within the bench's window at the smallest slew and load, `tf_1_0_0`), so no block can place it yet | `docs/rt_sweep.txt` | eofa_4, rca4, issue 13 |
