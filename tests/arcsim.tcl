@@ -3,31 +3,44 @@
 #
 # Every side-input state in which <pin> switches an output of <cell>, found by simulation, with
 # the delay and output transition of each, from the cell's R+C extraction <extdir>/<cell>.rc.spice.
-# Written apart from the characterization bench (char/cellchar.tcl: none of its code or procs is
-# used) so that it can check the Liberty, which that bench wrote for one side state per arc.
+# Why: the Liberty's tables come from the characterization bench (char/cellchar.tcl), and a
+# re-simulation on that same bench could only agree with them. This bench is written apart from it
+# (none of its code or logic; char/corners.tcl is read for ::OV_CORNERS and spice_lib, the kit's
+# fet models of the corner's section of combined/sky130.lib.spice, which load in 0.1 s where the
+# whole section takes 4 to 6 s a process, with the same results; gen/cells.tcl for the rails): pins
+# from the .subckt line and the LEF (lib/ovtac_hv.lef), legal codes from `rails`, and which outputs
+# switch, in which state, from the simulation alone.
 #
-# Sequences (four-phase, for combinational and state-holding cells alike): every input low from
-# t = 0; the other inputs ("side") go to a vector v1 (legal with <pin> = 1: at most one input high
-# in each group of the cell's `rails`, gen/cells.tcl); at least 4 ns later <pin> rises (event R);
-# when every output has settled the side inputs go to v2, each subset of v1's ones (v1 included);
-# at least 4 ns later <pin> falls (event F), and the outputs settle again. One copy of the cell per
-# (v1, v2), each with its own supply and ground source; all copies in one deck, whose (slew, load)
-# points are swept with alterparam + reset (the models load once: one ngspice process per
-# cell, corner and pin). An output switched at an event when its level just before the event
-# differs from its level at the end of the event's window; its delay is pin 50 % to the output's
-# first 50 % crossing after the event, its transition 20-80 % of the supply.
+# Sequences of a cell that holds state (the committed Liberty gives an output a state_function):
+# every input low from t = 0; the other inputs ("side") go to a vector v1 (legal with <pin> = 1: at
+# most one input high in each group of the cell's `rails`); at least 4 ns later <pin> rises (event
+# R); when every output has settled the side inputs go to v2, each subset of v1's ones (v1
+# included); at least 4 ns later <pin> falls (event F), and the outputs settle again. One copy of
+# the cell per (v1, v2). A cell whose outputs hold no state: every side vector v held from a DC
+# operating point, <pin> rising in one copy (R) and falling in another (F), so both edges start from
+# a settled cell (ao21_1 A1->X fall at ss, 0.037 ns, 1 fF: 0.3415 ns from a held input, 0.3338 ns
+# 2.2 ns after its rise, a pull-up node still part-charged); 2 x 2^(n-1) copies, not 3^(n-1)
+# histories (ao22_1: 16 copies and 6 s for two points, against 27 copies and 32 s). Each copy has its
+# own supply and ground source; all copies in one deck, whose (slew, load) points are swept with
+# alterparam + reset (one ngspice process per cell, corner and pin, on one thread, in its own
+# folder). An output switched at an event when its level just before the event differs from its
+# level at the end of the event's window; its delay is pin 50 % to the output's first 50 % crossing
+# after the event, its transition 20-80 % of the supply.
 #
 # Writes <outdir>/<cell>.<corner>.<pin>.txt, one line per switching (sequence, event, output, point):
 #   <cell> <corner> <pin> <rise|fall> <out> <rise|fall> <slew> <load> <side at the event> <v1> <v2> <delay_ns> <transition_ns>
 # (side states as A1=0,A2=1; "-" for a cell with no side input), with <cell> the full name
 # (ovtac_hv__...; the short name is accepted on the command line). The deck and ngspice's log are in
-# <outdir>/<cell>.<corner>.<pin>/ (this run's own folder). Checked, each an ERROR on stderr and a
-# non-zero exit (and no .txt): missing netlist, pin or direction; an ngspice error or no result;
-# at every checkpoint (before each side change and event, at the end of each window) an output
-# more than 1 % of the supply from a rail or a supply or ground current over 1 uA (still moving);
-# a switching output without its delay and transition; outputs switching at some points only.
+# <outdir>/<cell>.<corner>.<pin>/ (this run's own folder; nothing is written elsewhere).
+# Each of these is an ERROR on stderr and a non-zero exit, and no .txt is written: a missing
+# netlist, pin, LEF direction or model file; an ngspice error or warning, or a deck not run to its
+# end; a measurement missing or unparsed; at a checkpoint (before each side change and event, at
+# the end of each window) an output more than 1 % of the supply from a rail, or a supply or ground
+# current over 1 uA on average in the 200 ps before it (not settled); a delay or transition
+# crossing after the fine part of its window, or a step there over the largest allowed (below);
+# outputs that switch at some points and not at others; a pin that switches nothing.
 source [file join [file dirname [file dirname [file normalize [info script]]]] gen env.tcl]
-# data only: ::OV_CORNERS (model section, temperature, supply)
+# ::OV_CORNERS (model section, temperature, supply) and spice_lib (the corner's fet models)
 source $root/char/corners.tcl
 
 proc err {msg} { puts stderr "ERROR: arcsim: $msg"; incr ::NERR }
@@ -77,6 +90,7 @@ if {![llength $outputs]} { ov_die "arcsim: $cell has no output" }
 set side [lmap p $inputs { expr {$p eq $pin ? [continue] : $p} }]
 
 # ---- sequences: every v1 legal with pin = 1, every v2 whose ones are a subset of v1's
+if {![dict exists $::OV_CELLS $short]} { ov_die "arcsim: $short is not in ::OV_CELLS (gen/cells.tcl)" }
 set rails {}
 if {[dict exists $::OV_CELLS $short rails]} { set rails [dict get $::OV_CELLS $short rails] }
 foreach g $rails { foreach p $g { if {$p ni $inputs} { ov_die "arcsim: rails of $short name $p, no input" } } }
@@ -105,8 +119,27 @@ for {set m1 0} {$m1 < (1 << $ns)} {incr m1} {
         lappend seqs [list $v1 [lmap i [lsearch -all $side *] { expr {($m2 >> $i) & 1} }]]
     }
 }
-set drive 1
-regexp {_(\d+)$} $short -> drive
+# A cell whose outputs hold no state (the committed Liberty of the corner gives each output a
+# `function`, none a `state_function`): its outputs depend on the inputs' present values only, so each
+# side vector v is held from a DC operating point and the pin switched once, rising in one copy
+# (event R) and falling in another (event F); both edges thus start from a settled cell (an edge soon
+# after the other one meets part-charged inner nodes). A cell that holds state reaches F through R.
+set libf $root/lib/[tpl lib]__$corner.lib
+if {![file readable $libf]} { ov_die "arcsim: no Liberty $libf (whether $cell holds state)" }
+set fh [open $libf]; set ltx [read $fh]; close $fh
+set a [string first "cell ($cell)" $ltx]
+if {$a < 0} { ov_die "arcsim: no cell $cell in $libf" }
+set b [string first "\n    cell (" $ltx [expr {$a + 1}]]
+set ltx [string range $ltx $a [expr {$b < 0 ? "end" : $b}]]
+set comb [expr {![string match *state_function* $ltx]}]
+if {$comb && ![string match "*function :*" $ltx]} { ov_die "arcsim: $cell has neither function nor state_function in $libf" }
+if {$comb} {
+    set held {}
+    foreach s $seqs { if {[lindex $s 0] eq [lindex $s 1]} { lappend held $s } }
+    set seqs [concat [lmap s $held { list {*}$s R }] [lmap s $held { list {*}$s F }]]
+}
+# drive strength: the name's last number (the windows and time step scale with the load per drive)
+if {![regexp {_(\d+)$} $short -> drive]} { ov_die "arcsim: no drive strength in the name $short" }
 
 # ---- time plan of one point (seconds). The side inputs ramp like the pin (slew / 0.6 from 0 to
 # 100 %). Windows, from the end of an event's ramp, with L the load per drive in fF (measured at ss,
@@ -139,6 +172,10 @@ proc plan {slew load} {
     set tv [expr {$tpr + $tr + $win}]
     set tpf [expr {$tv + $tr + $gap}]
     set tend [expr {$tpf + $tr + $win}]
+    # a combinational cell's copies: one event from a DC operating point, at T0; nothing after its window
+    if {$::comb} {
+        set tpr $::T0; set tv [expr {$tpr + $tr + $win}]; set tend $tv; set tpf [expr {$tend + 1e-9}]
+    }
     set h [expr {min(10e-12, max(2e-12, 2e-12 * sqrt($lpd)))}]
     return [dict create tr $tr ts $ts tpr $tpr tv $tv tpf $tpf tend $tend h $h per [expr {$::PACE * $h}] \
                 fnr [expr {$tpr + $tr + $fine}] fnf [expr {$tpf + $tr + $fine}]]
@@ -147,6 +184,14 @@ set VTOL [expr {0.01 * $vdd}]
 set ITOL 1e-6
 set IAVG 200e-12
 
+# the events of copy k: {e c1 c2 time pin-edge pin-node} each (c1, c2: the checkpoints before and
+# after it); a combinational cell's copy has one
+proc events {k tpr tpf} {
+    set kind [lindex $::seqs [expr {$k - 1}] 2]
+    if {$kind eq "R"} { return [list r 1 2 $tpr rise pinr] }
+    if {$kind eq "F"} { return [list f 1 2 $tpr fall pinf] }
+    return [list r 1 2 $tpr rise pin f 3 4 $tpf fall pin]
+}
 # ---- the deck
 set tag $cell.$corner.$pin
 set run $outdir/$tag
@@ -154,14 +199,19 @@ file mkdir $run
 file delete -force $outdir/$tag.txt $run/log $run/deck.sp
 set d {}
 lappend d "* arcsim $cell $corner $pin: [llength $seqs] sequences, [expr {[llength $points] / 2}] points"
-lappend d ".lib $modelfile $section" ".include $net" ".temp $temp" ".option noinit klu"
+lappend d [spice_lib $section] ".include $net" ".temp $temp" ".option noinit klu"
 set p0 [plan [lindex $points 0] [lindex $points 1]]
 set PARAMS {tr ts tpr tv tpf fnr fnf per}
 lappend d ".param cl=[expr {[lindex $points 1] * 1e-12}] [join [lmap k $PARAMS { string cat $k = [dict get $p0 $k] }]]"
-# the pin; the side inputs high from v1 on (shi) or in v1 only (slo); a side input low in v1 is at 0
-lappend d "VPIN pin 0 PWL(0 0 {tpr} 0 {tpr+tr} $vdd {tpf} $vdd {tpf+tr} 0)"
-lappend d "VSHI shi 0 PWL(0 0 {ts} 0 {ts+tr} $vdd)"
-lappend d "VSLO slo 0 PWL(0 0 {ts} 0 {ts+tr} $vdd {tv} $vdd {tv+tr} 0)"
+# the pin; the side inputs high from v1 on (shi) or in v1 only (slo); a side input low in v1 is at 0.
+# A combinational cell: the pin rising (pinr) or falling (pinf) once, the side inputs at DC (sdc)
+if {$comb} {
+    lappend d "VPINR pinr 0 PWL(0 0 {tpr} 0 {tpr+tr} $vdd)" "VPINF pinf 0 PWL(0 $vdd {tpr} $vdd {tpr+tr} 0)" "VSDC sdc 0 $vdd"
+} else {
+    lappend d "VPIN pin 0 PWL(0 0 {tpr} 0 {tpr+tr} $vdd {tpf} $vdd {tpf+tr} 0)"
+    lappend d "VSHI shi 0 PWL(0 0 {ts} 0 {ts+tr} $vdd)"
+    lappend d "VSLO slo 0 PWL(0 0 {ts} 0 {ts+tr} $vdd {tv} $vdd {tv+tr} 0)"
+}
 # the pacer: on from 50 ps before each event to the end of its fine part
 lappend d "VPG pg 0 PWL(0 0 {tpr-60e-12} 0 {tpr-50e-12} 1 {fnr} 1 {fnr+10e-12} 0 {tpf-60e-12} 0 {tpf-50e-12} 1 {fnf} 1 {fnf+10e-12} 0)" \
     "BPS ps 0 V = v(pg) * sin(6.283185307 * time / {per})" "RPS ps ps2 1" "CPS ps2 0 1p" \
@@ -169,14 +219,14 @@ lappend d "VPG pg 0 PWL(0 0 {tpr-60e-12} 0 {tpr-50e-12} 1 {fnr} 1 {fnr+10e-12} 0
 set k 0
 set save {pin}
 foreach s $seqs {
-    lassign $s v1 v2
+    lassign $s v1 v2 kind
     incr k
     set conn {}
     foreach p $ports {
-        if {$p eq $pin} { lappend conn pin
+        if {$p eq $pin} { lappend conn [expr {$kind eq "R" ? "pinr" : $kind eq "F" ? "pinf" : "pin"}]
         } elseif {$p in $side} {
             set i [lsearch $side $p]
-            lappend conn [expr {[lindex $v1 $i] == 0 ? 0 : ([lindex $v2 $i] ? "shi" : "slo")}]
+            lappend conn [expr {[lindex $v1 $i] == 0 ? 0 : $comb ? "sdc" : ([lindex $v2 $i] ? "shi" : "slo")}]
         } elseif {$p in $outputs} { lappend conn o${k}_[string tolower $p]
         } elseif {$p in {VPWR VPB}} { lappend conn vp$k
         } else { lappend conn vg$k }
@@ -186,6 +236,7 @@ foreach s $seqs {
     foreach o $outputs { lappend d "C${k}_$o o${k}_[string tolower $o] 0 {cl}"; lappend save o${k}_[string tolower $o] }
     lappend save vp$k#branch vg$k#branch
 }
+if {$comb} { set save [lreplace $save 0 0 pinr pinf] }
 lappend d ".control" "set num_threads=1" "save $save"
 set half [expr {$vdd / 2}]; set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]
 set ip 0
@@ -208,17 +259,18 @@ foreach {slew load} $points {
     set cps [lmap t [list $ts $tpr $tv $tpf $tend] { expr {$t - 2 * $HIDLE} }]
     for {set k 1} {$k <= [llength $seqs]} {incr k} {
         foreach c {0 1 2 3 4} t $cps {
+            if {$comb && $c ni {1 2}} continue
             foreach o $outputs { lappend d "meas tran l${c}_${k}_[string tolower $o] find v(o${k}_[string tolower $o]) at=$t" }
             lappend d "meas tran ip${c}_$k avg i(vp$k) from=[expr {$t - $IAVG}] to=$t" "meas tran ig${c}_$k avg i(vg$k) from=[expr {$t - $IAVG}] to=$t"
         }
         # delay and transition of an output whose level changed over an event's window
-        foreach e {r f} c1 {1 3} c2 {2 4} te [list $tpr $tpf] pe {rise fall} {
+        foreach {e c1 c2 te pe pn} [events $k $tpr $tpf] {
             foreach o $outputs {
                 set o [string tolower $o]; set v v(o${k}_$o)
                 foreach oe {rise fall} cond [list "l${c2}_${k}_$o - l${c1}_${k}_$o gt $half" "l${c1}_${k}_$o - l${c2}_${k}_$o gt $half"] \
                         t1 [list $lo $hi] t2 [list $hi $lo] {
                     lappend d "if $cond" \
-                        "meas tran d${e}_${k}_$o trig v(pin) val=$half $pe=1 td=$te targ $v val=$half $oe=1 td=$te" \
+                        "meas tran d${e}_${k}_$o trig v($pn) val=$half $pe=1 td=$te targ $v val=$half $oe=1 td=$te" \
                         "meas tran t${e}_${k}_$o trig $v val=$t1 $oe=1 td=$te targ $v val=$t2 $oe=1 td=$te" "end"
                 }
             }
@@ -237,7 +289,7 @@ set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
 set fh [open $run/log]; set log [read $fh]; close $fh
 if {$rc} { err "$tag: ngspice failed ($msg), see $run/log" }
 foreach l [split $log \n] {
-    if {[regexp -nocase {error|timestep too small|singular|abort|fail} $l]} { err "$tag: ngspice: $l" }
+    if {[regexp -nocase {error|warning|timestep too small|singular|abort|fail} $l]} { err "$tag: ngspice: $l" }
 }
 # results per point: name -> value
 set res {}; set cur -1
@@ -271,9 +323,10 @@ foreach {slew load} $points {
     set k 0
     foreach s $seqs {
         incr k
-        lassign $s v1 v2
-        set what "point ($slew ns, $load pF), v1 [fmtvec $side $v1] v2 [fmtvec $side $v2]"
+        lassign $s v1 v2 kind
+        set what "point ($slew ns, $load pF), v1 [fmtvec $side $v1] v2 [fmtvec $side $v2][expr {$kind eq "" ? "" : " ($kind from DC)"}]"
         foreach c {0 1 2 3 4} where {"before v1" "before R" "end of R's window" "before F" "end of F's window"} {
+            if {$comb && $c ni {1 2}} continue
             foreach o $outputs {
                 set v [val $ip l${c}_${k}_[string tolower $o]]
                 if {$v eq ""} continue
@@ -285,7 +338,8 @@ foreach {slew load} $points {
                 if {$i ne "" && abs($i) > $ITOL} { err "$tag: $what: $sup current [format %.3g $i] A $where (not settled)" }
             }
         }
-        foreach e {r f} pe {rise fall} c1 {1 3} c2 {2 4} sv [list $v1 $v2] {
+        foreach {e c1 c2 te pe pn} [events $k [dict get $P tpr] [dict get $P tpf]] {
+            set sv [expr {$e eq "r" ? $v1 : $v2}]
             foreach o $outputs {
                 if {![info exists lev($c1,$o)] || ![info exists lev($c2,$o)]} continue
                 if {"mid" in [list $lev($c1,$o) $lev($c2,$o)] || $lev($c1,$o) == $lev($c2,$o)} continue
@@ -295,7 +349,7 @@ foreach {slew load} $points {
                 set tt [val $ip t${e}_${k}_[string tolower $o]]
                 if {$dl eq "" || $tt eq ""} continue
                 # every crossing measured lies in the event's fine part
-                set fend [dict get $P [expr {$e eq "r" ? "fnr" : "fnf"}]]
+                set fend [dict get $P [expr {$e eq "r" || $comb ? "fnr" : "fnf"}]]
                 foreach n [list d${e}_${k}_[string tolower $o] t${e}_${k}_[string tolower $o]] {
                     foreach x {targ trig} {
                         set t [val $ip $n.$x]

@@ -794,10 +794,11 @@ cell; `make test` extracts two cells again under another environment and path an
 (`extraction_repeatable`).
 Checks: OpenSTA reads each Liberty without warning and times a netlist holding every cell. The
 Liberty is then judged against a bench of its own, written apart from the characterization bench
-(`tests/arcsim.tcl`: the kit's whole `sky130.lib.spice` section, every input low from the start, the
-side inputs to each legal vector v1 and held at least 4 ns, the input's rise, the side inputs to each
-v2 ⊆ v1, at least 4 ns, the input's fall; which outputs switch, in which state, is what the
-simulation shows, not what the logic model says), and the Liberty is read by OpenSTA
+(`tests/arcsim.tcl`: a combinational cell held in each legal side vector from a DC operating point,
+the input rising in one copy and falling in another; a cell that holds state from every input low,
+the side inputs to each legal vector v1 held at least 4 ns, the input's rise, the side inputs to each
+v2 ⊆ v1, at least 4 ns, the input's fall; a time step of at most 2 ps where it measures; which
+outputs switch, in which state, is what the simulation shows, not what the logic model says), and the Liberty is read by OpenSTA
 (`tests/libsta.tcl`: a one-instance netlist per cell, the state set by `set_case_analysis`, the
 other inputs' arcs disabled), not by a reader of the project's. For every cell at every corner one
 arc (drawn with the committed seed `SEED_RESIM`, `tests/seeds.sh`) is re-simulated at a table point
