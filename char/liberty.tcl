@@ -214,7 +214,14 @@ foreach c [ov_cellnames] {
             # an arc whose delay depends on the side inputs: one group per condition (when), then the
             # group without a condition, which a timer uses when it knows no state: the greatest
             # value over the states at every point (char/cellchar.tcl)
-            if {[llength $groups] > 1} { lappend groups [list $tt "" $a] }
+            if {[llength $groups] > 1} {
+                set dt {}
+                foreach k {cell_rise rise_transition cell_fall fall_transition} {
+                    set ts [lmap sd [dict get $a states] { expr {[dict exists $sd $k] ? [dict get $sd $k] : [continue]} }]
+                    if {[llength $ts]} { dict set dt $k [tabmax $ts] }
+                }
+                lappend groups [list $tt "" $dt]
+            }
             foreach g $groups {
                 lassign $g gt when tabs
                 P "            timing () <<\n                related_pin : \"$p\";\n                timing_sense : [dict get $a sense];\n                timing_type : $gt;"

@@ -1,5 +1,7 @@
-# tclsh tests/arcsim.tcl <extdir> <outdir> <corner> <cell> <pin> <points>
+# tclsh tests/arcsim.tcl <extdir> <outdir> <corner> <cell> <pin> <points> [R|F|RF]
 #   <points>: "slew1 load1 slew2 load2 ..." (slew in ns, 20-80 % of a linear ramp; load in pF)
+#   R, F, RF: the pin's edges to measure (default both); with R alone a cell that holds state is run
+#   up to the end of R's window, one copy per v1, and a combinational cell gets no falling copies
 #
 # Every side-input state in which <pin> switches an output of <cell>, found by simulation, with
 # the delay and output transition of each, from the cell's R+C extraction <extdir>/<cell>.rc.spice.
@@ -45,8 +47,10 @@ source $root/char/corners.tcl
 
 proc err {msg} { puts stderr "ERROR: arcsim: $msg"; incr ::NERR }
 set NERR 0
-if {[llength $argv] != 6} { ov_die "usage: tclsh tests/arcsim.tcl <extdir> <outdir> <corner> <cell> <pin> <points>" }
-lassign $argv extdir outdir corner cell pin points
+if {[llength $argv] ni {6 7}} { ov_die "usage: tclsh tests/arcsim.tcl <extdir> <outdir> <corner> <cell> <pin> <points> \[R|F|RF\]" }
+lassign $argv extdir outdir corner cell pin points edges
+if {$edges eq ""} { set edges RF }
+if {$edges ni {R F RF}} { ov_die "arcsim: edges '$edges': R, F or RF" }
 set extdir [file normalize $extdir]; set outdir [file normalize $outdir]
 if {![string match "[tpl lib]__*" $cell]} { set cell [ov_full $cell] }
 set short [ov_short $cell]
@@ -133,11 +137,17 @@ set b [string first "\n    cell (" $ltx [expr {$a + 1}]]
 set ltx [string range $ltx $a [expr {$b < 0 ? "end" : $b}]]
 set comb [expr {![string match *state_function* $ltx]}]
 if {$comb && ![string match "*function :*" $ltx]} { ov_die "arcsim: $cell has neither function nor state_function in $libf" }
+set held {}
+foreach s $seqs { if {[lindex $s 0] eq [lindex $s 1]} { lappend held $s } }
 if {$comb} {
-    set held {}
-    foreach s $seqs { if {[lindex $s 0] eq [lindex $s 1]} { lappend held $s } }
-    set seqs [concat [lmap s $held { list {*}$s R }] [lmap s $held { list {*}$s F }]]
+    set seqs [concat [expr {[string match *R* $edges] ? [lmap s $held { list {*}$s R }] : {}}] \
+                     [expr {[string match *F* $edges] ? [lmap s $held { list {*}$s F }] : {}}]]
+} elseif {$edges eq "R"} {
+    # R alone: the state at R is v1's, whatever v2 follows
+    set seqs $held
 }
+# R alone, state-holding cell: the run ends after R's window
+set ronly [expr {!$comb && $edges eq "R"}]
 # drive strength: the name's last number (the windows and time step scale with the load per drive)
 if {![regexp {_(\d+)$} $short -> drive]} { ov_die "arcsim: no drive strength in the name $short" }
 
@@ -153,7 +163,9 @@ if {![regexp {_(\d+)$} $short -> drive]} { ov_die "arcsim: no drive strength in 
 # A window too short fails (a crossing after the fine part, an unsettled checkpoint), never passes.
 # Time step: at most h in the fine part (2 ps up to 1 fF per drive, growing as the square root of L
 # to 10 ps from 25 fF: the outputs' edges slow down with the load; against a 1 ps step within
-# 0.3 % on inv_1 at ff, the fastest), at most HIDLE elsewhere (all low, side changes, gaps, the
+# 0.3 % on inv_1 at ff, the fastest; a cell that holds state, whose outputs are slower and whose
+# sequences are long, at least 5 ps: eofa_1 E3 at ff, 0.02 ns, 0.5 and 2 fF, against 2 ps: delays
+# within 0.01 %, transitions within 0.54 % (COUT1, 29 ps), in 25 s instead of 46 s; 10 ps: 3.2 %), at most HIDLE elsewhere (all low, side changes, gaps, the
 # windows' ends: no measurement there but the checkpoints). ngspice has one largest step per run, so
 # a pacer (two sines in quadrature, period PACE * h, each on an RC of its own, switched on in the fine
 # parts only) makes its truncation-error control take steps of at most about 0.9 h there; the
@@ -175,8 +187,10 @@ proc plan {slew load} {
     # a combinational cell's copies: one event from a DC operating point, at T0; nothing after its window
     if {$::comb} {
         set tpr $::T0; set tv [expr {$tpr + $tr + $win}]; set tend $tv; set tpf [expr {$tend + 1e-9}]
+    } elseif {$::ronly} {
+        set tend $tv; set tpf [expr {$tend + 1e-9}]
     }
-    set h [expr {min(10e-12, max(2e-12, 2e-12 * sqrt($lpd)))}]
+    set h [expr {min(10e-12, max($::comb ? 2e-12 : 5e-12, 2e-12 * sqrt($lpd)))}]
     return [dict create tr $tr ts $ts tpr $tpr tv $tv tpf $tpf tend $tend h $h per [expr {$::PACE * $h}] \
                 fnr [expr {$tpr + $tr + $fine}] fnf [expr {$tpf + $tr + $fine}]]
 }
@@ -190,6 +204,7 @@ proc events {k tpr tpf} {
     set kind [lindex $::seqs [expr {$k - 1}] 2]
     if {$kind eq "R"} { return [list r 1 2 $tpr rise pinr] }
     if {$kind eq "F"} { return [list f 1 2 $tpr fall pinf] }
+    if {$::ronly} { return [list r 1 2 $tpr rise pin] }
     return [list r 1 2 $tpr rise pin f 3 4 $tpf fall pin]
 }
 # ---- the deck
@@ -259,7 +274,7 @@ foreach {slew load} $points {
     set cps [lmap t [list $ts $tpr $tv $tpf $tend] { expr {$t - 2 * $HIDLE} }]
     for {set k 1} {$k <= [llength $seqs]} {incr k} {
         foreach c {0 1 2 3 4} t $cps {
-            if {$comb && $c ni {1 2}} continue
+            if {($comb && $c ni {1 2}) || ($ronly && $c > 2)} continue
             foreach o $outputs { lappend d "meas tran l${c}_${k}_[string tolower $o] find v(o${k}_[string tolower $o]) at=$t" }
             lappend d "meas tran ip${c}_$k avg i(vp$k) from=[expr {$t - $IAVG}] to=$t" "meas tran ig${c}_$k avg i(vg$k) from=[expr {$t - $IAVG}] to=$t"
         }
@@ -326,7 +341,7 @@ foreach {slew load} $points {
         lassign $s v1 v2 kind
         set what "point ($slew ns, $load pF), v1 [fmtvec $side $v1] v2 [fmtvec $side $v2][expr {$kind eq "" ? "" : " ($kind from DC)"}]"
         foreach c {0 1 2 3 4} where {"before v1" "before R" "end of R's window" "before F" "end of F's window"} {
-            if {$comb && $c ni {1 2}} continue
+            if {($comb && $c ni {1 2}) || ($ronly && $c > 2)} continue
             foreach o $outputs {
                 set v [val $ip l${c}_${k}_[string tolower $o]]
                 if {$v eq ""} continue

@@ -3,9 +3,10 @@
 # output transition of each queried arc, on a netlist of one instance of each queried cell (every pin on
 # a port of its own). A query is one line
 #   <id> <cell> <pin> <rise|fall> <out> <rise|fall> <slew ns> <load pF> <side>
-# with <side> either "-" (no state known: every timing group of the arc counts, the timer takes the
-# latest) or the other inputs' values "A1=0,A2=1", set by set_case_analysis (OpenSTA then uses the group
-# whose `when` holds, or the group without a condition where none has one). Prints one line per query
+# with <side> either the other inputs' values "A1=0,A2=1", set by set_case_analysis (OpenSTA then keeps
+# the group whose `when` holds, or the group without a condition where none has one), or "-": no state
+# known, the answer is the group without a condition (the one a timer that evaluates no condition
+# uses; OpenSTA itself takes the latest of every group then). Prints one line per query
 #   <id> <delay ns> <output transition ns>      or      <id> none none   (no such arc in that state)
 # and exits 1, with an ERROR line, when OpenSTA stops, warns on the Liberty, or a report is not parsed.
 # The netlist, script and log go to <outdir>.
@@ -153,11 +154,15 @@ foreach q $Q {
     if {![regexp -line "^\\s*(\[-0-9.e\]+)\\s+(\[-0-9.e\]+)\\s+(\[-0-9.e\]+)\\s+$e\\s+u_$cell/$out \\($cell\\)\\s*$" $rep -> osl dl tm]} {
         die "query $id: no line of u_$cell/$out in the report (see $outdir/libsta_run.log)"
     }
-    # the path's delay is the latest of the groups kept; the transition their greatest
-    set gd {}; set gs {}
-    foreach {- c d t} [regexp -all -inline -line {^QGROUP (\S*) (\S+) (\S+)$} $rep] { lappend gd $d; lappend gs $t }
+    # the path's delay is the latest of the groups kept; the transition their greatest. With no state
+    # known, the answer is the group without a condition
+    set gd {}; set gs {}; set def {}
+    foreach {- c d t} [regexp -all -inline -line {^QGROUP (\S*) ?(\S+) (\S+)$} $rep] {
+        lappend gd $d; lappend gs $t
+        if {$c eq ""} { set def [list $d $t] }
+    }
     if {[llength $gd] != $ng || !$ng} { die "query $id: $ng timing groups, [llength $gd] read (see $outdir/libsta_run.log)" }
     set md [tcl::mathfunc::max {*}$gd]
     if {abs($md - $dl) > 1e-6} { die "query $id: the path's delay $dl is not the latest of its groups' ($gd)" }
-    puts "$id $dl [tcl::mathfunc::max {*}$gs]"
+    if {$side eq "-"} { puts "$id [expr {[llength $def] ? $def : {none none}}]" } else { puts "$id $dl [tcl::mathfunc::max {*}$gs]" }
 }

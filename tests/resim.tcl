@@ -13,8 +13,10 @@
 #   uniformly inside a drawn interval of each index, so every part of the table is reached (the
 #   5 % check). The arcs and tables to draw from are those OpenSTA reads in the Liberty of <libdir>
 #   (a one-edge arc has only its edge's). Prints the plan, one line per point:
-#     <cell> <corner> arc <arckey> <table> <slew> <load> <i> <j> grid|mid
-#     <cell> <corner> pt  <arckey> <table> <slew> <load>
+#     <cell> <corner> arc <arckey> <table> <slew> <load> <i> <j> grid|mid <edges>
+#     <cell> <corner> pt  <arckey> <table> <slew> <load> <edges>
+#   (<edges>: R, F or RF, the input's edges that OpenSTA reads as switching the output on the table's
+#   edge: the bench simulates those; an input edge the Liberty names wrongly finds no such event)
 # tclsh tests/resim.tcl sim <plan> <extdir> <outdir> <cell> <corner>
 #   Simulates the plan's points of <cell> at <corner> with tests/arcsim.tcl (one run per switching
 #   input, every sequence of side states) on the cell's R+C extraction, in <outdir>/<cell>.<corner>/
@@ -73,6 +75,9 @@ plan {
         foreach l [split $out \n] {
             lassign $l c pin o pe oe
             set key [ov_arckey [dict get $::OV_CELLS [ov_short $c]] $pin $o]
+            set pk $k,$c,$key,$oe
+            if {![info exists PE($pk)]} { set PE($pk) "" }
+            set PE($pk) [string map {FR RF} [join [lsort -unique [concat [split $PE($pk) ""] [expr {$pe eq "rise" ? "R" : "F"}]]] ""]]
             foreach t [expr {$oe eq "rise" ? {cell_rise rise_transition} : {cell_fall fall_transition}}] {
                 set have [expr {[dict exists $AV($k) $c $key] ? [dict get $AV($k) $c $key] : {}}]
                 if {$t ni $have} { dict set AV($k) $c $key [concat $have $t] }
@@ -85,19 +90,20 @@ plan {
         set keys [lsort [dict keys [dict get $::AV($k) $c]]]
         set key [pick $keys]
         set tabs [lmap t $::TABLES { expr {$t in [dict get $::AV($k) $c $key] ? $t : [continue]} }]
-        return [list $key [pick $tabs]]
+        set t [pick $tabs]
+        return [list $key $t $::PE($k,$c,$key,[tedge $t])]
     }
     set S [char_slews]
     expr {srand($sa)}
     foreach k $corners {
         foreach c $cells {
             set L [char_loads [drive $c]]
-            lassign [drawarc $k $c] key t
+            lassign [drawarc $k $c] key t ed
             set i [expr {int(rand()*([llength $S]-1))}]; set j [expr {int(rand()*([llength $L]-1))}]
-            puts "$c $k arc $key $t [lindex $S $i] [lindex $L $j] $i $j grid"
+            puts "$c $k arc $key $t [lindex $S $i] [lindex $L $j] $i $j grid $ed"
             set sm [expr {([lindex $S $i]+[lindex $S [expr {$i+1}]])/2.0}]
             set lm [expr {([lindex $L $j]+[lindex $L [expr {$j+1}]])/2.0}]
-            puts "$c $k arc $key $t [format %.6g $sm] [format %.6g $lm] $i $j mid"
+            puts "$c $k arc $key $t [format %.6g $sm] [format %.6g $lm] $i $j mid $ed"
         }
     }
     expr {srand($sp)}
@@ -108,8 +114,8 @@ plan {
         foreach c $cells {
             set m [expr {$per + ([lsearch -exact [lrange $pool 0 [expr {$extra-1}]] $c] >= 0)}]
             for {set q 0} {$q < $m} {incr q} {
-                lassign [drawarc $k $c] key t
-                puts "$c $k pt $key $t [draw $S] [draw [char_loads [drive $c]]]"
+                lassign [drawarc $k $c] key t ed
+                puts "$c $k pt $key $t [draw $S] [draw [char_loads [drive $c]]] $ed"
             }
         }
     }
@@ -125,7 +131,10 @@ sim {
         set mine [lmap l $lines { expr {[lindex [split [lindex $l 3] >] 0] eq $pin ? $l : [continue]} }]
         set pts {}
         foreach l $mine { set p [lrange $l 5 6]; if {$p ni $pts} { lappend pts $p } }
-        if {[catch {exec tclsh $root/tests/arcsim.tcl $extdir $w/$pin $corner $cell $pin [concat {*}$pts] 2>@1} msg]} {
+        # the input's edges the lines need (the last field)
+        set ed [lsort -unique [split [join [lmap l $mine { lindex $l end }] ""] ""]]
+        if {[llength $ed] == 0 || [lsearch -not -all $ed {[RF]}] ne ""} { ov_die "$plan: edges of $cell $pin not R or F: $ed" }
+        if {[catch {exec tclsh $root/tests/arcsim.tcl $extdir $w/$pin $corner $cell $pin [concat {*}$pts] [join $ed ""] 2>@1} msg]} {
             ov_die "tests/arcsim.tcl ($cell $corner $pin): $msg"
         }
         set f $w/$pin/$cell.$corner.$pin.txt
@@ -163,7 +172,7 @@ check {
         if {![file exists $f]} { puts "RESIM $c $corner FAIL no simulation ($f)"; incr fail; continue }
         set ls {}
         foreach l [split [string trim [readfile $f]] \n] {
-            if {![regexp {^(.*) \| (.*)$} $l -> pl ev] || [llength $pl] ni {7 10} || ($ev ne "none" && [llength $ev] != 13)} {
+            if {![regexp {^(.*) \| (.*)$} $l -> pl ev] || [llength $pl] ni {8 11} || ($ev ne "none" && [llength $ev] != 13)} {
                 puts "RESIM $c $corner FAIL line of $f not understood: '$l'"; incr fail; set ls {}; break
             }
             lappend ls [list $pl $ev]
@@ -186,7 +195,7 @@ check {
     set fh [open $work/queries.txt w]; puts $fh [join $qs \n]; close $fh
     if {[llength $qs]} {
         if {[catch {exec tclsh $root/tests/libsta.tcl $lib $work/queries.txt $work 2>@1} out]} {
-            puts "RESIMR $corner FAIL OpenSTA could not read $lib: $out"; exit 0
+            puts "RESIMR $corner FAIL OpenSTA could not read $lib: [string map {\n { }} $out]"; exit 0
         }
         foreach l [split $out \n] { set A([lindex $l 0]) [lrange $l 1 2] }
     }

@@ -107,7 +107,7 @@ set libs [lsort -unique [lmap r $rows { dict get $r lk }]]
 foreach k $libs {
     set cs [lsort -unique [lmap r $rows { expr {[dict get $r lk] eq $k ? [dict get $r cell] : [continue]} }]]
     set lib $dir/[tpl lib]__$k.lib
-    if {[catch {exec tclsh $root/tests/libsta.tcl --arcs $lib $work/arcs_$k {*}$cs 2>@1} out]} { puts "SIDES FAIL the arcs of $lib: $out"; exit 0 }
+    if {[catch {exec tclsh $root/tests/libsta.tcl --arcs $lib $work/arcs_$k {*}$cs 2>@1} out]} { puts "SIDES FAIL the arcs of $lib: [string map {\n { }} $out]"; exit 0 }
     foreach l [split $out \n] { lassign $l c p o pe oe; set PE($k,$c,$p,$o,$oe) $pe }
     set qs {}
     foreach r $rows {
@@ -120,7 +120,7 @@ foreach k $libs {
     }
     set fh [open $work/queries_$k.txt w]; puts $fh [join $qs \n]; close $fh
     if {[llength $qs]} {
-        if {[catch {exec tclsh $root/tests/libsta.tcl $lib $work/queries_$k.txt $work/sta_$k 2>@1} out]} { puts "SIDES FAIL OpenSTA on $lib: $out"; exit 0 }
+        if {[catch {exec tclsh $root/tests/libsta.tcl $lib $work/queries_$k.txt $work/sta_$k 2>@1} out]} { puts "SIDES FAIL OpenSTA on $lib: [string map {\n { }} $out]"; exit 0 }
         foreach l [split $out \n] { set A([lindex $l 0]) [lindex $l 1] }
     }
 }

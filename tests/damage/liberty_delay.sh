@@ -13,7 +13,7 @@ for it in "${ITEMS[@]}"; do
   [ -n "$table" ] || { fail $DES "no arc of $c at $k in $P"; continue; }
   pin=${key%%>*}; out=${key#*>}; [ "$out" = "$key" ] && out=$(gen/pins.sh $c output | cut -d' ' -f1)
   col=12; case $table in *transition) col=13;; esac
-  st=$(grep -F "$c $k arc $key $table $s $l $i $j grid | " $T/resim/$c.$k/sim.txt 2>/dev/null \
+  st=$(grep -F "$c $k arc $key $table $s $l $i $j grid " $T/resim/$c.$k/sim.txt 2>/dev/null \
        | awk -F' [|] ' -v c=$col '$2 != "none" {split($2, e, " "); print e[9], e[c]}' | sort -k2,2g | tail -1 | cut -d' ' -f1)
   [ -n "$st" ] || { fail $DES "no simulated event of $key $table at $k"; continue; }
   # the entry's value, then the copy with it halved (libset.py prints the old value)

@@ -20,7 +20,7 @@ for it in "${ITEMS[@]}"; do
     order=$k
     # the first grid line of the plan whose simulated delays differ between states
     read -r c k <<< "$(awk '$3=="arc" && $10=="grid" && $5 ~ /^cell_/ {print $1, $2}' $P | while read -r c k; do
-      n=$(grep " arc .* grid | " $T/resim/$c.$k/sim.txt 2>/dev/null | awk -F' [|] ' '{split($2, e, " "); print e[12]}' | sort -u | wc -l)
+      n=$(grep " arc .* grid [RF]* | " $T/resim/$c.$k/sim.txt 2>/dev/null | awk -F' [|] ' '{split($2, e, " "); print e[12]}' | sort -u | wc -l)
       [ "$n" -ge 2 ] && { echo "$c $k"; break; }; done)"
     [ -n "$k" ] || { fail $DES "no arc of the plan with states of different delays"; continue; }
     # the planted bug, in a copy of the check only
@@ -42,7 +42,7 @@ for it in "${ITEMS[@]}"; do
   f=$SIMDIR/$c.$k/sim.txt
   # the events of the grid line: <side> <simulated value>, fastest first
   col=12; case $table in *transition) col=13;; esac
-  lines=$(grep -F "$c $k arc $key $table $s $l $i $j grid | " $f 2>/dev/null)
+  lines=$(grep -F "$c $k arc $key $table $s $l $i $j grid " $f 2>/dev/null)
   ev=$(awk -F' [|] ' -v c=$col '$2 != "none" {split($2, e, " "); print e[9], e[c]}' <<< "$lines" | sort -k2,2g)
   [ -n "$ev" ] && ! grep -q '| none$' <<< "$lines" || { fail $DES "no simulated event of $key $table in $f"; continue; }
   case $kind in
