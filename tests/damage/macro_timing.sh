@@ -148,10 +148,13 @@ for it in "${ITEMS[@]}"; do
         want="signal drivers without parasitics";;
     esac
     r=$(rts $B/macro/$m.sdc $D/g.spef)
-    e=$(echo "$r" | grep -m1 '^ERROR' | cut -c1-200)
+    # the cause is looked for in the whole first ERROR line: OpenSTA's message holds the SPEF's path
+    # (twice for a syntax error), so a cut at a fixed width dropped the words in a clone under a long
+    # path; the messages name the SPEF by its folder's own name (g.spef), the same in every clone
+    e=$(echo "$r" | grep -m1 '^ERROR')
     if [[ "$e" == *"$want"* ]] && [ -z "$(echo "$r" | grep '^RTSTA')" ]; then
-      pass $DES "SPEF $what: $e"
-    else fail $DES "SPEF $what: not refused for '$want': $(echo "$r" | tr '\n' ';' | cut -c1-200)"; fi;;
+      pass $DES "SPEF $what: ${e//"$D/"/}"
+    else r=$(echo "$r" | tr '\n' ';'); fail $DES "SPEF $what: not refused for '$want': ${r//"$D/"/}"; fi;;
   rt_cout0|rt_cout1|rt_sum0|rt_sum1)
     # one rail of the least stage's carry (COUT0 or COUT1 of u_fa_<w>) or of the next stage's sum (SUM0
     # or SUM1 of u_fa_<w+1>) loaded with 200 fF in a copy of the SDC, so the two rails differ, the loaded
