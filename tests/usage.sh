@@ -18,7 +18,9 @@ rm -rf "$O"; mkdir -p "$O"; O=$(cd "$O" && pwd)
 MAGIC="magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
 NCELLS=$(gen/cells.sh | wc -w)
 NINST=$(grep -c '^ *ovtac_hv__' tests/cases/usage_top.v)
-res() { echo "usage_$1|README|$2|$(printf '%s' "$3" | tr '\n' ' ' | cut -c1-300)"; }
+# (the whole message: tests/damage/usage_snippet.sh looks for the stale path in it, and a tool's
+# message may hold an absolute path of any length before it)
+res() { echo "usage_$1|README|$2|$(printf '%s' "$3" | tr '\n' ' ')"; }
 # a hang guard only, never a limit: the five blocks ran in 2.0 s together (tests/usage.sh on 52e6a8c);
 # the guard is more than ten times that, and a block stopped by it fails with its own message
 GUARD=300
