@@ -4,6 +4,15 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 export PDK_ROOT PDK
 export OMP_WAIT_POLICY := passive
+# one locale for every tool make runs (the build, make test, make check, make block, make macro; .ci/run
+# runs make test), whatever the caller's: with LANG unset (POSIX), ORFS's make drc read the kit deck's
+# UTF-8 characters as US-ASCII and stopped; sort order, the decimal point of printf and Tcl's encoding
+# of the files it reads follow the locale too. C.UTF-8 is built into Debian's C library (make tools
+# fails without it); LC_ALL overrides any LC_* the caller set, and LANGUAGE would still choose the
+# language of messages the checks read
+export LC_ALL := C.UTF-8
+export LANG := C.UTF-8
+unexport LANGUAGE
 LIB := ovtac_hv
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 # Magic with address-space randomization off: its extresist sums parasitics in an order that follows
@@ -44,6 +53,8 @@ tools:
 	@for t in magic netgen klayout ngspice openroad sta yosys iverilog tclsh; do \
 	  command -v $$t >/dev/null || { echo "ERROR: tool '$$t' not on PATH (install it or fix PATH)"; exit 1; }; done
 	@[ -r "$(MAGICRC)" ] || { echo "ERROR: PDK not found at $(PDK_ROOT)/$(PDK) (set PDK_ROOT)"; exit 1; }
+	@[ "$$(locale charmap 2>/dev/null)" = UTF-8 ] \
+	  || { echo "ERROR: locale $(LC_ALL) not installed (locale -a lists those that are)"; exit 1; }
 
 $(B)/gds/%.gds $(B)/mag/%.mag $(B)/lef/%.lef &: $(GEN_SRC)
 	@mkdir -p $(B)
