@@ -100,9 +100,10 @@ for it in "${ITEMS[@]}"; do
     if [ $f = no_model ]; then rm $D/c/arcs_model_$k.txt
     else awk -v k=$k '!d && $1 == "RTARC" && $3 == k && $8 ~ /^[0-9]/ {$8 = "x" $8; d = 1} {print}' $D/c/rt.txt > $D/c/t && mv $D/c/t $D/c/rt.txt; fi
     o=$(check $D/c $m $k)
+    # (the messages name the item's files without its folder, the same in every clone)
     if echo "$o" | grep -q "^TIMINGDATA $m $k FAIL" && echo "$o" | tail -1 | grep -q "^TIMING $m FAIL"; then
-      pass $DES "$(echo "$o" | grep "^TIMINGDATA" | cut -c1-160)"
-    else fail $DES "not refused: $(echo "$o" | grep -v '^MODEL\|^STA' | tr '\n' ';' | cut -c1-200)"; fi;;
+      l=$(echo "$o" | grep "^TIMINGDATA"); pass $DES "${l//"$D/"/}"
+    else l=$(echo "$o" | grep -v '^MODEL\|^STA' | tr '\n' ';'); fail $DES "not refused: ${l//"$D/"/}"; fi;;
   max_first|max_second|min_first|min_second)
     copy $m $k $D/c
     n=$( [ ${f#*_} = first ] && echo 1 || echo 2 )
@@ -213,7 +214,7 @@ EOT
     [ $f = unlisted ] || echo "| $key | within +0/+10 % | (a test row) | make macro | $m |" >> $D/unmet.md
     l=$(bash tests/timing_verdict.sh $D/unmet.md $D/t2.txt $m | grep "^macro_model|$m $kk|")
     want=$(case $f in unlisted) echo "FAIL|*not listed*";; stale_row) echo "FAIL|*remove the row*";; listed) echo "PASS|*listed in*";; esac)
-    l2=$(echo "$l" | tr "|" " " | cut -c1-200)
+    l2=$(echo "$l" | tr "|" " "); l2=${l2//"$D/"/}
     [[ "$l" == "macro_model|$m $kk|"$want ]] && pass $DES "$l2" || fail $DES "expected ${want%%|*}: ${l2:-no macro_model line}";;
   *) fail $DES "unknown fault '$f'";;
   esac
