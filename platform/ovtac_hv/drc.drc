@@ -12,4 +12,6 @@ $offgrid = "true"
 $floating_met = "false"
 $seal = "false"
 $thr = ENV["NUM_CORES"] || "1"
-instance_eval(File.read(deck), deck)
+# (read as UTF-8 whatever the caller's locale: the deck holds UTF-8 characters, and under a POSIX locale
+# Ruby read it as US-ASCII and stopped: "invalid multibyte char")
+instance_eval(File.read(deck, encoding: "UTF-8"), deck)
