@@ -134,7 +134,7 @@ sim {
         # the input's edges the lines need (the last field)
         set ed [lsort -unique [split [join [lmap l $mine { lindex $l end }] ""] ""]]
         if {[llength $ed] == 0 || [lsearch -not -all $ed {[RF]}] ne ""} { ov_die "$plan: edges of $cell $pin not R or F: $ed" }
-        if {[catch {exec tclsh $root/tests/arcsim.tcl $extdir $w/$pin $corner $cell $pin [concat {*}$pts] [join $ed ""] 2>@1} msg]} {
+        if {[catch {exec tclsh $root/tests/arcsim.tcl $extdir $w/$pin $corner $cell $pin [concat {*}$pts] [string map {FR RF} [join $ed ""]] 2>@1} msg]} {
             ov_die "tests/arcsim.tcl ($cell $corner $pin): $msg"
         }
         set f $w/$pin/$cell.$corner.$pin.txt
