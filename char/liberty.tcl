@@ -18,8 +18,11 @@ set o [open $out.tmp w]
 proc P {s} { puts $::o [string map {<< "\{" >> "\}"} $s] }
 P "/* $lib: [tpl lib] thick-oxide cells at $corner ($model models from
    libs.tech/combined/sky130.lib.spice, $T C, $V V). Written by char/liberty.tcl from ngspice runs
-   (char/cellchar.tcl) on Magic extractions with parasitic capacitance. Delays 50 %-50 %,
-   transitions 20 %-80 %; internal power = supply energy of the event minus C*V^2/2 of the load. */
+   (char/cellchar.tcl) on Magic extractions with parasitic resistance and capacitance. Delays
+   50 %-50 %, transitions 20 %-80 %; internal power = supply energy of the event minus C*V^2/2 of
+   the load. An arc whose delay depends on its other inputs has a timing and an internal_power
+   group per side state (when), and a timing group without a condition holding the greatest
+   value over the states at every point. */
 library ($lib) <<
     technology (cmos);
     delay_model : table_lookup;
