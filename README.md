@@ -24,6 +24,12 @@ on a PDK without hvl) the XOR runs against `sky130_fd_sc_hd` alone, which it alw
 `xor_kit` line says where it looked; the `xor_rename` damage case then renames an hd cell. A Tcl
 error in any view writer is one `ERROR:` line naming the script (`gen/run.tcl`); every view is
 written to a temporary name and renamed.
+Every tool `make` runs gets the locale `C.UTF-8` (the Makefile exports `LC_ALL` and `LANG`), whatever
+the caller's: with `LANG` unset KLayout read the kit's deck as US-ASCII and stopped on its UTF-8
+characters (ORFS's `make drc`), and sort order, decimal points and Tcl's encoding follow the locale
+too; `make tools` stops when the locale is not installed. No verdict reads a message cut at a fixed
+width: a message holding the clone's path pushed the cause out of `rt_garbled`'s first 200
+characters in a clone under a 51-character folder name.
 
 Also: `make cell CELL=ovtac_hv__inv_2` builds one cell; `make lib` copies the regenerated views
 (`lib/ovtac_hv.lef .cdl .v`, `lib/ovtac_hv_tech.tlef`, `docs/template.md`, this README's tables) over the committed ones;
