@@ -19,17 +19,17 @@ extraction of both, 0.1 ns input, 10 fF, worst arc).
 | the macro's carry drive chosen from a sweep X1, X2, X4 (the smallest with a positive margin at tt and ss) | every drive measured | X1 (eofa_1) and X2 (eofa_2) are measured in `make test` (rca4 122.9 / 247.0 ps, rca8 84.8 / 195.8 ps; rca4_x2 169.9 / 322.1 ps at tt / ss, `docs/rt_sweep.txt`); X1's worst margin is positive, so the macro uses X1 whatever X4 gives. X4 is not in the library: `ov_eofa_cols 4` routes in 85 sites and is clean in Magic drc(full) in an inner row, but in a trial its characterization stopped at ss (no fall transition of SUM0 within the bench's window at the smallest slew and load, `tf_1_0_0`), so no block can place it yet | `docs/rt_sweep.txt` | eofa_4, rca4, issue 13 |
 | Liberty within 5 % of a re-simulation anywhere inside its tables | every point within 5 % | `make test` (committed seeds, 150 points, every side state on the independent bench `tests/arcsim.tcl`, the Liberty read by OpenSTA; issue 46's check): 150 of 150, worst state 4.83 % (buf_2 A→X rise transition at ff, 0.0995 ns, 1.18 fF: the characterization's 10 ps step on a fast output; `docs/resim_random.txt`); before it, with the characterization bench in one side state, 150 of 150 (worst 2.29 %); `make score SEED=1` on commit 683c1b8: 149 of 150, inv_2 A→Y fall transition at ff, 0.029 ns, 1.4 fF: sim 0.0170 / lib 0.0179 ns, 5.57 % (an output transition of 17 ps, where the bench's 10 ps time step carries about 5 % of noise); `make score SEED=2`: 150 of 150 | `make score` | inv_2, issue 26 |
 | `make test` on 2 cores within 60 minutes (the developers' brief) | ≤ 60 min | 72 min 8 s: `CI=true taskset -c 6,7 bash .ci/run` on commit 79d50d4, fresh clone, alone on the machine (4328 s, 855 passed, 0 failed); `make` alone 2108 s of it. The same stages took 2811 s on commit 683c1b8 on another day (`make` 1428 s, its sources unchanged since), so the machine ran 1.5 to 1.6 times slower; the run is over the limit on such a day all the same. On commit 1a00d0f, another day, the same command in a fresh clone took 35 min (919 passed, 0 failed; a 6-core make test shared the machine for its first 21 min). The same kind of run has taken from 35 to 72 min depending on the day. The row stays until a run on a slow day fits | `.ci/run` on 2 cores | the whole run |
-| rca4 tt model delays against ngspice | every delay ≥ ngspice and ≤ +10 % (`tech/spec.tcl` model_over) | 22 of 33 out: least -3.06 % (operands done rise), greatest +6.76 % (operands sum0_0 fall); `make test` on commit 58eb83a (causes: `docs/wirecap.md`, sections 3, 5 and 6) | `make macro` (rca4_timing.txt), `make test` | rca4, issues 23, 25, 26 |
-| rca4 tt block STA against ngspice | every line ≥ ngspice and ≤ +5 % (`tech/spec.tcl` sta_apart) | 7 of 9 out: least -2.31 % (operands cout0 rise), greatest +5.80 % (operands sum1_1 fall); `make test` on commit 58eb83a (causes: `docs/wirecap.md`, sections 3 and 6) | `make macro` (rca4_timing.txt), `make test` | rca4, issues 23, 25, 26 |
-| rca4 ss model delays against ngspice | every delay ≥ ngspice and ≤ +10 % (`tech/spec.tcl` model_over) | 23 of 33 out: least -3.44 % (operands done rise), greatest +5.50 % (operands sum0_0 fall); `make test` on commit 58eb83a (causes: `docs/wirecap.md`, sections 3, 5 and 6) | `make macro` (rca4_timing.txt), `make test` | rca4, issues 23, 25, 26 |
-| rca4 ss block STA against ngspice | every line ≥ ngspice and ≤ +5 % (`tech/spec.tcl` sta_apart) | 7 of 9 out: least -2.73 % (operands cout0 rise), greatest +4.61 % (operands sum1_1 fall); `make test` on commit 58eb83a (causes: `docs/wirecap.md`, sections 3 and 6) | `make macro` (rca4_timing.txt), `make test` | rca4, issues 23, 25, 26 |
-| rca8 tt model delays against ngspice | every delay ≥ ngspice and ≤ +10 % (`tech/spec.tcl` model_over) | 36 of 57 out: least -3.23 % (cin done rise), greatest +11.60 % (operands sum0_0 fall); `make test` on commit 58eb83a (causes: `docs/wirecap.md`, sections 3, 5 and 6) | `make macro` (rca8_timing.txt), `make test` | rca8, issues 23, 25, 26 |
-| rca8 tt block STA against ngspice | every line ≥ ngspice and ≤ +5 % (`tech/spec.tcl` sta_apart) | 7 of 9 out: least -2.08 % (operands cout0 rise), greatest +3.07 % (operands sum1_3 fall); `make test` on commit 58eb83a (causes: `docs/wirecap.md`, sections 3 and 6) | `make macro` (rca8_timing.txt), `make test` | rca8, issues 23, 25, 26 |
-| rca8 ss model delays against ngspice | every delay ≥ ngspice and ≤ +10 % (`tech/spec.tcl` model_over) | 38 of 57 out: least -3.55 % (cin done rise), greatest +10.24 % (operands sum0_0 fall); `make test` on commit 58eb83a (causes: `docs/wirecap.md`, sections 3, 5 and 6) | `make macro` (rca8_timing.txt), `make test` | rca8, issues 23, 25, 26 |
-| rca8 ss block STA against ngspice | every line ≥ ngspice and ≤ +5 % (`tech/spec.tcl` sta_apart) | 7 of 9 out: least -2.52 % (operands cout0 rise), greatest +2.19 % (operands sum1_3 fall); `make test` on commit 58eb83a (causes: `docs/wirecap.md`, sections 3 and 6) | `make macro` (rca8_timing.txt), `make test` | rca8, issues 23, 25, 26 |
-| rca4_x2 tt model delays against ngspice | every delay ≥ ngspice and ≤ +10 % (`tech/spec.tcl` model_over) | 25 of 33 out: least -3.38 % (operands done rise), greatest +2.79 % (operands sum0_0 fall); `make test` on commit 58eb83a (causes: `docs/wirecap.md`, sections 3, 5 and 6) | `make macro` (rca4_x2_timing.txt), `make test` | rca4_x2, issues 23, 25, 26 |
-| rca4_x2 tt block STA against ngspice | every line ≥ ngspice and ≤ +5 % (`tech/spec.tcl` sta_apart) | 9 of 9 out: least -3.00 % (operands cout0 rise), greatest -0.73 % (operands sum1_2 fall); `make test` on commit 58eb83a (causes: `docs/wirecap.md`, sections 3 and 6) | `make macro` (rca4_x2_timing.txt), `make test` | rca4_x2, issues 23, 25, 26 |
-| rca4_x2 ss model delays against ngspice | every delay ≥ ngspice and ≤ +10 % (`tech/spec.tcl` model_over) | 25 of 33 out: least -3.86 % (operands done fall), greatest +1.69 % (operands sum0_0 fall); `make test` on commit 58eb83a (causes: `docs/wirecap.md`, sections 3, 5 and 6) | `make macro` (rca4_x2_timing.txt), `make test` | rca4_x2, issues 23, 25, 26 |
-| rca4_x2 ss block STA against ngspice | every line ≥ ngspice and ≤ +5 % (`tech/spec.tcl` sta_apart) | 9 of 9 out: least -3.31 % (operands cout0 rise), greatest -0.79 % (operands sum1_2 fall); `make test` on commit 58eb83a (causes: `docs/wirecap.md`, sections 3 and 6) | `make macro` (rca4_x2_timing.txt), `make test` | rca4_x2, issues 23, 25, 26 |
+| rca4 tt model delays against ngspice | every delay ≥ ngspice and ≤ +10 % (`tech/spec.tcl` model_over) | 22 of 33 out: least -3.05 % (operands done rise), greatest +6.76 % (operands sum0_0 fall); `make check` on commit 708118c (the Liberty with every side state; the figures of commit 58eb83a differ from these by at most 0.06 percentage points) (causes: `docs/wirecap.md`, sections 3, 5 and 6) | `make macro` (rca4_timing.txt), `make test` | rca4, issues 23, 25, 26 |
+| rca4 tt block STA against ngspice | every line ≥ ngspice and ≤ +5 % (`tech/spec.tcl` sta_apart) | 7 of 9 out: least -2.31 % (operands cout0 rise), greatest +5.81 % (operands sum1_1 fall); `make check` on commit 708118c (the Liberty with every side state; the figures of commit 58eb83a differ from these by at most 0.06 percentage points) (causes: `docs/wirecap.md`, sections 3 and 6) | `make macro` (rca4_timing.txt), `make test` | rca4, issues 23, 25, 26 |
+| rca4 ss model delays against ngspice | every delay ≥ ngspice and ≤ +10 % (`tech/spec.tcl` model_over) | 23 of 33 out: least -3.44 % (operands done rise), greatest +5.52 % (operands sum0_0 fall); `make check` on commit 708118c (the Liberty with every side state; the figures of commit 58eb83a differ from these by at most 0.06 percentage points) (causes: `docs/wirecap.md`, sections 3, 5 and 6) | `make macro` (rca4_timing.txt), `make test` | rca4, issues 23, 25, 26 |
+| rca4 ss block STA against ngspice | every line ≥ ngspice and ≤ +5 % (`tech/spec.tcl` sta_apart) | 7 of 9 out: least -2.73 % (operands cout0 rise), greatest +4.62 % (operands sum1_1 fall); `make check` on commit 708118c (the Liberty with every side state; the figures of commit 58eb83a differ from these by at most 0.06 percentage points) (causes: `docs/wirecap.md`, sections 3 and 6) | `make macro` (rca4_timing.txt), `make test` | rca4, issues 23, 25, 26 |
+| rca8 tt model delays against ngspice | every delay ≥ ngspice and ≤ +10 % (`tech/spec.tcl` model_over) | 36 of 57 out: least -3.23 % (cin done rise), greatest +11.60 % (operands sum0_0 fall); `make check` on commit 708118c (the Liberty with every side state; the figures of commit 58eb83a differ from these by at most 0.06 percentage points) (causes: `docs/wirecap.md`, sections 3, 5 and 6) | `make macro` (rca8_timing.txt), `make test` | rca8, issues 23, 25, 26 |
+| rca8 tt block STA against ngspice | every line ≥ ngspice and ≤ +5 % (`tech/spec.tcl` sta_apart) | 7 of 9 out: least -2.08 % (operands cout0 rise), greatest +3.07 % (operands sum1_3 fall); `make check` on commit 708118c (the Liberty with every side state; the figures of commit 58eb83a differ from these by at most 0.06 percentage points) (causes: `docs/wirecap.md`, sections 3 and 6) | `make macro` (rca8_timing.txt), `make test` | rca8, issues 23, 25, 26 |
+| rca8 ss model delays against ngspice | every delay ≥ ngspice and ≤ +10 % (`tech/spec.tcl` model_over) | 38 of 57 out: least -3.55 % (cin done rise), greatest +10.25 % (operands sum0_0 fall); `make check` on commit 708118c (the Liberty with every side state; the figures of commit 58eb83a differ from these by at most 0.06 percentage points) (causes: `docs/wirecap.md`, sections 3, 5 and 6) | `make macro` (rca8_timing.txt), `make test` | rca8, issues 23, 25, 26 |
+| rca8 ss block STA against ngspice | every line ≥ ngspice and ≤ +5 % (`tech/spec.tcl` sta_apart) | 7 of 9 out: least -2.52 % (operands cout0 rise), greatest +2.18 % (operands sum1_3 fall); `make check` on commit 708118c (the Liberty with every side state; the figures of commit 58eb83a differ from these by at most 0.06 percentage points) (causes: `docs/wirecap.md`, sections 3 and 6) | `make macro` (rca8_timing.txt), `make test` | rca8, issues 23, 25, 26 |
+| rca4_x2 tt model delays against ngspice | every delay ≥ ngspice and ≤ +10 % (`tech/spec.tcl` model_over) | 25 of 33 out: least -3.38 % (operands done rise), greatest +2.80 % (operands sum0_0 fall); `make check` on commit 708118c (the Liberty with every side state; the figures of commit 58eb83a differ from these by at most 0.06 percentage points) (causes: `docs/wirecap.md`, sections 3, 5 and 6) | `make macro` (rca4_x2_timing.txt), `make test` | rca4_x2, issues 23, 25, 26 |
+| rca4_x2 tt block STA against ngspice | every line ≥ ngspice and ≤ +5 % (`tech/spec.tcl` sta_apart) | 9 of 9 out: least -3.00 % (operands cout0 rise), greatest -0.67 % (operands sum1_2 fall); `make check` on commit 708118c (the Liberty with every side state; the figures of commit 58eb83a differ from these by at most 0.06 percentage points) (causes: `docs/wirecap.md`, sections 3 and 6) | `make macro` (rca4_x2_timing.txt), `make test` | rca4_x2, issues 23, 25, 26 |
+| rca4_x2 ss model delays against ngspice | every delay ≥ ngspice and ≤ +10 % (`tech/spec.tcl` model_over) | 25 of 33 out: least -3.83 % (operands done fall), greatest +1.73 % (operands sum0_0 fall); `make check` on commit 708118c (the Liberty with every side state; the figures of commit 58eb83a differ from these by at most 0.06 percentage points) (causes: `docs/wirecap.md`, sections 3, 5 and 6) | `make macro` (rca4_x2_timing.txt), `make test` | rca4_x2, issues 23, 25, 26 |
+| rca4_x2 ss block STA against ngspice | every line ≥ ngspice and ≤ +5 % (`tech/spec.tcl` sta_apart) | 9 of 9 out: least -3.31 % (operands cout0 rise), greatest -0.74 % (operands sum1_2 fall); `make check` on commit 708118c (the Liberty with every side state; the figures of commit 58eb83a differ from these by at most 0.06 percentage points) (causes: `docs/wirecap.md`, sections 3 and 6) | `make macro` (rca4_x2_timing.txt), `make test` | rca4_x2, issues 23, 25, 26 |
 | C-element arcs hold the latest arrival of their inputs together | a max-delay arc not faster than the inputs' worst relative arrival, simultaneous arrival included (review finding 13: the worst side state in time as well as in value) | not characterized: every arc has its side inputs settled long before the switching input (`char/cellchar.tcl`, `tests/arcsim.tcl` alike). enc14_1 with both inputs switching together is 13.9 ps later (`docs/wirecap.md` section 3); a 4-bit dual-rail adder of library cells (netlist not in the repository, review of commit 8aa1cbd) timed 4.6 % (tt) and 5.0 % (ss) faster in STA than in ngspice at bit 0, where two inputs of a C3 rise together. Not done in issue 46: a second kind of state (the side input's edge near the input's, swept) with its own tables and checks | review finding 13 | C-element cells, issue 46 |
 | Magic's R+C extraction counts each coupling capacitance once more to ground | each capacitance once | twice (`extresist`, magic issue #550): rca4's routed wires 479.9 fF R+C against 281.1 fF C-only, its cells' pin nets +57 %; the Liberty, every ngspice figure and the blocks' SPEF carry it alike | `docs/wirecap.md` (`tests/wirecap/run.sh`) | every cell, issue 23 |
