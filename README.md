@@ -803,10 +803,14 @@ Liberty is then judged against a bench of its own, written apart from the charac
 (`tests/arcsim.tcl`: a combinational cell held in each legal side vector from a DC operating point,
 the input rising in one copy and falling in another; a cell that holds state from every input low,
 the side inputs to each legal vector v1 held at least 4 ns, the input's rise, the side inputs to each
-v2 ⊆ v1, at least 4 ns, the input's fall; a time step of at most 2 ps where it measures; which
-outputs switch, in which state, is what the simulation shows, not what the logic model says), and the Liberty is read by OpenSTA
+v2 ⊆ v1, at least 4 ns, the input's fall; a time step of at most 2 ps where it measures, 5 ps for
+a cell that holds state (its outputs are slower: eofa_1's transitions within 0.54 % of a 2 ps run
+at ff); the input edge simulated is the one OpenSTA reads as switching the output on the table's
+edge, so a wrong sense finds no event and fails; which outputs switch, in which state, is what the
+simulation shows, not what the logic model says), and the Liberty is read by OpenSTA
 (`tests/libsta.tcl`: a one-instance netlist per cell, the state set by `set_case_analysis`, the
-other inputs' arcs disabled), not by a reader of the project's. For every cell at every corner one
+other inputs' arcs disabled; with no state, the timing group without a condition), not by a reader
+of the project's. For every cell at every corner one
 arc (drawn with the committed seed `SEED_RESIM`, `tests/seeds.sh`) is re-simulated at a table point
 and midway: every side state that switches it must land within 10 % of its state's table (the
 requirements), and the table without a state must not be below the slowest state by more than 2 %
