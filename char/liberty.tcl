@@ -82,6 +82,15 @@ foreach d [tpl drives] {
 # their greatest value. One condition per edge: one group without a condition. Otherwise a group per
 # condition: of both edges where the condition holds at either (type tt), else of its edge only
 # (combinational_rise or _fall).
+# states_max: the tables <keys> of an arc without a condition, the greatest over its states at every point
+proc states_max {a keys} {
+    set t {}
+    foreach k $keys {
+        set ts [lmap sd [dict get $a states] { expr {[dict exists $sd $k] ? [dict get $sd $k] : [continue]} }]
+        if {[llength $ts]} { dict set t $k [tabmax $ts] }
+    }
+    return $t
+}
 proc arc_groups {a tt} {
     set sts [dict get $a states]
     foreach e {rise fall} { set conds($e) {} }
@@ -96,7 +105,9 @@ proc arc_groups {a tt} {
             }
         }
     }
-    if {[llength $conds(rise)] <= 1 && [llength $conds(fall)] <= 1} { return [list [list $tt "" $a]] }
+    if {[llength $conds(rise)] <= 1 && [llength $conds(fall)] <= 1} {
+        return [list [list $tt "" [states_max $a {cell_rise rise_transition cell_fall fall_transition rise_power fall_power}]]]
+    }
     set r {}
     foreach w [concat $conds(rise) $conds(fall)] {
         if {[info exists done($w)]} continue
@@ -216,14 +227,9 @@ foreach c [ov_cellnames] {
             set groups [arc_groups $a $tt]
             # an arc whose delay depends on the side inputs: one group per condition (when), then the
             # group without a condition, which a timer uses when it knows no state: the greatest
-            # value over the states at every point (char/cellchar.tcl)
+            # value over the states at every point
             if {[llength $groups] > 1} {
-                set dt {}
-                foreach k {cell_rise rise_transition cell_fall fall_transition} {
-                    set ts [lmap sd [dict get $a states] { expr {[dict exists $sd $k] ? [dict get $sd $k] : [continue]} }]
-                    if {[llength $ts]} { dict set dt $k [tabmax $ts] }
-                }
-                lappend groups [list $tt "" $dt]
+                lappend groups [list $tt "" [states_max $a {cell_rise rise_transition cell_fall fall_transition}]]
             }
             foreach g $groups {
                 lassign $g gt when tabs
