@@ -2,8 +2,8 @@
 # Characterize one cell at one corner on its Magic extraction with parasitic R and C
 # (<extdir>/<cell>.rc.spice, gen/extract.sh rc): one
 # ngspice process loads the models once; every arc has its own copy of the cell, supply and load
-# in the same deck, so each (slew, load) point is one transient ("alterparam" + "reset" between
-# points). Leakage (one copy per state, a DC operating point) is a second deck, so the transients
+# in the same deck, so each (slew, load) point is one transient (its sources and loads set by
+# "alter" between points). Leakage (one copy per state, a DC operating point) is a second deck, so the transients
 # carry only the arcs' copies. OV_CHAR_POINTS="s1 l1 s2 l2 ..." simulates those (slew, load)
 # pairs instead of the grid (tables of one column, row k = pair k); OV_CHAR_INPUTS="A B ..." with
 # it: the arcs of those inputs only.
@@ -150,13 +150,27 @@ set head "* $cell at $corner ($model, $T C, $V V)\n.options klu\n[spice_lib $mod
 # time step any of them needed (eofa_1 at tt: 200 s with its decks apart and one state a leakage
 # deck, 550 s before, on one thread; delays within 0.2 %, internal energies within 1.2 % of the
 # one-deck run)
-proc pwl_pulse {ta V} { return "PWL(0 0 ${ta}n 0 {${ta}n+rp} $V {t2} $V {t2+rp} 0)" }
-# A combinational cell's copy is two instances (suffixes a and b), each switched once from a DC operating
-# point: a's input rises at t1, b's falls at t1. An edge right after the other one left a floating node
-# part-charged: ao21_1 A1->X fall at ss (0.037 ns, 1 fF) was 0.3338 ns 2.2 ns after A1's rise, 0.3415 ns
-# from a held input (the AOI's pull-up node between the A and B pfets, discharged through a pfet only to
-# about its threshold at first, then slowly to 0 V). A cell that holds state reaches its second event
-# through its first (one instance, suffix ""): input rise at t1, fall at t2.
+# The point's values reach each deck by ngspice's alter (the input and side sources' PWL vectors, the
+# loads), not alterparam + reset: reset loads the netlist and models again, 0.03 s a point for inv_1
+# and 0.42 s for eofa_2 (a third of eofa_1's time), and the results are the same to the digit.
+# wave: a source's PWL points (s, V) for a point of input ramp sl (ns), fall time t2 and side
+# change time tq (ns): the input rising at t1 and falling at t2 (pulse), rising (rise) or falling
+# (fall) at t1; a side input rising at 0.3 ns, falling at tq (spulse) or held (srise)
+proc wave {shape sl t2 tq} {
+    set V $::V; set rp [expr {$sl*1e-9/0.6}]; set ta [expr {$::t1*1e-9}]; set t2 [expr {$t2*1e-9}]; set tq [expr {$tq*1e-9}]
+    switch -- $shape {
+        pulse { return [list 0 0 $ta 0 [expr {$ta+$rp}] $V $t2 $V [expr {$t2+$rp}] 0] }
+        rise { return [list 0 0 $ta 0 [expr {$ta+$rp}] $V] }
+        fall { return [list 0 $V $ta $V [expr {$ta+$rp}] 0] }
+        spulse { return [list 0 0 3e-10 0 [expr {3e-10+$rp}] $V $tq $V [expr {$tq+$rp}] 0] }
+        srise { return [list 0 0 3e-10 0 [expr {3e-10+$rp}] $V] }
+    }
+}
+# a point's times (ns): its span, the input's fall t2, the side change tq, the run's end
+proc times {sl cl} {
+    set sp_ [span $sl $cl $::drive]; set t2 [expr {$::t1 + $sp_}]
+    return [list $sp_ $t2 [expr {$::t1 + 0.75*$sp_}] [expr {$::stateful ? $t2 + $sp_ : $t2}]]
+}
 proc inst {k e} { return [expr {$::stateful ? $k : "$k$e"}] }
 set trandecks {}
 set k 0
@@ -164,8 +178,11 @@ foreach cp $copies {
     set sp [open $rundir/$cell.$corner.t$k.sp w]
     lappend trandecks t$k.sp
     puts $sp $head
-    puts $sp ".param sl=[lindex $slews 0]n cl=[lindex $loads 0]p t2=6n tq=4.75n\n.param rp={sl/0.6}"
     lassign $cp pin side couts
+    # the sources and loads a point alters: {name shape} (a load's shape: cap)
+    set alt($k) {}
+    lassign [lindex $pts 0] sl0 cl0
+    lassign [times $sl0 $cl0] - t20 tq0
     foreach e [expr {$stateful ? {a} : {a b}}] {
         set x [inst $k $e]
         set conn {}
@@ -177,22 +194,20 @@ foreach cp $copies {
             }
         }
         puts $sp "VDD$x vdd$x 0 DC $V\nX$x [join $conn] $cell"
-        foreach out $couts { puts $sp "CL$x[expr {[llength $couts] > 1 ? "_$out" : ""}] [string tolower ${out}_$x] 0 {cl}" }
-        if {$stateful} {
-            puts $sp "VIN$x [string tolower ${pin}_$x] 0 [pwl_pulse $t1 $V]"
-        } elseif {$e eq "a"} {
-            puts $sp "VIN$x [string tolower ${pin}_$x] 0 PWL(0 0 ${t1}n 0 {${t1}n+rp} $V)"
-        } else {
-            puts $sp "VIN$x [string tolower ${pin}_$x] 0 PWL(0 $V ${t1}n $V {${t1}n+rp} 0)"
-        }
+        foreach out $couts { lappend alt($k) [list CL$x[expr {[llength $couts] > 1 ? "_$out" : ""}] cap [string tolower ${out}_$x]] }
+        lappend alt($k) [list VIN$x [expr {$stateful ? "pulse" : $e eq "a" ? "rise" : "fall"}] [string tolower ${pin}_$x]]
         foreach {q v1 v2} $side {
             set nd [string tolower ${q}_$x]
             if {$v1 && !$v2} {
-                puts $sp "VS${x}_$q $nd 0 PWL(0 0 0.3n 0 {0.3n+rp} $V {tq} $V {tq+rp} 0)"
+                lappend alt($k) [list VS${x}_$q spulse $nd]
             } elseif {$v1 && $stateful} {
-                puts $sp "VS${x}_$q $nd 0 PWL(0 0 0.3n 0 {0.3n+rp} $V)"
+                lappend alt($k) [list VS${x}_$q srise $nd]
             } else { puts $sp "VS${x}_$q $nd 0 DC [expr {$v1*$V}]" }
         }
+    }
+    foreach a $alt($k) {
+        lassign $a name shape nd
+        if {$shape eq "cap"} { puts $sp "$name $nd 0 [expr {$cl0*1e-12}]" } else { puts $sp "$name $nd 0 PWL([wave $shape $sl0 $t20 $tq0])" }
     }
     set tsp($k) $sp
     incr k
@@ -291,9 +306,13 @@ foreach pt $pts {
     lassign $pt sl cl
     if {$pointsmode} { set i $np; set jj 0 } else { set i [lsearch -exact $slews $sl]; set jj [lsearch -exact $loads $cl] }
     incr np
-    set sp_ [span $sl $cl $drive]; set t2 [expr {$t1 + $sp_}]; set tend [expr {$stateful ? $t2 + $sp_ : $t2}]
+    lassign [times $sl $cl] sp_ t2 tq tend
     foreach c [array names tsp] {
-        puts $tsp($c) "alterparam sl=${sl}n\nalterparam cl=${cl}p\nalterparam t2=${t2}n\nalterparam tq=[expr {$t1 + 0.75*$sp_}]n\nreset\ntran 0.01n ${tend}n 0 [tmax $cl $drive]n"
+        foreach a $alt($c) {
+            lassign $a name shape
+            if {$shape eq "cap"} { puts $tsp($c) "alter $name = [expr {$cl*1e-12}]" } else { puts $tsp($c) "alter @$name\[pwl\] = \[ [wave $shape $sl $t2 $tq] \]" }
+        }
+        puts $tsp($c) "tran 0.01n ${tend}n 0 [tmax $cl $drive]n"
     }
     # each arc in each of its side states (tag <arc>_<state>_<i>_<j>); the input's charge once a copy
     if {$i == 0 && $jj == 0} {
