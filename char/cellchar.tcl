@@ -52,8 +52,8 @@ file mkdir $outdir $rundir
 # ---- arcs: every side state of every arc. A side state is {pin v1 v2 ...}: the other inputs' values
 # while the switching input rises (v1) and while it falls (v2). Combinational cells: every assignment
 # of the other inputs for which the input changes the output; v1 = v2, applied as DC. Cells that hold
-# state (C statements, gen/logic.tcl): from all inputs low, v1 ramps in at 0.3 ns, the input rises and
-# switches the output, the others go to v2 (only falls) without a change, and the input's fall
+# state (C statements, gen/logic.tcl): v1 held (the state it leaves from all inputs low), the input
+# rises and switches the output, the others go to v2 (only falls) without a change, and the input's fall
 # switches it back; every such (v1, v2), found on the cell's logic model. An arc's delay depends on
 # its side state (an AND-OR gate's output node is pulled through one device of a parallel pair or
 # two), so each state is simulated and written (Liberty `when`, char/liberty.tcl), and the arc a

@@ -738,15 +738,23 @@ states. A combinational cell's rise and fall are each simulated from a DC operat
 instances a copy, one input rising, one falling): an edge 2.2 ns after the other one met a pull-up
 node still part-charged (the AOI's node between its A and B pfets, pulled towards 0 V through a pfet
 that stops near its threshold) and ao21_1's A1→X fall at ss came out 0.3338 ns against 0.3415 ns
-from a held input (2.3 % fast); now 0.3413. A state-holding cell reaches its second edge through its
-first. One copy of the cell per (input, side state) (a copy serves every output that state's event
+from a held input (2.3 % fast); now 0.3413. A state-holding cell's copy starts from a DC operating
+point too, its side inputs held at v1 and its outputs steered by a nodeset to the state the logic
+model gives for v1 reached from every input low, and reaches its second edge through its first. The
+bench stops when an output starts more than 1 % of the supply from that level or a supply draws over
+1 µA before the input moves (a wrong nodeset on c2_1 starts Q at the other rail and stops it). Until
+commit 3b4bf82 the side inputs ramped in at 0.3 ns and the input moved at 3 ns: eofa_1's inner nodes
+settle slowly (CIN0→COUT0 rise at ss with E1 high, 0.02 ns, 0.5 fF: 320.96 ps at 3 ns, 322.31 ps
+at 8 ns, 324.63 ps from the operating point), and the 3 ns were a third of each of its runs. One copy of the cell per (input, side state) (a copy serves every output that state's event
 switches), each in a transient deck of its own, so a (slew, load) point is one
 transient of one copy (in one deck of every copy, each took the smallest time step any needed:
 eofa_1 at tt took 550 s on one thread, 200 s with its decks apart and its leakage states one a
 deck, delays within 0.2 % and internal energies within 1.2 % of the one-deck run, measured on the
 build of commit a8486ff); a cell with dual-rail or 1-of-n inputs (`rails` in `gen/cells.tcl`: cd2_1, enc14_1,
 eofa_1) gets side inputs and leakage states from valid codes only, its held states reached from
-the spacer through every valid code; the models load once per deck (`alterparam` + `reset` between points);
+the spacer through every valid code; the netlist and models load once per deck, and each point's
+ramps and loads reach it by ngspice's `alter` (`alterparam` + `reset` loaded them again: 0.42 s a
+point for eofa_2, a third of eofa_1's time);
 leakage has its own decks (one copy per state, at most 32 a deck, a DC operating point at reltol
 1e-4, abstol 1e-14: at 1e-6 eofa_1's 31 states did not converge and ngspice's pseudo-transient
 fallback "solved" them at 400 nA a state, so a leakage run that falls back stops the build). One
