@@ -52,8 +52,8 @@ file mkdir $outdir $rundir
 # ---- arcs: every side state of every arc. A side state is {pin v1 v2 ...}: the other inputs' values
 # while the switching input rises (v1) and while it falls (v2). Combinational cells: every assignment
 # of the other inputs for which the input changes the output; v1 = v2, applied as DC. Cells that hold
-# state (C statements, gen/logic.tcl): v1 held (the state it leaves from all inputs low), the input
-# rises and switches the output, the others go to v2 (only falls) without a change, and the input's fall
+# state (C statements, gen/logic.tcl): from all inputs low, v1 ramps in at 0.3 ns, the input rises and
+# switches the output, the others go to v2 (only falls) without a change, and the input's fall
 # switches it back; every such (v1, v2), found on the cell's logic model. An arc's delay depends on
 # its side state (an AND-OR gate's output node is pulled through one device of a parallel pair or
 # two), so each state is simulated and written (Liberty `when`, char/liberty.tcl), and the arc a
@@ -135,14 +135,19 @@ set arcs [concat {*}[lmap o $outs { lmap a $arcs { expr {[lindex $a 1] eq $o ? $
 # falls). span grows with the input ramp and the load (2 to 5 ns). The largest time step is 10 ps,
 # relaxed up to 50 ps where the output's transition is long (heavy loads): measured on c2_1, 10 ps
 # agrees with 2 ps within 0.3 %, 50 ps at the lightest point is 7 % off.
-# Every copy starts from a DC operating point with its side inputs at v1 (a held side state), and a
-# cell that holds state has its outputs steered there to the state the logic model gives for v1
-# reached from all inputs low (a .nodeset on each output); the bench checks each copy's outputs and
-# supply current before the input moves (below). The side inputs had ramped in at 0.3 ns and t1 was
-# 3 ns; eofa_1's inner nodes settle slowly (CIN0->COUT0 rise at ss with E1 high, 0.02 ns, 0.5 fF:
-# 320.96 ps at t1 = 3 ns, 322.31 at 8 ns, 324.63 from the operating point; at t1 = 1 ns its carry-in
-# arcs were up to 10 % fast), and the 3 ns of settling were a third of each of its runs.
-set t1 0.3
+# A combinational cell's copy starts from a DC operating point with its side inputs at v1 and its
+# input moves at t1 = 0.3 ns. A cell that holds state starts with every input low, its side inputs
+# ramp to v1 at 0.3 ns and its input moves at t1 = 3 ns: the state v1 leaves is reached through its
+# history. With t1 = 1 ns (0.7 ns of settling), eofa_1's inner nodes had not settled at ss and its
+# carry-in arcs came out up to 10 % fast (CIN1->SUM0 rise at 0.472 ns, 28 fF: 1006.3 ps; 913.4 ps at
+# t1 = 2 ns, 919.3 at 3, 921.0 at 4; at tt 645.2, 638.1, 641.0, 641.6 ps); they settle further still
+# (CIN0->COUT0 rise at ss with E1 high, 0.02 ns, 0.5 fF: 320.96 ps at 3 ns, 322.31 at 8 ns, 324.63
+# from a DC operating point). A DC start is not used for them: with a .nodeset on every output,
+# cd2_1 at ff balanced mid-rail (161 uA) and eofa_2 started with SUM0 and SUM1 both high. Every
+# point checks each copy's outputs and supply current before the input moves (below). Until the
+# commit after 3b4bf82 t1 was 3 ns for every cell, and a combinational copy's first 3 ns simulated a
+# cell at rest.
+set t1 [expr {$stateful ? 3 : 0.3}]
 proc span {sl cl drive} { return [expr {min(5.0, 2.0 + 2.0*$sl/0.6 + 30.0*$cl/$drive)}] }
 proc tmax {cl drive} { return [expr {max(0.01, min(0.05, (0.12 + 8.0*$cl/$drive)/12.0))}] }
 set netf $pexdir/$cell.rc.spice
@@ -158,14 +163,16 @@ set head "* $cell at $corner ($model, $T C, $V V)\n.options klu\n[spice_lib $mod
 # and 0.42 s for eofa_2 (a third of eofa_1's time), and the results are the same to the digit.
 # wave: a source's PWL points (s, V) for a point of input ramp sl (ns), fall time t2 and side
 # change time tq (ns): the input rising at t1 and falling at t2 (pulse), rising (rise) or falling
-# (fall) at t1; a side input high from the start, falling at tq (spulse)
+# (fall) at t1; a cell that holds state: a side input rising at 0.3 ns, falling at tq (spulse) or held
+# (srise)
 proc wave {shape sl t2 tq} {
     set V $::V; set rp [expr {$sl*1e-9/0.6}]; set ta [expr {$::t1*1e-9}]; set t2 [expr {$t2*1e-9}]; set tq [expr {$tq*1e-9}]
     switch -- $shape {
         pulse { return [list 0 0 $ta 0 [expr {$ta+$rp}] $V $t2 $V [expr {$t2+$rp}] 0] }
         rise { return [list 0 0 $ta 0 [expr {$ta+$rp}] $V] }
         fall { return [list 0 $V $ta $V [expr {$ta+$rp}] 0] }
-        spulse { return [list 0 $V $tq $V [expr {$tq+$rp}] 0] }
+        spulse { return [list 0 0 3e-10 0 [expr {3e-10+$rp}] $V $tq $V [expr {$tq+$rp}] 0] }
+        srise { return [list 0 0 3e-10 0 [expr {3e-10+$rp}] $V] }
     }
 }
 # a point's times (ns): its span, the input's fall t2, the side change tq, the run's end
@@ -203,10 +210,12 @@ foreach cp $copies {
             set nd [string tolower ${q}_$x]
             if {$v1 && !$v2} {
                 lappend alt($k) [list VS${x}_$q spulse $nd]
+            } elseif {$v1 && $stateful} {
+                lappend alt($k) [list VS${x}_$q srise $nd]
             } else { puts $sp "VS${x}_$q $nd 0 DC [expr {$v1*$V}]" }
             dict set s1 $q $v1
         }
-        # the outputs before the input moves (the logic model; a stateful cell's from all inputs low)
+        # the outputs before the input moves (the logic model; a cell that holds state: from all inputs low)
         dict set s1 $pin [expr {$e eq "b"}]
         if {$stateful} {
             set z [bits $ins 0]
@@ -215,7 +224,6 @@ foreach cp $copies {
         set pre($x) {}
         foreach o $outs {
             set nd [string tolower ${o}_$x]
-            if {$stateful} { puts $sp ".nodeset v($nd)=[expr {[dict get $ev $o]*$V}]" }
             lappend pre($x) $o [dict get $ev $o]
         }
     }
@@ -327,13 +335,13 @@ foreach pt $pts {
             if {$shape eq "cap"} { puts $tsp($c) "alter $name = [expr {$cl*1e-12}]" } else { puts $tsp($c) "alter @$name\[pwl\] = \[ [wave $shape $sl $t2 $tq] \]" }
         }
         puts $tsp($c) "tran 0.01n ${tend}n 0 [tmax $cl $drive]n"
-        # the operating point each instance started from: its outputs and supply current before the
-        # input moves (checked below)
+        # where each instance starts from: its outputs before the input moves and its supply current
+        # in the 200 ps before (checked below)
         foreach e [expr {$stateful ? {a} : {a b}}] {
             set x [inst $c $e]
             set n 0
             foreach {o y} $pre($x) { puts $tsp($c) "meas tran pv_${x}_${n}_${i}_$jj FIND v([string tolower ${o}_$x]) AT=[expr {$t1-0.05}]n"; incr n }
-            puts $tsp($c) "meas tran pi_${x}_${i}_$jj AVG i(VDD$x) FROM=0 TO=[expr {$t1-0.05}]n"
+            puts $tsp($c) "meas tran pi_${x}_${i}_$jj AVG i(VDD$x) FROM=[expr {$t1-0.25}]n TO=[expr {$t1-0.05}]n"
         }
     }
     # each arc in each of its side states (tag <arc>_<state>_<i>_<j>); the input's charge once a copy
@@ -386,18 +394,18 @@ foreach d $decks {
 }
 array set M {}
 foreach l [split $log \n] { if {[regexp {^(\w+)\s*=\s*([-+0-9.eE]+)} $l -> key val]} { set M($key) $val } }
-# every point of every copy started where the logic model says, settled: each output within 1 % of
+# every point of every copy starts where the logic model says, settled: each output within 1 % of
 # its rail and the supply current under 1 uA (a C-element balanced mid-rail draws hundreds of uA)
 foreach key [array names M pv_*] {
     if {![regexp {^pv_(\d+[ab]?)_(\d+)_\d+_\d+$} $key -> x n] || ![info exists pre($x)]} { ov_die "$cell $corner: unparsed measurement $key" }
     lassign [lrange $pre($x) [expr {2*$n}] [expr {2*$n+1}]] o y
-    if {abs($M($key) - $y*$V) > 0.01*$V} { ov_die "$cell $corner: copy $x starts with $o at $M($key) V, not [expr {$y*$V}] V (its operating point; see the logs in $rundir)" }
+    if {abs($M($key) - $y*$V) > 0.01*$V} { ov_die "$cell $corner: copy $x starts with $o at $M($key) V, not [expr {$y*$V}] V before its input moves (see the logs in $rundir)" }
 }
 foreach key [array names M pi_*] {
     if {abs($M($key)) > 1e-6} { ov_die "$cell $corner: [string range $key 3 end] starts with $M($key) A from its supply (not settled; see the logs in $rundir)" }
 }
 if {[llength $pts] && [llength [array names M pi_*]] != [llength $pts] * [llength [array names pre]]} {
-    ov_die "$cell $corner: [llength [array names M pi_*]] operating-point measurements, not [expr {[llength $pts] * [llength [array names pre]]}] (see the logs in $rundir)"
+    ov_die "$cell $corner: [llength [array names M pi_*]] start measurements, not [expr {[llength $pts] * [llength [array names pre]]}] (see the logs in $rundir)"
 }
 # assemble: times in ns, caps in pF, energies in pJ, leakage in nW
 set res [dict create cell $cell corner $corner slews $slews loads $loads voltage $V temp $T model $model]

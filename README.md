@@ -738,14 +738,14 @@ states. A combinational cell's rise and fall are each simulated from a DC operat
 instances a copy, one input rising, one falling): an edge 2.2 ns after the other one met a pull-up
 node still part-charged (the AOI's node between its A and B pfets, pulled towards 0 V through a pfet
 that stops near its threshold) and ao21_1's A1→X fall at ss came out 0.3338 ns against 0.3415 ns
-from a held input (2.3 % fast); now 0.3413. A state-holding cell's copy starts from a DC operating
-point too, its side inputs held at v1 and its outputs steered by a nodeset to the state the logic
-model gives for v1 reached from every input low, and reaches its second edge through its first. The
-bench stops when an output starts more than 1 % of the supply from that level or a supply draws over
-1 µA before the input moves (a wrong nodeset on c2_1 starts Q at the other rail and stops it). Until
-commit 3b4bf82 the side inputs ramped in at 0.3 ns and the input moved at 3 ns: eofa_1's inner nodes
-settle slowly (CIN0→COUT0 rise at ss with E1 high, 0.02 ns, 0.5 fF: 320.96 ps at 3 ns, 322.31 ps
-at 8 ns, 324.63 ps from the operating point), and the 3 ns were a third of each of its runs. One copy of the cell per (input, side state) (a copy serves every output that state's event
+from a held input (2.3 % fast); now 0.3413. Its input moves 0.3 ns into the run (3 ns until the
+commit after 3b4bf82: a combinational copy's first 3 ns simulated a cell at rest). A state-holding
+cell starts with every input low, its side inputs ramp to v1 at 0.3 ns and its input moves at 3 ns,
+and it reaches its second edge through its first. Not from a DC operating point: with its outputs
+steered by a nodeset to the logic model's state, cd2_1 at ff balanced mid-rail (161 µA) and eofa_2
+started with SUM0 and SUM1 both high. Every point of every copy is checked before its input moves:
+each output within 1 % of the supply of the level the logic model gives, and the supply current under
+1 µA in the 200 ps before; the bench stops otherwise. One copy of the cell per (input, side state) (a copy serves every output that state's event
 switches), each in a transient deck of its own, so a (slew, load) point is one
 transient of one copy (in one deck of every copy, each took the smallest time step any needed:
 eofa_1 at tt took 550 s on one thread, 200 s with its decks apart and its leakage states one a
