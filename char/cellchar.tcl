@@ -143,7 +143,9 @@ set arcs [concat {*}[lmap o $outs { lmap a $arcs { expr {[lindex $a 1] eq $o ? $
 # t1 = 2 ns, 919.3 at 3, 921.0 at 4; at tt 645.2, 638.1, 641.0, 641.6 ps); they settle further still
 # (CIN0->COUT0 rise at ss with E1 high, 0.02 ns, 0.5 fF: 320.96 ps at 3 ns, 322.31 at 8 ns, 324.63
 # from a DC operating point). A DC start is not used for them: with a .nodeset on every output,
-# cd2_1 at ff balanced mid-rail (161 uA) and eofa_2 started with SUM0 and SUM1 both high. Every
+# cd2_1 at ff balanced mid-rail (161 uA) and eofa_2 started with SUM0 and SUM1 both high; with a
+# .nodeset on every node from one settling run a copy (to 3 ns), the operating point settled further
+# than 2.7 ns do and moved c2r_1's RESET_B->Q rise at ss (A, B high) by +4.3 %. Every
 # point checks each copy's outputs and supply current before the input moves (below). Until the
 # commit after 3b4bf82 t1 was 3 ns for every cell, and a combinational copy's first 3 ns simulated a
 # cell at rest.
