@@ -47,7 +47,7 @@ export TCL
 
 # the longest characterizations start first (a schedule only: with them last, eofa_1's third corner ran
 # alone on one of two cores for 20 minutes at the end of make)
-SLOWCHAR := $(foreach c,$(filter $(addprefix $(LIB)__,eofa_1 eofa_2 enc14_1 cd2_1),$(CHARCELLS)),$(foreach k,$(CORNERS),$(B)/char/$(c).$(k).char))
+SLOWCHAR := $(foreach c,eofa_1 eofa_2 enc14_1 cd2_1,$(foreach d,$(filter $(LIB)__$(c),$(CHARCELLS)),$(foreach k,$(CORNERS),$(B)/char/$(d).$(k).char)))
 all: tools $(SLOWCHAR) $(VIEWS) $(foreach c,$(PENDING),$(B)/gds/$(c).gds) $(B)/pending/$(LIB)_pending.cdl
 	@echo "built $(words $(CELLS)) cells and views in $(B)/" \
 	  "(make lib copies the committed views into lib/, docs/, README.md)"
