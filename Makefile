@@ -45,9 +45,13 @@ export TCL
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-# the longest characterizations start first (a schedule only: with them last, eofa_1's third corner ran
-# alone on one of two cores for 20 minutes at the end of make)
+# the longest characterizations first (a schedule only; the results do not depend on it): the other
+# cells' characterizations wait until eofa_1's three corners are done. With eofa_1 last, its third corner ran alone on one
+# of two cores for 20 minutes at the end of make; listed first in `all` alone, make still started
+# eofa_1's tt corner after most of the others (commit 960127f)
 SLOWCHAR := $(foreach c,eofa_1 eofa_2 enc14_1 cd2_1,$(foreach d,$(filter $(LIB)__$(c),$(CHARCELLS)),$(foreach k,$(CORNERS),$(B)/char/$(d).$(k).char)))
+$(filter-out $(SLOWCHAR),$(foreach c,$(CHARCELLS),$(foreach k,$(CORNERS),$(B)/char/$(c).$(k).char))): \
+  | $(filter $(B)/char/$(LIB)__eofa_1.%,$(SLOWCHAR))
 all: tools $(SLOWCHAR) $(VIEWS) $(foreach c,$(PENDING),$(B)/gds/$(c).gds) $(B)/pending/$(LIB)_pending.cdl
 	@echo "built $(words $(CELLS)) cells and views in $(B)/" \
 	  "(make lib copies the committed views into lib/, docs/, README.md)"
