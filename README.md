@@ -738,12 +738,14 @@ states. A combinational cell's rise and fall are each simulated from a DC operat
 instances a copy, one input rising, one falling): an edge 2.2 ns after the other one met a pull-up
 node still part-charged (the AOI's node between its A and B pfets, pulled towards 0 V through a pfet
 that stops near its threshold) and ao21_1's A1→X fall at ss came out 0.3338 ns against 0.3415 ns
-from a held input (2.3 % fast); now 0.3413. Its input moves 0.3 ns into the run (3 ns until the
-commit after 3b4bf82: a combinational copy's first 3 ns simulated a cell at rest). A state-holding
+from a held input (2.3 % fast); now 0.3413. Its input moves 0.3 ns into the run (3 ns before commit
+8c5e44e: a combinational copy's first 3 ns simulated a cell at rest). A state-holding
 cell starts with every input low, its side inputs ramp to v1 at 0.3 ns and its input moves at 3 ns,
 and it reaches its second edge through its first. Not from a DC operating point: with its outputs
 steered by a nodeset to the logic model's state, cd2_1 at ff balanced mid-rail (161 µA) and eofa_2
-started with SUM0 and SUM1 both high. Every point of every copy is checked before its input moves:
+started with SUM0 and SUM1 both high; with a nodeset on every node from one settling run a copy,
+the operating point settled further than 2.7 ns do and c2r_1's RESET_B→Q rise at ss (A and B high)
+came out 4.3 % slower. Every point of every copy is checked before its input moves:
 each output within 1 % of the supply of the level the logic model gives, and the supply current under
 1 µA in the 200 ps before; the bench stops otherwise. One copy of the cell per (input, side state) (a copy serves every output that state's event
 switches), each in a transient deck of its own, so a (slew, load) point is one
