@@ -2,15 +2,18 @@
 # Assemble the abutment array from the separate per-cell GDS files, the way a router streams
 # out: three rows, the middle one flipped (rows share rails), between tap columns as a block places
 # them (signoff/array_plan.tcl, the plan signoff/drc.tcl gives Magic).
-# mode=tapped: every cell alone between two taps (TAP|cell|TAP; a cell that fits only an inner row:
-# the array of it alone, with fillers), each group 4 rows above the one before (no interaction).
+# mode=tapped: every cell alone between two taps, whatever its width (TAP|cell|TAP in a group's row 0
+# and the same mirrored about the x axis in its row 2), each group 4 rows above the one before; the
+# tap alone (cells = the tap only): TAP|TAP|TAP.
 import pya, os
 ly = pya.Layout()
 ly.dbu = 0.001
 top = ly.create_cell("ovtac_array")
-cells = cells.split()
+cells = list(dict.fromkeys(cells.split()))   # (a name given twice, the tap alone: once)
 tap = [c for c in cells if c.endswith("__tap_1")][0]
 logic = [c for c in cells if c != tap]
+tapped = globals().get("mode", "") == "tapped"
+if tapped and not logic: logic = [tap]
 def load(name):
     tmp = pya.Layout(); tmp.read(os.path.join(gdsdir, name + ".gds"))
     src = tmp.cell(name)
@@ -30,7 +33,6 @@ here = os.path.dirname(os.path.abspath(__file__))
 pre = tap[:-len("tap_1")]
 fills = [pre + "fill_%d" % k for k in (1, 2, 3, 4)]
 sites = lambda c: round(width(c) / 0.48)
-tapped = globals().get("mode", "") == "tapped"
 args = ["tclsh", os.path.join(here, "array_plan.tcl"), "tapped" if tapped else "array", tap,
         ",".join("%d=%s" % (k, f) for k, f in zip((1, 2, 3, 4), fills)), "%s=%d" % (tap, sites(tap))]
 args += ["%s=%d" % (c, sites(c)) for c in logic]

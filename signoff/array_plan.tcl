@@ -2,9 +2,12 @@
 # cells between tap_1 columns as platform/ovtac_hv/tapcell.tcl places them, a column every `pitch`
 # sites at the same x in every row, the first and last row keeping every column and an inner row the
 # row start and every second column. Widths in sites.
-#   ov_array_plan tapped W tap fill cells -> one group per cell: TAP|cell|TAP in one row, or, for a
-#       cell wider than a pitch less a tap (it fits only an inner row), the array of that cell alone:
-#       three rows of fillers and taps with the cell in the middle (flipped) one, as a block gives it
+#   ov_array_plan tapped W tap fill cells -> one group per cell: TAP|cell|TAP in row 0 and the same
+#       mirrored about the x axis in row 2 (row 1 empty; the taps at the same x in both), whatever
+#       the cell's width: the arrangement the requirements name ("each cell placed between tap
+#       cells"). A cell wider than a pitch less a tap (the adders) is not clean there in Magic (LU.2/
+#       LU.3: its middle is over 15 um from either tap; docs/unmet.md); a block puts it in an inner
+#       row, which the array mode gives
 #   ov_array_plan array  W tap fill cells -> one group: three rows (the middle one flipped) of the
 #       cells in order, the outer rows without the cells that fit only an inner row
 # W: dict cell -> width; fill: dict width -> filler cell. Returns a list of groups, each a list of
@@ -59,13 +62,13 @@ proc ov_plan_wide {W tap c} {
 proc ov_array_plan {mode W tap fill cells} {
     set groups {}
     if {$mode eq "tapped"} {
+        set tw [dict get $W $tap]
         foreach c $cells {
-            if {![ov_plan_wide $W $tap $c]} {
-                set tw [dict get $W $tap]; set w [dict get $W $c]
-                lappend groups [list [list 0 0 0 $tap] [list 0 0 $tw $c] [list 0 0 [expr {$tw + $w}] $tap]]
-            } else {
-                lappend groups [lindex [ov_array_plan array $W $tap $fill [list $c]] 0]
+            set w [dict get $W $c]; set g {}
+            foreach {row flip} {0 0 2 1} {
+                lappend g [list $row $flip 0 $tap] [list $row $flip $tw $c] [list $row $flip [expr {$tw + $w}] $tap]
             }
+            lappend groups $g
         }
         return $groups
     }
@@ -90,7 +93,10 @@ if {[info exists argv0] && [file tail $argv0] eq "array_plan.tcl"} {
     set W [dict create]; set cells {}
     foreach a [lrange $argv 3 end] { lassign [split $a =] c w; dict set W $c $w; lappend cells $c }
     set n 0
-    foreach g [ov_array_plan $mode $W $tap $fill [lmap c $cells { expr {$c eq $tap ? [continue] : $c} }]] {
+    # (the tap among the cells is every row's end; the tap alone, in tapped mode: TAP|TAP|TAP)
+    set cs [lmap c $cells { expr {$c eq $tap ? [continue] : $c} }]
+    if {$mode eq "tapped" && ![llength $cs] && [dict exists $W $tap]} { set cs [list $tap] }
+    foreach g [ov_array_plan $mode $W $tap $fill $cs] {
         foreach p $g { puts "$n $p" }
         incr n
     }

@@ -1,7 +1,9 @@
 # magic -dnull -noconsole -rcfile <magicrc> signoff/drc.tcl <magdir> <report> <mode> <cells...>
-#   mode "tapped": each cell alone as TAP|cell|TAP      -> one line per cell: "<cell> <errors>"
-#                  (a cell wider than a tap pitch less a tap: in the inner row of three, as a block
-#                  places it; signoff/array_plan.tcl)
+#   mode "tapped": each cell alone as TAP|cell|TAP, every cell whatever its width, unflipped and
+#                  mirrored about the x axis (signoff/array_plan.tcl) -> per cell the line
+#                  "<cell> <errors>", then "  unflipped <n>[: <rule> x<k>, ...]" and
+#                  "  mirrored <n>[: ...]" (rule: the last parenthesis of Magic's message), then
+#                  "  <k> x <message>" for each message
 #   mode "array":  the cells in three rows (middle flipped) between tap columns as a block places
 #                  them (signoff/array_plan.tcl)
 # Full DRC style (drc(fast) skips nwell.4, LU.2/3, hvi.5). Report lists every error by rule.
@@ -59,6 +61,22 @@ if {$mode eq "tapped"} {
         place_group $top $g
         lassign [count_drc $top] n why
         puts $out "$c $n"
+        # each orientation's errors by rule: a box below the middle of the empty row 1 is row 0's
+        # (unflipped), one above it row 2's (mirrored)
+        set by [dict create 0 {} 1 {}]
+        foreach {msg bs} [drc listall why] {
+            if {![regexp {\(([^()]*)\)\s*$} $msg -> rule]} { set rule $msg }
+            foreach b $bs {
+                set k [expr {([lindex $b 1] + [lindex $b 3]) / 2.0 > 1.5 * $::H}]
+                dict set by $k $rule [expr {[dict exists $by $k $rule] ? [dict get $by $k $rule] + 1 : 1}]
+            }
+        }
+        foreach k {0 1} name {unflipped mirrored} {
+            set d [dict get $by $k]; set m 0
+            foreach r [dict keys $d] { incr m [dict get $d $r] }
+            set rs [lmap r [lsort [dict keys $d]] { set r "$r x[dict get $d $r]" }]
+            puts $out "  $name $m[expr {$m ? ": [join $rs {, }]" : ""}]"
+        }
         foreach l $why { puts $out $l }
         if {[info exists ::env(OV_DRC_BOXES)]} {
             foreach {m bs} [drc listall why] { foreach b $bs { puts $out "    $m @ [lmap v $b {expr {$v*0.005}}]" } }

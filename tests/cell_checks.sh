@@ -1,8 +1,11 @@
 #!/bin/bash
 # tests/cell_checks.sh <cell> <build> <testdir> [<cdl>] : per-cell checks, one result line each
 #   (<cdl>: the CDL LVS compares with, default the library's; the pending cells have their own)
-#   magic_drc  Magic drc(full) with the cell between two tap cells: zero errors
-#   klayout_drc  the kit deck (feol, beol, offgrid) on the cell's own GDS: zero errors
+#   magic_drc  Magic drc(full) with the cell alone between two tap cells (TAP|cell|TAP, unflipped and
+#              mirrored, every cell whatever its width): zero errors, or the errors a row of
+#              docs/unmet.md lists exactly (tests/drc_listed.sh)
+#   klayout_drc  the kit deck (feol, beol, offgrid) on the same TAP|cell|TAP rows (signoff/array_gds.py
+#              tapped, from the cell's GDS): zero errors
 #   lvs        Magic extraction against the CDL from topologies/: match, no property errors
 #   (everything it writes goes to its own folder <testdir>/cells/<cell>/, its result lines to
 #   <cell>.res there; the extraction to <build>/ext as make does)
@@ -14,12 +17,17 @@ rec() { echo "$1|$c|$2|$3" >> $R; }
 # Magic full DRC, TAP|cell|TAP
 $MAGIC signoff/drc.tcl $B/mag $W/magic.txt tapped $c > $W/drc.log 2>&1
 if [ -s $W/magic.txt ]; then
-  n=$(awk -v c=$c '$1==c{print $2}' $W/magic.txt)
-  if [ "$n" = 0 ]; then rec magic_drc PASS "0 errors"; else rec magic_drc FAIL "$n errors: $(sed -n 2,3p $W/magic.txt | tr -s ' ' | tr '\n' ';')"; fi
+  v=$(bash tests/drc_listed.sh docs/unmet.md $W/magic.txt $c)
+  rec magic_drc "${v%%|*}" "${v#*|}"
 else rec magic_drc FAIL "no DRC report (see $W/drc.log)"; fi
-# KLayout, the kit's deck
-bash signoff/klayout_drc.sh $B/gds/$c.gds $c $W/kl.lyrdb > $W/kl.log 2>&1
-rc=$?; msg=$(tail -1 $W/kl.log)
+# KLayout, the kit's deck, on the same arrangement (TAP|cell|TAP and mirrored)
+TAPC=$(ls $B/gds/*__tap_1.gds 2>/dev/null | head -1); TAPC=$(basename "$TAPC" .gds)
+klayout -b -r signoff/array_gds.py -rd gdsdir=$B/gds -rd "cells=$c $TAPC" -rd mode=tapped -rd out=$W/tapped.gds \
+  > $W/tapped_gds.log 2>&1 \
+  && bash signoff/klayout_drc.sh $W/tapped.gds ovtac_array $W/kl.lyrdb > $W/kl.log 2>&1
+rc=$?; msg=$(tail -1 $W/kl.log 2>/dev/null)
+[ -s $W/tapped.gds ] || msg="no TAP|cell|TAP layout (see $W/tapped_gds.log)"
+[ $rc = 0 ] && msg="$msg (TAP|cell|TAP, unflipped and mirrored)"
 [ $rc = 0 ] && rec klayout_drc PASS "$msg" || rec klayout_drc FAIL "$msg"
 # extraction + LVS
 bash gen/extract.sh $B/mag $B/ext lvs $c > $W/ext.log 2>&1

@@ -10,6 +10,12 @@
 #                  inner node feeds back to), cdl_w (the cell's first CDL device)
 #   layout kinds   spacing (every cell), ndiff_well, hv_rules (every cell with devices), lef_pin (the
 #                  first signal pin), xor_rename (every cell: a kit cell renamed to it), tap_narrow
+#   tapped_drc     every cell: kit (the kit deck on TAP|cell|TAP of a damaged copy), noreport and
+#                  garbled (Magic's report removed and cut); a cell docs/unmet.md lists as not clean
+#                  alone between two taps: norow, each orientation's count one up and one down, and
+#                  the earlier plan (plan); any other: listed (a row added for it); case c-04: its
+#                  table garbled and removed, eofa_1 one grid step off, eofa_1's listed count one up
+#                  and one down in each orientation
 #   Liberty kinds  liberty_delay, liberty_interp: every characterized cell at every corner;
 #                  liberty_limit: every characterized cell at every corner, one state's table 10.1 %
 #                  above and below its simulation and the table without a state 2.1 % below the
@@ -68,11 +74,16 @@ foreach b $BLOCKS {
     # the judge of blocks/block.sh's report (ORFS's block has none)
     if {$b ne "orfs_add4"} { lappend L "block_report $b" }
 }
+set fh [open $root/docs/unmet.md]; set unmet [read $fh]; close $fh
 foreach c [ov_cellnames] {
     set d [dict get $::OV_CELLS $c]; set f [ov_full $c]
     set kind [dict get $d kind]
     set ins [ov_pins $d input]; set outs [ov_pins $d output]
     lappend L "spacing $f"
+    foreach x {kit noreport garbled} { lappend L "tapped_drc $f@$x" }
+    if {[string first "| $c Magic drc(full) alone between two taps |" $unmet] >= 0} {
+        foreach x {norow unflipped_up unflipped_down mirrored_up mirrored_down plan} { lappend L "tapped_drc $f@$x" }
+    } else { lappend L "tapped_drc $f@listed" }
     lappend L "xor_rename $f"
     if {$kind eq "tap"} { lappend L "tap_narrow $f" }
     if {$kind ne "logic"} continue
@@ -128,6 +139,7 @@ foreach r $rows {
 }
 foreach g [lsort [array names slow]] { lappend L "side_case ci_rows@[lindex $slow($g) 0]@default" }
 foreach x {fwd@minmax rev@minmax -@writer -@nocsv -@garbled -@nolib -@badlib} { lappend L "side_case ci_rows@$x" }
+foreach x {garbled noreadme shift unflipped_up unflipped_down mirrored_up mirrored_down} { lappend L "tapped_drc c04@$x" }
 foreach m {rca4 rca8 rca4_x2} { foreach k {tt ss} { lappend L "rt_report $m@$k" } }
 # the macro's timing checks (tests/damage/macro_timing.sh): each limit on each side, at tt and ss, on
 # rca4 and rca8; a missing arc, an extra arc, a missing and a garbled input; the slowest code and the

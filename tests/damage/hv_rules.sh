@@ -1,8 +1,8 @@
 #!/bin/bash
 # batch
 # the rules no kit deck checks (signoff/hv_rules.drc, docs/drc_coverage.md): every cell between taps
-# as make test's own tapped run places it (TAP|cell|TAP in one row; an adder in the inner, flipped
-# row of three), and five damaged copies of that layout, one per rule, each damaged at every cell
+# as make test's own tapped run places it (TAP|cell|TAP in one row and the same mirrored about the
+# x axis, every cell whatever its width), and five damaged copies of that layout, one per rule, each damaged at every cell
 # (in the cell's own coordinates, so a flipped row is damaged the same way). Every cell's group of
 # rows must be caught in each copy, naming the rule:
 #   hvntm.3   HVNTM cut back to 0.1 above the n-diffusion top (enclosure 0.185 asked)

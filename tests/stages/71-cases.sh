@@ -7,7 +7,13 @@
 # side_states.csv within 10 % in its state's table, and its table without a state must not be below
 # the slowest state by more than 2 % (tests/sidestates.tcl). The Liberty writer's greatest value over
 # the states (tabmax, char/corners.tcl) is checked on unequal tables in both orders.
+# c-04 (issue 47): the case's own arrangements (each adder alone between two taps, one row, and the
+# same mirrored) placed from its table, apart from the gate's plan, in Magic drc(full) and the kit
+# deck (tests/case_c04.sh): 0 errors, or in Magic the count docs/unmet.md lists for that cell.
 source "$(dirname "$0")/common.sh"
+MAGIC="$MAGIC" bash tests/case_c04.sh tests/fixtures/c-04/README.md $B/mag $B/gds docs/unmet.md $T/cases/c04 > $T/cases/c04.txt 2>&1
+grep -q '^case_c04|' $T/cases/c04.txt || rec case_c04 all FAIL "no result (see $T/cases/c04.txt)"
+grep '^case_c04|' $T/cases/c04.txt >> $RES
 F=tests/fixtures/c-01
 mkdir -p $T/cases
 tclsh tests/sidestates.tcl sim $F/ci_rows.csv $B/ext $T/cases/c01_sim > $T/cases/c01_sim.txt 2>&1

@@ -261,8 +261,14 @@ over the 50 mV mark) and a one-finger keeper on the other device's gate; the kit
   carry two nets, clear of every input pin. Every pin the tiler joins on met1 (it becomes a met1
 pin) must keep a via1 on the block router's grid that clears every other met1 shape, on the pin or
 reached from it inside the cell (`ov_m1_pin_reach` in `gen/tile.tcl`); a first eofa route left E0
-between two bars with no such via, and OpenROAD's detailed router repaired it without end. It is clean in Magic drc(full), the kit deck,
-  sky130A.lydrc and hv_rules between taps, LVS-clean against `topo_eofa`, and its function bench
+between two bars with no such via, and OpenROAD's detailed router repaired it without end. **It is not clean alone between two taps**:
+  with a tap on either side (the requirements' test, "each cell placed between tap cells"), Magic
+  drc(full) reports LU.2/LU.3 (n- and p-diffusion over 15 µm from a tap), eofa_1 5 errors and
+  eofa_2 15, the same mirrored: the cell's middle is 15.45 µm (eofa_1) and 17.37 µm (eofa_2) from
+  either tap's diffusion. It has no tap of its own; drawing one in is not done (docs/unmet.md). The
+  kit deck, sky130A.lydrc and hv_rules give 0 there, and Magic gives 0 in the inner row of the
+  three-row array and of every block, the only row a block places it in (rows above and below hold
+  a tap column within 15 µm). It is LVS-clean against `topo_eofa`, and its function bench
   (`tests/eofa.tcl`, below) passes at tt and ss; a copy with CIN0 and CIN1 swapped fails both
   (damage case `input_swap` on CIN0 and CIN1). It is in the library with every view (LEF, CDL, Verilog with
   its C-elements as UDPs, Liberty at three corners, datasheet) and in the allcells block, fed by
@@ -331,8 +337,17 @@ now has narrow Q-gated devices too.
 ## DRC: three kit decks and our own thick-oxide rules
 
 No single deck covers every thick-oxide rule of the SKY130 periphery rules, so `make test` runs
-four, each on every cell alone between two taps (`TAP|cell|TAP`), on the three-row abutment array
-and on every block's merged GDS, and each must report 0:
+four, each on every cell alone between two taps (`TAP|cell|TAP` in one row, and the same mirrored
+about the x axis; every cell, whatever its width), on the three-row abutment array and on every
+block's merged GDS, and each must report 0, with one exception that does not hold: **eofa_1 and
+eofa_2 alone between two taps fail Magic's LU.2/LU.3** (5 and 15 errors an orientation; EOFA,
+above). They stand as listed misses: the `magic_drc` line passes only when `docs/unmet.md` has the
+cell's row naming exactly that count and those rules in each orientation (`tests/drc_listed.sh`),
+and fails when the count changes by one or the row is gone, or when a cell is clean and still
+listed. Up to commit 003d7c6 the per-cell Magic run put a cell wider than a tap pitch in the inner
+row of three (where it is clean) and printed `PASS` under "between two taps", and the kit deck ran
+on each cell alone, not between taps. Case c-04 (`tests/fixtures/c-04`, issue 47) places its
+arrangements from its own table apart from this plan (`tests/case_c04.sh`) and must agree:
 
 | run | what it covers here | blind to |
 |---|---|---|
@@ -359,8 +374,9 @@ the current build (the later stages read what earlier ones wrote), `make check C
 per-cell check of one cell, `make check` every stage without the rebuild. A stage that stops is a FAIL.
 A block's report (`build/blocks/<top>/report.txt`, one `<key> <value>` line per figure and check) is
 judged by one script, `signoff/block_judge.sh`, for `make block`, `make macro` and the test's blocks.
-Per cell: Magic `drc(full)` between taps, the kit KLayout deck (feol, beol, offgrid),
-`sky130A.lydrc` with FEOL and `signoff/hv_rules.drc` between taps, netgen LVS
+Per cell: Magic `drc(full)`, the kit KLayout deck (feol, beol, offgrid), `sky130A.lydrc` with
+FEOL and `signoff/hv_rules.drc`, each on `TAP|cell|TAP` and its mirror (eofa_1 and eofa_2 in Magic:
+listed misses, above), netgen LVS
 (match, no property error), XOR against every kit cell, LEF-vs-GDS pins, function on the
 extraction at tt and ss against the Verilog, drive ratios, one Liberty arc a corner re-simulated
 in every side state that switches it.
@@ -409,6 +425,7 @@ the rule, net, pin or arc. A case with `# batch` in its head runs all its copies
 | case | on | damage | caught by |
 |---|---|---|---|
 | `spacing` | every cell | met1 patch 0.07 µm from the VGND rail | Magic DRC between taps, `met1.2` |
+| `tapped_drc` | every cell; case c-04 | the kit deck on `TAP\|cell\|TAP` of a copy with that met1 patch; Magic's report removed and cut; a listed cell's count one up and one down in each orientation, its row taken out, and the earlier plan (the cell in the inner row of three); a row added for a clean cell; c-04's table garbled and removed, eofa_1 one grid step (0.005 µm) off, its listed count one up and one down in each orientation | the kit deck (`m1.2` in that cell's rows); `tests/drc_listed.sh`; `tests/case_c04.sh` (the changed arrangement's line alone) |
 | `contact` | every cell with inputs | the poly contact under its first input pin removed | LVS (pin/net mismatch) |
 | `input_swap` | every cell with an input pair whose swap changes the function (every input and held state): AO21 A1 ↔ B1 and EOFA CIN0 ↔ CIN1 as the requirements name them, else the first such pair | the cell rebuilt with the pair swapped | LVS and the function check (the adder's bench for the adders) |
 | `feedback_cut` | every cell that holds state | its first state-holding gate (`np hold`, else the first gate of a C output) on a net of its own | LVS and the function check (hold vectors; the adder's bench) |
@@ -416,7 +433,7 @@ the rule, net, pin or arc. A case with `# batch` in its head runs all its copies
 | `lef_pin` | every cell with pins | its first pin's first rectangle moved by one li1 pitch | LEF-vs-GDS pin check (`tests/pin_check.py`), naming that cell and pin only |
 | `xor_rename` | every cell | a kit cell (its hvl counterpart, else inv_1; hd where no hvl GDS is at hand) saved under its name | XOR against the kit cells |
 | `ndiff_well` | every cell with devices | the n-diffusion moved 0.1 µm towards the n-well | `sky130A.lydrc` between taps, `hvdifftap.18` in that cell's rows |
-| `hv_rules` | every cell with devices (an adder in its inner row) | five copies: HVNTM cut to 0.1 above the n-diffusion, HVNTM 0.1 from the p-diffusion, HVNTM 0.1 from the left tap's p-tap, HVNTM outside HVI, a low-voltage n-well 0.5 from HVI | `signoff/hv_rules.drc`, naming hvntm.3, .5, .6a, .10 and hvi.5 in that cell's rows |
+| `hv_rules` | every cell with devices (each between two taps, unflipped and mirrored) | five copies: HVNTM cut to 0.1 above the n-diffusion, HVNTM 0.1 from the p-diffusion, HVNTM 0.1 from the left tap's p-tap, HVNTM outside HVI, a low-voltage n-well 0.5 from HVI | `signoff/hv_rules.drc`, naming hvntm.3, .5, .6a, .10 and hvi.5 in that cell's rows |
 | `tap_narrow` | the tap | tap_1 drawn 2 sites wide | the tap's HVNTM sweep over every logic cell, hvntm.1/.2 |
 | `liberty_delay` | every cell with arcs, every corner | the table value the re-simulation checks halved (in the slowest state's group) | the re-simulation check, naming the arc |
 | `liberty_interp` | every cell with arcs, every corner | every timing table of the cell 7 % slow | the random-point check, naming the points |

@@ -2,7 +2,8 @@
 
 Which of the three DRC runs of `make test` checks each SKY130 periphery rule that concerns these
 cells, and the check of our own where none does. The three runs, each on every cell alone between
-two taps (`TAP|cell|TAP`), on the three-row abutment array and on every block's merged GDS:
+two taps (`TAP|cell|TAP`, and the same mirrored about the x axis; every cell whatever its width),
+on the three-row abutment array and on every block's merged GDS:
 
 - **M** — Magic `drc(full)` with the kit's `sky130A.tech` (`signoff/drc.tcl`, `signoff/gds_check.tcl`);
 - **K1** — `libs.tech/klayout/drc/sky130A_mr.drc` with feol, beol and offgrid on (`signoff/klayout_drc.sh`);
@@ -12,7 +13,7 @@ two taps (`TAP|cell|TAP`), on the three-row abutment array and on every block's 
   hvi.5, the rules that apply and that none of M, K1, K2 checks at the foundry value. Its damage
   case `tests/damage/hv_rules.sh` breaks each of the five in its own copy and must see each named.
 
-Every run must report 0 markers. A lone cell, without neighbours, shows `hvdifftap.17` in K2 at
+Every run must report 0 markers, but for one miss that is listed, not waived: M on eofa_1 and eofa_2 alone between two taps (LU.2/LU.3, `docs/unmet.md`). A lone cell, without neighbours, shows `hvdifftap.17` in K2 at
 its left and right edges (the n-well encloses the p-diffusion by `margin_x` 0.15 there, the rule
 asks 0.33): in any row a cell's neighbour is a cell, filler or tap whose n-well runs edge to edge,
 and rows start and end with a tap, so this is judged on `TAP|cell|TAP`, the array and the blocks —
@@ -114,7 +115,7 @@ Legend: ✓ = checked at the foundry value; ≠ = checked, but at another value 
 | Rule | Text (Magic message / maintainer) | Value | Applies? | M | K1 | K2 |
 |---|---|---|---|---|---|---|
 | LU.1 | Not public. Per the forum it is an ESD/padframe rule (guard rings around pad-connected diffusion). | ? | No for core cells (I/O / ESD) | — | — | — |
-| LU.2 | "N-diff distance to P-tap must be < 15.0um (LU.2)" | 15 | Yes. Taps are in separate tap cells, so the rule is only meaningful on placed rows; a cell checked alone fails. | ✓ `ptap_missing`: psc/mvpsc (licon'd p-tap) grown 15 µm in 0.84 µm steps without crossing nwell/dnwell; *ndiff,*mvndiff outside that area are flagged | — | — |
+| LU.2 | "N-diff distance to P-tap must be < 15.0um (LU.2)" | 15 | Yes. Taps are in separate tap cells, so the rule is only meaningful on placed rows; a cell checked alone fails. Between two taps (`TAP|cell|TAP`) eofa_1 and eofa_2 fail it (and LU.3): wider than 30 µm with no tap of their own, listed in `docs/unmet.md` (issue 47); in a block's inner row they pass. | ✓ `ptap_missing`: psc/mvpsc (licon'd p-tap) grown 15 µm in 0.84 µm steps without crossing nwell/dnwell; *ndiff,*mvndiff outside that area are flagged | — | — |
 | LU.2.1 | "N-diff distance to P-tap in deep nwell.must be < 15.0um (LU.2.1)" | 15 | No (no deep n-well) | ✓ `dptap_missing` | — | — |
 | LU.3 | "P-diff distance to N-tap must be < 15.0um (LU.3)" | 15 | Yes (placed rows) | ✓ `ntap_missing`: nsc/mvnsc grown 15 µm in 1.27 µm steps, confined to nwell | — | — |
 | LU.4 … | Not public (guard rings / ESD diffusion; the forum mentions 12 rules) | ? | No for core cells | — | — | — |

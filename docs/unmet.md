@@ -33,3 +33,5 @@ extraction of both, 0.1 ns input, 10 fF, worst arc).
 | rca4_x2 ss block STA against ngspice | every line ≥ ngspice and ≤ +5 % (`tech/spec.tcl` sta_apart) | 9 of 9 out: least -3.31 % (operands cout0 rise), greatest -0.74 % (operands sum1_2 fall); `make check` on commit 708118c (the Liberty with every side state; the figures of commit 58eb83a differ from these by at most 0.06 percentage points) (causes: `docs/wirecap.md`, sections 3 and 6) | `make macro` (rca4_x2_timing.txt), `make test` | rca4_x2, issues 23, 25, 26 |
 | C-element arcs hold the latest arrival of their inputs together | a max-delay arc not faster than the inputs' worst relative arrival, simultaneous arrival included (review finding 13: the worst side state in time as well as in value) | not characterized: every arc has its side inputs settled long before the switching input (`char/cellchar.tcl`, `tests/arcsim.tcl` alike). enc14_1 with both inputs switching together is 13.9 ps later (`docs/wirecap.md` section 3); a 4-bit dual-rail adder of library cells (netlist not in the repository, review of commit 8aa1cbd) timed 4.6 % (tt) and 5.0 % (ss) faster in STA than in ngspice at bit 0, where two inputs of a C3 rise together. Not done in issue 46: a second kind of state (the side input's edge near the input's, swept) with its own tables and checks | review finding 13 | C-element cells, issue 46 |
 | Magic's R+C extraction counts each coupling capacitance once more to ground | each capacitance once | twice (`extresist`, magic issue #550): rca4's routed wires 479.9 fF R+C against 281.1 fF C-only, its cells' pin nets +57 %; the Liberty, every ngspice figure and the blocks' SPEF carry it alike | `docs/wirecap.md` (`tests/wirecap/run.sh`) | every cell, issue 23 |
+| eofa_1 Magic drc(full) alone between two taps | 0 errors (the requirements: "Magic DRC (full style) and the kit's KLayout deck report zero errors on each cell placed between tap cells") | `unflipped 5: LU.2 x3, LU.3 x2`, `mirrored 5: LU.2 x3, LU.3 x2` (`make test`, `magic_drc` on the row tap, cell, tap; case c-04 places it its own way and gets the same): the cell is 28.80 µm wide and the tap's p-tap ends 1.35 µm into the 2.40 µm tap, so its middle is 15.45 µm from either tap's diffusion, over LU.2/LU.3's 15 µm. The kit deck, `sky130A.lydrc` and `hv_rules` give 0 there. Magic gives 0 in an inner row of the three-row array and of every block, where the rows above and below keep a tap column within 15 µm (`magic_drc_array`, the blocks' `magic_drc`); a block never places it alone between two taps (it fits only an inner row). Not mended: a tap inside the cell (a redrawn cell, re-characterized, and the macros routed again) is not built | `make test` (`magic_drc`, `case_c04`) | eofa_1, issue 47 |
+| eofa_2 Magic drc(full) alone between two taps | 0 errors (the requirements, as above) | `unflipped 15: LU.2 x8, LU.3 x7`, `mirrored 15: LU.2 x8, LU.3 x7` (`make test`, `magic_drc` on the row tap, cell, tap; case c-04 the same): 32.64 µm wide, its middle 17.37 µm from either tap's diffusion. The rest as for eofa_1 | `make test` (`magic_drc`, `case_c04`) | eofa_2, issue 47 |
