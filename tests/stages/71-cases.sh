@@ -11,6 +11,7 @@
 # same mirrored) placed from its table, apart from the gate's plan, in Magic drc(full) and the kit
 # deck (tests/case_c04.sh): 0 errors, or in Magic the count docs/unmet.md lists for that cell.
 source "$(dirname "$0")/common.sh"
+mkdir -p $T/cases
 MAGIC="$MAGIC" bash tests/case_c04.sh tests/fixtures/c-04/README.md $B/mag $B/gds docs/unmet.md $T/cases/c04 > $T/cases/c04.txt 2>&1
 grep -q '^case_c04|' $T/cases/c04.txt || rec case_c04 all FAIL "no result (see $T/cases/c04.txt)"
 grep '^case_c04|' $T/cases/c04.txt >> $RES
