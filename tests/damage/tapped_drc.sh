@@ -118,10 +118,6 @@ open(p, "w").write(s.replace(old, new, 1))
 PY
       [ $? = 0 ] || { fail $des "the copy of the plan could not be patched"; continue; }
       $MAGIC $d/src/signoff/drc.tcl $B/mag $d/report.txt tapped $c > $d/drc.log 2>&1
-      # (the earlier plan's report has no orientation lines: give them as 0, so that only the
-      # count and the list decide)
-      if [ -s $d/report.txt ] && ! grep -q '^  unflipped ' $d/report.txt; then
-        awk -v c=$c '{print} $1==c && NF==2 {print "  unflipped " $2; print "  mirrored 0"}' $d/report.txt > $d/r2 && mv $d/r2 $d/report.txt; fi
       v=$(bash tests/drc_listed.sh $U $d/report.txt $c)
       if [ ! -s $d/report.txt ]; then fail $des "no report from the copy (see $d/drc.log)"
       elif [[ "$v" == FAIL\|* ]]; then pass $des "the earlier plan ($(head -1 $d/report.txt)) is caught: ${v#FAIL|}"

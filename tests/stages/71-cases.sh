@@ -16,7 +16,6 @@ MAGIC="$MAGIC" bash tests/case_c04.sh tests/fixtures/c-04/README.md $B/mag $B/gd
 grep -q '^case_c04|' $T/cases/c04.txt || rec case_c04 all FAIL "no result (see $T/cases/c04.txt)"
 grep '^case_c04|' $T/cases/c04.txt >> $RES
 F=tests/fixtures/c-01
-mkdir -p $T/cases
 tclsh tests/sidestates.tcl sim $F/ci_rows.csv $B/ext $T/cases/c01_sim > $T/cases/c01_sim.txt 2>&1
 l=$(grep '^SIDESIMS ' $T/cases/c01_sim.txt)
 case "$l" in
