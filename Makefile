@@ -89,7 +89,7 @@ $(B)/ext/%.rc.spice: $(B)/mag/%.mag gen/extract.tcl gen/extract.sh
 	@bash gen/extract.sh $(B)/mag $(B)/ext rc $* > $(B)/ext_rc_$*.log 2>&1
 	@[ -s $@ ] || { echo "ERROR: R+C extraction of $* failed (see $(B)/ext_rc_$*.log)"; exit 1; }
 define CHAR_RULE
-$(B)/char/%.$(1).char: $(B)/ext/%.rc.spice char/cellchar.tcl char/corners.tcl
+$(B)/char/%.$(1).char: $(B)/ext/%.rc.spice char/cellchar.tcl char/leakage.tcl char/corners.tcl
 	@mkdir -p $(B)/char; OMP_NUM_THREADS=1 $(TCL) char/cellchar.tcl $(abspath $(B))/ext $(abspath $(B))/char $(1) $$*
 $(B)/lib/$(LIB)__$(1).lib: $(foreach c,$(CHARCELLS),$(B)/char/$(c).$(1).char) char/liberty.tcl \
   $(foreach c,$(CELLS),$(B)/lef/$(c).lef)
@@ -158,6 +158,17 @@ lib: all
 	$(MAKE) -s block VERILOG=blocks/allcells/allcells.v TOP=allcells \
 	  && cp $(B)/blocks/allcells/report.txt blocks/allcells/report.txt
 
+# the Liberty reader the checks use (tests/libleak.py): liberty-parser from PyPI, in a virtual
+# environment of the build (python3 -m venv; pip's cache is not used, so an empty HOME serves);
+# make test makes it after its fresh build (tests/run.sh), make check before it runs
+LIBPARSER := liberty-parser==0.0.29
+$(B)/venv/ok:
+	@mkdir -p $(B); rm -rf $(B)/venv
+	@{ python3 -m venv $(B)/venv && $(B)/venv/bin/python -m pip install -q --no-cache-dir \
+	     --disable-pip-version-check $(LIBPARSER); } > $(B)/venv.log 2>&1 \
+	  || { echo "ERROR: could not install $(LIBPARSER) into $(B)/venv (see $(B)/venv.log)"; exit 1; }
+	@touch $@
+
 # every check, with the committed seeds of tests/seeds.sh and the fixed fault list
 # tests/damage/faults.txt (SEED is not read)
 test: tools
@@ -165,13 +176,13 @@ test: tools
 
 # one stage of make test on the current build (make check STAGE=xor; the stages: tests/stages/), or every
 # per-cell check of one cell (make check CELL=ovtac_hv__c2_1); make check alone: every stage, no rebuild
-check: tools
+check: tools $(B)/venv/ok
 	@env -u SEED bash tests/run.sh $(if $(STAGE),--stage $(STAGE)) $(if $(CELL),--cell $(CELL)) \
 	  $(if $(STAGE)$(CELL),,--stage-all)
 
 # the random draws of make test with a new seed (default: from the clock, printed): a score for
 # review, never a gate; exits 0 whatever the score
-score: all
+score: all $(B)/venv/ok
 	@bash tests/score.sh $(SEED)
 
 # our cells and the kit's hvl counterparts on the same bench (kit GDS for measurement only)

@@ -3,9 +3,9 @@
 # (<extdir>/<cell>.rc.spice, gen/extract.sh rc): one
 # ngspice process loads the models once; every arc has its own copy of the cell, supply and load
 # in the same deck, so each (slew, load) point is one transient (its sources and loads set by
-# "alter" between points). Leakage (one copy per state, a DC operating point) is a second deck, so the transients
-# carry only the arcs' copies. OV_CHAR_POINTS="s1 l1 s2 l2 ..." simulates those (slew, load)
-# pairs instead of the grid (tables of one column, row k = pair k); OV_CHAR_INPUTS="A B ..." with
+# "alter" between points). Leakage per state is char/leakage.tcl's (a DC operating point of the cell
+# alone in each state, its own decks), so the transients carry only the arcs' copies.
+# OV_CHAR_POINTS="s1 l1 s2 l2 ..." simulates those (slew, load) pairs instead of the grid (tables of one column, row k = pair k); OV_CHAR_INPUTS="A B ..." with
 # it: the arcs of those inputs only.
 # Writes <outdir>/<cell>.<corner>.char: a Tcl dict of tables (ns, pF, pJ, nW). Its decks and
 # ngspice logs go to the run's own folder <outdir>/<cell>.<corner>/ (make runs one process per cell
@@ -13,6 +13,7 @@
 # <outdir>). Every deck runs ngspice on one thread (set num_threads=1 in its .control).
 source [file join [file dirname [file dirname [file normalize [info script]]]] gen env.tcl]
 source $root/char/corners.tcl
+source $root/char/leakage.tcl
 lassign $argv pexdir outdir corner cell
 if {![dict exists $::OV_CORNERS $corner]} { ov_die "unknown corner '$corner': known are [dict keys $::OV_CORNERS]" }
 set s [ov_short $cell]
@@ -155,7 +156,7 @@ proc tmax {cl drive} { return [expr {max(0.01, min(0.05, (0.12 + 8.0*$cl/$drive)
 set netf $pexdir/$cell.rc.spice
 if {![file exists $netf]} { ov_die "no extracted netlist $netf (gen/extract.sh rc)" }
 set ports [ov_subckt_ports $netf $cell]
-set head "* $cell at $corner ($model, $T C, $V V)\n.options klu\n[spice_lib $model]\n.temp $T\n.include $netf"
+set head [char_head $cell $corner $netf]
 # one transient deck per copy (<cell>.<corner>.t<k>.sp): in one deck every copy took the smallest
 # time step any of them needed (eofa_1 at tt: 200 s with its decks apart and one state a leakage
 # deck, 550 s before, on one thread; delays within 0.2 %, internal energies within 1.2 % of the
@@ -236,90 +237,6 @@ foreach cp $copies {
     set tsp($k) $sp
     incr k
 }
-# leakage: its own decks, one copy per state, at most 32 copies a deck (leak.sp, leak1.sp, ...: one
-# operating point of the 128 states of a 6-input adder cell took 3.5 GB); C-elements reach each held
-# state through a short history. (One state a deck took eofa_1 17 s instead of 110 s, but at ff
-# cd2_1's held states A1 alone then settled at 582 uW: a C-element balanced mid-rail, which the
-# nodeset on Q did not prevent.)
-set leakdecks {}
-proc leak_close {} {
-    global sp leakn
-    puts $sp ".control\nset num_threads=1"
-    # a DC operating point with tight tolerances (a transient left internal nodes of held states
-    # still settling, and its last digits changed from run to run). reltol 1e-6 (with abstol 1e-15)
-    # did not converge on eofa_1's 31 states: ngspice fell back to a pseudo-transient whose
-    # "operating point" drew 400 nA a state (1e-4: 0.1 nA, as with the default 1e-3)
-    puts $sp "option reltol=1e-4 abstol=1e-14 vntol=1e-8\nop"
-    foreach j $leakn { puts $sp "let il_$j = i(VL$j)\necho \"il_$j = \$&il_$j\"" }
-    puts $sp "quit\n.endc\n.end"
-    close $sp
-}
-proc leak_open {} {
-    global sp leakn leakdecks rundir cell corner head
-    set d leak[expr {[llength $leakdecks] ? [llength $leakdecks] : ""}].sp
-    lappend leakdecks $d
-    set sp [open $rundir/$cell.$corner.$d w]
-    puts $sp $head
-    set leakn {}
-}
-leak_open
-set leak {}
-set n [llength $ins]
-set j 0
-for {set m 0} {$m < (1 << $n)} {incr m} {
-    set vals {}
-    for {set b 0} {$b < $n} {incr b} { lappend vals [expr {($m >> ($n-1-$b)) & 1}] }
-    set v [dict create]; foreach p $ins x $vals { dict set v $p $x }
-    if {![ov_valid $def $v]} continue
-    set hist [list {}]
-    if {$stateful} {
-        # the states the vector holds: reached from all inputs low through one vector u (all high,
-        # or, in a dual-rail cell, every valid code), then the vector; a state is named by the
-        # outputs that differ between them
-        set sts {}
-        set us [list [expr {(1 << $n) - 1}]]
-        if {[llength [ov_rails $def]]} {
-            set us {}
-            for {set u 1} {$u < (1 << $n)} {incr u} { if {[ov_valid $def [bits $ins $u]]} { lappend us $u } }
-        }
-        set z [ov_state $def [ov_eval $def [bits $ins 0]]]
-        lappend sts [ov_state $def [ov_eval $def $v $z]]
-        foreach u $us {
-            set st [ov_state $def [ov_eval $def [bits $ins $u] $z]]
-            set st [ov_state $def [ov_eval $def $v $st]]
-            if {$st ni $sts} { lappend sts $st }
-        }
-        if {[llength $sts] > 1} {
-            set diff {}
-            foreach q [dict keys [lindex $sts 0]] {
-                if {[llength [lsort -unique [lmap st $sts { dict get $st $q }]]] > 1} { lappend diff $q }
-            }
-            set hist [lmap st $sts { dict filter $st key {*}$diff }]
-        }
-    }
-    foreach h $hist {
-        set conn {}
-        foreach p $ports {
-            switch -- $p { VPWR - VPB { lappend conn vl$j } VGND - VNB { lappend conn 0 } default { lappend conn [string tolower ${p}_l$j] } }
-        }
-        if {[llength $leakn] == 32} { leak_close; leak_open }
-        lappend leakn $j
-        puts $sp "VL$j vl$j 0 DC $V\nXL$j [join $conn] $cell"
-        set when {}
-        foreach p $ins x $vals {
-            puts $sp "VLS${j}_$p [string tolower ${p}_l$j] 0 DC [expr {$x*$V}]"
-            lappend when [expr {$x ? $p : "!$p"}]
-        }
-        # a held state: the operating point is steered to it by a nodeset on the output
-        dict for {q y} $h {
-            puts $sp ".nodeset v([string tolower ${q}_l$j])=[expr {$y*$V}]"
-            lappend when [expr {$y ? $q : "!$q"}]
-        }
-        lappend leak [list $j [join $when &]]
-        incr j
-    }
-}
-leak_close
 foreach c [array names tsp] {
     puts $tsp($c) ".control\nset num_threads=1"
     puts $tsp($c) "option reltol=1e-3 abstol=1e-12 vntol=1e-6"
@@ -382,18 +299,15 @@ foreach pt $pts {
     }
 }
 foreach c [array names tsp] { puts $tsp($c) "quit\n.endc\n.end"; close $tsp($c) }
-# (a re-simulation of given points needs no leakage)
-set decks [expr {[llength $leak] && !$pointsmode ? [concat $leakdecks $trandecks] : $trandecks}]
-if {![llength $leak] || $pointsmode} { set leak {} }
 set log ""
-foreach d $decks {
+foreach d $trandecks {
     set f $rundir/$cell.$corner.[file rootname $d]
     catch {exec ngspice -b $rundir/$cell.$corner.$d > $f.log 2>@1}
     set fh [open $f.log]; set txt [read $fh]; close $fh
-    # an operating point ngspice reached only by its pseudo-transient fallback is not a DC solution
-    if {[string match leak* $d] && [string match "*Transient op started*" $txt]} { ov_die "$cell $corner: the leakage operating point did not converge (see $f.log)" }
     append log $txt
 }
+# leakage per state (char/leakage.tcl; a re-simulation of given points needs none)
+set lk [expr {$pointsmode ? {} : [leak_char $def $cell $corner $V $head $ports $rundir]}]
 array set M {}
 foreach l [split $log \n] { if {[regexp {^(\w+)\s*=\s*([-+0-9.eE]+)} $l -> key val]} { set M($key) $val } }
 # every point of every copy starts where the logic model says, settled: each output within 1 % of
@@ -479,8 +393,6 @@ foreach a $arcs {
     if {![dict exists $res cin $pin]} { dict set res cin $pin $cin }
     incr k
 }
-set lk {}
-foreach l $leak { lassign $l j w; lappend lk $w [expr {abs($M(il_$j))*$V*1e9}] }
 dict set res leakage $lk
 set fh [open $rundir/$cell.$corner.char.tmp w]; puts $fh $res; close $fh
 file rename -force $rundir/$cell.$corner.char.tmp $outdir/$cell.$corner.char

@@ -87,3 +87,13 @@ proc spice_lib {model} {
     if {!$found || ![llength [lsearch -all -inline $out "*models_fet.spice"]]} { ov_die "section '$model' of $f has no fet models (a corner of that library: tt, ss, ff, ...)" }
     return [join $out \n]
 }
+# The header of a characterization deck: the corner's models (spice_lib), its temperature and the
+# cell's extracted netlist <netf> (char/cellchar.tcl, char/leakage.tcl)
+proc char_head {cell corner netf} {
+    lassign [dict get $::OV_CORNERS $corner] model T V
+    return "* $cell at $corner ($model, $T C, $V V)\n.options klu\n[spice_lib $model]\n.temp $T\n.include [file normalize $netf]"
+}
+# The leakage bench's gmin (S, ngspice's option gmin; char/leakage.tcl). The leakage it gives must not
+# move by more than the specification's leak_rel or leak_abs when gmin is lowered leak_gmin_drop
+# times (tech/spec.tcl; tests/leaksim.tcl simulates at that gmin)
+set ::OV_LEAK_GMIN 1e-15

@@ -8,7 +8,8 @@ lassign $argv chardir lefdir corner out
 if {![dict exists $::OV_CORNERS $corner]} { ov_die "unknown corner '$corner': known are [dict keys $::OV_CORNERS]" }
 lassign [dict get $::OV_CORNERS $corner] model T V
 proc f {x} { return [format %.4g $x] }
-# leakage: 3 significant digits, and below 1e-4 nW (numerical noise of the operating point) 0
+# leakage: 3 significant digits, and 0 below 1e-4 nW (0.1 pW; tests/leaksim.tcl holds each value within
+# tech/spec.tcl's leak_abs, 1 pW, or leak_rel of its simulation)
 proc fl {x} { return [expr {abs($x) < 1e-4 ? 0 : [format %.3g $x]}] }
 proc vals {tab} { return "\"[join [lmap r $tab {join [lmap x $r {f $x}] {, }}] "\", \\\n                \""]\"" }
 proc idx {l} { return "\"[join [lmap x $l {f $x}] {, }]\"" }
@@ -20,9 +21,10 @@ P "/* $lib: [tpl lib] thick-oxide cells at $corner ($model models from
    libs.tech/combined/sky130.lib.spice, $T C, $V V). Written by char/liberty.tcl from ngspice runs
    (char/cellchar.tcl) on Magic extractions with parasitic resistance and capacitance. Delays
    50 %-50 %, transitions 20 %-80 %; internal power = supply energy of the event minus C*V^2/2 of
-   the load. An arc whose delay depends on its other inputs has a timing and an internal_power
-   group per side state (when), and a timing group without a condition holding the greatest
-   value over the states at every point. */
+   the load; leakage per state = the power drawn from VPWR and VPB in a DC operating point of the
+   cell in that state, at ngspice gmin $::OV_LEAK_GMIN S (char/leakage.tcl). An arc whose delay
+   depends on its other inputs has a timing and an internal_power group per side state (when), and
+   a timing group without a condition holding the greatest value over the states at every point. */
 library ($lib) <<
     technology (cmos);
     delay_model : table_lookup;

@@ -55,7 +55,7 @@ dict for {k v} $cyc {
 }
 foreach l [split $rt \n] {
     if {[regexp {^RTLEAK \S+ (\S+) spacer_nW (\S+)} $l -> k p]} {
-        lappend md "**Leakage, $k:** $p nW with every input at spacer  "
+        lappend md "**Leakage, $k:** $p nW with every input at spacer (a DC operating point)  "
     }
 }
 foreach l [split $rt \n] {

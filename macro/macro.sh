@@ -10,7 +10,7 @@
 #   copies    the routed Verilog and the GDS
 #   rc        the routed layout's Magic R+C extraction (macro/rc_extract.tcl, run by blocks/block.sh)
 #   margins   the relative-timing margins at tt and ss at once, each corner in its own folder
-#             build/macro/rt/<corner>/ (macro/rt_margin.tcl; "<rt codes>": "a b cin" triples, empty
+#             build/macro/rt/<macro>/<corner>/ (macro/rt_margin.tcl; "<rt codes>": "a b cin" triples, empty
 #             for its own set)
 #   timing    block STA and the Liberty models against the margins step's ngspice delays, at tt and ss
 #             (macro/arcs.tcl at the bench's slew and load, macro/timing_check.tcl: every model arc
@@ -57,16 +57,20 @@ failed=$(awk '$1 == "RTSTAMIN" && $6 != "PASS" {printf "relative-timing margin %
 cp $B/blocks/$MN/$MN.pwr.v $MB/$MN.routed.v; cp $B/blocks/$MN/$MN.gds $MB/$MN.gds
 # rc: the one blocks/block.sh made of the routed block for the SPEF its STA, the models and the timing
 # step read (macro/rc_extract.tcl on the routed DEF), so ngspice and STA see one extraction
-mkdir -p $MB/rt
+mkdir -p $MB/rt/$MN
 cp $B/blocks/$MN/$MN.rc.spice $MB/$MN.rc.spice 2>/dev/null \
   || die "no R+C extraction of $MN in $B/blocks/$MN (blocks/block.sh makes it)"
 # margins
 for k in $CORNERS; do
-  OMP_NUM_THREADS=1 $TCL macro/rt_margin.tcl $MB/$MN.rc.spice $bits $MB/rt $k "$codes" > $MB/${MN}_rt_$k.txt &
+  OMP_NUM_THREADS=1 $TCL macro/rt_margin.tcl $MB/$MN.rc.spice $bits $MB/rt/$MN $k "$codes" > $MB/${MN}_rt_$k.txt &
 done
 wait
 cat $(for k in $CORNERS; do echo $MB/${MN}_rt_$k.txt; done) > $MB/${MN}_rt.txt
 grep '^RTMIN' $MB/${MN}_rt.txt || die "no relative-timing margin measured (see $MB/${MN}_rt.txt)"
+for k in $CORNERS; do
+  grep -q "^RTLEAK $MN[^ ]* $k spacer_nW [0-9]" $MB/${MN}_rt_$k.txt \
+    || die "no leakage at spacer at $k: $(grep '^RTLEAK' $MB/${MN}_rt_$k.txt || echo 'no RTLEAK line') (see $MB/${MN}_rt_$k.txt)"
+done
 # timing
 mkdir -p $MB/timing/$MN
 ramp=$(awk '$1 == "RTBENCH" {print $5; exit}' $MB/${MN}_rt.txt); load=$(awk '$1 == "RTBENCH" {print $7; exit}' $MB/${MN}_rt.txt)

@@ -17,11 +17,14 @@
 # "RTM <top> <corner> <code> <stage> <t_cout_ps> <t_sum_ps> <margin_ps>" per stage and code,
 # "RTLAT <top> <corner> <code> done_rise_ps <t> done_fall_ps <t> energy_pJ <e>" per code (done rises after
 # the operand rails rise, falls after they drop, the early reset; the supply energy of its first run, one operation),
-# "RTLEAK <top> <corner> spacer_nW <p>" (inputs low, before the first code) and
+# "RTLEAK <top> <corner> spacer_nW <p>" (every input low: a DC operating point of its own deck at
+# char/corners.tcl's OV_LEAK_GMIN, VPWR the reference node, every output within 1 % of VGND; until issue 48 the transient's
+# supply current at 0.5 ns, with ngspice's default gmin across every junction) and
 # "RTMIN <top> <corner> <worst margin ps> <code> <stage>" (<top>: the extracted subcircuit, rca<bits>_flat)
 # and "RTBENCH <top> <corner> ramp_ns <0-100 % input ramp> load_pF <on every output>" (macro/arcs.tcl
 # times the views at the same slew and load).
-# Deck and log in <outdir>/<corner>/ (make macro runs tt and ss at once into the same <outdir>);
+# Decks and logs in <outdir>/<corner>/ (make macro runs tt and ss at once into the same <outdir>, one
+# <outdir> a macro);
 # ngspice on one thread (set num_threads=1 in the deck's .control).
 source [file join [file dirname [file dirname [file normalize [info script]]]] gen env.tcl]
 source $root/char/corners.tcl
@@ -157,7 +160,6 @@ foreach p $ports {
     }
 }
 puts $sp ".control\nset num_threads=1\noption reltol=1e-3\ntran 0.01n ${tend}n 0 0.02n"
-puts $sp "meas tran ileak FIND i(VDD) AT=0.5n"
 foreach m $meas { puts $sp $m }
 puts $sp "quit\n.endc\n.end"
 close $sp
@@ -205,8 +207,43 @@ foreach code $codes {
         $top $corner $a $b $cin $dr $df $e]
     incr k
 }
-if {[info exists M(ileak)]} {
-    puts [format "RTLEAK %s %s spacer_nW %.2f" $top $corner [expr {abs($M(ileak)) * $V * 1e9}]]
+# the leakage at spacer: a DC operating point, every input low
+set lk $outdir/leak_$top.$corner
+set sp [open $lk.sp w]
+# (VPWR is the reference node, through VDD at 0 V, and VGND at -V: where VGND was ground, the supply
+# current carried the rounding of every rail node at 3.3 V, 0.87 nW for rca4 at tt where 0.551 holds)
+puts $sp "* leakage at spacer of $top at $corner\n.options klu\n[spice_lib $model]\n.temp $T\n.include $net\nVDD vdd 0 DC 0\nVSS vss 0 DC -$V"
+set conn {}; set louts {}
+foreach p $ports {
+    switch -glob -- $p {
+        VPWR - VPB { lappend conn vdd }
+        VGND - VNB { lappend conn vss }
+        default {
+            lappend conn [string tolower $p]
+            if {[regexp {^(a[01]_|b[01]_|cin)} $p]} { puts $sp "V_$p [string tolower $p] 0 DC -$V" }
+            if {[regexp {^(sum|cout|done)} $p]} { lappend louts [string tolower $p] }
+        }
+    }
+}
+puts $sp "X1 [join $conn] $top\n.control\nset num_threads=1"
+puts $sp "option reltol=1e-3 abstol=1e-14 vntol=1e-6 itl1=1000 gmin=$::OV_LEAK_GMIN\nop\necho \"lk_i = \$&i(VDD)\""
+foreach o $louts { puts $sp "echo \"lk_v_$o = \$&v($o)\"" }
+puts $sp "quit\n.endc\n.end"
+close $sp
+catch {exec ngspice -b $lk.sp > $lk.log 2>@1}
+set fh [open $lk.log]; set ltxt [read $fh]; close $fh
+array set L {}
+foreach l [split $ltxt \n] { if {[regexp {^(lk_\w+)\s*=\s*([-+0-9.eE]+)$} $l -> key val]} { set L($key) $val } }
+set lbad {}
+if {[string match "*Transient op started*" $ltxt]} { lappend lbad "ngspice fell back to its pseudo-transient" }
+if {![info exists L(lk_i)]} { lappend lbad "no supply current" }
+foreach o $louts {
+    if {![info exists L(lk_v_$o)]} { lappend lbad "no voltage of $o" } elseif {abs($L(lk_v_$o) + $V) > 0.01 * $V} { lappend lbad "$o at $L(lk_v_$o) V (low: -$V V)" }
+}
+if {[llength $lbad]} {
+    puts "RTLEAK $top $corner spacer_nW none ([join $lbad {, }]; see $lk.log)"
+} else {
+    puts [format "RTLEAK %s %s spacer_nW %.2f" $top $corner [expr {abs($L(lk_i)) * $V * 1e9}]]
 }
 puts [format "RTMIN %s %s %.1f %s %s" $top $corner $worst $wk $wi]
 puts "RTBENCH $top $corner ramp_ns $tr load_pF [expr {$cload * 1e-3}]"

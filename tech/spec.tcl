@@ -9,6 +9,9 @@ set ::SPEC_TABLE {
     macro_load        10   fF "on every output of the macro, in its benches and in its SDC (set_load)"
     model_over        10   %  "issue 23: every arc of the macro's Liberty model is never below the ngspice figure of the extracted macro and at most this much above it"
     sta_apart         5    %  "issue 23: block STA (Liberty and SPEF) against ngspice on Magic's R+C extraction of the routed block: never faster, at most this much apart"
+    leak_rel          5    %  "issue 48: a leakage figure (each Liberty leakage_power state, cell_leakage_power, a macro's leakage at spacer) is within the larger of this and leak_abs of a simulation at a gmin leak_gmin_drop times lower than its own"
+    leak_abs          0.001 nW "issue 48 (1 pW): see leak_rel"
+    leak_gmin_drop    1000 x  "issue 48: the leakage must not move by more than leak_rel or leak_abs when the simulator's gmin is lowered this many times"
 }
 namespace eval spec {}
 foreach {k v u d} $::SPEC_TABLE { set ::spec::$k $v }

@@ -41,7 +41,8 @@ lap() { local now=$(date +%s.%N); printf '== stage %-28s %6.1f s\n' "$1" "$(echo
 echo "OVTAC test run, $(nproc) cores; seeds (tests/seeds.sh): resim arcs $SEED_RESIM, table points $SEED_POINTS," \
   "macro codes $SEED_RCA, extraction pad $SEED_REP_PAD"
 if [ -z "$ONE$CELL$NOBUILD" ]; then
-  rm -rf build && make -s all > /tmp/ovtac_build.$$ 2>&1 \
+  # (build/venv: the Liberty reader of the checks, tests/libleak.py)
+  rm -rf build && make -s all build/venv/ok > /tmp/ovtac_build.$$ 2>&1 \
     || { cat /tmp/ovtac_build.$$; rm -f /tmp/ovtac_build.$$; die "build failed"; }
   rm -f /tmp/ovtac_build.$$
   lap "build (all cells, views)"

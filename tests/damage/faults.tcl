@@ -20,6 +20,13 @@
 #                  liberty_limit: every characterized cell at every corner, one state's table 10.1 %
 #                  above and below its simulation and the table without a state 2.1 % below the
 #                  slowest, and the check's slowest state against a planted swap (both orders)
+#   leakage        every cell at every corner: the state of most and of least simulated leakage and
+#                  cell_leakage_power just past the limit above (and below at tt and ss), the most
+#                  one just inside it on each side; on c2_1 at tt every value doubled, two states
+#                  swapped, a state removed, written twice, garbled, the unit changed, the simulation
+#                  removed; a bench copy without its gmin (inv_1, c2_1); case c-02's rows garbled and
+#                  removed and its Liberty one step off; the macro's figure each side at tt and ss,
+#                  its datasheet's and the README's one digit off
 #   case kinds     side_case: every row of tests/fixtures/c-01/ci_rows.csv 10.1 % above and below, the
 #                  table without a state of each arc and point 2.1 % below its slowest row, a planted
 #                  swap of slowest for fastest in the check (both orders) and in the Liberty writer,
@@ -98,6 +105,15 @@ foreach c [ov_cellnames] {
             foreach x {up down default} { lappend L "liberty_limit $f@$k@$x" }
         }
     }
+    # leakage: every cell at every corner, each side of the limit on the state of most and least
+    # leakage and on cell_leakage_power, and just inside it; below only at tt and ss (at ff every
+    # state is under leak_abs, 1 pW: no value lies a limit below it). A cell without inputs (a tie
+    # cell: about 1e-24 nW, no path from VPWR to VGND) has one state, cell_leakage_power: above only
+    foreach k $CORNERS {
+        set xs [expr {[llength $ins] ? {max@up max@inup min@up mean@up} : {mean@up}}]
+        if {$k ne "ff_n40C_3v60" && [llength $ins]} { lappend xs max@down max@indown mean@down }
+        foreach x $xs { lappend L "leakage $f@$k@$x" }
+    }
     # input swap: the named pair, else the first asymmetric pair in pin order
     set pair {}
     if {[dict exists $NAMED_SWAP [family $c]]} {
@@ -158,5 +174,12 @@ foreach x {rca4@tt@model_low rca4@ss@model_high rca8@ss@model_low rca8@tt@model_
 foreach k {"c2_1 delay tt" "c2_1 delay ss" "c2_1 Q transition tt" "c2_1 energy tt"} { lappend L "unmet_row [string map {" " +} $k]" }
 foreach t {openroad opensta yosys icarus magic} { lappend L "usage_snippet $t" }
 # every ngspice bench the thread test runs (tests/threads.sh)
-foreach b {cellchar func eofa tie drive c2perf rt_margin resim} { lappend L "threads $b" }
+foreach b {cellchar func eofa tie drive c2perf rt_margin resim leaksim} { lappend L "threads $b" }
+# leakage (tests/damage/leakage.sh): the Liberty's kinds on one cell; the planted bench bug; case
+# c-02; the macro's figure on each side at tt and ss, the datasheet's and the README's figure
+foreach x {x2 swap removed twice garbled unit nosim gmin} { lappend L "leakage ovtac_hv__c2_1@tt_025C_3v30@$x" }
+lappend L "leakage ovtac_hv__inv_1@tt_025C_3v30@gmin"
+foreach x {garbled norows liberty} { lappend L "leakage c02@$x" }
+foreach k {tt_025C_3v30 ss_125C_3v00} { foreach x {up down} { lappend L "leakage rca4@$k@$x" } }
+foreach x {doc readme} { lappend L "leakage rca4@tt_025C_3v30@$x" }
 puts [join [lsort -index 0 $L] \n]

@@ -11,6 +11,10 @@
 # corner and input for both, in its own folder (tests/resim.tcl plan | sim | check; the Liberty damage
 # cases check their copies against these same simulations). The R+C extraction the Liberty is characterized on has the C netlist's ports and
 # devices (tests/rc_check.py). The committed report docs/resim_random.txt is this run's, line for line.
+# Leakage: every state of every cell at every corner within tech/spec.tcl's leak_rel or leak_abs of
+# tests/leaksim.tcl's simulation at a gmin leak_gmin_drop times below the bench's, cell_leakage_power
+# against their mean, and the states cover the cell's valid input vectors (the Liberty read by
+# liberty-parser, tests/libleak.py).
 source "$(dirname "$0")/common.sh"
 for k in $CORNERS; do
   r=$(tclsh tests/sta_check.tcl lib/ovtac_hv__$k.lib $T/sta_$k 2>&1)
@@ -38,6 +42,30 @@ for c in $CHARC; do
     esac
   done
   [ $ok = 1 ] && rec resim $c PASS "${msg%; }" || rec resim $c FAIL "${msg%; }"
+done
+# leakage (issue 48): every state of every cell at every corner, the Liberty as liberty-parser reads it
+# (tests/libleak.py), against tests/leaksim.tcl's own simulation at a gmin tech/spec.tcl's
+# leak_gmin_drop times below the bench's; one run folder a cell and corner
+mkdir -p $T/leak
+for k in $CORNERS; do
+  $B/venv/bin/python tests/libleak.py lib/ovtac_hv__$k.lib > $T/leak/dump_$k.txt 2> $T/leak/dump_$k.err \
+    || { rec leakage_read $k FAIL "tests/libleak.py: $(tr '\n' ' ' < $T/leak/dump_$k.err)"; : > $T/leak/dump_$k.txt; continue; }
+  rec leakage_read $k PASS "liberty-parser: $(grep -c '^STATE ' $T/leak/dump_$k.txt) leakage states"
+done
+for k in $CORNERS; do for c in $LOGIC; do echo "$c $k"; done; done \
+  | xargs -P $NP -L1 bash -c 'tclsh tests/leaksim.tcl sim '$T'/leak/dump_$1.txt '$B'/ext '$T'/leak $1 $0 \
+      > '$T'/leak/sim_$0.$1.log 2>&1'
+for k in $CORNERS; do tclsh tests/leaksim.tcl check $T/leak/dump_$k.txt $T/leak $k $LOGIC > $T/leak/check_$k.txt 2>&1; done
+for c in $LOGIC; do
+  ok=1; msg=""
+  for k in $CORNERS; do
+    l=$(grep "^LEAKAGE $c $k " $T/leak/check_$k.txt)
+    case "$l" in
+      "LEAKAGE $c $k PASS "*) msg+="${k%%_*}: ${l#LEAKAGE $c $k PASS }; ";;
+      *) ok=0; msg+="${k%%_*}: ${l:-no result: $(tail -1 $T/leak/check_$k.txt) (see $T/leak/sim_$c.$k.log)}; ";;
+    esac
+  done
+  [ $ok = 1 ] && rec leakage $c PASS "${msg%; }" || rec leakage $c FAIL "${msg%; }"
 done
 python3 tests/rc_check.py $B/ext $CHARC > $T/rc_check.txt 2>&1
 for c in $CHARC; do

@@ -10,8 +10,29 @@
 # c-04 (issue 47): the case's own arrangements (each adder alone between two taps, one row, and the
 # same mirrored) placed from its table, apart from the gate's plan, in Magic drc(full) and the kit
 # deck (tests/case_c04.sh): 0 errors, or in Magic the count docs/unmet.md lists for that cell.
+# c-02 (issue 48): leakage per state. The committed Liberty (tests/libleak.py) and this project's own
+# simulation at a gmin 1000 times below the bench's (tests/leaksim.tcl) must each be within 5 % or
+# 0.001 nW (tech/spec.tcl leak_rel, leak_abs) of every row of ci_rows.csv; the Liberty likewise of
+# every row of leakage.csv.
 source "$(dirname "$0")/common.sh"
 mkdir -p $T/cases
+F=tests/fixtures/c-02; D=$T/cases/c02
+rm -rf $D; mkdir -p $D
+for k in tt_025C_3v30 ss_125C_3v00; do
+  $B/venv/bin/python tests/libleak.py lib/ovtac_hv__$k.lib > $D/dump_$k.txt 2> $D/dump_$k.err || : > $D/dump_$k.txt
+  for c in $(awk -F, -v k=${k%%_*} 'NR > 1 && $2 == k {print $1}' $F/ci_rows.csv | sort -u); do
+    tclsh tests/leaksim.tcl sim $D/dump_$k.txt $B/ext $D $k $c >> $D/sim.log 2>&1
+  done
+done
+for rows in ci_rows leakage; do
+  sd=$D; [ $rows = leakage ] && sd=""
+  tclsh tests/leaksim.tcl case $F/$rows.csv $D $sd > $D/$rows.txt 2>&1
+  l=$(grep '^CASE ' $D/$rows.txt)
+  case "$l" in
+    "CASE PASS "*) rec case_c02 $rows PASS "${l#CASE PASS }";;
+    *) rec case_c02 $rows FAIL "${l:-no result: $(tail -2 $D/$rows.txt | tr '\n' ' ')} $(grep -m2 'FAIL' $D/$rows.txt | tr '\n' ' ') (see $D/$rows.txt, $D/sim.log)";;
+  esac
+done
 MAGIC="$MAGIC" bash tests/case_c04.sh tests/fixtures/c-04/README.md $B/mag $B/gds docs/unmet.md $T/cases/c04 > $T/cases/c04.txt 2>&1
 grep -q '^case_c04|' $T/cases/c04.txt || rec case_c04 all FAIL "no result (see $T/cases/c04.txt)"
 grep '^case_c04|' $T/cases/c04.txt >> $RES

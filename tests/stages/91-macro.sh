@@ -76,6 +76,26 @@ for bd in 4:1 8:1 4:2; do
       "ngspice on the R+C extraction: worst margin $(echo $l | awk '{print $4 " ps (" $5 ", stage " $6 ")"}')" \
       || rec macro_rt_run "$m ${k%%_*}" FAIL "no margin measured (see $T/log/macro_$m.log)"
   done
+  # leakage at spacer (issue 48): macro/rt_margin.tcl's figure against tests/leaksim.tcl's own DC
+  # operating point at a gmin leak_gmin_drop times lower
+  for k in tt_025C_3v30 ss_125C_3v00; do
+    p=$(awk -v k=$k '$1 == "RTLEAK" && $3 == k {print $5}' ${v}_rt.txt 2>/dev/null)
+    l=$(tclsh tests/leaksim.tcl macro $B/macro/$m.rc.spice $B/macro/$m.v $k $T/macro_leak/$m.$k "${p:-none}" 2>&1 | grep '^MACROLEAK ')
+    case "$l" in
+      *" $k PASS "*) rec macro_leakage "$m ${k%%_*}" PASS "${l#* $k PASS }";;
+      *) rec macro_leakage "$m ${k%%_*}" FAIL "${l:-no result} (RTLEAK: ${p:-none})";;
+    esac
+  done
+done
+# the datasheets' leakage figures (docs/macro/rca4.md, rca8.md) and the README's table row are this run's
+tclsh tests/leaksim.tcl docs README.md $B/macro/rca4_rt.txt $B/macro/rca8_rt.txt docs/macro/rca4.md docs/macro/rca8.md \
+  > $T/macro_leak_docs.txt 2>&1
+for w in rca4.tt_025C_3v30 rca4.ss_125C_3v00 rca8.tt_025C_3v30 rca8.ss_125C_3v00 README; do
+  l=$(grep "^DOCLEAK $w " $T/macro_leak_docs.txt)
+  case "$l" in
+    "DOCLEAK $w PASS "*) rec macro_leakage_doc "$w" PASS "${l#DOCLEAK $w PASS }";;
+    *) rec macro_leakage_doc "$w" FAIL "${l:-no result: $(tail -1 $T/macro_leak_docs.txt)}";;
+  esac
 done
 cat $B/macro/rca4_rt.txt $B/macro/rca8_rt.txt $B/macro/rca4_x2_rt.txt > $T/rt_margins.txt 2>/dev/null
 bash tests/unmet_check.sh docs/unmet.md - - - $T/rt_margins.txt \

@@ -5,7 +5,7 @@
 # build/macro/rca4.rc.spice from the macro stage).
 source "$(dirname "$0")/common.sh"
 bash tests/threads.sh $B $T/threads > $T/threads.txt 2>&1
-for b in cellchar func eofa tie drive c2perf rt_margin resim; do
+for b in cellchar func eofa tie drive c2perf rt_margin resim leaksim; do
   grep "^threads|$b|" $T/threads.txt >> $RES || rec threads $b FAIL "no result: $(tail -2 $T/threads.txt | tr '\n' ' ')"
 done
 exit 0

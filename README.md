@@ -438,6 +438,7 @@ the rule, net, pin or arc. A case with `# batch` in its head runs all its copies
 | `liberty_delay` | every cell with arcs, every corner | the table value the re-simulation checks halved (in the slowest state's group) | the re-simulation check, naming the arc |
 | `liberty_interp` | every cell with arcs, every corner | every timing table of the cell 7 % slow | the random-point check, naming the points |
 | `liberty_limit` | every cell with arcs, every corner; the first planned arc whose states differ | at the re-simulated grid point: the fastest state's table 10.1 % above its simulation, the slowest state's 10.1 % below, the table without a state 2.1 % below the slowest; a copy of the check taking the fastest state for the slowest (events in either order) | the re-simulation check, naming the state or the table without a state; the copy must miss the last damage |
+| `leakage` | every cell, every corner; c2_1, inv_1 at tt; case c-02; rca4 at tt and ss | the state of most and of least leakage and `cell_leakage_power` the 3-digit number just past the limit (5 % or 0.001 nW of the simulation) above, and at tt and ss below; just inside on each side (must pass); every value doubled, two states exchanged, a state removed, twice, garbled, the unit 1pW, the simulation removed; a bench copy without its gmin; c-02's rows garbled and removed, its Liberty one step off; the macro's leakage just past the limit above and below, its datasheet's and the README's figure one digit off | `tests/leaksim.tcl check` (that cell alone), `case`, `macro`, `docs` |
 | `side_case` | every CI row of `tests/fixtures/c-01`, each of its arcs and points | the row's state table 10.1 % above and below the row (9.9 % must pass), the table without a state 2.1 % below the slowest row (1.9 % must pass); a copy of the check, and of the Liberty writer's `tabmax`, taking the least; the rows and the Liberty removed and garbled | `tests/sidestates.tcl`: that row or arc alone, every other passing; the writer's copy fails the case |
 | `block_drc` | every block (allcells, allcells_x6, add4, rca4, rca8, rca4_x2, orfs_add4) | a met1 square 0.07 µm from an instance's rail in the merged GDS | kit KLayout deck, `m1.2` |
 | `block_lvs` | every block | one input of one instance moved to another net | block LVS |
@@ -448,7 +449,7 @@ the rule, net, pin or arc. A case with `# batch` in its head runs all its copies
 | `rt_report` | every margin of `docs/rt_sweep.txt` | that margin 0.1 ps off in a copy | the sweep report check, naming macro and corner only |
 | `unmet_row` | every C-element figure with a target | the figure over its target in a copy of the measurements, its row taken out of a copy of `docs/unmet.md` | the unmet-list check (`tests/unmet_check.sh`), naming the figure |
 | `usage_snippet` | every tool of "Using the library" | one path in that tool's block made stale | that tool's usage check (`tests/usage.sh`), the other four still passing |
-| `threads` | every ngspice bench (cellchar, func, eofa, tie, drive, c2perf, rt_margin, resim) | a copy of a deck the thread test ran, without its `set num_threads=1` | the thread check (`tests/threads.sh`: strace counts the threads ngspice creates) |
+| `threads` | every ngspice bench (cellchar, func, eofa, tie, drive, c2perf, rt_margin, resim, leaksim) | a copy of a deck the thread test ran, without its `set num_threads=1` | the thread check (`tests/threads.sh`: strace counts the threads ngspice creates) |
 
 `make score [SEED=<n>]` (after `make`; default seed from the clock, printed) runs the same draws
 with a new seed: the Liberty re-simulation (every arc and 50 points per corner), 300 random codes
@@ -680,7 +681,12 @@ through it in ngspice at tt and ss: per code the carry-in rises, then the operan
 output is valid the operands drop at once while the carry-in stays valid (the paper's early reset,
 Fig. 2b), and for every stage i the margin t(SUM(i+1)↓) − t(COUT(i)↓) is measured at 50 %; it also
 gives each code's latency (`done` rising after the operands, falling after they drop), its energy
-and the leakage at spacer. Each code then runs a second time with the carry-in last (the operands
+and the leakage at spacer (a DC operating point of its own, every input low, at gmin 1e-15 S, with
+VPWR as ground and VGND at −V: with VGND as ground the supply current carried the rounding of every rail
+node at 3.3 V: rca4 of commit 29dfc76 at tt, 0.73 or 0.87 nW by ngspice's two linear solvers where both give 0.5512 nW
+with VPWR as ground, and the sum of its cells' own leakage is 0.556 nW; `make test` holds it within 5 %
+or 0.001 nW of `tests/leaksim.tcl`'s own operating point at 1e-18 S, and the datasheets' and this
+table's figures equal to its run's). Each code then runs a second time with the carry-in last (the operands
 rise, 2 ns later the carry-in), which times the carry-in's paths. `macro/arcs.tcl` times the routed
 block (Liberty and SPEF) and the Liberty models in OpenSTA at the bench's slew and load, and
 `macro/timing_check.tcl` holds them against the bench's delays per output and edge
@@ -774,11 +780,19 @@ eofa_1) gets side inputs and leakage states from valid codes only, its held stat
 the spacer through every valid code; the netlist and models load once per deck, and each point's
 ramps and loads reach it by ngspice's `alter` (`alterparam` + `reset` loaded them again: 0.42 s a
 point for eofa_2, a third of eofa_1's time);
-leakage has its own decks (one copy per state, at most 32 a deck, a DC operating point at reltol
-1e-4, abstol 1e-14: at 1e-6 eofa_1's 31 states did not converge and ngspice's pseudo-transient
-fallback "solved" them at 400 nA a state, so a leakage run that falls back stops the build). One
-state a deck took eofa_1 17 s instead of 110 s, but at ff two held states of cd2_1 then settled
-at 582 µW (a C-element balanced mid-rail), so the leakage decks stay as they were. Each cell and corner's run writes its decks and logs in its
+leakage (`char/leakage.tcl`, issue 48) is a DC operating point of the cell alone in each state at
+ngspice `gmin` 1e-15 S (`OV_LEAK_GMIN`, `char/corners.tcl`): ngspice's default, 1e-12 S, sits across
+every junction, and until issue 48 the Liberty's leakage was that conductance, not the cells' (10.9 pW
+a reverse-biased junction at 3.3 V; inv_1 at tt with A high 0.0109 nW written, 0.00003 nW without it;
+every tt state 1.9× to about 550× the cell's own). Each state's operating point starts from the cell
+in that state: a transient of the copy alone takes it from every input low through one vector u to
+the state's inputs (u holds every high input of the state where one does: a route that also rose raced
+in eofa_1 at ss) and ngspice's `wrnodev` hands its last node voltages to the operating point as a
+`.nodeset` on every node; every output must end within 1 % of the supply of the logic model's level,
+and an operating point ngspice reached only by its pseudo-transient fallback stops the build. What it
+replaced, one operating point of up to 32 copies a deck with a `.nodeset` on the held outputs only, had
+left two held states of eofa_2 at ff balanced mid-rail (694 µW in the committed Liberty, read by no
+check), and at gmin 1e-15 fell back or balanced held C-elements of six cells at ff. Each cell and corner's run writes its decks and logs in its
 own folder `build/char/<cell>.<corner>/`, and every deck the project writes (characterization, function,
 adder, tie, drive, C-element and macro benches) starts its `.control` with `set num_threads=1`: ngspice 45
 otherwise evaluates devices on two OpenMP threads whatever `OMP_NUM_THREADS` says (`tests/threads.sh`
@@ -814,8 +828,9 @@ inv_1/2/4, buf_4, ao21_4 and c2_4 at ff, tt and ss: worst bilinear error 3.6 % f
 fall, ff, 0.6 ns) and 3.7 % for transitions once the bench's time-step jitter is smoothed out.
 That jitter is real: with a 10 ps largest step, 12–20 ps output transitions at ff carry up to about
 5 % of noise (inv_2 ff fall transition at 1 fF: 15.3 ps with 10 ps steps, 14.0 ps with 2 ps).
-Internal power is the supply energy of the event minus C·V²/2 of the load; leakage per state from
-a DC operating point (held C-element states steered by a nodeset on Q). C2 and C2R are described
+Internal power is the supply energy of the event minus C·V²/2 of the load; leakage per state is the
+power drawn from VPWR and VPB in a DC operating point of the cell in that state at gmin 1e-15 S
+(above; `cell_leakage_power` is the mean of the states). C2 and C2R are described
 with a `statetable` and `state_function : "IQ"`; their arcs are A→Q and B→Q (both edges) and
 RESET_B→Q. Magic writes coupling capacitors in hash order; `gen/extract.tcl` sorts them so that
 the Liberty regenerates byte for byte. Magic's extraction also visits nodes in an order that follows
@@ -861,6 +876,27 @@ or garbled (`side_case`). The greatest over the states is checked on unequal tab
 order (`liberty_default`), and planted swaps of the slowest for the fastest, in a copy of the
 writer's `tabmax` and of each check, must make the case fail or the damage go unseen, with the
 states in either order (`side_case` writer and minmax, `liberty_limit` minmax).
+Leakage (`leakage`, issue 48): every state of every cell at every corner, and `cell_leakage_power`
+against the mean of the states, within the larger of 5 % and 0.001 nW (`leak_rel`, `leak_abs`,
+`tech/spec.tcl`) of a simulation written apart from the bench (`tests/leaksim.tcl`: its own decks and
+route to each state, ngspice's own linear solver instead of KLU) at a gmin 1000 times lower, 1e-18 S
+(`leak_gmin_drop`): the figure does not move when gmin is lowered 1000-fold. The Liberty is read by
+liberty-parser from PyPI (`tests/libleak.py`; `make test` installs it in `build/venv`), not by a reader
+of the project's, and the states must cover every valid input vector of the cell, a held one twice.
+Where the operating point at 1e-18 misses (ngspice's fallback, or an output away from where the
+transient left it), it is approached from 1e-15 by factors of 10. How close the two come (this bench
+and this check on the R+C extractions of commit 29dfc76, which this change leaves as they were): all
+684 states within the limit; the nearest, eofa_2's at ff, where every state is a few pW, at 0.99 of the
+1 pW limit: there the rounding of the supply current through the cell's rails is about 1 pW. Case c-02 of issue 48 (`tests/fixtures/c-02`) runs in the cases
+stage: the Liberty and this simulation must each hold every row of its `ci_rows.csv` (inv_1 and c2_1 at
+tt and ss) within the same limits, the Liberty every row of its `leakage.csv`. Damaged copies (`leakage`):
+for every cell at every corner, the state of most and of least simulated leakage and
+`cell_leakage_power` set to the 3-digit number just past the limit above, and at tt and ss below (at
+ff every state is under 1 pW), each of which must fail, and the first just inside on each side, which
+must pass; on c2_1 every value doubled, two states exchanged, a state removed, written twice and
+garbled, the unit changed and the simulation taken away; a copy of the bench without its gmin (a
+planted bug) characterizing inv_1 and c2_1; c-02's rows garbled and removed and its Liberty one step
+off.
 
 ### Against the kit, same bench (`make compare`)
 

@@ -73,7 +73,7 @@ pull-down), so a slow sum reset on silicon is expected, not a fault.
 
 ## What to measure first on silicon
 
-1. Supply current with every input at spacer (leakage; 2.3 nW at tt and 24 nW at ss expected for rca4), then with one code held valid.
+1. Supply current with every input at spacer (leakage; 0.55 nW at tt and 22.7 nW at ss expected for rca4, its datasheet docs/macro/rca4.md), then with one code held valid.
 2. One code, by hand: `done` rises, the outputs are right; then spacer, `done` falls.
 3. The carry chain's worst code (a = 0…0, b = 1…1, carry-in 0: the carry ripples through every bit):
    the time from the last operand rail to `done` rising, against the table above.

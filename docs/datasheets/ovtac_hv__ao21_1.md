@@ -33,7 +33,7 @@ Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–
 | B1 → X (positive_unate) | tt_025C_3v30 | 0.2308 | 0.3245 | 0.1454 | 0.1395 | 0.1407 | 0.1022 | 0.0863 | 0.0478 |
 | B1 → X (positive_unate) | ss_125C_3v00 | 0.3168 | 0.4571 | 0.2032 | 0.2052 | 0.1171 | 0.0851 | 0.0721 | 0.0401 |
 
-**Leakage (tt):** mean 0.0457 nW over 8 states (!A1&!A2&!B1 0.0465, !A1&!A2&B1 0.0336, !A1&A2&!B1 0.0563, !A1&A2&B1 0.0336, A1&!A2&!B1 0.0711, A1&!A2&B1 0.0336, A1&A2&!B1 0.0572, A1&A2&B1 0.0336)
+**Leakage (tt):** mean 0.0148 nW over 8 states (!A1&!A2&!B1 0.0135, !A1&!A2&B1 0.0119, !A1&A2&!B1 0.0237, !A1&A2&B1 0.0119, A1&!A2&!B1 0.0215, A1&!A2&B1 0.0119, A1&A2&!B1 0.0119, A1&A2&B1 0.0119)
 
 **Kit counterpart** `sky130_fd_sc_hvl__a21o_1` (published Liberty, `hvl_reference.csv`, 10 fF):
 

@@ -33,4 +33,4 @@ Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–
 | B1 → X (positive_unate) | tt_025C_3v30 | 0.2172 | 0.3420 | 0.0943 | 0.1103 | 0.1727 | 0.1397 | 0.1182 | 0.0852 |
 | B1 → X (positive_unate) | ss_125C_3v00 | 0.2974 | 0.4816 | 0.1336 | 0.1600 | 0.1431 | 0.1149 | 0.0981 | 0.0699 |
 
-**Leakage (tt):** mean 0.064 nW over 8 states (!A1&!A2&!B1 0.0574, !A1&!A2&B1 0.0563, !A1&A2&!B1 0.0672, !A1&A2&B1 0.0563, A1&!A2&!B1 0.082, A1&!A2&B1 0.0563, A1&A2&!B1 0.0799, A1&A2&B1 0.0563)
+**Leakage (tt):** mean 0.0221 nW over 8 states (!A1&!A2&!B1 0.0135, !A1&!A2&B1 0.0237, !A1&A2&!B1 0.0237, !A1&A2&B1 0.0237, A1&!A2&!B1 0.0215, A1&!A2&B1 0.0237, A1&A2&!B1 0.0237, A1&A2&B1 0.0237)

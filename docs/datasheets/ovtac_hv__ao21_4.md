@@ -33,4 +33,4 @@ Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–
 | B1 → X (positive_unate) | tt_025C_3v30 | 0.2552 | 0.4453 | 0.0827 | 0.1211 | 0.2558 | 0.2615 | 0.2014 | 0.2070 |
 | B1 → X (positive_unate) | ss_125C_3v00 | 0.3483 | 0.6283 | 0.1190 | 0.1734 | 0.2107 | 0.2101 | 0.1657 | 0.1651 |
 
-**Leakage (tt):** mean 0.101 nW over 8 states (!A1&!A2&!B1 0.0793, !A1&!A2&B1 0.102, !A1&A2&!B1 0.0891, !A1&A2&B1 0.102, A1&!A2&!B1 0.104, A1&!A2&B1 0.102, A1&A2&!B1 0.125, A1&A2&B1 0.102)
+**Leakage (tt):** mean 0.037 nW over 8 states (!A1&!A2&!B1 0.0136, !A1&!A2&B1 0.0474, !A1&A2&!B1 0.0239, !A1&A2&B1 0.0474, A1&!A2&!B1 0.0216, A1&!A2&B1 0.0474, A1&A2&!B1 0.0475, A1&A2&B1 0.0474)

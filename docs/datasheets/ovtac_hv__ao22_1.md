@@ -36,7 +36,7 @@ Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–
 | B2 → X (positive_unate) | tt_025C_3v30 | 0.2988 | 0.3605 | 0.1603 | 0.1471 | 0.1405 | 0.1217 | 0.0861 | 0.0672 |
 | B2 → X (positive_unate) | ss_125C_3v00 | 0.4361 | 0.5089 | 0.2289 | 0.2157 | 0.1173 | 0.1010 | 0.0723 | 0.0560 |
 
-**Leakage (tt):** mean 0.0589 nW over 16 states (!A1&!A2&!B1&!B2 0.0367, !A1&!A2&!B1&B2 0.0465, !A1&!A2&B1&!B2 0.0613, !A1&!A2&B1&B2 0.0445, !A1&A2&!B1&!B2 0.0465, !A1&A2&!B1&B2 0.0563, !A1&A2&B1&!B2 0.0711, !A1&A2&B1&B2 0.0445, A1&!A2&!B1&!B2 0.0613, A1&!A2&!B1&B2 0.0711, A1&!A2&B1&!B2 0.0859, A1&!A2&B1&B2 0.0445, A1&A2&!B1&!B2 0.0761, A1&A2&!B1&B2 0.0758, A1&A2&B1&!B2 0.0758, A1&A2&B1&B2 0.0445)
+**Leakage (tt):** mean 0.0139 nW over 16 states (!A1&!A2&!B1&!B2 0.0032, !A1&!A2&!B1&B2 0.0135, !A1&!A2&B1&!B2 0.0112, !A1&!A2&B1&B2 0.0119, !A1&A2&!B1&!B2 0.0135, !A1&A2&!B1&B2 0.0237, !A1&A2&B1&!B2 0.0215, !A1&A2&B1&B2 0.0119, A1&!A2&!B1&!B2 0.0112, A1&!A2&!B1&B2 0.0215, A1&!A2&B1&!B2 0.0192, A1&!A2&B1&B2 0.0119, A1&A2&!B1&!B2 0.0119, A1&A2&!B1&B2 0.0119, A1&A2&B1&!B2 0.0119, A1&A2&B1&B2 0.0119)
 
 **Kit counterpart** `sky130_fd_sc_hvl__a22o_1` (published Liberty, `hvl_reference.csv`, 10 fF):
 

@@ -27,7 +27,7 @@ Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–
 | A → X (positive_unate) | tt_025C_3v30 | 0.2294 | 0.2520 | 0.0977 | 0.0889 | 0.1728 | 0.0983 | 0.1184 | 0.0438 |
 | A → X (positive_unate) | ss_125C_3v00 | 0.3213 | 0.3449 | 0.1393 | 0.1292 | 0.1432 | 0.0808 | 0.0982 | 0.0358 |
 
-**Leakage (tt):** mean 0.0502 nW over 2 states (!A 0.0441, A 0.0563)
+**Leakage (tt):** mean 0.0176 nW over 2 states (!A 0.0115, A 0.0237)
 
 **Kit counterpart** `sky130_fd_sc_hvl__buf_2` (published Liberty, `hvl_reference.csv`, 10 fF):
 

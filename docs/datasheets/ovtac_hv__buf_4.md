@@ -27,7 +27,7 @@ Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–
 | A → X (positive_unate) | tt_025C_3v30 | 0.2346 | 0.2618 | 0.0784 | 0.0768 | 0.2477 | 0.1877 | 0.1933 | 0.1332 |
 | A → X (positive_unate) | ss_125C_3v00 | 0.3202 | 0.3530 | 0.1118 | 0.1088 | 0.2047 | 0.1522 | 0.1597 | 0.1072 |
 
-**Leakage (tt):** mean 0.0841 nW over 2 states (!A 0.0663, A 0.102)
+**Leakage (tt):** mean 0.0297 nW over 2 states (!A 0.0119, A 0.0474)
 
 **Kit counterpart** `sky130_fd_sc_hvl__buf_4` (published Liberty, `hvl_reference.csv`, 10 fF):
 

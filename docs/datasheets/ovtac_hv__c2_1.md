@@ -30,4 +30,4 @@ Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–
 | B → Q (positive_unate) | tt_025C_3v30 | 0.3281 | 0.3884 | 0.1957 | 0.1697 | 0.1948 | 0.1618 | 0.1403 | 0.1073 |
 | B → Q (positive_unate) | ss_125C_3v00 | 0.4772 | 0.5479 | 0.2760 | 0.2497 | 0.1627 | 0.1334 | 0.1177 | 0.0884 |
 
-**Leakage (tt):** mean 0.0525 nW over 6 states (!A&!B 0.0379, !A&B&!Q 0.0563, !A&B&Q 0.0603, A&!B&!Q 0.0711, A&!B&Q 0.0446, A&B 0.0445)
+**Leakage (tt):** mean 0.0142 nW over 6 states (!A&!B 0.00441, !A&B&!Q 0.0237, !A&B&Q 0.0119, A&!B&!Q 0.0214, A&!B&Q 0.0119, A&B 0.0119)

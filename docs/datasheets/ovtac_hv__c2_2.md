@@ -30,4 +30,4 @@ Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–
 | B → Q (positive_unate) | tt_025C_3v30 | 0.3137 | 0.3930 | 0.1301 | 0.1263 | 0.2283 | 0.1971 | 0.1739 | 0.1427 |
 | B → Q (positive_unate) | ss_125C_3v00 | 0.4612 | 0.5535 | 0.1878 | 0.1836 | 0.1903 | 0.1614 | 0.1453 | 0.1164 |
 
-**Leakage (tt):** mean 0.0693 nW over 6 states (!A&!B 0.0488, !A&B&!Q 0.0672, !A&B&Q 0.083, A&!B&!Q 0.082, A&!B&Q 0.0673, A&B 0.0673)
+**Leakage (tt):** mean 0.0201 nW over 6 states (!A&!B 0.00444, !A&B&!Q 0.0237, !A&B&Q 0.0238, A&!B&!Q 0.0215, A&!B&Q 0.0238, A&B 0.0237)

@@ -30,4 +30,4 @@ Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–
 | B → Q (positive_unate) | tt_025C_3v30 | 0.3759 | 0.4891 | 0.1137 | 0.1297 | 0.3262 | 0.3110 | 0.2718 | 0.2566 |
 | B → Q (positive_unate) | ss_125C_3v00 | 0.5542 | 0.6898 | 0.1693 | 0.1857 | 0.2719 | 0.2506 | 0.2269 | 0.2056 |
 
-**Leakage (tt):** mean 0.103 nW over 6 states (!A&!B 0.0706, !A&B&!Q 0.089, !A&B&Q 0.128, A&!B&!Q 0.104, A&!B&Q 0.113, A&B 0.113)
+**Leakage (tt):** mean 0.032 nW over 6 states (!A&!B 0.00449, !A&B&!Q 0.0238, !A&B&Q 0.0474, A&!B&!Q 0.0215, A&!B&Q 0.0474, A&B 0.0474)

@@ -33,4 +33,4 @@ Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–
 | RESET_B → Q (positive_unate) | tt_025C_3v30 | 0.4850 | 0.3413 | 0.2235 | 0.1683 | 0.2502 | 0.1842 | 0.1957 | 0.1297 |
 | RESET_B → Q (positive_unate) | ss_125C_3v00 | 0.7245 | 0.4666 | 0.3202 | 0.2470 | 0.2087 | 0.1511 | 0.1637 | 0.1061 |
 
-**Leakage (tt):** mean 0.0589 nW over 10 states (!A&!B&!RESET_B 0.0356, !A&!B&RESET_B 0.0378, !A&B&!RESET_B 0.0364, !A&B&RESET_B&!Q 0.0563, !A&B&RESET_B&Q 0.0712, A&!B&!RESET_B 0.0532, A&!B&RESET_B&!Q 0.071, A&!B&RESET_B&Q 0.0554, A&B&!RESET_B 0.116, A&B&RESET_B 0.0554)
+**Leakage (tt):** mean 0.00994 nW over 10 states (!A&!B&!RESET_B 0.00131, !A&!B&RESET_B 0.00436, !A&B&!RESET_B 0.00172, !A&B&RESET_B&!Q 0.0236, !A&B&RESET_B&Q 0.0119, A&!B&!RESET_B 0.00173, A&!B&RESET_B&!Q 0.0214, A&!B&RESET_B&Q 0.0119, A&B&!RESET_B 0.00949, A&B&RESET_B 0.0119)

@@ -33,4 +33,4 @@ Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–
 | RESET_B → Q (positive_unate) | tt_025C_3v30 | 0.4784 | 0.3191 | 0.1574 | 0.1154 | 0.2906 | 0.2165 | 0.2362 | 0.1621 |
 | RESET_B → Q (positive_unate) | ss_125C_3v00 | 0.7211 | 0.4334 | 0.2313 | 0.1674 | 0.2426 | 0.1766 | 0.1976 | 0.1316 |
 
-**Leakage (tt):** mean 0.0734 nW over 10 states (!A&!B&!RESET_B 0.0466, !A&!B&RESET_B 0.0488, !A&B&!RESET_B 0.0474, !A&B&RESET_B&!Q 0.0672, !A&B&RESET_B&Q 0.094, A&!B&!RESET_B 0.0642, A&!B&RESET_B&!Q 0.082, A&!B&RESET_B&Q 0.0782, A&B&!RESET_B 0.127, A&B&RESET_B 0.0782)
+**Leakage (tt):** mean 0.0136 nW over 10 states (!A&!B&!RESET_B 0.00139, !A&!B&RESET_B 0.00445, !A&B&!RESET_B 0.0018, !A&B&RESET_B&!Q 0.0237, !A&B&RESET_B&Q 0.0238, A&!B&!RESET_B 0.00181, A&!B&RESET_B&!Q 0.0215, A&!B&RESET_B&Q 0.0238, A&B&!RESET_B 0.00957, A&B&RESET_B 0.0238)

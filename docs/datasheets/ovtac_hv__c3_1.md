@@ -33,4 +33,4 @@ Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–
 | C → Q (positive_unate) | tt_025C_3v30 | 0.4076 | 0.5178 | 0.2109 | 0.1961 | 0.2430 | 0.1784 | 0.1885 | 0.1239 |
 | C → Q (positive_unate) | ss_125C_3v00 | 0.6139 | 0.7385 | 0.3011 | 0.2888 | 0.2026 | 0.1463 | 0.1576 | 0.1013 |
 
-**Leakage (tt):** mean 0.0561 nW over 14 states (!A&!B&!C 0.0383, !A&!B&C&!Q 0.0465, !A&!B&C&Q 0.0757, !A&B&!C&!Q 0.0469, !A&B&!C&Q 0.0604, !A&B&C&!Q 0.0563, !A&B&C&Q 0.0603, A&!B&!C&!Q 0.0637, A&!B&!C&Q 0.0446, A&!B&C&!Q 0.0711, A&!B&C&Q 0.0446, A&B&!C&!Q 0.0875, A&B&!C&Q 0.0446, A&B&C 0.0446)
+**Leakage (tt):** mean 0.0139 nW over 14 states (!A&!B&!C 0.0047, !A&!B&C&!Q 0.0134, !A&!B&C&Q 0.012, !A&B&!C&!Q 0.0134, !A&B&!C&Q 0.012, !A&B&C&!Q 0.0237, !A&B&C&Q 0.012, A&!B&!C&!Q 0.0134, A&!B&!C&Q 0.0119, A&!B&C&!Q 0.0215, A&!B&C&Q 0.0119, A&B&!C&!Q 0.0213, A&B&!C&Q 0.0119, A&B&C 0.0119)

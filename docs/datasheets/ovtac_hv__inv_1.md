@@ -27,7 +27,7 @@ Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–
 | A → Y (negative_unate) | tt_025C_3v30 | 0.1444 | 0.1234 | 0.1414 | 0.1103 | 0.1512 | -0.0086 | 0.0967 | -0.0630 |
 | A → Y (negative_unate) | ss_125C_3v00 | 0.1847 | 0.1669 | 0.1935 | 0.1587 | 0.1252 | -0.0064 | 0.0802 | -0.0514 |
 
-**Leakage (tt):** mean 0.0168 nW over 2 states (!A 0.0227, A 0.0109)
+**Leakage (tt):** mean 0.00593 nW over 2 states (!A 0.0118, A 3.11e-05)
 
 **Kit counterpart** `sky130_fd_sc_hvl__inv_1` (published Liberty, `hvl_reference.csv`, 10 fF):
 

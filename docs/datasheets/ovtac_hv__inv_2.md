@@ -27,7 +27,7 @@ Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–
 | A → Y (negative_unate) | tt_025C_3v30 | 0.1006 | 0.0848 | 0.0830 | 0.0668 | 0.1854 | -0.0248 | 0.1309 | -0.0792 |
 | A → Y (negative_unate) | ss_125C_3v00 | 0.1244 | 0.1122 | 0.1087 | 0.0892 | 0.1529 | -0.0198 | 0.1079 | -0.0648 |
 
-**Leakage (tt):** mean 0.0336 nW over 2 states (!A 0.0454, A 0.0218)
+**Leakage (tt):** mean 0.0119 nW over 2 states (!A 0.0237, A 7.31e-05)
 
 **Kit counterpart** `sky130_fd_sc_hvl__inv_2` (published Liberty, `hvl_reference.csv`, 10 fF):
 

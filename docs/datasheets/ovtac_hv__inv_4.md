@@ -27,7 +27,7 @@ Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–
 | A → Y (negative_unate) | tt_025C_3v30 | 0.0833 | 0.0683 | 0.0614 | 0.0506 | 0.2641 | -0.0503 | 0.2096 | -0.1048 |
 | A → Y (negative_unate) | ss_125C_3v00 | 0.1009 | 0.0906 | 0.0757 | 0.0627 | 0.2165 | -0.0409 | 0.1715 | -0.0859 |
 
-**Leakage (tt):** mean 0.0673 nW over 2 states (!A 0.0909, A 0.0437)
+**Leakage (tt):** mean 0.0238 nW over 2 states (!A 0.0474, A 0.000167)
 
 **Kit counterpart** `sky130_fd_sc_hvl__inv_4` (published Liberty, `hvl_reference.csv`, 10 fF):
 

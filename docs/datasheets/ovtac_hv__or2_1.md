@@ -30,7 +30,7 @@ Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–
 | B → X (positive_unate) | tt_025C_3v30 | 0.2509 | 0.4370 | 0.1483 | 0.1653 | 0.1448 | 0.0745 | 0.0903 | 0.0201 |
 | B → X (positive_unate) | ss_125C_3v00 | 0.3541 | 0.6443 | 0.2083 | 0.2465 | 0.1206 | 0.0621 | 0.0756 | 0.0171 |
 
-**Leakage (tt):** mean 0.0433 nW over 4 states (!A&!B 0.0563, !A&B 0.0494, A&!B 0.0336, A&B 0.0336)
+**Leakage (tt):** mean 0.0148 nW over 4 states (!A&!B 0.0237, !A&B 0.0119, A&!B 0.0119, A&B 0.0119)
 
 **Kit counterpart** `sky130_fd_sc_hvl__or2_1` (published Liberty, `hvl_reference.csv`, 10 fF):
 

@@ -30,4 +30,4 @@ Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–
 | B → X (positive_unate) | tt_025C_3v30 | 0.2213 | 0.3267 | 0.0920 | 0.1032 | 0.1752 | 0.1335 | 0.1207 | 0.0791 |
 | B → X (positive_unate) | ss_125C_3v00 | 0.3038 | 0.4617 | 0.1296 | 0.1500 | 0.1460 | 0.1101 | 0.1010 | 0.0651 |
 
-**Leakage (tt):** mean 0.063 nW over 4 states (!A&!B 0.0673, !A&B 0.0721, A&!B 0.0563, A&B 0.0563)
+**Leakage (tt):** mean 0.0237 nW over 4 states (!A&!B 0.0237, !A&B 0.0237, A&!B 0.0237, A&B 0.0237)
