@@ -705,7 +705,8 @@ with 4-phase handshakes through each routed netlist in Icarus (`tests/rca_random
 the margins (rca8 on its worst code, the carry propagating through every bit with carry-in 0).
 
 Measured by `make macro BITS=4` and `BITS=8` (the default five codes) on this commit (figures from
-ngspice on the R+C extraction, 0.1 ns input ramps, 10 fF on every output):
+ngspice on the R+C extraction, 0.1 ns input ramps, 10 fF on every output; the leakage row by the same
+commands on commit f40f5e8, and `make test` holds it equal to its own run of the macros):
 
 | | rca4 | rca8 |
 |---|---|---|
@@ -714,7 +715,7 @@ ngspice on the R+C extraction, 0.1 ns input ramps, 10 fF on every output):
 | `done` ↑ after the operands, worst code (carry through every bit), tt / ss | 4.33 / 6.30 ns | 6.69 / 9.76 ns |
 | `done` ↓ after the operands drop, tt / ss | 3.13–3.23 / 4.57–4.70 ns | 3.58–3.71 / 5.22–5.39 ns |
 | energy per operation (valid and return to zero), tt / ss | 10.0–10.8 / 8.3–8.9 pJ | 20.5–22.0 / 16.9–18.2 pJ |
-| leakage at spacer, tt / ss | 2.73 / 24.08 nW | 4.81 / 48.01 nW |
+| leakage at spacer, tt / ss | 0.55 / 22.67 nW | 1.09 / 44.98 nW |
 | worst relative-timing margin, tt / ss | 122.9 / 247.0 ps | 84.8 / 195.8 ps |
 | the paper's figures (32/28 nm, comparison only) | 0.238 ns direct sum reset, 0.301 ns through the carry, −0.063 ns margin | |
 
