@@ -15,7 +15,10 @@ make         # build every cell and view into build/ (tools on PATH, kit under $
 make test    # rebuild, then every check; the last line is "N passed, N failed"
 ```
 
-Nothing beside the clone is needed: the kit's published hvl figures the README, datasheets and
+Beside the clone, one package: `make test` (and `make check`, `make score`) installs liberty-parser
+0.0.29 from PyPI into `build/venv` with `python3 -m venv` and pip, the Liberty reader of the leakage
+check (issue 48), so a fresh build's `make test` needs access to PyPI; without it the leakage checks
+fail (`build/venv.log` says why). Nothing else: the kit's published hvl figures the README, datasheets and
 `make compare` print are a committed fixture (`tests/fixtures/hvl_reference.csv`, source named in
 `tests/fixtures/README.md`). The kit's hvl GDS (the XOR check, `make compare`) is taken from
 `$PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hvl/gds` when the PDK has it, else from
