@@ -18,8 +18,9 @@
 # "RTLAT <top> <corner> <code> done_rise_ps <t> done_fall_ps <t> energy_pJ <e>" per code (done rises after
 # the operand rails rise, falls after they drop, the early reset; the supply energy of its first run, one operation),
 # "RTLEAK <top> <corner> spacer_nW <p>" (every input low: a DC operating point of its own deck at
-# char/corners.tcl's OV_LEAK_GMIN, VPWR the reference node, every output within 1 % of VGND; until issue 48 the transient's
-# supply current at 0.5 ns, with ngspice's default gmin across every junction) and
+# char/corners.tcl's OV_LEAK_GMIN, VPWR the reference node, every output within 1 % of VGND; until
+# issue 48 the transient's supply current at 0.5 ns, with ngspice's default gmin across every
+# junction; "spacer_nW none (<why>)" where it has none) and
 # "RTMIN <top> <corner> <worst margin ps> <code> <stage>" (<top>: the extracted subcircuit, rca<bits>_flat)
 # and "RTBENCH <top> <corner> ramp_ns <0-100 % input ramp> load_pF <on every output>" (macro/arcs.tcl
 # times the views at the same slew and load).
