@@ -212,8 +212,11 @@ foreach code $codes {
 set lk $outdir/leak_$top.$corner
 set sp [open $lk.sp w]
 # (VPWR is the reference node, through VDD at 0 V, and VGND at -V: where VGND was ground, the supply
-# current carried the rounding of every rail node at 3.3 V, 0.87 nW for rca4 at tt where 0.551 holds)
-puts $sp "* leakage at spacer of $top at $corner\n.options klu\n[spice_lib $model]\n.temp $T\n.include $net\nVDD vdd 0 DC 0\nVSS vss 0 DC -$V"
+# current carried the rounding of every rail node at 3.3 V, 0.87 nW for rca4 at tt where 0.551 holds.
+# ngspice's own linear solver, not KLU: on the rca4_x2 of one make test run (CI on commit 2154559)
+# KLU gave 1.47 nW flowing into the supply where its own solver gave 0.5536 nW, the figure of every
+# other run; on 23 other macro decks the two agreed to 5 digits)
+puts $sp "* leakage at spacer of $top at $corner\n[spice_lib $model]\n.temp $T\n.include $net\nVDD vdd 0 DC 0\nVSS vss 0 DC -$V"
 set conn {}; set louts {}
 foreach p $ports {
     switch -glob -- $p {
@@ -237,7 +240,7 @@ array set L {}
 foreach l [split $ltxt \n] { if {[regexp {^(lk_\w+)\s*=\s*([-+0-9.eE]+)$} $l -> key val]} { set L($key) $val } }
 set lbad {}
 if {[string match "*Transient op started*" $ltxt]} { lappend lbad "ngspice fell back to its pseudo-transient" }
-if {![info exists L(lk_i)]} { lappend lbad "no supply current" }
+if {![info exists L(lk_i)]} { lappend lbad "no supply current" } elseif {$L(lk_i) >= 0} { lappend lbad "the supply current $L(lk_i) A flows into VPWR" }
 foreach o $louts {
     if {![info exists L(lk_v_$o)]} { lappend lbad "no voltage of $o" } elseif {abs($L(lk_v_$o) + $V) > 0.01 * $V} { lappend lbad "$o at $L(lk_v_$o) V (low: -$V V)" }
 }

@@ -687,7 +687,8 @@ gives each code's latency (`done` rising after the operands, falling after they 
 and the leakage at spacer (a DC operating point of its own, every input low, at gmin 1e-15 S, with
 VPWR as ground and VGND at −V: with VGND as ground the supply current carried the rounding of every rail
 node at 3.3 V: rca4 of commit 29dfc76 at tt, 0.73 or 0.87 nW by ngspice's two linear solvers where both give 0.5512 nW
-with VPWR as ground, and the sum of its cells' own leakage is 0.556 nW; `make test` holds it within 5 %
+with VPWR as ground, and the sum of its cells' own leakage is 0.556 nW; by ngspice's own linear solver,
+as KLU once gave rca4_x2 1.47 nW flowing into the supply where every run gives 0.55; `make test` holds it within 5 %
 or 0.001 nW of `tests/leaksim.tcl`'s own operating point at 1e-18 S, and the datasheets' and this
 table's figures equal to its run's). Each code then runs a second time with the carry-in last (the operands
 rise, 2 ns later the carry-in), which times the carry-in's paths. `macro/arcs.tcl` times the routed
