@@ -13,6 +13,9 @@ export OMP_WAIT_POLICY := passive
 export LC_ALL := C.UTF-8
 export LANG := C.UTF-8
 unexport LANGUAGE
+# `make` alone builds everything (the README's first command): the order-only rule of the
+# characterizations below comes before `all` and would otherwise be make's first target
+.DEFAULT_GOAL := all
 LIB := ovtac_hv
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 # Magic with address-space randomization off: its extresist sums parasitics in an order that follows

@@ -41,8 +41,10 @@ lap() { local now=$(date +%s.%N); printf '== stage %-28s %6.1f s\n' "$1" "$(echo
 echo "OVTAC test run, $(nproc) cores; seeds (tests/seeds.sh): resim arcs $SEED_RESIM, table points $SEED_POINTS," \
   "macro codes $SEED_RCA, extraction pad $SEED_REP_PAD"
 if [ -z "$ONE$CELL$NOBUILD" ]; then
-  # (build/venv: the Liberty reader of the checks, tests/libleak.py)
-  rm -rf build && make -s all build/venv/ok > /tmp/ovtac_build.$$ 2>&1 \
+  # the README's own command, `make` with no target (until .DEFAULT_GOAL was set it built only one
+  # characterization and eofa_1's, and exited 0; make test's `make all` did not notice); then
+  # build/venv: the Liberty reader of the checks (tests/libleak.py, tests/libpower.py)
+  rm -rf build && { make -s && make -s build/venv/ok; } > /tmp/ovtac_build.$$ 2>&1 \
     || { cat /tmp/ovtac_build.$$; rm -f /tmp/ovtac_build.$$; die "build failed"; }
   rm -f /tmp/ovtac_build.$$
   lap "build (all cells, views)"
