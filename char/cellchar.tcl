@@ -131,9 +131,18 @@ foreach p $ins {
 }
 # keep the arcs in output order (the order of the Liberty and the datasheets)
 set arcs [concat {*}[lmap o $outs { lmap a $arcs { expr {[lindex $a 1] eq $o ? $a : [continue]} } }]]
-# events: the input rises at t1 and falls at t1 + span, the run ends span later; a C-element's other
-# input that v2 clears falls at t1 + 0.75 span (after Q has risen, before the switching input
-# falls). span grows with the input ramp and the load (2 to 5 ns). The largest time step is 10 ps,
+# events: a combinational copy's input rises (one instance) or falls (the other) at t1 and the run
+# ends span later. A cell that holds state: its input rises at t1 and falls at t2 = t1 + span, and
+# the run ends span later; in a copy whose side inputs change (v2 clears some of v1's ones) those
+# fall at tq = t1 + span, after the rise's energy window (t1 - 0.05 to t1 + span - 0.1 ns) has
+# closed, and the input falls a span after them, t2 = t1 + 2 span: the side change is an event of
+# its own (eofa_1 at ss, CIN1 falling with E2 high: its supply current 146 uA in the 0.2 ns after
+# the ramp, 2.9 uA 0.9 ns after, 0.6 uA 1.2 ns after). Until issue 49 the side inputs fell at
+# t1 + 0.75 span, inside the rise's window, and the input at t1 + span: a C-element's rise_power
+# held the side change's energy too (c2_1 A->Q rise at tt, 0.12 ns, 5.5 fF: 0.1495 pJ written,
+# 0.0917 pJ the event's own; c3_1 about 2x, one such change per side input), and at the slowest
+# ramps the side ramp had not ended when the input fell.
+# span grows with the input ramp and the load (2 to 5 ns). The largest time step is 10 ps,
 # relaxed up to 50 ps where the output's transition is long (heavy loads): measured on c2_1, 10 ps
 # agrees with 2 ps within 0.3 %, 50 ps at the lightest point is 7 % off.
 # A combinational cell's copy starts from a DC operating point with its side inputs at v1 and its
@@ -147,7 +156,8 @@ set arcs [concat {*}[lmap o $outs { lmap a $arcs { expr {[lindex $a 1] eq $o ? $
 # cd2_1 at ff balanced mid-rail (161 uA) and eofa_2 started with SUM0 and SUM1 both high; with a
 # .nodeset on every node from one settling run a copy (to 3 ns), the operating point settled further
 # than 2.7 ns do and moved c2r_1's RESET_B->Q rise at ss (A, B high) by +4.3 %. Every
-# point checks each copy's outputs and supply current before the input moves (below). Until the
+# point checks each copy's outputs and supply current before the input moves, and a copy whose
+# side inputs change again before its input falls (below). Until the
 # commit after 3b4bf82 t1 was 3 ns for every cell, and a combinational copy's first 3 ns simulated a
 # cell at rest.
 set t1 [expr {$stateful ? 3 : 0.3}]
@@ -178,10 +188,14 @@ proc wave {shape sl t2 tq} {
         srise { return [list 0 0 3e-10 0 [expr {3e-10+$rp}] $V] }
     }
 }
-# a point's times (ns): its span, the input's fall t2, the side change tq, the run's end
-proc times {sl cl} {
-    set sp_ [span $sl $cl $::drive]; set t2 [expr {$::t1 + $sp_}]
-    return [list $sp_ $t2 [expr {$::t1 + 0.75*$sp_}] [expr {$::stateful ? $t2 + $sp_ : $t2}]]
+# a point's times (ns) in a copy whose side inputs change (q 1) or not: its span, the input's fall
+# t2, the side change tq, the run's end
+proc times {sl cl q} {
+    set sp_ [span $sl $cl $::drive]
+    set tq [expr {$::t1 + $sp_}]
+    if {!$::stateful} { return [list $sp_ $tq $tq $tq] }
+    set t2 [expr {$q ? $tq + $sp_ : $tq}]
+    return [list $sp_ $t2 $tq [expr {$t2 + $sp_}]]
 }
 proc inst {k e} { return [expr {$::stateful ? $k : "$k$e"}] }
 set trandecks {}
@@ -191,10 +205,13 @@ foreach cp $copies {
     lappend trandecks t$k.sp
     puts $sp $head
     lassign $cp pin side couts
+    # whether its side inputs change (a one in v1 that v2 clears)
+    set hasq($k) 0
+    foreach {q v1 v2} $side { if {$v1 && !$v2} { set hasq($k) 1 } }
     # the sources and loads a point alters: {name shape} (a load's shape: cap)
     set alt($k) {}
     lassign [lindex $pts 0] sl0 cl0
-    lassign [times $sl0 $cl0] - t20 tq0
+    lassign [times $sl0 $cl0 $hasq($k)] - t20 tq0
     foreach e [expr {$stateful ? {a} : {a b}}] {
         set x [inst $k $e]
         set conn {}
@@ -208,7 +225,7 @@ foreach cp $copies {
         puts $sp "VDD$x vdd$x 0 DC $V\nX$x [join $conn] $cell"
         foreach out $couts { lappend alt($k) [list CL$x[expr {[llength $couts] > 1 ? "_$out" : ""}] cap [string tolower ${out}_$x]] }
         lappend alt($k) [list VIN$x [expr {$stateful ? "pulse" : $e eq "a" ? "rise" : "fall"}] [string tolower ${pin}_$x]]
-        set s1 [dict create]
+        set s1 [dict create]; set s2 [dict create]
         foreach {q v1 v2} $side {
             set nd [string tolower ${q}_$x]
             if {$v1 && !$v2} {
@@ -217,6 +234,7 @@ foreach cp $copies {
                 lappend alt($k) [list VS${x}_$q srise $nd]
             } else { puts $sp "VS${x}_$q $nd 0 DC [expr {$v1*$V}]" }
             dict set s1 $q $v1
+            dict set s2 $q $v2
         }
         # the outputs before the input moves (the logic model; a cell that holds state: from all inputs low)
         dict set s1 $pin [expr {$e eq "b"}]
@@ -228,6 +246,13 @@ foreach cp $copies {
         foreach o $outs {
             set nd [string tolower ${o}_$x]
             lappend pre($x) $o [dict get $ev $o]
+        }
+        # a cell that holds state: the outputs before its input falls (the input risen, the side
+        # inputs at v2)
+        if {$stateful} {
+            set ev [ov_eval $def [dict merge $z $s1 [list $pin 1]] [ov_state $def $ev]]
+            set ev [ov_eval $def [dict merge $z $s2 [list $pin 1]] [ov_state $def $ev]]
+            set mid($x) [concat {*}[lmap o $outs { list $o [dict get $ev $o] }]]
         }
     }
     foreach a $alt($k) {
@@ -247,8 +272,8 @@ foreach pt $pts {
     lassign $pt sl cl
     if {$pointsmode} { set i $np; set jj 0 } else { set i [lsearch -exact $slews $sl]; set jj [lsearch -exact $loads $cl] }
     incr np
-    lassign [times $sl $cl] sp_ t2 tq tend
     foreach c [array names tsp] {
+        lassign [times $sl $cl $hasq($c)] sp_ t2 tq tend
         foreach a $alt($c) {
             lassign $a name shape
             if {$shape eq "cap"} { puts $tsp($c) "alter $name = [expr {$cl*1e-12}]" } else { puts $tsp($c) "alter @$name\[pwl\] = \[ [wave $shape $sl $t2 $tq] \]" }
@@ -261,9 +286,16 @@ foreach pt $pts {
             set n 0
             foreach {o y} $pre($x) { puts $tsp($c) "meas tran pv_${x}_${n}_${i}_$jj FIND v([string tolower ${o}_$x]) AT=[expr {$t1-0.05}]n"; incr n }
             puts $tsp($c) "meas tran pi_${x}_${i}_$jj AVG i(VDD$x) FROM=[expr {$t1-0.25}]n TO=[expr {$t1-0.05}]n"
+            # a copy whose side inputs change: likewise before its input falls (the change settled)
+            if {$hasq($c)} {
+                set n 0
+                foreach {o y} $mid($x) { puts $tsp($c) "meas tran pw_${x}_${n}_${i}_$jj FIND v([string tolower ${o}_$x]) AT=[expr {$t2-0.05}]n"; incr n }
+                puts $tsp($c) "meas tran pj_${x}_${i}_$jj AVG i(VDD$x) FROM=[expr {$t2-0.25}]n TO=[expr {$t2-0.05}]n"
+            }
         }
     }
     # each arc in each of its side states (tag <arc>_<state>_<i>_<j>); the input's charge once a copy
+    set sp_ [span $sl $cl $drive]
     if {$i == 0 && $jj == 0} {
         foreach c [array names tsp] {
             puts $tsp($c) "meas tran qin_c$c INTEG i(VIN[inst $c a]) FROM=[expr {$t1-0.05}]n TO=[expr {$t1+0.75*$sp_}]n"
@@ -275,10 +307,11 @@ foreach pt $pts {
         set h [expr {$V/2}]
         # the input edge that makes the output rise (er) and fall (ef), its time and instance
         if {$sense eq "positive_unate"} { set er RISE; set ef FALL; set xr a; set xf b } else { set er FALL; set ef RISE; set xr b; set xf a }
-        set tr [expr {$stateful && $xr eq "b" ? $t2 : $t1}]; set tf [expr {$stateful && $xf eq "b" ? $t2 : $t1}]
         set st 0
         foreach x $sts {
             set c [lindex $x 1]
+            lassign [times $sl $cl $hasq($c)] - t2
+            set tr [expr {$stateful && $xr eq "b" ? $t2 : $t1}]; set tf [expr {$stateful && $xf eq "b" ? $t2 : $t1}]
             set sp $tsp($c)
             set tag ${k}_${st}_${i}_$jj
             if {$edge ne "fall"} {
@@ -312,16 +345,29 @@ array set M {}
 foreach l [split $log \n] { if {[regexp {^(\w+)\s*=\s*([-+0-9.eE]+)} $l -> key val]} { set M($key) $val } }
 # every point of every copy starts where the logic model says, settled: each output within 1 % of
 # its rail and the supply current under 1 uA (a C-element balanced mid-rail draws hundreds of uA)
-foreach key [array names M pv_*] {
-    if {![regexp {^pv_(\d+[ab]?)_(\d+)_\d+_\d+$} $key -> x n] || ![info exists pre($x)]} { ov_die "$cell $corner: unparsed measurement $key" }
-    lassign [lrange $pre($x) [expr {2*$n}] [expr {2*$n+1}]] o y
-    if {abs($M($key) - $y*$V) > 0.01*$V} { ov_die "$cell $corner: copy $x starts with $o at $M($key) V, not [expr {$y*$V}] V before its input moves (see the logs in $rundir)" }
+# and a copy whose side inputs change is likewise settled before its input falls, at the level the
+# logic model gives after the input's rise and the side inputs' change to v2
+foreach {pf arr when} {pv pre "before its input moves" pw mid "before its input falls"} {
+    foreach key [array names M ${pf}_*] {
+        if {![regexp "^${pf}_(\\d+\[ab\]?)_(\\d+)_\\d+_\\d+\$" $key -> x n] || ![info exists ${arr}($x)]} { ov_die "$cell $corner: unparsed measurement $key" }
+        lassign [lrange [set ${arr}($x)] [expr {2*$n}] [expr {2*$n+1}]] o y
+        if {abs($M($key) - $y*$V) > 0.01*$V} { ov_die "$cell $corner: copy $x has $o at $M($key) V, not [expr {$y*$V}] V $when (see the logs in $rundir)" }
+    }
 }
-foreach key [array names M pi_*] {
-    if {abs($M($key)) > 1e-6} { ov_die "$cell $corner: [string range $key 3 end] starts with $M($key) A from its supply (not settled; see the logs in $rundir)" }
+foreach {pf when} {pi "starts with" pj "before its input falls draws"} {
+    foreach key [array names M ${pf}_*] {
+        if {abs($M($key)) > 1e-6} { ov_die "$cell $corner: [string range $key 3 end] $when $M($key) A from its supply (not settled; see the logs in $rundir)" }
+    }
 }
-if {[llength $pts] && [llength [array names M pi_*]] != [llength $pts] * [llength [array names pre]]} {
-    ov_die "$cell $corner: [llength [array names M pi_*]] start measurements, not [expr {[llength $pts] * [llength [array names pre]]}] (see the logs in $rundir)"
+set nq 0
+foreach c [array names hasq] { incr nq $hasq($c) }
+set nv 0; set nw 0
+foreach x [array names pre] { incr nv [expr {[llength $pre($x)] / 2}] }
+foreach x [array names mid] { if {$hasq($x)} { incr nw [expr {[llength $mid($x)] / 2}] } }
+foreach {pf nc} [list pi [llength [array names pre]] pj $nq pv $nv pw $nw] {
+    if {[llength $pts] && [llength [array names M ${pf}_*]] != [llength $pts] * $nc} {
+        ov_die "$cell $corner: [llength [array names M ${pf}_*]] $pf measurements, not [expr {[llength $pts] * $nc}] (see the logs in $rundir)"
+    }
 }
 # assemble: times in ns, caps in pF, energies in pJ, leakage in nW
 set res [dict create cell $cell corner $corner slews $slews loads $loads voltage $V temp $T model $model]

@@ -11,6 +11,8 @@ set ::SPEC_TABLE {
     sta_apart         5    %  "issue 23: block STA (Liberty and SPEF) against ngspice on Magic's R+C extraction of the routed block: never faster, at most this much apart"
     leak_rel          5    %  "issue 48: a leakage figure (each Liberty leakage_power state, cell_leakage_power, a macro's leakage at spacer) is within the larger of this and leak_abs of a simulation at a gmin leak_gmin_drop times lower than its own"
     leak_abs          0.001 nW "issue 48 (1 pW): see leak_rel"
+    power_rel         10   %  "issue 49: each Liberty rise_power/fall_power entry within this of the internal energy of its own event, simulated apart from the characterization bench (the event's supply energy from VPWR and VPB less C*V^2/2 of each output it switches, shared by them), or within power_supply_rel of the event's supply energy (per output) where that is larger"
+    power_supply_rel  2    %  "issue 49: see power_rel; for an entry near zero, a falling output whose supply energy is nearly its C*V^2/2, where 10 % of the difference is no measure (c2r_2 A->Q fall at ff, 0.67 ns, 39.7 fF: internal 0.0055 pJ simulated, 0.0096 in the Liberty, 1.6 % of the event's 0.2626 pJ)"
     leak_gmin_drop    1000 x  "issue 48: the leakage must not move by more than leak_rel or leak_abs when the simulator's gmin is lowered this many times"
 }
 namespace eval spec {}

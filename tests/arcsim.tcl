@@ -30,7 +30,12 @@
 # after the event, its transition 20-80 % of the supply.
 #
 # Writes <outdir>/<cell>.<corner>.<pin>.txt, one line per switching (sequence, event, output, point):
-#   <cell> <corner> <pin> <rise|fall> <out> <rise|fall> <slew> <load> <side at the event> <v1> <v2> <delay_ns> <transition_ns>
+#   <cell> <corner> <pin> <rise|fall> <out> <rise|fall> <slew> <load> <side at the event> <v1> <v2> <delay_ns> <transition_ns> <energy_pJ> <n>
+# <energy_pJ>: the event's supply energy, drawn from VPWR and VPB (one source a copy) from 10 ps
+# before the input's ramp to the checkpoint at the end of the event's window (below), less the
+# static draw of the 200 ps before the event over the same time; the energy of every output the
+# event switches, <n> of them (an arc's internal energy by the Liberty's definition is then
+# (energy - n C V^2 / 2) / n). The side inputs' changes lie outside every event's window.
 # (side states as A1=0,A2=1; "-" for a cell with no side input), with <cell> the full name
 # (ovtac_hv__...; the short name is accepted on the command line). The deck and ngspice's log are in
 # <outdir>/<cell>.<corner>.<pin>/ (this run's own folder; nothing is written elsewhere).
@@ -278,8 +283,11 @@ foreach {slew load} $points {
             foreach o $outputs { lappend d "meas tran l${c}_${k}_[string tolower $o] find v(o${k}_[string tolower $o]) at=$t" }
             lappend d "meas tran ip${c}_$k avg i(vp$k) from=[expr {$t - $IAVG}] to=$t" "meas tran ig${c}_$k avg i(vg$k) from=[expr {$t - $IAVG}] to=$t"
         }
-        # delay and transition of an output whose level changed over an event's window
+        # delay and transition of an output whose level changed over an event's window; the supply
+        # energy of each event: VPWR and VPB's charge from 10 ps before the event to the checkpoint
+        # at its window's end, less the static draw before the event over the same time
         foreach {e c1 c2 te pe pn} [events $k $tpr $tpf] {
+            lappend d "meas tran q${e}_${k} integ i(vp$k) from=[expr {$te - 10e-12}] to=[lindex $cps $c2]"
             foreach o $outputs {
                 set o [string tolower $o]; set v v(o${k}_$o)
                 foreach oe {rise fall} cond [list "l${c2}_${k}_$o - l${c1}_${k}_$o gt $half" "l${c1}_${k}_$o - l${c2}_${k}_$o gt $half"] \
@@ -331,6 +339,7 @@ set ip 0
 foreach {slew load} $points {
     set sw {}
     set P [plan $slew $load]
+    set cps [lmap t {ts tpr tv tpf tend} { expr {[dict get $P $t] - 2 * $HIDLE} }]
     foreach n {hr hf} e {R F} {
         set v [val $ip $n]
         if {$v ne "" && $v > [dict get $P h] * 1.001} { err "$tag: point ($slew ns, $load pF): largest step in $e's fine part [format %.3g $v] s, over [format %.3g [dict get $P h]] s" }
@@ -355,14 +364,26 @@ foreach {slew load} $points {
         }
         foreach {e c1 c2 te pe pn} [events $k [dict get $P tpr] [dict get $P tpf]] {
             set sv [expr {$e eq "r" ? $v1 : $v2}]
-            foreach o $outputs {
+            # the outputs the event switches
+            set swo [lmap o $outputs {
                 if {![info exists lev($c1,$o)] || ![info exists lev($c2,$o)]} continue
                 if {"mid" in [list $lev($c1,$o) $lev($c2,$o)] || $lev($c1,$o) == $lev($c2,$o)} continue
+                set o
+            }]
+            # the event's supply energy (pJ): its charge less the static current before it (checkpoint
+            # c1's average) over the same time, times the supply
+            set q [val $ip q${e}_$k]; set i0 [val $ip ip${c1}_$k]
+            set en ""
+            if {$q ne "" && $i0 ne ""} {
+                set dur [expr {[lindex $cps $c2] - ($te - 10e-12)}]
+                set en [format %.6f [expr {-$vdd * ($q - $i0 * $dur) * 1e12}]]
+            }
+            foreach o $swo {
                 lappend sw "$k $e $o"
                 set oe [expr {$lev($c2,$o) ? "rise" : "fall"}]
                 set dl [val $ip d${e}_${k}_[string tolower $o]]
                 set tt [val $ip t${e}_${k}_[string tolower $o]]
-                if {$dl eq "" || $tt eq ""} continue
+                if {$dl eq "" || $tt eq "" || $en eq ""} continue
                 # every crossing measured lies in the event's fine part
                 set fend [dict get $P [expr {$e eq "r" || $comb ? "fnr" : "fnf"}]]
                 foreach n [list d${e}_${k}_[string tolower $o] t${e}_${k}_[string tolower $o]] {
@@ -373,7 +394,7 @@ foreach {slew load} $points {
                 }
                 if {$tt <= 0} { err "$tag: $what: $pe -> $o $oe: transition $tt" }
                 set key [expr {(2 * $k + ($e eq "f")) * [llength $outputs] + [lsearch $outputs $o]}]
-                lappend lines [list $key "$cell $corner $pin $pe $o $oe $slew $load [fmtvec $side $sv] [fmtvec $side $v1] [fmtvec $side $v2] [format %.6f [expr {$dl * 1e9}]] [format %.6f [expr {$tt * 1e9}]]"]
+                lappend lines [list $key "$cell $corner $pin $pe $o $oe $slew $load [fmtvec $side $sv] [fmtvec $side $v1] [fmtvec $side $v2] [format %.6f [expr {$dl * 1e9}]] [format %.6f [expr {$tt * 1e9}]] $en [llength $swo]"]
             }
         }
         array unset lev

@@ -37,8 +37,21 @@
 #   table without a state not below the slowest by more than 5 %, then
 #     RESIMR <corner> PASS|FAIL <n> points, <k> over 5 %, worst <e> % (<where>)
 #   A cell or point with no simulated event, or a state OpenSTA has no arc in, is a FAIL.
+# tclsh tests/resim.tcl power <lib> <simdir> <corner> <workdir> [<cells...>]
+#   The internal power of the same simulated events (issue 49): each event's internal energy (its
+#   supply energy less C V^2 / 2 of each output it switches, shared by them; tests/arcsim.tcl) against
+#   the Liberty's rise_power or fall_power of the output's edge, in the group whose `when` holds in the
+#   event's state (else the one without), bilinear at the event's point, as liberty-parser reads the
+#   Liberty (tests/libpower.tcl): within power_rel % of it, or power_supply_rel % of the event's supply
+#   energy per output where that is larger (tech/spec.tcl).
+#   Prints per cell "RPOWER <cell> <corner> PASS|FAIL <n> events ..." and
+#     RPOWERR <corner> PASS|FAIL <cells> cells, <n> events, <k> cells failed, worst <r> of the limit (<where>)
+#   The events are those the sim step keeps: the output edge of each plan line's table. A cell or plan
+#   line with no simulated event, an event without its energy, or one no group holds is a FAIL.
 source [file join [file dirname [file dirname [file normalize [info script]]]] gen env.tcl]
 source $root/char/corners.tcl
+source $root/tech/spec.tcl
+source $root/tests/libpower.tcl
 set TABLES {cell_rise cell_fall rise_transition fall_transition}
 # the limits: a state against its own table at the arc's points (the requirements) and at random
 # points (the interpolation); the table without a state below the slowest state: at the arc's points
@@ -146,8 +159,8 @@ sim {
             set t [lindex $l 4]
             set n 0
             foreach e $ev {
-                # <cell> <corner> <pin> <pin edge> <out> <out edge> <slew> <load> <side> <v1> <v2> <delay> <transition>
-                if {[llength $e] != 13} { ov_die "$f: line not of 13 fields: '$e'" }
+                # <cell> <corner> <pin> <pin edge> <out> <out edge> <slew> <load> <side> <v1> <v2> <delay> <transition> <energy> <n>
+                if {[llength $e] != 15} { ov_die "$f: line not of 15 fields: '$e'" }
                 if {[lindex $e 4] ne $o || [lindex $e 5] ne [tedge $t]} continue
                 if {[lindex $e 6] != [lindex $l 5] || [lindex $e 7] != [lindex $l 6]} continue
                 lappend out "$l | $e"; incr n
@@ -172,7 +185,7 @@ check {
         if {![file exists $f]} { puts "RESIM $c $corner FAIL no simulation ($f)"; incr fail; continue }
         set ls {}
         foreach l [split [string trim [readfile $f]] \n] {
-            if {![regexp {^(.*) \| (.*)$} $l -> pl ev] || [llength $pl] ni {8 11} || ($ev ne "none" && [llength $ev] != 13)} {
+            if {![regexp {^(.*) \| (.*)$} $l -> pl ev] || [llength $pl] ni {8 11} || ($ev ne "none" && [llength $ev] != 15)} {
                 puts "RESIM $c $corner FAIL line of $f not understood: '$l'"; incr fail; set ls {}; break
             }
             lappend ls [list $pl $ev]
@@ -262,5 +275,54 @@ check {
     puts [format "RESIMR %s %s %d points, %d failed, worst state %.2f %% (%s)" $corner \
         [expr {$fail == 0 && $ptfail == 0 && $cnt > 0 ? "PASS" : "FAIL"}] $cnt $ptfail $worst $where]
 }
-default { ov_die "tests/resim.tcl: mode plan, sim or check, not '$mode'" }
+power {
+    lassign [lrange $argv 1 4] lib simdir corner work
+    set cells [lrange $argv 5 end]
+    set named [llength $cells]
+    if {!$named} {
+        set cells [lsort [lmap f [glob -nocomplain -directory $simdir *.$corner] { file rootname [file tail $f] }]]
+    }
+    file mkdir $work
+    if {![llength $cells]} { puts "RPOWERR $corner FAIL no simulation in $simdir"; exit 0 }
+    # the internal-power tables as liberty-parser reads them (tests/libpower.tcl)
+    if {[catch {libpower_load $lib [expr {$named ? $cells : {}}]} PW]} { puts "RPOWERR $corner FAIL $PW"; exit 0 }
+    set VDD [lindex [dict get $::OV_CORNERS $corner] 2]
+    set fail 0; set nall 0; set worst 0; set where ""
+    foreach c $cells {
+        set f $simdir/$c.$corner/sim.txt
+        if {![file exists $f]} { puts "RPOWER $c $corner FAIL no simulation ($f)"; incr fail; continue }
+        set bad {}; set n 0; set w 0; set wst "-"; set seen {}
+        foreach l [split [string trim [readfile $f]] \n] {
+            if {![regexp {^(.*) \| (.*)$} $l -> pl ev] || [llength $pl] ni {8 11} || ($ev ne "none" && [llength $ev] != 15)} {
+                lappend bad "line of $f not understood: '$l'"; break
+            }
+            if {$ev eq "none"} { lappend bad "no simulated event of the plan line '$pl'"; continue }
+            # every simulated event once (plan lines of the same point share them)
+            if {$ev in $seen} continue
+            lappend seen $ev
+            lassign $ev _ _ pin pe o oe s ld side _ _ _ _ en nsw
+            incr n
+            set what "$pin $pe -> $o $oe slew $s load $ld $side"
+            if {![string is double -strict $en] || ![string is integer -strict $nsw] || $nsw < 1} { lappend bad "$what: no simulated energy ($en, $nsw outputs)"; continue }
+            # the event's internal energy by the Liberty's definition: its supply energy less C V^2 / 2
+            # of each output it switches, shared by those outputs
+            set sim [expr {($en - $nsw * 0.5 * $ld * $VDD * $VDD) / $nsw}]
+            if {[catch {libpower_val $PW $c $pin $o $oe $s $ld $side} lv]} { lappend bad "$what: ${oe}_power: $lv"; continue }
+            set lim [libpower_limit $sim [expr {$en / $nsw}]]
+            set r [expr {abs($lv - $sim) / $lim}]
+            if {$r > 1} { lappend bad [format "%s: ${oe}_power sim %.5f lib %.5f pJ (%+.1f %%, limit %.5f)" $what $sim $lv [expr {100*($lv-$sim)/max(abs($sim),1e-9)}] $lim] }
+            if {$r > $w} { set w $r; set wst [format "%s: sim %.5f lib %.5f pJ" $what $sim $lv] }
+        }
+        if {!$n && ![llength $bad]} { lappend bad "no simulated event in $f" }
+        incr nall $n
+        if {$w > $worst} { set worst $w; set where "$c $wst" }
+        if {[llength $bad]} {
+            incr fail
+            puts [format "RPOWER %s %s FAIL %d events, %d outside the limit: %s" $c $corner $n [llength $bad] [join $bad {; }]]
+        } else { puts [format "RPOWER %s %s PASS %d events, worst %.2f of the limit (%s)" $c $corner $n $w $wst] }
+    }
+    puts [format "RPOWERR %s %s %d cells, %d events, %d cells failed, worst %.2f of the limit (%s)" $corner [expr {$fail ? "FAIL" : "PASS"}] \
+        [llength $cells] $nall $fail $worst $where]
+}
+default { ov_die "tests/resim.tcl: mode plan, sim, check or power, not '$mode'" }
 }

@@ -20,6 +20,13 @@
 #                  liberty_limit: every characterized cell at every corner, one state's table 10.1 %
 #                  above and below its simulation and the table without a state 2.1 % below the
 #                  slowest, and the check's slowest state against a planted swap (both orders)
+#   liberty_power  every characterized cell at every corner: the internal-power entry of its arc's grid
+#                  point 1.01 and 0.99 times the limit above its least simulated event and below its
+#                  greatest; rise and fall swapped, the groups removed, an entry garbled, the
+#                  simulation removed, the worst reported with the events in either order (c2_1 at
+#                  tt; the swap on inv_1 at ss too); case c-03's rows
+#                  each side and inside, garbled and removed; the bench's side change planted back
+#                  inside the rise's window
 #   leakage        every cell at every corner: the state of most and of least simulated leakage and
 #                  cell_leakage_power just past the limit above (and below at tt and ss), the most
 #                  one just inside it on each side; on c2_1 at tt every value doubled, two states
@@ -103,6 +110,7 @@ foreach c [ov_cellnames] {
         foreach k $CORNERS {
             lappend L "liberty_delay $f@$k" "liberty_interp $f@$k"
             foreach x {up down default} { lappend L "liberty_limit $f@$k@$x" }
+            foreach x {up down inup indown} { lappend L "liberty_power $f@$k@$x" }
         }
     }
     # leakage: every cell at every corner, each side of the limit on the state of most and least
@@ -182,4 +190,12 @@ lappend L "leakage ovtac_hv__inv_1@tt_025C_3v30@gmin"
 foreach x {garbled norows liberty} { lappend L "leakage c02@$x" }
 foreach k {tt_025C_3v30 ss_125C_3v00} { foreach x {up down} { lappend L "leakage rca4@$k@$x" } }
 foreach x {doc readme} { lappend L "leakage rca4@tt_025C_3v30@$x" }
+# internal power (tests/damage/liberty_power.sh, issue 49): the Liberty's kinds on c2_1 and inv_1; every
+# row of case c-03's ci_rows.csv each side of the limit and just inside it, its rows garbled and
+# removed; the planted bench bug
+foreach x {swap removed garbled nosim worstfwd worstrev} { lappend L "liberty_power ovtac_hv__c2_1@tt_025C_3v30@$x" }
+lappend L "liberty_power ovtac_hv__inv_1@ss_125C_3v00@swap"
+set fh [open $root/tests/fixtures/c-03/ci_rows.csv]; set nrows [expr {[llength [split [string trim [read $fh]] \n]] - 1}]; close $fh
+for {set n 1} {$n <= $nrows} {incr n} { foreach x {up down inup indown} { lappend L "liberty_power c03@$n@$x" } }
+foreach x {rows@garbled rows@removed bench@window} { lappend L "liberty_power c03@$x" }
 puts [join [lsort -index 0 $L] \n]

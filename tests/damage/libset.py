@@ -1,13 +1,17 @@
 # deliberate test bug (tests/damage/): writes a copy of a Liberty file with one table entry changed.
 # python3 tests/damage/libset.py <in.lib> <out.lib> <cell> <pin> <out> <table> <state> <i> <j> <value>
 #   <state>: the side inputs of the timing group to change, "A1=1,A2=0" (the group whose `when` holds
-#   exactly those values), or "-" for the group without a condition. Entry (i, j) of <table> of that
+#   exactly those values), or "-" for the group without a condition. <table> rise_power or fall_power:
+#   of the internal_power group of that state. Entry (i, j) of <table> of that
 #   group (row i = input transition, column j = load) is set to <value>. Prints the old value; exits 1
 #   when the cell, pin, group or table is not found exactly once.
 import re, sys
 
 src, dst, cell, pin, out, table, state, i, j, value = sys.argv[1:11]
 i, j = int(i), int(j)
+if i < 0 or j < 0:
+    print("ERROR: entry (%d, %d): no negative index" % (i, j))
+    sys.exit(1)
 s = open(src).read()
 
 
@@ -42,7 +46,9 @@ p0 = c0 + m[0]
 p1 = block(s, p0)
 want = None if state == "-" else set(state.split(","))
 hits = []
-for x in re.finditer(r"timing \(\) \{", s[p0:p1]):
+# an internal-power table lies in an internal_power group, a timing table in a timing group
+grp = "internal_power" if table in ("rise_power", "fall_power") else "timing"
+for x in re.finditer(r"%s \(\) \{" % grp, s[p0:p1]):
     g0 = p0 + x.start()
     g1 = block(s, g0)
     g = s[g0:g1]

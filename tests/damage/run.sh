@@ -16,7 +16,7 @@ calls() {
     items=$(awk -v c=$c '$1==c{print $2}' $LIST | tr '\n' ' ')
     if head -12 $here/$c.sh | grep -q '^# batch'; then echo "$c $items"
     else for it in $items; do echo "$c $it"; done; fi
-  done | awk '{k = ($1 ~ /^(tap_sparse|block_|feedback_cut|input_swap|usage_snippet|hv_rules|ndiff_well|leakage)/) ? 0 : 1; print k, NR, $0}' | sort -k1,1n -k2,2n | cut -d' ' -f3-
+  done | awk '{k = ($1 ~ /^(tap_sparse|block_|feedback_cut|input_swap|usage_snippet|hv_rules|ndiff_well|leakage|liberty_power)/) ? 0 : 1; print k, NR, $0}' | sort -k1,1n -k2,2n | cut -d' ' -f3-
 }
 while read -r c its; do
   while [ "$(jobs -rp | wc -l)" -ge "$NJ" ]; do wait -n; done

@@ -11,6 +11,10 @@
 # corner and input for both, in its own folder (tests/resim.tcl plan | sim | check; the Liberty damage
 # cases check their copies against these same simulations). The R+C extraction the Liberty is characterized on has the C netlist's ports and
 # devices (tests/rc_check.py). The committed report docs/resim_random.txt is this run's, line for line.
+# Internal power: every event those runs keep (the output edge of each drawn table), its supply
+# energy less C*V^2/2 of each output it switches, against the Liberty's rise_power or fall_power in the event's state (liberty-parser,
+# tests/libpower.tcl), within tech/spec.tcl's power_rel, or power_supply_rel of the event's supply
+# energy where larger (tests/resim.tcl power).
 # Leakage: every state of every cell at every corner within tech/spec.tcl's leak_rel or leak_abs of
 # tests/leaksim.tcl's simulation at a gmin leak_gmin_drop times below the bench's, cell_leakage_power
 # against their mean, and the states cover the cell's valid input vectors (the Liberty read by
@@ -42,6 +46,20 @@ for c in $CHARC; do
     esac
   done
   [ $ok = 1 ] && rec resim $c PASS "${msg%; }" || rec resim $c FAIL "${msg%; }"
+done
+# internal power (issue 49): every event of those same simulations against the Liberty's rise_power or
+# fall_power in the event's state, as liberty-parser reads it (tests/resim.tcl power)
+for k in $CORNERS; do tclsh tests/resim.tcl power lib/ovtac_hv__$k.lib $T/resim $k $T/resim/power_$k > $T/rpower_$k.txt 2>&1; done
+for c in $CHARC; do
+  ok=1; msg=""
+  for k in $CORNERS; do
+    l=$(grep "^RPOWER $c $k " $T/rpower_$k.txt)
+    case "$l" in
+      "RPOWER $c $k PASS "*) msg+="${k%%_*}: ${l#RPOWER $c $k PASS }; ";;
+      *) ok=0; msg+="${k%%_*}: ${l:-no result: $(grep -m1 '^RPOWERR' $T/rpower_$k.txt || tail -1 $T/rpower_$k.txt)}; ";;
+    esac
+  done
+  [ $ok = 1 ] && rec resim_power $c PASS "${msg%; }" || rec resim_power $c FAIL "${msg%; }"
 done
 # leakage (issue 48): every state of every cell at every corner, the Liberty as liberty-parser reads it
 # (tests/libleak.py), against tests/leaksim.tcl's own simulation at a gmin tech/spec.tcl's

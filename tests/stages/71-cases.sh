@@ -14,8 +14,29 @@
 # simulation at a gmin 1000 times below the bench's (tests/leaksim.tcl) must each be within 5 % or
 # 0.001 nW (tech/spec.tcl leak_rel, leak_abs) of every row of ci_rows.csv; the Liberty likewise of
 # every row of leakage.csv.
+# c-03 (issue 49): the internal energy of each arc's own event. This project's own bench
+# (tests/arcsim.tcl) must reproduce ci_rows.csv (c2_1 and c3_1 at tt) within 2 %; the committed Liberty,
+# read by liberty-parser (tests/libpower.tcl), must hold every row of ci_rows.csv and of
+# internal_power.csv within tech/spec.tcl's power_rel (or power_supply_rel of the row's supply energy
+# where larger; tests/powercase.tcl).
 source "$(dirname "$0")/common.sh"
 mkdir -p $T/cases
+F=tests/fixtures/c-03; D=$T/cases/c03
+rm -rf $D; mkdir -p $D
+tclsh tests/powercase.tcl sim $F/ci_rows.csv $B/ext $D/sim > $D/sim.txt 2>&1
+l=$(grep '^POWSIMS ' $D/sim.txt)
+case "$l" in
+  "POWSIMS PASS "*) rec case_c03 "ci_rows bench" PASS "tests/arcsim.tcl reproduces the case: ${l#POWSIMS PASS }";;
+  *) rec case_c03 "ci_rows bench" FAIL "${l:-no result: $(tail -2 $D/sim.txt | tr '\n' ' ')} $(grep -m2 ' FAIL ' $D/sim.txt | tr '\n' ' ') (see $D/sim.txt)";;
+esac
+for rows in ci_rows internal_power; do
+  tclsh tests/powercase.tcl check $F/$rows.csv lib $D/$rows > $D/$rows.txt 2>&1
+  l=$(grep '^POWROWS ' $D/$rows.txt)
+  case "$l" in
+    "POWROWS PASS "*) rec case_c03 "$rows Liberty" PASS "${l#POWROWS PASS }";;
+    *) rec case_c03 "$rows Liberty" FAIL "${l:-no result: $(tail -2 $D/$rows.txt | tr '\n' ' ')} $(grep -m2 ' FAIL ' $D/$rows.txt | tr '\n' ' ') (see $D/$rows.txt)";;
+  esac
+done
 F=tests/fixtures/c-02; D=$T/cases/c02
 rm -rf $D; mkdir -p $D
 for k in tt_025C_3v30 ss_125C_3v00; do

@@ -17,8 +17,8 @@ make test    # rebuild, then every check; the last line is "N passed, N failed"
 
 Beside the clone, one package: `make test` (and `make check`, `make score`) installs liberty-parser
 0.0.29 from PyPI into `build/venv` with `python3 -m venv` and pip, the Liberty reader of the leakage
-check (issue 48), so a fresh build's `make test` needs access to PyPI; without it the leakage checks
-fail (`build/venv.log` says why). Nothing else: the kit's published hvl figures the README, datasheets and
+and internal-power checks (issues 48, 49), so a fresh build's `make test` needs access to PyPI; without
+it those checks fail (`build/venv.log` says why). Nothing else: the kit's published hvl figures the README, datasheets and
 `make compare` print are a committed fixture (`tests/fixtures/hvl_reference.csv`, source named in
 `tests/fixtures/README.md`). The kit's hvl GDS (the XOR check, `make compare`) is taken from
 `$PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hvl/gds` when the PDK has it, else from
@@ -441,6 +441,7 @@ the rule, net, pin or arc. A case with `# batch` in its head runs all its copies
 | `liberty_delay` | every cell with arcs, every corner | the table value the re-simulation checks halved (in the slowest state's group) | the re-simulation check, naming the arc |
 | `liberty_interp` | every cell with arcs, every corner | every timing table of the cell 7 % slow | the random-point check, naming the points |
 | `liberty_limit` | every cell with arcs, every corner; the first planned arc whose states differ | at the re-simulated grid point: the fastest state's table 10.1 % above its simulation, the slowest state's 10.1 % below, the table without a state 2.1 % below the slowest; a copy of the check taking the fastest state for the slowest (events in either order) | the re-simulation check, naming the state or the table without a state; the copy must miss the last damage |
+| `liberty_power` | every cell with arcs, every corner; c2_1 at tt, inv_1 at ss; case c-03 | at the re-simulated grid point: the internal-power entry 1.01 times the limit (10 %, or 2 % of the event's supply energy where larger) above its least simulated event and below its greatest; 0.99 times (must pass); rise and fall swapped, the groups removed, an entry garbled, the simulation removed; each c-03 row each side and inside, its rows garbled and removed; a bench copy with the side change inside the rise's window | `tests/resim.tcl power` (that cell alone), `tests/powercase.tcl check`; the bench copy's c2_1 against c-03's row |
 | `leakage` | every cell, every corner; c2_1, inv_1 at tt; case c-02; rca4 at tt and ss | the state of most and of least leakage and `cell_leakage_power` the 3-digit number just past the limit (5 % or 0.001 nW of the simulation) above, and at tt and ss below; just inside on each side (must pass); every value doubled, two states exchanged, a state removed, twice, garbled, the unit 1pW, the simulation removed; a bench copy without its gmin; c-02's rows garbled and removed, its Liberty one step off; the macro's leakage just past the limit above and below, its datasheet's and the README's figure one digit off | `tests/leaksim.tcl check` (that cell alone), `case`, `macro`, `docs` |
 | `side_case` | every CI row of `tests/fixtures/c-01`, each of its arcs and points | the row's state table 10.1 % above and below the row (9.9 % must pass), the table without a state 2.1 % below the slowest row (1.9 % must pass); a copy of the check, and of the Liberty writer's `tabmax`, taking the least; the rows and the Liberty removed and garbled | `tests/sidestates.tcl`: that row or arc alone, every other passing; the writer's copy fails the case |
 | `block_drc` | every block (allcells, allcells_x6, add4, rca4, rca8, rca4_x2, orfs_add4) | a met1 square 0.07 µm from an instance's rail in the merged GDS | kit KLayout deck, `m1.2` |
@@ -773,7 +774,8 @@ and it reaches its second edge through its first. Not from a DC operating point:
 steered by a nodeset to the logic model's state, cd2_1 at ff balanced mid-rail (161 µA) and eofa_2
 started with SUM0 and SUM1 both high; with a nodeset on every node from one settling run a copy,
 the operating point settled further than 2.7 ns do and c2r_1's RESET_B→Q rise at ss (A and B high)
-came out 4.3 % slower. Every point of every copy is checked before its input moves:
+came out 4.3 % slower. Every point of every copy is checked before its input moves, and a
+copy whose side inputs change again before its input falls, after the change:
 each output within 1 % of the supply of the level the logic model gives, and the supply current under
 1 µA in the 200 ps before; the bench stops otherwise. One copy of the cell per (input, side state) (a copy serves every output that state's event
 switches), each in a transient deck of its own, so a (slew, load) point is one
@@ -833,7 +835,22 @@ inv_1/2/4, buf_4, ao21_4 and c2_4 at ff, tt and ss: worst bilinear error 3.6 % f
 fall, ff, 0.6 ns) and 3.7 % for transitions once the bench's time-step jitter is smoothed out.
 That jitter is real: with a 10 ps largest step, 12–20 ps output transitions at ff carry up to about
 5 % of noise (inv_2 ff fall transition at 1 fF: 15.3 ps with 10 ps steps, 14.0 ps with 2 ps).
-Internal power is the supply energy of the event minus C·V²/2 of the load; leakage per state is the
+Internal power is the supply energy of the event minus C·V²/2 of the load (VPWR and VPB, from 50 ps
+before the input's ramp to 0.1 ns before the span ends; an event that switches n outputs gives each of
+their arcs 1/n). The event is the input's alone: where a state-holding cell's side inputs change
+from v1 to v2, they change one span after the input's rise, once the rise's window has closed, and
+the input falls a span after them (the change is an event of its own: eofa_1's CIN1 falling with E2
+high at ss draws 146 µA in its first 0.2 ns and settles under 1 µA about 1.1 ns after its ramp), and
+the copy is checked settled before its input falls. Until issue 49 they fell at 0.75 of the span,
+inside the rise's window, the input falling at one span, and every
+C-element's `rise_power` held that side change's energy too: c2_1 A→Q rise at tt, 0.12 ns, 5.5 fF,
+0.1495 pJ written against 0.0917 pJ of its own event, c3_1's rises about twice their own, c2r_1's
+(RESET_B→Q too) +53 to +57 % (`tests/fixtures/c-03`, simulated outside the project); now 0.0918 pJ.
+What this Liberty does not hold: an input change that switches no output (a C-element's first
+input while its output holds, the side change above) draws energy that no table gives, for the
+Liberty has no internal power on input pins; a power estimate from it leaves that energy out (c2_1 at
+tt, 10 fF, 0.1 ns ramps, by the case's whole-cycle run: B rising alone −45.4 fJ, falling alone
+55.4 fJ). Leakage per state is the
 power drawn from VPWR and VPB in a DC operating point of the cell in that state at gmin 1e-15 S
 (above; `cell_leakage_power` is the mean of the states). C2 and C2R are described
 with a `statetable` and `state_function : "IQ"`; their arcs are A→Q and B→Q (both edges) and
@@ -902,6 +919,29 @@ must pass; on c2_1 every value doubled, two states exchanged, a state removed, w
 garbled, the unit changed and the simulation taken away; a copy of the bench without its gmin (a
 planted bug) characterizing inv_1 and c2_1; c-02's rows garbled and removed and its Liberty one step
 off.
+Internal power (`resim_power`, issue 49): `tests/arcsim.tcl` also gives each event's supply energy
+(VPWR and VPB from 10 ps before the input's ramp to the end of the event's window, less the static
+draw before it over the same time; the side inputs change outside every window), and every event the
+re-simulation keeps (at the arcs' points and the 50 random points of each corner, the output edge of
+each drawn table) is judged against the Liberty's `rise_power` or `fall_power` of that edge in its
+state's group, bilinear at its point, within
+10 % of the event's internal energy, or 2 % of its supply energy per output where that is larger
+(`power_rel`, `power_supply_rel`, `tech/spec.tcl`: 10 % is the issue's; the second is for entries
+near zero, a falling output whose supply energy is nearly C·V²/2, where 10 % of the difference is no
+measure: c2r_2 A→Q fall at ff, 0.67 ns, 39.7 fF, 0.0055 pJ simulated and 0.0096 pJ interpolated,
+1.6 % of the event's 0.2626 pJ), the
+Liberty read by liberty-parser (`tests/libpower.py`, `tests/libpower.tcl`; `tests/resim.tcl power`).
+Case c-03 of issue 49 (`tests/fixtures/c-03`) runs in the cases stage: `tests/arcsim.tcl` must
+reproduce its 10 CI rows (c2_1 and c3_1 at tt) within 2 % (its rows' window runs 6 ns plus three ramps
+past the event, ours to the end of the event's window: c3_1's rises come out up to 1.0 % lower), and
+the Liberty must hold every row of `ci_rows.csv` and `internal_power.csv` (eight cells, tt and ss)
+within the limit (`tests/powercase.tcl`). Damaged copies (`liberty_power`): for every cell at every
+corner, the entry at its arc's grid point 1.01 times the limit above its least simulated event and
+below its greatest, each of which must fail on that event, and 0.99 times, which must pass; on c2_1 at
+tt its rise and fall tables swapped (inv_1's at ss too), its groups removed, an entry garbled and its
+simulation removed; each CI row of c-03 each side of the limit and inside it, its rows garbled and
+removed; and a copy of the bench with the side change planted back inside the rise's window, whose
+c2_1 A→Q rise must land outside the limit of c-03's row while the product's lands inside.
 
 ### Against the kit, same bench (`make compare`)
 

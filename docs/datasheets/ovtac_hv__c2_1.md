@@ -25,9 +25,9 @@ Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–
 
 | arc | corner | Q rise delay ns | Q fall delay ns | Q rise tran ns | Q fall tran ns | VPWR energy, Q rise pJ | VPWR energy, Q fall pJ | internal energy, Q rise pJ | internal energy, Q fall pJ |
 |---|---|---|---|---|---|---|---|---|---|
-| A → Q (positive_unate) | tt_025C_3v30 | 0.3532 | 0.3918 | 0.1959 | 0.1695 | 0.2301 | 0.1487 | 0.1756 | 0.0942 |
-| A → Q (positive_unate) | ss_125C_3v00 | 0.5090 | 0.5523 | 0.2760 | 0.2492 | 0.1910 | 0.1229 | 0.1460 | 0.0779 |
-| B → Q (positive_unate) | tt_025C_3v30 | 0.3281 | 0.3884 | 0.1957 | 0.1697 | 0.1948 | 0.1618 | 0.1403 | 0.1073 |
-| B → Q (positive_unate) | ss_125C_3v00 | 0.4772 | 0.5479 | 0.2760 | 0.2497 | 0.1627 | 0.1334 | 0.1177 | 0.0884 |
+| A → Q (positive_unate) | tt_025C_3v30 | 0.3532 | 0.3918 | 0.1959 | 0.1695 | 0.1721 | 0.1487 | 0.1176 | 0.0942 |
+| A → Q (positive_unate) | ss_125C_3v00 | 0.5090 | 0.5522 | 0.2760 | 0.2492 | 0.1437 | 0.1229 | 0.0987 | 0.0779 |
+| B → Q (positive_unate) | tt_025C_3v30 | 0.3281 | 0.3893 | 0.1957 | 0.1697 | 0.1532 | 0.1621 | 0.0987 | 0.1076 |
+| B → Q (positive_unate) | ss_125C_3v00 | 0.4772 | 0.5498 | 0.2760 | 0.2496 | 0.1284 | 0.1337 | 0.0834 | 0.0887 |
 
 **Leakage (tt):** mean 0.0142 nW over 6 states (!A&!B 0.00441, !A&B&!Q 0.0237, !A&B&Q 0.0119, A&!B&!Q 0.0214, A&!B&Q 0.0119, A&B 0.0119)

@@ -25,9 +25,9 @@ Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–
 
 | arc | corner | Q rise delay ns | Q fall delay ns | Q rise tran ns | Q fall tran ns | VPWR energy, Q rise pJ | VPWR energy, Q fall pJ | internal energy, Q rise pJ | internal energy, Q fall pJ |
 |---|---|---|---|---|---|---|---|---|---|
-| A → Q (positive_unate) | tt_025C_3v30 | 0.3391 | 0.3980 | 0.1301 | 0.1264 | 0.2637 | 0.1842 | 0.2092 | 0.1297 |
-| A → Q (positive_unate) | ss_125C_3v00 | 0.4936 | 0.5604 | 0.1880 | 0.1836 | 0.2188 | 0.1510 | 0.1738 | 0.1060 |
-| B → Q (positive_unate) | tt_025C_3v30 | 0.3137 | 0.3930 | 0.1301 | 0.1263 | 0.2283 | 0.1971 | 0.1739 | 0.1427 |
-| B → Q (positive_unate) | ss_125C_3v00 | 0.4612 | 0.5535 | 0.1878 | 0.1836 | 0.1903 | 0.1614 | 0.1453 | 0.1164 |
+| A → Q (positive_unate) | tt_025C_3v30 | 0.3391 | 0.3979 | 0.1301 | 0.1263 | 0.2059 | 0.1842 | 0.1514 | 0.1298 |
+| A → Q (positive_unate) | ss_125C_3v00 | 0.4936 | 0.5598 | 0.1880 | 0.1836 | 0.1716 | 0.1510 | 0.1266 | 0.1060 |
+| B → Q (positive_unate) | tt_025C_3v30 | 0.3137 | 0.3941 | 0.1301 | 0.1263 | 0.1871 | 0.1974 | 0.1326 | 0.1430 |
+| B → Q (positive_unate) | ss_125C_3v00 | 0.4612 | 0.5558 | 0.1878 | 0.1837 | 0.1564 | 0.1617 | 0.1114 | 0.1167 |
 
 **Leakage (tt):** mean 0.0201 nW over 6 states (!A&!B 0.00444, !A&B&!Q 0.0237, !A&B&Q 0.0238, A&!B&!Q 0.0215, A&!B&Q 0.0238, A&B 0.0237)

@@ -25,9 +25,9 @@ Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–
 
 | arc | corner | Q rise delay ns | Q fall delay ns | Q rise tran ns | Q fall tran ns | VPWR energy, Q rise pJ | VPWR energy, Q fall pJ | internal energy, Q rise pJ | internal energy, Q fall pJ |
 |---|---|---|---|---|---|---|---|---|---|
-| A → Q (positive_unate) | tt_025C_3v30 | 0.4025 | 0.4968 | 0.1141 | 0.1298 | 0.3622 | 0.2988 | 0.3078 | 0.2444 |
-| A → Q (positive_unate) | ss_125C_3v00 | 0.5886 | 0.7009 | 0.1693 | 0.1856 | 0.3010 | 0.2408 | 0.2560 | 0.1958 |
-| B → Q (positive_unate) | tt_025C_3v30 | 0.3759 | 0.4891 | 0.1137 | 0.1297 | 0.3262 | 0.3110 | 0.2718 | 0.2566 |
-| B → Q (positive_unate) | ss_125C_3v00 | 0.5542 | 0.6898 | 0.1693 | 0.1857 | 0.2719 | 0.2506 | 0.2269 | 0.2056 |
+| A → Q (positive_unate) | tt_025C_3v30 | 0.4025 | 0.4964 | 0.1141 | 0.1299 | 0.3038 | 0.2989 | 0.2494 | 0.2444 |
+| A → Q (positive_unate) | ss_125C_3v00 | 0.5886 | 0.6987 | 0.1693 | 0.1856 | 0.2531 | 0.2409 | 0.2081 | 0.1959 |
+| B → Q (positive_unate) | tt_025C_3v30 | 0.3759 | 0.4903 | 0.1137 | 0.1298 | 0.2846 | 0.3113 | 0.2302 | 0.2569 |
+| B → Q (positive_unate) | ss_125C_3v00 | 0.5542 | 0.6920 | 0.1693 | 0.1855 | 0.2376 | 0.2510 | 0.1926 | 0.2060 |
 
 **Leakage (tt):** mean 0.032 nW over 6 states (!A&!B 0.00449, !A&B&!Q 0.0238, !A&B&Q 0.0474, A&!B&!Q 0.0215, A&!B&Q 0.0474, A&B 0.0474)

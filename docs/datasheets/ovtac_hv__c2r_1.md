@@ -26,11 +26,11 @@ Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–
 
 | arc | corner | Q rise delay ns | Q fall delay ns | Q rise tran ns | Q fall tran ns | VPWR energy, Q rise pJ | VPWR energy, Q fall pJ | internal energy, Q rise pJ | internal energy, Q fall pJ |
 |---|---|---|---|---|---|---|---|---|---|
-| A → Q (positive_unate) | tt_025C_3v30 | 0.4685 | 0.4278 | 0.2238 | 0.1796 | 0.2408 | 0.1639 | 0.1863 | 0.1094 |
-| A → Q (positive_unate) | ss_125C_3v00 | 0.6982 | 0.6062 | 0.3209 | 0.2641 | 0.2009 | 0.1352 | 0.1559 | 0.0902 |
-| B → Q (positive_unate) | tt_025C_3v30 | 0.4441 | 0.4271 | 0.2236 | 0.1794 | 0.2092 | 0.1748 | 0.1547 | 0.1204 |
-| B → Q (positive_unate) | ss_125C_3v00 | 0.6655 | 0.6054 | 0.3205 | 0.2640 | 0.1754 | 0.1438 | 0.1304 | 0.0988 |
-| RESET_B → Q (positive_unate) | tt_025C_3v30 | 0.4850 | 0.3413 | 0.2235 | 0.1683 | 0.2502 | 0.1842 | 0.1957 | 0.1297 |
-| RESET_B → Q (positive_unate) | ss_125C_3v00 | 0.7245 | 0.4666 | 0.3202 | 0.2470 | 0.2087 | 0.1511 | 0.1637 | 0.1061 |
+| A → Q (positive_unate) | tt_025C_3v30 | 0.4685 | 0.4275 | 0.2238 | 0.1796 | 0.1825 | 0.1639 | 0.1281 | 0.1095 |
+| A → Q (positive_unate) | ss_125C_3v00 | 0.6982 | 0.6043 | 0.3209 | 0.2641 | 0.1530 | 0.1351 | 0.1080 | 0.0901 |
+| B → Q (positive_unate) | tt_025C_3v30 | 0.4441 | 0.4280 | 0.2236 | 0.1795 | 0.1635 | 0.1751 | 0.1091 | 0.1207 |
+| B → Q (positive_unate) | ss_125C_3v00 | 0.6655 | 0.6070 | 0.3205 | 0.2640 | 0.1376 | 0.1442 | 0.0926 | 0.0992 |
+| RESET_B → Q (positive_unate) | tt_025C_3v30 | 0.4850 | 0.3413 | 0.2235 | 0.1683 | 0.1918 | 0.1842 | 0.1373 | 0.1297 |
+| RESET_B → Q (positive_unate) | ss_125C_3v00 | 0.7245 | 0.4666 | 0.3202 | 0.2471 | 0.1606 | 0.1511 | 0.1156 | 0.1061 |
 
 **Leakage (tt):** mean 0.00994 nW over 10 states (!A&!B&!RESET_B 0.00131, !A&!B&RESET_B 0.00436, !A&B&!RESET_B 0.00172, !A&B&RESET_B&!Q 0.0236, !A&B&RESET_B&Q 0.0119, A&!B&!RESET_B 0.00173, A&!B&RESET_B&!Q 0.0214, A&!B&RESET_B&Q 0.0119, A&B&!RESET_B 0.00949, A&B&RESET_B 0.0119)

@@ -26,11 +26,11 @@ Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–
 
 | arc | corner | Q rise delay ns | Q fall delay ns | Q rise tran ns | Q fall tran ns | VPWR energy, Q rise pJ | VPWR energy, Q fall pJ | internal energy, Q rise pJ | internal energy, Q fall pJ |
 |---|---|---|---|---|---|---|---|---|---|
-| A → Q (positive_unate) | tt_025C_3v30 | 0.4621 | 0.4297 | 0.1576 | 0.1335 | 0.2812 | 0.2010 | 0.2268 | 0.1466 |
-| A → Q (positive_unate) | ss_125C_3v00 | 0.6952 | 0.6093 | 0.2318 | 0.1945 | 0.2349 | 0.1647 | 0.1899 | 0.1197 |
-| B → Q (positive_unate) | tt_025C_3v30 | 0.4364 | 0.4271 | 0.1575 | 0.1336 | 0.2490 | 0.2113 | 0.1945 | 0.1569 |
-| B → Q (positive_unate) | ss_125C_3v00 | 0.6604 | 0.6049 | 0.2315 | 0.1946 | 0.2088 | 0.1728 | 0.1638 | 0.1278 |
-| RESET_B → Q (positive_unate) | tt_025C_3v30 | 0.4784 | 0.3191 | 0.1574 | 0.1154 | 0.2906 | 0.2165 | 0.2362 | 0.1621 |
-| RESET_B → Q (positive_unate) | ss_125C_3v00 | 0.7211 | 0.4334 | 0.2313 | 0.1674 | 0.2426 | 0.1766 | 0.1976 | 0.1316 |
+| A → Q (positive_unate) | tt_025C_3v30 | 0.4621 | 0.4288 | 0.1576 | 0.1335 | 0.2227 | 0.2011 | 0.1683 | 0.1466 |
+| A → Q (positive_unate) | ss_125C_3v00 | 0.6952 | 0.6048 | 0.2318 | 0.1945 | 0.1866 | 0.1646 | 0.1416 | 0.1196 |
+| B → Q (positive_unate) | tt_025C_3v30 | 0.4364 | 0.4278 | 0.1575 | 0.1336 | 0.2034 | 0.2117 | 0.1489 | 0.1572 |
+| B → Q (positive_unate) | ss_125C_3v00 | 0.6604 | 0.6054 | 0.2315 | 0.1945 | 0.1709 | 0.1732 | 0.1259 | 0.1282 |
+| RESET_B → Q (positive_unate) | tt_025C_3v30 | 0.4784 | 0.3191 | 0.1574 | 0.1157 | 0.2320 | 0.2165 | 0.1776 | 0.1621 |
+| RESET_B → Q (positive_unate) | ss_125C_3v00 | 0.7211 | 0.4334 | 0.2313 | 0.1678 | 0.1942 | 0.1766 | 0.1492 | 0.1316 |
 
 **Leakage (tt):** mean 0.0136 nW over 10 states (!A&!B&!RESET_B 0.00139, !A&!B&RESET_B 0.00445, !A&B&!RESET_B 0.0018, !A&B&RESET_B&!Q 0.0237, !A&B&RESET_B&Q 0.0238, A&!B&!RESET_B 0.00181, A&!B&RESET_B&!Q 0.0215, A&!B&RESET_B&Q 0.0238, A&B&!RESET_B 0.00957, A&B&RESET_B 0.0238)

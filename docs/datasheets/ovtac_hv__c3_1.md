@@ -26,11 +26,11 @@ Input transition 0.1 ns, load 10 fF (interpolated in the tables). Delays 50 %–
 
 | arc | corner | Q rise delay ns | Q fall delay ns | Q rise tran ns | Q fall tran ns | VPWR energy, Q rise pJ | VPWR energy, Q fall pJ | internal energy, Q rise pJ | internal energy, Q fall pJ |
 |---|---|---|---|---|---|---|---|---|---|
-| A → Q (positive_unate) | tt_025C_3v30 | 0.4283 | 0.4873 | 0.2108 | 0.1958 | 0.2813 | 0.1539 | 0.2268 | 0.0994 |
-| A → Q (positive_unate) | ss_125C_3v00 | 0.6378 | 0.6996 | 0.3016 | 0.2886 | 0.2332 | 0.1271 | 0.1882 | 0.0821 |
-| B → Q (positive_unate) | tt_025C_3v30 | 0.4137 | 0.5143 | 0.2124 | 0.1965 | 0.2644 | 0.1632 | 0.2099 | 0.1088 |
-| B → Q (positive_unate) | ss_125C_3v00 | 0.6154 | 0.7242 | 0.3026 | 0.2888 | 0.2173 | 0.1322 | 0.1723 | 0.0872 |
-| C → Q (positive_unate) | tt_025C_3v30 | 0.4076 | 0.5178 | 0.2109 | 0.1961 | 0.2430 | 0.1784 | 0.1885 | 0.1239 |
-| C → Q (positive_unate) | ss_125C_3v00 | 0.6139 | 0.7385 | 0.3011 | 0.2888 | 0.2026 | 0.1463 | 0.1576 | 0.1013 |
+| A → Q (positive_unate) | tt_025C_3v30 | 0.4283 | 0.4871 | 0.2108 | 0.1958 | 0.1742 | 0.1538 | 0.1197 | 0.0993 |
+| A → Q (positive_unate) | ss_125C_3v00 | 0.6378 | 0.6992 | 0.3016 | 0.2885 | 0.1458 | 0.1271 | 0.1008 | 0.0821 |
+| B → Q (positive_unate) | tt_025C_3v30 | 0.4137 | 0.5156 | 0.2124 | 0.1965 | 0.1657 | 0.1635 | 0.1113 | 0.1090 |
+| B → Q (positive_unate) | ss_125C_3v00 | 0.6154 | 0.7271 | 0.3026 | 0.2887 | 0.1364 | 0.1324 | 0.0914 | 0.0874 |
+| C → Q (positive_unate) | tt_025C_3v30 | 0.4076 | 0.5215 | 0.2109 | 0.1958 | 0.1595 | 0.1790 | 0.1050 | 0.1245 |
+| C → Q (positive_unate) | ss_125C_3v00 | 0.6139 | 0.7474 | 0.3011 | 0.2887 | 0.1339 | 0.1472 | 0.0889 | 0.1022 |
 
 **Leakage (tt):** mean 0.0139 nW over 14 states (!A&!B&!C 0.0047, !A&!B&C&!Q 0.0134, !A&!B&C&Q 0.012, !A&B&!C&!Q 0.0134, !A&B&!C&Q 0.012, !A&B&C&!Q 0.0237, !A&B&C&Q 0.012, A&!B&!C&!Q 0.0134, A&!B&!C&Q 0.0119, A&!B&C&!Q 0.0215, A&!B&C&Q 0.0119, A&B&!C&!Q 0.0213, A&B&!C&Q 0.0119, A&B&C 0.0119)
