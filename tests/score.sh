@@ -4,7 +4,7 @@
 # review, never a gate: make test does not call it; it exits 0 whatever the score, non-zero only
 # when it could not run. Run after make (the macros' draws after make macro, built here if missing).
 #   - the Liberty re-simulation (tests/resim.tcl): every cell's arc at every corner and 50 random
-#     points per corner, drawn with <seed>
+#     points per corner, drawn with <seed>, and the internal power of the same events
 #   - 300 random 4-phase codes through each routed macro (rca4, rca8) in Icarus
 #   - the damage kinds with random picks: for each kind, three designs of the fixed list drawn at
 #     random, with a random device, pin, net or instance where the kind takes one
@@ -31,6 +31,11 @@ arcs=$(cat $T/resim_*.txt | grep -c '^RESIM '); aok=$(cat $T/resim_*.txt | grep 
 echo "Liberty: $ok of $pts random points pass (every side state within 5 %); $aok of $arcs arcs (a cell at a corner) pass (every state within 10 %)"
 cat $T/resim_*.txt | grep '^POINT FAIL\|^RESIM .* FAIL' | sed 's/^/  survivor: /'
 grep -h '^RESIMR' $T/resim_*.txt | sed 's/^/  /'
+# the internal power of the same events (issue 49)
+for k in $CORNERS; do tclsh tests/resim.tcl power lib/ovtac_hv__$k.lib $T/resim $k $T/resim/power_$k $CHARC > $T/rpower_$k.txt 2>&1; done
+echo "Liberty internal power: $(cat $T/rpower_*.txt | grep -c '^RPOWER .* PASS ') of $(cat $T/rpower_*.txt | grep -c '^RPOWER ') cells at a corner pass"
+cat $T/rpower_*.txt | grep '^RPOWER .* FAIL' | cut -c1-300 | sed 's/^/  survivor: /'
+grep -h '^RPOWERR' $T/rpower_*.txt | sed 's/^/  /'
 
 # ---- random macro codes
 for bits in 4 8; do
