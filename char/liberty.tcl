@@ -21,8 +21,9 @@ P "/* $lib: [tpl lib] thick-oxide cells at $corner ($model models from
    libs.tech/combined/sky130.lib.spice, $T C, $V V). Written by char/liberty.tcl from ngspice runs
    (char/cellchar.tcl) on Magic extractions with parasitic resistance and capacitance. Delays
    50 %-50 %, transitions 20 %-80 %; internal power = supply energy of the event (the related
-   pin's change alone) minus C*V^2/2 of the load; an input change that switches no output is in no
-   table (no input-pin power); leakage per state = the power drawn from VPWR and VPB in a DC operating point of the
+   pin's change alone) minus C*V^2/2 of the load, an event that switches n outputs giving each
+   output's arc 1/n of its energy less their loads' C*V^2/2; an input change that switches no output
+   is in no table (no input-pin power); leakage per state = the power drawn from VPWR and VPB in a DC operating point of the
    cell in that state, at ngspice gmin $::OV_LEAK_GMIN S (char/leakage.tcl). An arc whose delay
    depends on its other inputs has a timing and an internal_power group per side state (when), and
    a timing group without a condition holding the greatest value over the states at every point. */
