@@ -36,31 +36,30 @@ for k in $CORNERS; do for c in $CHARC; do echo "$c $k"; done; done \
       > '$T'/resim/sim_$0.$1.log 2>&1'
 for k in $CORNERS; do tclsh tests/resim.tcl check lib/ovtac_hv__$k.lib $T/resim $k $T/resim/check_$k $CHARC > $T/resimr_$k.txt 2>&1; done
 cat $T/resimr_*.txt > $T/resim_random.txt
-for c in $CHARC; do
-  ok=1; msg=""
-  for k in $CORNERS; do
-    l=$(grep "^RESIM $c $k " $T/resimr_$k.txt)
-    case "$l" in
-      "RESIM $c $k PASS "*) msg+="${k%%_*}: ${l#RESIM $c $k PASS }; ";;
-      *) ok=0; msg+="${k%%_*}: ${l:-no result (see $T/resim/sim_$c.$k.log)}; ";;
-    esac
+# percell <record> <tag> <result file prefix> <miss>: per cell, its line "<tag> <cell> <corner> PASS ..."
+# at every corner of $T/<prefix>_<corner>.txt, one record naming each corner's; a corner without its
+# PASS line fails the cell (<miss>, a command given the cell and the corner, says what was found)
+percell() {
+  local name=$1 tag=$2 pre=$3 miss=$4 c k l ok msg
+  for c in $CHARC; do
+    ok=1; msg=""
+    for k in $CORNERS; do
+      l=$(grep "^$tag $c $k " $T/${pre}_$k.txt)
+      case "$l" in
+        "$tag $c $k PASS "*) msg+="${k%%_*}: ${l#$tag $c $k PASS }; ";;
+        *) ok=0; msg+="${k%%_*}: ${l:-$($miss $c $k)}; ";;
+      esac
+    done
+    [ $ok = 1 ] && rec $name $c PASS "${msg%; }" || rec $name $c FAIL "${msg%; }"
   done
-  [ $ok = 1 ] && rec resim $c PASS "${msg%; }" || rec resim $c FAIL "${msg%; }"
-done
+}
+resim_miss() { echo "no result (see $T/resim/sim_$1.$2.log)"; }
+percell resim RESIM resimr resim_miss
 # internal power (issue 49): every event of those same simulations against the Liberty's rise_power or
 # fall_power in the event's state, as liberty-parser reads it (tests/resim.tcl power)
 for k in $CORNERS; do tclsh tests/resim.tcl power lib/ovtac_hv__$k.lib $T/resim $k $T/resim/power_$k > $T/rpower_$k.txt 2>&1; done
-for c in $CHARC; do
-  ok=1; msg=""
-  for k in $CORNERS; do
-    l=$(grep "^RPOWER $c $k " $T/rpower_$k.txt)
-    case "$l" in
-      "RPOWER $c $k PASS "*) msg+="${k%%_*}: ${l#RPOWER $c $k PASS }; ";;
-      *) ok=0; msg+="${k%%_*}: ${l:-no result: $(grep -m1 '^RPOWERR' $T/rpower_$k.txt || tail -1 $T/rpower_$k.txt)}; ";;
-    esac
-  done
-  [ $ok = 1 ] && rec resim_power $c PASS "${msg%; }" || rec resim_power $c FAIL "${msg%; }"
-done
+power_miss() { echo "no result: $(grep -m1 '^RPOWERR' $T/rpower_$2.txt || tail -1 $T/rpower_$2.txt)"; }
+percell resim_power RPOWER rpower power_miss
 # leakage (issue 48): every state of every cell at every corner, the Liberty as liberty-parser reads it
 # (tests/libleak.py), against tests/leaksim.tcl's own simulation at a gmin tech/spec.tcl's
 # leak_gmin_drop times below the bench's; one run folder a cell and corner
