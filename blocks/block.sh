@@ -24,8 +24,9 @@ for f in $TECH_LEF $SC_LEF $LIB_FILES $LIB_FILES_SS $SC_CDL; do
   [ -r "$f" ] || die "platform file $f missing (run make lib)"
 done
 ls $GDS_DIR/*.gds >/dev/null 2>&1 || die "no cell GDS in $GDS_DIR (run make)"
-out=build/blocks/$top; rm -rf "$out.tmp"; mkdir -p "$out.tmp"
-# a run that stops before its report leaves no half-made folder (after P&R the logs go to $out)
+out=build/blocks/$top; rm -rf "$out" "$out.tmp"; mkdir -p "$out.tmp"
+# a run that stops before its report leaves no half-made folder (after P&R the logs go to $out), and no
+# report of an earlier run of the same top
 trap 'rm -rf "$out.tmp"' EXIT
 export OV_TOP=$top OV_VERILOG=$(readlink -f "$ver") OV_SDC=$(readlink -f "$sdc") OV_OUT=$root/$out.tmp
 T0=$(date +%s); t=$T0
@@ -96,7 +97,8 @@ tp=$(python3 signoff/tap_check.py $out.tmp/$top.def $SC_LEF 2>&1) && tp="PASS $t
 } > $out.tmp/report.txt
 rm -rf "$out"; mv "$out.tmp" "$out"
 cat $out/report.txt
-# make block fails on routing, taps, any of the four DRC runs, LVS, either SPEF or a corner without a
-# worst slack (signoff/block_judge.sh; make test judges the warnings and annotation of its blocks)
-f=$(bash signoff/block_judge.sh $out/report.txt | grep -E '^(route|taps|drc_[a-z]+|lvs|spef|spef_magic|sta:[^|]*)\|FAIL\|')
-[ -z "$f" ] || { echo "$f"; echo "ERROR: block $top failed a check (see $out/report.txt)"; exit 1; }
+# make block fails on routing, taps, any of the four DRC runs, LVS, either SPEF, a corner without a
+# worst slack or with a negative one (signoff/block_judge.sh; make test judges the warnings and
+# annotation of its blocks)
+f=$(bash signoff/block_judge.sh $out/report.txt | grep -E '^(route|taps|drc_[a-z]+|lvs|spef|spef_magic|sta:[^|]*|met:[^|]*)\|FAIL\|')
+[ -z "$f" ] || { echo "$f"; echo "ERROR: block $top failed $(echo "$f" | cut -d'|' -f1 | tr '\n' ' ')(see $out/report.txt)"; exit 1; }

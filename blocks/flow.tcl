@@ -15,34 +15,8 @@ set t0 [clock milliseconds]
 set top $::env(OV_TOP); set out $::env(OV_OUT); set pdir $::env(PLATFORM_DIR)
 file mkdir $out
 stage read
-read_lef -tech $::env(TECH_LEF)
-read_lef -library $::env(SC_LEF)
-foreach lib $::env(LIB_FILES) { read_liberty $lib }
-# netlist checks before linking: every instance's cell is in the library, every pin it names
-# exists on that cell (cells defined as modules in the netlist itself are skipped)
-set vtext [exec cat $::env(OV_VERILOG)]
-regsub -all {//[^\n]*} $vtext {} vtext
-regsub -all {/\*.*?\*/} $vtext {} vtext
-set own [regexp -all -inline {\mmodule\s+([A-Za-z_][\w$]*)} $vtext]
-set own [lmap {m n} $own {set n}]
-foreach {all cell inst conns} [regexp -all -inline {([A-Za-z_][\w$]*)\s+([A-Za-z_][\w$]*|\\\S+)\s*\(((?:[^;])*?)\)\s*;} $vtext] {
-    if {$cell in {module input output inout wire assign reg} || $cell in $own} { continue }
-    set m [[ord::get_db] findMaster $cell]
-    if {$m eq "NULL"} { die "netlist $::env(OV_VERILOG): instance $inst uses cell $cell, which is not in $::env(SC_LEF) (use a cell of the library; see README)" }
-    foreach {x pin} [regexp -all -inline {\.\s*([A-Za-z_]\w*)\s*\(} $conns] {
-        if {[$m findMTerm $pin] eq "NULL"} { die "netlist $::env(OV_VERILOG): instance $inst ($cell) connects pin $pin, which $cell does not have (pins: [lmap t [$m getMTerms] {$t getName}])" }
-    }
-}
-if {[catch {read_verilog $::env(OV_VERILOG)} e]} { die "cannot read netlist $::env(OV_VERILOG): $e" }
-if {[catch {link_design $top} e]} { die "netlist $::env(OV_VERILOG): top module $top does not link ($e)" }
-# every signal input of every instance is connected
-foreach inst [[ord::get_db_block] getInsts] {
-    foreach it [$inst getITerms] {
-        set mt [$it getMTerm]
-        if {[$mt getSigType] ne "SIGNAL" || [$mt getIoType] ne "INPUT"} { continue }
-        if {[$it getNet] eq "NULL"} { die "netlist $::env(OV_VERILOG): input pin [$mt getName] of instance [$inst getName] ([[$inst getMaster] getName]) is not connected" }
-    }
-}
+# the views and the netlist, linked and checked (blocks/netlist.tcl: stops with one ERROR line)
+source $root/blocks/netlist.tcl
 read_sdc $::env(OV_SDC)
 source $pdir/setRC.tcl
 

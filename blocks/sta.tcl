@@ -6,7 +6,14 @@ link_design $::env(OV_TOP)
 read_sdc $::env(OV_SDC)
 read_spef $::env(OV_SPEF)
 set paths [find_timing_paths -path_delay max -group_path_count 1]
-set slack [expr {[llength $paths] ? [format %.3f [get_property [lindex $paths 0] slack]] : "none"}]
+# in ns to 1 ps, a negative slack rounded down (never printed as 0.000: signoff/block_judge.sh's met term
+# reads the sign of this figure)
+set slack none
+if {[llength $paths]} {
+    set s [get_property [lindex $paths 0] slack]
+    set slack [format %.3f [expr {$s < 0 ? floor($s * 1000) / 1000.0 : $s}]]
+    puts "UNROUNDED worst_slack_ns $s"
+}
 report_checks -path_delay max -format full -digits 3
 puts "RESULT corner $::env(OV_CORNER) worst_slack_ns $slack annotated [llength [get_nets *]]"
 # the signal drivers without (or with partial) parasitics: their count and the first five (blocks/block.sh reads it)

@@ -50,7 +50,9 @@ END {
     c = K[i]; E[c] = 1
     if (!(c in S)) S[c] = "no sta line for " c " in the report"
     judge("sta:" c, num(V[c, "worst_slack_ns"]), S[c])
-    judge("met:" c, num(V[c, "worst_slack_ns"]) && V[c, "worst_slack_ns"] + 0 >= 0, S[c])
+    neg = num(V[c, "worst_slack_ns"]) && V[c, "worst_slack_ns"] + 0 < 0
+    judge("met:" c, num(V[c, "worst_slack_ns"]) && !neg,
+          (neg ? "worst slack " V[c, "worst_slack_ns"] " ns at " c " is negative, the block misses its constraints: " : "") S[c])
     judge("annotation:" c, V[c, "unannotated"] == "0" && V[c, "warnings"] == "0", S[c])
   }
   for (i = 1; i <= n; i++) if (!(C[i] in E)) judge("sta:" C[i], 0, S[C[i]] " (not a corner the platform times: " ks ")")

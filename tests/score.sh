@@ -59,7 +59,7 @@ built() {  # <case> <item>: are the inputs of this damage there?
     threads) [ -d $T/threads ];;
     # (the verdict faults read the cell's Magic report of make test's run; kit, plan and c-04 run their own)
     tapped_drc) case ${2#*@} in kit|plan) true;; *) [ "${c%@*}" = c04 ] || [ -s $T/cells/${c%@*}/magic.txt ];; esac;;
-    block_*|tap_sparse) [ $c = orfs_add4 ] && [ -s $T/orfs/chk/lvs.rpt ] || [ -s $B/blocks/$c/report.txt ];;
+    block_*|tap_sparse) c=${c%%@*}; [ $c = orfs_add4 ] && [ -s $T/orfs/chk/lvs.rpt ] || [ -s $B/blocks/$c/report.txt ];;
     # (the leakage check's simulations, case c-02's run and the macro's report of make test's run)
     leakage) case $c in c02@*) [ -s $T/cases/c02/dump_tt_025C_3v30.txt ];; rca*) [ -s $B/macro/${c%%@*}_rt.txt ];; *) [ -d $T/leak ];; esac;;
     *) true;;

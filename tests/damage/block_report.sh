@@ -5,6 +5,8 @@
 #   missing   the line taken out
 #   garbled   its value made a non-number ("x" in its place: a count, a number, PASS, the slack, the
 #             unannotated count)
+# and for each corner's worst slack, two more: past (-0.001 ns, one step below met's limit of 0: that
+# corner's met term alone must FAIL) and limit (0.000: every term keeps its verdict)
 # each of which must turn that line's terms (route, util, taps, warnings, drc_magic, drc_kit,
 # drc_lydrc, drc_hv, lvs, spef, spef_magic; sta, met and annotation of each corner) to FAIL while every
 # other term keeps the verdict it has on the undamaged copy; and two of the whole report,
@@ -35,6 +37,10 @@ for it in "${ITEMS[@]}"; do
   for k in $ks; do
     cases+=("sta_${k}_missing|sta:$k met:$k annotation:$k|\$1 == \"sta\" && \$2 == \"$k\" {next} {print}")
     cases+=("slack_${k}_garbled|sta:$k met:$k|\$1 == \"sta\" && \$2 == \"$k\" {\$4 = \"x\"} {print}")
+    # the limit of met:<corner>, a worst slack not below 0: one step (1 ps, as blocks/sta.tcl prints
+    # it) below it, that corner alone (must FAIL), and at it (must keep every verdict)
+    cases+=("slack_${k}_past|met:$k|\$1 == \"sta\" && \$2 == \"$k\" {\$4 = \"-0.001\"} {print}")
+    cases+=("slack_${k}_limit||\$1 == \"sta\" && \$2 == \"$k\" {\$4 = \"0.000\"} {print}")
     cases+=("unannotated_${k}_garbled|annotation:$k|\$1 == \"sta\" && \$2 == \"$k\" {for (i = 3; i < NF; i++) if (\$i == \"unannotated\") \$(i + 1) = \"x\"} {print}")
   done
   ok=0; bad=""
@@ -57,6 +63,6 @@ for it in "${ITEMS[@]}"; do
   [ "$got" = "$exp" ] && ok=$((ok + 1)) || bad+=" truncated"
   n=$(( ${#cases[@]} + 2 ))
   if [ -z "$bad" ]; then
-    pass $DES "$ok of $n damaged reports caught: each line the judge reads missing and garbled (${#cases[@]}), the report removed, the report cut after lvs (${cut% })"
-  else fail $DES "$ok of $n damaged reports caught; not caught:$bad"; fi
+    pass $DES "$ok of $n damaged reports judged as required: each line the judge reads missing and garbled, each corner's slack one step past met's limit and at it (${#cases[@]}), the report removed, the report cut after lvs (${cut% })"
+  else fail $DES "$ok of $n damaged reports judged as required; not:$bad"; fi
 done

@@ -40,7 +40,10 @@
 #                  the rows and the Liberty removed and garbled
 #   block kinds    block_drc, block_lvs, tap_sparse: every block make test builds (tap_sparse: those
 #                  with a tap column); block_report: each line of a block's report that
-#                  signoff/block_judge.sh reads, missing and garbled (every block blocks/block.sh builds)
+#                  signoff/block_judge.sh reads, missing and garbled, and each corner's worst slack one
+#                  step past met's limit and at it; block_net: the block's netlist with a second driver
+#                  on a cell's and on an input port's net, an input and an output port left without
+#                  a driver, and one more reader (inside the limit) (every block blocks/block.sh builds)
 #   report kinds   extraction_env (the cells tests/run.sh re-extracts: the list's own entries),
 #                  rt_report (every margin of docs/rt_sweep.txt), unmet_row (every C-element figure
 #                  with a target), usage_snippet (every tool's README block), threads (every
@@ -85,8 +88,12 @@ set L {}
 foreach b $BLOCKS {
     foreach k {block_drc block_lvs} { lappend L "$k $b" }
     if {$b ni $NO_TAP_COLUMN} { lappend L "tap_sparse $b" }
-    # the judge of blocks/block.sh's report (ORFS's block has none)
-    if {$b ne "orfs_add4"} { lappend L "block_report $b" }
+    # the judge of blocks/block.sh's report and the netlist check before its placement (ORFS's block
+    # has neither)
+    if {$b ne "orfs_add4"} {
+        lappend L "block_report $b"
+        foreach x {short_cell short_port undriven_pin undriven_port reader} { lappend L "block_net $b@$x" }
+    }
 }
 set fh [open $root/docs/unmet.md]; set unmet [read $fh]; close $fh
 foreach c [ov_cellnames] {

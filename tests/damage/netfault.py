@@ -1,0 +1,113 @@
+#!/usr/bin/env python3
+"""tests/damage/netfault.py <netlist.v> <top> <cell LEF> <fault> <out.v> : a copy of a gate-level
+netlist with one connectivity fault (tests/damage/block_net.sh); prints the words the refusal
+must hold, one per line. Faults (the first place in file order where each applies):
+  short_cell    a tiehi_1 (instance dmg_hi) added with its output on a net a cell output drives
+  short_port    the same on a net an input port drives
+  undriven_pin  an instance's first input moved to a new wire dmg_float that nothing drives
+  undriven_port the cell output that drives an output port moved to a new wire dmg_w (the port
+                keeps no driver)
+  reader        one step inside: an inv_1 (dmg_rd) added reading a driven net, its output on a new
+                wire no pin reads (must pass)
+Exit 1 with a message when the netlist offers no such place."""
+import re
+import sys
+
+src, top, lef, fault, out = sys.argv[1:6]
+text = open(src).read()
+code = re.sub(r'/\*.*?\*/', lambda m: ' ' * len(m.group(0)), text, flags=re.S)
+code = re.sub(r'//[^\n]*', lambda m: ' ' * len(m.group(0)), code)
+m = re.search(r'\bmodule\s+' + re.escape(top) + r'\b.*?\bendmodule\b', code, re.S)
+if not m:
+    sys.exit('no module %s in %s' % (top, src))
+body0, body1 = m.start(), m.end() - len('endmodule')
+body = code[body0:body1]
+
+# pin directions of the library's cells
+dirs, cell, pin = {}, None, None
+for line in open(lef):
+    w = line.split()
+    if len(w) >= 2 and w[0] == 'MACRO':
+        cell = w[1]
+    elif len(w) >= 2 and w[0] == 'PIN':
+        pin = w[1]
+    elif len(w) >= 2 and w[0] == 'DIRECTION' and cell and pin:
+        dirs[(cell, pin)] = w[1]
+
+# port bits: (direction, bit names)
+ports = {'input': [], 'output': []}
+for d, rng, names in re.findall(r'\b(input|output)\s+(?:wire\s+)?(\[\s*\d+\s*:\s*\d+\s*\])?\s*([^;]+);', body):
+    for n in [x.strip() for x in names.split(',') if x.strip()]:
+        if rng:
+            hi, lo = [int(x) for x in re.findall(r'\d+', rng)]
+            ports[d] += ['%s[%d]' % (n, i) for i in range(max(hi, lo), min(hi, lo) - 1, -1)]
+        else:
+            ports[d].append(n)
+
+# instances of library cells: (cell, name, [(pin, expr, start, end)]) with positions in the file
+insts = []
+for im in re.finditer(r'\b(ovtac_hv__\w+)\s+(\\\S+|[A-Za-z_][\w$]*)\s*\((.*?)\)\s*;', body, re.S):
+    conns = []
+    for cm in re.finditer(r'\.\s*(\w+)\s*\(\s*([^()]*?)\s*\)', im.group(3)):
+        a = body0 + im.start(3) + cm.start(2)
+        conns.append((cm.group(1), cm.group(2), a, a + len(cm.group(2))))
+    insts.append((im.group(1), im.group(2), conns))
+
+
+def norm(e):
+    return re.sub(r'\s+', '', e)
+
+
+def first(want):
+    for c, n, conns in insts:
+        for p, e, a, b in conns:
+            if e and dirs.get((c, p)) == want:
+                yield c, n, p, e, a, b
+
+
+def write(t, add='', wires=()):
+    decl = ''.join('  wire %s;\n' % w for w in wires)
+    t = t[:body1] + add + t[body1:]
+    # the wires go after the module header (its first ';')
+    h = t.index(';', body0) + 1
+    t = t[:h] + '\n' + decl + t[h:]
+    open(out, 'w').write(t)
+
+
+# (a copy of the real text: comments and all; positions are the same as in code)
+if fault in ('short_cell', 'reader'):
+    g = next(first('OUTPUT'), None)
+    if not g:
+        sys.exit('no instance output in %s' % top)
+    e = g[3]
+    if fault == 'short_cell':
+        write(text, '  ovtac_hv__tiehi_1 dmg_hi (.HI(%s));\n' % e)
+        print('has 2 drivers'); print('dmg_hi/HI'); print('output pin %s/%s' % (g[1].lstrip('\\').strip(), g[2]))
+    else:
+        write(text, '  ovtac_hv__inv_1 dmg_rd (.A(%s), .Y(dmg_w));\n' % e, ['dmg_w'])
+elif fault == 'short_port':
+    if not ports['input']:
+        sys.exit('no input port in %s' % top)
+    p = ports['input'][0]
+    write(text, '  ovtac_hv__tiehi_1 dmg_hi (.HI(%s));\n' % p)
+    print('net %s has 2 drivers' % p); print('dmg_hi/HI'); print('input port %s' % p)
+elif fault == 'undriven_pin':
+    g = next(first('INPUT'), None)
+    if not g:
+        sys.exit('no instance input in %s' % top)
+    t = text[:g[4]] + 'dmg_float' + text[g[5]:]
+    d = len('dmg_float') - (g[5] - g[4])
+    body1 += d
+    write(t, '', ['dmg_float'])
+    print('net dmg_float has no driver'); print('input pin %s/%s' % (g[1].lstrip('\\').strip(), g[2]))
+elif fault == 'undriven_port':
+    outs = set(norm(x) for x in ports['output'])
+    g = next((x for x in first('OUTPUT') if norm(x[3]) in outs), None)
+    if not g:
+        sys.exit('no instance output drives an output port of %s' % top)
+    t = text[:g[4]] + 'dmg_w' + text[g[5]:]
+    body1 += len('dmg_w') - (g[5] - g[4])
+    write(t, '', ['dmg_w'])
+    print('net %s has no driver' % norm(g[3])); print('output port %s' % norm(g[3]))
+else:
+    sys.exit('unknown fault %s' % fault)

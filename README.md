@@ -88,7 +88,7 @@ Commit 1a00d0f (the macro timing checks of issue 23), on another day:
 | `docs/datasheets/` | one generated page per logic cell |
 | `platform/ovtac_hv/` | the OpenROAD platform: `config.mk` (files, site, tap/fill/tie cells, layers), `make_tracks.tcl`, `tapcell.tcl`, `pdn.tcl`, `setRC.tcl` — numbers read from `tech/` |
 | `signoff/` | the sign-off checks every flow runs (`make block`, `make macro`, the platform in ORFS, `make test`): `drc.tcl` (Magic drc(full) of cells and arrays), `klayout_drc.sh` (the kit's `sky130A_mr.drc`), `lydrc.sh` (`sky130A.lydrc` with FEOL), `hv_rules.drc`/`hv_rules.sh` (our thick-oxide deck), `lyrdb_markers.py`, `lvs.sh` (netgen), `tap_check.py`, `xor_check.py` (XOR against the kit), `array_plan.tcl`/`array_gds.py` (the abutment and tapped arrays), `gds_check.tcl`/`check.tcl` (Magic on a whole GDS), `block_judge.sh` (the one judge of a block's report) |
-| `blocks/` | `block.sh` (`make block`), `flow.tcl` (OpenROAD), `merge_gds.py` (KLayout: the merged GDS), `sta.tcl`, `annotation.tcl` (the signal drivers a SPEF leaves without parasitics; also read by `macro/rt_sta.tcl`), `platform_vars.sh` (the platform's variables as make reads `config.mk`; also read by `signoff/block_judge.sh`), `spef.sh` (the SPEF a corner reads), `spef_magic.py` (that SPEF from Magic's flat R+C extraction; `docs/wirecap.md`), `netcap.py` (net capacitances of a Magic netlist or a SPEF), `default.sdc`; `allcells/` the proof block (Verilog, SDC, committed `report.txt`); `eofa_cmp/` the adder cell against its Release 1 composition |
+| `blocks/` | `block.sh` (`make block`), `flow.tcl` (OpenROAD), `merge_gds.py` (KLayout: the merged GDS), `netlist.tcl` (reads the views and the netlist and checks it before placement), `sta.tcl`, `annotation.tcl` (the signal drivers a SPEF leaves without parasitics; also read by `macro/rt_sta.tcl`), `platform_vars.sh` (the platform's variables as make reads `config.mk`; also read by `signoff/block_judge.sh`), `spef.sh` (the SPEF a corner reads), `spef_magic.py` (that SPEF from Magic's flat R+C extraction; `docs/wirecap.md`), `netcap.py` (net capacitances of a Magic netlist or a SPEF), `default.sdc`; `allcells/` the proof block (Verilog, SDC, committed `report.txt`); `eofa_cmp/` the adder cell against its Release 1 composition |
 | `macro/` | the shuttle macro: `macro.sh` (`make macro`, in named steps), `rca.tcl` (netlist and SDC), `views.tcl` (LEF abstract), `model.tcl` (Liberty timing models), `rc_extract.tcl` (R+C extraction), `rt_margin.tcl` (the relative-timing margins in ngspice), `datasheet.tcl` |
 | `tests/` | `run.sh` (the runner: `make test`, `make check`), `stages/NN-<name>.sh` (one stage each, in order; `common.sh` what they share), the library's benches and checks (`func.tcl`, `eofa.tcl`, `tie.sh`, `drive.tcl`, `c2perf.tcl` (the C-element figures), `resim.tcl` (the Liberty re-simulated), `arcsim.tcl` (its bench, apart from the characterization's), `libsta.tcl` (the Liberty as OpenSTA reads it), `sidestates.tcl` (a case's side-state rows against the Liberty), `rc_check.py`, `pin_check.py`, `sta_check.tcl`, `usage.sh`, `orfs.sh`, `threads.sh`, `rep_check.sh`, `rca_random.tcl`, `unmet_check.sh`, `rt_report.sh`, `table.py`), `seeds.sh` (the committed seeds), `score.sh` (`make score`), `damage/` (one file per damage case), `cases/` (netlists and scripts the checks read), `fixtures/` (files from elsewhere), `wirecap/` (the wire-capacitance study of `docs/wirecap.md`: Magic against OpenRCX on small cases and on the routed macros) |
 | `build/` | everything generated (git-ignored): `build/gds/<cell>.gds`, `build/mag`, `build/lef`, reports |
@@ -447,7 +447,8 @@ the rule, net, pin or arc. A case with `# batch` in its head runs all its copies
 | `block_drc` | every block (allcells, allcells_x6, add4, rca4, rca8, rca4_x2, orfs_add4) | a met1 square 0.07 µm from an instance's rail in the merged GDS | kit KLayout deck, `m1.2` |
 | `block_lvs` | every block | one input of one instance moved to another net | block LVS |
 | `tap_sparse` | every block with a tap column (not add4, whose rows are narrower than a tap pitch) | the DEF without the tap columns of its inner rows (row ends kept), merged again | the tap check (`signoff/tap_check.py`) and Magic `drc(full)`, LU.2/LU.3 |
-| `block_report` | every block `blocks/block.sh` builds | each line of its report that `signoff/block_judge.sh` reads taken out, and its value made a non-number (the slack and the unannotated count of each corner apart); the report removed; the report cut after its lvs line | the judge: that line's terms FAIL and every other term keeps its verdict; a corner the platform times (its LIB_FILES, LIB_FILES_SS) without its sta line FAILs |
+| `block_report` | every block `blocks/block.sh` builds | each line of its report that `signoff/block_judge.sh` reads taken out, and its value made a non-number (the slack and the unannotated count of each corner apart); each corner's worst slack one step past the limit (-0.001 ns) and at it (0.000, must keep every verdict); the report removed; the report cut after its lvs line | the judge: that line's terms FAIL (that corner's met term alone for -0.001) and every other term keeps its verdict; a corner the platform times (its LIB_FILES, LIB_FILES_SS) without its sta line FAILs |
+| `block_net` | every block `blocks/block.sh` builds | its own netlist with a tiehi_1 added on a net a cell output drives and on an input port's net (two drivers), an instance input moved to a wire nothing drives, an output port's driver moved off it; one more reader on a driven net and a driven net nobody reads (inside the limit: must pass) | `blocks/netlist.tcl`, the check `make block` runs before placement: one ERROR line naming the net and the pins or port at fault |
 | `macro_timing` | rca4 and rca8 at tt and ss (the list in `tests/damage/faults.tcl`) | a model or STA delay of the timing step's copies 0.1 ps past its limit on each side (and one at the limit); an arc missing or extra; the model's arrivals removed, an ngspice delay garbled; the slowest code and the slowest sum port moved first or last; bit 0's or the last bit's operands late in a copy of the SDC; the least relative-timing margin moved to ±0.1 ps; the SPEF of `macro/rt_sta.tcl` removed or cut in half; one rail of the least stage's carry or sum loaded 200 fF; the unmet list's timing rows missing or stale | `macro/timing_check.tcl`, `macro/rt_sta.tcl` and `tests/timing_verdict.sh`, naming the line, the stage or the rail |
 | `extraction_env` | the cells re-extracted (enc14_1, c2_1) | one capacitance's last digit changed in the reference R+C netlist | the extraction repeatability check (`tests/rep_check.sh`) |
 | `rt_report` | every margin of `docs/rt_sweep.txt` | that margin 0.1 ps off in a copy | the sweep report check, naming macro and corner only |
@@ -564,8 +565,16 @@ alternating between rows, where a cell sat over a tap of the next row, its bridg
 short of the neighbour's HVNTM (hvntm.2 in the kit deck), while every cell's own HVNTM already runs
 to its edges. The kit KLayout deck runs on the merged GDS; netgen compares
 the extraction with the routed netlist over the cells' CDL; OpenSTA times the netlist with the
-SPEF at tt and ss. A netlist that uses an unknown cell, names a pin the cell does not have or leaves
-an input unconnected stops before placement with one `ERROR:` line naming it.
+SPEF at tt and ss. A netlist that uses an unknown cell, names a pin the cell does not have, leaves
+an input unconnected, puts two drivers on one net (two cell outputs, or a cell output and an input
+port: the library has no tristate output) or has a net that an input pin or an output port reads and
+nothing drives stops before placement with one `ERROR:` line naming it (`blocks/netlist.tcl`; the net,
+and for a short every driver). A block whose worst slack is negative at a corner it is timed at (tt or
+ss) is not signed off: `make block` prints the judge's `met:<corner>` line with that slack and exits 1
+with an `ERROR:` line naming the failed terms. The slack is printed to 1 ps, and a negative one is
+rounded down (a slack of -0.4 ps prints -0.001, never 0.000). Case c-08 (`tests/fixtures/c-08`, run by
+`make test`) holds a short, an undriven input and a block that misses a 0.2 ns clock; make test also
+sets that block's clock 0.4 ps each side of its slowest arrival (`tests/case_c08.sh`).
 
 The cell LEFs are written with Magic's `lef write -toplayer`: a pin whose net the cell joins on
 met1 (an input driving two gates) is that met1 bar alone, its li1 strips are obstructions. Written
@@ -590,7 +599,8 @@ p-tap lies 1.05 from its edges.
 `make block` needs only its netlist: an empty `VERILOG`, `TOP` or `SDC` stops with one line
 saying what to give; the report names the constraints file it used; the placement density is the
 platform's 0.85, raised where a small block's cells need more (no GPL-0302 warning); a run that
-stops early leaves no `build/blocks/<top>.tmp/`.
+stops early leaves no `build/blocks/<top>.tmp/`, and a run removes the report of an earlier run of
+the same top when it starts (a refused netlist leaves no report).
 
 ### Using the platform in OpenROAD-flow-scripts
 
