@@ -4,7 +4,8 @@
 # env: OV_VERILOG, OV_TOP, and the platform's TECH_LEF, SC_LEF, LIB_FILES (blocks/platform_vars.sh).
 # A fault stops it with one line "ERROR: netlist <file>: ..." naming it and exit 1: an instance of a
 # cell the LEF lacks, a pin the cell lacks, a top module that does not link, an input pin left
-# unconnected, a net with two drivers, or a net read by an input or an output port and driven by nothing.
+# unconnected, a net with two drivers, a net read by an input pin or an output port and driven by
+# nothing, or a pin or port on a constant (1'b0, 1'b1) instead of a tie cell.
 if {![llength [info procs die]]} { proc die {msg} { puts "ERROR: $msg"; exit 1 } }
 read_lef -tech $::env(TECH_LEF)
 read_lef -library $::env(SC_LEF)
@@ -38,8 +39,10 @@ foreach inst [[ord::get_db_block] getInsts] {
 # block: the library has no tristate output), and exactly one when anything reads it (an instance's
 # input pin or an output or inout port): two outputs on one net short each other, and an input on a
 # net nothing drives floats just as an unconnected one does
+# A constant in the netlist (1'b0, 1'b1) is a net OpenROAD makes of supply type (zero_, one_): no cell
+# drives it and the router does not route it, so a pin or port on it is refused too (a tie cell
+# drives a constant: ovtac_hv__tielo_1's LO, ovtac_hv__tiehi_1's HI).
 foreach net [[ord::get_db_block] getNets] {
-    if {[$net getSigType] ne "SIGNAL"} { continue }
     set drv {}; set rd {}
     foreach it [$net getITerms] {
         set mt [$it getMTerm]
@@ -51,6 +54,11 @@ foreach net [[ord::get_db_block] getNets] {
         set io [string tolower [$bt getIoType]]
         if {$io ne "output"} { lappend drv "$io port [$bt getName]" }
         if {$io ne "input"} { lappend rd "$io port [$bt getName]" }
+    }
+    if {[$net getSigType] ne "SIGNAL"} {
+        set on [concat $drv $rd]
+        if {[llength $on]} { die "netlist $::env(OV_VERILOG): [join $on {, }] on net [$net getName], a constant of the netlist ([string tolower [$net getSigType]]): nothing drives it (tie a constant with ovtac_hv__tielo_1 or ovtac_hv__tiehi_1)" }
+        continue
     }
     if {[llength $drv] > 1} { die "netlist $::env(OV_VERILOG): net [$net getName] has [llength $drv] drivers, [join $drv {, }] (two drivers on one net short each other)" }
     if {![llength $drv] && [llength $rd]} { die "netlist $::env(OV_VERILOG): net [$net getName] has no driver and feeds [join $rd {, }] (a pin or port on a net nothing drives floats)" }

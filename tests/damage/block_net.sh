@@ -7,6 +7,7 @@
 #   short_port     a second driver on a net an input port drives
 #   undriven_pin   an instance input moved to a wire nothing drives
 #   undriven_port  an output port's driver moved off it
+#   constant       an instance input tied to 1'b0 (no tie cell)
 # each of which must stop the check with one ERROR line naming the net and the pins at fault; and
 #   reader         one more reader on a driven net and a driven net nobody reads (one step inside the
 #                  limit: exactly one driver where anything reads), which must pass

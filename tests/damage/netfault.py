@@ -7,6 +7,7 @@ must hold, one per line. Faults (the first place in file order where each applie
   undriven_pin  an instance's first input moved to a new wire dmg_float that nothing drives
   undriven_port the cell output that drives an output port moved to a new wire dmg_w (the port
                 keeps no driver)
+  constant      an instance's first input tied to 1'b0 in place of its net (no tie cell)
   reader        one step inside: an inv_1 (dmg_rd) added reading a driven net, its output on a new
                 wire no pin reads (must pass)
 Exit 1 with a message when the netlist offers no such place."""
@@ -100,6 +101,14 @@ elif fault == 'undriven_pin':
     body1 += d
     write(t, '', ['dmg_float'])
     print('net dmg_float has no driver'); print('input pin %s/%s' % (g[1].lstrip('\\').strip(), g[2]))
+elif fault == 'constant':
+    g = next(first('INPUT'), None)
+    if not g:
+        sys.exit('no instance input in %s' % top)
+    t = text[:g[4]] + "1'b0" + text[g[5]:]
+    body1 += len("1'b0") - (g[5] - g[4])
+    write(t)
+    print('input pin %s/%s' % (g[1].lstrip('\\').strip(), g[2])); print('a constant of the netlist')
 elif fault == 'undriven_port':
     outs = set(norm(x) for x in ports['output'])
     g = next((x for x in first('OUTPUT') if norm(x[3]) in outs), None)
