@@ -12,6 +12,7 @@ read_lef -library $::env(SC_LEF)
 foreach lib $::env(LIB_FILES) { read_liberty $lib }
 # netlist checks before linking: every instance's cell is in the library, every pin it names
 # exists on that cell (cells defined as modules in the netlist itself are skipped)
+if {![file readable $::env(OV_VERILOG)]} { die "netlist $::env(OV_VERILOG) not found" }
 set vtext [exec cat $::env(OV_VERILOG)]
 regsub -all {//[^\n]*} $vtext {} vtext
 regsub -all {/\*.*?\*/} $vtext {} vtext

@@ -8,6 +8,9 @@
 #   undriven_pin   an instance input moved to a wire nothing drives
 #   undriven_port  an output port's driver moved off it
 #   constant       an instance input tied to 1'b0 (no tie cell)
+#   garbled        the netlist cut in the middle of its module (must stop with an ERROR line that it
+#                  cannot be read; OpenSTA's own [ERROR] line comes with it)
+#   removed        no netlist
 # each of which must stop the check with one ERROR line naming the net and the pins at fault; and
 #   reader         one more reader on a driven net and a driven net nobody reads (one step inside the
 #                  limit: exactly one driver where anything reads), which must pass
@@ -31,6 +34,11 @@ for it in "${ITEMS[@]}"; do
     [ $rc = 0 ] && [ -z "$err" ] && BASE[$blk]=PASS || BASE[$blk]="FAIL (exit $rc: ${err:0:160})"
   fi
   [ "${BASE[$blk]}" = PASS ] || { fail $DES "the undamaged netlist $v does not pass the check: ${BASE[$blk]}"; continue; }
+  if [ $f = removed ]; then
+    chk $D/$blk.v $blk $D/check.log
+    [ $rc != 0 ] && [[ "$err" == *"not found"* ]] && pass $DES "refused: $(echo "${err#ERROR: }" | sed -E 's#/[^ :]*/([^/ :]+\.v)#\1#g')" || fail $DES "exit $rc: ${err:-no ERROR line}"
+    continue
+  fi
   words=$(python3 tests/damage/netfault.py $v $blk $SC_LEF $f $D/$blk.v 2> $D/fault.err) \
     || { fail $DES "no damaged copy: $(tail -1 $D/fault.err)"; continue; }
   cmp -s $v $D/$blk.v && { fail $DES "the copy is unchanged"; continue; }
@@ -42,7 +50,7 @@ for it in "${ITEMS[@]}"; do
   fi
   miss=""
   while IFS= read -r w; do [ -z "$w" ] || [[ "$err" == *"$w"* ]] || miss+=" '$w'"; done <<< "$words"
-  if [ $rc != 0 ] && [ "$(echo "$err" | grep -c .)" = 1 ] && [ -z "$miss" ]; then
-    pass $DES "refused: ${err#*.v: }"
+  if [ $rc != 0 ] && { [ "$(echo "$err" | grep -c .)" = 1 ] || [ $f = garbled ]; } && [ -z "$miss" ]; then
+    pass $DES "refused: $(echo "$err" | grep -m1 '^ERROR: ' | sed -E 's/^ERROR: //; s#/[^ :]*/([^/ :]+\.v)#\1#g')"
   else fail $DES "exit $rc${miss:+, the ERROR line lacks$miss}: ${err:-$(tail -2 $D/check.log | tr '\n' ' ')}"; fi
 done

@@ -8,6 +8,7 @@ must hold, one per line. Faults (the first place in file order where each applie
   undriven_port the cell output that drives an output port moved to a new wire dmg_w (the port
                 keeps no driver)
   constant      an instance's first input tied to 1'b0 in place of its net (no tie cell)
+  garbled       the file cut in the middle of the module
   reader        one step inside: an inv_1 (dmg_rd) added reading a driven net, its output on a new
                 wire no pin reads (must pass)
 Exit 1 with a message when the netlist offers no such place."""
@@ -109,6 +110,9 @@ elif fault == 'constant':
     body1 += len("1'b0") - (g[5] - g[4])
     write(t)
     print('input pin %s/%s' % (g[1].lstrip('\\').strip(), g[2])); print('a constant of the netlist')
+elif fault == 'garbled':
+    open(out, 'w').write(text[:(body0 + body1) // 2])
+    print('cannot read netlist')
 elif fault == 'undriven_port':
     outs = set(norm(x) for x in ports['output'])
     g = next((x for x in first('OUTPUT') if norm(x[3]) in outs), None)

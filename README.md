@@ -449,7 +449,7 @@ the rule, net, pin or arc. A case with `# batch` in its head runs all its copies
 | `block_lvs` | every block | one input of one instance moved to another net | block LVS |
 | `tap_sparse` | every block with a tap column (not add4, whose rows are narrower than a tap pitch) | the DEF without the tap columns of its inner rows (row ends kept), merged again | the tap check (`signoff/tap_check.py`) and Magic `drc(full)`, LU.2/LU.3 |
 | `block_report` | every block `blocks/block.sh` builds | each line of its report that `signoff/block_judge.sh` reads taken out, and its value made a non-number (the slack and the unannotated count of each corner apart); each corner's worst slack one step past the limit (-0.001 ns) and at it (0.000, must keep every verdict); the report removed; the report cut after its lvs line | the judge: that line's terms FAIL (that corner's met term alone for -0.001) and every other term keeps its verdict; a corner the platform times (its LIB_FILES, LIB_FILES_SS) without its sta line FAILs |
-| `block_net` | every block `blocks/block.sh` builds | its own netlist with a tiehi_1 added on a net a cell output drives and on an input port's net (two drivers), an instance input moved to a wire nothing drives, an output port's driver moved off it, an instance input tied to `1'b0`; one more reader on a driven net and a driven net nobody reads (inside the limit: must pass) | `blocks/netlist.tcl`, the check `make block` runs before placement: one ERROR line naming the net and the pins or port at fault |
+| `block_net` | every block `blocks/block.sh` builds | its own netlist with a tiehi_1 added on a net a cell output drives and on an input port's net (two drivers), an instance input moved to a wire nothing drives, an output port's driver moved off it, an instance input tied to `1'b0`, the netlist cut in the middle and removed; one more reader on a driven net and a driven net nobody reads (inside the limit: must pass) | `blocks/netlist.tcl`, the check `make block` runs before placement: one ERROR line naming the net and the pins or port at fault |
 | `macro_timing` | rca4 and rca8 at tt and ss (the list in `tests/damage/faults.tcl`) | a model or STA delay of the timing step's copies 0.1 ps past its limit on each side (and one at the limit); an arc missing or extra; the model's arrivals removed, an ngspice delay garbled; the slowest code and the slowest sum port moved first or last; bit 0's or the last bit's operands late in a copy of the SDC; the least relative-timing margin moved to ±0.1 ps; the SPEF of `macro/rt_sta.tcl` removed or cut in half; one rail of the least stage's carry or sum loaded 200 fF; the unmet list's timing rows missing or stale | `macro/timing_check.tcl`, `macro/rt_sta.tcl` and `tests/timing_verdict.sh`, naming the line, the stage or the rail |
 | `extraction_env` | the cells re-extracted (enc14_1, c2_1) | one capacitance's last digit changed in the reference R+C netlist | the extraction repeatability check (`tests/rep_check.sh`) |
 | `rt_report` | every margin of `docs/rt_sweep.txt` | that margin 0.1 ps off in a copy | the sweep report check, naming macro and corner only |
