@@ -5,12 +5,14 @@ read_verilog $::env(OV_NETLIST)
 link_design $::env(OV_TOP)
 read_sdc $::env(OV_SDC)
 read_spef $::env(OV_SPEF)
+# the worst path of each path group (an SDC's group_path makes more than one); they come in the
+# groups' order, not by slack
 set paths [find_timing_paths -path_delay max -group_path_count 1]
-# in ns to 1 ps, a negative slack rounded down (never printed as 0.000: signoff/block_judge.sh's met term
-# reads the sign of this figure)
+# the least of their slacks, in ns to 1 ps, a negative slack rounded down (never printed as 0.000:
+# signoff/block_judge.sh's met term reads the sign of this figure)
 set slack none
 if {[llength $paths]} {
-    set s [get_property [lindex $paths 0] slack]
+    set s [tcl::mathfunc::min {*}[lmap p $paths {get_property $p slack}]]
     set slack [format %.3f [expr {$s < 0 ? floor($s * 1000) / 1000.0 : $s}]]
     puts "UNROUNDED worst_slack_ns $s"
 }

@@ -12,6 +12,8 @@
 #              unrounded arrival at ss (the worst corner; blocks/sta.tcl's UNROUNDED line): a non-zero
 #              exit, met:ss FAIL at -0.001 ns, met:tt PASS
 #   inside     the same 0.4 ps above it: exit 0, the ss slack 0.000
+#   groups_fwd, groups_rev  past's constraints with two path groups (from a, from b) in either order:
+#              blocks/sta.tcl's worst slack is the least over the groups, -0.001 both times
 F=$1; O=$2
 r() { echo "case_c08|$1|$2|$(echo "$3" | tr '\n' ' ')"; }
 rm -rf $O; mkdir -p $O
@@ -76,3 +78,25 @@ for n in past inside; do
     [ $rc = 0 ] && [ "$st" = 0.000 ] && [ "${ms%%|*}" = PASS ] && [ "${mt%%|*}" = PASS ] && r $n PASS "$msg" || r $n FAIL "$msg"
   fi
 done
+# groups: the worst slack over the SDC's path groups, each order. The past run's constraints with the
+# paths from a (through the inverter, the slower) and from b each in a group of their own
+# (group_path), named so that a's group comes first (fwd) or last (rev); blocks/sta.tcl on the
+# routed block at ss must report -0.001 ns both times, and its report must show the groups in the
+# two orders (its startpoints)
+D=$B/blocks/t_good
+if [ -s $O/past.sdc ] && [ -s $D/t_good.pwr.v ]; then
+  for o in fwd rev; do
+    { cat $O/past.sdc
+      if [ $o = fwd ]; then echo "group_path -name aa_from_a -from [get_ports a]"; echo "group_path -name zz_from_b -from [get_ports b]"
+      else echo "group_path -name zz_from_a -from [get_ports a]"; echo "group_path -name aa_from_b -from [get_ports b]"; fi
+    } > $O/groups_$o.sdc
+    OV_LIB=$(echo $LIB_FILES_SS | awk '{print $1}') OV_NETLIST=$D/t_good.pwr.v OV_TOP=t_good OV_SDC=$O/groups_$o.sdc \
+      OV_SPEF=$(bash blocks/spef.sh $D t_good ss_125C_3v00) OV_CORNER=ss_125C_3v00 sta -exit -no_init blocks/sta.tcl > $O/groups_$o.log 2>&1
+    sl=$(awk '$1 == "RESULT" {print $5; exit}' $O/groups_$o.log)
+    st=$(awk '$1 == "Startpoint:" {printf "%s ", $2}' $O/groups_$o.log)
+    want="a b "; [ $o = rev ] && want="b a "
+    msg="groups in the order ${st:-none}(want $want), worst slack ${sl:-none} ns at ss (want -0.001, the past run's)"
+    [ "$sl" = -0.001 ] && [ "$st" = "$want" ] && r groups_$o PASS "$msg" || r groups_$o FAIL "$msg"
+  done
+else for o in fwd rev; do r groups_$o FAIL "no past.sdc or routed t_good to time"; done; fi
+

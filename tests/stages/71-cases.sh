@@ -22,7 +22,8 @@
 # c-08 (issue 50): make block on two outputs shorted on one net and on an input of a net nothing drives
 # (each refused before placement with one ERROR line naming the net), on a block that misses its
 # constraints (a non-zero exit naming each corner's negative slack), on the control, and on the
-# control's clock period 0.4 ps each side of its slowest arrival (tests/case_c08.sh).
+# control's clock period 0.4 ps each side of its slowest arrival, and the worst slack over two path
+# groups in either order (tests/case_c08.sh).
 source "$(dirname "$0")/common.sh"
 mkdir -p $T/cases
 F=tests/fixtures/c-03; D=$T/cases/c03
@@ -62,7 +63,7 @@ MAGIC="$MAGIC" bash tests/case_c04.sh tests/fixtures/c-04/README.md $B/mag $B/gd
 grep -q '^case_c04|' $T/cases/c04.txt || rec case_c04 all FAIL "no result (see $T/cases/c04.txt)"
 grep '^case_c04|' $T/cases/c04.txt >> $RES
 bash tests/case_c08.sh tests/fixtures/c-08 $T/cases/c08 > $T/cases/c08.txt 2>&1
-for n in twodrv undriven tight control past inside; do
+for n in twodrv undriven tight control past inside groups_fwd groups_rev; do
   grep -q "^case_c08|$n|" $T/cases/c08.txt || rec case_c08 $n FAIL "no result (see $T/cases/c08.txt)"
 done
 grep '^case_c08|' $T/cases/c08.txt >> $RES

@@ -573,10 +573,12 @@ nothing drives, or ties a pin or port to a constant (`1'b0`, `1'b1`: no cell dri
 cells) stops before placement with one `ERROR:` line naming it (`blocks/netlist.tcl`; the net,
 and for a short every driver). A block whose worst slack is negative at a corner it is timed at (tt or
 ss) is not signed off: `make block` prints the judge's `met:<corner>` line with that slack and an
-`ERROR:` line naming the failed terms, and fails (`blocks/block.sh` exits 1). The slack is printed to 1 ps, and a negative one is
-rounded down (a slack of -0.4 ps prints -0.001, never 0.000). Case c-08 (`tests/fixtures/c-08`, run by
+`ERROR:` line naming the failed terms, and fails (`blocks/block.sh` exits 1). The worst slack is the least over the SDC's path groups
+(`blocks/sta.tcl`; OpenSTA gives each group's worst path in the groups' order, not by slack). It is
+printed to 1 ps, and a negative one is rounded down (a slack of -0.4 ps prints -0.001, never 0.000). Case c-08 (`tests/fixtures/c-08`, run by
 `make test`) holds a short, an undriven input and a block that misses a 0.2 ns clock; make test also
-sets that block's clock 0.4 ps each side of its slowest arrival (`tests/case_c08.sh`). Not refused
+sets that block's clock 0.4 ps each side of its slowest arrival, and times it with two path groups
+named in either order (`tests/case_c08.sh`). Not refused
 before placement: a netlist that joins two ports directly (`assign z = a;`); it is routed, then LVS
 fails (netgen: "Top level cell failed pin matching") and so does the R+C extraction, and `make block`
 fails (tried on a two-port case, not in the repository): put a buffer between the ports.
