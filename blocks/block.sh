@@ -14,6 +14,10 @@ die() { echo "ERROR: $*"; exit 1; }
 [ -n "$top" ] || die "TOP is empty: give make block VERILOG=$ver TOP=<the top module of $ver> [SDC=<file>]"
 [ -n "$sdc" ] \
   || die "SDC is empty: give SDC=<file>, or leave SDC out for $(dirname "$ver")/$top.sdc or blocks/default.sdc"
+# TOP names the block's folder build/blocks/<top>, removed below: a Verilog module name only
+[[ "$top" =~ ^[A-Za-z_][A-Za-z0-9_\$]*$ ]] || die "TOP '$top' is not a module name (letters, digits, _ and \$, not first a digit)"
+# a run removes the report of an earlier run of the same top when it starts (a refused run leaves none)
+out=build/blocks/$top; rm -rf "$out" "$out.tmp"
 [ -r "$ver" ] || die "netlist '$ver' not found"
 [ -r "$sdc" ] || die "constraints '$sdc' not found"
 for t in openroad sta magic netgen klayout; do command -v $t >/dev/null || die "tool '$t' not on PATH"; done
@@ -24,9 +28,8 @@ for f in $TECH_LEF $SC_LEF $LIB_FILES $LIB_FILES_SS $SC_CDL; do
   [ -r "$f" ] || die "platform file $f missing (run make lib)"
 done
 ls $GDS_DIR/*.gds >/dev/null 2>&1 || die "no cell GDS in $GDS_DIR (run make)"
-out=build/blocks/$top; rm -rf "$out" "$out.tmp"; mkdir -p "$out.tmp"
-# a run that stops before its report leaves no half-made folder (after P&R the logs go to $out), and no
-# report of an earlier run of the same top
+mkdir -p "$out.tmp"
+# a run that stops before its report leaves no half-made folder (after P&R the logs go to $out)
 trap 'rm -rf "$out.tmp"' EXIT
 export OV_TOP=$top OV_VERILOG=$(readlink -f "$ver") OV_SDC=$(readlink -f "$sdc") OV_OUT=$root/$out.tmp
 T0=$(date +%s); t=$T0
@@ -97,8 +100,11 @@ tp=$(python3 signoff/tap_check.py $out.tmp/$top.def $SC_LEF 2>&1) && tp="PASS $t
 } > $out.tmp/report.txt
 rm -rf "$out"; mv "$out.tmp" "$out"
 cat $out/report.txt
-# make block fails on routing, taps, any of the four DRC runs, LVS, either SPEF, a corner without a
-# worst slack or with a negative one (signoff/block_judge.sh; make test judges the warnings and
-# annotation of its blocks)
-f=$(bash signoff/block_judge.sh $out/report.txt | grep -E '^(route|taps|drc_[a-z]+|lvs|spef|spef_magic|sta:[^|]*|met:[^|]*)\|FAIL\|')
+# make block fails on every term signoff/block_judge.sh fails (routing, taps, the four DRC runs, LVS,
+# either SPEF, a corner without a worst slack or with a negative one, a report or platform it cannot
+# read) but the OpenROAD warnings and the annotation (make test judges those of its blocks), and when
+# the judge cannot run
+j=$(bash signoff/block_judge.sh $out/report.txt); jrc=$?
+f=$(echo "$j" | grep '|FAIL|' | grep -vE '^(warnings|annotation:[^|]*)\|')
+[ $jrc = 0 ] && [ -n "$j" ] || f+="${f:+$'\n'}judge|FAIL|signoff/block_judge.sh exited $jrc$([ -n "$j" ] || echo ', no verdict')"
 [ -z "$f" ] || { echo "$f"; echo "ERROR: block $top failed $(echo "$f" | cut -d'|' -f1 | tr '\n' ' ')(see $out/report.txt)"; exit 1; }

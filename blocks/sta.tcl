@@ -8,12 +8,13 @@ read_spef $::env(OV_SPEF)
 # the worst path of each path group (an SDC's group_path makes more than one); they come in the
 # groups' order, not by slack
 set paths [find_timing_paths -path_delay max -group_path_count 1]
-# the least of their slacks, in ns to 1 ps, a negative slack rounded down (never printed as 0.000:
-# signoff/block_judge.sh's met term reads the sign of this figure)
+# the least of their slacks, in ns to the nearest ps, but a negative slack never printed as 0.000
+# (-0.001: signoff/block_judge.sh's met term reads the sign of this figure)
 set slack none
 if {[llength $paths]} {
     set s [tcl::mathfunc::min {*}[lmap p $paths {get_property $p slack}]]
-    set slack [format %.3f [expr {$s < 0 ? floor($s * 1000) / 1000.0 : $s}]]
+    set slack [format %.3f $s]
+    if {$s < 0 && $slack >= 0} { set slack -0.001 } elseif {$slack eq "-0.000"} { set slack 0.000 }
     puts "UNROUNDED worst_slack_ns $s"
 }
 report_checks -path_delay max -format full -digits 3

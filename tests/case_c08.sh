@@ -10,7 +10,7 @@
 #   control    good.v with the default constraints: exit 0, every met term PASS
 #   past       good.v with the default constraints, the clock period set 0.4 ps below the control's
 #              unrounded arrival at ss (the worst corner; blocks/sta.tcl's UNROUNDED line): a non-zero
-#              exit, met:ss FAIL at -0.001 ns, met:tt PASS
+#              exit, met:ss FAIL at -0.001 ns, met:tt PASS, the ERROR line naming met:ss alone
 #   inside     the same 0.4 ps above it: exit 0, the ss slack 0.000
 #   groups_fwd, groups_rev  past's constraints with two path groups (from a, from b) in either order:
 #              blocks/sta.tcl's worst slack is the least over the groups, -0.001 both times
@@ -20,6 +20,7 @@ rm -rf $O; mkdir -p $O
 B=build
 pv=$(bash blocks/platform_vars.sh) && eval "$pv" || { r control FAIL "cannot read the platform (blocks/platform_vars.sh)"; exit 0; }
 ks=""; for lib in $LIB_FILES $LIB_FILES_SS; do k=$(basename $lib .lib); ks+="${k#*__} "; done
+[ -n "$ks" ] || { r control FAIL "no corner in the platform's LIB_FILES, LIB_FILES_SS"; exit 0; }
 # blk <name> <netlist> <top> [<sdc>] : make block, its output in $O/<name>.out, its status in rc
 blk() {
   make -s block VERILOG=$2 TOP=$3 ${4:+SDC=$4} > $O/$1.out 2>&1; rc=$?
@@ -72,19 +73,26 @@ for n in past inside; do
   out=$(bash signoff/block_judge.sh $B/blocks/t_good/report.txt 2>&1)
   st=$(slack ss_125C_3v00); mt=$(met tt_025C_3v30); ms=$(met ss_125C_3v00)
   msg="period $p ns (control: slack $raw ns at ss against $per): exit $rc, ss slack ${st:-none} ns (met:ss ${ms%%|*}), tt $(slack tt_025C_3v30) ns (met:tt ${mt%%|*})"
+  # (the routed layout, to compare past's with inside's)
+  md5sum < $B/blocks/t_good/t_good.def > $O/$n.def.md5 2>/dev/null
   if [ $n = past ]; then
-    [ $rc != 0 ] && [ "$st" = -0.001 ] && [ "${ms%%|*}" = FAIL ] && [ "${mt%%|*}" = PASS ] && r $n PASS "$msg" || r $n FAIL "$msg"
+    # make block's ERROR line names the ss met term and nothing else
+    e=$(grep '^ERROR' $O/past.out); msg+="; ${e:-no ERROR line}"
+    [ $rc != 0 ] && [ "$st" = -0.001 ] && [ "${ms%%|*}" = FAIL ] && [ "${mt%%|*}" = PASS ] \
+      && [[ "$e" == "ERROR: block t_good failed met:ss_125C_3v00 (see "* ]] && r $n PASS "$msg" || r $n FAIL "$msg"
   else
     [ $rc = 0 ] && [ "$st" = 0.000 ] && [ "${ms%%|*}" = PASS ] && [ "${mt%%|*}" = PASS ] && r $n PASS "$msg" || r $n FAIL "$msg"
   fi
 done
 # groups: the worst slack over the SDC's path groups, each order. The past run's constraints with the
 # paths from a (through the inverter, the slower) and from b each in a group of their own
-# (group_path), named so that a's group comes first (fwd) or last (rev); blocks/sta.tcl on the
-# routed block at ss must report -0.001 ns both times, and its report must show the groups in the
-# two orders (its startpoints)
+# (group_path), named so that a's group comes first (fwd) or last (rev); blocks/sta.tcl at ss on the
+# block as the inside run left it (its DEF the same as the past run's: compared) must report the past
+# run's -0.001 ns both times, and its report must show the groups in the two orders (its startpoints)
 D=$B/blocks/t_good
-if [ -s $O/past.sdc ] && [ -s $D/t_good.pwr.v ]; then
+if ! [ -s $O/past.def.md5 ] || ! cmp -s $O/past.def.md5 $O/inside.def.md5; then
+  for o in fwd rev; do r groups_$o FAIL "the past and inside runs did not route the same DEF (or none): nothing to time with past's constraints"; done
+elif [ -s $O/past.sdc ] && [ -s $D/t_good.pwr.v ]; then
   for o in fwd rev; do
     { cat $O/past.sdc
       if [ $o = fwd ]; then echo "group_path -name aa_from_a -from [get_ports a]"; echo "group_path -name zz_from_b -from [get_ports b]"

@@ -8,10 +8,15 @@
 #   undriven_pin   an instance input moved to a wire nothing drives
 #   undriven_port  an output port's driver moved off it
 #   constant       an instance input tied to 1'b0 (no tie cell)
+#   port_join      an output port's driver moved off it and the port joined to an input port
+#   positional     an instance's pins connected by position
+#   supply_pin     an instance's VPWR on the net of its first input
+#   inout          the first output declaration made inout
 #   garbled        the netlist cut in the middle of its module (must stop with an ERROR line that it
 #                  cannot be read; OpenSTA's own [ERROR] line comes with it)
 #   removed        no netlist
-# each of which must stop the check with one ERROR line naming the net and the pins at fault; and
+# each of which must stop the check with one ERROR line naming the net or instance and the pins at
+# fault; and
 #   reader         one more reader on a driven net and a driven net nobody reads (one step inside the
 #                  limit: exactly one driver where anything reads), which must pass
 # The undamaged netlist must pass the same check first.

@@ -43,7 +43,9 @@
 #                  signoff/block_judge.sh reads, missing and garbled, and each corner's worst slack one
 #                  step past met's limit and at it; block_net: the block's netlist with a second driver
 #                  on a cell's and on an input port's net, an input and an output port left without
-#                  a driver, an input tied to 1'b0, the netlist cut and removed, and one more reader (inside the limit) (every block blocks/block.sh builds)
+#                  a driver, an input tied to 1'b0, an output port joined to an input port, pins
+#                  by position, a supply pin on a signal net, an inout port, the netlist cut and
+#                  removed, and one more reader (inside the limit) (every block blocks/block.sh builds)
 #   report kinds   extraction_env (the cells tests/run.sh re-extracts: the list's own entries),
 #                  rt_report (every margin of docs/rt_sweep.txt), unmet_row (every C-element figure
 #                  with a target), usage_snippet (every tool's README block), threads (every
@@ -92,7 +94,7 @@ foreach b $BLOCKS {
     # has neither)
     if {$b ne "orfs_add4"} {
         lappend L "block_report $b"
-        foreach x {short_cell short_port undriven_pin undriven_port constant garbled removed reader} { lappend L "block_net $b@$x" }
+        foreach x {short_cell short_port undriven_pin undriven_port constant port_join positional supply_pin inout garbled removed reader} { lappend L "block_net $b@$x" }
     }
 }
 set fh [open $root/docs/unmet.md]; set unmet [read $fh]; close $fh

@@ -2,12 +2,18 @@
 """tests/damage/netfault.py <netlist.v> <top> <cell LEF> <fault> <out.v> : a copy of a gate-level
 netlist with one connectivity fault (tests/damage/block_net.sh); prints the words the refusal
 must hold, one per line. Faults (the first place in file order where each applies):
-  short_cell    a tiehi_1 (instance dmg_hi) added with its output on a net a cell output drives
+  short_cell    a tiehi_1 (instance dmg_hi) added with its output on a net a logic cell's output
+                drives
   short_port    the same on a net an input port drives
   undriven_pin  an instance's first input moved to a new wire dmg_float that nothing drives
   undriven_port the cell output that drives an output port moved to a new wire dmg_w (the port
                 keeps no driver)
   constant      an instance's first input tied to 1'b0 in place of its net (no tie cell)
+  port_join     the cell output that drives an output port moved to a new wire dmg_w, and the port
+                joined to the first input port (assign): two ports on one net
+  positional    the first instance's connections by position, in their order
+  supply_pin    an instance's first input pin's net on its VPWR pin too
+  inout         the first output declaration made inout
   garbled       the file cut in the middle of the module
   reader        one step inside: an inv_1 (dmg_rd) added reading a driven net, its output on a new
                 wire no pin reads (must pass)
@@ -17,8 +23,8 @@ import sys
 
 src, top, lef, fault, out = sys.argv[1:6]
 text = open(src).read()
-code = re.sub(r'/\*.*?\*/', lambda m: ' ' * len(m.group(0)), text, flags=re.S)
-code = re.sub(r'//[^\n]*', lambda m: ' ' * len(m.group(0)), code)
+# the comments blanked in one scan from the left (positions kept)
+code = re.sub(r'//[^\n]*|/\*.*?\*/', lambda m: re.sub(r'[^\n]', ' ', m.group(0)), text, flags=re.S)
 m = re.search(r'\bmodule\s+' + re.escape(top) + r'\b.*?\bendmodule\b', code, re.S)
 if not m:
     sys.exit('no module %s in %s' % (top, src))
@@ -60,8 +66,10 @@ def norm(e):
     return re.sub(r'\s+', '', e)
 
 
-def first(want):
+def first(want, tie=True):
     for c, n, conns in insts:
+        if not tie and '__tie' in c:
+            continue
         for p, e, a, b in conns:
             if e and dirs.get((c, p)) == want:
                 yield c, n, p, e, a, b
@@ -71,20 +79,22 @@ def write(t, add='', wires=()):
     decl = ''.join('  wire %s;\n' % w for w in wires)
     t = t[:body1] + add + t[body1:]
     # the wires go after the module header (its first ';')
-    h = t.index(';', body0) + 1
-    t = t[:h] + '\n' + decl + t[h:]
+    if decl:
+        h = t.index(';', body0) + 1
+        t = t[:h] + '\n' + decl + t[h:]
     open(out, 'w').write(t)
 
 
 # (a copy of the real text: comments and all; positions are the same as in code)
 if fault in ('short_cell', 'reader'):
-    g = next(first('OUTPUT'), None)
+    # (a logic cell's output: a second tie cell on a tie cell's net would be two drivers that agree)
+    g = next(first('OUTPUT', tie=False), None)
     if not g:
         sys.exit('no instance output in %s' % top)
     e = g[3]
     if fault == 'short_cell':
         write(text, '  ovtac_hv__tiehi_1 dmg_hi (.HI(%s));\n' % e)
-        print('has 2 drivers'); print('dmg_hi/HI'); print('output pin %s/%s' % (g[1].lstrip('\\').strip(), g[2]))
+        print('net %s has 2 drivers' % norm(e).lstrip('\\')); print('dmg_hi/HI'); print('output pin %s/%s' % (g[1].lstrip('\\').strip(), g[2]))
     else:
         write(text, '  ovtac_hv__inv_1 dmg_rd (.A(%s), .Y(dmg_w));\n' % e, ['dmg_w'])
 elif fault == 'short_port':
@@ -109,7 +119,39 @@ elif fault == 'constant':
     t = text[:g[4]] + "1'b0" + text[g[5]:]
     body1 += len("1'b0") - (g[5] - g[4])
     write(t)
-    print('input pin %s/%s' % (g[1].lstrip('\\').strip(), g[2])); print('a constant of the netlist')
+    print('input pin %s/%s' % (g[1].lstrip('\\').strip(), g[2])); print('on net zero_, which OpenROAD reads as a constant')
+elif fault == 'port_join':
+    outs = set(norm(x) for x in ports['output'])
+    g = next((x for x in first('OUTPUT') if norm(x[3]) in outs), None)
+    if not g or not ports['input']:
+        sys.exit('no instance output drives an output port of %s, or no input port' % top)
+    t = text[:g[4]] + 'dmg_w' + text[g[5]:]
+    body1 += len('dmg_w') - (g[5] - g[4])
+    write(t, '  assign %s = %s;\n' % (g[3], ports['input'][0]), ['dmg_w'])
+    print('net %s joins' % ports['input'][0]); print('input port %s' % ports['input'][0]); print('output port %s' % norm(g[3]))
+elif fault == 'positional':
+    c, n, conns = insts[0]
+    m = re.search(r'\b' + re.escape(n) + r'\s*\(', code[body0:])
+    a = body0 + m.end()
+    b = code.index(';', a)
+    b = code.rindex(')', a, b)
+    write(text[:a] + ', '.join(e for p, e, x, y in conns) + text[b:])
+    print('instance %s (%s) connects its pins by position' % (n.lstrip('\\').strip(), c))
+elif fault == 'supply_pin':
+    g = next(first('INPUT'), None)
+    if not g:
+        sys.exit('no instance input in %s' % top)
+    t = text[:g[5]] + '), .VPWR(' + g[3] + text[g[5]:]
+    body1 += len('), .VPWR(') + len(g[3])
+    write(t)
+    print('supply pin %s/VPWR' % g[1].lstrip('\\').strip()); print('input pin %s/%s' % (g[1].lstrip('\\').strip(), g[2]))
+elif fault == 'inout':
+    m = re.search(r'\boutput\b', code[body0:body1])
+    if not m:
+        sys.exit('no output declaration in %s' % top)
+    a = body0 + m.start()
+    write(text[:a] + 'inout ' + text[a + len('output'):])
+    print('inout port'); print('the library has no bidirectional')
 elif fault == 'garbled':
     open(out, 'w').write(text[:(body0 + body1) // 2])
     print('cannot read netlist')

@@ -30,6 +30,12 @@ for bad in unknown_cell:bad_cell:nand9_1 missing_pin:bad_pin:"input pin B of ins
   out=$(make -s block VERILOG=tests/cases/block_$f.v TOP=$top 2>&1); rc=$?
   one_error "block $f" "$want" $B/blocks/$top $B/blocks/$top.tmp
 done
+# a TOP that is a path: refused before anything is removed (make block clears build/blocks/<top>)
+mkdir -p $B/probe_top; touch $B/probe_top/keep
+out=$(make -s block VERILOG=blocks/allcells/allcells.v TOP=../probe_top 2>&1); rc=$?
+one_error "block TOP=../probe_top" "TOP '../probe_top' is not a module name"
+[ -e $B/probe_top/keep ] || rec bad_input "block TOP=../probe_top kept" FAIL "make block removed $B/probe_top"
+rm -rf $B/probe_top
 out=$(make -s macro BITS=0 2>&1); rc=$?
 one_error "macro BITS=0" "BITS='0'" $B/macro/rca0.v $B/blocks/rca0
 out=$(make -s macro BITS=4 EOFA=3 2>&1); rc=$?

@@ -449,7 +449,7 @@ the rule, net, pin or arc. A case with `# batch` in its head runs all its copies
 | `block_lvs` | every block | one input of one instance moved to another net | block LVS |
 | `tap_sparse` | every block with a tap column (not add4, whose rows are narrower than a tap pitch) | the DEF without the tap columns of its inner rows (row ends kept), merged again | the tap check (`signoff/tap_check.py`) and Magic `drc(full)`, LU.2/LU.3 |
 | `block_report` | every block `blocks/block.sh` builds | each line of its report that `signoff/block_judge.sh` reads taken out, and its value made a non-number (the slack and the unannotated count of each corner apart); each corner's worst slack one step past the limit (-0.001 ns) and at it (0.000, must keep every verdict); the report removed; the report cut after its lvs line | the judge: that line's terms FAIL (that corner's met term alone for -0.001) and every other term keeps its verdict; a corner the platform times (its LIB_FILES, LIB_FILES_SS) without its sta line FAILs |
-| `block_net` | every block `blocks/block.sh` builds | its own netlist with a tiehi_1 added on a net a cell output drives and on an input port's net (two drivers), an instance input moved to a wire nothing drives, an output port's driver moved off it, an instance input tied to `1'b0`, the netlist cut in the middle and removed; one more reader on a driven net and a driven net nobody reads (inside the limit: must pass) | `blocks/netlist.tcl`, the check `make block` runs before placement: one ERROR line naming the net and the pins or port at fault |
+| `block_net` | every block `blocks/block.sh` builds | its own netlist with a tiehi_1 added on a net a cell output drives and on an input port's net (two drivers), an instance input moved to a wire nothing drives, an output port's driver moved off it, an instance input tied to `1'b0`, an output port joined to an input port, an instance's pins by position, its VPWR on a signal net, the outputs declared inout, the netlist cut in the middle and removed; one more reader on a driven net and a driven net nobody reads (inside the limit: must pass) | `blocks/netlist.tcl`, the check `make block` runs before placement: one ERROR line naming the net and the pins or port at fault |
 | `macro_timing` | rca4 and rca8 at tt and ss (the list in `tests/damage/faults.tcl`) | a model or STA delay of the timing step's copies 0.1 ps past its limit on each side (and one at the limit); an arc missing or extra; the model's arrivals removed, an ngspice delay garbled; the slowest code and the slowest sum port moved first or last; bit 0's or the last bit's operands late in a copy of the SDC; the least relative-timing margin moved to ±0.1 ps; the SPEF of `macro/rt_sta.tcl` removed or cut in half; one rail of the least stage's carry or sum loaded 200 fF; the unmet list's timing rows missing or stale | `macro/timing_check.tcl`, `macro/rt_sta.tcl` and `tests/timing_verdict.sh`, naming the line, the stage or the rail |
 | `extraction_env` | the cells re-extracted (enc14_1, c2_1) | one capacitance's last digit changed in the reference R+C netlist | the extraction repeatability check (`tests/rep_check.sh`) |
 | `rt_report` | every margin of `docs/rt_sweep.txt` | that margin 0.1 ps off in a copy | the sweep report check, naming macro and corner only |
@@ -566,22 +566,26 @@ alternating between rows, where a cell sat over a tap of the next row, its bridg
 short of the neighbour's HVNTM (hvntm.2 in the kit deck), while every cell's own HVNTM already runs
 to its edges. The kit KLayout deck runs on the merged GDS; netgen compares
 the extraction with the routed netlist over the cells' CDL; OpenSTA times the netlist with the
-SPEF at tt and ss. A netlist that uses an unknown cell, names a pin the cell does not have, leaves
-an input unconnected, puts two drivers on one net (two cell outputs, or a cell output and an input
-port: the library has no tristate output), has a net that an input pin or an output port reads and
-nothing drives, or ties a pin or port to a constant (`1'b0`, `1'b1`: no cell drives it; use the tie
-cells) stops before placement with one `ERROR:` line naming it (`blocks/netlist.tcl`; the net,
-and for a short every driver). A block whose worst slack is negative at a corner it is timed at (tt or
-ss) is not signed off: `make block` prints the judge's `met:<corner>` line with that slack and an
-`ERROR:` line naming the failed terms, and fails (`blocks/block.sh` exits 1). The worst slack is the least over the SDC's path groups
-(`blocks/sta.tcl`; OpenSTA gives each group's worst path in the groups' order, not by slack). It is
-printed to 1 ps, and a negative one is rounded down (a slack of -0.4 ps prints -0.001, never 0.000). Case c-08 (`tests/fixtures/c-08`, run by
+SPEF at tt and ss. Before placement `blocks/netlist.tcl` reads the netlist and stops with one
+`ERROR:` line naming the fault (the net, and for a short every driver) when the netlist uses an
+unknown cell, names a pin the cell does not have, connects pins by position, leaves an input
+unconnected, puts two drivers on one net (two cell outputs, or a cell output and an input port: the
+library has no tristate output), has a net that an input pin or an output port reads and nothing
+drives, ties a pin or port to a constant (`1'b0`, `1'b1`, x, z, `supply0`/`supply1`: no cell drives
+it; use the tie cells; a net of the netlist named `zero_` or `one_`, which OpenROAD takes for those
+constants, is refused too), puts a supply pin or an inout port on a signal net, or joins two ports on
+one net (`assign z = a;`: netgen's LVS cannot match two ports to one node; a buffer between them is
+needed). A netlist OpenSTA cannot parse stops with OpenSTA's own `[ERROR]` line and ours. A block whose
+worst slack is negative at a corner it is timed at (tt or ss) is not signed off: `make block` prints
+the judge's `met:<corner>` line with that slack and an `ERROR:` line naming the failed terms, and
+fails (`blocks/block.sh` exits 1; it exits 1 on every term the judge fails but the OpenROAD warnings
+and the annotation, which `make test` judges for its own blocks, and when the judge cannot run). The
+worst slack is the least over the SDC's path groups (`blocks/sta.tcl`; OpenSTA gives each group's
+worst path in the groups' order, not by slack), printed to the nearest ps, except that a negative
+slack is never printed as 0.000 (-0.4 ps prints -0.001). Case c-08 (`tests/fixtures/c-08`, run by
 `make test`) holds a short, an undriven input and a block that misses a 0.2 ns clock; make test also
 sets that block's clock 0.4 ps each side of its slowest arrival, and times it with two path groups
-named in either order (`tests/case_c08.sh`). Not refused
-before placement: a netlist that joins two ports directly (`assign z = a;`); it is routed, then LVS
-fails (netgen: "Top level cell failed pin matching") and so does the R+C extraction, and `make block`
-fails (tried on a two-port case, not in the repository): put a buffer between the ports.
+named in either order (`tests/case_c08.sh`).
 
 The cell LEFs are written with Magic's `lef write -toplayer`: a pin whose net the cell joins on
 met1 (an input driving two gates) is that met1 bar alone, its li1 strips are obstructions. Written
@@ -604,10 +608,10 @@ widened to hvntm.1 (0.7 µm) past its edges, over its neighbours' HVNTM or 0.11 
 p-tap lies 1.05 from its edges.
 
 `make block` needs only its netlist: an empty `VERILOG`, `TOP` or `SDC` stops with one line
-saying what to give; the report names the constraints file it used; the placement density is the
+saying what to give, and a `TOP` that is not a module name (a path) likewise; the report names the constraints file it used; the placement density is the
 platform's 0.85, raised where a small block's cells need more (no GPL-0302 warning); a run that
-stops early leaves no `build/blocks/<top>.tmp/`, and a run removes the report of an earlier run of
-the same top when it starts (a refused netlist leaves no report).
+stops early leaves no `build/blocks/<top>.tmp/`, and a run removes `build/blocks/<top>/` of an
+earlier run of the same top when it starts, once `TOP` is checked (a refused netlist leaves no report).
 
 ### Using the platform in OpenROAD-flow-scripts
 
