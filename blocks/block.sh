@@ -16,7 +16,8 @@ die() { echo "ERROR: $*"; exit 1; }
   || die "SDC is empty: give SDC=<file>, or leave SDC out for $(dirname "$ver")/$top.sdc or blocks/default.sdc"
 # TOP names the block's folder build/blocks/<top>, removed below: a Verilog module name only
 [[ "$top" =~ ^[A-Za-z_][A-Za-z0-9_\$]*$ ]] || die "TOP '$top' is not a module name (letters, digits, _ and \$, not first a digit)"
-# a run removes the report of an earlier run of the same top when it starts (a refused run leaves none)
+# a run removes the report of an earlier run of the same top when it starts (a refused run leaves none;
+# $out.tmp becomes $out whole below)
 out=build/blocks/$top; rm -rf "$out" "$out.tmp"
 [ -r "$ver" ] || die "netlist '$ver' not found"
 [ -r "$sdc" ] || die "constraints '$sdc' not found"
@@ -44,7 +45,7 @@ klayout -b -r blocks/merge_gds.py -rd in_def=$out.tmp/$top.def -rd top=$top -rd 
     && magic -dnull -noconsole -rcfile $PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc $root/signoff/gds_check.tcl \
     $top.gds $top . >> merge.log 2>&1 )
 [ -s $out.tmp/$top.gds ] && [ -s $out.tmp/$top.lvs.spice ] \
-  || { rm -rf "$out"; mv "$out.tmp" "$out"; die "GDS merge failed (see $out/merge.log)"; }
+  || { mv "$out.tmp" "$out"; die "GDS merge failed (see $out/merge.log)"; }
 lap "merge"
 bash signoff/klayout_drc.sh $out.tmp/$top.gds $top $out.tmp/klayout_drc.lyrdb > $out.tmp/klayout_drc.txt &
 bash signoff/hv_rules.sh $out.tmp/$top.gds $out.tmp/hv_rules.lyrdb > $out.tmp/hv_rules.txt &
@@ -59,10 +60,10 @@ lap "lvs"
 mkdir -p $out.tmp/rc
 ( cd $out.tmp/rc && ${MAGIC:-setarch $(uname -m) -R magic -dnull -noconsole -rcfile $PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc} \
     $root/macro/rc_extract.tcl $root/$out.tmp/$top.def $top $GDS_DIR $TECH_LEF $root/$out.tmp/$top.rc.spice > rc_extract.log 2>&1 )
-[ -s $out.tmp/$top.rc.spice ] || { rm -rf "$out"; mv "$out.tmp" "$out"; die "R+C extraction of $top failed (see $out/rc/rc_extract.log)"; }
+[ -s $out.tmp/$top.rc.spice ] || { mv "$out.tmp" "$out"; die "R+C extraction of $top failed (see $out/rc/rc_extract.log)"; }
 sm=$(python3 blocks/spef_magic.py $out.tmp/$top.spef $out.tmp/$top.def $out.tmp/$top.rc.spice $root/build/ext \
     $out.tmp/$top.magic.spef $out.tmp/spef_magic.txt) \
-  || { echo "$sm"; rm -rf "$out"; mv "$out.tmp" "$out"; die "SPEF from the R+C extraction of $top failed (see $out/spef_magic.txt)"; }
+  || { echo "$sm"; mv "$out.tmp" "$out"; die "SPEF from the R+C extraction of $top failed (see $out/spef_magic.txt)"; }
 lap "rc"
 # STA per corner: worst slack, nets annotated, signal drivers without parasitics (the supplies have
 # none), warnings
@@ -98,7 +99,7 @@ tp=$(python3 signoff/tap_check.py $out.tmp/$top.def $SC_LEF 2>&1) && tp="PASS $t
   printf "%s" "$sta_res"
   echo "wall_time $(( $(date +%s) - T0 )) s (pnr $(awk '/pnr/{print $3}' $out.tmp/stages.txt) s)"
 } > $out.tmp/report.txt
-rm -rf "$out"; mv "$out.tmp" "$out"
+mv "$out.tmp" "$out"
 cat $out/report.txt
 # make block fails on every term signoff/block_judge.sh fails (routing, taps, the four DRC runs, LVS,
 # either SPEF, a corner without a worst slack or with a negative one, a report or platform it cannot

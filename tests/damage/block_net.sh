@@ -28,6 +28,8 @@ chk() {
   OV_VERILOG=$1 OV_TOP=$2 openroad -exit -no_init blocks/netlist.tcl > $3 2>&1 < /dev/null; rc=$?
   err=$(grep '^ERROR' $3)
 }
+# bare <text> : each netlist path in it reduced to its file name (a message without the run's folder)
+bare() { echo "$1" | sed -E 's#/[^ :]*/([^/ :]+\.v)#\1#g'; }
 declare -A BASE
 for it in "${ITEMS[@]}"; do
   item "$it"; blk=${DES%%@*}; f=${DES#*@}
@@ -41,7 +43,7 @@ for it in "${ITEMS[@]}"; do
   [ "${BASE[$blk]}" = PASS ] || { fail $DES "the undamaged netlist $v does not pass the check: ${BASE[$blk]}"; continue; }
   if [ $f = removed ]; then
     chk $D/$blk.v $blk $D/check.log
-    [ $rc != 0 ] && [[ "$err" == *"not found"* ]] && pass $DES "refused: $(echo "${err#ERROR: }" | sed -E 's#/[^ :]*/([^/ :]+\.v)#\1#g')" || fail $DES "exit $rc: ${err:-no ERROR line}"
+    [ $rc != 0 ] && [[ "$err" == *"not found"* ]] && pass $DES "refused: $(bare "${err#ERROR: }")" || fail $DES "exit $rc: ${err:-no ERROR line}"
     continue
   fi
   words=$(python3 tests/damage/netfault.py $v $blk $SC_LEF $f $D/$blk.v 2> $D/fault.err) \
@@ -56,6 +58,6 @@ for it in "${ITEMS[@]}"; do
   miss=""
   while IFS= read -r w; do [ -z "$w" ] || [[ "$err" == *"$w"* ]] || miss+=" '$w'"; done <<< "$words"
   if [ $rc != 0 ] && { [ "$(echo "$err" | grep -c .)" = 1 ] || [ $f = garbled ]; } && [ -z "$miss" ]; then
-    pass $DES "refused: $(echo "$err" | grep -m1 '^ERROR: ' | sed -E 's/^ERROR: //; s#/[^ :]*/([^/ :]+\.v)#\1#g')"
+    pass $DES "refused: $(bare "$(echo "$err" | grep -m1 '^ERROR: ' | sed 's/^ERROR: //')")"
   else fail $DES "exit $rc${miss:+, the ERROR line lacks$miss}: ${err:-$(tail -2 $D/check.log | tr '\n' ' ')}"; fi
 done

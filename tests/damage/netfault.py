@@ -75,6 +75,31 @@ def first(want, tie=True):
                 yield c, n, p, e, a, b
 
 
+def inst(g):
+    """the instance name of a connection as OpenROAD prints it (an escaped name without its backslash)"""
+    return g[1].lstrip('\\').strip()
+
+
+def input_conn():
+    """the first instance input connection, or exit"""
+    g = next(first('INPUT'), None)
+    return g or sys.exit('no instance input in %s' % top)
+
+
+def port_driver():
+    """the first cell output connection on an output port, or exit"""
+    outs = set(norm(x) for x in ports['output'])
+    g = next((x for x in first('OUTPUT') if norm(x[3]) in outs), None)
+    return g or sys.exit('no instance output drives an output port of %s' % top)
+
+
+def swap(g, new):
+    """the text with connection g's expression replaced by new (body1 moved with it)"""
+    global body1
+    body1 += len(new) - (g[5] - g[4])
+    return text[:g[4]] + new + text[g[5]:]
+
+
 def write(t, add='', wires=()):
     decl = ''.join('  wire %s;\n' % w for w in wires)
     t = t[:body1] + add + t[body1:]
@@ -94,7 +119,7 @@ if fault in ('short_cell', 'reader'):
     e = g[3]
     if fault == 'short_cell':
         write(text, '  ovtac_hv__tiehi_1 dmg_hi (.HI(%s));\n' % e)
-        print('net %s has 2 drivers' % norm(e).lstrip('\\')); print('dmg_hi/HI'); print('output pin %s/%s' % (g[1].lstrip('\\').strip(), g[2]))
+        print('net %s has 2 drivers' % norm(e).lstrip('\\')); print('dmg_hi/HI'); print('output pin %s/%s' % (inst(g), g[2]))
     else:
         write(text, '  ovtac_hv__inv_1 dmg_rd (.A(%s), .Y(dmg_w));\n' % e, ['dmg_w'])
 elif fault == 'short_port':
@@ -104,30 +129,18 @@ elif fault == 'short_port':
     write(text, '  ovtac_hv__tiehi_1 dmg_hi (.HI(%s));\n' % p)
     print('net %s has 2 drivers' % p); print('dmg_hi/HI'); print('input port %s' % p)
 elif fault == 'undriven_pin':
-    g = next(first('INPUT'), None)
-    if not g:
-        sys.exit('no instance input in %s' % top)
-    t = text[:g[4]] + 'dmg_float' + text[g[5]:]
-    d = len('dmg_float') - (g[5] - g[4])
-    body1 += d
-    write(t, '', ['dmg_float'])
-    print('net dmg_float has no driver'); print('input pin %s/%s' % (g[1].lstrip('\\').strip(), g[2]))
+    g = input_conn()
+    write(swap(g, 'dmg_float'), '', ['dmg_float'])
+    print('net dmg_float has no driver'); print('input pin %s/%s' % (inst(g), g[2]))
 elif fault == 'constant':
-    g = next(first('INPUT'), None)
-    if not g:
-        sys.exit('no instance input in %s' % top)
-    t = text[:g[4]] + "1'b0" + text[g[5]:]
-    body1 += len("1'b0") - (g[5] - g[4])
-    write(t)
-    print('input pin %s/%s' % (g[1].lstrip('\\').strip(), g[2])); print('on net zero_, which OpenROAD reads as a constant')
+    g = input_conn()
+    write(swap(g, "1'b0"))
+    print('input pin %s/%s' % (inst(g), g[2])); print('on net zero_, which OpenROAD reads as a constant')
 elif fault == 'port_join':
-    outs = set(norm(x) for x in ports['output'])
-    g = next((x for x in first('OUTPUT') if norm(x[3]) in outs), None)
-    if not g or not ports['input']:
-        sys.exit('no instance output drives an output port of %s, or no input port' % top)
-    t = text[:g[4]] + 'dmg_w' + text[g[5]:]
-    body1 += len('dmg_w') - (g[5] - g[4])
-    write(t, '  assign %s = %s;\n' % (g[3], ports['input'][0]), ['dmg_w'])
+    if not ports['input']:
+        sys.exit('no input port in %s' % top)
+    g = port_driver()
+    write(swap(g, 'dmg_w'), '  assign %s = %s;\n' % (g[3], ports['input'][0]), ['dmg_w'])
     print('net %s joins' % ports['input'][0]); print('input port %s' % ports['input'][0]); print('output port %s' % norm(g[3]))
 elif fault == 'positional':
     c, n, conns = insts[0]
@@ -136,15 +149,11 @@ elif fault == 'positional':
     b = code.index(';', a)
     b = code.rindex(')', a, b)
     write(text[:a] + ', '.join(e for p, e, x, y in conns) + text[b:])
-    print('instance %s (%s) connects its pins by position' % (n.lstrip('\\').strip(), c))
+    print('instance %s (%s) connects its pins by position' % (inst(insts[0]), c))
 elif fault == 'supply_pin':
-    g = next(first('INPUT'), None)
-    if not g:
-        sys.exit('no instance input in %s' % top)
-    t = text[:g[5]] + '), .VPWR(' + g[3] + text[g[5]:]
-    body1 += len('), .VPWR(') + len(g[3])
-    write(t)
-    print('supply pin %s/VPWR' % g[1].lstrip('\\').strip()); print('input pin %s/%s' % (g[1].lstrip('\\').strip(), g[2]))
+    g = input_conn()
+    write(swap(g, g[3] + '), .VPWR(' + g[3]))
+    print('supply pin %s/VPWR' % inst(g)); print('input pin %s/%s' % (inst(g), g[2]))
 elif fault == 'inout':
     m = re.search(r'\boutput\b', code[body0:body1])
     if not m:
@@ -156,13 +165,8 @@ elif fault == 'garbled':
     open(out, 'w').write(text[:(body0 + body1) // 2])
     print('cannot read netlist')
 elif fault == 'undriven_port':
-    outs = set(norm(x) for x in ports['output'])
-    g = next((x for x in first('OUTPUT') if norm(x[3]) in outs), None)
-    if not g:
-        sys.exit('no instance output drives an output port of %s' % top)
-    t = text[:g[4]] + 'dmg_w' + text[g[5]:]
-    body1 += len('dmg_w') - (g[5] - g[4])
-    write(t, '', ['dmg_w'])
+    g = port_driver()
+    write(swap(g, 'dmg_w'), '', ['dmg_w'])
     print('net %s has no driver' % norm(g[3])); print('output port %s' % norm(g[3]))
 else:
     sys.exit('unknown fault %s' % fault)
