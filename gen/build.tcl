@@ -37,6 +37,13 @@ switch -- $kind {
     tap   { ov_tap $full }
     fill  { ov_fill $full [dict get $def cols] }
 }
+# the port indices in the library's port order (gen/cells.tcl ov_ports), the order of the CDL's
+# .SUBCKT line: the extraction's .subckt line and the LEF list the ports so (signoff/lvs.sh compares)
+set i 0
+foreach p [ov_ports $c] {
+    if {[port $p index] eq ""} { ov_die "cell $full: no port $p in the layout" }
+    port $p index [incr i]
+}
 property LEFsite [tpl site_name]
 property LEFsymmetry "X Y"
 switch -- $kind {

@@ -5,15 +5,6 @@ foreach f [lsort [glob $::OV(root)/topologies/*.tcl]] { source $f }
 lassign $argv out which
 set model(n) sky130_fd_pr__nfet_g5v0d10v5
 set model(p) sky130_fd_pr__pfet_g5v0d10v5
-proc cell_ports {c} {
-    set def [dict get $::OV_CELLS $c]
-    set ins {}; set outs {}
-    foreach p [dict get $def pins] {
-        if {[lindex $p 1] eq "input"} { lappend ins [lindex $p 0] } else { lappend outs [lindex $p 0] }
-    }
-    if {[dict get $def kind] eq "tap"} { return {VGND VPWR} }
-    return [concat $ins VGND VNB VPB VPWR $outs]
-}
 set fh [open $out.tmp w]
 puts $fh "* [tpl lib] CDL, written by gen/cdl.tcl from topologies/ (not from layout)"
 puts $fh "* devices: X instances, W and L in um, one per finger"
@@ -22,7 +13,7 @@ foreach c [expr {$which eq "pending" ? [ov_pending] : [ov_cellnames]}] {
     if {![dict exists $::OV_TOPO $base]} { ov_die "no topology for cell $c in topologies/" }
     set devs [[dict get $::OV_TOPO $base] $drive]
     puts $fh ""
-    puts $fh ".SUBCKT [ov_full $c] [join [cell_ports $c] { }]"
+    puts $fh ".SUBCKT [ov_full $c] [join [ov_ports $c] { }]"
     foreach d $devs {
         lassign $d name t D G S B W L
         puts $fh "X$name $D $G $S $B $model($t) w=[format %g $W] l=[format %g $L]"

@@ -204,6 +204,15 @@ proc ov_kit_logic {} {
 proc ov_pins {def dir} {
     return [lmap p [dict get $def pins] { expr {[lindex $p 1] eq $dir ? [lindex $p 0] : [continue]} }]
 }
+# the library's port order of a cell, the one the CDL's .SUBCKT line and the layout's port indices
+# (so its extraction's .subckt line and its LEF) keep: inputs, VGND VNB VPB VPWR, outputs, each in
+# definition order (the kit's SPICE order); a tap VGND VPWR. The Verilog keeps the kit's Verilog
+# order (outputs, inputs, VPWR VGND VPB VNB; gen/verilog.tcl) and is connected by name.
+proc ov_ports {c} {
+    set def [dict get $::OV_CELLS $c]
+    if {[dict get $def kind] eq "tap"} { return {VGND VPWR} }
+    return [concat [ov_pins $def input] VGND VNB VPB VPWR [ov_pins $def output]]
+}
 # the library's cells; ov_pending: cells drawn and checked but not yet in the library's views
 proc ov_cellnames {} { return [dict keys [dict filter $::OV_CELLS script {c d} { expr {![dict exists $d pending]} }]] }
 proc ov_pending {} { return [dict keys [dict filter $::OV_CELLS script {c d} { dict exists $d pending }]] }

@@ -73,7 +73,7 @@ for k in $(awk '{print $1}' tests/damage/faults.txt | awk '!s[$0]++'); do
     it=$(pick $ds); c=${it%%:*}
     case $k in
       contact) it=$c:$(pick $(gen/pins.sh $c input));;
-      cdl_w) nd=$(awk -v c=$c '$1==".SUBCKT" && $2==c {f=1} f && $1 ~ /^X/ {n++} $1==".ENDS" {f=0} END {print n+0}' $B/lib/ovtac_hv.cdl)
+      lvs_tol) nd=$(awk -v c=${c%%@*} '$1==".SUBCKT" && $2==c {f=1} f && $1 ~ /^X/ {n++} $1==".ENDS" {f=0} END {print n+0}' $B/lib/ovtac_hv.cdl)
              it=$c:$((RANDOM % nd + 1));;
       lef_pin) it=$c:$(pick $(gen/pins.sh $c input) $(gen/pins.sh $c output)):$(pick 0.48 -0.48);;
       block_drc|block_lvs|tap_sparse)

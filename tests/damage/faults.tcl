@@ -7,7 +7,12 @@
 #                  pair of inputs whose swap changes the function, ov_eval over every input and held
 #                  state; ao21 A1/B1 and the adder's CIN0/CIN1 as the requirements name them),
 #                  feedback_cut (a C-element's first state-holding gate: the gate its output or
-#                  inner node feeds back to), cdl_w (the cell's first CDL device)
+#                  inner node feeds back to), lvs_tol (the cell's first CDL device: W and L
+#                  each side, just past netgen's tolerance and just inside it), port_swap (every
+#                  cell, each pair of neighbours in its .SUBCKT line; the CDL's .SUBCKT line removed,
+#                  cut and continued on a "+" line on the first cell of each kind and on the cell
+#                  with the most ports; the views' port-order check with two ports exchanged in
+#                  the CDL, the LEF and the Verilog, and the CDL removed)
 #   layout kinds   spacing (every cell), ndiff_well, hv_rules (every cell with devices), lef_pin (the
 #                  first signal pin), xor_rename (every cell: a kit cell renamed to it), tap_narrow
 #   tapped_drc     every cell: kit (the kit deck on TAP|cell|TAP of a damaged copy), noreport and
@@ -109,8 +114,10 @@ foreach c [ov_cellnames] {
     } else { lappend L "tapped_drc $f@listed" }
     lappend L "xor_rename $f"
     if {$kind eq "tap"} { lappend L "tap_narrow $f" }
+    set np [llength [ov_ports $c]]
+    for {set i 1} {$i < $np} {incr i} { lappend L "port_swap $f@$i" }
     if {$kind ne "logic"} continue
-    lappend L "cdl_w $f:1"
+    foreach x {w@up w@down l@up l@down} { lappend L "lvs_tol $f@$x" }
     lappend L "ndiff_well $f"
     lappend L "hv_rules $f"
     lappend L "lef_pin $f:[lindex [concat $ins $outs] 0]"
@@ -178,6 +185,17 @@ foreach m {rca4 rca8 rca4_x2} { foreach k {tt ss} { lappend L "rt_report $m@$k" 
 # rca4 and rca8; a missing arc, an extra arc, a missing and a garbled input; the slowest code and the
 # slowest sum in either order; the relative-timing STA's least stage first and last, its limit, its
 # SPEF removed, garbled and cut short, and each rail of its carry and sum made the later one;
+# the port-order check's input (port_swap): the first cell of each kind and the cell with the most ports
+set pick {}; set most ""
+foreach c [ov_cellnames] {
+    set k [dict get $::OV_CELLS $c kind]
+    if {![dict exists $pick $k]} { dict set pick $k $c }
+    if {$most eq "" || [llength [ov_ports $c]] > [llength [ov_ports $most]]} { set most $c }
+}
+foreach c [lsort -unique [concat [dict values $pick] $most]] {
+    foreach x {nosubckt short cont} { lappend L "port_swap [ov_full $c]@$x" }
+}
+foreach x {cdl lef verilog removed} { lappend L "port_swap views@$x" }
 # the unmet list's rows for the timing lines
 foreach x {rca4@tt@model_low rca4@ss@model_high rca8@ss@model_low rca8@tt@model_high rca4@ss@sta_low
            rca4@tt@sta_high rca8@tt@sta_low rca8@ss@sta_high rca4@tt@cin_low rca8@ss@cin_low

@@ -24,8 +24,19 @@
 # constraints (a non-zero exit naming each corner's negative slack), on the control, and on the
 # control's clock period 0.4 ps each side of its slowest arrival, and the worst slack over two path
 # groups in either order (tests/case_c08.sh).
+# c-05 (issue 51): LVS of ao21_1's own extraction (into the case's folder) against the case's CDL files:
+# the unchanged cell passes, two ports exchanged in the .SUBCKT line fail naming both, a device's W
+# or L just past the kit's tolerance fails naming the device and the property, just inside passes
+# (tests/case_c05.sh; the verdicts and what each change names come from the case's README table).
 source "$(dirname "$0")/common.sh"
 mkdir -p $T/cases
+D=$T/cases/c05; rm -rf $D; mkdir -p $D
+bash gen/extract.sh $B/mag $D/ext lvs ovtac_hv__ao21_1 > $D/ext.log 2>&1
+bash tests/case_c05.sh tests/fixtures/c-05 $D/ext/ovtac_hv__ao21_1.lvs.spice $D/lvs > $T/cases/c05.txt 2>&1
+for f in ao21_1 port_swap w_past l_past w_inside; do
+  grep -q "^case_c05|$f.cdl|" $T/cases/c05.txt || rec case_c05 $f.cdl FAIL "no result (see $T/cases/c05.txt, $D/ext.log)"
+done
+grep '^case_c05|' $T/cases/c05.txt >> $RES
 F=tests/fixtures/c-03; D=$T/cases/c03
 rm -rf $D; mkdir -p $D
 tclsh tests/powercase.tcl sim $F/ci_rows.csv $B/ext $D/sim > $D/sim.txt 2>&1

@@ -6,7 +6,8 @@
 # enc14_1's capacitances had differed in the last digit on another machine, then its Liberty; the cells
 # of the extraction_env damage case, tests/rep_check.sh); OpenROAD reads the tech LEF and the cell LEF
 # without error or warning; every pin rectangle of the library LEF lies on its labelled net in the
-# cell GDS (tests/pin_check.py).
+# cell GDS (tests/pin_check.py); every cell's ports in the library's one stated order in the committed
+# CDL, LEF and Verilog (tests/port_order.py; LVS compares the layout's order with the CDL's).
 source "$(dirname "$0")/common.sh"
 for f in lib/ovtac_hv.lef lib/ovtac_hv.cdl lib/ovtac_hv.v lib/ovtac_hv_tech.tlef lib/ovtac_hv__*.lib docs/template.md \
          README.md docs/datasheets/*.md docs/datasheets/*.svg; do
@@ -32,6 +33,14 @@ if [ "$(awk '$1 == "MASTERS" {print $2}' $T/log/read_lef.log)" = "$NC" ] \
    && ! grep -q "\[WARNING\|\[ERROR" $T/log/read_lef.log; then
   rec openroad_lef all PASS "$NC masters, no warning"
 else rec openroad_lef all FAIL "$(grep -m3 'MASTERS\|WARNING\|ERROR' $T/log/read_lef.log | tr '\n' ';')"; fi
+python3 tests/port_order.py lib/ovtac_hv.cdl lib/ovtac_hv.v lib/ovtac_hv.lef > $T/port_order.txt 2>&1
+for c in $CELLS; do
+  l=$(grep -m1 "^port order $c: \|^port order all: " $T/port_order.txt)
+  case "$l" in
+    "port order $c: PASS "*) rec port_order $c PASS "${l#port order $c: PASS }";;
+    *) rec port_order $c FAIL "${l:-no result (see $T/port_order.txt)}";;
+  esac
+done
 python3 tests/pin_check.py $B/lib/ovtac_hv.lef $B/gds > $T/pin_check.txt 2>&1
 for c in $CELLS; do
   l=$(grep "^pin check $c:" $T/pin_check.txt)

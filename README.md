@@ -381,7 +381,11 @@ judged by one script, `signoff/block_judge.sh`, for `make block`, `make macro` a
 Per cell: Magic `drc(full)`, the kit KLayout deck (feol, beol, offgrid), `sky130A.lydrc` with
 FEOL and `signoff/hv_rules.drc`, each on `TAP|cell|TAP` and its mirror (eofa_1 and eofa_2 in Magic:
 listed misses, above), netgen LVS
-(match, no property error), XOR against every kit cell, LEF-vs-GDS pins, function on the
+(match, no property error under the kit's setup (W and L within 1 % of their mean), and the CDL's
+`.SUBCKT` line in the layout's port order: netgen matches ports by name, `signoff/lvs.sh` compares the
+order; case c-05 of issue 51, `tests/fixtures/c-05`, run by the cases stage through
+`tests/case_c05.sh`: ao21_1 with A1 and B1 exchanged in its `.SUBCKT` line fails, a device's W
+0.75 → 0.758 µm and L 0.5 → 0.506 µm fail, W 0.757 µm passes), XOR against every kit cell, LEF-vs-GDS pins, function on the
 extraction at tt and ss against the Verilog, drive ratios, one Liberty arc a corner re-simulated
 in every side state that switches it.
 Library: a three-row abutment array (Magic and the three KLayout runs), tie cells under load, OpenSTA on every
@@ -433,7 +437,8 @@ the rule, net, pin or arc. A case with `# batch` in its head runs all its copies
 | `contact` | every cell with inputs | the poly contact under its first input pin removed | LVS (pin/net mismatch) |
 | `input_swap` | every cell with an input pair whose swap changes the function (every input and held state): AO21 A1 ↔ B1 and EOFA CIN0 ↔ CIN1 as the requirements name them, else the first such pair | the cell rebuilt with the pair swapped | LVS and the function check (the adder's bench for the adders) |
 | `feedback_cut` | every cell that holds state | its first state-holding gate (`np hold`, else the first gate of a C output) on a net of its own | LVS and the function check (hold vectors; the adder's bench) |
-| `cdl_w` | every cell with devices | its first CDL device 0.1 µm wider | LVS property error |
+| `lvs_tol` | every cell with devices; case c-05 | its first CDL device's W, and its L, each wider and narrower by the least whole nm past netgen's tolerance in the kit's setup (1 % of the mean of the two values; W on the device's parallel fingers, which the setup adds: inv_2's first n-finger 0.75 → 0.766, its fingers 1.5 → 1.516), and by one nm less (must pass) | LVS property error on the past copy, naming the device and the value |
+| `port_swap` | every cell, each pair of neighbouring ports in its `.SUBCKT` line; case c-05; the first cell of each kind and eofa_1 (the most ports); the views | the pair exchanged in a copy of the CDL (devices unchanged); the `.SUBCKT` line removed and cut (must fail) and continued on a `+` line (must pass); two ports of inv_1 exchanged in the CDL, the LEF and the Verilog, the CDL removed | LVS, naming the cell and both ports; `tests/port_order.py`, naming inv_1 alone |
 | `lef_pin` | every cell with pins | its first pin's first rectangle moved by one li1 pitch | LEF-vs-GDS pin check (`tests/pin_check.py`), naming that cell and pin only |
 | `xor_rename` | every cell | a kit cell (its hvl counterpart, else inv_1; hd where no hvl GDS is at hand) saved under its name | XOR against the kit cells |
 | `ndiff_well` | every cell with devices | the n-diffusion moved 0.1 µm towards the n-well | `sky130A.lydrc` between taps, `hvdifftap.18` in that cell's rows |
@@ -474,6 +479,14 @@ The lines below load the committed views, from the repository root (the per-cell
 `build/mag/` after `make`). `tests/usage.sh` runs each block as written on
 `tests/cases/usage_top.v` (inv_1 and or2_1 into c2_1 and c2r_1, c2_1 through buf_2) or
 `tests/cases/usage_rtl.v`, so they cannot go stale; put your own files in their place.
+
+Port order, the kit's: in SPICE (the CDL's `.SUBCKT` line), in the layout (the `.mag` port indices,
+so Magic's extracted `.subckt` line) and in the LEF, the inputs, then `VGND VNB VPB VPWR`, then the
+outputs (the tap: `VGND VPWR`), e.g. `ovtac_hv__ao21_1 A1 A2 B1 VGND VNB VPB VPWR X`; in the Verilog,
+the outputs, the inputs, then `VPWR VGND VPB VNB` under `USE_POWER_PINS`. One definition writes them
+(`ov_ports` in `gen/cells.tcl`); LVS fails a cell whose `.SUBCKT` line lists its ports in another order
+than its layout, and `make test` checks every view against the order stated here
+(`tests/port_order.py`). A block's own ports have no order of their own: its LVS matches them by name.
 
 OpenROAD (`openroad -exit usage.tcl`):
 <!-- usage:openroad -->
