@@ -10,32 +10,23 @@
 ext=$1; cdl=$2; cell=$3; rep=$4; ver=$5
 setup=$PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl
 for f in "$ext" "$cdl" "$setup" $ver; do [ -r "$f" ] || { echo "LVS $cell: cannot read $f"; exit 1; }; done
-# the port list of ".subckt <cell>" in a SPICE file (".SUBCKT" any case, "+" continuation lines,
-# parameters name=value dropped); nothing when the file has no such line
-ports() {
-    awk -v c="$2" '
-        on && !/^[ \t]*\+/ { exit }
-        on { sub(/^[ \t]*\+/, "") }
-        !on && tolower($1) == ".subckt" && $2 == c { on = 1; $1 = ""; $2 = "" }
-        on { for (i = 1; i <= NF; i++) if ($i !~ /=/ && toupper($i) != "PARAMS:") printf "%s ", $i }
-    ' "$1"
-}
 # the port order: a cell's schematic .SUBCKT line against its layout's; prints the verdict's
 # reason and returns 1 when they differ or either line is missing
 port_order() {
     local lp sp
-    lp=$(ports "$ext" "$cell"); sp=$(ports "$cdl" "$cell")
-    [ -n "$lp" ] || { echo "no .subckt $cell line in the extraction $ext"; return 1; }
-    [ -n "$sp" ] || { echo "no .SUBCKT $cell line in the schematic $cdl"; return 1; }
+    # (signoff/subckt_ports.py reads the line as netgen reads the file; it fails on a missing or
+    # repeated definition)
+    lp=$(python3 "$(dirname "$0")/subckt_ports.py" "$ext" "$cell" 2>&1) || { echo "the layout's ports: $lp"; return 1; }
+    sp=$(python3 "$(dirname "$0")/subckt_ports.py" "$cdl" "$cell" 2>&1) || { echo "the schematic's ports: $sp"; return 1; }
     [ "${lp,,}" = "${sp,,}" ] && return 0
     local -a l=($lp) s=($sp) d=(); local i
     for ((i = 0; i < ${#l[@]} || i < ${#s[@]}; i++)); do
         [ "${l[i],,}" = "${s[i],,}" ] || d+=($i)
     done
     if [ ${#d[@]} = 2 ] && [ "${l[d[0]],,}" = "${s[d[1]],,}" ] && [ "${l[d[1]],,}" = "${s[d[0]],,}" ]; then
-        echo "port order differs: ports ${l[d[0]]} and ${l[d[1]]} swapped in the schematic's .SUBCKT line (positions $((d[0]+1)) and $((d[1]+1)); layout: ${l[*]})"
+        echo "port order differs between the schematic's .SUBCKT line and the layout's: ports ${l[d[0]]} and ${l[d[1]]} swapped (positions $((d[0]+1)) and $((d[1]+1)); layout: ${l[*]})"
     else
-        echo "port order differs: the schematic's .SUBCKT line has ${s[*]}, the layout ${l[*]} (first at position $((d[0]+1)): ${s[d[0]]:-nothing} for ${l[d[0]]:-nothing})"
+        echo "port order differs between the schematic's .SUBCKT line (${s[*]}) and the layout's (${l[*]}): first at position $((d[0]+1)), ${s[d[0]]:-nothing} against ${l[d[0]]:-nothing}"
     fi
     return 1
 }
@@ -56,6 +47,8 @@ exec 2>&3 3>&-
 rm -f "$rep.log.crash"
 grep -q "don't know type\|No such file\|Cannot find\|not found" "$rep.log" &&
     { echo "LVS $cell: netgen could not read an input (see $rep.log)"; exit 1; }
+# a cell defined twice: netgen keeps the last definition and says so in its log only
+dup=$(grep -m1 "^Duplicate cell" "$rep.log") && { echo "LVS $cell: netgen read a cell twice: $dup (see $rep.log)"; exit 1; }
 # (a cell missing from a netlist stops netgen's lvs with a Tcl error before it writes a report)
 [ -s "$rep" ] || { echo "LVS $cell: netgen wrote no report: $(grep -m1 -v '^Netgen\|^Warning\|^Reading\|^Call to\|^Creating' "$rep.log" | cut -c1-150) (see $rep.log)"; exit 1; }
 if grep -q "has no elements and/or nodes" "$rep"; then

@@ -5,8 +5,8 @@
 #   ao21_1.cdl   the committed CDL's ao21_1, unchanged: LVS passes
 #   every row of the table in the case's README.md (| `<file>` | <change> | <verdict> |): LVS passes
 #   when the verdict says PASS; when it says FAIL, LVS exits non-zero and its line names what the
-#   change names: two ports "<a> and <b> exchanged" -> "ports <a> and <b> swapped"; a device's
-#   "X<name> W" or "L" -> a property error on <name> and that property
+#   change names: two ports "<a> and <b> exchanged" -> "ports <a> and <b> swapped" (either order);
+#   a device's "X<name> W" or "L" -> a property error on <name> and that property
 F=$1; EXT=$2; O=$3
 r() { echo "case_c05|$1|$2|$(echo "$3" | tr '\n' ' ')"; }
 rm -rf "$O"; mkdir -p "$O"
@@ -17,7 +17,8 @@ rows=$(grep '^| `[^`]*\.cdl` |' "$F/README.md")
 lvs() {
   local f=$1 want=$2 w miss="" m rc; shift 2
   m=$(bash signoff/lvs.sh "$EXT" "$F/$f" $cell "$O/${f%.cdl}.txt" 2>&1); rc=$?
-  for w in "$@"; do [[ "$m" == *"$w"* ]] || miss+=" '$w'"; done
+  for w in "$@"; do [[ "$m" == *"$w"* ]] || { [[ "$w" =~ ^ports\ (.*)\ and\ (.*)\ swapped$ ]] &&
+      [[ "$m" == *"ports ${BASH_REMATCH[2]} and ${BASH_REMATCH[1]} swapped"* ]]; } || miss+=" '$w'"; done
   if [ $want = PASS ] && [ $rc = 0 ] && [[ "$m" == "LVS $cell: match uniquely"* ]]; then r $f PASS "as the case expects: $m"
   elif [ $want = FAIL ] && [ $rc != 0 ] && [[ "$m" == "LVS $cell: "* ]] && [ -z "$miss" ]; then r $f PASS "FAIL as the case expects: $m"
   else r $f FAIL "the case expects $want${miss:+ naming$miss}; LVS said (exit $rc): $m"; fi

@@ -65,7 +65,7 @@ def main():
         fail_all("usage: tests/port_order.py <cdl> <verilog> <lef>")
     try:
         cdl, v, lef = cdl_ports(sys.argv[1]), verilog(sys.argv[2]), lef_pins(sys.argv[3])
-    except OSError as e:
+    except (OSError, ValueError) as e:
         fail_all("cannot read a view: %s" % e)
     if not v:
         fail_all("no module in %s" % sys.argv[2])

@@ -6,8 +6,10 @@
       the kit's setup (1 % for the g5v0d10v5 devices, of the mean of the two values compared) no
       longer holds, and by one nm less (inside it). W is compared on the parallel group the setup
       merges (same model, gate, bulk and source/drain nets, W added): the change is on the one device,
-      the limit on the group's total. Prints "<device> <w|l> <old> <past> <inside> <compared>
-      <compared past> <compared inside> <fingers>".
+      the limit on the group's total (L on the device alone: past it, the device leaves its group).
+      Prints "<device> <w|l> <old> <past> <inside> <compared> <compared past> <compared inside> <n>
+      <group>": n the devices W is compared on, group the names of the device's parallel group
+      (without the X, comma-separated; the device alone: its name).
   swap <cdl> <cell> <i> <out.cdl>
       ports i and i+1 (from 1) of the cell's .SUBCKT line exchanged; prints the two port names.
   edit <cdl> <cell> <nosubckt|short|cont> <out.cdl>
@@ -90,9 +92,10 @@ def tol(path, cell, prop, side, out_past, out_inside, n="1"):
     if not 1 <= int(n) <= len(devs):
         die("%s has %d devices: no device %s" % (cell, len(devs), n))
     i0, (name, d, g, src, b, model, w, l) = devs[int(n) - 1]
+    fingers = [x for x in devs if x[1][5] == model and x[1][2] == g and x[1][4] == b
+               and {x[1][1], x[1][3]} == {d, src} and x[1][7] == l]
     if prop == "w":
-        group = [x for x in devs if x[1][5] == model and x[1][2] == g and x[1][4] == b
-                 and {x[1][1], x[1][3]} == {d, src} and x[1][7] == l]
+        group = fingers
         total = sum(nm(x[1][6]) for x in group)
         old = nm(w)
     else:
@@ -110,7 +113,7 @@ def tol(path, cell, prop, side, out_past, out_inside, n="1"):
         open(out, "w").write("\n".join(copy))
         vals.append(um(new))
     print(name, prop, um(old), vals[0], vals[1], um(total), um(total + sign * past),
-          um(total + sign * inside), len(group))
+          um(total + sign * inside), len(group), ",".join(x[1][0][1:] for x in fingers))
 
 
 def swap(path, cell, i, out):

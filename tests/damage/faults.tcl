@@ -10,8 +10,9 @@
 #                  inner node feeds back to), lvs_tol (the cell's first CDL device: W and L
 #                  each side, just past netgen's tolerance and just inside it), port_swap (every
 #                  cell, each pair of neighbours in its .SUBCKT line; the CDL's .SUBCKT line removed,
-#                  cut and continued on a "+" line on the first cell of each kind and on the cell
-#                  with the most ports; the views' port-order check with two ports exchanged in
+#                  cut, given twice and continued on a "+" line, and the layout's first two port
+#                  indices exchanged, on the first cell of each kind and on the cell with the most
+#                  ports; the views' port-order check with two ports exchanged in
 #                  the CDL, the LEF and the Verilog, and the CDL removed)
 #   layout kinds   spacing (every cell), ndiff_well, hv_rules (every cell with devices), lef_pin (the
 #                  first signal pin), xor_rename (every cell: a kit cell renamed to it), tap_narrow
@@ -193,7 +194,7 @@ foreach c [ov_cellnames] {
     if {$most eq "" || [llength [ov_ports $c]] > [llength [ov_ports $most]]} { set most $c }
 }
 foreach c [lsort -unique [concat [dict values $pick] $most]] {
-    foreach x {nosubckt short cont} { lappend L "port_swap [ov_full $c]@$x" }
+    foreach x {nosubckt short twice cont layout} { lappend L "port_swap [ov_full $c]@$x" }
 }
 foreach x {cdl lef verilog removed} { lappend L "port_swap views@$x" }
 # the unmet list's rows for the timing lines

@@ -1,9 +1,13 @@
 #!/bin/bash
 # the port order of a cell's .SUBCKT line (item <cell>@<i>: ports i and i+1 exchanged in a copy of
-# the library CDL, devices unchanged): LVS of the cell's extraction must FAIL naming both ports.
-# Item <cell>@<how>, the check's input: nosubckt (the cell's .SUBCKT line removed from the CDL) and
-# short (its last port dropped) must FAIL; cont (the line split onto a "+" continuation line, the
-# order unchanged) must pass (tests/damage/cdlfault.py).
+# the library CDL, devices unchanged): LVS of the cell's extraction must FAIL on the port order, naming
+# both ports. Item <cell>@layout: the cell rebuilt from a copy of the sources whose port order
+# (ov_ports) has its first two ports exchanged, so the layout's port indices, against the library CDL:
+# the same. Items <cell>@<how>, the check's input: nosubckt (the cell's .SUBCKT line removed from the
+# CDL: netgen stops, and signoff/subckt_ports.py finds no line), short (its last port dropped) and
+# twice (a second definition with two ports exchanged after the first: netgen keeps the last) must
+# FAIL; cont (the line split onto a "+" continuation line, the order unchanged) must pass
+# (tests/damage/cdlfault.py).
 # Item views@<view>: the views' port-order check (tests/port_order.py) on copies of the library's CDL,
 # Verilog and LEF with, in <view> (cdl, lef, verilog), the first cell's first two ports exchanged
 # (must FAIL that cell alone, every other passing); views@removed: the CDL removed (must FAIL).
@@ -53,18 +57,36 @@ PY
     else fail "$DES" "two ports of $first exchanged in the $how: exit $rc, $nf FAIL, $np PASS: $(grep -m2 ': FAIL ' $D/po.txt | tr '\n' ' ')"; fi
     continue
   fi
+  ext=$B/ext/$c.lvs.spice; cdl=$D/bad.cdl
   case $how in
     [0-9]*)
       if ! v=$(python3 tests/damage/cdlfault.py swap $B/lib/ovtac_hv.cdl $c $how $D/bad.cdl 2>&1); then
         fail "$DES" "no damaged copy: $v"; continue; fi
-      read -r a b <<< "$v"; words=("ports $a and $b swapped"); what="ports $a and $b exchanged";;
+      read -r a b <<< "$v"; words=("port order differs" "ports $a and $b swapped"); what="ports $a and $b exchanged";;
+    layout)
+      read -r a b _ <<< "$(echo "source gen/env.tcl; puts [ov_ports [ov_short $c]]" | tclsh)"
+      if ! rebuild $c 'rename ov_ports ov_ports_lib
+proc ov_ports {c} { set p [ov_ports_lib $c]; return [lreplace $p 0 1 [lindex $p 1] [lindex $p 0]] }'; then
+        fail "$DES" "the damaged copy did not build: $(grep -m1 ERROR $D/build.log $D/ext.log)"; continue; fi
+      ext=$D/ext/$c.lvs.spice; cdl=$B/lib/ovtac_hv.cdl
+      words=("port order differs" "ports $b and $a swapped"); what="the layout's first two port indices ($a, $b) exchanged";;
+    twice)
+      python3 tests/damage/cdlfault.py swap $B/lib/ovtac_hv.cdl $c 1 $D/swapped.cdl > /dev/null
+      { cat $B/lib/ovtac_hv.cdl; echo "* deliberate test bug (tests/damage/port_swap.sh): $c again, two ports exchanged"
+        awk -v c=$c '$1 == ".SUBCKT" && $2 == c {on = 1} on {print} $1 == ".ENDS" {on = 0}' $D/swapped.cdl; } > $D/bad.cdl
+      words=("twice"); what="a second .SUBCKT $c with two ports exchanged";;
     nosubckt|short|cont)
       if ! v=$(python3 tests/damage/cdlfault.py edit $B/lib/ovtac_hv.cdl $c $how $D/bad.cdl 2>&1); then
         fail "$DES" "no damaged copy: $v"; continue; fi
-      what="the CDL's .SUBCKT line: $how"; [ $how = cont ] && want=PASS;;
+      what="the CDL's .SUBCKT line: $how"; [ $how = cont ] && want=PASS
+      if [ $how = nosubckt ]; then
+        r=$(python3 signoff/subckt_ports.py $D/bad.cdl $c 2>&1) && { fail "$DES" "$what: signoff/subckt_ports.py found '$r'"; continue; }
+        [[ "$r" == "no .subckt $c line in "* ]] || { fail "$DES" "$what: signoff/subckt_ports.py said: $r"; continue; }
+        what+=" (signoff/subckt_ports.py: $r)"
+      fi;;
     *) fail "$DES" "unknown item"; continue;;
   esac
-  m=$(bash signoff/lvs.sh $B/ext/$c.lvs.spice $D/bad.cdl $c $D/lvs.txt 2>&1); rc=$?
+  m=$(bash signoff/lvs.sh $ext $cdl $c $D/lvs.txt 2>&1); rc=$?
   miss=""; for w in "${words[@]}"; do [[ "$m" == *"$w"* ]] || miss+=" '$w'"; done
   if [ $want = FAIL ] && [ $rc != 0 ] && [[ "$m" == "LVS $c: "* ]] && [ -z "$miss" ]; then
     pass "$DES" "$what: caught: ${m#LVS $c: }"
