@@ -2,24 +2,35 @@
 # signoff/lvs.sh <extracted.spice> <cdl> <cell> <report> [<verilog>]
 # netgen LVS; passes only on "Circuits match uniquely" with no property errors and, for a cell, the
 # schematic's .SUBCKT line listing the ports in the layout's order (the .subckt line of the
-# extraction, from the cell's port indices): netgen matches ports by name, so a .SUBCKT line in
-# another order would pass it while every netlist instantiating the cell by position crosses them.
+# extraction, from the cell's port indices), each as netgen read it: netgen matches ports by name,
+# so a .SUBCKT line in another order would pass it while every netlist instantiating the cell by
+# position crosses them.
 # With <verilog> (a block), the schematic is that netlist over the cells' CDL; a block's ports are
 # matched by name only (its layout has no port order of its own; its instances connect by name).
 # netgen exits 0 even on property errors or unreadable files: parse the report.
 ext=$1; cdl=$2; cell=$3; rep=$4; ver=$5
 setup=$PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl
 for f in "$ext" "$cdl" "$setup" $ver; do [ -r "$f" ] || { echo "LVS $cell: cannot read $f"; exit 1; }; done
-# the port order: a cell's schematic .SUBCKT line against its layout's; prints the verdict's
-# reason and returns 1 when they differ or either line is missing
+# the port order: a cell's schematic .SUBCKT line against its layout's, each as netgen read it (its
+# "ports" command, before lvs may reorder the pin lists; the lines between a "OV_PORTS <side>" mark
+# and netgen's "Cell <cell> contains <n> ports.", the name in any case); prints the verdict's reason and returns 1 when
+# they differ or either list cannot be read
+side_ports() {
+    awk -v m="OV_PORTS $1" -v c="$cell" '
+        $0 == m {on = 1; n = 0; next}
+        on && tolower($0) == tolower("Cell " c " contains " n " ports.") {print s; ok = 1; exit}
+        on && /^Cell .* contains [0-9]+ ports\.$/ {exit}
+        on && NF == 1 {s = s (n++ ? " " : "") $1; next}
+        on {exit}
+        END {exit !ok}' "$rep.log"
+}
 port_order() {
     local lp sp
-    # (signoff/subckt_ports.py reads the line as netgen reads the file; it fails on a missing or
-    # repeated definition)
-    lp=$(python3 "$(dirname "$0")/subckt_ports.py" "$ext" "$cell" 2>&1) || { echo "the layout's ports: $lp"; return 1; }
-    sp=$(python3 "$(dirname "$0")/subckt_ports.py" "$cdl" "$cell" 2>&1) || { echo "the schematic's ports: $sp"; return 1; }
+    lp=$(side_ports layout) || { echo "netgen gave no port list of $cell in the layout $ext (see $rep.log)"; return 1; }
+    sp=$(side_ports schematic) || { echo "netgen gave no port list of $cell in the schematic $cdl (see $rep.log)"; return 1; }
     [ "${lp,,}" = "${sp,,}" ] && return 0
-    local -a l=($lp) s=($sp) d=(); local i
+    local -a l s d=(); local i
+    read -ra l <<< "$lp"; read -ra s <<< "$sp"
     for ((i = 0; i < ${#l[@]} || i < ${#s[@]}; i++)); do
         [ "${l[i],,}" = "${s[i],,}" ] || d+=($i)
     done
@@ -35,17 +46,22 @@ port_order() {
 {
     echo "set c1 [readnet spice {$ext}]"
     echo "set c2 [readnet spice {$cdl}]"
-    [ -n "$ver" ] && echo "readnet verilog {$ver} \$c2"
+    if [ -n "$ver" ]; then echo "readnet verilog {$ver} \$c2"
+    else
+        echo "puts {OV_PORTS layout}; catch {ports \"\$c1 $cell\"}"
+        echo "puts {OV_PORTS schematic}; catch {ports \"\$c2 $cell\"}"
+    fi
     echo "lvs \"\$c1 $cell\" \"\$c2 $cell\" {$setup} {$rep}"
 } > "$rep.tcl"
 rm -f "$rep"   # (a report of an earlier run is never read as this one's)
-# (the shell's word of a crash goes to the log too: stderr is the log's while netgen runs)
-exec 3>&2 2>> "$rep.log.crash"
-netgen -batch source "$rep.tcl" > "$rep.log" 2>&1; nrc=$?
+# (the shell's word of a crash goes to a file beside the log: stderr is that file's while netgen runs)
+exec 3>&2 2> "$rep.log.crash"
+netgen -batch source "$rep.tcl" > "$rep.log" 2>&1 3>&-; nrc=$?
 exec 2>&3 3>&-
+[ $nrc = 127 ] && { echo "LVS $cell: netgen not found or not runnable (see $rep.log)"; exit 1; }
 [ $nrc -ge 128 ] && { echo "LVS $cell: netgen crashed (signal $((nrc - 128))) (see $rep.log, $rep.log.crash)"; exit 1; }
 rm -f "$rep.log.crash"
-grep -q "don't know type\|No such file\|Cannot find\|not found" "$rep.log" &&
+grep -q "don't know type\|No such file\|No file\|Cannot find\|not found" "$rep.log" &&
     { echo "LVS $cell: netgen could not read an input (see $rep.log)"; exit 1; }
 # a cell defined twice: netgen keeps the last definition and says so in its log only
 dup=$(grep -m1 "^Duplicate cell" "$rep.log") && { echo "LVS $cell: netgen read a cell twice: $dup (see $rep.log)"; exit 1; }

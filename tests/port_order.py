@@ -18,23 +18,30 @@ def fail_all(msg):
 
 
 def cdl_ports(path):
+    """the .SUBCKT port lists, read as netgen reads them: "+" lines continue the line, a comment in
+    column 0 between them is skipped, anything else ends it; parameters dropped"""
     r, cur = {}, None
-    for line in open(path):
+    for n, line in enumerate(open(path, encoding="utf-8"), 1):
+        line = line.rstrip("\r\n")
         f = line.split()
+        if line.startswith("*"):
+            continue
         if f[:1] and f[0].upper() == ".SUBCKT":
+            if len(f) < 2:
+                raise ValueError("%s line %d: .SUBCKT without a name" % (path, n))
             cur = f[1]
+            if cur in r:
+                raise ValueError("%s line %d: %s defined twice" % (path, n, cur))
             r[cur] = f[2:]
-        elif cur and f[:1] == ["+"]:
-            r[cur] += f[1:]
         elif cur and line.startswith("+"):
             r[cur] += line[1:].split()
         else:
             cur = None
-    return r
+    return {c: [p for p in ps if "=" not in p and p.upper() != "PARAMS:"] for c, ps in r.items()}
 
 
 def verilog(path):
-    txt = open(path).read()
+    txt = open(path, encoding="utf-8").read()
     r = {}
     for m in re.finditer(r"^module\s+(\w+)\s*\((.*?)\);(.*?)^endmodule", txt, re.S | re.M):
         name, head, body = m.groups()
@@ -48,8 +55,10 @@ def verilog(path):
 
 def lef_pins(path):
     r, cur = {}, None
-    for line in open(path):
+    for line in open(path, encoding="utf-8"):
         f = line.split()
+        if f[:1] in (["MACRO"], ["PIN"]) and len(f) < 2:
+            raise ValueError("%s: %s without a name" % (path, f[0]))
         if f[:1] == ["MACRO"]:
             cur = f[1]
             r[cur] = []

@@ -10,7 +10,8 @@
 #                  inner node feeds back to), lvs_tol (the cell's first CDL device: W and L
 #                  each side, just past netgen's tolerance and just inside it), port_swap (every
 #                  cell, each pair of neighbours in its .SUBCKT line; the CDL's .SUBCKT line removed,
-#                  cut, given twice and continued on a "+" line, and the layout's first two port
+#                  cut, given twice and continued on a "+" line, its port list not found (a planted
+#                  bug in a copy of signoff/lvs.sh), and the layout's first two port
 #                  indices exchanged, on the first cell of each kind and on the cell with the most
 #                  ports; the views' port-order check with two ports exchanged in
 #                  the CDL, the LEF and the Verilog, and the CDL removed)
@@ -194,7 +195,7 @@ foreach c [ov_cellnames] {
     if {$most eq "" || [llength [ov_ports $c]] > [llength [ov_ports $most]]} { set most $c }
 }
 foreach c [lsort -unique [concat [dict values $pick] $most]] {
-    foreach x {nosubckt short twice cont layout} { lappend L "port_swap [ov_full $c]@$x" }
+    foreach x {nosubckt short twice noports cont layout} { lappend L "port_swap [ov_full $c]@$x" }
 }
 foreach x {cdl lef verilog removed} { lappend L "port_swap views@$x" }
 # the unmet list's rows for the timing lines

@@ -4,10 +4,11 @@
 # both ports. Item <cell>@layout: the cell rebuilt from a copy of the sources whose port order
 # (ov_ports) has its first two ports exchanged, so the layout's port indices, against the library CDL:
 # the same. Items <cell>@<how>, the check's input: nosubckt (the cell's .SUBCKT line removed from the
-# CDL: netgen stops, and signoff/subckt_ports.py finds no line), short (its last port dropped) and
-# twice (a second definition with two ports exchanged after the first: netgen keeps the last) must
-# FAIL; cont (the line split onto a "+" continuation line, the order unchanged) must pass
-# (tests/damage/cdlfault.py).
+# CDL: netgen stops), short (its last port dropped: netgen's pin matching fails it, or for a cell
+# without devices the port order), twice (a second definition with two ports exchanged after the
+# first: netgen keeps the last) and noports (the library CDL through a copy of signoff/lvs.sh whose
+# port query asks netgen for a cell the schematic lacks: no port list) must FAIL; cont (the line split
+# onto a "+" continuation line, the order unchanged) must pass (tests/damage/cdlfault.py).
 # Item views@<view>: the views' port-order check (tests/port_order.py) on copies of the library's CDL,
 # Verilog and LEF with, in <view> (cdl, lef, verilog), the first cell's first two ports exchanged
 # (must FAIL that cell alone, every other passing); views@removed: the CDL removed (must FAIL).
@@ -71,22 +72,26 @@ proc ov_ports {c} { set p [ov_ports_lib $c]; return [lreplace $p 0 1 [lindex $p 
       ext=$D/ext/$c.lvs.spice; cdl=$B/lib/ovtac_hv.cdl
       words=("port order differs" "ports $b and $a swapped"); what="the layout's first two port indices ($a, $b) exchanged";;
     twice)
-      python3 tests/damage/cdlfault.py swap $B/lib/ovtac_hv.cdl $c 1 $D/swapped.cdl > /dev/null
+      if ! v=$(python3 tests/damage/cdlfault.py swap $B/lib/ovtac_hv.cdl $c 1 $D/swapped.cdl 2>&1); then
+        fail "$DES" "no damaged copy: $v"; continue; fi
       { cat $B/lib/ovtac_hv.cdl; echo "* deliberate test bug (tests/damage/port_swap.sh): $c again, two ports exchanged"
         awk -v c=$c '$1 == ".SUBCKT" && $2 == c {on = 1} on {print} $1 == ".ENDS" {on = 0}' $D/swapped.cdl; } > $D/bad.cdl
       words=("twice"); what="a second .SUBCKT $c with two ports exchanged";;
     nosubckt|short|cont)
       if ! v=$(python3 tests/damage/cdlfault.py edit $B/lib/ovtac_hv.cdl $c $how $D/bad.cdl 2>&1); then
         fail "$DES" "no damaged copy: $v"; continue; fi
-      what="the CDL's .SUBCKT line: $how"; [ $how = cont ] && want=PASS
-      if [ $how = nosubckt ]; then
-        r=$(python3 signoff/subckt_ports.py $D/bad.cdl $c 2>&1) && { fail "$DES" "$what: signoff/subckt_ports.py found '$r'"; continue; }
-        [[ "$r" == "no .subckt $c line in "* ]] || { fail "$DES" "$what: signoff/subckt_ports.py said: $r"; continue; }
-        what+=" (signoff/subckt_ports.py: $r)"
-      fi;;
+      what="the CDL's .SUBCKT line: $how"; [ $how = cont ] && want=PASS;;
+    noports)
+      { echo "# deliberate test bug (tests/damage/port_swap.sh), in this copy only: the schematic's port"
+        echo "# query names a cell the schematic does not hold"
+        sed 's/catch {ports \\"\\$c2 $cell\\"}/catch {ports \\"\\$c2 ${cell}_absent\\"}/' signoff/lvs.sh; } > $D/lvs.sh
+      grep -q '_absent' $D/lvs.sh || { fail "$DES" "the planted bug did not apply to the copy of signoff/lvs.sh"; continue; }
+      cp $B/lib/ovtac_hv.cdl $D/bad.cdl; words=("netgen gave no port list of $c in the schematic")
+      what="no schematic port list";;
     *) fail "$DES" "unknown item"; continue;;
   esac
-  m=$(bash signoff/lvs.sh $ext $cdl $c $D/lvs.txt 2>&1); rc=$?
+  lvs=signoff/lvs.sh; [ $how = noports ] && lvs=$D/lvs.sh
+  m=$(bash $lvs $ext $cdl $c $D/lvs.txt 2>&1); rc=$?
   miss=""; for w in "${words[@]}"; do [[ "$m" == *"$w"* ]] || miss+=" '$w'"; done
   if [ $want = FAIL ] && [ $rc != 0 ] && [[ "$m" == "LVS $c: "* ]] && [ -z "$miss" ]; then
     pass "$DES" "$what: caught: ${m#LVS $c: }"

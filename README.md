@@ -88,7 +88,7 @@ Commit 1a00d0f (the macro timing checks of issue 23), on another day:
 | `char/` | `corners.tcl` (corners, slews, loads), `cellchar.tcl` (ngspice bench, one process per cell and corner), `liberty.tcl`, `datasheet.tcl` |
 | `docs/datasheets/` | one generated page per logic cell |
 | `platform/ovtac_hv/` | the OpenROAD platform: `config.mk` (files, site, tap/fill/tie cells, layers), `make_tracks.tcl`, `tapcell.tcl`, `pdn.tcl`, `setRC.tcl` — numbers read from `tech/` |
-| `signoff/` | the sign-off checks every flow runs (`make block`, `make macro`, the platform in ORFS, `make test`): `drc.tcl` (Magic drc(full) of cells and arrays), `klayout_drc.sh` (the kit's `sky130A_mr.drc`), `lydrc.sh` (`sky130A.lydrc` with FEOL), `hv_rules.drc`/`hv_rules.sh` (our thick-oxide deck), `lyrdb_markers.py`, `lvs.sh` (netgen; `subckt_ports.py` reads a `.subckt` line for its port-order check), `tap_check.py`, `xor_check.py` (XOR against the kit), `array_plan.tcl`/`array_gds.py` (the abutment and tapped arrays), `gds_check.tcl`/`check.tcl` (Magic on a whole GDS), `block_judge.sh` (the one judge of a block's report) |
+| `signoff/` | the sign-off checks every flow runs (`make block`, `make macro`, the platform in ORFS, `make test`): `drc.tcl` (Magic drc(full) of cells and arrays), `klayout_drc.sh` (the kit's `sky130A_mr.drc`), `lydrc.sh` (`sky130A.lydrc` with FEOL), `hv_rules.drc`/`hv_rules.sh` (our thick-oxide deck), `lyrdb_markers.py`, `lvs.sh` (netgen), `tap_check.py`, `xor_check.py` (XOR against the kit), `array_plan.tcl`/`array_gds.py` (the abutment and tapped arrays), `gds_check.tcl`/`check.tcl` (Magic on a whole GDS), `block_judge.sh` (the one judge of a block's report) |
 | `blocks/` | `block.sh` (`make block`), `flow.tcl` (OpenROAD), `merge_gds.py` (KLayout: the merged GDS), `netlist.tcl` (reads the views and the netlist and checks it before placement), `sta.tcl`, `annotation.tcl` (the signal drivers a SPEF leaves without parasitics; also read by `macro/rt_sta.tcl`), `platform_vars.sh` (the platform's variables as make reads `config.mk`; also read by `signoff/block_judge.sh`), `spef.sh` (the SPEF a corner reads), `spef_magic.py` (that SPEF from Magic's flat R+C extraction; `docs/wirecap.md`), `netcap.py` (net capacitances of a Magic netlist or a SPEF), `default.sdc`; `allcells/` the proof block (Verilog, SDC, committed `report.txt`); `eofa_cmp/` the adder cell against its Release 1 composition |
 | `macro/` | the shuttle macro: `macro.sh` (`make macro`, in named steps), `rca.tcl` (netlist and SDC), `views.tcl` (LEF abstract), `model.tcl` (Liberty timing models), `rc_extract.tcl` (R+C extraction), `rt_margin.tcl` (the relative-timing margins in ngspice), `datasheet.tcl` |
 | `tests/` | `run.sh` (the runner: `make test`, `make check`), `stages/NN-<name>.sh` (one stage each, in order; `common.sh` what they share), the library's benches and checks (`func.tcl`, `eofa.tcl`, `tie.sh`, `drive.tcl`, `c2perf.tcl` (the C-element figures), `resim.tcl` (the Liberty re-simulated), `arcsim.tcl` (its bench, apart from the characterization's), `libsta.tcl` (the Liberty as OpenSTA reads it), `sidestates.tcl` (a case's side-state rows against the Liberty), `rc_check.py`, `pin_check.py`, `port_order.py`, `sta_check.tcl`, `usage.sh`, `orfs.sh`, `threads.sh`, `rep_check.sh`, `rca_random.tcl`, `unmet_check.sh`, `rt_report.sh`, `table.py`), `seeds.sh` (the committed seeds), `score.sh` (`make score`), `damage/` (one file per damage case), `cases/` (netlists and scripts the checks read), `fixtures/` (files from elsewhere), `wirecap/` (the wire-capacitance study of `docs/wirecap.md`: Magic against OpenRCX on small cases and on the routed macros) |
@@ -384,8 +384,8 @@ listed misses, above), netgen LVS
 (match, no property error under the kit's setup (W and L within 1 % of their mean), and the CDL's
 `.SUBCKT` line in the layout's port order: netgen matches ports by name, `signoff/lvs.sh` compares the
 order; case c-05 of issue 51, `tests/fixtures/c-05`, run by the cases stage through
-`tests/case_c05.sh`: ao21_1 with A1 and B1 exchanged in its `.SUBCKT` line fails, a device's W
-0.75 → 0.758 µm and L 0.5 → 0.506 µm fail, W 0.757 µm passes), XOR against every kit cell, LEF-vs-GDS pins, function on the
+`tests/case_c05.sh`: ao21_1 with A1 and B1 exchanged in its `.SUBCKT` line fails, its XMNB1 (no
+parallel fingers) W 0.75 → 0.758 µm and L 0.5 → 0.506 µm fail, W 0.757 µm passes), XOR against every kit cell, LEF-vs-GDS pins, function on the
 extraction at tt and ss against the Verilog, drive ratios, one Liberty arc a corner re-simulated
 in every side state that switches it.
 Library: a three-row abutment array (Magic and the three KLayout runs), tie cells under load, OpenSTA on every
@@ -438,7 +438,7 @@ the rule, net, pin or arc. A case with `# batch` in its head runs all its copies
 | `input_swap` | every cell with an input pair whose swap changes the function (every input and held state): AO21 A1 ↔ B1 and EOFA CIN0 ↔ CIN1 as the requirements name them, else the first such pair | the cell rebuilt with the pair swapped | LVS and the function check (the adder's bench for the adders) |
 | `feedback_cut` | every cell that holds state | its first state-holding gate (`np hold`, else the first gate of a C output) on a net of its own | LVS and the function check (hold vectors; the adder's bench) |
 | `lvs_tol` | every cell with devices; case c-05 | its first CDL device's W, and its L, each wider and narrower by the least whole nm past netgen's tolerance in the kit's setup (1 % of the mean of the two values; W on the device's parallel fingers, which the setup adds: inv_2's first n-finger 0.75 → 0.766, its fingers 1.5 → 1.516), and by one nm less (must pass) | LVS property error on the past copy, naming a device of that parallel group and the property (W for an L past the tolerance on one of several fingers: it no longer merges with them) |
-| `port_swap` | every cell, each pair of neighbouring ports in its `.SUBCKT` line; case c-05; the first cell of each kind and eofa_1 (the most ports); the views | the pair exchanged in a copy of the CDL (devices unchanged); the cell rebuilt with its layout's first two port indices exchanged; the `.SUBCKT` line removed and cut (netgen stops), given a second time with two ports exchanged (netgen keeps the last) and continued on a `+` line (must pass); two ports of inv_1 exchanged in the CDL, the LEF and the Verilog, the CDL removed | LVS, naming the cell and both ports (a second definition by netgen's word for it); `tests/port_order.py`, naming inv_1 alone |
+| `port_swap` | every cell, each pair of neighbouring ports in its `.SUBCKT` line; case c-05; the first cell of each kind and eofa_1 (the most ports); the views | the pair exchanged in a copy of the CDL (devices unchanged); the cell rebuilt with its layout's first two port indices exchanged; the `.SUBCKT` line removed (netgen stops), cut (its last port dropped), given a second time with two ports exchanged (netgen keeps the last) and continued on a `+` line (must pass); a copy of `signoff/lvs.sh` asking netgen for the ports of a cell the schematic lacks; two ports of inv_1 exchanged in the CDL, the LEF and the Verilog, the CDL removed | LVS, naming the cell and both ports (a second definition by netgen's word for it); `tests/port_order.py`, naming inv_1 alone |
 | `lef_pin` | every cell with pins | its first pin's first rectangle moved by one li1 pitch | LEF-vs-GDS pin check (`tests/pin_check.py`), naming that cell and pin only |
 | `xor_rename` | every cell | a kit cell (its hvl counterpart, else inv_1; hd where no hvl GDS is at hand) saved under its name | XOR against the kit cells |
 | `ndiff_well` | every cell with devices | the n-diffusion moved 0.1 µm towards the n-well | `sky130A.lydrc` between taps, `hvdifftap.18` in that cell's rows |
@@ -485,10 +485,9 @@ so Magic's extracted `.subckt` line) and in the LEF, the inputs, then `VGND VNB 
 outputs (the tap: `VGND VPWR`), e.g. `ovtac_hv__ao21_1 A1 A2 B1 VGND VNB VPB VPWR X`; in the Verilog,
 the outputs, the inputs, then `VPWR VGND VPB VNB` under `USE_POWER_PINS`. One definition writes them
 (`ov_ports` in `gen/cells.tcl`); LVS fails a cell whose `.SUBCKT` line lists its ports in another order
-than its layout (`signoff/subckt_ports.py` reads the line as netgen reads the file: any case, `+` lines,
-`.include`; a cell defined twice fails, as netgen keeps the last), and `make test` checks every view
-against the order stated here (`tests/port_order.py`). A block's own ports have no order of their own:
-its LVS matches them by name.
+than its layout, both as netgen read them (its `ports` command; a cell netgen reads twice fails, as it
+keeps the last definition), and `make test` checks every view against the order stated here
+(`tests/port_order.py`). A block's own ports have no order of their own: its LVS matches them by name.
 
 OpenROAD (`openroad -exit usage.tcl`):
 <!-- usage:openroad -->
