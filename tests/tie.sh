@@ -7,6 +7,17 @@
 # one thread (set num_threads=1 in the deck's .control).
 ext=$1; out=$2; mkdir -p "$out"
 fail=0
+# inst <name> <cell> <output node> <supply node> : an instance line, connected by port name in the
+# order of the cell's extracted .subckt line (gen/env.tcl ov_subckt_ports)
+inst() {
+  local p conn="" ports
+  ports=$(tclsh /dev/stdin <<< "source gen/env.tcl; puts [ov_subckt_ports {$ext/$2.pex.spice} $2]" 2>&1) || { echo "* ERROR $(echo $ports | head -c 200)"; return 1; }
+  for p in $ports; do
+    case $p in HI|LO) conn+=" $3";; VGND|VNB) conn+=" 0";; VPWR|VPB) conn+=" $4";;
+      *) echo "* ERROR unknown port $p of $2"; return 1;; esac
+  done
+  echo "$1$conn $2"
+}
 for corner in "tt 27 3.3" "ss 125 3.0"; do
   set -- $corner; c=$1; T=$2; V=$3
   deck=$out/tie_$c.sp
@@ -20,19 +31,19 @@ $models
 .option noinit
 VDD vdd 0 DC $V
 * DC: 4 copies, each with its own load current
-Xh1 hi1 0 vdd 0 vdd ovtac_hv__tiehi_1
+$(inst Xh1 ovtac_hv__tiehi_1 hi1 vdd)
 Ih1 hi1 0 DC 10u
-Xh2 hi2 0 vdd 0 vdd ovtac_hv__tiehi_1
+$(inst Xh2 ovtac_hv__tiehi_1 hi2 vdd)
 Ih2 0 hi2 DC 10u
-Xl1 lo1 0 vdd 0 vdd ovtac_hv__tielo_1
+$(inst Xl1 ovtac_hv__tielo_1 lo1 vdd)
 Il1 vdd lo1 DC 10u
-Xl2 lo2 0 vdd 0 vdd ovtac_hv__tielo_1
+$(inst Xl2 ovtac_hv__tielo_1 lo2 vdd)
 Il2 lo2 0 DC 10u
 * transient: supply ramp, 20 fF loads
 VR vr 0 PWL(0 0 10n $V)
-Xh3 hi3 0 vr 0 vr ovtac_hv__tiehi_1
+$(inst Xh3 ovtac_hv__tiehi_1 hi3 vr)
 Ch3 hi3 0 20f
-Xl3 lo3 0 vr 0 vr ovtac_hv__tielo_1
+$(inst Xl3 ovtac_hv__tielo_1 lo3 vr)
 Cl3 lo3 0 20f
 .control
 set num_threads=1
@@ -58,6 +69,9 @@ quit
 .endc
 .end
 SP
+  if [ "$(grep -c '^X[hl][123] ' $deck.tmp)" != 6 ]; then
+    echo "tie $c: cannot connect the tie cells by port name: $(grep -m1 '^\* ERROR' $deck.tmp)"; fail=1; continue
+  fi
   mv $deck.tmp $deck
   ngspice -b $deck > $out/tie_$c.log 2>&1
   n=$(grep -c '^MEAS ' $out/tie_$c.log)
