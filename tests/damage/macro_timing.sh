@@ -143,7 +143,11 @@ for it in "${ITEMS[@]}"; do
     h=$(( $(wc -l < $sp) / 2 ))
     case $f in
       rt_nospef) rm -f $D/g.spef; what="removed"; want="cannot read";;
-      rt_garbled) head -n $h $sp > $D/g.spef; what="cut to its first $h lines"; want="syntax error";;
+      # (inside a net: after the first entry line of a *CAP or *RES section from the middle on; a cut
+      # at the middle line itself fell between two nets in rca8's SPEF and parsed)
+      rt_garbled) n=$(awk -v h=$h 'NR >= h && /^[0-9]/ {print NR; exit}' $sp)
+        [ -n "$n" ] || { fail $DES "no *CAP or *RES entry after line $h of $sp"; continue; }
+        head -n $n $sp > $D/g.spef; what="cut to its first $n lines, inside a net"; want="syntax error";;
       rt_short) awk -v h=$h 'NR > h && /^\*D_NET/ {exit} {print}' $sp > $D/g.spef
         what="cut before its first net after line $h ($(grep -c '^\*D_NET' $D/g.spef) of $(grep -c '^\*D_NET' $sp) nets)"
         want="signal drivers without parasitics";;

@@ -752,11 +752,11 @@ commands on commit f40f5e8, and `make test` holds it equal to its own run of the
 |---|---|---|
 | size (LEF abstract) | 130.08 × 28.49 µm | 130.08 × 40.70 µm |
 | checks | 0 routing violations, DRC 0/0/0/0, LVS match | the same |
-| `done` ↑ after the operands, worst code (carry through every bit), tt / ss | 4.33 / 6.30 ns | 6.69 / 9.76 ns |
-| `done` ↓ after the operands drop, tt / ss | 3.13–3.23 / 4.57–4.70 ns | 3.58–3.71 / 5.22–5.39 ns |
-| energy per operation (valid and return to zero), tt / ss | 10.0–10.8 / 8.3–8.9 pJ | 20.5–22.0 / 16.9–18.2 pJ |
+| `done` ↑ after the operands, worst code (carry through every bit), tt / ss | 4.33 / 6.30 ns | 6.75 / 9.84 ns |
+| `done` ↓ after the operands drop, tt / ss | 3.13–3.23 / 4.57–4.70 ns | 3.57–3.72 / 5.21–5.40 ns |
+| energy per operation (valid and return to zero), tt / ss | 10.0–10.8 / 8.3–8.9 pJ | 20.5–22.1 / 16.9–18.3 pJ |
 | leakage at spacer, tt / ss | 0.55 / 22.67 nW | 1.09 / 44.98 nW |
-| worst relative-timing margin, tt / ss | 122.9 / 247.0 ps | 84.8 / 195.8 ps |
+| worst relative-timing margin, tt / ss | 122.9 / 247.0 ps | 84.7 / 197.8 ps |
 | the paper's figures (32/28 nm, comparison only) | 0.238 ns direct sum reset, 0.301 ns through the carry, −0.063 ns margin | |
 
 The macros are larger than with the platform's previous 2-site tap and aligned tap columns (48.00 ×

@@ -57,16 +57,17 @@ reset, carry-in still valid) to `done` falling; energy of one whole code (valid 
 | 15, 5, 1 | alternating | 3.26 / 4.73 | 3.19 / 4.64 | 10.3 / 8.5 |
 
 Cycle time (done ↑ plus done ↓, the tester's own delays not included): at most 7.5 ns at tt and
-10.9 ns at ss for rca4. rca8's worst code (0, 255, 0): done ↑ 6.69 / 9.76 ns, done ↓
-3.62 / 5.27 ns, 22.0 / 18.2 pJ (a = 255, b = 0, carry-in 1: 6.50 / 9.48 ns and 3.58 / 5.22 ns).
+10.9 ns at ss for rca4. rca8's worst code (0, 255, 0): done ↑ 6.75 / 9.84 ns, done ↓
+3.62 / 5.28 ns, 22.1 / 18.3 pJ (a = 255, b = 0, carry-in 1: 6.53 / 9.52 ns and 3.57 / 5.21 ns; `make
+macro BITS=8` on commit d3760c8).
 
 ## Relative-timing assumption
 
 The early reset drops a stage's sum as soon as its own operands leave, without waiting for its
 carry-in; the design assumes the previous stage's carry-out has reset before that (margin
 t(SUM(i+1)↓) − t(COUT(i)↓) > 0). Measured on the extracted macro: the worst margin is 122.9 ps at
-tt and 247.0 ps at ss for rca4 (a = 0, b = 15, carry-in 0), 84.8 and 195.8 ps for rca8 (a = 255, b = 0,
-carry-in 1), each on a code whose carry ripples through every bit; `docs/rt_sweep.txt` has them. The
+tt and 247.0 ps at ss for rca4 (a = 0, b = 15, carry-in 0), 84.7 and 197.8 ps for rca8 (a = 0, b = 255,
+carry-in 0), each on a code whose carry ripples through every bit; `docs/rt_sweep.txt` has them. The
 assumption holds: `done` falling means every carry has reset too, and the next code may follow at
 once. The margin comes from eofa_1's sum resetting later than its carry (its int3 NAND's narrow
 pull-down), so a slow sum reset on silicon is expected, not a fault.
