@@ -102,6 +102,33 @@ proc arc_cands {def ins p o stateful} {
     }
     return [expr {[llength $r] ? $r : $one}]
 }
+# the number of outputs a copy's input rise (n1) and fall (n2) switch, on the logic model along the
+# copy's sequence (side {q v1 v2 ...}): a combinational copy held at v1, the input rising in one
+# instance and falling in the other; a cell that holds state from every input low, the side inputs to
+# v1, the input's rise, the side inputs to v2, the input's fall
+proc copy_nsw {def ins p side stateful} {
+    set v1 {}; set v2 {}
+    foreach {q a b} $side { dict set v1 $q $a; dict set v2 $q $b }
+    set outs [ov_pins $def output]
+    set z [bits $ins 0]
+    if {!$stateful} {
+        set e0 [ov_eval $def [dict merge $z $v1 [list $p 0]]]; set e1 [ov_eval $def [dict merge $z $v1 [list $p 1]]]
+        set n [llength [lmap o $outs { expr {[dict get $e0 $o] != [dict get $e1 $o] ? $o : [continue]} }]]
+        return [list $n $n]
+    }
+    set st [ov_state $def [ov_eval $def $z]]
+    set ev {}
+    foreach v [list $v1 $v1 $v2 $v2] b {0 1 1 0} {
+        set e [ov_eval $def [dict merge $z $v [list $p $b]] $st]; set st [ov_state $def $e]
+        lappend ev $e
+    }
+    set n {}
+    foreach {a b} {0 1 2 3} {
+        lappend n [llength [lmap o $outs { expr {[dict get [lindex $ev $a] $o] != [dict get [lindex $ev $b] $o] ? $o : [continue]} }]]
+    }
+    if {[lindex $n 0] < 1} { ov_die "copy_nsw: the input $p's rise switches no output in the copy {$side}" }
+    return $n
+}
 # copies: one per (input, side state); a copy serves every output that state switches.
 # arcs: {pin output sense edge states}, states: a list of {side copy}, in search order (the first
 # is the state the arc was characterized in before every state was)
@@ -387,9 +414,12 @@ foreach a $arcs {
     foreach x $sts {
         lassign $x side c
         # a copy whose input event switches n outputs: each arc gets 1/n of the event's internal
-        # energy (the input's rise switches every output of the copy, its fall those of two-edge arcs)
-        set n1 0; set n2 0
-        foreach b $arcs { foreach y [lindex $b 4] { if {[lindex $y 1] == $c} { incr n1; if {[lindex $b 3] eq "both"} { incr n2 } } } }
+        # energy; n counted on the logic model along the copy's own sequence (copy_nsw), every output
+        # the event switches whether or not an arc of it was given this copy (until issue 52 the
+        # arcs given the copy were counted: eofa_1's E1 rise with CIN1 high switches SUM0 and COUT1,
+        # COUT1's arc has a copy of its own, and SUM0's rise_power held the whole event's energy,
+        # 0.5724 pJ at tt, 0.12 ns, 5.5 fF, against 0.300 pJ of its half)
+        lassign [copy_nsw $def $ins $pin [lindex $copies $c 1] $stateful] n1 n2
         set nr [expr {$pos ? $n1 : $n2}]; set nf [expr {$pos ? $n2 : $n1}]
         foreach q {cr cf tr tf qr qf} { set tab($q) {} }
         for {set i 0} {$i < [llength $slews]} {incr i} {

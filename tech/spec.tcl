@@ -13,6 +13,8 @@ set ::SPEC_TABLE {
     leak_abs          0.001 nW "issue 48 (1 pW): see leak_rel"
     power_rel         10   %  "issue 49: each Liberty rise_power/fall_power entry within this of the internal energy of its own event, simulated apart from the characterization bench (the event's supply energy from VPWR and VPB less C*V^2/2 of each output it switches, shared by them), or within power_supply_rel of the event's supply energy (per output) where that is larger"
     power_supply_rel  2    %  "issue 49: see power_rel; for an entry near zero, a falling output whose supply energy is nearly its C*V^2/2, where 10 % of the difference is no measure (c2r_2 A->Q fall at ff, 0.67 ns, 39.7 fF: internal 0.0055 pJ simulated, 0.0096 in the Liberty, 1.6 % of the event's 0.2626 pJ)"
+    entry_rel         5    %  "issue 52: every timing table of the Liberty (cell_rise, cell_fall, rise_transition, fall_transition), at the point of its tables every input of every cell is simulated at (tests/sweep.tcl), within this of the greatest value of the events its group holds, simulated apart from the characterization bench (tests/arcsim.tcl); the random points' 5 % of tests/resim.tcl, at a grid point where no interpolation adds to it"
+    cap_rel           5    %  "issue 52: every input pin's Liberty capacitance within this of the greatest capacitance the pin shows in any side state on either edge at the sweep point (the charge of its own source over the event's window over the supply, tests/arcsim.tcl); the writer's value, the pin's charge in its arc's first state, lies 0.97 to 1.01 of that greatest"
     leak_gmin_drop    1000 x  "issue 48: the leakage must not move by more than leak_rel or leak_abs when the simulator's gmin is lowered this many times"
 }
 namespace eval spec {}

@@ -31,6 +31,10 @@
 #
 # Writes <outdir>/<cell>.<corner>.<pin>.txt, one line per switching (sequence, event, output, point):
 #   <cell> <corner> <pin> <rise|fall> <out> <rise|fall> <slew> <load> <side at the event> <v1> <v2> <delay_ns> <transition_ns> <energy_pJ> <n>
+# and <outdir>/<cell>.<corner>.<pin>.cap.txt, one line per (sequence, event, point), whether or not an
+# output switched: the pin's capacitance, the charge its own source gives it over the event's window
+# over the supply (issue 52: the Liberty's pin capacitance is judged against it):
+#   <cell> <corner> <pin> <rise|fall> <slew> <load> <side at the event> <v1> <v2> <C_fF>
 # <energy_pJ>: the event's supply energy, drawn from VPWR and VPB (one source a copy) from 10 ps
 # before the input's ramp to the checkpoint at the end of the event's window (below), less the
 # static draw of the 200 ps before the event over the same time; the energy of every output the
@@ -207,28 +211,30 @@ set IAVG 200e-12
 # after it); a combinational cell's copy has one
 proc events {k tpr tpf} {
     set kind [lindex $::seqs [expr {$k - 1}] 2]
-    if {$kind eq "R"} { return [list r 1 2 $tpr rise pinr] }
-    if {$kind eq "F"} { return [list f 1 2 $tpr fall pinf] }
-    if {$::ronly} { return [list r 1 2 $tpr rise pin] }
-    return [list r 1 2 $tpr rise pin f 3 4 $tpf fall pin]
+    if {$kind eq "R"} { return [list r 1 2 $tpr rise pin$k] }
+    if {$kind eq "F"} { return [list f 1 2 $tpr fall pin$k] }
+    if {$::ronly} { return [list r 1 2 $tpr rise pin$k] }
+    return [list r 1 2 $tpr rise pin$k f 3 4 $tpf fall pin$k]
 }
 # ---- the deck
 set tag $cell.$corner.$pin
 set run $outdir/$tag
 file mkdir $run
-file delete -force $outdir/$tag.txt $run/log $run/deck.sp
+file delete -force $outdir/$tag.txt $outdir/$tag.cap.txt $run/log $run/deck.sp
 set d {}
 lappend d "* arcsim $cell $corner $pin: [llength $seqs] sequences, [expr {[llength $points] / 2}] points"
 lappend d [spice_lib $section] ".include $net" ".temp $temp" ".option noinit klu"
 set p0 [plan [lindex $points 0] [lindex $points 1]]
 set PARAMS {tr ts tpr tv tpf fnr fnf per}
 lappend d ".param cl=[expr {[lindex $points 1] * 1e-12}] [join [lmap k $PARAMS { string cat $k = [dict get $p0 $k] }]]"
-# the pin; the side inputs high from v1 on (shi) or in v1 only (slo); a side input low in v1 is at 0.
-# A combinational cell: the pin rising (pinr) or falling (pinf) once, the side inputs at DC (sdc)
+# the pin, a source of its own a copy (its charge is the pin's capacitance: the .cap.txt file); the
+# side inputs high from v1 on (shi) or in v1 only (slo); a side input low in v1 is at 0.
+# A combinational cell: the pin rising (R) or falling (F) once, the side inputs at DC (sdc)
+set PWLPIN [dict create R "PWL(0 0 {tpr} 0 {tpr+tr} $vdd)" F "PWL(0 $vdd {tpr} $vdd {tpr+tr} 0)" \
+    "" "PWL(0 0 {tpr} 0 {tpr+tr} $vdd {tpf} $vdd {tpf+tr} 0)"]
 if {$comb} {
-    lappend d "VPINR pinr 0 PWL(0 0 {tpr} 0 {tpr+tr} $vdd)" "VPINF pinf 0 PWL(0 $vdd {tpr} $vdd {tpr+tr} 0)" "VSDC sdc 0 $vdd"
+    lappend d "VSDC sdc 0 $vdd"
 } else {
-    lappend d "VPIN pin 0 PWL(0 0 {tpr} 0 {tpr+tr} $vdd {tpf} $vdd {tpf+tr} 0)"
     lappend d "VSHI shi 0 PWL(0 0 {ts} 0 {ts+tr} $vdd)"
     lappend d "VSLO slo 0 PWL(0 0 {ts} 0 {ts+tr} $vdd {tv} $vdd {tv+tr} 0)"
 }
@@ -237,13 +243,13 @@ lappend d "VPG pg 0 PWL(0 0 {tpr-60e-12} 0 {tpr-50e-12} 1 {fnr} 1 {fnr+10e-12} 0
     "BPS ps 0 V = v(pg) * sin(6.283185307 * time / {per})" "RPS ps ps2 1" "CPS ps2 0 1p" \
     "BPC pc 0 V = v(pg) * cos(6.283185307 * time / {per})" "RPC pc pc2 1" "CPC pc2 0 1p"
 set k 0
-set save {pin}
+set save {}
 foreach s $seqs {
     lassign $s v1 v2 kind
     incr k
     set conn {}
     foreach p $ports {
-        if {$p eq $pin} { lappend conn [expr {$kind eq "R" ? "pinr" : $kind eq "F" ? "pinf" : "pin"}]
+        if {$p eq $pin} { lappend conn pin$k
         } elseif {$p in $side} {
             set i [lsearch $side $p]
             lappend conn [expr {[lindex $v1 $i] == 0 ? 0 : $comb ? "sdc" : ([lindex $v2 $i] ? "shi" : "slo")}]
@@ -252,11 +258,10 @@ foreach s $seqs {
         } else { lappend conn vg$k }
     }
     lappend d "* sequence $k: v1 [fmtvec $side $v1], v2 [fmtvec $side $v2]"
-    lappend d "VP$k vp$k 0 $vdd" "VG$k vg$k 0 0" "X$k $conn $cell"
+    lappend d "VP$k vp$k 0 $vdd" "VG$k vg$k 0 0" "VPIN$k pin$k 0 [dict get $PWLPIN $kind]" "X$k $conn $cell"
     foreach o $outputs { lappend d "C${k}_$o o${k}_[string tolower $o] 0 {cl}"; lappend save o${k}_[string tolower $o] }
-    lappend save vp$k#branch vg$k#branch
+    lappend save vp$k#branch vg$k#branch pin$k vpin$k#branch
 }
-if {$comb} { set save [lreplace $save 0 0 pinr pinf] }
 lappend d ".control" "set num_threads=1" "save $save"
 set half [expr {$vdd / 2}]; set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]
 set ip 0
@@ -287,7 +292,8 @@ foreach {slew load} $points {
         # energy of each event: VPWR and VPB's charge from 10 ps before the event to the checkpoint
         # at its window's end, less the static draw before the event over the same time
         foreach {e c1 c2 te pe pn} [events $k $tpr $tpf] {
-            lappend d "meas tran q${e}_${k} integ i(vp$k) from=[expr {$te - 10e-12}] to=[lindex $cps $c2]"
+            lappend d "meas tran q${e}_${k} integ i(vp$k) from=[expr {$te - 10e-12}] to=[lindex $cps $c2]" \
+                "meas tran qi${e}_${k} integ i(vpin$k) from=[expr {$te - 10e-12}] to=[lindex $cps $c2]"
             foreach o $outputs {
                 set o [string tolower $o]; set v v(o${k}_$o)
                 foreach oe {rise fall} cond [list "l${c2}_${k}_$o - l${c1}_${k}_$o gt $half" "l${c1}_${k}_$o - l${c2}_${k}_$o gt $half"] \
@@ -334,6 +340,7 @@ proc val {ip n} {
     return [dict get $::res $ip $n]
 }
 set lines {}
+set caps {}
 set swsets {}
 set ip 0
 foreach {slew load} $points {
@@ -370,6 +377,14 @@ foreach {slew load} $points {
                 if {"mid" in [list $lev($c1,$o) $lev($c2,$o)] || $lev($c1,$o) == $lev($c2,$o)} continue
                 set o
             }]
+            # the pin's capacitance at the event (fF): the charge its source gives over the event's
+            # window (it rises: the source gives charge, i(vpin) < 0; it falls: takes it back), every
+            # copy whether or not an output switches
+            set qi [val $ip qi${e}_$k]
+            if {$qi ne ""} {
+                if {($pe eq "rise") != ($qi < 0)} { err "$tag: $what: the pin's charge at its $pe has the wrong sign ([format %.4g $qi] C)" }
+                lappend caps [list [expr {2 * $k + ($e eq "f")}] "$cell $corner $pin $pe $slew $load [fmtvec $side $sv] [fmtvec $side $v1] [fmtvec $side $v2] [format %.4f [expr {abs($qi) / $vdd * 1e15}]]"]
+            }
             # the event's supply energy (pJ): its charge less the static current before it (checkpoint
             # c1's average) over the same time, times the supply
             set q [val $ip q${e}_$k]; set i0 [val $ip ip${c1}_$k]
@@ -410,5 +425,8 @@ if {$NERR} { puts stderr "ERROR: arcsim: $tag: $NERR errors, no $outdir/$tag.txt
 set fh [open $outdir/$tag.txt w]
 # by sequence, event, output (port order), then point (lsort is stable)
 foreach l [lsort -integer -index 0 $lines] { puts $fh [lindex $l 1] }
+close $fh
+set fh [open $outdir/$tag.cap.txt w]
+foreach l [lsort -integer -index 0 $caps] { puts $fh [lindex $l 1] }
 close $fh
 puts "arcsim $tag: [llength $seqs] sequences, [expr {[llength $points] / 2}] points, [llength $lines] lines, ngspice [format %.1f $secs] s"

@@ -6,6 +6,9 @@
 # Verilog on the same vectors. Pass: every sampled output within 10 % of its rail.
 # Prints one line per cell: "FUNC <cell> PASS|FAIL <detail>". Files in <outdir>/<corners>/ (make test
 # runs tt and ss at once into the same <outdir>); ngspice on one thread (set num_threads=1).
+# Also <outdir>/<corners>/func_<corner>_samples.txt, for tests/libfunc.py: one line per cell and vector,
+# "SAMPLE <cell> <corner> <k> <in>=<0|1>,... <out>=<0|1|x|?>,..." (ngspice's level: 0 at most 10 % of
+# the supply, 1 at least 90 %, x between, ? not measured; inputs "-" for a cell without any).
 source [file join [file dirname [file dirname [file normalize [info script]]]] gen env.tcl]
 source $root/char/corners.tcl
 lassign $argv pexdir outdir corners
@@ -186,6 +189,24 @@ foreach corner [split $corners ,] {
     foreach l [split $log \n] {
         if {[regexp {^m_(\S+)\s*=\s*(\S+)} $l -> key val]} { set M($corner,[string tolower $key]) $val }
     }
+    set sf [open $outdir/func_${corner}_samples.txt w]
+    foreach c $cells {
+        set id [string map {ovtac_hv__ ""} $c]
+        set k 0
+        foreach v $V($c) {
+            set lv {}
+            foreach o $OUT($c) {
+                set key [string tolower ${id}_${o}_$k]
+                set y [expr {[info exists M($corner,$key)] ? $M($corner,$key) : "?"}]
+                if {[string is double -strict $y]} { set y [expr {$y <= 0.1*$VDD ? 0 : ($y >= 0.9*$VDD ? 1 : "x")}] } else { set y ? }
+                lappend lv $o=$y
+            }
+            set iv [join [lmap i $IN($c) b $v {string cat $i = $b}] ,]
+            puts $sf "SAMPLE $c $corner $k [expr {$iv eq "" ? "-" : $iv}] [join $lv ,]"
+            incr k
+        }
+    }
+    close $sf
     foreach c $cells {
         set id [string map {ovtac_hv__ ""} $c]
         set bad {}; set n 0

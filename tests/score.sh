@@ -50,7 +50,7 @@ done
 pick() { local a=($@); echo ${a[$((RANDOM % ${#a[@]}))]}; }
 # what some kinds damage comes from make test's run (build/test): the macros' margins, the
 # C-element figures, the thread test's decks, the blocks; a kind whose inputs are not there is not drawn (printed)
-for f in rt_margins.txt c2perf.txt orfs threads cells leak cases; do [ -e $B/test/$f ] && ln -s $B/test/$f $T/$f; done
+for f in rt_margins.txt c2perf.txt orfs threads cells leak cases sweep func func_tie; do [ -e $B/test/$f ] && ln -s $B/test/$f $T/$f; done
 built() {  # <case> <item>: are the inputs of this damage there?
   local c=${2%%:*}
   case $1 in
@@ -62,6 +62,8 @@ built() {  # <case> <item>: are the inputs of this damage there?
     block_*|tap_sparse) c=${c%%@*}; [ $c = orfs_add4 ] && [ -s $T/orfs/chk/lvs.rpt ] || [ -s $B/blocks/$c/report.txt ];;
     # (the leakage check's simulations, case c-02's run and the macro's report of make test's run)
     leakage) case $c in c02@*) [ -s $T/cases/c02/dump_tt_025C_3v30.txt ];; rca*) [ -s $B/macro/${c%%@*}_rt.txt ];; *) [ -d $T/leak ];; esac;;
+    # (the sweep of stage liberty and the samples of stage function)
+    liberty_entry) [ -s $T/sweep/limits.txt ] && [ -d $T/func ];;
     *) true;;
   esac
 }

@@ -34,6 +34,13 @@
 #                  tt; the swap on inv_1 at ss too); case c-03's rows
 #                  each side and inside, garbled and removed; the bench's side change planted back
 #                  inside the rise's window
+#   liberty_entry  every characterized cell at one corner (the corners in turn, cell by cell): each kind
+#                  tests/damage/entryset.py can plant in its committed Liberty (every timing and
+#                  internal-power value each side of the limit and inside it, timing_sense,
+#                  timing_type, an edge's tables exchanged, when, sdf_cond, the least state for the
+#                  greatest, an arc's groups taken out, max_capacitance, function, a statetable row;
+#                  the kinds read by build/venv's liberty-parser), default_max_transition on the first;
+#                  the check's inputs removed and cut
 #   leakage        every cell at every corner: the state of most and of least simulated leakage and
 #                  cell_leakage_power just past the limit above (and below at tt and ss), the most
 #                  one just inside it on each side; on c2_1 at tt every value doubled, two states
@@ -59,6 +66,7 @@
 #                  ngspice bench: a deck of it without its one-thread line)
 source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] gen env.tcl]
 source $root/char/corners.tcl
+source $root/tech/spec.tcl
 # the blocks make test builds (tests/run.sh) and the ORFS run of the platform (tests/orfs.sh)
 set BLOCKS {allcells allcells_x6 add4 rca4 rca8 rca4_x2 orfs_add4}
 # the blocks whose rows hold only their row-end taps (add4: 7 rows 27.84 um wide, narrower than
@@ -105,6 +113,21 @@ foreach b $BLOCKS {
     }
 }
 set fh [open $root/docs/unmet.md]; set unmet [read $fh]; close $fh
+# the kinds of liberty_entry each characterized cell's Liberty can hold at its corner (tests/damage/
+# entryset.py --kinds, on the committed Liberty at the sweep point of tests/sweep.tcl)
+set ELIST {}; set ei 0
+foreach c [ov_cellnames] {
+    set d [dict get $::OV_CELLS $c]
+    if {[dict get $d kind] ne "logic" || ![llength [ov_pins $d input]]} continue
+    set k [lindex $CORNERS [expr {$ei % 3}]]; incr ei
+    lappend ELIST [lindex [split [exec tclsh $root/tests/sweep.tcl jobs $k [ov_full $c]] \n] 0]
+}
+set py $root/build/venv/bin/python
+if {![file executable $py]} { ov_die "no $py (make build/venv/ok): the kinds of liberty_entry are read with liberty-parser" }
+set EK {}
+foreach l [split [exec $py $root/tests/damage/entryset.py --kinds [spec entry_rel] << [join $ELIST \n]] \n] {
+    dict set EK [lindex $l 0] [lrange $l 1 end]
+}
 foreach c [ov_cellnames] {
     set d [dict get $::OV_CELLS $c]; set f [ov_full $c]
     set kind [dict get $d kind]
@@ -130,6 +153,10 @@ foreach c [ov_cellnames] {
             foreach x {up down default} { lappend L "liberty_limit $f@$k@$x" }
             foreach x {up down inup indown} { lappend L "liberty_power $f@$k@$x" }
         }
+        if {![dict exists $EK $f]} { ov_die "tests/damage/entryset.py --kinds gave no line for $f" }
+        lassign [dict get $EK $f] k
+        foreach x [lrange [dict get $EK $f] 1 end] { lappend L "liberty_entry $f@$k@$x" }
+        if {$f eq [lindex $ELIST 0 1]} { lappend L "liberty_entry $f@$k@maxtran" }
     }
     # leakage: every cell at every corner, each side of the limit on the state of most and least
     # leakage and on cell_leakage_power, and just inside it; below only at tt and ss (at ff every
@@ -168,6 +195,7 @@ foreach c [ov_cellnames] {
     if {$c in $REP} { lappend L "extraction_env $f" }
 }
 foreach o {fwd rev} { lappend L "liberty_limit minmax@$o" }
+foreach x {nosim simgarbled nolimits libgarbled nosamples samplegarbled} { lappend L "liberty_entry input@$x" }
 # the side-state case (tests/fixtures/c-01): each row up and down, the slowest row of each arc and point
 # (its table without a state), the planted swaps, the inputs
 set fh [open $root/tests/fixtures/c-01/ci_rows.csv]; set rows [lrange [split [string trim [read $fh]] \n] 1 end]; close $fh

@@ -19,6 +19,11 @@
 # tests/leaksim.tcl's simulation at a gmin leak_gmin_drop times below the bench's, cell_leakage_power
 # against their mean, and the states cover the cell's valid input vectors (the Liberty read by
 # liberty-parser, tests/libleak.py).
+# Every entry (issue 52): every input of every cell at every corner at the tables' middle point
+# (tests/sweep.tcl, tests/arcsim.tcl), each Liberty read by liberty-parser against it (tests/libentry.py:
+# arcs, when, sdf_cond, timing_sense, timing_type, each edge's tables within tech/spec.tcl's entry_rel,
+# internal power, pin capacitance within cap_rel, limits), and each output's function or statetable
+# along tests/func.tcl's simulated vectors (tests/libfunc.py; the samples of stage function).
 source "$(dirname "$0")/common.sh"
 for k in $CORNERS; do
   r=$(tclsh tests/sta_check.tcl lib/ovtac_hv__$k.lib $T/sta_$k 2>&1)
@@ -60,6 +65,33 @@ percell resim RESIM resimr resim_miss
 for k in $CORNERS; do tclsh tests/resim.tcl power lib/ovtac_hv__$k.lib $T/resim $k $T/resim/power_$k > $T/rpower_$k.txt 2>&1; done
 power_miss() { echo "no result: $(grep -m1 '^RPOWERR' $T/rpower_$2.txt || tail -1 $T/rpower_$2.txt)"; }
 percell resim_power RPOWER rpower power_miss
+# every timing and internal-power entry (issue 52): every input of every cell at every corner
+# re-simulated at the tables' middle point by the independent bench (tests/sweep.tcl jobs, one
+# tests/arcsim.tcl run a line, in its own folder), each corner's Liberty as liberty-parser reads it
+# against them (tests/libentry.py: arcs, when and sdf_cond, timing_sense, timing_type, each edge's
+# tables, internal power, limits); the longest runs first
+mkdir -p $T/sweep/run
+tclsh tests/sweep.tcl limits > $T/sweep/limits.txt 2> $T/sweep/limits.err || : > $T/sweep/limits.txt
+tclsh tests/sweep.tcl jobs "$CORNERS" $CHARC > $T/sweep/jobs.txt 2> $T/sweep/jobs.err
+xargs -P $NP -L1 bash -c 'tclsh tests/arcsim.tcl '$B'/ext '$T'/sweep/run $0 $1 $2 "$3 $4" RF \
+    > '$T'/sweep/run/$1.$0.$2.log 2>&1' < $T/sweep/jobs.txt
+for k in $CORNERS; do
+  tclsh tests/sweep.tcl gather $T/sweep/run $T/sweep $k $CHARC 2> $T/sweep/gather_$k.err
+  $B/venv/bin/python tests/libentry.py lib/ovtac_hv__$k.lib $k $T/sweep $T/sweep/limits.txt $CHARC > $T/entry_$k.txt 2>&1
+done
+# the logic (issue 52): each output's function, or its statetable and state_function, stepped along
+# the vectors tests/func.tcl simulated in stage function (tt and ss; the tie cells' too), against the
+# simulated levels (tests/libfunc.py, liberty-parser), each corner's Liberty
+SAMPLES=$(ls $T/func/*/func_*_samples.txt $T/func_tie/*/func_*_samples.txt 2>/dev/null)
+for k in $CORNERS; do
+  $B/venv/bin/python tests/libfunc.py lib/ovtac_hv__$k.lib $SAMPLES > $T/libfunc_$k.txt 2>&1
+done
+libfunc_miss() { echo "no result: $(tail -1 $T/libfunc_$2.txt) (samples: ${SAMPLES:-none; run stage function first})"; }
+OLDC=$CHARC; CHARC=$LOGIC
+percell liberty_function LIBFUNC libfunc libfunc_miss
+CHARC=$OLDC
+entry_miss() { echo "no result: $(grep -m1 '^ENTRYR' $T/entry_$2.txt || tail -1 $T/entry_$2.txt) $(cat $T/sweep/limits.err $T/sweep/jobs.err $T/sweep/gather_$2.err 2>/dev/null | head -2)"; }
+percell liberty_entries ENTRY entry entry_miss
 # leakage (issue 48): every state of every cell at every corner, the Liberty as liberty-parser reads it
 # (tests/libleak.py), against tests/leaksim.tcl's own simulation at a gmin tech/spec.tcl's
 # leak_gmin_drop times below the bench's; one run folder a cell and corner

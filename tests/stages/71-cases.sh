@@ -28,8 +28,17 @@
 # the unchanged cell passes, two ports exchanged in the .SUBCKT line fail naming both, a device's W
 # or L just past the kit's tolerance fails naming the device and the property, just inside passes
 # (tests/case_c05.sh; the verdicts and what each change names come from the case's README table).
+# c-07 (issue 52): six changes to copies of the committed Liberty (every corner), each of which the
+# Liberty checks of stage liberty (tests/libcheck.sh, against that stage's simulations) must fail
+# naming the cell, the arc or pin and the entry, the unchanged Liberty passing; the case's own values
+# against this project's simulations (tests/case_c07.sh; its rows come from the case's README table).
 source "$(dirname "$0")/common.sh"
 mkdir -p $T/cases
+bash tests/case_c07.sh tests/fixtures/c-07 $T $T/cases/c07 > $T/cases/c07.txt 2>&1
+for f in unchanged sense edge energy leakage capacitance statetable values; do
+  grep -q "^case_c07|$f|" $T/cases/c07.txt || rec case_c07 $f FAIL "no result (see $T/cases/c07.txt)"
+done
+grep '^case_c07|' $T/cases/c07.txt >> $RES
 D=$T/cases/c05; rm -rf $D; mkdir -p $D
 bash gen/extract.sh $B/mag $D/ext lvs ovtac_hv__ao21_1 > $D/ext.log 2>&1
 bash tests/case_c05.sh tests/fixtures/c-05 $D/ext/ovtac_hv__ao21_1.lvs.spice $D/lvs > $T/cases/c05.txt 2>&1

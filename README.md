@@ -387,7 +387,8 @@ order; case c-05 of issue 51, `tests/fixtures/c-05`, run by the cases stage thro
 `tests/case_c05.sh`: ao21_1 with A1 and B1 exchanged in its `.SUBCKT` line fails, its XMNB1 (no
 parallel fingers) W 0.75 → 0.758 µm and L 0.5 → 0.506 µm fail, W 0.757 µm passes), XOR against every kit cell, LEF-vs-GDS pins, function on the
 extraction at tt and ss against the Verilog, drive ratios, one Liberty arc a corner re-simulated
-in every side state that switches it.
+in every side state that switches it, every Liberty entry against every input's simulation at the
+tables' middle point and the function or statetable against the function bench's levels.
 Library: a three-row abutment array (Magic and the three KLayout runs), tie cells under load, OpenSTA on every
 Liberty, OpenROAD reading the LEFs, committed views equal to regenerated ones, the R+C extraction
 repeatable under another environment and path (`tests/rep_check.sh`), bad input.
@@ -448,6 +449,7 @@ the rule, net, pin or arc. A case with `# batch` in its head runs all its copies
 | `liberty_interp` | every cell with arcs, every corner | every timing table of the cell 7 % slow | the random-point check, naming the points |
 | `liberty_limit` | every cell with arcs, every corner; the first planned arc whose states differ | at the re-simulated grid point: the fastest state's table 10.1 % above its simulation, the slowest state's 10.1 % below, the table without a state 2.1 % below the slowest; a copy of the check taking the fastest state for the slowest (events in either order) | the re-simulation check, naming the state or the table without a state; the copy must miss the last damage |
 | `liberty_power` | every cell with arcs, every corner; c2_1 at tt, inv_1 at ss; case c-03 | at the re-simulated grid point: the internal-power entry 1.01 times the limit (10 %, or 2 % of the event's supply energy where larger) above its least simulated event and below its greatest; 0.99 times (must pass); rise and fall swapped, the groups removed, an entry garbled, the simulation removed; each c-03 row each side and inside, its rows garbled and removed; a bench copy with the side change inside the rise's window | `tests/resim.tcl power` (that cell alone), `tests/powercase.tcl check`; the bench copy's c2_1 against c-03's row |
+| `liberty_entry` | every cell with arcs, at one corner (in turn); inv_1 at tt for the limits and inputs | its first arc's delay, transition and internal-power entry at the sweep point, its first `when` group's delay and its first pin's capacitance the 4-digit number just past the limit (5 %, `power_rel`, 5 %) above and below, and just inside (must pass); its `timing_sense` turned, `timing_type` made one-edge, the pair of its tables that differ most exchanged, a `when` and an `sdf_cond` turned, the least state's table written for the greatest, its timing and internal-power groups removed, `max_capacitance` halved, its function negated, a statetable row changed, `default_max_transition` one slew lower; a cell's sweep, a line of it, the limits, the Liberty, the samples and a sample removed or cut | `tests/libentry.py` (`tests/libfunc.py` for function and statetable), that cell alone, naming the arc or pin and the entry |
 | `leakage` | every cell, every corner; c2_1, inv_1 at tt; case c-02; rca4 at tt and ss | the state of most and of least leakage and `cell_leakage_power` the 3-digit number just past the limit (5 % or 0.001 nW of the simulation) above, and at tt and ss below; just inside on each side (must pass); every value doubled, two states exchanged, a state removed, twice, garbled, the unit 1pW, the simulation removed; a bench copy without its gmin; c-02's rows garbled and removed, its Liberty one step off; the macro's leakage just past the limit above and below, its datasheet's and the README's figure one digit off | `tests/leaksim.tcl check` (that cell alone), `case`, `macro`, `docs` |
 | `side_case` | every CI row of `tests/fixtures/c-01`, each of its arcs and points | the row's state table 10.1 % above and below the row (9.9 % must pass), the table without a state 2.1 % below the slowest row (1.9 % must pass); a copy of the check, and of the Liberty writer's `tabmax`, taking the least; the rows and the Liberty removed and garbled | `tests/sidestates.tcl`: that row or arc alone, every other passing; the writer's copy fails the case |
 | `block_drc` | every block (allcells, allcells_x6, add4, rca4, rca8, rca4_x2, orfs_add4) | a met1 square 0.07 µm from an instance's rail in the merged GDS | kit KLayout deck, `m1.2` |
@@ -872,7 +874,7 @@ That jitter is real: with a 10 ps largest step, 12–20 ps output transitions at
 5 % of noise (inv_2 ff fall transition at 1 fF: 15.3 ps with 10 ps steps, 14.0 ps with 2 ps).
 Internal power is the supply energy of the event minus C·V²/2 of the load (VPWR and VPB, from 50 ps
 before the input's ramp to 0.1 ns before the span ends; an event that switches n outputs gives each of
-their arcs 1/n). The event is the input's alone: where a state-holding cell's side inputs change
+their arcs 1/n, n the outputs the logic model switches along the copy's sequence, issue 52). The event is the input's alone: where a state-holding cell's side inputs change
 from v1 to v2, they change one span after the input's rise, once the rise's window has closed, and
 the input falls a span after them (the change is an event of its own: eofa_1's CIN1 falling with E2
 high at ss draws 146 µA in its first 0.2 ns and settles under 1 µA about 1.1 ns after its ramp), and
@@ -977,6 +979,60 @@ tt its rise and fall tables swapped (inv_1's at ss too), its groups removed, an 
 simulation removed; each CI row of c-03 each side of the limit and inside it, its rows garbled and
 removed; and a copy of the bench with the side change planted back inside the rise's window, whose
 c2_1 A→Q rise must land outside the limit of c-03's row while the product's lands inside.
+Every entry (`liberty_entries`, `liberty_function`, issue 52): until issue 52 only the delay and
+transition tables of one drawn arc a cell and of the random points, internal power at those events
+and leakage were compared with a simulation; a Liberty with the inverters' `timing_sense` reversed, an
+arc's `cell_rise` and `cell_fall` exchanged, a pin's `capacitance` halved or a statetable row changed
+passed every check. Now every input of every cell is simulated at every corner at the tables' middle
+point (0.12 ns, 5.5 fF × drive; `tests/sweep.tcl`, one `tests/arcsim.tcl` run an input, every side
+state and history, both edges; each copy's pin on a source of its own, whose charge over the event's
+window gives the pin's capacitance), and each corner's Liberty, read by liberty-parser, is judged
+against it (`tests/libentry.py`): every (input, output) pair the simulation switches has timing and
+internal-power groups and every group's pair is switched; each `when` holds in a simulated state of
+its arc and its `sdf_cond` says the same, every simulated event is held by the group without a
+`when` and by exactly one `when` group of its edge; `timing_sense` (positive where every event moves
+the output the input's way, negative where every one moves it the other way, non-unate where both
+occur) and `timing_type` (combinational, or `combinational_rise`/`_fall` where its events move the
+output one way only); each edge's tables exactly where its events have that edge, the value at the
+point within 5 % (`entry_rel`, `tech/spec.tcl`) of the greatest simulated value of the events the
+group holds (the writer's rule: a state reached by several histories and the group without a
+condition hold the greatest), so a table of the other edge, a factor of 2 and the least state
+written for the greatest fail wherever the simulated values differ by more than 5 %; internal
+power likewise per edge and group within `power_rel` (or `power_supply_rel` of the supply energy);
+each input's `capacitance` within 5 % (`cap_rel`) of the greatest the pin shows in any state on
+either edge (the writer's value, the pin's charge in its arc's first state, lies 0.97 to 1.01 of it);
+each output's `max_capacitance` and `default_max_transition` equal to the tables' last load and slew
+and the specification's (`char/corners.tcl`), every table's indices the specification's. The logic:
+each output's `function`, or the statetable stepped with its `state_function`, along the vectors
+`tests/func.tcl` simulates at tt and ss (the tie cells' one vector too) against the simulated levels
+(`tests/libfunc.py`; a statetable row that matches no vector, two overlapping rows that disagree, a
+name that is no pin or node fail too). Leakage per state is `leakage`'s, above. What this does not
+see: two tables of one arc whose values at the middle point differ by less than 5 % can be
+exchanged unseen (buf_2 at ss, buf_4 at ss and ff: rise and fall within 10 %, so no damage item is
+planted there), and a value changed away from the middle point is left to the random points; a
+leakage state under `leak_abs` (every state at ff) can change within that 1 pW. The sweep found a
+writer fault: the energy an event shares among the outputs it switches was split by the arcs given
+the copy, not by the outputs that switch, and eofa_1/eofa_2's E1 and E2 → SUM rise with CIN high
+(which switches SUM and COUT) wrote the whole event's energy into SUM's `rise_power` (0.5724 pJ at tt,
+0.12 ns, 5.5 fF, against 0.300 pJ simulated); `char/cellchar.tcl` now counts the outputs on the
+logic model along the copy's sequence (`copy_nsw`), and those eight groups a corner changed (the
+datasheets' energies of those arcs with them). Case c-07 of issue 52 (`tests/fixtures/c-07`) runs in
+the cases stage (`tests/case_c07.sh`): its six changed copies (the inverters' sense, c2_1's edges,
+or2_1's `rise_power` doubled, inv_1's leakage doubled, c2_1's pin A capacitance halved, two
+statetable rows) each fail `tests/libcheck.sh` at every corner naming the cell, the arc or pin and
+the entry (inv_1's leakage at ff, every state under 1 pW, stays within `leak_abs` and passes there),
+the unchanged Liberty passes, and its independent values are this project's within the limits
+(c2_1 A→Q at tt, 0.12 ns, 5.5 fF: rise 0.3183 and fall 0.3594 ns against the case's 0.3175 and
+0.3584; or2_1 A→X rise 0.0651 pJ against 0.0650; c2_1 pin B 9.58 fF, its greatest, against 9.43).
+Damaged copies (`liberty_entry`, `tests/damage/entryset.py`): for every cell at one corner (the
+corners in turn), its first arc's delay, transition and internal power, its first `when` group's
+delay and its first pin's capacitance each just past the limit above and below (one unit of the
+Liberty's fourth digit) and just inside (must pass); its sense turned, its type made one-edge, the
+two tables of its arc that differ most exchanged, a `when` and an `sdf_cond` turned, the least
+state's table for the greatest, its timing and its internal-power groups removed, `max_capacitance`
+halved, a function negated, a statetable row's N made L, `default_max_transition` one slew lower;
+and the check's inputs removed or cut (a cell's sweep, a line of it, the limits, the Liberty, the
+samples, a sample).
 
 ### Against the kit, same bench (`make compare`)
 
