@@ -15,6 +15,9 @@ set ::SPEC_TABLE {
     power_supply_rel  2    %  "issue 49: see power_rel; for an entry near zero, a falling output whose supply energy is nearly its C*V^2/2, where 10 % of the difference is no measure (c2r_2 A->Q fall at ff, 0.67 ns, 39.7 fF: internal 0.0055 pJ simulated, 0.0096 in the Liberty, 1.6 % of the event's 0.2626 pJ)"
     entry_rel         5    %  "issue 52: every timing table of the Liberty (cell_rise, cell_fall, rise_transition, fall_transition), at the point of its tables every input of every cell is simulated at (tests/sweep.tcl), within this of the greatest value of the events its group holds, simulated apart from the characterization bench (tests/arcsim.tcl); the random points' 5 % of tests/resim.tcl, at a grid point where no interpolation adds to it"
     cap_rel           5    %  "issue 52: every input pin's Liberty capacitance within this of the greatest capacitance the pin shows in any side state on either edge at the sweep point (the charge of its own source over the event's window over the supply, tests/arcsim.tcl); the writer's value, the pin's charge in its arc's first state, lies 0.97 to 1.01 of that greatest"
+    meas_delay_pct    50   %  "the measurement the Liberty's tables hold and the independent bench takes (tests/arcsim.tcl): a delay from the input's crossing of this fraction of the supply to the output's; the Liberty's input_threshold_pct and output_threshold_pct must say it (tests/libentry.py)"
+    meas_slew_lo_pct  20   %  "a transition from this fraction of the supply to meas_slew_hi_pct (the Liberty's slew_lower_threshold_pct, tests/libentry.py)"
+    meas_slew_hi_pct  80   %  "see meas_slew_lo_pct (the Liberty's slew_upper_threshold_pct)"
     leak_gmin_drop    1000 x  "issue 48: the leakage must not move by more than leak_rel or leak_abs when the simulator's gmin is lowered this many times"
 }
 namespace eval spec {}

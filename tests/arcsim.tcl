@@ -53,6 +53,8 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] gen env.tcl]
 # ::OV_CORNERS (model section, temperature, supply) and spice_lib (the corner's fet models)
 source $root/char/corners.tcl
+# the measurement's thresholds (meas_delay_pct, meas_slew_lo_pct, meas_slew_hi_pct)
+source $root/tech/spec.tcl
 
 proc err {msg} { puts stderr "ERROR: arcsim: $msg"; incr ::NERR }
 set NERR 0
@@ -263,7 +265,7 @@ foreach s $seqs {
     lappend save vp$k#branch vg$k#branch pin$k vpin$k#branch
 }
 lappend d ".control" "set num_threads=1" "save $save"
-set half [expr {$vdd / 2}]; set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]
+set half [expr {$vdd * [spec meas_delay_pct] / 100.0}]; set lo [expr {$vdd * [spec meas_slew_lo_pct] / 100.0}]; set hi [expr {$vdd * [spec meas_slew_hi_pct] / 100.0}]
 set ip 0
 foreach {slew load} $points {
     set P [plan $slew $load]

@@ -3,8 +3,8 @@
 # The checks that read a Liberty's entries against simulations made apart from the characterization
 # bench (issue 52), on one file, with the simulations stage liberty and stage function made under
 # <test dir> (make test's build/test): every timing and internal-power entry and the limits
-# (tests/libentry.py against <test dir>/sweep), pin capacitance (tests/libentry.py against
-# <test dir>/pincap), function, statetable and state_function (tests/libfunc.py against the samples
+# (tests/libentry.py against <test dir>/sweep), pin capacitance (tests/libentry.py against the
+# sweep's capacitance files), the header and entries no check reads (tests/libentry.py), function, statetable and state_function (tests/libfunc.py against the samples
 # of <test dir>/func and <test dir>/func_tie), leakage per state (tests/libleak.py, tests/leaksim.tcl
 # check against <test dir>/leak). Stage liberty runs it on each committed Liberty; case c-07 and the
 # damage items liberty_entry on damaged copies. Prints the checks' lines of the cells (ENTRY, LIBFUNC,
@@ -12,12 +12,17 @@
 #   LIBCHECK <corner> PASS|FAIL <n> cells, <k> lines failed
 # A check that does not run (a missing simulation, a reader's error) is a FAIL line of its own.
 cd "$(dirname "$0")/.."
-lib=$1 k=$2 T=$3; shift 3
+lib="$1" k=$2 T="$3"; shift 3
 cells="$*"
 PY=$PWD/build/venv/bin/python
 [ -n "$OV_PY" ] && PY=$OV_PY
 out=$(mktemp -d)
 trap 'rm -rf $out' EXIT
+# the file cut to the cells (tests/libread.py: its header, those cells, what follows the last cell),
+# so each reader parses those alone
+if python3 -c "import sys; sys.path.insert(0, 'tests'); from libread import only; open(sys.argv[2], 'w').write(only(open(sys.argv[1]).read(), sys.argv[3:]))" \
+    "$lib" $out/cut.lib $cells 2> $out/cut.err; then lib=$out/cut.lib
+else echo "LIBCHECK-ERR the Liberty $lib could not be cut to the cells: $(tail -1 $out/cut.err)"; fi
 run() {
   [ -x "$PY" ] || echo "LIBCHECK-ERR no Python with liberty-parser ($PY): make build/venv/ok"
   [ -s $T/sweep/limits.txt ] || echo "LIBCHECK-ERR no $T/sweep/limits.txt (stage liberty)"

@@ -29,8 +29,12 @@
 #              is held by a group of its edge
 #   capacitance    every input pin's within cap_rel of the greatest capacitance its simulation shows
 #              in any side state on either edge (<sweep dir>/<cell>.<corner>.cap.txt: the charge of the
-#              pin's own source over the event's window, tests/arcsim.tcl), so halved, doubled or the
-#              least state's are caught
+#              pin's own source over the event's window, tests/arcsim.tcl), so halved or doubled are
+#              caught, and the least state's where the states differ by more than cap_rel
+#   header     time_unit 1ns, capacitive_load_unit 1 pf, voltage_unit 1V, leakage_power_unit 1nW (what
+#              the numbers compared here mean), delay and slew thresholds those of the bench (tech/
+#              spec.tcl meas_*), nom_voltage, nom_temperature, the operating conditions and the voltage
+#              maps the corner's (char/corners.tcl): a fault here fails every cell of the file
 #   limits     every output's max_capacitance and the library's default_max_transition equal the
 #              tables' last load and slew and the specification's (<limits file>, written from
 #              char/corners.tcl), and every table's indices are those of the specification
@@ -42,8 +46,6 @@
 # <volts>", "TOL <entry_rel|cap_rel|power_rel|power_supply_rel> <percent>" (tests/sweep.tcl limits).
 # tests/libentry.py --each <list>: lines "<liberty> <corner> <sweep dir> <limits> <out file> <cells...>",
 #   each run's lines into its out file (one process for many damaged copies)
-# tests/libentry.py --probe <liberty> <corner> <sweep dir> <limits> <cell> <out> <related pin> <when|->
-#   <table>: "PROBE <simulated> <limit> <i> <j> <Liberty>", what the check judges that entry against
 import itertools
 import os
 import re
@@ -52,39 +54,7 @@ from liberty.parser import parse_liberty
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from libexpr import evaluate, names_of  # noqa: E402
-
-
-def text(x):
-    return str(x).strip().strip('"')
-
-
-def nums(a):
-    return [float(v) for row in a for v in (row if hasattr(row, '__iter__') else [row])]
-
-
-def group_end(src, start):
-    depth = 0
-    for n in range(src.index('{', start), len(src)):
-        if src[n] == '{':
-            depth += 1
-        elif src[n] == '}':
-            depth -= 1
-            if depth == 0:
-                return n + 1
-    raise ValueError('unbalanced braces after offset %d' % start)
-
-
-def only(src, cells):
-    starts = [m.start() for m in re.finditer(r'\bcell\s*\(', src)]
-    if not starts:
-        raise ValueError('no cell group')
-    parts = [src[:starts[0]]]
-    for c in cells:
-        m = [x.start() for x in re.finditer(r'\bcell\s*\(\s*"?%s"?\s*\)' % re.escape(c), src)]
-        if len(m) != 1:
-            raise ValueError('cell %s found %d times' % (c, len(m)))
-        parts.append(src[m[0]:group_end(src, m[0])] + '\n')
-    return ''.join(parts) + '}\n'
+from libread import nums, only, templates, text  # noqa: E402
 
 
 def read_limits(path):
@@ -99,6 +69,12 @@ def read_limits(path):
             lim['loads'][int(f[1])] = [float(x) for x in f[2:]]
         elif f[0] == 'VDD' and len(f) == 3:
             lim['vdd'][f[1]] = float(f[2])
+        elif f[0] == 'TEMP' and len(f) == 3:
+            lim.setdefault('temp', {})[f[1]] = float(f[2])
+        elif f[0] == 'AREA' and len(f) == 3:
+            lim.setdefault('area', {})[f[1]] = float(f[2])
+        elif f[0] == 'THRESH' and len(f) == 4:
+            lim['thresh'] = [float(x) for x in f[1:]]
         elif f[0] == 'TOL' and len(f) == 3:
             lim['tol'][f[1]] = float(f[2]) / 100.0
         else:
@@ -106,8 +82,8 @@ def read_limits(path):
     for k in ('entry_rel', 'cap_rel', 'power_rel', 'power_supply_rel'):
         if k not in lim['tol']:
             raise ValueError('%s: no TOL %s' % (path, k))
-    if 'slews' not in lim or not lim['loads']:
-        raise ValueError('%s: no SLEWS or LOADS' % path)
+    if 'slews' not in lim or not lim['loads'] or 'thresh' not in lim or not lim.get('temp'):
+        raise ValueError('%s: no SLEWS, LOADS, THRESH or TEMP' % path)
     return lim
 
 
@@ -150,6 +126,182 @@ def read_caps(path, cell, corner):
     return caps
 
 
+def check_header(lib, corner, lim):
+    """the library's units, thresholds and operating conditions: what every number of the cells means"""
+    bad = []
+
+    def num(x):
+        try:
+            return float(text(x))
+        except (TypeError, ValueError):
+            return None
+
+    def want(name, got, exp):
+        if got != exp:
+            bad.append('header: %s %s, not %s' % (name, got if got is not None else 'none', exp))
+    want('delay_model', text(lib['delay_model']) if lib['delay_model'] is not None else None, 'table_lookup')
+    for name, exp in (('time_unit', '1ns'), ('voltage_unit', '1V'), ('leakage_power_unit', '1nW')):
+        want(name, text(lib[name]) if lib[name] is not None else None, exp)
+    cu = lib['capacitive_load_unit']
+    cu = ''.join(text(x) for x in cu) if isinstance(cu, list) else (text(cu) if cu is not None else None)
+    want('capacitive_load_unit', cu.replace(' ', '').lower() if cu else None, '1pf')
+    d, lo, hi = lim['thresh']
+    for name, exp in (('input_threshold_pct_rise', d), ('input_threshold_pct_fall', d), ('output_threshold_pct_rise', d),
+                      ('output_threshold_pct_fall', d), ('slew_lower_threshold_pct_rise', lo), ('slew_lower_threshold_pct_fall', lo),
+                      ('slew_upper_threshold_pct_rise', hi), ('slew_upper_threshold_pct_fall', hi), ('slew_derate_from_library', 1.0)):
+        want(name, num(lib[name]), exp)
+    vdd, temp = lim['vdd'][corner], lim['temp'].get(corner)
+    want('nom_voltage', num(lib['nom_voltage']), vdd)
+    want('nom_temperature', num(lib['nom_temperature']), temp)
+    oc = lib.get_groups('operating_conditions')
+    if len(oc) != 1:
+        bad.append('header: %d operating_conditions groups, not one' % len(oc))
+    else:
+        want('operating_conditions voltage', num(oc[0]['voltage']), vdd)
+        want('operating_conditions temperature', num(oc[0]['temperature']), temp)
+        want('default_operating_conditions', text(lib['default_operating_conditions']) if lib['default_operating_conditions'] is not None else None, text(oc[0].args[0]))
+    schema(lib, 'library', 'library', bad, repeat=('voltage_map',))
+    for g in lib.get_groups('operating_conditions'):
+        schema(g, 'operating_conditions', 'operating_conditions', bad)
+    for kind, v1 in (('lu_table_template', 'input_net_transition'), ('power_lut_template', 'input_transition_time')):
+        for g in lib.get_groups(kind):
+            schema(g, kind, '%s %s' % (kind, text(g.args[0])), bad)
+            got = (text(g['variable_1']) if g['variable_1'] is not None else None, text(g['variable_2']) if g['variable_2'] is not None else None)
+            if got != (v1, 'total_output_net_capacitance'):
+                bad.append('header: %s %s: variables %s, %s, not %s, total_output_net_capacitance' % (kind, text(g.args[0]), got[0], got[1], v1))
+    vm = {}
+    for a in lib.attributes:
+        if a.name == 'voltage_map':
+            v = a.value if isinstance(a.value, list) else [a.value]
+            if len(v) != 2 or text(v[0]) in vm:
+                bad.append('header: voltage_map %s not understood or given twice' % v)
+                continue
+            vm[text(v[0])] = num(v[1])
+    for n, exp in (('VPWR', vdd), ('VPB', vdd), ('VGND', 0.0), ('VNB', 0.0)):
+        want('voltage_map %s' % n, vm.get(n), exp)
+    return bad
+
+
+# what the writer writes and these checks read; any other attribute or group is an entry no check
+# reads (a timer may: a max_transition on a pin, an input pin's rise_capacitance), and fails
+SCHEMA = {
+    'library': ({'technology', 'delay_model', 'time_unit', 'voltage_unit', 'current_unit', 'pulling_resistance_unit',
+                 'leakage_power_unit', 'capacitive_load_unit', 'nom_process', 'nom_temperature', 'nom_voltage',
+                 'default_operating_conditions', 'input_threshold_pct_rise', 'input_threshold_pct_fall',
+                 'output_threshold_pct_rise', 'output_threshold_pct_fall', 'slew_lower_threshold_pct_rise',
+                 'slew_upper_threshold_pct_rise', 'slew_lower_threshold_pct_fall', 'slew_upper_threshold_pct_fall',
+                 'slew_derate_from_library', 'default_max_transition', 'default_cell_leakage_power', 'default_fanout_load',
+                 'default_inout_pin_cap', 'default_input_pin_cap', 'default_output_pin_cap', 'default_leakage_power_density',
+                 'voltage_map'}, {'operating_conditions', 'lu_table_template', 'power_lut_template', 'cell'}),
+    'operating_conditions': ({'process', 'temperature', 'voltage'}, set()),
+    'lu_table_template': ({'variable_1', 'variable_2', 'index_1', 'index_2'}, set()),
+    'power_lut_template': ({'variable_1', 'variable_2', 'index_1', 'index_2'}, set()),
+    'cell': ({'area', 'cell_footprint', 'cell_leakage_power', 'dont_use'}, {'pg_pin', 'leakage_power', 'statetable', 'pin'}),
+    'pg_pin': ({'voltage_name', 'pg_type', 'physical_connection'}, set()),
+    'leakage_power': ({'when', 'value', 'related_pg_pin'}, set()),
+    'statetable': ({'table'}, set()),
+    'input': ({'direction', 'capacitance', 'related_power_pin', 'related_ground_pin'}, set()),
+    'output': ({'direction', 'function', 'state_function', 'internal_node', 'max_capacitance', 'related_power_pin',
+                'related_ground_pin'}, {'timing', 'internal_power'}),
+    'timing': ({'related_pin', 'timing_sense', 'timing_type', 'when', 'sdf_cond'},
+               {'cell_rise', 'cell_fall', 'rise_transition', 'fall_transition'}),
+    'internal_power': ({'related_pin', 'related_pg_pin', 'when'}, {'rise_power', 'fall_power'}),
+    'table': ({'values', 'index_1', 'index_2'}, set()),
+}
+TABLES = {'cell_rise', 'cell_fall', 'rise_transition', 'fall_transition', 'rise_power', 'fall_power'}
+PG = {'VPWR': 'primary_power', 'VGND': 'primary_ground', 'VPB': 'nwell', 'VNB': 'pwell'}
+
+
+def schema(g, kind, where, bad, repeat=()):
+    """g's attributes and groups against SCHEMA[kind], each attribute once (but those in repeat)"""
+    attrs, groups = SCHEMA[kind]
+    seen = set()
+    for a in g.attributes:
+        if a.name not in attrs:
+            bad.append('entries: %s: %s, an entry no check reads' % (where, a.name))
+        elif a.name in seen and a.name not in repeat:
+            bad.append('entries: %s: %s given twice' % (where, a.name))
+        seen.add(a.name)
+    for x in g.groups:
+        if x.group_name not in groups:
+            bad.append('entries: %s: a %s group, an entry no check reads' % (where, x.group_name))
+
+
+def attr1(g, name):
+    """the first attribute of that name (None where there is none; never an error where it is given
+    twice: the schema says so)"""
+    for a in g.attributes:
+        if a.name == name:
+            return a.value
+    return None
+
+
+def check_entries(cg, lim, cell):
+    """the cell's attributes and groups are those the checks read, each where it belongs; the
+    supply pins VPWR, VGND, VPB, VNB; the area the LEF's SIZE"""
+    bad = []
+    schema(cg, 'cell', 'cell', bad)
+    area = lim.get('area', {}).get(cell)
+    if area is None:
+        bad.append('area: the limits file has no AREA of %s' % cell)
+    elif attr1(cg, 'area') is None or abs(float(attr1(cg, 'area')) - area) > 1e-3 * area:
+        bad.append('area: %s in the Liberty, %.4f um2 in the LEF (SIZE)' % (text(attr1(cg, 'area')) if attr1(cg, 'area') is not None else 'none', area))
+    # dont_use: a cell whose outputs hold state and are combinational both (the adders: instantiated
+    # by name only, the writer's rule) has it true, no other cell has it
+    outs = [p for p in cg.get_groups('pin') if attr1(p, 'direction') is not None and text(attr1(p, 'direction')) == 'output']
+    mixed = any(attr1(p, 'function') is not None for p in outs) and any(attr1(p, 'state_function') is not None for p in outs)
+    du = text(attr1(cg, 'dont_use')) if attr1(cg, 'dont_use') is not None else None
+    if (du == 'true') != mixed or du not in (None, 'true'):
+        bad.append('dont_use: %s, on a cell %s' % (du or 'none', 'with state-holding and combinational outputs' if mixed else 'without state-holding and combinational outputs both'))
+    pgs = {}
+    for g in cg.get_groups('pg_pin'):
+        n = text(g.args[0])
+        schema(g, 'pg_pin', 'pg_pin %s' % n, bad)
+        if n in pgs:
+            bad.append('pg_pin: %s twice' % n)
+        pgs[n] = (text(attr1(g, 'pg_type')) if attr1(g, 'pg_type') is not None else None, text(attr1(g, 'voltage_name')) if attr1(g, 'voltage_name') is not None else None)
+    for n, t in PG.items():
+        if pgs.get(n) != (t, n):
+            bad.append('pg_pin: %s %s, not pg_type %s with voltage_name %s' % (n, pgs.get(n, 'none'), t, n))
+    for n in pgs:
+        if n not in PG:
+            bad.append('pg_pin: %s, no supply of the cell' % n)
+    for g in cg.get_groups('leakage_power'):
+        schema(g, 'leakage_power', 'leakage_power', bad)
+        if attr1(g, 'related_pg_pin') is None or text(attr1(g, 'related_pg_pin')) != 'VPWR':
+            bad.append('leakage_power when %s: related_pg_pin %s, not VPWR' % (text(attr1(g, 'when')) if attr1(g, 'when') is not None else '-', text(attr1(g, 'related_pg_pin')) if attr1(g, 'related_pg_pin') is not None else 'none'))
+    for g in cg.get_groups('statetable'):
+        schema(g, 'statetable', 'statetable', bad)
+    names = set()
+    for p in cg.get_groups('pin'):
+        n = text(p.args[0])
+        if n in names:
+            bad.append('pin %s: twice' % n)
+        names.add(n)
+        d = text(attr1(p, 'direction')) if attr1(p, 'direction') is not None else None
+        if d not in ('input', 'output'):
+            bad.append('pin %s: direction %s, not input or output' % (n, d))
+            continue
+        schema(p, d, 'pin %s' % n, bad)
+        for k, v in (('related_power_pin', 'VPWR'), ('related_ground_pin', 'VGND')):
+            if p[k] is None or text(p[k]) != v:
+                bad.append('pin %s: %s %s, not %s' % (n, k, text(p[k]) if p[k] is not None else 'none', v))
+        if d == 'output':
+            for t in p.get_groups('timing'):
+                where = 'pin %s timing of %s' % (n, text(attr1(t, 'related_pin')) if attr1(t, 'related_pin') is not None else '?')
+                schema(t, 'timing', where, bad)
+                for x in t.groups:
+                    schema(x, 'table', '%s %s' % (where, x.group_name), bad)
+            for ip in p.get_groups('internal_power'):
+                where = 'pin %s internal_power of %s' % (n, text(attr1(ip, 'related_pin')) if attr1(ip, 'related_pin') is not None else '?')
+                schema(ip, 'internal_power', where, bad)
+                if attr1(ip, 'related_pg_pin') is None or text(attr1(ip, 'related_pg_pin')) != 'VPWR':
+                    bad.append('%s: related_pg_pin %s, not VPWR (the energy is VPWR and VPB\'s)' % (where, text(attr1(ip, 'related_pg_pin')) if attr1(ip, 'related_pg_pin') is not None else 'none'))
+                for x in ip.groups:
+                    schema(x, 'table', '%s %s' % (where, x.group_name), bad)
+    return bad
+
+
 def check_caps(cg, caps, tol):
     """every input pin's capacitance against the greatest its simulation shows (state, edge)"""
     bad = []
@@ -168,7 +320,7 @@ def check_caps(cg, caps, tol):
             continue
         lv = float(p['capacitance']) * 1000
         top = max(mine, key=lambda x: x['c'])
-        if abs(lv - top['c']) / top['c'] > tol:
+        if top['c'] <= 0 or abs(lv - top['c']) / top['c'] > tol:
             bad.append('capacitance: pin %s: Liberty %.4g fF, simulated %.4g fF (%+.1f %%; the greatest of %d events, its %s in state %s; the least %.4g fF)' % (
                 n, lv, top['c'], 100 * (lv - top['c']) / top['c'], len(mine), top['pe'], top['side'], min(x['c'] for x in mine)))
     return bad
@@ -211,6 +363,8 @@ def sdf_equiv(when, sdf, side):
         m = re.fullmatch(r"(\w+)\s*==\s*1'b([01])", t)
         if not m:
             return False
+        if m.group(1) in want:
+            return False
         want[m.group(1)] = int(m.group(2))
     if any(n not in side for n in want):
         return False
@@ -232,7 +386,19 @@ def expect_type(evs):
     return 'combinational' if len(oes) == 2 else 'combinational_' + oes.pop()
 
 
-def check_cell(cell, corner, cg, ev, tpl, lim, lib_tran):
+def inner_energy(e, vdd):
+    """an event's internal energy per output (pJ) by the Liberty's definition: its supply energy less
+    C V^2 / 2 of each output it switches, shared by them"""
+    return (e['energy'] - e['n'] * 0.5 * e['load'] * vdd * vdd) / e['n']
+
+
+def power_limit(tol, sv, e):
+    """how far an internal-power entry may lie from the simulated sv of event e: power_rel of it, or
+    power_supply_rel of the event's supply energy per output where larger (tests/libpower.tcl's rule)"""
+    return max(tol['power_rel'] * abs(sv), tol['power_supply_rel'] * abs(e['energy'] / e['n']))
+
+
+def check_cell(cell, corner, cg, ev, tpl, lim, lib_tran, caps=None):
     bad = []
     inputs = [text(p.args[0]) for p in cg.get_groups('pin') if text(p['direction']) == 'input']
     outputs = [p for p in cg.get_groups('pin') if text(p['direction']) == 'output']
@@ -295,6 +461,15 @@ def check_cell(cell, corner, cg, ev, tpl, lim, lib_tran):
                     sdf = t['sdf_cond']
                     if sdf is None or not sdf_equiv(w, text(sdf), side):
                         bad.append('sdf_cond: %s: "%s" does not say the when' % (g, text(sdf) if sdf is not None else 'none'))
+                    # the when holds exactly where the arc switches: every state of the input's
+                    # simulated copies (the pin capacitances' lines: every copy, switching or not) in
+                    # which it holds has an event of the arc on an input edge of the group's
+                    pes = {e['pe'] for e in mine}
+                    for st in sorted({(x['pe'], x['side']) for x in (caps or []) if x['pin'] == p and x['pe'] in pes}):
+                        if holds(w, state(st[1]), side, g) and not any(e['pe'] == st[0] and e['side'] == st[1] for e in evs):
+                            bad.append('when: %s holds in state %s, where the simulation never switches %s at %s\'s %s' % (g, st[1], o, p, st[0]))
+                elif t['sdf_cond'] is not None:
+                    bad.append('sdf_cond: %s: "%s" on a group without a when' % (g, text(t['sdf_cond'])))
                 sense = text(t['timing_sense']) if t['timing_sense'] is not None else 'none'
                 xs = expect_sense(mine)
                 if sense != xs:
@@ -340,7 +515,7 @@ def check_cell(cell, corner, cg, ev, tpl, lim, lib_tran):
             if not evs:
                 bad.append('internal_power: %s has %d groups; the simulation never switches %s from %s' % (arc, len(groups), o, p))
                 continue
-            covered = {id(e): 0 for e in evs}
+            covered = {id(e): [0, 0] for e in evs}
             for ip in groups:
                 w = text(ip['when']) if ip['when'] is not None else None
                 g = '%s%s' % (arc, ' when "%s"' % w if w else '')
@@ -361,7 +536,7 @@ def check_cell(cell, corner, cg, ev, tpl, lim, lib_tran):
                             bad.append('%s: %s: a table where the simulation never %ss %s' % (kind, g, 'rise' if oe == 'rise' else 'fall', o))
                         continue
                     for e in eo:
-                        covered[id(e)] += 1
+                        covered[id(e)][w is None] += 1
                     if len(tabs) != 1:
                         bad.append('%s: %s: %d tables, not one' % (kind, g, len(tabs)))
                         continue
@@ -370,18 +545,22 @@ def check_cell(cell, corner, cg, ev, tpl, lim, lib_tran):
                     except KeyError as x:
                         bad.append(str(x))
                         continue
-                    # each event's internal energy and supply energy per output (pJ)
-                    def inner(e):
-                        return (e['energy'] - e['n'] * 0.5 * e['load'] * vdd * vdd) / e['n']
-                    top = max(eo, key=inner)
-                    sv = inner(top)
-                    limv = max(tol['power_rel'] * abs(sv), tol['power_supply_rel'] * abs(top['energy'] / top['n']))
+                    if [round(x, 9) for x in i1] != [round(x, 9) for x in slews] or [round(x, 9) for x in i2] != [round(x, 9) for x in loads]:
+                        bad.append('limits: %s %s: indices %s / %s, not the specification\'s' % (kind, g, i1, i2))
+                    top = max(eo, key=lambda e: inner_energy(e, vdd))
+                    sv = inner_energy(top, vdd)
+                    limv = power_limit(tol, sv, top)
                     if abs(lv - sv) > limv:
                         bad.append('%s: %s at (%g ns, %g pF): Liberty %.5f, simulated %.5f pJ (off by %.5f, limit %.5f; the greatest of %d events, %s %s -> %s %s in state %s)' % (
                             kind, g, s, ld, lv, sv, lv - sv, limv, len(eo), p, top['pe'], o, oe, top['side']))
+            # every event held by exactly one group with a when where the arc has such groups, else
+            # by exactly one without; never by two without
+            anyw = any(ip['when'] is not None for ip in groups)
             for e in evs:
-                if not covered[id(e)]:
-                    bad.append('internal_power: %s: event %s -> %s %s in state %s held by no group with its edge\'s table' % (arc, e['pe'], o, e['oe'], e['side']))
+                nw, n0 = covered[id(e)]
+                if (anyw and nw != 1) or (not anyw and n0 != 1) or n0 > 1:
+                    bad.append('internal_power: %s: event %s -> %s %s in state %s held by %d groups with a when and %d without, that have its edge\'s table (one %s)' % (
+                        arc, e['pe'], o, e['oe'], e['side'], nw, n0, 'with a when' if anyw else 'without'))
     # every simulated event held by the no-when group and by exactly one when-group of its edge
     for (p, o) in sorted(sim_arcs):
         arc = '%s->%s' % (p, o)
@@ -420,11 +599,13 @@ def load_text(src, corner, sweep, limf, cells):
         cells = sorted({f[:-len('.%s.txt' % corner)] for f in os.listdir(sweep) if f.endswith('.%s.txt' % corner)}
                        | {f[:-len('.%s.err' % corner)] for f in os.listdir(sweep) if f.endswith('.%s.err' % corner)})
     lib = parse_liberty(only(src, cells) if cells else src)
-    tpl = {}
-    for t in lib.get_groups('lu_table_template') + lib.get_groups('power_lut_template'):
-        tpl[text(t.args[0])] = (nums(t.get_array('index_1')), nums(t.get_array('index_2')))
+    tpl = templates(lib)
     dmt = lib['default_max_transition']
     lib_tran = float(dmt) if dmt is not None else None
+    try:
+        lim['header'] = check_header(lib, corner, lim)
+    except Exception as e:
+        lim['header'] = ['header: %s: %s' % (type(e).__name__, e)]
     cg = {text(c.args[0]): c for c in lib.get_groups('cell')}
     evs = {}
     caps = {}
@@ -434,44 +615,6 @@ def load_text(src, corner, sweep, limf, cells):
         fc = os.path.join(sweep, '%s.%s.cap.txt' % (c, corner))
         caps[c] = read_caps(fc, c, corner) if os.path.exists(fc) else None
     return lim, cells, tpl, lib_tran, cg, evs, caps
-
-
-def probe(lib_path, corner, sweep, limf, cell, o, p, when, kind, out):
-    """the simulated value a table entry is judged against, its limit and the entry's indices"""
-    lim, cells, tpl, lib_tran, cg, evs, caps = load(lib_path, corner, sweep, limf, [cell])
-    ev = evs[cell]
-    if not ev:
-        raise ValueError('no sweep events of %s' % cell)
-    inputs = [text(x.args[0]) for x in cg[cell].get_groups('pin') if text(x['direction']) == 'input']
-    side = [i for i in inputs if i != p]
-    w = None if when == '-' else when
-    mine = [e for e in ev if e['pin'] == p and e['out'] == o and holds(w, e['st'], side, kind)]
-    oe = 'rise' if kind.startswith(('cell_rise', 'rise_')) else 'fall'
-    eo = [e for e in mine if e['oe'] == oe]
-    if not eo:
-        raise ValueError('no simulated %s -> %s %s event where "%s" holds' % (p, o, oe, when))
-    pg = [x for x in cg[cell].get_groups('pin') if text(x.args[0]) == o][0]
-    grp = 'internal_power' if kind.endswith('_power') else 'timing'
-    gs = [g for g in pg.get_groups(grp) if text(g['related_pin']) == p and
-          (text(g['when']) if g['when'] is not None else '-') == when]
-    if len(gs) != 1 or len(gs[0].get_groups(kind)) != 1:
-        raise ValueError('no single %s group of %s -> %s with when %s holding %s' % (grp, p, o, when, kind))
-    s, ld = eo[0]['slew'], eo[0]['load']
-    lv, i1, i2 = table_at(gs[0].get_groups(kind)[0], tpl, s, ld, kind)
-    if grp == 'timing':
-        sv = max(e['delay' if kind.startswith('cell_') else 'tran'] for e in eo)
-        limv = lim['tol']['entry_rel'] * sv
-    else:
-        vdd = lim['vdd'][corner]
-
-        def inner(e):
-            return (e['energy'] - e['n'] * 0.5 * e['load'] * vdd * vdd) / e['n']
-        top = max(eo, key=inner)
-        sv = inner(top)
-        limv = max(lim['tol']['power_rel'] * abs(sv), lim['tol']['power_supply_rel'] * abs(top['energy'] / top['n']))
-    i = [k for k, x in enumerate(i1) if abs(x - s) <= 1e-9 * max(1.0, s)][0]
-    j = [k for k, x in enumerate(i2) if abs(x - ld) <= 1e-9 * max(1.0, ld)][0]
-    out.write('PROBE %r %r %d %d %r\n' % (sv, limv, i, j, lv))
 
 
 def run(lib_path, corner, sweep, limf, cells, out):
@@ -509,11 +652,18 @@ def run(lib_path, corner, sweep, limf, cells, out):
                 nfail += 1
                 continue
         try:
-            bad, ng = check_cell(c, corner, cg[c], evs[c], tpl, lim, lib_tran)
+            bad, ng = check_cell(c, corner, cg[c], evs[c], tpl, lim, lib_tran, caps[c])
+            bad = lim['header'] + check_entries(cg[c], lim, c) + bad
             if evs[c]:
                 bad += check_caps(cg[c], caps[c], lim['tol']['cap_rel'])
         except Exception as e:
-            bad, ng = ['%s: %s' % (type(e).__name__, e)], 0
+            # (an entry liberty-parser reads but the check cannot: an attribute given twice, a when
+            # that does not parse; the schema names which)
+            try:
+                sch = check_entries(cg[c], lim, c)
+            except Exception:
+                sch = []
+            bad, ng = sch + ['entries: %s: %s' % (type(e).__name__, e)], 0
         if bad:
             nfail += 1
             print('ENTRY %s %s FAIL %d faults: %s' % (c, corner, len(bad), '; '.join(bad)))
@@ -543,13 +693,6 @@ def main():
                 o.write('LIBENTRY-ERR could not read %s\n' % f[0])
                 o.close()
             os.replace(f[4] + '.tmp', f[4])
-        return 0
-    if a and a[0] == '--probe':
-        try:
-            probe(*a[1:10], out=sys.stdout)
-        except Exception as e:
-            sys.stderr.write('libentry probe: %s: %s\n' % (type(e).__name__, e))
-            return 1
         return 0
     if len(a) < 4:
         sys.stderr.write('usage: tests/libentry.py <liberty> <corner> <sweep dir> <limits file> [<cell>...]\n')

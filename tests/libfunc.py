@@ -9,7 +9,8 @@
 # samples corner) from an unknown state, until it settles: a row matches when its input and state fields
 # do ('-' any; an unknown state bit is tried both ways, and a way no row matches leaves the state unknown
 # when another way matches); no matching row, or matching rows giving different next states, is a FAIL
-# naming the vector. Also checked: internal_node names a statetable node, the statetable's inputs are input
+# naming the vector. Also checked: internal_node names a statetable node, the one the pin's state_function
+# reads (and a pin with a function has none), the statetable's inputs are input
 # pins, no two rows that overlap (inputs and states) give different next states.
 # Verdict per output and sequence: until the Liberty first gives the output 0 or 1 it may leave it unknown
 # (the simulation is not compared); from then on every vector's Liberty value must be 0/1 and equal the
@@ -26,10 +27,7 @@ from liberty.parser import parse_liberty
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from libexpr import ExprError, ev, names, parse_expr  # noqa: E402
-
-
-def text(x):
-    return str(x).strip().strip('"')
+from libread import text  # noqa: E402
 
 
 # ---- statetable
@@ -159,6 +157,17 @@ def check_cell(cell, seqs):
             continue
         if nd is not None and text(nd) not in nodes:
             errs.append('pin %s internal_node "%s": not a node of the statetable%s' % (o, text(nd), ' (%s)' % ' '.join(nodes) if nodes else ' (none)'))
+        # a state_function's pin names the node it reads as its internal_node (and a function's none)
+        if sf is not None:
+            try:
+                rd = sorted(names(parse_expr(text(sf))) & set(nodes))
+            except ExprError:
+                rd = []
+            if nd is None or [text(nd)] != rd:
+                errs.append('pin %s internal_node %s: not the node its state_function "%s" reads (%s)' % (
+                    o, '"%s"' % text(nd) if nd is not None else 'none', text(sf), ', '.join(rd) or 'none'))
+        elif nd is not None:
+            errs.append('pin %s internal_node "%s" with a function, not a state_function' % (o, text(nd)))
         kind, s = ('function', text(f)) if f is not None else ('state_function', text(sf))
         try:
             e = parse_expr(s)
@@ -286,7 +295,11 @@ def main():
     for cell in lib.get_groups('cell'):
         c = text(cell.args[0])
         seen.add(c)
-        r = check_cell(cell, seqs.get(c, {}))
+        try:
+            r = check_cell(cell, seqs.get(c, {}))
+        except Exception as e:
+            # (an entry liberty-parser reads but the check cannot: an attribute given twice)
+            r = 'FAIL the cell\'s entries: %s: %s' % (type(e).__name__, e)
         if r is not None:
             print('LIBFUNC %s %s %s' % (c, corner, r))
     for c in sorted(set(seqs) - seen):

@@ -19,38 +19,8 @@ import re
 import sys
 from liberty.parser import parse_liberty
 
-
-def text(x):
-    return str(x).strip().strip('"')
-
-
-def nums(a):
-    return [float(v) for row in a for v in (row if hasattr(row, '__iter__') else [row])]
-
-
-def group_end(text, start):
-    depth = 0
-    for n in range(text.index('{', start), len(text)):
-        if text[n] == '{':
-            depth += 1
-        elif text[n] == '}':
-            depth -= 1
-            if depth == 0:
-                return n + 1
-    raise ValueError('unbalanced braces after offset %d' % start)
-
-
-def only(text, cells):
-    starts = [m.start() for m in re.finditer(r'\bcell\s*\(', text)]
-    if not starts:
-        raise ValueError('no cell group')
-    parts = [text[:starts[0]]]
-    for c in cells:
-        m = [x.start() for x in re.finditer(r'\bcell\s*\(\s*"?%s"?\s*\)' % re.escape(c), text)]
-        if len(m) != 1:
-            raise ValueError('cell %s found %d times' % (c, len(m)))
-        parts.append(text[m[0]:group_end(text, m[0])] + '\n')
-    return ''.join(parts) + '}\n'
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from libread import nums, only, text  # noqa: E402
 
 
 def dump(path, out, cells):

@@ -6,8 +6,9 @@
 #   (as arcsim reads them), the point the tables' middle one (char/corners.tcl: the 4th slew and the
 #   4th load of the cell's drive); the cells with most inputs first (the longest runs start first)
 # tclsh tests/sweep.tcl limits
-#   the specification's values tests/libentry.py compares with: SLEWS, LOADS per drive, VDD per
-#   corner (char/corners.tcl), the tolerances entry_rel, cap_rel, power_rel, power_supply_rel (tech/spec.tcl)
+#   the specification's values tests/libentry.py compares with: SLEWS, LOADS per drive, VDD and TEMP
+#   per corner (char/corners.tcl), THRESH (the measurement's thresholds), AREA per cell (the LEF's
+#   SIZE), the tolerances entry_rel, cap_rel, power_rel, power_supply_rel (tech/spec.tcl)
 # tclsh tests/sweep.tcl gather <rundir> <outdir> <corner> <cells...>
 #   each cell's events of every input (<rundir>/<cell>.<corner>.<pin>.txt, arcsim's) into
 #   <outdir>/<cell>.<corner>.txt, their pin capacitances (.cap.txt) into <outdir>/<cell>.<corner>.cap.txt; a cell with an input whose run wrote none gets no file, and its
@@ -44,7 +45,15 @@ limits {
     foreach d [lsort -integer -unique [lmap c [dict keys $::OV_CELLS] { expr {[regexp {_(\d+)$} $c -> d] ? $d : [continue]} }]] {
         puts "LOADS $d [lmap l [char_loads $d] { format %.6g $l }]"
     }
-    dict for {k v} $::OV_CORNERS { puts "VDD $k [lindex $v 2]" }
+    dict for {k v} $::OV_CORNERS { puts "VDD $k [lindex $v 2]"; puts "TEMP $k [lindex $v 1]" }
+    puts "THRESH [spec meas_delay_pct] [spec meas_slew_lo_pct] [spec meas_slew_hi_pct]"
+    # each cell's area, its LEF's SIZE (lib/ovtac_hv.lef)
+    set fh [open $::root/lib/[tpl lib].lef]; set t [read $fh]; close $fh
+    foreach {- c} [regexp -all -inline {\nMACRO (\S+)\n} $t] {
+        set a [string first "\nMACRO $c\n" $t]; set b [string first "\nEND $c\n" $t]
+        if {![regexp {\n  SIZE ([0-9.]+) BY ([0-9.]+) ;} [string range $t $a $b] -> w h]} { ov_die "sweep: no SIZE of $c in lib/[tpl lib].lef" }
+        puts "AREA $c [format %.6g [expr {$w * $h}]]"
+    }
     foreach k {entry_rel cap_rel power_rel power_supply_rel} { puts "TOL $k [spec $k]" }
 }
 gather {

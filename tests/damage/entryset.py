@@ -29,6 +29,10 @@
 #   ipremoved   the arc's internal_power groups taken out
 #   maxcap      the first output's max_capacitance halved
 #   maxtran     the library's default_max_transition made the slew before the last
+#   unit, thresh, opcond, vmap  the library's time_unit 1ps, slew_upper_threshold_pct_fall 90, the
+#               operating conditions' temperature 0, VPB's voltage_map 0
+#   dontuse, extra, area  dont_use added to the cell; max_transition added to its first input pin (an
+#               entry no check reads); its area 0.2 % larger
 #   function    the first output with a function: its function negated
 #   row         the statetable's first row whose next state is N made L
 import os
@@ -123,14 +127,11 @@ class Cell:
             limv = tol['entry_rel'] * sv
         else:
             vdd = self.lim['vdd'][self.corner]
-
-            def inner(e):
-                return (e['energy'] - e['n'] * 0.5 * e['load'] * vdd * vdd) / e['n']
-            top = max(eo, key=inner)
-            sv = inner(top)
-            limv = max(tol['power_rel'] * abs(sv), tol['power_supply_rel'] * abs(top['energy'] / top['n']))
-        i = [k for k, x in enumerate(i1) if abs(x - s) <= 1e-9][0]
-        j = [k for k, x in enumerate(i2) if abs(x - ld) <= 1e-9 * max(1, ld)][0]
+            top = max(eo, key=lambda e: LE.inner_energy(e, vdd))
+            sv = LE.inner_energy(top, vdd)
+            limv = LE.power_limit(tol, sv, top)
+        i = [k for k, x in enumerate(i1) if abs(x - s) <= 1e-9 * max(1.0, s)][0]
+        j = [k for k, x in enumerate(i2) if abs(x - ld) <= 1e-9 * max(1.0, ld)][0]
         return sv, limv, i, j, lv
 
 
@@ -216,7 +217,7 @@ def plan(T, cell, corner, kind, side, C=None):
         d, oo, r, a, b, t1, t2 = best
         arc = '%s->%s' % (r, oo)
         return ['swap|%s|%s|%s|-|%s|%s' % (cell, oo, r, t1, t2)], \
-            '%s and %s of %s exchanged (%.4f and %.4f ns at the sweep point)' % (t1, t2, arc, a, b), [t1.split('_')[0] if t1.startswith('cell') else 'transition', arc]
+            '%s and %s of %s exchanged (%.4f and %.4f ns at the sweep point)' % (t1, t2, arc, a, b), [t1, t2, arc]
     if kind in ('when', 'sdf'):
         if not whens:
             raise ValueError('no group with a when')
@@ -261,6 +262,21 @@ def plan(T, cell, corner, kind, side, C=None):
         p = LE.text(C.outs[0].args[0])
         v = float(C.outs[0]['max_capacitance'])
         return ['maxcap|%s|%s|%.4g' % (cell, p, v / 2)], 'max_capacitance of %s %g -> %.4g' % (p, v, v / 2), ['max_capacitance', p]
+    if kind in ('unit', 'thresh', 'opcond', 'vmap'):
+        # the library's header: what every number means (tests/libentry.py's header check)
+        e, what, word = {'unit': ('header|time_unit|"1ps"', 'time_unit "1ns" -> "1ps"', 'time_unit'),
+                         'thresh': ('header|slew_upper_threshold_pct_fall|90', 'slew_upper_threshold_pct_fall 80 -> 90', 'slew_upper_threshold_pct_fall'),
+                         'opcond': ('header|temperature|0', 'operating_conditions temperature -> 0', 'operating_conditions temperature'),
+                         'vmap': ('vmap|VPB|0', 'voltage_map (VPB) -> 0', 'voltage_map VPB')}[kind]
+        return [e], what, ['header', word]
+    if kind in ('dontuse', 'extra', 'area'):
+        p = C.inputs[0]
+        if kind == 'dontuse':
+            return ['cellattr|%s|dont_use|true' % cell], 'dont_use : true added to %s' % cell, ['dont_use']
+        if kind == 'extra':
+            return ['pinattr|%s|%s|max_transition|0.5' % (cell, p)], 'max_transition : 0.5 added to pin %s' % p, ['entries', 'pin %s' % p, 'max_transition']
+        a = float(C.cg['area'])
+        return ['cellattr|%s|area|%.4g' % (cell, a * 1.002)], 'area %g -> %.4g' % (a, a * 1.002), ['area']
     if kind == 'maxtran':
         s = C.lim['slews'][-2]
         return ['maxtran|%g' % s], 'default_max_transition -> %g' % s, ['default_max_transition']

@@ -39,7 +39,9 @@
 #                  internal-power value each side of the limit and inside it, timing_sense,
 #                  timing_type, an edge's tables exchanged, when, sdf_cond, the least state for the
 #                  greatest, an arc's groups taken out, max_capacitance, function, a statetable row;
-#                  the kinds read by build/venv's liberty-parser), default_max_transition on the first;
+#                  the kinds read by build/venv's liberty-parser); on the first, default_max_transition
+#                  and the header (time_unit, a slew threshold, the temperature, a voltage_map),
+#                  dont_use added, an input pin's max_transition added, the area 0.2 % larger;
 #                  the check's inputs removed and cut
 #   leakage        every cell at every corner: the state of most and of least simulated leakage and
 #                  cell_leakage_power just past the limit above (and below at tt and ss), the most
@@ -156,7 +158,7 @@ foreach c [ov_cellnames] {
         if {![dict exists $EK $f]} { ov_die "tests/damage/entryset.py --kinds gave no line for $f" }
         lassign [dict get $EK $f] k
         foreach x [lrange [dict get $EK $f] 1 end] { lappend L "liberty_entry $f@$k@$x" }
-        if {$f eq [lindex $ELIST 0 1]} { lappend L "liberty_entry $f@$k@maxtran" }
+        if {$f eq [lindex $ELIST 0 1]} { foreach x {maxtran unit thresh opcond vmap dontuse extra area} { lappend L "liberty_entry $f@$k@$x" } }
     }
     # leakage: every cell at every corner, each side of the limit on the state of most and least
     # leakage and on cell_leakage_power, and just inside it; below only at tt and ss (at ff every
@@ -195,7 +197,7 @@ foreach c [ov_cellnames] {
     if {$c in $REP} { lappend L "extraction_env $f" }
 }
 foreach o {fwd rev} { lappend L "liberty_limit minmax@$o" }
-foreach x {nosim simgarbled nolimits libgarbled nosamples samplegarbled} { lappend L "liberty_entry input@$x" }
+foreach x {nosim simgarbled nolimits libgarbled nosamples samplegarbled nocap capgarbled caprev capbug minrev minbug} { lappend L "liberty_entry input@$x" }
 # the side-state case (tests/fixtures/c-01): each row up and down, the slowest row of each arc and point
 # (its table without a state), the planted swaps, the inputs
 set fh [open $root/tests/fixtures/c-01/ci_rows.csv]; set rows [lrange [split [string trim [read $fh]] \n] 1 end]; close $fh

@@ -21,23 +21,19 @@
 #   function|<cell>|<pin>|<expression>  an output's function
 #   maxcap|<cell>|<pin>|<value>        an output's max_capacitance
 #   maxtran|<value>                    the library's default_max_transition
+#   header|<attribute>|<value>         a simple attribute of the library's (the first of that name in the file)
+#   vmap|<name>|<value>                a voltage_map's voltage
+#   cellattr|<cell>|<attribute>|<value>       a simple attribute of the cell set, or added
+#   pinattr|<cell>|<pin>|<attribute>|<value>  a simple attribute of a pin set, or added
 # <when>: the group's when as written ("!A1&A2"), - for the group without one, * for every group of the
 # arc. An edit that finds nothing to change is an error (exit 1, the reason on stderr): a damaged copy
 # is never the unchanged file.
+import os
 import re
 import sys
 
-
-def group_end(t, start):
-    depth = 0
-    for n in range(t.index('{', start), len(t)):
-        if t[n] == '{':
-            depth += 1
-        elif t[n] == '}':
-            depth -= 1
-            if depth == 0:
-                return n + 1
-    raise ValueError('unbalanced braces after offset %d' % start)
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..'))
+from libread import group_end  # noqa: E402
 
 
 def children(t, a, b, name):
@@ -272,12 +268,32 @@ def edit(lib, e):
         if not v:
             raise ValueError('%s: pin %s has no max_capacitance' % (c, p))
         lib.replace(v[0], v[1], x)
-    elif k == 'maxtran':
-        _, x = f
-        m = list(re.finditer(r'(default_max_transition\s*:)\s*([^;]*);', lib.t))
+    elif k in ('maxtran', 'header'):
+        name, x = ('default_max_transition', f[1]) if k == 'maxtran' else (f[1], f[2])
+        m = list(re.finditer(r'(\b%s\s*:)\s*([^;]*);' % re.escape(name), lib.t))
         if len(m) != 1:
-            raise ValueError('default_max_transition found %d times' % len(m))
+            raise ValueError('%s found %d times' % (name, len(m)))
         lib.replace(m[0].start(2), m[0].end(2), x)
+    elif k in ('cellattr', 'pinattr'):
+        # an attribute of the cell's group (or a pin's) set, or added first in it where it has none
+        if k == 'cellattr':
+            _, c, name, x = f
+            g = lib.cell(c)
+        else:
+            _, c, p, name, x = f
+            g = lib.pin(c, p)
+        v = attr(lib.t, g[0], g[1], name)
+        if v:
+            lib.replace(v[0], v[1], x)
+        else:
+            i = lib.t.index('{', g[0]) + 1
+            lib.replace(i, i, '\n            %s : %s;' % (name, x))
+    elif k == 'vmap':
+        _, name, x = f
+        m = list(re.finditer(r'voltage_map\s*\(\s*%s\s*,\s*([^)]*)\)' % re.escape(name), lib.t))
+        if len(m) != 1:
+            raise ValueError('voltage_map %s found %d times' % (name, len(m)))
+        lib.replace(m[0].start(1), m[0].end(1), x)
     else:
         raise ValueError('unknown edit %s' % k)
 

@@ -69,15 +69,16 @@ percell resim_power RPOWER rpower power_miss
 # re-simulated at the tables' middle point by the independent bench (tests/sweep.tcl jobs, one
 # tests/arcsim.tcl run a line, in its own folder), each corner's Liberty as liberty-parser reads it
 # against them (tests/libentry.py: arcs, when and sdf_cond, timing_sense, timing_type, each edge's
-# tables, internal power, limits); the longest runs first
+# tables, internal power, pin capacitance, limits, header, entries no check reads); the longest runs
+# first; every logic cell (a tie cell has no run, an empty sweep file, and its Liberty no timing group)
 mkdir -p $T/sweep/run
 tclsh tests/sweep.tcl limits > $T/sweep/limits.txt 2> $T/sweep/limits.err || : > $T/sweep/limits.txt
 tclsh tests/sweep.tcl jobs "$CORNERS" $CHARC > $T/sweep/jobs.txt 2> $T/sweep/jobs.err
 xargs -P $NP -L1 bash -c 'tclsh tests/arcsim.tcl '$B'/ext '$T'/sweep/run $0 $1 $2 "$3 $4" RF \
     > '$T'/sweep/run/$1.$0.$2.log 2>&1' < $T/sweep/jobs.txt
 for k in $CORNERS; do
-  tclsh tests/sweep.tcl gather $T/sweep/run $T/sweep $k $CHARC 2> $T/sweep/gather_$k.err
-  $B/venv/bin/python tests/libentry.py lib/ovtac_hv__$k.lib $k $T/sweep $T/sweep/limits.txt $CHARC > $T/entry_$k.txt 2>&1
+  tclsh tests/sweep.tcl gather $T/sweep/run $T/sweep $k $LOGIC 2> $T/sweep/gather_$k.err
+  $B/venv/bin/python tests/libentry.py lib/ovtac_hv__$k.lib $k $T/sweep $T/sweep/limits.txt $LOGIC > $T/entry_$k.txt 2>&1
 done
 # the logic (issue 52): each output's function, or its statetable and state_function, stepped along
 # the vectors tests/func.tcl simulated in stage function (tt and ss; the tie cells' too), against the
@@ -87,11 +88,11 @@ for k in $CORNERS; do
   $B/venv/bin/python tests/libfunc.py lib/ovtac_hv__$k.lib $SAMPLES > $T/libfunc_$k.txt 2>&1
 done
 libfunc_miss() { echo "no result: $(tail -1 $T/libfunc_$2.txt) (samples: ${SAMPLES:-none; run stage function first})"; }
+entry_miss() { echo "no result: $(grep -m1 '^ENTRYR' $T/entry_$2.txt || tail -1 $T/entry_$2.txt) $(cat $T/sweep/limits.err $T/sweep/jobs.err $T/sweep/gather_$2.err 2>/dev/null | head -2)"; }
 OLDC=$CHARC; CHARC=$LOGIC
 percell liberty_function LIBFUNC libfunc libfunc_miss
-CHARC=$OLDC
-entry_miss() { echo "no result: $(grep -m1 '^ENTRYR' $T/entry_$2.txt || tail -1 $T/entry_$2.txt) $(cat $T/sweep/limits.err $T/sweep/jobs.err $T/sweep/gather_$2.err 2>/dev/null | head -2)"; }
 percell liberty_entries ENTRY entry entry_miss
+CHARC=$OLDC
 # leakage (issue 48): every state of every cell at every corner, the Liberty as liberty-parser reads it
 # (tests/libleak.py), against tests/leaksim.tcl's own simulation at a gmin tech/spec.tcl's
 # leak_gmin_drop times below the bench's; one run folder a cell and corner

@@ -449,7 +449,7 @@ the rule, net, pin or arc. A case with `# batch` in its head runs all its copies
 | `liberty_interp` | every cell with arcs, every corner | every timing table of the cell 7 % slow | the random-point check, naming the points |
 | `liberty_limit` | every cell with arcs, every corner; the first planned arc whose states differ | at the re-simulated grid point: the fastest state's table 10.1 % above its simulation, the slowest state's 10.1 % below, the table without a state 2.1 % below the slowest; a copy of the check taking the fastest state for the slowest (events in either order) | the re-simulation check, naming the state or the table without a state; the copy must miss the last damage |
 | `liberty_power` | every cell with arcs, every corner; c2_1 at tt, inv_1 at ss; case c-03 | at the re-simulated grid point: the internal-power entry 1.01 times the limit (10 %, or 2 % of the event's supply energy where larger) above its least simulated event and below its greatest; 0.99 times (must pass); rise and fall swapped, the groups removed, an entry garbled, the simulation removed; each c-03 row each side and inside, its rows garbled and removed; a bench copy with the side change inside the rise's window | `tests/resim.tcl power` (that cell alone), `tests/powercase.tcl check`; the bench copy's c2_1 against c-03's row |
-| `liberty_entry` | every cell with arcs, at one corner (in turn); inv_1 at tt for the limits and inputs | its first arc's delay, transition and internal-power entry at the sweep point, its first `when` group's delay and its first pin's capacitance the 4-digit number just past the limit (5 %, `power_rel`, 5 %) above and below, and just inside (must pass); its `timing_sense` turned, `timing_type` made one-edge, the pair of its tables that differ most exchanged, a `when` and an `sdf_cond` turned, the least state's table written for the greatest, its timing and internal-power groups removed, `max_capacitance` halved, its function negated, a statetable row changed, `default_max_transition` one slew lower; a cell's sweep, a line of it, the limits, the Liberty, the samples and a sample removed or cut | `tests/libentry.py` (`tests/libfunc.py` for function and statetable), that cell alone, naming the arc or pin and the entry |
+| `liberty_entry` | every cell with arcs, at one corner (in turn); inv_1 at tt for the limits and inputs | its first arc's delay, transition and internal-power entry at the sweep point, its first `when` group's delay and its first pin's capacitance the 4-digit number just past the limit (5 %, `power_rel`, 5 %) above and below, and just inside (must pass); its `timing_sense` turned, `timing_type` made one-edge, the pair of its tables that differ most exchanged, a `when` and an `sdf_cond` turned, the least state's table written for the greatest, its timing and internal-power groups removed, `max_capacitance` halved, its function negated, a statetable row changed; `default_max_transition` one slew lower, `time_unit`, a slew threshold, the temperature and a voltage map changed, `dont_use` and an input pin's `max_transition` added, the area 0.2 % larger; a cell's sweep, a line of it, its capacitances, a line of them, the limits, the Liberty, the samples and a sample removed or cut; ao21_1's least state's table against its events reversed, and copies of the check taking the least event and the least capacitance (planted bugs) | `tests/libentry.py` (`tests/libfunc.py` for function and statetable), that cell alone, naming the arc or pin and the entry; the planted bugs pass the least state's table and fail the committed capacitances |
 | `leakage` | every cell, every corner; c2_1, inv_1 at tt; case c-02; rca4 at tt and ss | the state of most and of least leakage and `cell_leakage_power` the 3-digit number just past the limit (5 % or 0.001 nW of the simulation) above, and at tt and ss below; just inside on each side (must pass); every value doubled, two states exchanged, a state removed, twice, garbled, the unit 1pW, the simulation removed; a bench copy without its gmin; c-02's rows garbled and removed, its Liberty one step off; the macro's leakage just past the limit above and below, its datasheet's and the README's figure one digit off | `tests/leaksim.tcl check` (that cell alone), `case`, `macro`, `docs` |
 | `side_case` | every CI row of `tests/fixtures/c-01`, each of its arcs and points | the row's state table 10.1 % above and below the row (9.9 % must pass), the table without a state 2.1 % below the slowest row (1.9 % must pass); a copy of the check, and of the Liberty writer's `tabmax`, taking the least; the rows and the Liberty removed and garbled | `tests/sidestates.tcl`: that row or arc alone, every other passing; the writer's copy fails the case |
 | `block_drc` | every block (allcells, allcells_x6, add4, rca4, rca8, rca4_x2, orfs_add4) | a met1 square 0.07 µm from an instance's rail in the merged GDS | kit KLayout deck, `m1.2` |
@@ -986,53 +986,79 @@ arc's `cell_rise` and `cell_fall` exchanged, a pin's `capacitance` halved or a s
 passed every check. Now every input of every cell is simulated at every corner at the tables' middle
 point (0.12 ns, 5.5 fF × drive; `tests/sweep.tcl`, one `tests/arcsim.tcl` run an input, every side
 state and history, both edges; each copy's pin on a source of its own, whose charge over the event's
-window gives the pin's capacitance), and each corner's Liberty, read by liberty-parser, is judged
-against it (`tests/libentry.py`): every (input, output) pair the simulation switches has timing and
-internal-power groups and every group's pair is switched; each `when` holds in a simulated state of
-its arc and its `sdf_cond` says the same, every simulated event is held by the group without a
-`when` and by exactly one `when` group of its edge; `timing_sense` (positive where every event moves
-the output the input's way, negative where every one moves it the other way, non-unate where both
-occur) and `timing_type` (combinational, or `combinational_rise`/`_fall` where its events move the
-output one way only); each edge's tables exactly where its events have that edge, the value at the
-point within 5 % (`entry_rel`, `tech/spec.tcl`) of the greatest simulated value of the events the
-group holds (the writer's rule: a state reached by several histories and the group without a
-condition hold the greatest), so a table of the other edge, a factor of 2 and the least state
-written for the greatest fail wherever the simulated values differ by more than 5 %; internal
-power likewise per edge and group within `power_rel` (or `power_supply_rel` of the supply energy);
-each input's `capacitance` within 5 % (`cap_rel`) of the greatest the pin shows in any state on
-either edge (the writer's value, the pin's charge in its arc's first state, lies 0.97 to 1.01 of it);
-each output's `max_capacitance` and `default_max_transition` equal to the tables' last load and slew
-and the specification's (`char/corners.tcl`), every table's indices the specification's. The logic:
-each output's `function`, or the statetable stepped with its `state_function`, along the vectors
-`tests/func.tcl` simulates at tt and ss (the tie cells' one vector too) against the simulated levels
-(`tests/libfunc.py`; a statetable row that matches no vector, two overlapping rows that disagree, a
-name that is no pin or node fail too). Leakage per state is `leakage`'s, above. What this does not
-see: two tables of one arc whose values at the middle point differ by less than 5 % can be
-exchanged unseen (buf_2 at ss, buf_4 at ss and ff: rise and fall within 10 %, so no damage item is
-planted there), and a value changed away from the middle point is left to the random points; a
-leakage state under `leak_abs` (every state at ff) can change within that 1 pW. The sweep found a
-writer fault: the energy an event shares among the outputs it switches was split by the arcs given
-the copy, not by the outputs that switch, and eofa_1/eofa_2's E1 and E2 → SUM rise with CIN high
-(which switches SUM and COUT) wrote the whole event's energy into SUM's `rise_power` (0.5724 pJ at tt,
-0.12 ns, 5.5 fF, against 0.300 pJ simulated); `char/cellchar.tcl` now counts the outputs on the
-logic model along the copy's sequence (`copy_nsw`), and those eight groups a corner changed (the
-datasheets' energies of those arcs with them). Case c-07 of issue 52 (`tests/fixtures/c-07`) runs in
-the cases stage (`tests/case_c07.sh`): its six changed copies (the inverters' sense, c2_1's edges,
-or2_1's `rise_power` doubled, inv_1's leakage doubled, c2_1's pin A capacitance halved, two
-statetable rows) each fail `tests/libcheck.sh` at every corner naming the cell, the arc or pin and
-the entry (inv_1's leakage at ff, every state under 1 pW, stays within `leak_abs` and passes there),
-the unchanged Liberty passes, and its independent values are this project's within the limits
-(c2_1 A→Q at tt, 0.12 ns, 5.5 fF: rise 0.3183 and fall 0.3594 ns against the case's 0.3175 and
-0.3584; or2_1 A→X rise 0.0651 pJ against 0.0650; c2_1 pin B 9.58 fF, its greatest, against 9.43).
-Damaged copies (`liberty_entry`, `tests/damage/entryset.py`): for every cell at one corner (the
-corners in turn), its first arc's delay, transition and internal power, its first `when` group's
-delay and its first pin's capacitance each just past the limit above and below (one unit of the
-Liberty's fourth digit) and just inside (must pass); its sense turned, its type made one-edge, the
-two tables of its arc that differ most exchanged, a `when` and an `sdf_cond` turned, the least
-state's table for the greatest, its timing and its internal-power groups removed, `max_capacitance`
-halved, a function negated, a statetable row's N made L, `default_max_transition` one slew lower;
-and the check's inputs removed or cut (a cell's sweep, a line of it, the limits, the Liberty, the
-samples, a sample).
+window gives the pin's capacitance in every copy, switching or not), and each corner's Liberty, read
+by liberty-parser, is judged against it (`tests/libentry.py`, every logic cell, the tie cells too):
+- arcs: every (input, output) pair the simulation switches has timing and internal-power groups, and
+  every group's pair is switched;
+- `when`: each holds exactly where its arc switches (in every state of the input's copies in which it
+  holds, the simulation has an event of the arc on the group's input edge), its `sdf_cond` says the
+  same (and a group without a `when` has none), every event is held by the group without a `when` and
+  by exactly one `when` group of its edge; each event by exactly one internal-power group likewise;
+- `timing_sense` (positive where every event moves the output the input's way, negative where every
+  one moves it the other way, non-unate where both occur) and `timing_type` (combinational, or
+  `combinational_rise`/`_fall` where its events move the output one way only);
+- tables: each edge's exactly where its events have that edge, the value at the point within 5 %
+  (`entry_rel`, `tech/spec.tcl`) of the greatest simulated value of the events the group holds (the
+  writer's rule: a state reached by several histories and the group without a condition hold the
+  greatest), so a table of the other edge, a factor of 2 and the least state written for the greatest
+  fail wherever the simulated values differ by more than 5 %; internal power likewise, per edge and
+  group, within `power_rel` (or `power_supply_rel` of the supply energy), `related_pg_pin` VPWR;
+- `capacitance`: each input's within 5 % (`cap_rel`) of the greatest the pin shows in any state on
+  either edge (the writer's value, the pin's charge in its arc's first state, lies 0.97 to 1.01 of
+  it; halved or doubled fails, and the least state's where the states differ by more than 5 %);
+- limits and indices: each output's `max_capacitance` and `default_max_transition` the tables' last
+  load and slew and the specification's (`char/corners.tcl`), every timing and power table's indices
+  the specification's, the templates' variables (slew, then load);
+- the header, which says what every number means: `time_unit` 1 ns, `capacitive_load_unit` 1 pF,
+  `voltage_unit` 1 V, `leakage_power_unit` 1 nW, the delay and slew thresholds those the bench
+  measures with (50 %, 20–80 %: `meas_delay_pct`, `meas_slew_lo_pct`, `meas_slew_hi_pct`,
+  `tech/spec.tcl`, read by `tests/arcsim.tcl` too), the nominal and operating voltage and temperature
+  and the voltage maps the corner's;
+- the rest: `area` the LEF's SIZE (within 0.1 %), the four supply `pg_pin`s, every pin's
+  `related_power_pin` VPWR and `related_ground_pin` VGND, `dont_use` on a cell with state-holding and
+  combinational outputs both and on no other (the writer's rule: the adders are instantiated by name),
+  and no attribute or group the writer does not write and these checks do not read (an input pin's
+  `max_transition` or `rise_capacitance`, an attribute given twice: a timer may read what no check
+  would);
+- the logic: each output's `function`, or the statetable stepped with its `state_function` (whose
+  node its `internal_node` names), along the vectors `tests/func.tcl` simulates at tt and ss (the tie
+  cells' one vector too) against the simulated levels (`tests/libfunc.py`; a statetable row that
+  matches no vector, two overlapping rows that disagree, a name that is no pin or node fail too).
+Leakage per state is `leakage`'s, above. What this does not see: one point of each table meets the
+sweep (the middle one); a value changed elsewhere is left to the random points of the re-simulation
+(50 a corner over every cell), which need not fall on that arc; two tables of one arc whose values at
+the middle point differ by less than 5 % can be exchanged unseen (buf_2 at ss, buf_4 at ss and ff:
+rise and fall within 10 %, so no damage item is planted there); the function and the statetable are
+compared on the vectors the function bench drives (every vector of a combinational cell, every valid
+code and protocol step of the others), not on invalid codes (both rails of a dual-rail pair high:
+enc14_1's row `H H H H` or eofa's `E2 & E3` terms); a leakage state under `leak_abs` (every state at
+ff) can change within that 1 pW. The sweep found a writer fault: the energy an event shares among the
+outputs it switches was split by the arcs given the copy, not by the outputs that switch, and
+eofa_1/eofa_2's E1 and E2 → SUM rise with CIN high (which switches SUM and COUT) wrote the whole
+event's energy into SUM's `rise_power` (0.5724 pJ at tt, 0.12 ns, 5.5 fF, against 0.300 pJ
+simulated); `char/cellchar.tcl` now counts the outputs on the logic model along the copy's sequence
+(`copy_nsw`), and those eight groups a corner changed (the datasheets' energies of those arcs with
+them). Case c-07 of issue 52 (`tests/fixtures/c-07`) runs in the cases stage (`tests/case_c07.sh`):
+its six changed copies (the inverters' sense, c2_1's edges, or2_1's `rise_power` doubled, inv_1's
+leakage doubled, c2_1's pin A capacitance halved, two statetable rows) each fail `tests/libcheck.sh`
+at every corner naming the cell, the arc or pin and the entry (inv_1's leakage at ff, every state
+under 1 pW, stays within `leak_abs` and passes there), the unchanged Liberty passes, and its
+independent values are this project's within the limits (c2_1 A→Q at tt, 0.12 ns, 5.5 fF: rise
+0.3183 and fall 0.3594 ns against the case's 0.3175 and 0.3584; or2_1 A→X rise 0.0651 pJ against
+0.0650; c2_1 pin B 9.58 fF, its greatest, against 9.43). Damaged copies (`liberty_entry`,
+`tests/damage/entryset.py`): for every cell at one corner (the corners in turn), its first arc's
+delay, transition and internal power, its first `when` group's delay and its first pin's capacitance
+each just past the limit above and below (one unit of the Liberty's fourth digit) and just inside
+(must pass); its sense turned, its type made one-edge, the two tables of its arc that differ most
+exchanged, a `when` and an `sdf_cond` turned, the least state's table for the greatest, its timing
+and its internal-power groups removed, `max_capacitance` halved, a function negated, a statetable
+row's N made L; on the first cell `default_max_transition` one slew lower, `time_unit` 1 ps, a slew
+threshold 90 %, the temperature 0, VPB's voltage map 0, `dont_use` added, an input pin's
+`max_transition` added and the area 0.2 % larger; the check's inputs removed or cut (a
+cell's sweep, a line of it, its capacitances, a line of them, the limits, the Liberty, the samples,
+a sample); and the greatest of unequal values in either order: ao21_1's least state's table fails
+with its events reversed, and its capacitances pass reversed, while copies of the check taking the
+least (planted bugs) pass the one and fail the other.
 
 ### Against the kit, same bench (`make compare`)
 
