@@ -449,7 +449,7 @@ the rule, net, pin or arc. A case with `# batch` in its head runs all its copies
 | `liberty_interp` | every cell with arcs, every corner | every timing table of the cell 7 % slow | the random-point check, naming the points |
 | `liberty_limit` | every cell with arcs, every corner; the first planned arc whose states differ | at the re-simulated grid point: the fastest state's table 10.1 % above its simulation, the slowest state's 10.1 % below, the table without a state 2.1 % below the slowest; a copy of the check taking the fastest state for the slowest (events in either order) | the re-simulation check, naming the state or the table without a state; the copy must miss the last damage |
 | `liberty_power` | every cell with arcs, every corner; c2_1 at tt, inv_1 at ss; case c-03 | at the re-simulated grid point: the internal-power entry 1.01 times the limit (10 %, or 2 % of the event's supply energy where larger) above its least simulated event and below its greatest; 0.99 times (must pass); rise and fall swapped, the groups removed, an entry garbled, the simulation removed; each c-03 row each side and inside, its rows garbled and removed; a bench copy with the side change inside the rise's window | `tests/resim.tcl power` (that cell alone), `tests/powercase.tcl check`; the bench copy's c2_1 against c-03's row |
-| `liberty_entry` | every cell with arcs, at one corner (in turn); inv_1 at tt for the limits and inputs | its first arc's delay, transition and internal-power entry at the sweep point, its first `when` group's delay and its first pin's capacitance the 4-digit number just past the limit (5 %, `power_rel`, 5 %) above and below, and just inside (must pass); its `timing_sense` turned, `timing_type` made one-edge, the pair of its tables that differ most exchanged, a `when` and an `sdf_cond` turned, the least state's table written for the greatest, its timing and internal-power groups removed, `max_capacitance` halved, its function negated, a statetable row changed; `default_max_transition` one slew lower, `time_unit`, a slew threshold, the temperature and a voltage map changed, `dont_use` and an input pin's `max_transition` added, the area 0.2 % larger; a cell's sweep, a line of it, its capacitances, a line of them, the limits, the Liberty, the samples and a sample removed or cut; ao21_1's least state's table against its events reversed, and copies of the check taking the least event and the least capacitance (planted bugs) | `tests/libentry.py` (`tests/libfunc.py` for function and statetable), that cell alone, naming the arc or pin and the entry; the planted bugs pass the least state's table and fail the committed capacitances |
+| `liberty_entry` | every cell with arcs, at one corner (the corners in turn); inv_1 at tt for the header, the limits and the inputs; ao21_1 at tt for the greatest in either order | its first arc's delay, transition and internal-power entry at the sweep point, its first `when` group's delay and its first pin's capacitance the 4-digit number just past the limit (5 %, `power_rel`, 5 %) above and below, and just inside (must pass); its `timing_sense` turned, `timing_type` made one-edge, the pair of its tables that differ most exchanged, a `when` and an `sdf_cond` turned, the least state's table written for the greatest, its timing and internal-power groups removed, `max_capacitance` halved, its function negated, a statetable row changed; `default_max_transition` one slew lower, `time_unit`, a slew threshold, the temperature and a voltage map changed, `dont_use` and an input pin's `max_transition` added, the area 0.2 % larger; a cell's sweep, a line of it, its capacitances, a line of them, the limits, the Liberty, the samples and a sample removed or cut; ao21_1's least state's table against its events reversed, and copies of the check taking the least event and the least capacitance (planted bugs) | `tests/libentry.py` (`tests/libfunc.py` for function and statetable), that cell alone, naming the arc or pin and the entry; the planted bugs pass the least state's table and fail the committed capacitances |
 | `leakage` | every cell, every corner; c2_1, inv_1 at tt; case c-02; rca4 at tt and ss | the state of most and of least leakage and `cell_leakage_power` the 3-digit number just past the limit (5 % or 0.001 nW of the simulation) above, and at tt and ss below; just inside on each side (must pass); every value doubled, two states exchanged, a state removed, twice, garbled, the unit 1pW, the simulation removed; a bench copy without its gmin; c-02's rows garbled and removed, its Liberty one step off; the macro's leakage just past the limit above and below, its datasheet's and the README's figure one digit off | `tests/leaksim.tcl check` (that cell alone), `case`, `macro`, `docs` |
 | `side_case` | every CI row of `tests/fixtures/c-01`, each of its arcs and points | the row's state table 10.1 % above and below the row (9.9 % must pass), the table without a state 2.1 % below the slowest row (1.9 % must pass); a copy of the check, and of the Liberty writer's `tabmax`, taking the least; the rows and the Liberty removed and garbled | `tests/sidestates.tcl`: that row or arc alone, every other passing; the writer's copy fails the case |
 | `block_drc` | every block (allcells, allcells_x6, add4, rca4, rca8, rca4_x2, orfs_add4) | a met1 square 0.07 µm from an instance's rail in the merged GDS | kit KLayout deck, `m1.2` |
